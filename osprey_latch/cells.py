@@ -1,0 +1,278 @@
+"""Cell descriptions: pins and their roles, function, state kind, and the arcs
+to characterise with the side inputs each arc holds.
+
+One TOML file per cell in ``osprey_latch/cells/``.  At load time every cell is
+confirmed against the kit: its name must be in ``doc/sg13g2_stdcell.celllist``
+and its pin order must equal the ``.subckt`` line in ``sg13g2_stdcell.spice``.
+"""
+from __future__ import annotations
+
+import functools
+import tomllib
+from dataclasses import dataclass, field
+from importlib import resources
+from pathlib import Path
+
+from . import boolean
+from .kit import Kit
+
+SEQUENTIAL = ("sg13g2_lgcp_1", "sg13g2_slgcp_1", "sg13g2_dlhq_1", "sg13g2_dllrq_1",
+              "sg13g2_sdfrbp_1", "sg13g2_sdfbbp_1", "sg13g2_dfrbp_2")
+COMBINATIONAL = ("sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1", "sg13g2_nor2_1",
+                 "sg13g2_and2_1", "sg13g2_or2_1", "sg13g2_xor2_1", "sg13g2_xnor2_1",
+                 "sg13g2_a21oi_1", "sg13g2_o21ai_1")
+DEFAULT_CELLS = SEQUENTIAL + COMBINATIONAL
+KINDS = ("ff", "latch", "clock_gate", "combinational")
+ROLES = ("output", "clock", "data", "reset", "set", "scan_in", "scan_enable", "gate",
+         "enable", "test_enable", "logic")
+EDGE_TYPES = ("rising_edge", "falling_edge")
+ASYNC_TYPES = ("clear", "preset")
+
+
+class CellError(ValueError):
+    """A cell description that is wrong or does not match the kit (names the cell)."""
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str
+    role: str
+    function: str | None = None
+    signal_type: str | None = None
+    nextstate_type: str | None = None
+
+
+@dataclass(frozen=True)
+class OutputArc:
+    """One Liberty ``timing`` group on an output pin."""
+    output: str
+    timing_type: str
+    timing_sense: str
+    tables: tuple[str, ...]        # subset of ("cell_rise", "cell_fall") measured
+
+
+@dataclass(frozen=True)
+class DelayArc:
+    cell: str
+    related_pin: str
+    timing_type: str                # as written on the description entry
+    hold: dict
+    data: str | None = None         # edge arcs: pin toggled between edges
+    load: dict | None = None        # async arcs: how the state is loaded before
+    when: str | None = None
+    sdf_cond: str | None = None
+    outputs: tuple[OutputArc, ...] = ()
+
+    @property
+    def key(self) -> str:
+        """A stable identifier, e.g. ``CLK.rising_edge.SCE``."""
+        w = (self.when or "").replace("!", "n").replace("&", "_").replace("*", "_") or "any"
+        return f"{self.related_pin}.{self.timing_type}.{w}"
+
+
+@dataclass
+class Cell:
+    name: str
+    kind: str
+    footprint: str
+    spice_pins: list[str]
+    pins: dict[str, Pin]
+    idle: dict[str, int]
+    delay_arcs: list[DelayArc]
+    state: dict = field(default_factory=dict)      # [ff] / [latch] / [clock_gate]
+    test_cell: dict | None = None
+    checks: list[dict] = field(default_factory=list)
+    source: Path | None = None
+
+    @property
+    def inputs(self) -> list[str]:
+        return [p for p in self.spice_pins if self.pins[p].direction == "input"]
+
+    @property
+    def outputs(self) -> list[str]:
+        return [p for p in self.spice_pins if self.pins[p].direction == "output"]
+
+    def pins_with_role(self, role: str) -> list[str]:
+        return [p for p in self.spice_pins if self.pins[p].role == role]
+
+    def function_of(self, output: str) -> str:
+        f = self.pins[output].function
+        if f is None:
+            raise CellError(f"{self.name}: output {output} has no function")
+        return f
+
+    def async_pins(self) -> dict[str, tuple[str, int]]:
+        """Asynchronous pins: name -> (``clear`` | ``preset``, active level)."""
+        out = {}
+        for kind in ("clear", "preset"):
+            expr = self.state.get(kind)
+            if expr:
+                e = boolean.parse(expr)
+                (pin,) = e.variables()
+                active = next(v for v in (0, 1) if e.eval({pin: v}))
+                out[pin] = (kind, active)
+        return out
+
+
+def cells_dir() -> Path:
+    return Path(str(resources.files("osprey_latch") / "cells"))
+
+
+def _err(path: Path, name: str, msg: str) -> CellError:
+    return CellError(f"cell {name} ({path}): {msg}")
+
+
+def _load_file(path: Path) -> Cell:
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as e:
+        raise CellError(f"{path}: not valid TOML: {e}") from None
+    name = data.get("cell", path.stem)
+    kind = data.get("kind")
+    if kind not in KINDS:
+        raise _err(path, name, f"kind {kind!r} is not one of {', '.join(KINDS)}")
+    spice_pins = list(data.get("pins", []))
+    pins = {}
+    for p in spice_pins:
+        entry = data.get("pin", {}).get(p)
+        if entry is None:
+            raise _err(path, name, f"pin {p} is listed but has no [pin.{p}] table")
+        role = entry.get("role")
+        if role not in ROLES:
+            raise _err(path, name, f"pin {p}: role {role!r} is not one of {', '.join(ROLES)}")
+        if entry.get("direction") not in ("input", "output"):
+            raise _err(path, name, f"pin {p}: direction must be input or output")
+        pins[p] = Pin(p, entry["direction"], role, entry.get("function"),
+                      entry.get("signal_type"), entry.get("nextstate_type"))
+    extra = set(data.get("pin", {})) - set(spice_pins)
+    if extra:
+        raise _err(path, name, f"[pin.{sorted(extra)[0]}] is not in the pins list")
+    idle = {k: int(v) for k, v in data.get("idle", {}).items()}
+    inputs = [p for p in spice_pins if pins[p].direction == "input"]
+    for p in inputs:
+        if p not in idle:
+            raise _err(path, name, f"[idle] has no value for input {p}")
+    state = data.get(kind, {}) if kind != "combinational" else {}
+    cell = Cell(name, kind, data.get("footprint", name), spice_pins, pins, idle, [],
+                state, data.get("test_cell"), data.get("check", []), path)
+    cell.delay_arcs = _delay_arcs(cell, data.get("delay", []), path)
+    return cell
+
+
+def _delay_arcs(cell: Cell, entries: list[dict], path: Path) -> list[DelayArc]:
+    if cell.kind == "combinational":
+        return _combinational_arcs(cell)
+    arcs = []
+    outputs = cell.outputs
+    async_pins = cell.async_pins()
+    for e in entries:
+        rp, tt = e.get("related_pin"), e.get("timing_type")
+        if rp not in cell.pins or cell.pins[rp].direction != "input":
+            raise _err(path, cell.name, f"[[delay]] related_pin {rp!r} is not an input")
+        hold = {k: int(v) for k, v in e.get("hold", {}).items()}
+        for k in hold:
+            if k not in cell.pins:
+                raise _err(path, cell.name, f"[[delay]] {rp}: hold names unknown pin {k}")
+        outs: list[OutputArc] = []
+        if tt in EDGE_TYPES:
+            if e.get("data") not in cell.pins:
+                raise _err(path, cell.name, f"[[delay]] {rp} {tt}: needs data = <pin>")
+            for o in outputs:
+                outs.append(OutputArc(o, tt, "non_unate", ("cell_rise", "cell_fall")))
+        elif tt == "combinational":
+            for o in outputs:
+                sense = _sense_under(cell, o, rp, hold, path)
+                outs.append(OutputArc(o, tt, sense, ("cell_rise", "cell_fall")))
+        elif tt in ASYNC_TYPES:
+            if rp not in async_pins:
+                raise _err(path, cell.name, f"[[delay]] {rp} {tt}: {rp} is not the clear or preset of the state")
+            kind, active = async_pins[rp]
+            if kind != tt:
+                raise _err(path, cell.name, f"[[delay]] {rp}: the state function makes it {kind}, not {tt}")
+            forced_iq = 0 if kind == "clear" else 1
+            for o in outputs:
+                f = cell.function_of(o)
+                forced = forced_iq if f == "IQ" else 1 - forced_iq if f == "IQN" else None
+                if forced is None:
+                    raise _err(path, cell.name, f"output {o} function {f!r} is not IQ/IQN")
+                o_type = "clear" if forced == 0 else "preset"
+                sense = "positive_unate" if forced == active else "negative_unate"
+                outs.append(OutputArc(o, o_type, sense, ("cell_fall",) if forced == 0 else ("cell_rise",)))
+            ld = e.get("load") or {}
+            if ld.get("clock") not in cell.pins or ld.get("data") not in cell.pins:
+                raise _err(path, cell.name, f"[[delay]] {rp} {tt}: needs load = {{ clock = ..., data = ... }}")
+        else:
+            raise _err(path, cell.name, f"[[delay]] timing_type {tt!r} is not supported")
+        arcs.append(DelayArc(cell.name, rp, tt, hold, e.get("data"), e.get("load"),
+                             e.get("when"), e.get("sdf_cond"), tuple(outs)))
+    return arcs
+
+
+def _sense_under(cell: Cell, output: str, pin: str, hold: dict, path: Path) -> str:
+    """Sense of a transparent/combinational arc from the function with ``hold``."""
+    if cell.kind == "latch":
+        return "positive_unate"       # data_in -> IQ while enabled
+    f = cell.function_of(output)
+    if cell.kind == "clock_gate":
+        return "positive_unate"       # CLK * int_GATE with int_GATE = 1
+    expr = boolean.parse(f)
+    env = {v: hold.get(v, cell.idle.get(v, 0)) for v in expr.variables() if v != pin}
+    lo, hi = expr.eval({**env, pin: 0}), expr.eval({**env, pin: 1})
+    if lo == hi:
+        raise _err(path, cell.name, f"{pin} does not control {output} with {env}")
+    return "positive_unate" if hi else "negative_unate"
+
+
+def _combinational_arcs(cell: Cell) -> list[DelayArc]:
+    arcs = []
+    for o in cell.outputs:
+        expr = boolean.parse(cell.function_of(o))
+        for pin in cell.inputs:
+            sens = boolean.sensitizations(expr, pin)
+            conditional = len(sens) > 1
+            for side, sense in sens:
+                arcs.append(DelayArc(
+                    cell.name, pin, "combinational", dict(side),
+                    when=boolean.when_text(side) if conditional else None,
+                    sdf_cond=boolean.sdf_cond_text(side) if conditional else None,
+                    outputs=(OutputArc(o, "combinational", sense, ("cell_rise", "cell_fall")),)))
+    return arcs
+
+
+def confirm_against_kit(cell: Cell, kit: Kit) -> None:
+    if cell.name not in kit.celllist():
+        raise CellError(f"cell {cell.name}: not in the kit's cell list {kit.celllist_file}")
+    sub = kit.subckt_pins().get(cell.name)
+    if sub is None:
+        raise CellError(f"cell {cell.name}: no .subckt in {kit.cell_netlist}")
+    if sub != cell.spice_pins + ["VDD", "VSS"]:
+        raise CellError(f"cell {cell.name}: pin order {cell.spice_pins + ['VDD', 'VSS']} in "
+                        f"{cell.source} does not match the kit's .subckt {sub}")
+
+
+@functools.lru_cache(maxsize=None)
+def _all_descriptions(directory: Path) -> dict[str, Cell]:
+    out = {}
+    for f in sorted(directory.glob("*.toml")):
+        c = _load_file(f)
+        out[c.name] = c
+    return out
+
+
+def load_cell(name: str, kit: Kit | None = None, directory: Path | None = None) -> Cell:
+    """The description of ``name``, confirmed against the kit."""
+    kit = kit or Kit.from_env()
+    directory = directory or cells_dir()
+    known = _all_descriptions(directory)
+    if name not in known:
+        hint = "" if name in kit.celllist() else " and the kit's cell list has no such cell"
+        raise CellError(f"cell {name}: no description in {directory}{hint}")
+    cell = known[name]
+    confirm_against_kit(cell, kit)
+    return cell
+
+
+def load_cells(names: list[str] | None = None, kit: Kit | None = None) -> list[Cell]:
+    kit = kit or Kit.from_env()
+    return [load_cell(n, kit) for n in (names or list(DEFAULT_CELLS))]

@@ -1,0 +1,45 @@
+"""``osprey-latch`` command line: one sub-command per module in ``commands/``."""
+from __future__ import annotations
+
+import argparse
+import importlib
+import sys
+
+# Each module defines NAME, HELP, add_arguments(parser) and run(args) -> int.
+COMMANDS = [
+    "osprey_latch.commands.characterise",
+    "osprey_latch.commands.foundation",
+    "osprey_latch.commands.compare",
+    # "osprey_latch.commands.step_study",
+]
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(prog="osprey-latch",
+                                     description="Characterise IHP SG13G2 state-holding cells into Liberty and SDF.")
+    sub = parser.add_subparsers(dest="command", required=True)
+    modules = {}
+    for path in COMMANDS:
+        mod = importlib.import_module(path)
+        p = sub.add_parser(mod.NAME, help=mod.HELP, description=mod.HELP)
+        mod.add_arguments(p)
+        modules[mod.NAME] = mod
+    args = parser.parse_args(argv)
+    try:
+        return int(modules[args.command].run(args) or 0)
+    except KeyboardInterrupt:
+        return 130
+    except Exception as e:  # a clear message, not a traceback, for known error kinds
+        from .cells import CellError
+        from .corners import CornerFileError
+        from .kit import KitError
+        from .spice import SpiceError
+        from .measure.delay import MeasureError
+        if isinstance(e, (CellError, CornerFileError, KitError, SpiceError, MeasureError, FileNotFoundError, ValueError)):
+            print(f"osprey-latch {args.command}: error: {e}", file=sys.stderr)
+            return 2
+        raise
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,137 @@
+"""Re-characterise a shipped corner and compare every table point with the
+kit's shipped table; write reports/shipped_<corner>.md and histograms."""
+from __future__ import annotations
+
+import os
+import tempfile
+import time
+from pathlib import Path
+
+from . import add_cells_corners, resolve
+
+NAME = "compare-shipped"
+HELP = "characterise a shipped corner and compare with the kit's shipped Liberty tables"
+
+BAR_MEDIAN_PCT = 25.0   # the mission's bar: median |error| per arc type
+
+
+def add_arguments(p):
+    add_cells_corners(p, corners_default="typ_1p20V_25C")
+    p.add_argument("--reports", default="reports", help="folder for the report and its PNGs")
+    p.add_argument("--bench-cell", default="sg13g2_sdfbbp_1",
+                   help="cell whose delay tables are re-run on a cold cache to measure speed ('' to skip)")
+
+
+def run(args) -> int:
+    from ..characterise import characterise
+    from ..compare.shipped import compare_cell, summarise
+    from ..results import load, result_path
+    from ..spice import RunStats, n_workers
+
+    kit, cs, cells, corners = resolve(args)
+    out = Path(args.reports)
+    out.mkdir(parents=True, exist_ok=True)
+    status = 0
+    for corner in corners:
+        shipped = kit.shipped_lib(corner.name)
+        if not shipped.is_file():
+            raise FileNotFoundError(f"{shipped}: corner {corner.name} has no shipped library to compare with")
+        stats = RunStats()
+        characterise(cells, [corner], kit, what=("delay", "capacitance"), stats=stats)
+        points, unmatched = [], []
+        for cell in cells:
+            res = load(result_path(corner.name, cell.name))
+            p, u = compare_cell(res, cell.kind, cell.spice_pins, shipped)
+            points += p
+            unmatched += u
+        bench = _bench(args.bench_cell, corner, kit) if args.bench_cell else None
+        rows = summarise(points)
+        md = _report(corner, cells, points, rows, unmatched, bench, out, n_workers())
+        path = out / f"shipped_{corner.name}.md"
+        from ..spice import atomic_write
+        atomic_write(path, md)
+        print(path)
+        if any(r["median_abs"] > BAR_MEDIAN_PCT for r in rows):
+            status = 1
+    return status
+
+
+def _bench(cell_name: str, corner, kit) -> dict:
+    """Delay tables of one cell at one corner on an empty cache: wall time and runs."""
+    from ..cells import load_cell
+    from ..measure.delay import characterise_arcs
+    from ..header import header_for
+    from ..spice import RunStats, n_workers
+    cell = load_cell(cell_name, kit)
+    st = RunStats()
+    old = os.environ.get("OSPREY_CACHE")
+    with tempfile.TemporaryDirectory(prefix="osprey-bench-") as tmp:
+        os.environ["OSPREY_CACHE"] = tmp
+        try:
+            t0 = time.perf_counter()
+            characterise_arcs(cell, cell.delay_arcs, header_for(kit), corner, kit, label="bench", stats=st)
+            wall = time.perf_counter() - t0
+        finally:
+            if old is None:
+                os.environ.pop("OSPREY_CACHE", None)
+            else:
+                os.environ["OSPREY_CACHE"] = old
+    return dict(cell=cell_name, wall=wall, runs=st.ran, cpu=st.cpu_seconds, workers=n_workers(),
+                arcs=sum(len(a.outputs) for a in cell.delay_arcs))
+
+
+def _hist(points, cat, path: Path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+    e = np.array([p.err_pct for p in points if p.category == cat])
+    fig, ax = plt.subplots(figsize=(4.2, 2.8), dpi=80)
+    ax.hist(e, bins=40, color="#4477aa")
+    ax.axvline(0, color="k", lw=0.8)
+    ax.set_xlabel("(measured - shipped) / shipped  [%]")
+    ax.set_ylabel("points")
+    ax.set_title(f"{cat} (n={len(e)})", fontsize=10)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def _report(corner, cells, points, rows, unmatched, bench, out: Path, workers: int) -> str:
+    import numpy as np
+    L = [f"# Re-characterised `{corner.name}` against the kit's shipped tables", "",
+         f"Made by `osprey-latch compare-shipped --corners {corner.name}`. Corner: {corner.describe()}.",
+         "Plain kit netlists (no wiring parasitics), linear input ramps whose 20-80 % time equals the",
+         "grid slew, thresholds and grids from the shipped header. Error = (measured - shipped) / shipped.", "",
+         "## Per arc type", "",
+         f"Mission bar: median |error| <= {BAR_MEDIAN_PCT:g} % on every arc type.", "",
+         "| arc type | points | median abs error % | p90 abs % | worst % | median signed % | bar |",
+         "|---|---:|---:|---:|---:|---:|---|"]
+    for r in rows:
+        ok = "pass" if r["median_abs"] <= BAR_MEDIAN_PCT else "**miss**"
+        L.append(f"| {r['category']} | {r['count']} | {r['median_abs']:.1f} | {r['p90_abs']:.1f} | "
+                 f"{r['worst']:+.1f} | {r['median_signed']:+.1f} | {ok} |")
+    L.append("")
+    for r in rows:
+        png = out / f"shipped_{corner.name}_{r['category'].replace('/', '_')}.png"
+        _hist(points, r["category"], png)
+        L.append(f"![{r['category']}]({png.name})")
+    L += ["", "## Per cell and arc type", "", "| cell | arc type | points | median abs % | worst % |", "|---|---|---:|---:|---:|"]
+    keys = sorted({(p.cell, p.category) for p in points})
+    for cell, cat in keys:
+        e = np.array([p.err_pct for p in points if p.cell == cell and p.category == cat])
+        w = e[np.argmax(np.abs(e))]
+        L.append(f"| {cell} | {cat} | {len(e)} | {np.median(np.abs(e)):.1f} | {w:+.1f} |")
+    by_match = {}
+    for p in points:
+        by_match[p.matched_by] = by_match.get(p.matched_by, 0) + 1
+    L += ["", "Matching: " + ", ".join(f"{v} points by {k}" for k, v in sorted(by_match.items())) +
+          " ('unconditional': a measured conditional arc compared with the shipped arc that has no `when`).", ""]
+    if unmatched:
+        L += ["Not compared (no shipped twin):", ""] + [f"- {u}" for u in unmatched] + [""]
+    if bench:
+        L += ["## Speed", "",
+              f"Delay and transition tables of `{bench['cell']}` ({bench['arcs']} output arcs x 49 points) at "
+              f"`{corner.name}` on an empty cache: **{bench['wall']:.1f} s wall** on {bench['workers']} worker "
+              f"processes, {bench['runs']} ngspice runs ({bench['cpu']:.0f} s of ngspice time). Target: <= 120 s.", ""]
+    return "\n".join(L) + "\n"

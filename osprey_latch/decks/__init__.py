@@ -1,0 +1,102 @@
+"""Render the ``*.sp.j2`` deck templates.
+
+Numbers are written rounded (times to 1 fs, as ``5800p``): an unrounded stop
+time such as ``22.121000000000002n`` once made a run crawl and fail.
+"""
+from __future__ import annotations
+
+import functools
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+
+from ..corners import Corner
+from ..kit import Kit
+
+RELTOL = 1e-4          # with TMAX = 100 ps: within 0.2 % of a 1 ps-step reference (reports/step_study.md)
+TMAX_S = 100e-12
+
+
+def fmt_time(seconds: float) -> str:
+    ps = round(seconds * 1e12, 3)
+    if ps == 0:
+        return "0"
+    s = f"{ps:.3f}".rstrip("0").rstrip(".")
+    return f"{s}p"
+
+
+def fmt_volt(v: float) -> str:
+    return f"{round(v, 9):.9g}"
+
+
+def fmt_cap(farad: float) -> str:
+    af = round(farad * 1e18, 3)   # attofarads, 1e-3 aF resolution
+    s = f"{af:.3f}".rstrip("0").rstrip(".")
+    return f"{s}a"
+
+
+def fmt_g(x: float) -> str:
+    return f"{x:g}"
+
+
+@functools.lru_cache(maxsize=None)
+def environment() -> jinja2.Environment:
+    env = jinja2.Environment(loader=jinja2.PackageLoader("osprey_latch", "decks"),
+                             undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
+                             trim_blocks=False, lstrip_blocks=False)
+    env.filters.update(t=fmt_time, v=fmt_volt, c=fmt_cap, g=fmt_g)
+    return env
+
+
+@dataclass
+class Source:
+    name: str
+    node: str
+    pwl: list[tuple[float, float]] | None = None
+    dc: float = 0.0
+
+
+@dataclass
+class Instance:
+    name: str
+    nodes: list[str]
+    subckt: str
+
+
+@dataclass
+class Cap:
+    name: str
+    node: str
+    farad: float
+
+
+@dataclass
+class Tran:
+    step: float
+    stop: float
+    max: float = TMAX_S
+
+
+@dataclass
+class Deck:
+    """Everything a transient deck holds; :meth:`render` gives the text."""
+    title: str
+    corner: Corner
+    kit: Kit
+    netlist: Path
+    sources: list[Source] = field(default_factory=list)
+    instances: list[Instance] = field(default_factory=list)
+    caps: list[Cap] = field(default_factory=list)
+    measures: list[dict] = field(default_factory=list)
+    tran: Tran | None = None
+    reltol: float = RELTOL
+
+    def render(self, template: str = "tran.sp.j2") -> str:
+        return environment().get_template(template).render(
+            title=self.title, corner=self.corner, kit=self.kit, netlist=self.netlist,
+            sources=self.sources, instances=self.instances, caps=self.caps,
+            measures=self.measures, tran=self.tran, reltol=self.reltol)
+
+    def measure_names(self) -> list[str]:
+        return [m["name"] for m in self.measures]

@@ -1,0 +1,199 @@
+"""Liberty header facts read from the kit's shipped libraries.
+
+Units, delay and slew thresholds, ``slew_derate_from_library`` and the
+``lu_table_template`` index grids are read with liberty-parser from the
+header of a shipped ``sg13g2_stdcell_*.lib`` (everything before its first
+``cell`` group).  No number here is typed into the code: every measurement
+uses these thresholds and grids.
+"""
+from __future__ import annotations
+
+import functools
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from .kit import Kit
+
+# Template names in the shipped headers, by what the project uses them for.
+DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
+CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
+MPW_TEMPLATE = "mpw_CONSTRAINT_4x4"
+REFERENCE_CORNER = "typ_1p20V_25C"
+
+_UNIT = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
+
+
+class HeaderError(ValueError):
+    pass
+
+
+def _unit_scale(text: str, what: str, path: Path) -> float:
+    m = re.fullmatch(r"\s*([0-9.]+)\s*([fpnumk]?)(s|F|f|V|A|W|ohm)?\s*", text.strip('"'))
+    if not m:
+        raise HeaderError(f"{path}: cannot read {what} {text!r}")
+    return float(m.group(1)) * _UNIT[m.group(2)]
+
+
+@dataclass(frozen=True)
+class Template:
+    name: str
+    variables: tuple[str, ...]
+    index: tuple[tuple[float, ...], ...]
+
+
+@dataclass(frozen=True)
+class HeaderFacts:
+    source: Path
+    time_unit: float            # seconds per Liberty time unit
+    cap_unit: float             # farads per Liberty capacitance unit
+    voltage_unit: float
+    current_unit: float
+    leakage_power_unit: float
+    pulling_resistance_unit: float
+    unit_text: dict             # the attribute texts as written (for the writer)
+    input_threshold_pct_rise: float
+    input_threshold_pct_fall: float
+    output_threshold_pct_rise: float
+    output_threshold_pct_fall: float
+    slew_lower_threshold_pct_rise: float
+    slew_upper_threshold_pct_rise: float
+    slew_lower_threshold_pct_fall: float
+    slew_upper_threshold_pct_fall: float
+    slew_derate_from_library: float
+    templates: dict = field(default_factory=dict)
+
+    # --- grids in Liberty units ---------------------------------------------
+    @property
+    def delay(self) -> Template:
+        return self.templates[DELAY_TEMPLATE]
+
+    @property
+    def constraint(self) -> Template:
+        return self.templates[CONSTRAINT_TEMPLATE]
+
+    @property
+    def mpw(self) -> Template:
+        return self.templates[MPW_TEMPLATE]
+
+    @property
+    def delay_slews(self) -> tuple[float, ...]:
+        return self.delay.index[0]
+
+    @property
+    def delay_loads(self) -> tuple[float, ...]:
+        return self.delay.index[1]
+
+    @property
+    def constraint_slews(self) -> tuple[float, ...]:
+        return self.constraint.index[0]
+
+    @property
+    def mpw_slews(self) -> tuple[float, ...]:
+        return self.mpw.index[0]
+
+    @property
+    def max_transition(self) -> float:
+        return max(self.delay_slews)
+
+    @property
+    def max_capacitance(self) -> float:
+        return max(self.delay_loads)
+
+    # --- conversions used by the decks -----------------------------------------
+    def ramp_time(self, slew: float) -> float:
+        """Full 0-100 % time (s) of a linear ramp whose thresholded slew, as the
+        library defines it, equals ``slew`` (Liberty time units).
+
+        The library's transition value times ``slew_derate_from_library`` is
+        the time between the slew thresholds; a linear ramp spends
+        (upper-lower)/100 of its full time between them.
+        """
+        span = (self.slew_upper_threshold_pct_rise - self.slew_lower_threshold_pct_rise) / 100.0
+        return slew * self.time_unit * self.slew_derate_from_library / span
+
+    def slew_from_threshold_time(self, seconds: float) -> float:
+        """Liberty transition value (time units) from a time measured between
+        the slew thresholds."""
+        return seconds / self.slew_derate_from_library / self.time_unit
+
+    def span_fraction(self, rise: bool = True) -> float:
+        if rise:
+            return (self.slew_upper_threshold_pct_rise - self.slew_lower_threshold_pct_rise) / 100.0
+        return (self.slew_upper_threshold_pct_fall - self.slew_lower_threshold_pct_fall) / 100.0
+
+
+def _header_text(path: Path) -> str:
+    text = path.read_text()
+    m = re.search(r"^\s*cell\s*\(", text, re.M)
+    if not m:
+        raise HeaderError(f"{path}: no cell group found; is this a Liberty library?")
+    return text[: m.start()] + "\n}\n"
+
+
+@functools.lru_cache(maxsize=None)
+def read_header(path: Path) -> HeaderFacts:
+    lib = parse_liberty(_header_text(path))
+
+    def attr(name: str):
+        v = lib[name]
+        if v is None:
+            raise HeaderError(f"{path}: header has no {name}")
+        return v
+
+    def num(name: str) -> float:
+        return float(attr(name))
+
+    cap = lib.get_attributes("capacitive_load_unit")
+    if not cap:
+        raise HeaderError(f"{path}: header has no capacitive_load_unit")
+    cap_val = cap[0]
+    cap_num, cap_unit_name = float(cap_val[0]), str(cap_val[1]).strip('"').lower()
+    cap_scale = cap_num * {"ff": 1e-15, "pf": 1e-12, "nf": 1e-9}[cap_unit_name]
+
+    templates = {}
+    for g in lib.get_groups("lu_table_template"):
+        name = str(g.args[0]).strip('"')
+        variables, index = [], []
+        for i in (1, 2, 3):
+            v = g[f"variable_{i}"]
+            if v is None:
+                break
+            variables.append(str(v))
+            idx = g.get_array(f"index_{i}")
+            index.append(tuple(float(x) for x in idx.flatten()))
+        templates[name] = Template(name, tuple(variables), tuple(index))
+    for need in (DELAY_TEMPLATE, CONSTRAINT_TEMPLATE, MPW_TEMPLATE):
+        if need not in templates:
+            raise HeaderError(f"{path}: header has no lu_table_template ({need})")
+
+    unit_text = {k: str(attr(k)).strip('"') for k in
+                 ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
+                  "pulling_resistance_unit")}
+    unit_text["capacitive_load_unit"] = (cap_num, cap_unit_name)
+    return HeaderFacts(
+        source=path,
+        time_unit=_unit_scale(unit_text["time_unit"], "time_unit", path),
+        cap_unit=cap_scale,
+        voltage_unit=_unit_scale(unit_text["voltage_unit"], "voltage_unit", path),
+        current_unit=_unit_scale(unit_text["current_unit"], "current_unit", path),
+        leakage_power_unit=_unit_scale(unit_text["leakage_power_unit"], "leakage_power_unit", path),
+        pulling_resistance_unit=_unit_scale(unit_text["pulling_resistance_unit"], "pulling_resistance_unit", path),
+        unit_text=unit_text,
+        input_threshold_pct_rise=num("input_threshold_pct_rise"),
+        input_threshold_pct_fall=num("input_threshold_pct_fall"),
+        output_threshold_pct_rise=num("output_threshold_pct_rise"),
+        output_threshold_pct_fall=num("output_threshold_pct_fall"),
+        slew_lower_threshold_pct_rise=num("slew_lower_threshold_pct_rise"),
+        slew_upper_threshold_pct_rise=num("slew_upper_threshold_pct_rise"),
+        slew_lower_threshold_pct_fall=num("slew_lower_threshold_pct_fall"),
+        slew_upper_threshold_pct_fall=num("slew_upper_threshold_pct_fall"),
+        slew_derate_from_library=num("slew_derate_from_library"),
+        templates=templates,
+    )
+
+
+def header_for(kit: Kit, corner_name: str = REFERENCE_CORNER) -> HeaderFacts:
+    return read_header(kit.shipped_lib(corner_name))

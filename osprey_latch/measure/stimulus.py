@@ -1,0 +1,126 @@
+"""Input waveforms and the deck around a cell under test.
+
+A :class:`Timeline` holds, per input pin, its level at t = 0 and the linear
+ramps that follow.  :func:`build_deck` turns a timeline, a list of loads and a
+list of measurements into a :class:`~osprey_latch.decks.Deck` with one cell
+instance per (load, measured output).
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from ..cells import Cell
+from ..corners import Corner
+from ..decks import Cap, Deck, Instance, Source, Tran
+from ..header import HeaderFacts
+from ..kit import Kit
+
+START = 100e-12          # first event not before this time (s)
+
+
+def node(pin: str) -> str:
+    return f"in_{pin.lower()}"
+
+
+def out_node(inst: int, pin: str) -> str:
+    return f"x{inst}_{pin.lower()}"
+
+
+@dataclass
+class Ramp:
+    t: float          # start of the ramp (s)
+    duration: float   # full 0-100 % time (s)
+    value: int        # logic value reached
+
+
+@dataclass
+class Timeline:
+    init: dict[str, int]
+    ramps: dict[str, list[Ramp]] = field(default_factory=dict)
+
+    def drive(self, pin: str, t: float, value: int, duration: float) -> float:
+        """Ramp ``pin`` to ``value`` starting at ``t``; returns the ramp's end."""
+        lst = self.ramps.setdefault(pin, [])
+        last = lst[-1] if lst else None
+        if last and t < last.t + last.duration:
+            raise ValueError(f"ramp on {pin} at {t} overlaps the previous one")
+        lst.append(Ramp(t, duration, value))
+        return t + duration
+
+    def level(self, pin: str, t: float) -> int:
+        v = self.init[pin]
+        for r in self.ramps.get(pin, []):
+            if r.t + r.duration <= t:
+                v = r.value
+        return v
+
+    def pwl(self, pin: str, vdd: float) -> list[tuple[float, float]] | None:
+        ramps = self.ramps.get(pin)
+        if not ramps:
+            return None
+        v0 = self.init[pin] * vdd
+        pts = [(0.0, v0)]
+        for r in ramps:
+            pts.append((r.t, v0))
+            v0 = r.value * vdd
+            pts.append((r.t + r.duration, v0))
+        return pts
+
+
+def input_threshold(h: HeaderFacts, vdd: float, rising: bool) -> float:
+    return vdd * (h.input_threshold_pct_rise if rising else h.input_threshold_pct_fall) / 100.0
+
+
+def output_threshold(h: HeaderFacts, vdd: float, rising: bool) -> float:
+    return vdd * (h.output_threshold_pct_rise if rising else h.output_threshold_pct_fall) / 100.0
+
+
+def slew_levels(h: HeaderFacts, vdd: float, rising: bool) -> tuple[float, float]:
+    if rising:
+        return (vdd * h.slew_lower_threshold_pct_rise / 100.0, vdd * h.slew_upper_threshold_pct_rise / 100.0)
+    return (vdd * h.slew_lower_threshold_pct_fall / 100.0, vdd * h.slew_upper_threshold_pct_fall / 100.0)
+
+
+def delay_measure(name, h, vdd, trig_pin, trig_rise, targ_node, targ_rise, td) -> dict:
+    return dict(kind="delay", name=name, trig=node(trig_pin), trig_val=input_threshold(h, vdd, trig_rise),
+                trig_dir="RISE" if trig_rise else "FALL", targ=targ_node,
+                targ_val=output_threshold(h, vdd, targ_rise), targ_dir="RISE" if targ_rise else "FALL", td=td)
+
+
+def slew_measure(name, h, vdd, targ_node, rise, td) -> dict:
+    lo, hi = slew_levels(h, vdd, rise)
+    a, b = (lo, hi) if rise else (hi, lo)
+    d = "RISE" if rise else "FALL"
+    return dict(kind="delay", name=name, trig=targ_node, trig_val=a, trig_dir=d, targ=targ_node,
+                targ_val=b, targ_dir=d, td=td)
+
+
+def find_measure(name, node_name, at) -> dict:
+    return dict(kind="find", name=name, node=node_name, at=at)
+
+
+@dataclass
+class DeckPlan:
+    """A timeline, the instances' output loads, and the measurements."""
+    timeline: Timeline
+    loads: list[dict[str, float]]            # per instance: output pin -> load (F)
+    measures: list[dict]
+    stop: float
+
+
+def build_deck(title: str, cell: Cell, corner: Corner, kit: Kit, plan: DeckPlan, netlist=None) -> Deck:
+    deck = Deck(title=title, corner=corner, kit=kit, netlist=netlist or kit.cell_netlist)
+    for pin in cell.inputs:
+        pwl = plan.timeline.pwl(pin, corner.vdd)
+        if pwl is None:
+            deck.sources.append(Source(f"{pin}", node(pin), dc=plan.timeline.init[pin] * corner.vdd))
+        else:
+            deck.sources.append(Source(f"{pin}", node(pin), pwl=pwl))
+    for i, loads in enumerate(plan.loads):
+        nodes = [node(p) if cell.pins[p].direction == "input" else out_node(i, p) for p in cell.spice_pins]
+        deck.instances.append(Instance(str(i), nodes, cell.name))
+        for p in cell.outputs:
+            deck.caps.append(Cap(f"{i}_{p.lower()}", out_node(i, p), loads[p]))
+    deck.measures = plan.measures
+    deck.tran = Tran(step=1e-12, stop=plan.stop)
+    return deck

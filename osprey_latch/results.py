@@ -1,0 +1,63 @@
+"""Measured tables of one cell at one corner, as JSON (Liberty units: ns, pF).
+
+``build/results/<corner>/<cell>.json``::
+
+    {"cell": ..., "corner": {...}, "grid": {"slews": [...], "loads": [...],
+     "constraint_slews": [...], "mpw_slews": [...]},
+     "delay": [{"key", "related_pin", "timing_type", "when", "sdf_cond", "hold",
+                "outputs": [{"output", "timing_type", "timing_sense",
+                             "tables": {"cell_rise": [[...]], "rise_transition": ...}}]}],
+     "capacitance": {pin: {"rise_capacitance", "fall_capacitance", "capacitance", ...}},
+     "constraints": [...], "mpw": [...], "runs": {...}}
+"""
+from __future__ import annotations
+
+import json
+from dataclasses import asdict
+from pathlib import Path
+
+import numpy as np
+
+from .corners import Corner
+from .spice import atomic_write, project_dir
+
+
+def results_dir() -> Path:
+    return project_dir() / "results"
+
+
+def result_path(corner: str, cell: str, base: Path | None = None) -> Path:
+    return (base or results_dir()) / corner / f"{cell}.json"
+
+
+def _plain(x):
+    if isinstance(x, np.ndarray):
+        return [_plain(v) for v in x.tolist()]
+    if isinstance(x, (list, tuple)):
+        return [_plain(v) for v in x]
+    if isinstance(x, dict):
+        return {str(k): _plain(v) for k, v in x.items()}
+    if isinstance(x, (np.floating,)):
+        return float(x)
+    if isinstance(x, float) and x != x:
+        raise ValueError("NaN in a result table: a point was not measured")
+    return x
+
+
+def corner_dict(c: Corner) -> dict:
+    d = asdict(c)
+    d["extrapolated"] = c.extrapolated
+    return d
+
+
+def save(data: dict, path: Path) -> None:
+    atomic_write(path, json.dumps(_plain(data), indent=1))
+
+
+def load(path: Path) -> dict:
+    try:
+        return json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise FileNotFoundError(f"{path}: no measured results (run `osprey-latch characterise` first)") from None
+    except json.JSONDecodeError as e:
+        raise ValueError(f"{path}: not a results file: {e}") from None

@@ -1,0 +1,315 @@
+"""Run ngspice decks: one temporary folder per job, a content cache, a joblib pool.
+
+The cache key of a job is the sha256 of
+
+* the rendered deck text,
+* the content of every model file the deck pulls in (``cornerMOSlv.lib`` and
+  the files it includes, the OSDI binaries, the kit's ``.spiceinit``, the cell
+  netlist and any extra netlist the job names), and
+* the output of ``ngspice --version``.
+
+Change any of these and the job runs again; nothing else makes it run again.
+A failed run (non-zero exit, a failed ``.meas``, a transient that did not
+converge, a missing measurement) raises :class:`SpiceError` naming the deck
+(kept under ``build/failed/``) and ngspice's message; it is never cached.
+"""
+from __future__ import annotations
+
+import functools
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .kit import PDK_NAME, Kit
+
+SPICE_TIMEOUT_S = 900  # a single deck; the longest measured run is well under a minute
+
+
+class SpiceError(RuntimeError):
+    def __init__(self, deck: Path, reason: str, name: str = ""):
+        self.deck = Path(deck)
+        self.reason = reason
+        self.name = name
+        super().__init__(f"ngspice run {name or ''} failed: {reason}\n  deck: {deck}")
+
+    def __reduce__(self):  # survives the trip back from a joblib worker
+        return (SpiceError, (self.deck, self.reason, self.name))
+
+
+@dataclass
+class Job:
+    """One ngspice run: a rendered deck and the ``.meas`` names it must print."""
+    name: str
+    deck: str
+    expect: tuple[str, ...] = ()
+    netlists: tuple[Path, ...] = ()     # extra netlists the deck includes (beyond the kit's)
+    allow_failed: tuple[str, ...] = ()  # measurements allowed to fail (reported as None)
+
+
+def project_dir() -> Path:
+    env = os.environ.get("OSPREY_BUILD")
+    return Path(env) if env else Path.cwd() / "build"
+
+
+def cache_dir() -> Path:
+    env = os.environ.get("OSPREY_CACHE")
+    return Path(env) if env else project_dir() / "cache" / "spice"
+
+
+@functools.lru_cache(maxsize=None)
+def ngspice_version() -> str:
+    """The text ``ngspice --version`` prints (part of every cache key)."""
+    out = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, timeout=60)
+    return out.stdout.strip()
+
+
+def n_workers() -> int:
+    env = os.environ.get("OSPREY_JOBS")
+    if env:
+        return max(1, int(env))
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:  # pragma: no cover
+        return os.cpu_count() or 1
+
+
+def cache_key(job: Job, model_fingerprint: str, version: str) -> str:
+    h = hashlib.sha256()
+    h.update(job.deck.encode())
+    h.update(b"\0models\0" + model_fingerprint.encode())
+    h.update(b"\0ngspice\0" + version.encode())
+    return h.hexdigest()
+
+
+def _cache_path(key: str) -> Path:
+    return cache_dir() / key[:2] / f"{key}.json"
+
+
+def cache_get(key: str) -> dict | None:
+    p = _cache_path(key)
+    if not p.is_file():
+        return None
+    try:
+        return json.loads(p.read_text())
+    except (OSError, json.JSONDecodeError):
+        return None
+
+
+def atomic_write(path: Path, text: str) -> None:
+    """Write to a temporary file beside ``path`` and rename it over ``path``."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
+    try:
+        with os.fdopen(fd, "w") as f:
+            f.write(text)
+        os.replace(tmp, path)
+    except BaseException:
+        try:
+            os.unlink(tmp)
+        except OSError:
+            pass
+        raise
+
+
+def _spiceinit_text(kit: Kit) -> str:
+    return kit.spiceinit.read_text() + "\n* osprey-latch: one thread per run (two spinning threads livelock)\nset num_threads=1\n"
+
+
+_MEAS = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+_FAIL_PATTERNS = (
+    ("unknown subckt", "unknown subcircuit"),
+    ("Timestep too small", "transient did not converge (timestep too small)"),
+    ("simulation(s) aborted", "simulation aborted"),
+    ("Simulation interrupted", "simulation interrupted"),
+    ("singular matrix", "singular matrix"),
+    ("iteration limit reached", "operating point did not converge"),
+)
+
+
+def parse_measures(text: str) -> dict[str, float]:
+    out: dict[str, float] = {}
+    in_meas = False
+    for line in text.splitlines():
+        if "Measurements for" in line:
+            in_meas = True
+            continue
+        if in_meas:
+            m = _MEAS.match(line)
+            if m:
+                out[m.group(1).lower()] = float(m.group(2))
+    return out
+
+
+def run_deck(job: Job, kit: Kit, keep_dir: Path | None = None) -> dict:
+    """Run one deck in a fresh temporary folder.  Returns ``{"measures": ..., "elapsed": ...}``."""
+    with tempfile.TemporaryDirectory(prefix="osprey-") as tmp:
+        tmp = Path(tmp)
+        deck = tmp / "deck.sp"
+        deck.write_text(job.deck)
+        (tmp / ".spiceinit").write_text(_spiceinit_text(kit))
+        env = dict(os.environ, PDK_ROOT=str(kit.pdk_root), PDK=PDK_NAME, OMP_NUM_THREADS="1")
+        t0 = time.perf_counter()
+        try:
+            proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp, env=env,
+                                  capture_output=True, text=True, timeout=SPICE_TIMEOUT_S)
+            text, rc = proc.stdout + proc.stderr, proc.returncode
+        except subprocess.TimeoutExpired as e:
+            text = (e.stdout or b"").decode(errors="replace") if isinstance(e.stdout, bytes) else (e.stdout or "")
+            text += f"\n[osprey-latch] no result after {SPICE_TIMEOUT_S} s"
+            rc = -1
+        elapsed = time.perf_counter() - t0
+        reason = _failure(text, rc, job)
+        if reason:
+            kept = _keep_failed(job, text, keep_dir)
+            raise SpiceError(kept, reason, job.name)
+        meas = parse_measures(text)
+        for name in job.allow_failed:
+            meas.setdefault(name.lower(), None)
+        return {"measures": meas, "elapsed": elapsed}
+
+
+def _failure(text: str, rc: int, job: Job) -> str | None:
+    allowed = {a.lower() for a in job.allow_failed}
+    errors = [l.strip() for l in text.splitlines() if l.strip().lower().startswith("error")]
+    for pat, why in _FAIL_PATTERNS:
+        if pat.lower() in text.lower():
+            line = next((l for l in text.splitlines() if pat.lower() in l.lower()), pat)
+            more = [e for e in errors if e != line.strip()][:3]
+            return f"{why}: {line.strip()}" + (f" [ngspice: {'; '.join(more)}]" if more else "")
+    failed = []
+    for line in text.splitlines():
+        m = re.match(r"\s*\.meas\w*\s+\w+\s+(\w+)\s.*failed!", line, re.I)
+        if m and m.group(1).lower() not in allowed:
+            failed.append(line.strip())
+    if failed:
+        return "measurement failed: " + "; ".join(failed[:3]) + (" ..." if len(failed) > 3 else "")
+    if rc != 0:
+        return f"ngspice exited with {rc}: " + ("; ".join(errors[:3]) or text.strip()[-300:])
+    meas = parse_measures(text)
+    missing = [e for e in job.expect if e.lower() not in meas and e.lower() not in allowed]
+    if missing:
+        return f"measurement(s) not printed: {', '.join(missing[:5])}"
+    return None
+
+
+def _keep_failed(job: Job, text: str, keep_dir: Path | None) -> Path:
+    base = keep_dir or (project_dir() / "failed")
+    key = hashlib.sha256(job.deck.encode()).hexdigest()[:10]
+    safe = re.sub(r"[^A-Za-z0-9_.-]+", "_", job.name)[:80] or "deck"
+    d = base / f"{safe}-{key}"
+    d.mkdir(parents=True, exist_ok=True)
+    (d / "deck.sp").write_text(job.deck)
+    (d / "ngspice.out").write_text(text)
+    return d / "deck.sp"
+
+
+def _worker(job: Job, kit: Kit, key: str):
+    try:
+        res = run_deck(job, kit)
+    except SpiceError as e:
+        return ("error", e.deck, e.reason, e.name)
+    atomic_write(_cache_path(key), json.dumps({"name": job.name, **res}))
+    return ("ok", res)
+
+
+@dataclass
+class RunStats:
+    total: int = 0
+    cached: int = 0
+    ran: int = 0
+    cpu_seconds: float = 0.0
+    wall_seconds: float = 0.0
+
+
+class Progress:
+    def __init__(self, label: str, total: int, stream=None, every: float = 2.0):
+        self.label, self.total, self.stream = label, total, stream or sys.stderr
+        self.every, self.t0, self.last = every, time.perf_counter(), 0.0
+
+    def update(self, done: int, cached: int, force: bool = False):
+        now = time.perf_counter()
+        if force or now - self.last >= self.every:
+            self.last = now
+            print(f"[{self.label}] {done}/{self.total} runs done, {cached} cache hits, "
+                  f"{now - self.t0:6.1f} s elapsed", file=self.stream, flush=True)
+
+
+def run_jobs(jobs: list[Job], kit: Kit | None = None, n_jobs: int | None = None,
+             label: str = "spice", quiet: bool = False, stats: RunStats | None = None) -> list[dict]:
+    """Run ``jobs`` (cache first, then a joblib pool for the misses).
+
+    Returns, in order, one ``{"measures": {...}, "elapsed": s, "cached": bool}`` per job.
+    Raises :class:`SpiceError` (the first one; all failures are listed) after
+    every other job has finished, so successful work is cached.
+    """
+    from joblib import Parallel, delayed
+
+    kit = kit or Kit.from_env()
+    version = ngspice_version()
+    fingerprints: dict[tuple, str] = {}
+    keys = []
+    for j in jobs:
+        fp = fingerprints.get(j.netlists)
+        if fp is None:
+            fp = fingerprints[j.netlists] = kit.model_fingerprint(j.netlists)
+        keys.append(cache_key(j, fp, version))
+
+    t0 = time.perf_counter()
+    results: list[dict | None] = [None] * len(jobs)
+    todo = []
+    for i, (j, k) in enumerate(zip(jobs, keys)):
+        hit = cache_get(k)
+        if hit is not None:
+            results[i] = {**hit, "cached": True}
+        else:
+            todo.append(i)
+    cached = len(jobs) - len(todo)
+    prog = Progress(label, len(jobs)) if not quiet else None
+    errors = []
+    done = cached
+    if todo:
+        n = min(n_jobs or n_workers(), len(todo))
+        par = Parallel(n_jobs=n, backend="loky", return_as="generator_unordered") if n > 1 else None
+        if par is None:
+            gen = ((i, _worker(jobs[i], kit, keys[i])) for i in todo)
+        else:
+            gen = par(delayed(_indexed)(i, jobs[i], kit, keys[i]) for i in todo)
+        for i, res in gen:
+            done += 1
+            if res[0] == "ok":
+                results[i] = {**res[1], "cached": False}
+            else:
+                errors.append(SpiceError(res[1], res[2], res[3]))
+            if prog:
+                prog.update(done, cached)
+    if prog:
+        prog.update(done, cached, force=True)
+    if stats is not None:
+        stats.total += len(jobs)
+        stats.cached += cached
+        stats.ran += len(todo)
+        stats.cpu_seconds += sum(r["elapsed"] for r in results if r and not r["cached"])
+        stats.wall_seconds += time.perf_counter() - t0
+    if errors:
+        if len(errors) > 1:
+            more = "\n".join(f"  also: {e.name}: {e.reason} ({e.deck})" for e in errors[1:6])
+            errors[0].args = (errors[0].args[0] + f"\n{len(errors) - 1} more failed run(s):\n{more}",)
+        raise errors[0]
+    return results  # type: ignore[return-value]
+
+
+def _indexed(i, job, kit, key):
+    return i, _worker(job, kit, key)
+
+
+def run_one(job: Job, kit: Kit | None = None) -> dict[str, float]:
+    """Run a single job through the cache; return its measurements."""
+    return run_jobs([job], kit, n_jobs=1, quiet=True)[0]["measures"]

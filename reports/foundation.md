@@ -1,0 +1,78 @@
+# Foundation
+
+Made by `osprey-latch foundation-report`.
+
+## Kit and simulator
+
+- kit: `/opt/pdk/ihp-sg13g2`; corner library `cornerMOSlv.lib`, cell netlist `sg13g2_stdcell.spice`
+- ngspice: `** ngspice-45 : Circuit level simulation program`
+- files in every cache key (12): `cornerMOSlv.lib`, `sg13g2_moslv_mod_mismatch.lib`, `sg13g2_moslv_parm.lib`, `sg13g2_moslv_mismatch.lib`, `sg13g2_moslv_mod.lib`, `sg13g2_moslv_stat.lib`, `psp103.osdi`, `psp103_nqs.osdi`, `r3_cmc.osdi`, `mosvar.osdi`, `.spiceinit`, `sg13g2_stdcell.spice`
+- worker processes: 4 (each ngspice run single-threaded: `set num_threads=1`)
+
+## Corners
+
+From `/work/main/osprey_latch/corners.toml`; default set: ff_0p99V_25C, tt_0p90V_25C, ss_0p81V_m40C.
+
+| corner | process | VDD (V) | T (C) | role | flag |
+|---|---|---:|---:|---|---|
+| typ_1p20V_25C | mos_tt | 1.2 | 25 | typ |  |
+| typ_1p50V_25C | mos_tt | 1.5 | 25 | typ |  |
+| fast_1p32V_m40C | mos_ff | 1.32 | -40 | fast |  |
+| fast_1p65V_m40C | mos_ff | 1.65 | -40 | fast |  |
+| slow_1p08V_125C | mos_ss | 1.08 | 125 | slow |  |
+| slow_1p35V_125C | mos_ss | 1.35 | 125 | slow |  |
+| ff_0p99V_25C | mos_ff | 0.99 | 25 | fast |  |
+| tt_0p90V_25C | mos_tt | 0.9 | 25 | typ |  |
+| ss_0p81V_m40C | mos_ss | 0.81 | -40 | slow |  |
+
+## Liberty header facts
+
+Read with liberty-parser from `/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib`.
+
+- units: time 1ns, capacitance 1 pf, voltage 1V, current 1uA
+- delay thresholds: input 50/50 %, output 50/50 % (rise/fall)
+- slew thresholds: 20-80 % rise, 20-80 % fall; slew_derate_from_library 1
+- `CONSTRAINT_4x4`: constrained_pin_transition = [0.0186, 0.51636, 1.263, 2.5074]; related_pin_transition = [0.0186, 0.51636, 1.263, 2.5074]
+- `TIMING_DELAY_7x7ds1`: input_net_transition = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]; total_output_net_capacitance = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- `mpw_CONSTRAINT_4x4`: constrained_pin_transition = [0.0186, 0.51636, 1.263, 2.5074]
+
+## Cells
+
+Each description confirmed against `sg13g2_stdcell.celllist` and the `.subckt` pin order.
+
+| cell | kind | pins (.subckt order) | delay arcs |
+|---|---|---|---:|
+| sg13g2_lgcp_1 (target) | clock_gate | GCLK CLK GATE | 1 |
+| sg13g2_slgcp_1 (target) | clock_gate | GCLK CLK GATE SCE | 1 |
+| sg13g2_dlhq_1 (target) | latch | Q D GATE | 2 |
+| sg13g2_dllrq_1 (target) | latch | Q D GATE_N RESET_B | 3 |
+| sg13g2_sdfrbp_1 (target) | ff | Q Q_N CLK D RESET_B SCD SCE | 6 |
+| sg13g2_sdfbbp_1 (target) | ff | Q Q_N CLK D RESET_B SCD SCE SET_B | 8 |
+| sg13g2_dfrbp_2 (target) | ff | Q Q_N CLK D RESET_B | 4 |
+| sg13g2_inv_1 | combinational | Y A | 1 |
+| sg13g2_buf_1 | combinational | X A | 1 |
+| sg13g2_nand2_1 | combinational | Y A B | 2 |
+| sg13g2_nor2_1 | combinational | Y A B | 2 |
+| sg13g2_and2_1 | combinational | X A B | 2 |
+| sg13g2_or2_1 | combinational | X A B | 2 |
+| sg13g2_xor2_1 | combinational | X A B | 4 |
+| sg13g2_xnor2_1 | combinational | Y A B | 4 |
+| sg13g2_a21oi_1 | combinational | Y A1 A2 B1 | 5 |
+| sg13g2_o21ai_1 | combinational | Y A1 A2 B1 | 5 |
+
+## Run machinery (measured now, on an empty private cache)
+
+- one flop deck alone: 0.54 s; 4 such decks side by side on 4 workers: 0.86 s (no livelock: ratio 1.58)
+- the same 4 decks again: 4/4 cache hits, 0.01 s
+
+Input ramps: 20-80 % time measured by ngspice on the input node vs the grid slew:
+
+| grid slew (ns) | measured (ns) | error % |
+|---:|---:|---:|
+| 0.0186 | 0.0186 | +0.000 |
+| 0.0966 | 0.0966 | -0.000 |
+| 0.174 | 0.174 | +0.000 |
+| 0.3294 | 0.3294 | +0.000 |
+| 0.6408 | 0.6408 | -0.000 |
+| 1.263 | 1.263 | +0.000 |
+| 2.5074 | 2.5074 | -0.000 |
