@@ -8,7 +8,18 @@
                 "outputs": [{"output", "timing_type", "timing_sense",
                              "tables": {"cell_rise": [[...]], "rise_transition": ...}}]}],
      "capacitance": {pin: {"rise_capacitance", "fall_capacitance", "capacitance", ...}},
-     "constraints": [...], "mpw": [...], "runs": {...}}
+     "constraints": [{"pin", "related_pin", "timing_type", "when", "sdf_cond",
+                      "rise_constraint": [[4x4]] | null, "fall_constraint": [[4x4]] | null}],
+     "mpw": [{"pin", "related_pin", "timing_type": "min_pulse_width",
+              "rise_constraint": [4] | null, "fall_constraint": [4] | null}],
+     "runs": {...}}
+
+Constraint tables follow the shipped ``CONSTRAINT_4x4`` template: rows
+(index_1) are the constrained pin's transition, columns (index_2) the related
+pin's transition.  ``rise_constraint`` is for the constrained pin rising.
+For ``min_pulse_width``, ``rise_constraint`` is the shortest high pulse and
+``fall_constraint`` the shortest low pulse, indexed by the pin's transition
+(``mpw_CONSTRAINT_4x4``).
 """
 from __future__ import annotations
 
