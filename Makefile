@@ -10,7 +10,7 @@ OSPREY  := $(BIN)/osprey-latch
 BUILD   ?= build
 export OSPREY_BUILD := $(abspath $(BUILD))
 
-.PHONY: all venv test characterise reports clean
+.PHONY: all venv test characterise reports clean lib libs lib-check
 
 all: venv characterise
 
@@ -36,3 +36,43 @@ reports: venv
 
 clean:
 	rm -rf $(BUILD)
+
+# --- Liberty (issue 5) -------------------------------------------------------
+#   make lib CORNER=tt_0p90V_25C   fragments build/lib/<corner>/<cell>.lib, merged
+#                                  into build/lib/osprey_latch_<corner>.lib
+#   make libs                      `make lib` for every corner in LIB_CORNERS
+#   make lib-check                 OpenSTA / Yosys / round-trip checks -> reports/liberty.md
+# A fragment depends on its results JSON and on the writer (code + templates);
+# a results JSON on its cell description, and is made by `characterise` for
+# that one cell (ngspice runs are cached, so unchanged decks are not re-run).
+# OSPREY may name another runner, e.g.
+#   make lib OSPREY="env PYTHONPATH=$$PWD /tmp/v/bin/python -m osprey_latch.cli" OSPREY_DEP=
+CORNER      ?= tt_0p90V_25C
+LIB_CORNERS ?= ff_0p99V_25C tt_0p90V_25C ss_0p81V_m40C
+LIB_CELLS   ?= $(sort $(basename $(notdir $(wildcard osprey_latch/cells/*.toml))))
+OSPREY_DEP  ?= $(VENV)/.installed
+comma := ,
+WHAT        ?= delay$(comma)capacitance$(if $(wildcard osprey_latch/measure/constraint.py),$(comma)constraints)
+LIB_SRC     := $(wildcard osprey_latch/liberty/*.py osprey_latch/liberty/templates/*.j2) \
+               osprey_latch/header.py osprey_latch/cells.py osprey_latch/commands/liberty.py
+RESULTS_DIR := $(BUILD)/results/$(CORNER)
+FRAG_DIR    := $(BUILD)/lib/$(CORNER)
+FRAGMENTS   := $(foreach c,$(LIB_CELLS),$(FRAG_DIR)/$(c).lib)
+LIBRARY     := $(BUILD)/lib/osprey_latch_$(CORNER).lib
+
+lib: $(LIBRARY)
+
+$(LIBRARY): $(FRAGMENTS) | $(OSPREY_DEP)
+	$(OSPREY) liberty merge --out $@ $(FRAGMENTS)
+
+$(FRAG_DIR)/%.lib: $(RESULTS_DIR)/%.json $(LIB_SRC) | $(OSPREY_DEP)
+	$(OSPREY) liberty fragment --cell $* --corner $(CORNER) --results $< --out $@
+
+$(RESULTS_DIR)/%.json: osprey_latch/cells/%.toml | $(OSPREY_DEP)
+	$(OSPREY) characterise --cells $* --corners $(CORNER) --what $(WHAT)
+
+libs:
+	for c in $(LIB_CORNERS); do $(MAKE) lib CORNER=$$c || exit 1; done
+
+lib-check: libs
+	$(OSPREY) liberty check --corners $(subst $(eval) ,$(comma),$(strip $(LIB_CORNERS)))
