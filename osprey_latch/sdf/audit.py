@@ -1,0 +1,230 @@
+"""Audit an SDF against the Liberty arcs of every instance in its netlist, and
+prove its timing-check values from the Liberty tables.
+
+* :func:`audit_counts` -- every IOPATH and check the Liberty implies for each
+  instance (:mod:`.libview`) against what the SDF holds, per cell type and
+  kind; exact keys (edge, COND text, ports) must match, so an edge or COND
+  that OpenSTA would drop silently shows up here as missing + extra.
+* :func:`prove_checks` -- each SETUPHOLD/RECREM/WIDTH (and lone SETUP/HOLD/
+  RECOVERY/REMOVAL) value, at each triplet position, equals that corner's
+  Liberty table interpolated here (numpy, not OpenSTA) at the instance's own
+  slews, to the SDF's resolution.  The slews are OpenSTA's pin slews at that
+  corner: the constrained pin's at the triplet position's analysis (fast: min,
+  typ/slow: max) and the reference pin's at the other analysis (OpenSTA's
+  check convention: setup pairs the slowest data with the fastest clock); a
+  WIDTH table is read at the slew of the edge that ends the pulse.  Icarus ignores timing
+  checks, so this parse is the only proof they carry.
+"""
+from __future__ import annotations
+
+from collections import Counter
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..corners import ROLES
+from .libview import ArcKey, CheckKey, LibView, interpolate
+from .netlist import read_netlist
+from .parse import SdfFile
+
+REQUIRED_HEADER = ("SDFVERSION", "DESIGN", "DATE", "VENDOR", "PROGRAM", "VERSION", "DIVIDER", "VOLTAGE",
+                   "PROCESS", "TEMPERATURE", "TIMESCALE")
+KINDS = ("IOPATH", "SETUPHOLD", "RECREM", "WIDTH", "SETUP", "HOLD", "RECOVERY", "REMOVAL")
+
+
+@dataclass
+class AuditRow:
+    celltype: str
+    kind: str
+    instances: int
+    expected: int
+    found: int
+
+
+@dataclass
+class CountAudit:
+    rows: list
+    missing: list = field(default_factory=list)
+    extra: list = field(default_factory=list)
+    problems: list = field(default_factory=list)
+    skipped: dict = field(default_factory=dict)     # celltype -> Liberty checks with no SDF construct
+
+    @property
+    def ok(self) -> bool:
+        return (not self.missing and not self.extra and not self.problems
+                and all(r.expected == r.found for r in self.rows))
+
+    def totals(self) -> dict:
+        out = {}
+        for r in self.rows:
+            e, f = out.get(r.kind, (0, 0))
+            out[r.kind] = (e + r.expected, f + r.found)
+        return out
+
+
+def _iopath_key(p) -> ArcKey:
+    return ArcKey(p.src.name, p.src.edge, p.dst, p.cond)
+
+
+def _check_key(c) -> CheckKey:
+    if c.kind in ("WIDTH", "PERIOD"):
+        p = c.ports[0]
+        return CheckKey(c.kind, p.name, p.edge, None, None, p.cond, None)
+    d, r = c.ports
+    return CheckKey(c.kind, d.name, d.edge, r.name, r.edge, d.cond, r.cond)
+
+
+def _complete(t) -> bool:
+    return t is not None and None not in (t.min, t.typ, t.max)
+
+
+def audit_counts(sdf: SdfFile, netlist: Path, lib: LibView, top: str | None = None) -> CountAudit:
+    mod = read_netlist(netlist).top(top)
+    entries = sdf.by_instance()
+    expected: dict = {}      # (celltype, kind) -> Counter of (inst, key)
+    found: dict = {}
+    ninst = Counter()
+    res = CountAudit([])
+    for k in REQUIRED_HEADER:
+        if k not in sdf.header:
+            res.problems.append(f"header has no {k}")
+    if sdf.header.get("SDFVERSION") not in (None, "3.0"):
+        res.problems.append(f"SDFVERSION is {sdf.header.get('SDFVERSION')!r}, not \"3.0\"")
+    if sdf.header.get("DESIGN") not in (None, mod.name):
+        res.problems.append(f"DESIGN {sdf.header.get('DESIGN')!r} is not the netlist top {mod.name!r}")
+    for name in ("VOLTAGE", "TEMPERATURE"):
+        t = sdf.header.get(name)
+        if name in sdf.header and not _complete(t):
+            res.problems.append(f"{name} is not a full min:typ:max triplet")
+    names = set()
+    for inst in mod.instances:
+        names.add(inst.name)
+        cell = lib.cell(inst.cell)
+        ninst[inst.cell] += 1
+        if cell.skipped:
+            res.skipped[inst.cell] = cell.skipped
+        for a in cell.arcs:
+            expected.setdefault((inst.cell, "IOPATH"), Counter())[(inst.name, a.key)] += 1
+        for c in cell.checks:
+            expected.setdefault((inst.cell, c.key.kind), Counter())[(inst.name, c.key)] += 1
+        e = entries.get(inst.name)
+        if e is None:
+            if cell.arcs or cell.checks:
+                res.problems.append(f"instance {inst.name} ({inst.cell}) has no CELL entry")
+            continue
+        if e.celltype != inst.cell:
+            res.problems.append(f"line {e.line}: instance {inst.name} is a {inst.cell} in the netlist but "
+                                f"CELLTYPE {e.celltype!r} in the SDF")
+        arcs = {a.key: a for a in cell.arcs}
+        for p in e.iopaths:
+            k = _iopath_key(p)
+            found.setdefault((inst.cell, "IOPATH"), Counter())[(inst.name, k)] += 1
+            a = arcs.get(k)
+            if a is None:
+                continue
+            rise, fall = p.rise_fall() if len(p.values) != 2 else (p.values[0], p.values[1])
+            if (a.rise is not None) != _complete(rise) or (a.fall is not None) != _complete(fall):
+                res.problems.append(
+                    f"line {p.line}: {inst.name} {k.label()}: rise/fall values "
+                    f"({'rise' if _complete(rise) else 'no rise'}, {'fall' if _complete(fall) else 'no fall'}) "
+                    f"do not follow the Liberty tables "
+                    f"({'cell_rise' if a.rise else 'no cell_rise'}, {'cell_fall' if a.fall else 'no cell_fall'})")
+        for c in e.checks:
+            k = _check_key(c)
+            found.setdefault((inst.cell, c.kind), Counter())[(inst.name, k)] += 1
+            if not all(_complete(t) for t in c.values):
+                res.problems.append(f"line {c.line}: {inst.name} {k.label()}: a value is not a full triplet")
+        if e.interconnects:
+            res.problems.append(f"line {e.line}: INTERCONNECT inside instance {inst.name}")
+    for name, e in entries.items():
+        if name and name not in names:
+            res.extra.append(f"line {e.line}: CELL for instance {name!r} ({e.celltype}), not in the netlist")
+    for key in sorted(set(expected) | set(found)):
+        ex, fo = expected.get(key, Counter()), found.get(key, Counter())
+        res.rows.append(AuditRow(key[0], key[1], ninst[key[0]], sum(ex.values()), sum(fo.values())))
+        for (inst, k), n in (ex - fo).items():
+            res.missing.append(f"{inst} ({key[0]}): {k.label()}" + (f" x{n}" if n > 1 else ""))
+        for (inst, k), n in (fo - ex).items():
+            res.extra.append(f"{inst} ({key[0]}): {k.label()}" + (f" x{n}" if n > 1 else ""))
+    res.rows.sort(key=lambda r: (r.celltype, KINDS.index(r.kind) if r.kind in KINDS else 99))
+    return res
+
+
+# ------------------------------------------------------------------ check values
+CHECK_FAMILIES = {"SETUPHOLD": ("setup", "hold"), "RECREM": ("recovery", "removal"), "SETUP": ("setup",),
+                  "HOLD": ("hold",), "RECOVERY": ("recovery",), "REMOVAL": ("removal",), "WIDTH": ("width",)}
+
+
+OPPOSITE = {"min": "max", "max": "min", "posedge": "negedge", "negedge": "posedge"}
+
+
+@dataclass
+class CheckProof:
+    instance: str
+    check: str               # label
+    family: str              # setup / hold / recovery / removal / width
+    role: str                # fast / typ / slow
+    sdf_value: float         # in SDF time units
+    liberty_value: float     # in SDF time units
+    slews: tuple             # (constrained, related) in Liberty time units
+    tolerance: float
+
+    @property
+    def ok(self) -> bool:
+        return abs(self.sdf_value - self.liberty_value) <= self.tolerance
+
+
+def _slew(slews: dict, pin: str, edge: str | None, analysis: str, where: str) -> float:
+    if pin not in slews:
+        raise ValueError(f"{where}: OpenSTA gave no slew for pin {pin}")
+    rise, fall = slews[pin][analysis]
+    if edge == "posedge":
+        return rise
+    if edge == "negedge":
+        return fall
+    raise ValueError(f"{where}: a check port without an edge cannot pick a slew")
+
+
+def prove_checks(sdf: SdfFile, netlist: Path, views: dict, slews: dict, analysis: dict,
+                 top: str | None = None, divider: str = "/") -> list:
+    """``views``/``slews``/``analysis``: per role (fast/typ/slow) the LibView,
+    the OpenSTA pin slews (:func:`.opensta.read_slews`) and ``min``/``max``."""
+    mod = read_netlist(netlist).top(top)
+    entries = sdf.by_instance()
+    units = {r: views[r].time_unit for r in ROLES}
+    from .parse import timescale_seconds
+    lib_scale = {r: timescale_seconds(units[r].replace(" ", "")) / sdf.timescale_seconds for r in ROLES}
+    tol = 0.5 * 10.0 ** (-sdf.decimals()) * (1 + 1e-6) + 1e-12
+    out = []
+    for inst in mod.instances:
+        e = entries.get(inst.name)
+        if e is None:
+            continue
+        for c in e.checks:
+            key = _check_key(c)
+            fams = CHECK_FAMILIES.get(c.kind)
+            if fams is None:
+                raise ValueError(f"{sdf.path}:{c.line}: {c.kind} has no Liberty family")
+            for r, pos in zip(ROLES, ("min", "typ", "max")):
+                spec = next((s for s in views[r].cell(inst.cell).checks if s.key == key), None)
+                if spec is None:
+                    raise ValueError(f"{sdf.path}:{c.line}: {inst.name} {key.label()} is not in "
+                                     f"{views[r].path}")
+                where = f"{sdf.path}:{c.line}: {inst.name}"
+                p = lambda pin: f"{inst.name}{divider}{pin}"
+                a = analysis[r]
+                if key.kind == "WIDTH":
+                    # the pulse's table at the slew of the edge that ends the pulse
+                    cons = _slew(slews[r], p(key.data), OPPOSITE[key.data_edge], a, where)
+                    rel = None
+                else:
+                    # constrained pin at this analysis, reference pin at the other one
+                    cons = _slew(slews[r], p(key.data), key.data_edge, a, where)
+                    rel = _slew(slews[r], p(key.ref), key.ref_edge, OPPOSITE[a], where)
+                env = {"constrained_pin_transition": cons}
+                if rel is not None:
+                    env["related_pin_transition"] = rel
+                for fam, table, val in zip(fams, spec.tables, c.values):
+                    lib_v = interpolate(table, env) * lib_scale[r]
+                    out.append(CheckProof(inst.name, key.label(), fam, r, val.select(pos), lib_v,
+                                          (cons, rel), tol))
+    return out

@@ -1,0 +1,292 @@
+"""SDF with ``(fast:typ:slow)`` triplets from this project's three Liberty files.
+
+For each corner OpenSTA computes every instance's delays and checks from that
+corner's Liberty at the instance's own input slews and output load
+(``tcl/sdf_corner.tcl``).  OpenSTA writes ``(min::max)`` per value; the value
+taken for each triplet position is
+
+    MIN  <- fast corner, OpenSTA min analysis (smallest slews)
+    TYP  <- typ corner,  OpenSTA max analysis
+    MAX  <- slow corner, OpenSTA max analysis (largest slews)
+
+The SDF structure does not come from OpenSTA's files: every IOPATH and timing
+check is written from the typ Liberty's arcs (:mod:`.libview`) -- the edge the
+arc implies, ``COND`` copied byte for byte from ``sdf_cond``, SETUPHOLD /
+RECREM pairs, WIDTH per pulse level -- and its value is looked up in each
+corner's OpenSTA output.  A value missing at any corner is an error naming the
+instance and arc, never a default.
+"""
+from __future__ import annotations
+
+import datetime as _dt
+import os
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..corners import ROLES, Corner
+from ..spice import atomic_write
+from .libview import ArcKey, CheckKey, LibView, load_libview
+from .netlist import read_netlist
+from .opensta import CornerRun, corner_sdf, sta_version
+from .parse import UNIT_SECONDS, SdfFile, parse_sdf, timescale_seconds
+
+ANALYSIS = {"fast": "min", "typ": "max", "slow": "max"}
+FAMILY_OF = {"SETUPHOLD": ("SETUP", "HOLD"), "RECREM": ("RECOVERY", "REMOVAL"), "SETUP": ("SETUP",),
+             "HOLD": ("HOLD",), "RECOVERY": ("RECOVERY",), "REMOVAL": ("REMOVAL",), "WIDTH": ("WIDTH",)}
+
+
+class SdfWriteError(ValueError):
+    """The SDF cannot be written as asked; names the instance, arc or file."""
+
+
+@dataclass
+class CornerLib:
+    corner: Corner
+    lib: Path
+
+
+@dataclass
+class WriteResult:
+    path: Path
+    design: str
+    runs: dict                         # role -> CornerRun
+    views: dict                        # role -> LibView
+    counts: dict = field(default_factory=dict)
+
+
+def _version() -> str:
+    try:
+        from importlib.metadata import version
+        return version("osprey-latch")
+    except Exception:
+        return "0.1.0"
+
+
+# --------------------------------------------------------------- corner lookup
+class _CornerValues:
+    """One corner's OpenSTA SDF, indexed for value look-ups."""
+
+    def __init__(self, sdf: SdfFile, analysis: str, scale: float):
+        self.sdf, self.analysis, self.scale = sdf, analysis, scale
+        self.cells = sdf.by_instance()
+
+    def _pick(self, t) -> float | None:
+        if t is None:
+            return None
+        v = t.min if self.analysis == "min" else t.max
+        return None if v is None else v * self.scale
+
+    def iopath(self, inst: str, key: ArcKey, has_rise: bool, has_fall: bool, where: str) -> tuple:
+        c = self.cells.get(inst)
+        if c is None:
+            raise SdfWriteError(f"{where}: OpenSTA wrote no CELL for instance {inst}")
+        cands = [p for p in c.iopaths if p.src.name == key.src and p.dst == key.dst and p.cond == key.cond]
+        if len(cands) > 1:
+            # several Liberty arcs on the same pins: tell them apart by the transitions they carry
+            def shape(p):
+                if len(p.values) == 1:
+                    return (True, has_fall) if has_rise and has_fall else (True, False)
+                return (p.values[0] is not None, p.values[1] is not None)
+            cands = [p for p in cands if shape(p) == (has_rise, has_fall)]
+        if len(cands) != 1:
+            raise SdfWriteError(f"{where}: instance {inst}: OpenSTA wrote {len(cands)} values for "
+                                f"{key.label()} (expected one)")
+        p = cands[0]
+        if len(p.values) == 1:
+            rise = p.values[0] if has_rise else None
+            fall = p.values[0] if (has_fall and has_rise) else (None if has_rise else p.values[0])
+        else:
+            rise, fall = p.values[0], p.values[1]
+        r, f = self._pick(rise), self._pick(fall)
+        if has_rise and r is None or has_fall and f is None:
+            raise SdfWriteError(f"{where}: instance {inst}: OpenSTA gave no "
+                                f"{'rise' if has_rise and r is None else 'fall'} value for {key.label()}")
+        return r, f
+
+    def check(self, inst: str, key: CheckKey, family: str, where: str) -> float:
+        c = self.cells.get(inst)
+        if c is None:
+            raise SdfWriteError(f"{where}: OpenSTA wrote no CELL for instance {inst}")
+        found = []
+        for k in c.checks:
+            if k.kind != family:
+                continue
+            if family == "WIDTH":
+                p = k.ports[0]
+                if p.name == key.data and p.edge == key.data_edge:
+                    found.append(k)
+                continue
+            d, r = k.ports
+            if (d.name == key.data and (d.edge is None or d.edge == key.data_edge) and d.cond == key.cond_start
+                    and r.name == key.ref and (r.edge is None or r.edge == key.ref_edge) and r.cond == key.cond_end):
+                found.append(k)
+        if len(found) != 1:
+            raise SdfWriteError(f"{where}: instance {inst}: OpenSTA wrote {len(found)} {family} values for "
+                                f"{key.label()} (expected one)")
+        v = self._pick(found[0].values[0])
+        if v is None:
+            raise SdfWriteError(f"{where}: instance {inst}: OpenSTA {family} value for {key.label()} is empty")
+        return v
+
+
+# --------------------------------------------------------------- formatting
+def _fmt(v: float | None, digits: int) -> str:
+    if v is None:
+        return ""
+    s = f"{v:.{digits}f}"
+    return "0." + "0" * digits if s.lstrip("-").strip("0.") == "" else s
+
+
+def _triple(vals, digits: int) -> str:
+    if all(v is None for v in vals):
+        return "()"
+    return "(" + ":".join(_fmt(v, digits) for v in vals) + ")"
+
+
+def _port(name, edge, cond=None) -> str:
+    s = f"({edge} {name})" if edge else name
+    return f"(COND {cond} {s})" if cond else s
+
+
+def _num(v: float) -> str:
+    return f"{v:g}"
+
+
+def header_lines(design: str, corners: dict, timescale: str, divider: str, date: str) -> list:
+    f, t, s = (corners[r] for r in ROLES)
+    lines = ["(DELAYFILE",
+             ' (SDFVERSION "3.0")',
+             f' (DESIGN "{design}")',
+             f' (DATE "{date}")',
+             ' (VENDOR "osprey-latch")',
+             f' (PROGRAM "osprey-latch write-sdf (delay calculation: OpenSTA {sta_version()})")',
+             f' (VERSION "{_version()}")',
+             f" (DIVIDER {divider})",
+             f" (VOLTAGE {_num(f.vdd)}:{_num(t.vdd)}:{_num(s.vdd)})",
+             f' (PROCESS "{f.name}:{t.name}:{s.name}")',
+             f" (TEMPERATURE {_num(f.temperature)}:{_num(t.temperature)}:{_num(s.temperature)})",
+             f" (TIMESCALE {timescale})"]
+    return lines
+
+
+def write_sdf(netlist: Path, corners: dict, out: Path, *, top: str | None = None, timescale: str = "1ns",
+              digits: int = 3, divider: str = "/", spef: Path | None = None, workdir: Path | None = None,
+              date: str | None = None, driver=("sg13g2_buf_1", "X"), load=("sg13g2_buf_1", "A")) -> WriteResult:
+    """Write the merged SDF of ``netlist``; ``corners`` maps fast/typ/slow to :class:`CornerLib`."""
+    missing = [r for r in ROLES if r not in corners]
+    if missing:
+        raise SdfWriteError(f"no Liberty for corner role(s) {', '.join(missing)}")
+    for r in ROLES:
+        if corners[r].corner.role != r:
+            raise SdfWriteError(f"corner {corners[r].corner.name} has role {corners[r].corner.role}, "
+                                f"given as the {r} corner")
+        if not Path(corners[r].lib).is_file():
+            raise FileNotFoundError(f"{corners[r].lib}: no Liberty for corner {corners[r].corner.name}")
+    if divider not in "/.":
+        raise SdfWriteError(f"DIVIDER must be / or ., not {divider!r}")
+    if digits < 0 or digits > 6:
+        raise SdfWriteError(f"digits {digits} outside 0..6")
+    out_scale = timescale_seconds(timescale, "--timescale")
+    nl = read_netlist(netlist)
+    mod = nl.top(top)
+    views = {r: load_libview(corners[r].lib) for r in ROLES}
+    units = {r: views[r].time_unit for r in ROLES}
+    if len(set(units.values())) != 1:
+        raise SdfWriteError(f"the three Liberty files use different time units: {units}")
+    for inst in mod.instances:
+        for r in ROLES:
+            if inst.cell not in views[r].cells:
+                raise SdfWriteError(f"{netlist}:{inst.line}: instance {inst.name} is a {inst.cell}, "
+                                    f"which is not in {corners[r].lib}")
+    workdir = Path(workdir or (out.parent / f".{out.stem}.corners"))
+    workdir.mkdir(parents=True, exist_ok=True)
+
+    def one(r):
+        return r, corner_sdf(corners[r].lib, netlist, mod.name, workdir, corners[r].corner.name,
+                             divider=divider, driver=driver, load=load, spef=spef)
+    with ThreadPoolExecutor(max_workers=3) as ex:
+        runs = dict(ex.map(one, ROLES))
+    vals = {}
+    for r in ROLES:
+        sdf = parse_sdf(runs[r].sdf)
+        scale = sdf.timescale_seconds / out_scale
+        vals[r] = _CornerValues(sdf, ANALYSIS[r], scale)
+
+    date = date or os.environ.get("OSPREY_SDF_DATE") or _dt.datetime.now(_dt.timezone.utc).strftime(
+        "%Y-%m-%d %H:%M:%S UTC")
+    cs = {r: corners[r].corner for r in ROLES}
+    L = header_lines(mod.name, cs, timescale, divider, date)
+    L.append(" // Triplets are (fast:typ:slow): " + ", ".join(
+        f"{r} = {cs[r].name} ({Path(corners[r].lib).name}, OpenSTA {ANALYSIS[r]} analysis)" for r in ROLES))
+    L.append(" // Every value: that corner's Liberty at the instance's own input slews and output load;"
+             f" primary inputs driven by {driver[0]}/{driver[1]}, outputs loaded with {load[0]}/{load[1]}.")
+    for r in ROLES:
+        if cs[r].extrapolated:
+            L.append(f" // EXTRAPOLATED corner: {cs[r].describe()}")
+    counts = {"IOPATH": 0, "SETUPHOLD": 0, "RECREM": 0, "WIDTH": 0, "SETUP": 0, "HOLD": 0, "RECOVERY": 0,
+              "REMOVAL": 0, "INTERCONNECT": 0}
+    where = str(netlist)
+    if spef:
+        top_entries = {r: vals[r].cells.get("") for r in ROLES}
+        if all(top_entries.values()):
+            ics = {}
+            for r in ROLES:
+                for ic in top_entries[r].interconnects:
+                    ics.setdefault((ic.src, ic.dst), {})[r] = ic
+            L += [" (CELL", f'  (CELLTYPE "{mod.name}")', "  (INSTANCE)", "  (DELAY", "   (ABSOLUTE"]
+            for (src, dst), by in ics.items():
+                if set(by) != set(ROLES):
+                    raise SdfWriteError(f"INTERCONNECT {src} -> {dst} is missing at some corner")
+                rise = [vals[r]._pick(by[r].values[0]) for r in ROLES]
+                fall = [vals[r]._pick(by[r].values[-1]) for r in ROLES]
+                L.append(f"    (INTERCONNECT {src} {dst} {_triple(rise, digits)} {_triple(fall, digits)})")
+                counts["INTERCONNECT"] += 1
+            L += ["   )", "  )", " )"]
+    for inst in mod.instances:
+        lc = views["typ"].cell(inst.cell)
+        for r in ROLES:
+            other = views[r].cell(inst.cell)
+            if other.arc_keys() != lc.arc_keys() or other.check_keys() != lc.check_keys():
+                raise SdfWriteError(f"cell {inst.cell}: the {r} Liberty ({corners[r].lib}) has different arcs "
+                                    f"or checks from the typ Liberty ({corners['typ'].lib})")
+        name = inst.name if all(ch.isalnum() or ch == "_" for ch in inst.name) else \
+            "".join(ch if ch.isalnum() or ch == "_" else "\\" + ch for ch in inst.name)
+        body = []
+        if lc.arcs:
+            body += ["  (DELAY", "   (ABSOLUTE"]
+            for a in lc.arcs:
+                rf = {r: vals[r].iopath(inst.name, a.key, a.rise is not None, a.fall is not None, where)
+                      for r in ROLES}
+                rise = _triple([rf[r][0] for r in ROLES], digits) if a.rise is not None else "()"
+                fall = _triple([rf[r][1] for r in ROLES], digits) if a.fall is not None else "()"
+                vals_txt = rise + " " + fall
+                io = f"(IOPATH {_port(a.key.src, a.key.edge)} {a.key.dst} {vals_txt})"
+                body.append(f"    (COND {a.key.cond} {io})" if a.key.cond else f"    {io}")
+                counts["IOPATH"] += 1
+            body += ["   )", "  )"]
+        if lc.checks:
+            body.append("  (TIMINGCHECK")
+            for c in lc.checks:
+                k = c.key
+                triples = [_triple([vals[r].check(inst.name, k, fam, where) for r in ROLES], digits)
+                           for fam in FAMILY_OF[k.kind]]
+                if k.kind == "WIDTH":
+                    body.append(f"    (WIDTH {_port(k.data, k.data_edge)} {triples[0]})")
+                else:
+                    body.append(f"    ({k.kind} {_port(k.data, k.data_edge, k.cond_start)} "
+                                f"{_port(k.ref, k.ref_edge, k.cond_end)} {' '.join(triples)})")
+                counts[k.kind] += 1
+            body.append("  )")
+        if body:
+            L += [" (CELL", f'  (CELLTYPE "{inst.cell}")', f"  (INSTANCE {name})"] + body + [" )"]
+    L.append(")")
+    atomic_write(Path(out), "\n".join(L) + "\n")
+    return WriteResult(Path(out), mod.name, runs, views, counts)
+
+
+def timescale_unit_seconds(text: str) -> float:
+    return timescale_seconds(text)
+
+
+__all__ = ["CornerLib", "write_sdf", "SdfWriteError", "ANALYSIS", "UNIT_SECONDS"]
