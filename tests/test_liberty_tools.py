@@ -1,0 +1,115 @@
+"""Issue 5: OpenSTA and Yosys read the written Liberty; Yosys maps the test
+designs onto it; make rebuilds only what changed."""
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
+from liberty_cases import CORNER, case_cells, results_copy
+from osprey_latch.commands.liberty import build, fragment_path
+from osprey_latch.corners import load_corners
+from osprey_latch.liberty.check import COUNTER, LATCHES, check_library, run_sta, yosys_map, yosys_read
+
+REPO = Path(__file__).resolve().parents[1]
+need_sta = pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA (sta) not on PATH")
+need_yosys = pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys not on PATH")
+
+
+@pytest.fixture(scope="module", params=[False, True], ids=["delay", "with-constraints"])
+def lib(request, tmp_path_factory):
+    tmp = tmp_path_factory.mktemp("tools")
+    res = results_copy(tmp / "results", constraints=request.param)
+    (path,) = build(case_cells(), [load_corners()[CORNER]], tmp / "results", tmp / "lib")
+    return path, res, tmp / "lib"
+
+
+@need_sta
+def test_sta_reads_library_without_any_warning(lib):
+    path, _, base = lib
+    r = run_sta([path])
+    assert r.rc == 0 and r.problems == [], r.output
+    assert f"osprey: read {path}" in r.output
+    for cell in case_cells():          # each fragment on its own, too
+        f = fragment_path(CORNER, cell, base)
+        r = run_sta([f])
+        assert r.problems == [], (cell, r.output)
+
+
+@need_sta
+def test_sta_check_sees_a_warning(tmp_path, lib):
+    """The check can fail: a table naming an undefined template draws a warning."""
+    path, _, _ = lib
+    bad = tmp_path / "bad.lib"
+    bad.write_text(path.read_text().replace("cell_rise (TIMING_DELAY_7x7ds1)", "cell_rise (NO_SUCH_TEMPLATE)", 1))
+    r = run_sta([bad])
+    assert r.problems and any("NO_SUCH_TEMPLATE" in p or "Warning" in p for p in r.problems)
+
+
+@need_yosys
+def test_yosys_reads_library(lib):
+    r = yosys_read(lib[0])
+    assert r.rc == 0 and r.problems == []
+    assert "Imported 10 cell types from liberty file." in r.output
+
+
+@need_yosys
+def test_counter_maps_onto_dfrbp_2(lib):
+    m = yosys_map(lib[0], COUNTER, "counter4")
+    assert m.run.problems == [] and m.unmapped == []
+    flops = {c: n for c, n in m.cells.items() if "df" in c}
+    assert flops == {"sg13g2_dfrbp_2": 4}
+    assert set(m.cells) <= set(case_cells())
+    assert sum(m.cells.values()) > 4          # the adder logic is there too
+
+
+@need_yosys
+def test_latches_map_onto_dlhq_and_dllrq(lib):
+    m = yosys_map(lib[0], LATCHES, "latches")
+    assert m.unmapped == []
+    assert {c: n for c, n in m.cells.items() if "dl" in c} == {"sg13g2_dlhq_1": 2, "sg13g2_dllrq_1": 2}
+
+
+@need_sta
+@need_yosys
+def test_full_check_passes(lib):
+    path, res, _ = lib
+    chk = check_library(path, res)
+    assert chk.failures == []
+    assert chk.sta_linked is not None and chk.sta_linked.problems == []
+    assert "osprey: linked counter4" in chk.sta_linked.output and "(MET)" in chk.sta_linked.output
+    assert chk.rt.mismatches == [] and chk.rt.tables >= 102
+
+
+def _make(args, env):
+    return subprocess.run(["make", "--no-print-directory", *args], cwd=REPO, env=env,
+                          capture_output=True, text=True, timeout=600)
+
+
+def test_make_lib_rebuilds_only_changed_fragments(tmp_path):
+    build_dir = tmp_path / "build"
+    res = results_copy(build_dir / "results")
+    runner = f"env PYTHONPATH={REPO} {sys.executable} -m osprey_latch.cli"
+    cells = ["sg13g2_dlhq_1", "sg13g2_inv_1", "sg13g2_buf_1"]
+    env = dict(os.environ)
+    args = [f"BUILD={build_dir}", f"CORNER={CORNER}", f"OSPREY={runner}", "OSPREY_DEP=",
+            f"LIB_CELLS={' '.join(cells)}"]
+    old = time.time() - 10
+    for f in res.glob("*.json"):
+        os.utime(f, (old, old))
+    r = _make(["lib", *args], env)
+    assert r.returncode == 0, r.stdout + r.stderr
+    lib = build_dir / "lib" / f"osprey_latch_{CORNER}.lib"
+    assert lib.is_file() and "characterise" not in r.stdout
+    assert r.stdout.count("liberty fragment") == 3 and r.stdout.count("liberty merge") == 1
+    r = _make(["-n", "lib", *args], env)
+    assert r.stdout.strip() == "" or "Nothing to be done" in r.stdout
+    os.utime(res / "sg13g2_inv_1.json", None)      # a re-characterised cell
+    r = _make(["-n", "lib", *args], env)
+    assert r.stdout.count("liberty fragment") == 1 and "--cell sg13g2_inv_1" in r.stdout
+    assert r.stdout.count("liberty merge") == 1 and "characterise" not in r.stdout
