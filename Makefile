@@ -49,7 +49,8 @@ clean:
 #   make lib OSPREY="env PYTHONPATH=$$PWD /tmp/v/bin/python -m osprey_latch.cli" OSPREY_DEP=
 CORNER      ?= tt_0p90V_25C
 LIB_CORNERS ?= ff_0p99V_25C tt_0p90V_25C ss_0p81V_m40C
-LIB_CELLS   ?= $(sort $(basename $(notdir $(wildcard osprey_latch/cells/*.toml))))
+CELLS_DIR   ?= osprey_latch/cells
+LIB_CELLS   ?= $(sort $(basename $(notdir $(wildcard $(CELLS_DIR)/*.toml))))
 OSPREY_DEP  ?= $(VENV)/.installed
 comma := ,
 WHAT        ?= delay$(comma)capacitance$(if $(wildcard osprey_latch/measure/constraint.py),$(comma)constraints)
@@ -62,13 +63,16 @@ LIBRARY     := $(BUILD)/lib/osprey_latch_$(CORNER).lib
 
 lib: $(LIBRARY)
 
+# Results and fragments are kept (never removed as intermediates).
+.PRECIOUS: $(RESULTS_DIR)/%.json $(FRAG_DIR)/%.lib
+
 $(LIBRARY): $(FRAGMENTS) | $(OSPREY_DEP)
 	$(OSPREY) liberty merge --out $@ $(FRAGMENTS)
 
 $(FRAG_DIR)/%.lib: $(RESULTS_DIR)/%.json $(LIB_SRC) | $(OSPREY_DEP)
 	$(OSPREY) liberty fragment --cell $* --corner $(CORNER) --results $< --out $@
 
-$(RESULTS_DIR)/%.json: osprey_latch/cells/%.toml | $(OSPREY_DEP)
+$(RESULTS_DIR)/%.json: $(CELLS_DIR)/%.toml | $(OSPREY_DEP)
 	$(OSPREY) characterise --cells $* --corners $(CORNER) --what $(WHAT)
 
 libs:

@@ -97,9 +97,14 @@ def test_make_lib_rebuilds_only_changed_fragments(tmp_path):
     runner = f"env PYTHONPATH={REPO} {sys.executable} -m osprey_latch.cli"
     cells = ["sg13g2_dlhq_1", "sg13g2_inv_1", "sg13g2_buf_1"]
     env = dict(os.environ)
-    args = [f"BUILD={build_dir}", f"CORNER={CORNER}", f"OSPREY={runner}", "OSPREY_DEP=",
-            f"LIB_CELLS={' '.join(cells)}"]
     old = time.time() - 10
+    cells_dir = tmp_path / "cells"          # mtimes of copies, not of the checkout's descriptions
+    cells_dir.mkdir()
+    for c in cells:
+        shutil.copy(REPO / "osprey_latch" / "cells" / f"{c}.toml", cells_dir)
+        os.utime(cells_dir / f"{c}.toml", (old - 10, old - 10))
+    args = [f"BUILD={build_dir}", f"CELLS_DIR={cells_dir}", f"CORNER={CORNER}", f"OSPREY={runner}", "OSPREY_DEP=",
+            f"LIB_CELLS={' '.join(cells)}"]
     for f in res.glob("*.json"):
         os.utime(f, (old, old))
     r = _make(["lib", *args], env)
@@ -113,3 +118,8 @@ def test_make_lib_rebuilds_only_changed_fragments(tmp_path):
     r = _make(["-n", "lib", *args], env)
     assert r.stdout.count("liberty fragment") == 1 and "--cell sg13g2_inv_1" in r.stdout
     assert r.stdout.count("liberty merge") == 1 and "characterise" not in r.stdout
+    assert not any(l.startswith("rm ") for l in r.stdout.splitlines())   # results are precious
+    os.utime(cells_dir / "sg13g2_buf_1.toml", None)  # a changed description: re-characterise that cell
+    r = _make(["-n", "lib", *args], env)
+    assert r.stdout.count("characterise --cells sg13g2_buf_1 ") == 1 and r.stdout.count("characterise") == 1
+    assert r.stdout.count("liberty fragment") == 2
