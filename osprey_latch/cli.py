@@ -11,6 +11,12 @@ COMMANDS = [
     "osprey_latch.commands.foundation",
     "osprey_latch.commands.compare",
     "osprey_latch.commands.liberty",
+    "osprey_latch.commands.verilog_models",
+    "osprey_latch.commands.write_sdf",
+    "osprey_latch.commands.sdf_audit",
+    "osprey_latch.commands.sim",
+    "osprey_latch.commands.check_timescale",
+    "osprey_latch.commands.sdf_report",
     # "osprey_latch.commands.step_study",
 ]
 

@@ -193,7 +193,8 @@ def prove_checks(sdf: SdfFile, netlist: Path, views: dict, slews: dict, analysis
     units = {r: views[r].time_unit for r in ROLES}
     from .parse import timescale_seconds
     lib_scale = {r: timescale_seconds(units[r].replace(" ", "")) / sdf.timescale_seconds for r in ROLES}
-    tol = 0.5 * 10.0 ** (-sdf.decimals()) * (1 + 1e-6) + 1e-12
+    # half a step of the written values, plus 1e-6 for the 6-decimal OpenSTA output they were rounded from
+    tol = 0.5 * 10.0 ** (-sdf.decimals()) + 1e-6
     out = []
     for inst in mod.instances:
         e = entries.get(inst.name)
@@ -228,3 +229,48 @@ def prove_checks(sdf: SdfFile, netlist: Path, views: dict, slews: dict, analysis
                     out.append(CheckProof(inst.name, key.label(), fam, r, val.select(pos), lib_v,
                                           (cons, rel), tol))
     return out
+
+
+# ------------------------------------------------------------------ rendering
+def count_table(res: CountAudit) -> list:
+    L = ["| cell type | instances | kind | expected (Liberty) | found (SDF) | |", "|---|---:|---|---:|---:|---|"]
+    for r in res.rows:
+        L.append(f"| {r.celltype} | {r.instances} | {r.kind} | {r.expected} | {r.found} | "
+                 f"{'ok' if r.expected == r.found else '**differs**'} |")
+    tot = res.totals()
+    L.append("| **all** | | " + ", ".join(f"{k} {e}/{f}" for k, (e, f) in tot.items()) + " | "
+             f"{sum(e for e, _ in tot.values())} | {sum(f for _, f in tot.values())} | |")
+    return L
+
+
+def annotation_table(an) -> list:
+    L = ["| OpenSTA report | kind | total | annotated | not annotated |", "|---|---|---:|---:|---:|"]
+    for name, rows in (("report_annotated_delay", an.delay_rows), ("report_annotated_check", an.check_rows)):
+        for r in rows:
+            L.append(f"| {name} | {r.kind} | {r.total} | {r.annotated} | {r.not_annotated} |")
+    return L
+
+
+def problems_text(res: CountAudit, an=None, proofs=None) -> list:
+    L = []
+    for title, items in (("missing from the SDF", res.missing), ("extra in the SDF", res.extra),
+                         ("other problems", res.problems)):
+        if items:
+            L.append(f"{title} ({len(items)}):")
+            L += [f"  {x}" for x in items[:200]]
+    if an is not None:
+        if an.warnings:
+            L.append(f"OpenSTA warnings/errors ({len(an.warnings)}):")
+            L += [f"  {x}" for x in an.warnings[:50]]
+        if an.unannotated:
+            L.append(f"OpenSTA unannotated ({len(an.unannotated)}):")
+            L += [f"  {x}" for x in an.unannotated[:50]]
+        if not an.delay_rows:
+            L.append("OpenSTA reported no delay arcs")
+    if proofs is not None:
+        bad = [p for p in proofs if not p.ok]
+        if bad:
+            L.append(f"check values that differ from the Liberty ({len(bad)}):")
+            L += [f"  {p.instance} {p.check} {p.family} {p.role}: SDF {p.sdf_value:g}, Liberty "
+                  f"{p.liberty_value:.6g} at slews {p.slews}" for p in bad[:50]]
+    return L

@@ -32,6 +32,7 @@ class Module:
     name: str
     ports: list
     instances: list = field(default_factory=list)
+    directions: dict = field(default_factory=dict)   # port -> (input|output|inout, "[msb:lsb]" or "")
 
 
 @dataclass
@@ -72,13 +73,34 @@ def read_netlist(path: Path | str) -> Netlist:
     modules = {}
     for m in re.finditer(r"\bmodule\s+(\S+?)\s*(\(.*?\))?\s*;(.*?)\bendmodule\b", text, re.S):
         name = _clean(m.group(1))
-        ports = [_clean(p) for p in (m.group(2) or "()")[1:-1].split(",") if p.strip()]
-        mod = Module(name, ports)
+        ports, ansi = [], {}
+        direction, width = None, ""
+        for p in (m.group(2) or "()")[1:-1].split(","):
+            if not p.strip():
+                continue
+            a = re.match(r"\s*(input|output|inout)?\s*(?:wire|reg)?\s*(\[[^\]]*\])?\s*(\S+)\s*$", p)
+            if not a:
+                raise NetlistError(f"{path}: module {_clean(m.group(1))}: cannot read port {p.strip()!r}")
+            if a.group(1):
+                direction, width = a.group(1), (a.group(2) or "").replace(" ", "")
+            elif a.group(2):
+                width = a.group(2).replace(" ", "")
+            ports.append(_clean(a.group(3)))
+            if direction:
+                ansi[_clean(a.group(3))] = (direction, width)
+        mod = Module(name, ports, directions=ansi)
         body = m.group(3)
         body_offset = m.start(3)
         for stmt in re.finditer(r"[^;]*;", body, re.S):
             s = stmt.group(0)
             first = s.strip().split(None, 1)[0] if s.strip() else ""
+            if first in ("input", "output", "inout"):
+                d = re.match(r"\s*(input|output|inout)\s+(?:wire\s+|reg\s+)?(\[[^\]]*\])?\s*(.*);", s, re.S)
+                if d:
+                    for n in d.group(3).split(","):
+                        if n.strip():
+                            mod.directions[_clean(n)] = (d.group(1), (d.group(2) or "").replace(" ", ""))
+                continue
             if not first or first in KEYWORDS:
                 continue
             im = _INST.match(s)
