@@ -1,0 +1,149 @@
+"""SDF writer + audit on a tiny synthetic three-corner library (tests/sdf_tiny.py):
+triplet order, header, edges, COND text, check kinds; the audit and OpenSTA
+catch what is missing or altered; check values equal the Liberty tables."""
+import dataclasses
+import re
+
+import pytest
+
+import sdf_tiny
+from osprey_latch.sdf.audit import audit_counts, prove_checks
+from osprey_latch.sdf.libview import load_libview
+from osprey_latch.sdf.opensta import annotate
+from osprey_latch.sdf.parse import parse_sdf, parse_sdf_text
+from osprey_latch.sdf.writer import ANALYSIS, SdfWriteError, write_sdf
+
+
+@pytest.fixture(scope="module")
+def tiny(tmp_path_factory):
+    d = tmp_path_factory.mktemp("tiny")
+    t = sdf_tiny.make(d)
+    res = write_sdf(t["netlist"], t["corners"], d / "tiny.sdf", date="test")
+    t.update(res=res, sdf_path=d / "tiny.sdf", text=(d / "tiny.sdf").read_text(), dir=d)
+    return t
+
+
+def test_header_and_structure(tiny):
+    s = parse_sdf(tiny["sdf_path"])
+    h = s.header
+    assert h["SDFVERSION"] == "3.0" and h["DESIGN"] == "tiny" and h["DIVIDER"] == "/"
+    assert h["VOLTAGE"].values == (0.99, 0.9, 0.81)
+    assert h["TEMPERATURE"].values == (25, 25, -40)
+    assert h["PROCESS"] == "ff_0p99V_25C:tt_0p90V_25C:ss_0p81V_m40C"
+    assert h["TIMESCALE"] == "1ns" and s.decimals() == 3
+    assert not any("EXTRAPOLATED" in c for c in s.comments)
+    ff = s.by_instance()["u_ff"]
+    keys = [(p.cond, p.src.edge, p.src.name, p.dst) for p in ff.iopaths]
+    assert ("SCE == 1'b0", "posedge", "CLK", "Q") in keys and ("SCE == 1'b1", "posedge", "CLK", "Q_N") in keys
+    assert (None, "negedge", "RESET_B", "Q") in keys and (None, "negedge", "RESET_B", "Q_N") in keys
+    clear = next(p for p in ff.iopaths if p.src.name == "RESET_B" and p.dst == "Q")
+    assert clear.values[0] is None and clear.values[1] is not None        # fall only
+    assert [c.kind for c in ff.checks] == ["SETUPHOLD", "SETUPHOLD", "RECREM", "WIDTH", "WIDTH", "WIDTH"]
+    sh = ff.checks[0]
+    assert sh.ports[0].cond == "SCE == 1'b0" and sh.ports[1].cond == "SCE == 1'b0"
+    assert "(COND B == 1'b1 (IOPATH A X " in tiny["text"]                # sdf_cond byte for byte
+
+
+def test_triplets_are_fast_typ_slow(tiny):
+    """The synthetic libraries scale every table by 0.6 / 1.0 / 1.6, so each
+    triplet must be strictly increasing (and every value filled)."""
+    s = parse_sdf(tiny["sdf_path"])
+    n = 0
+    for c in s.cells:
+        for p in c.iopaths:
+            for t in p.values:
+                if t is not None:
+                    assert t.min < t.typ < t.max, (c.instance, p)
+                    n += 1
+    assert n == 22
+    u = s.by_instance()["u_ff"].checks[3]           # WIDTH (posedge CLK): positive values
+    assert u.values[0].min < u.values[0].typ < u.values[0].max
+
+
+def test_audit_and_opensta_accept_the_written_sdf(tiny):
+    s = parse_sdf(tiny["sdf_path"])
+    view = load_libview(tiny["corners"]["typ"].lib)
+    a = audit_counts(s, tiny["netlist"], view)
+    assert a.ok
+    assert a.totals() == {"IOPATH": (12, 12), "SETUPHOLD": (2, 2), "RECREM": (1, 1), "WIDTH": (3, 3)}
+    an = annotate(tiny["corners"]["typ"].lib, tiny["netlist"], "tiny", tiny["sdf_path"])
+    assert an.ok
+    assert [(r.kind, r.total, r.annotated) for r in an.delay_rows] == [("cell arcs", 12, 12)]
+    assert {r.kind: r.annotated for r in an.check_rows} == {
+        "cell setup arcs": 1, "cell hold arcs": 1, "cell recovery arcs": 1, "cell removal arcs": 1,
+        "cell width arcs": 2}
+
+
+def _tampered(tiny, old, new, name):
+    assert old in tiny["text"], old
+    p = tiny["dir"] / name
+    p.write_text(tiny["text"].replace(old, new, 1))
+    return p
+
+
+@pytest.mark.parametrize("old, new, missing, extra, sta_ok", [
+    # a conditional arc dropped
+    ("    (COND B == 1'b0 (IOPATH A X", None, 1, 0, False),
+    # the wrong edge on a clock arc
+    ("(COND SCE == 1'b1 (IOPATH (posedge CLK) Q ", "(COND SCE == 1'b1 (IOPATH (negedge CLK) Q ", 1, 1, False),
+    # a COND OpenSTA would not match
+    ("(COND B == 1'b1 (IOPATH", "(COND (B == 1'b1) (IOPATH", 1, 1, False),
+    # blanks only: OpenSTA matches it (blank-insensitive), the audit does not (byte for byte)
+    ("(COND A == 1'b0 (IOPATH", "(COND A==1'b0 (IOPATH", 1, 1, True),
+    # a check kind split: SETUPHOLD -> SETUP
+    ("(SETUPHOLD (COND SCE == 1'b0 (negedge D))", "(SETUP (COND SCE == 1'b0 (negedge D))", 1, 1, None),
+])
+def test_audit_catches_altered_entries(tiny, old, new, missing, extra, sta_ok):
+    if new is None:               # delete the whole line
+        line = next(l for l in tiny["text"].splitlines() if old in l)
+        p = tiny["dir"] / "t_deleted.sdf"
+        p.write_text(tiny["text"].replace(line + "\n", ""))
+    elif "(SETUP (COND" in new:     # drop the hold value so the SETUP line stays well formed
+        line = next(l for l in tiny["text"].splitlines() if old in l)
+        new_line = line.replace(old, new).rsplit(" (", 1)[0] + ")"
+        p = tiny["dir"] / "t_setup.sdf"
+        p.write_text(tiny["text"].replace(line, new_line))
+    else:
+        p = _tampered(tiny, old, new, f"t_{abs(hash(new))}.sdf")
+    s = parse_sdf(p)
+    a = audit_counts(s, tiny["netlist"], load_libview(tiny["corners"]["typ"].lib))
+    assert not a.ok
+    assert (len(a.missing), len(a.extra)) == (missing, extra), (a.missing, a.extra)
+    if sta_ok is not None:
+        an = annotate(tiny["corners"]["typ"].lib, tiny["netlist"], "tiny", p)
+        assert an.ok == sta_ok
+
+
+def test_check_values_equal_the_liberty_and_a_changed_value_is_caught(tiny):
+    res = tiny["res"]
+    slews = {r: res.runs[r].slews for r in res.runs}
+    s = parse_sdf(tiny["sdf_path"])
+    proofs = prove_checks(s, tiny["netlist"], res.views, slews, ANALYSIS)
+    assert len(proofs) == (2 * 2 + 2 + 3) * 3           # 2 SETUPHOLD x2, RECREM x2, 3 WIDTH; 3 corners
+    assert all(p.ok for p in proofs)
+    # the fast setup value of the first SETUPHOLD, moved by 2 ps
+    line = next(l for l in tiny["text"].splitlines() if "SETUPHOLD" in l)
+    fast = re.search(r"\((-?\d+\.\d+):-?\d+\.\d+:-?\d+\.\d+\)", line).group(1)
+    bumped = f"{float(fast) + 0.002:.3f}"
+    p = _tampered(tiny, line, line.replace(f"({fast}:", f"({bumped}:", 1), "t_value.sdf")
+    bad = [q for q in prove_checks(parse_sdf(p), tiny["netlist"], res.views, slews, ANALYSIS) if not q.ok]
+    assert len(bad) == 1 and bad[0].family == "setup" and bad[0].role == "fast"
+    assert abs(bad[0].sdf_value - bad[0].liberty_value) == pytest.approx(0.002, abs=6e-4)
+
+
+def test_extrapolated_corner_is_named_and_bad_input_is_refused(tiny, tmp_path):
+    corners = dict(tiny["corners"])
+    cold = dataclasses.replace(corners["slow"].corner, name="ss_0p81V_m55C", temperature=-55.0)
+    corners["slow"] = dataclasses.replace(corners["slow"], corner=cold)
+    out = tmp_path / "x.sdf"
+    write_sdf(tiny["netlist"], corners, out, date="test")
+    s = parse_sdf(out)
+    assert s.header["TEMPERATURE"].values == (25, 25, -55)
+    assert any("EXTRAPOLATED corner: ss_0p81V_m55C" in c for c in s.comments)
+    bad = tmp_path / "bad.v"
+    bad.write_text(sdf_tiny.NETLIST.replace("sg13g2_buf_1 u_out", "sg13g2_nor2_1 u_out"))
+    with pytest.raises(SdfWriteError, match=r"bad.v:13: instance u_out is a sg13g2_nor2_1"):
+        write_sdf(bad, tiny["corners"], tmp_path / "y.sdf")
+    swapped = dict(tiny["corners"], fast=tiny["corners"]["slow"])
+    with pytest.raises(SdfWriteError, match="has role slow, given as the fast corner"):
+        write_sdf(tiny["netlist"], swapped, tmp_path / "z.sdf")
