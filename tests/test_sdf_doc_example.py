@@ -35,3 +35,13 @@ def test_a_1ns_model_would_make_148ps_into_148ns_and_is_refused(tmp_path):
                      defines={"SDF_FILE": f'"{CASE / "example.sdf"}"'})
     rises = [float(l.split()[3]) for l in run.output.splitlines() if l.startswith("OSPREY_EDGE rise")]
     assert rises == pytest.approx([148.0])          # 148 ns, not 0.148 ns
+
+
+def test_sim_command_runs_the_documented_testbench(tmp_path, capsys):
+    from osprey_latch.cli import main
+    rc = main(["sim", "--sdf", str(CASE / "example.sdf"), "--tb", str(CASE / "tb.v"), "--mtm", "max,min",
+               "--workdir", str(tmp_path)])
+    out = capsys.readouterr().out
+    assert rc == 0
+    assert "OSPREY_EDGE fall 10.139000 0.139000" in out and "OSPREY_EDGE rise 510.148000 0.148000" in out
+    assert "OSPREY_EDGE fall 10.088000 0.088000" in out and "OSPREY_EDGE rise 510.095000 0.095000" in out

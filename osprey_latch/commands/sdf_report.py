@@ -165,6 +165,9 @@ def _report(args, corners, res, sdf, netlist, probe, counts, an, proofs, doc, ed
           f"the slew of the edge ending the pulse): **{ok}/{len(proofs)} equal** to the SDF's resolution "
           f"(worst |difference| {worst:.2g} {ts}; half a step is {0.5 * 10 ** -sdf.decimals():g}). "
           "Values per family: " + ", ".join(f"{k} {v}" for k, v in sorted(fams.items())) + ".", ""]
+    if not proofs:
+        L += ["**The Liberty has no timing-check groups (setup/hold/recovery/removal/min_pulse_width), so "
+              "the SDF has no TIMINGCHECK entries and nothing was proved here.**", ""]
     ex = [p for p in proofs if p.instance == probe.name][:6]
     if ex:
         L += [f"Examples ({probe.name}):", "", "| check | value | corner | SDF | Liberty at slews | slews (ns) |",
@@ -190,10 +193,11 @@ def _report(args, corners, res, sdf, netlist, probe, counts, an, proofs, doc, ed
         L.append(f"| {r.mtm} | {r.rise_sdf:g} | {r.rise_meas:.6g} | {r.fall_sdf:g} | {r.fall_meas:.6g} | "
                  f"{'equal' if r.ok else '**differs**'} |")
     if edges:
+        cond_cells = sorted({c.celltype for c in sdf.cells if any(p.cond for p in c.iopaths)})
         L += ["", f"Icarus warned it ignores {edges[0].cond_ignored} COND IOPATH entries (the conditional "
-                  f"arcs of xor2/xnor2/a21oi/o21ai here; Icarus 13 has no COND support, so those model paths "
-                  f"keep delay 0 -- OpenSTA above is their proof) and {edges[0].checks_ignored} TIMINGCHECK "
-                  f"blocks."]
+                  f"arcs of {', '.join(cond_cells) or 'no cell'}; Icarus 13 has no COND support, so those "
+                  f"model paths keep delay 0 -- the count audit and OpenSTA above are their proof) and "
+                  f"{edges[0].checks_ignored} TIMINGCHECK blocks."]
     L += ["", "## Timescale refusals (`osprey-latch check-timescale` / `sim`)", ""]
     for name, probs in refusals:
         L.append(f"- {name}: **{'refused' if probs else 'ACCEPTED'}**")
