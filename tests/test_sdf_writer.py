@@ -147,3 +147,46 @@ def test_extrapolated_corner_is_named_and_bad_input_is_refused(tiny, tmp_path):
     swapped = dict(tiny["corners"], fast=tiny["corners"]["slow"])
     with pytest.raises(SdfWriteError, match="has role slow, given as the fast corner"):
         write_sdf(tiny["netlist"], swapped, tmp_path / "z.sdf")
+
+
+SPEF = """*SPEF "IEEE 1481-1998"
+*DESIGN "tiny"
+*DATE "test"
+*VENDOR "test"
+*PROGRAM "hand-written"
+*VERSION "1"
+*DESIGN_FLOW "PIN_CAP NONE"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 KOHM
+*L_UNIT 1 HENRY
+
+*D_NET d1 0.01
+*CONN
+*I u_buf:X O
+*I u_xor:A I
+*CAP
+1 d1:1 0.01
+*RES
+1 u_buf:X d1:1 2.0
+2 d1:1 u_xor:A 2.0
+*END
+"""
+
+
+def test_wire_delays_become_interconnect(tiny, tmp_path):
+    spef = tmp_path / "tiny.spef"
+    spef.write_text(SPEF)
+    out = tmp_path / "w.sdf"
+    res = write_sdf(tiny["netlist"], tiny["corners"], out, spef=spef, date="test")
+    s = parse_sdf(out)
+    top = s.by_instance()[""]
+    assert res.counts["INTERCONNECT"] == len(top.interconnects) == 10
+    wire = next(i for i in top.interconnects if i.src == "u_buf/X" and i.dst == "u_xor/A")
+    assert wire.values[0].max > wire.values[0].min > 0          # the RC net: a real wire delay
+    assert audit_counts(s, tiny["netlist"], load_libview(tiny["corners"]["typ"].lib)).ok
+    an = annotate(tiny["corners"]["typ"].lib, tiny["netlist"], "tiny", out, nets=True)
+    assert an.ok and {r.kind for r in an.delay_rows} >= {"cell arcs", "internal net arcs"}
