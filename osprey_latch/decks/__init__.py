@@ -14,7 +14,13 @@ import jinja2
 from ..corners import Corner
 from ..kit import Kit
 
-RELTOL = 1e-4          # with TMAX = 100 ps: within 0.2 % of a 1 ps-step reference (reports/step_study.md)
+# Transient accuracy (reports/step_study.md, `osprey-latch step-study`): with a
+# 100 ps maximum step, truncation-error control alone (reltol 1e-4, trtol 7)
+# missed fast output edges (delays off by up to 3.9 %, transitions by up to
+# 190 % against a 1 ps-step reference); reltol 1e-5 with trtol 0.3 keeps the
+# steps short wherever a node moves and long where nothing does.
+RELTOL = 1e-5
+TRTOL = 0.3
 TMAX_S = 100e-12
 
 
@@ -91,12 +97,13 @@ class Deck:
     measures: list[dict] = field(default_factory=list)
     tran: Tran | None = None
     reltol: float = RELTOL
+    trtol: float = TRTOL
 
     def render(self, template: str = "tran.sp.j2") -> str:
         return environment().get_template(template).render(
             title=self.title, corner=self.corner, kit=self.kit, netlist=self.netlist,
             sources=self.sources, instances=self.instances, caps=self.caps,
-            measures=self.measures, tran=self.tran, reltol=self.reltol)
+            measures=self.measures, tran=self.tran, reltol=self.reltol, trtol=self.trtol)
 
     def measure_names(self) -> list[str]:
         return [m["name"] for m in self.measures]

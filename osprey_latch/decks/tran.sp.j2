@@ -4,7 +4,7 @@
 .lib {{ kit.corner_lib }} {{ corner.process }}
 .include {{ netlist }}
 .temp {{ corner.temperature|g }}
-.option reltol={{ reltol|g }}
+.option reltol={{ reltol|g }} trtol={{ trtol|g }}
 
 VVDD vdd 0 {{ corner.vdd|v }}
 VVSS vss 0 0

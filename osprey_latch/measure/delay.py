@@ -52,7 +52,7 @@ class NotSettled(MeasureError):
 def phase_time(h: HeaderFacts, corner: Corner, slew: float, max_load: float, scale: float) -> float:
     """Length of one stimulus phase (s): the related pin's ramp plus time for
     the slowest output to settle (grows as VDD drops)."""
-    settle = (1.5e-9 + 25e-9 * (max_load * h.cap_unit / 1e-12)) * (1.2 / corner.vdd) ** 2
+    settle = (1.0e-9 + 12e-9 * (max_load * h.cap_unit / 1e-12)) * (1.2 / corner.vdd) ** 2
     return h.ramp_time(slew) + settle * scale
 
 
@@ -148,7 +148,8 @@ class DelayDeck:
 
 
 def make_deck(cell: Cell, arc: DelayArc, h: HeaderFacts, corner: Corner, kit: Kit,
-              slew: float, loads: list[float], scale: float = 1.0, netlist=None) -> DelayDeck:
+              slew: float, loads: list[float], scale: float = 1.0, netlist=None,
+              tmax: float | None = None) -> DelayDeck:
     """Deck for ``arc`` at one input slew and a list of loads (Liberty units)."""
     plan = plan_arc(cell, arc, h, corner, slew, max(loads), scale)
     vdd = corner.vdd
@@ -175,7 +176,7 @@ def make_deck(cell: Cell, arc: DelayArc, h: HeaderFacts, corner: Corner, kit: Ki
                 checks.append((f"e{tag}", 1 if rise else 0, f"{o} after edge {k}"))
     dplan = st.DeckPlan(plan.timeline, inst_loads, measures, plan.stop)
     title = f"{cell.name} {arc.key} slew={slew:g} loads={','.join(f'{l:g}' for l in loads)} scale={scale:g}"
-    deck = st.build_deck(title, cell, corner, kit, dplan, netlist=netlist)
+    deck = st.build_deck(title, cell, corner, kit, dplan, netlist=netlist, tmax=tmax)
     delay_names = [m["name"] for m in measures if m["name"][0] in "ds"]
     job = Job(name=f"{corner.name}/{cell.name}/{arc.key}/slew{slew:g}", deck=deck.render(),
               expect=tuple(m["name"] for m in measures if m["name"][0] in "be"),

@@ -108,7 +108,8 @@ class DeckPlan:
     stop: float
 
 
-def build_deck(title: str, cell: Cell, corner: Corner, kit: Kit, plan: DeckPlan, netlist=None) -> Deck:
+def build_deck(title: str, cell: Cell, corner: Corner, kit: Kit, plan: DeckPlan, netlist=None,
+               tmax: float | None = None) -> Deck:
     deck = Deck(title=title, corner=corner, kit=kit, netlist=netlist or kit.cell_netlist)
     for pin in cell.inputs:
         pwl = plan.timeline.pwl(pin, corner.vdd)
@@ -122,5 +123,5 @@ def build_deck(title: str, cell: Cell, corner: Corner, kit: Kit, plan: DeckPlan,
         for p in cell.outputs:
             deck.caps.append(Cap(f"{i}_{p.lower()}", out_node(i, p), loads[p]))
     deck.measures = plan.measures
-    deck.tran = Tran(step=1e-12, stop=plan.stop)
+    deck.tran = Tran(step=1e-12, stop=plan.stop) if tmax is None else Tran(step=1e-12, stop=plan.stop, max=tmax)
     return deck

@@ -1,0 +1,67 @@
+"""Issue 3: characterised values against a direct run; rise/fall pairing."""
+from dataclasses import replace
+from pathlib import Path
+
+import jinja2
+import numpy as np
+import pytest
+
+from osprey_latch.cells import OutputArc, load_cell
+from osprey_latch.measure.delay import MeasureError, characterise_arcs
+from osprey_latch.spice import Job, run_one
+
+CASES = Path(__file__).parent / "cases"
+TOL = 0.005      # issue 3: within 0.5 % of a direct ngspice run of the same point
+
+
+def direct_clk_q(kit, corner, slew_ns, load_pf):
+    t = jinja2.Template((CASES / "direct_dfrbp_2_clk_q.sp.j2").read_text(), undefined=jinja2.StrictUndefined)
+    deck = t.render(corner_lib=kit.corner_lib, netlist=kit.cell_netlist, process=corner.process,
+                    temp=corner.temperature, vdd=corner.vdd, slew_ns=slew_ns, load_pf=load_pf,
+                    ramp=round(slew_ns / 0.6, 6))
+    m = run_one(Job("direct dfrbp_2", deck, expect=("q_rise", "q_fall")), kit)
+    return m["q_rise"] * 1e9, m["q_fall"] * 1e9
+
+
+@pytest.fixture(scope="module")
+def dfrbp_row(kit, header, corners, tmp_path_factory):
+    """One slew row (7 loads) of dfrbp_2 CLK->Q at typ_1p20V_25C, characterised."""
+    cell = load_cell("sg13g2_dfrbp_2", kit)
+    arc = cell.delay_arcs[0]
+    corner = corners["typ_1p20V_25C"]
+    slew = header.delay_slews[1]
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setenv("OSPREY_CACHE", str(tmp_path_factory.mktemp("cache")))
+        tables = characterise_arcs(cell, [arc], header, corner, kit, slews=[slew], quiet=True)[arc.key]
+    return corner, slew, tables
+
+
+def test_characterised_equals_direct_run(kit, header, dfrbp_row):
+    corner, slew, tables = dfrbp_row
+    j = 3
+    load = header.delay_loads[j]
+    rise, fall = direct_clk_q(kit, corner, slew, load)
+    assert tables[("Q", "cell_rise")][0, j] == pytest.approx(rise, rel=TOL)
+    assert tables[("Q", "cell_fall")][0, j] == pytest.approx(fall, rel=TOL)
+
+
+def test_swapped_rise_fall_would_be_caught(kit, header, dfrbp_row):
+    """At this point rise and fall differ by far more than the tolerance, so a
+    swapped pairing fails the comparison with the direct run."""
+    corner, slew, tables = dfrbp_row
+    j = 3
+    rise, fall = direct_clk_q(kit, corner, slew, header.delay_loads[j])
+    assert abs(rise - fall) / fall > 4 * TOL
+    swapped_rise = tables[("Q", "cell_fall")][0, j]
+    assert swapped_rise != pytest.approx(rise, rel=TOL)
+
+
+def test_wrong_sense_is_refused(kit, header, corners, tmp_cache):
+    """An inverter arc described as positive_unate makes the level checks fail:
+    the output is not where the claimed direction says before/after the edge."""
+    cell = load_cell("sg13g2_inv_1", kit)
+    arc = cell.delay_arcs[0]
+    wrong = replace(arc, outputs=(OutputArc("Y", "combinational", "positive_unate", ("cell_rise", "cell_fall")),))
+    with pytest.raises(MeasureError, match="not settled"):
+        characterise_arcs(cell, [wrong], header, corners["typ_1p20V_25C"], kit,
+                          slews=[header.delay_slews[0]], loads=[header.delay_loads[0]], quiet=True)
