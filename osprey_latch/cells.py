@@ -27,6 +27,10 @@ ROLES = ("output", "clock", "data", "reset", "set", "scan_in", "scan_enable", "g
          "enable", "test_enable", "logic")
 EDGE_TYPES = ("rising_edge", "falling_edge")
 ASYNC_TYPES = ("clear", "preset")
+CHECK_TYPES = ("setup_rising", "setup_falling", "hold_rising", "hold_falling",
+               "recovery_rising", "recovery_falling", "removal_rising", "removal_falling")
+CHECK_KEYS = {"pin", "related_pin", "types", "hold", "cases", "when", "sdf_cond", "data"}
+MPW_KEYS = {"pin", "pulses", "hold", "data"}
 
 
 class CellError(ValueError):
@@ -82,8 +86,9 @@ class Cell:
     delay_arcs: list[DelayArc]
     state: dict = field(default_factory=dict)      # [ff] / [latch] / [clock_gate]
     test_cell: dict | None = None
-    checks: list[dict] = field(default_factory=list)
+    checks: list[dict] = field(default_factory=list)   # [[check]] entries, validated (see _checks)
     source: Path | None = None
+    mpw: list[dict] = field(default_factory=list)      # [[mpw]] entries, validated (see _mpw)
 
     @property
     def inputs(self) -> list[str]:
@@ -157,7 +162,145 @@ def _load_file(path: Path) -> Cell:
     cell = Cell(name, kind, data.get("footprint", name), spice_pins, pins, idle, [],
                 state, data.get("test_cell"), data.get("check", []), path)
     cell.delay_arcs = _delay_arcs(cell, data.get("delay", []), path)
+    cell.checks = _checks(cell, data.get("check", []), path)
+    cell.mpw = _mpw(cell, data.get("mpw", []), path)
     return cell
+
+
+def closing_edge(cell: Cell, related_pin: str) -> str:
+    """``rising`` or ``falling``: the edge of ``related_pin`` at which the
+    state element captures (flop) or closes (latch, clock-gate latch)."""
+    if cell.kind == "ff":
+        e = boolean.parse(cell.state.get("clocked_on", ""))
+        if e.variables() != [related_pin]:
+            raise CellError(f"cell {cell.name}: {related_pin} is not the clock (clocked_on = "
+                            f"{cell.state.get('clocked_on')!r})")
+        return "rising" if e.eval({related_pin: 1}) else "falling"
+    if cell.kind == "latch":
+        e = boolean.parse(cell.state.get("enable", ""))
+        if e.variables() != [related_pin]:
+            raise CellError(f"cell {cell.name}: {related_pin} is not the latch enable "
+                            f"({cell.state.get('enable')!r})")
+        return "falling" if e.eval({related_pin: 1}) else "rising"
+    if cell.kind == "clock_gate":
+        if cell.pins[related_pin].role != "clock":
+            raise CellError(f"cell {cell.name}: {related_pin} is not the clock")
+        if not str(cell.state.get("clock_gating_integrated_cell", "")).startswith("latch_posedge"):
+            raise CellError(f"cell {cell.name}: only latch_posedge clock gates are supported")
+        return "rising"      # the internal latch is transparent while CLK is low
+    raise CellError(f"cell {cell.name}: a {cell.kind} cell has no timing checks")
+
+
+def _pin_values(cell: Cell, path: Path, where: str, d, what: str) -> dict:
+    if not isinstance(d, dict):
+        raise _err(path, cell.name, f"{where}: {what} must be a table of pin = 0/1")
+    for k, v in d.items():
+        if k not in cell.pins or cell.pins[k].direction != "input":
+            raise _err(path, cell.name, f"{where}: {what} names {k!r}, which is not an input")
+        if v not in (0, 1):
+            raise _err(path, cell.name, f"{where}: {what} {k} = {v!r} is not 0 or 1")
+    return {k: int(v) for k, v in d.items()}
+
+
+def _checks(cell: Cell, entries: list, path: Path) -> list[dict]:
+    """Validate ``[[check]]`` entries (timing checks measured by root search).
+
+    Keys: ``pin`` (constrained), ``related_pin``, ``types`` (Liberty
+    timing_types, e.g. ``["setup_rising", "hold_rising"]``; the edge must be
+    the related pin's capturing/closing edge), ``hold`` (side inputs),
+    optional ``cases`` (a list of side-input tables; every case is measured
+    and the table keeps the larger value per point), ``when``/``sdf_cond``
+    (both or neither), and for recovery/removal ``data`` (the pin that carries
+    the value opposite to the one the asynchronous pin forces).
+    """
+    out = []
+    for n, e in enumerate(entries):
+        where = f"[[check]] #{n + 1}"
+        if not isinstance(e, dict):
+            raise _err(path, cell.name, f"{where}: must be a table")
+        unknown = set(e) - CHECK_KEYS
+        if unknown:
+            raise _err(path, cell.name, f"{where}: unknown key {sorted(unknown)[0]!r}")
+        pin, rp = e.get("pin"), e.get("related_pin")
+        for what, p in (("pin", pin), ("related_pin", rp)):
+            if p not in cell.pins or cell.pins[p].direction != "input":
+                raise _err(path, cell.name, f"{where}: {what} {p!r} is not an input")
+        where = f"[[check]] {pin} vs {rp}"
+        types = e.get("types")
+        if not isinstance(types, list) or not types:
+            raise _err(path, cell.name, f"{where}: types must be a non-empty list")
+        edge = closing_edge(cell, rp)
+        for t in types:
+            if t not in CHECK_TYPES:
+                raise _err(path, cell.name, f"{where}: type {t!r} is not one of {', '.join(CHECK_TYPES)}")
+            if not t.endswith("_" + edge):
+                raise _err(path, cell.name, f"{where}: {t} is not at the {edge} edge of {rp}, where the "
+                                            f"{cell.kind} captures/closes")
+        hold = _pin_values(cell, path, where, e.get("hold", {}), "hold")
+        cases = e.get("cases", [{}])
+        if not isinstance(cases, list) or not cases:
+            raise _err(path, cell.name, f"{where}: cases must be a non-empty list of tables")
+        cases = [_pin_values(cell, path, where, c, "a case") for c in cases]
+        for c in cases:
+            if pin in c or pin in hold or rp in c or rp in hold:
+                raise _err(path, cell.name, f"{where}: hold/cases may not set {pin} or {rp}")
+        if ("when" in e) != ("sdf_cond" in e):
+            raise _err(path, cell.name, f"{where}: give both when and sdf_cond, or neither")
+        if "when" in e:
+            boolean.parse(e["when"])
+        asyncs = cell.async_pins()
+        is_async = any(t.startswith(("recovery", "removal")) for t in types)
+        if is_async:
+            if pin not in asyncs:
+                raise _err(path, cell.name, f"{where}: recovery/removal needs an asynchronous pin, not {pin}")
+            if any(not t.startswith(("recovery", "removal")) for t in types):
+                raise _err(path, cell.name, f"{where}: do not mix recovery/removal with setup/hold")
+            if e.get("data") not in cell.pins:
+                raise _err(path, cell.name, f"{where}: recovery/removal needs data = <pin>")
+        elif pin in asyncs:
+            raise _err(path, cell.name, f"{where}: {pin} is asynchronous; use recovery/removal types")
+        out.append(dict(pin=pin, related_pin=rp, types=list(types), hold=hold, cases=cases,
+                        when=e.get("when"), sdf_cond=e.get("sdf_cond"), data=e.get("data")))
+    return out
+
+
+def _mpw(cell: Cell, entries: list, path: Path) -> list[dict]:
+    """Validate ``[[mpw]]`` entries: ``pin``, ``pulses`` (``high``/``low``),
+    ``hold`` (side inputs) and ``data`` (the data/enable pin whose value the
+    pulse must pass into the state; not needed for an asynchronous pin)."""
+    out = []
+    asyncs = cell.async_pins()
+    for n, e in enumerate(entries):
+        where = f"[[mpw]] #{n + 1}"
+        if not isinstance(e, dict):
+            raise _err(path, cell.name, f"{where}: must be a table")
+        unknown = set(e) - MPW_KEYS
+        if unknown:
+            raise _err(path, cell.name, f"{where}: unknown key {sorted(unknown)[0]!r}")
+        pin = e.get("pin")
+        if pin not in cell.pins or cell.pins[pin].direction != "input":
+            raise _err(path, cell.name, f"{where}: pin {pin!r} is not an input")
+        where = f"[[mpw]] {pin}"
+        pulses = e.get("pulses")
+        if not isinstance(pulses, list) or not pulses or any(p not in ("high", "low") for p in pulses):
+            raise _err(path, cell.name, f"{where}: pulses must list 'high' and/or 'low'")
+        hold = _pin_values(cell, path, where, e.get("hold", {}), "hold")
+        data = e.get("data")
+        if pin in asyncs:
+            active = asyncs[pin][1]
+            if pulses != [("high" if active else "low")]:
+                raise _err(path, cell.name, f"{where}: an asynchronous pin takes only its active pulse "
+                                            f"({'high' if active else 'low'})")
+        if data is not None and data not in cell.pins:
+            raise _err(path, cell.name, f"{where}: data {data!r} is not a pin")
+        if pin not in asyncs and cell.kind != "clock_gate" and data is None:
+            raise _err(path, cell.name, f"{where}: needs data = <pin>")
+        if cell.kind != "clock_gate" or pin in asyncs:
+            pass
+        else:
+            closing_edge(cell, pin)
+        out.append(dict(pin=pin, pulses=list(pulses), hold=hold, data=data))
+    return out
 
 
 def _delay_arcs(cell: Cell, entries: list[dict], path: Path) -> list[DelayArc]:
