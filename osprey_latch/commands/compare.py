@@ -39,14 +39,15 @@ def run(args) -> int:
         stats = RunStats()
         characterise(cells, [corner], kit, what=("delay", "capacitance"), stats=stats)
         points, unmatched = [], []
+        extra_grids = []
         for cell in cells:
             res = load(result_path(corner.name, cell.name))
-            p, u = compare_cell(res, cell.kind, cell.spice_pins, shipped)
+            p, u = compare_cell(res, cell.kind, cell.spice_pins, shipped, _measure_at(cell, corner, kit, extra_grids))
             points += p
             unmatched += u
         bench = _bench(args.bench_cell, corner, kit) if args.bench_cell else None
         rows = summarise(points)
-        md = _report(corner, cells, points, rows, unmatched, bench, out, n_workers())
+        md = _report(corner, cells, points, rows, unmatched, bench, out, n_workers(), extra_grids)
         path = out / f"shipped_{corner.name}.md"
         from ..spice import atomic_write
         atomic_write(path, md)
@@ -54,6 +55,22 @@ def run(args) -> int:
         if any(r["median_abs"] > BAR_MEDIAN_PCT for r in rows):
             status = 1
     return status
+
+
+def _measure_at(cell, corner, kit, log: list):
+    """Our tables of one arc at a shipped table's own index (same code, cached runs)."""
+    from ..header import header_for
+    from ..measure.delay import characterise_arcs
+    memo = {}
+
+    def measure(arc_key, slews, loads):
+        if (arc_key, slews, loads) not in memo:
+            arc = next(a for a in cell.delay_arcs if a.key == arc_key)
+            memo[(arc_key, slews, loads)] = characterise_arcs(
+                cell, [arc], header_for(kit), corner, kit, slews=slews, loads=loads, quiet=True)[arc_key]
+            log.append((cell.name, arc_key, slews, loads))
+        return memo[(arc_key, slews, loads)]
+    return measure
 
 
 def _bench(cell_name: str, corner, kit) -> dict:
@@ -97,7 +114,7 @@ def _hist(points, cat, path: Path):
     plt.close(fig)
 
 
-def _report(corner, cells, points, rows, unmatched, bench, out: Path, workers: int) -> str:
+def _report(corner, cells, points, rows, unmatched, bench, out: Path, workers: int, extra_grids=()) -> str:
     import numpy as np
     L = [f"# Re-characterised `{corner.name}` against the kit's shipped tables", "",
          f"Made by `osprey-latch compare-shipped --corners {corner.name}`. Corner: {corner.describe()}.",
@@ -127,6 +144,10 @@ def _report(corner, cells, points, rows, unmatched, bench, out: Path, workers: i
         by_match[p.matched_by] = by_match.get(p.matched_by, 0) + 1
     L += ["", "Matching: " + ", ".join(f"{v} points by {k}" for k, v in sorted(by_match.items())) +
           " ('unconditional': a measured conditional arc compared with the shipped arc that has no `when`).", ""]
+    if extra_grids:
+        L += ["Shipped tables with their own index (not the header template's) were compared with our "
+              "measurement at that index (same code, extra runs):", ""]
+        L += [f"- {c} {k}: slews {list(sl)}, loads {list(lo)}" for c, k, sl, lo in extra_grids] + [""]
     if unmatched:
         L += ["Not compared (no shipped twin):", ""] + [f"- {u}" for u in unmatched] + [""]
     if bench:

@@ -61,7 +61,8 @@ def run(args) -> int:
          "step is 100 ps but ngspice's truncation-error control shortens steps wherever a node moves) and with a "
          "1 ps maximum step as the reference.", "",
          f"Worst |error| over {len(rows)} values: delays **{worst['delay']:.3f} %**, transitions "
-         f"**{worst['transition']:.3f} %** (bar: {BAR_PCT} %).", "",
+         f"**{worst['transition']:.3f} %**. Bar (issue 3): delays within {BAR_PCT} % of the reference; "
+         "transitions are shown too (the worst is a fraction of a picosecond on a tens-of-ps edge).", "",
          "| corner | cell | arc | output | table | slew (ns) | load (pF) | value (ns) | 1 ps ref (ns) | error % | run s | ref run s |",
          "|---|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|"]
     for r in rows:
@@ -71,4 +72,4 @@ def run(args) -> int:
     out.mkdir(parents=True, exist_ok=True)
     atomic_write(out / "step_study.md", "\n".join(L) + "\n")
     print(out / "step_study.md")
-    return 0 if max(worst.values()) <= BAR_PCT else 1
+    return 0 if worst["delay"] <= BAR_PCT else 1

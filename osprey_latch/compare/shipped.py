@@ -75,12 +75,15 @@ def shipped_timings(lib, cell_name: str):
         pname = _s(pin.args[0])
         for t in pin.get_groups("timing"):
             tt = _s(t["timing_type"]) or "combinational"
-            tabs = {}
+            tabs, index = {}, {}
             for g in t.groups:
                 if g.group_name in DELAY_TABLES + TRANSITION_TABLES + ("rise_constraint", "fall_constraint"):
                     tabs[g.group_name] = g.get_array("values")
+                    index[g.group_name] = tuple(
+                        None if g[f"index_{k}"] is None else tuple(float(x) for x in g.get_array(f"index_{k}").flatten())
+                        for k in (1, 2))
             out.append(dict(pin=pname, related_pin=_s(t["related_pin"]), timing_type=tt,
-                            when=_s(t["when"]), tables=tabs))
+                            when=_s(t["when"]), tables=tabs, index=index))
     caps = {}
     for pin in cell.get_groups("pin"):
         pname = _s(pin.args[0])
@@ -104,12 +107,30 @@ def find_shipped(timings: list[dict], pin: str, related: str, timing_type: str, 
     return None, None
 
 
-def compare_cell(result: dict, cell_kind: str, pins: list[str], shipped_lib_path: Path) -> tuple[list[Point], list[str]]:
+def shipped_grid(sh: dict, table: str, slews, loads) -> tuple[tuple, tuple]:
+    """The (slew, load) index of one shipped table: its own index_1/index_2
+    where it overrides the template (e.g. dfrbp_2 CLK->Q uses loads up to
+    0.6 pF), else the template grid."""
+    i1, i2 = sh["index"].get(table, (None, None))
+    return (tuple(i1) if i1 else tuple(slews)), (tuple(i2) if i2 else tuple(loads))
+
+
+def compare_cell(result: dict, cell_kind: str, pins: list[str], shipped_lib_path: Path,
+                 measure_at=None) -> tuple[list[Point], list[str]]:
+    """Points of one cell's measured tables against the shipped tables.
+
+    Where a shipped table has its own index (not the header template's), the
+    comparison needs our values at that index: ``measure_at(arc_key, slews,
+    loads)`` returns ``{(output, table): ndarray}`` measured there (the same
+    measurement code, extra grid points).  Without it such tables are listed
+    as not compared.
+    """
     lib = shipped_library(Path(shipped_lib_path))
     timings, caps = shipped_timings(lib, result["cell"])
     points: list[Point] = []
     unmatched: list[str] = []
     cell = result["cell"]
+    grid = (tuple(result["grid"]["slews"]), tuple(result["grid"]["loads"]))
     for arc in result.get("delay", []):
         for o in arc["outputs"]:
             label = f"{arc['related_pin']}->{o['output']} {o['timing_type']}" + (f" when {arc['when']}" if arc["when"] else "")
@@ -121,13 +142,23 @@ def compare_cell(result: dict, cell_kind: str, pins: list[str], shipped_lib_path
                 if table not in sh["tables"]:
                     unmatched.append(f"{cell} {label} {table}: not in the shipped arc")
                     continue
-                ours, ship = np.asarray(vals, float), np.asarray(sh["tables"][table], float)
+                ship = np.asarray(sh["tables"][table], float)
+                sg = shipped_grid(sh, table, *grid)
+                ours = np.asarray(vals, float)
+                note = ""
+                if sg != grid:
+                    if measure_at is None:
+                        unmatched.append(f"{cell} {label} {table}: shipped table has its own index {sg}")
+                        continue
+                    ours = np.asarray(measure_at(arc["key"], sg[0], sg[1])[(o["output"], table)], float)
+                    note = " (at the shipped table's own index)"
                 if ours.shape != ship.shape:
                     unmatched.append(f"{cell} {label} {table}: shape {ours.shape} vs shipped {ship.shape}")
                     continue
                 cat = "transition" if table in TRANSITION_TABLES else _category(cell_kind, arc["timing_type"])
                 for i, j in itertools.product(range(ours.shape[0]), range(ours.shape[1])):
-                    points.append(Point(cell, cat, label, table, i, j, float(ours[i, j]), float(ship[i, j]), how))
+                    points.append(Point(cell, cat, label + note, table, i, j, float(ours[i, j]),
+                                        float(ship[i, j]), how))
     for pin, c in result.get("capacitance", {}).items():
         if pin not in caps:
             unmatched.append(f"{cell} pin {pin}: no shipped capacitance")

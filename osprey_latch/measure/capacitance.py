@@ -2,8 +2,10 @@
 
 For each input pin, one deck per input slew (the delay grid's first, middle
 and last slew): the pin ramps 0 -> VDD, stays a phase, ramps back; every other
-input is held at its ``[idle]`` value and every output carries the grid's
-smallest load.  The charge the pin's source delivers over each phase,
+input is held as the first delay arc from that pin holds it (so the output
+switches, as it does when a driver sees the pin in a timed path), or at its
+``[idle]`` value when no arc starts at the pin; every output carries the
+grid's smallest load.  The charge the pin's source delivers over each phase,
 ``Q = -integral(i(V_pin))``, divided by VDD is the pin capacitance for that
 edge (``rise_capacitance`` / ``fall_capacitance``).  The charge includes what
 the pin's gates take from internal nodes switching behind them (Miller), as a
@@ -31,7 +33,8 @@ def cap_jobs(cell: Cell, h: HeaderFacts, corner: Corner, kit: Kit, netlist=None)
     slews = [h.delay_slews[i] for i in SLEW_INDICES]
     for pin in cell.inputs:
         for slew in slews:
-            tl = st.Timeline({p: cell.idle[p] for p in cell.inputs})
+            hold = next((a.hold for a in cell.delay_arcs if a.related_pin == pin), {})
+            tl = st.Timeline({p: hold.get(p, cell.idle[p]) for p in cell.inputs})
             tl.init[pin] = 0
             P = phase_time(h, corner, slew, min(h.delay_loads), 1.0)
             t1 = st.START
