@@ -10,7 +10,7 @@ OSPREY  := $(BIN)/osprey-latch
 BUILD   ?= build
 export OSPREY_BUILD := $(abspath $(BUILD))
 
-.PHONY: all venv test characterise reports clean lib libs lib-check
+.PHONY: all venv test characterise reports clean lib libs lib-check lib-sample
 
 all: venv characterise
 
@@ -42,6 +42,7 @@ clean:
 #                                  into build/lib/osprey_latch_<corner>.lib
 #   make libs                      `make lib` for every corner in LIB_CORNERS
 #   make lib-check                 OpenSTA / Yosys / round-trip checks -> reports/liberty.md
+#   make lib-sample                the committed one-cell sample in samples/
 # A fragment depends on its results JSON and on the writer (code + templates);
 # a results JSON on its cell description, and is made by `characterise` for
 # that one cell (ngspice runs are cached, so unchanged decks are not re-run).
@@ -80,3 +81,9 @@ libs:
 
 lib-check: libs
 	$(OSPREY) liberty check --corners $(subst $(eval) ,$(comma),$(strip $(LIB_CORNERS)))
+
+SAMPLE_CORNER ?= tt_0p90V_25C
+SAMPLE_CELL   ?= sg13g2_dlhq_1
+lib-sample:
+	$(MAKE) lib CORNER=$(SAMPLE_CORNER)
+	cp $(BUILD)/lib/$(SAMPLE_CORNER)/$(SAMPLE_CELL).lib samples/$(SAMPLE_CORNER)_$(SAMPLE_CELL).lib

@@ -33,7 +33,7 @@ YOSYS_DESIGN_MESSAGES = (re.compile(r"^Warning: Latch inferred for signal"),)
 _WARN = re.compile(r"^\s*(Warning|Error)\b", re.I)
 
 
-class ToolMissing(RuntimeError):
+class ToolMissing(FileNotFoundError):
     pass
 
 
