@@ -19,6 +19,7 @@ COMMANDS = [
     "osprey_latch.commands.sdf_report",
     "osprey_latch.commands.step_study",
     "osprey_latch.commands.corner_temperature",
+    "osprey_latch.commands.validate",
 ]
 
 

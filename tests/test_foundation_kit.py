@@ -34,7 +34,7 @@ def test_wrong_pin_order_refused(kit, tmp_path):
 
 
 def test_corner_file_defaults(corners):
-    assert list(corners.default) == ["ff_0p99V_25C", "tt_0p90V_25C", "ss_0p81V_m40C"]
+    assert list(corners.default) == ["ff_0p99V_125C", "tt_0p90V_25C", "ss_0p81V_m40C"]
     for name in ("typ_1p20V_25C", "typ_1p50V_25C", "fast_1p32V_m40C", "fast_1p65V_m40C",
                  "slow_1p08V_125C", "slow_1p35V_125C"):
         assert name in corners.corners

@@ -16,6 +16,14 @@ ARCS = [("sg13g2_dfrbp_2", "CLK.rising_edge.any", "Q"), ("sg13g2_dlhq_1", "D.com
 POINTS = [(2, 2), (5, 5)]      # (slew index, load index): a light and a heavy point of the 7x7 grid
 
 
+def _rel(path) -> str:
+    from pathlib import Path
+    try:
+        return str(Path(path).resolve().relative_to(Path.cwd().resolve()))
+    except ValueError:
+        return str(path)
+
+
 def add_arguments(p):
     p.add_argument("--reports", default="reports")
     p.add_argument("--corner-file", default=None)
@@ -81,7 +89,7 @@ def run(args) -> int:
 
     # check the corner file's defaults against the measurement
     by_role = cs.by_role(list(cs.default))
-    L += ["## Default corners", "", f"Corner file `{cs.path}`, default set {', '.join(cs.default)}.", ""]
+    L += ["## Default corners", "", f"Corner file `{_rel(cs.path)}`, default set {', '.join(cs.default)}.", ""]
     ok = True
     for role, want_idx in (("slow", 0), ("fast", 1)):
         c = by_role[role]

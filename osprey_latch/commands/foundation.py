@@ -11,6 +11,14 @@ NAME = "foundation-report"
 HELP = "check the kit, corner file, header facts and run machinery; write reports/foundation.md"
 
 
+def _rel(path) -> str:
+    from pathlib import Path
+    try:
+        return str(Path(path).resolve().relative_to(Path.cwd().resolve()))
+    except ValueError:
+        return str(path)
+
+
 def add_arguments(p):
     p.add_argument("--reports", default="reports")
     p.add_argument("--corner-file", default=None)
@@ -36,11 +44,11 @@ def run(args) -> int:
          f"- files in every cache key ({len(kit.model_closure())}): " +
          ", ".join(f"`{p.name}`" for p in kit.model_closure()),
          f"- worker processes: {n_workers()} (each ngspice run single-threaded: `set num_threads=1`)", "",
-         "## Corners", "", f"From `{cs.path}`; default set: {', '.join(cs.default)}.", "",
+         "## Corners", "", f"From `{_rel(cs.path)}`; default set: {', '.join(cs.default)}.", "",
          "| corner | process | VDD (V) | T (C) | role | flag |", "|---|---|---:|---:|---|---|"]
     for c in cs.corners.values():
         L.append(f"| {c.name} | {c.process} | {c.vdd:g} | {c.temperature:g} | {c.role} | {c.flag} |")
-    L += ["", "## Liberty header facts", "", f"Read with liberty-parser from `{h.source}`.", "",
+    L += ["", "## Liberty header facts", "", f"Read with liberty-parser from `{h.source}` (the kit's shipped library; header only).", "",
           f"- units: time {h.unit_text['time_unit']}, capacitance {h.unit_text['capacitive_load_unit'][0]:g} "
           f"{h.unit_text['capacitive_load_unit'][1]}, voltage {h.unit_text['voltage_unit']}, current {h.unit_text['current_unit']}",
           f"- delay thresholds: input {h.input_threshold_pct_rise:g}/{h.input_threshold_pct_fall:g} %, "
