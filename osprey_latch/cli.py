@@ -10,6 +10,7 @@ COMMANDS = [
     "osprey_latch.commands.characterise",
     "osprey_latch.commands.foundation",
     "osprey_latch.commands.compare",
+    "osprey_latch.commands.constraints",
     "osprey_latch.commands.liberty",
     "osprey_latch.commands.verilog_models",
     "osprey_latch.commands.write_sdf",

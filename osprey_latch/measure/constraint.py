@@ -57,7 +57,7 @@ from ..header import HeaderFacts
 from ..kit import Kit
 from ..spice import Job, _keep_failed
 from . import stimulus as st
-from .delay import MeasureError, phase_time
+from .delay import MeasureError
 from .search import RootSearch, SearchError
 
 PUSHOUT = 0.10        # X: 10 % clock-to-output pushout / 10 % VDD excursion (see module doc)
@@ -68,6 +68,7 @@ TMAX = TMAX_S         # 100 ps step cap ...
 RELTOL = 1e-5         # ... with reltol 1e-5 and trtol 1: the criterion near the root within 0.002 of
 TRTOL = 1             # a 2 ps-step reference (measured; see the report's step section)
 MARGIN = 50e-12
+SETTLE = 1.5e-9       # settle time at 1.2 V, scaled by (1.2/VDD)^2: relaxed bounds and end checks
 
 
 class CheckError(MeasureError):
@@ -572,7 +573,7 @@ class PointSearch:
 
 def geometry(h: HeaderFacts, corner: Corner, slew_c: float, slew_r: float) -> Geometry:
     return Geometry(tc=h.ramp_time(slew_c), tr=h.ramp_time(slew_r),
-                    tf=h.ramp_time(min(h.constraint_slews)), settle=phase_time(h, corner, 0.0, 0.0, 1.0))
+                    tf=h.ramp_time(min(h.constraint_slews)), settle=SETTLE * (1.2 / corner.vdd) ** 2)
 
 
 def check_cases(cell: Cell) -> list[tuple[str, CheckCase]]:

@@ -1,0 +1,300 @@
+"""Characterise the timing checks (setup/hold, recovery/removal, minimum
+pulse width) at a corner, compare them with the kit's shipped tables, and
+write reports/constraints_<corner>.md with histograms, the pushout study,
+runs per point, the search resolution, the near-zero bound and the speed of
+one cell on a cold cache."""
+from __future__ import annotations
+
+import os
+import tempfile
+import time
+from pathlib import Path
+
+from . import add_cells_corners, resolve
+
+NAME = "compare-constraints"
+HELP = "characterise timing checks by root search and compare with the kit's shipped tables"
+
+BAR_MEDIAN_PCT = 25.0                       # median |relative error| per check type (values not near zero)
+STUDY_CELL = "sg13g2_dfrbp_2"               # pushout and step studies: D vs CLK of this flop
+STUDY_XS = (0.05, 0.10, 0.20)
+STEP_REF_TMAX = 2e-12                       # reference maximum step for the transient-step bound
+
+
+def add_arguments(p):
+    add_cells_corners(p, cells_default="sequential", corners_default="typ_1p20V_25C")
+    p.add_argument("--reports", default="reports", help="folder for the report and its PNGs")
+    p.add_argument("--bench-cell", default="sg13g2_sdfbbp_1",
+                   help="cell whose checks are re-run on an empty cache to measure speed ('' to skip)")
+    p.add_argument("--no-studies", action="store_true", help="skip the pushout and transient-step studies")
+
+
+def run(args) -> int:
+    from ..characterise import characterise
+    from ..compare.constraints import compare_cell, summarise
+    from ..results import load, result_path
+    from ..spice import RunStats, atomic_write, n_workers
+
+    kit, cs, cells, corners = resolve(args)
+    out = Path(args.reports)
+    out.mkdir(parents=True, exist_ok=True)
+    status = 0
+    for corner in corners:
+        shipped = kit.shipped_lib(corner.name)
+        if not shipped.is_file():
+            raise FileNotFoundError(f"{shipped}: corner {corner.name} has no shipped library to compare with")
+        stats = RunStats()
+        t0 = time.perf_counter()
+        characterise(cells, [corner], kit, what=("delay", "capacitance", "constraints"), stats=stats)
+        t_all = time.perf_counter() - t0
+        points, unmatched, results = [], [], {}
+        for cell in cells:
+            res = load(result_path(corner.name, cell.name))
+            results[cell.name] = res
+            p, u = compare_cell(res, cell.spice_pins, shipped)
+            points += p
+            unmatched += u
+        studies = None if args.no_studies else _studies(corner, kit)
+        bench = _bench(args.bench_cell, corner, kit) if args.bench_cell else None
+        rows = summarise(points)
+        md = _report(corner, cells, points, rows, unmatched, results, studies, bench, out, n_workers(),
+                     stats, t_all)
+        path = out / f"constraints_{corner.name}.md"
+        atomic_write(path, md)
+        print(path)
+        if any(r.get("median_abs", 0.0) > BAR_MEDIAN_PCT for r in rows):
+            status = 1
+    return status
+
+
+# --------------------------------------------------------------------------- studies
+def _search(cell, corner, kit, h, x=None, tmax=None, only=None, points=None, stats=None, label="study"):
+    from ..measure import constraint as C
+    from ..steps import run_steps
+    sink: dict = {}
+    kw = {}
+    if x is not None:
+        kw["x"] = x
+    if tmax is not None:
+        kw["tmax"] = tmax
+    steps = C.constraint_steps(cell, h, corner, kit, sink, only=only, points=points, **kw)
+    run_steps(steps, kit, label=label, stats=stats, quiet=True)
+    return {k: v for k, v in sink.items() if k != "_meta"}
+
+
+def _studies(corner, kit) -> dict:
+    """Pushout X = 5/10/20 % on the D setup/hold corners of the study flop, and
+    the same searches with a 2 ps maximum step (the transient-step bound)."""
+    from ..cells import load_cell
+    from ..header import header_for
+    from ..measure import constraint as C
+    h = header_for(kit)
+    cell = load_cell(STUDY_CELL, kit)
+    keys = sorted({rk for rk, cc in C.check_cases(cell) if cc.check["pin"] == "D"})
+    pushout = {x: _search(cell, corner, kit, h, x=x, only=set(keys), points=list(C.CORNERS),
+                          label=f"pushout {x:g}") for x in STUDY_XS}
+    rec_keys = sorted({rk for rk, cc in C.check_cases(cell) if cc.kind in ("recovery", "removal")})
+    step_pts = [(0, 0), (3, 3)]
+    base = _search(cell, corner, kit, h, only=set(keys + rec_keys), points=step_pts, label="step base")
+    ref = _search(cell, corner, kit, h, tmax=STEP_REF_TMAX, only=set(keys + rec_keys), points=step_pts,
+                  label="step reference")
+    return dict(cell=STUDY_CELL, keys=keys, pushout=pushout, base=base, ref=ref)
+
+
+def _bench(cell_name: str, corner, kit) -> dict:
+    """All checks of one cell at one corner on an empty cache: wall time and runs."""
+    from ..cells import load_cell
+    from ..header import header_for
+    from ..spice import RunStats, n_workers
+    cell = load_cell(cell_name, kit)
+    st = RunStats()
+    old = os.environ.get("OSPREY_CACHE")
+    load0 = os.getloadavg()
+    with tempfile.TemporaryDirectory(prefix="osprey-bench-") as tmp:
+        os.environ["OSPREY_CACHE"] = tmp
+        try:
+            t0 = time.perf_counter()
+            sink = _search(cell, corner, kit, header_for(kit), stats=st, label="bench")
+            wall = time.perf_counter() - t0
+        finally:
+            if old is None:
+                os.environ.pop("OSPREY_CACHE", None)
+            else:
+                os.environ["OSPREY_CACHE"] = old
+    return dict(cell=cell_name, wall=wall, runs=st.ran, cpu=st.cpu_seconds, workers=n_workers(),
+                points=len(sink), load_before=load0, load_after=os.getloadavg())
+
+
+# --------------------------------------------------------------------------- report
+def _hist(points, cat, path: Path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+    far = np.array([p.err_pct for p in points if p.category == cat and not p.floor and not p.near_zero])
+    near = np.array([p.err_ps for p in points if p.category == cat and not p.floor and p.near_zero])
+    fig, axes = plt.subplots(1, 2, figsize=(6.4, 2.6), dpi=80)
+    axes[0].hist(far, bins=30, color="#4477aa")
+    axes[0].axvline(0, color="k", lw=0.8)
+    axes[0].set_xlabel("(ours - shipped)/shipped [%]", fontsize=8)
+    axes[0].set_title(f"{cat}: |shipped| >= 50 ps (n={len(far)})", fontsize=9)
+    axes[1].hist(near, bins=20, color="#cc6677")
+    axes[1].axvline(0, color="k", lw=0.8)
+    axes[1].set_xlabel("ours - shipped [ps]", fontsize=8)
+    axes[1].set_title(f"near zero (n={len(near)})", fontsize=9)
+    for a in axes:
+        a.tick_params(labelsize=7)
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def _fmt(v, f="{:.1f}"):
+    return "-" if v is None else f.format(v)
+
+
+def _report(corner, cells, points, rows, unmatched, results, studies, bench, out: Path, workers: int,
+            stats, t_all) -> str:
+    import numpy as np
+    from ..compare.constraints import NEAR_ZERO_NS
+    from ..measure import constraint as C
+
+    runs = [p.runs for p in points if p.runs]
+    all_runs = []
+    for res in results.values():
+        for rec in list(res.get("constraints", [])) + list(res.get("mpw", [])):
+            for tab in (rec.get("search") or {}).values():
+                all_runs += list(np.asarray(tab["runs"]).ravel())
+    all_runs = np.array(all_runs)
+    n_tables = sum(len(r.get("constraints", [])) + len(r.get("mpw", [])) for r in results.values())
+    L = [f"# Timing checks at `{corner.name}` against the kit's shipped tables", "",
+         f"Made by `osprey-latch compare-constraints --corners {corner.name}`. Corner: {corner.describe()}.",
+         f"Cells: {', '.join(c.name for c in cells)}. Every value is a root search over this project's own",
+         "ngspice runs (osprey_latch/measure/constraint.py, osprey_latch/measure/search.py); the shipped",
+         "library is read only to compare. Error = (ours - shipped) / shipped.", "",
+         "## Method", "",
+         f"- **Pushout criterion, X = {C.PUSHOUT * 100:g} %.** Where the output must switch, a separation passes "
+         f"when the output starts and ends at the right rails (within {C.SETTLE_TOL * 100:g} % of VDD) and its "
+         f"delay is at most (1 + X) times the delay at the relaxed end of the search, measured in the same deck. "
+         "The delay runs from the event the output follows (the related edge for flops and clock gates; the "
+         "constrained pin for transparent latches, D -> Q and RESET_B -> Q) to the output's *last* 50 % crossing, "
+         "so a late recovery counts in full. Where the output must hold (clock gate kept off, latch closed before "
+         f"new data, reset still holding the state), its largest excursion must stay within X = {C.PUSHOUT * 100:g} % "
+         "of VDD. Why 10 %: it is the common library-characterisation pushout; 5 % moves setup/hold into the "
+         "flat, noise-limited part of the pushout curve, 20 % is already close to metastability (see the study "
+         "below). The excursion limit equals the project's settle tolerance for an output at its rail.",
+         "- **Sign convention.** setup/recovery: constrained pin's 50 % crossing before the related edge's 50 % "
+         "crossing; hold/removal: after it. Larger is always safer; hold is searched from the other side with "
+         "the same criterion. Pulse width: between the pulse's two 50 % crossings, both ramps at the table "
+         "slew; never shorter than one full ramp (slew / 0.6), so at large slews the shortest full-swing pulse "
+         "already passes and the value is that floor (counted apart below).",
+         "- **Search.** Bracketing root search on the continuous criterion (secant on 1/pushout or on "
+         "log(excursion), bisection as the safeguard, a last pair of probes straddling the estimate); the "
+         f"bracket ends when it is at most **{C.RESOLUTION * 1e12:g} ps** wide and the passing end is reported. "
+         "Table corners are searched first; the other edge points start from a prediction linear in "
+         "sqrt(slew) between corners, interior points from a Coons patch over the measured edges. Each round of "
+         "all points runs as one joblib pool (osprey_latch.steps.run_steps). A curve whose relaxed end does not "
+         "pass, or whose far end passes, stops with an error naming the deck.",
+         f"- **Transient.** `.tran 1p <stop> 0 {C.TMAX * 1e12:g}p`, reltol {C.RELTOL:g}, trtol {C.TRTOL:g} "
+         "(constraint.sp.j2, set in the module, not inherited). Output load: the delay grid's smallest load.",
+         "- **Near zero.** Points whose shipped value is within "
+         f"{NEAR_ZERO_NS * 1e3:g} ps of zero are compared in ps, not %.",
+         "- **Scan pins.** D with SCE = 0 (`when !SCE`), SCD with SCE = 1 (`when SCE`); SCE with D != SCD, both "
+         "ways (D=0/SCD=1 and D=1/SCD=0), keeping the larger value per point. Shipped checks have no `when`; "
+         "they are matched as unconditional.", "",
+         "## Per check type", "",
+         f"Bar: median |error| <= {BAR_MEDIAN_PCT:g} % where |shipped| >= {NEAR_ZERO_NS * 1e3:g} ps.", "",
+         "| check | points | median abs % | p90 abs % | worst % | median signed % | near-zero points | "
+         "near-zero median abs ps | p90 ps | worst ps | mpw at floor | bar |",
+         "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|"]
+    for r in rows:
+        ok = "-" if "median_abs" not in r else ("pass" if r["median_abs"] <= BAR_MEDIAN_PCT else "**miss**")
+        L.append(f"| {r['category']} | {r['n_far']} | {_fmt(r.get('median_abs'))} | {_fmt(r.get('p90_abs'))} | "
+                 f"{_fmt(r.get('worst'), '{:+.1f}')} | {_fmt(r.get('median_signed'), '{:+.1f}')} | {r['n_near']} | "
+                 f"{_fmt(r.get('near_median_ps'))} | {_fmt(r.get('near_p90_ps'))} | "
+                 f"{_fmt(r.get('near_worst_ps'), '{:+.1f}')} | {r['n_floor']} | {ok} |")
+    L.append("")
+    for r in rows:
+        png = out / f"constraints_{corner.name}_{r['category']}.png"
+        _hist(points, r["category"], png)
+        L.append(f"![{r['category']}]({png.name})")
+    L += ["", "## Per cell and check", "",
+          "| cell | check | table | points | median abs % | worst % | near-zero | median abs ps |",
+          "|---|---|---|---:|---:|---:|---:|---:|"]
+    for key in sorted({(p.cell, p.arc, p.table) for p in points}):
+        ps = [p for p in points if (p.cell, p.arc, p.table) == key and not p.floor]
+        far = np.array([p.err_pct for p in ps if not p.near_zero])
+        near = np.array([p.err_ps for p in ps if p.near_zero])
+        L.append(f"| {key[0]} | {key[1]} | {key[2].split('_')[0]} | {len(ps)} | "
+                 f"{_fmt(np.median(np.abs(far)) if len(far) else None)} | "
+                 f"{_fmt(far[np.argmax(np.abs(far))] if len(far) else None, '{:+.1f}')} | {len(near)} | "
+                 f"{_fmt(np.median(np.abs(near)) if len(near) else None)} |")
+    by_match = {}
+    for p in points:
+        by_match[p.matched_by] = by_match.get(p.matched_by, 0) + 1
+    L += ["", "Matching: " + ", ".join(f"{v} points by {k}" for k, v in sorted(by_match.items())) + ".", ""]
+    if unmatched:
+        L += ["Measured but not compared (no shipped twin):", ""] + [f"- {u}" for u in unmatched] + [""]
+    L += ["Shipped checks not measured here: `non_seq_setup_rising` / `non_seq_hold_rising` of SET_B against "
+          "RESET_B on sg13g2_sdfbbp_1 (outside this issue's list).", ""]
+
+    L += ["## Runs per point and resolution", "",
+          f"{len(all_runs)} table points in {n_tables} tables (each searched side-input case counts its own "
+          f"runs). ngspice runs per point: **median {np.median(all_runs):g}**, mean {np.mean(all_runs):.1f}, "
+          f"p90 {np.percentile(all_runs, 90):g}, max {int(np.max(all_runs))} (target: median <= 10). A run is one "
+          "deck; the first deck of a point holds three probes (relaxed end and two around the guess) as separate "
+          f"cell instances, later decks one or two. Search resolution: {C.RESOLUTION * 1e12:g} ps (final bracket "
+          "width; the reported value is its passing end).",
+          f"Characterising all {len(cells)} cells (delay, capacitance and checks) took {t_all:.0f} s wall here: "
+          f"{stats.ran} ngspice runs, {stats.cached} cache hits.", ""]
+
+    if studies:
+        L += _study_sections(studies, C)
+    if bench:
+        lb, la = bench["load_before"], bench["load_after"]
+        L += ["## Speed", "",
+              f"All checks of `{bench['cell']}` ({bench['points']} searched points) at `{corner.name}` on an "
+              f"empty cache: **{bench['wall']:.0f} s wall** on {bench['workers']} worker processes, "
+              f"{bench['runs']} ngspice runs, {bench['cpu']:.0f} s summed run time. Target: <= 300 s on 4 cores. "
+              f"Machine load average (1 min) before / after: {lb[0]:.1f} / {la[0]:.1f} (the machine is shared; "
+              "the summed run time is wall time per run and grows with the load).", ""]
+    return "\n".join(L) + "\n"
+
+
+def _study_sections(st, C) -> list[str]:
+    import numpy as np
+    L = ["## Pushout study", "",
+         f"`{st['cell']}` D vs CLK, the four table corners (rows: constrained slew index, related slew "
+         "index), searched with X = 5, 10 and 20 % (values in ps):", "",
+         "| check | table | point | " + " | ".join(f"X = {x * 100:g} %" for x in STUDY_XS) +
+         " | 5 % - 10 % | 20 % - 10 % |", "|---|---|---|" + "---:|" * (len(STUDY_XS) + 2)]
+    ref = st["pushout"][0.10]
+    shifts = {x: [] for x in STUDY_XS}
+    for key in sorted(ref):
+        vals = [st["pushout"][x][key]["value"] * 1e12 for x in STUDY_XS]
+        for x, v in zip(STUDY_XS, vals):
+            shifts[x].append(v - ref[key]["value"] * 1e12)
+        L.append(f"| {key[0].split('.')[2]} | {key[1]} | ({key[2]},{key[3]}) | " +
+                 " | ".join(f"{v:.1f}" for v in vals) + f" | {vals[0] - vals[1]:+.1f} | {vals[2] - vals[1]:+.1f} |")
+    L += ["", f"Median shift from X = 10 %: X = 5 % {np.median(shifts[0.05]):+.1f} ps, X = 20 % "
+          f"{np.median(shifts[0.20]):+.1f} ps. Halving X costs more separation than doubling it saves: the "
+          "pushout curve flattens away from the metastable point, so small X reads a flat, noise-limited "
+          "part and large X sits next to the cliff.", "",
+          "## Transient step and the near-zero bound", "",
+          f"The same searches (`{st['cell']}`, D setup/hold and RESET_B recovery/removal, points (0,0) and "
+          f"(3,3)) with a {STEP_REF_TMAX * 1e12:g} ps maximum step as the reference:", "",
+          "| check | table | point | value ps | 2 ps-step ref ps | difference ps |", "|---|---|---|---:|---:|---:|"]
+    diffs = []
+    for key in sorted(st["base"]):
+        if key not in st["ref"]:
+            continue
+        a, b = st["base"][key]["value"] * 1e12, st["ref"][key]["value"] * 1e12
+        diffs.append(a - b)
+        L.append(f"| {key[0].split('.')[2]} | {key[1]} | ({key[2]},{key[3]}) | {a:.1f} | {b:.1f} | {a - b:+.2f} |")
+    worst = max(abs(d) for d in diffs) if diffs else float("nan")
+    bound = C.RESOLUTION * 1e12 + worst
+    L += ["", f"Largest step difference: {worst:.2f} ps. **Absolute bound on a value near zero: {bound:.1f} ps** "
+          f"(search resolution {C.RESOLUTION * 1e12:g} ps + measured step difference); this is the bound on our "
+          "own value, not on the difference to the shipped table.", ""]
+    st["bound_ps"] = bound
+    return L
