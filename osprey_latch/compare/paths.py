@@ -1,0 +1,216 @@
+"""Whole timed paths: one transistor-level netlist against OpenSTA's path delay.
+
+Each path is a small netlist of kit cells.  ngspice simulates it as one
+circuit (the kit's transistor netlists, no wiring parasitics) with a linear
+clock ramp; OpenSTA reads the written Liberty and the same netlist as Verilog,
+with a propagated clock on the same port and the same input transition, and
+reports the arrival time at the path's end (``report_checks -unconstrained
+-rise_to/-fall_to``).  Error = (OpenSTA - ngspice) / ngspice.
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+import tempfile
+from dataclasses import dataclass
+from importlib import resources
+from pathlib import Path
+
+from .. import boolean
+from ..cells import load_cell
+from ..corners import Corner
+from ..decks import Cap, Deck, Instance, Source, Tran
+from ..header import HeaderFacts
+from ..kit import Kit
+from ..measure import stimulus as st
+from ..spice import Job, run_jobs
+
+BAR_PATH_PCT = 10.0
+CLOCK_SLEWS = (0.2, 0.9)      # ns, off the 7x7 grid
+
+
+@dataclass(frozen=True)
+class PathSpec:
+    name: str
+    description: str
+    instances: tuple            # (instance, cell, {pin: net})
+    endpoint: str               # instance/pin (or a port name) where the arrival is read
+    end_net: str
+    loads: tuple = ()           # (output port net, load in Liberty units)
+
+
+TIE1, TIE0 = "one", "zero"
+
+PATHS = (
+    PathSpec(
+        "flop_to_latch",
+        "dfrbp_2 CLK->Q, inv_1, nand2_1 (B=1), nor2_1 (B=0), buf_1, into dlhq_1 D (latch closed)",
+        (("uff", "sg13g2_dfrbp_2", {"CLK": "clk", "D": "d", "RESET_B": TIE1, "Q": "n1", "Q_N": "nqn"}),
+         ("u1", "sg13g2_inv_1", {"A": "n1", "Y": "n2"}),
+         ("u2", "sg13g2_nand2_1", {"A": "n2", "B": TIE1, "Y": "n3"}),
+         ("u3", "sg13g2_nor2_1", {"A": "n3", "B": TIE0, "Y": "n4"}),
+         ("u4", "sg13g2_buf_1", {"A": "n4", "X": "n5"}),
+         ("ulat", "sg13g2_dlhq_1", {"D": "n5", "GATE": TIE0, "Q": "nlq"})),
+        "ulat/D", "n5"),
+    PathSpec(
+        "clock_gate_to_flop",
+        "lgcp_1 CLK->GCLK (GATE=1) clocks dfrbp_2, then inv_1, inv_1 to an output with 20 fF",
+        (("ucg", "sg13g2_lgcp_1", {"CLK": "clk", "GATE": TIE1, "GCLK": "gclk"}),
+         ("uff", "sg13g2_dfrbp_2", {"CLK": "gclk", "D": "d", "RESET_B": TIE1, "Q": "n1", "Q_N": "nqn"}),
+         ("u1", "sg13g2_inv_1", {"A": "n1", "Y": "n2"}),
+         ("u2", "sg13g2_inv_1", {"A": "n2", "Y": "out"})),
+        "out", "out", (("out", 0.02),)),
+)
+
+
+def _ports(p: PathSpec) -> tuple[list[str], list[str]]:
+    """Primary inputs (driven nets) and outputs of the path netlist."""
+    driven = set()
+    used = set()
+    for _, cname, conns in p.instances:
+        cell = load_cell(cname)
+        for pin, net in conns.items():
+            (driven if cell.pins[pin].direction == "output" else used).add(net)
+    inputs = sorted(used - driven)
+    outputs = sorted(n for n, _ in p.loads)
+    return inputs, outputs
+
+
+def end_polarity(p: PathSpec) -> bool:
+    """True when the end net follows the flop's Q (even number of inversions)."""
+    ties = {TIE1: 1, TIE0: 0}
+    net_val = {"n1": None}
+    inverted = {"n1": False}
+    for _, cname, conns in p.instances:
+        cell = load_cell(cname)
+        if cell.kind != "combinational":
+            continue
+        (out,) = cell.outputs
+        fn = boolean.parse(cell.function_of(out))
+        ins = [pin for pin in cell.inputs if conns[pin] in inverted]
+        if len(ins) != 1:
+            continue
+        pin = ins[0]
+        env = {q: ties[conns[q]] for q in cell.inputs if q != pin}
+        pos = fn.eval({**env, pin: 1}) == 1 and fn.eval({**env, pin: 0}) == 0
+        inverted[conns[out]] = inverted[conns[pin]] ^ (not pos)
+    return not inverted[p.end_net]
+
+
+def verilog(p: PathSpec) -> str:
+    ins, outs = _ports(p)
+    wires = sorted({n for _, _, c in p.instances for n in c.values()} - set(ins) - set(outs))
+    L = [f"module {p.name}(" + ", ".join([f"input {n}" for n in ins] + [f"output {n}" for n in outs]) + ");"]
+    L += [f"  wire {w};" for w in wires]
+    for inst, cname, conns in p.instances:
+        L.append(f"  {cname} {inst} (" + ", ".join(f".{k}({v})" for k, v in conns.items()) + ");")
+    L.append("endmodule")
+    return "\n".join(L) + "\n"
+
+
+def spice_job(p: PathSpec, corner: Corner, kit: Kit, h: HeaderFacts, slew: float) -> tuple[Job, list[tuple]]:
+    vdd = corner.vdd
+    ramp = h.ramp_time(slew)
+    P = 8e-9 * (1.2 / vdd) ** 2 + ramp
+    tl = st.Timeline({"clk": 0, "d": 0})
+    t = st.START
+    edges = []
+    for k, dval in enumerate((0, 1, 0)):
+        if k > 0:
+            tl.drive("d", t, dval, h.ramp_time(min(h.delay_slews)))
+            t += P
+        tl.drive("clk", t, 1, ramp)
+        if k > 0:
+            edges.append((t, dval == 1))
+        tl.drive("clk", t + P, 0, ramp)
+        t += 2 * P
+    stop = t
+    deck = Deck(title=f"path {p.name} at {corner.name}, clock slew {slew:g} ns", corner=corner, kit=kit,
+                netlist=kit.cell_netlist)
+    deck.sources = [Source("CLK", "clk", pwl=tl.pwl("clk", vdd)), Source("D", "d", pwl=tl.pwl("d", vdd))]
+    node = {TIE1: "vdd", TIE0: "vss"}
+    for inst, cname, conns in p.instances:
+        cell = load_cell(cname)
+        deck.instances.append(Instance(inst, [node.get(conns[pin], conns[pin]) for pin in cell.spice_pins], cname))
+    for net, load in p.loads:
+        deck.caps.append(Cap(f"l_{net}", net, load * h.cap_unit))
+    follows = end_polarity(p)
+    meas, reads = [], []
+    for k, (te, q_rise) in enumerate(edges):
+        end_rise = q_rise == follows
+        name = f"p{k}"
+        meas.append(dict(kind="delay", name=name, trig="clk", trig_val=st.input_threshold(h, vdd, True),
+                         trig_dir="RISE", targ=p.end_net, targ_val=st.output_threshold(h, vdd, end_rise),
+                         targ_dir="RISE" if end_rise else "FALL", td=te))
+        meas.append(st.find_measure(f"b{k}", p.end_net, te))
+        meas.append(st.find_measure(f"e{k}", p.end_net, te + P))
+        reads.append((name, end_rise, f"b{k}", f"e{k}"))
+    deck.measures = meas
+    deck.tran = Tran(step=1e-12, stop=stop)
+    job = Job(f"{corner.name}/path/{p.name}/slew{slew:g}", deck.render(), expect=tuple(m["name"] for m in meas))
+    return job, reads
+
+
+def sta_arrivals(p: PathSpec, lib: Path, slew: float) -> dict[bool, float]:
+    """OpenSTA's arrival time (Liberty units) at the path end, rising and falling."""
+    tcl = Path(str(resources.files("osprey_latch") / "tcl" / "path_arrival.tcl"))
+    with tempfile.TemporaryDirectory(prefix="osprey-path-") as tmp:
+        tmp = Path(tmp)
+        (tmp / "path.v").write_text(verilog(p))
+        loads = " ".join(f"{{{n} {c!r}}}" for n, c in p.loads)
+        pre = (f"set lib_file {{{lib}}}\nset netlist path.v\nset top {p.name}\nset clock_port clk\n"
+               f"set clock_slew {slew!r}\nset endpoint {{{p.endpoint}}}\nset port_loads {{{loads}}}\n"
+               f"source {{{tcl}}}\n")
+        (tmp / "run.tcl").write_text(pre)
+        r = subprocess.run(["sta", "-no_init", "-exit", "run.tcl"], cwd=tmp, capture_output=True, text=True,
+                           timeout=300)
+        text = r.stdout + r.stderr
+        bad = [l for l in text.splitlines() if l.startswith(("Error", "Warning"))]
+        if r.returncode != 0 or bad:
+            raise RuntimeError(f"OpenSTA path {p.name} on {lib}: " + "; ".join(bad[:5] or [text[-400:]]))
+        out = {}
+        for key, rise in (("rise", True), ("fall", False)):
+            m = re.search(rf"@@ {key}\n(.*?)@@ end{key}", text, re.S)
+            if not m:
+                raise RuntimeError(f"OpenSTA printed no {key} path for {p.name}")
+            a = re.findall(r"^\s*(-?[0-9.]+)\s+data arrival time", m.group(1), re.M)
+            if not a:
+                raise RuntimeError(f"OpenSTA {key} path for {p.name} has no data arrival time:\n{m.group(1)[-800:]}")
+            out[rise] = float(a[0])
+        return out
+
+
+def validate_paths(corner: Corner, kit: Kit, h: HeaderFacts, lib: Path) -> tuple[str, bool]:
+    items = []
+    for p in PATHS:
+        for slew in CLOCK_SLEWS:
+            job, reads = spice_job(p, corner, kit, h, slew)
+            items.append((p, slew, job, reads))
+    res = run_jobs([x[2] for x in items], kit, label=f"paths {corner.name}")
+    L = ["## Whole timed paths", "",
+         f"Each path simulated as one transistor-level netlist (ngspice) and timed by OpenSTA from the written "
+         f"Liberty with a propagated clock; arrival at the path end from the clock port's 50 % crossing. "
+         f"Bar: |error| <= {BAR_PATH_PCT:g} %.", ""]
+    for p in PATHS:
+        L.append(f"- `{p.name}`: {p.description}; end `{p.endpoint}`")
+    L += ["", "| path | clock slew (ns) | end edge | ngspice (ns) | OpenSTA (ns) | error % |",
+          "|---|---:|---|---:|---:|---:|"]
+    worst = 0.0
+    vdd = corner.vdd
+    for (p, slew, job, reads), r in zip(items, res):
+        m = r["measures"]
+        sta = sta_arrivals(p, lib, slew)
+        for name, end_rise, b, e in reads:
+            lvl_b, lvl_e = m[b], m[e]
+            if abs(lvl_b - (0 if end_rise else vdd)) > 0.1 * vdd or abs(lvl_e - (vdd if end_rise else 0)) > 0.1 * vdd:
+                raise RuntimeError(f"path {p.name}: end net not at the expected level around edge {name} "
+                                   f"({lvl_b:.3f} V before, {lvl_e:.3f} V after)")
+            sp = m[name] / h.time_unit
+            err = (sta[end_rise] - sp) / sp * 100
+            worst = max(worst, abs(err))
+            L.append(f"| {p.name} | {slew:g} | {'rise' if end_rise else 'fall'} | {sp:.4f} | {sta[end_rise]:.4f} | "
+                     f"{err:+.2f} |")
+    ok = worst <= BAR_PATH_PCT
+    L += ["", f"Worst |error| over whole paths: **{worst:.2f} %** — {'within' if ok else '**over**'} the "
+              f"{BAR_PATH_PCT:g} % bar.", ""]
+    return "\n".join(L), ok

@@ -1,0 +1,28 @@
+# OpenSTA: arrival time at the end of a small path, rising and falling.
+#
+# Sourced after a prelude that sets:
+#   lib_file netlist top clock_port clock_slew endpoint port_loads
+# The clock is propagated, so a clock gate's delay counts, and its port has
+# the given input transition (library time unit).
+
+set sta_preset_clear_arcs_enabled 1
+read_liberty $lib_file
+read_verilog $netlist
+link_design $top
+create_clock -name clk -period 1000 [get_ports $clock_port]
+set_propagated_clock [all_clocks]
+set_input_transition $clock_slew [get_ports $clock_port]
+foreach pl $port_loads {
+  set_load [lindex $pl 1] [get_ports [lindex $pl 0]]
+}
+if {[llength [get_ports -quiet $endpoint]] > 0} {
+  set to [get_ports $endpoint]
+} else {
+  set to [get_pins $endpoint]
+}
+puts "@@ rise"
+report_checks -unconstrained -path_delay max -rise_to $to -format full -digits 6
+puts "@@ endrise"
+puts "@@ fall"
+report_checks -unconstrained -path_delay max -fall_to $to -format full -digits 6
+puts "@@ endfall"
