@@ -20,9 +20,10 @@ right thing by the pushout criterion (module constants):
 
 * when the output must switch (the new value is captured, the reset is
   released in time, ...): it must start from the right rail, end at the right
-  rail (within ``SETTLE_TOL`` of VDD), and its delay must not exceed
-  ``(1 + PUSHOUT) * d0``, ``d0`` being the same delay at the relaxed bound of
-  the search in the same deck.  The delay is measured from the event that
+  rail (within ``SETTLE_TOL`` of VDD), and the delay of *every* output
+  (Q and Q_N of a flop) must not exceed ``(1 + PUSHOUT) * d0`` of that
+  output, ``d0`` being the same delay at the relaxed bound of the search in
+  the same deck.  The delay is measured from the event that
   makes the output switch (the related edge for flops and clock gates; the
   constrained pin itself for transparent latches, whose output follows the
   data pin) to the output's *last* 50 % crossing in that direction, so a
@@ -455,8 +456,12 @@ def build_probe_deck(title: str, cell: Cell, corner: Corner, kit: Kit, h: Header
                 reads.append(("delay", f"d{k}_{oi}", o, None))
             if sc.mode == "quiet" or sc.peak:
                 w0, w1 = sc.window
-                rail = b if sc.mode == "quiet" else 1 - b
-                kind = "max" if rail == 0 else "min"
+                if sc.mode == "quiet":       # held rail: the extreme away from it
+                    rail = b
+                    kind = "max" if rail == 0 else "min"
+                else:                        # passed pulse: how close it comes to the other rail
+                    rail = 1 - b
+                    kind = "max" if rail == 1 else "min"
                 deck.measures.append(dict(kind=kind, name=f"m{k}_{oi}", node=on, start=w0, stop=w1))
                 reads.append(("excursion" if sc.mode == "quiet" else "peak", f"m{k}_{oi}", o, rail))
         reads_all.append(reads)

@@ -1,0 +1,116 @@
+"""Issue 4: timing checks by root search with a stated pushout criterion."""
+import math
+import random
+from pathlib import Path
+
+import jinja2
+import pytest
+
+from osprey_latch.cells import CellError, _load_file, load_cell
+from osprey_latch.measure import constraint as C
+from osprey_latch.measure.search import RootSearch, SearchError, solve
+from osprey_latch.spice import Job, run_one
+from osprey_latch.steps import run_steps
+
+CASES = Path(__file__).parent / "cases"
+RES = 1e-12
+
+
+def pushout(s_m, a):
+    """A clock-to-output pushout: c = a / (s - s_m), a hard failure below s_m."""
+    return lambda s: math.inf if s <= s_m else a / (s - s_m)
+
+
+def excursion(s0, tau):
+    """An output excursion growing towards a flip at s0."""
+    return lambda s: math.inf if s <= s0 else min(1.0, 0.5 * math.exp(-(s - s0) / tau))
+
+
+@pytest.mark.parametrize("kind", ["pushout", "excursion", "pass/fail"])
+def test_search_converges_to_known_root(kind):
+    rng = random.Random(4)
+    x = 0.10
+    for _ in range(60):
+        if kind == "pushout":
+            s_m, a = rng.uniform(-300e-12, 300e-12), rng.uniform(2e-12, 30e-12)
+            fn, root, tr = pushout(s_m, a), s_m + a / x, "inverse"
+        elif kind == "excursion":
+            s0, tau = rng.uniform(-300e-12, 300e-12), rng.uniform(5e-12, 50e-12)
+            fn, root, tr = excursion(s0, tau), s0 + tau * math.log(0.5 / x), "log"
+        else:
+            root = rng.uniform(-300e-12, 300e-12)
+            fn, tr = (lambda s, r=root: 0.0 if s >= r else math.inf), "inverse"
+        bound = rng.uniform(1e-9, 5e-9)
+        seed = rng.choice([None, root + rng.gauss(0, 20e-12)])
+        val, rs = solve(fn, -bound, bound, x, RES, k=1, seed=seed,
+                        width=None if seed is None else 20e-12, transform=tr)
+        # the answer is the passing end of a bracket no wider than the resolution
+        assert root - 1e-18 <= val <= root + RES, (kind, root, val)
+        assert fn(val) <= x
+        assert rs.b_hi - rs.b_lo <= RES
+        assert rs.rounds <= 16
+
+
+def test_search_refuses_a_range_without_a_boundary():
+    with pytest.raises(SearchError, match="relaxed bound"):
+        solve(lambda s: math.inf, -1e-9, 1e-9, 0.1, RES)          # never passes
+    with pytest.raises(SearchError, match="opposite bound"):
+        solve(lambda s: 0.0, -1e-9, 1e-9, 0.1, RES)               # passes everywhere
+    val, rs = solve(lambda s: 0.0, 31e-12, 1e-9, 0.1, RES, floor_ok=True)
+    assert rs.floor_hit and val == pytest.approx(31e-12)          # a pulse width at its floor
+
+
+def test_bad_check_entry_names_the_cell(tmp_path):
+    text = (Path(C.__file__).parents[1] / "cells" / "sg13g2_dfrbp_2.toml").read_text()
+    bad = text.replace('types = ["setup_rising", "hold_rising"]', 'types = ["setup_falling"]', 1)
+    f = tmp_path / "sg13g2_dfrbp_2.toml"
+    f.write_text(bad)
+    with pytest.raises(CellError, match=r"sg13g2_dfrbp_2.*setup_falling is not at the rising edge of CLK"):
+        _load_file(f)
+
+
+@pytest.fixture(scope="module")
+def found_setup(kit, header, corners, tmp_path_factory):
+    """dfrbp_2 D setup_rising, D rising, at the smallest slews, searched on an empty cache."""
+    cell = load_cell("sg13g2_dfrbp_2", kit)
+    corner = corners["typ_1p20V_25C"]
+    key = next(rk for rk, cc in C.check_cases(cell) if cc.ttype == "setup_rising")
+    sink = {}
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setenv("OSPREY_CACHE", str(tmp_path_factory.mktemp("cache")))
+        mp.setenv("OSPREY_BUILD", str(tmp_path_factory.mktemp("build")))
+        steps = C.constraint_steps(cell, header, corner, kit, sink, only={key}, points=[(0, 0)])
+        steps = [s for s in steps if s.key[1] == "rise"]
+        run_steps(steps, kit, quiet=True)
+    return corner, sink[(key, "rise", 0, 0, 0)]
+
+
+def test_direct_run_inside_passes_outside_fails(kit, header, found_setup):
+    corner, r = found_setup
+    setup_ps = r["value"] * 1e12
+    assert 50 < setup_ps < 300                       # a real, positive setup at the smallest slews
+    assert r["runs"] <= 12
+    delta = 2.0                                      # ps: twice the search resolution
+    slew = header.constraint_slews[0]
+    ramp_ps = round(header.ramp_time(slew) * 1e12, 3)
+    t = jinja2.Template((CASES / "direct_dfrbp_2_setup.sp.j2").read_text(), undefined=jinja2.StrictUndefined)
+    deck = t.render(corner_lib=kit.corner_lib, netlist=kit.cell_netlist, process=corner.process,
+                    temp=corner.temperature, vdd=corner.vdd, slew_ns=slew, ramp_ps=ramp_ps,
+                    relaxed_ps=1500, inside_ps=round(setup_ps + delta, 3), outside_ps=round(setup_ps - delta, 3))
+    names = [f"{k}_{n}" for k in ("d", "dn") for n in ("relaxed", "inside", "outside")]
+    m = run_one(Job("direct dfrbp_2 setup", deck, expect=("end_relaxed", "end_inside", "end_outside"),
+                    allow_failed=tuple(names)), kit)
+    vdd = corner.vdd
+    assert m["end_relaxed"] > 0.9 * vdd and 100e-12 < m["d_relaxed"] < 400e-12
+    assert m["dn_relaxed"] is not None
+
+    def pushout(name):   # the criterion: the worse relative pushout of Q and Q_N
+        if m[f"d_{name}"] is None or m[f"dn_{name}"] is None:
+            return math.inf
+        return max(m[f"d_{name}"] / m["d_relaxed"], m[f"dn_{name}"] / m["dn_relaxed"]) - 1
+
+    # just inside the found setup: Q captures the 1 with at most 10 % pushout on either output
+    assert m["end_inside"] > 0.9 * vdd
+    assert pushout("inside") <= C.PUSHOUT
+    # just outside: pushed out by more than 10 % (or not captured at all)
+    assert m["end_outside"] < 0.9 * vdd or pushout("outside") > C.PUSHOUT, m
