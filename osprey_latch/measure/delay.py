@@ -36,6 +36,9 @@ from ..spice import Job, SpiceError, _keep_failed
 from . import stimulus as st
 
 SETTLE_TOL = 0.10     # output within 10 % of VDD of its rail counts as settled
+# The run goes on a little past the last level check: a FIND exactly at the stop
+# time can fall outside the last computed point and fail ('out of interval').
+STOP_MARGIN = 20e-12
 MAX_RETRIES = 2
 
 
@@ -116,7 +119,7 @@ def plan_arc(cell: Cell, arc: DelayArc, h: HeaderFacts, corner: Corner, slew: fl
         t += P
         tl.drive(rp, t, 0, tr)
         edges.append(EdgeSpec(t, False, {o: not s for o, s in sense.items()}, t + P))
-        stop = t + P
+        stop = t + P + STOP_MARGIN
     elif arc.timing_type in ("clear", "preset"):
         kind, active = cell.async_pins()[rp]
         forced_iq = 0 if kind == "clear" else 1
@@ -131,7 +134,7 @@ def plan_arc(cell: Cell, arc: DelayArc, h: HeaderFacts, corner: Corner, slew: fl
         tl.drive(rp, t, active, tr)
         edges.append(EdgeSpec(t, active == 1,
                               {o: (forced_iq == 1) == (out_fn[o] != "IQN") for o in out_fn}, t + P))
-        stop = t + P
+        stop = t + P + STOP_MARGIN
     else:  # pragma: no cover - rejected when the description is loaded
         raise MeasureError(f"{cell.name}: no procedure for {arc.timing_type}")
     return ArcPlan(tl, edges, stop)
