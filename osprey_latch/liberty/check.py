@@ -309,6 +309,10 @@ def report(checks: list[LibCheck], command: str) -> str:
               "| timing_type | timing groups |", "|---|---:|"]
         for k, n in sorted(c.arcs.items()):
             L.append(f"| {k} | {n} |")
+        checks = sum(n for k, n in c.arcs.items() if k not in _DELAY_TYPES)
+        if not checks:
+            L += ["", "No setup/hold/recovery/removal/min_pulse_width groups: the results of this corner "
+                  "carry no `constraints`/`mpw` records yet (they are written when present)."]
         notes = sorted(set(c.counter.abc_notes + c.latches.abc_notes))
         if notes:
             L += ["", "ABC's own log lines (about the design's logic cone, not the library): " +
@@ -316,6 +320,9 @@ def report(checks: list[LibCheck], command: str) -> str:
         if c.failures:
             L += ["", "Failures:", ""] + [f"- {x}" for x in c.failures]
     return "\n".join(L) + "\n"
+
+
+_DELAY_TYPES = ("combinational", "rising_edge", "falling_edge", "clear", "preset")
 
 
 def _cells(cells: dict[str, int]) -> str:
