@@ -68,7 +68,8 @@ def run(args) -> int:
 
 
 # --------------------------------------------------------------------------- studies
-def _search(cell, corner, kit, h, x=None, tmax=None, only=None, points=None, stats=None, label="study"):
+def _search(cell, corner, kit, h, x=None, tmax=None, only=None, points=None, stats=None, label="study",
+            outputs=None):
     from ..measure import constraint as C
     from ..steps import run_steps
     sink: dict = {}
@@ -77,7 +78,7 @@ def _search(cell, corner, kit, h, x=None, tmax=None, only=None, points=None, sta
         kw["x"] = x
     if tmax is not None:
         kw["tmax"] = tmax
-    steps = C.constraint_steps(cell, h, corner, kit, sink, only=only, points=points, **kw)
+    steps = C.constraint_steps(cell, h, corner, kit, sink, only=only, points=points, outputs=outputs, **kw)
     run_steps(steps, kit, label=label, stats=stats, quiet=True)
     return {k: v for k, v in sink.items() if k != "_meta"}
 
@@ -93,12 +94,31 @@ def _studies(corner, kit) -> dict:
     keys = sorted({rk for rk, cc in C.check_cases(cell) if cc.check["pin"] == "D"})
     pushout = {x: _search(cell, corner, kit, h, x=x, only=set(keys), points=list(C.CORNERS),
                           label=f"pushout {x:g}") for x in STUDY_XS}
+    q_only = _search(cell, corner, kit, h, only=set(keys), points=list(C.CORNERS), outputs=("Q",),
+                     label="Q only")
     rec_keys = sorted({rk for rk, cc in C.check_cases(cell) if cc.kind in ("recovery", "removal")})
     step_pts = [(0, 0), (3, 3)]
     base = _search(cell, corner, kit, h, only=set(keys + rec_keys), points=step_pts, label="step base")
     ref = _search(cell, corner, kit, h, tmax=STEP_REF_TMAX, only=set(keys + rec_keys), points=step_pts,
                   label="step reference")
-    return dict(cell=STUDY_CELL, keys=keys, pushout=pushout, base=base, ref=ref)
+    shipped = _shipped_corners(kit, corner, cell, keys)
+    return dict(cell=STUDY_CELL, keys=keys, pushout=pushout, q_only=q_only, base=base, ref=ref, shipped=shipped)
+
+
+def _shipped_corners(kit, corner, cell, keys) -> dict:
+    """Shipped values at the study points (to compare only)."""
+    from ..compare.shipped import find_shipped, shipped_library, shipped_timings
+    out = {}
+    path = kit.shipped_lib(corner.name)
+    if not path.is_file():
+        return out
+    timings, _ = shipped_timings(shipped_library(path), cell.name)
+    for k in keys:
+        pin, rp, tt, _ = k.split(".")
+        sh, _ = find_shipped(timings, pin, rp, tt, None, cell.spice_pins)
+        if sh:
+            out[k] = sh["tables"]
+    return out
 
 
 def _bench(cell_name: str, corner, kit) -> dict:
@@ -267,19 +287,25 @@ def _study_sections(st, C) -> list[str]:
          f"`{st['cell']}` D vs CLK, the four table corners (rows: constrained slew index, related slew "
          "index), searched with X = 5, 10 and 20 % (values in ps):", "",
          "| check | table | point | " + " | ".join(f"X = {x * 100:g} %" for x in STUDY_XS) +
-         " | 5 % - 10 % | 20 % - 10 % |", "|---|---|---|" + "---:|" * (len(STUDY_XS) + 2)]
+         " | 5 % - 10 % | 20 % - 10 % | X = 10 %, Q only | shipped |",
+         "|---|---|---|" + "---:|" * (len(STUDY_XS) + 4)]
     ref = st["pushout"][0.10]
     shifts = {x: [] for x in STUDY_XS}
     for key in sorted(ref):
         vals = [st["pushout"][x][key]["value"] * 1e12 for x in STUDY_XS]
         for x, v in zip(STUDY_XS, vals):
             shifts[x].append(v - ref[key]["value"] * 1e12)
+        q = st["q_only"].get(key)
+        tab = st["shipped"].get(key[0], {}).get(f"{key[1]}_constraint")
+        shp = f"{float(tab[key[2]][key[3]]) * 1e3:.1f}" if tab is not None else "-"
         L.append(f"| {key[0].split('.')[2]} | {key[1]} | ({key[2]},{key[3]}) | " +
-                 " | ".join(f"{v:.1f}" for v in vals) + f" | {vals[0] - vals[1]:+.1f} | {vals[2] - vals[1]:+.1f} |")
+                 " | ".join(f"{v:.1f}" for v in vals) + f" | {vals[0] - vals[1]:+.1f} | {vals[2] - vals[1]:+.1f} | "
+                 f"{q['value'] * 1e12 if q else float('nan'):.1f} | {shp} |")
     L += ["", f"Median shift from X = 10 %: X = 5 % {np.median(shifts[0.05]):+.1f} ps, X = 20 % "
           f"{np.median(shifts[0.20]):+.1f} ps. Halving X costs more separation than doubling it saves: the "
           "pushout curve flattens away from the metastable point, so small X reads a flat, noise-limited "
           "part and large X sits next to the cliff.", "",
+          _q_only_sentence(st, ref), "",
           "## Transient step and the near-zero bound", "",
           f"The same searches (`{st['cell']}`, D setup/hold and RESET_B recovery/removal, points (0,0) and "
           f"(3,3)) with a {STEP_REF_TMAX * 1e12:g} ps maximum step as the reference:", "",
@@ -298,3 +324,24 @@ def _study_sections(st, C) -> list[str]:
           "own value, not on the difference to the shipped table.", ""]
     st["bound_ps"] = bound
     return L
+
+
+def _q_only_sentence(st, ref) -> str:
+    import numpy as np
+    d_q, e_all, e_q = [], [], []
+    for key, r in ref.items():
+        q = st["q_only"].get(key)
+        tab = st["shipped"].get(key[0], {}).get(f"{key[1]}_constraint")
+        if q is None or tab is None:
+            continue
+        shp = float(tab[key[2]][key[3]]) * 1e3
+        a, b = r["value"] * 1e12, q["value"] * 1e12
+        d_q.append(b - a)
+        e_all.append(abs(a - shp))
+        e_q.append(abs(b - shp))
+    if not d_q:
+        return ""
+    return (f"The criterion judges every output (Q and Q_N). Judging Q alone moves these values by a median "
+            f"{np.median(d_q):+.1f} ps (range {min(d_q):+.1f} .. {max(d_q):+.1f}); median |ours - shipped| is "
+            f"{np.median(e_all):.1f} ps judging both outputs and {np.median(e_q):.1f} ps judging Q only. Both "
+            "outputs are kept: a check that lets one output arrive late is not met.")

@@ -521,12 +521,14 @@ class PointSearch:
     curve: "Curve"
     netlist: object = None
     tmax: float = TMAX
+    outputs: tuple | None = None       # judge only these outputs (study); default all
     d0: dict | None = None
     runs: int = 0
     probes: list = field(default_factory=list)
     history: list = field(default_factory=list)
 
     def __post_init__(self):
+        self.measured_d0 = self.d0 is None           # this point's first deck holds the relaxed reference
         self.probes = self.search.first_probes()
 
     def _job(self) -> Job:
@@ -547,19 +549,22 @@ class PointSearch:
         kept = _keep_failed(self._current, msg + "\nprobes so far: " + repr(self.search.samples), None)
         raise CheckError(f"{self._current.name}: {msg}\n  deck: {kept}")
 
+    def _only(self, reads):
+        return reads if self.outputs is None else [r for r in reads if r[2] in self.outputs]
+
     def finish(self, results):
         self.runs += 1
         meas = results[0]["measures"]
         vdd = self.corner.vdd
         if self.d0 is None:                           # first round: probe 0 is the relaxed bound
-            c, delays, why = criterion(self._reads[0], meas, vdd, None)
+            c, delays, why = criterion(self._only(self._reads[0]), meas, vdd, None)
             if math.isinf(c) or c > self.search.x:
                 self._fail(f"the output does not do the right thing at the relaxed bound "
                            f"{self.probes[0] * 1e12:.1f} ps: {why or f'criterion {c:.3g}'}")
             self.d0 = delays
         samples = []
         for s, reads in zip(self.probes, self._reads):
-            c, _, why = criterion(reads, meas, vdd, self.d0)
+            c, _, why = criterion(self._only(reads), meas, vdd, self.d0)
             samples.append((s, c))
         self.history.append(samples)
         try:
@@ -619,13 +624,16 @@ CORNERS = ((0, 0), (0, 3), (3, 0), (3, 3))
 class Curve:
     """The 4x4 (or 4-point pulse-width) table of one searched curve.
 
-    Check tables are searched in three stages: the four corners from a scale
-    guess; the eight other edge points seeded linearly in sqrt(slew) between
-    their corners (constraint values are close to linear in the square root
-    of either slew); the four interior points seeded by a Coons patch over the
-    measured edges (median seed error 2 ps on sg13g2_dfrbp_2, against 21 ps
-    for a bilinear guess from the corners).  A seed only places the first
-    two probes; every value comes from its own search.
+    Check tables are searched in stages, each seeding the next (a seed only
+    places the first two probes; every value comes from its own search):
+    the four corners from a scale guess; the edge points next to the far
+    corners, seeded linearly in sqrt(slew) between their corners (constraint
+    values are close to linear in the square root of either slew); the other
+    edge points from a quadratic through three points of their edge; the
+    interior points from a Coons patch over the measured edges.  The relaxed
+    reference delay is measured once per trigger slew (it does not depend on
+    the other slew) and reused by later points; a quiet curve probes its
+    relaxed bound only at the corners.
     """
     tag: tuple                         # (record key, edge/pulse tag, case index)
     label: str
@@ -641,9 +649,11 @@ class Curve:
     netlist: object = None
     tmax: float = TMAX
     points: list | None = None         # restrict to these (i, j) (studies, tests)
+    outputs: tuple | None = None       # judge only these outputs (study)
     done: dict = field(default_factory=dict)
     stage: int = 1
     seeds: dict = field(default_factory=dict)
+    refs: dict = field(default_factory=dict)      # trigger-slew index -> reference delays
 
     def _n(self) -> int:
         return len(self.h.constraint_slews)
@@ -661,22 +671,26 @@ class Curve:
             rs = RootSearch(lo, hi, self.x, self.res, k=PROBES, seed=lo + w, width=w, floor_ok=True)
             make = (lambda s, mc=self.mpw, g=g: mpw_scenario(mc, g, s))
             label = f"{self.label}/{i}"
+            d0 = None
         else:
             g = geometry(self.h, self.corner, slews[i], slews[j])
             lo, hi = g.bounds()
             if seed is None:
                 seed, width = 0.0, (g.tc + g.tr) / 8 + g.settle / 10
             quiet = check_scenario(self.cc, g, 0.0).mode == "quiet"
+            d0 = self._known_d0(i, j)
             rs = RootSearch(lo, hi, self.x, self.res, k=PROBES, seed=seed, width=width,
                             transform="log" if quiet else "inverse",
-                            min_useful=QUIET_FLOOR if quiet else PUSHOUT_FLOOR)
+                            min_useful=QUIET_FLOOR if quiet else PUSHOUT_FLOOR, probe_hi=d0 is None)
             make = (lambda s, cc=self.cc, g=g: check_scenario(cc, g, s))
             label = f"{self.label}/{i}{j}"
         return PointSearch((self.tag[0], self.tag[1], i, j, self.tag[2]), label, self.cell, self.corner,
-                           self.kit, self.h, make, rs, self.sink, self, self.netlist, self.tmax)
+                           self.kit, self.h, make, rs, self.sink, self, self.netlist, self.tmax, self.outputs,
+                           d0=d0)
 
     def first_steps(self) -> list[PointSearch]:
         n = self._n()
+        self._trig = None if self.mpw is not None else self._trigger_index()
         if self.mpw is not None:
             return [self._step(i, 0) for i in range(n) if self._want(i, 0)]
         first = [(i, j) for i, j in CORNERS if self._want(i, j)]
@@ -685,56 +699,108 @@ class Curve:
         self._first = set(first)
         return [self._step(i, j) for i, j in first]
 
+    def _trigger_index(self) -> str | None:
+        """Which slew index the reference delay depends on: ``j`` when the
+        output follows the related edge, ``i`` when it follows the
+        constrained pin (latch D -> Q), None for a quiet (hold-the-rail) curve."""
+        g = geometry(self.h, self.corner, self.h.constraint_slews[0], self.h.constraint_slews[0])
+        sc = check_scenario(self.cc, g, 0.0)
+        if sc.mode == "quiet":
+            return None
+        return "j" if sc.trig[0] == self.cc.check["related_pin"] else "i"
+
+    def _known_d0(self, i: int, j: int):
+        """A reference measured at another point of this curve with the same
+        trigger slew (the relaxed delay does not depend on the other slew), or
+        ``{}`` for a quiet curve once its relaxed bound passed at the corners."""
+        if self.stage == 1:
+            return None
+        t = self._trig
+        if t is None:
+            return {}
+        return self.refs.get(j if t == "j" else i)
+
     def point_done(self, ps: PointSearch) -> list[PointSearch]:
         i, j = ps.key[2], ps.key[3]
         self.done[(i, j)] = ps.search.result
-        if self.mpw is not None or not self._first.issubset(self.done):
+        if self.mpw is not None:
+            return []
+        if ps.measured_d0 and self._trig is not None:
+            self.refs.setdefault(j if self._trig == "j" else i, ps.d0)
+        if not self._first.issubset(self.done):
             return []
         n = self._n()
-        edges = [(i, j) for i in range(n) for j in range(n)
-                 if (i in (0, n - 1) or j in (0, n - 1)) and (i, j) not in CORNERS and self._want(i, j)]
-        inner = [(i, j) for i in range(1, n - 1) for j in range(1, n - 1) if self._want(i, j)]
+        last = n - 1
+        edge_a = [(i, j) for i, j in self._edges() if (j if i in (0, last) else i) == n - 2]
+        edge_b = [p for p in self._edges() if p not in edge_a]
+        inner = [(i, j) for i in range(1, last) for j in range(1, last) if self._want(i, j)]
         scale = (1.2 / self.corner.vdd) ** 2
-        if self.stage == 1:
-            self.stage = 2
-            if edges:
-                return [self._step(i, j, *self._predict(i, j, SEED_WIDTH * scale)) for i, j in edges]
-        if self.stage == 2 and set(edges).issubset(self.done):
-            self.stage = 3
-            return [self._step(i, j, *self._predict(i, j, INNER_WIDTH * scale)) for i, j in inner]
-        return []
+        out = []
+        while not out and self.stage < 4:
+            if self.stage == 1:
+                self.stage = 2
+                out = [self._step(i, j, *self._predict(i, j, SEED_WIDTH * scale)) for i, j in edge_a]
+            elif self.stage == 2 and set(edge_a).issubset(self.done):
+                self.stage = 3
+                out = [self._step(i, j, *self._predict(i, j, EDGE_WIDTH * scale)) for i, j in edge_b]
+            elif self.stage == 3 and set(edge_b).issubset(self.done):
+                self.stage = 4
+                out = [self._step(i, j, *self._predict(i, j, INNER_WIDTH * scale)) for i, j in inner]
+            else:
+                break
+        return out
+
+    def _edges(self) -> list[tuple[int, int]]:
+        n = self._n()
+        return [(i, j) for i in range(n) for j in range(n)
+                if (i in (0, n - 1) or j in (0, n - 1)) and (i, j) not in CORNERS and self._want(i, j)]
 
     def _predict(self, i: int, j: int, width: float):
-        """Seed for point (i, j): a Coons patch in sqrt(slew) over the measured
-        table edges (for an edge point: linear between its corners)."""
+        """Seed for point (i, j), in u = sqrt(slew): along a table edge, a
+        polynomial (at most quadratic) through the measured points of that
+        edge; inside, a Coons patch over the measured edges."""
         d = self.done
         n = self._n()
-        if not set(CORNERS).issubset(d):
-            return None, None
+        last = n - 1
         u = np.sqrt(np.array(self.h.constraint_slews, float))
+        if i in (0, last) or j in (0, last):
+            if i in (0, last):
+                known = [(u[k], d[(i, k)]) for k in range(n) if (i, k) in d]
+                at = u[j]
+            else:
+                known = [(u[k], d[(k, j)]) for k in range(n) if (k, j) in d]
+                at = u[i]
+            if len(known) < 2:
+                return None, None
+            xs, ys = zip(*known)
+            coef = np.polyfit(xs, ys, min(2, len(known) - 1))
+            return float(np.polyval(coef, at)), width
+        need = [(0, j), (last, j), (i, 0), (i, last)] + list(CORNERS)
+        if not all(p in d for p in need):
+            return None, None
         a = (u[i] - u[0]) / (u[-1] - u[0])
         b = (u[j] - u[0]) / (u[-1] - u[0])
-        bil = ((1 - a) * (1 - b) * d[(0, 0)] + (1 - a) * b * d[(0, n - 1)]
-               + a * (1 - b) * d[(n - 1, 0)] + a * b * d[(n - 1, n - 1)])
-        need = [(0, j), (n - 1, j), (i, 0), (i, n - 1)]
-        if 0 < i < n - 1 and 0 < j < n - 1 and all(p in d for p in need):
-            pred = ((1 - a) * d[(0, j)] + a * d[(n - 1, j)] + (1 - b) * d[(i, 0)] + b * d[(i, n - 1)] - bil)
-            return pred, width
-        return bil, width
+        bil = ((1 - a) * (1 - b) * d[(0, 0)] + (1 - a) * b * d[(0, last)]
+               + a * (1 - b) * d[(last, 0)] + a * b * d[(last, last)])
+        pred = ((1 - a) * d[(0, j)] + a * d[(last, j)] + (1 - b) * d[(i, 0)] + b * d[(i, last)] - bil)
+        return pred, width
 
 
 PUSHOUT_FLOOR = 0.02   # pushouts below 2 % of X are numerical noise, not slope
 QUIET_FLOOR = 0.15     # excursions below 15 % of X are clock feed-through, not the approaching flip
-INNER_WIDTH = 4e-12    # ... and around an interior point predicted from the measured edges
-SEED_WIDTH = 20e-12     # first bracket -+ this around a predicted point at 1.2 V (scaled by (1.2/VDD)^2)
+SEED_WIDTH = 20e-12    # first bracket -+ this around an edge point seeded from its corners (at 1.2 V,
+EDGE_WIDTH = 5e-12     # ... from three points of its edge                       scaled by (1.2/VDD)^2)
+INNER_WIDTH = 1.5e-12  # ... and around an interior point seeded from the measured edges
 
 
 def constraint_steps(cell: Cell, h: HeaderFacts, corner: Corner, kit: Kit, sink: dict,
                      netlist=None, x: float = PUSHOUT, res: float = RESOLUTION, tmax: float = TMAX,
-                     only: set | None = None, points: list | None = None) -> list[PointSearch]:
+                     only: set | None = None, points: list | None = None,
+                     outputs: tuple | None = None) -> list[PointSearch]:
     """Steps filling ``sink`` for every check and pulse width of ``cell``.
 
-    ``only`` limits to record keys, ``points`` to (i, j) table indices (studies, tests).
+    ``only`` limits to record keys, ``points`` to (i, j) table indices, and
+    ``outputs`` the outputs the criterion judges (studies, tests).
     """
     steps = []
     n_cases: dict = {}
@@ -746,7 +812,7 @@ def constraint_steps(cell: Cell, h: HeaderFacts, corner: Corner, kit: Kit, sink:
         n_cases[(rkey, tag)] += 1
         label = f"{cc.ttype}/{cc.check['pin']}-{tag}/case{ci}"
         cv = Curve((rkey, tag, ci), label, cell, corner, kit, h, sink, cc=cc, x=x, res=res,
-                   netlist=netlist, tmax=tmax, points=points)
+                   netlist=netlist, tmax=tmax, points=points, outputs=outputs)
         steps += cv.first_steps()
     for rkey, mc in mpw_cases(cell):
         if only and rkey not in only:
@@ -756,7 +822,7 @@ def constraint_steps(cell: Cell, h: HeaderFacts, corner: Corner, kit: Kit, sink:
         n_cases[(rkey, tag)] += 1
         label = f"mpw/{mc.entry['pin']}-{tag}/case{ci}"
         cv = Curve((rkey, tag, ci), label, cell, corner, kit, h, sink, mpw=mc, x=x, res=res,
-                   netlist=netlist, tmax=tmax, points=points)
+                   netlist=netlist, tmax=tmax, points=points, outputs=outputs)
         steps += cv.first_steps()
     sink.setdefault("_meta", {})[cell.name] = dict(x=x, res=res, tmax=tmax, time_unit=h.time_unit,
                                                    reltol=RELTOL, trtol=TRTOL)

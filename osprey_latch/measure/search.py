@@ -16,20 +16,24 @@ separation, probed first) must pass; ``lo`` must fail but is only probed
 when the search gets there (``floor_ok``: a passing ``lo`` is the answer,
 as for a pulse width at its full-ramp floor; otherwise it is an error).
 
-Rounds:
+Rounds (one deck each; ``k = 1`` probe per round after the first gives the
+fewest ngspice instances in all):
 
-1. ``hi`` and two probes at ``seed -+ width`` (a guess of the root and of
-   its uncertainty: a prediction from already-measured table points, or a
-   scale from the ramp times);
-2. until a failing and a passing probe bracket the root: geometric steps
-   away from the probes, ``step`` growing 16-fold a round;
-3. then each round places ``k`` probes, around an estimate from a secant on
-   a transformed criterion (``1/c`` for a pushout, which grows like
-   ``A / (s - s_m)`` towards the metastable point; ``log c`` for an
-   excursion) at ``estimate +- delta``, with ``delta`` shrinking with the
-   estimate's observed movement, or at the ``k``-section points when no
-   estimate can be made, when the last round shrank the bracket less than
-   two-fold, or when the bracket is within ``k+1`` resolutions.
+1. ``hi`` and two probes at ``seed -+ width`` (a guess of the root and its
+   uncertainty: a prediction from already-measured table points, or a scale
+   from the ramp times);
+2. until a failing and a passing probe bracket the root: a secant step if
+   two informative samples exist, else a step away from the bracket end,
+   small when that end's criterion is already near the pass level, growing
+   4-fold a round;
+3. inside the bracket: a secant on the transformed criterion through the two
+   informative samples (finite ``c`` above a noise floor) closest to the pass
+   level -- ``1/c`` for a pushout, which grows like ``A / (s - s_m)`` towards
+   the metastable point, ``log c`` for an excursion; bisection instead when
+   there is no such pair, when the secant leaves the bracket, when the last
+   secant probe fell off the cliff (hard failure), or once after two rounds
+   that did not halve the bracket; and, when the estimate has settled to
+   within ``res``, a last pair of probes at ``estimate -+ 0.45 res``.
 
 The bracket always has a failing lower end and a passing upper end with no
 failing probe above it, so the answer, the upper end, is on the passing side
@@ -57,6 +61,8 @@ class RootSearch:
     seed: float | None = None      # first guess of the root
     width: float | None = None     # first probes at seed -+ width
     floor_ok: bool = False         # lo passing is the answer (pulse width at its floor)
+    probe_hi: bool = True          # probe the relaxed bound first (False: it is known to pass
+                                   # from other points; it is probed only if the search gets there)
     transform: str = "inverse"     # "inverse" (pushout, 1/c) or "log" (excursion, log c)
     min_useful: float = 0.02       # c below this fraction of x is noise, not slope
     max_rounds: int = 40
@@ -76,7 +82,7 @@ class RootSearch:
     def first_probes(self) -> list[float]:
         seed = 0.5 * (self.lo + self.hi) if self.seed is None else self.seed
         w = (self.hi - self.lo) / 6 if self.width is None else self.width
-        out = [self.hi]
+        out = [self.hi] if self.probe_hi else []
         for p in (seed - w, seed + w):
             p = min(max(p, self.lo), self.hi)
             if all(abs(p - q) > 0.1 * self.res for q in out):
@@ -103,11 +109,16 @@ class RootSearch:
                 return [est]
             p = max(self.b_hi - self._next_step(self.c_hi), self.lo)
             return [p] if p not in tried else [self.lo]
+        if self.c_hi is None and self.hi - self.b_lo <= self.res:
+            return [self.hi]                           # verify the assumed relaxed bound
         if self.b_hi == self.hi:                       # only the relaxed bound passed: go up
             if est is not None and self.b_lo + 0.5 * self.res < est < self.hi and not self._slow:
                 self._note(est)
                 return [est]
-            return [min(self.b_lo + self._next_step(self.c_lo), 0.5 * (self.b_lo + self.hi))]
+            p = min(self.b_lo + self._next_step(self.c_lo), 0.5 * (self.b_lo + self.hi))
+            if self.hi not in tried and self.hi - p <= 2 * self.res:
+                p = self.hi
+            return [p]
         lo, hi = self.b_lo, self.b_hi
         w = hi - lo
         last = self.samples[-1][1]
@@ -116,9 +127,15 @@ class RootSearch:
             self._est = None
             return [lo + w / 2]
         s_last = self.samples[-1][0]
-        if (self._est is not None and abs(est - self._est) <= self.res) or abs(est - s_last) <= self.res \
-                or w <= 3 * self.res:
-            pts = self._clip([est - 0.45 * self.res, est + 0.45 * self.res], lo, hi, 0.05 * self.res)
+        r = self.res
+        if hi - est <= 0.55 * r:                       # a pass is already close: one probe closes it
+            self._note(est)
+            return self._clip([min(est, hi - 0.05 * r) - 0.45 * r], lo, hi, 0.05 * r) or [lo + w / 2]
+        if est - lo <= 0.55 * r:                       # a failure is already close
+            self._note(est)
+            return self._clip([max(est, lo + 0.05 * r) + 0.45 * r], lo, hi, 0.05 * r) or [lo + w / 2]
+        if (self._est is not None and abs(est - self._est) <= r) or abs(est - s_last) <= r or w <= 3 * r:
+            pts = self._clip([est - 0.45 * r, est + 0.45 * r], lo, hi, 0.05 * r)
             self._note(est)
             return pts or [lo + w / 2]
         self._note(est)
@@ -174,10 +191,10 @@ class RootSearch:
         self.samples.extend(samples)
         fails = [(s, c) for s, c in self.samples if not c <= self.x]
         passes = [(s, c) for s, c in self.samples if c <= self.x]
-        if not any(s == self.hi for s, _ in passes):
-            c = [c for s, c in self.samples if s == self.hi]
+        at_hi = [c for s, c in self.samples if s == self.hi]
+        if (self.probe_hi or at_hi) and not any(s == self.hi for s, _ in passes):
             raise SearchError(f"the relaxed bound {self.hi * 1e12:.1f} ps does not pass "
-                              f"(criterion {c[0] if c else None!r}, pass needs <= {self.x:g})")
+                              f"(criterion {at_hi[0] if at_hi else None!r}, pass needs <= {self.x:g})")
         if not fails:
             low = min(passes)
             if low[0] <= self.lo:
@@ -191,8 +208,12 @@ class RootSearch:
         s_fail, c_fail = max(fails)
         above = [(s, c) for s, c in passes if s > s_fail]
         if not above:
-            raise SearchError(f"a probe at {s_fail * 1e12:.1f} ps fails above every passing probe")
-        s_pass, c_pass = min(above)
+            if not passes and not at_hi:               # the relaxed bound is assumed; go up to it
+                s_pass, c_pass = self.hi, None
+            else:
+                raise SearchError(f"a probe at {s_fail * 1e12:.1f} ps fails above every passing probe")
+        else:
+            s_pass, c_pass = min(above)
         w_new = s_pass - s_fail
         self._widths.append(w_new)
         # bisect once when two rounds in a row did not halve the bracket between them
@@ -206,7 +227,7 @@ class RootSearch:
     def done(self) -> bool:
         if self.floor_hit:
             return True
-        return self.b_lo is not None and self.b_hi - self.b_lo <= self.res
+        return self.b_lo is not None and self.c_hi is not None and self.b_hi - self.b_lo <= self.res
 
     @property
     def result(self) -> float:
