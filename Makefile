@@ -12,7 +12,7 @@ export OSPREY_BUILD := $(abspath $(BUILD))
 
 .PHONY: all venv test characterise reports clean lib libs lib-check lib-sample
 
-all: venv characterise
+all: venv libs
 
 venv: $(VENV)/.installed
 
@@ -25,8 +25,9 @@ $(VENV)/.installed: pyproject.toml
 test: venv
 	$(BIN)/python -m pytest -q
 
-# Main job: the default cells (7 sequential + the combinational set) at the
-# corner file's default corners.
+# Main job (`make all`): the default cells (7 sequential + the combinational
+# set) at the corner file's default corners, characterised and written as one
+# Liberty per corner (`make libs`, below).  `make characterise` measures only.
 characterise: venv
 	$(OSPREY) characterise --cells default --corners default
 
@@ -49,7 +50,7 @@ clean:
 # OSPREY may name another runner, e.g.
 #   make lib OSPREY="env PYTHONPATH=$$PWD /tmp/v/bin/python -m osprey_latch.cli" OSPREY_DEP=
 CORNER      ?= tt_0p90V_25C
-LIB_CORNERS ?= ff_0p99V_25C tt_0p90V_25C ss_0p81V_m40C
+LIB_CORNERS ?= $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('osprey_latch/corners.toml', 'rb'))['default']))")
 CELLS_DIR   ?= osprey_latch/cells
 LIB_CELLS   ?= $(sort $(basename $(notdir $(wildcard $(CELLS_DIR)/*.toml))))
 OSPREY_DEP  ?= $(VENV)/.installed
@@ -73,7 +74,12 @@ $(LIBRARY): $(FRAGMENTS) | $(OSPREY_DEP)
 $(FRAG_DIR)/%.lib: $(RESULTS_DIR)/%.json $(LIB_SRC) | $(OSPREY_DEP)
 	$(OSPREY) liberty fragment --cell $* --corner $(CORNER) --results $< --out $@
 
-$(RESULTS_DIR)/%.json: $(CELLS_DIR)/%.toml | $(OSPREY_DEP)
+# A results file is remade when its description or the measuring code changes;
+# decks whose text did not change are cache hits, so only what changed re-runs.
+MEASURE_SRC := $(wildcard osprey_latch/measure/*.py osprey_latch/decks/*.sp.j2 osprey_latch/decks/*.py) \
+               osprey_latch/characterise.py osprey_latch/spice.py osprey_latch/steps.py osprey_latch/corners.toml
+
+$(RESULTS_DIR)/%.json: $(CELLS_DIR)/%.toml $(MEASURE_SRC) | $(OSPREY_DEP)
 	$(OSPREY) characterise --cells $* --corners $(CORNER) --what $(WHAT)
 
 libs:
