@@ -25,6 +25,14 @@ def add_arguments(p):
     p.add_argument("--workdir", default=None, help="default build/sdf")
 
 
+def _rel(p) -> str:
+    p = Path(p).resolve()
+    try:
+        return str(p.relative_to(Path.cwd().resolve()))
+    except ValueError:
+        return str(p)
+
+
 def _sha(p: Path) -> str:
     return hashlib.sha256(Path(p).read_bytes()).hexdigest()[:12]
 
@@ -128,7 +136,7 @@ def _report(args, corners, res, sdf, netlist, probe, counts, an, proofs, doc, ed
          "- Liberty (this project's, from its own ngspice runs):"]
     for r in ROLES:
         c = corners[r]
-        L.append(f"  - {r}: `{c.lib}` (sha256 {_sha(c.lib)}), {c.corner.describe()}")
+        L.append(f"  - {r}: `{_rel(c.lib)}` (sha256 {_sha(c.lib)}), {c.corner.describe()}")
     L += [f"- SDF: `{args.samples}/{args.top}.sdf`, TIMESCALE {ts}, {sdf.decimals()} decimals "
           f"(resolution {fmt_time(sdf.resolution_seconds)}); VOLTAGE "
           f"{sdf.header['VOLTAGE'].text}, TEMPERATURE {sdf.header['TEMPERATURE'].text}, "
@@ -158,13 +166,14 @@ def _report(args, corners, res, sdf, netlist, probe, counts, an, proofs, doc, ed
     fams = {}
     for p in proofs:
         fams[p.family] = fams.get(p.family, 0) + 1
-    L += ["## Timing-check values, proved by parsing (Icarus ignores checks)", "",
-          f"Every SETUPHOLD / RECREM / WIDTH value of every instance at every triplet position recomputed "
-          f"here from that corner's Liberty table (bilinear, numpy) at the instance's OpenSTA slews "
-          f"(constrained pin at the position's analysis, reference pin at the other analysis; WIDTH at "
-          f"the slew of the edge ending the pulse): **{ok}/{len(proofs)} equal** to the SDF's resolution "
-          f"(worst |difference| {worst:.2g} {ts}; half a step is {0.5 * 10 ** -sdf.decimals():g}). "
-          "Values per family: " + ", ".join(f"{k} {v}" for k, v in sorted(fams.items())) + ".", ""]
+    L += ["## Timing-check values, proved by parsing (Icarus ignores checks)", ""]
+    if proofs:
+        L += [f"Every SETUPHOLD / RECREM / WIDTH value of every instance at every triplet position recomputed "
+              f"here from that corner's Liberty table (bilinear, numpy) at the instance's OpenSTA slews "
+              f"(constrained pin at the position's analysis, reference pin at the other analysis; WIDTH at "
+              f"the slew of the edge ending the pulse): **{ok}/{len(proofs)} equal** to the SDF's resolution "
+              f"(worst |difference| {worst:.2g} {ts}; half a step is {0.5 * 10 ** -sdf.decimals():g}). "
+              "Values per family: " + ", ".join(f"{k} {v}" for k, v in sorted(fams.items())) + ".", ""]
     if not proofs:
         L += ["**The Liberty has no timing-check groups (setup/hold/recovery/removal/min_pulse_width), so "
               "the SDF has no TIMINGCHECK entries and nothing was proved here.**", ""]
@@ -201,7 +210,8 @@ def _report(args, corners, res, sdf, netlist, probe, counts, an, proofs, doc, ed
     L += ["", "## Timescale refusals (`osprey-latch check-timescale` / `sim`)", ""]
     for name, probs in refusals:
         L.append(f"- {name}: **{'refused' if probs else 'ACCEPTED'}**")
-        L += [f"  - {p}" for p in probs]
+        cwd = str(Path.cwd().resolve()) + "/"
+        L += [f"  - {p.replace(cwd, '')}" for p in probs]
     if failures:
         L += ["", "## FAILURES", ""] + [f"- {f}" for f in failures]
     return "\n".join(L) + "\n"
