@@ -67,10 +67,13 @@ class DelayArc:
     when: str | None = None
     sdf_cond: str | None = None
     outputs: tuple[OutputArc, ...] = ()
+    covers: tuple[str, ...] = ()    # a default arc: keys of the conditional arcs it stands for
 
     @property
     def key(self) -> str:
         """A stable identifier, e.g. ``CLK.rising_edge.SCE``."""
+        if self.covers:
+            return f"{self.related_pin}.{self.timing_type}.default"
         w = (self.when or "").replace("!", "n").replace("&", "_").replace("*", "_") or "any"
         return f"{self.related_pin}.{self.timing_type}.{w}"
 
@@ -106,6 +109,35 @@ class Cell:
         if f is None:
             raise CellError(f"{self.name}: output {output} has no function")
         return f
+
+    @property
+    def default_arcs(self) -> list[DelayArc]:
+        """One unconditional arc per (related pin, timing type) whose measured
+        arcs are all conditional (scan flops' CLK->Q for SCE = 0 and 1, the
+        xor/xnor and a21oi/o21ai side-input states).
+
+        Its tables are the element-wise maximum of the conditional arcs'
+        tables (written by the Liberty writer; nothing extra is measured), so
+        a tool that cannot use ``when``/``COND`` -- Icarus ignores COND in
+        an SDF -- still gets the worst case of the measured states.
+        """
+        groups: dict[tuple[str, str], list[DelayArc]] = {}
+        for a in self.delay_arcs:
+            groups.setdefault((a.related_pin, a.timing_type), []).append(a)
+        out = []
+        for (rp, tt), arcs in groups.items():
+            if any(a.when is None for a in arcs):
+                continue
+            outs = []
+            for o in arcs[0].outputs:
+                same = [oa for a in arcs for oa in a.outputs if oa.output == o.output]
+                senses = {oa.timing_sense for oa in same}
+                tables = tuple(t for t in ("cell_rise", "cell_fall") if any(t in oa.tables for oa in same))
+                outs.append(OutputArc(o.output, o.timing_type, senses.pop() if len(senses) == 1 else "non_unate",
+                                      tables))
+            out.append(DelayArc(self.name, rp, tt, {}, arcs[0].data, arcs[0].load, None, None, tuple(outs),
+                                covers=tuple(a.key for a in arcs)))
+        return out
 
     def async_pins(self) -> dict[str, tuple[str, int]]:
         """Asynchronous pins: name -> (``clear`` | ``preset``, active level)."""

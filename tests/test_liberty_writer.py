@@ -52,12 +52,31 @@ def test_every_description_arc_written_once(built, kit):
     assert sorted(_s(c.args[0]) for c in lib.get_groups("cell")) == case_cells()
     for name in case_cells():
         desc = load_cell(name, kit)
-        want = Counter((o.output, a.related_pin, o.timing_type, a.when) for a in desc.delay_arcs for o in a.outputs)
+        arcs = desc.delay_arcs + desc.default_arcs
+        want = Counter((o.output, a.related_pin, o.timing_type, a.when) for a in arcs for o in a.outputs)
         got = Counter((p, _s(t["related_pin"]), _s(t["timing_type"]), _s(t["when"])) for p, t in _timings(_cell(lib, name)))
         assert got == want, name
-    # the counts by type, written out: 29 delay arcs over the 10 case cells
-    assert arc_counts(lib) == Counter({"combinational": 14, "rising_edge": 7, "falling_edge": 1,
+    # the counts by type, written out: 29 measured delay arcs over the 10 case cells,
+    # plus the default (unconditional) arcs: a21oi_1 B1->Y and sdfbbp_1 CLK->Q, CLK->Q_N
+    assert arc_counts(lib) == Counter({"combinational": 15, "rising_edge": 9, "falling_edge": 1,
                                        "clear": 4, "preset": 3})
+
+
+def test_default_arc_is_elementwise_max_of_conditional_arcs(built, kit):
+    """sdfbbp_1 CLK->Q: the unconditional arc holds, point by point, the larger
+    of the SCE=0 and SCE=1 measured values (what Icarus, which ignores COND, uses)."""
+    import numpy as np
+    lib = read_library(built[False][0])
+    groups = {}
+    for p, t in _timings(_cell(lib, "sg13g2_sdfbbp_1")):
+        if p == "Q" and _s(t["related_pin"]) == "CLK":
+            groups[_s(t["when"])] = {g.group_name: g.get_array("values") for g in t.groups}
+    assert set(groups) == {"SCE", "!SCE", None}
+    for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        want = np.maximum(groups["SCE"][table], groups["!SCE"][table])
+        assert np.array_equal(groups[None][table], want), table
+        # and it is not trivially one of them everywhere
+    assert not np.array_equal(groups["SCE"]["cell_rise"], groups["!SCE"]["cell_rise"])
 
 
 def test_constraint_groups_written_when_present(built):
@@ -68,7 +87,7 @@ def test_constraint_groups_written_when_present(built):
     assert c["recovery_rising"] == 4 and c["removal_rising"] == 4
     assert c["non_seq_setup_rising"] == 1 and c["non_seq_hold_rising"] == 1
     assert c["min_pulse_width"] == 9
-    assert sum(c.values()) == 29 + 35
+    assert sum(c.values()) == 29 + 3 + 35     # measured delay arcs, default arcs, checks
     hand = json.loads((CASES / "constraints_handmade.json").read_text())
     dl = _cell(lib, "sg13g2_dlhq_1")
     d = next(p for p in dl.get_groups("pin") if _s(p.args[0]) == "D")
@@ -96,13 +115,18 @@ def test_round_trip_every_value(built, constraints):
             for o in r["outputs"]:
                 n_tables += len(o["tables"])
                 n_values += sum(len(row) for t in o["tables"].values() for row in t)
+        # each default arc (max of its conditional arcs) adds the tables of one output arc
+        for darc in load_cell(d["cell"]).default_arcs:
+            for oa in darc.outputs:
+                n_tables += 2 * len(oa.tables)
+                n_values += 2 * len(oa.tables) * len(d["grid"]["slews"]) * len(d["grid"]["loads"])
         for r in (d.get("constraints") or []) + (d.get("mpw") or []):
             for k in ("rise_constraint", "fall_constraint"):
                 if r.get(k) is not None:
                     n_tables += 1
                     n_values += sum(len(row) for row in r[k]) if isinstance(r[k][0], list) else len(r[k])
     assert (rt.tables, rt.values) == (n_tables, n_values)
-    assert rt.tables == (102 if not constraints else 102 + 54)
+    assert rt.tables == (102 + 12 if not constraints else 102 + 12 + 54)   # + 12 default-arc tables
 
 
 def test_round_trip_catches_a_changed_value(built, tmp_path):
@@ -177,9 +201,11 @@ def test_sdf_cond_verbatim_from_description(built):
     assert conds == {"!SCE": "SCE == 1'b0", "SCE": "SCE == 1'b1"}
     seen = 0
     for _, t in _timings(_cell(lib, "sg13g2_sdfbbp_1")):
-        if _s(t["timing_type"]) == "rising_edge":
+        if _s(t["timing_type"]) == "rising_edge" and t["when"] is not None:
             assert _s(t["sdf_cond"]) == conds[_s(t["when"])]
             seen += 1
+        elif _s(t["timing_type"]) == "rising_edge":
+            assert t["sdf_cond"] is None          # the default arc: no condition at all
     assert seen == 4
     text = fragment_path(CORNER, "sg13g2_sdfbbp_1", built[True][2]).read_text()
     assert text.count('sdf_cond : "SCE == 1\'b0";') == 2 + 2      # Q, Q_N delay + D setup/hold

@@ -201,6 +201,20 @@ def round_trip(lib: Group, results_dir: Path, rt: RoundTrip | None = None) -> Ro
                 for tname in DELAY_TABLES:
                     if tname in o["tables"]:
                         table(key, tname, o["tables"][tname], f"{name} {key} {tname}")
+        # default arcs: the element-wise maximum of the conditional records they cover
+        from ..cells import load_cell
+        by_key = {r["key"]: r for r in res.get("delay", [])}
+        for d in load_cell(name).default_arcs:
+            recs = [by_key[k] for k in d.covers if k in by_key]
+            for oa in d.outputs:
+                key = (oa.output, d.related_pin, oa.timing_type, None)
+                for tname in DELAY_TABLES:
+                    vals = [o["tables"][tname] for r in recs for o in r["outputs"]
+                            if o["output"] == oa.output and tname in o["tables"]]
+                    if vals:
+                        want = [[max(v[i][j] for v in vals) for j in range(len(vals[0][0]))]
+                                for i in range(len(vals[0]))]
+                        table(key, tname, want, f"{name} {key} {tname} (max of {len(vals)} conditional arcs)")
         for r in res.get("constraints") or []:
             key = (r["pin"], r["related_pin"], r["timing_type"], r.get("when"))
             for tname in ("rise_constraint", "fall_constraint"):

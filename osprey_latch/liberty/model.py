@@ -108,7 +108,7 @@ class CellView:
 
 # --------------------------------------------------------------------------------------
 def check_sense(timing_type: str, sense: str, tables: set[str], active_level: int | None = None,
-                where: str = "") -> None:
+                where: str = "", default: bool = False) -> None:
     """The consistency between an arc's ``timing_sense`` and its tables.
 
     * ``combinational``: positive/negative unate, both output directions measured;
@@ -125,6 +125,8 @@ def check_sense(timing_type: str, sense: str, tables: set[str], active_level: in
             raise LibertyError(f"{where}: a {timing_type} arc needs all of {', '.join(DELAY_TABLES)}; "
                                f"has {', '.join(sorted(tables)) or 'none'}")
         want = ("non_unate",) if timing_type in EDGE_TYPES else ("positive_unate", "negative_unate")
+        if default and timing_type == "combinational":
+            want += ("non_unate",)      # a default arc over states of opposite senses (xor)
         if sense not in want:
             raise LibertyError(f"{where}: a {timing_type} arc with both output directions measured "
                                f"must be {' or '.join(want)}, not {sense}")
@@ -284,7 +286,33 @@ def _delay_timings(ctx: _Ctx, h: HeaderFacts) -> dict[str, list[Timing]]:
                 tables.append(Table(name, DELAY_TEMPLATE, [list(h.delay_slews), list(h.delay_loads)], vals))
             out[oa.output].append(Timing(arc.related_pin, oa.timing_type, oa.timing_sense,
                                          arc.when, arc.sdf_cond, tables))
+    _default_timings(ctx, h, cell, out)
     return out
+
+
+def _default_timings(ctx: _Ctx, h: HeaderFacts, cell: Cell, out: dict[str, list[Timing]]) -> None:
+    """The unconditional arc beside conditional ones (``Cell.default_arcs``):
+    each table the element-wise maximum of the conditional arcs' tables, which
+    are already in ``out``; written after them."""
+    for d in cell.default_arcs:
+        for oa in d.outputs:
+            where = f"{ctx.source}: cell {cell.name}: default arc {d.key} -> {oa.output}"
+            conds = [t for t in out[oa.output] if t.related_pin == d.related_pin and t.when is not None
+                     and t.timing_type == oa.timing_type]
+            if len(conds) != len(d.covers):
+                raise LibertyError(f"{where}: {len(conds)} conditional timing groups, the description has "
+                                   f"{len(d.covers)}")
+            check_sense(oa.timing_type, oa.timing_sense, {tb.name for c in conds for tb in c.tables},
+                        cell.async_pins().get(d.related_pin, (None, None))[1], where, default=True)
+            tables = []
+            for name in DELAY_TABLES:
+                have = [tb for c in conds for tb in c.tables if tb.name == name]
+                if not have:
+                    continue
+                vals = [[max(tb.values[i][j] for tb in have) for j in range(len(have[0].values[0]))]
+                        for i in range(len(have[0].values))]
+                tables.append(Table(name, have[0].template, have[0].index, vals))
+            out[oa.output].append(Timing(d.related_pin, oa.timing_type, oa.timing_sense, None, None, tables))
 
 
 def _check_when_matches_sdf(ctx: _Ctx, key: str, when: str, sdf_cond: str) -> None:
