@@ -21,6 +21,7 @@ COMMANDS = [
     "osprey_latch.commands.step_study",
     "osprey_latch.commands.corner_temperature",
     "osprey_latch.commands.validate",
+    "osprey_latch.commands.grid_study",
 ]
 
 

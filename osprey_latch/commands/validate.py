@@ -81,7 +81,7 @@ def _delay_section(rows, corner, out: Path) -> tuple[str, bool]:
          f"Points per arc and output: {len({(r.slew, r.load) for r in rows if r.cell == rows[0].cell and r.arc == rows[0].arc})}"
          " (seeded, log-uniform inside the 7x7 grid, at least 3 % from every grid line). "
          f"Bar: worst |error| <= {BAR_DELAY_PCT:g} %. Error = (OpenSTA from Liberty - ngspice) / ngspice.", "",
-         "| cell | arc | output | kind | points | median abs % | worst % | at slew / load |",
+         "| cell | arc | output | kind | values | median abs % | worst % | at slew / load |",
          "|---|---|---|---|---:|---:|---:|---|"]
     for (cell, arc, o, kind), rs in sorted(groups.items()):
         e = np.array([r.err_pct for r in rs])
