@@ -8,6 +8,7 @@ uses these thresholds and grids.
 """
 from __future__ import annotations
 
+import dataclasses
 import functools
 import re
 from dataclasses import dataclass, field
@@ -22,6 +23,18 @@ DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 CONSTRAINT_TEMPLATE = "CONSTRAINT_4x4"
 MPW_TEMPLATE = "mpw_CONSTRAINT_4x4"
 REFERENCE_CORNER = "typ_1p20V_25C"
+
+# The shipped 7x7 delay grid cannot keep bilinear interpolation within the
+# mission's 5 % of SPICE for light loads and fast input slews: delay and
+# transition of a small cell bend strongly inside the grid's first load
+# interval (0.001 .. 0.0234 pF) and first slew interval (measured:
+# reports/grid_study.md, up to 15 % off at typ_1p20V_25C).  The tables are
+# therefore measured on the shipped grid refined there: the first slew
+# interval split into REFINE_SLEW and the first load interval into
+# REFINE_LOAD geometric steps.  Every shipped index value stays in the grid,
+# so shipped tables are still compared point for point.
+REFINE_SLEW = 3
+REFINE_LOAD = 5
 
 _UNIT = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
 
@@ -64,11 +77,12 @@ class HeaderFacts:
     slew_upper_threshold_pct_fall: float
     slew_derate_from_library: float
     templates: dict = field(default_factory=dict)
+    delay_name: str = DELAY_TEMPLATE       # which template the delay tables use
 
     # --- grids in Liberty units ---------------------------------------------
     @property
     def delay(self) -> Template:
-        return self.templates[DELAY_TEMPLATE]
+        return self.templates[self.delay_name]
 
     @property
     def constraint(self) -> Template:
@@ -195,5 +209,41 @@ def read_header(path: Path) -> HeaderFacts:
     )
 
 
-def header_for(kit: Kit, corner_name: str = REFERENCE_CORNER) -> HeaderFacts:
-    return read_header(kit.shipped_lib(corner_name))
+def _subdivide(index: tuple[float, ...], parts: int) -> tuple[float, ...]:
+    """``index`` with its first interval cut into ``parts`` geometric steps
+    (values rounded to 4 significant digits)."""
+    a, b = index[0], index[1]
+    inner = tuple(float(f"{a * (b / a) ** (k / parts):.4g}") for k in range(1, parts))
+    return (a,) + inner + tuple(index[1:])
+
+
+def refined(h: HeaderFacts) -> HeaderFacts:
+    """The header facts with the refined delay template added and selected
+    (see REFINE_SLEW / REFINE_LOAD); every shipped template is kept."""
+    t = h.templates[DELAY_TEMPLATE]
+    slews = _subdivide(t.index[0], REFINE_SLEW)
+    loads = _subdivide(t.index[1], REFINE_LOAD)
+    name = f"TIMING_DELAY_{len(slews)}x{len(loads)}_refined"
+    rt = Template(name, t.variables, (slews, loads))
+    return dataclasses.replace(h, templates={**h.templates, name: rt}, delay_name=name)
+
+
+def header_for(kit: Kit, corner_name: str = REFERENCE_CORNER, grid: str = "refined") -> HeaderFacts:
+    """Header facts from a shipped library; ``grid`` "refined" (the project's
+    delay grid) or "shipped" (the 7x7 template; the refined template is still
+    listed, so libraries of either grid share one header)."""
+    h = refined(read_header(kit.shipped_lib(corner_name)))
+    if grid == "shipped":
+        return dataclasses.replace(h, delay_name=DELAY_TEMPLATE)
+    if grid != "refined":
+        raise HeaderError(f"grid {grid!r} is not 'refined' or 'shipped'")
+    return h
+
+
+def for_grid(h: HeaderFacts, slews, loads) -> HeaderFacts:
+    """The variant of ``h`` whose delay template has exactly this grid."""
+    for name, t in h.templates.items():
+        if len(t.index) == 2 and t.variables == h.delay.variables and \
+                tuple(t.index[0]) == tuple(slews) and tuple(t.index[1]) == tuple(loads):
+            return dataclasses.replace(h, delay_name=name)
+    raise HeaderError(f"no delay template with slews {list(slews)} and loads {list(loads)}")

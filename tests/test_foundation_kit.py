@@ -65,13 +65,19 @@ def test_malformed_corner_names_file_and_key(tmp_path, body, key):
 
 
 def test_header_facts_from_shipped_libraries(kit):
-    h = header_for(kit)
+    h = header_for(kit, grid="shipped")
     assert h.time_unit == 1e-9 and h.cap_unit == 1e-12
     assert (h.slew_lower_threshold_pct_rise, h.slew_upper_threshold_pct_rise) == (20, 80)
     assert h.slew_derate_from_library == 1
     assert len(h.delay_slews) == 7 and len(h.delay_loads) == 7 and len(h.constraint_slews) == 4
+    # the project's delay grid: the shipped one with its first intervals refined
+    r = header_for(kit)
+    assert (len(r.delay_slews), len(r.delay_loads)) == (9, 11)
+    assert set(h.delay_slews) <= set(r.delay_slews) and set(h.delay_loads) <= set(r.delay_loads)
+    assert r.delay_loads[1] / r.delay_loads[0] == pytest.approx((0.0234 / 0.001) ** 0.2, rel=1e-3)
+    assert r.constraint == h.constraint and r.mpw == h.mpw
     # every shipped corner's header agrees on thresholds and grids
     for lib in kit.shipped_libs():
-        other = header_for(kit, lib.stem.replace("sg13g2_stdcell_", ""))
+        other = header_for(kit, lib.stem.replace("sg13g2_stdcell_", ""), grid="shipped")
         assert other.delay == h.delay and other.constraint == h.constraint and other.mpw == h.mpw
         assert other.input_threshold_pct_rise == h.input_threshold_pct_rise

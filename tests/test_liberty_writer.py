@@ -322,7 +322,7 @@ def test_refuses_changed_sdf_cond(kit, header):
 def test_refuses_other_corner_and_grid(kit, header):
     _bad(kit, header, "sg13g2_inv_1", lambda r: r["corner"].update(vdd=0.9), "stale results")
     _bad(kit, header, "sg13g2_inv_1", lambda r: r["grid"].update(loads=r["grid"]["loads"][:-1] + [0.31]),
-         "grid loads")
+         "no delay template with slews")
 
 
 def test_refuses_missing_arc_and_capacitance(kit, header):

@@ -33,7 +33,7 @@ from pathlib import Path
 from .. import boolean
 from ..cells import ASYNC_TYPES, EDGE_TYPES, Cell
 from ..corners import Corner
-from ..header import CONSTRAINT_TEMPLATE, DELAY_TEMPLATE, MPW_TEMPLATE, HeaderFacts
+from ..header import CONSTRAINT_TEMPLATE, MPW_TEMPLATE, HeaderError, HeaderFacts, for_grid
 
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 RISE = ("cell_rise", "rise_transition")
@@ -283,7 +283,7 @@ def _delay_timings(ctx: _Ctx, h: HeaderFacts) -> dict[str, list[Timing]]:
                 vals = _finite_grid(ctx, f"arc {key} -> {oa.output} {name}", tabs[name], ns, nl)
                 if name.endswith("transition") and any(v <= 0 for row in vals for v in row):
                     raise LibertyError(f"{where}: {name} has a value <= 0")
-                tables.append(Table(name, DELAY_TEMPLATE, [list(h.delay_slews), list(h.delay_loads)], vals))
+                tables.append(Table(name, h.delay.name, [list(h.delay_slews), list(h.delay_loads)], vals))
             out[oa.output].append(Timing(arc.related_pin, oa.timing_type, oa.timing_sense,
                                          arc.when, arc.sdf_cond, tables))
     _default_timings(ctx, h, cell, out)
@@ -435,8 +435,15 @@ _CG_ROLE = {"clock": "clock_gate_clock_pin", "enable": "clock_gate_enable_pin",
 
 def cell_view(cell: Cell, res: dict, h: HeaderFacts, corner: Corner, area: float,
               source: Path | str = "<results>") -> CellView:
-    """The Liberty view of ``cell`` at ``corner`` from its results ``res``."""
+    """The Liberty view of ``cell`` at ``corner`` from its results ``res``
+    (whose delay grid selects the header's matching delay template)."""
     ctx = _Ctx(cell, res, source)
+    g = res.get("grid") or {}
+    if "slews" in g and "loads" in g:
+        try:
+            h = for_grid(h, g["slews"], g["loads"])
+        except HeaderError as e:
+            raise ctx.err(str(e)) from None
     check_results_header(ctx, h, corner)
     delay = _delay_timings(ctx, h)
     checks = _constraint_timings(ctx, h)

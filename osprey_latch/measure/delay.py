@@ -1,8 +1,11 @@
 """Delay and output-transition tables of one arc on the (input slew x load) grid.
 
-One deck per (arc, input slew) holds one cell instance per (load, measured
-output); every instance sees the same input waveforms.  The measured output
-carries the grid load, the cell's other outputs the grid's smallest load.
+One deck per (arc, input slew, load) holds one cell instance per measured
+output; the measured output carries the grid load, the cell's other outputs
+the grid's smallest load.  (One deck for all loads of a slew was tried: with
+the tight transient tolerances every instance's edges shorten the steps of
+all the others, and a flop's seven loads cost 24 s of ngspice time in one
+deck against 17 s in seven.)
 
 Set-up per arc kind (side inputs are held as the cell description says):
 
@@ -181,7 +184,8 @@ def make_deck(cell: Cell, arc: DelayArc, h: HeaderFacts, corner: Corner, kit: Ki
     title = f"{cell.name} {arc.key} slew={slew:g} loads={','.join(f'{l:g}' for l in loads)} scale={scale:g}"
     deck = st.build_deck(title, cell, corner, kit, dplan, netlist=netlist, tmax=tmax)
     delay_names = [m["name"] for m in measures if m["name"][0] in "ds"]
-    job = Job(name=f"{corner.name}/{cell.name}/{arc.key}/slew{slew:g}", deck=deck.render(),
+    where = f"slew{slew:g}" + (f"/load{loads[0]:g}" if len(loads) == 1 else "")
+    job = Job(name=f"{corner.name}/{cell.name}/{arc.key}/{where}", deck=deck.render(),
               expect=tuple(m["name"] for m in measures if m["name"][0] in "be"),
               netlists=(netlist,) if netlist else (), allow_failed=tuple(delay_names))
     return DelayDeck(job, slew, list(loads), reads, checks)
@@ -225,10 +229,12 @@ class DelayStep:
     scale: float = 1.0
     attempt: int = 0
     netlist: object = None
+    li: int | None = None           # one load of the grid (None: all loads in one deck)
 
     def __post_init__(self):
+        loads = self.loads if self.li is None else [self.loads[self.li]]
         self.dd = make_deck(self.cell, self.arc, self.h, self.corner, self.kit, self.slews[self.si],
-                            self.loads, self.scale, self.netlist)
+                            loads, self.scale, self.netlist)
 
     def jobs(self):
         return [self.dd.job]
@@ -243,10 +249,13 @@ class DelayStep:
                 raise MeasureError(f"{self.dd.job.name}: output not settled after {self.attempt} longer "
                                    f"re-runs: {e.detail}\n  deck: {kept}") from None
             return [DelayStep(self.cell, self.arc, self.h, self.corner, self.kit, self.slews, self.loads,
-                              self.si, self.sink, self.scale * 2, self.attempt + 1, self.netlist)]
+                              self.si, self.sink, self.scale * 2, self.attempt + 1, self.netlist, self.li)]
         for key, row in vals.items():
             tab = self.sink.setdefault(key, np.full((len(self.slews), len(self.loads)), np.nan))
-            tab[self.si, :] = row
+            if self.li is None:
+                tab[self.si, :] = row
+            else:
+                tab[self.si, self.li] = row[0]
         return []
 
 
@@ -258,8 +267,8 @@ def delay_steps(cell: Cell, arcs: list[DelayArc], h: HeaderFacts, corner: Corner
     steps = []
     for arc in arcs:
         sink = tables.setdefault(arc.key, {})
-        steps += [DelayStep(cell, arc, h, corner, kit, slews, loads, si, sink, netlist=netlist)
-                  for si in range(len(slews))]
+        steps += [DelayStep(cell, arc, h, corner, kit, slews, loads, si, sink, netlist=netlist, li=li)
+                  for si in range(len(slews)) for li in range(len(loads))]
     return steps
 
 
