@@ -1,25 +1,71 @@
 # osprey-latch
 
-Liberty and SDF models of IHP SG13G2 state-holding cells (latches, integrated
-clock gates, scan flops) at low-voltage corners, characterised with ngspice from
-the kit's own transistor netlists and models.
+Liberty and SDF models of IHP SG13G2 state-holding cells -- latches, integrated
+clock gates, scan flops -- at low-voltage corners, characterised with ngspice
+from the kit's own transistor netlists and models.
 
 Cells: `sg13g2_lgcp_1 sg13g2_slgcp_1 sg13g2_dlhq_1 sg13g2_dllrq_1 sg13g2_sdfrbp_1
 sg13g2_sdfbbp_1 sg13g2_dfrbp_2`, plus a small combinational set
 (`inv_1 buf_1 nand2_1 nor2_1 and2_1 or2_1 xor2_1 xnor2_1 a21oi_1 o21ai_1`) so
-real designs map onto the same corners.
+real designs map onto the same corners.  Default corners (corner file
+`osprey_latch/corners.toml`): `ff_0p99V_125C` (fast), `tt_0p90V_25C` (typ),
+`ss_0p81V_m40C` (slow) -- at these supplies cold is slow and hot is fast
+(`reports/corners.md`).
 
 ## Two commands on a fresh machine
 
-Needs the machine's ngspice 45, `PDK_ROOT` naming the folder that holds
-`ihp-sg13g2`, Python 3.11 and PyPI.
+Needs the machine's ngspice 45, OpenSTA (`sta`), Yosys and Icarus on PATH,
+`PDK_ROOT` naming the folder that holds `ihp-sg13g2`, Python 3.11 and PyPI.
 
 ```sh
-make all     # installs into .venv, then characterises the default cells at the default corners
-make test    # installs into .venv, then runs the tests
+make all     # installs into .venv, characterises the default cells at the default corners, writes one Liberty per corner
+make test    # installs into .venv, then runs the tests (CI: .ci/run calls exactly this)
 ```
 
-`.ci/run` calls `make test`.
+`make all` leaves `build/lib/osprey_latch_<corner>.lib` for each default corner.
+It is the long job (every cell, every arc, every timing check, three corners);
+the run cache (`build/cache/spice`) makes a second run cheap.
+
+## Reports and the commands that make them
+
+Every committed report is made by one command (`.venv/bin/osprey-latch <command>`):
+
+| report | command | issue |
+|---|---|---|
+| `reports/foundation.md` | `osprey-latch foundation-report` | kit, corners, header facts, cache, concurrency, ramp slews |
+| `reports/step_study.md` | `osprey-latch step-study` | transient settings vs a 1 ps-step reference |
+| `reports/shipped_typ_1p20V_25C.md` (+ PNG) | `osprey-latch compare-shipped --corners typ_1p20V_25C` | delay/transition/capacitance vs the kit's tables; speed |
+| `reports/constraints_typ_1p20V_25C.md` (+ PNG) | `osprey-latch compare-constraints` | setup/hold/recovery/removal/mpw vs the kit's tables |
+| `reports/liberty.md` | `make lib-check` | OpenSTA/Yosys read the written libraries; mapping; round trip |
+| `reports/corners.md` | `osprey-latch corner-temperature` | temperature inversion at low supply; default corner temperatures |
+| `reports/validation_<corner>.md` (+ PNG) | `osprey-latch validate --corners <corner>` | written Liberty (via OpenSTA) vs direct ngspice runs off the grid; whole paths |
+| `reports/grid_study.md` | `osprey-latch grid-study` | the shipped 7x7 grid vs the refined grid at the same off-grid points |
+| `reports/sdf_audit.md`, `samples/counter4.{v,sdf}` | `osprey-latch sdf-report` | SDF triplets, audit, OpenSTA annotation, Icarus min/typ/max |
+| `reports/faults.md` | `osprey-latch faults` | planted faults and the checks that catch them |
+
+## Building Liberty
+
+`make lib CORNER=tt_0p90V_25C` characterises each cell that needs it into
+`build/results/<corner>/<cell>.json`, writes one fragment per cell,
+`build/lib/<corner>/<cell>.lib`, and merges them (parsed, not pasted) into
+`build/lib/osprey_latch_<corner>.lib`.  A results file depends on its cell
+description and on the measuring code; a fragment on its results and the
+writer; only what changed is rebuilt, and unchanged decks are cache hits.
+`make libs` does every default corner.  OpenSTA check:
+`OSPREY_LIBS=<lib> sta -no_init -exit tcl/read_liberty.tcl`.
+
+## SDF and gate-level simulation
+
+`osprey-latch write-sdf --netlist N.v --out X.sdf` asks OpenSTA for every
+instance's delays and checks at the fast, typ and slow corners and merges them
+into `(fast:typ:slow)` triplets.  `osprey-latch sdf-audit` counts every IOPATH
+and check against the Liberty arcs.  `osprey-latch verilog-models` generates
+the cells' simulation models from the project's cell descriptions.
+`osprey-latch sim` / `check-timescale` refuse cell models whose time unit is not
+the SDF TIMESCALE (Icarus ignores TIMESCALE and would scale by 1000) and any
+module whose precision is coarser than the SDF's resolution.  Icarus ignores
+`COND` IOPATHs; every pin pair whose arcs are all conditional also gets an
+unconditional arc holding the worst of the measured states, which Icarus uses.
 
 ## What is where
 
@@ -28,36 +74,38 @@ make test    # installs into .venv, then runs the tests
 | kit paths, cell list, model files in the cache key | `osprey_latch/kit.py` |
 | corner file (process section, VDD, temperature, role) | `osprey_latch/corners.toml`, `osprey_latch/corners.py` |
 | Liberty header facts (units, thresholds, grids) read from the shipped libraries | `osprey_latch/header.py` |
-| cell descriptions (pins, roles, function, arcs, side inputs held) | `osprey_latch/cells/*.toml`, `osprey_latch/cells.py` |
+| cell descriptions (pins, roles, function, arcs, checks, side inputs held) | `osprey_latch/cells/*.toml`, `osprey_latch/cells.py` |
 | deck templates | `osprey_latch/decks/*.sp.j2` |
 | ngspice run, cache, joblib pool | `osprey_latch/spice.py`, `osprey_latch/steps.py` |
-| delay / transition, capacitance | `osprey_latch/measure/` |
-| comparison with the shipped tables | `osprey_latch/compare/` |
-| reports (committed, short) | `reports/` |
+| delay / transition, capacitance, timing checks, root search | `osprey_latch/measure/` |
+| Liberty writer (model, Jinja2 templates, merge, checks) | `osprey_latch/liberty/`, `tcl/read_liberty.tcl` |
+| SDF writer, audit, Icarus, timescale rules | `osprey_latch/sdf/`, `osprey_latch/tcl/` |
+| Verilog simulation models | `osprey_latch/verilog/` |
+| comparisons: shipped tables, direct runs, OpenSTA queries, paths | `osprey_latch/compare/` |
+| sub-commands | `osprey_latch/commands/` |
+| reports (committed, short) and samples | `reports/`, `samples/` |
 
 Results go to `build/` (not committed): `build/results/<corner>/<cell>.json`,
-the run cache `build/cache/spice/`, failed decks `build/failed/`.
-
-## Commands
-
-All sub-commands: `.venv/bin/osprey-latch --help`.
-
-| report | command |
-|---|---|
-| `reports/foundation.md` | `osprey-latch foundation-report` |
-| `reports/shipped_typ_1p20V_25C.md` | `osprey-latch compare-shipped --corners typ_1p20V_25C` |
+`build/lib/`, the run cache `build/cache/spice/`, failed decks `build/failed/`.
 
 ## How a number is made
 
 - Every ngspice run gets its own temporary folder with a copy of the kit's
   `.spiceinit` plus `set num_threads=1`, `PDK_ROOT` and `PDK=ihp-sg13g2`; the
   deck sets `.lib cornerMOSlv.lib <section>`, `.include sg13g2_stdcell.spice`
-  and `.temp` explicitly.
+  and `.temp` explicitly.  Input ramps are linear with their 20-80 % time equal
+  to the grid slew; delays at 50 %, slews 20-80 % (all from the shipped header).
+- Transient: 100 ps maximum step, `reltol=1e-5`, `trtol=0.3`: delays within
+  0.27 % of a 1 ps-step reference (`reports/step_study.md`).
 - The cache key is the sha256 of the rendered deck, the content of every model
   file the deck pulls in (corner library and its includes, OSDI binaries,
   `.spiceinit`, the cell netlist) and `ngspice --version`.
 - A failed run raises an error naming the deck (kept in `build/failed/`) and
   ngspice's message; it is never cached and never replaced by a default.
+- Delay grid: the shipped 7x7 grid with its first slew interval cut in 3 and its
+  first load interval in 5 geometric steps (9x11); the 7x7 grid misses the 5 %
+  off-grid bar at light loads (`reports/grid_study.md`).  Constraint and pulse
+  width grids are the shipped 4x4 / 4.
 
 ## Libraries
 
