@@ -230,6 +230,14 @@ class RunStats:
     ran: int = 0
     cpu_seconds: float = 0.0
     wall_seconds: float = 0.0
+    # cache key -> ngspice time of every distinct run asked for, cache hits
+    # included (a cached result keeps the time its run took)
+    cold: dict = field(default_factory=dict)
+
+    @property
+    def cold_cpu_seconds(self) -> float:
+        """What the work asked for costs on an empty cache (each deck once)."""
+        return sum(self.cold.values())
 
 
 class Progress:
@@ -300,6 +308,7 @@ def run_jobs(jobs: list[Job], kit: Kit | None = None, n_jobs: int | None = None,
         stats.cached += cached
         stats.ran += len(todo)
         stats.cpu_seconds += sum(r["elapsed"] for r in results if r and not r["cached"])
+        stats.cold.update((k, r.get("elapsed", 0.0)) for k, r in zip(keys, results) if r)
         stats.wall_seconds += time.perf_counter() - t0
     if errors:
         if len(errors) > 1:

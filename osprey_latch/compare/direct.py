@@ -23,7 +23,7 @@ from ..header import HeaderFacts
 from ..kit import Kit
 from ..measure.delay import decode, make_deck
 from ..spice import run_jobs
-from .sta_query import Query, run_queries, single_arc_library
+from .sta_query import Query, library_units, run_queries, single_arc_library, unit_name
 
 POINTS_PER_ARC = 8
 GRID_GAP = 0.03          # 3 % away from any grid value, in both dimensions
@@ -67,18 +67,33 @@ class Row:
 
 
 def validate_delays(cells: list[Cell], corner: Corner, kit: Kit, h: HeaderFacts, lib_path: Path,
-                    n_points: int = POINTS_PER_ARC, label: str = "validate") -> list[Row]:
+                    n_points: int = POINTS_PER_ARC, label: str = "validate", select=None,
+                    points: list | None = None, stats=None) -> list[Row]:
+    """``select(cell, arc)`` limits the arcs (default: all); ``points`` replaces
+    the seeded off-grid draw with these (slew, load) pairs for every arc.
+
+    Slews and loads are given to OpenSTA in the header's units (set_cmd_units)
+    and its answers are read in the units the library declares, so a library
+    whose unit declaration does not match its numbers is compared at the
+    physical point and shows the factor."""
     from ..liberty.writer import read_library
     lib_group = read_library(lib_path)
+    lib_time, _lib_cap = library_units(lib_group)
+    to_header = lib_time / h.time_unit       # report_dcalc prints in the library's declared time unit
+    cmd_units = {"time": unit_name(h.time_unit, "time"), "capacitance": unit_name(h.cap_unit, "cap")}
     min_load = min(h.delay_loads)
     plan = []     # (cell, arc, point, deck)
     for cell in cells:
         for arc in cell.delay_arcs:
+            if select is not None and not select(cell, arc):
+                continue
             rng = np.random.default_rng(seed_for(corner.name, cell.name, arc.key))
-            for k, (s, l) in enumerate(offgrid_points(rng, h.delay_slews, h.delay_loads, n_points)):
+            pts = points if points is not None else offgrid_points(rng, h.delay_slews, h.delay_loads, n_points)
+            for k, (s, l) in enumerate(pts):
                 dd = make_deck(cell, arc, h, corner, kit, s, [l])
                 plan.append((cell, arc, k, s, l, dd))
-    res = run_jobs([p[-1].job for p in plan], kit, label=f"{label} {corner.name}")
+    res = run_jobs([p[-1].job for p in plan], kit, label=f"{label} {corner.name}", stats=stats,
+                   quiet=stats is not None)
     spice_vals = {}
     for (cell, arc, k, s, l, dd), r in zip(plan, res):
         dd.result = r["measures"]
@@ -88,6 +103,8 @@ def validate_delays(cells: list[Cell], corner: Corner, kit: Kit, h: HeaderFacts,
     with tempfile.TemporaryDirectory(prefix="osprey-validate-") as tmp:
         for cell in cells:
             for arc in cell.delay_arcs:
+                if select is not None and not select(cell, arc):
+                    continue
                 for o in arc.outputs:
                     def keep(t, arc=arc, o=o):
                         w = t["when"]
@@ -101,7 +118,7 @@ def validate_delays(cells: list[Cell], corner: Corner, kit: Kit, h: HeaderFacts,
                         loads = {p: (l if p == o.output else min_load) for p in cell.outputs}
                         queries.append(Query(tag, arc.related_pin, o.output, {arc.related_pin: s}, loads))
                         meta[tag] = (kk, s, l)
-                    answers = run_queries(cell, one, queries)
+                    answers = run_queries(cell, one, queries, cmd_units)
                     for tag, (kk, s, l) in meta.items():
                         blocks = answers[tag]
                         if len(blocks) != 1:
@@ -118,7 +135,7 @@ def validate_delays(cells: list[Cell], corner: Corner, kit: Kit, h: HeaderFacts,
                                 raise ValueError(f"OpenSTA gave no {'rise' if rise else 'fall'} delay for "
                                                  f"{cell.name} {tag}")
                             rows.append(Row(corner.name, cell.name, arc.key, o.output, table, s, l,
-                                            sv[(o.output, table)][0], e["Delay"]))
+                                            sv[(o.output, table)][0], e["Delay"] * to_header))
                             rows.append(Row(corner.name, cell.name, arc.key, o.output, trans, s, l,
-                                            sv[(o.output, trans)][0], e["Slew"]))
+                                            sv[(o.output, trans)][0], e["Slew"] * to_header))
     return rows

@@ -45,8 +45,11 @@ def _netlist(cell: Cell) -> str:
     return f"module top({ports});\n  {cell.name} u1 ({conns});\nendmodule\n"
 
 
-def _tcl(lib: Path, queries: list[Query]) -> str:
+def _tcl(lib: Path, queries: list[Query], cmd_units: dict | None = None) -> str:
     L = ["set sta_preset_clear_arcs_enabled 1", f"read_liberty {{{lib}}}", "read_verilog top.v", "link_design top"]
+    if cmd_units:
+        # set_input_transition / set_load in these units, whatever the library declares
+        L.append("set_cmd_units " + " ".join(f"-{k} {v}" for k, v in cmd_units.items()))
     for q in queries:
         for port, s in q.slews.items():
             L.append(f"set_input_transition {s!r} [get_ports {{{port}}}]")
@@ -89,6 +92,38 @@ def parse_dcalc(text: str) -> dict[str, list[dict]]:
     return out
 
 
+_UNIT_RE = re.compile(r"^\s*([0-9.]+)\s*([fpnum]?)(s|f)?\s*$", re.I)
+_PREFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def library_units(lib_group) -> tuple[float, float]:
+    """(time unit, capacitance unit) in seconds and farads as the library declares
+    them (``time_unit : "1ns"``, ``capacitive_load_unit (1, pf)``)."""
+    t = str(lib_group["time_unit"]).strip('"')
+    m = _UNIT_RE.match(t)
+    if not m:
+        raise StaError(f"cannot read time_unit {t!r}")
+    time_s = float(m.group(1)) * _PREFIX[m.group(2).lower()]
+    cap = lib_group["capacitive_load_unit"]
+    if cap is None:
+        raise StaError("the library has no capacitive_load_unit")
+    vals = [str(x).strip('"').strip() for x in (cap if isinstance(cap, list) else [cap])]
+    if len(vals) == 1:
+        vals = [v.strip() for v in vals[0].split(",")]
+    scale, unit = float(vals[0]), vals[1].lower()
+    if not unit.endswith("f") or unit[:-1] not in _PREFIX:
+        raise StaError(f"cannot read capacitive_load_unit {vals!r}")
+    return time_s, scale * _PREFIX[unit[:-1]]
+
+
+def unit_name(seconds_or_farads: float, kind: str) -> str:
+    """``ns`` / ``pF`` style name of a power-of-1000 unit, for set_cmd_units."""
+    for p, v in _PREFIX.items():
+        if abs(seconds_or_farads - v) <= 1e-9 * v:
+            return p + ("s" if kind == "time" else "F")
+    raise StaError(f"{seconds_or_farads!r} is not a plain {kind} unit")
+
+
 def single_arc_library(lib_group, cell_name: str, pin: str, related: str, keep) -> str:
     """Liberty text: the library's header and ``cell_name`` only, where the
     timing groups on ``pin`` related to ``related`` are reduced to those for
@@ -111,11 +146,14 @@ def single_arc_library(lib_group, cell_name: str, pin: str, related: str, keep) 
                      lib_group.defines))
 
 
-def run_queries(cell: Cell, lib: Path, queries: list[Query]) -> dict[str, list[dict]]:
+def run_queries(cell: Cell, lib: Path, queries: list[Query], cmd_units: dict | None = None) -> dict[str, list[dict]]:
+    """``cmd_units`` (e.g. ``{"time": "ns", "capacitance": "pF"}``): the units of
+    the slews and loads asked for.  ``report_dcalc`` prints its Delay/Slew in
+    the library's own declared time unit whatever the command units are."""
     with tempfile.TemporaryDirectory(prefix="osprey-sta-") as tmp:
         tmp = Path(tmp)
         (tmp / "top.v").write_text(_netlist(cell))
-        (tmp / "q.tcl").write_text(_tcl(lib, queries))
+        (tmp / "q.tcl").write_text(_tcl(lib, queries, cmd_units))
         p = subprocess.run(["sta", "-no_init", "-exit", "q.tcl"], cwd=tmp, capture_output=True, text=True,
                            timeout=STA_TIMEOUT_S)
         text = p.stdout + p.stderr

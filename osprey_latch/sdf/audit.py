@@ -274,3 +274,91 @@ def problems_text(res: CountAudit, an=None, proofs=None) -> list:
             L += [f"  {p.instance} {p.check} {p.family} {p.role}: SDF {p.sdf_value:g}, Liberty "
                   f"{p.liberty_value:.6g} at slews {p.slews}" for p in bad[:50]]
     return L
+
+
+# ------------------------------------------------------------------ delay values
+POSITIONS = dict(zip(ROLES, ("min", "typ", "max")))
+
+
+@dataclass
+class IopathProof:
+    """One IOPATH value at one triplet position against that corner's OpenSTA SDF."""
+    instance: str
+    celltype: str
+    path: str                # e.g. "(COND SCE == 1'b0 (posedge CLK)) Q"
+    transition: str          # rise / fall
+    role: str                # fast / typ / slow (triplet position min / typ / max)
+    sdf_seconds: float       # the merged SDF's number x its TIMESCALE
+    sta_seconds: float       # OpenSTA's number for the corner x its TIMESCALE
+    tolerance_seconds: float
+    line: int
+
+    @property
+    def error_seconds(self) -> float:
+        return abs(self.sdf_seconds - self.sta_seconds)
+
+    @property
+    def ok(self) -> bool:
+        return self.error_seconds <= self.tolerance_seconds
+
+    def label(self) -> str:
+        return f"{self.instance} ({self.celltype}) {self.path} {self.transition} @{POSITIONS[self.role]}"
+
+
+def _rf(p) -> tuple:
+    return (p.values[0], p.values[1]) if len(p.values) >= 2 else p.rise_fall()
+
+
+def prove_iopaths(sdf: SdfFile, corner_sdfs: dict, analysis: dict) -> list:
+    """Every IOPATH value of every instance at every triplet position equals the
+    value OpenSTA wrote for the same instance and arc at that position's corner
+    (``corner_sdfs``: role -> parsed per-corner SDF of
+    :func:`.opensta.corner_sdf`; ``analysis``: role -> ``min``/``max``, the
+    column of OpenSTA's ``(min::max)`` the position takes), compared in
+    seconds to half a step of the merged SDF's resolution.
+
+    The arc is found in OpenSTA's file by source pin, destination pin and COND
+    text (OpenSTA writes no edge on a clock-to-output IOPATH); where several
+    entries share them, by which transitions they carry.  Values are compared
+    in seconds, so a TIMESCALE that does not match the numbers shows up as a
+    factor, not as a parse error."""
+    tol = 0.5 * sdf.resolution_seconds * (1 + 1e-6)
+    idx = {r: corner_sdfs[r].by_instance() for r in ROLES}
+    scale = {r: corner_sdfs[r].timescale_seconds for r in ROLES}
+    out = []
+    for e in sdf.cells:
+        if not e.iopaths:
+            continue
+        for p in e.iopaths:
+            rise, fall = _rf(p)
+            where = f"{sdf.path}:{p.line}: {e.instance}"
+            for r in ROLES:
+                ce = idx[r].get(e.instance)
+                if ce is None:
+                    raise ValueError(f"{where}: the {r} corner's OpenSTA SDF has no instance {e.instance}")
+                cands = [q for q in ce.iopaths if q.src.name == p.src.name and q.dst == p.dst and q.cond == p.cond]
+                if len(cands) > 1:
+                    def carries(q):
+                        qr, qf = _rf(q)
+                        return ((qr is not None) == (rise is not None), (qf is not None) == (fall is not None))
+                    cands = [q for q in cands if all(carries(q))]
+                if len(cands) != 1:
+                    raise ValueError(f"{where}: {len(cands)} entries for {p.src} -> {p.dst} "
+                                     f"(COND {p.cond}) in the {r} corner's OpenSTA SDF (expected one)")
+                qr, qf = _rf(cands[0])
+                pos = POSITIONS[r]
+                for tr, mine, theirs in (("rise", rise, qr), ("fall", fall, qf)):
+                    if mine is None:
+                        continue
+                    v = mine.select(pos)
+                    if theirs is None or v is None:
+                        raise ValueError(f"{where}: {p.src} -> {p.dst} {tr}: no value at {pos} or at the "
+                                         f"{r} corner")
+                    t = theirs.min if analysis[r] == "min" else theirs.max
+                    if t is None:
+                        raise ValueError(f"{where}: OpenSTA wrote no {analysis[r]} {tr} value for "
+                                         f"{p.src} -> {p.dst} at the {r} corner")
+                    path = f"{p.src} {p.dst}" if not p.cond else f"(COND {p.cond} {p.src}) {p.dst}"
+                    out.append(IopathProof(e.instance, e.celltype, path, tr, r, v * sdf.timescale_seconds,
+                                           t * scale[r], tol, p.line))
+    return out
