@@ -96,7 +96,10 @@ def report(res: dict, wall: float) -> tuple[str, list]:
     cold = stats.cold_cpu_seconds
     L += ["", f"ngspice: {len(stats.cold)} distinct decks, **{cold:.0f} s** of single-threaded ngspice run "
               f"time on an empty cache (this run: {stats.ran} ran, {stats.cached} cache hits); the command took "
-              f"{wall:.0f} s of wall time here.", ""]
+              f"{wall:.0f} s of wall time here."
+              + (" The SDF faults used build/lib, which costs no ngspice here; without it (a fresh clone, "
+                 "CI, the tests) dfrbp_2 and buf_1 are characterised on a 2x2 grid at the three default "
+                 "corners first (72 more decks: 98 s of ngspice measured on an idle 2-core run, 146 s on a loaded machine)." if case.source == "built" else ""), ""]
     for r in results:
         L += [f"## {r.number}. {r.title}", "", f"Check: {r.check}.", ""]
         L += [f"- {n}" for n in r.notes] + [""]

@@ -351,6 +351,10 @@ def fault_liberty_units(kit: Kit, work: Path, stats: RunStats) -> FaultResult:
                    "units: with 1ps the table is looked up 1000x further out in slew and the delay it returns "
                    "is in ps; with ff the load is 1000x further out.  The ratio is therefore not exactly 1000 "
                    "but the table extrapolated far beyond its grid.")
+    r.notes.append("Before this suite, the validation gave OpenSTA the slews and loads without units, so "
+                   "OpenSTA took them in the library's own (wrong) units and returned the very numbers of the "
+                   "correct library: a unit fault passed.  compare/direct.validate_delays now sets the "
+                   "header's units (set_cmd_units) and reads report_dcalc's numbers in the declared time unit.")
     r.cold_cpu_seconds = _stats_delta(stats, before)
     return r
 

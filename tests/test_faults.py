@@ -1,0 +1,171 @@
+"""Issue 8: planted faults.  Each fault is planted in a copy of a correct input
+and must be caught by a check on the named arc by a value outside the check's
+tolerance, while the same check passes on the correct input.
+
+ngspice work is small and cached (build/cache/spice): the SDF faults run on
+dfrbp_2 + buf_1 characterised at the three default corners on a 2x2 grid
+(osprey_latch.faults.sdfcase), the Liberty faults on the typ_1p20V_25C library
+written from tests/cases/results and two off-grid direct runs, faults 5-7 on
+a handful of decks."""
+from __future__ import annotations
+
+import pytest
+
+from osprey_latch.faults import plant
+from osprey_latch.faults.sdfcase import small_case
+from osprey_latch.faults.suite import (BAR_PCT, fault_flop_length, fault_latch_length, fault_liberty_rise_fall,
+                                       fault_liberty_units, fault_sce_polarity, fault_sdf_min_max,
+                                       fault_sdf_rise_fall, fault_sdf_timescale, sdf_run)
+from osprey_latch.spice import RunStats
+
+STATS = RunStats()
+
+
+@pytest.fixture(scope="module")
+def run(kit, tmp_path_factory):
+    work = tmp_path_factory.mktemp("faults_sdf")
+    case = small_case(kit, work / "small", STATS)
+    return sdf_run(case, work / "sdf")
+
+
+def _check(r):
+    """Every expected catch is outside its tolerance with the correct input inside;
+    every arc that must stay inside does."""
+    assert r.caught, "no arc is expected to catch the fault"
+    for c in r.catches:
+        if c.expect:
+            assert c.measured > c.tolerance, c
+            assert c.reference is None or c.reference <= c.tolerance, c
+        elif c.expect is False:
+            assert c.measured <= c.tolerance, c
+    assert r.ok, r.problems()
+
+
+# ----------------------------------------------------------------- the proof itself
+def test_iopath_value_proof_passes_on_the_correct_sdf_in_ns_and_ps(run):
+    from osprey_latch.sdf.audit import prove_iopaths
+    from osprey_latch.sdf.parse import parse_sdf
+    from osprey_latch.sdf.writer import ANALYSIS
+    for path, res in ((run.sdf_ns, 1e-12), (run.sdf_ps, 1e-15)):
+        proofs = prove_iopaths(parse_sdf(path), run.corner_sdfs, ANALYSIS)
+        # u_ff: CLK->Q, CLK->Q_N (rise+fall), RESET_B->Q (fall), RESET_B->Q_N (rise) x 3 positions
+        assert len(proofs) == 6 * 3
+        assert all(p.ok for p in proofs), [p.label() for p in proofs if not p.ok]
+        assert proofs[0].tolerance_seconds == pytest.approx(0.5 * res, rel=1e-5)
+
+
+# ------------------------------------------------------------------------- fault 1
+def test_fault1_min_max_swap_caught_on_every_arc_where_fast_differs_from_slow(run):
+    r = fault_sdf_min_max(run)
+    assert len(r.differ) == 6                     # every value of the flop differs between ff and ss
+    assert r.caught_keys == r.differ
+    _check(r)
+    # caught by far: the fast and slow corners differ by hundreds of ps on this flop
+    assert min(c.measured for c in r.caught) > 100.0
+
+
+# ------------------------------------------------------------------------- fault 2
+def test_fault2_sdf_rise_fall_swap_caught_on_clk_q_only(run):
+    r = fault_sdf_rise_fall(run)
+    caught = {c.arc.split(" @")[0] for c in r.catches if c.caught}
+    assert caught == {"u_ff (dfrbp_2) IOPATH (posedge CLK) Q rise", "u_ff (dfrbp_2) IOPATH (posedge CLK) Q fall"}
+    _check(r)
+
+
+def test_fault2_liberty_rise_fall_swap_fails_the_direct_comparison(kit, tmp_path):
+    r = fault_liberty_rise_fall(kit, tmp_path, RunStats())
+    _check(r)
+    pre = [c for c in r.catches if c.fault == "2 (precondition)"]
+    assert len(pre) == 2 and all(c.measured > BAR_PCT for c in pre)       # rise and fall differ by > 5 %
+    delays = [c for c in r.catches if c.expect and c.fault == "2 (Liberty)"]
+    assert len(delays) == 4                                                # cell_rise, cell_fall x 2 points
+    assert all(c.measured > BAR_PCT and c.reference < BAR_PCT for c in delays)
+
+
+# ------------------------------------------------------------------------- fault 3
+def test_fault3_timescale_1ns_over_ps_is_caught_by_values_and_in_icarus(run):
+    r = fault_sdf_timescale(run)
+    _check(r)
+    ic = [c for c in r.catches if c.fault == "3 (Icarus)"]
+    assert len(ic) == 6                                   # rise/fall x -T min/typ/max
+    for c in ic:
+        assert c.reference < 1e-3                         # correct SDF: Icarus equals the Liberty value
+        assert c.measured > 1e5                           # faulted: off by ~1000 x a few hundred ps
+    proof = [c for c in r.catches if c.fault == "3 (value proof)"]
+    assert len(proof) == 6 and all(c.measured > 1e5 for c in proof)
+
+
+# ------------------------------------------------------------------------- fault 4
+def test_fault4_liberty_unit_off_by_1000_is_caught_on_clk_q(kit, tmp_path):
+    r = fault_liberty_units(kit, tmp_path, RunStats())
+    _check(r)
+    kinds = {c.fault for c in r.catches}
+    assert kinds == {"4 (time_unit 1ns -> 1ps)", "4 (capacitive_load_unit pf -> ff)"}
+    cap = [c for c in r.catches if "capacitive" in c.fault]
+    assert all(c.measured > 1e4 for c in cap)            # load read 1000x further out: hundreds of times slower
+
+
+# ------------------------------------------------------------------------- fault 5
+def test_fault5_wrong_sce_polarity_is_refused_by_the_level_checks(kit, tmp_path):
+    r = fault_sce_polarity(kit, tmp_path, RunStats())
+    _check(r)
+    assert len(r.caught) == 2                             # both CLK arcs (data D and data SCD)
+    for c in r.caught:
+        assert c.measured > 0.9 * 1.2                     # the output sits at the other rail
+        assert c.reference < 0.01
+
+
+# ---------------------------------------------------------------------- faults 6, 7
+def _by(r, arc_part, table):
+    return [c for c in r.catches if arc_part in c.arc and f") {table} @" in c.arc]
+
+
+def test_fault6_latch_q_pull_down_doubled_caught_on_q_fall_only(kit):
+    r = fault_latch_length(kit, RunStats())
+    _check(r)
+    for arc in ("D->Q", "GATE->Q"):
+        assert all(c.measured > BAR_PCT for c in _by(r, arc, "cell_fall"))
+        assert all(c.measured < BAR_PCT for c in _by(r, arc, "cell_rise"))
+        assert len(_by(r, arc, "cell_fall")) == 2
+
+
+def test_fault7_flop_q_pull_down_doubled_caught_on_q_fall_arcs(kit):
+    r = fault_flop_length(kit, RunStats())
+    _check(r)
+    assert {c.arc.split(" @")[0] for c in r.caught} == {"dfrbp_2 CLK->Q (rising_edge) cell_fall",
+                                                        "dfrbp_2 RESET_B->Q (clear) cell_fall"}
+    q_n = [c for c in r.catches if "->Q_N" in c.arc and "cell_" in c.arc]
+    assert q_n and all(c.measured < 1.0 for c in q_n)     # Q_N has its own driver: unchanged
+
+
+# --------------------------------------------------------------- planting refuses no-ops
+def test_planting_refuses_to_plant_nothing():
+    with pytest.raises(ValueError):
+        plant.sdf_swap_min_max("(DELAYFILE\n)\n")
+    with pytest.raises(ValueError):
+        plant.sdf_set_timescale(" (TIMESCALE 1ns)\n", "1ns")
+    with pytest.raises(ValueError):
+        plant.liberty_set_unit('  time_unit : "1ns";\n', "time_unit", "1ns")
+    with pytest.raises(ValueError):
+        plant.description_flip_pin('cell = "x"\n', "SCE")
+    sdf = (' (CELL\n  (CELLTYPE "c")\n  (INSTANCE u)\n  (DELAY\n   (ABSOLUTE\n'
+           '    (IOPATH (posedge CLK) Q (1:2:3) (1:2:3))\n   )\n  )\n )\n')
+    with pytest.raises(ValueError, match="equal"):
+        plant.sdf_swap_rise_fall(sdf, "u", "CLK", "Q")
+
+
+def test_lengthened_copy_changes_one_line_and_leaves_the_kit_alone(kit, tmp_path):
+    from osprey_latch.faults.netlist import lengthen
+    before = kit.cell_netlist.read_bytes()
+    f = lengthen(kit, "sg13g2_dlhq_1", "XN8", base=tmp_path)
+    assert kit.cell_netlist.read_bytes() == before
+    a, b = before.decode().splitlines(), f.path.read_text().splitlines()
+    diff = [(x, y) for x, y in zip(a, b) if x != y]
+    assert len(a) == len(b) and len(diff) == 1
+    assert diff[0][0].startswith("XN8 Q qint_b VSS VSS") and "l=130.00n" in diff[0][0] and "l=260.00n" in diff[0][1]
+    assert f.new_l == pytest.approx(2 * f.old_l)
+
+
+def test_faults_command_is_registered():
+    from osprey_latch.cli import COMMANDS
+    assert "osprey_latch.commands.faults" in COMMANDS
