@@ -69,7 +69,6 @@ def _results(res: dict) -> list:
 
 
 def report(res: dict, wall: float) -> tuple[str, list]:
-    from ..corners import ROLES
     stats, case = res["stats"], res["case"]
     results = _results(res)
     problems = [p for r in results for p in r.problems()]

@@ -13,8 +13,6 @@ shown (None).
 """
 from __future__ import annotations
 
-import dataclasses
-import json
 import shutil
 from dataclasses import dataclass, field
 from importlib import resources
@@ -204,7 +202,7 @@ def fault_sdf_rise_fall(run: SdfRun) -> FaultResult:
 
 
 def fault_sdf_timescale(run: SdfRun, stats: RunStats | None = None) -> FaultResult:
-    from ..sdf.icarus import MTMS, iopath_triple, measure_edges
+    from ..sdf.icarus import MTMS, measure_edges
     from ..sdf.parse import parse_sdf
     from ..sdf.proofs import models_for
     from ..sdf.timescale import model_timescale_for
@@ -419,7 +417,6 @@ def fault_sce_polarity(kit: Kit, work: Path, stats: RunStats) -> FaultResult:
 def fault_length(number: int, kit: Kit, cell_name: str, device: str, stats: RunStats,
                  corner_name: str = LENGTH_CORNER, slew: float = LENGTH_SLEW, loads=None,
                  falls: tuple = ("Q",), expect_all: bool = True) -> FaultResult:
-    import numpy as np
     from ..cells import load_cell
     from ..header import header_for
     from ..measure.delay import characterise_arcs
