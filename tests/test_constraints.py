@@ -90,7 +90,7 @@ def test_direct_run_inside_passes_outside_fails(kit, header, found_setup):
     setup_ps = r["value"] * 1e12
     assert 50 < setup_ps < 300                       # a real, positive setup at the smallest slews
     assert r["runs"] <= 12
-    delta = 2.0                                      # ps: twice the search resolution
+    delta = C.RESOLUTION * 1e12 + 0.5                # ps: beyond the bracket the search left
     slew = header.constraint_slews[0]
     ramp_ps = round(header.ramp_time(slew) * 1e12, 3)
     t = jinja2.Template((CASES / "direct_dfrbp_2_setup.sp.j2").read_text(), undefined=jinja2.StrictUndefined)
@@ -114,3 +114,24 @@ def test_direct_run_inside_passes_outside_fails(kit, header, found_setup):
     assert pushout("inside") <= C.PUSHOUT
     # just outside: pushed out by more than 10 % (or not captured at all)
     assert m["end_outside"] < 0.9 * vdd or pushout("outside") > C.PUSHOUT, m
+
+
+def test_search_with_a_relaxed_bound_known_from_other_points():
+    """A point that reuses another point's reference does not probe the relaxed
+    bound first; it still converges, and probes the bound (and fails loudly) if
+    nothing below it passes."""
+    fn = pushout(40e-12, 8e-12)
+    rs = RootSearch(-1e-9, 1e-9, 0.1, RES, k=1, seed=115e-12, width=5e-12, probe_hi=False)
+    probes = rs.first_probes()
+    assert 1e-9 not in probes and len(probes) == 2
+    while not rs.done:
+        rs.add([(p, fn(p)) for p in probes])
+        probes = rs.propose()
+    assert 120e-12 <= rs.result <= 120e-12 + RES
+    assert all(s != 1e-9 for s, _ in rs.samples)
+    rs = RootSearch(-1e-9, 1e-9, 0.1, RES, k=1, seed=0.0, width=5e-12, probe_hi=False)
+    probes = rs.first_probes()
+    with pytest.raises(SearchError, match="relaxed bound"):
+        for _ in range(40):
+            rs.add([(p, math.inf) for p in probes])
+            probes = rs.propose()

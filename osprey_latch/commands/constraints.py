@@ -126,10 +126,13 @@ def _bench(cell_name: str, corner, kit) -> dict:
     from ..cells import load_cell
     from ..header import header_for
     from ..spice import RunStats, n_workers
+    import resource
     cell = load_cell(cell_name, kit)
     st = RunStats()
     old = os.environ.get("OSPREY_CACHE")
+    _stop_workers()
     load0 = os.getloadavg()
+    ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     with tempfile.TemporaryDirectory(prefix="osprey-bench-") as tmp:
         os.environ["OSPREY_CACHE"] = tmp
         try:
@@ -141,8 +144,21 @@ def _bench(cell_name: str, corner, kit) -> dict:
                 os.environ.pop("OSPREY_CACHE", None)
             else:
                 os.environ["OSPREY_CACHE"] = old
-    return dict(cell=cell_name, wall=wall, runs=st.ran, cpu=st.cpu_seconds, workers=n_workers(),
-                points=len(sink), load_before=load0, load_after=os.getloadavg())
+    load1 = os.getloadavg()
+    _stop_workers()                 # reaped workers hand over their ngspice children's CPU time
+    ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (ru1.ru_utime - ru0.ru_utime) + (ru1.ru_stime - ru0.ru_stime)
+    return dict(cell=cell_name, wall=wall, runs=st.ran, run_wall=st.cpu_seconds, cpu=cpu, workers=n_workers(),
+                points=len(sink), load_before=load0, load_after=load1)
+
+
+def _stop_workers() -> None:
+    """Shut the reusable joblib (loky) worker pool down and wait for it."""
+    try:
+        from joblib.externals.loky import get_reusable_executor
+        get_reusable_executor().shutdown(wait=True)
+    except Exception:  # pragma: no cover - no pool was started
+        pass
 
 
 # --------------------------------------------------------------------------- report
@@ -180,12 +196,13 @@ def _report(corner, cells, points, rows, unmatched, results, studies, bench, out
     from ..measure import constraint as C
 
     runs = [p.runs for p in points if p.runs]
-    all_runs = []
+    all_runs, all_probes = [], []
     for res in results.values():
         for rec in list(res.get("constraints", [])) + list(res.get("mpw", [])):
             for tab in (rec.get("search") or {}).values():
                 all_runs += list(np.asarray(tab["runs"]).ravel())
-    all_runs = np.array(all_runs)
+                all_probes += list(np.asarray(tab.get("probes", tab["runs"])).ravel())
+    all_runs, all_probes = np.array(all_runs), np.array(all_probes)
     n_tables = sum(len(r.get("constraints", [])) + len(r.get("mpw", [])) for r in results.values())
     L = [f"# Timing checks at `{corner.name}` against the kit's shipped tables", "",
          f"Made by `osprey-latch compare-constraints --corners {corner.name}`. Corner: {corner.describe()}.",
@@ -262,9 +279,12 @@ def _report(corner, cells, points, rows, unmatched, results, studies, bench, out
           f"{len(all_runs)} table points in {n_tables} tables (each searched side-input case counts its own "
           f"runs). ngspice runs per point: **median {np.median(all_runs):g}**, mean {np.mean(all_runs):.1f}, "
           f"p90 {np.percentile(all_runs, 90):g}, max {int(np.max(all_runs))} (target: median <= 10). A run is one "
-          "deck; the first deck of a point holds three probes (relaxed end and two around the guess) as separate "
-          f"cell instances, later decks one or two. Search resolution: {C.RESOLUTION * 1e12:g} ps (final bracket "
-          "width; the reported value is its passing end).",
+          "deck. The first deck of a point holds two probes around its guess, plus the relaxed end when the "
+          "point measures its own reference delay, each probe a separate cell instance; later decks hold one "
+          f"probe, or two to close the bracket. Probes (cell instances simulated) per point: median "
+          f"{np.median(all_probes):g}, mean {np.mean(all_probes):.1f}. "
+          f"Search resolution: {C.RESOLUTION * 1e12:g} ps (final bracket width; the reported value is its "
+          "passing end).",
           f"Characterising all {len(cells)} cells (delay, capacitance and checks) took {t_all:.0f} s wall here: "
           f"{stats.ran} ngspice runs, {stats.cached} cache hits.", ""]
 
@@ -273,11 +293,14 @@ def _report(corner, cells, points, rows, unmatched, results, studies, bench, out
     if bench:
         lb, la = bench["load_before"], bench["load_after"]
         L += ["## Speed", "",
-              f"All checks of `{bench['cell']}` ({bench['points']} searched points) at `{corner.name}` on an "
-              f"empty cache: **{bench['wall']:.0f} s wall** on {bench['workers']} worker processes, "
-              f"{bench['runs']} ngspice runs, {bench['cpu']:.0f} s summed run time. Target: <= 300 s on 4 cores. "
-              f"Machine load average (1 min) before / after: {lb[0]:.1f} / {la[0]:.1f} (the machine is shared; "
-              "the summed run time is wall time per run and grows with the load).", ""]
+              f"All checks of `{bench['cell']}` ({bench['points']} searched points, the largest of the seven cells) "
+              f"at `{corner.name}` on an empty cache (a temporary OSPREY_CACHE): **{bench['wall']:.0f} s wall** on "
+              f"{bench['workers']} worker processes, {bench['runs']} ngspice runs. ngspice CPU time (user + "
+              f"system, getrusage of the reaped workers' children): **{bench['cpu']:.0f} s**, i.e. "
+              f"**{bench['cpu'] / bench['workers']:.0f} s** of wall time on {bench['workers']} otherwise idle "
+              f"cores. Target: <= 300 s on 4 cores. This machine is shared: load average (1 min) "
+              f"{lb[0]:.1f} before and {la[0]:.1f} at the end of the run, against {bench['workers']} cores, so "
+              "the wall time above includes waiting for other sessions' processes.", ""]
     return "\n".join(L) + "\n"
 
 

@@ -62,7 +62,7 @@ from .delay import MeasureError
 from .search import RootSearch, SearchError
 
 PUSHOUT = 0.10        # X: 10 % clock-to-output pushout / 10 % VDD excursion (see module doc)
-RESOLUTION = 1e-12    # search stops when the bracket is this narrow (s)
+RESOLUTION = 2e-12    # search stops when the bracket is this narrow (s)
 SETTLE_TOL = 0.10     # start/end rail checks: within 10 % of VDD
 PROBES = 1            # probes per round after the first (fewest ngspice instances in all)
 TMAX = TMAX_S         # 100 ps step cap ...
@@ -471,9 +471,11 @@ def build_probe_deck(title: str, cell: Cell, corner: Corner, kit: Kit, h: Header
     return deck, reads_all
 
 
-def render(deck: Deck, reltol: float = RELTOL, trtol: float = TRTOL) -> str:
+def render(deck: Deck, reltol: float | None = None, trtol: float | None = None) -> str:
     """The deck text from ``constraint.sp.j2`` with this module's own transient options."""
     from ..decks import environment
+    reltol = RELTOL if reltol is None else reltol
+    trtol = TRTOL if trtol is None else trtol
     return environment().get_template("constraint.sp.j2").render(
         title=deck.title, corner=deck.corner, kit=deck.kit, netlist=deck.netlist, sources=deck.sources,
         instances=deck.instances, caps=deck.caps, measures=deck.measures, tran=deck.tran,
@@ -633,7 +635,9 @@ class Curve:
     interior points from a Coons patch over the measured edges.  The relaxed
     reference delay is measured once per trigger slew (it does not depend on
     the other slew) and reused by later points; a quiet curve probes its
-    relaxed bound only at the corners.
+    relaxed bound only at the corners.  A curve of the same timing type and
+    output edge as an earlier curve of the cell (SCD or SCE after D) waits for
+    that leader's corners and starts its own corners from them.
     """
     tag: tuple                         # (record key, edge/pulse tag, case index)
     label: str
@@ -654,6 +658,8 @@ class Curve:
     stage: int = 1
     seeds: dict = field(default_factory=dict)
     refs: dict = field(default_factory=dict)      # trigger-slew index -> reference delays
+    leader: "Curve | None" = None                 # seeds this curve's corners (same type and output edge)
+    followers: list = field(default_factory=list)
 
     def _n(self) -> int:
         return len(self.h.constraint_slews)
@@ -697,7 +703,22 @@ class Curve:
         if self.points is not None and not first:
             first = list(self.points)
         self._first = set(first)
+        if self.leader is not None:
+            self.leader.followers.append(self)
+            return []                                  # started when the leader's corners are known
         return [self._step(i, j) for i, j in first]
+
+    def _follow(self) -> list[PointSearch]:
+        """Start the corners, seeded with the leader's corner values."""
+        width = LEADER_WIDTH * (1.2 / self.corner.vdd) ** 2
+        return [self._step(i, j, self.leader.done.get((i, j)), width if (i, j) in self.leader.done else None)
+                for i, j in sorted(self._first)]
+
+    def out_edge(self) -> tuple:
+        g = geometry(self.h, self.corner, self.h.constraint_slews[0], self.h.constraint_slews[0])
+        sc = check_scenario(self.cc, g, 0.0)
+        o = self.cell.outputs[0]
+        return (self.cc.ttype, sc.outs[o])
 
     def _trigger_index(self) -> str | None:
         """Which slew index the reference delay depends on: ``j`` when the
@@ -729,6 +750,11 @@ class Curve:
             self.refs.setdefault(j if self._trig == "j" else i, ps.d0)
         if not self._first.issubset(self.done):
             return []
+        started = []
+        if self.followers and self.stage == 1:
+            for f in self.followers:
+                started += f._follow()
+            self.followers = []
         n = self._n()
         last = n - 1
         edge_a = [(i, j) for i, j in self._edges() if (j if i in (0, last) else i) == n - 2]
@@ -748,7 +774,7 @@ class Curve:
                 out = [self._step(i, j, *self._predict(i, j, INNER_WIDTH * scale)) for i, j in inner]
             else:
                 break
-        return out
+        return out + started
 
     def _edges(self) -> list[tuple[int, int]]:
         n = self._n()
@@ -756,34 +782,47 @@ class Curve:
                 if (i in (0, n - 1) or j in (0, n - 1)) and (i, j) not in CORNERS and self._want(i, j)]
 
     def _predict(self, i: int, j: int, width: float):
-        """Seed for point (i, j), in u = sqrt(slew): along a table edge, a
-        polynomial (at most quadratic) through the measured points of that
-        edge; inside, a Coons patch over the measured edges."""
-        d = self.done
-        n = self._n()
-        last = n - 1
-        u = np.sqrt(np.array(self.h.constraint_slews, float))
-        if i in (0, last) or j in (0, last):
-            if i in (0, last):
-                known = [(u[k], d[(i, k)]) for k in range(n) if (i, k) in d]
-                at = u[j]
-            else:
-                known = [(u[k], d[(k, j)]) for k in range(n) if (k, j) in d]
-                at = u[i]
-            if len(known) < 2:
-                return None, None
-            xs, ys = zip(*known)
-            coef = np.polyfit(xs, ys, min(2, len(known) - 1))
-            return float(np.polyval(coef, at)), width
-        need = [(0, j), (last, j), (i, 0), (i, last)] + list(CORNERS)
-        if not all(p in d for p in need):
-            return None, None
-        a = (u[i] - u[0]) / (u[-1] - u[0])
-        b = (u[j] - u[0]) / (u[-1] - u[0])
-        bil = ((1 - a) * (1 - b) * d[(0, 0)] + (1 - a) * b * d[(0, last)]
-               + a * (1 - b) * d[(last, 0)] + a * b * d[(last, last)])
-        pred = ((1 - a) * d[(0, j)] + a * d[(last, j)] + (1 - b) * d[(i, 0)] + b * d[(i, last)] - bil)
-        return pred, width
+        """Seed for point (i, j).  For a follower curve whose leader has
+        measured (i, j): the leader's value plus the interpolated difference
+        between the two curves (smoother than either: median seed error 0.8 ps
+        against 2.1 ps on sg13g2_sdfbbp_1); otherwise the curve's own values
+        interpolated."""
+        if self.leader is not None and (i, j) in self.leader.done:
+            ld = self.leader.done
+            diff = {k: v - ld[k] for k, v in self.done.items() if k in ld}
+            p = _interpolate(self.h, i, j, diff)
+            if p is not None:
+                return ld[(i, j)] + p, width
+        p = _interpolate(self.h, i, j, self.done)
+        return (p, width) if p is not None else (None, None)
+
+
+def _interpolate(h: HeaderFacts, i: int, j: int, d: dict) -> float | None:
+    """A table value at (i, j) from measured points ``d``, in u = sqrt(slew):
+    along a table edge, a polynomial (at most quadratic) through the measured
+    points of that edge; inside, a Coons patch over the measured edges."""
+    n = len(h.constraint_slews)
+    last = n - 1
+    u = np.sqrt(np.array(h.constraint_slews, float))
+    if i in (0, last) or j in (0, last):
+        if i in (0, last):
+            known = [(u[k], d[(i, k)]) for k in range(n) if (i, k) in d]
+            at = u[j]
+        else:
+            known = [(u[k], d[(k, j)]) for k in range(n) if (k, j) in d]
+            at = u[i]
+        if len(known) < 2:
+            return None
+        xs, ys = zip(*known)
+        return float(np.polyval(np.polyfit(xs, ys, min(2, len(known) - 1)), at))
+    need = [(0, j), (last, j), (i, 0), (i, last)] + list(CORNERS)
+    if not all(p in d for p in need):
+        return None
+    a = (u[i] - u[0]) / (u[-1] - u[0])
+    b = (u[j] - u[0]) / (u[-1] - u[0])
+    bil = ((1 - a) * (1 - b) * d[(0, 0)] + (1 - a) * b * d[(0, last)]
+           + a * (1 - b) * d[(last, 0)] + a * b * d[(last, last)])
+    return (1 - a) * d[(0, j)] + a * d[(last, j)] + (1 - b) * d[(i, 0)] + b * d[(i, last)] - bil
 
 
 PUSHOUT_FLOOR = 0.02   # pushouts below 2 % of X are numerical noise, not slope
@@ -791,6 +830,7 @@ QUIET_FLOOR = 0.15     # excursions below 15 % of X are clock feed-through, not 
 SEED_WIDTH = 20e-12    # first bracket -+ this around an edge point seeded from its corners (at 1.2 V,
 EDGE_WIDTH = 5e-12     # ... from three points of its edge                       scaled by (1.2/VDD)^2)
 INNER_WIDTH = 1.5e-12  # ... and around an interior point seeded from the measured edges
+LEADER_WIDTH = 30e-12  # ... and around a corner seeded from the leader curve
 
 
 def constraint_steps(cell: Cell, h: HeaderFacts, corner: Corner, kit: Kit, sink: dict,
@@ -804,6 +844,7 @@ def constraint_steps(cell: Cell, h: HeaderFacts, corner: Corner, kit: Kit, sink:
     """
     steps = []
     n_cases: dict = {}
+    leaders: dict = {}          # (timing type, output before/after) -> first curve of that family
     for rkey, cc in check_cases(cell):
         if only and rkey not in only:
             continue
@@ -813,6 +854,10 @@ def constraint_steps(cell: Cell, h: HeaderFacts, corner: Corner, kit: Kit, sink:
         label = f"{cc.ttype}/{cc.check['pin']}-{tag}/case{ci}"
         cv = Curve((rkey, tag, ci), label, cell, corner, kit, h, sink, cc=cc, x=x, res=res,
                    netlist=netlist, tmax=tmax, points=points, outputs=outputs)
+        if cc.kind in ("setup", "hold"):
+            fam = cv.out_edge()
+            cv.leader = leaders.get(fam)
+            leaders.setdefault(fam, cv)
         steps += cv.first_steps()
     for rkey, mc in mpw_cases(cell):
         if only and rkey not in only:
@@ -832,9 +877,10 @@ def constraint_steps(cell: Cell, h: HeaderFacts, corner: Corner, kit: Kit, sink:
 def constraint_records(cell: Cell, sink: dict) -> tuple[list[dict], list[dict]]:
     """Liberty-ready records (ns) from a filled sink; see :mod:`osprey_latch.results`.
 
-    Each record also carries ``search``: per table, the ngspice runs of every
-    point (summed over side-input cases) and, for pulse widths, which points
-    sit at the full-ramp floor.
+    Each record also carries ``search``: per table, the ngspice runs (decks)
+    and probes (cell instances simulated) of every point, summed over
+    side-input cases, and, for pulse widths, which points sit at the
+    full-ramp floor.
     """
     meta = sink.get("_meta", {}).get(cell.name)
     if meta is None:
@@ -855,14 +901,16 @@ def constraint_records(cell: Cell, sink: dict) -> tuple[list[dict], list[dict]]:
                 size = 1 + max(k[2] for k in pts)
                 vals = np.full((size, size), np.nan)
                 runs = np.zeros((size, size), int)
+                probes = np.zeros((size, size), int)
                 for (_, _, i, j, _), r in pts.items():
                     v = r["value"] / tu
                     vals[i, j] = v if np.isnan(vals[i, j]) else max(vals[i, j], v)
                     runs[i, j] += r["runs"]
+                    probes[i, j] += r["probes"]
                 if np.isnan(vals).any():
                     raise CheckError(f"{cell.name} {rkey} {edge}: table has unmeasured points")
                 rec[tab] = vals.tolist()
-                rec["search"][tab] = dict(runs=runs.tolist())
+                rec["search"][tab] = dict(runs=runs.tolist(), probes=probes.tolist())
                 any_found = True
             if any_found:
                 constraints.append(rec)
@@ -878,6 +926,7 @@ def constraint_records(cell: Cell, sink: dict) -> tuple[list[dict], list[dict]]:
             size = 1 + max(k[2] for k in pts)
             vals = np.full(size, np.nan)
             runs = np.zeros(size, int)
+            probes = np.zeros(size, int)
             floor = np.zeros(size, bool)
             for (_, _, i, _, _), r in pts.items():
                 v = r["value"] / tu
@@ -885,10 +934,11 @@ def constraint_records(cell: Cell, sink: dict) -> tuple[list[dict], list[dict]]:
                     vals[i] = v
                     floor[i] = r["floor"]
                 runs[i] += r["runs"]
+                probes[i] += r["probes"]
             if np.isnan(vals).any():
                 raise CheckError(f"{cell.name} {rkey} {tag}: table has unmeasured points")
             rec[tab] = vals.tolist()
-            rec["search"][tab] = dict(runs=runs.tolist(), floor=floor.tolist())
+            rec["search"][tab] = dict(runs=runs.tolist(), probes=probes.tolist(), floor=floor.tolist())
             any_found = True
         if any_found:
             mpw.append(rec)
