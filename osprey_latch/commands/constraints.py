@@ -18,7 +18,9 @@ HELP = "characterise timing checks by root search and compare with the kit's shi
 BAR_MEDIAN_PCT = 25.0                       # median |relative error| per check type (values not near zero)
 STUDY_CELL = "sg13g2_dfrbp_2"               # pushout and step studies: D vs CLK of this flop
 STUDY_XS = (0.05, 0.10, 0.20)
+GATE_STUDY_CELL = "sg13g2_lgcp_1"           # ... and GATE vs CLK of this clock gate
 STEP_REF_TMAX = 2e-12                       # reference maximum step for the transient-step bound
+STEP_STUDY_RES = 0.25e-12                   # both step-study searches this fine, so the difference is the step's
 
 
 def add_arguments(p):
@@ -69,7 +71,7 @@ def run(args) -> int:
 
 # --------------------------------------------------------------------------- studies
 def _search(cell, corner, kit, h, x=None, tmax=None, only=None, points=None, stats=None, label="study",
-            outputs=None):
+            outputs=None, res=None):
     from ..measure import constraint as C
     from ..steps import run_steps
     sink: dict = {}
@@ -78,6 +80,8 @@ def _search(cell, corner, kit, h, x=None, tmax=None, only=None, points=None, sta
         kw["x"] = x
     if tmax is not None:
         kw["tmax"] = tmax
+    if res is not None:
+        kw["res"] = res
     steps = C.constraint_steps(cell, h, corner, kit, sink, only=only, points=points, outputs=outputs, **kw)
     run_steps(steps, kit, label=label, stats=stats, quiet=True)
     return {k: v for k, v in sink.items() if k != "_meta"}
@@ -98,11 +102,18 @@ def _studies(corner, kit) -> dict:
                      label="Q only")
     rec_keys = sorted({rk for rk, cc in C.check_cases(cell) if cc.kind in ("recovery", "removal")})
     step_pts = [(0, 0), (3, 3)]
-    base = _search(cell, corner, kit, h, only=set(keys + rec_keys), points=step_pts, label="step base")
+    base = _search(cell, corner, kit, h, only=set(keys + rec_keys), points=step_pts, label="step base",
+                   res=STEP_STUDY_RES)
     ref = _search(cell, corner, kit, h, tmax=STEP_REF_TMAX, only=set(keys + rec_keys), points=step_pts,
-                  label="step reference")
+                  label="step reference", res=STEP_STUDY_RES)
     shipped = _shipped_corners(kit, corner, cell, keys)
-    return dict(cell=STUDY_CELL, keys=keys, pushout=pushout, q_only=q_only, base=base, ref=ref, shipped=shipped)
+    gate = load_cell(GATE_STUDY_CELL, kit)
+    gkeys = sorted({rk for rk, cc in C.check_cases(gate) if cc.check["pin"] == "GATE"})
+    gate_pushout = {x: _search(gate, corner, kit, h, x=x, only=set(gkeys), points=list(C.CORNERS),
+                               label=f"gate pushout {x:g}") for x in STUDY_XS}
+    return dict(cell=STUDY_CELL, keys=keys, pushout=pushout, q_only=q_only, base=base, ref=ref, shipped=shipped,
+                gate_cell=GATE_STUDY_CELL, gate_pushout=gate_pushout,
+                gate_shipped=_shipped_corners(kit, corner, gate, gkeys))
 
 
 def _shipped_corners(kit, corner, cell, keys) -> dict:
@@ -275,6 +286,7 @@ def _report(corner, cells, points, rows, unmatched, results, studies, bench, out
     L += ["Shipped checks not measured here: `non_seq_setup_rising` / `non_seq_hold_rising` of SET_B against "
           "RESET_B on sg13g2_sdfbbp_1 (outside this issue's list).", ""]
 
+    L += _differences(points)
     L += ["## Runs per point and resolution", "",
           f"{len(all_runs)} table points in {n_tables} tables (each searched side-input case counts its own "
           f"runs). ngspice runs per point: **median {np.median(all_runs):g}**, mean {np.mean(all_runs):.1f}, "
@@ -324,14 +336,28 @@ def _study_sections(st, C) -> list[str]:
         L.append(f"| {key[0].split('.')[2]} | {key[1]} | ({key[2]},{key[3]}) | " +
                  " | ".join(f"{v:.1f}" for v in vals) + f" | {vals[0] - vals[1]:+.1f} | {vals[2] - vals[1]:+.1f} | "
                  f"{q['value'] * 1e12 if q else float('nan'):.1f} | {shp} |")
-    L += ["", f"Median shift from X = 10 %: X = 5 % {np.median(shifts[0.05]):+.1f} ps, X = 20 % "
-          f"{np.median(shifts[0.20]):+.1f} ps. Halving X costs more separation than doubling it saves: the "
-          "pushout curve flattens away from the metastable point, so small X reads a flat, noise-limited "
-          "part and large X sits next to the cliff.", "",
+    L += ["", f"`{st['gate_cell']}` GATE vs CLK, the four corners, values in ps (setup_rising fall and "
+          "hold_rising rise are quiet checks: GCLK must stay low, with an excursion limit of X % of VDD):", "",
+          "| check | table | point | " + " | ".join(f"X = {x * 100:g} %" for x in STUDY_XS) + " | shipped |",
+          "|---|---|---|" + "---:|" * (len(STUDY_XS) + 1)]
+    gref = st["gate_pushout"][0.10]
+    for key in sorted(gref):
+        vals = [st["gate_pushout"][x][key]["value"] * 1e12 for x in STUDY_XS]
+        tab = st["gate_shipped"].get(key[0], {}).get(f"{key[1]}_constraint")
+        shp = f"{float(tab[key[2]][key[3]]) * 1e3:.1f}" if tab is not None else "-"
+        L.append(f"| {key[0].split('.')[2]} | {key[1]} | ({key[2]},{key[3]}) | " +
+                 " | ".join(f"{v:.1f}" for v in vals) + f" | {shp} |")
+    m5, m20 = np.median(shifts[0.05]), np.median(shifts[0.20])
+    L += ["", f"Median shift from X = 10 % ({st['cell']}): X = 5 % {m5:+.1f} ps, X = 20 % {m20:+.1f} ps." +
+          (" Halving X costs more separation than doubling it saves: the pushout curve flattens away from the "
+           "metastable point, so a small X reads its flat part and a large X sits next to the cliff."
+           if abs(m5) > abs(m20) else ""), "",
           _q_only_sentence(st, ref), "",
           "## Transient step and the near-zero bound", "",
           f"The same searches (`{st['cell']}`, D setup/hold and RESET_B recovery/removal, points (0,0) and "
-          f"(3,3)) with a {STEP_REF_TMAX * 1e12:g} ps maximum step as the reference:", "",
+          f"(3,3)), both run to a {STEP_STUDY_RES * 1e12:g} ps resolution so that their difference is the "
+          f"transient step's, with the table settings and with a {STEP_REF_TMAX * 1e12:g} ps maximum step as "
+          "the reference:", "",
           "| check | table | point | value ps | 2 ps-step ref ps | difference ps |", "|---|---|---|---:|---:|---:|"]
     diffs = []
     for key in sorted(st["base"]):
@@ -341,10 +367,11 @@ def _study_sections(st, C) -> list[str]:
         diffs.append(a - b)
         L.append(f"| {key[0].split('.')[2]} | {key[1]} | ({key[2]},{key[3]}) | {a:.1f} | {b:.1f} | {a - b:+.2f} |")
     worst = max(abs(d) for d in diffs) if diffs else float("nan")
-    bound = C.RESOLUTION * 1e12 + worst
+    bound = C.RESOLUTION * 1e12 + worst + STEP_STUDY_RES * 1e12
     L += ["", f"Largest step difference: {worst:.2f} ps. **Absolute bound on a value near zero: {bound:.1f} ps** "
-          f"(search resolution {C.RESOLUTION * 1e12:g} ps + measured step difference); this is the bound on our "
-          "own value, not on the difference to the shipped table.", ""]
+          f"(search resolution {C.RESOLUTION * 1e12:g} ps + largest measured step difference + the study's own "
+          f"{STEP_STUDY_RES * 1e12:g} ps resolution); this is the bound on our own value, not on the difference "
+          "to the shipped table.", ""]
     st["bound_ps"] = bound
     return L
 
@@ -368,3 +395,52 @@ def _q_only_sentence(st, ref) -> str:
             f"{np.median(d_q):+.1f} ps (range {min(d_q):+.1f} .. {max(d_q):+.1f}); median |ours - shipped| is "
             f"{np.median(e_all):.1f} ps judging both outputs and {np.median(e_q):.1f} ps judging Q only. Both "
             "outputs are kept: a check that lets one output arrive late is not met.")
+
+
+def _differences(points) -> list[str]:
+    """The largest differences per (cell, check, table), and what was measured about them."""
+    import numpy as np
+    groups: dict = {}
+    for p in points:
+        if not p.floor:
+            groups.setdefault((p.cell, p.arc, p.table), []).append(p)
+    rows = []
+    for key, ps in groups.items():
+        far = [p.err_pct for p in ps if not p.near_zero]
+        if far:
+            rows.append((float(np.median(np.abs(far))), key, float(np.median([p.err_ps for p in ps]))))
+    rows.sort(reverse=True)
+    L = ["## Largest differences and what was measured about them", "",
+         "| cell | check | table | median abs % | median (ours - shipped) ps |", "|---|---|---|---:|---:|"]
+    for med, key, ps in rows[:8]:
+        L.append(f"| {key[0]} | {key[1]} | {key[2].split('_')[0]} | {med:.1f} | {ps:+.1f} |")
+    L += ["", "- Flops: the criterion judges Q and Q_N; Q_N, with the shorter delay, reaches 10 % pushout first. "
+          "The pushout study below gives the size of that choice on sg13g2_dfrbp_2 (column 'Q only')."]
+    for cell in sorted({p.cell for p in points}):
+        st = [p for p in points if p.cell == cell and p.category == "setup" and p.table == "rise_constraint"
+              and "GATE vs CLK" in p.arc]
+        ho = [p for p in points if p.cell == cell and p.category == "hold" and p.table == "rise_constraint"
+              and "GATE vs CLK" in p.arc]
+        if st and ho:
+            hmap = {(p.i, p.j): p for p in ho}
+            win = [(s.ours + hmap[(s.i, s.j)].ours - s.shipped - hmap[(s.i, s.j)].shipped) * 1e3
+                   for s in st if (s.i, s.j) in hmap]
+            ds, dh, dw = (np.median([p.err_ps for p in st]), np.median([p.err_ps for p in ho]), np.median(win))
+            line = (f"- {cell} GATE vs CLK, GATE rising: setup differs from shipped by a median {ds:+.1f} ps, hold "
+                    f"by {dh:+.1f} ps, the capture window (setup + hold) by {dw:+.1f} ps.")
+            if abs(dw) < 0.5 * min(abs(ds), abs(dh)):
+                line += (" The window where GATE must not move is about as wide as the shipped one but sits "
+                         "earlier against the CLK pin: the enable latch closes earlier after CLK's 50 % crossing "
+                         "here than in the shipped characterisation (a possible cause, not measured here: the "
+                         "kit netlists carry no wiring parasitics).")
+            line += " The hold side is a quiet check and does not move with X (its excursion is a cliff)."
+            L.append(line)
+    mp = [p for p in points if p.category == "mpw" and not p.floor and p.table == "rise_constraint"
+          and p.cell.endswith("gcp_1")]
+    for p in mp:
+        L.append(f"- {p.cell} CLK high pulse: {p.ours * 1e3:.0f} ps against {p.shipped * 1e3:.0f} ps shipped. The "
+                 "test holds GATE = 1 and asks GCLK to rise with <= 10 % pushout and reach within 10 % of VDD; "
+                 "nothing inside the cell needs a longer high phase for that, so the shipped value is not "
+                 "reproduced by this criterion.")
+    L.append("")
+    return L
