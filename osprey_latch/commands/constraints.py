@@ -252,7 +252,7 @@ def _report(corner, cells, points, rows, unmatched, results, studies, bench, out
          "they are matched as unconditional.", "",
          "## Per check type", "",
          f"Bar: median |error| <= {BAR_MEDIAN_PCT:g} % where |shipped| >= {NEAR_ZERO_NS * 1e3:g} ps.", "",
-         "| check | points | median abs % | p90 abs % | worst % | median signed % | near-zero points | "
+         "| check | points (not near zero) | median abs % | p90 abs % | worst % | median signed % | near-zero points | "
          "near-zero median abs ps | p90 ps | worst ps | mpw at floor | bar |",
          "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|"]
     for r in rows:
@@ -442,5 +442,20 @@ def _differences(points) -> list[str]:
                  "test holds GATE = 1 and asks GCLK to rise with <= 10 % pushout and reach within 10 % of VDD; "
                  "nothing inside the cell needs a longer high phase for that, so the shipped value is not "
                  "reproduced by this criterion.")
+    for p in points:
+        if p.category != "mpw" or p.floor or p.near_zero or abs(p.err_pct) <= 25 or p in mp:
+            continue
+        pin = p.arc.split(" ")[0]
+        high = p.table == "rise_constraint"
+        if pin in ("RESET_B", "SET_B"):
+            how = ("the state holds the value the pin overrides, clock or gate idle; the output must switch "
+                   "with <= 10 % pushout (from the pin's edge) and keep the new value after the release")
+        elif high:
+            how = "the high pulse must pass new data to the output with <= 10 % pushout and keep it"
+        else:
+            how = ("data change while the clock is high; the edge that ends the low pulse must capture them "
+                   "with <= 10 % pushout")
+        L.append(f"- {p.cell} {pin} {'high' if high else 'low'} pulse: {p.ours * 1e3:.0f} ps against "
+                 f"{p.shipped * 1e3:.0f} ps shipped. Test: {how}.")
     L.append("")
     return L
