@@ -135,3 +135,16 @@ def test_search_with_a_relaxed_bound_known_from_other_points():
         for _ in range(40):
             rs.add([(p, math.inf) for p in probes])
             probes = rs.propose()
+
+
+def test_peak_criterion_counts_a_short_pulse_not_an_overshoot():
+    """A passed clock-gate pulse fails by how far it stays short of the rail; an
+    overshoot past the rail (measured: lgcp_1 GCLK at 1.007 V with VDD 0.9 V)
+    is not a failure."""
+    from osprey_latch.measure.constraint import criterion
+    reads = [("peak", "m", "GCLK", 1)]
+    assert criterion(reads, {"m": 1.006674}, 0.9, None)[0] == 0.0
+    assert criterion(reads, {"m": 0.8082729}, 0.9, None)[0] == pytest.approx((0.9 - 0.8082729) / 0.9)
+    low = [("peak", "m", "Y", 0)]
+    assert criterion(low, {"m": -0.05}, 0.9, None)[0] == 0.0
+    assert criterion(low, {"m": 0.18}, 0.9, None)[0] == pytest.approx(0.2)

@@ -500,7 +500,12 @@ def criterion(reads: list, meas: dict, vdd: float, d0: dict | None) -> tuple[flo
         elif kind == "excursion":
             c = max(c, abs(v - ref * vdd) / vdd)
         elif kind == "peak":
-            c = max(c, abs(v - ref * vdd) / vdd)
+            # how far short of the rail the passed pulse stays; an overshoot past
+            # the rail (Miller kick of the output stage at the pulse's trailing
+            # edge: +0.107 V above 0.9 V on lgcp_1 GCLK at tt_0p90V_25C with a
+            # 2.7 ns pulse) is not a failure
+            short = (ref * vdd - v) if ref else v
+            c = max(c, max(short, 0.0) / vdd)
     if d0 is not None:
         for o, v in delays.items():
             c = max(c, v / d0[o] - 1.0)
@@ -619,12 +624,18 @@ def mpw_cases(cell: Cell) -> list[tuple[str, MpwCase]]:
     return out
 
 
-CORNERS = ((0, 0), (0, 3), (3, 0), (3, 3))
+CORNERS = ((0, 0), (0, 3), (3, 0), (3, 3))      # of the 4x4 grid
+
+
+def table_corners(n: int) -> tuple:
+    """The corner indices of an n x n table (CORNERS for the 4x4 grid)."""
+    return ((0, 0), (0, n - 1), (n - 1, 0), (n - 1, n - 1))
 
 
 @dataclass
 class Curve:
-    """The 4x4 (or 4-point pulse-width) table of one searched curve.
+    """The 4x4 (or 4-point pulse-width) table of one searched curve (any n x n / n
+    grid the header selects).
 
     Check tables are searched in stages, each seeding the next (a seed only
     places the first two probes; every value comes from its own search):
@@ -699,7 +710,7 @@ class Curve:
         self._trig = None if self.mpw is not None else self._trigger_index()
         if self.mpw is not None:
             return [self._step(i, 0) for i in range(n) if self._want(i, 0)]
-        first = [(i, j) for i, j in CORNERS if self._want(i, j)]
+        first = [(i, j) for i, j in table_corners(n) if self._want(i, j)]
         if self.points is not None and not first:
             first = list(self.points)
         self._first = set(first)
@@ -779,7 +790,7 @@ class Curve:
     def _edges(self) -> list[tuple[int, int]]:
         n = self._n()
         return [(i, j) for i in range(n) for j in range(n)
-                if (i in (0, n - 1) or j in (0, n - 1)) and (i, j) not in CORNERS and self._want(i, j)]
+                if (i in (0, n - 1) or j in (0, n - 1)) and (i, j) not in table_corners(n) and self._want(i, j)]
 
     def _predict(self, i: int, j: int, width: float):
         """Seed for point (i, j).  For a follower curve whose leader has
@@ -815,7 +826,7 @@ def _interpolate(h: HeaderFacts, i: int, j: int, d: dict) -> float | None:
             return None
         xs, ys = zip(*known)
         return float(np.polyval(np.polyfit(xs, ys, min(2, len(known) - 1)), at))
-    need = [(0, j), (last, j), (i, 0), (i, last)] + list(CORNERS)
+    need = [(0, j), (last, j), (i, 0), (i, last)] + list(table_corners(n))
     if not all(p in d for p in need):
         return None
     a = (u[i] - u[0]) / (u[-1] - u[0])
