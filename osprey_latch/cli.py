@@ -22,6 +22,7 @@ COMMANDS = [
     "osprey_latch.commands.corner_temperature",
     "osprey_latch.commands.validate",
     "osprey_latch.commands.grid_study",
+    "osprey_latch.commands.check_grid_study",
     "osprey_latch.commands.faults",
 ]
 

@@ -35,6 +35,11 @@ REFERENCE_CORNER = "typ_1p20V_25C"
 # so shipped tables are still compared point for point.
 REFINE_SLEW = 3
 REFINE_LOAD = 5
+# Study option (header_for(..., checks="refined"), osprey-latch check-grid-study):
+# the 4x4 / 4 constraint and pulse-width grids with their first slew interval
+# cut into REFINE_CHECK geometric steps on every axis (6x6 / 6).  The product
+# keeps the shipped 4x4 / 4 (checks="shipped", the default).
+REFINE_CHECK = 3
 
 _UNIT = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
 
@@ -78,6 +83,8 @@ class HeaderFacts:
     slew_derate_from_library: float
     templates: dict = field(default_factory=dict)
     delay_name: str = DELAY_TEMPLATE       # which template the delay tables use
+    constraint_name: str = CONSTRAINT_TEMPLATE   # ... the setup/hold/recovery/removal tables
+    mpw_name: str = MPW_TEMPLATE                 # ... the min_pulse_width tables
 
     # --- grids in Liberty units ---------------------------------------------
     @property
@@ -86,11 +93,11 @@ class HeaderFacts:
 
     @property
     def constraint(self) -> Template:
-        return self.templates[CONSTRAINT_TEMPLATE]
+        return self.templates[self.constraint_name]
 
     @property
     def mpw(self) -> Template:
-        return self.templates[MPW_TEMPLATE]
+        return self.templates[self.mpw_name]
 
     @property
     def delay_slews(self) -> tuple[float, ...]:
@@ -228,15 +235,34 @@ def refined(h: HeaderFacts) -> HeaderFacts:
     return dataclasses.replace(h, templates={**h.templates, name: rt}, delay_name=name)
 
 
-def header_for(kit: Kit, corner_name: str = REFERENCE_CORNER, grid: str = "refined") -> HeaderFacts:
+def refined_checks(h: HeaderFacts) -> HeaderFacts:
+    """The header facts with refined constraint and pulse-width templates added
+    and selected (see REFINE_CHECK); every other template is kept."""
+    c, m = h.templates[CONSTRAINT_TEMPLATE], h.templates[MPW_TEMPLATE]
+    cidx = tuple(_subdivide(ix, REFINE_CHECK) for ix in c.index)
+    midx = tuple(_subdivide(ix, REFINE_CHECK) for ix in m.index)
+    cname = "CONSTRAINT_" + "x".join(str(len(ix)) for ix in cidx) + "_refined"
+    mname = "mpw_CONSTRAINT_" + "x".join(str(len(ix)) for ix in midx) + "_refined"
+    new = {cname: Template(cname, c.variables, cidx), mname: Template(mname, m.variables, midx)}
+    return dataclasses.replace(h, templates={**h.templates, **new}, constraint_name=cname, mpw_name=mname)
+
+
+def header_for(kit: Kit, corner_name: str = REFERENCE_CORNER, grid: str = "refined",
+               checks: str = "shipped") -> HeaderFacts:
     """Header facts from a shipped library; ``grid`` "refined" (the project's
     delay grid) or "shipped" (the 7x7 template; the refined template is still
-    listed, so libraries of either grid share one header)."""
+    listed, so libraries of either grid share one header).  ``checks``
+    "shipped" (the product's 4x4 / 4 constraint grids) or "refined" (study
+    option: see REFINE_CHECK; its templates are then listed too)."""
     h = refined(read_header(kit.shipped_lib(corner_name)))
     if grid == "shipped":
-        return dataclasses.replace(h, delay_name=DELAY_TEMPLATE)
-    if grid != "refined":
+        h = dataclasses.replace(h, delay_name=DELAY_TEMPLATE)
+    elif grid != "refined":
         raise HeaderError(f"grid {grid!r} is not 'refined' or 'shipped'")
+    if checks == "refined":
+        h = refined_checks(h)
+    elif checks != "shipped":
+        raise HeaderError(f"checks {checks!r} is not 'refined' or 'shipped'")
     return h
 
 
@@ -247,3 +273,18 @@ def for_grid(h: HeaderFacts, slews, loads) -> HeaderFacts:
                 tuple(t.index[0]) == tuple(slews) and tuple(t.index[1]) == tuple(loads):
             return dataclasses.replace(h, delay_name=name)
     raise HeaderError(f"no delay template with slews {list(slews)} and loads {list(loads)}")
+
+
+def for_check_grid(h: HeaderFacts, constraint_slews, mpw_slews) -> HeaderFacts:
+    """The variant of ``h`` whose constraint and pulse-width templates have
+    exactly these grids (``h`` itself when its selected templates do)."""
+    def find(cur: Template, slews) -> str:
+        want = (tuple(slews),) * len(cur.index)
+        if tuple(map(tuple, cur.index)) == want:
+            return cur.name
+        for name, t in sorted(h.templates.items()):
+            if t.variables == cur.variables and tuple(map(tuple, t.index)) == want:
+                return name
+        raise HeaderError(f"no template like {cur.name} with index {list(slews)}")
+    return dataclasses.replace(h, constraint_name=find(h.constraint, constraint_slews),
+                               mpw_name=find(h.mpw, mpw_slews))

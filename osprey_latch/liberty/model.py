@@ -33,7 +33,7 @@ from pathlib import Path
 from .. import boolean
 from ..cells import ASYNC_TYPES, EDGE_TYPES, Cell
 from ..corners import Corner
-from ..header import CONSTRAINT_TEMPLATE, MPW_TEMPLATE, HeaderError, HeaderFacts, for_grid
+from ..header import HeaderError, HeaderFacts, for_check_grid, for_grid
 
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 RISE = ("cell_rise", "rise_transition")
@@ -357,7 +357,7 @@ def _constraint_timings(ctx: _Ctx, h: HeaderFacts) -> dict[str, list[Timing]]:
             v = c.get(name)
             if v is None:
                 continue
-            tables.append(Table(name, CONSTRAINT_TEMPLATE, [list(h.constraint_slews), list(h.constraint_slews)],
+            tables.append(Table(name, h.constraint.name, [list(h.constraint_slews), list(h.constraint_slews)],
                                 _finite_grid(ctx, f"{what} {name}", v, n, n)))
         if not tables:
             raise ctx.err(f"{what}: {tt} {pin} vs {rp} has neither rise_constraint nor fall_constraint")
@@ -380,7 +380,7 @@ def _constraint_timings(ctx: _Ctx, h: HeaderFacts) -> dict[str, list[Timing]]:
             vals = _finite_grid(ctx, f"{what} {name}", v, m, None)
             if any(x <= 0 for x in vals[0]):
                 raise ctx.err(f"{what} {name}: a pulse width <= 0")
-            tables.append(Table(name, MPW_TEMPLATE, [list(h.mpw_slews)], vals))
+            tables.append(Table(name, h.mpw.name, [list(h.mpw_slews)], vals))
         if not tables:
             raise ctx.err(f"{what}: min_pulse_width on {pin} has neither rise_constraint nor fall_constraint")
         out[pin].append(Timing(pin, "min_pulse_width", None, c.get("when"), c.get("sdf_cond"), tables))
@@ -436,12 +436,17 @@ _CG_ROLE = {"clock": "clock_gate_clock_pin", "enable": "clock_gate_enable_pin",
 def cell_view(cell: Cell, res: dict, h: HeaderFacts, corner: Corner, area: float,
               source: Path | str = "<results>") -> CellView:
     """The Liberty view of ``cell`` at ``corner`` from its results ``res``
-    (whose delay grid selects the header's matching delay template)."""
+    (whose delay and check grids select the header's matching templates)."""
     ctx = _Ctx(cell, res, source)
     g = res.get("grid") or {}
     if "slews" in g and "loads" in g:
         try:
             h = for_grid(h, g["slews"], g["loads"])
+        except HeaderError as e:
+            raise ctx.err(str(e)) from None
+    if "constraint_slews" in g and "mpw_slews" in g:      # the check templates of the results' grid
+        try:
+            h = for_check_grid(h, g["constraint_slews"], g["mpw_slews"])
         except HeaderError as e:
             raise ctx.err(str(e)) from None
     check_results_header(ctx, h, corner)
