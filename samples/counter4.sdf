@@ -1,7 +1,7 @@
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "counter4")
- (DATE "2026-12-16 02:08:11 UTC")
+ (DATE "2026-12-16 04:36:04 UTC")
  (VENDOR "osprey-latch")
  (PROGRAM "osprey-latch write-sdf (delay calculation: OpenSTA 3.1.0)")
  (VERSION "0.1.0")
@@ -17,7 +17,7 @@
   (INSTANCE _14_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.034:0.065:0.152) (0.035:0.063:0.149))
+    (IOPATH A Y (0.037:0.067:0.153) (0.038:0.064:0.147))
    )
   )
  )
@@ -26,7 +26,7 @@
   (INSTANCE _15_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.034:0.067:0.159) (0.036:0.066:0.158))
+    (IOPATH A Y (0.038:0.068:0.159) (0.040:0.067:0.157))
    )
   )
  )
@@ -35,8 +35,8 @@
   (INSTANCE _16_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.040:0.078:0.180) (0.060:0.113:0.286))
-    (IOPATH B Y (0.049:0.089:0.206) (0.073:0.131:0.319))
+    (IOPATH A Y (0.045:0.080:0.185) (0.061:0.115:0.293))
+    (IOPATH B Y (0.051:0.089:0.207) (0.074:0.131:0.319))
    )
   )
  )
@@ -45,11 +45,12 @@
   (INSTANCE _17_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A1 Y (0.086:0.138:0.264) (0.067:0.103:0.222))
-    (IOPATH A2 Y (0.084:0.140:0.296) (0.064:0.112:0.261))
-    (COND A1 == 1'b0 && A2 == 1'b1 (IOPATH B1 Y (0.042:0.076:0.177) (0.046:0.076:0.170)))
-    (COND A1 == 1'b1 && A2 == 1'b0 (IOPATH B1 Y (0.044:0.076:0.178) (0.060:0.092:0.202)))
-    (COND A1 == 1'b1 && A2 == 1'b1 (IOPATH B1 Y (0.042:0.075:0.177) (0.038:0.065:0.144)))
+    (IOPATH A1 Y (0.085:0.135:0.261) (0.067:0.101:0.221))
+    (IOPATH A2 Y (0.083:0.140:0.297) (0.065:0.112:0.260))
+    (COND A1 == 1'b0 && A2 == 1'b1 (IOPATH B1 Y (0.044:0.075:0.177) (0.045:0.074:0.171)))
+    (COND A1 == 1'b1 && A2 == 1'b0 (IOPATH B1 Y (0.045:0.075:0.178) (0.059:0.092:0.203)))
+    (COND A1 == 1'b1 && A2 == 1'b1 (IOPATH B1 Y (0.044:0.074:0.177) (0.038:0.064:0.144)))
+    (IOPATH B1 Y (0.045:0.075:0.178) (0.059:0.092:0.203))
    )
   )
  )
@@ -58,8 +59,8 @@
   (INSTANCE _18_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A X (0.113:0.195:0.477) (0.090:0.160:0.376))
-    (IOPATH B X (0.125:0.223:0.545) (0.104:0.180:0.422))
+    (IOPATH A X (0.117:0.199:0.484) (0.094:0.164:0.383))
+    (IOPATH B X (0.130:0.228:0.553) (0.107:0.184:0.429))
    )
   )
  )
@@ -68,8 +69,8 @@
   (INSTANCE _19_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.056:0.102:0.231) (0.092:0.152:0.365))
-    (IOPATH B Y (0.063:0.111:0.252) (0.101:0.172:0.419))
+    (IOPATH A Y (0.059:0.103:0.232) (0.093:0.152:0.366))
+    (IOPATH B Y (0.065:0.112:0.253) (0.103:0.173:0.419))
    )
   )
  )
@@ -78,10 +79,12 @@
   (INSTANCE _20_)
   (DELAY
    (ABSOLUTE
-    (COND B == 1'b0 (IOPATH A X (0.097:0.169:0.402) (0.105:0.196:0.475)))
-    (COND B == 1'b1 (IOPATH A X (0.074:0.132:0.298) (0.069:0.117:0.277)))
-    (COND A == 1'b0 (IOPATH B X (0.101:0.179:0.431) (0.098:0.183:0.456)))
-    (COND A == 1'b1 (IOPATH B X (0.065:0.118:0.279) (0.066:0.110:0.269)))
+    (COND B == 1'b0 (IOPATH A X (0.097:0.168:0.401) (0.106:0.197:0.474)))
+    (COND B == 1'b1 (IOPATH A X (0.074:0.130:0.292) (0.069:0.117:0.275)))
+    (COND A == 1'b0 (IOPATH B X (0.101:0.179:0.430) (0.098:0.184:0.458)))
+    (COND A == 1'b1 (IOPATH B X (0.065:0.117:0.274) (0.065:0.110:0.268)))
+    (IOPATH A X (0.096:0.167:0.402) (0.108:0.198:0.472))
+    (IOPATH B X (0.098:0.172:0.417) (0.101:0.190:0.470))
    )
   )
  )
@@ -90,8 +93,8 @@
   (INSTANCE _21_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.073:0.127:0.287) (0.042:0.070:0.154))
-    (IOPATH B Y (0.083:0.154:0.395) (0.046:0.088:0.205))
+    (IOPATH A Y (0.073:0.125:0.285) (0.043:0.068:0.155))
+    (IOPATH B Y (0.086:0.156:0.397) (0.049:0.089:0.206))
    )
   )
  )
@@ -100,10 +103,12 @@
   (INSTANCE _22_)
   (DELAY
    (ABSOLUTE
-    (COND B == 1'b0 (IOPATH A Y (0.071:0.128:0.290) (0.073:0.125:0.299)))
-    (COND B == 1'b1 (IOPATH A Y (0.101:0.180:0.450) (0.095:0.167:0.399)))
-    (COND A == 1'b0 (IOPATH B Y (0.079:0.142:0.354) (0.064:0.120:0.291)))
-    (COND A == 1'b1 (IOPATH B Y (0.097:0.175:0.438) (0.112:0.195:0.481)))
+    (COND B == 1'b0 (IOPATH A Y (0.072:0.127:0.287) (0.073:0.125:0.297)))
+    (COND B == 1'b1 (IOPATH A Y (0.102:0.180:0.449) (0.095:0.168:0.398)))
+    (COND A == 1'b0 (IOPATH B Y (0.079:0.142:0.355) (0.064:0.120:0.292)))
+    (COND A == 1'b1 (IOPATH B Y (0.096:0.175:0.440) (0.112:0.195:0.481)))
+    (IOPATH A Y (0.101:0.179:0.450) (0.097:0.169:0.398))
+    (IOPATH B Y (0.110:0.195:0.513) (0.098:0.173:0.402))
    )
   )
  )
@@ -112,10 +117,12 @@
   (INSTANCE _23_)
   (DELAY
    (ABSOLUTE
-    (COND B == 1'b0 (IOPATH A X (0.094:0.163:0.388) (0.103:0.192:0.462)))
-    (COND B == 1'b1 (IOPATH A X (0.072:0.127:0.285) (0.066:0.111:0.262)))
-    (COND A == 1'b0 (IOPATH B X (0.105:0.194:0.468) (0.094:0.175:0.429)))
-    (COND A == 1'b1 (IOPATH B X (0.061:0.108:0.249) (0.069:0.124:0.303)))
+    (COND B == 1'b0 (IOPATH A X (0.095:0.163:0.386) (0.104:0.193:0.461)))
+    (COND B == 1'b1 (IOPATH A X (0.072:0.126:0.279) (0.067:0.111:0.261)))
+    (COND A == 1'b0 (IOPATH B X (0.105:0.192:0.467) (0.094:0.176:0.432)))
+    (COND A == 1'b1 (IOPATH B X (0.060:0.107:0.245) (0.069:0.122:0.302)))
+    (IOPATH A X (0.093:0.162:0.389) (0.106:0.193:0.458))
+    (IOPATH B X (0.092:0.162:0.387) (0.105:0.201:0.503))
    )
   )
  )
@@ -124,11 +131,19 @@
   (INSTANCE _24_)
   (DELAY
    (ABSOLUTE
-    (IOPATH (posedge CLK) Q (0.290:0.538:1.310) (0.268:0.475:1.181))
-    (IOPATH (negedge RESET_B) Q () (0.388:0.687:1.772))
-    (IOPATH (posedge CLK) Q_N (0.181:0.329:0.839) (0.195:0.367:0.912))
-    (IOPATH (negedge RESET_B) Q_N (0.280:0.497:1.316) ())
+    (IOPATH (posedge CLK) Q (0.293:0.543:1.316) (0.271:0.480:1.188))
+    (IOPATH (negedge RESET_B) Q () (0.391:0.692:1.778))
+    (IOPATH (posedge CLK) Q_N (0.184:0.335:0.849) (0.199:0.375:0.925))
+    (IOPATH (negedge RESET_B) Q_N (0.283:0.506:1.332) ())
    )
+  )
+  (TIMINGCHECK
+    (SETUPHOLD (posedge D) (posedge CLK) (0.161:0.305:0.792) (-0.042:-0.051:0.012))
+    (SETUPHOLD (negedge D) (posedge CLK) (0.119:0.245:0.660) (-0.004:0.000:0.038))
+    (RECREM (posedge RESET_B) (posedge CLK) (0.187:0.335:0.894) (-0.144:-0.262:-0.713))
+    (WIDTH (posedge CLK) (0.233:0.405:0.854))
+    (WIDTH (negedge CLK) (0.255:0.444:0.889))
+    (WIDTH (negedge RESET_B) (0.216:0.362:0.849))
   )
  )
  (CELL
@@ -136,11 +151,19 @@
   (INSTANCE _25_)
   (DELAY
    (ABSOLUTE
-    (IOPATH (posedge CLK) Q (0.296:0.547:1.325) (0.273:0.483:1.195))
-    (IOPATH (negedge RESET_B) Q () (0.394:0.695:1.787))
-    (IOPATH (posedge CLK) Q_N (0.170:0.313:0.807) (0.183:0.347:0.873))
-    (IOPATH (negedge RESET_B) Q_N (0.266:0.476:1.274) ())
+    (IOPATH (posedge CLK) Q (0.299:0.551:1.331) (0.276:0.488:1.202))
+    (IOPATH (negedge RESET_B) Q () (0.397:0.700:1.792))
+    (IOPATH (posedge CLK) Q_N (0.168:0.309:0.800) (0.181:0.343:0.865))
+    (IOPATH (negedge RESET_B) Q_N (0.263:0.469:1.261) ())
    )
+  )
+  (TIMINGCHECK
+    (SETUPHOLD (posedge D) (posedge CLK) (0.165:0.296:0.785) (-0.045:-0.044:0.018))
+    (SETUPHOLD (negedge D) (posedge CLK) (0.120:0.247:0.673) (-0.005:-0.002:0.026))
+    (RECREM (posedge RESET_B) (posedge CLK) (0.187:0.335:0.894) (-0.144:-0.262:-0.713))
+    (WIDTH (posedge CLK) (0.233:0.405:0.854))
+    (WIDTH (negedge CLK) (0.255:0.444:0.889))
+    (WIDTH (negedge RESET_B) (0.216:0.362:0.849))
   )
  )
  (CELL
@@ -148,11 +171,19 @@
   (INSTANCE _26_)
   (DELAY
    (ABSOLUTE
-    (IOPATH (posedge CLK) Q (0.296:0.546:1.325) (0.273:0.483:1.194))
-    (IOPATH (negedge RESET_B) Q () (0.394:0.695:1.786))
-    (IOPATH (posedge CLK) Q_N (0.170:0.313:0.807) (0.183:0.347:0.873))
-    (IOPATH (negedge RESET_B) Q_N (0.266:0.476:1.274) ())
+    (IOPATH (posedge CLK) Q (0.299:0.551:1.331) (0.276:0.487:1.201))
+    (IOPATH (negedge RESET_B) Q () (0.397:0.699:1.791))
+    (IOPATH (posedge CLK) Q_N (0.168:0.309:0.800) (0.181:0.343:0.865))
+    (IOPATH (negedge RESET_B) Q_N (0.263:0.469:1.261) ())
    )
+  )
+  (TIMINGCHECK
+    (SETUPHOLD (posedge D) (posedge CLK) (0.162:0.299:0.787) (-0.043:-0.046:0.016))
+    (SETUPHOLD (negedge D) (posedge CLK) (0.122:0.249:0.679) (-0.007:-0.004:0.019))
+    (RECREM (posedge RESET_B) (posedge CLK) (0.187:0.335:0.894) (-0.144:-0.262:-0.713))
+    (WIDTH (posedge CLK) (0.233:0.405:0.854))
+    (WIDTH (negedge CLK) (0.255:0.444:0.889))
+    (WIDTH (negedge RESET_B) (0.216:0.362:0.849))
   )
  )
  (CELL
@@ -160,11 +191,19 @@
   (INSTANCE _27_)
   (DELAY
    (ABSOLUTE
-    (IOPATH (posedge CLK) Q (0.288:0.535:1.303) (0.266:0.472:1.173))
-    (IOPATH (negedge RESET_B) Q () (0.386:0.684:1.765))
-    (IOPATH (posedge CLK) Q_N (0.170:0.313:0.807) (0.183:0.347:0.873))
-    (IOPATH (negedge RESET_B) Q_N (0.266:0.476:1.274) ())
+    (IOPATH (posedge CLK) Q (0.292:0.540:1.309) (0.269:0.477:1.181))
+    (IOPATH (negedge RESET_B) Q () (0.389:0.689:1.771))
+    (IOPATH (posedge CLK) Q_N (0.168:0.309:0.800) (0.181:0.343:0.865))
+    (IOPATH (negedge RESET_B) Q_N (0.263:0.469:1.261) ())
    )
+  )
+  (TIMINGCHECK
+    (SETUPHOLD (posedge D) (posedge CLK) (0.165:0.296:0.785) (-0.045:-0.044:0.018))
+    (SETUPHOLD (negedge D) (posedge CLK) (0.120:0.247:0.673) (-0.005:-0.002:0.026))
+    (RECREM (posedge RESET_B) (posedge CLK) (0.187:0.335:0.894) (-0.144:-0.262:-0.713))
+    (WIDTH (posedge CLK) (0.233:0.405:0.854))
+    (WIDTH (negedge CLK) (0.255:0.444:0.889))
+    (WIDTH (negedge RESET_B) (0.216:0.362:0.849))
   )
  )
 )

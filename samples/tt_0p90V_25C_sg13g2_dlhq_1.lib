@@ -47,6 +47,12 @@ library (osprey_latch_tt_0p90V_25C) {
     index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
     index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
   }
+  lu_table_template (TIMING_DELAY_9x11_refined) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.0186, 0.03221, 0.05578, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+    index_2 ("0.001, 0.001879, 0.003529, 0.00663, 0.01246, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+  }
   lu_table_template (mpw_CONSTRAINT_4x4) {
     variable_1 : constrained_pin_transition;
     index_1 ("0.0186, 0.51636, 1.263, 2.5074");
@@ -77,56 +83,64 @@ library (osprey_latch_tt_0p90V_25C) {
         related_pin : "D";
         timing_type : combinational;
         timing_sense : positive_unate;
-        cell_rise (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+        cell_rise (TIMING_DELAY_9x11_refined) {
+          index_1 ("0.0186, 0.03221, 0.05578, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.001879, 0.003529, 0.00663, 0.01246, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.33232, 0.455253, 0.536348, 0.670125, 0.893897, 1.26673, 1.88803", \
-            "0.372206, 0.495121, 0.576249, 0.710012, 0.933778, 1.30659, 1.92796", \
-            "0.4124, 0.535334, 0.616428, 0.750206, 0.973976, 1.34681, 1.96811", \
-            "0.482391, 0.605286, 0.686427, 0.820191, 1.04397, 1.41677, 2.03813", \
-            "0.591874, 0.714784, 0.795916, 0.92968, 1.15345, 1.52626, 2.14763", \
-            "0.756483, 0.879381, 0.960523, 1.0943, 1.31805, 1.6909, 2.31225", \
-            "0.997471, 1.12037, 1.20153, 1.3353, 1.55909, 1.93191, 2.55328" \
+            "0.332334, 0.338506, 0.348822, 0.366451, 0.397812, 0.455255, 0.53643, 0.670237, 0.894149, 1.26694, 1.88827", \
+            "0.339103, 0.345281, 0.355596, 0.373226, 0.404595, 0.462003, 0.543203, 0.676947, 0.900925, 1.27363, 1.89497", \
+            "0.351055, 0.357226, 0.367542, 0.385171, 0.41653, 0.473972, 0.55513, 0.688998, 0.912752, 1.28586, 1.90697", \
+            "0.372217, 0.378396, 0.388709, 0.406341, 0.437692, 0.495126, 0.576318, 0.710055, 0.93404, 1.30673, 1.92809", \
+            "0.412409, 0.418591, 0.428902, 0.446541, 0.477911, 0.535347, 0.6165, 0.750342, 0.97421, 1.34708, 1.96836", \
+            "0.4824, 0.488575, 0.49889, 0.516526, 0.547897, 0.605328, 0.686493, 0.820294, 1.04408, 1.41698, 2.03833", \
+            "0.59189, 0.598057, 0.60838, 0.626013, 0.657353, 0.714803, 0.795947, 0.929783, 1.15364, 1.5266, 2.14763", \
+            "0.756489, 0.762663, 0.772988, 0.790623, 0.82199, 0.87942, 0.96058, 1.09432, 1.31822, 1.6913, 2.31239", \
+            "0.99748, 1.00367, 1.01399, 1.03163, 1.06299, 1.12042, 1.20159, 1.33543, 1.55932, 1.9322, 2.55336" \
           );
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+        rise_transition (TIMING_DELAY_9x11_refined) {
+          index_1 ("0.0186, 0.03221, 0.05578, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.001879, 0.003529, 0.00663, 0.01246, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0297347, 0.186559, 0.299724, 0.487151, 0.801555, 1.32521, 2.19816", \
-            "0.0296735, 0.186665, 0.29974, 0.487289, 0.8014, 1.32531, 2.19847", \
-            "0.0297356, 0.186552, 0.29972, 0.487162, 0.801552, 1.32523, 2.19813", \
-            "0.0296487, 0.186641, 0.29975, 0.487264, 0.801509, 1.32515, 2.19848", \
-            "0.0296836, 0.186665, 0.299745, 0.487285, 0.801436, 1.32527, 2.19849", \
-            "0.0296988, 0.186658, 0.299713, 0.487297, 0.801351, 1.32539, 2.1983", \
-            "0.0298199, 0.186664, 0.299758, 0.487268, 0.801506, 1.3254, 2.19805" \
+            "0.0296432, 0.0351665, 0.0458428, 0.0668195, 0.107818, 0.186666, 0.299869, 0.487498, 0.801799, 1.32597, 2.19846", \
+            "0.0297617, 0.0352367, 0.0458619, 0.0667928, 0.107852, 0.186633, 0.299705, 0.487592, 0.80145, 1.32619, 2.19851", \
+            "0.0296466, 0.0351664, 0.0458412, 0.0668189, 0.10781, 0.186669, 0.299908, 0.48729, 0.802071, 1.32521, 2.19799", \
+            "0.0297539, 0.0351841, 0.0458595, 0.0667991, 0.107788, 0.186611, 0.299691, 0.487592, 0.801419, 1.32618, 2.19851", \
+            "0.0297505, 0.0351897, 0.0458401, 0.0668457, 0.107863, 0.186588, 0.299894, 0.487419, 0.801891, 1.32586, 2.19842", \
+            "0.0297128, 0.0352239, 0.0458487, 0.0668463, 0.107868, 0.186552, 0.299863, 0.487509, 0.802025, 1.326, 2.19848", \
+            "0.029762, 0.0351955, 0.0458648, 0.0668536, 0.107784, 0.186669, 0.299867, 0.487558, 0.801814, 1.32605, 2.19841", \
+            "0.0297037, 0.0352192, 0.0458824, 0.0668668, 0.107878, 0.186576, 0.299724, 0.487497, 0.801993, 1.32566, 2.19794", \
+            "0.0299176, 0.0353845, 0.0459772, 0.0669253, 0.10791, 0.186582, 0.29989, 0.487443, 0.801883, 1.32563, 2.19817" \
           );
         }
-        cell_fall (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+        cell_fall (TIMING_DELAY_9x11_refined) {
+          index_1 ("0.0186, 0.03221, 0.05578, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.001879, 0.003529, 0.00663, 0.01246, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.29406, 0.402822, 0.472079, 0.586159, 0.776902, 1.09464, 1.62331", \
-            "0.332144, 0.440907, 0.510163, 0.624243, 0.814986, 1.13273, 1.66152", \
-            "0.370396, 0.479144, 0.548411, 0.662491, 0.853234, 1.17098, 1.69987", \
-            "0.435796, 0.544555, 0.613809, 0.727889, 0.918634, 1.23638, 1.76543", \
-            "0.534245, 0.643012, 0.712274, 0.826355, 1.0171, 1.33485, 1.86411", \
-            "0.675405, 0.784188, 0.853453, 0.96754, 1.15829, 1.47603, 2.00546", \
-            "0.867239, 0.976088, 1.04537, 1.15947, 1.35022, 1.66798, 2.19746" \
+            "0.292913, 0.298854, 0.308623, 0.324768, 0.352416, 0.401844, 0.471282, 0.585581, 0.776523, 1.09435, 1.62343", \
+            "0.29936, 0.305295, 0.315064, 0.331224, 0.358866, 0.408307, 0.477686, 0.591944, 0.782946, 1.10106, 1.6299", \
+            "0.310791, 0.316732, 0.326504, 0.342653, 0.370288, 0.41971, 0.489154, 0.603397, 0.794381, 1.11232, 1.64146", \
+            "0.331047, 0.336984, 0.346755, 0.362906, 0.390533, 0.439983, 0.509395, 0.623669, 0.814631, 1.13275, 1.6617", \
+            "0.369328, 0.375255, 0.385028, 0.401169, 0.428804, 0.478244, 0.547644, 0.661877, 0.852873, 1.17103, 1.70007", \
+            "0.434645, 0.440579, 0.450346, 0.466498, 0.494134, 0.543563, 0.613011, 0.72725, 0.918233, 1.23626, 1.76564", \
+            "0.532956, 0.538886, 0.548643, 0.564815, 0.592451, 0.641901, 0.711339, 0.825575, 1.01665, 1.33457, 1.86432", \
+            "0.673939, 0.679855, 0.689645, 0.705793, 0.733442, 0.782858, 0.852328, 0.966618, 1.15768, 1.47587, 2.00558", \
+            "0.865623, 0.871575, 0.881357, 0.897517, 0.925181, 0.974633, 1.04409, 1.15837, 1.34949, 1.66787, 2.19756" \
           );
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+        fall_transition (TIMING_DELAY_9x11_refined) {
+          index_1 ("0.0186, 0.03221, 0.05578, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.001879, 0.003529, 0.00663, 0.01246, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.027679, 0.156468, 0.248905, 0.40251, 0.659981, 1.08924, 1.80457", \
-            "0.0276806, 0.156469, 0.248903, 0.402503, 0.660004, 1.08924, 1.80461", \
-            "0.0276281, 0.156461, 0.248907, 0.402513, 0.659977, 1.08924, 1.80458", \
-            "0.0276719, 0.156461, 0.248886, 0.402496, 0.65999, 1.08924, 1.8046", \
-            "0.0276658, 0.156483, 0.248903, 0.4025, 0.66, 1.08924, 1.80461", \
-            "0.0277494, 0.156481, 0.248909, 0.402497, 0.659993, 1.08924, 1.8046", \
-            "0.0279174, 0.156509, 0.24892, 0.402509, 0.660005, 1.08924, 1.8046" \
+            "0.0276484, 0.0325776, 0.0417745, 0.0591316, 0.0924498, 0.156449, 0.248957, 0.402519, 0.660168, 1.08953, 1.805", \
+            "0.0276375, 0.0325786, 0.0417636, 0.0591161, 0.0924489, 0.156425, 0.248904, 0.402595, 0.660171, 1.08936, 1.805", \
+            "0.0276446, 0.032571, 0.0417641, 0.0591289, 0.0924511, 0.15644, 0.248956, 0.402594, 0.660068, 1.08944, 1.80487", \
+            "0.0276409, 0.0325766, 0.0417692, 0.0591275, 0.0924503, 0.156432, 0.248956, 0.40259, 0.660055, 1.08936, 1.80482", \
+            "0.0276164, 0.0326036, 0.0417704, 0.0591253, 0.0924513, 0.156465, 0.248957, 0.402594, 0.66009, 1.08933, 1.80486", \
+            "0.0276103, 0.0325867, 0.0417795, 0.0591258, 0.0924299, 0.156463, 0.248956, 0.402599, 0.660072, 1.08942, 1.80489", \
+            "0.0276724, 0.0326171, 0.0417923, 0.0591394, 0.092464, 0.156483, 0.24896, 0.402594, 0.660026, 1.08952, 1.80482", \
+            "0.0276911, 0.0326634, 0.0418328, 0.0591744, 0.0924481, 0.156442, 0.248961, 0.402608, 0.659995, 1.08945, 1.80507", \
+            "0.0278548, 0.0327914, 0.0419547, 0.0592731, 0.0925412, 0.156492, 0.24893, 0.402597, 0.660165, 1.08936, 1.80498" \
           );
         }
       }
@@ -134,56 +148,64 @@ library (osprey_latch_tt_0p90V_25C) {
         related_pin : "GATE";
         timing_type : rising_edge;
         timing_sense : non_unate;
-        cell_rise (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+        cell_rise (TIMING_DELAY_9x11_refined) {
+          index_1 ("0.0186, 0.03221, 0.05578, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.001879, 0.003529, 0.00663, 0.01246, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.291932, 0.41518, 0.496286, 0.630052, 0.85382, 1.22664, 1.84792", \
-            "0.331965, 0.455211, 0.53632, 0.670083, 0.893853, 1.26667, 1.88796", \
-            "0.371247, 0.494483, 0.57561, 0.709368, 0.933136, 1.30594, 1.92727", \
-            "0.440741, 0.563986, 0.645106, 0.778866, 1.00261, 1.37545, 1.99678", \
-            "0.553147, 0.67639, 0.757507, 0.891275, 1.11503, 1.48788, 2.1092", \
-            "0.72636, 0.84958, 0.930711, 1.06449, 1.28828, 1.66111, 2.28248", \
-            "0.980603, 1.10389, 1.18506, 1.31888, 1.54269, 1.91556, 2.53688" \
+            "0.292692, 0.298965, 0.309366, 0.327026, 0.358385, 0.415804, 0.496947, 0.630661, 0.854494, 1.22709, 1.84796", \
+            "0.299677, 0.305947, 0.316349, 0.334017, 0.365376, 0.422797, 0.503943, 0.637674, 0.861473, 1.23401, 1.85497", \
+            "0.311728, 0.318005, 0.328402, 0.346073, 0.377438, 0.434843, 0.515978, 0.64972, 0.873531, 1.24602, 1.86717", \
+            "0.332711, 0.338984, 0.349392, 0.367051, 0.398421, 0.455821, 0.536965, 0.670691, 0.894461, 1.26733, 1.88815", \
+            "0.371981, 0.378261, 0.388649, 0.406333, 0.437693, 0.49512, 0.576248, 0.710026, 0.933794, 1.30638, 1.92751", \
+            "0.441448, 0.44772, 0.458136, 0.475774, 0.507122, 0.564577, 0.645713, 0.779436, 1.00316, 1.3759, 1.99682", \
+            "0.553823, 0.560095, 0.570497, 0.58818, 0.619523, 0.676948, 0.758078, 0.89184, 1.11554, 1.48847, 2.10942", \
+            "0.726944, 0.733235, 0.743659, 0.76132, 0.79267, 0.850079, 0.931219, 1.06492, 1.28878, 1.66141, 2.2826", \
+            "0.981147, 0.987495, 0.997955, 1.01562, 1.04695, 1.10438, 1.18557, 1.31931, 1.54325, 1.91617, 2.53707" \
           );
         }
-        rise_transition (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+        rise_transition (TIMING_DELAY_9x11_refined) {
+          index_1 ("0.0186, 0.03221, 0.05578, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.001879, 0.003529, 0.00663, 0.01246, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0301454, 0.186602, 0.299739, 0.48718, 0.80156, 1.32508, 2.19831", \
-            "0.0301385, 0.186609, 0.299742, 0.487192, 0.801558, 1.32505, 2.19834", \
-            "0.0301174, 0.186641, 0.299751, 0.487245, 0.801529, 1.32508, 2.19846", \
-            "0.0301226, 0.18667, 0.299671, 0.487272, 0.801445, 1.3254, 2.19805", \
-            "0.0301863, 0.186657, 0.299681, 0.487234, 0.801508, 1.32536, 2.19779", \
-            "0.0303115, 0.186678, 0.299734, 0.487295, 0.801344, 1.32535, 2.19842", \
-            "0.0308937, 0.186746, 0.299748, 0.487303, 0.801311, 1.32505, 2.19833" \
+            "0.0300608, 0.0356006, 0.046199, 0.0669808, 0.107844, 0.18661, 0.299798, 0.487541, 0.801596, 1.32622, 2.19839", \
+            "0.0301074, 0.035588, 0.0461765, 0.0669706, 0.107884, 0.18667, 0.299857, 0.48751, 0.801581, 1.32619, 2.19842", \
+            "0.0300699, 0.0356049, 0.0461865, 0.0669895, 0.107887, 0.186629, 0.299828, 0.487515, 0.801506, 1.32616, 2.19798", \
+            "0.0301042, 0.0355984, 0.0462034, 0.0669896, 0.107886, 0.186676, 0.299895, 0.487534, 0.801762, 1.32529, 2.19791", \
+            "0.0301141, 0.0356021, 0.0461905, 0.0669971, 0.107868, 0.18667, 0.299901, 0.487301, 0.801465, 1.32621, 2.19836", \
+            "0.0301284, 0.0356267, 0.046217, 0.0670376, 0.107846, 0.186667, 0.29987, 0.487529, 0.802008, 1.32623, 2.19844", \
+            "0.0301571, 0.0356701, 0.0462201, 0.0670695, 0.10791, 0.186652, 0.299887, 0.487486, 0.802015, 1.32518, 2.19831", \
+            "0.0303093, 0.0358044, 0.0463469, 0.0671218, 0.107969, 0.186663, 0.299895, 0.487409, 0.801971, 1.3262, 2.19805", \
+            "0.0309241, 0.0362808, 0.0467519, 0.0673773, 0.108049, 0.186684, 0.2998, 0.487581, 0.801797, 1.32606, 2.198" \
           );
         }
-        cell_fall (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+        cell_fall (TIMING_DELAY_9x11_refined) {
+          index_1 ("0.0186, 0.03221, 0.05578, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.001879, 0.003529, 0.00663, 0.01246, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.308563, 0.417769, 0.487025, 0.601103, 0.791845, 1.10959, 1.63908", \
-            "0.349097, 0.458305, 0.52756, 0.641638, 0.832381, 1.15013, 1.67961", \
-            "0.389781, 0.498988, 0.568243, 0.682321, 0.873064, 1.19081, 1.7203", \
-            "0.460915, 0.570123, 0.639378, 0.753455, 0.944198, 1.26194, 1.79143", \
-            "0.571237, 0.680445, 0.749699, 0.863775, 1.05452, 1.37226, 1.90175", \
-            "0.733665, 0.842867, 0.91213, 1.02621, 1.21695, 1.53469, 2.06418", \
-            "0.958103, 1.06732, 1.13658, 1.25066, 1.4414, 1.75915, 2.28863" \
+            "0.309227, 0.315304, 0.325181, 0.341373, 0.368967, 0.418299, 0.487539, 0.601621, 0.792258, 1.10993, 1.63927", \
+            "0.31611, 0.322202, 0.332078, 0.34827, 0.375873, 0.425192, 0.49444, 0.608519, 0.799234, 1.11703, 1.64619", \
+            "0.328275, 0.334347, 0.344225, 0.360421, 0.388028, 0.437352, 0.506596, 0.620676, 0.811398, 1.12899, 1.65831", \
+            "0.349741, 0.355824, 0.365699, 0.381893, 0.409491, 0.458819, 0.528067, 0.642147, 0.83286, 1.15067, 1.67985", \
+            "0.390354, 0.39646, 0.40633, 0.422529, 0.450121, 0.499457, 0.568753, 0.682797, 0.873518, 1.19105, 1.72051", \
+            "0.461345, 0.467413, 0.477322, 0.493507, 0.521129, 0.570445, 0.639703, 0.753822, 0.944578, 1.26222, 1.79154", \
+            "0.571448, 0.577536, 0.587428, 0.603627, 0.631244, 0.680584, 0.749835, 0.863956, 1.05478, 1.37247, 1.90196", \
+            "0.733564, 0.739664, 0.749545, 0.765753, 0.793384, 0.842755, 0.912102, 1.02619, 1.21695, 1.53485, 2.06423", \
+            "0.9577, 0.963827, 0.973701, 0.989935, 1.01758, 1.06694, 1.1363, 1.25042, 1.44131, 1.75916, 2.28876" \
           );
         }
-        fall_transition (TIMING_DELAY_7x7ds1) {
-          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
-          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+        fall_transition (TIMING_DELAY_9x11_refined) {
+          index_1 ("0.0186, 0.03221, 0.05578, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.001879, 0.003529, 0.00663, 0.01246, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0286463, 0.156516, 0.248908, 0.402499, 0.66, 1.08924, 1.80461", \
-            "0.0286497, 0.156516, 0.248907, 0.402499, 0.659999, 1.08924, 1.80461", \
-            "0.0286504, 0.156516, 0.248908, 0.402499, 0.659999, 1.08924, 1.80461", \
-            "0.0286513, 0.156516, 0.248908, 0.402499, 0.659999, 1.08924, 1.80461", \
-            "0.028651, 0.156502, 0.2489, 0.402506, 0.660005, 1.08922, 1.80462", \
-            "0.028648, 0.156503, 0.248914, 0.402497, 0.659991, 1.08924, 1.8046", \
-            "0.0286475, 0.156479, 0.248919, 0.40251, 0.660003, 1.08923, 1.80462" \
+            "0.0285325, 0.0333631, 0.0423675, 0.0594451, 0.0925533, 0.156499, 0.248948, 0.402575, 0.660126, 1.08949, 1.80486", \
+            "0.0285597, 0.0333643, 0.0423389, 0.0594546, 0.0925419, 0.156505, 0.248949, 0.402578, 0.66013, 1.08921, 1.80485", \
+            "0.0285536, 0.0333673, 0.0423574, 0.0594348, 0.0925541, 0.156503, 0.248948, 0.402578, 0.660132, 1.08948, 1.80481", \
+            "0.028533, 0.0333791, 0.0423563, 0.0594512, 0.0925654, 0.156503, 0.248949, 0.402577, 0.660124, 1.08936, 1.80505", \
+            "0.0285726, 0.0333691, 0.0423742, 0.0594493, 0.0925844, 0.1565, 0.248953, 0.402577, 0.660132, 1.08953, 1.8049", \
+            "0.0285253, 0.0333917, 0.0423802, 0.0594607, 0.0925671, 0.156501, 0.248907, 0.402577, 0.660125, 1.08949, 1.80494", \
+            "0.0285807, 0.0333863, 0.0423667, 0.0594606, 0.0925709, 0.156502, 0.248947, 0.402594, 0.660127, 1.08948, 1.80481", \
+            "0.028577, 0.033403, 0.0423739, 0.0594594, 0.0925645, 0.156506, 0.248963, 0.402574, 0.660148, 1.08947, 1.805", \
+            "0.0286192, 0.0334636, 0.0424233, 0.0594797, 0.0925752, 0.156511, 0.248953, 0.40259, 0.660116, 1.08944, 1.80501" \
           );
         }
       }
@@ -192,24 +214,80 @@ library (osprey_latch_tt_0p90V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00269947;
-      rise_capacitance : 0.00269924;
-      fall_capacitance : 0.0026997;
-      rise_capacitance_range (0.002698, 0.00270034);
-      fall_capacitance_range (0.00269922, 0.00270018);
+      capacitance : 0.00270261;
+      rise_capacitance : 0.00270348;
+      fall_capacitance : 0.00270174;
+      rise_capacitance_range (0.00269761, 0.00271249);
+      fall_capacitance_range (0.00269969, 0.00270527);
       max_transition : 2.5074;
+      timing () {
+        related_pin : "GATE";
+        timing_type : setup_falling;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.198323, 0.201092, 0.321101, 0.527527", \
+            "0.414743, 0.38569, 0.444664, 0.563064", \
+            "0.616953, 0.562867, 0.58601, 0.65335", \
+            "0.855863, 0.779042, 0.775175, 0.807256" \
+          );
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "0.10415, -0.0972498, -0.259215, -0.417278", \
+            "0.302785, 0.100192, -0.0685752, -0.238969", \
+            "0.479661, 0.270206, 0.0943344, -0.0842621", \
+            "0.673483, 0.455099, 0.27067, 0.0831662" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "GATE";
+        timing_type : hold_falling;
+        rise_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.180086, -0.116607, -0.0624479, -0.00768909", \
+            "-0.399192, -0.334253, -0.282586, -0.226411", \
+            "-0.603559, -0.530781, -0.483341, -0.42906", \
+            "-0.843016, -0.757106, -0.711071, -0.660003" \
+          );
+        }
+        fall_constraint (CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ( \
+            "-0.0771797, 0.120237, 0.290967, 0.476989", \
+            "-0.283658, -0.0816749, 0.0898827, 0.274485", \
+            "-0.462581, -0.254436, -0.0773186, 0.10805", \
+            "-0.656634, -0.440208, -0.25647, -0.0653147" \
+          );
+        }
+      }
     }
     pin (GATE) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       clock : true;
-      capacitance : 0.00310944;
-      rise_capacitance : 0.00310909;
-      fall_capacitance : 0.00310979;
-      rise_capacitance_range (0.00310817, 0.00310964);
-      fall_capacitance_range (0.00310941, 0.00311031);
+      capacitance : 0.00310899;
+      rise_capacitance : 0.00310876;
+      fall_capacitance : 0.00310923;
+      rise_capacitance_range (0.00310703, 0.00310977);
+      fall_capacitance_range (0.00310843, 0.00310983);
       max_transition : 2.5074;
+      timing () {
+        related_pin : "GATE";
+        timing_type : min_pulse_width;
+        rise_constraint (mpw_CONSTRAINT_4x4) {
+          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+          values ("0.160537, 0.8606, 2.105, 4.179");
+        }
+      }
     }
   }
 

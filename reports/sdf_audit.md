@@ -6,9 +6,9 @@ Made by `osprey-latch sdf-report`.
 
 - design `tests/cases/counter4_areset.v` (top `counter4`) mapped by Yosys onto the typ Liberty -> `samples/counter4.v` (14 instances)
 - Liberty (this project's, from its own ngspice runs):
-  - fast: `build/lib/osprey_latch_ff_0p99V_125C.lib` (sha256 17a55142b853), ff_0p99V_125C (mos_ff, 0.99 V, 125 C, fast)
-  - typ: `build/lib/osprey_latch_tt_0p90V_25C.lib` (sha256 a50b0995c4ef), tt_0p90V_25C (mos_tt, 0.9 V, 25 C, typ)
-  - slow: `build/lib/osprey_latch_ss_0p81V_m40C.lib` (sha256 678c8ea4bb96), ss_0p81V_m40C (mos_ss, 0.81 V, -40 C, slow)
+  - fast: `build/lib/osprey_latch_ff_0p99V_125C.lib` (sha256 d280546c0570), ff_0p99V_125C (mos_ff, 0.99 V, 125 C, fast)
+  - typ: `build/lib/osprey_latch_tt_0p90V_25C.lib` (sha256 3f3834427a58), tt_0p90V_25C (mos_tt, 0.9 V, 25 C, typ)
+  - slow: `build/lib/osprey_latch_ss_0p81V_m40C.lib` (sha256 81e969c09685), ss_0p81V_m40C (mos_ss, 0.81 V, -40 C, slow)
 - SDF: `samples/counter4.sdf`, TIMESCALE 1ns, 3 decimals (resolution 1ps); VOLTAGE 0.99:0.9:0.81, TEMPERATURE 125:25:-40, PROCESS "ff_0p99V_125C:tt_0p90V_25C:ss_0p81V_m40C"
 - delay calculation: OpenSTA 3.1.0; triplet MIN = fast corner, OpenSTA min analysis; TYP = typ corner, OpenSTA max analysis; MAX = slow corner, OpenSTA max analysis. Primary inputs driven by sg13g2_buf_1/X, outputs loaded with sg13g2_buf_1/A (both from the same Liberty).
 
@@ -20,13 +20,16 @@ Expected = arcs of each instance's cell in the typ Liberty (edge from the arc, C
 |---|---:|---|---:|---:|---|
 | sg13g2_and2_1 | 1 | IOPATH | 2 | 2 | ok |
 | sg13g2_dfrbp_2 | 4 | IOPATH | 16 | 16 | ok |
+| sg13g2_dfrbp_2 | 4 | SETUPHOLD | 8 | 8 | ok |
+| sg13g2_dfrbp_2 | 4 | RECREM | 4 | 4 | ok |
+| sg13g2_dfrbp_2 | 4 | WIDTH | 12 | 12 | ok |
 | sg13g2_inv_1 | 2 | IOPATH | 2 | 2 | ok |
 | sg13g2_nand2_1 | 2 | IOPATH | 4 | 4 | ok |
 | sg13g2_nor2_1 | 1 | IOPATH | 2 | 2 | ok |
-| sg13g2_o21ai_1 | 1 | IOPATH | 5 | 5 | ok |
-| sg13g2_xnor2_1 | 1 | IOPATH | 4 | 4 | ok |
-| sg13g2_xor2_1 | 2 | IOPATH | 8 | 8 | ok |
-| **all** | | IOPATH 43/43 | 43 | 43 | |
+| sg13g2_o21ai_1 | 1 | IOPATH | 6 | 6 | ok |
+| sg13g2_xnor2_1 | 1 | IOPATH | 6 | 6 | ok |
+| sg13g2_xor2_1 | 2 | IOPATH | 12 | 12 | ok |
+| **all** | | IOPATH 50/50, SETUPHOLD 8/8, RECREM 4/4, WIDTH 12/12 | 74 | 74 | |
 
 Missing: 0; extra: 0; other problems: 0.
 
@@ -36,13 +39,29 @@ Missing: 0; extra: 0; other problems: 0.
 
 | OpenSTA report | kind | total | annotated | not annotated |
 |---|---|---:|---:|---:|
-| report_annotated_delay | cell arcs | 43 | 43 | 0 |
+| report_annotated_delay | cell arcs | 50 | 50 | 0 |
+| report_annotated_check | cell setup arcs | 4 | 4 | 0 |
+| report_annotated_check | cell hold arcs | 4 | 4 | 0 |
+| report_annotated_check | cell recovery arcs | 4 | 4 | 0 |
+| report_annotated_check | cell removal arcs | 4 | 4 | 0 |
+| report_annotated_check | cell width arcs | 8 | 8 | 0 |
 
 Unannotated arcs listed: 0; warnings/errors printed: 0.
 
 ## Timing-check values, proved by parsing (Icarus ignores checks)
 
-**The Liberty has no timing-check groups (setup/hold/recovery/removal/min_pulse_width), so the SDF has no TIMINGCHECK entries and nothing was proved here.**
+Every SETUPHOLD / RECREM / WIDTH value of every instance at every triplet position recomputed here from that corner's Liberty table (bilinear, numpy) at the instance's OpenSTA slews (constrained pin at the position's analysis, reference pin at the other analysis; WIDTH at the slew of the edge ending the pulse): **108/108 equal** to the SDF's resolution (worst |difference| 0.0005 1ns; half a step is 0.0005). Values per family: hold 24, recovery 12, removal 12, setup 24, width 36.
+
+Examples (_24_):
+
+| check | value | corner | SDF | Liberty at slews | slews (ns) |
+|---|---|---|---:|---:|---|
+| SETUPHOLD (posedge D) (posedge CLK) | setup | fast | 0.161 | 0.16123 | 0.0273, 0.0773 |
+| SETUPHOLD (posedge D) (posedge CLK) | hold | fast | -0.042 | -0.04222 | 0.0273, 0.0773 |
+| SETUPHOLD (posedge D) (posedge CLK) | setup | typ | 0.305 | 0.30517 | 0.0992, 0.1227 |
+| SETUPHOLD (posedge D) (posedge CLK) | hold | typ | -0.051 | -0.05107 | 0.0992, 0.1227 |
+| SETUPHOLD (posedge D) (posedge CLK) | setup | slow | 0.792 | 0.79203 | 0.1758, 0.2535 |
+| SETUPHOLD (posedge D) (posedge CLK) | hold | slow | 0.012 | 0.01165 | 0.1758, 0.2535 |
 
 ## Icarus: the documented example
 
@@ -60,11 +79,11 @@ Generated models (`timescale 1ns/1ps), edge-probe testbench, `-gspecify -T <mtm>
 
 | -T | rise SDF | rise measured | fall SDF | fall measured | |
 |---|---:|---:|---:|---:|---|
-| min | 0.29 | 0.29 | 0.268 | 0.268 | equal |
-| typ | 0.538 | 0.538 | 0.475 | 0.475 | equal |
-| max | 1.31 | 1.31 | 1.181 | 1.181 | equal |
+| min | 0.293 | 0.293 | 0.271 | 0.271 | equal |
+| typ | 0.543 | 0.543 | 0.48 | 0.48 | equal |
+| max | 1.316 | 1.316 | 1.188 | 1.188 | equal |
 
-Icarus warned it ignores 15 COND IOPATH entries (the conditional arcs of sg13g2_o21ai_1, sg13g2_xnor2_1, sg13g2_xor2_1; Icarus 13 has no COND support, so those model paths keep delay 0 -- the count audit and OpenSTA above are their proof) and 0 TIMINGCHECK blocks.
+Icarus warned it ignores 15 COND IOPATH entries (the conditional arcs of sg13g2_o21ai_1, sg13g2_xnor2_1, sg13g2_xor2_1; Icarus 13 has no COND support, so those model paths keep delay 0 -- the count audit and OpenSTA above are their proof) and 4 TIMINGCHECK blocks.
 
 ## Timescale refusals (`osprey-latch check-timescale` / `sim`)
 
