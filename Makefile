@@ -77,7 +77,8 @@ $(FRAG_DIR)/%.lib: $(RESULTS_DIR)/%.json $(LIB_SRC) | $(OSPREY_DEP)
 # A results file is remade when its description or the measuring code changes;
 # decks whose text did not change are cache hits, so only what changed re-runs.
 MEASURE_SRC := $(wildcard osprey_latch/measure/*.py osprey_latch/decks/*.sp.j2 osprey_latch/decks/*.py) \
-               osprey_latch/characterise.py osprey_latch/spice.py osprey_latch/steps.py osprey_latch/corners.toml
+               osprey_latch/characterise.py osprey_latch/spice.py osprey_latch/steps.py osprey_latch/corners.toml \
+               osprey_latch/header.py
 
 $(RESULTS_DIR)/%.json: $(CELLS_DIR)/%.toml $(MEASURE_SRC) | $(OSPREY_DEP)
 	$(OSPREY) characterise --cells $* --corners $(CORNER) --what $(WHAT)

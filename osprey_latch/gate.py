@@ -4,12 +4,13 @@ checks on every landing (tests/test_gate.py asserts the bars).
 * cells: ``dlhq_1``, ``dfrbp_2``, ``lgcp_1`` and the combinational cells the
   4-bit counter and the timed paths need (``inv_1 buf_1 nand2_1 nor2_1 and2_1
   o21ai_1 xor2_1 xnor2_1``);
-* corners: ``tt_0p90V_25C`` (a new corner: the project's refined 9x11 delay
-  grid, full 4x4 timing checks) and ``typ_1p20V_25C`` (compared with the
-  kit's shipped tables).  Reduced grid, said here: at ``typ_1p20V_25C`` the
-  delay tables are measured on the shipped 7x7 grid only -- every shipped
-  table point is still measured, at its own index; the refined points would
-  only serve interpolation, which the gate checks at the new corner.
+* corners: ``tt_0p90V_25C`` (a new corner: the project's grids, 9x11 delay
+  and 6x6 / 6 timing checks, as the main job) and ``typ_1p20V_25C`` (compared
+  with the kit's shipped tables).  Reduced grid, said here: at
+  ``typ_1p20V_25C`` the delay tables are measured on the shipped 7x7 grid and
+  the checks on the shipped 4x4 / 4 -- every shipped table point is still
+  measured, at its own index; the refined points would only serve
+  interpolation, which the gate checks at the new corner.
 * SDF: the planted-fault suite's three-corner case (``faults.sdfcase``).
 
 Everything is built under one folder (default ``build/gate``) through the
@@ -62,7 +63,7 @@ def build(base: Path | None = None, quiet: bool = True) -> GateBuild:
     for corner_name, grid in ((NEW_CORNER, "refined"), (SHIPPED_CORNER, "shipped")):
         corner = cs[corner_name]
         gb.corners[corner_name] = corner
-        h = header_for(kit, grid=grid)
+        h = header_for(kit, grid=grid, checks=grid)
         characterise([c for c in cells if c.name in SEQ], [corner], kit,
                      what=("delay", "capacitance", "constraints"), out_dir=gb.results, h=h,
                      stats=gb.stats, quiet=quiet)

@@ -248,12 +248,15 @@ def refined_checks(h: HeaderFacts) -> HeaderFacts:
 
 
 def header_for(kit: Kit, corner_name: str = REFERENCE_CORNER, grid: str = "refined",
-               checks: str = "shipped") -> HeaderFacts:
+               checks: str = "refined") -> HeaderFacts:
     """Header facts from a shipped library; ``grid`` "refined" (the project's
     delay grid) or "shipped" (the 7x7 template; the refined template is still
     listed, so libraries of either grid share one header).  ``checks``
-    "shipped" (the product's 4x4 / 4 constraint grids) or "refined" (study
-    option: see REFINE_CHECK; its templates are then listed too)."""
+    "refined" (the product's constraint / pulse-width grid: the shipped 4x4 / 4
+    with its first slew interval cut in REFINE_CHECK steps, 6x6 / 6, since the
+    4x4 grid misses the off-grid rule inside that interval:
+    reports/check_grid_study.md) or "shipped" (the 4x4 / 4 templates, to compare
+    with the kit's own tables)."""
     h = refined(read_header(kit.shipped_lib(corner_name)))
     if grid == "shipped":
         h = dataclasses.replace(h, delay_name=DELAY_TEMPLATE)

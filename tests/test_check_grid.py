@@ -17,16 +17,18 @@ CELL = "sg13g2_dlhq_1"
 
 def test_refined_check_grid_index(kit, header):
     h6 = header_for(kit, checks="refined")
-    s4, s6 = header.constraint_slews, h6.constraint_slews
+    h4 = header_for(kit, checks="shipped")
+    s4, s6 = h4.constraint_slews, h6.constraint_slews
     assert len(s6) == len(s4) + REFINE_CHECK - 1
     assert set(s4) <= set(s6)                                   # every 4x4 point is kept
     assert all(a < b for a, b in zip(s6, s6[1:]))               # strictly increasing
     assert all(len(ix) == len(s6) for ix in h6.constraint.index)
-    assert set(header.mpw_slews) <= set(h6.mpw_slews) and list(h6.mpw_slews) == list(s6)
+    assert set(h4.mpw_slews) <= set(h6.mpw_slews) and list(h6.mpw_slews) == list(s6)
     assert s6[1] < s4[1] and s6[REFINE_CHECK] == s4[1]         # only the first interval is cut
-    # the product's default is untouched: shipped templates selected, none added
-    assert (header.constraint.name, header.mpw.name) == (CONSTRAINT_TEMPLATE, MPW_TEMPLATE)
-    assert not any("refined" in n and "CONSTRAINT" in n for n in header.templates)
+    # the product's default is the refined grid; "shipped" selects the kit's 4x4 / 4
+    assert (header.constraint.name, header.mpw.name) == (h6.constraint.name, h6.mpw.name)
+    assert (h4.constraint.name, h4.mpw.name) == (CONSTRAINT_TEMPLATE, MPW_TEMPLATE)
+    assert len(h4.constraint_slews) == 4
 
 
 def _groups(g, name):

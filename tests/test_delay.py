@@ -65,3 +65,23 @@ def test_wrong_sense_is_refused(kit, header, corners, tmp_cache):
     with pytest.raises(MeasureError, match="not settled"):
         characterise_arcs(cell, [wrong], header, corners["typ_1p20V_25C"], kit,
                           slews=[header.delay_slews[0]], loads=[header.delay_loads[0]], quiet=True)
+
+
+def test_measured_edge_starts_from_a_settled_rail(kit, header, corners):
+    """o21ai_1 B1->Y rise at ss_0p81V_m40C, slew 0.915 ns, 0.196 pF: with
+    the first phase length the output still sits ~9 % of VDD off its rail when
+    the measured edge starts (the delay came out 11 % short); the start check
+    refuses that deck and the re-run with longer phases gives the settled
+    value (3.0106 ns measured with phases 4x and 8x as long)."""
+    from osprey_latch.measure.delay import NotSettled, decode, make_deck
+    from osprey_latch.spice import run_jobs
+    cell = load_cell("sg13g2_o21ai_1", kit)
+    arc = next(a for a in cell.delay_arcs if a.key == "B1.combinational.nA1_A2")
+    corner = corners["ss_0p81V_m40C"]
+    dd = make_deck(cell, arc, header, corner, kit, 0.91522, [0.196])
+    dd.result = run_jobs([dd.job], kit, quiet=True)[0]["measures"]
+    with pytest.raises(NotSettled, match="before edge 1"):
+        decode(dd, header, corner.vdd)
+    tab = characterise_arcs(cell, [arc], header, corner, kit, slews=[0.91522], loads=[0.196],
+                            quiet=True)[arc.key]
+    assert tab[("Y", "cell_rise")][0, 0] == pytest.approx(3.0106, rel=0.002)

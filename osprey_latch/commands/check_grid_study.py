@@ -55,7 +55,7 @@ def run(args) -> int:
 
     kit, cs, cells, corners = resolve(args)
     n_points = args.points or K.POINTS_PER_CHECK
-    grids = {"4x4": header_for(kit), "refined": header_for(kit, checks="refined")}
+    grids = {"4x4": header_for(kit, checks="shipped"), "refined": header_for(kit, checks="refined")}
     h4, h6 = grids["4x4"], grids["refined"]
     out = Path(args.reports)
     out.mkdir(parents=True, exist_ok=True)

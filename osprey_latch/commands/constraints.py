@@ -33,6 +33,7 @@ def add_arguments(p):
 
 def run(args) -> int:
     from ..characterise import characterise
+    from ..header import header_for
     from ..compare.constraints import compare_cell, summarise
     from ..results import load, result_path
     from ..spice import RunStats, atomic_write, n_workers
@@ -47,7 +48,9 @@ def run(args) -> int:
             raise FileNotFoundError(f"{shipped}: corner {corner.name} has no shipped library to compare with")
         stats = RunStats()
         t0 = time.perf_counter()
-        characterise(cells, [corner], kit, what=("delay", "capacitance", "constraints"), stats=stats)
+        # on the shipped 4x4 / 4 check grid: compared point by point with the kit's tables
+        characterise(cells, [corner], kit, what=("delay", "capacitance", "constraints"), stats=stats,
+                     h=header_for(kit, checks="shipped"))
         t_all = time.perf_counter() - t0
         points, unmatched, results = [], [], {}
         for cell in cells:
@@ -93,7 +96,7 @@ def _studies(corner, kit) -> dict:
     from ..cells import load_cell
     from ..header import header_for
     from ..measure import constraint as C
-    h = header_for(kit)
+    h = header_for(kit, checks="shipped")
     cell = load_cell(STUDY_CELL, kit)
     keys = sorted({rk for rk, cc in C.check_cases(cell) if cc.check["pin"] == "D"})
     pushout = {x: _search(cell, corner, kit, h, x=x, only=set(keys), points=list(C.CORNERS),
@@ -148,7 +151,7 @@ def _bench(cell_name: str, corner, kit) -> dict:
         os.environ["OSPREY_CACHE"] = tmp
         try:
             t0 = time.perf_counter()
-            sink = _search(cell, corner, kit, header_for(kit), stats=st, label="bench")
+            sink = _search(cell, corner, kit, header_for(kit, checks="shipped"), stats=st, label="bench")
             wall = time.perf_counter() - t0
         finally:
             if old is None:

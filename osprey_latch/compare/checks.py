@@ -4,7 +4,7 @@ For every check table (setup / hold / recovery / removal: rise_constraint and
 fall_constraint of one ``[[check]]`` type; min_pulse_width: the high and low
 pulse of one ``[[mpw]]`` entry) ``n_points`` points are drawn off the grid:
 (constrained-pin slew, related-pin slew) pairs for a check, the pin's slew for
-a pulse width, log-uniform inside the header's 4x4 / 4 grid and at least
+a pulse width, log-uniform inside the header's check grid and at least
 ``GRID_GAP`` (relative) from every grid line (:func:`compare.direct.offgrid_points`,
 seeded per corner, cell, check and table).
 
@@ -362,7 +362,7 @@ def check_section(rows: list[CheckRow], corner: Corner, n_points: int, stats, wa
           + f" -- {'all within' if ok else '**not all within**'} the rule below.", "",
           f"- **Points.** {n_points} per table: (constrained-pin slew, related-pin slew) for setup, hold, "
           "recovery and removal, the pin's slew for min_pulse_width; seeded per corner, cell, check and table, "
-          f"log-uniform inside the 4x4 / 4 grid and at least {GRID_GAP * 100:g} % from every grid line.",
+          f"log-uniform inside the check grid and at least {GRID_GAP * 100:g} % from every grid line.",
           "- **Direct value.** The table's own root search at that point (osprey_latch/measure/constraint.py: "
           f"pushout X = {C.PUSHOUT * 100:g} %, {C.RESOLUTION * 1e12:g} ps resolution, the same transient settings), "
           "each side-input case searched and the largest kept, as for a table point; each point measures its own "

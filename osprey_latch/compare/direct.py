@@ -4,8 +4,8 @@ Points are drawn from a seeded RNG (the seed is derived from corner, cell, arc
 and output names, so every run draws the same points), log-uniform inside the
 grid's range and at least ``GRID_GAP`` (relative) away from every grid line in
 both dimensions; they are never used for any table.  Each point is one
-ngspice deck (the same set-up as the tables: :func:`measure.delay.make_deck`
-with a single slew and load), and OpenSTA is asked for the same arc at the
+ngspice deck (the same set-up as the tables: :class:`measure.delay.DelayStep`
+with a single slew and load, re-run with longer phases if not settled), and OpenSTA is asked for the same arc at the
 same input transition and load (:mod:`compare.sta_query`).
 """
 from __future__ import annotations
@@ -21,8 +21,8 @@ from ..cells import Cell, DelayArc
 from ..corners import Corner
 from ..header import HeaderFacts
 from ..kit import Kit
-from ..measure.delay import decode, make_deck
-from ..spice import run_jobs
+from ..measure.delay import DelayStep
+from ..steps import run_steps
 from .sta_query import Query, library_units, run_queries, single_arc_library, unit_name
 
 POINTS_PER_ARC = 8
@@ -90,14 +90,13 @@ def validate_delays(cells: list[Cell], corner: Corner, kit: Kit, h: HeaderFacts,
             rng = np.random.default_rng(seed_for(corner.name, cell.name, arc.key))
             pts = points if points is not None else offgrid_points(rng, h.delay_slews, h.delay_loads, n_points)
             for k, (s, l) in enumerate(pts):
-                dd = make_deck(cell, arc, h, corner, kit, s, [l])
-                plan.append((cell, arc, k, s, l, dd))
-    res = run_jobs([p[-1].job for p in plan], kit, label=f"{label} {corner.name}", stats=stats,
-                   quiet=stats is not None)
-    spice_vals = {}
-    for (cell, arc, k, s, l, dd), r in zip(plan, res):
-        dd.result = r["measures"]
-        spice_vals[(cell.name, arc.key, k)] = decode(dd, h, corner.vdd)
+                # the tables' own step: a deck whose output has not settled is
+                # re-run with longer phases (measure.delay.DelayStep)
+                plan.append((cell, arc, k, s, l, DelayStep(cell, arc, h, corner, kit, [s], [l], 0, {})))
+    run_steps([p[-1] for p in plan], kit, label=f"{label} {corner.name}", stats=stats,
+              quiet=stats is not None)
+    spice_vals = {(cell.name, arc.key, k): {key: [float(v[0, 0])] for key, v in step.sink.items()}
+                  for (cell, arc, k, s, l, step) in plan}
 
     rows: list[Row] = []
     with tempfile.TemporaryDirectory(prefix="osprey-validate-") as tmp:

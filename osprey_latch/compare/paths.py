@@ -158,8 +158,15 @@ def sta_arrivals(p: PathSpec, lib: Path, slew: float) -> dict[bool, float]:
         tmp = Path(tmp)
         (tmp / "path.v").write_text(verilog(p))
         loads = " ".join(f"{{{n} {c!r}}}" for n, c in p.loads)
+        # tie nets are input ports of the Verilog: hold them at their constant, as
+        # in the SPICE netlist, so no path starts at them (without this OpenSTA
+        # timed RESET_B->Q of the flop from the tie-high port as the latest rising
+        # arrival: +10.4 % at ff_0p99V_125C, where that arc is slower than CLK->Q)
+        ins, _ = _ports(p)
+        ties = " ".join(f"{{{n} {v}}}" for n, v in ((TIE1, 1), (TIE0, 0)) if n in ins)
         pre = (f"set lib_file {{{lib}}}\nset netlist path.v\nset top {p.name}\nset clock_port clk\n"
                f"set clock_slew {slew!r}\nset endpoint {{{p.endpoint}}}\nset port_loads {{{loads}}}\n"
+               f"set tie_ports {{{ties}}}\n"
                f"source {{{tcl}}}\n")
         (tmp / "run.tcl").write_text(pre)
         r = subprocess.run(["sta", "-no_init", "-exit", "run.tcl"], cwd=tmp, capture_output=True, text=True,

@@ -361,7 +361,7 @@ def fault_liberty_units(kit: Kit, work: Path, stats: RunStats) -> FaultResult:
 def _levels(dd, meas: dict, vdd: float) -> list:
     """(what, measured V, expected V, |deviation| V) for every level check of a delay deck."""
     out = []
-    for name, level, what in dd.checks:
+    for name, level, what, _tol in dd.checks:
         v = meas.get(name)
         if v is None:
             raise ValueError(f"{dd.job.name}: level check {name} was not measured")

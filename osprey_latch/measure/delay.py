@@ -38,7 +38,15 @@ from ..kit import Kit
 from ..spice import Job, SpiceError, _keep_failed
 from . import stimulus as st
 
-SETTLE_TOL = 0.10     # output within 10 % of VDD of its rail counts as settled
+SETTLE_TOL = 0.10     # output within 10 % of VDD of its rail after an edge: it switched right
+# ... and within 0.5 % of VDD of its rail when a measured edge starts.  A start
+# off the rail makes the delay depend on the phase length: measured on
+# o21ai_1 B1->Y rise at ss_0p81V_m40C (slew 0.915 ns, 0.196 pF) the output
+# still sat at 0.073 V (9 % of VDD) when the edge began and the delay came out
+# 2.672 ns against 3.011 ns from a settled start (-11 %); with phases twice as
+# long it started at 0.1 mV and the delay no longer moved (3.0101 / 3.0106 ns
+# at 2x / 4x).  Linear in the residual, 0.5 % of VDD moves a delay by < 1 %.
+START_TOL = 0.005
 # The run goes on a little past the last level check: a FIND exactly at the stop
 # time can fall outside the last computed point and fail ('out of interval').
 STOP_MARGIN = 20e-12
@@ -150,7 +158,7 @@ class DelayDeck:
     slew: float
     loads: list[float]
     reads: list[tuple] = field(default_factory=list)  # (load_idx, output, table, meas name, kind)
-    checks: list[tuple] = field(default_factory=list)  # (meas name, expected level 0/1, what)
+    checks: list[tuple] = field(default_factory=list)  # (meas name, expected level 0/1, what, tolerance)
 
 
 def make_deck(cell: Cell, arc: DelayArc, h: HeaderFacts, corner: Corner, kit: Kit,
@@ -178,8 +186,8 @@ def make_deck(cell: Cell, arc: DelayArc, h: HeaderFacts, corner: Corner, kit: Ki
                 measures.append(st.find_measure(f"e{tag}", on, e.t_end))
                 reads.append((li, o, table, f"d{tag}", "delay"))
                 reads.append((li, o, trans, f"s{tag}", "slew"))
-                checks.append((f"b{tag}", 0 if rise else 1, f"{o} before edge {k}"))
-                checks.append((f"e{tag}", 1 if rise else 0, f"{o} after edge {k}"))
+                checks.append((f"b{tag}", 0 if rise else 1, f"{o} before edge {k}", START_TOL))
+                checks.append((f"e{tag}", 1 if rise else 0, f"{o} after edge {k}", SETTLE_TOL))
     dplan = st.DeckPlan(plan.timeline, inst_loads, measures, plan.stop)
     title = f"{cell.name} {arc.key} slew={slew:g} loads={','.join(f'{l:g}' for l in loads)} scale={scale:g}"
     deck = st.build_deck(title, cell, corner, kit, dplan, netlist=netlist, tmax=tmax)
@@ -195,9 +203,9 @@ def decode(dd: DelayDeck, h: HeaderFacts, vdd: float) -> dict:
     """Measurements of one deck -> ``{(output, table): [value per load]}`` in
     Liberty time units.  Raises :class:`NotSettled` when a check fails."""
     meas = dd.result
-    for name, level, what in dd.checks:
+    for name, level, what, tol in dd.checks:
         v = meas.get(name)
-        if v is None or abs(v - level * vdd) > SETTLE_TOL * vdd:
+        if v is None or abs(v - level * vdd) > tol * vdd:
             raise NotSettled(dd.job, f"{what}: v = {v if v is None else round(v, 4)} V, "
                                      f"expected {level * vdd:g} V")
     out: dict = {}

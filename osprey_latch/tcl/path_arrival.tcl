@@ -1,7 +1,7 @@
 # OpenSTA: arrival time at the end of a small path, rising and falling.
 #
 # Sourced after a prelude that sets:
-#   lib_file netlist top clock_port clock_slew endpoint port_loads
+#   lib_file netlist top clock_port clock_slew endpoint port_loads tie_ports
 # The clock is propagated, so a clock gate's delay counts, and its port has
 # the given input transition (library time unit).
 
@@ -12,6 +12,10 @@ link_design $top
 create_clock -name clk -period 1000 [get_ports $clock_port]
 set_propagated_clock [all_clocks]
 set_input_transition $clock_slew [get_ports $clock_port]
+# tie-high / tie-low input ports are constants (as in the SPICE netlist)
+foreach tp $tie_ports {
+  set_case_analysis [lindex $tp 1] [get_ports [lindex $tp 0]]
+}
 foreach pl $port_loads {
   set_load [lindex $pl 1] [get_ports [lindex $pl 0]]
 }

@@ -38,8 +38,9 @@ Every committed report is made by one command (`.venv/bin/osprey-latch <command>
 | `reports/constraints_typ_1p20V_25C.md` (+ PNG) | `osprey-latch compare-constraints` | setup/hold/recovery/removal/mpw vs the kit's tables |
 | `reports/liberty.md` | `make lib-check` | OpenSTA/Yosys read the written libraries; mapping; round trip |
 | `reports/corners.md` | `osprey-latch corner-temperature` | temperature inversion at low supply; default corner temperatures |
-| `reports/validation_<corner>.md` (+ PNG) | `osprey-latch validate --corners <corner>` | written Liberty (via OpenSTA) vs direct ngspice runs off the grid; whole paths |
+| `reports/validation_<corner>.md` (+ PNG) | `osprey-latch validate --corners <corner>` | written Liberty (via OpenSTA) vs direct ngspice runs off the grid: delays, transitions, timing checks (searched directly); whole paths |
 | `reports/grid_study.md` | `osprey-latch grid-study` | the shipped 7x7 grid vs the refined grid at the same off-grid points |
+| `reports/check_grid_study.md` (+ PNG) | `osprey-latch check-grid-study` | the shipped 4x4 constraint grid vs a 6x6 one at the same off-grid points |
 | `reports/sdf_audit.md`, `samples/counter4.{v,sdf}` | `osprey-latch sdf-report` | SDF triplets, audit, OpenSTA annotation, Icarus min/typ/max |
 | `reports/faults.md` | `osprey-latch faults` | planted faults and the checks that catch them |
 
@@ -105,7 +106,10 @@ Results go to `build/` (not committed): `build/results/<corner>/<cell>.json`,
 - Delay grid: the shipped 7x7 grid with its first slew interval cut in 3 and its
   first load interval in 5 geometric steps (9x11); the 7x7 grid misses the 5 %
   off-grid bar at light loads (`reports/grid_study.md`).  Constraint and pulse
-  width grids are the shipped 4x4 / 4.
+  width grids: the shipped 4x4 / 4 with the first slew interval cut in 3
+  geometric steps (6x6 / 6), since the 4x4 grid misses the off-grid rule
+  inside that interval (`reports/check_grid_study.md`); compared with the
+  kit's tables on the shipped 4x4 itself.
 
 ## Libraries
 
