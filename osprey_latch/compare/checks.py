@@ -34,7 +34,6 @@ section text (see ``BAR_PCT``, ``NEAR_ZERO_ABS_PS``).
 """
 from __future__ import annotations
 
-import subprocess
 import sys
 import tempfile
 import time
@@ -51,7 +50,7 @@ from ..measure import constraint as C
 from ..measure.search import RootSearch
 from .constraints import NEAR_ZERO_NS
 from .direct import GRID_GAP, offgrid_points, seed_for
-from .sta_query import STA_TIMEOUT_S, StaError, _netlist, library_units, parse_dcalc, single_arc_library, unit_name
+from .sta_query import StaError, library_units, parse_dcalc, single_arc_library, sta_text, unit_name
 
 POINTS_PER_CHECK = 4
 BAR_PCT = 5.0            # the delay bar (compare.direct / commands.validate) for values not near zero
@@ -220,20 +219,6 @@ def check_values(text: str, timing_type: str, table: str, n_points: int) -> list
     return out
 
 
-def _sta_text(cell: Cell, lib: Path, tcl: str) -> str:
-    with tempfile.TemporaryDirectory(prefix="osprey-sta-checks-") as tmp:
-        tmp = Path(tmp)
-        (tmp / "top.v").write_text(_netlist(cell))
-        (tmp / "q.tcl").write_text(tcl)
-        p = subprocess.run(["sta", "-no_init", "-exit", "q.tcl"], cwd=tmp, capture_output=True, text=True,
-                           timeout=STA_TIMEOUT_S)
-        text = p.stdout + p.stderr
-        bad = [l for l in text.splitlines() if l.startswith(("Error", "Warning"))]
-        if p.returncode != 0 or bad:
-            raise StaError(f"OpenSTA on {lib} for {cell.name}: " + "; ".join(bad[:5] or [text[-400:]]))
-        return text
-
-
 def _liberty_values(tables: list[_Table], lib_group, lib_path: Path, h: HeaderFacts) -> dict:
     lib_time, _ = library_units(lib_group)
     to_header = lib_time / h.time_unit
@@ -248,7 +233,7 @@ def _liberty_values(tables: list[_Table], lib_group, lib_path: Path, h: HeaderFa
             one = Path(tmp) / f"{t.cell.name}_{t.rkey}_{t.tag}.lib"
             try:
                 one.write_text(single_arc_library(lib_group, t.cell.name, t.pin, t.related, keep))
-                text = _sta_text(t.cell, one, check_tcl(one, t.related, t.pin, t.points, cmd_units))
+                text = sta_text(t.cell, one, check_tcl(one, t.related, t.pin, t.points, cmd_units))
                 vals = check_values(text, t.timing_type, t.table, len(t.points))
             except StaError as e:
                 raise StaError(f"{lib_path}: {t.cell.name} {t.check} {t.table}: {e}") from None

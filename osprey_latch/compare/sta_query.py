@@ -150,18 +150,24 @@ def run_queries(cell: Cell, lib: Path, queries: list[Query], cmd_units: dict | N
     """``cmd_units`` (e.g. ``{"time": "ns", "capacitance": "pF"}``): the units of
     the slews and loads asked for.  ``report_dcalc`` prints its Delay/Slew in
     the library's own declared time unit whatever the command units are."""
+    res = parse_dcalc(sta_text(cell, lib, _tcl(lib, queries, cmd_units)))
+    missing = [q.tag for q in queries if not res.get(q.tag)]
+    if missing:
+        raise StaError(f"OpenSTA printed no arc for {cell.name} queries {missing[:5]}")
+    return res
+
+
+def sta_text(cell: Cell, lib: Path, tcl: str) -> str:
+    """What OpenSTA prints for ``tcl`` run beside a one-instance netlist of
+    ``cell``; any Warning/Error line or a non-zero exit is an error."""
     with tempfile.TemporaryDirectory(prefix="osprey-sta-") as tmp:
         tmp = Path(tmp)
         (tmp / "top.v").write_text(_netlist(cell))
-        (tmp / "q.tcl").write_text(_tcl(lib, queries, cmd_units))
+        (tmp / "q.tcl").write_text(tcl)
         p = subprocess.run(["sta", "-no_init", "-exit", "q.tcl"], cwd=tmp, capture_output=True, text=True,
                            timeout=STA_TIMEOUT_S)
         text = p.stdout + p.stderr
         bad = [l for l in text.splitlines() if l.startswith(("Error", "Warning"))]
         if p.returncode != 0 or bad:
             raise StaError(f"OpenSTA on {lib} for {cell.name}: " + "; ".join(bad[:5] or [text[-400:]]))
-        res = parse_dcalc(text)
-        missing = [q.tag for q in queries if not res.get(q.tag)]
-        if missing:
-            raise StaError(f"OpenSTA printed no arc for {cell.name} queries {missing[:5]}")
-        return res
+        return text
