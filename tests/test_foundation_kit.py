@@ -65,7 +65,7 @@ def test_malformed_corner_names_file_and_key(tmp_path, body, key):
 
 
 def test_header_facts_from_shipped_libraries(kit):
-    h = header_for(kit, grid="shipped")
+    h = header_for(kit, grid="shipped", checks="shipped")
     assert h.time_unit == 1e-9 and h.cap_unit == 1e-12
     assert (h.slew_lower_threshold_pct_rise, h.slew_upper_threshold_pct_rise) == (20, 80)
     assert h.slew_derate_from_library == 1
@@ -75,9 +75,11 @@ def test_header_facts_from_shipped_libraries(kit):
     assert (len(r.delay_slews), len(r.delay_loads)) == (9, 11)
     assert set(h.delay_slews) <= set(r.delay_slews) and set(h.delay_loads) <= set(r.delay_loads)
     assert r.delay_loads[1] / r.delay_loads[0] == pytest.approx((0.0234 / 0.001) ** 0.2, rel=1e-3)
-    assert r.constraint == h.constraint and r.mpw == h.mpw
+    # the project's check grid: the shipped 4x4 / 4 with its first interval refined
+    assert len(r.constraint_slews) == 6 and set(h.constraint_slews) <= set(r.constraint_slews)
+    assert set(h.mpw_slews) <= set(r.mpw_slews)
     # every shipped corner's header agrees on thresholds and grids
     for lib in kit.shipped_libs():
-        other = header_for(kit, lib.stem.replace("sg13g2_stdcell_", ""), grid="shipped")
+        other = header_for(kit, lib.stem.replace("sg13g2_stdcell_", ""), grid="shipped", checks="shipped")
         assert other.delay == h.delay and other.constraint == h.constraint and other.mpw == h.mpw
         assert other.input_threshold_pct_rise == h.input_threshold_pct_rise
