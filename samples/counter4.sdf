@@ -1,7 +1,7 @@
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "counter4")
- (DATE "2026-12-16 04:36:04 UTC")
+ (DATE "2026-12-16 05:58:45 UTC")
  (VENDOR "osprey-latch")
  (PROGRAM "osprey-latch write-sdf (delay calculation: OpenSTA 3.1.0)")
  (VERSION "0.1.0")
@@ -138,12 +138,12 @@
    )
   )
   (TIMINGCHECK
-    (SETUPHOLD (posedge D) (posedge CLK) (0.161:0.305:0.792) (-0.042:-0.051:0.012))
-    (SETUPHOLD (negedge D) (posedge CLK) (0.119:0.245:0.660) (-0.004:0.000:0.038))
-    (RECREM (posedge RESET_B) (posedge CLK) (0.187:0.335:0.894) (-0.144:-0.262:-0.713))
-    (WIDTH (posedge CLK) (0.233:0.405:0.854))
-    (WIDTH (negedge CLK) (0.255:0.444:0.889))
-    (WIDTH (negedge RESET_B) (0.216:0.362:0.849))
+    (SETUPHOLD (posedge D) (posedge CLK) (0.149:0.282:0.774) (-0.038:-0.043:0.012))
+    (SETUPHOLD (negedge D) (posedge CLK) (0.110:0.238:0.664) (0.002:0.004:0.039))
+    (RECREM (posedge RESET_B) (posedge CLK) (0.177:0.315:0.879) (-0.137:-0.247:-0.692))
+    (WIDTH (posedge CLK) (0.180:0.320:0.816))
+    (WIDTH (negedge CLK) (0.193:0.328:0.884))
+    (WIDTH (negedge RESET_B) (0.182:0.336:0.851))
   )
  )
  (CELL
@@ -158,12 +158,12 @@
    )
   )
   (TIMINGCHECK
-    (SETUPHOLD (posedge D) (posedge CLK) (0.165:0.296:0.785) (-0.045:-0.044:0.018))
-    (SETUPHOLD (negedge D) (posedge CLK) (0.120:0.247:0.673) (-0.005:-0.002:0.026))
-    (RECREM (posedge RESET_B) (posedge CLK) (0.187:0.335:0.894) (-0.144:-0.262:-0.713))
-    (WIDTH (posedge CLK) (0.233:0.405:0.854))
-    (WIDTH (negedge CLK) (0.255:0.444:0.889))
-    (WIDTH (negedge RESET_B) (0.216:0.362:0.849))
+    (SETUPHOLD (posedge D) (posedge CLK) (0.154:0.273:0.767) (-0.042:-0.034:0.018))
+    (SETUPHOLD (negedge D) (posedge CLK) (0.111:0.240:0.676) (0.000:0.002:0.027))
+    (RECREM (posedge RESET_B) (posedge CLK) (0.177:0.315:0.879) (-0.137:-0.247:-0.692))
+    (WIDTH (posedge CLK) (0.180:0.320:0.816))
+    (WIDTH (negedge CLK) (0.193:0.328:0.884))
+    (WIDTH (negedge RESET_B) (0.182:0.336:0.851))
   )
  )
  (CELL
@@ -178,12 +178,12 @@
    )
   )
   (TIMINGCHECK
-    (SETUPHOLD (posedge D) (posedge CLK) (0.162:0.299:0.787) (-0.043:-0.046:0.016))
-    (SETUPHOLD (negedge D) (posedge CLK) (0.122:0.249:0.679) (-0.007:-0.004:0.019))
-    (RECREM (posedge RESET_B) (posedge CLK) (0.187:0.335:0.894) (-0.144:-0.262:-0.713))
-    (WIDTH (posedge CLK) (0.233:0.405:0.854))
-    (WIDTH (negedge CLK) (0.255:0.444:0.889))
-    (WIDTH (negedge RESET_B) (0.216:0.362:0.849))
+    (SETUPHOLD (posedge D) (posedge CLK) (0.150:0.275:0.769) (-0.039:-0.036:0.016))
+    (SETUPHOLD (negedge D) (posedge CLK) (0.114:0.243:0.683) (-0.003:-0.001:0.020))
+    (RECREM (posedge RESET_B) (posedge CLK) (0.177:0.315:0.879) (-0.137:-0.247:-0.692))
+    (WIDTH (posedge CLK) (0.180:0.320:0.816))
+    (WIDTH (negedge CLK) (0.193:0.328:0.884))
+    (WIDTH (negedge RESET_B) (0.182:0.336:0.851))
   )
  )
  (CELL
@@ -198,12 +198,12 @@
    )
   )
   (TIMINGCHECK
-    (SETUPHOLD (posedge D) (posedge CLK) (0.165:0.296:0.785) (-0.045:-0.044:0.018))
-    (SETUPHOLD (negedge D) (posedge CLK) (0.120:0.247:0.673) (-0.005:-0.002:0.026))
-    (RECREM (posedge RESET_B) (posedge CLK) (0.187:0.335:0.894) (-0.144:-0.262:-0.713))
-    (WIDTH (posedge CLK) (0.233:0.405:0.854))
-    (WIDTH (negedge CLK) (0.255:0.444:0.889))
-    (WIDTH (negedge RESET_B) (0.216:0.362:0.849))
+    (SETUPHOLD (posedge D) (posedge CLK) (0.154:0.273:0.767) (-0.042:-0.034:0.018))
+    (SETUPHOLD (negedge D) (posedge CLK) (0.111:0.241:0.676) (0.000:0.001:0.027))
+    (RECREM (posedge RESET_B) (posedge CLK) (0.177:0.315:0.879) (-0.137:-0.247:-0.692))
+    (WIDTH (posedge CLK) (0.180:0.320:0.816))
+    (WIDTH (negedge CLK) (0.193:0.328:0.884))
+    (WIDTH (negedge RESET_B) (0.182:0.336:0.851))
   )
  )
 )

@@ -41,6 +41,12 @@ library (osprey_latch_tt_0p90V_25C) {
     index_1 ("0.0186, 0.51636, 1.263, 2.5074");
     index_2 ("0.0186, 0.51636, 1.263, 2.5074");
   }
+  lu_table_template (CONSTRAINT_6x6_refined) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.05632, 0.1705, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.05632, 0.1705, 0.51636, 1.263, 2.5074");
+  }
   lu_table_template (TIMING_DELAY_7x7ds1) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -56,6 +62,10 @@ library (osprey_latch_tt_0p90V_25C) {
   lu_table_template (mpw_CONSTRAINT_4x4) {
     variable_1 : constrained_pin_transition;
     index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+  }
+  lu_table_template (mpw_CONSTRAINT_6_refined) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.05632, 0.1705, 0.51636, 1.263, 2.5074");
   }
 
   cell (sg13g2_dlhq_1) {
@@ -223,48 +233,56 @@ library (osprey_latch_tt_0p90V_25C) {
       timing () {
         related_pin : "GATE";
         timing_type : setup_falling;
-        rise_constraint (CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+        rise_constraint (CONSTRAINT_6x6_refined) {
+          index_1 ("0.0186, 0.05632, 0.1705, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.05632, 0.1705, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.198323, 0.201092, 0.321101, 0.527527", \
-            "0.414743, 0.38569, 0.444664, 0.563064", \
-            "0.616953, 0.562867, 0.58601, 0.65335", \
-            "0.855863, 0.779042, 0.775175, 0.807256" \
+            "0.198323, 0.183041, 0.164116, 0.201092, 0.321101, 0.527527", \
+            "0.217351, 0.201679, 0.183136, 0.217634, 0.331133, 0.525749", \
+            "0.27602, 0.259981, 0.241055, 0.267574, 0.363588, 0.534254", \
+            "0.414743, 0.398859, 0.377303, 0.38569, 0.444664, 0.563064", \
+            "0.616953, 0.601467, 0.57644, 0.562867, 0.58601, 0.65335", \
+            "0.855863, 0.839952, 0.811098, 0.779042, 0.775175, 0.807256" \
           );
         }
-        fall_constraint (CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+        fall_constraint (CONSTRAINT_6x6_refined) {
+          index_1 ("0.0186, 0.05632, 0.1705, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.05632, 0.1705, 0.51636, 1.263, 2.5074");
           values ( \
-            "0.10415, -0.0972498, -0.259215, -0.417278", \
-            "0.302785, 0.100192, -0.0685752, -0.238969", \
-            "0.479661, 0.270206, 0.0943344, -0.0842621", \
-            "0.673483, 0.455099, 0.27067, 0.0831662" \
+            "0.10415, 0.0851095, 0.0334939, -0.0972498, -0.259215, -0.417278", \
+            "0.121242, 0.102422, 0.050606, -0.0799263, -0.241905, -0.402212", \
+            "0.175505, 0.157122, 0.104891, -0.0250125, -0.187813, -0.350691", \
+            "0.302785, 0.285015, 0.231408, 0.100192, -0.0685752, -0.238969", \
+            "0.479661, 0.4613, 0.405918, 0.270206, 0.0943344, -0.0842621", \
+            "0.673483, 0.654347, 0.596231, 0.455099, 0.27067, 0.0831662" \
           );
         }
       }
       timing () {
         related_pin : "GATE";
         timing_type : hold_falling;
-        rise_constraint (CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+        rise_constraint (CONSTRAINT_6x6_refined) {
+          index_1 ("0.0186, 0.05632, 0.1705, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.05632, 0.1705, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.180086, -0.116607, -0.0624479, -0.00768909", \
-            "-0.399192, -0.334253, -0.282586, -0.226411", \
-            "-0.603559, -0.530781, -0.483341, -0.42906", \
-            "-0.843016, -0.757106, -0.711071, -0.660003" \
+            "-0.180086, -0.164225, -0.144919, -0.116607, -0.0624479, -0.00768909", \
+            "-0.198242, -0.183053, -0.163988, -0.136511, -0.0810862, -0.026294", \
+            "-0.257554, -0.243354, -0.223829, -0.195684, -0.141383, -0.0851324", \
+            "-0.399192, -0.383997, -0.362365, -0.334253, -0.282586, -0.226411", \
+            "-0.603559, -0.588726, -0.563037, -0.530781, -0.483341, -0.42906", \
+            "-0.843016, -0.828136, -0.798561, -0.757106, -0.711071, -0.660003" \
           );
         }
-        fall_constraint (CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          index_2 ("0.0186, 0.51636, 1.263, 2.5074");
+        fall_constraint (CONSTRAINT_6x6_refined) {
+          index_1 ("0.0186, 0.05632, 0.1705, 0.51636, 1.263, 2.5074");
+          index_2 ("0.0186, 0.05632, 0.1705, 0.51636, 1.263, 2.5074");
           values ( \
-            "-0.0771797, 0.120237, 0.290967, 0.476989", \
-            "-0.283658, -0.0816749, 0.0898827, 0.274485", \
-            "-0.462581, -0.254436, -0.0773186, 0.10805", \
-            "-0.656634, -0.440208, -0.25647, -0.0653147" \
+            "-0.0771797, -0.0604084, -0.008412, 0.120237, 0.290967, 0.476989", \
+            "-0.0957147, -0.0790416, -0.0270162, 0.101957, 0.272849, 0.458384", \
+            "-0.151891, -0.135477, -0.0835553, 0.0457138, 0.216532, 0.400816", \
+            "-0.283658, -0.265814, -0.21312, -0.0816749, 0.0898827, 0.274485", \
+            "-0.462581, -0.44424, -0.38988, -0.254436, -0.0773186, 0.10805", \
+            "-0.656634, -0.638609, -0.581568, -0.440208, -0.25647, -0.0653147" \
           );
         }
       }
@@ -283,9 +301,9 @@ library (osprey_latch_tt_0p90V_25C) {
       timing () {
         related_pin : "GATE";
         timing_type : min_pulse_width;
-        rise_constraint (mpw_CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.51636, 1.263, 2.5074");
-          values ("0.160537, 0.8606, 2.105, 4.179");
+        rise_constraint (mpw_CONSTRAINT_6_refined) {
+          index_1 ("0.0186, 0.05632, 0.1705, 0.51636, 1.263, 2.5074");
+          values ("0.160537, 0.168163, 0.284167, 0.8606, 2.105, 4.179");
         }
       }
     }

@@ -22,8 +22,23 @@ make all     # installs into .venv, characterises the default cells at the defau
 make test    # installs into .venv, then runs the tests (CI: .ci/run calls exactly this)
 ```
 
+`make test` is also the CI gate (issue 8, `osprey_latch/gate.py`,
+`tests/test_gate.py`): from a clean clone with nothing cached it characterises
+a fixed sample (`dlhq_1`, `dfrbp_2`, `lgcp_1` and the combinational cells the
+counter and the timed paths need) at `tt_0p90V_25C` (the project's grids) and
+`typ_1p20V_25C` (the shipped 7x7 / 4x4 grids, to compare with the kit's
+tables), writes their Liberty and the planted-fault suite's three-corner SDF
+afresh, and asserts: OpenSTA and Yosys read every library with no warning,
+the counter maps onto `dfrbp_2`, median <= 25 % per arc and check type against
+the shipped tables, worst <= 5 % against direct off-grid ngspice runs
+(delays, transitions), <= 10 % on whole timed paths, every planted fault
+caught.  Measured on a clean clone with `taskset -c 0,1 .ci/run` (2 cores,
+`nproc` = 2): **24.8 min** wall (137 passed, 1 skipped: the counter SDF test
+that needs `make libs`), 2026-12-16.
+
 `make all` leaves `build/lib/osprey_latch_<corner>.lib` for each default corner.
-It is the long job (every cell, every arc, every timing check, three corners);
+It is the long job (every cell, every arc, every timing check, three corners;
+about 52 min on 6 cores with part of the cache warm, 2026-12-16);
 the run cache (`build/cache/spice`) makes a second run cheap.
 
 ## Reports and the commands that make them

@@ -6,9 +6,9 @@ Made by `osprey-latch sdf-report`.
 
 - design `tests/cases/counter4_areset.v` (top `counter4`) mapped by Yosys onto the typ Liberty -> `samples/counter4.v` (14 instances)
 - Liberty (this project's, from its own ngspice runs):
-  - fast: `build/lib/osprey_latch_ff_0p99V_125C.lib` (sha256 d280546c0570), ff_0p99V_125C (mos_ff, 0.99 V, 125 C, fast)
-  - typ: `build/lib/osprey_latch_tt_0p90V_25C.lib` (sha256 3f3834427a58), tt_0p90V_25C (mos_tt, 0.9 V, 25 C, typ)
-  - slow: `build/lib/osprey_latch_ss_0p81V_m40C.lib` (sha256 81e969c09685), ss_0p81V_m40C (mos_ss, 0.81 V, -40 C, slow)
+  - fast: `build/lib/osprey_latch_ff_0p99V_125C.lib` (sha256 88a6834a826f), ff_0p99V_125C (mos_ff, 0.99 V, 125 C, fast)
+  - typ: `build/lib/osprey_latch_tt_0p90V_25C.lib` (sha256 0e76814e1ce4), tt_0p90V_25C (mos_tt, 0.9 V, 25 C, typ)
+  - slow: `build/lib/osprey_latch_ss_0p81V_m40C.lib` (sha256 90d5d221443d), ss_0p81V_m40C (mos_ss, 0.81 V, -40 C, slow)
 - SDF: `samples/counter4.sdf`, TIMESCALE 1ns, 3 decimals (resolution 1ps); VOLTAGE 0.99:0.9:0.81, TEMPERATURE 125:25:-40, PROCESS "ff_0p99V_125C:tt_0p90V_25C:ss_0p81V_m40C"
 - delay calculation: OpenSTA 3.1.0; triplet MIN = fast corner, OpenSTA min analysis; TYP = typ corner, OpenSTA max analysis; MAX = slow corner, OpenSTA max analysis. Primary inputs driven by sg13g2_buf_1/X, outputs loaded with sg13g2_buf_1/A (both from the same Liberty).
 
@@ -50,18 +50,18 @@ Unannotated arcs listed: 0; warnings/errors printed: 0.
 
 ## Timing-check values, proved by parsing (Icarus ignores checks)
 
-Every SETUPHOLD / RECREM / WIDTH value of every instance at every triplet position recomputed here from that corner's Liberty table (bilinear, numpy) at the instance's OpenSTA slews (constrained pin at the position's analysis, reference pin at the other analysis; WIDTH at the slew of the edge ending the pulse): **108/108 equal** to the SDF's resolution (worst |difference| 0.0005 1ns; half a step is 0.0005). Values per family: hold 24, recovery 12, removal 12, setup 24, width 36.
+Every SETUPHOLD / RECREM / WIDTH value of every instance at every triplet position recomputed here from that corner's Liberty table (bilinear, numpy) at the instance's OpenSTA slews (constrained pin at the position's analysis, reference pin at the other analysis; WIDTH at the slew of the edge ending the pulse): **108/108 equal** to the SDF's resolution (worst |difference| 0.00049 1ns; half a step is 0.0005). Values per family: hold 24, recovery 12, removal 12, setup 24, width 36.
 
 Examples (_24_):
 
 | check | value | corner | SDF | Liberty at slews | slews (ns) |
 |---|---|---|---:|---:|---|
-| SETUPHOLD (posedge D) (posedge CLK) | setup | fast | 0.161 | 0.16123 | 0.0273, 0.0773 |
-| SETUPHOLD (posedge D) (posedge CLK) | hold | fast | -0.042 | -0.04222 | 0.0273, 0.0773 |
-| SETUPHOLD (posedge D) (posedge CLK) | setup | typ | 0.305 | 0.30517 | 0.0992, 0.1227 |
-| SETUPHOLD (posedge D) (posedge CLK) | hold | typ | -0.051 | -0.05107 | 0.0992, 0.1227 |
-| SETUPHOLD (posedge D) (posedge CLK) | setup | slow | 0.792 | 0.79203 | 0.1758, 0.2535 |
-| SETUPHOLD (posedge D) (posedge CLK) | hold | slow | 0.012 | 0.01165 | 0.1758, 0.2535 |
+| SETUPHOLD (posedge D) (posedge CLK) | setup | fast | 0.149 | 0.14930 | 0.0273, 0.0773 |
+| SETUPHOLD (posedge D) (posedge CLK) | hold | fast | -0.038 | -0.03756 | 0.0273, 0.0773 |
+| SETUPHOLD (posedge D) (posedge CLK) | setup | typ | 0.282 | 0.28185 | 0.0992, 0.1227 |
+| SETUPHOLD (posedge D) (posedge CLK) | hold | typ | -0.043 | -0.04256 | 0.0992, 0.1227 |
+| SETUPHOLD (posedge D) (posedge CLK) | setup | slow | 0.774 | 0.77402 | 0.1758, 0.2535 |
+| SETUPHOLD (posedge D) (posedge CLK) | hold | slow | 0.012 | 0.01151 | 0.1758, 0.2535 |
 
 ## Icarus: the documented example
 
