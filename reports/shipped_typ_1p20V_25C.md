@@ -10,12 +10,12 @@ Mission bar: median |error| <= 25 % on every arc type.
 
 | arc type | points | median abs error % | p90 abs % | worst % | median signed % | bar |
 |---|---:|---:|---:|---:|---:|---|
-| combinational/transparent | 2940 | 2.5 | 7.6 | +62.1 | -2.1 | pass |
-| edge | 1176 | 3.6 | 18.1 | -43.6 | -3.6 | pass |
-| clear/preset | 441 | 5.0 | 21.8 | -37.7 | -5.0 | pass |
-| clock-gate | 196 | 1.4 | 3.6 | -6.2 | -0.8 | pass |
-| transition | 4753 | 1.2 | 24.4 | +86.7 | -0.7 | pass |
-| capacitance | 88 | 19.6 | 29.4 | +84.5 | +7.5 | pass |
+| combinational/transparent | 2940 | 2.4 | 7.6 | +63.5 | -1.8 | pass |
+| edge | 1176 | 3.0 | 6.1 | -10.8 | -3.0 | pass |
+| clear/preset | 441 | 3.5 | 11.6 | -23.1 | -3.5 | pass |
+| clock-gate | 196 | 1.3 | 3.5 | +6.1 | -0.4 | pass |
+| transition | 4753 | 1.4 | 8.9 | +48.9 | -1.2 | pass |
+| capacitance | 88 | 21.9 | 31.8 | +90.1 | +19.2 | pass |
 
 ![combinational/transparent](shipped_typ_1p20V_25C_combinational_transparent.png)
 ![edge](shipped_typ_1p20V_25C_edge.png)
@@ -28,63 +28,114 @@ Mission bar: median |error| <= 25 % on every arc type.
 
 | cell | arc type | points | median abs % | worst % |
 |---|---|---:|---:|---:|
-| sg13g2_a21oi_1 | capacitance | 6 | 24.5 | +30.2 |
-| sg13g2_a21oi_1 | combinational/transparent | 490 | 3.7 | +16.3 |
-| sg13g2_a21oi_1 | transition | 490 | 3.1 | +68.5 |
-| sg13g2_and2_1 | capacitance | 4 | 20.8 | -31.4 |
-| sg13g2_and2_1 | combinational/transparent | 196 | 1.4 | -6.5 |
-| sg13g2_and2_1 | transition | 196 | 1.1 | +47.8 |
-| sg13g2_buf_1 | capacitance | 2 | 20.8 | +21.1 |
-| sg13g2_buf_1 | combinational/transparent | 98 | 1.9 | -9.9 |
-| sg13g2_buf_1 | transition | 98 | 1.2 | +41.6 |
-| sg13g2_dfrbp_2 | capacitance | 6 | 25.1 | +42.2 |
-| sg13g2_dfrbp_2 | clear/preset | 98 | 20.6 | -37.7 |
-| sg13g2_dfrbp_2 | edge | 196 | 21.9 | -43.6 |
-| sg13g2_dfrbp_2 | transition | 294 | 46.8 | +56.2 |
-| sg13g2_dlhq_1 | capacitance | 4 | 21.9 | +84.5 |
-| sg13g2_dlhq_1 | combinational/transparent | 98 | 3.0 | -7.5 |
-| sg13g2_dlhq_1 | edge | 98 | 2.1 | -8.0 |
-| sg13g2_dlhq_1 | transition | 196 | 0.3 | +55.5 |
-| sg13g2_dllrq_1 | capacitance | 6 | 23.9 | +59.4 |
-| sg13g2_dllrq_1 | clear/preset | 49 | 1.0 | -8.2 |
-| sg13g2_dllrq_1 | combinational/transparent | 98 | 1.9 | -5.4 |
-| sg13g2_dllrq_1 | edge | 98 | 2.7 | -6.3 |
-| sg13g2_dllrq_1 | transition | 245 | 0.9 | +68.8 |
-| sg13g2_inv_1 | capacitance | 2 | 28.0 | +29.1 |
-| sg13g2_inv_1 | combinational/transparent | 98 | 4.6 | -13.1 |
-| sg13g2_inv_1 | transition | 98 | 5.3 | +86.7 |
-| sg13g2_lgcp_1 | capacitance | 4 | 15.5 | +45.0 |
-| sg13g2_lgcp_1 | clock-gate | 98 | 1.4 | +5.9 |
-| sg13g2_lgcp_1 | transition | 98 | 0.7 | +51.0 |
-| sg13g2_nand2_1 | capacitance | 4 | 12.9 | -23.4 |
-| sg13g2_nand2_1 | combinational/transparent | 196 | 3.7 | +10.7 |
-| sg13g2_nand2_1 | transition | 196 | 4.3 | +45.1 |
-| sg13g2_nor2_1 | capacitance | 4 | 22.8 | +28.3 |
-| sg13g2_nor2_1 | combinational/transparent | 196 | 3.5 | -12.3 |
-| sg13g2_nor2_1 | transition | 196 | 3.2 | +68.4 |
-| sg13g2_o21ai_1 | capacitance | 6 | 8.6 | -24.7 |
-| sg13g2_o21ai_1 | combinational/transparent | 490 | 3.9 | +62.1 |
-| sg13g2_o21ai_1 | transition | 490 | 4.0 | +65.3 |
-| sg13g2_or2_1 | capacitance | 4 | 13.1 | +22.0 |
-| sg13g2_or2_1 | combinational/transparent | 196 | 1.5 | -8.3 |
-| sg13g2_or2_1 | transition | 196 | 0.9 | +43.6 |
-| sg13g2_sdfbbp_1 | capacitance | 12 | 15.8 | +24.8 |
-| sg13g2_sdfbbp_1 | clear/preset | 196 | 3.6 | -10.7 |
-| sg13g2_sdfbbp_1 | edge | 392 | 4.2 | -9.2 |
-| sg13g2_sdfbbp_1 | transition | 588 | 1.0 | +41.0 |
-| sg13g2_sdfrbp_1 | capacitance | 10 | 25.4 | -31.4 |
-| sg13g2_sdfrbp_1 | clear/preset | 98 | 7.1 | -23.2 |
-| sg13g2_sdfrbp_1 | edge | 392 | 2.5 | -9.0 |
-| sg13g2_sdfrbp_1 | transition | 490 | 1.0 | +60.5 |
-| sg13g2_slgcp_1 | capacitance | 6 | 13.3 | +77.6 |
-| sg13g2_slgcp_1 | clock-gate | 98 | 1.4 | -6.2 |
-| sg13g2_slgcp_1 | transition | 98 | 0.7 | +49.7 |
-| sg13g2_xnor2_1 | capacitance | 4 | 4.0 | +6.0 |
-| sg13g2_xnor2_1 | combinational/transparent | 392 | 1.9 | +9.8 |
-| sg13g2_xnor2_1 | transition | 392 | 1.2 | +83.9 |
-| sg13g2_xor2_1 | capacitance | 4 | 3.0 | -6.9 |
-| sg13g2_xor2_1 | combinational/transparent | 392 | 2.0 | -9.6 |
-| sg13g2_xor2_1 | transition | 392 | 1.2 | +59.2 |
+| sg13g2_a21oi_1 | capacitance | 6 | 19.2 | +33.5 |
+| sg13g2_a21oi_1 | combinational/transparent | 490 | 3.6 | -12.1 |
+| sg13g2_a21oi_1 | transition | 490 | 3.5 | -19.0 |
+| sg13g2_and2_1 | capacitance | 4 | 17.1 | +18.1 |
+| sg13g2_and2_1 | combinational/transparent | 196 | 1.4 | -5.6 |
+| sg13g2_and2_1 | transition | 196 | 1.4 | -11.5 |
+| sg13g2_buf_1 | capacitance | 2 | 23.6 | +25.2 |
+| sg13g2_buf_1 | combinational/transparent | 98 | 1.5 | -9.2 |
+| sg13g2_buf_1 | transition | 98 | 1.5 | -11.9 |
+| sg13g2_dfrbp_2 | capacitance | 6 | 25.8 | +46.7 |
+| sg13g2_dfrbp_2 | clear/preset | 98 | 4.2 | -21.8 |
+| sg13g2_dfrbp_2 | edge | 196 | 3.3 | -10.8 |
+| sg13g2_dfrbp_2 | transition | 294 | 2.2 | +35.8 |
+| sg13g2_dlhq_1 | capacitance | 4 | 24.6 | +90.1 |
+| sg13g2_dlhq_1 | combinational/transparent | 98 | 3.0 | -8.1 |
+| sg13g2_dlhq_1 | edge | 98 | 1.9 | -6.7 |
+| sg13g2_dlhq_1 | transition | 196 | 0.6 | -10.5 |
+| sg13g2_dllrq_1 | capacitance | 6 | 24.8 | +63.4 |
+| sg13g2_dllrq_1 | clear/preset | 49 | 0.8 | -7.4 |
+| sg13g2_dllrq_1 | combinational/transparent | 98 | 2.2 | -5.5 |
+| sg13g2_dllrq_1 | edge | 98 | 2.4 | -6.2 |
+| sg13g2_dllrq_1 | transition | 245 | 1.2 | -10.4 |
+| sg13g2_inv_1 | capacitance | 2 | 30.7 | +32.8 |
+| sg13g2_inv_1 | combinational/transparent | 98 | 4.2 | -12.1 |
+| sg13g2_inv_1 | transition | 98 | 5.0 | -20.6 |
+| sg13g2_lgcp_1 | capacitance | 4 | 24.3 | +49.5 |
+| sg13g2_lgcp_1 | clock-gate | 98 | 1.3 | +6.1 |
+| sg13g2_lgcp_1 | transition | 98 | 0.9 | -11.0 |
+| sg13g2_nand2_1 | capacitance | 4 | 27.2 | +31.2 |
+| sg13g2_nand2_1 | combinational/transparent | 196 | 4.0 | +11.7 |
+| sg13g2_nand2_1 | transition | 196 | 3.7 | -14.6 |
+| sg13g2_nor2_1 | capacitance | 4 | 22.3 | +31.7 |
+| sg13g2_nor2_1 | combinational/transparent | 196 | 3.5 | +12.2 |
+| sg13g2_nor2_1 | transition | 196 | 3.6 | -18.7 |
+| sg13g2_o21ai_1 | capacitance | 6 | 20.0 | +31.9 |
+| sg13g2_o21ai_1 | combinational/transparent | 490 | 3.9 | +63.5 |
+| sg13g2_o21ai_1 | transition | 490 | 3.7 | +48.9 |
+| sg13g2_or2_1 | capacitance | 4 | 13.8 | +25.1 |
+| sg13g2_or2_1 | combinational/transparent | 196 | 1.2 | -7.6 |
+| sg13g2_or2_1 | transition | 196 | 1.4 | -12.4 |
+| sg13g2_sdfbbp_1 | capacitance | 12 | 16.6 | +26.8 |
+| sg13g2_sdfbbp_1 | clear/preset | 196 | 3.4 | -10.1 |
+| sg13g2_sdfbbp_1 | edge | 392 | 3.9 | -9.3 |
+| sg13g2_sdfbbp_1 | transition | 588 | 1.2 | -13.3 |
+| sg13g2_sdfrbp_1 | capacitance | 10 | 25.7 | -31.0 |
+| sg13g2_sdfrbp_1 | clear/preset | 98 | 7.4 | -23.1 |
+| sg13g2_sdfrbp_1 | edge | 392 | 2.4 | -9.1 |
+| sg13g2_sdfrbp_1 | transition | 490 | 1.3 | +35.5 |
+| sg13g2_slgcp_1 | capacitance | 6 | 21.1 | +83.3 |
+| sg13g2_slgcp_1 | clock-gate | 98 | 1.3 | -6.0 |
+| sg13g2_slgcp_1 | transition | 98 | 1.0 | -10.8 |
+| sg13g2_xnor2_1 | capacitance | 4 | 4.9 | +8.5 |
+| sg13g2_xnor2_1 | combinational/transparent | 392 | 1.7 | +12.0 |
+| sg13g2_xnor2_1 | transition | 392 | 0.9 | -10.9 |
+| sg13g2_xor2_1 | capacitance | 4 | 0.7 | -5.6 |
+| sg13g2_xor2_1 | combinational/transparent | 392 | 1.8 | +9.5 |
+| sg13g2_xor2_1 | transition | 392 | 1.2 | -14.3 |
 
 Matching: 5282 points by exact, 1176 points by unconditional, 3136 points by when ('unconditional': a measured conditional arc compared with the shipped arc that has no `when`).
+
+Shipped tables with their own index (not the header template's) were compared with our measurement at that index (same code, extra runs):
+
+- sg13g2_lgcp_1 CLK.combinational.any: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_slgcp_1 CLK.combinational.any: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_dlhq_1 D.combinational.any: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_dlhq_1 GATE.rising_edge.any: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_dllrq_1 D.combinational.any: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_dllrq_1 GATE_N.falling_edge.any: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_dllrq_1 RESET_B.clear.any: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_sdfrbp_1 CLK.rising_edge.nSCE: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_sdfrbp_1 CLK.rising_edge.SCE: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_sdfrbp_1 RESET_B.clear.any: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_sdfbbp_1 CLK.rising_edge.nSCE: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_sdfbbp_1 CLK.rising_edge.SCE: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_sdfbbp_1 RESET_B.clear.any: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_sdfbbp_1 SET_B.preset.any: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_dfrbp_2 CLK.rising_edge.any: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6]
+- sg13g2_dfrbp_2 RESET_B.clear.any: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6]
+- sg13g2_inv_1 A.combinational.any: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_buf_1 A.combinational.any: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_nand2_1 A.combinational.any: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_nand2_1 B.combinational.any: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_nor2_1 A.combinational.any: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_nor2_1 B.combinational.any: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_and2_1 A.combinational.any: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_and2_1 B.combinational.any: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_or2_1 A.combinational.any: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_or2_1 B.combinational.any: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_xor2_1 A.combinational.nB: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_xor2_1 A.combinational.B: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_xor2_1 B.combinational.nA: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_xor2_1 B.combinational.A: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_xnor2_1 A.combinational.nB: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_xnor2_1 A.combinational.B: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_xnor2_1 B.combinational.nA: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_xnor2_1 B.combinational.A: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_a21oi_1 A1.combinational.any: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_a21oi_1 A2.combinational.any: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_a21oi_1 B1.combinational.nA1_nA2: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_a21oi_1 B1.combinational.nA1_A2: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_a21oi_1 B1.combinational.A1_nA2: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_o21ai_1 A1.combinational.any: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_o21ai_1 A2.combinational.any: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_o21ai_1 B1.combinational.nA1_A2: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_o21ai_1 B1.combinational.A1_nA2: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- sg13g2_o21ai_1 B1.combinational.A1_A2: slews [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074], loads [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+
+## Speed
+
+Delay and transition tables of `sg13g2_sdfbbp_1` (8 output arcs x 49 points) at `typ_1p20V_25C` on an empty cache: **97.4 s wall** on 8 worker processes, 396 ngspice runs (769 s of ngspice time). Target: <= 120 s.
 
