@@ -10,56 +10,56 @@ One row per planted fault: the caught arc with the smallest margin (measured / t
 
 | fault | caught on (weakest arc) | measured | tolerance | margin | correct input | arcs caught |
 |---|---|---:|---:|---:|---:|---|
-| 1. MIN and MAX swapped in every SDF IOPATH triplet | 1: _17_ (o21ai_1) IOPATH (COND A1 == 1'b1 && A2 == 1'b1 B1) Y fall @min | 106 ps | 0.5 ps | +105.5 ps (x212) | 0.265 ps | 78/78 |
-| 2. rise and fall swapped on sg13g2_dfrbp_2 CLK->Q in the SDF | 2 (SDF): _24_ (dfrbp_2) IOPATH (posedge CLK) Q rise @max | 128.9 ps | 0.5 ps | +128.4 ps (x257.9) | 0.467 ps | 2/2 |
+| 1. MIN and MAX swapped in every SDF IOPATH triplet | 1: _17_ (o21ai_1) IOPATH (COND A1 == 1'b1 && A2 == 1'b1 B1) Y fall @max | 106.2 ps | 0.5 ps | +105.7 ps (x212.3) | 0.394 ps | 92/92 |
+| 2. rise and fall swapped on sg13g2_dfrbp_2 CLK->Q in the SDF | 2 (SDF): _24_ (dfrbp_2) IOPATH (posedge CLK) Q fall @max | 128.1 ps | 0.5 ps | +127.6 ps (x256.2) | 0.256 ps | 2/2 |
 | 2. rise and fall swapped on sg13g2_dfrbp_2 CLK->Q in the Liberty | 2 (Liberty): dfrbp_2 CLK->Q cell_rise @ 0.25 ns / 0.14 pF | 14.54 % | 5 % | +9.536 % (x2.907) | 0.4228 % | 6/6 |
-| 3. TIMESCALE 1ns written over values in ps | 3 (Icarus): _24_ CLK->Q fall, iverilog -T min (fast corner) | 2.67e+05 ps | 1 ps | +2.67e+05 ps (x2.67e+05) | 0 ps | 84/84 |
+| 3. TIMESCALE 1ns written over values in ps | 3 (Icarus): _24_ CLK->Q fall, iverilog -T min (fast corner) | 2.71e+05 ps | 1 ps | +2.71e+05 ps (x2.71e+05) | 0 ps | 98/98 |
 | 4. a Liberty unit off by 1000 (time_unit 1ps over ns numbers; capacitive_load_unit ff over pF numbers) | 4 (time_unit 1ns -> 1ps): dfrbp_2 CLK->Q cell_rise @ 0.9 ns / 0.24 pF | 89.1 % | 5 % | +84.1 % (x17.82) | 0.02969 % | 8/8 |
 | 5. SCE given the wrong polarity in the sg13g2_sdfrbp_1 description | 5: sdfrbp_1 CLK->Q/Q_N, data D, described as when "SCE" (SCE = 1; true: "!SCE") | 1.2 V | 0.12 V | +1.08 V (x10) | 9.12e-08 V | 2/2 |
 | 6. sg13g2_dlhq_1 XN8: l 130 nm -> 260 nm (x2) in a copy of the kit's netlist | 6: dlhq_1 GATE->Q (rising_edge) cell_fall @ 0.0966 ns / 0.18 pF | 11.53 % | 5 % | +6.525 % (x2.305) | —  | 4/4 |
 | 7. sg13g2_dfrbp_2 XN16: l 130 nm -> 260 nm (x2) in a copy of the kit's netlist | 7: dfrbp_2 RESET_B->Q (clear) cell_fall @ 0.0966 ns / 0.18 pF | 7.373 % | 5 % | +2.373 % (x1.475) | —  | 4/4 |
 
-ngspice: 30 distinct decks, **68 s** of single-threaded ngspice run time on an empty cache (this run: 0 ran, 38 cache hits); the command took 3 s of wall time here. The SDF faults used build/lib, which costs no ngspice here; without it (a fresh clone, CI, the tests) dfrbp_2 and buf_1 are characterised on a 2x2 grid at the three default corners first (72 more decks: 98 s of ngspice measured on an idle 2-core run, 146 s on a loaded machine).
+ngspice: 30 distinct decks, **30 s** of single-threaded ngspice run time on an empty cache (this run: 16 ran, 22 cache hits); the command took 8 s of wall time here. The SDF faults used build/lib, which costs no ngspice here; without it (a fresh clone, CI, the tests) dfrbp_2 and buf_1 are characterised on a 2x2 grid at the three default corners first (72 more decks: 98 s of ngspice measured on an idle 2-core run, 146 s on a loaded machine).
 
 ## 1. MIN and MAX swapped in every SDF IOPATH triplet
 
 Check: delay-value proof: each triplet position = that corner's OpenSTA value, to half the SDF's resolution.
 
-- 78 triplets swapped; 78 IOPATH values (instance x arc x rise/fall); 78 have fast != slow as written, and 78 of them are caught; 0 other values caught; on the correct SDF 78/78 pass.
+- 92 triplets swapped; 92 IOPATH values (instance x arc x rise/fall); 92 have fast != slow as written, and 92 of them are caught; 0 other values caught; on the correct SDF 92/92 pass.
 
-78 checks; shown: the 8 weakest catches and up to 8 of the arcs that must stay inside (78/78 as required).
+92 checks; shown: the 8 weakest catches and up to 8 of the arcs that must stay inside (92/92 as required).
 
 | check | arc | faulted | tolerance | margin | correct input | expected | |
 |---|---|---:|---:|---:|---:|---|---|
-| 1 | _17_ (o21ai_1) IOPATH (COND A1 == 1'b1 && A2 == 1'b1 B1) Y fall @min | 106 ps | 0.5 | 105.5 | 0.265 | caught | ok |
-| 1 | _21_ (nor2_1) IOPATH A Y fall @max | 112.3 ps | 0.5 | 111.8 | 0.26 | caught | ok |
-| 1 | _14_ (inv_1) IOPATH A Y fall @min | 113.8 ps | 0.5 | 113.3 | 0.256 | caught | ok |
-| 1 | _14_ (inv_1) IOPATH A Y rise @max | 118.5 ps | 0.5 | 118 | 0.48 | caught | ok |
-| 1 | _15_ (inv_1) IOPATH A Y fall @max | 122.3 ps | 0.5 | 121.8 | 0.28 | caught | ok |
-| 1 | _17_ (o21ai_1) IOPATH (COND A1 == 1'b0 && A2 == 1'b1 B1) Y fall @max | 124.5 ps | 0.5 | 124 | 0.462 | caught | ok |
-| 1 | _15_ (inv_1) IOPATH A Y rise @max | 124.7 ps | 0.5 | 124.2 | 0.406 | caught | ok |
-| 1 | _17_ (o21ai_1) IOPATH (COND A1 == 1'b1 && A2 == 1'b0 B1) Y rise @min | 134.3 ps | 0.5 | 133.8 | 0.319 | caught | ok |
+| 1 | _17_ (o21ai_1) IOPATH (COND A1 == 1'b1 && A2 == 1'b1 B1) Y fall @max | 106.2 ps | 0.5 | 105.7 | 0.394 | caught | ok |
+| 1 | _14_ (inv_1) IOPATH A Y fall @max | 109.5 ps | 0.5 | 109 | 0.481 | caught | ok |
+| 1 | _21_ (nor2_1) IOPATH A Y fall @min | 112.2 ps | 0.5 | 111.7 | 0.439 | caught | ok |
+| 1 | _14_ (inv_1) IOPATH A Y rise @min | 115.8 ps | 0.5 | 115.3 | 0.39 | caught | ok |
+| 1 | _15_ (inv_1) IOPATH A Y fall @min | 117.2 ps | 0.5 | 116.7 | 0.445 | caught | ok |
+| 1 | _15_ (inv_1) IOPATH A Y rise @min | 120.9 ps | 0.5 | 120.4 | 0.459 | caught | ok |
+| 1 | _17_ (o21ai_1) IOPATH (COND A1 == 1'b0 && A2 == 1'b1 B1) Y fall @max | 126 ps | 0.5 | 125.5 | 0.499 | caught | ok |
+| 1 | _17_ (o21ai_1) IOPATH (COND A1 == 1'b1 && A2 == 1'b0 B1) Y rise @min | 132.8 ps | 0.5 | 132.3 | 0.325 | caught | ok |
 
 ## 2. rise and fall swapped on sg13g2_dfrbp_2 CLK->Q in the SDF
 
 Check: delay-value proof (as fault 1).
 
-- planted: `(IOPATH (posedge CLK) Q (0.268:0.475:1.181) (0.290:0.538:1.310))` (instance _24_); every other IOPATH value must still pass.
+- planted: `(IOPATH (posedge CLK) Q (0.271:0.480:1.188) (0.293:0.543:1.316))` (instance _24_); every other IOPATH value must still pass.
 
-78 checks; shown: the 8 weakest catches and up to 8 of the arcs that must stay inside (78/78 as required).
+92 checks; shown: the 8 weakest catches and up to 8 of the arcs that must stay inside (92/92 as required).
 
 | check | arc | faulted | tolerance | margin | correct input | expected | |
 |---|---|---:|---:|---:|---:|---|---|
-| 2 (SDF) | _24_ (dfrbp_2) IOPATH (posedge CLK) Q rise @max | 128.9 ps | 0.5 | 128.4 | 0.467 | caught | ok |
-| 2 (SDF) | _24_ (dfrbp_2) IOPATH (posedge CLK) Q fall @max | 129.3 ps | 0.5 | 128.8 | 0.496 | caught | ok |
-| 2 (SDF) | _14_ (inv_1) IOPATH A Y rise @max | 0.48 ps | 0.5 | -0.02 | 0.48 | inside | ok |
-| 2 (SDF) | _14_ (inv_1) IOPATH A Y fall @max | 0.256 ps | 0.5 | -0.244 | 0.256 | inside | ok |
-| 2 (SDF) | _15_ (inv_1) IOPATH A Y rise @min | 0.406 ps | 0.5 | -0.094 | 0.406 | inside | ok |
-| 2 (SDF) | _15_ (inv_1) IOPATH A Y fall @max | 0.28 ps | 0.5 | -0.22 | 0.28 | inside | ok |
-| 2 (SDF) | _16_ (nand2_1) IOPATH A Y rise @min | 0.425 ps | 0.5 | -0.075 | 0.425 | inside | ok |
-| 2 (SDF) | _16_ (nand2_1) IOPATH A Y fall @max | 0.243 ps | 0.5 | -0.257 | 0.243 | inside | ok |
-| 2 (SDF) | _16_ (nand2_1) IOPATH B Y rise @min | 0.317 ps | 0.5 | -0.183 | 0.317 | inside | ok |
-| 2 (SDF) | _16_ (nand2_1) IOPATH B Y fall @max | 0.325 ps | 0.5 | -0.175 | 0.325 | inside | ok |
+| 2 (SDF) | _24_ (dfrbp_2) IOPATH (posedge CLK) Q fall @max | 128.1 ps | 0.5 | 127.6 | 0.256 | caught | ok |
+| 2 (SDF) | _24_ (dfrbp_2) IOPATH (posedge CLK) Q rise @max | 128.5 ps | 0.5 | 128 | 0.462 | caught | ok |
+| 2 (SDF) | _14_ (inv_1) IOPATH A Y rise @max | 0.39 ps | 0.5 | -0.11 | 0.39 | inside | ok |
+| 2 (SDF) | _14_ (inv_1) IOPATH A Y fall @max | 0.481 ps | 0.5 | -0.019 | 0.481 | inside | ok |
+| 2 (SDF) | _15_ (inv_1) IOPATH A Y rise @max | 0.459 ps | 0.5 | -0.041 | 0.459 | inside | ok |
+| 2 (SDF) | _15_ (inv_1) IOPATH A Y fall @typ | 0.445 ps | 0.5 | -0.055 | 0.445 | inside | ok |
+| 2 (SDF) | _16_ (nand2_1) IOPATH A Y rise @typ | 0.482 ps | 0.5 | -0.018 | 0.482 | inside | ok |
+| 2 (SDF) | _16_ (nand2_1) IOPATH A Y fall @min | 0.41 ps | 0.5 | -0.09 | 0.41 | inside | ok |
+| 2 (SDF) | _16_ (nand2_1) IOPATH B Y rise @min | 0.251 ps | 0.5 | -0.249 | 0.251 | inside | ok |
+| 2 (SDF) | _16_ (nand2_1) IOPATH B Y fall @min | 0.5 ps | 0.5 | -5e-07 | 0.5 | inside | ok |
 
 ## 2. rise and fall swapped on sg13g2_dfrbp_2 CLK->Q in the Liberty
 
@@ -88,26 +88,26 @@ Check: Liberty (through OpenSTA) vs direct ngspice at off-grid points, bar 5 %.
 | 2 (precondition) | ngspice dfrbp_2 CLK->Q |rise - fall| / fall @ 0.25 ns / 0.14 pF | 16.18 % | 5 | 11.18 | — | caught | ok; rise 0.50203 ns, fall 0.4321 ns: a swap moves each by more than the bar |
 | 2 (precondition) | ngspice dfrbp_2 CLK->Q |rise - fall| / fall @ 0.9 ns / 0.24 pF | 16.46 % | 5 | 11.46 | — | caught | ok; rise 0.75215 ns, fall 0.64587 ns: a swap moves each by more than the bar |
 
-ngspice for this fault: 7 s (empty cache).
+ngspice for this fault: 3 s (empty cache).
 
 ## 3. TIMESCALE 1ns written over values in ps
 
 Check: delay-value proof (as fault 1); the counter's CLK->Q edge measured in Icarus against the Liberty value (OpenSTA's, per corner).
 
-- the SDF was written with TIMESCALE 1ps and its header then changed to 1ns; the models follow the header (`timescale 1ns/1ps), as the timescale check requires, so nothing refuses the file: only the values show it. Icarus clock period 7160 ns (faulted) / 20 ns (correct). Tolerance of the Icarus rows: the resolution the faulted SDF claims (1 ps).
+- the SDF was written with TIMESCALE 1ps and its header then changed to 1ns; the models follow the header (`timescale 1ns/1ps), as the timescale check requires, so nothing refuses the file: only the values show it. Icarus clock period 7180 ns (faulted) / 20 ns (correct). Tolerance of the Icarus rows: the resolution the faulted SDF claims (1 ps).
 
-84 checks; shown: the 8 weakest catches and up to 8 of the arcs that must stay inside (84/84 as required).
+98 checks; shown: the 8 weakest catches and up to 8 of the arcs that must stay inside (98/98 as required).
 
 | check | arc | faulted | tolerance | margin | correct input | expected | |
 |---|---|---:|---:|---:|---:|---|---|
-| 3 (Icarus) | _24_ CLK->Q fall, iverilog -T min (fast corner) | 2.67e+05 ps | 1 | 2.67e+05 | 0 | caught | ok; Icarus 267.504 ns (correct SDF: 0.267504 ns), Liberty 0.267504 ns |
-| 3 (value proof) | _17_ (o21ai_1) IOPATH (COND A1 == 1'b1 && A2 == 1'b1 B1) Y fall @max | 1.44e+05 ps | 0.5 | 1.44e+05 | 2.58e-14 | caught | ok |
-| 3 (Icarus) | _24_ CLK->Q rise, iverilog -T min (fast corner) | 2.89e+05 ps | 1 | 2.89e+05 | 0 | caught | ok; Icarus 289.533 ns (correct SDF: 0.289533 ns), Liberty 0.289533 ns |
-| 3 (value proof) | _14_ (inv_1) IOPATH A Y fall @max | 1.49e+05 ps | 0.5 | 1.49e+05 | 6.46e-15 | caught | ok |
-| 3 (value proof) | _14_ (inv_1) IOPATH A Y rise @max | 1.52e+05 ps | 0.5 | 1.52e+05 | 5.17e-14 | caught | ok |
-| 3 (value proof) | _21_ (nor2_1) IOPATH A Y fall @max | 1.54e+05 ps | 0.5 | 1.54e+05 | 2.58e-14 | caught | ok |
-| 3 (value proof) | _15_ (inv_1) IOPATH A Y fall @max | 1.58e+05 ps | 0.5 | 1.58e+05 | 2.58e-14 | caught | ok |
-| 3 (value proof) | _15_ (inv_1) IOPATH A Y rise @max | 1.59e+05 ps | 0.5 | 1.59e+05 | 1.29e-14 | caught | ok |
+| 3 (Icarus) | _24_ CLK->Q fall, iverilog -T min (fast corner) | 2.71e+05 ps | 1 | 2.71e+05 | 0 | caught | ok; Icarus 270.874 ns (correct SDF: 0.270874 ns), Liberty 0.270874 ns |
+| 3 (value proof) | _17_ (o21ai_1) IOPATH (COND A1 == 1'b1 && A2 == 1'b1 B1) Y fall @max | 1.44e+05 ps | 0.5 | 1.44e+05 | 6.46e-15 | caught | ok |
+| 3 (Icarus) | _24_ CLK->Q rise, iverilog -T min (fast corner) | 2.93e+05 ps | 1 | 2.93e+05 | 0 | caught | ok; Icarus 293.462 ns (correct SDF: 0.293462 ns), Liberty 0.293462 ns |
+| 3 (value proof) | _14_ (inv_1) IOPATH A Y fall @max | 1.47e+05 ps | 0.5 | 1.47e+05 | 1.29e-14 | caught | ok |
+| 3 (value proof) | _14_ (inv_1) IOPATH A Y rise @max | 1.52e+05 ps | 0.5 | 1.52e+05 | 0 | caught | ok |
+| 3 (value proof) | _21_ (nor2_1) IOPATH A Y fall @max | 1.54e+05 ps | 0.5 | 1.54e+05 | 6.46e-15 | caught | ok |
+| 3 (value proof) | _15_ (inv_1) IOPATH A Y fall @max | 1.57e+05 ps | 0.5 | 1.57e+05 | 1.29e-14 | caught | ok |
+| 3 (value proof) | _15_ (inv_1) IOPATH A Y rise @max | 1.58e+05 ps | 0.5 | 1.58e+05 | 1.29e-14 | caught | ok |
 
 ## 4. a Liberty unit off by 1000 (time_unit 1ps over ns numbers; capacitive_load_unit ff over pF numbers)
 
@@ -138,7 +138,7 @@ Check: the delay measurement's level checks: the output must sit within 10% of V
 | 5 | sdfrbp_1 CLK->Q/Q_N, data D, described as when "SCE" (SCE = 1; true: "!SCE") | 1.2 V | 0.12 | 1.08 | 9.12e-08 | caught | ok; Q after edge 0: 0.000 V (expected 1.2 V); Q before edge 1: 0.000 V (expected 1.2 V); Q_N after edge 0: 1.200 V (expected 0 V); Q_N before edge 1: 1.200 V (expected 0 V) |
 | 5 | sdfrbp_1 CLK->Q/Q_N, data SCD, described as when "!SCE" (SCE = 0; true: "SCE") | 1.2 V | 0.12 | 1.08 | 9.11e-08 | caught | ok; Q after edge 0: 0.000 V (expected 1.2 V); Q before edge 1: 0.000 V (expected 1.2 V); Q_N after edge 0: 1.200 V (expected 0 V); Q_N before edge 1: 1.200 V (expected 0 V) |
 
-ngspice for this fault: 15 s (empty cache).
+ngspice for this fault: 8 s (empty cache).
 
 ## 6. sg13g2_dlhq_1 XN8: l 130 nm -> 260 nm (x2) in a copy of the kit's netlist
 
@@ -165,7 +165,7 @@ Check: re-characterised tables vs the unfaulted ones (same decks on the kit's ne
 | 6 | dlhq_1 GATE->Q (rising_edge) fall_transition @ 0.0966 ns / 0.18 pF | 18.53 % | 5 | 13.53 | — | shown | ok; 0.64242 ns vs 0.542 ns (+18.5 %) |
 | 6 | dlhq_1 GATE->Q (rising_edge) fall_transition @ 0.0966 ns / 0.3 pF | 18.58 % | 5 | 13.58 | — | shown | ok; 1.065 ns vs 0.89814 ns (+18.6 %) |
 
-ngspice for this fault: 8 s (empty cache).
+ngspice for this fault: 3 s (empty cache).
 
 ## 7. sg13g2_dfrbp_2 XN16: l 130 nm -> 260 nm (x2) in a copy of the kit's netlist
 
@@ -200,7 +200,7 @@ Check: re-characterised tables vs the unfaulted ones (same decks on the kit's ne
 | 7 | dfrbp_2 RESET_B->Q_N (clear) rise_transition @ 0.0966 ns / 0.18 pF | 0.1636 % | 5 | -4.836 | — | shown | ok; 0.37816 ns vs 0.37754 ns (+0.2 %) |
 | 7 | dfrbp_2 RESET_B->Q_N (clear) rise_transition @ 0.0966 ns / 0.3 pF | 0.0596 % | 5 | -4.94 | — | shown | ok; 0.61501 ns vs 0.61465 ns (+0.1 %) |
 
-ngspice for this fault: 29 s (empty cache).
+ngspice for this fault: 13 s (empty cache).
 
 ## Observation: fault 6 at tt_0p90V_25C
 
@@ -217,5 +217,5 @@ The same lengthened XN8 measured at the default typ corner (0.9 V), same slew an
 | dlhq_1 GATE->Q (rising_edge) cell_fall @ 0.0966 ns / 0.18 pF | -4.4 % | 1.1001 ns vs 1.1507 ns |
 | dlhq_1 GATE->Q (rising_edge) cell_fall @ 0.0966 ns / 0.3 pF | -5.0 % | 1.5964 ns vs 1.6799 ns |
 
-ngspice: 9 s (empty cache).
+ngspice: 4 s (empty cache).
 

@@ -137,5 +137,5 @@ Shipped tables with their own index (not the header template's) were compared wi
 
 ## Speed
 
-Delay and transition tables of `sg13g2_sdfbbp_1` (8 output arcs x 49 points) at `typ_1p20V_25C` on an empty cache: **97.4 s wall** on 8 worker processes, 396 ngspice runs (769 s of ngspice time). Target: <= 120 s.
+Delay and transition tables of `sg13g2_sdfbbp_1` (8 output arcs x 49 points) at `typ_1p20V_25C` on an empty cache: **145.3 s wall** on 4 worker processes, 396 ngspice runs (574 s of ngspice time). Target: <= 120 s.
 
