@@ -47,6 +47,7 @@ def run(args) -> int:
 
     from ..characterise import characterise
     from ..compare import checks as K
+    from ..compare.direct import GRID_GAP
     from ..header import header_for
     from ..liberty.lef import cell_area
     from ..liberty.writer import build_fragment, merge_fragments
@@ -69,7 +70,8 @@ def run(args) -> int:
          f"with a direct root search at the same {n_points} seeded off-grid points per table "
          "(`compare.checks.measure_checks`, the `validate --parts constraints` rule: 5 % of the direct value, "
          f"or {K.NEAR_ZERO_ABS_PS:.1f} ps below {K.NEAR_ZERO_LIMIT_NS * 1e3:.0f} ps). The points are drawn "
-         "on the 4x4 grid (at least 5 % from its lines) for both libraries; some may lie near a refined grid line.",
+         f"on the 4x4 grid (at least {GRID_GAP * 100:g} % from its lines) for both libraries; some may lie near a "
+         "refined grid line.",
          ""]
     plots = []
     for corner in corners:
