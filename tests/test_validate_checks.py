@@ -123,3 +123,19 @@ def test_section_flags_failures():
     assert ok and "| pass |" in md
     md, ok = K.check_section([_row(0.2, 0.201), _row(0.01, 0.016)], corner, 4, S, 1.0)
     assert not ok and "**over**" in md and "+6.00" in md
+
+
+def test_section_counts_pessimistic_and_optimistic_misses_apart():
+    class S:
+        ran, cached = 3, 0
+    from osprey_latch.corners import load_corners
+    corner = load_corners()["tt_0p90V_25C"]
+    rows = [_row(0.01, 0.016),       # +6.0 ps near zero: Liberty larger, pessimistic
+            _row(0.2, 0.22),         # +10 %: pessimistic
+            _row(0.2, 0.18),         # -10 %: optimistic
+            _row(0.2, 0.201)]        # inside the rule: counted in neither
+    md, ok = K.check_section(rows, corner, 4, S, 1.0)
+    assert not ok
+    assert "**2** pessimistic and **1** optimistic" in md
+    assert "worst optimistic: cell D vs CLK setup_rising rise -10.00 %" in md
+    assert "| 2 / 1 | **over** |" in md

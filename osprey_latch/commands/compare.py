@@ -13,6 +13,8 @@ NAME = "compare-shipped"
 HELP = "characterise a shipped corner and compare with the kit's shipped Liberty tables"
 
 BAR_MEDIAN_PCT = 25.0   # the mission's bar: median |error| per arc type
+BENCH_WORKERS = 4       # issue 3: one cell x one corner of delay tables on 4 cores ...
+BENCH_TARGET_S = 120.0  # ... within 2 minutes of wall time on a cold cache
 
 
 def add_arguments(p):
@@ -20,6 +22,8 @@ def add_arguments(p):
     p.add_argument("--reports", default="reports", help="folder for the report and its PNGs")
     p.add_argument("--bench-cell", default="sg13g2_sdfbbp_1",
                    help="cell whose delay tables are re-run on a cold cache to measure speed ('' to skip)")
+    p.add_argument("--bench-workers", type=int, default=BENCH_WORKERS,
+                   help="worker processes for the speed measurement (issue 3: 4 cores)")
 
 
 def run(args) -> int:
@@ -45,7 +49,8 @@ def run(args) -> int:
             p, u = compare_cell(res, cell.kind, cell.spice_pins, shipped, _measure_at(cell, corner, kit, extra_grids))
             points += p
             unmatched += u
-        bench = _bench(args.bench_cell, corner, kit) if args.bench_cell else None
+        bench = [_bench(args.bench_cell, corner, kit, grid, args.bench_workers)
+                 for grid in ("shipped", "refined")] if args.bench_cell else None
         rows = summarise(points)
         md = _report(corner, cells, points, rows, unmatched, bench, out, n_workers(), extra_grids)
         path = out / f"shipped_{corner.name}.md"
@@ -73,28 +78,33 @@ def _measure_at(cell, corner, kit, log: list):
     return measure
 
 
-def _bench(cell_name: str, corner, kit) -> dict:
-    """Delay tables of one cell at one corner on an empty cache: wall time and runs."""
+def _bench(cell_name: str, corner, kit, grid: str, workers: int) -> dict:
+    """Delay tables of one cell at one corner on an empty cache, on ``grid``
+    ("shipped": the header's 7x7, the grid issue 3 names; "refined": the
+    product's grid): wall time, runs and ngspice time on ``workers`` processes."""
     from ..cells import load_cell
     from ..measure.delay import characterise_arcs
     from ..header import header_for
-    from ..spice import RunStats, n_workers
+    from ..spice import RunStats
     cell = load_cell(cell_name, kit)
+    h = header_for(kit, grid=grid)
     st = RunStats()
     old = os.environ.get("OSPREY_CACHE")
     with tempfile.TemporaryDirectory(prefix="osprey-bench-") as tmp:
         os.environ["OSPREY_CACHE"] = tmp
         try:
             t0 = time.perf_counter()
-            characterise_arcs(cell, cell.delay_arcs, header_for(kit), corner, kit, label="bench", stats=st)
+            characterise_arcs(cell, cell.delay_arcs, h, corner, kit, label=f"bench {grid}", stats=st,
+                              n_jobs=workers)
             wall = time.perf_counter() - t0
         finally:
             if old is None:
                 os.environ.pop("OSPREY_CACHE", None)
             else:
                 os.environ["OSPREY_CACHE"] = old
-    return dict(cell=cell_name, wall=wall, runs=st.ran, cpu=st.cpu_seconds, workers=n_workers(),
-                arcs=sum(len(a.outputs) for a in cell.delay_arcs))
+    return dict(cell=cell_name, grid=grid, template=h.delay.name, points=len(h.delay_slews) * len(h.delay_loads),
+                wall=wall, runs=st.ran, cpu=st.cpu_seconds, workers=workers,
+                arcs=sum(len(a.outputs) for a in cell.delay_arcs), load=os.getloadavg()[0])
 
 
 def _hist(points, cat, path: Path):
@@ -152,7 +162,18 @@ def _report(corner, cells, points, rows, unmatched, bench, out: Path, workers: i
         L += ["Not compared (no shipped twin):", ""] + [f"- {u}" for u in unmatched] + [""]
     if bench:
         L += ["## Speed", "",
-              f"Delay and transition tables of `{bench['cell']}` ({bench['arcs']} output arcs x 49 points) at "
-              f"`{corner.name}` on an empty cache: **{bench['wall']:.1f} s wall** on {bench['workers']} worker "
-              f"processes, {bench['runs']} ngspice runs ({bench['cpu']:.0f} s of ngspice time). Target: <= 120 s.", ""]
+              f"Delay and transition tables of `{bench[0]['cell']}` (the largest of the seven cells, "
+              f"{bench[0]['arcs']} output arcs) at `{corner.name}` on an empty cache, "
+              f"{bench[0]['workers']} worker processes. Target (issue 3): <= {BENCH_TARGET_S:.0f} s wall.", "",
+              "| grid | template | points per table | ngspice runs | ngspice time (s) | wall (s) | target | "
+              "load avg at end |",
+              "|---|---|---:|---:|---:|---:|---|---:|"]
+        for b in bench:
+            ok = "met" if b["wall"] <= BENCH_TARGET_S else "**missed**"
+            L.append(f"| {b['grid']} | {b['template']} | {b['points']} | {b['runs']} | {b['cpu']:.0f} | "
+                     f"{b['wall']:.1f} | {ok} | {b['load']:.1f} |")
+        L += ["", "`shipped` is the header's 7x7 grid that issue 3 names; `refined` is the product's grid "
+              "(reports/grid_study.md: the 7x7 grid misses the 5 % off-grid bar at light loads). One deck per "
+              "(arc, slew, load), each holding one instance per measured output; a deck whose output has not "
+              "settled is re-run with longer phases (runs above the deck count).", ""]
     return "\n".join(L) + "\n"

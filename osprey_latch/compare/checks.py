@@ -66,10 +66,23 @@ BAR_PCT = 5.0            # the delay bar (compare.direct / commands.validate) fo
 #    2 ps-step reference, measured to the study's own 0.25 ps resolution:
 #    0.95 ps on each of the two values, which need not cancel: 1.9 ps;
 #  - OpenSTA's bilinear interpolation inside the grid weights the four table
-#    values with non-negative weights summing to 1, so a table value's bound
-#    carries over unchanged to the interpolated value.
+#    values with non-negative weights summing to 1, so the *measurement*
+#    part of a table value's bound carries over unchanged to the interpolated
+#    value.
 # 2 + 2 * (0.70 + 0.25) = 3.9 ps.  That study was made at typ_1p20V_25C; at a
 # lower supply the step effect was not measured.
+# The bound does NOT cover interpolation error, i.e. how far the true check
+# value bows away from the bilinear surface between grid lines.  Measured at
+# ss_0p81V_m40C (direct searches at 6 related slews between two grid lines,
+# the table's own code): slgcp_1 GATE hold fall bows -21.5 ps below the chord
+# at 0.616 ns (interval 0.516-1.263 ns, the value rising 166 -> 450 ps/ns
+# across it), its GATE setup fall -9.5 ps; sdfbbp_1 SCE setup rise: the two
+# side-input cases swap which one is larger near 1.6 ns, so the kept maximum
+# has a kink (27 ps of the +36.8 ps there) on top of -9 ps of bow.  Near zero
+# the value crosses zero on a steep slope, so this error is largest exactly
+# there.  The table point themselves agree with independent searches to
+# 0.53 ps.  Concave bows make the Liberty value the larger one, which for a
+# timing check is pessimistic; the report counts the two signs apart.
 STEP_DIFF_PS = 0.70
 STEP_STUDY_RES_PS = 0.25
 NEAR_ZERO_ABS_PS = C.RESOLUTION * 1e12 + 2 * (STEP_DIFF_PS + STEP_STUDY_RES_PS)
@@ -329,6 +342,15 @@ def validate_checks(cells: list[Cell], corner: Corner, kit: Kit, h: HeaderFacts,
     return check_section(rows, corner, n_points, stats, wall)
 
 
+def _worst_optimistic(rows: list[CheckRow]) -> str:
+    bad = [r for r in rows if not r.ok and r.err_ps < 0]
+    if not bad:
+        return "none"
+    r = max(bad, key=lambda r: abs(r.err_ps) / NEAR_ZERO_ABS_PS if r.near_zero else abs(r.err_pct) / BAR_PCT)
+    e = f"{r.err_ps:+.2f} ps" if r.near_zero else f"{r.err_pct:+.2f} %"
+    return f"{r.cell} {r.check} {r.table.split('_')[0]} {e}"
+
+
 def check_section(rows: list[CheckRow], corner: Corner, n_points: int, stats, wall: float) -> tuple[str, bool]:
     L = ["## Timing checks at off-grid points", ""]
     if not rows:
@@ -361,13 +383,21 @@ def check_section(rows: list[CheckRow], corner: Corner, n_points: int, stats, wa
           f"both values are the passing end of a <= {C.RESOLUTION * 1e12:g} ps bracket on the same side of the "
           f"same criterion's crossing ({C.RESOLUTION * 1e12:g} ps), plus on each value the largest transient-step "
           f"difference against a 2 ps-step reference, {STEP_DIFF_PS:.2f} ps, and that study's own "
-          f"{STEP_STUDY_RES_PS:g} ps resolution (2 x {STEP_DIFF_PS + STEP_STUDY_RES_PS:.2f} ps); bilinear "
-          "interpolation inside the grid does not widen a bound that holds at every table point. "
+          f"{STEP_STUDY_RES_PS:g} ps resolution (2 x {STEP_DIFF_PS + STEP_STUDY_RES_PS:.2f} ps). That bound is "
+          "the measurement's own; it does not cover interpolation error where the check value bows away from "
+          "the bilinear surface between grid lines (measured: up to 21.5 ps of bow inside one related-slew "
+          "interval near zero at ss_0p81V_m40C, and a kink where two side-input cases swap as the larger; "
+          "`compare/checks.py`), so a miss here is the grid's, not the search's. "
           f"{NEAR_ZERO_LIMIT_NS * 1e3:.0f} ps is where {BAR_PCT:g} % equals that bound (never below the "
           f"{NEAR_ZERO_NS * 1e3:g} ps used against the shipped tables). The step study was made at "
-          "typ_1p20V_25C.", "",
-          "| cell | check | table | values | median abs % | worst % | near zero | worst ps | at constrained / related slew | floor | runs | rule |",
-          "|---|---|---|---:|---:|---:|---:|---:|---|---:|---:|---|"]
+          "typ_1p20V_25C.",
+          f"- **Sign.** Error > 0 (Liberty larger) is pessimistic for every check type here (setup, hold, "
+          f"recovery, removal, pulse width all demand more margin); error < 0 is optimistic. Over the rule: "
+          f"**{sum(1 for r in rows if not r.ok and r.err_ps > 0)}** pessimistic and "
+          f"**{sum(1 for r in rows if not r.ok and r.err_ps < 0)}** optimistic values "
+          f"(worst optimistic: {_worst_optimistic(rows)}).", "",
+          "| cell | check | table | values | median abs % | worst % | near zero | worst ps | at constrained / related slew | floor | runs | over: pess. / opt. | rule |",
+          "|---|---|---|---:|---:|---:|---:|---:|---|---:|---:|---|---|"]
     for (cell, check, table), rs in sorted(groups.items()):
         f = [r for r in rs if not r.near_zero]
         n = [r for r in rs if r.near_zero]
@@ -380,7 +410,9 @@ def check_section(rows: list[CheckRow], corner: Corner, n_points: int, stats, wa
         ab = f"{len(n)} | {wn.err_ps:+.2f}" if n else "0 | -"
         verdict = "pass" if all(r.ok for r in rs) else "**over**"
         L.append(f"| {cell} | {check} | {table.split('_')[0]} | {len(rs)} | {rel} | {ab} | {at} ns | "
-                 f"{sum(r.floor for r in rs)} | {sum(r.runs for r in rs)} | {verdict} |")
+                 f"{sum(r.floor for r in rs)} | {sum(r.runs for r in rs)} | "
+                 f"{sum(1 for r in rs if not r.ok and r.err_ps > 0)} / {sum(1 for r in rs if not r.ok and r.err_ps < 0)} | "
+                 f"{verdict} |")
     runs = np.array([r.runs for r in rows])
     L += ["", f"ngspice decks per value (summed over side-input cases): median {np.median(runs):g}, max "
           f"{runs.max()}; {stats.ran} ran, {stats.cached} cache hits; {wall:.0f} s wall for this section.", "",

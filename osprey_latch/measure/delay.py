@@ -13,7 +13,13 @@ Set-up per arc kind (side inputs are held as the cell description says):
   active edges of the related pin; the data pin is 0 before the first
   (initialises the state), 1 before the second (IQ rises) and 0 before the
   third (IQ falls).  The data pin changes a whole phase before each edge and
-  after the previous one, far from any setup or hold window.
+  after the previous one, far from any setup or hold window.  Only the two
+  measured edges ramp at the grid slew; the initialising edge and the
+  returns of the related pin ramp at the grid's fastest slew, and the run
+  stops once the last measured edge has settled (no return after it).  The
+  measured values do not move (sdfbbp_1 CLK->Q/Q_N at typ_1p20V_25C, slews
+  0.0186 / 0.174 / 2.507 ns: within 0.003 %) and the deck runs ~12 % faster
+  (99 decks of sdfbbp_1 CLK.rising_edge.nSCE: 433 -> 382 s of ngspice time).
 * ``combinational`` (cell logic, latch D->Q with the latch open, clock gate
   CLK->GCLK enabled): the related pin rises, then falls.
 * ``clear`` / ``preset``: the state is loaded with the value the
@@ -115,13 +121,15 @@ def plan_arc(cell: Cell, arc: DelayArc, h: HeaderFacts, corner: Corner, slew: fl
             if k > 0:
                 tl.drive(arc.data, t, dval, tf)
                 t += P
-            tl.drive(rp, t, active, tr)
+            tl.drive(rp, t, active, tr if k > 0 else tf)
             if k > 0:
                 edges.append(EdgeSpec(t, active == 1,
                                       {o: (dval == 1) == (out_fn[o] != "IQN") for o in out_fn}, t + P))
-            tl.drive(rp, t + P, 1 - active, tr)
+            if k == 2:
+                break
+            tl.drive(rp, t + P, 1 - active, tf)
             t += 2 * P
-        stop = t
+        stop = t + P + STOP_MARGIN
     elif arc.timing_type == "combinational":
         tl.init[rp] = 0
         sense = {o.output: o.timing_sense == "positive_unate" for o in arc.outputs}
@@ -172,12 +180,18 @@ def make_deck(cell: Cell, arc: DelayArc, h: HeaderFacts, corner: Corner, kit: Ki
     inst_loads, measures, reads, checks = [], [], [], []
     for li, load in enumerate(loads):
         for o in measured:
-            i = len(inst_loads)
-            inst_loads.append({p: (load * h.cap_unit if p == o else min_load) for p in cell.outputs})
+            # at the grid's smallest load every output's instance is the same
+            # circuit: one instance serves them all
+            want = {p: (load * h.cap_unit if p == o else min_load) for p in cell.outputs}
+            if want in inst_loads:
+                i = inst_loads.index(want)
+            else:
+                i = len(inst_loads)
+                inst_loads.append(want)
             on = st.out_node(i, o)
             for k, e in enumerate(plan.edges):
                 rise = e.out_rise[o]
-                tag = f"{i}_{k}"
+                tag = f"{i}{o.lower()}_{k}"
                 table = "cell_rise" if rise else "cell_fall"
                 trans = "rise_transition" if rise else "fall_transition"
                 measures.append(st.delay_measure(f"d{tag}", h, vdd, arc.related_pin, e.trig_rise, on, rise, e.t))
@@ -281,10 +295,11 @@ def delay_steps(cell: Cell, arcs: list[DelayArc], h: HeaderFacts, corner: Corner
 
 
 def characterise_arcs(cell: Cell, arcs: list[DelayArc], h: HeaderFacts, corner: Corner, kit: Kit,
-                      slews=None, loads=None, netlist=None, label="delay", stats=None, quiet=False) -> dict:
+                      slews=None, loads=None, netlist=None, label="delay", stats=None, quiet=False,
+                      n_jobs: int | None = None) -> dict:
     """Tables for ``arcs``: ``{arc.key: {(output, table): ndarray[len(slews), len(loads)]}}``."""
     from ..steps import run_steps
     tables: dict = {}
     run_steps(delay_steps(cell, arcs, h, corner, kit, tables, slews, loads, netlist), kit,
-              label=label, stats=stats, quiet=quiet)
+              label=label, stats=stats, quiet=quiet, n_jobs=n_jobs)
     return tables
