@@ -97,13 +97,15 @@ def run(args) -> int:
          "1 ps maximum step as the reference.", "",
          f"Worst |error| over {len(rows)} values: delays **{worst['delay']:.3f} %**, transitions "
          f"**{worst['transition']:.3f} %**. Bar (issue 3): delays within {BAR_PCT} % of the reference; "
-         "transitions are shown too (the worst is a fraction of a picosecond on a tens-of-ps edge).", "",
+         "transitions are shown too (largest difference "
+         f"{max(abs(r[7] - r[8]) for r in rows if 'transition' in r[4]) * h.time_unit * 1e12:.2f} ps).", "",
          ]
     if variants:
         L += ["## Cheaper settings", "",
-              "The same decks with one transient knob moved, against the same references: the delay bar "
-              "decides, and nothing cheaper than the table settings keeps it (ngspice time summed over the "
-              f"{len(decks)} decks, the table settings' own: {cost:.0f} s).", "",
+              "The same decks with one transient knob moved, against the same references; the delay bar "
+              "decides. ngspice time is summed over the "
+              f"{len(decks)} decks (the table settings' own: {cost:.0f} s), measured with every deck of the study "
+              "running side by side on all workers, so differences of a few % are noise.", "",
               "| settings | worst delay % | at | worst transition % | ngspice time vs table settings | delays within bar |",
               "|---|---:|---|---:|---:|---|"]
         n_dec = len(decks)
