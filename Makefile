@@ -83,8 +83,17 @@ MEASURE_SRC := $(wildcard osprey_latch/measure/*.py osprey_latch/decks/*.sp.j2 o
 $(RESULTS_DIR)/%.json: $(CELLS_DIR)/%.toml $(MEASURE_SRC) | $(OSPREY_DEP)
 	$(OSPREY) characterise --cells $* --corners $(CORNER) --what $(WHAT)
 
+# Cells and corners run side by side: a cell's root searches end in rounds of
+# a few decks each, so one cell at a time leaves most workers idle (measured:
+# 14 of 51 cell x corner results in 45 min on 8 cores, one at a time).
+# LIB_JOBS cell builds at once, each with its own pool of OSPREY_JOBS workers
+# (default: every core; idle pools cost nothing).
+LIB_JOBS ?= 4
 libs:
-	for c in $(LIB_CORNERS); do $(MAKE) lib CORNER=$$c || exit 1; done
+	$(MAKE) -j$(LIB_JOBS) $(addprefix lib-,$(LIB_CORNERS))
+
+lib-%:
+	$(MAKE) lib CORNER=$*
 
 lib-check: libs
 	$(OSPREY) liberty check --corners $(subst $(eval) ,$(comma),$(strip $(LIB_CORNERS)))
