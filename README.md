@@ -37,8 +37,10 @@ caught.  Measured on a clean clone with `taskset -c 0,1 .ci/run` (2 cores,
 that needs `make libs`), 2026-12-16.
 
 `make all` leaves `build/lib/osprey_latch_<corner>.lib` for each default corner.
-It is the long job (every cell, every arc, every timing check, three corners;
-about 52 min on 6 cores with part of the cache warm, 2026-12-16);
+It is the long job (every cell, every arc, every timing check, three corners).
+Cells and corners build side by side (`LIB_JOBS=4` cell builds at once, each
+with a pool of `OSPREY_JOBS` workers, default every core): 52 min on 8 cores
+with about a quarter of the results already made by an interrupted run, 2026-12-16;
 the run cache (`build/cache/spice`) makes a second run cheap.
 
 ## Reports and the commands that make them
@@ -48,7 +50,7 @@ Every committed report is made by one command (`.venv/bin/osprey-latch <command>
 | report | command | issue |
 |---|---|---|
 | `reports/foundation.md` | `osprey-latch foundation-report` | kit, corners, header facts, cache, concurrency, ramp slews |
-| `reports/step_study.md` | `osprey-latch step-study` | transient settings vs a 1 ps-step reference |
+| `reports/step_study.md` | `osprey-latch step-study` | transient settings vs a 1 ps-step reference; cheaper settings measured against the same references |
 | `reports/shipped_typ_1p20V_25C.md` (+ PNG) | `osprey-latch compare-shipped --corners typ_1p20V_25C` | delay/transition/capacitance vs the kit's tables; speed |
 | `reports/constraints_typ_1p20V_25C.md` (+ PNG) | `osprey-latch compare-constraints` | setup/hold/recovery/removal/mpw vs the kit's tables |
 | `reports/liberty.md` | `make lib-check` | OpenSTA/Yosys read the written libraries; mapping; round trip |
@@ -112,7 +114,13 @@ Results go to `build/` (not committed): `build/results/<corner>/<cell>.json`,
   and `.temp` explicitly.  Input ramps are linear with their 20-80 % time equal
   to the grid slew; delays at 50 %, slews 20-80 % (all from the shipped header).
 - Transient: 100 ps maximum step, `reltol=1e-5`, `trtol=0.3`: delays within
-  0.27 % of a 1 ps-step reference (`reports/step_study.md`).
+  0.27 % of a 1 ps-step reference (`reports/step_study.md`).  Every cheaper
+  setting measured there (looser `trtol`, `reltol` or `chgtol`, Gear) either
+  breaks the 0.5 % bar on `inv_1` at light load or is no cheaper.
+- A delay deck measures two edges of the related pin; only those two ramp at
+  the grid slew (the state-setting edges ramp at the fastest slew), and each
+  measured output has its own instance with the other outputs at the smallest
+  load (loading Q_N moves CLK->Q by up to 4.6 % on `dfrbp_2`, measured).
 - The cache key is the sha256 of the rendered deck, the content of every model
   file the deck pulls in (corner library and its includes, OSDI binaries,
   `.spiceinit`, the cell netlist) and `ngspice --version`.

@@ -26,10 +26,10 @@ Points per arc and output: 8 (seeded, log-uniform inside the 7x7 grid, at least 
 | sg13g2_and2_1 | B.combinational.any | X | transition | 16 | 0.03 | +1.45 | 0.12267 ns / 0.001798 pF |
 | sg13g2_buf_1 | A.combinational.any | X | delay | 16 | 0.27 | -1.79 | 1.80052 ns / 0.001216 pF |
 | sg13g2_buf_1 | A.combinational.any | X | transition | 16 | 0.10 | -1.07 | 1.80052 ns / 0.001216 pF |
-| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | delay | 16 | 0.38 | -0.72 | 1.61997 ns / 0.061126 pF |
-| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | transition | 16 | 0.04 | -0.16 | 0.76183 ns / 0.003217 pF |
+| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | delay | 16 | 0.37 | -0.72 | 1.61997 ns / 0.061126 pF |
+| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | transition | 16 | 0.05 | -0.14 | 0.07938 ns / 0.002587 pF |
 | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | delay | 16 | 0.43 | -0.82 | 1.61997 ns / 0.061126 pF |
-| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | transition | 16 | 0.13 | +0.36 | 1.06982 ns / 0.001555 pF |
+| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | transition | 16 | 0.11 | +0.31 | 0.39315 ns / 0.143097 pF |
 | sg13g2_dfrbp_2 | RESET_B.clear.any | Q | delay | 8 | 0.03 | -0.36 | 0.71335 ns / 0.009042 pF |
 | sg13g2_dfrbp_2 | RESET_B.clear.any | Q | transition | 8 | 0.04 | +0.17 | 0.02279 ns / 0.043006 pF |
 | sg13g2_dfrbp_2 | RESET_B.clear.any | Q_N | delay | 8 | 0.18 | -0.49 | 0.71335 ns / 0.009042 pF |
@@ -37,11 +37,11 @@ Points per arc and output: 8 (seeded, log-uniform inside the 7x7 grid, at least 
 | sg13g2_dlhq_1 | D.combinational.any | Q | delay | 16 | 0.30 | -0.67 | 0.9203 ns / 0.043237 pF |
 | sg13g2_dlhq_1 | D.combinational.any | Q | transition | 16 | 0.04 | +0.19 | 0.06391 ns / 0.002943 pF |
 | sg13g2_dlhq_1 | GATE.rising_edge.any | Q | delay | 16 | 0.43 | -0.95 | 2.03752 ns / 0.019757 pF |
-| sg13g2_dlhq_1 | GATE.rising_edge.any | Q | transition | 16 | 0.05 | +0.30 | 0.66129 ns / 0.008017 pF |
+| sg13g2_dlhq_1 | GATE.rising_edge.any | Q | transition | 16 | 0.05 | +0.27 | 0.66129 ns / 0.008017 pF |
 | sg13g2_dllrq_1 | D.combinational.any | Q | delay | 16 | 0.20 | -0.76 | 2.18948 ns / 0.001459 pF |
 | sg13g2_dllrq_1 | D.combinational.any | Q | transition | 16 | 0.02 | -0.33 | 0.48622 ns / 0.00134 pF |
 | sg13g2_dllrq_1 | GATE_N.falling_edge.any | Q | delay | 16 | 0.51 | -0.84 | 0.9178 ns / 0.021575 pF |
-| sg13g2_dllrq_1 | GATE_N.falling_edge.any | Q | transition | 16 | 0.07 | +0.24 | 0.22065 ns / 0.01497 pF |
+| sg13g2_dllrq_1 | GATE_N.falling_edge.any | Q | transition | 16 | 0.06 | +0.26 | 0.22065 ns / 0.01497 pF |
 | sg13g2_dllrq_1 | RESET_B.clear.any | Q | delay | 8 | 1.35 | -1.93 | 1.92062 ns / 0.015024 pF |
 | sg13g2_dllrq_1 | RESET_B.clear.any | Q | transition | 8 | 0.55 | -1.44 | 2.13289 ns / 0.004513 pF |
 | sg13g2_inv_1 | A.combinational.any | Y | delay | 16 | 0.47 | -2.56 | 1.81217 ns / 0.045291 pF |
@@ -71,13 +71,13 @@ Points per arc and output: 8 (seeded, log-uniform inside the 7x7 grid, at least 
 | sg13g2_or2_1 | B.combinational.any | X | delay | 16 | 0.29 | -0.92 | 2.21562 ns / 0.003267 pF |
 | sg13g2_or2_1 | B.combinational.any | X | transition | 16 | 0.12 | -0.82 | 2.21562 ns / 0.003267 pF |
 | sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q | delay | 16 | 0.07 | -0.40 | 0.56203 ns / 0.005888 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q | transition | 16 | 0.14 | +0.28 | 0.13839 ns / 0.017759 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q | transition | 16 | 0.15 | +0.29 | 0.02305 ns / 0.010507 pF |
 | sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q_N | delay | 16 | 0.18 | -0.48 | 0.56203 ns / 0.005888 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q_N | transition | 16 | 0.12 | -0.26 | 0.02305 ns / 0.010507 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q_N | transition | 16 | 0.14 | -0.27 | 0.02305 ns / 0.010507 pF |
 | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | delay | 16 | 0.27 | -0.75 | 0.91 ns / 0.003024 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | transition | 16 | 0.13 | +0.37 | 0.29468 ns / 0.008204 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | transition | 16 | 0.12 | +0.35 | 0.34005 ns / 0.004574 pF |
 | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | delay | 16 | 0.38 | -0.85 | 0.91 ns / 0.003024 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | transition | 16 | 0.16 | -0.38 | 0.34005 ns / 0.004574 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | transition | 16 | 0.15 | -0.42 | 0.34005 ns / 0.004574 pF |
 | sg13g2_sdfbbp_1 | RESET_B.clear.any | Q | delay | 8 | 0.11 | -0.98 | 2.09462 ns / 0.002542 pF |
 | sg13g2_sdfbbp_1 | RESET_B.clear.any | Q | transition | 8 | 0.02 | +0.22 | 0.0354 ns / 0.01727 pF |
 | sg13g2_sdfbbp_1 | RESET_B.clear.any | Q_N | delay | 8 | 0.22 | -1.13 | 2.09462 ns / 0.002542 pF |
@@ -87,17 +87,17 @@ Points per arc and output: 8 (seeded, log-uniform inside the 7x7 grid, at least 
 | sg13g2_sdfbbp_1 | SET_B.preset.any | Q_N | delay | 8 | 0.15 | -1.08 | 0.28072 ns / 0.002914 pF |
 | sg13g2_sdfbbp_1 | SET_B.preset.any | Q_N | transition | 8 | 0.14 | -0.51 | 0.28072 ns / 0.002914 pF |
 | sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q | delay | 16 | 0.35 | -0.64 | 0.74517 ns / 0.001408 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q | transition | 16 | 0.06 | +0.19 | 0.0467 ns / 0.011098 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q | transition | 16 | 0.06 | +0.25 | 0.06347 ns / 0.019428 pF |
 | sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q_N | delay | 16 | 0.43 | -0.74 | 0.74517 ns / 0.001408 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q_N | transition | 16 | 0.10 | -0.41 | 0.0467 ns / 0.011098 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q | delay | 16 | 0.12 | -0.85 | 2.03826 ns / 0.008229 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q | transition | 16 | 0.04 | +0.51 | 2.03826 ns / 0.008229 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q_N | transition | 16 | 0.11 | -0.40 | 0.0467 ns / 0.011098 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q | delay | 16 | 0.11 | -0.85 | 2.03826 ns / 0.008229 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q | transition | 16 | 0.05 | +0.49 | 2.03826 ns / 0.008229 pF |
 | sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q_N | delay | 16 | 0.19 | -1.02 | 2.03826 ns / 0.008229 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q_N | transition | 16 | 0.08 | -0.65 | 0.02916 ns / 0.009156 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q_N | transition | 16 | 0.13 | -0.61 | 0.02916 ns / 0.009156 pF |
 | sg13g2_sdfrbp_1 | RESET_B.clear.any | Q | delay | 8 | 0.15 | -0.67 | 1.89342 ns / 0.042971 pF |
-| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q | transition | 8 | 0.05 | +0.27 | 0.31903 ns / 0.007854 pF |
+| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q | transition | 8 | 0.05 | -0.29 | 0.03779 ns / 0.001392 pF |
 | sg13g2_sdfrbp_1 | RESET_B.clear.any | Q_N | delay | 8 | 0.21 | -0.72 | 1.89342 ns / 0.042971 pF |
-| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q_N | transition | 8 | 0.20 | -0.44 | 0.31903 ns / 0.007854 pF |
+| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q_N | transition | 8 | 0.23 | -0.44 | 0.18649 ns / 0.001105 pF |
 | sg13g2_slgcp_1 | CLK.combinational.any | GCLK | delay | 16 | 0.43 | -1.73 | 1.74296 ns / 0.016096 pF |
 | sg13g2_slgcp_1 | CLK.combinational.any | GCLK | transition | 16 | 0.19 | -1.09 | 1.98465 ns / 0.007843 pF |
 | sg13g2_xnor2_1 | A.combinational.B | Y | delay | 16 | 0.29 | -1.26 | 0.4183 ns / 0.001086 pF |
@@ -126,87 +126,88 @@ Points per arc and output: 8 (seeded, log-uniform inside the 7x7 grid, at least 
 - **Points.** 4 per table: (constrained-pin slew, related-pin slew) for setup, hold, recovery and removal, the pin's slew for min_pulse_width; seeded per corner, cell, check and table, log-uniform inside the check grid and at least 3 % from every grid line.
 - **Direct value.** The table's own root search at that point (osprey_latch/measure/constraint.py: pushout X = 10 %, 2 ps resolution, the same transient settings), each side-input case searched and the largest kept, as for a table point; each point measures its own relaxed reference and starts from the same first guess as a table corner (zero separation; a pulse width at its full-ramp floor): the Liberty under test does not steer the search.
 - **Liberty value.** OpenSTA's `report_dcalc -min/-max -from u1/<related> -to u1/<pin>` `Check` value after `set_input_transition` on both ports, from a one-check view of the written library.
-- **Rule.** Error = Liberty - direct. Where |direct| >= 78 ps: |error| <= 5 % of the direct value (the delay bar). Below it (near zero): |error| <= **3.9 ps**, from measured figures (reports/constraints_typ_1p20V_25C.md): both values are the passing end of a <= 2 ps bracket on the same side of the same criterion's crossing (2 ps), plus on each value the largest transient-step difference against a 2 ps-step reference, 0.70 ps, and that study's own 0.25 ps resolution (2 x 0.95 ps); bilinear interpolation inside the grid does not widen a bound that holds at every table point. 78 ps is where 5 % equals that bound (never below the 50 ps used against the shipped tables). The step study was made at typ_1p20V_25C.
+- **Rule.** Error = Liberty - direct. Where |direct| >= 78 ps: |error| <= 5 % of the direct value (the delay bar). Below it (near zero): |error| <= **3.9 ps**, from measured figures (reports/constraints_typ_1p20V_25C.md): both values are the passing end of a <= 2 ps bracket on the same side of the same criterion's crossing (2 ps), plus on each value the largest transient-step difference against a 2 ps-step reference, 0.70 ps, and that study's own 0.25 ps resolution (2 x 0.95 ps). That bound is the measurement's own; it does not cover interpolation error where the check value bows away from the bilinear surface between grid lines (measured: up to 21.5 ps of bow inside one related-slew interval near zero at ss_0p81V_m40C, and a kink where two side-input cases swap as the larger; `compare/checks.py`), so a miss here is the grid's, not the search's. 78 ps is where 5 % equals that bound (never below the 50 ps used against the shipped tables). The step study was made at typ_1p20V_25C.
+- **Sign.** Error > 0 (Liberty larger) is pessimistic for every check type here (setup, hold, recovery, removal, pulse width all demand more margin); error < 0 is optimistic. Over the rule: **12** pessimistic and **4** optimistic values (worst optimistic: sg13g2_sdfbbp_1 D vs CLK hold_rising when !SCE fall -5.59 ps).
 
-| cell | check | table | values | median abs % | worst % | near zero | worst ps | at constrained / related slew | floor | runs | rule |
-|---|---|---|---:|---:|---:|---:|---:|---|---:|---:|---|
-| sg13g2_dfrbp_2 | CLK min_pulse_width | fall | 4 | 0.00 | +2.97 | 0 | - | 0.06131 ns | 3 | 17 | pass |
-| sg13g2_dfrbp_2 | CLK min_pulse_width | rise | 4 | 0.06 | +11.82 | 0 | - | 0.12956 ns | 3 | 19 | **over** |
-| sg13g2_dfrbp_2 | D vs CLK hold_rising | fall | 4 | 1.31 | -4.30 | 1 | -1.30 | 0.79475 / 0.119551 ns | 0 | 29 | pass |
-| sg13g2_dfrbp_2 | D vs CLK hold_rising | rise | 4 | 4.41 | -4.70 | 2 | -0.26 | 0.29517 / 0.13078 ns | 0 | 30 | pass |
-| sg13g2_dfrbp_2 | D vs CLK setup_rising | fall | 4 | 1.49 | -2.49 | 2 | -1.54 | 0.30844 / 0.027426 ns | 0 | 34 | pass |
-| sg13g2_dfrbp_2 | D vs CLK setup_rising | rise | 4 | 0.85 | -1.36 | 0 | - | 0.41687 / 0.038682 ns | 0 | 33 | pass |
-| sg13g2_dfrbp_2 | RESET_B min_pulse_width | fall | 4 | 0.00 | +1.88 | 0 | - | 0.06585 ns | 3 | 8 | pass |
-| sg13g2_dfrbp_2 | RESET_B vs CLK recovery_rising | rise | 4 | 0.08 | +0.41 | 0 | - | 0.26852 / 0.21982 ns | 0 | 29 | pass |
-| sg13g2_dfrbp_2 | RESET_B vs CLK removal_rising | rise | 4 | 0.70 | -0.85 | 1 | -1.10 | 0.02272 / 1.47342 ns | 0 | 43 | pass |
-| sg13g2_dlhq_1 | D vs GATE hold_falling | fall | 4 | 4.37 | -4.37 | 3 | -4.76 | 0.02886 / 0.395664 ns | 0 | 40 | **over** |
-| sg13g2_dlhq_1 | D vs GATE hold_falling | rise | 4 | 1.41 | -1.62 | 0 | - | 0.82504 / 0.03165 ns | 0 | 39 | pass |
-| sg13g2_dlhq_1 | D vs GATE setup_falling | fall | 4 | 1.19 | -1.19 | 3 | +1.87 | 0.68107 / 0.388822 ns | 0 | 33 | pass |
-| sg13g2_dlhq_1 | D vs GATE setup_falling | rise | 4 | 0.24 | +0.33 | 0 | - | 0.06092 / 1.33571 ns | 0 | 33 | pass |
-| sg13g2_dlhq_1 | GATE min_pulse_width | rise | 4 | 0.07 | +0.38 | 0 | - | 0.1536 ns | 4 | 8 | pass |
-| sg13g2_dllrq_1 | D vs GATE_N hold_rising | fall | 4 | 1.36 | -1.97 | 0 | - | 0.20738 / 0.649849 ns | 0 | 41 | pass |
-| sg13g2_dllrq_1 | D vs GATE_N hold_rising | rise | 4 | 3.16 | -3.16 | 3 | -2.34 | 0.32281 / 0.154647 ns | 0 | 39 | pass |
-| sg13g2_dllrq_1 | D vs GATE_N setup_rising | fall | 4 | 0.17 | +1.41 | 0 | - | 0.06012 / 0.091709 ns | 0 | 33 | pass |
-| sg13g2_dllrq_1 | D vs GATE_N setup_rising | rise | 4 | 0.45 | -1.69 | 1 | +2.16 | 0.0275 / 0.085099 ns | 0 | 29 | pass |
-| sg13g2_dllrq_1 | GATE_N min_pulse_width | fall | 4 | 0.52 | +1.96 | 0 | - | 0.14167 ns | 3 | 16 | pass |
-| sg13g2_dllrq_1 | RESET_B min_pulse_width | fall | 4 | 0.99 | +3.60 | 0 | - | 0.10518 ns | 3 | 10 | pass |
-| sg13g2_dllrq_1 | RESET_B vs GATE_N recovery_rising | rise | 4 | 3.07 | -4.33 | 2 | +1.48 | 0.01963 / 0.261288 ns | 0 | 30 | pass |
-| sg13g2_dllrq_1 | RESET_B vs GATE_N removal_rising | rise | 4 | 1.79 | -2.53 | 1 | -0.32 | 0.03588 / 0.253269 ns | 0 | 39 | pass |
-| sg13g2_lgcp_1 | CLK min_pulse_width | fall | 4 | 3.87 | +16.31 | 0 | - | 0.07728 ns | 3 | 10 | **over** |
-| sg13g2_lgcp_1 | CLK min_pulse_width | rise | 4 | 0.00 | +0.00 | 0 | - | 0.23335 ns | 4 | 4 | pass |
-| sg13g2_lgcp_1 | GATE vs CLK hold_rising | fall | 4 | 0.62 | -0.62 | 3 | -2.42 | 0.12938 / 0.129773 ns | 0 | 37 | pass |
-| sg13g2_lgcp_1 | GATE vs CLK hold_rising | rise | 4 | 1.36 | -2.43 | 1 | -1.34 | 0.3752 / 0.027588 ns | 0 | 40 | pass |
-| sg13g2_lgcp_1 | GATE vs CLK setup_rising | fall | 4 | - | - | 4 | +2.25 | 0.0537 / 1.12125 ns | 0 | 33 | pass |
-| sg13g2_lgcp_1 | GATE vs CLK setup_rising | rise | 4 | 0.71 | -1.18 | 0 | - | 0.58768 / 0.052039 ns | 0 | 35 | pass |
-| sg13g2_sdfbbp_1 | CLK min_pulse_width | fall | 4 | 0.00 | +0.00 | 0 | - | 0.35583 ns | 4 | 8 | pass |
-| sg13g2_sdfbbp_1 | CLK min_pulse_width | rise | 4 | 0.25 | +19.25 | 0 | - | 0.08565 ns | 3 | 16 | **over** |
-| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | fall | 4 | 3.07 | -3.20 | 2 | -5.59 | 0.03673 / 0.824779 ns | 0 | 31 | **over** |
-| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | rise | 4 | 0.47 | +1.74 | 0 | - | 0.02899 / 0.079083 ns | 0 | 36 | pass |
-| sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | fall | 4 | 1.43 | +1.65 | 1 | +5.69 | 0.06632 / 0.748084 ns | 0 | 30 | **over** |
-| sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | rise | 4 | 1.33 | -1.60 | 0 | - | 0.25352 / 0.027579 ns | 0 | 32 | pass |
-| sg13g2_sdfbbp_1 | RESET_B min_pulse_width | fall | 4 | 0.16 | +12.14 | 0 | - | 0.07922 ns | 2 | 15 | **over** |
-| sg13g2_sdfbbp_1 | RESET_B vs CLK recovery_rising | rise | 4 | 0.85 | -1.56 | 0 | - | 0.71821 / 0.077125 ns | 0 | 32 | pass |
-| sg13g2_sdfbbp_1 | RESET_B vs CLK removal_rising | rise | 4 | 1.49 | -2.69 | 2 | -1.94 | 0.38518 / 0.229516 ns | 0 | 40 | pass |
-| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | fall | 4 | 0.71 | +1.00 | 2 | -4.15 | 0.08262 / 0.321892 ns | 0 | 28 | **over** |
-| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | rise | 4 | 0.70 | -1.18 | 0 | - | 1.06816 / 0.073864 ns | 0 | 34 | pass |
-| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | fall | 4 | 1.22 | +3.25 | 0 | - | 0.10235 / 0.315709 ns | 0 | 31 | pass |
-| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | rise | 4 | 1.17 | -1.56 | 0 | - | 0.8585 / 0.021312 ns | 0 | 39 | pass |
-| sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | fall | 4 | 0.53 | -1.79 | 1 | -2.28 | 0.10104 / 1.10522 ns | 0 | 66 | pass |
-| sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | rise | 4 | 0.72 | +0.82 | 1 | -1.20 | 0.21546 / 1.65234 ns | 0 | 70 | pass |
-| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | fall | 4 | 1.72 | +4.78 | 0 | - | 0.48217 / 0.301596 ns | 0 | 67 | pass |
-| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | rise | 4 | 0.88 | +2.74 | 0 | - | 0.04411 / 0.253315 ns | 0 | 65 | pass |
-| sg13g2_sdfbbp_1 | SET_B min_pulse_width | fall | 4 | 1.70 | +1.92 | 0 | - | 0.15035 ns | 2 | 17 | pass |
-| sg13g2_sdfbbp_1 | SET_B vs CLK recovery_rising | rise | 4 | 0.36 | +0.36 | 3 | +4.49 | 0.09632 / 0.362903 ns | 0 | 26 | **over** |
-| sg13g2_sdfbbp_1 | SET_B vs CLK removal_rising | rise | 4 | 0.48 | -0.48 | 3 | +1.90 | 0.43263 / 0.024421 ns | 0 | 40 | pass |
-| sg13g2_sdfrbp_1 | CLK min_pulse_width | fall | 4 | 0.29 | +12.14 | 0 | - | 0.13149 ns | 3 | 18 | **over** |
-| sg13g2_sdfrbp_1 | CLK min_pulse_width | rise | 4 | 0.06 | +18.25 | 0 | - | 0.08418 ns | 2 | 22 | **over** |
-| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | fall | 4 | 0.83 | -1.17 | 2 | -4.05 | 0.05141 / 0.301461 ns | 0 | 32 | **over** |
-| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | rise | 4 | 1.07 | -2.18 | 0 | - | 0.75195 / 0.481465 ns | 0 | 30 | pass |
-| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | fall | 4 | 0.79 | +1.17 | 1 | +4.33 | 0.04123 / 1.79938 ns | 0 | 29 | **over** |
-| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | rise | 4 | 1.35 | -1.59 | 0 | - | 0.33941 / 0.159864 ns | 0 | 33 | pass |
-| sg13g2_sdfrbp_1 | RESET_B min_pulse_width | fall | 4 | 0.27 | +0.85 | 0 | - | 0.04667 ns | 2 | 12 | pass |
-| sg13g2_sdfrbp_1 | RESET_B vs CLK recovery_rising | rise | 4 | 0.73 | +2.94 | 0 | - | 0.10948 / 1.04234 ns | 0 | 34 | pass |
-| sg13g2_sdfrbp_1 | RESET_B vs CLK removal_rising | rise | 4 | 0.64 | +1.41 | 1 | -1.99 | 0.08107 / 0.952212 ns | 0 | 40 | pass |
-| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | fall | 4 | 1.69 | -3.31 | 2 | -2.78 | 0.04701 / 0.420926 ns | 0 | 35 | pass |
-| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | rise | 4 | 1.22 | -2.31 | 0 | - | 0.83441 / 1.15512 ns | 0 | 30 | pass |
-| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | fall | 4 | 1.67 | +5.73 | 0 | - | 0.0389 / 0.776938 ns | 0 | 36 | **over** |
-| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | rise | 4 | 1.34 | +2.09 | 0 | - | 0.04491 / 0.875558 ns | 0 | 30 | pass |
-| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | fall | 4 | 0.54 | -1.84 | 0 | - | 0.86242 / 0.189 ns | 0 | 60 | pass |
-| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | rise | 4 | 0.45 | -0.84 | 1 | -1.06 | 0.48392 / 2.18622 ns | 0 | 65 | pass |
-| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | fall | 4 | 0.68 | -0.96 | 0 | - | 0.64005 / 1.32112 ns | 0 | 65 | pass |
-| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | rise | 4 | 0.93 | +1.32 | 0 | - | 0.02691 / 1.42453 ns | 0 | 63 | pass |
-| sg13g2_slgcp_1 | CLK min_pulse_width | fall | 4 | 0.00 | +0.28 | 0 | - | 0.02423 ns | 3 | 6 | pass |
-| sg13g2_slgcp_1 | CLK min_pulse_width | rise | 4 | 0.12 | +2.00 | 0 | - | 0.02149 ns | 2 | 15 | pass |
-| sg13g2_slgcp_1 | GATE vs CLK hold_rising | fall | 4 | 3.10 | -3.18 | 2 | -3.22 | 0.10387 / 0.620333 ns | 0 | 34 | pass |
-| sg13g2_slgcp_1 | GATE vs CLK hold_rising | rise | 4 | 1.27 | -1.90 | 1 | -1.21 | 0.6946 / 0.111487 ns | 0 | 40 | pass |
-| sg13g2_slgcp_1 | GATE vs CLK setup_rising | fall | 4 | 0.83 | -1.22 | 2 | +3.80 | 0.02801 / 1.93324 ns | 0 | 37 | pass |
-| sg13g2_slgcp_1 | GATE vs CLK setup_rising | rise | 4 | 0.92 | -1.22 | 0 | - | 0.04743 / 1.84253 ns | 0 | 36 | pass |
-| sg13g2_slgcp_1 | SCE vs CLK hold_rising | fall | 4 | 3.01 | -3.11 | 1 | +0.96 | 0.34127 / 0.022442 ns | 0 | 34 | pass |
-| sg13g2_slgcp_1 | SCE vs CLK hold_rising | rise | 4 | 1.02 | -1.36 | 0 | - | 0.95112 / 0.375234 ns | 0 | 39 | pass |
-| sg13g2_slgcp_1 | SCE vs CLK setup_rising | fall | 4 | 0.84 | +0.84 | 3 | +3.12 | 0.04203 / 0.937203 ns | 0 | 32 | pass |
-| sg13g2_slgcp_1 | SCE vs CLK setup_rising | rise | 4 | 0.52 | -3.42 | 0 | - | 0.28198 / 0.620567 ns | 0 | 28 | pass |
+| cell | check | table | values | median abs % | worst % | near zero | worst ps | at constrained / related slew | floor | runs | over: pess. / opt. | rule |
+|---|---|---|---:|---:|---:|---:|---:|---|---:|---:|---|---|
+| sg13g2_dfrbp_2 | CLK min_pulse_width | fall | 4 | 0.00 | +2.97 | 0 | - | 0.06131 ns | 3 | 17 | 0 / 0 | pass |
+| sg13g2_dfrbp_2 | CLK min_pulse_width | rise | 4 | 0.06 | +11.82 | 0 | - | 0.12956 ns | 3 | 19 | 1 / 0 | **over** |
+| sg13g2_dfrbp_2 | D vs CLK hold_rising | fall | 4 | 1.31 | -4.30 | 1 | -1.30 | 0.79475 / 0.119551 ns | 0 | 29 | 0 / 0 | pass |
+| sg13g2_dfrbp_2 | D vs CLK hold_rising | rise | 4 | 4.41 | -4.70 | 2 | -0.26 | 0.29517 / 0.13078 ns | 0 | 30 | 0 / 0 | pass |
+| sg13g2_dfrbp_2 | D vs CLK setup_rising | fall | 4 | 1.49 | -2.49 | 2 | -1.54 | 0.30844 / 0.027426 ns | 0 | 34 | 0 / 0 | pass |
+| sg13g2_dfrbp_2 | D vs CLK setup_rising | rise | 4 | 0.85 | -1.36 | 0 | - | 0.41687 / 0.038682 ns | 0 | 33 | 0 / 0 | pass |
+| sg13g2_dfrbp_2 | RESET_B min_pulse_width | fall | 4 | 0.00 | +1.88 | 0 | - | 0.06585 ns | 3 | 8 | 0 / 0 | pass |
+| sg13g2_dfrbp_2 | RESET_B vs CLK recovery_rising | rise | 4 | 0.08 | +0.41 | 0 | - | 0.26852 / 0.21982 ns | 0 | 29 | 0 / 0 | pass |
+| sg13g2_dfrbp_2 | RESET_B vs CLK removal_rising | rise | 4 | 0.70 | -0.85 | 1 | -1.10 | 0.02272 / 1.47342 ns | 0 | 43 | 0 / 0 | pass |
+| sg13g2_dlhq_1 | D vs GATE hold_falling | fall | 4 | 4.37 | -4.37 | 3 | -4.76 | 0.02886 / 0.395664 ns | 0 | 40 | 0 / 1 | **over** |
+| sg13g2_dlhq_1 | D vs GATE hold_falling | rise | 4 | 1.41 | -1.62 | 0 | - | 0.82504 / 0.03165 ns | 0 | 39 | 0 / 0 | pass |
+| sg13g2_dlhq_1 | D vs GATE setup_falling | fall | 4 | 1.19 | -1.19 | 3 | +1.87 | 0.68107 / 0.388822 ns | 0 | 33 | 0 / 0 | pass |
+| sg13g2_dlhq_1 | D vs GATE setup_falling | rise | 4 | 0.24 | +0.33 | 0 | - | 0.06092 / 1.33571 ns | 0 | 33 | 0 / 0 | pass |
+| sg13g2_dlhq_1 | GATE min_pulse_width | rise | 4 | 0.07 | +0.38 | 0 | - | 0.1536 ns | 4 | 8 | 0 / 0 | pass |
+| sg13g2_dllrq_1 | D vs GATE_N hold_rising | fall | 4 | 1.36 | -1.97 | 0 | - | 0.20738 / 0.649849 ns | 0 | 41 | 0 / 0 | pass |
+| sg13g2_dllrq_1 | D vs GATE_N hold_rising | rise | 4 | 3.16 | -3.16 | 3 | -2.34 | 0.32281 / 0.154647 ns | 0 | 39 | 0 / 0 | pass |
+| sg13g2_dllrq_1 | D vs GATE_N setup_rising | fall | 4 | 0.17 | +1.41 | 0 | - | 0.06012 / 0.091709 ns | 0 | 33 | 0 / 0 | pass |
+| sg13g2_dllrq_1 | D vs GATE_N setup_rising | rise | 4 | 0.45 | -1.69 | 1 | +2.16 | 0.0275 / 0.085099 ns | 0 | 29 | 0 / 0 | pass |
+| sg13g2_dllrq_1 | GATE_N min_pulse_width | fall | 4 | 0.52 | +1.96 | 0 | - | 0.14167 ns | 3 | 16 | 0 / 0 | pass |
+| sg13g2_dllrq_1 | RESET_B min_pulse_width | fall | 4 | 0.99 | +3.60 | 0 | - | 0.10518 ns | 3 | 10 | 0 / 0 | pass |
+| sg13g2_dllrq_1 | RESET_B vs GATE_N recovery_rising | rise | 4 | 3.07 | -4.33 | 2 | +1.48 | 0.01963 / 0.261288 ns | 0 | 30 | 0 / 0 | pass |
+| sg13g2_dllrq_1 | RESET_B vs GATE_N removal_rising | rise | 4 | 1.79 | -2.53 | 1 | -0.32 | 0.03588 / 0.253269 ns | 0 | 39 | 0 / 0 | pass |
+| sg13g2_lgcp_1 | CLK min_pulse_width | fall | 4 | 3.87 | +16.31 | 0 | - | 0.07728 ns | 3 | 10 | 2 / 0 | **over** |
+| sg13g2_lgcp_1 | CLK min_pulse_width | rise | 4 | 0.00 | +0.00 | 0 | - | 0.23335 ns | 4 | 4 | 0 / 0 | pass |
+| sg13g2_lgcp_1 | GATE vs CLK hold_rising | fall | 4 | 0.62 | -0.62 | 3 | -2.42 | 0.12938 / 0.129773 ns | 0 | 37 | 0 / 0 | pass |
+| sg13g2_lgcp_1 | GATE vs CLK hold_rising | rise | 4 | 1.36 | -2.43 | 1 | -1.34 | 0.3752 / 0.027588 ns | 0 | 40 | 0 / 0 | pass |
+| sg13g2_lgcp_1 | GATE vs CLK setup_rising | fall | 4 | - | - | 4 | +2.25 | 0.0537 / 1.12125 ns | 0 | 33 | 0 / 0 | pass |
+| sg13g2_lgcp_1 | GATE vs CLK setup_rising | rise | 4 | 0.71 | -1.18 | 0 | - | 0.58768 / 0.052039 ns | 0 | 35 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | CLK min_pulse_width | fall | 4 | 0.00 | +0.00 | 0 | - | 0.35583 ns | 4 | 8 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | CLK min_pulse_width | rise | 4 | 0.25 | +19.25 | 0 | - | 0.08565 ns | 3 | 16 | 1 / 0 | **over** |
+| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | fall | 4 | 3.07 | -3.20 | 2 | -5.59 | 0.03673 / 0.824779 ns | 0 | 31 | 0 / 1 | **over** |
+| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | rise | 4 | 0.47 | +1.74 | 0 | - | 0.02899 / 0.079083 ns | 0 | 36 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | fall | 4 | 1.43 | +1.65 | 1 | +5.69 | 0.06632 / 0.748084 ns | 0 | 30 | 1 / 0 | **over** |
+| sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | rise | 4 | 1.33 | -1.60 | 0 | - | 0.25352 / 0.027579 ns | 0 | 32 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | RESET_B min_pulse_width | fall | 4 | 0.16 | +12.14 | 0 | - | 0.07922 ns | 2 | 15 | 1 / 0 | **over** |
+| sg13g2_sdfbbp_1 | RESET_B vs CLK recovery_rising | rise | 4 | 0.85 | -1.56 | 0 | - | 0.71821 / 0.077125 ns | 0 | 32 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | RESET_B vs CLK removal_rising | rise | 4 | 1.49 | -2.69 | 2 | -1.94 | 0.38518 / 0.229516 ns | 0 | 40 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | fall | 4 | 0.71 | +1.00 | 2 | -4.15 | 0.08262 / 0.321892 ns | 0 | 28 | 0 / 1 | **over** |
+| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | rise | 4 | 0.70 | -1.18 | 0 | - | 1.06816 / 0.073864 ns | 0 | 34 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | fall | 4 | 1.22 | +3.25 | 0 | - | 0.10235 / 0.315709 ns | 0 | 31 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | rise | 4 | 1.17 | -1.56 | 0 | - | 0.8585 / 0.021312 ns | 0 | 39 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | fall | 4 | 0.53 | -1.79 | 1 | -2.28 | 0.10104 / 1.10522 ns | 0 | 66 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | rise | 4 | 0.72 | +0.82 | 1 | -1.20 | 0.21546 / 1.65234 ns | 0 | 70 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | fall | 4 | 1.72 | +4.78 | 0 | - | 0.48217 / 0.301596 ns | 0 | 67 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | rise | 4 | 0.88 | +2.74 | 0 | - | 0.04411 / 0.253315 ns | 0 | 65 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | SET_B min_pulse_width | fall | 4 | 1.70 | +1.92 | 0 | - | 0.15035 ns | 2 | 17 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | SET_B vs CLK recovery_rising | rise | 4 | 0.36 | +0.36 | 3 | +4.49 | 0.09632 / 0.362903 ns | 0 | 26 | 2 / 0 | **over** |
+| sg13g2_sdfbbp_1 | SET_B vs CLK removal_rising | rise | 4 | 0.48 | -0.48 | 3 | +1.90 | 0.43263 / 0.024421 ns | 0 | 40 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | CLK min_pulse_width | fall | 4 | 0.29 | +12.14 | 0 | - | 0.13149 ns | 3 | 18 | 1 / 0 | **over** |
+| sg13g2_sdfrbp_1 | CLK min_pulse_width | rise | 4 | 0.06 | +18.25 | 0 | - | 0.08418 ns | 2 | 22 | 1 / 0 | **over** |
+| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | fall | 4 | 0.83 | -1.17 | 2 | -4.05 | 0.05141 / 0.301461 ns | 0 | 32 | 0 / 1 | **over** |
+| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | rise | 4 | 1.07 | -2.18 | 0 | - | 0.75195 / 0.481465 ns | 0 | 30 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | fall | 4 | 0.79 | +1.17 | 1 | +4.33 | 0.04123 / 1.79938 ns | 0 | 29 | 1 / 0 | **over** |
+| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | rise | 4 | 1.35 | -1.59 | 0 | - | 0.33941 / 0.159864 ns | 0 | 33 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | RESET_B min_pulse_width | fall | 4 | 0.27 | +0.85 | 0 | - | 0.04667 ns | 2 | 12 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | RESET_B vs CLK recovery_rising | rise | 4 | 0.73 | +2.94 | 0 | - | 0.10948 / 1.04234 ns | 0 | 34 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | RESET_B vs CLK removal_rising | rise | 4 | 0.64 | +1.41 | 1 | -1.99 | 0.08107 / 0.952212 ns | 0 | 40 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | fall | 4 | 1.69 | -3.31 | 2 | -2.78 | 0.04701 / 0.420926 ns | 0 | 35 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | rise | 4 | 1.22 | -2.31 | 0 | - | 0.83441 / 1.15512 ns | 0 | 30 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | fall | 4 | 1.67 | +5.73 | 0 | - | 0.0389 / 0.776938 ns | 0 | 36 | 1 / 0 | **over** |
+| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | rise | 4 | 1.34 | +2.09 | 0 | - | 0.04491 / 0.875558 ns | 0 | 30 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | fall | 4 | 0.54 | -1.84 | 0 | - | 0.86242 / 0.189 ns | 0 | 60 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | rise | 4 | 0.45 | -0.84 | 1 | -1.06 | 0.48392 / 2.18622 ns | 0 | 65 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | fall | 4 | 0.68 | -0.96 | 0 | - | 0.64005 / 1.32112 ns | 0 | 65 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | rise | 4 | 0.93 | +1.32 | 0 | - | 0.02691 / 1.42453 ns | 0 | 63 | 0 / 0 | pass |
+| sg13g2_slgcp_1 | CLK min_pulse_width | fall | 4 | 0.00 | +0.28 | 0 | - | 0.02423 ns | 3 | 6 | 0 / 0 | pass |
+| sg13g2_slgcp_1 | CLK min_pulse_width | rise | 4 | 0.12 | +2.00 | 0 | - | 0.02149 ns | 2 | 15 | 0 / 0 | pass |
+| sg13g2_slgcp_1 | GATE vs CLK hold_rising | fall | 4 | 3.10 | -3.18 | 2 | -3.22 | 0.10387 / 0.620333 ns | 0 | 34 | 0 / 0 | pass |
+| sg13g2_slgcp_1 | GATE vs CLK hold_rising | rise | 4 | 1.27 | -1.90 | 1 | -1.21 | 0.6946 / 0.111487 ns | 0 | 40 | 0 / 0 | pass |
+| sg13g2_slgcp_1 | GATE vs CLK setup_rising | fall | 4 | 0.83 | -1.22 | 2 | +3.80 | 0.02801 / 1.93324 ns | 0 | 37 | 0 / 0 | pass |
+| sg13g2_slgcp_1 | GATE vs CLK setup_rising | rise | 4 | 0.92 | -1.22 | 0 | - | 0.04743 / 1.84253 ns | 0 | 36 | 0 / 0 | pass |
+| sg13g2_slgcp_1 | SCE vs CLK hold_rising | fall | 4 | 3.01 | -3.11 | 1 | +0.96 | 0.34127 / 0.022442 ns | 0 | 34 | 0 / 0 | pass |
+| sg13g2_slgcp_1 | SCE vs CLK hold_rising | rise | 4 | 1.02 | -1.36 | 0 | - | 0.95112 / 0.375234 ns | 0 | 39 | 0 / 0 | pass |
+| sg13g2_slgcp_1 | SCE vs CLK setup_rising | fall | 4 | 0.84 | +0.84 | 3 | +3.12 | 0.04203 / 0.937203 ns | 0 | 32 | 0 / 0 | pass |
+| sg13g2_slgcp_1 | SCE vs CLK setup_rising | rise | 4 | 0.52 | -3.42 | 0 | - | 0.28198 / 0.620567 ns | 0 | 28 | 0 / 0 | pass |
 
-ngspice decks per value (summed over side-input cases): median 8, max 19; 252 ran, 2197 cache hits; 21 s wall for this section.
+ngspice decks per value (summed over side-input cases): median 8, max 19; 2449 ran, 0 cache hits; 282 s wall for this section.
 
 <details><summary>every value</summary>
 
@@ -526,7 +527,7 @@ Each path simulated as one transistor-level netlist (ngspice) and timed by OpenS
 |---|---:|---|---:|---:|---:|
 | flop_to_latch | 0.2 | fall | 0.4912 | 0.4929 | +0.35 |
 | flop_to_latch | 0.2 | rise | 0.5237 | 0.5286 | +0.94 |
-| flop_to_latch | 0.9 | fall | 0.6241 | 0.6231 | -0.15 |
+| flop_to_latch | 0.9 | fall | 0.6241 | 0.6232 | -0.15 |
 | flop_to_latch | 0.9 | rise | 0.6463 | 0.6485 | +0.33 |
 | clock_gate_to_flop | 0.2 | rise | 0.5307 | 0.5306 | -0.01 |
 | clock_gate_to_flop | 0.2 | fall | 0.5056 | 0.5068 | +0.23 |

@@ -27,9 +27,9 @@ Points per arc and output: 8 (seeded, log-uniform inside the 7x7 grid, at least 
 | sg13g2_buf_1 | A.combinational.any | X | delay | 16 | 0.23 | -1.54 | 0.86692 ns / 0.007728 pF |
 | sg13g2_buf_1 | A.combinational.any | X | transition | 16 | 0.20 | +1.12 | 0.26951 ns / 0.004583 pF |
 | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | delay | 16 | 0.03 | -0.64 | 0.75314 ns / 0.00325 pF |
-| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | transition | 16 | 0.04 | +0.41 | 0.31895 ns / 0.016171 pF |
+| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | transition | 16 | 0.04 | +0.42 | 0.31895 ns / 0.016171 pF |
 | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | delay | 16 | 0.15 | -0.80 | 0.5089 ns / 0.002819 pF |
-| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | transition | 16 | 0.13 | -0.54 | 0.31895 ns / 0.016171 pF |
+| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | transition | 16 | 0.10 | -0.56 | 0.31895 ns / 0.016171 pF |
 | sg13g2_dfrbp_2 | RESET_B.clear.any | Q | delay | 8 | 0.50 | -0.91 | 1.90004 ns / 0.007362 pF |
 | sg13g2_dfrbp_2 | RESET_B.clear.any | Q | transition | 8 | 0.04 | +0.16 | 0.10063 ns / 0.032627 pF |
 | sg13g2_dfrbp_2 | RESET_B.clear.any | Q_N | delay | 8 | 0.64 | -1.07 | 1.90004 ns / 0.007362 pF |
@@ -37,11 +37,11 @@ Points per arc and output: 8 (seeded, log-uniform inside the 7x7 grid, at least 
 | sg13g2_dlhq_1 | D.combinational.any | Q | delay | 16 | 0.21 | -0.59 | 1.50482 ns / 0.095499 pF |
 | sg13g2_dlhq_1 | D.combinational.any | Q | transition | 16 | 0.02 | +0.20 | 0.22317 ns / 0.001046 pF |
 | sg13g2_dlhq_1 | GATE.rising_edge.any | Q | delay | 16 | 0.38 | -1.29 | 1.79089 ns / 0.009094 pF |
-| sg13g2_dlhq_1 | GATE.rising_edge.any | Q | transition | 16 | 0.10 | +0.32 | 1.79089 ns / 0.009094 pF |
+| sg13g2_dlhq_1 | GATE.rising_edge.any | Q | transition | 16 | 0.11 | +0.28 | 1.79089 ns / 0.009094 pF |
 | sg13g2_dllrq_1 | D.combinational.any | Q | delay | 16 | 0.46 | -0.57 | 0.73944 ns / 0.017582 pF |
 | sg13g2_dllrq_1 | D.combinational.any | Q | transition | 16 | 0.09 | +0.19 | 0.73944 ns / 0.017582 pF |
 | sg13g2_dllrq_1 | GATE_N.falling_edge.any | Q | delay | 16 | 0.25 | -0.69 | 1.5105 ns / 0.08221 pF |
-| sg13g2_dllrq_1 | GATE_N.falling_edge.any | Q | transition | 16 | 0.03 | -0.08 | 0.22162 ns / 0.002329 pF |
+| sg13g2_dllrq_1 | GATE_N.falling_edge.any | Q | transition | 16 | 0.02 | +0.07 | 1.5105 ns / 0.08221 pF |
 | sg13g2_dllrq_1 | RESET_B.clear.any | Q | delay | 8 | 0.25 | -1.10 | 2.22978 ns / 0.002736 pF |
 | sg13g2_dllrq_1 | RESET_B.clear.any | Q | transition | 8 | 0.04 | -0.62 | 2.22978 ns / 0.002736 pF |
 | sg13g2_inv_1 | A.combinational.any | Y | delay | 16 | 0.17 | -2.11 | 0.40216 ns / 0.008651 pF |
@@ -71,13 +71,13 @@ Points per arc and output: 8 (seeded, log-uniform inside the 7x7 grid, at least 
 | sg13g2_or2_1 | B.combinational.any | X | delay | 16 | 0.51 | -1.69 | 1.69281 ns / 0.010115 pF |
 | sg13g2_or2_1 | B.combinational.any | X | transition | 16 | 0.36 | +1.47 | 0.20504 ns / 0.002455 pF |
 | sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q | delay | 16 | 0.28 | -1.02 | 1.8794 ns / 0.002929 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q | transition | 16 | 0.06 | +0.37 | 0.91875 ns / 0.001393 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q | transition | 16 | 0.08 | +0.24 | 0.13035 ns / 0.005213 pF |
 | sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q_N | delay | 16 | 0.34 | -1.12 | 1.8794 ns / 0.002929 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q_N | transition | 16 | 0.19 | -0.52 | 0.13035 ns / 0.005213 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | delay | 16 | 0.31 | -0.69 | 0.99022 ns / 0.010097 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | transition | 16 | 0.02 | +0.24 | 0.99022 ns / 0.010097 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q_N | transition | 16 | 0.19 | -0.51 | 0.13035 ns / 0.005213 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | delay | 16 | 0.31 | -0.68 | 0.99022 ns / 0.010097 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | transition | 16 | 0.03 | +0.23 | 0.99022 ns / 0.010097 pF |
 | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | delay | 16 | 0.35 | -0.85 | 0.99022 ns / 0.010097 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | transition | 16 | 0.11 | -0.29 | 0.99022 ns / 0.010097 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | transition | 16 | 0.10 | -0.30 | 0.99022 ns / 0.010097 pF |
 | sg13g2_sdfbbp_1 | RESET_B.clear.any | Q | delay | 8 | 0.04 | -0.56 | 0.75576 ns / 0.035028 pF |
 | sg13g2_sdfbbp_1 | RESET_B.clear.any | Q | transition | 8 | 0.03 | +0.11 | 0.11385 ns / 0.004686 pF |
 | sg13g2_sdfbbp_1 | RESET_B.clear.any | Q_N | delay | 8 | 0.11 | -0.60 | 0.75576 ns / 0.035028 pF |
@@ -86,14 +86,14 @@ Points per arc and output: 8 (seeded, log-uniform inside the 7x7 grid, at least 
 | sg13g2_sdfbbp_1 | SET_B.preset.any | Q | transition | 8 | 0.02 | +0.46 | 1.60582 ns / 0.00241 pF |
 | sg13g2_sdfbbp_1 | SET_B.preset.any | Q_N | delay | 8 | 0.18 | -1.63 | 1.60582 ns / 0.00241 pF |
 | sg13g2_sdfbbp_1 | SET_B.preset.any | Q_N | transition | 8 | 0.11 | -0.89 | 1.60582 ns / 0.00241 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q | delay | 16 | 0.01 | -0.51 | 0.39642 ns / 0.018836 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q | transition | 16 | 0.01 | +0.30 | 0.07467 ns / 0.004904 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q | delay | 16 | 0.02 | -0.51 | 0.39642 ns / 0.018836 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q | transition | 16 | 0.01 | +0.33 | 0.07467 ns / 0.004904 pF |
 | sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q_N | delay | 16 | 0.09 | -0.75 | 0.39642 ns / 0.018836 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q_N | transition | 16 | 0.06 | -0.71 | 0.07467 ns / 0.004904 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q | delay | 16 | 0.02 | -0.45 | 2.33726 ns / 0.027694 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q | transition | 16 | 0.03 | +0.08 | 0.04151 ns / 0.001748 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q_N | transition | 16 | 0.06 | -0.69 | 0.07467 ns / 0.004904 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q | delay | 16 | 0.01 | -0.45 | 2.33726 ns / 0.027694 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q | transition | 16 | 0.03 | +0.12 | 1.32906 ns / 0.0012 pF |
 | sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q_N | delay | 16 | 0.05 | -0.50 | 2.33726 ns / 0.027694 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q_N | transition | 16 | 0.07 | +0.26 | 2.33726 ns / 0.027694 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q_N | transition | 16 | 0.09 | +0.27 | 0.37894 ns / 0.031585 pF |
 | sg13g2_sdfrbp_1 | RESET_B.clear.any | Q | delay | 8 | 0.02 | -0.40 | 0.38738 ns / 0.002378 pF |
 | sg13g2_sdfrbp_1 | RESET_B.clear.any | Q | transition | 8 | 0.10 | +0.16 | 0.29908 ns / 0.004434 pF |
 | sg13g2_sdfrbp_1 | RESET_B.clear.any | Q_N | delay | 8 | 0.10 | -0.50 | 0.38738 ns / 0.002378 pF |
@@ -126,87 +126,88 @@ Points per arc and output: 8 (seeded, log-uniform inside the 7x7 grid, at least 
 - **Points.** 4 per table: (constrained-pin slew, related-pin slew) for setup, hold, recovery and removal, the pin's slew for min_pulse_width; seeded per corner, cell, check and table, log-uniform inside the check grid and at least 3 % from every grid line.
 - **Direct value.** The table's own root search at that point (osprey_latch/measure/constraint.py: pushout X = 10 %, 2 ps resolution, the same transient settings), each side-input case searched and the largest kept, as for a table point; each point measures its own relaxed reference and starts from the same first guess as a table corner (zero separation; a pulse width at its full-ramp floor): the Liberty under test does not steer the search.
 - **Liberty value.** OpenSTA's `report_dcalc -min/-max -from u1/<related> -to u1/<pin>` `Check` value after `set_input_transition` on both ports, from a one-check view of the written library.
-- **Rule.** Error = Liberty - direct. Where |direct| >= 78 ps: |error| <= 5 % of the direct value (the delay bar). Below it (near zero): |error| <= **3.9 ps**, from measured figures (reports/constraints_typ_1p20V_25C.md): both values are the passing end of a <= 2 ps bracket on the same side of the same criterion's crossing (2 ps), plus on each value the largest transient-step difference against a 2 ps-step reference, 0.70 ps, and that study's own 0.25 ps resolution (2 x 0.95 ps); bilinear interpolation inside the grid does not widen a bound that holds at every table point. 78 ps is where 5 % equals that bound (never below the 50 ps used against the shipped tables). The step study was made at typ_1p20V_25C.
+- **Rule.** Error = Liberty - direct. Where |direct| >= 78 ps: |error| <= 5 % of the direct value (the delay bar). Below it (near zero): |error| <= **3.9 ps**, from measured figures (reports/constraints_typ_1p20V_25C.md): both values are the passing end of a <= 2 ps bracket on the same side of the same criterion's crossing (2 ps), plus on each value the largest transient-step difference against a 2 ps-step reference, 0.70 ps, and that study's own 0.25 ps resolution (2 x 0.95 ps). That bound is the measurement's own; it does not cover interpolation error where the check value bows away from the bilinear surface between grid lines (measured: up to 21.5 ps of bow inside one related-slew interval near zero at ss_0p81V_m40C, and a kink where two side-input cases swap as the larger; `compare/checks.py`), so a miss here is the grid's, not the search's. 78 ps is where 5 % equals that bound (never below the 50 ps used against the shipped tables). The step study was made at typ_1p20V_25C.
+- **Sign.** Error > 0 (Liberty larger) is pessimistic for every check type here (setup, hold, recovery, removal, pulse width all demand more margin); error < 0 is optimistic. Over the rule: **17** pessimistic and **12** optimistic values (worst optimistic: sg13g2_sdfbbp_1 SCE vs CLK hold_rising fall -7.39 ps).
 
-| cell | check | table | values | median abs % | worst % | near zero | worst ps | at constrained / related slew | floor | runs | rule |
-|---|---|---|---:|---:|---:|---:|---:|---|---:|---:|---|
-| sg13g2_dfrbp_2 | CLK min_pulse_width | fall | 4 | 0.02 | -0.10 | 0 | - | 0.09971 ns | 2 | 39 | pass |
-| sg13g2_dfrbp_2 | CLK min_pulse_width | rise | 4 | 1.82 | +9.04 | 0 | - | 0.25258 ns | 3 | 14 | **over** |
-| sg13g2_dfrbp_2 | D vs CLK hold_rising | fall | 4 | 3.31 | -4.71 | 2 | -3.34 | 0.6009 / 0.551312 ns | 0 | 34 | pass |
-| sg13g2_dfrbp_2 | D vs CLK hold_rising | rise | 4 | 2.39 | -3.60 | 2 | -4.62 | 0.18527 / 0.290658 ns | 0 | 28 | **over** |
-| sg13g2_dfrbp_2 | D vs CLK setup_rising | fall | 4 | 0.39 | -1.37 | 0 | - | 1.69855 / 0.069208 ns | 0 | 30 | pass |
-| sg13g2_dfrbp_2 | D vs CLK setup_rising | rise | 4 | 1.44 | +4.05 | 0 | - | 0.08524 / 0.837868 ns | 0 | 29 | pass |
-| sg13g2_dfrbp_2 | RESET_B min_pulse_width | fall | 4 | 0.00 | -0.06 | 0 | - | 0.06184 ns | 3 | 8 | pass |
-| sg13g2_dfrbp_2 | RESET_B vs CLK recovery_rising | rise | 4 | 0.36 | +0.73 | 1 | +3.54 | 0.20692 / 2.10981 ns | 0 | 25 | pass |
-| sg13g2_dfrbp_2 | RESET_B vs CLK removal_rising | rise | 4 | 1.32 | +2.15 | 0 | - | 0.22612 / 1.04669 ns | 0 | 42 | pass |
-| sg13g2_dlhq_1 | D vs GATE hold_falling | fall | 4 | 2.48 | -3.91 | 2 | -4.76 | 0.60372 / 0.977854 ns | 0 | 42 | **over** |
-| sg13g2_dlhq_1 | D vs GATE hold_falling | rise | 4 | 1.55 | -2.33 | 0 | - | 0.23698 / 1.32225 ns | 0 | 40 | pass |
-| sg13g2_dlhq_1 | D vs GATE setup_falling | fall | 4 | 1.91 | -2.93 | 1 | +6.18 | 0.21774 / 0.759787 ns | 0 | 30 | **over** |
-| sg13g2_dlhq_1 | D vs GATE setup_falling | rise | 4 | 0.65 | +2.35 | 0 | - | 0.03526 / 0.366505 ns | 0 | 32 | pass |
-| sg13g2_dlhq_1 | GATE min_pulse_width | rise | 4 | 0.00 | +1.11 | 0 | - | 0.04263 ns | 3 | 16 | pass |
-| sg13g2_dllrq_1 | D vs GATE_N hold_rising | fall | 4 | 0.51 | +1.45 | 1 | -2.19 | 0.03736 / 1.75711 ns | 0 | 40 | pass |
-| sg13g2_dllrq_1 | D vs GATE_N hold_rising | rise | 4 | 0.77 | -1.26 | 2 | -5.91 | 0.03369 / 0.249108 ns | 0 | 42 | **over** |
-| sg13g2_dllrq_1 | D vs GATE_N setup_rising | fall | 4 | 0.95 | +1.67 | 0 | - | 0.11165 / 0.078077 ns | 0 | 39 | pass |
-| sg13g2_dllrq_1 | D vs GATE_N setup_rising | rise | 4 | 0.54 | -0.80 | 0 | - | 0.78128 / 0.2399 ns | 0 | 31 | pass |
-| sg13g2_dllrq_1 | GATE_N min_pulse_width | fall | 4 | 5.88 | +12.42 | 0 | - | 0.10904 ns | 0 | 48 | **over** |
-| sg13g2_dllrq_1 | RESET_B min_pulse_width | fall | 4 | 0.22 | +2.55 | 0 | - | 0.07655 ns | 2 | 16 | pass |
-| sg13g2_dllrq_1 | RESET_B vs GATE_N recovery_rising | rise | 4 | 4.48 | -5.56 | 0 | - | 0.39783 / 0.023334 ns | 0 | 29 | **over** |
-| sg13g2_dllrq_1 | RESET_B vs GATE_N removal_rising | rise | 4 | 2.90 | -3.05 | 2 | +2.68 | 0.20695 / 0.06753 ns | 0 | 40 | pass |
-| sg13g2_lgcp_1 | CLK min_pulse_width | fall | 4 | 1.28 | +7.11 | 0 | - | 0.09905 ns | 0 | 27 | **over** |
-| sg13g2_lgcp_1 | CLK min_pulse_width | rise | 4 | 1.39 | +6.80 | 0 | - | 0.12376 ns | 3 | 10 | **over** |
-| sg13g2_lgcp_1 | GATE vs CLK hold_rising | fall | 4 | 2.94 | -3.15 | 1 | -4.11 | 0.11337 / 0.220716 ns | 0 | 37 | **over** |
-| sg13g2_lgcp_1 | GATE vs CLK hold_rising | rise | 4 | 1.31 | +2.32 | 1 | -0.78 | 0.05107 / 0.092388 ns | 0 | 42 | pass |
-| sg13g2_lgcp_1 | GATE vs CLK setup_rising | fall | 4 | 1.56 | -4.34 | 1 | +0.70 | 0.66229 / 0.541929 ns | 0 | 34 | pass |
-| sg13g2_lgcp_1 | GATE vs CLK setup_rising | rise | 4 | 0.61 | +1.32 | 1 | +1.91 | 0.06692 / 1.48683 ns | 0 | 31 | pass |
-| sg13g2_sdfbbp_1 | CLK min_pulse_width | fall | 4 | 0.11 | +8.22 | 0 | - | 0.35082 ns | 1 | 50 | **over** |
-| sg13g2_sdfbbp_1 | CLK min_pulse_width | rise | 4 | 0.05 | +8.43 | 0 | - | 0.10025 ns | 1 | 35 | **over** |
-| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | fall | 4 | 4.31 | +7.47 | 1 | -3.23 | 0.47134 / 0.704879 ns | 0 | 32 | **over** |
-| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | rise | 4 | 1.61 | +1.86 | 1 | -4.19 | 0.047 / 0.968005 ns | 0 | 40 | **over** |
-| sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | fall | 4 | 0.27 | -0.45 | 0 | - | 1.05673 / 0.615914 ns | 0 | 33 | pass |
-| sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | rise | 4 | 1.16 | +4.77 | 0 | - | 0.10089 / 0.312908 ns | 0 | 32 | pass |
-| sg13g2_sdfbbp_1 | RESET_B min_pulse_width | fall | 4 | 1.11 | +2.34 | 0 | - | 0.40043 ns | 4 | 4 | pass |
-| sg13g2_sdfbbp_1 | RESET_B vs CLK recovery_rising | rise | 4 | 0.25 | -1.55 | 1 | +5.09 | 0.11175 / 0.605046 ns | 0 | 32 | **over** |
-| sg13g2_sdfbbp_1 | RESET_B vs CLK removal_rising | rise | 4 | 1.75 | +6.59 | 1 | -0.84 | 0.80946 / 2.38666 ns | 0 | 42 | **over** |
-| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | fall | 4 | 1.06 | +2.81 | 0 | - | 0.18421 / 0.252785 ns | 0 | 33 | pass |
-| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | rise | 4 | 0.10 | -0.74 | 1 | -4.05 | 0.05975 / 1.05339 ns | 0 | 37 | **over** |
-| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | fall | 4 | 0.26 | +1.58 | 0 | - | 0.032 / 0.245502 ns | 0 | 27 | pass |
-| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | rise | 4 | 0.94 | -1.12 | 0 | - | 1.71709 / 0.01965 ns | 0 | 29 | pass |
-| sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | fall | 4 | 0.46 | +4.46 | 1 | -7.39 | 0.05191 / 0.300489 ns | 0 | 70 | **over** |
-| sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | rise | 4 | 2.99 | +5.70 | 1 | +5.49 | 0.31055 / 1.22177 ns | 0 | 71 | **over** |
-| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | fall | 4 | 0.71 | +4.60 | 0 | - | 0.04578 / 0.420631 ns | 0 | 59 | pass |
-| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | rise | 4 | 1.53 | +5.84 | 0 | - | 0.67252 / 0.607228 ns | 0 | 64 | **over** |
-| sg13g2_sdfbbp_1 | SET_B min_pulse_width | fall | 4 | 0.26 | +0.53 | 0 | - | 0.04 ns | 2 | 16 | pass |
-| sg13g2_sdfbbp_1 | SET_B vs CLK recovery_rising | rise | 4 | 0.68 | +7.54 | 0 | - | 1.13414 / 0.873321 ns | 0 | 33 | **over** |
-| sg13g2_sdfbbp_1 | SET_B vs CLK removal_rising | rise | 4 | 3.60 | -3.62 | 1 | -0.25 | 0.11017 / 0.331243 ns | 0 | 41 | pass |
-| sg13g2_sdfrbp_1 | CLK min_pulse_width | fall | 4 | 0.04 | +4.03 | 0 | - | 0.32655 ns | 1 | 46 | pass |
-| sg13g2_sdfrbp_1 | CLK min_pulse_width | rise | 4 | 0.10 | +0.25 | 0 | - | 0.02463 ns | 2 | 31 | pass |
-| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | fall | 4 | 0.59 | -2.09 | 0 | - | 0.72497 / 0.060241 ns | 0 | 32 | pass |
-| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | rise | 4 | 1.02 | +2.15 | 0 | - | 0.04333 / 0.251459 ns | 0 | 30 | pass |
-| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | fall | 4 | 4.60 | +7.96 | 2 | +9.04 | 0.39694 / 1.90704 ns | 0 | 30 | **over** |
-| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | rise | 4 | 0.55 | +1.53 | 0 | - | 0.20314 / 0.368955 ns | 0 | 32 | pass |
-| sg13g2_sdfrbp_1 | RESET_B min_pulse_width | fall | 4 | 1.45 | +8.47 | 0 | - | 0.30963 ns | 2 | 13 | **over** |
-| sg13g2_sdfrbp_1 | RESET_B vs CLK recovery_rising | rise | 4 | 0.26 | +1.00 | 0 | - | 0.27991 / 0.706276 ns | 0 | 28 | pass |
-| sg13g2_sdfrbp_1 | RESET_B vs CLK removal_rising | rise | 4 | 0.46 | +1.59 | 0 | - | 0.24255 / 0.677714 ns | 0 | 41 | pass |
-| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | fall | 4 | 1.49 | +3.21 | 0 | - | 0.15958 / 0.428718 ns | 0 | 32 | pass |
-| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | rise | 4 | 0.71 | -1.05 | 0 | - | 0.31138 / 0.041233 ns | 0 | 22 | pass |
-| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | fall | 4 | 0.39 | -0.48 | 0 | - | 0.3219 / 0.149017 ns | 0 | 34 | pass |
-| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | rise | 4 | 1.02 | +1.49 | 0 | - | 0.08493 / 1.46161 ns | 0 | 32 | pass |
-| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | fall | 4 | 0.50 | -2.13 | 1 | -1.60 | 0.81392 / 0.1505 ns | 0 | 60 | pass |
-| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | rise | 4 | 0.82 | -2.02 | 0 | - | 1.63051 / 0.108657 ns | 0 | 66 | pass |
-| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | fall | 4 | 0.86 | +2.40 | 0 | - | 0.07888 / 2.00666 ns | 0 | 64 | pass |
-| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | rise | 4 | 0.81 | +0.99 | 0 | - | 0.07522 / 1.44352 ns | 0 | 67 | pass |
-| sg13g2_slgcp_1 | CLK min_pulse_width | fall | 4 | 0.14 | +1.17 | 0 | - | 0.06114 ns | 2 | 17 | pass |
-| sg13g2_slgcp_1 | CLK min_pulse_width | rise | 4 | 0.08 | +1.32 | 0 | - | 0.0315 ns | 2 | 15 | pass |
-| sg13g2_slgcp_1 | GATE vs CLK hold_rising | fall | 4 | 0.92 | -1.81 | 0 | - | 2.23138 / 0.396696 ns | 0 | 34 | pass |
-| sg13g2_slgcp_1 | GATE vs CLK hold_rising | rise | 4 | 0.44 | -2.85 | 1 | -2.67 | 0.099 / 0.761273 ns | 0 | 41 | pass |
-| sg13g2_slgcp_1 | GATE vs CLK setup_rising | fall | 4 | 2.59 | +3.63 | 0 | - | 0.13883 / 0.234243 ns | 0 | 34 | pass |
-| sg13g2_slgcp_1 | GATE vs CLK setup_rising | rise | 4 | 1.36 | +3.73 | 0 | - | 0.0408 / 0.255821 ns | 0 | 29 | pass |
-| sg13g2_slgcp_1 | SCE vs CLK hold_rising | fall | 4 | 1.29 | -2.32 | 0 | - | 0.70428 / 0.113852 ns | 0 | 36 | pass |
-| sg13g2_slgcp_1 | SCE vs CLK hold_rising | rise | 4 | 0.32 | -0.32 | 3 | -4.08 | 0.02808 / 1.75923 ns | 0 | 42 | **over** |
-| sg13g2_slgcp_1 | SCE vs CLK setup_rising | fall | 4 | 0.46 | -1.62 | 1 | +5.55 | 0.15497 / 0.666399 ns | 0 | 33 | **over** |
-| sg13g2_slgcp_1 | SCE vs CLK setup_rising | rise | 4 | 0.72 | +2.33 | 0 | - | 0.17605 / 0.130108 ns | 0 | 31 | pass |
+| cell | check | table | values | median abs % | worst % | near zero | worst ps | at constrained / related slew | floor | runs | over: pess. / opt. | rule |
+|---|---|---|---:|---:|---:|---:|---:|---|---:|---:|---|---|
+| sg13g2_dfrbp_2 | CLK min_pulse_width | fall | 4 | 0.02 | -0.10 | 0 | - | 0.09971 ns | 2 | 39 | 0 / 0 | pass |
+| sg13g2_dfrbp_2 | CLK min_pulse_width | rise | 4 | 1.82 | +9.04 | 0 | - | 0.25258 ns | 3 | 14 | 1 / 0 | **over** |
+| sg13g2_dfrbp_2 | D vs CLK hold_rising | fall | 4 | 3.31 | -4.71 | 2 | -3.34 | 0.6009 / 0.551312 ns | 0 | 34 | 0 / 0 | pass |
+| sg13g2_dfrbp_2 | D vs CLK hold_rising | rise | 4 | 2.39 | -3.60 | 2 | -4.62 | 0.18527 / 0.290658 ns | 0 | 28 | 0 / 1 | **over** |
+| sg13g2_dfrbp_2 | D vs CLK setup_rising | fall | 4 | 0.39 | -1.37 | 0 | - | 1.69855 / 0.069208 ns | 0 | 30 | 0 / 0 | pass |
+| sg13g2_dfrbp_2 | D vs CLK setup_rising | rise | 4 | 1.44 | +4.05 | 0 | - | 0.08524 / 0.837868 ns | 0 | 29 | 0 / 0 | pass |
+| sg13g2_dfrbp_2 | RESET_B min_pulse_width | fall | 4 | 0.00 | -0.06 | 0 | - | 0.06184 ns | 3 | 8 | 0 / 0 | pass |
+| sg13g2_dfrbp_2 | RESET_B vs CLK recovery_rising | rise | 4 | 0.36 | +0.73 | 1 | +3.54 | 0.20692 / 2.10981 ns | 0 | 25 | 0 / 0 | pass |
+| sg13g2_dfrbp_2 | RESET_B vs CLK removal_rising | rise | 4 | 1.32 | +2.15 | 0 | - | 0.22612 / 1.04669 ns | 0 | 42 | 0 / 0 | pass |
+| sg13g2_dlhq_1 | D vs GATE hold_falling | fall | 4 | 2.48 | -3.91 | 2 | -4.76 | 0.60372 / 0.977854 ns | 0 | 42 | 0 / 1 | **over** |
+| sg13g2_dlhq_1 | D vs GATE hold_falling | rise | 4 | 1.55 | -2.33 | 0 | - | 0.23698 / 1.32225 ns | 0 | 40 | 0 / 0 | pass |
+| sg13g2_dlhq_1 | D vs GATE setup_falling | fall | 4 | 1.91 | -2.93 | 1 | +6.18 | 0.21774 / 0.759787 ns | 0 | 30 | 1 / 0 | **over** |
+| sg13g2_dlhq_1 | D vs GATE setup_falling | rise | 4 | 0.65 | +2.35 | 0 | - | 0.03526 / 0.366505 ns | 0 | 32 | 0 / 0 | pass |
+| sg13g2_dlhq_1 | GATE min_pulse_width | rise | 4 | 0.00 | +1.11 | 0 | - | 0.04263 ns | 3 | 16 | 0 / 0 | pass |
+| sg13g2_dllrq_1 | D vs GATE_N hold_rising | fall | 4 | 0.51 | +1.45 | 1 | -2.19 | 0.03736 / 1.75711 ns | 0 | 40 | 0 / 0 | pass |
+| sg13g2_dllrq_1 | D vs GATE_N hold_rising | rise | 4 | 0.77 | -1.26 | 2 | -5.91 | 0.03369 / 0.249108 ns | 0 | 42 | 0 / 1 | **over** |
+| sg13g2_dllrq_1 | D vs GATE_N setup_rising | fall | 4 | 0.95 | +1.67 | 0 | - | 0.11165 / 0.078077 ns | 0 | 39 | 0 / 0 | pass |
+| sg13g2_dllrq_1 | D vs GATE_N setup_rising | rise | 4 | 0.54 | -0.80 | 0 | - | 0.78128 / 0.2399 ns | 0 | 31 | 0 / 0 | pass |
+| sg13g2_dllrq_1 | GATE_N min_pulse_width | fall | 4 | 5.88 | +12.42 | 0 | - | 0.10904 ns | 0 | 48 | 2 / 0 | **over** |
+| sg13g2_dllrq_1 | RESET_B min_pulse_width | fall | 4 | 0.22 | +2.55 | 0 | - | 0.07655 ns | 2 | 16 | 0 / 0 | pass |
+| sg13g2_dllrq_1 | RESET_B vs GATE_N recovery_rising | rise | 4 | 4.48 | -5.56 | 0 | - | 0.39783 / 0.023334 ns | 0 | 29 | 0 / 2 | **over** |
+| sg13g2_dllrq_1 | RESET_B vs GATE_N removal_rising | rise | 4 | 2.90 | -3.05 | 2 | +2.68 | 0.20695 / 0.06753 ns | 0 | 40 | 0 / 0 | pass |
+| sg13g2_lgcp_1 | CLK min_pulse_width | fall | 4 | 1.28 | +7.11 | 0 | - | 0.09905 ns | 0 | 27 | 1 / 0 | **over** |
+| sg13g2_lgcp_1 | CLK min_pulse_width | rise | 4 | 1.39 | +6.80 | 0 | - | 0.12376 ns | 3 | 10 | 1 / 0 | **over** |
+| sg13g2_lgcp_1 | GATE vs CLK hold_rising | fall | 4 | 2.94 | -3.15 | 1 | -4.11 | 0.11337 / 0.220716 ns | 0 | 37 | 0 / 1 | **over** |
+| sg13g2_lgcp_1 | GATE vs CLK hold_rising | rise | 4 | 1.31 | +2.32 | 1 | -0.78 | 0.05107 / 0.092388 ns | 0 | 42 | 0 / 0 | pass |
+| sg13g2_lgcp_1 | GATE vs CLK setup_rising | fall | 4 | 1.56 | -4.34 | 1 | +0.70 | 0.66229 / 0.541929 ns | 0 | 34 | 0 / 0 | pass |
+| sg13g2_lgcp_1 | GATE vs CLK setup_rising | rise | 4 | 0.61 | +1.32 | 1 | +1.91 | 0.06692 / 1.48683 ns | 0 | 31 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | CLK min_pulse_width | fall | 4 | 0.11 | +8.22 | 0 | - | 0.35082 ns | 1 | 50 | 1 / 0 | **over** |
+| sg13g2_sdfbbp_1 | CLK min_pulse_width | rise | 4 | 0.05 | +8.43 | 0 | - | 0.10025 ns | 1 | 35 | 1 / 0 | **over** |
+| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | fall | 4 | 4.31 | +7.47 | 1 | -3.23 | 0.47134 / 0.704879 ns | 0 | 32 | 0 / 1 | **over** |
+| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | rise | 4 | 1.61 | +1.86 | 1 | -4.19 | 0.047 / 0.968005 ns | 0 | 40 | 0 / 1 | **over** |
+| sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | fall | 4 | 0.27 | -0.45 | 0 | - | 1.05673 / 0.615914 ns | 0 | 33 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | rise | 4 | 1.16 | +4.77 | 0 | - | 0.10089 / 0.312908 ns | 0 | 32 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | RESET_B min_pulse_width | fall | 4 | 1.11 | +2.34 | 0 | - | 0.40043 ns | 4 | 4 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | RESET_B vs CLK recovery_rising | rise | 4 | 0.25 | -1.55 | 1 | +5.09 | 0.11175 / 0.605046 ns | 0 | 32 | 1 / 0 | **over** |
+| sg13g2_sdfbbp_1 | RESET_B vs CLK removal_rising | rise | 4 | 1.75 | +6.59 | 1 | -0.84 | 0.80946 / 2.38666 ns | 0 | 42 | 1 / 0 | **over** |
+| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | fall | 4 | 1.06 | +2.81 | 0 | - | 0.18421 / 0.252785 ns | 0 | 33 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | rise | 4 | 0.10 | -0.74 | 1 | -4.05 | 0.05975 / 1.05339 ns | 0 | 37 | 0 / 1 | **over** |
+| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | fall | 4 | 0.26 | +1.58 | 0 | - | 0.032 / 0.245502 ns | 0 | 27 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | rise | 4 | 0.94 | -1.12 | 0 | - | 1.71709 / 0.01965 ns | 0 | 29 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | fall | 4 | 0.46 | +4.46 | 1 | -7.39 | 0.05191 / 0.300489 ns | 0 | 70 | 0 / 1 | **over** |
+| sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | rise | 4 | 2.99 | +5.70 | 1 | +5.49 | 0.31055 / 1.22177 ns | 0 | 71 | 1 / 1 | **over** |
+| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | fall | 4 | 0.71 | +4.60 | 0 | - | 0.04578 / 0.420631 ns | 0 | 59 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | rise | 4 | 1.53 | +5.84 | 0 | - | 0.67252 / 0.607228 ns | 0 | 64 | 1 / 0 | **over** |
+| sg13g2_sdfbbp_1 | SET_B min_pulse_width | fall | 4 | 0.26 | +0.53 | 0 | - | 0.04 ns | 2 | 16 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | SET_B vs CLK recovery_rising | rise | 4 | 0.68 | +7.54 | 0 | - | 1.13414 / 0.873321 ns | 0 | 33 | 1 / 0 | **over** |
+| sg13g2_sdfbbp_1 | SET_B vs CLK removal_rising | rise | 4 | 3.60 | -3.62 | 1 | -0.25 | 0.11017 / 0.331243 ns | 0 | 41 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | CLK min_pulse_width | fall | 4 | 0.04 | +4.03 | 0 | - | 0.32655 ns | 1 | 46 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | CLK min_pulse_width | rise | 4 | 0.10 | +0.25 | 0 | - | 0.02463 ns | 2 | 31 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | fall | 4 | 0.59 | -2.09 | 0 | - | 0.72497 / 0.060241 ns | 0 | 32 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | rise | 4 | 1.02 | +2.15 | 0 | - | 0.04333 / 0.251459 ns | 0 | 30 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | fall | 4 | 4.60 | +7.96 | 2 | +9.04 | 0.39694 / 1.90704 ns | 0 | 30 | 2 / 0 | **over** |
+| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | rise | 4 | 0.55 | +1.53 | 0 | - | 0.20314 / 0.368955 ns | 0 | 32 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | RESET_B min_pulse_width | fall | 4 | 1.45 | +8.47 | 0 | - | 0.30963 ns | 2 | 13 | 1 / 0 | **over** |
+| sg13g2_sdfrbp_1 | RESET_B vs CLK recovery_rising | rise | 4 | 0.26 | +1.00 | 0 | - | 0.27991 / 0.706276 ns | 0 | 28 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | RESET_B vs CLK removal_rising | rise | 4 | 0.46 | +1.59 | 0 | - | 0.24255 / 0.677714 ns | 0 | 41 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | fall | 4 | 1.49 | +3.21 | 0 | - | 0.15958 / 0.428718 ns | 0 | 32 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | rise | 4 | 0.71 | -1.05 | 0 | - | 0.31138 / 0.041233 ns | 0 | 22 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | fall | 4 | 0.39 | -0.48 | 0 | - | 0.3219 / 0.149017 ns | 0 | 34 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | rise | 4 | 1.02 | +1.49 | 0 | - | 0.08493 / 1.46161 ns | 0 | 32 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | fall | 4 | 0.50 | -2.13 | 1 | -1.60 | 0.81392 / 0.1505 ns | 0 | 60 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | rise | 4 | 0.82 | -2.02 | 0 | - | 1.63051 / 0.108657 ns | 0 | 66 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | fall | 4 | 0.86 | +2.40 | 0 | - | 0.07888 / 2.00666 ns | 0 | 64 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | rise | 4 | 0.81 | +0.99 | 0 | - | 0.07522 / 1.44352 ns | 0 | 67 | 0 / 0 | pass |
+| sg13g2_slgcp_1 | CLK min_pulse_width | fall | 4 | 0.14 | +1.17 | 0 | - | 0.06114 ns | 2 | 17 | 0 / 0 | pass |
+| sg13g2_slgcp_1 | CLK min_pulse_width | rise | 4 | 0.08 | +1.32 | 0 | - | 0.0315 ns | 2 | 15 | 0 / 0 | pass |
+| sg13g2_slgcp_1 | GATE vs CLK hold_rising | fall | 4 | 0.92 | -1.81 | 0 | - | 2.23138 / 0.396696 ns | 0 | 34 | 0 / 0 | pass |
+| sg13g2_slgcp_1 | GATE vs CLK hold_rising | rise | 4 | 0.44 | -2.85 | 1 | -2.67 | 0.099 / 0.761273 ns | 0 | 41 | 0 / 0 | pass |
+| sg13g2_slgcp_1 | GATE vs CLK setup_rising | fall | 4 | 2.59 | +3.63 | 0 | - | 0.13883 / 0.234243 ns | 0 | 34 | 0 / 0 | pass |
+| sg13g2_slgcp_1 | GATE vs CLK setup_rising | rise | 4 | 1.36 | +3.73 | 0 | - | 0.0408 / 0.255821 ns | 0 | 29 | 0 / 0 | pass |
+| sg13g2_slgcp_1 | SCE vs CLK hold_rising | fall | 4 | 1.29 | -2.32 | 0 | - | 0.70428 / 0.113852 ns | 0 | 36 | 0 / 0 | pass |
+| sg13g2_slgcp_1 | SCE vs CLK hold_rising | rise | 4 | 0.32 | -0.32 | 3 | -4.08 | 0.02808 / 1.75923 ns | 0 | 42 | 0 / 1 | **over** |
+| sg13g2_slgcp_1 | SCE vs CLK setup_rising | fall | 4 | 0.46 | -1.62 | 1 | +5.55 | 0.15497 / 0.666399 ns | 0 | 33 | 1 / 0 | **over** |
+| sg13g2_slgcp_1 | SCE vs CLK setup_rising | rise | 4 | 0.72 | +2.33 | 0 | - | 0.17605 / 0.130108 ns | 0 | 31 | 0 / 0 | pass |
 
-ngspice decks per value (summed over side-input cases): median 9, max 24; 318 ran, 2309 cache hits; 26 s wall for this section.
+ngspice decks per value (summed over side-input cases): median 9, max 24; 2627 ran, 0 cache hits; 301 s wall for this section.
 
 <details><summary>every value</summary>
 
@@ -528,7 +529,7 @@ Each path simulated as one transistor-level netlist (ngspice) and timed by OpenS
 | flop_to_latch | 0.2 | rise | 0.8985 | 0.8990 | +0.05 |
 | flop_to_latch | 0.9 | fall | 1.1279 | 1.1211 | -0.60 |
 | flop_to_latch | 0.9 | rise | 1.1684 | 1.1624 | -0.51 |
-| clock_gate_to_flop | 0.2 | rise | 0.9373 | 0.9346 | -0.29 |
+| clock_gate_to_flop | 0.2 | rise | 0.9373 | 0.9347 | -0.29 |
 | clock_gate_to_flop | 0.2 | fall | 0.8664 | 0.8646 | -0.21 |
 | clock_gate_to_flop | 0.9 | rise | 1.2019 | 1.1975 | -0.37 |
 | clock_gate_to_flop | 0.9 | fall | 1.1311 | 1.1275 | -0.32 |
