@@ -26,22 +26,22 @@ Points per arc and output: 8 (seeded, log-uniform inside the 7x7 grid, at least 
 | sg13g2_and2_1 | B.combinational.any | X | transition | 16 | 0.04 | +0.21 | 1.73993 ns / 0.003008 pF |
 | sg13g2_buf_1 | A.combinational.any | X | delay | 16 | 0.01 | -0.80 | 2.05318 ns / 0.0014 pF |
 | sg13g2_buf_1 | A.combinational.any | X | transition | 16 | 0.01 | +0.72 | 1.10162 ns / 0.009701 pF |
-| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | delay | 16 | 0.02 | -0.40 | 2.19292 ns / 0.00238 pF |
-| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | transition | 16 | 0.02 | +0.19 | 0.19927 ns / 0.020832 pF |
+| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | delay | 16 | 0.02 | -0.39 | 2.19292 ns / 0.00238 pF |
+| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | transition | 16 | 0.02 | +0.18 | 0.19927 ns / 0.020832 pF |
 | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | delay | 16 | 0.11 | -0.47 | 2.19292 ns / 0.00238 pF |
-| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | transition | 16 | 0.08 | -0.35 | 0.19927 ns / 0.020832 pF |
+| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | transition | 16 | 0.09 | -0.34 | 0.19927 ns / 0.020832 pF |
 | sg13g2_dfrbp_2 | RESET_B.clear.any | Q | delay | 8 | 0.01 | -0.06 | 0.7251 ns / 0.001763 pF |
 | sg13g2_dfrbp_2 | RESET_B.clear.any | Q | transition | 8 | 0.01 | +0.22 | 0.34632 ns / 0.016419 pF |
 | sg13g2_dfrbp_2 | RESET_B.clear.any | Q_N | delay | 8 | 0.03 | -0.22 | 0.34632 ns / 0.016419 pF |
 | sg13g2_dfrbp_2 | RESET_B.clear.any | Q_N | transition | 8 | 0.05 | -0.47 | 0.34632 ns / 0.016419 pF |
 | sg13g2_dlhq_1 | D.combinational.any | Q | delay | 16 | 0.19 | -0.65 | 1.87419 ns / 0.00473 pF |
 | sg13g2_dlhq_1 | D.combinational.any | Q | transition | 16 | 0.01 | +0.22 | 1.58908 ns / 0.004475 pF |
-| sg13g2_dlhq_1 | GATE.rising_edge.any | Q | delay | 16 | 0.03 | -0.25 | 2.19621 ns / 0.122514 pF |
-| sg13g2_dlhq_1 | GATE.rising_edge.any | Q | transition | 16 | 0.03 | +0.23 | 0.02015 ns / 0.005162 pF |
+| sg13g2_dlhq_1 | GATE.rising_edge.any | Q | delay | 16 | 0.02 | -0.25 | 2.19621 ns / 0.122514 pF |
+| sg13g2_dlhq_1 | GATE.rising_edge.any | Q | transition | 16 | 0.03 | +0.20 | 0.01919 ns / 0.002777 pF |
 | sg13g2_dllrq_1 | D.combinational.any | Q | delay | 16 | 0.04 | -0.17 | 1.18839 ns / 0.016697 pF |
 | sg13g2_dllrq_1 | D.combinational.any | Q | transition | 16 | 0.05 | +0.19 | 0.07521 ns / 0.01579 pF |
 | sg13g2_dllrq_1 | GATE_N.falling_edge.any | Q | delay | 16 | 0.01 | -0.25 | 2.30615 ns / 0.024626 pF |
-| sg13g2_dllrq_1 | GATE_N.falling_edge.any | Q | transition | 16 | 0.02 | -0.14 | 0.08985 ns / 0.001526 pF |
+| sg13g2_dllrq_1 | GATE_N.falling_edge.any | Q | transition | 16 | 0.02 | +0.11 | 0.02623 ns / 0.00517 pF |
 | sg13g2_dllrq_1 | RESET_B.clear.any | Q | delay | 8 | 0.04 | -0.59 | 0.9941 ns / 0.001114 pF |
 | sg13g2_dllrq_1 | RESET_B.clear.any | Q | transition | 8 | 0.09 | +3.20 | 0.9941 ns / 0.001114 pF |
 | sg13g2_inv_1 | A.combinational.any | Y | delay | 16 | 0.02 | -1.18 | 1.83839 ns / 0.006887 pF |
@@ -72,12 +72,12 @@ Points per arc and output: 8 (seeded, log-uniform inside the 7x7 grid, at least 
 | sg13g2_or2_1 | B.combinational.any | X | transition | 16 | 0.02 | +2.87 | 0.78559 ns / 0.001204 pF |
 | sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q | delay | 16 | 0.04 | -0.44 | 1.58754 ns / 0.00507 pF |
 | sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q | transition | 16 | 0.05 | +0.23 | 1.58754 ns / 0.00507 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q_N | delay | 16 | 0.14 | -0.53 | 1.58754 ns / 0.00507 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q_N | transition | 16 | 0.21 | -0.70 | 1.58754 ns / 0.00507 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q_N | delay | 16 | 0.14 | -0.52 | 1.58754 ns / 0.00507 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q_N | transition | 16 | 0.20 | -0.71 | 1.58754 ns / 0.00507 pF |
 | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | delay | 16 | 0.01 | -0.28 | 0.88058 ns / 0.001443 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | transition | 16 | 0.05 | +0.18 | 0.88058 ns / 0.001443 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | transition | 16 | 0.05 | +0.17 | 0.03805 ns / 0.009832 pF |
 | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | delay | 16 | 0.05 | -0.33 | 0.88058 ns / 0.001443 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | transition | 16 | 0.08 | -0.28 | 0.03363 ns / 0.003824 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | transition | 16 | 0.10 | -0.30 | 0.03363 ns / 0.003824 pF |
 | sg13g2_sdfbbp_1 | RESET_B.clear.any | Q | delay | 8 | 0.02 | -0.05 | 0.85352 ns / 0.232472 pF |
 | sg13g2_sdfbbp_1 | RESET_B.clear.any | Q | transition | 8 | 0.01 | +0.14 | 0.67676 ns / 0.008762 pF |
 | sg13g2_sdfbbp_1 | RESET_B.clear.any | Q_N | delay | 8 | 0.04 | -0.18 | 0.67676 ns / 0.008762 pF |
@@ -87,13 +87,13 @@ Points per arc and output: 8 (seeded, log-uniform inside the 7x7 grid, at least 
 | sg13g2_sdfbbp_1 | SET_B.preset.any | Q_N | delay | 8 | 0.22 | -0.52 | 2.0303 ns / 0.029874 pF |
 | sg13g2_sdfbbp_1 | SET_B.preset.any | Q_N | transition | 8 | 0.06 | +0.38 | 2.0303 ns / 0.029874 pF |
 | sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q | delay | 16 | 0.01 | -0.02 | 0.08074 ns / 0.007841 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q | transition | 16 | 0.02 | +0.18 | 0.08074 ns / 0.007841 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q | transition | 16 | 0.03 | +0.16 | 0.45622 ns / 0.008422 pF |
 | sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q_N | delay | 16 | 0.05 | -0.28 | 0.08074 ns / 0.007841 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q_N | transition | 16 | 0.14 | -0.68 | 0.45622 ns / 0.008422 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q_N | transition | 16 | 0.15 | -0.68 | 0.45622 ns / 0.008422 pF |
 | sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q | delay | 16 | 0.01 | -0.27 | 2.23066 ns / 0.071746 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q | transition | 16 | 0.05 | +0.13 | 0.02471 ns / 0.001228 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q | transition | 16 | 0.04 | +0.19 | 0.29015 ns / 0.001536 pF |
 | sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q_N | delay | 16 | 0.10 | -0.50 | 0.79447 ns / 0.015805 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q_N | transition | 16 | 0.09 | -0.33 | 0.03739 ns / 0.006199 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q_N | transition | 16 | 0.08 | -0.33 | 0.03739 ns / 0.006199 pF |
 | sg13g2_sdfrbp_1 | RESET_B.clear.any | Q | delay | 8 | 0.02 | -0.24 | 2.22624 ns / 0.040362 pF |
 | sg13g2_sdfrbp_1 | RESET_B.clear.any | Q | transition | 8 | 0.03 | +0.18 | 0.02462 ns / 0.00497 pF |
 | sg13g2_sdfrbp_1 | RESET_B.clear.any | Q_N | delay | 8 | 0.13 | -0.26 | 2.22624 ns / 0.040362 pF |
@@ -126,87 +126,88 @@ Points per arc and output: 8 (seeded, log-uniform inside the 7x7 grid, at least 
 - **Points.** 4 per table: (constrained-pin slew, related-pin slew) for setup, hold, recovery and removal, the pin's slew for min_pulse_width; seeded per corner, cell, check and table, log-uniform inside the check grid and at least 3 % from every grid line.
 - **Direct value.** The table's own root search at that point (osprey_latch/measure/constraint.py: pushout X = 10 %, 2 ps resolution, the same transient settings), each side-input case searched and the largest kept, as for a table point; each point measures its own relaxed reference and starts from the same first guess as a table corner (zero separation; a pulse width at its full-ramp floor): the Liberty under test does not steer the search.
 - **Liberty value.** OpenSTA's `report_dcalc -min/-max -from u1/<related> -to u1/<pin>` `Check` value after `set_input_transition` on both ports, from a one-check view of the written library.
-- **Rule.** Error = Liberty - direct. Where |direct| >= 78 ps: |error| <= 5 % of the direct value (the delay bar). Below it (near zero): |error| <= **3.9 ps**, from measured figures (reports/constraints_typ_1p20V_25C.md): both values are the passing end of a <= 2 ps bracket on the same side of the same criterion's crossing (2 ps), plus on each value the largest transient-step difference against a 2 ps-step reference, 0.70 ps, and that study's own 0.25 ps resolution (2 x 0.95 ps); bilinear interpolation inside the grid does not widen a bound that holds at every table point. 78 ps is where 5 % equals that bound (never below the 50 ps used against the shipped tables). The step study was made at typ_1p20V_25C.
+- **Rule.** Error = Liberty - direct. Where |direct| >= 78 ps: |error| <= 5 % of the direct value (the delay bar). Below it (near zero): |error| <= **3.9 ps**, from measured figures (reports/constraints_typ_1p20V_25C.md): both values are the passing end of a <= 2 ps bracket on the same side of the same criterion's crossing (2 ps), plus on each value the largest transient-step difference against a 2 ps-step reference, 0.70 ps, and that study's own 0.25 ps resolution (2 x 0.95 ps). That bound is the measurement's own; it does not cover interpolation error where the check value bows away from the bilinear surface between grid lines (measured: up to 21.5 ps of bow inside one related-slew interval near zero at ss_0p81V_m40C, and a kink where two side-input cases swap as the larger; `compare/checks.py`), so a miss here is the grid's, not the search's. 78 ps is where 5 % equals that bound (never below the 50 ps used against the shipped tables). The step study was made at typ_1p20V_25C.
+- **Sign.** Error > 0 (Liberty larger) is pessimistic for every check type here (setup, hold, recovery, removal, pulse width all demand more margin); error < 0 is optimistic. Over the rule: **8** pessimistic and **7** optimistic values (worst optimistic: sg13g2_sdfbbp_1 SCE vs CLK hold_rising fall -7.46 ps).
 
-| cell | check | table | values | median abs % | worst % | near zero | worst ps | at constrained / related slew | floor | runs | rule |
-|---|---|---|---:|---:|---:|---:|---:|---|---:|---:|---|
-| sg13g2_dfrbp_2 | CLK min_pulse_width | fall | 4 | 0.07 | +1.73 | 0 | - | 0.76935 ns | 3 | 28 | pass |
-| sg13g2_dfrbp_2 | CLK min_pulse_width | rise | 4 | 0.63 | +3.23 | 0 | - | 0.27341 ns | 0 | 73 | pass |
-| sg13g2_dfrbp_2 | D vs CLK hold_rising | fall | 4 | - | - | 4 | +0.61 | 0.02868 / 0.096008 ns | 0 | 27 | pass |
-| sg13g2_dfrbp_2 | D vs CLK hold_rising | rise | 4 | 4.15 | -8.99 | 1 | +0.28 | 0.47438 / 0.870782 ns | 0 | 29 | **over** |
-| sg13g2_dfrbp_2 | D vs CLK setup_rising | fall | 4 | 0.15 | +4.41 | 0 | - | 0.03351 / 0.692554 ns | 0 | 39 | pass |
-| sg13g2_dfrbp_2 | D vs CLK setup_rising | rise | 4 | 0.08 | +1.39 | 0 | - | 0.08257 / 0.234621 ns | 0 | 38 | pass |
-| sg13g2_dfrbp_2 | RESET_B min_pulse_width | fall | 4 | 0.06 | +0.82 | 0 | - | 0.87376 ns | 0 | 28 | pass |
-| sg13g2_dfrbp_2 | RESET_B vs CLK recovery_rising | rise | 4 | 0.58 | +1.30 | 0 | - | 0.27365 / 0.266654 ns | 0 | 36 | pass |
-| sg13g2_dfrbp_2 | RESET_B vs CLK removal_rising | rise | 4 | 0.21 | -1.08 | 0 | - | 0.03203 / 1.10707 ns | 0 | 45 | pass |
-| sg13g2_dlhq_1 | D vs GATE hold_falling | fall | 4 | 0.44 | -1.57 | 0 | - | 1.73498 / 1.34467 ns | 0 | 42 | pass |
-| sg13g2_dlhq_1 | D vs GATE hold_falling | rise | 4 | 0.51 | +0.70 | 1 | -6.92 | 0.12733 / 1.71105 ns | 0 | 41 | **over** |
-| sg13g2_dlhq_1 | D vs GATE setup_falling | fall | 4 | 0.66 | -1.04 | 0 | - | 0.04067 / 1.33423 ns | 0 | 30 | pass |
-| sg13g2_dlhq_1 | D vs GATE setup_falling | rise | 4 | 0.41 | -0.81 | 0 | - | 0.07277 / 0.814102 ns | 0 | 34 | pass |
-| sg13g2_dlhq_1 | GATE min_pulse_width | rise | 4 | 0.91 | +4.43 | 0 | - | 0.22594 ns | 1 | 46 | pass |
-| sg13g2_dllrq_1 | D vs GATE_N hold_rising | fall | 4 | 0.31 | +5.54 | 0 | - | 0.05422 / 0.818992 ns | 0 | 40 | **over** |
-| sg13g2_dllrq_1 | D vs GATE_N hold_rising | rise | 4 | 0.54 | -1.04 | 0 | - | 1.71667 / 0.431471 ns | 0 | 44 | pass |
-| sg13g2_dllrq_1 | D vs GATE_N setup_rising | fall | 4 | 1.07 | +4.98 | 0 | - | 0.19415 / 0.31723 ns | 0 | 36 | pass |
-| sg13g2_dllrq_1 | D vs GATE_N setup_rising | rise | 4 | 0.30 | +1.57 | 0 | - | 0.61595 / 0.673289 ns | 0 | 27 | pass |
-| sg13g2_dllrq_1 | GATE_N min_pulse_width | fall | 4 | 0.02 | +4.71 | 0 | - | 0.19298 ns | 0 | 66 | pass |
-| sg13g2_dllrq_1 | RESET_B min_pulse_width | fall | 4 | 2.41 | +2.71 | 0 | - | 0.37958 ns | 0 | 35 | pass |
-| sg13g2_dllrq_1 | RESET_B vs GATE_N recovery_rising | rise | 4 | 0.61 | -0.61 | 3 | +4.05 | 1.3637 / 1.10997 ns | 0 | 30 | **over** |
-| sg13g2_dllrq_1 | RESET_B vs GATE_N removal_rising | rise | 4 | 0.14 | -0.97 | 0 | - | 0.04365 / 1.80815 ns | 0 | 43 | pass |
-| sg13g2_lgcp_1 | CLK min_pulse_width | fall | 4 | 0.11 | -0.43 | 0 | - | 0.11858 ns | 1 | 27 | pass |
-| sg13g2_lgcp_1 | CLK min_pulse_width | rise | 4 | 0.89 | +1.18 | 0 | - | 0.10828 ns | 0 | 35 | pass |
-| sg13g2_lgcp_1 | GATE vs CLK hold_rising | fall | 4 | 1.87 | -2.36 | 0 | - | 0.03235 / 0.727029 ns | 0 | 41 | pass |
-| sg13g2_lgcp_1 | GATE vs CLK hold_rising | rise | 4 | 1.07 | -1.88 | 0 | - | 0.14769 / 2.09606 ns | 0 | 43 | pass |
-| sg13g2_lgcp_1 | GATE vs CLK setup_rising | fall | 4 | 0.65 | -0.66 | 2 | +7.03 | 0.4605 / 0.820316 ns | 0 | 35 | **over** |
-| sg13g2_lgcp_1 | GATE vs CLK setup_rising | rise | 4 | 1.89 | -6.87 | 0 | - | 0.05336 / 0.693325 ns | 0 | 24 | **over** |
-| sg13g2_sdfbbp_1 | CLK min_pulse_width | fall | 4 | 0.02 | +0.04 | 0 | - | 0.09344 ns | 0 | 78 | pass |
-| sg13g2_sdfbbp_1 | CLK min_pulse_width | rise | 4 | 1.58 | +4.08 | 0 | - | 0.44148 ns | 1 | 35 | pass |
-| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | fall | 4 | 1.05 | -1.77 | 0 | - | 0.0211 / 2.01784 ns | 0 | 34 | pass |
-| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | rise | 4 | 0.44 | +0.76 | 0 | - | 0.33617 / 0.294828 ns | 0 | 35 | pass |
-| sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | fall | 4 | 0.23 | +2.13 | 0 | - | 0.24754 / 0.988415 ns | 0 | 38 | pass |
-| sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | rise | 4 | 0.24 | +3.52 | 0 | - | 0.46264 / 1.78401 ns | 0 | 38 | pass |
-| sg13g2_sdfbbp_1 | RESET_B min_pulse_width | fall | 4 | 2.67 | +4.23 | 0 | - | 0.90997 ns | 1 | 30 | pass |
-| sg13g2_sdfbbp_1 | RESET_B vs CLK recovery_rising | rise | 4 | 0.30 | +0.42 | 0 | - | 0.20594 / 0.406312 ns | 0 | 30 | pass |
-| sg13g2_sdfbbp_1 | RESET_B vs CLK removal_rising | rise | 4 | 0.14 | -0.40 | 0 | - | 1.39319 / 0.033387 ns | 0 | 42 | pass |
-| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | fall | 4 | 0.22 | +1.26 | 0 | - | 0.63217 / 1.20921 ns | 0 | 32 | pass |
-| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | rise | 4 | 0.17 | +0.50 | 0 | - | 0.06606 / 0.085488 ns | 0 | 39 | pass |
-| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | fall | 4 | 0.24 | +0.76 | 0 | - | 0.30717 / 1.38747 ns | 0 | 40 | pass |
-| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | rise | 4 | 0.37 | +1.50 | 0 | - | 0.1874 / 0.723193 ns | 0 | 36 | pass |
-| sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | fall | 4 | 1.17 | +1.35 | 1 | -7.46 | 0.15259 / 0.812306 ns | 0 | 65 | **over** |
-| sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | rise | 4 | 0.49 | -1.30 | 0 | - | 1.81077 / 2.32219 ns | 0 | 70 | pass |
-| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | fall | 4 | 0.13 | +0.29 | 0 | - | 0.04272 / 1.10187 ns | 0 | 81 | pass |
-| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | rise | 4 | 0.09 | -0.41 | 1 | +36.76 | 0.04064 / 2.08529 ns | 0 | 65 | **over** |
-| sg13g2_sdfbbp_1 | SET_B min_pulse_width | fall | 4 | 0.04 | +1.24 | 0 | - | 1.12645 ns | 2 | 20 | pass |
-| sg13g2_sdfbbp_1 | SET_B vs CLK recovery_rising | rise | 4 | 0.27 | -1.82 | 0 | - | 0.26684 / 1.7387 ns | 0 | 30 | pass |
-| sg13g2_sdfbbp_1 | SET_B vs CLK removal_rising | rise | 4 | 1.74 | +3.03 | 0 | - | 1.33096 / 0.697347 ns | 0 | 43 | pass |
-| sg13g2_sdfrbp_1 | CLK min_pulse_width | fall | 4 | 0.01 | +3.33 | 0 | - | 0.56559 ns | 2 | 51 | pass |
-| sg13g2_sdfrbp_1 | CLK min_pulse_width | rise | 4 | 2.22 | +4.45 | 0 | - | 0.22089 ns | 0 | 57 | pass |
-| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | fall | 4 | 1.10 | -3.70 | 0 | - | 0.20296 / 1.6186 ns | 0 | 35 | pass |
-| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | rise | 4 | 0.27 | +4.02 | 0 | - | 1.68914 / 2.15568 ns | 0 | 34 | pass |
-| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | fall | 4 | 0.16 | +0.79 | 0 | - | 1.01948 / 0.653161 ns | 0 | 45 | pass |
-| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | rise | 4 | 0.15 | +1.61 | 0 | - | 0.39412 / 1.75605 ns | 0 | 38 | pass |
-| sg13g2_sdfrbp_1 | RESET_B min_pulse_width | fall | 4 | 0.02 | +0.04 | 0 | - | 0.035 ns | 0 | 32 | pass |
-| sg13g2_sdfrbp_1 | RESET_B vs CLK recovery_rising | rise | 4 | 0.27 | +0.82 | 0 | - | 0.04366 / 0.20486 ns | 0 | 29 | pass |
-| sg13g2_sdfrbp_1 | RESET_B vs CLK removal_rising | rise | 4 | 0.45 | +0.96 | 0 | - | 0.02223 / 0.202936 ns | 0 | 45 | pass |
-| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | fall | 4 | 0.25 | -2.29 | 0 | - | 0.20306 / 1.96702 ns | 0 | 35 | pass |
-| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | rise | 4 | 0.02 | -0.12 | 0 | - | 0.15711 / 0.020219 ns | 0 | 35 | pass |
-| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | fall | 4 | 0.23 | +2.06 | 0 | - | 0.27207 / 0.943771 ns | 0 | 46 | pass |
-| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | rise | 4 | 0.23 | +1.78 | 0 | - | 0.27041 / 2.06919 ns | 0 | 35 | pass |
-| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | fall | 4 | 0.10 | -5.76 | 0 | - | 0.39312 / 1.73477 ns | 0 | 79 | **over** |
-| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | rise | 4 | 2.11 | +6.14 | 0 | - | 0.23569 / 0.714918 ns | 0 | 82 | **over** |
-| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | fall | 4 | 0.36 | +0.77 | 0 | - | 0.03303 / 1.44916 ns | 0 | 80 | pass |
-| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | rise | 4 | 0.23 | -0.43 | 0 | - | 0.80644 / 0.154648 ns | 0 | 89 | pass |
-| sg13g2_slgcp_1 | CLK min_pulse_width | fall | 4 | 0.40 | +8.65 | 0 | - | 0.29182 ns | 0 | 28 | **over** |
-| sg13g2_slgcp_1 | CLK min_pulse_width | rise | 4 | 0.21 | +1.30 | 0 | - | 0.11031 ns | 2 | 18 | pass |
-| sg13g2_slgcp_1 | GATE vs CLK hold_rising | fall | 4 | 0.37 | -0.45 | 2 | +20.07 | 0.07647 / 0.616412 ns | 0 | 31 | **over** |
-| sg13g2_slgcp_1 | GATE vs CLK hold_rising | rise | 4 | 0.39 | +2.15 | 0 | - | 0.02997 / 0.079897 ns | 0 | 42 | pass |
-| sg13g2_slgcp_1 | GATE vs CLK setup_rising | fall | 4 | 0.18 | +0.39 | 1 | +10.17 | 0.07954 / 0.766942 ns | 0 | 35 | **over** |
-| sg13g2_slgcp_1 | GATE vs CLK setup_rising | rise | 4 | 0.59 | +3.02 | 0 | - | 0.14747 / 0.195698 ns | 0 | 31 | pass |
-| sg13g2_slgcp_1 | SCE vs CLK hold_rising | fall | 4 | 1.93 | -4.83 | 0 | - | 0.61193 / 1.19697 ns | 0 | 27 | pass |
-| sg13g2_slgcp_1 | SCE vs CLK hold_rising | rise | 4 | 2.21 | +3.03 | 0 | - | 0.03249 / 0.119464 ns | 0 | 41 | pass |
-| sg13g2_slgcp_1 | SCE vs CLK setup_rising | fall | 4 | 0.19 | -0.30 | 0 | - | 1.54897 / 0.095937 ns | 0 | 43 | pass |
-| sg13g2_slgcp_1 | SCE vs CLK setup_rising | rise | 4 | 1.73 | +9.06 | 0 | - | 0.04519 / 0.314491 ns | 0 | 28 | **over** |
+| cell | check | table | values | median abs % | worst % | near zero | worst ps | at constrained / related slew | floor | runs | over: pess. / opt. | rule |
+|---|---|---|---:|---:|---:|---:|---:|---|---:|---:|---|---|
+| sg13g2_dfrbp_2 | CLK min_pulse_width | fall | 4 | 0.07 | +1.73 | 0 | - | 0.76935 ns | 3 | 28 | 0 / 0 | pass |
+| sg13g2_dfrbp_2 | CLK min_pulse_width | rise | 4 | 0.63 | +3.23 | 0 | - | 0.27341 ns | 0 | 73 | 0 / 0 | pass |
+| sg13g2_dfrbp_2 | D vs CLK hold_rising | fall | 4 | - | - | 4 | +0.61 | 0.02868 / 0.096008 ns | 0 | 27 | 0 / 0 | pass |
+| sg13g2_dfrbp_2 | D vs CLK hold_rising | rise | 4 | 4.15 | -8.99 | 1 | +0.28 | 0.47438 / 0.870782 ns | 0 | 29 | 0 / 1 | **over** |
+| sg13g2_dfrbp_2 | D vs CLK setup_rising | fall | 4 | 0.15 | +4.41 | 0 | - | 0.03351 / 0.692554 ns | 0 | 39 | 0 / 0 | pass |
+| sg13g2_dfrbp_2 | D vs CLK setup_rising | rise | 4 | 0.08 | +1.39 | 0 | - | 0.08257 / 0.234621 ns | 0 | 38 | 0 / 0 | pass |
+| sg13g2_dfrbp_2 | RESET_B min_pulse_width | fall | 4 | 0.06 | +0.82 | 0 | - | 0.87376 ns | 0 | 28 | 0 / 0 | pass |
+| sg13g2_dfrbp_2 | RESET_B vs CLK recovery_rising | rise | 4 | 0.58 | +1.30 | 0 | - | 0.27365 / 0.266654 ns | 0 | 36 | 0 / 0 | pass |
+| sg13g2_dfrbp_2 | RESET_B vs CLK removal_rising | rise | 4 | 0.21 | -1.08 | 0 | - | 0.03203 / 1.10707 ns | 0 | 45 | 0 / 0 | pass |
+| sg13g2_dlhq_1 | D vs GATE hold_falling | fall | 4 | 0.44 | -1.57 | 0 | - | 1.73498 / 1.34467 ns | 0 | 42 | 0 / 0 | pass |
+| sg13g2_dlhq_1 | D vs GATE hold_falling | rise | 4 | 0.51 | +0.70 | 1 | -6.92 | 0.12733 / 1.71105 ns | 0 | 41 | 0 / 1 | **over** |
+| sg13g2_dlhq_1 | D vs GATE setup_falling | fall | 4 | 0.66 | -1.04 | 0 | - | 0.04067 / 1.33423 ns | 0 | 30 | 0 / 0 | pass |
+| sg13g2_dlhq_1 | D vs GATE setup_falling | rise | 4 | 0.41 | -0.81 | 0 | - | 0.07277 / 0.814102 ns | 0 | 34 | 0 / 0 | pass |
+| sg13g2_dlhq_1 | GATE min_pulse_width | rise | 4 | 0.91 | +4.43 | 0 | - | 0.22594 ns | 1 | 46 | 0 / 0 | pass |
+| sg13g2_dllrq_1 | D vs GATE_N hold_rising | fall | 4 | 0.31 | +5.54 | 0 | - | 0.05422 / 0.818992 ns | 0 | 40 | 0 / 1 | **over** |
+| sg13g2_dllrq_1 | D vs GATE_N hold_rising | rise | 4 | 0.54 | -1.04 | 0 | - | 1.71667 / 0.431471 ns | 0 | 44 | 0 / 0 | pass |
+| sg13g2_dllrq_1 | D vs GATE_N setup_rising | fall | 4 | 1.07 | +4.98 | 0 | - | 0.19415 / 0.31723 ns | 0 | 36 | 0 / 0 | pass |
+| sg13g2_dllrq_1 | D vs GATE_N setup_rising | rise | 4 | 0.30 | +1.57 | 0 | - | 0.61595 / 0.673289 ns | 0 | 27 | 0 / 0 | pass |
+| sg13g2_dllrq_1 | GATE_N min_pulse_width | fall | 4 | 0.02 | +4.71 | 0 | - | 0.19298 ns | 0 | 66 | 0 / 0 | pass |
+| sg13g2_dllrq_1 | RESET_B min_pulse_width | fall | 4 | 2.41 | +2.71 | 0 | - | 0.37958 ns | 0 | 35 | 0 / 0 | pass |
+| sg13g2_dllrq_1 | RESET_B vs GATE_N recovery_rising | rise | 4 | 0.61 | -0.61 | 3 | +4.05 | 1.3637 / 1.10997 ns | 0 | 30 | 1 / 0 | **over** |
+| sg13g2_dllrq_1 | RESET_B vs GATE_N removal_rising | rise | 4 | 0.14 | -0.97 | 0 | - | 0.04365 / 1.80815 ns | 0 | 43 | 0 / 0 | pass |
+| sg13g2_lgcp_1 | CLK min_pulse_width | fall | 4 | 0.11 | -0.43 | 0 | - | 0.11858 ns | 1 | 27 | 0 / 0 | pass |
+| sg13g2_lgcp_1 | CLK min_pulse_width | rise | 4 | 0.89 | +1.18 | 0 | - | 0.10828 ns | 0 | 35 | 0 / 0 | pass |
+| sg13g2_lgcp_1 | GATE vs CLK hold_rising | fall | 4 | 1.87 | -2.36 | 0 | - | 0.03235 / 0.727029 ns | 0 | 41 | 0 / 0 | pass |
+| sg13g2_lgcp_1 | GATE vs CLK hold_rising | rise | 4 | 1.07 | -1.88 | 0 | - | 0.14769 / 2.09606 ns | 0 | 43 | 0 / 0 | pass |
+| sg13g2_lgcp_1 | GATE vs CLK setup_rising | fall | 4 | 0.65 | -0.66 | 2 | +7.03 | 0.4605 / 0.820316 ns | 0 | 35 | 1 / 0 | **over** |
+| sg13g2_lgcp_1 | GATE vs CLK setup_rising | rise | 4 | 1.89 | -6.87 | 0 | - | 0.05336 / 0.693325 ns | 0 | 24 | 0 / 1 | **over** |
+| sg13g2_sdfbbp_1 | CLK min_pulse_width | fall | 4 | 0.02 | +0.04 | 0 | - | 0.09344 ns | 0 | 78 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | CLK min_pulse_width | rise | 4 | 1.58 | +4.08 | 0 | - | 0.44148 ns | 1 | 35 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | fall | 4 | 1.05 | -1.77 | 0 | - | 0.0211 / 2.01784 ns | 0 | 34 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | rise | 4 | 0.44 | +0.76 | 0 | - | 0.33617 / 0.294828 ns | 0 | 35 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | fall | 4 | 0.23 | +2.13 | 0 | - | 0.24754 / 0.988415 ns | 0 | 38 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | rise | 4 | 0.24 | +3.52 | 0 | - | 0.46264 / 1.78401 ns | 0 | 38 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | RESET_B min_pulse_width | fall | 4 | 2.67 | +4.23 | 0 | - | 0.90997 ns | 1 | 30 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | RESET_B vs CLK recovery_rising | rise | 4 | 0.30 | +0.42 | 0 | - | 0.20594 / 0.406312 ns | 0 | 30 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | RESET_B vs CLK removal_rising | rise | 4 | 0.14 | -0.40 | 0 | - | 1.39319 / 0.033387 ns | 0 | 42 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | fall | 4 | 0.22 | +1.26 | 0 | - | 0.63217 / 1.20921 ns | 0 | 32 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | rise | 4 | 0.17 | +0.50 | 0 | - | 0.06606 / 0.085488 ns | 0 | 39 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | fall | 4 | 0.24 | +0.76 | 0 | - | 0.30717 / 1.38747 ns | 0 | 40 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | rise | 4 | 0.37 | +1.50 | 0 | - | 0.1874 / 0.723193 ns | 0 | 36 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | fall | 4 | 1.17 | +1.35 | 1 | -7.46 | 0.15259 / 0.812306 ns | 0 | 65 | 0 / 1 | **over** |
+| sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | rise | 4 | 0.49 | -1.30 | 0 | - | 1.81077 / 2.32219 ns | 0 | 70 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | fall | 4 | 0.13 | +0.29 | 0 | - | 0.04272 / 1.10187 ns | 0 | 81 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | rise | 4 | 0.09 | -0.41 | 1 | +36.76 | 0.04064 / 2.08529 ns | 0 | 65 | 1 / 0 | **over** |
+| sg13g2_sdfbbp_1 | SET_B min_pulse_width | fall | 4 | 0.04 | +1.24 | 0 | - | 1.12645 ns | 2 | 20 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | SET_B vs CLK recovery_rising | rise | 4 | 0.27 | -1.82 | 0 | - | 0.26684 / 1.7387 ns | 0 | 30 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | SET_B vs CLK removal_rising | rise | 4 | 1.74 | +3.03 | 0 | - | 1.33096 / 0.697347 ns | 0 | 43 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | CLK min_pulse_width | fall | 4 | 0.01 | +3.33 | 0 | - | 0.56559 ns | 2 | 51 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | CLK min_pulse_width | rise | 4 | 2.22 | +4.45 | 0 | - | 0.22089 ns | 0 | 57 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | fall | 4 | 1.10 | -3.70 | 0 | - | 0.20296 / 1.6186 ns | 0 | 35 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | rise | 4 | 0.27 | +4.02 | 0 | - | 1.68914 / 2.15568 ns | 0 | 34 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | fall | 4 | 0.16 | +0.79 | 0 | - | 1.01948 / 0.653161 ns | 0 | 45 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | rise | 4 | 0.15 | +1.61 | 0 | - | 0.39412 / 1.75605 ns | 0 | 38 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | RESET_B min_pulse_width | fall | 4 | 0.02 | +0.04 | 0 | - | 0.035 ns | 0 | 32 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | RESET_B vs CLK recovery_rising | rise | 4 | 0.27 | +0.82 | 0 | - | 0.04366 / 0.20486 ns | 0 | 29 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | RESET_B vs CLK removal_rising | rise | 4 | 0.45 | +0.96 | 0 | - | 0.02223 / 0.202936 ns | 0 | 45 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | fall | 4 | 0.25 | -2.29 | 0 | - | 0.20306 / 1.96702 ns | 0 | 35 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | rise | 4 | 0.02 | -0.12 | 0 | - | 0.15711 / 0.020219 ns | 0 | 35 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | fall | 4 | 0.23 | +2.06 | 0 | - | 0.27207 / 0.943771 ns | 0 | 46 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | rise | 4 | 0.23 | +1.78 | 0 | - | 0.27041 / 2.06919 ns | 0 | 35 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | fall | 4 | 0.10 | -5.76 | 0 | - | 0.39312 / 1.73477 ns | 0 | 79 | 0 / 1 | **over** |
+| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | rise | 4 | 2.11 | +6.14 | 0 | - | 0.23569 / 0.714918 ns | 0 | 82 | 0 / 1 | **over** |
+| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | fall | 4 | 0.36 | +0.77 | 0 | - | 0.03303 / 1.44916 ns | 0 | 80 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | rise | 4 | 0.23 | -0.43 | 0 | - | 0.80644 / 0.154648 ns | 0 | 89 | 0 / 0 | pass |
+| sg13g2_slgcp_1 | CLK min_pulse_width | fall | 4 | 0.40 | +8.65 | 0 | - | 0.29182 ns | 0 | 28 | 1 / 0 | **over** |
+| sg13g2_slgcp_1 | CLK min_pulse_width | rise | 4 | 0.21 | +1.30 | 0 | - | 0.11031 ns | 2 | 18 | 0 / 0 | pass |
+| sg13g2_slgcp_1 | GATE vs CLK hold_rising | fall | 4 | 0.37 | -0.45 | 2 | +20.07 | 0.07647 / 0.616412 ns | 0 | 31 | 2 / 0 | **over** |
+| sg13g2_slgcp_1 | GATE vs CLK hold_rising | rise | 4 | 0.39 | +2.15 | 0 | - | 0.02997 / 0.079897 ns | 0 | 42 | 0 / 0 | pass |
+| sg13g2_slgcp_1 | GATE vs CLK setup_rising | fall | 4 | 0.18 | +0.39 | 1 | +10.17 | 0.07954 / 0.766942 ns | 0 | 35 | 1 / 0 | **over** |
+| sg13g2_slgcp_1 | GATE vs CLK setup_rising | rise | 4 | 0.59 | +3.02 | 0 | - | 0.14747 / 0.195698 ns | 0 | 31 | 0 / 0 | pass |
+| sg13g2_slgcp_1 | SCE vs CLK hold_rising | fall | 4 | 1.93 | -4.83 | 0 | - | 0.61193 / 1.19697 ns | 0 | 27 | 0 / 0 | pass |
+| sg13g2_slgcp_1 | SCE vs CLK hold_rising | rise | 4 | 2.21 | +3.03 | 0 | - | 0.03249 / 0.119464 ns | 0 | 41 | 0 / 0 | pass |
+| sg13g2_slgcp_1 | SCE vs CLK setup_rising | fall | 4 | 0.19 | -0.30 | 0 | - | 1.54897 / 0.095937 ns | 0 | 43 | 0 / 0 | pass |
+| sg13g2_slgcp_1 | SCE vs CLK setup_rising | rise | 4 | 1.73 | +9.06 | 0 | - | 0.04519 / 0.314491 ns | 0 | 28 | 1 / 0 | **over** |
 
-ngspice decks per value (summed over side-input cases): median 10, max 24; 411 ran, 2703 cache hits; 31 s wall for this section.
+ngspice decks per value (summed over side-input cases): median 10, max 24; 3114 ran, 0 cache hits; 418 s wall for this section.
 
 <details><summary>every value</summary>
 
