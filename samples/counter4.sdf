@@ -1,7 +1,7 @@
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "counter4")
- (DATE "2026-12-16 05:58:45 UTC")
+ (DATE "2026-12-16 09:34:08 UTC")
  (VENDOR "osprey-latch")
  (PROGRAM "osprey-latch write-sdf (delay calculation: OpenSTA 3.1.0)")
  (VERSION "0.1.0")

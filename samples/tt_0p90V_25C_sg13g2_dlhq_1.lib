@@ -163,14 +163,14 @@ library (osprey_latch_tt_0p90V_25C) {
           index_2 ("0.001, 0.001879, 0.003529, 0.00663, 0.01246, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.292692, 0.298965, 0.309366, 0.327026, 0.358385, 0.415804, 0.496947, 0.630661, 0.854494, 1.22709, 1.84796", \
-            "0.299677, 0.305947, 0.316349, 0.334017, 0.365376, 0.422797, 0.503943, 0.637674, 0.861473, 1.23401, 1.85497", \
-            "0.311728, 0.318005, 0.328402, 0.346073, 0.377438, 0.434843, 0.515978, 0.64972, 0.873531, 1.24602, 1.86717", \
-            "0.332711, 0.338984, 0.349392, 0.367051, 0.398421, 0.455821, 0.536965, 0.670691, 0.894461, 1.26733, 1.88815", \
-            "0.371981, 0.378261, 0.388649, 0.406333, 0.437693, 0.49512, 0.576248, 0.710026, 0.933794, 1.30638, 1.92751", \
-            "0.441448, 0.44772, 0.458136, 0.475774, 0.507122, 0.564577, 0.645713, 0.779436, 1.00316, 1.3759, 1.99682", \
-            "0.553823, 0.560095, 0.570497, 0.58818, 0.619523, 0.676948, 0.758078, 0.89184, 1.11554, 1.48847, 2.10942", \
-            "0.726944, 0.733235, 0.743659, 0.76132, 0.79267, 0.850079, 0.931219, 1.06492, 1.28878, 1.66141, 2.2826", \
-            "0.981147, 0.987495, 0.997955, 1.01562, 1.04695, 1.10438, 1.18557, 1.31931, 1.54325, 1.91617, 2.53707" \
+            "0.299679, 0.305945, 0.316352, 0.334019, 0.365376, 0.422807, 0.50395, 0.637718, 0.861469, 1.23398, 1.85505", \
+            "0.311737, 0.318003, 0.328413, 0.346062, 0.377436, 0.434863, 0.515935, 0.649721, 0.873521, 1.24628, 1.86719", \
+            "0.332712, 0.338981, 0.349393, 0.36705, 0.398414, 0.455847, 0.536984, 0.670703, 0.894403, 1.26716, 1.88821", \
+            "0.371993, 0.378266, 0.388655, 0.406332, 0.437693, 0.495126, 0.576212, 0.709975, 0.933801, 1.3066, 1.9275", \
+            "0.441443, 0.447712, 0.45814, 0.4758, 0.507169, 0.564582, 0.645691, 0.779458, 1.00326, 1.37578, 1.99696", \
+            "0.553811, 0.560095, 0.570504, 0.588179, 0.619532, 0.676945, 0.758084, 0.891846, 1.11558, 1.48814, 2.10943", \
+            "0.726952, 0.733242, 0.743666, 0.761327, 0.792681, 0.850084, 0.931233, 1.06492, 1.28865, 1.66172, 2.2826", \
+            "0.981145, 0.987503, 0.997958, 1.01563, 1.04696, 1.10437, 1.18557, 1.31941, 1.54314, 1.91618, 2.53703" \
           );
         }
         rise_transition (TIMING_DELAY_9x11_refined) {
@@ -178,14 +178,14 @@ library (osprey_latch_tt_0p90V_25C) {
           index_2 ("0.001, 0.001879, 0.003529, 0.00663, 0.01246, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0300608, 0.0356006, 0.046199, 0.0669808, 0.107844, 0.18661, 0.299798, 0.487541, 0.801596, 1.32622, 2.19839", \
-            "0.0301074, 0.035588, 0.0461765, 0.0669706, 0.107884, 0.18667, 0.299857, 0.48751, 0.801581, 1.32619, 2.19842", \
-            "0.0300699, 0.0356049, 0.0461865, 0.0669895, 0.107887, 0.186629, 0.299828, 0.487515, 0.801506, 1.32616, 2.19798", \
-            "0.0301042, 0.0355984, 0.0462034, 0.0669896, 0.107886, 0.186676, 0.299895, 0.487534, 0.801762, 1.32529, 2.19791", \
-            "0.0301141, 0.0356021, 0.0461905, 0.0669971, 0.107868, 0.18667, 0.299901, 0.487301, 0.801465, 1.32621, 2.19836", \
-            "0.0301284, 0.0356267, 0.046217, 0.0670376, 0.107846, 0.186667, 0.29987, 0.487529, 0.802008, 1.32623, 2.19844", \
-            "0.0301571, 0.0356701, 0.0462201, 0.0670695, 0.10791, 0.186652, 0.299887, 0.487486, 0.802015, 1.32518, 2.19831", \
-            "0.0303093, 0.0358044, 0.0463469, 0.0671218, 0.107969, 0.186663, 0.299895, 0.487409, 0.801971, 1.3262, 2.19805", \
-            "0.0309241, 0.0362808, 0.0467519, 0.0673773, 0.108049, 0.186684, 0.2998, 0.487581, 0.801797, 1.32606, 2.198" \
+            "0.0300955, 0.0356048, 0.0461746, 0.0669889, 0.107861, 0.18657, 0.299743, 0.487238, 0.801444, 1.32617, 2.19849", \
+            "0.0301081, 0.0355936, 0.0461867, 0.0669887, 0.107865, 0.18667, 0.299913, 0.487512, 0.801582, 1.32595, 2.19793", \
+            "0.0301041, 0.0356068, 0.0461863, 0.0669793, 0.10786, 0.186637, 0.299825, 0.487513, 0.802009, 1.32619, 2.19845", \
+            "0.0301106, 0.0356044, 0.0461951, 0.0669935, 0.107888, 0.18667, 0.299919, 0.487533, 0.801611, 1.32527, 2.19834", \
+            "0.0301297, 0.0356287, 0.0462073, 0.0670266, 0.107911, 0.186669, 0.299904, 0.487494, 0.80155, 1.32607, 2.1985", \
+            "0.0301487, 0.035676, 0.0462361, 0.0670101, 0.107912, 0.186681, 0.299889, 0.487474, 0.802024, 1.32611, 2.19838", \
+            "0.0303283, 0.0358124, 0.0463545, 0.0671284, 0.107972, 0.186663, 0.299895, 0.48732, 0.801932, 1.32547, 2.19806", \
+            "0.0309298, 0.0363386, 0.0467713, 0.0673724, 0.108059, 0.18671, 0.29981, 0.487438, 0.802066, 1.32606, 2.19849" \
           );
         }
         cell_fall (TIMING_DELAY_9x11_refined) {
@@ -193,14 +193,14 @@ library (osprey_latch_tt_0p90V_25C) {
           index_2 ("0.001, 0.001879, 0.003529, 0.00663, 0.01246, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.309227, 0.315304, 0.325181, 0.341373, 0.368967, 0.418299, 0.487539, 0.601621, 0.792258, 1.10993, 1.63927", \
-            "0.31611, 0.322202, 0.332078, 0.34827, 0.375873, 0.425192, 0.49444, 0.608519, 0.799234, 1.11703, 1.64619", \
-            "0.328275, 0.334347, 0.344225, 0.360421, 0.388028, 0.437352, 0.506596, 0.620676, 0.811398, 1.12899, 1.65831", \
-            "0.349741, 0.355824, 0.365699, 0.381893, 0.409491, 0.458819, 0.528067, 0.642147, 0.83286, 1.15067, 1.67985", \
-            "0.390354, 0.39646, 0.40633, 0.422529, 0.450121, 0.499457, 0.568753, 0.682797, 0.873518, 1.19105, 1.72051", \
-            "0.461345, 0.467413, 0.477322, 0.493507, 0.521129, 0.570445, 0.639703, 0.753822, 0.944578, 1.26222, 1.79154", \
-            "0.571448, 0.577536, 0.587428, 0.603627, 0.631244, 0.680584, 0.749835, 0.863956, 1.05478, 1.37247, 1.90196", \
-            "0.733564, 0.739664, 0.749545, 0.765753, 0.793384, 0.842755, 0.912102, 1.02619, 1.21695, 1.53485, 2.06423", \
-            "0.9577, 0.963827, 0.973701, 0.989935, 1.01758, 1.06694, 1.1363, 1.25042, 1.44131, 1.75916, 2.28876" \
+            "0.316118, 0.322195, 0.332073, 0.348264, 0.375873, 0.425188, 0.494472, 0.608515, 0.799154, 1.11683, 1.64616", \
+            "0.328276, 0.334346, 0.344236, 0.360423, 0.388028, 0.437352, 0.506594, 0.62064, 0.811387, 1.12899, 1.65831", \
+            "0.349741, 0.355822, 0.365699, 0.381898, 0.409495, 0.45882, 0.528069, 0.642143, 0.83287, 1.15047, 1.67981", \
+            "0.390374, 0.396458, 0.406327, 0.42253, 0.450137, 0.499462, 0.568747, 0.682764, 0.873528, 1.19113, 1.72048", \
+            "0.461356, 0.467444, 0.477323, 0.493515, 0.521119, 0.570443, 0.639727, 0.753819, 0.944581, 1.26222, 1.79161", \
+            "0.571457, 0.577546, 0.587431, 0.603633, 0.631242, 0.680586, 0.749855, 0.863984, 1.05478, 1.37248, 1.90192", \
+            "0.733574, 0.739661, 0.749572, 0.765772, 0.793402, 0.842763, 0.912048, 1.0262, 1.21694, 1.53488, 2.06424", \
+            "0.95771, 0.963825, 0.973727, 0.989946, 1.01759, 1.06696, 1.13629, 1.2504, 1.4413, 1.75916, 2.28877" \
           );
         }
         fall_transition (TIMING_DELAY_9x11_refined) {
@@ -208,14 +208,14 @@ library (osprey_latch_tt_0p90V_25C) {
           index_2 ("0.001, 0.001879, 0.003529, 0.00663, 0.01246, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0285325, 0.0333631, 0.0423675, 0.0594451, 0.0925533, 0.156499, 0.248948, 0.402575, 0.660126, 1.08949, 1.80486", \
-            "0.0285597, 0.0333643, 0.0423389, 0.0594546, 0.0925419, 0.156505, 0.248949, 0.402578, 0.66013, 1.08921, 1.80485", \
-            "0.0285536, 0.0333673, 0.0423574, 0.0594348, 0.0925541, 0.156503, 0.248948, 0.402578, 0.660132, 1.08948, 1.80481", \
-            "0.028533, 0.0333791, 0.0423563, 0.0594512, 0.0925654, 0.156503, 0.248949, 0.402577, 0.660124, 1.08936, 1.80505", \
-            "0.0285726, 0.0333691, 0.0423742, 0.0594493, 0.0925844, 0.1565, 0.248953, 0.402577, 0.660132, 1.08953, 1.8049", \
-            "0.0285253, 0.0333917, 0.0423802, 0.0594607, 0.0925671, 0.156501, 0.248907, 0.402577, 0.660125, 1.08949, 1.80494", \
-            "0.0285807, 0.0333863, 0.0423667, 0.0594606, 0.0925709, 0.156502, 0.248947, 0.402594, 0.660127, 1.08948, 1.80481", \
-            "0.028577, 0.033403, 0.0423739, 0.0594594, 0.0925645, 0.156506, 0.248963, 0.402574, 0.660148, 1.08947, 1.805", \
-            "0.0286192, 0.0334636, 0.0424233, 0.0594797, 0.0925752, 0.156511, 0.248953, 0.40259, 0.660116, 1.08944, 1.80501" \
+            "0.0285224, 0.0333771, 0.0423566, 0.0594484, 0.0925838, 0.156503, 0.248964, 0.402578, 0.660129, 1.08949, 1.8048", \
+            "0.0285438, 0.0333672, 0.042356, 0.0594467, 0.0925418, 0.156502, 0.248947, 0.402593, 0.660125, 1.08949, 1.8048", \
+            "0.0285555, 0.0333834, 0.0423607, 0.0594268, 0.0925884, 0.156498, 0.248949, 0.402578, 0.660125, 1.08949, 1.80482", \
+            "0.0285627, 0.0333872, 0.042377, 0.0594515, 0.0925883, 0.156503, 0.248964, 0.402593, 0.66013, 1.08948, 1.8048", \
+            "0.0285459, 0.0334002, 0.0423709, 0.0594641, 0.0925604, 0.156504, 0.248949, 0.402577, 0.660127, 1.08949, 1.8048", \
+            "0.0285747, 0.0334187, 0.0423781, 0.0594645, 0.092589, 0.156502, 0.248956, 0.402577, 0.660129, 1.08949, 1.8048", \
+            "0.028572, 0.0334248, 0.0424049, 0.0594707, 0.092595, 0.156505, 0.248941, 0.402575, 0.660148, 1.08947, 1.805", \
+            "0.0286389, 0.0334813, 0.0424358, 0.0594906, 0.0925677, 0.156514, 0.24894, 0.402592, 0.660157, 1.08943, 1.80481" \
           );
         }
       }
