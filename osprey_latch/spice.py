@@ -81,6 +81,19 @@ def n_workers() -> int:
         return os.cpu_count() or 1
 
 
+def machine() -> str:
+    """CPU model and core count, for speed figures (they hold on this machine only)."""
+    model = "unknown CPU"
+    try:
+        for line in Path("/proc/cpuinfo").read_text().splitlines():
+            if line.startswith("model name"):
+                model = " ".join(line.split(":", 1)[1].split())
+                break
+    except OSError:
+        pass
+    return f"{model}, {os.cpu_count()} cores"
+
+
 def cache_key(job: Job, model_fingerprint: str, version: str) -> str:
     h = hashlib.sha256()
     h.update(job.deck.encode())

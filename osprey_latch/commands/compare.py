@@ -125,6 +125,7 @@ def _hist(points, cat, path: Path):
 
 
 def _report(corner, cells, points, rows, unmatched, bench, out: Path, workers: int, extra_grids=()) -> str:
+    from ..spice import machine
     import numpy as np
     L = [f"# Re-characterised `{corner.name}` against the kit's shipped tables", "",
          f"Made by `osprey-latch compare-shipped --corners {corner.name}`. Corner: {corner.describe()}.",
@@ -164,7 +165,8 @@ def _report(corner, cells, points, rows, unmatched, bench, out: Path, workers: i
         L += ["## Speed", "",
               f"Delay and transition tables of `{bench[0]['cell']}` (the largest of the seven cells, "
               f"{bench[0]['arcs']} output arcs) at `{corner.name}` on an empty cache, "
-              f"{bench[0]['workers']} worker processes. Target (issue 3): <= {BENCH_TARGET_S:.0f} s wall.", "",
+              f"{bench[0]['workers']} worker processes on {machine()}. Target (issue 3): <= "
+              f"{BENCH_TARGET_S:.0f} s wall.", "",
               "| grid | template | points per table | ngspice runs | ngspice time (s) | wall (s) | target | "
               "load avg at end |",
               "|---|---|---:|---:|---:|---:|---|---:|"]

@@ -306,11 +306,13 @@ def _report(corner, cells, points, rows, unmatched, results, studies, bench, out
     if studies:
         L += _study_sections(studies, C)
     if bench:
+        from ..spice import machine
         lb, la = bench["load_before"], bench["load_after"]
         L += ["## Speed", "",
               f"All checks of `{bench['cell']}` ({bench['points']} searched points, the largest of the seven cells) "
               f"at `{corner.name}` on an empty cache (a temporary OSPREY_CACHE): **{bench['wall']:.0f} s wall** on "
-              f"{bench['workers']} worker processes, {bench['runs']} ngspice runs. ngspice CPU time (user + "
+              f"{bench['workers']} worker processes on {machine()}, {bench['runs']} ngspice runs. "
+              "ngspice CPU time (user + "
               f"system, getrusage of the reaped workers' children): **{bench['cpu']:.0f} s**, i.e. "
               f"**{bench['cpu'] / bench['workers']:.0f} s** of wall time on {bench['workers']} otherwise idle "
               f"cores. Target: <= 300 s on 4 cores. This machine is shared: load average (1 min) "

@@ -137,5 +137,12 @@ Shipped tables with their own index (not the header template's) were compared wi
 
 ## Speed
 
-Delay and transition tables of `sg13g2_sdfbbp_1` (8 output arcs x 49 points) at `typ_1p20V_25C` on an empty cache: **145.3 s wall** on 4 worker processes, 396 ngspice runs (574 s of ngspice time). Target: <= 120 s.
+Delay and transition tables of `sg13g2_sdfbbp_1` (the largest of the seven cells, 8 output arcs) at `typ_1p20V_25C` on an empty cache, 4 worker processes on Intel(R) Xeon(R) Processor @ 2.50GHz, 8 cores. Target (issue 3): <= 120 s wall.
+
+| grid | template | points per table | ngspice runs | ngspice time (s) | wall (s) | target | load avg at end |
+|---|---|---:|---:|---:|---:|---|---:|
+| shipped | TIMING_DELAY_7x7ds1 | 49 | 196 | 502 | 127.4 | **missed** | 3.7 |
+| refined | TIMING_DELAY_9x11_refined | 99 | 396 | 1002 | 253.0 | **missed** | 4.1 |
+
+`shipped` is the header's 7x7 grid that issue 3 names; `refined` is the product's grid (reports/grid_study.md: the 7x7 grid misses the 5 % off-grid bar at light loads). One deck per (arc, slew, load), each holding one instance per measured output; a deck whose output has not settled is re-run with longer phases (runs above the deck count).
 
