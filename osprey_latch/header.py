@@ -35,11 +35,15 @@ REFERENCE_CORNER = "typ_1p20V_25C"
 # so shipped tables are still compared point for point.
 REFINE_SLEW = 3
 REFINE_LOAD = 5
-# Study option (header_for(..., checks="refined"), osprey-latch check-grid-study):
-# the 4x4 / 4 constraint and pulse-width grids with their first slew interval
-# cut into REFINE_CHECK geometric steps on every axis (6x6 / 6).  The product
-# keeps the shipped 4x4 / 4 (checks="shipped", the default).
+# Constraint and pulse-width grids (header_for(..., checks=...)): the product
+# uses "refined", the shipped 4x4 / 4 with its first slew interval cut into
+# REFINE_CHECK geometric steps on every axis (6x6 / 6; reports/check_grid_study.md);
+# "shipped" keeps the 4x4 / 4 to compare with the kit's tables; "dense"
+# (a study grid only) also halves every later interval geometrically (9x9 / 9),
+# to measure how much of the off-grid check error is interpolation between
+# the upper slews (compare/checks.py: the check value bows there).
 REFINE_CHECK = 3
+DENSE_CHECK_SPLIT = 2
 
 _UNIT = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3}
 
@@ -247,6 +251,28 @@ def refined_checks(h: HeaderFacts) -> HeaderFacts:
     return dataclasses.replace(h, templates={**h.templates, **new}, constraint_name=cname, mpw_name=mname)
 
 
+def _split_upper(index: tuple[float, ...], first: int, parts: int) -> tuple[float, ...]:
+    """``index`` with every interval from the ``first``-th on cut into ``parts``
+    geometric steps (values rounded to 4 significant digits)."""
+    out = list(index[:first + 1])
+    for a, b in zip(index[first:], index[first + 1:]):
+        out += [float(f"{a * (b / a) ** (k / parts):.4g}") for k in range(1, parts)] + [b]
+    return tuple(out)
+
+
+def dense_checks(h: HeaderFacts) -> HeaderFacts:
+    """The refined check grids (see :func:`refined_checks`) with every interval
+    after the refined first one cut into DENSE_CHECK_SPLIT geometric steps."""
+    r = refined_checks(h)
+    c, m = r.constraint, r.mpw
+    cidx = tuple(_split_upper(ix, REFINE_CHECK, DENSE_CHECK_SPLIT) for ix in c.index)
+    midx = tuple(_split_upper(ix, REFINE_CHECK, DENSE_CHECK_SPLIT) for ix in m.index)
+    cname = "CONSTRAINT_" + "x".join(str(len(ix)) for ix in cidx) + "_dense"
+    mname = "mpw_CONSTRAINT_" + "x".join(str(len(ix)) for ix in midx) + "_dense"
+    new = {cname: Template(cname, c.variables, cidx), mname: Template(mname, m.variables, midx)}
+    return dataclasses.replace(r, templates={**r.templates, **new}, constraint_name=cname, mpw_name=mname)
+
+
 def header_for(kit: Kit, corner_name: str = REFERENCE_CORNER, grid: str = "refined",
                checks: str = "refined") -> HeaderFacts:
     """Header facts from a shipped library; ``grid`` "refined" (the project's
@@ -264,8 +290,10 @@ def header_for(kit: Kit, corner_name: str = REFERENCE_CORNER, grid: str = "refin
         raise HeaderError(f"grid {grid!r} is not 'refined' or 'shipped'")
     if checks == "refined":
         h = refined_checks(h)
+    elif checks == "dense":
+        h = dense_checks(h)
     elif checks != "shipped":
-        raise HeaderError(f"checks {checks!r} is not 'refined' or 'shipped'")
+        raise HeaderError(f"checks {checks!r} is not 'refined', 'dense' or 'shipped'")
     return h
 
 

@@ -31,6 +31,20 @@ def test_refined_check_grid_index(kit, header):
     assert len(h4.constraint_slews) == 4
 
 
+def test_dense_check_grid_halves_every_later_interval(kit):
+    h6 = header_for(kit, checks="refined")
+    hd = header_for(kit, checks="dense")
+    s6, sd = h6.constraint_slews, hd.constraint_slews
+    later = len(s6) - 1 - REFINE_CHECK                          # intervals after the refined first one
+    assert len(sd) == len(s6) + later
+    assert set(s6) <= set(sd) and list(hd.mpw_slews) == list(sd)
+    assert list(sd[:REFINE_CHECK + 1]) == list(s6[:REFINE_CHECK + 1])
+    for k in range(later):                                      # geometric midpoints, 4 digits
+        a, m, b = sd[REFINE_CHECK + 2 * k: REFINE_CHECK + 2 * k + 3]
+        assert m == float(f"{(a * b) ** 0.5:.4g}") and a < m < b
+    assert hd.constraint.name == f"CONSTRAINT_{len(sd)}x{len(sd)}_dense"
+
+
 def _groups(g, name):
     out = list(g.get_groups(name))
     for sub in g.groups:

@@ -24,6 +24,10 @@ def add_arguments(p):
     add_cells_corners(p, cells_default="sg13g2_dfrbp_2,sg13g2_dlhq_1", corners_default="tt_0p90V_25C")
     p.add_argument("--points", type=int, default=None, help="off-grid points per table (default: validate's)")
     p.add_argument("--reports", default="reports")
+    p.add_argument("--coarse", default="shipped", choices=("shipped", "refined"),
+                   help="check grid the points are drawn on (header_for checks=...)")
+    p.add_argument("--fine", default="refined", choices=("refined", "dense"),
+                   help="check grid compared with it at the same points")
 
 
 def _err(r) -> str:
@@ -56,22 +60,35 @@ def run(args) -> int:
 
     kit, cs, cells, corners = resolve(args)
     n_points = args.points or K.POINTS_PER_CHECK
-    grids = {"4x4": header_for(kit, checks="shipped"), "refined": header_for(kit, checks="refined")}
-    h4, h6 = grids["4x4"], grids["refined"]
+    C, F = args.coarse, args.fine
+    if C == F or (C, F) == ("refined", "refined"):
+        raise SystemExit("check-grid-study: --coarse and --fine must differ")
+    grids = {C: header_for(kit, checks=C), F: header_for(kit, checks=F)}
+    h4, h6 = grids[C], grids[F]
+    stem = "check_grid_study" if (C, F) == ("shipped", "refined") else f"check_grid_study_{C}_{F}"
     out = Path(args.reports)
     out.mkdir(parents=True, exist_ok=True)
-    L = ["# Check grid study: 4x4 / 4 vs refined constraint grid", "",
+    lc, lf = ("4x4" if C == "shipped" else C), F
+    if (C, F) == ("shipped", "refined"):
+        what = (f"`{h6.constraint.name}` / `{h6.mpw.name}` (slews {list(h6.constraint_slews)} ns: the 4x4 with its "
+                "first slew interval cut into 3 geometric steps on every axis)")
+    else:
+        what = (f"`{h6.constraint.name}` / `{h6.mpw.name}` (slews {list(h6.constraint_slews)} ns: the product's "
+                "refined grid with every later interval halved geometrically, a study grid)")
+    L = [f"# Check grid study: {h4.constraint.name} vs {h6.constraint.name}" if (C, F) != ("shipped", "refined")
+         else "# Check grid study: 4x4 / 4 vs refined constraint grid", "",
          f"Made by `osprey-latch check-grid-study --cells {','.join(c.name for c in cells)} --corners "
-         f"{','.join(c.name for c in corners)}`. Timing checks characterised twice, once on the header's "
+         f"{','.join(c.name for c in corners)}"
+         + ("" if (C, F) == ("shipped", "refined") else f" --coarse {C} --fine {F}")
+         + f"`. Timing checks characterised twice, once on the header's "
          f"`{h4.constraint.name}` / `{h4.mpw.name}` grid (slews {list(h4.constraint_slews)} ns) and once on "
-         f"`{h6.constraint.name}` / `{h6.mpw.name}` (slews {list(h6.constraint_slews)} ns: the 4x4 with its "
-         "first slew interval cut into 3 geometric steps on every axis). Delay and capacitance once, on the "
+         f"{what}. Delay and capacitance once, on the "
          "product's refined delay grid. Each set is written as a library and OpenSTA's check value compared "
          f"with a direct root search at the same {n_points} seeded off-grid points per table "
          "(`compare.checks.measure_checks`, the `validate --parts constraints` rule: 5 % of the direct value, "
          f"or {K.NEAR_ZERO_ABS_PS:.1f} ps below {K.NEAR_ZERO_LIMIT_NS * 1e3:.0f} ps). The points are drawn "
-         f"on the 4x4 grid (at least {GRID_GAP * 100:g} % from its lines) for both libraries; some may lie near a "
-         "refined grid line.",
+         f"on the {lc} grid (at least {GRID_GAP * 100:g} % from its lines) for both libraries; some may lie near a "
+         f"{lf} grid line.",
          ""]
     plots = []
     for corner in corners:
@@ -110,7 +127,7 @@ def run(args) -> int:
         L += [f"## {corner.name}", "",
               "Worst value per table: the one furthest from its own limit; `%` for values not near zero, "
               "`ps` near zero.", "",
-              "| cell | check | table | worst 4x4 | at slew (ns) | rule | worst refined | at slew (ns) | rule |",
+              f"| cell | check | table | worst {lc} | at slew (ns) | rule | worst {lf} | at slew (ns) | rule |",
               "|---|---|---|---:|---:|---|---:|---:|---|"]
         for (cell, check, table), d in sorted(groups.items()):
             cells_txt = []
@@ -126,35 +143,35 @@ def run(args) -> int:
                      f"{len(h.constraint_slews)} / {len(h.mpw_slews)} | {st.total} ({st.ran} / {st.cached}) | "
                      f"{st.cold_cpu_seconds:.0f} s | {w:.0f} s |")
         L += ["", f"Delay + capacitance (shared, refined delay grid): {s_dc.total} runs ({s_dc.ran} ran), "
-              f"{w_dc:.0f} s wall. Off-grid validation: {vcost['4x4'][0].total} runs "
-              f"({vcost['4x4'][0].ran} ran), {vcost['4x4'][1]:.0f} s for the 4x4 library; the refined library's "
-              f"{vcost['refined'][0].total} runs were {vcost['refined'][0].cached} cache hits, "
-              f"{vcost['refined'][1]:.0f} s. \"Cold ngspice CPU\" is the summed ngspice time of every distinct deck "
+              f"{w_dc:.0f} s wall. Off-grid validation: {vcost[C][0].total} runs "
+              f"({vcost[C][0].ran} ran), {vcost[C][1]:.0f} s for the {lc} library; the {lf} library's "
+              f"{vcost[F][0].total} runs were {vcost[F][0].cached} cache hits, "
+              f"{vcost[F][1]:.0f} s. \"Cold ngspice CPU\" is the summed ngspice time of every distinct deck "
               "the grid asked for, cache hits included (the cost on an empty cache); wall time is this run's, with "
               f"the cache hits shown and {n_workers()} parallel ngspice jobs.", ""]
-        over = [r for r in rows["refined"] if not r.ok]
-        verdict = ("meets the rule at every point" if ok["refined"]
-                   else f"{len(over)} of {len(rows['refined'])} values over the rule")
-        L += [f"**Refined grid: {verdict}** (4x4: {sum(not r.ok for r in rows['4x4'])} of "
-              f"{len(rows['4x4'])} over).", ""]
+        over = [r for r in rows[F] if not r.ok]
+        verdict = ("meets the rule at every point" if ok[F]
+                   else f"{len(over)} of {len(rows[F])} values over the rule")
+        L += [f"**{lf.capitalize()} grid: {verdict}** ({lc}: {sum(not r.ok for r in rows[C])} of "
+              f"{len(rows[C])} over).", ""]
         if over:
-            L += ["Values over the rule on the refined grid, with the refined table around them "
+            L += [f"Values over the rule on the {lf} grid, with the {lf} table around them "
                   "(direct = this point's own search; floor = the search ended at the full-ramp floor of the "
                   "pulse, measure/constraint.py):", "",
-                  "| cell | check | table | at slew (ns) | direct (ns) | Liberty refined (ns) | error refined | "
-                  "error 4x4 | direct at floor | refined grid neighbours: slew (ns) = value (ns) | measured reason |",
+                  f"| cell | check | table | at slew (ns) | direct (ns) | Liberty {lf} (ns) | error {lf} | "
+                  f"error {lc} | direct at floor | {lf} grid neighbours: slew (ns) = value (ns) | measured reason |",
                   "|---|---|---|---:|---:|---:|---:|---:|---|---|---|"]
-            same = {(r.cell, r.check, r.table, r.slew_c, r.slew_r): r for r in rows["4x4"]}
+            same = {(r.cell, r.check, r.table, r.slew_c, r.slew_r): r for r in rows[C]}
             for r in sorted(over, key=lambda r: (r.cell, r.check, r.table, r.slew_c)):
                 r4 = same[(r.cell, r.check, r.table, r.slew_c, r.slew_r)]
-                nb, why = _neighbours(res[("refined", r.cell)], r, h6)
+                nb, why = _neighbours(res[(F, r.cell)], r, h6)
                 L.append(f"| {r.cell} | {r.check} | {r.table.split('_')[0]} | {_at(r)} | {r.spice:.4f} | "
                          f"{r.liberty:.4f} | {_err(r)} | {_err(r4)} | {'yes' if r.floor else 'no'} | {nb} | {why} |")
             L.append("")
         L += ["<details><summary>every value, both grids</summary>", "",
-              "| cell | check | table | constrained / related slew (ns) | direct (ns) | 4x4 (ns) | error 4x4 | "
-              "refined (ns) | error refined | direct at floor |", "|---|---|---|---:|---:|---:|---:|---:|---:|---|"]
-        for r, r6 in zip(rows["4x4"], rows["refined"]):
+              f"| cell | check | table | constrained / related slew (ns) | direct (ns) | {lc} (ns) | error {lc} | "
+              f"{lf} (ns) | error {lf} | direct at floor |", "|---|---|---|---:|---:|---:|---:|---:|---:|---|"]
+        for r, r6 in zip(rows[C], rows[F]):
             assert (r.cell, r.check, r.table, r.slew_c, r.slew_r) == (r6.cell, r6.check, r6.table, r6.slew_c, r6.slew_r)
             L.append(f"| {r.cell} | {r.check} | {r.table.split('_')[0]} | {_at(r)} | {r.spice:.4f} | {r.liberty:.4f} | "
                      f"{_err(r)}{'' if r.ok else ' over'} | {r6.liberty:.4f} | {_err(r6)}{'' if r6.ok else ' over'} | "
@@ -162,7 +179,7 @@ def run(args) -> int:
         L += ["", "</details>", ""]
         # plot: every pulse-width table, both grids' tables and the direct points
         for (cell, check, table), d in sorted(groups.items()):
-            if d["4x4"][0].timing_type == "min_pulse_width":
+            if d[C][0].timing_type == "min_pulse_width":
                 plots.append((h4, cell, check, table, d,
                               {t: _mpw_table(res[(t, cell)], check.split()[0], table) for t in grids},
                               {t: grids[t].mpw_slews for t in grids}))
@@ -173,12 +190,12 @@ def run(args) -> int:
             xmax = h.mpw_slews[1] * 1.05
             xs = np.linspace(h.mpw_slews[0], xmax, 50)
             ax.plot(xs, [h.ramp_time(x) / h.time_unit for x in xs], ":", color="0.5", lw=1, label="full-ramp floor")
-            for tag, style in (("4x4", "C0o-"), ("refined", "C1s--")):
+            for tag, style in ((C, "C0o-"), (F, "C1s--")):
                 ax.plot(sl[tag], tabs[tag], style, ms=3, lw=1, label=f"{tag} table")
-            pts = sorted((r for r in d["4x4"] if r.slew_c <= xmax), key=lambda r: r.slew_c)
+            pts = sorted((r for r in d[C] if r.slew_c <= xmax), key=lambda r: r.slew_c)
             ax.plot([r.slew_c for r in pts], [r.spice for r in pts], "k^", ms=5, label="direct (off-grid)")
             ax.set_xlim(0, xmax)
-            ax.set_ylim(0, 1.1 * max([r.spice for r in pts] + [v for v, s in zip(tabs["4x4"], sl["4x4"]) if s <= xmax]))
+            ax.set_ylim(0, 1.1 * max([r.spice for r in pts] + [v for v, s in zip(tabs[C], sl[C]) if s <= xmax]))
             ax.set_title(f"{cell.replace('sg13g2_', '')} {check.split()[0]} {'high' if table.startswith('rise') else 'low'}",
                          fontsize=8)
             ax.set_xlabel("pin slew (ns)", fontsize=7)
@@ -186,14 +203,14 @@ def run(args) -> int:
         axes[0][0].set_ylabel("min pulse width (ns)", fontsize=7)
         axes[0][0].legend(fontsize=6)
         fig.tight_layout()
-        png = out / "check_grid_study_mpw.png"
+        png = out / f"{stem}_mpw.png"
         fig.savefig(png, dpi=90)
         plt.close(fig)
-        L += ["![min_pulse_width tables, first slew interval](check_grid_study_mpw.png)", "",
+        L += [f"![min_pulse_width tables, first slew interval]({png.name})", "",
               "Pulse-width tables of both grids over the 4x4 grid's first slew interval (linear axes, as OpenSTA "
               "interpolates), the full-ramp floor, and the direct values at the off-grid points there.", ""]
-    atomic_write(out / "check_grid_study.md", "\n".join(L) + "\n")
-    print(out / "check_grid_study.md")
+    atomic_write(out / f"{stem}.md", "\n".join(L) + "\n")
+    print(out / f"{stem}.md")
     return 0
 
 
@@ -235,6 +252,11 @@ def _neighbours(res: dict, r, h) -> tuple[str, str]:
     refined = "refined" if sl[i + 1] <= h.constraint_slews[REFINE_CHECK] and sl[j + 1] <= h.constraint_slews[REFINE_CHECK] else \
         "not refined on " + " and ".join(ax for ax, k in (("the constrained axis", i), ("the related axis", j))
                                          if sl[k + 1] > h.constraint_slews[REFINE_CHECK])
-    why = (f"near zero inside a cell whose corner values span {(max(vals) - min(vals)) * 1e3:.0f} ps "
-           f"(interval {refined}); the bound is {NEAR_ZERO_ABS_PS:.1f} ps absolute")
+    span = (max(vals) - min(vals)) * 1e3
+    if r.near_zero:
+        why = (f"near zero inside a cell whose corner values span {span:.0f} ps "
+               f"(interval {refined}); the bound is {NEAR_ZERO_ABS_PS:.1f} ps absolute")
+    else:
+        why = (f"{r.err_pct:+.1f} % of a {r.spice * 1e3:.0f} ps value inside a cell whose corner values span "
+               f"{span:.0f} ps (interval {refined}): the value bends between the grid lines")
     return nb, why

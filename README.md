@@ -58,6 +58,7 @@ Every committed report is made by one command (`.venv/bin/osprey-latch <command>
 | `reports/validation_<corner>.md` (+ PNG) | `osprey-latch validate --corners <corner>` | written Liberty (via OpenSTA) vs direct ngspice runs off the grid: delays, transitions, timing checks (searched directly); whole paths |
 | `reports/grid_study.md` | `osprey-latch grid-study` | the shipped 7x7 grid vs the refined grid at the same off-grid points |
 | `reports/check_grid_study.md` (+ PNG) | `osprey-latch check-grid-study` | the shipped 4x4 constraint grid vs a 6x6 one at the same off-grid points |
+| `reports/check_grid_study_refined_dense.md` (+ PNG) | `osprey-latch check-grid-study --cells sg13g2_sdfbbp_1,sg13g2_slgcp_1 --corners ss_0p81V_m40C --coarse refined --fine dense` | the product's 6x6 check grid vs an 8x8 study grid (later slew intervals halved) at the validation's off-grid points: where the off-grid check misses come from |
 | `reports/sdf_audit.md`, `samples/counter4.{v,sdf}` | `osprey-latch sdf-report` | SDF triplets, audit, OpenSTA annotation, Icarus min/typ/max |
 | `reports/faults.md` | `osprey-latch faults` | planted faults and the checks that catch them |
 
