@@ -143,7 +143,7 @@ Shipped checks not measured here: `non_seq_setup_rising` / `non_seq_hold_rising`
 ## Runs per point and resolution
 
 996 table points in 46 tables (each searched side-input case counts its own runs). ngspice runs per point: **median 4**, mean 4.8, p90 9, max 16 (target: median <= 10). A run is one deck. The first deck of a point holds two probes around its guess, plus the relaxed end when the point measures its own reference delay, each probe a separate cell instance; later decks hold one probe, or two to close the bracket. Probes (cell instances simulated) per point: median 6, mean 6.8. Search resolution: 2 ps (final bracket width; the reported value is its passing end).
-Characterising all 7 cells (delay, capacitance and checks) took 1080 s wall here: 4828 ngspice runs, 1656 cache hits.
+Characterising all 7 cells (delay, capacitance and checks) took 8 s wall here: 0 ngspice runs, 6484 cache hits.
 
 ## Pushout study
 
@@ -213,4 +213,8 @@ The same searches (`sg13g2_dfrbp_2`, D setup/hold and RESET_B recovery/removal, 
 | removal_rising | rise | (3,3) | -384.7 | -384.7 | +0.00 |
 
 Largest step difference: 0.70 ps. **Absolute bound on a value near zero: 2.9 ps** (search resolution 2 ps + largest measured step difference + the study's own 0.25 ps resolution); this is the bound on our own value, not on the difference to the shipped table.
+
+## Speed
+
+All checks of `sg13g2_sdfbbp_1` (344 searched points, the largest of the seven cells) at `typ_1p20V_25C` on an empty cache (a temporary OSPREY_CACHE): **477 s wall** on 4 worker processes on Intel(R) Xeon(R) Processor @ 2.50GHz, 8 cores, 1392 ngspice runs. ngspice CPU time (user + system, getrusage of the reaped workers' children): **1837 s**, i.e. **459 s** of wall time on 4 otherwise idle cores. Target: <= 300 s on 4 cores. This machine is shared: load average (1 min) 0.3 before and 3.9 at the end of the run, against 4 cores, so the wall time above includes waiting for other sessions' processes.
 
