@@ -61,7 +61,7 @@ def run(args) -> int:
     kit, cs, cells, corners = resolve(args)
     n_points = args.points or K.POINTS_PER_CHECK
     C, F = args.coarse, args.fine
-    if C == F or (C, F) == ("refined", "refined"):
+    if C == F:
         raise SystemExit("check-grid-study: --coarse and --fine must differ")
     grids = {C: header_for(kit, checks=C), F: header_for(kit, checks=F)}
     h4, h6 = grids[C], grids[F]
