@@ -55,8 +55,9 @@ def characterise(cells: list[Cell], corners: list[Corner], kit: Kit, what=WHAT,
         _log(f"[characterise] {len(cells)} cell(s) x {len(corners)} corner(s): {n_arcs} delay arcs, "
              f"{n_points} delay points, {len(steps)} measurement steps")
     t0 = time.perf_counter()
-    what_label = " ".join(f"{c.name.removeprefix('sg13g2_')}@{k.name}" for k in corners for c in cells)
-    label = "characterise" + (f" {what_label}" if len(cells) * len(corners) <= 2 else "")
+    label = "characterise"
+    if len(cells) * len(corners) <= 2:     # a make build of one cell: name it in the progress lines
+        label += " " + " ".join(f"{c.name.removeprefix('sg13g2_')}@{k.name}" for k in corners for c in cells)
     run_steps(steps, kit, label=label, stats=stats, quiet=quiet)
     paths = []
     for cell, corner, rec in work:

@@ -39,7 +39,7 @@ REFINE_LOAD = 5
 # uses "refined", the shipped 4x4 / 4 with its first slew interval cut into
 # REFINE_CHECK geometric steps on every axis (6x6 / 6; reports/check_grid_study.md);
 # "shipped" keeps the 4x4 / 4 to compare with the kit's tables; "dense"
-# (a study grid only) also halves every later interval geometrically (9x9 / 9),
+# (a study grid only) also halves every later interval geometrically (8x8 / 8),
 # to measure how much of the off-grid check error is interpolation between
 # the upper slews (compare/checks.py: the check value bows there).
 REFINE_CHECK = 3
@@ -239,16 +239,22 @@ def refined(h: HeaderFacts) -> HeaderFacts:
     return dataclasses.replace(h, templates={**h.templates, name: rt}, delay_name=name)
 
 
+def _with_check_grids(h: HeaderFacts, base_c: Template, base_m: Template, split, suffix: str) -> HeaderFacts:
+    """``h`` with constraint and pulse-width templates whose every index is
+    ``split(index)`` of ``base_c`` / ``base_m``, added and selected."""
+    cidx = tuple(split(ix) for ix in base_c.index)
+    midx = tuple(split(ix) for ix in base_m.index)
+    cname = "CONSTRAINT_" + "x".join(str(len(ix)) for ix in cidx) + suffix
+    mname = "mpw_CONSTRAINT_" + "x".join(str(len(ix)) for ix in midx) + suffix
+    new = {cname: Template(cname, base_c.variables, cidx), mname: Template(mname, base_m.variables, midx)}
+    return dataclasses.replace(h, templates={**h.templates, **new}, constraint_name=cname, mpw_name=mname)
+
+
 def refined_checks(h: HeaderFacts) -> HeaderFacts:
     """The header facts with refined constraint and pulse-width templates added
     and selected (see REFINE_CHECK); every other template is kept."""
-    c, m = h.templates[CONSTRAINT_TEMPLATE], h.templates[MPW_TEMPLATE]
-    cidx = tuple(_subdivide(ix, REFINE_CHECK) for ix in c.index)
-    midx = tuple(_subdivide(ix, REFINE_CHECK) for ix in m.index)
-    cname = "CONSTRAINT_" + "x".join(str(len(ix)) for ix in cidx) + "_refined"
-    mname = "mpw_CONSTRAINT_" + "x".join(str(len(ix)) for ix in midx) + "_refined"
-    new = {cname: Template(cname, c.variables, cidx), mname: Template(mname, m.variables, midx)}
-    return dataclasses.replace(h, templates={**h.templates, **new}, constraint_name=cname, mpw_name=mname)
+    return _with_check_grids(h, h.templates[CONSTRAINT_TEMPLATE], h.templates[MPW_TEMPLATE],
+                             lambda ix: _subdivide(ix, REFINE_CHECK), "_refined")
 
 
 def _split_upper(index: tuple[float, ...], first: int, parts: int) -> tuple[float, ...]:
@@ -264,13 +270,8 @@ def dense_checks(h: HeaderFacts) -> HeaderFacts:
     """The refined check grids (see :func:`refined_checks`) with every interval
     after the refined first one cut into DENSE_CHECK_SPLIT geometric steps."""
     r = refined_checks(h)
-    c, m = r.constraint, r.mpw
-    cidx = tuple(_split_upper(ix, REFINE_CHECK, DENSE_CHECK_SPLIT) for ix in c.index)
-    midx = tuple(_split_upper(ix, REFINE_CHECK, DENSE_CHECK_SPLIT) for ix in m.index)
-    cname = "CONSTRAINT_" + "x".join(str(len(ix)) for ix in cidx) + "_dense"
-    mname = "mpw_CONSTRAINT_" + "x".join(str(len(ix)) for ix in midx) + "_dense"
-    new = {cname: Template(cname, c.variables, cidx), mname: Template(mname, m.variables, midx)}
-    return dataclasses.replace(r, templates={**r.templates, **new}, constraint_name=cname, mpw_name=mname)
+    return _with_check_grids(r, r.constraint, r.mpw,
+                             lambda ix: _split_upper(ix, REFINE_CHECK, DENSE_CHECK_SPLIT), "_dense")
 
 
 def header_for(kit: Kit, corner_name: str = REFERENCE_CORNER, grid: str = "refined",

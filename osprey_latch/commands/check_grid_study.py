@@ -65,21 +65,22 @@ def run(args) -> int:
         raise SystemExit("check-grid-study: --coarse and --fine must differ")
     grids = {C: header_for(kit, checks=C), F: header_for(kit, checks=F)}
     h4, h6 = grids[C], grids[F]
-    stem = "check_grid_study" if (C, F) == ("shipped", "refined") else f"check_grid_study_{C}_{F}"
+    default_pair = (C, F) == ("shipped", "refined")
+    stem = "check_grid_study" if default_pair else f"check_grid_study_{C}_{F}"
     out = Path(args.reports)
     out.mkdir(parents=True, exist_ok=True)
     lc, lf = ("4x4" if C == "shipped" else C), F
-    if (C, F) == ("shipped", "refined"):
+    if default_pair:
         what = (f"`{h6.constraint.name}` / `{h6.mpw.name}` (slews {list(h6.constraint_slews)} ns: the 4x4 with its "
                 "first slew interval cut into 3 geometric steps on every axis)")
     else:
         what = (f"`{h6.constraint.name}` / `{h6.mpw.name}` (slews {list(h6.constraint_slews)} ns: the product's "
                 "refined grid with every later interval halved geometrically, a study grid)")
-    L = [f"# Check grid study: {h4.constraint.name} vs {h6.constraint.name}" if (C, F) != ("shipped", "refined")
+    L = [f"# Check grid study: {h4.constraint.name} vs {h6.constraint.name}" if not default_pair
          else "# Check grid study: 4x4 / 4 vs refined constraint grid", "",
          f"Made by `osprey-latch check-grid-study --cells {','.join(c.name for c in cells)} --corners "
          f"{','.join(c.name for c in corners)}"
-         + ("" if (C, F) == ("shipped", "refined") else f" --coarse {C} --fine {F}")
+         + ("" if default_pair else f" --coarse {C} --fine {F}")
          + f"`. Timing checks characterised twice, once on the header's "
          f"`{h4.constraint.name}` / `{h4.mpw.name}` grid (slews {list(h4.constraint_slews)} ns) and once on "
          f"{what}. Delay and capacitance once, on the "
