@@ -150,9 +150,11 @@ _FAIL_PATTERNS = (
 )
 
 
-def parse_measures(text: str) -> dict[str, float]:
+def parse_measures(text: str, header: bool = True) -> dict[str, float]:
+    """``name = value`` lines of ngspice's output; with ``header`` only those
+    after "Measurements for" (a shared-library run's ``meas`` commands print none)."""
     out: dict[str, float] = {}
-    in_meas = False
+    in_meas = not header
     for line in text.splitlines():
         if "Measurements for" in line:
             in_meas = True
@@ -164,35 +166,39 @@ def parse_measures(text: str) -> dict[str, float]:
     return out
 
 
-def run_deck(job: Job, kit: Kit, keep_dir: Path | None = None) -> dict:
-    """Run one deck in a fresh temporary folder.  Returns ``{"measures": ..., "elapsed": ...}``."""
+def _ngspice(deck_text: str, kit: Kit, timeout: float) -> tuple[str, int, float]:
+    """Run one deck text in a fresh temporary folder: (output, exit code, seconds)."""
     with tempfile.TemporaryDirectory(prefix="osprey-") as tmp:
         tmp = Path(tmp)
-        deck = tmp / "deck.sp"
-        deck.write_text(job.deck)
+        (tmp / "deck.sp").write_text(deck_text)
         (tmp / ".spiceinit").write_text(_spiceinit_text(kit))
         env = dict(os.environ, PDK_ROOT=str(kit.pdk_root), PDK=PDK_NAME, OMP_NUM_THREADS="1")
         t0 = time.perf_counter()
         try:
             proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp, env=env,
-                                  capture_output=True, text=True, timeout=SPICE_TIMEOUT_S)
+                                  capture_output=True, text=True, timeout=timeout)
             text, rc = proc.stdout + proc.stderr, proc.returncode
         except subprocess.TimeoutExpired as e:
             text = (e.stdout or b"").decode(errors="replace") if isinstance(e.stdout, bytes) else (e.stdout or "")
-            text += f"\n[osprey-latch] no result after {SPICE_TIMEOUT_S} s"
+            text += f"\n[osprey-latch] no result after {timeout:g} s"
             rc = -1
-        elapsed = time.perf_counter() - t0
-        reason = _failure(text, rc, job)
-        if reason:
-            kept = _keep_failed(job, text, keep_dir)
-            raise SpiceError(kept, reason, job.name)
-        meas = parse_measures(text)
-        for name in job.allow_failed:
-            meas.setdefault(name.lower(), None)
-        return {"measures": meas, "elapsed": elapsed}
+        return text, rc, time.perf_counter() - t0
 
 
-def _failure(text: str, rc: int, job: Job) -> str | None:
+def run_deck(job: Job, kit: Kit, keep_dir: Path | None = None) -> dict:
+    """Run one deck in a fresh temporary folder.  Returns ``{"measures": ..., "elapsed": ...}``."""
+    text, rc, elapsed = _ngspice(job.deck, kit, SPICE_TIMEOUT_S)
+    reason = _failure(text, rc, job)
+    if reason:
+        kept = _keep_failed(job, text, keep_dir)
+        raise SpiceError(kept, reason, job.name)
+    meas = parse_measures(text)
+    for name in job.allow_failed:
+        meas.setdefault(name.lower(), None)
+    return {"measures": meas, "elapsed": elapsed}
+
+
+def _failure(text: str, rc: int, job: Job, header: bool = True) -> str | None:
     allowed = {a.lower() for a in job.allow_failed}
     errors = [l.strip() for l in text.splitlines() if l.strip().lower().startswith("error")]
     for pat, why in _FAIL_PATTERNS:
@@ -202,14 +208,14 @@ def _failure(text: str, rc: int, job: Job) -> str | None:
             return f"{why}: {line.strip()}" + (f" [ngspice: {'; '.join(more)}]" if more else "")
     failed = []
     for line in text.splitlines():
-        m = re.match(r"\s*\.meas\w*\s+\w+\s+(\w+)\s.*failed!", line, re.I)
+        m = re.match(r"\s*\.?meas\w*\s+\w+\s+(\w+)\s.*failed!", line, re.I)
         if m and m.group(1).lower() not in allowed:
             failed.append(line.strip())
     if failed:
         return "measurement failed: " + "; ".join(failed[:3]) + (" ..." if len(failed) > 3 else "")
     if rc != 0:
         return f"ngspice exited with {rc}: " + ("; ".join(errors[:3]) or text.strip()[-300:])
-    meas = parse_measures(text)
+    meas = parse_measures(text, header)
     missing = [e for e in job.expect if e.lower() not in meas and e.lower() not in allowed]
     if missing:
         return f"measurement(s) not printed: {', '.join(missing[:5])}"
@@ -227,9 +233,46 @@ def _keep_failed(job: Job, text: str, keep_dir: Path | None) -> Path:
     return d / "deck.sp"
 
 
-def _worker(job: Job, kit: Kit, key: str):
+def simulator_identity(kit: Kit) -> str:
+    """What a started libngspice has read once and for all: PDK_ROOT, the
+    ``.spiceinit`` and the OSDI binaries it loads."""
+    h = hashlib.sha256((str(kit.pdk_root) + "\n" + _spiceinit_text(kit)).encode())
+    for f in kit.osdi_files():
+        h.update(hashlib.sha256(f.read_bytes()).digest())
+    return h.hexdigest()
+
+
+def run_shared(job: Job, kit: Kit, circuit_key: str = "", identity: str | None = None) -> dict | None:
+    """Run ``job`` on this process's libngspice (osprey_latch.ngshared), the
+    circuit parsed once per process.  ``circuit_key``: the job's model
+    fingerprint.  ``None``: run it with :func:`run_deck`."""
+    from . import ngshared
+    if not ngshared.enabled():
+        return None
+    sess = ngshared.session(identity or simulator_identity(kit), _spiceinit_text(kit),
+                            {"PDK_ROOT": str(kit.pdk_root), "PDK": PDK_NAME, "OMP_NUM_THREADS": "1"})
+    if sess is None:
+        return None
+
+    def give_up():                 # a hung transient cannot be stopped in-process
+        kept = _keep_failed(job, f"[osprey-latch] no result after {SPICE_TIMEOUT_S} s (shared library)", None)
+        print(f"ngspice run {job.name} failed: no result after {SPICE_TIMEOUT_S} s\n  deck: {kept}",
+              file=sys.stderr, flush=True)
+        os._exit(3)
+    t0 = time.perf_counter()
+    text = sess.run(job.deck, SPICE_TIMEOUT_S, give_up, circuit_key)
+    elapsed = time.perf_counter() - t0
+    if text is None or _failure(text, 0, job, header=False):
+        return None                # the single run names the failure, if there is one
+    meas = parse_measures(text, header=False)
+    for name in job.allow_failed:
+        meas.setdefault(name.lower(), None)
+    return {"measures": meas, "elapsed": elapsed}
+
+
+def _worker(job: Job, kit: Kit, key: str, circuit_key: str = "", identity: str | None = None):
     try:
-        res = run_deck(job, kit)
+        res = run_shared(job, kit, circuit_key, identity) or run_deck(job, kit)
     except SpiceError as e:
         return ("error", e.deck, e.reason, e.name)
     atomic_write(_cache_path(key), json.dumps({"name": job.name, **res}))
@@ -279,12 +322,13 @@ def run_jobs(jobs: list[Job], kit: Kit | None = None, n_jobs: int | None = None,
     kit = kit or Kit.from_env()
     version = ngspice_version()
     fingerprints: dict[tuple, str] = {}
-    keys = []
+    keys, fps = [], []
     for j in jobs:
         fp = fingerprints.get(j.netlists)
         if fp is None:
             fp = fingerprints[j.netlists] = kit.model_fingerprint(j.netlists)
         keys.append(cache_key(j, fp, version))
+        fps.append(fp)          # a parsed circuit is reused only while its model files are unchanged
 
     t0 = time.perf_counter()
     results: list[dict | None] = [None] * len(jobs)
@@ -301,11 +345,12 @@ def run_jobs(jobs: list[Job], kit: Kit | None = None, n_jobs: int | None = None,
     done = cached
     if todo:
         n = min(n_jobs or n_workers(), len(todo))
+        ident = simulator_identity(kit)
         par = Parallel(n_jobs=n, backend="loky", return_as="generator_unordered") if n > 1 else None
         if par is None:
-            gen = ((i, _worker(jobs[i], kit, keys[i])) for i in todo)
+            gen = ((i, _worker(jobs[i], kit, keys[i], fps[i], ident)) for i in todo)
         else:
-            gen = par(delayed(_indexed)(i, jobs[i], kit, keys[i]) for i in todo)
+            gen = par(delayed(_indexed)(i, jobs[i], kit, keys[i], fps[i], ident) for i in todo)
         for i, res in gen:
             done += 1
             if res[0] == "ok":
@@ -331,8 +376,8 @@ def run_jobs(jobs: list[Job], kit: Kit | None = None, n_jobs: int | None = None,
     return results  # type: ignore[return-value]
 
 
-def _indexed(i, job, kit, key):
-    return i, _worker(job, kit, key)
+def _indexed(i, job, kit, key, fp, ident):
+    return i, _worker(job, kit, key, fp, ident)
 
 
 def run_one(job: Job, kit: Kit | None = None) -> dict[str, float]:

@@ -22,6 +22,19 @@ from ..kit import Kit
 RELTOL = 1e-5
 TRTOL = 0.3
 TMAX_S = 100e-12
+# Delay decks of state-holding cells (kind ff, latch, clock_gate) use looser
+# tolerances: their delays are long next to the time error reltol leaves (a
+# CLK->Q of 60 ps and more against an inverter's 18 ps), so the same 0.5 % bar
+# holds at about half the ngspice time.  Measured per cell class against the
+# 1 ps-step reference in reports/step_study.md; step-study fails if a class's
+# settings break the bar.
+STATE_RELTOL = 1e-4
+STATE_TRTOL = 0.3
+
+
+def delay_tolerances(kind: str) -> tuple[float, float]:
+    """(reltol, trtol) of the delay decks of a cell of this ``kind``."""
+    return (RELTOL, TRTOL) if kind == "combinational" else (STATE_RELTOL, STATE_TRTOL)
 
 
 def fmt_time(seconds: float) -> str:

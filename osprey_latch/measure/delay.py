@@ -39,6 +39,7 @@ import numpy as np
 
 from ..cells import Cell, DelayArc
 from ..corners import Corner
+from ..decks import delay_tolerances
 from ..header import HeaderFacts
 from ..kit import Kit
 from ..spice import Job, SpiceError, _keep_failed
@@ -171,8 +172,9 @@ class DelayDeck:
 
 def make_deck(cell: Cell, arc: DelayArc, h: HeaderFacts, corner: Corner, kit: Kit,
               slew: float, loads: list[float], scale: float = 1.0, netlist=None,
-              tmax: float | None = None) -> DelayDeck:
-    """Deck for ``arc`` at one input slew and a list of loads (Liberty units)."""
+              tmax: float | None = None, tol: tuple[float, float] | None = None) -> DelayDeck:
+    """Deck for ``arc`` at one input slew and a list of loads (Liberty units).
+    ``tol``: (reltol, trtol); default the cell class's (decks.delay_tolerances)."""
     plan = plan_arc(cell, arc, h, corner, slew, max(loads), scale)
     vdd = corner.vdd
     min_load = min(h.delay_loads) * h.cap_unit
@@ -204,7 +206,8 @@ def make_deck(cell: Cell, arc: DelayArc, h: HeaderFacts, corner: Corner, kit: Ki
                 checks.append((f"e{tag}", 1 if rise else 0, f"{o} after edge {k}", SETTLE_TOL))
     dplan = st.DeckPlan(plan.timeline, inst_loads, measures, plan.stop)
     title = f"{cell.name} {arc.key} slew={slew:g} loads={','.join(f'{l:g}' for l in loads)} scale={scale:g}"
-    deck = st.build_deck(title, cell, corner, kit, dplan, netlist=netlist, tmax=tmax)
+    deck = st.build_deck(title, cell, corner, kit, dplan, netlist=netlist, tmax=tmax,
+                         tol=tol or delay_tolerances(cell.kind))
     delay_names = [m["name"] for m in measures if m["name"][0] in "ds"]
     where = f"slew{slew:g}" + (f"/load{loads[0]:g}" if len(loads) == 1 else "")
     job = Job(name=f"{corner.name}/{cell.name}/{arc.key}/{where}", deck=deck.render(),

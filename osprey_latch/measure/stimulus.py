@@ -109,8 +109,10 @@ class DeckPlan:
 
 
 def build_deck(title: str, cell: Cell, corner: Corner, kit: Kit, plan: DeckPlan, netlist=None,
-               tmax: float | None = None) -> Deck:
+               tmax: float | None = None, tol: tuple[float, float] | None = None) -> Deck:
     deck = Deck(title=title, corner=corner, kit=kit, netlist=netlist or kit.cell_netlist)
+    if tol is not None:
+        deck.reltol, deck.trtol = tol
     for pin in cell.inputs:
         pwl = plan.timeline.pwl(pin, corner.vdd)
         if pwl is None:

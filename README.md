@@ -112,15 +112,30 @@ Results go to `build/` (not committed): `build/results/<corner>/<cell>.json`,
 
 ## How a number is made
 
-- Every ngspice run gets its own temporary folder with a copy of the kit's
-  `.spiceinit` plus `set num_threads=1`, `PDK_ROOT` and `PDK=ihp-sg13g2`; the
-  deck sets `.lib cornerMOSlv.lib <section>`, `.include sg13g2_stdcell.spice`
-  and `.temp` explicitly.  Input ramps are linear with their 20-80 % time equal
-  to the grid slew; delays at 50 %, slews 20-80 % (all from the shipped header).
-- Transient: 100 ps maximum step, `reltol=1e-5`, `trtol=0.3`: delays within
-  0.27 % of a 1 ps-step reference (`reports/step_study.md`).  Every cheaper
-  setting measured there (looser `trtol`, `reltol` or `chgtol`, Gear) either
-  breaks the 0.5 % bar on `inv_1` at light load or is no cheaper.
+- ngspice runs with a copy of the kit's `.spiceinit` plus `set num_threads=1`,
+  `PDK_ROOT` and `PDK=ihp-sg13g2`; the deck sets `.lib cornerMOSlv.lib
+  <section>`, `.include sg13g2_stdcell.spice` and `.temp` explicitly.  Input
+  ramps are linear with their 20-80 % time equal to the grid slew; delays at
+  50 %, slews 20-80 % (all from the shipped header).
+- Each worker process keeps one `libngspice.so` (`osprey_latch/ngshared.py`)
+  and parses each circuit once: a deck that is the same circuit as one parsed
+  before (only its input waveforms, constant inputs, loads, `.tran` and `.meas`
+  differ) runs as `alter`s, its own `tran` and its `meas` commands.  That saves
+  the ~0.3 s of model parsing and set-up of every `ngspice -b` run: the
+  `sg13g2_sdfbbp_1` checks took 1837 s of CPU as separate processes and 1352 s
+  this way (same 1392 decks).  The numbers equal `ngspice -b` runs of the same
+  deck (`tests/test_ngshared.py`); any ngspice error, or a deck the splitter
+  does not know, runs in its own `ngspice -b` process in a fresh temporary
+  folder, which names a failing deck.  `OSPREY_SHARED=0` runs every deck that
+  way.
+- Transient: 100 ps maximum step; delay decks of combinational cells use
+  `reltol=1e-5`, `trtol=0.3` (delays within 0.27 % of a 1 ps-step reference),
+  state-holding cells (flops, latches, clock gates) `reltol=1e-4`, `trtol=0.3`
+  (within 0.15 %, at 69 % of the ngspice time); `reports/step_study.md` measures
+  both classes and every cheaper setting per class (`reltol=1e-4 trtol=1`
+  breaks the 0.5 % bar on `lgcp_1`, every looser setting breaks it on `inv_1`).
+  Constraint decks: `reltol=1e-5`, `trtol=1` (their own step study is in the
+  constraints report).
 - A delay deck measures two edges of the related pin; only those two ramp at
   the grid slew (the state-setting edges ramp at the fastest slew), and each
   measured output has its own instance with the other outputs at the smallest
