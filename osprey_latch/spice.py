@@ -333,7 +333,13 @@ def run_jobs(jobs: list[Job], kit: Kit | None = None, n_jobs: int | None = None,
     t0 = time.perf_counter()
     results: list[dict | None] = [None] * len(jobs)
     todo = []
+    first: dict = {}                   # key -> index of the job that runs it (duplicates wait for it)
+    same = []
     for i, (j, k) in enumerate(zip(jobs, keys)):
+        if k in first:
+            same.append(i)
+            continue
+        first[k] = i
         hit = cache_get(k)
         if hit is not None:
             results[i] = {**hit, "cached": True}
@@ -359,6 +365,11 @@ def run_jobs(jobs: list[Job], kit: Kit | None = None, n_jobs: int | None = None,
                 errors.append(SpiceError(res[1], res[2], res[3]))
             if prog:
                 prog.update(done, cached)
+    for i in same:                     # the same deck asked for twice: one run, one result
+        r = results[first[keys[i]]]
+        results[i] = None if r is None else {**r, "cached": True}
+        done += 1
+        cached += 1
     if prog:
         prog.update(done, cached, force=True)
     if stats is not None:

@@ -148,3 +148,34 @@ def test_peak_criterion_counts_a_short_pulse_not_an_overshoot():
     low = [("peak", "m", "Y", 0)]
     assert criterion(low, {"m": -0.05}, 0.9, None)[0] == 0.0
     assert criterion(low, {"m": 0.18}, 0.9, None)[0] == pytest.approx(0.2)
+
+
+def test_internal_nets_of_a_flop(kit):
+    nets = C.internal_nets(kit.cell_netlist, "sg13g2_dfrbp_2")
+    assert len(nets) >= 8
+    assert not {"clk", "d", "reset_b", "q", "q_n", "vdd", "vss"} & set(nets)
+
+
+def test_preloaded_probe_equals_the_prefixed_one(kit, header, corners):
+    """A probe started from a state deck's .ic values gives the delays of the
+    same probe that runs the state-loading clock pulse itself."""
+    import dataclasses
+    cell = load_cell("sg13g2_dfrbp_2", kit)
+    corner = corners["typ_1p20V_25C"]
+    rkey, cc = next((k, c) for k, c in C.check_cases(cell) if c.ttype == "setup_rising" and c.rise)
+    g = C.geometry(header, corner, header.constraint_slews[1], header.constraint_slews[1])
+    sc = C.check_scenario(cc, g, 150e-12)
+    assert sc.ready is not None
+    state = C.state_job(cell, corner, kit, header, sc)
+    nodes = C._state_nodes(state, run_one(state, kit))
+    assert len(nodes) == len(C.internal_nets(kit.cell_netlist, cell.name)) + len(cell.outputs)
+    pre = C.preload(sc, nodes)
+    assert pre.t_end < sc.t_end - 1e-9          # the prefix is gone from the probe
+    got = {}
+    for name, s in (("prefixed", dataclasses.replace(sc, ready=None)), ("preloaded", pre)):
+        deck, reads = C.build_probe_deck(name, cell, corner, kit, header, [s])
+        m = run_one(Job(name, C.render(deck), expect=tuple(deck.measure_names())), kit)
+        got[name] = [m[r[1]] for r in reads[0] if r[0] == "delay"]
+    assert len(got["prefixed"]) == 2
+    for a, b in zip(got["prefixed"], got["preloaded"]):
+        assert b == pytest.approx(a, abs=0.1e-12)    # measured: within 0.02 ps

@@ -312,12 +312,14 @@ def _report(corner, cells, points, rows, unmatched, results, studies, bench, out
               f"All checks of `{bench['cell']}` ({bench['points']} searched points, the largest of the seven cells) "
               f"at `{corner.name}` on an empty cache (a temporary OSPREY_CACHE): **{bench['wall']:.0f} s wall** on "
               f"{bench['workers']} worker processes on {machine()}, {bench['runs']} ngspice runs. "
-              "ngspice CPU time (user + "
-              f"system, getrusage of the reaped workers' children): **{bench['cpu']:.0f} s**, i.e. "
+              "Each worker runs ngspice as a shared library and parses each probe circuit once "
+              "(osprey_latch/ngshared.py). CPU time of the workers (user + system, getrusage of the reaped "
+              f"worker processes): **{bench['cpu']:.0f} s**, i.e. "
               f"**{bench['cpu'] / bench['workers']:.0f} s** of wall time on {bench['workers']} otherwise idle "
-              f"cores. Target: <= 300 s on 4 cores. This machine is shared: load average (1 min) "
-              f"{lb[0]:.1f} before and {la[0]:.1f} at the end of the run, against {bench['workers']} cores, so "
-              "the wall time above includes waiting for other sessions' processes.", ""]
+              f"cores. Target: <= 300 s on 4 cores"
+              f"{' (met)' if bench['wall'] <= 300 else ' (**missed** on this machine)'}. Load average (1 min) "
+              f"{lb[0]:.1f} before and {la[0]:.1f} at the end of the run (its own {bench['workers']} workers "
+              "included).", ""]
     return "\n".join(L) + "\n"
 
 

@@ -111,6 +111,7 @@ class Deck:
     tran: Tran | None = None
     reltol: float = RELTOL
     trtol: float = TRTOL
+    nodesets: list[tuple[str, float]] = field(default_factory=list)   # (node, volts): the state at t = 0
 
     def render(self, template: str = "tran.sp.j2") -> str:
         return environment().get_template(template).render(

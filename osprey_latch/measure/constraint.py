@@ -45,8 +45,10 @@ passes at the opposite bound, is an error naming the deck (kept under
 """
 from __future__ import annotations
 
+import functools
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
+from pathlib import Path
 
 import numpy as np
 
@@ -128,6 +130,8 @@ class Scenario:
     trig: tuple | None = None           # (pin, rising, ramp start) of the event the output follows
     window: tuple | None = None         # quiet: (from, to) of the excursion measurement
     peak: bool = False                  # pulse passed through: the output must also reach its rail
+    ready: float | None = None          # end of the state-loading prefix (see preload)
+    nodeset: dict | None = None         # instance node -> volts at t = 0 (a preloaded scenario)
 
 
 @dataclass(frozen=True)
@@ -247,7 +251,7 @@ def check_scenario(cc: CheckCase, g: Geometry, s: float) -> Scenario:
             before, after = cap[v1], cap[v0]
         outs = {o: (output_value(cell, o, before), output_value(cell, o, after)) for o in cell.outputs}
         trig = (rp, r_act == 1, t_ev - g.tr / 2)
-        return Scenario(tl, "pushout", outs, trig[2], t_ev + g.tr / 2 + g.settle, trig=trig)
+        return Scenario(tl, "pushout", outs, trig[2], t_ev + g.tr / 2 + g.settle, trig=trig, ready=t_ready)
 
     if cell.kind == "latch":
         init = {**env, pin: v0, rp: 1 - r_act}                # open, Q = v0 from the operating point
@@ -339,7 +343,7 @@ def mpw_scenario(mc: MpwCase, g: Geometry, w: float) -> Scenario:
         _ramp50(tl, pin, t_ev + w, 1 - active, T)
         outs = {o: (output_value(cell, o, 1 - F), output_value(cell, o, F)) for o in cell.outputs}
         trig = (pin, active == 1, t_ev - T / 2)
-        return Scenario(tl, "pushout", outs, trig[2], t_ev + w + T / 2 + g.settle, trig=trig)
+        return Scenario(tl, "pushout", outs, trig[2], t_ev + w + T / 2 + g.settle, trig=trig, ready=t_ready)
 
     if cell.kind == "clock_gate":
         en = e["data"] or next(p for p in cell.inputs if cell.pins[p].role == "enable")
@@ -362,7 +366,8 @@ def mpw_scenario(mc: MpwCase, g: Geometry, w: float) -> Scenario:
         _ramp50(tl, pin, t_ev + w, 1, T)
         outs = {o: (0, 1) for o in cell.outputs}
         trig = (pin, True, t_ev + w - T / 2)
-        return Scenario(tl, "pushout", outs, trig[2], t_ev + w + T / 2 + g.settle, trig=trig)
+        return Scenario(tl, "pushout", outs, trig[2], t_ev + w + T / 2 + g.settle, trig=trig,
+                        ready=t_ev - T / 2)
 
     dpin = e["data"]
     v1 = mc.value
@@ -390,7 +395,8 @@ def mpw_scenario(mc: MpwCase, g: Geometry, w: float) -> Scenario:
             _ramp50(tl, pin, t_ev + w, act, T)
             trig = (pin, act == 1, t_ev + w - T / 2)
         outs = {o: (output_value(cell, o, cap[v0]), output_value(cell, o, cap[v1])) for o in cell.outputs}
-        return Scenario(tl, "pushout", outs, trig[2], t_ev + w + T / 2 + g.settle, trig=trig)
+        return Scenario(tl, "pushout", outs, trig[2], t_ev + w + T / 2 + g.settle, trig=trig,
+                        ready=t_ev - T / 2)
 
     if cell.kind == "latch":
         edge = closing_edge(cell, pin)
@@ -407,8 +413,112 @@ def mpw_scenario(mc: MpwCase, g: Geometry, w: float) -> Scenario:
         _ramp50(tl, pin, t_ev + w, 1 - open_lvl, T)
         outs = {o: (output_value(cell, o, v0), output_value(cell, o, v1)) for o in cell.outputs}
         trig = (pin, open_lvl == 1, t_ev - T / 2)
-        return Scenario(tl, "pushout", outs, trig[2], t_ev + w + T / 2 + g.settle, trig=trig)
+        return Scenario(tl, "pushout", outs, trig[2], t_ev + w + T / 2 + g.settle, trig=trig,
+                        ready=t_ev - T / 2)
     raise CheckError(f"{cell.name}: no pulse-width procedure for {pin}")
+
+
+# --------------------------------------------------------------------------- preloaded state
+# A flop's check probe used to begin with a clock pulse at the fastest slew
+# that loads the state the check starts from (and a latch's or clock gate's
+# pulse-width probe with a closing edge), then wait for the circuit to settle.
+# That prefix is the same for every probe of a curve but cost about 40 % of
+# each probe's transient (sg13g2_sdfbbp_1 D setup, one instance: 1.09 s ->
+# 0.66 s of ngspice time).  Now one *state deck* per distinct prefix runs it
+# once, lets it settle, and reads every node of the cell; the probes start at
+# the prefix's end with the inputs at their values there and every node given
+# as ``.ic``.  ``.ic`` (not ``.nodeset``) clamps each node to its value while
+# the operating point is solved, so charge that sits on a node no transistor
+# drives (a node between two off devices: 0.42 V and 0.80 V in sdfbbp_1) is
+# kept as the transient left it.  Measured on sdfbbp_1 D setup at (1, 1):
+# equal to the prefixed probes within 0.02 ps (``.nodeset`` lets the operating
+# point drain those nodes and moved the setup by -7.4 ps).
+_STATES: dict[str, dict] = {}          # state deck text -> {instance node: volts}
+_EPS = 1e-15                           # times equal to the prefix's end (rounding)
+
+
+@functools.lru_cache(maxsize=None)
+def internal_nets(netlist: Path, cell_name: str) -> tuple[str, ...]:
+    """The nets inside ``cell_name``'s subcircuit (its ports excluded)."""
+    body, ports, inside = [], [], False
+    for line in Path(netlist).read_text().splitlines():
+        t = line.split()
+        if not t:
+            continue
+        if t[0].lower() == ".subckt" and len(t) > 1 and t[1] == cell_name:
+            inside, ports = True, [x.lower() for x in t[2:]]
+            continue
+        if inside:
+            if t[0].lower() == ".ends":
+                break
+            if t[0].startswith("+"):
+                raise CheckError(f"{netlist}: {cell_name}: continuation lines are not read")
+            if t[0][0] in "*$":
+                continue
+            nodes = [x for x in t[1:] if "=" not in x][:-1]     # drop the model / subcircuit name
+            body += [n.lower() for n in nodes]
+    if not inside:
+        raise CheckError(f"{netlist}: no subcircuit {cell_name}")
+    return tuple(sorted(set(body) - set(ports)))
+
+
+def state_job(cell: Cell, corner: Corner, kit: Kit, h: HeaderFacts, sc: Scenario, netlist=None) -> Job:
+    """The deck that runs ``sc``'s state-loading prefix (every ramp before
+    ``sc.ready``), lets it settle and reads every node of the cell."""
+    ready = sc.ready
+    init = dict(sc.tl.init)
+    tl = st.Timeline(init)
+    for pin, ramps in sc.tl.ramps.items():
+        for r in ramps:
+            if r.t < ready - _EPS:
+                if r.t + r.duration > ready + _EPS:
+                    raise CheckError(f"{cell.name}: a ramp of {pin} at {r.t * 1e12:.1f} ps runs past the end "
+                                     f"of the state-loading prefix ({ready * 1e12:.1f} ps)")
+                tl.drive(pin, r.t, r.value, r.duration)
+    t_state = ready + SETTLE * (1.2 / corner.vdd) ** 2
+    net = Path(netlist or kit.cell_netlist)
+    nodes = [f"x0.{n}" for n in internal_nets(net, cell.name)] + [st.out_node(0, o) for o in cell.outputs]
+    deck = Deck(title=f"{cell.name} state", corner=corner, kit=kit, netlist=net)
+    for pin in cell.inputs:
+        pwl = tl.pwl(pin, corner.vdd)
+        node = _innode(pin, 0)
+        deck.sources.append(Source(f"{pin}_0", node, dc=init[pin] * corner.vdd) if pwl is None
+                            else Source(f"{pin}_0", node, pwl=pwl))
+    deck.instances.append(Instance("0", [_innode(p, 0) if cell.pins[p].direction == "input"
+                                         else st.out_node(0, p) for p in cell.spice_pins], cell.name))
+    load = min(h.delay_loads) * h.cap_unit
+    for o in cell.outputs:
+        deck.caps.append(Cap(f"0_{o.lower()}", st.out_node(0, o), load))
+    deck.measures = [dict(kind="find", name=f"n{i}", node=n, at=t_state) for i, n in enumerate(nodes)]
+    deck.tran = Tran(step=1e-12, stop=t_state + 10e-12, max=TMAX)
+    text = render(deck)
+    return Job(f"{corner.name}/{cell.name}/state", text, expect=tuple(m["name"] for m in deck.measures),
+               netlists=(netlist,) if netlist else ())
+
+
+def _state_nodes(job: Job, meas: dict) -> dict:
+    """``{instance-0 node: volts}`` from a state deck's measurements."""
+    nodes = [l.split()[4][2:-1] for l in job.deck.splitlines() if l.startswith(".meas tran n")]
+    return {n: meas[f"n{i}"] for i, n in enumerate(nodes)}
+
+
+def preload(sc: Scenario, nodes: dict) -> Scenario:
+    """``sc`` without its prefix: the probe starts at ``START`` in the state
+    the prefix left (inputs at their levels at ``sc.ready``, every node set)."""
+    d = sc.ready - st.START
+    tl = st.Timeline({p: sc.tl.level(p, sc.ready) for p in sc.tl.init})
+    for pin, ramps in sc.tl.ramps.items():
+        for r in ramps:
+            if r.t >= sc.ready - _EPS:
+                t = max(r.t - d, st.START)
+                prev = tl.ramps.get(pin)
+                if prev and t < prev[-1].t + prev[-1].duration < t + _EPS:
+                    t = prev[-1].t + prev[-1].duration     # ramps that met still meet (rounding)
+                tl.drive(pin, t, r.value, r.duration)
+    trig = None if sc.trig is None else (sc.trig[0], sc.trig[1], sc.trig[2] - d)
+    window = None if sc.window is None else (sc.window[0] - d, sc.window[1] - d)
+    return replace(sc, tl=tl, t_before=sc.t_before - d, t_end=sc.t_end - d, trig=trig, window=window,
+                   ready=None, nodeset=nodes)
 
 
 # --------------------------------------------------------------------------- decks
@@ -437,6 +547,11 @@ def build_probe_deck(title: str, cell: Cell, corner: Corner, kit: Kit, h: Header
         nodes = [_innode(p, k) if cell.pins[p].direction == "input" else st.out_node(k, p)
                  for p in cell.spice_pins]
         deck.instances.append(Instance(str(k), nodes, cell.name))
+        if sc.ready is not None:
+            raise CheckError(f"{cell.name}: a probe with a state-loading prefix must be preloaded first")
+        for n, v in (sc.nodeset or {}).items():
+            deck.nodesets.append((f"x{k}." + n[3:] if n.startswith("x0.") else
+                                  st.out_node(k, n[3:]) if n.startswith("x0_") else n, v))
         reads = []
         for oi, o in enumerate(cell.outputs):
             on = st.out_node(k, o)
@@ -479,7 +594,7 @@ def render(deck: Deck, reltol: float | None = None, trtol: float | None = None) 
     return environment().get_template("constraint.sp.j2").render(
         title=deck.title, corner=deck.corner, kit=deck.kit, netlist=deck.netlist, sources=deck.sources,
         instances=deck.instances, caps=deck.caps, measures=deck.measures, tran=deck.tran,
-        reltol=reltol, trtol=trtol)
+        reltol=reltol, trtol=trtol, nodesets=deck.nodesets)
 
 
 def criterion(reads: list, meas: dict, vdd: float, d0: dict | None) -> tuple[float, dict, str]:
@@ -535,11 +650,11 @@ class PointSearch:
     history: list = field(default_factory=list)
 
     def __post_init__(self):
+        self._state_jobs = None
         self.measured_d0 = self.d0 is None           # this point's first deck holds the relaxed reference
         self.probes = self.search.first_probes()
 
-    def _job(self) -> Job:
-        scs = [self.make(s) for s in self.probes]
+    def _job(self, scs) -> Job:
         title = f"{self.cell.name} {self.label} probes " + ",".join(f"{s * 1e12:.3f}p" for s in self.probes)
         deck, self._reads = build_probe_deck(title, self.cell, self.corner, self.kit, self.h, scs,
                                              self.netlist, self.tmax)
@@ -549,7 +664,16 @@ class PointSearch:
                    netlists=(self.netlist,) if self.netlist else (), allow_failed=allow)
 
     def jobs(self):
-        self._current = self._job()
+        scs = [self.make(s) for s in self.probes]
+        states = [state_job(self.cell, self.corner, self.kit, self.h, sc, self.netlist)
+                  if sc.ready is not None else None for sc in scs]
+        missing = {j.deck: j for j in states if j is not None and j.deck not in _STATES}
+        if missing:                    # a round of state decks first (shared by the curve's points)
+            self._state_jobs = list(missing.values())
+            return self._state_jobs
+        self._state_jobs = None
+        scs = [preload(sc, _STATES[j.deck]) if j is not None else sc for sc, j in zip(scs, states)]
+        self._current = self._job(scs)
         return [self._current]
 
     def _fail(self, msg: str):
@@ -560,6 +684,11 @@ class PointSearch:
         return reads if self.outputs is None else [r for r in reads if r[2] in self.outputs]
 
     def finish(self, results):
+        if self._state_jobs:
+            for j, r in zip(self._state_jobs, results):
+                _STATES[j.deck] = _state_nodes(j, r["measures"])
+            self._state_jobs = None
+            return [self]
         self.runs += 1
         meas = results[0]["measures"]
         vdd = self.corner.vdd
