@@ -367,9 +367,7 @@ def run_jobs(jobs: list[Job], kit: Kit | None = None, n_jobs: int | None = None,
                 prog.update(done, cached)
     for i in same:                     # the same deck asked for twice: one run, one result
         r = results[first[keys[i]]]
-        results[i] = None if r is None else {**r, "cached": True}
-        done += 1
-        cached += 1
+        results[i] = None if r is None else {**r, "cached": True}   # (counted as a cache hit above)
     if prog:
         prog.update(done, cached, force=True)
     if stats is not None:

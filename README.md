@@ -98,7 +98,7 @@ unconditional arc holding the worst of the measured states, which Icarus uses.
 | Liberty header facts (units, thresholds, grids) read from the shipped libraries | `osprey_latch/header.py` |
 | cell descriptions (pins, roles, function, arcs, checks, side inputs held) | `osprey_latch/cells/*.toml`, `osprey_latch/cells.py` |
 | deck templates | `osprey_latch/decks/*.sp.j2` |
-| ngspice run, cache, joblib pool | `osprey_latch/spice.py`, `osprey_latch/steps.py` |
+| ngspice run, cache, joblib pool; shared-library runner | `osprey_latch/spice.py`, `osprey_latch/steps.py`; `osprey_latch/ngshared.py`, `osprey_latch/circuit.py` |
 | delay / transition, capacitance, timing checks, root search | `osprey_latch/measure/` |
 | Liberty writer (model, Jinja2 templates, merge, checks) | `osprey_latch/liberty/`, `tcl/read_liberty.tcl` |
 | SDF writer, audit, Icarus, timescale rules | `osprey_latch/sdf/`, `osprey_latch/tcl/` |
@@ -136,6 +136,14 @@ Results go to `build/` (not committed): `build/results/<corner>/<cell>.json`,
   breaks the 0.5 % bar on `lgcp_1`, every looser setting breaks it on `inv_1`).
   Constraint decks: `reltol=1e-5`, `trtol=1` (their own step study is in the
   constraints report).
+- A check probe starts from the state its curve's *state deck* left: the
+  clock pulse that loads a flop's starting state (for pulse widths, a latch's
+  or clock gate's closing edge) runs once per curve, settles, and every node of
+  the cell is read; each probe starts there with every node given as `.ic`.
+  Against probes that run the pulse themselves: within 1.1 ps (median 0.01 ps)
+  on all 344 `sdfbbp_1` checks, and about 40 % less ngspice time per probe.
+  (`.nodeset` instead of `.ic` let the operating point drain nodes no
+  transistor drives and moved a setup by 7 ps.)
 - A delay deck measures two edges of the related pin; only those two ramp at
   the grid slew (the state-setting edges ramp at the fastest slew), and each
   measured output has its own instance with the other outputs at the smallest

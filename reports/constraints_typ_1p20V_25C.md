@@ -11,6 +11,7 @@ library is read only to compare. Error = (ours - shipped) / shipped.
 - **Sign convention.** setup/recovery: constrained pin's 50 % crossing before the related edge's 50 % crossing; hold/removal: after it. Larger is always safer; hold is searched from the other side with the same criterion. Pulse width: between the pulse's two 50 % crossings, both ramps at the table slew; never shorter than one full ramp (slew / 0.6), so at large slews the shortest full-swing pulse already passes and the value is that floor (counted apart below).
 - **Search.** Bracketing root search on the continuous criterion (secant on 1/pushout or on log(excursion), bisection as the safeguard, a last pair of probes straddling the estimate); the bracket ends when it is at most **2 ps** wide and the passing end is reported. Table corners are searched first; the other edge points start from a prediction linear in sqrt(slew) between corners, interior points from a Coons patch over the measured edges. Each round of all points runs as one joblib pool (osprey_latch.steps.run_steps). A curve whose relaxed end does not pass, or whose far end passes, stops with an error naming the deck.
 - **Transient.** `.tran 1p <stop> 0 100p`, reltol 1e-05, trtol 1 (constraint.sp.j2, set in the module, not inherited). Output load: the delay grid's smallest load.
+- **Starting state.** A flop's probe starts from the state a clock pulse at the fastest slew loads (a latch's or clock gate's pulse-width probe: a closing edge). That prefix runs once per curve in a state deck, which settles and reads every node of the cell; each probe starts at the prefix's end with every node given as `.ic` (kept through the operating point, so charge on undriven nodes stays as the transient left it). Against probes that run the prefix themselves: all 344 checks of sg13g2_sdfbbp_1 at typ_1p20V_25C within 1.1 ps, median 0.01 ps; the prefix was about 40 % of a probe's ngspice time. State decks are not counted in the runs per point below.
 - **Near zero.** Points whose shipped value is within 50 ps of zero are compared in ps, not %.
 - **Scan pins.** D with SCE = 0 (`when !SCE`), SCD with SCE = 1 (`when SCE`); SCE with D != SCD, both ways (D=0/SCD=1 and D=1/SCD=0), keeping the larger value per point. Shipped checks have no `when`; they are matched as unconditional.
 
@@ -20,11 +21,11 @@ Bar: median |error| <= 25 % where |shipped| >= 50 ps.
 
 | check | points (not near zero) | median abs % | p90 abs % | worst % | median signed % | near-zero points | near-zero median abs ps | p90 ps | worst ps | mpw at floor | bar |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| setup | 343 | 5.1 | 29.5 | -243.1 | +4.2 | 41 | 7.4 | 31.6 | +100.4 | 0 | pass |
-| hold | 323 | 5.9 | 29.8 | -126.0 | -0.8 | 61 | 9.8 | 33.7 | +97.5 | 0 | pass |
+| setup | 343 | 5.2 | 29.5 | -243.0 | +4.1 | 41 | 7.4 | 31.6 | +100.4 | 0 | pass |
+| hold | 323 | 5.9 | 29.9 | -126.0 | -0.9 | 61 | 9.8 | 33.7 | +97.5 | 0 | pass |
 | recovery | 66 | 6.7 | 22.2 | -50.0 | +4.6 | 14 | 8.7 | 20.1 | +25.4 | 0 | pass |
 | removal | 65 | 4.2 | 18.2 | +37.0 | -1.0 | 15 | 3.9 | 18.7 | -23.5 | 0 | pass |
-| mpw | 16 | 9.6 | 63.4 | -70.3 | +0.5 | 0 | - | - | - | 48 | pass |
+| mpw | 16 | 9.6 | 63.4 | -70.3 | +0.6 | 0 | - | - | - | 48 | pass |
 
 ![setup](constraints_typ_1p20V_25C_setup.png)
 ![hold](constraints_typ_1p20V_25C_hold.png)
@@ -37,14 +38,14 @@ Bar: median |error| <= 25 % where |shipped| >= 50 ps.
 | cell | check | table | points | median abs % | worst % | near-zero | median abs ps |
 |---|---|---|---:|---:|---:|---:|---:|
 | sg13g2_dfrbp_2 | CLK vs CLK min_pulse_width | fall | 1 | 16.1 | +16.1 | 0 | - |
-| sg13g2_dfrbp_2 | CLK vs CLK min_pulse_width | rise | 1 | 4.5 | +4.5 | 0 | - |
+| sg13g2_dfrbp_2 | CLK vs CLK min_pulse_width | rise | 1 | 4.4 | +4.4 | 0 | - |
 | sg13g2_dfrbp_2 | D vs CLK hold_rising | fall | 16 | 11.6 | -33.3 | 2 | 12.6 |
-| sg13g2_dfrbp_2 | D vs CLK hold_rising | rise | 16 | 4.2 | -37.7 | 2 | 5.0 |
-| sg13g2_dfrbp_2 | D vs CLK setup_rising | fall | 16 | 2.4 | -7.8 | 2 | 4.2 |
+| sg13g2_dfrbp_2 | D vs CLK hold_rising | rise | 16 | 4.2 | -37.4 | 2 | 4.9 |
+| sg13g2_dfrbp_2 | D vs CLK setup_rising | fall | 16 | 2.4 | -7.8 | 2 | 4.1 |
 | sg13g2_dfrbp_2 | D vs CLK setup_rising | rise | 16 | 6.3 | +14.1 | 3 | 4.1 |
 | sg13g2_dfrbp_2 | RESET_B vs CLK recovery_rising | rise | 16 | 6.1 | +14.9 | 3 | 5.6 |
 | sg13g2_dfrbp_2 | RESET_B vs CLK removal_rising | rise | 16 | 2.4 | +4.9 | 3 | 3.9 |
-| sg13g2_dfrbp_2 | RESET_B vs RESET_B min_pulse_width | fall | 1 | 0.5 | +0.5 | 0 | - |
+| sg13g2_dfrbp_2 | RESET_B vs RESET_B min_pulse_width | fall | 1 | 0.7 | +0.7 | 0 | - |
 | sg13g2_dlhq_1 | D vs GATE hold_falling | fall | 16 | 1.1 | -1.6 | 5 | 0.3 |
 | sg13g2_dlhq_1 | D vs GATE hold_falling | rise | 16 | 1.2 | -6.3 | 2 | 0.7 |
 | sg13g2_dlhq_1 | D vs GATE setup_falling | fall | 16 | 1.3 | -4.4 | 5 | 1.8 |
@@ -54,52 +55,52 @@ Bar: median |error| <= 25 % where |shipped| >= 50 ps.
 | sg13g2_dllrq_1 | D vs GATE_N hold_rising | rise | 16 | 5.2 | +16.4 | 4 | 9.0 |
 | sg13g2_dllrq_1 | D vs GATE_N setup_rising | fall | 16 | 5.0 | +83.1 | 0 | - |
 | sg13g2_dllrq_1 | D vs GATE_N setup_rising | rise | 16 | 1.9 | +5.7 | 4 | 3.1 |
-| sg13g2_dllrq_1 | GATE_N vs GATE_N min_pulse_width | fall | 1 | 2.8 | -2.8 | 0 | - |
+| sg13g2_dllrq_1 | GATE_N vs GATE_N min_pulse_width | fall | 1 | 2.7 | -2.7 | 0 | - |
 | sg13g2_dllrq_1 | RESET_B vs GATE_N recovery_rising | rise | 16 | 18.2 | -50.0 | 4 | 18.8 |
 | sg13g2_dllrq_1 | RESET_B vs GATE_N removal_rising | rise | 16 | 15.4 | +34.5 | 3 | 12.6 |
 | sg13g2_dllrq_1 | RESET_B vs RESET_B min_pulse_width | fall | 1 | 56.5 | -56.5 | 0 | - |
-| sg13g2_lgcp_1 | CLK vs CLK min_pulse_width | fall | 1 | 14.4 | +14.4 | 0 | - |
+| sg13g2_lgcp_1 | CLK vs CLK min_pulse_width | fall | 1 | 14.1 | +14.1 | 0 | - |
 | sg13g2_lgcp_1 | CLK vs CLK min_pulse_width | rise | 1 | 70.3 | -70.3 | 0 | - |
 | sg13g2_lgcp_1 | GATE vs CLK hold_rising | fall | 16 | 17.2 | +70.0 | 4 | 29.4 |
 | sg13g2_lgcp_1 | GATE vs CLK hold_rising | rise | 16 | 28.6 | +43.8 | 4 | 18.8 |
 | sg13g2_lgcp_1 | GATE vs CLK setup_rising | fall | 16 | 17.7 | +57.8 | 2 | 29.3 |
 | sg13g2_lgcp_1 | GATE vs CLK setup_rising | rise | 16 | 19.3 | +75.9 | 2 | 23.5 |
-| sg13g2_sdfbbp_1 | CLK vs CLK min_pulse_width | fall | 1 | 43.3 | +43.3 | 0 | - |
+| sg13g2_sdfbbp_1 | CLK vs CLK min_pulse_width | fall | 1 | 43.4 | +43.4 | 0 | - |
 | sg13g2_sdfbbp_1 | CLK vs CLK min_pulse_width | rise | 1 | 11.7 | +11.7 | 0 | - |
-| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | fall | 16 | 4.1 | -7.5 | 2 | 4.5 |
+| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | fall | 16 | 4.1 | -7.5 | 2 | 4.6 |
 | sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | rise | 16 | 3.2 | -26.7 | 2 | 5.0 |
 | sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | fall | 16 | 4.4 | -42.3 | 2 | 14.7 |
 | sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | rise | 16 | 3.2 | +9.1 | 3 | 10.4 |
 | sg13g2_sdfbbp_1 | RESET_B vs CLK recovery_rising | rise | 16 | 1.0 | -20.1 | 2 | 1.6 |
 | sg13g2_sdfbbp_1 | RESET_B vs CLK removal_rising | rise | 16 | 3.5 | -6.3 | 3 | 2.7 |
 | sg13g2_sdfbbp_1 | RESET_B vs RESET_B min_pulse_width | fall | 1 | 7.0 | -7.0 | 0 | - |
-| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | fall | 16 | 3.9 | -8.4 | 2 | 5.3 |
-| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | rise | 16 | 2.4 | +5.6 | 2 | 11.4 |
-| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | fall | 16 | 6.8 | +46.4 | 1 | 26.2 |
-| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | rise | 16 | 3.8 | +12.8 | 2 | 14.0 |
+| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | fall | 16 | 4.0 | -8.1 | 2 | 5.3 |
+| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | rise | 16 | 2.4 | +5.6 | 2 | 11.3 |
+| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | fall | 16 | 6.8 | +46.3 | 1 | 26.2 |
+| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | rise | 16 | 3.7 | +13.9 | 2 | 14.1 |
 | sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | fall | 16 | 6.5 | -24.1 | 2 | 3.0 |
-| sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | rise | 16 | 37.6 | -126.0 | 3 | 59.0 |
-| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | fall | 16 | 8.7 | -189.0 | 2 | 77.9 |
-| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | rise | 16 | 4.0 | +66.2 | 2 | 13.1 |
+| sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | rise | 16 | 37.6 | -126.0 | 3 | 59.1 |
+| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | fall | 16 | 8.9 | -189.0 | 2 | 77.8 |
+| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | rise | 16 | 4.0 | +66.2 | 2 | 13.0 |
 | sg13g2_sdfbbp_1 | SET_B vs CLK recovery_rising | rise | 16 | 12.6 | +29.6 | 3 | 17.0 |
 | sg13g2_sdfbbp_1 | SET_B vs CLK removal_rising | rise | 16 | 10.9 | +37.0 | 3 | 13.5 |
 | sg13g2_sdfbbp_1 | SET_B vs SET_B min_pulse_width | fall | 1 | 8.2 | -8.2 | 0 | - |
 | sg13g2_sdfrbp_1 | CLK vs CLK min_pulse_width | rise | 1 | 0.4 | +0.4 | 0 | - |
-| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | fall | 16 | 7.1 | -15.8 | 3 | 11.4 |
-| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | rise | 16 | 2.6 | -15.8 | 1 | 4.1 |
+| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | fall | 16 | 7.3 | -15.1 | 3 | 11.8 |
+| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | rise | 16 | 2.6 | -15.8 | 1 | 4.2 |
 | sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | fall | 16 | 2.9 | +5.5 | 1 | 3.7 |
-| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | rise | 16 | 5.1 | +6.5 | 1 | 0.5 |
+| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | rise | 16 | 5.2 | +6.6 | 1 | 0.4 |
 | sg13g2_sdfrbp_1 | RESET_B vs CLK recovery_rising | rise | 16 | 6.2 | +19.4 | 2 | 5.6 |
 | sg13g2_sdfrbp_1 | RESET_B vs CLK removal_rising | rise | 16 | 2.9 | +5.5 | 3 | 3.9 |
-| sg13g2_sdfrbp_1 | RESET_B vs RESET_B min_pulse_width | fall | 1 | 1.3 | +1.3 | 0 | - |
-| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | fall | 16 | 5.2 | -15.8 | 3 | 8.8 |
-| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | rise | 16 | 2.8 | -15.9 | 1 | 4.1 |
-| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | fall | 16 | 2.7 | +5.4 | 1 | 3.7 |
-| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | rise | 16 | 4.5 | +6.4 | 1 | 0.5 |
-| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | fall | 16 | 4.3 | -12.8 | 3 | 8.3 |
-| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | rise | 16 | 22.9 | -112.3 | 1 | 97.5 |
-| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | fall | 16 | 23.8 | -243.1 | 1 | 100.4 |
-| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | rise | 16 | 5.5 | +33.3 | 1 | 0.8 |
+| sg13g2_sdfrbp_1 | RESET_B vs RESET_B min_pulse_width | fall | 1 | 1.6 | +1.6 | 0 | - |
+| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | fall | 16 | 5.2 | -15.4 | 3 | 9.3 |
+| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | rise | 16 | 2.8 | -15.9 | 1 | 4.2 |
+| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | fall | 16 | 2.7 | +5.5 | 1 | 3.7 |
+| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | rise | 16 | 4.5 | +6.4 | 1 | 0.4 |
+| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | fall | 16 | 4.2 | -12.7 | 3 | 9.0 |
+| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | rise | 16 | 23.0 | -113.8 | 1 | 97.5 |
+| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | fall | 16 | 23.8 | -243.0 | 1 | 100.4 |
+| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | rise | 16 | 5.5 | +33.3 | 1 | 0.9 |
 | sg13g2_slgcp_1 | CLK vs CLK min_pulse_width | fall | 1 | 11.1 | +11.1 | 0 | - |
 | sg13g2_slgcp_1 | CLK vs CLK min_pulse_width | rise | 1 | 70.3 | -70.3 | 0 | - |
 | sg13g2_slgcp_1 | GATE vs CLK hold_rising | fall | 16 | 9.6 | +19.9 | 2 | 12.8 |
@@ -126,11 +127,11 @@ Shipped checks not measured here: `non_seq_setup_rising` / `non_seq_hold_rising`
 | sg13g2_slgcp_1 | CLK vs CLK min_pulse_width | rise | 70.3 | -161.9 |
 | sg13g2_lgcp_1 | CLK vs CLK min_pulse_width | rise | 70.3 | -161.9 |
 | sg13g2_dllrq_1 | RESET_B vs RESET_B min_pulse_width | fall | 56.5 | -101.3 |
-| sg13g2_sdfbbp_1 | CLK vs CLK min_pulse_width | fall | 43.3 | +55.3 |
+| sg13g2_sdfbbp_1 | CLK vs CLK min_pulse_width | fall | 43.4 | +55.5 |
 | sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | rise | 37.6 | +109.3 |
 | sg13g2_lgcp_1 | GATE vs CLK hold_rising | rise | 28.6 | -42.3 |
 | sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | fall | 23.8 | +58.5 |
-| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | rise | 22.9 | +56.5 |
+| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | rise | 23.0 | +56.9 |
 
 - Flops: the criterion judges Q and Q_N; Q_N, with the shorter delay, reaches 10 % pushout first. The pushout study below gives the size of that choice on sg13g2_dfrbp_2 (column 'Q only').
 - sg13g2_lgcp_1 GATE vs CLK, GATE rising: setup differs from shipped by a median +39.4 ps, hold by -42.3 ps, the capture window (setup + hold) by +0.4 ps. The window where GATE must not move is about as wide as the shipped one but sits earlier against the CLK pin: the enable latch closes earlier after CLK's 50 % crossing here than in the shipped characterisation (a possible cause, not measured here: the kit netlists carry no wiring parasitics). The hold side is a quiet check and does not move with X (its excursion is a cliff).
@@ -143,7 +144,7 @@ Shipped checks not measured here: `non_seq_setup_rising` / `non_seq_hold_rising`
 ## Runs per point and resolution
 
 996 table points in 46 tables (each searched side-input case counts its own runs). ngspice runs per point: **median 4**, mean 4.8, p90 9, max 16 (target: median <= 10). A run is one deck. The first deck of a point holds two probes around its guess, plus the relaxed end when the point measures its own reference delay, each probe a separate cell instance; later decks hold one probe, or two to close the bracket. Probes (cell instances simulated) per point: median 6, mean 6.8. Search resolution: 2 ps (final bracket width; the reported value is its passing end).
-Characterising all 7 cells (delay, capacitance and checks) took 8 s wall here: 0 ngspice runs, 6484 cache hits.
+Characterising all 7 cells (delay, capacitance and checks) took 404 s wall here: 3388 ngspice runs, 3250 cache hits.
 
 ## Pushout study
 
@@ -151,22 +152,22 @@ Characterising all 7 cells (delay, capacitance and checks) took 8 s wall here: 0
 
 | check | table | point | X = 5 % | X = 10 % | X = 20 % | 5 % - 10 % | 20 % - 10 % | X = 10 %, Q only | shipped |
 |---|---|---|---:|---:|---:|---:|---:|---:|---:|
-| hold_rising | fall | (0,0) | -7.0 | -16.3 | -27.5 | +9.2 | -11.2 | -22.2 | -31.8 |
-| hold_rising | fall | (0,3) | 231.3 | 214.7 | 208.1 | +16.7 | -6.6 | 212.0 | 209.6 |
-| hold_rising | fall | (3,0) | -180.0 | -280.2 | -374.0 | +100.1 | -93.9 | -331.2 | -420.1 |
-| hold_rising | fall | (3,3) | -187.5 | -228.4 | -242.1 | +40.9 | -13.8 | -233.0 | -239.1 |
-| hold_rising | rise | (0,0) | -10.3 | -35.1 | -50.9 | +24.8 | -15.8 | -40.3 | -56.2 |
-| hold_rising | rise | (0,3) | 81.2 | 67.5 | 59.2 | +13.7 | -8.3 | 67.5 | 66.6 |
-| hold_rising | rise | (3,0) | -128.7 | -231.8 | -322.4 | +103.0 | -90.6 | -262.9 | -336.5 |
-| hold_rising | rise | (3,3) | -230.8 | -261.6 | -276.8 | +30.8 | -15.2 | -261.8 | -253.8 |
-| setup_rising | fall | (0,0) | 131.4 | 123.2 | 116.0 | +8.2 | -7.3 | 120.0 | 114.9 |
-| setup_rising | fall | (0,3) | -142.1 | -164.9 | -177.4 | +22.8 | -12.6 | -165.8 | -166.5 |
-| setup_rising | fall | (3,0) | 678.2 | 635.2 | 611.8 | +43.0 | -23.4 | 625.5 | 609.0 |
-| setup_rising | fall | (3,3) | 360.7 | 342.6 | 325.9 | +18.1 | -16.7 | 341.9 | 339.4 |
-| setup_rising | rise | (0,0) | 142.0 | 125.6 | 111.5 | +16.4 | -14.1 | 118.3 | 110.0 |
-| setup_rising | rise | (0,3) | -28.3 | -33.7 | -37.2 | +5.5 | -3.5 | -34.6 | -36.9 |
-| setup_rising | rise | (3,0) | 616.7 | 577.7 | 541.7 | +39.0 | -36.0 | 558.2 | 511.9 |
-| setup_rising | rise | (3,3) | 344.9 | 326.4 | 319.2 | +18.5 | -7.2 | 323.4 | 307.0 |
+| hold_rising | fall | (0,0) | -7.0 | -16.3 | -27.5 | +9.3 | -11.2 | -22.2 | -31.8 |
+| hold_rising | fall | (0,3) | 231.3 | 214.6 | 208.0 | +16.7 | -6.7 | 211.9 | 209.6 |
+| hold_rising | fall | (3,0) | -179.5 | -280.1 | -373.9 | +100.6 | -93.8 | -331.2 | -420.1 |
+| hold_rising | fall | (3,3) | -186.5 | -228.4 | -242.1 | +41.8 | -13.8 | -233.1 | -239.1 |
+| hold_rising | rise | (0,0) | -10.3 | -35.2 | -50.9 | +24.9 | -15.7 | -40.3 | -56.2 |
+| hold_rising | rise | (0,3) | 82.1 | 67.6 | 59.2 | +14.5 | -8.3 | 67.5 | 66.6 |
+| hold_rising | rise | (3,0) | -130.1 | -232.9 | -322.4 | +102.8 | -89.5 | -263.4 | -336.5 |
+| hold_rising | rise | (3,3) | -230.9 | -261.6 | -276.7 | +30.7 | -15.1 | -261.8 | -253.8 |
+| setup_rising | fall | (0,0) | 131.3 | 123.2 | 116.0 | +8.2 | -7.2 | 120.0 | 114.9 |
+| setup_rising | fall | (0,3) | -142.3 | -164.9 | -177.5 | +22.6 | -12.6 | -165.8 | -166.5 |
+| setup_rising | fall | (3,0) | 678.1 | 635.2 | 611.8 | +42.8 | -23.4 | 625.4 | 609.0 |
+| setup_rising | fall | (3,3) | 360.6 | 342.4 | 325.9 | +18.3 | -16.5 | 341.5 | 339.4 |
+| setup_rising | rise | (0,0) | 141.9 | 125.6 | 111.4 | +16.4 | -14.1 | 118.3 | 110.0 |
+| setup_rising | rise | (0,3) | -28.5 | -33.7 | -37.2 | +5.3 | -3.4 | -34.6 | -36.9 |
+| setup_rising | rise | (3,0) | 616.6 | 577.7 | 541.6 | +38.9 | -36.1 | 558.1 | 511.9 |
+| setup_rising | rise | (3,3) | 344.9 | 326.4 | 319.2 | +18.5 | -7.2 | 323.3 | 307.0 |
 
 `sg13g2_lgcp_1` GATE vs CLK, the four corners, values in ps (setup_rising fall and hold_rising rise are quiet checks: GCLK must stay low, with an excursion limit of X % of VDD):
 
@@ -189,9 +190,9 @@ Characterising all 7 cells (delay, capacitance and checks) took 8 s wall here: 0
 | setup_rising | rise | (3,0) | 462.7 | 453.2 | 438.7 | 407.4 |
 | setup_rising | rise | (3,3) | 460.8 | 402.4 | 344.9 | 326.6 |
 
-Median shift from X = 10 % (sg13g2_dfrbp_2): X = 5 % +20.7 ps, X = 20 % -13.9 ps. Halving X costs more separation than doubling it saves: the pushout curve flattens away from the metastable point, so a small X reads its flat part and a large X sits next to the cliff.
+Median shift from X = 10 % (sg13g2_dfrbp_2): X = 5 % +20.5 ps, X = 20 % -14.0 ps. Halving X costs more separation than doubling it saves: the pushout curve flattens away from the metastable point, so a small X reads its flat part and a large X sits next to the cliff.
 
-The criterion judges every output (Q and Q_N). Judging Q alone moves these values by a median -3.9 ps (range -51.1 .. -0.0); median |ours - shipped| is 13.1 ps judging both outputs and 8.1 ps judging Q only. Both outputs are kept: a check that lets one output arrive late is not met.
+The criterion judges every output (Q and Q_N). Judging Q alone moves these values by a median -4.0 ps (range -51.1 .. -0.0); median |ours - shipped| is 13.1 ps judging both outputs and 8.1 ps judging Q only. Both outputs are kept: a check that lets one output arrive late is not met.
 
 ## Transient step and the near-zero bound
 
@@ -199,22 +200,22 @@ The same searches (`sg13g2_dfrbp_2`, D setup/hold and RESET_B recovery/removal, 
 
 | check | table | point | value ps | 2 ps-step ref ps | difference ps |
 |---|---|---|---:|---:|---:|
-| hold_rising | fall | (0,0) | -17.3 | -17.3 | +0.01 |
-| hold_rising | fall | (3,3) | -229.3 | -228.9 | -0.31 |
-| hold_rising | rise | (0,0) | -36.0 | -35.9 | -0.03 |
-| hold_rising | rise | (3,3) | -261.7 | -261.0 | -0.70 |
-| setup_rising | fall | (0,0) | 122.2 | 122.3 | -0.11 |
-| setup_rising | fall | (3,3) | 341.9 | 341.8 | +0.06 |
-| setup_rising | rise | (0,0) | 125.2 | 125.3 | -0.15 |
-| setup_rising | rise | (3,3) | 325.5 | 325.3 | +0.19 |
+| hold_rising | fall | (0,0) | -17.3 | -17.3 | +0.03 |
+| hold_rising | fall | (3,3) | -229.1 | -228.9 | -0.18 |
+| hold_rising | rise | (0,0) | -36.0 | -36.0 | -0.01 |
+| hold_rising | rise | (3,3) | -261.7 | -261.0 | -0.68 |
+| setup_rising | fall | (0,0) | 122.2 | 122.3 | -0.13 |
+| setup_rising | fall | (3,3) | 341.8 | 341.7 | +0.03 |
+| setup_rising | rise | (0,0) | 125.2 | 125.3 | -0.14 |
+| setup_rising | rise | (3,3) | 325.3 | 325.3 | +0.01 |
 | recovery_rising | rise | (0,0) | 134.0 | 134.1 | -0.05 |
 | recovery_rising | rise | (3,3) | 395.2 | 395.1 | +0.01 |
 | removal_rising | rise | (0,0) | -102.8 | -102.8 | +0.00 |
 | removal_rising | rise | (3,3) | -384.7 | -384.7 | +0.00 |
 
-Largest step difference: 0.70 ps. **Absolute bound on a value near zero: 2.9 ps** (search resolution 2 ps + largest measured step difference + the study's own 0.25 ps resolution); this is the bound on our own value, not on the difference to the shipped table.
+Largest step difference: 0.68 ps. **Absolute bound on a value near zero: 2.9 ps** (search resolution 2 ps + largest measured step difference + the study's own 0.25 ps resolution); this is the bound on our own value, not on the difference to the shipped table.
 
 ## Speed
 
-All checks of `sg13g2_sdfbbp_1` (344 searched points, the largest of the seven cells) at `typ_1p20V_25C` on an empty cache (a temporary OSPREY_CACHE): **477 s wall** on 4 worker processes on Intel(R) Xeon(R) Processor @ 2.50GHz, 8 cores, 1392 ngspice runs. ngspice CPU time (user + system, getrusage of the reaped workers' children): **1837 s**, i.e. **459 s** of wall time on 4 otherwise idle cores. Target: <= 300 s on 4 cores. This machine is shared: load average (1 min) 0.3 before and 3.9 at the end of the run, against 4 cores, so the wall time above includes waiting for other sessions' processes.
+All checks of `sg13g2_sdfbbp_1` (344 searched points, the largest of the seven cells) at `typ_1p20V_25C` on an empty cache (a temporary OSPREY_CACHE): **225 s wall** on 4 worker processes on Intel(R) Xeon(R) Processor @ 2.50GHz, 8 cores, 1390 ngspice runs. Each worker runs ngspice as a shared library and parses each probe circuit once (osprey_latch/ngshared.py). CPU time of the workers (user + system, getrusage of the reaped worker processes): **855 s**, i.e. **214 s** of wall time on 4 otherwise idle cores. Target: <= 300 s on 4 cores (met). Load average (1 min) 4.3 before and 3.9 at the end of the run (its own 4 workers included).
 

@@ -11,10 +11,10 @@ Mission bar: median |error| <= 25 % on every arc type.
 | arc type | points | median abs error % | p90 abs % | worst % | median signed % | bar |
 |---|---:|---:|---:|---:|---:|---|
 | combinational/transparent | 2940 | 2.4 | 7.6 | +63.5 | -1.8 | pass |
-| edge | 1176 | 3.0 | 6.1 | -10.8 | -3.0 | pass |
-| clear/preset | 441 | 3.5 | 11.6 | -23.1 | -3.5 | pass |
-| clock-gate | 196 | 1.3 | 3.5 | +6.1 | -0.4 | pass |
-| transition | 4753 | 1.4 | 8.9 | +48.9 | -1.2 | pass |
+| edge | 1176 | 2.9 | 6.0 | -10.9 | -2.9 | pass |
+| clear/preset | 441 | 3.5 | 11.7 | -23.1 | -3.5 | pass |
+| clock-gate | 196 | 1.3 | 3.4 | -6.0 | -0.4 | pass |
+| transition | 4753 | 1.4 | 8.6 | +48.9 | -1.2 | pass |
 | capacitance | 88 | 21.9 | 31.8 | +90.1 | +19.2 | pass |
 
 ![combinational/transparent](shipped_typ_1p20V_25C_combinational_transparent.png)
@@ -38,24 +38,24 @@ Mission bar: median |error| <= 25 % on every arc type.
 | sg13g2_buf_1 | combinational/transparent | 98 | 1.5 | -9.2 |
 | sg13g2_buf_1 | transition | 98 | 1.5 | -11.9 |
 | sg13g2_dfrbp_2 | capacitance | 6 | 25.8 | +46.7 |
-| sg13g2_dfrbp_2 | clear/preset | 98 | 4.2 | -21.8 |
-| sg13g2_dfrbp_2 | edge | 196 | 3.3 | -10.8 |
-| sg13g2_dfrbp_2 | transition | 294 | 2.2 | +35.8 |
+| sg13g2_dfrbp_2 | clear/preset | 98 | 4.3 | -21.9 |
+| sg13g2_dfrbp_2 | edge | 196 | 3.2 | -10.9 |
+| sg13g2_dfrbp_2 | transition | 294 | 2.2 | +38.2 |
 | sg13g2_dlhq_1 | capacitance | 4 | 24.6 | +90.1 |
 | sg13g2_dlhq_1 | combinational/transparent | 98 | 3.0 | -8.1 |
 | sg13g2_dlhq_1 | edge | 98 | 1.9 | -6.7 |
-| sg13g2_dlhq_1 | transition | 196 | 0.6 | -10.5 |
+| sg13g2_dlhq_1 | transition | 196 | 0.3 | -9.6 |
 | sg13g2_dllrq_1 | capacitance | 6 | 24.8 | +63.4 |
-| sg13g2_dllrq_1 | clear/preset | 49 | 0.8 | -7.4 |
-| sg13g2_dllrq_1 | combinational/transparent | 98 | 2.2 | -5.5 |
-| sg13g2_dllrq_1 | edge | 98 | 2.4 | -6.2 |
-| sg13g2_dllrq_1 | transition | 245 | 1.2 | -10.4 |
+| sg13g2_dllrq_1 | clear/preset | 49 | 0.8 | -7.5 |
+| sg13g2_dllrq_1 | combinational/transparent | 98 | 2.1 | -5.5 |
+| sg13g2_dllrq_1 | edge | 98 | 2.3 | -6.2 |
+| sg13g2_dllrq_1 | transition | 245 | 1.1 | -10.2 |
 | sg13g2_inv_1 | capacitance | 2 | 30.7 | +32.8 |
 | sg13g2_inv_1 | combinational/transparent | 98 | 4.2 | -12.1 |
 | sg13g2_inv_1 | transition | 98 | 5.0 | -20.6 |
 | sg13g2_lgcp_1 | capacitance | 4 | 24.3 | +49.5 |
-| sg13g2_lgcp_1 | clock-gate | 98 | 1.3 | +6.1 |
-| sg13g2_lgcp_1 | transition | 98 | 0.9 | -11.0 |
+| sg13g2_lgcp_1 | clock-gate | 98 | 1.3 | +6.0 |
+| sg13g2_lgcp_1 | transition | 98 | 0.7 | -9.7 |
 | sg13g2_nand2_1 | capacitance | 4 | 27.2 | +31.2 |
 | sg13g2_nand2_1 | combinational/transparent | 196 | 4.0 | +11.7 |
 | sg13g2_nand2_1 | transition | 196 | 3.7 | -14.6 |
@@ -69,16 +69,16 @@ Mission bar: median |error| <= 25 % on every arc type.
 | sg13g2_or2_1 | combinational/transparent | 196 | 1.2 | -7.6 |
 | sg13g2_or2_1 | transition | 196 | 1.4 | -12.4 |
 | sg13g2_sdfbbp_1 | capacitance | 12 | 16.6 | +26.8 |
-| sg13g2_sdfbbp_1 | clear/preset | 196 | 3.4 | -10.1 |
+| sg13g2_sdfbbp_1 | clear/preset | 196 | 3.3 | -10.2 |
 | sg13g2_sdfbbp_1 | edge | 392 | 3.9 | -9.3 |
-| sg13g2_sdfbbp_1 | transition | 588 | 1.2 | -13.3 |
+| sg13g2_sdfbbp_1 | transition | 588 | 1.2 | -12.5 |
 | sg13g2_sdfrbp_1 | capacitance | 10 | 25.7 | -31.0 |
 | sg13g2_sdfrbp_1 | clear/preset | 98 | 7.4 | -23.1 |
 | sg13g2_sdfrbp_1 | edge | 392 | 2.4 | -9.1 |
-| sg13g2_sdfrbp_1 | transition | 490 | 1.3 | +35.5 |
+| sg13g2_sdfrbp_1 | transition | 490 | 1.2 | +37.4 |
 | sg13g2_slgcp_1 | capacitance | 6 | 21.1 | +83.3 |
 | sg13g2_slgcp_1 | clock-gate | 98 | 1.3 | -6.0 |
-| sg13g2_slgcp_1 | transition | 98 | 1.0 | -10.8 |
+| sg13g2_slgcp_1 | transition | 98 | 0.8 | -9.4 |
 | sg13g2_xnor2_1 | capacitance | 4 | 4.9 | +8.5 |
 | sg13g2_xnor2_1 | combinational/transparent | 392 | 1.7 | +12.0 |
 | sg13g2_xnor2_1 | transition | 392 | 0.9 | -10.9 |
@@ -141,8 +141,8 @@ Delay and transition tables of `sg13g2_sdfbbp_1` (the largest of the seven cells
 
 | grid | template | points per table | ngspice runs | ngspice time (s) | wall (s) | target | load avg at end |
 |---|---|---:|---:|---:|---:|---|---:|
-| shipped | TIMING_DELAY_7x7ds1 | 49 | 196 | 502 | 127.4 | **missed** | 3.7 |
-| refined | TIMING_DELAY_9x11_refined | 99 | 396 | 1002 | 253.0 | **missed** | 4.1 |
+| shipped | TIMING_DELAY_7x7ds1 | 49 | 196 | 249 | 63.6 | met | 2.7 |
+| refined | TIMING_DELAY_9x11_refined | 99 | 396 | 485 | 123.2 | **missed** | 3.8 |
 
 `shipped` is the header's 7x7 grid that issue 3 names; `refined` is the product's grid (reports/grid_study.md: the 7x7 grid misses the 5 % off-grid bar at light loads). One deck per (arc, slew, load), each holding one instance per measured output; a deck whose output has not settled is re-run with longer phases (runs above the deck count).
 
