@@ -42,8 +42,9 @@ test that needs `make libs`), 2026-12-16.
 `make all` leaves `build/lib/osprey_latch_<corner>.lib` for each default corner.
 It is the long job (every cell, every arc, every timing check, three corners).
 Cells and corners build side by side (`LIB_JOBS=4` cell builds at once, each
-with a pool of `OSPREY_JOBS` workers, default every core): 52 min on 8 cores
-with about a quarter of the results already made by an interrupted run, 2026-12-16;
+with a pool of `OSPREY_JOBS` workers, default every core): 28.5 min on 8 cores
+for every timing check of the three corners afresh (the delay tables of the
+state-holding cells had been partly remade by an interrupted run), 2026-12-16;
 the run cache (`build/cache/spice`) makes a second run cheap.
 
 ## Reports and the commands that make them
@@ -55,7 +56,7 @@ Every committed report is made by one command (`.venv/bin/osprey-latch <command>
 | `reports/foundation.md` | `osprey-latch foundation-report` | kit, corners, header facts, cache, concurrency, ramp slews |
 | `reports/step_study.md` | `osprey-latch step-study` | transient settings vs a 1 ps-step reference; cheaper settings measured against the same references |
 | `reports/shipped_typ_1p20V_25C.md` (+ PNG) | `osprey-latch compare-shipped --corners typ_1p20V_25C` | delay/transition/capacitance vs the kit's tables; speed |
-| `reports/constraints_typ_1p20V_25C.md` (+ PNG) | `osprey-latch compare-constraints` | setup/hold/recovery/removal/mpw vs the kit's tables |
+| `reports/constraints_typ_1p20V_25C.md` (+ PNG) | `osprey-latch compare-constraints` | setup/hold/recovery/removal/mpw vs the kit's tables; pushout and step studies; speed |
 | `reports/liberty.md` | `make lib-check` | OpenSTA/Yosys read the written libraries; mapping; round trip |
 | `reports/corners.md` | `osprey-latch corner-temperature` | temperature inversion at low supply; default corner temperatures |
 | `reports/validation_<corner>.md` (+ PNG) | `osprey-latch validate --corners <corner>` | written Liberty (via OpenSTA) vs direct ngspice runs off the grid: delays, transitions, timing checks (searched directly); whole paths |

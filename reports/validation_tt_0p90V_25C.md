@@ -26,28 +26,28 @@ Points per arc and output: 8 (seeded, log-uniform inside the 7x7 grid, at least 
 | sg13g2_and2_1 | B.combinational.any | X | transition | 16 | 0.13 | -0.83 | 2.09579 ns / 0.001272 pF |
 | sg13g2_buf_1 | A.combinational.any | X | delay | 16 | 0.23 | -1.54 | 0.86692 ns / 0.007728 pF |
 | sg13g2_buf_1 | A.combinational.any | X | transition | 16 | 0.20 | +1.12 | 0.26951 ns / 0.004583 pF |
-| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | delay | 16 | 0.03 | -0.64 | 0.75314 ns / 0.00325 pF |
-| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | transition | 16 | 0.04 | +0.42 | 0.31895 ns / 0.016171 pF |
-| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | delay | 16 | 0.15 | -0.80 | 0.5089 ns / 0.002819 pF |
-| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | transition | 16 | 0.10 | -0.56 | 0.31895 ns / 0.016171 pF |
-| sg13g2_dfrbp_2 | RESET_B.clear.any | Q | delay | 8 | 0.50 | -0.91 | 1.90004 ns / 0.007362 pF |
-| sg13g2_dfrbp_2 | RESET_B.clear.any | Q | transition | 8 | 0.04 | +0.16 | 0.10063 ns / 0.032627 pF |
-| sg13g2_dfrbp_2 | RESET_B.clear.any | Q_N | delay | 8 | 0.64 | -1.07 | 1.90004 ns / 0.007362 pF |
-| sg13g2_dfrbp_2 | RESET_B.clear.any | Q_N | transition | 8 | 0.18 | -0.27 | 0.10063 ns / 0.032627 pF |
-| sg13g2_dlhq_1 | D.combinational.any | Q | delay | 16 | 0.21 | -0.59 | 1.50482 ns / 0.095499 pF |
-| sg13g2_dlhq_1 | D.combinational.any | Q | transition | 16 | 0.02 | +0.20 | 0.22317 ns / 0.001046 pF |
-| sg13g2_dlhq_1 | GATE.rising_edge.any | Q | delay | 16 | 0.38 | -1.29 | 1.79089 ns / 0.009094 pF |
-| sg13g2_dlhq_1 | GATE.rising_edge.any | Q | transition | 16 | 0.11 | +0.28 | 1.79089 ns / 0.009094 pF |
-| sg13g2_dllrq_1 | D.combinational.any | Q | delay | 16 | 0.46 | -0.57 | 0.73944 ns / 0.017582 pF |
-| sg13g2_dllrq_1 | D.combinational.any | Q | transition | 16 | 0.09 | +0.19 | 0.73944 ns / 0.017582 pF |
-| sg13g2_dllrq_1 | GATE_N.falling_edge.any | Q | delay | 16 | 0.25 | -0.69 | 1.5105 ns / 0.08221 pF |
-| sg13g2_dllrq_1 | GATE_N.falling_edge.any | Q | transition | 16 | 0.02 | +0.07 | 1.5105 ns / 0.08221 pF |
-| sg13g2_dllrq_1 | RESET_B.clear.any | Q | delay | 8 | 0.25 | -1.10 | 2.22978 ns / 0.002736 pF |
-| sg13g2_dllrq_1 | RESET_B.clear.any | Q | transition | 8 | 0.04 | -0.62 | 2.22978 ns / 0.002736 pF |
+| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | delay | 16 | 0.03 | -0.65 | 0.5089 ns / 0.002819 pF |
+| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | transition | 16 | 0.05 | +0.37 | 0.31895 ns / 0.016171 pF |
+| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | delay | 16 | 0.13 | -0.84 | 0.5089 ns / 0.002819 pF |
+| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | transition | 16 | 0.16 | -0.59 | 0.5089 ns / 0.002819 pF |
+| sg13g2_dfrbp_2 | RESET_B.clear.any | Q | delay | 8 | 0.50 | -0.93 | 1.90004 ns / 0.007362 pF |
+| sg13g2_dfrbp_2 | RESET_B.clear.any | Q | transition | 8 | 0.12 | +0.20 | 0.94583 ns / 0.001288 pF |
+| sg13g2_dfrbp_2 | RESET_B.clear.any | Q_N | delay | 8 | 0.64 | -1.08 | 1.90004 ns / 0.007362 pF |
+| sg13g2_dfrbp_2 | RESET_B.clear.any | Q_N | transition | 8 | 0.14 | +0.92 | 0.94583 ns / 0.001288 pF |
+| sg13g2_dlhq_1 | D.combinational.any | Q | delay | 16 | 0.21 | -0.62 | 1.50482 ns / 0.095499 pF |
+| sg13g2_dlhq_1 | D.combinational.any | Q | transition | 16 | 0.04 | +0.38 | 0.02834 ns / 0.003299 pF |
+| sg13g2_dlhq_1 | GATE.rising_edge.any | Q | delay | 16 | 0.41 | -1.23 | 1.79089 ns / 0.009094 pF |
+| sg13g2_dlhq_1 | GATE.rising_edge.any | Q | transition | 16 | 0.15 | +0.61 | 1.79089 ns / 0.009094 pF |
+| sg13g2_dllrq_1 | D.combinational.any | Q | delay | 16 | 0.45 | -0.59 | 0.73944 ns / 0.017582 pF |
+| sg13g2_dllrq_1 | D.combinational.any | Q | transition | 16 | 0.10 | +0.34 | 0.09984 ns / 0.020518 pF |
+| sg13g2_dllrq_1 | GATE_N.falling_edge.any | Q | delay | 16 | 0.26 | -0.74 | 1.5105 ns / 0.08221 pF |
+| sg13g2_dllrq_1 | GATE_N.falling_edge.any | Q | transition | 16 | 0.05 | +0.25 | 0.22238 ns / 0.05097 pF |
+| sg13g2_dllrq_1 | RESET_B.clear.any | Q | delay | 8 | 0.24 | -1.11 | 2.22978 ns / 0.002736 pF |
+| sg13g2_dllrq_1 | RESET_B.clear.any | Q | transition | 8 | 0.08 | -0.53 | 2.22978 ns / 0.002736 pF |
 | sg13g2_inv_1 | A.combinational.any | Y | delay | 16 | 0.17 | -2.11 | 0.40216 ns / 0.008651 pF |
 | sg13g2_inv_1 | A.combinational.any | Y | transition | 16 | 0.99 | +1.38 | 2.21985 ns / 0.088583 pF |
-| sg13g2_lgcp_1 | CLK.combinational.any | GCLK | delay | 16 | 0.11 | -1.10 | 2.04277 ns / 0.045443 pF |
-| sg13g2_lgcp_1 | CLK.combinational.any | GCLK | transition | 16 | 0.04 | -0.39 | 2.23795 ns / 0.004774 pF |
+| sg13g2_lgcp_1 | CLK.combinational.any | GCLK | delay | 16 | 0.11 | -1.13 | 1.90594 ns / 0.071658 pF |
+| sg13g2_lgcp_1 | CLK.combinational.any | GCLK | transition | 16 | 0.09 | -1.09 | 2.23795 ns / 0.004774 pF |
 | sg13g2_nand2_1 | A.combinational.any | Y | delay | 16 | 0.06 | -1.17 | 0.27432 ns / 0.006848 pF |
 | sg13g2_nand2_1 | A.combinational.any | Y | transition | 16 | 0.04 | +2.05 | 0.22293 ns / 0.013717 pF |
 | sg13g2_nand2_1 | B.combinational.any | Y | delay | 16 | 0.02 | -1.16 | 0.35404 ns / 0.008939 pF |
@@ -70,36 +70,36 @@ Points per arc and output: 8 (seeded, log-uniform inside the 7x7 grid, at least 
 | sg13g2_or2_1 | A.combinational.any | X | transition | 16 | 0.06 | -0.63 | 2.23483 ns / 0.002318 pF |
 | sg13g2_or2_1 | B.combinational.any | X | delay | 16 | 0.51 | -1.69 | 1.69281 ns / 0.010115 pF |
 | sg13g2_or2_1 | B.combinational.any | X | transition | 16 | 0.36 | +1.47 | 0.20504 ns / 0.002455 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q | delay | 16 | 0.28 | -1.02 | 1.8794 ns / 0.002929 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q | transition | 16 | 0.08 | +0.24 | 0.13035 ns / 0.005213 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q_N | delay | 16 | 0.34 | -1.12 | 1.8794 ns / 0.002929 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q_N | transition | 16 | 0.19 | -0.51 | 0.13035 ns / 0.005213 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | delay | 16 | 0.31 | -0.68 | 0.99022 ns / 0.010097 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | transition | 16 | 0.03 | +0.23 | 0.99022 ns / 0.010097 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | delay | 16 | 0.35 | -0.85 | 0.99022 ns / 0.010097 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | transition | 16 | 0.10 | -0.30 | 0.99022 ns / 0.010097 pF |
-| sg13g2_sdfbbp_1 | RESET_B.clear.any | Q | delay | 8 | 0.04 | -0.56 | 0.75576 ns / 0.035028 pF |
-| sg13g2_sdfbbp_1 | RESET_B.clear.any | Q | transition | 8 | 0.03 | +0.11 | 0.11385 ns / 0.004686 pF |
-| sg13g2_sdfbbp_1 | RESET_B.clear.any | Q_N | delay | 8 | 0.11 | -0.60 | 0.75576 ns / 0.035028 pF |
-| sg13g2_sdfbbp_1 | RESET_B.clear.any | Q_N | transition | 8 | 0.04 | -0.41 | 0.11385 ns / 0.004686 pF |
-| sg13g2_sdfbbp_1 | SET_B.preset.any | Q | delay | 8 | 0.16 | -1.42 | 1.60582 ns / 0.00241 pF |
-| sg13g2_sdfbbp_1 | SET_B.preset.any | Q | transition | 8 | 0.02 | +0.46 | 1.60582 ns / 0.00241 pF |
-| sg13g2_sdfbbp_1 | SET_B.preset.any | Q_N | delay | 8 | 0.18 | -1.63 | 1.60582 ns / 0.00241 pF |
-| sg13g2_sdfbbp_1 | SET_B.preset.any | Q_N | transition | 8 | 0.11 | -0.89 | 1.60582 ns / 0.00241 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q | delay | 16 | 0.02 | -0.51 | 0.39642 ns / 0.018836 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q | transition | 16 | 0.01 | +0.33 | 0.07467 ns / 0.004904 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q_N | delay | 16 | 0.09 | -0.75 | 0.39642 ns / 0.018836 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q_N | transition | 16 | 0.06 | -0.69 | 0.07467 ns / 0.004904 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q | delay | 16 | 0.01 | -0.45 | 2.33726 ns / 0.027694 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q | transition | 16 | 0.03 | +0.12 | 1.32906 ns / 0.0012 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q_N | delay | 16 | 0.05 | -0.50 | 2.33726 ns / 0.027694 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q_N | transition | 16 | 0.09 | +0.27 | 0.37894 ns / 0.031585 pF |
-| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q | delay | 8 | 0.02 | -0.40 | 0.38738 ns / 0.002378 pF |
-| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q | transition | 8 | 0.10 | +0.16 | 0.29908 ns / 0.004434 pF |
-| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q_N | delay | 8 | 0.10 | -0.50 | 0.38738 ns / 0.002378 pF |
-| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q_N | transition | 8 | 0.18 | -0.55 | 0.29908 ns / 0.004434 pF |
-| sg13g2_slgcp_1 | CLK.combinational.any | GCLK | delay | 16 | 0.11 | -1.48 | 0.85687 ns / 0.009547 pF |
-| sg13g2_slgcp_1 | CLK.combinational.any | GCLK | transition | 16 | 0.05 | +0.56 | 0.85687 ns / 0.009547 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q | delay | 16 | 0.29 | -1.03 | 1.8794 ns / 0.002929 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q | transition | 16 | 0.09 | +0.75 | 0.11535 ns / 0.001519 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q_N | delay | 16 | 0.35 | -1.13 | 1.8794 ns / 0.002929 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q_N | transition | 16 | 0.23 | -0.60 | 0.13035 ns / 0.005213 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | delay | 16 | 0.31 | -0.67 | 0.99022 ns / 0.010097 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | transition | 16 | 0.07 | -0.59 | 1.174 ns / 0.001366 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | delay | 16 | 0.34 | -0.83 | 0.99022 ns / 0.010097 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | transition | 16 | 0.10 | -0.81 | 1.174 ns / 0.001366 pF |
+| sg13g2_sdfbbp_1 | RESET_B.clear.any | Q | delay | 8 | 0.05 | -0.53 | 0.75576 ns / 0.035028 pF |
+| sg13g2_sdfbbp_1 | RESET_B.clear.any | Q | transition | 8 | 0.05 | +0.18 | 0.11385 ns / 0.004686 pF |
+| sg13g2_sdfbbp_1 | RESET_B.clear.any | Q_N | delay | 8 | 0.14 | -0.57 | 0.75576 ns / 0.035028 pF |
+| sg13g2_sdfbbp_1 | RESET_B.clear.any | Q_N | transition | 8 | 0.11 | -0.31 | 0.11385 ns / 0.004686 pF |
+| sg13g2_sdfbbp_1 | SET_B.preset.any | Q | delay | 8 | 0.16 | -1.43 | 1.60582 ns / 0.00241 pF |
+| sg13g2_sdfbbp_1 | SET_B.preset.any | Q | transition | 8 | 0.02 | +0.63 | 1.60582 ns / 0.00241 pF |
+| sg13g2_sdfbbp_1 | SET_B.preset.any | Q_N | delay | 8 | 0.17 | -1.62 | 1.60582 ns / 0.00241 pF |
+| sg13g2_sdfbbp_1 | SET_B.preset.any | Q_N | transition | 8 | 0.04 | -0.62 | 1.60582 ns / 0.00241 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q | delay | 16 | 0.03 | -0.53 | 0.39642 ns / 0.018836 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q | transition | 16 | 0.04 | +0.38 | 0.07467 ns / 0.004904 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q_N | delay | 16 | 0.10 | -0.71 | 0.39642 ns / 0.018836 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q_N | transition | 16 | 0.08 | -0.62 | 0.07467 ns / 0.004904 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q | delay | 16 | 0.02 | -0.41 | 2.33726 ns / 0.027694 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q | transition | 16 | 0.07 | +1.05 | 1.32906 ns / 0.0012 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q_N | delay | 16 | 0.06 | -0.49 | 0.37894 ns / 0.031585 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q_N | transition | 16 | 0.27 | +0.80 | 1.32906 ns / 0.0012 pF |
+| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q | delay | 8 | 0.03 | -0.37 | 0.38738 ns / 0.002378 pF |
+| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q | transition | 8 | 0.14 | -0.67 | 0.04689 ns / 0.001299 pF |
+| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q_N | delay | 8 | 0.08 | -0.45 | 0.38738 ns / 0.002378 pF |
+| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q_N | transition | 8 | 0.12 | +1.00 | 0.38738 ns / 0.002378 pF |
+| sg13g2_slgcp_1 | CLK.combinational.any | GCLK | delay | 16 | 0.11 | -1.47 | 0.85687 ns / 0.009547 pF |
+| sg13g2_slgcp_1 | CLK.combinational.any | GCLK | transition | 16 | 0.15 | -0.56 | 0.51485 ns / 0.001356 pF |
 | sg13g2_xnor2_1 | A.combinational.B | Y | delay | 16 | 0.23 | -1.35 | 0.95815 ns / 0.003756 pF |
 | sg13g2_xnor2_1 | A.combinational.B | Y | transition | 16 | 0.07 | +0.81 | 0.29601 ns / 0.001386 pF |
 | sg13g2_xnor2_1 | A.combinational.nB | Y | delay | 16 | 0.56 | -1.73 | 1.76045 ns / 0.011695 pF |
@@ -121,7 +121,7 @@ Points per arc and output: 8 (seeded, log-uniform inside the 7x7 grid, at least 
 
 ## Timing checks at off-grid points
 
-300 values in 75 tables: worst |error| **12.42 %** over 267 values not near zero, **9.04 ps** over 33 near-zero values -- **not all within** the rule below.
+300 values in 75 tables: worst |error| **12.60 %** over 267 values not near zero, **9.09 ps** over 33 near-zero values -- **not all within** the rule below.
 
 - **Points.** 4 per table: (constrained-pin slew, related-pin slew) for setup, hold, recovery and removal, the pin's slew for min_pulse_width; seeded per corner, cell, check and table, log-uniform inside the check grid and at least 3 % from every grid line.
 - **Direct value.** The table's own root search at that point (osprey_latch/measure/constraint.py: pushout X = 10 %, 2 ps resolution, the same transient settings), each side-input case searched and the largest kept, as for a table point; each point measures its own relaxed reference and starts from the same first guess as a table corner (zero separation; a pulse width at its full-ramp floor): the Liberty under test does not steer the search.
@@ -131,72 +131,72 @@ Points per arc and output: 8 (seeded, log-uniform inside the 7x7 grid, at least 
 
 | cell | check | table | values | median abs % | worst % | near zero | worst ps | at constrained / related slew | floor | runs | over: pess. / opt. | rule |
 |---|---|---|---:|---:|---:|---:|---:|---|---:|---:|---|---|
-| sg13g2_dfrbp_2 | CLK min_pulse_width | fall | 4 | 0.02 | -0.10 | 0 | - | 0.09971 ns | 2 | 39 | 0 / 0 | pass |
-| sg13g2_dfrbp_2 | CLK min_pulse_width | rise | 4 | 1.82 | +9.04 | 0 | - | 0.25258 ns | 3 | 14 | 1 / 0 | **over** |
-| sg13g2_dfrbp_2 | D vs CLK hold_rising | fall | 4 | 3.31 | -4.71 | 2 | -3.34 | 0.6009 / 0.551312 ns | 0 | 34 | 0 / 0 | pass |
-| sg13g2_dfrbp_2 | D vs CLK hold_rising | rise | 4 | 2.39 | -3.60 | 2 | -4.62 | 0.18527 / 0.290658 ns | 0 | 28 | 0 / 1 | **over** |
-| sg13g2_dfrbp_2 | D vs CLK setup_rising | fall | 4 | 0.39 | -1.37 | 0 | - | 1.69855 / 0.069208 ns | 0 | 30 | 0 / 0 | pass |
-| sg13g2_dfrbp_2 | D vs CLK setup_rising | rise | 4 | 1.44 | +4.05 | 0 | - | 0.08524 / 0.837868 ns | 0 | 29 | 0 / 0 | pass |
-| sg13g2_dfrbp_2 | RESET_B min_pulse_width | fall | 4 | 0.00 | -0.06 | 0 | - | 0.06184 ns | 3 | 8 | 0 / 0 | pass |
+| sg13g2_dfrbp_2 | CLK min_pulse_width | fall | 4 | 0.05 | -0.10 | 0 | - | 0.09971 ns | 2 | 36 | 0 / 0 | pass |
+| sg13g2_dfrbp_2 | CLK min_pulse_width | rise | 4 | 1.82 | +9.03 | 0 | - | 0.25258 ns | 3 | 14 | 1 / 0 | **over** |
+| sg13g2_dfrbp_2 | D vs CLK hold_rising | fall | 4 | 3.35 | -4.64 | 2 | -3.36 | 0.6009 / 0.551312 ns | 0 | 34 | 0 / 0 | pass |
+| sg13g2_dfrbp_2 | D vs CLK hold_rising | rise | 4 | 2.52 | -3.51 | 2 | -6.07 | 0.18527 / 0.290658 ns | 0 | 29 | 0 / 1 | **over** |
+| sg13g2_dfrbp_2 | D vs CLK setup_rising | fall | 4 | 0.38 | -1.37 | 0 | - | 1.69855 / 0.069208 ns | 0 | 29 | 0 / 0 | pass |
+| sg13g2_dfrbp_2 | D vs CLK setup_rising | rise | 4 | 1.15 | +3.61 | 0 | - | 0.08524 / 0.837868 ns | 0 | 29 | 0 / 0 | pass |
+| sg13g2_dfrbp_2 | RESET_B min_pulse_width | fall | 4 | 0.00 | -0.04 | 0 | - | 0.06184 ns | 3 | 8 | 0 / 0 | pass |
 | sg13g2_dfrbp_2 | RESET_B vs CLK recovery_rising | rise | 4 | 0.36 | +0.73 | 1 | +3.54 | 0.20692 / 2.10981 ns | 0 | 25 | 0 / 0 | pass |
 | sg13g2_dfrbp_2 | RESET_B vs CLK removal_rising | rise | 4 | 1.32 | +2.15 | 0 | - | 0.22612 / 1.04669 ns | 0 | 42 | 0 / 0 | pass |
 | sg13g2_dlhq_1 | D vs GATE hold_falling | fall | 4 | 2.48 | -3.91 | 2 | -4.76 | 0.60372 / 0.977854 ns | 0 | 42 | 0 / 1 | **over** |
 | sg13g2_dlhq_1 | D vs GATE hold_falling | rise | 4 | 1.55 | -2.33 | 0 | - | 0.23698 / 1.32225 ns | 0 | 40 | 0 / 0 | pass |
 | sg13g2_dlhq_1 | D vs GATE setup_falling | fall | 4 | 1.91 | -2.93 | 1 | +6.18 | 0.21774 / 0.759787 ns | 0 | 30 | 1 / 0 | **over** |
 | sg13g2_dlhq_1 | D vs GATE setup_falling | rise | 4 | 0.65 | +2.35 | 0 | - | 0.03526 / 0.366505 ns | 0 | 32 | 0 / 0 | pass |
-| sg13g2_dlhq_1 | GATE min_pulse_width | rise | 4 | 0.00 | +1.11 | 0 | - | 0.04263 ns | 3 | 16 | 0 / 0 | pass |
+| sg13g2_dlhq_1 | GATE min_pulse_width | rise | 4 | 0.00 | +0.80 | 0 | - | 0.04263 ns | 3 | 16 | 0 / 0 | pass |
 | sg13g2_dllrq_1 | D vs GATE_N hold_rising | fall | 4 | 0.51 | +1.45 | 1 | -2.19 | 0.03736 / 1.75711 ns | 0 | 40 | 0 / 0 | pass |
 | sg13g2_dllrq_1 | D vs GATE_N hold_rising | rise | 4 | 0.77 | -1.26 | 2 | -5.91 | 0.03369 / 0.249108 ns | 0 | 42 | 0 / 1 | **over** |
 | sg13g2_dllrq_1 | D vs GATE_N setup_rising | fall | 4 | 0.95 | +1.67 | 0 | - | 0.11165 / 0.078077 ns | 0 | 39 | 0 / 0 | pass |
 | sg13g2_dllrq_1 | D vs GATE_N setup_rising | rise | 4 | 0.54 | -0.80 | 0 | - | 0.78128 / 0.2399 ns | 0 | 31 | 0 / 0 | pass |
-| sg13g2_dllrq_1 | GATE_N min_pulse_width | fall | 4 | 5.88 | +12.42 | 0 | - | 0.10904 ns | 0 | 48 | 2 / 0 | **over** |
+| sg13g2_dllrq_1 | GATE_N min_pulse_width | fall | 4 | 5.81 | +12.60 | 0 | - | 0.10904 ns | 0 | 47 | 2 / 0 | **over** |
 | sg13g2_dllrq_1 | RESET_B min_pulse_width | fall | 4 | 0.22 | +2.55 | 0 | - | 0.07655 ns | 2 | 16 | 0 / 0 | pass |
 | sg13g2_dllrq_1 | RESET_B vs GATE_N recovery_rising | rise | 4 | 4.48 | -5.56 | 0 | - | 0.39783 / 0.023334 ns | 0 | 29 | 0 / 2 | **over** |
 | sg13g2_dllrq_1 | RESET_B vs GATE_N removal_rising | rise | 4 | 2.90 | -3.05 | 2 | +2.68 | 0.20695 / 0.06753 ns | 0 | 40 | 0 / 0 | pass |
-| sg13g2_lgcp_1 | CLK min_pulse_width | fall | 4 | 1.28 | +7.11 | 0 | - | 0.09905 ns | 0 | 27 | 1 / 0 | **over** |
+| sg13g2_lgcp_1 | CLK min_pulse_width | fall | 4 | 1.30 | +7.19 | 0 | - | 0.09905 ns | 0 | 27 | 1 / 0 | **over** |
 | sg13g2_lgcp_1 | CLK min_pulse_width | rise | 4 | 1.39 | +6.80 | 0 | - | 0.12376 ns | 3 | 10 | 1 / 0 | **over** |
 | sg13g2_lgcp_1 | GATE vs CLK hold_rising | fall | 4 | 2.94 | -3.15 | 1 | -4.11 | 0.11337 / 0.220716 ns | 0 | 37 | 0 / 1 | **over** |
 | sg13g2_lgcp_1 | GATE vs CLK hold_rising | rise | 4 | 1.31 | +2.32 | 1 | -0.78 | 0.05107 / 0.092388 ns | 0 | 42 | 0 / 0 | pass |
 | sg13g2_lgcp_1 | GATE vs CLK setup_rising | fall | 4 | 1.56 | -4.34 | 1 | +0.70 | 0.66229 / 0.541929 ns | 0 | 34 | 0 / 0 | pass |
 | sg13g2_lgcp_1 | GATE vs CLK setup_rising | rise | 4 | 0.61 | +1.32 | 1 | +1.91 | 0.06692 / 1.48683 ns | 0 | 31 | 0 / 0 | pass |
-| sg13g2_sdfbbp_1 | CLK min_pulse_width | fall | 4 | 0.11 | +8.22 | 0 | - | 0.35082 ns | 1 | 50 | 1 / 0 | **over** |
-| sg13g2_sdfbbp_1 | CLK min_pulse_width | rise | 4 | 0.05 | +8.43 | 0 | - | 0.10025 ns | 1 | 35 | 1 / 0 | **over** |
-| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | fall | 4 | 4.31 | +7.47 | 1 | -3.23 | 0.47134 / 0.704879 ns | 0 | 32 | 0 / 1 | **over** |
-| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | rise | 4 | 1.61 | +1.86 | 1 | -4.19 | 0.047 / 0.968005 ns | 0 | 40 | 0 / 1 | **over** |
-| sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | fall | 4 | 0.27 | -0.45 | 0 | - | 1.05673 / 0.615914 ns | 0 | 33 | 0 / 0 | pass |
-| sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | rise | 4 | 1.16 | +4.77 | 0 | - | 0.10089 / 0.312908 ns | 0 | 32 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | CLK min_pulse_width | fall | 4 | 0.04 | +8.26 | 0 | - | 0.35082 ns | 1 | 50 | 1 / 0 | **over** |
+| sg13g2_sdfbbp_1 | CLK min_pulse_width | rise | 4 | 0.07 | +8.40 | 0 | - | 0.10025 ns | 1 | 36 | 1 / 0 | **over** |
+| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | fall | 4 | 4.30 | +7.77 | 1 | -3.31 | 0.47134 / 0.704879 ns | 0 | 32 | 0 / 1 | **over** |
+| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | rise | 4 | 1.65 | +1.71 | 1 | -4.18 | 0.047 / 0.968005 ns | 0 | 40 | 0 / 1 | **over** |
+| sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | fall | 4 | 0.28 | -0.46 | 0 | - | 1.05673 / 0.615914 ns | 0 | 33 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | rise | 4 | 1.05 | +4.64 | 0 | - | 0.10089 / 0.312908 ns | 0 | 31 | 0 / 0 | pass |
 | sg13g2_sdfbbp_1 | RESET_B min_pulse_width | fall | 4 | 1.11 | +2.34 | 0 | - | 0.40043 ns | 4 | 4 | 0 / 0 | pass |
 | sg13g2_sdfbbp_1 | RESET_B vs CLK recovery_rising | rise | 4 | 0.25 | -1.55 | 1 | +5.09 | 0.11175 / 0.605046 ns | 0 | 32 | 1 / 0 | **over** |
 | sg13g2_sdfbbp_1 | RESET_B vs CLK removal_rising | rise | 4 | 1.75 | +6.59 | 1 | -0.84 | 0.80946 / 2.38666 ns | 0 | 42 | 1 / 0 | **over** |
-| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | fall | 4 | 1.06 | +2.81 | 0 | - | 0.18421 / 0.252785 ns | 0 | 33 | 0 / 0 | pass |
-| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | rise | 4 | 0.10 | -0.74 | 1 | -4.05 | 0.05975 / 1.05339 ns | 0 | 37 | 0 / 1 | **over** |
-| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | fall | 4 | 0.26 | +1.58 | 0 | - | 0.032 / 0.245502 ns | 0 | 27 | 0 / 0 | pass |
-| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | rise | 4 | 0.94 | -1.12 | 0 | - | 1.71709 / 0.01965 ns | 0 | 29 | 0 / 0 | pass |
-| sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | fall | 4 | 0.46 | +4.46 | 1 | -7.39 | 0.05191 / 0.300489 ns | 0 | 70 | 0 / 1 | **over** |
-| sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | rise | 4 | 2.99 | +5.70 | 1 | +5.49 | 0.31055 / 1.22177 ns | 0 | 71 | 1 / 1 | **over** |
-| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | fall | 4 | 0.71 | +4.60 | 0 | - | 0.04578 / 0.420631 ns | 0 | 59 | 0 / 0 | pass |
-| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | rise | 4 | 1.53 | +5.84 | 0 | - | 0.67252 / 0.607228 ns | 0 | 64 | 1 / 0 | **over** |
-| sg13g2_sdfbbp_1 | SET_B min_pulse_width | fall | 4 | 0.26 | +0.53 | 0 | - | 0.04 ns | 2 | 16 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | fall | 4 | 1.07 | +2.82 | 0 | - | 0.18421 / 0.252785 ns | 0 | 34 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | rise | 4 | 0.09 | -0.74 | 1 | -4.01 | 0.05975 / 1.05339 ns | 0 | 37 | 0 / 1 | **over** |
+| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | fall | 4 | 0.21 | +1.59 | 0 | - | 0.032 / 0.245502 ns | 0 | 27 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | rise | 4 | 0.95 | -1.11 | 0 | - | 1.71709 / 0.01965 ns | 0 | 29 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | fall | 4 | 0.45 | +4.47 | 1 | -7.39 | 0.05191 / 0.300489 ns | 0 | 70 | 0 / 1 | **over** |
+| sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | rise | 4 | 2.98 | +5.95 | 1 | +6.03 | 0.31055 / 1.22177 ns | 0 | 71 | 1 / 1 | **over** |
+| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | fall | 4 | 0.71 | +4.58 | 0 | - | 0.04578 / 0.420631 ns | 0 | 58 | 0 / 0 | pass |
+| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | rise | 4 | 1.53 | +5.82 | 0 | - | 0.67252 / 0.607228 ns | 0 | 64 | 1 / 0 | **over** |
+| sg13g2_sdfbbp_1 | SET_B min_pulse_width | fall | 4 | 0.28 | +0.56 | 0 | - | 0.02805 ns | 2 | 16 | 0 / 0 | pass |
 | sg13g2_sdfbbp_1 | SET_B vs CLK recovery_rising | rise | 4 | 0.68 | +7.54 | 0 | - | 1.13414 / 0.873321 ns | 0 | 33 | 1 / 0 | **over** |
 | sg13g2_sdfbbp_1 | SET_B vs CLK removal_rising | rise | 4 | 3.60 | -3.62 | 1 | -0.25 | 0.11017 / 0.331243 ns | 0 | 41 | 0 / 0 | pass |
-| sg13g2_sdfrbp_1 | CLK min_pulse_width | fall | 4 | 0.04 | +4.03 | 0 | - | 0.32655 ns | 1 | 46 | 0 / 0 | pass |
-| sg13g2_sdfrbp_1 | CLK min_pulse_width | rise | 4 | 0.10 | +0.25 | 0 | - | 0.02463 ns | 2 | 31 | 0 / 0 | pass |
-| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | fall | 4 | 0.59 | -2.09 | 0 | - | 0.72497 / 0.060241 ns | 0 | 32 | 0 / 0 | pass |
-| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | rise | 4 | 1.02 | +2.15 | 0 | - | 0.04333 / 0.251459 ns | 0 | 30 | 0 / 0 | pass |
-| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | fall | 4 | 4.60 | +7.96 | 2 | +9.04 | 0.39694 / 1.90704 ns | 0 | 30 | 2 / 0 | **over** |
-| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | rise | 4 | 0.55 | +1.53 | 0 | - | 0.20314 / 0.368955 ns | 0 | 32 | 0 / 0 | pass |
-| sg13g2_sdfrbp_1 | RESET_B min_pulse_width | fall | 4 | 1.45 | +8.47 | 0 | - | 0.30963 ns | 2 | 13 | 1 / 0 | **over** |
+| sg13g2_sdfrbp_1 | CLK min_pulse_width | fall | 4 | 0.08 | +4.05 | 0 | - | 0.32655 ns | 1 | 46 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | CLK min_pulse_width | rise | 4 | 0.08 | +0.21 | 0 | - | 0.03004 ns | 2 | 32 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | fall | 4 | 0.40 | -2.08 | 0 | - | 0.72497 / 0.060241 ns | 0 | 31 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | rise | 4 | 1.03 | +2.16 | 0 | - | 0.04333 / 0.251459 ns | 0 | 30 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | fall | 4 | 4.61 | +7.99 | 2 | +9.09 | 0.39694 / 1.90704 ns | 0 | 30 | 2 / 0 | **over** |
+| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | rise | 4 | 0.56 | +1.54 | 0 | - | 0.20314 / 0.368955 ns | 0 | 33 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | RESET_B min_pulse_width | fall | 4 | 1.39 | +8.40 | 0 | - | 0.30963 ns | 2 | 14 | 1 / 0 | **over** |
 | sg13g2_sdfrbp_1 | RESET_B vs CLK recovery_rising | rise | 4 | 0.26 | +1.00 | 0 | - | 0.27991 / 0.706276 ns | 0 | 28 | 0 / 0 | pass |
 | sg13g2_sdfrbp_1 | RESET_B vs CLK removal_rising | rise | 4 | 0.46 | +1.59 | 0 | - | 0.24255 / 0.677714 ns | 0 | 41 | 0 / 0 | pass |
-| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | fall | 4 | 1.49 | +3.21 | 0 | - | 0.15958 / 0.428718 ns | 0 | 32 | 0 / 0 | pass |
-| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | rise | 4 | 0.71 | -1.05 | 0 | - | 0.31138 / 0.041233 ns | 0 | 22 | 0 / 0 | pass |
-| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | fall | 4 | 0.39 | -0.48 | 0 | - | 0.3219 / 0.149017 ns | 0 | 34 | 0 / 0 | pass |
-| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | rise | 4 | 1.02 | +1.49 | 0 | - | 0.08493 / 1.46161 ns | 0 | 32 | 0 / 0 | pass |
-| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | fall | 4 | 0.50 | -2.13 | 1 | -1.60 | 0.81392 / 0.1505 ns | 0 | 60 | 0 / 0 | pass |
-| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | rise | 4 | 0.82 | -2.02 | 0 | - | 1.63051 / 0.108657 ns | 0 | 66 | 0 / 0 | pass |
-| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | fall | 4 | 0.86 | +2.40 | 0 | - | 0.07888 / 2.00666 ns | 0 | 64 | 0 / 0 | pass |
-| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | rise | 4 | 0.81 | +0.99 | 0 | - | 0.07522 / 1.44352 ns | 0 | 67 | 0 / 0 | pass |
-| sg13g2_slgcp_1 | CLK min_pulse_width | fall | 4 | 0.14 | +1.17 | 0 | - | 0.06114 ns | 2 | 17 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | fall | 4 | 1.48 | +3.47 | 0 | - | 0.15958 / 0.428718 ns | 0 | 32 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | rise | 4 | 0.72 | -1.06 | 0 | - | 0.31138 / 0.041233 ns | 0 | 22 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | fall | 4 | 0.36 | -0.48 | 0 | - | 0.3219 / 0.149017 ns | 0 | 34 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | rise | 4 | 1.03 | +1.50 | 0 | - | 0.08493 / 1.46161 ns | 0 | 32 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | fall | 4 | 0.49 | -2.33 | 1 | -1.61 | 0.81392 / 0.1505 ns | 0 | 62 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | rise | 4 | 0.88 | -2.02 | 0 | - | 1.63051 / 0.108657 ns | 0 | 66 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | fall | 4 | 0.80 | +2.42 | 0 | - | 0.07888 / 2.00666 ns | 0 | 65 | 0 / 0 | pass |
+| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | rise | 4 | 0.81 | +0.98 | 0 | - | 0.07522 / 1.44352 ns | 0 | 67 | 0 / 0 | pass |
+| sg13g2_slgcp_1 | CLK min_pulse_width | fall | 4 | 0.15 | +1.13 | 0 | - | 0.06114 ns | 2 | 17 | 0 / 0 | pass |
 | sg13g2_slgcp_1 | CLK min_pulse_width | rise | 4 | 0.08 | +1.32 | 0 | - | 0.0315 ns | 2 | 15 | 0 / 0 | pass |
 | sg13g2_slgcp_1 | GATE vs CLK hold_rising | fall | 4 | 0.92 | -1.81 | 0 | - | 2.23138 / 0.396696 ns | 0 | 34 | 0 / 0 | pass |
 | sg13g2_slgcp_1 | GATE vs CLK hold_rising | rise | 4 | 0.44 | -2.85 | 1 | -2.67 | 0.099 / 0.761273 ns | 0 | 41 | 0 / 0 | pass |
@@ -207,37 +207,37 @@ Points per arc and output: 8 (seeded, log-uniform inside the 7x7 grid, at least 
 | sg13g2_slgcp_1 | SCE vs CLK setup_rising | fall | 4 | 0.46 | -1.62 | 1 | +5.55 | 0.15497 / 0.666399 ns | 0 | 33 | 1 / 0 | **over** |
 | sg13g2_slgcp_1 | SCE vs CLK setup_rising | rise | 4 | 0.72 | +2.33 | 0 | - | 0.17605 / 0.130108 ns | 0 | 31 | 0 / 0 | pass |
 
-ngspice decks per value (summed over side-input cases): median 9, max 24; 2627 ran, 0 cache hits; 301 s wall for this section.
+ngspice decks per value (summed over side-input cases): median 9, max 24; 1530 ran, 1334 cache hits; 194 s wall for this section.
 
 <details><summary>every value</summary>
 
 | cell | check | table | constrained slew | related slew | direct | Liberty | error | floor |
 |---|---|---|---:|---:|---:|---:|---:|---|
-| sg13g2_dfrbp_2 | CLK min_pulse_width | fall | 0.02187 | 0.02187 | 0.33352 | 0.33339 | -0.04 % |  |
-| sg13g2_dfrbp_2 | CLK min_pulse_width | fall | 0.09971 | 0.09971 | 0.32943 | 0.32911 | -0.10 % |  |
+| sg13g2_dfrbp_2 | CLK min_pulse_width | fall | 0.02187 | 0.02187 | 0.33373 | 0.33339 | -0.10 % |  |
+| sg13g2_dfrbp_2 | CLK min_pulse_width | fall | 0.09971 | 0.09971 | 0.32962 | 0.32927 | -0.10 % |  |
 | sg13g2_dfrbp_2 | CLK min_pulse_width | fall | 0.91269 | 0.91269 | 1.52115 | 1.52115 | -0.00 % | yes |
 | sg13g2_dfrbp_2 | CLK min_pulse_width | fall | 2.22727 | 2.22727 | 3.71212 | 3.71212 | -0.00 % | yes |
-| sg13g2_dfrbp_2 | CLK min_pulse_width | rise | 0.16108 | 0.16108 | 0.33050 | 0.33200 | +0.45 % |  |
-| sg13g2_dfrbp_2 | CLK min_pulse_width | rise | 0.25258 | 0.25258 | 0.42097 | 0.45900 | +9.04 % | yes |
-| sg13g2_dfrbp_2 | CLK min_pulse_width | rise | 0.37769 | 0.37769 | 0.62948 | 0.64948 | +3.18 % | yes |
+| sg13g2_dfrbp_2 | CLK min_pulse_width | rise | 0.16108 | 0.16108 | 0.33042 | 0.33196 | +0.47 % |  |
+| sg13g2_dfrbp_2 | CLK min_pulse_width | rise | 0.25258 | 0.25258 | 0.42097 | 0.45898 | +9.03 % | yes |
+| sg13g2_dfrbp_2 | CLK min_pulse_width | rise | 0.37769 | 0.37769 | 0.62948 | 0.64947 | +3.17 % | yes |
 | sg13g2_dfrbp_2 | CLK min_pulse_width | rise | 0.6032 | 0.6032 | 1.00533 | 1.00533 | +0.00 % | yes |
-| sg13g2_dfrbp_2 | D vs CLK hold_rising | fall | 0.18884 | 0.237121 | -0.00957 | -0.01290 | -3.34 ps |  |
-| sg13g2_dfrbp_2 | D vs CLK hold_rising | fall | 0.19413 | 0.573678 | 0.09999 | 0.09807 | -1.91 % |  |
-| sg13g2_dfrbp_2 | D vs CLK hold_rising | fall | 0.23119 | 0.271175 | -0.01675 | -0.01901 | -2.26 ps |  |
-| sg13g2_dfrbp_2 | D vs CLK hold_rising | fall | 0.6009 | 0.551312 | -0.08053 | -0.07674 | -4.71 % |  |
-| sg13g2_dfrbp_2 | D vs CLK hold_rising | rise | 0.0416 | 1.38509 | 0.12072 | 0.11929 | -1.18 % |  |
-| sg13g2_dfrbp_2 | D vs CLK hold_rising | rise | 0.13459 | 0.087205 | -0.06951 | -0.06928 | +0.23 ps |  |
-| sg13g2_dfrbp_2 | D vs CLK hold_rising | rise | 0.18527 | 0.290658 | -0.04518 | -0.04980 | -4.62 ps |  |
-| sg13g2_dfrbp_2 | D vs CLK hold_rising | rise | 0.26261 | 0.159431 | -0.09709 | -0.09359 | -3.60 % |  |
-| sg13g2_dfrbp_2 | D vs CLK setup_rising | fall | 0.02152 | 0.023018 | 0.27359 | 0.27342 | -0.06 % |  |
-| sg13g2_dfrbp_2 | D vs CLK setup_rising | fall | 0.1531 | 0.050585 | 0.32431 | 0.32442 | +0.03 % |  |
-| sg13g2_dfrbp_2 | D vs CLK setup_rising | fall | 1.03765 | 0.221951 | 0.63448 | 0.62997 | -0.71 % |  |
-| sg13g2_dfrbp_2 | D vs CLK setup_rising | fall | 1.69855 | 0.069208 | 0.95110 | 0.93806 | -1.37 % |  |
-| sg13g2_dfrbp_2 | D vs CLK setup_rising | rise | 0.08524 | 0.837868 | 0.12111 | 0.12601 | +4.05 % |  |
-| sg13g2_dfrbp_2 | D vs CLK setup_rising | rise | 0.31788 | 1.00829 | 0.20247 | 0.20608 | +1.78 % |  |
-| sg13g2_dfrbp_2 | D vs CLK setup_rising | rise | 1.15455 | 0.022588 | 0.78727 | 0.78273 | -0.58 % |  |
-| sg13g2_dfrbp_2 | D vs CLK setup_rising | rise | 2.0185 | 0.051723 | 1.05193 | 1.04043 | -1.09 % |  |
-| sg13g2_dfrbp_2 | RESET_B min_pulse_width | fall | 0.06184 | 0.06184 | 0.27018 | 0.27003 | -0.06 % |  |
+| sg13g2_dfrbp_2 | D vs CLK hold_rising | fall | 0.18884 | 0.237121 | -0.00957 | -0.01292 | -3.36 ps |  |
+| sg13g2_dfrbp_2 | D vs CLK hold_rising | fall | 0.19413 | 0.573678 | 0.10006 | 0.09800 | -2.06 % |  |
+| sg13g2_dfrbp_2 | D vs CLK hold_rising | fall | 0.23119 | 0.271175 | -0.01675 | -0.01900 | -2.25 ps |  |
+| sg13g2_dfrbp_2 | D vs CLK hold_rising | fall | 0.6009 | 0.551312 | -0.08054 | -0.07681 | -4.64 % |  |
+| sg13g2_dfrbp_2 | D vs CLK hold_rising | rise | 0.0416 | 1.38509 | 0.12102 | 0.11918 | -1.52 % |  |
+| sg13g2_dfrbp_2 | D vs CLK hold_rising | rise | 0.13459 | 0.087205 | -0.06955 | -0.06968 | -0.13 ps |  |
+| sg13g2_dfrbp_2 | D vs CLK hold_rising | rise | 0.18527 | 0.290658 | -0.04380 | -0.04987 | -6.07 ps |  |
+| sg13g2_dfrbp_2 | D vs CLK hold_rising | rise | 0.26261 | 0.159431 | -0.09706 | -0.09365 | -3.51 % |  |
+| sg13g2_dfrbp_2 | D vs CLK setup_rising | fall | 0.02152 | 0.023018 | 0.27354 | 0.27343 | -0.04 % |  |
+| sg13g2_dfrbp_2 | D vs CLK setup_rising | fall | 0.1531 | 0.050585 | 0.32433 | 0.32449 | +0.05 % |  |
+| sg13g2_dfrbp_2 | D vs CLK setup_rising | fall | 1.03765 | 0.221951 | 0.63456 | 0.63001 | -0.72 % |  |
+| sg13g2_dfrbp_2 | D vs CLK setup_rising | fall | 1.69855 | 0.069208 | 0.95110 | 0.93807 | -1.37 % |  |
+| sg13g2_dfrbp_2 | D vs CLK setup_rising | rise | 0.08524 | 0.837868 | 0.12161 | 0.12601 | +3.61 % |  |
+| sg13g2_dfrbp_2 | D vs CLK setup_rising | rise | 0.31788 | 1.00829 | 0.20361 | 0.20603 | +1.19 % |  |
+| sg13g2_dfrbp_2 | D vs CLK setup_rising | rise | 1.15455 | 0.022588 | 0.78737 | 0.78265 | -0.60 % |  |
+| sg13g2_dfrbp_2 | D vs CLK setup_rising | rise | 2.0185 | 0.051723 | 1.05210 | 1.04039 | -1.11 % |  |
+| sg13g2_dfrbp_2 | RESET_B min_pulse_width | fall | 0.06184 | 0.06184 | 0.27086 | 0.27074 | -0.04 % |  |
 | sg13g2_dfrbp_2 | RESET_B min_pulse_width | fall | 0.54226 | 0.54226 | 0.90377 | 0.90377 | +0.00 % | yes |
 | sg13g2_dfrbp_2 | RESET_B min_pulse_width | fall | 0.6133 | 0.6133 | 1.02217 | 1.02217 | +0.00 % | yes |
 | sg13g2_dfrbp_2 | RESET_B min_pulse_width | fall | 0.67709 | 0.67709 | 1.12848 | 1.12848 | +0.00 % | yes |
@@ -265,7 +265,7 @@ ngspice decks per value (summed over side-input cases): median 9, max 24; 2627 r
 | sg13g2_dlhq_1 | D vs GATE setup_falling | rise | 0.18357 | 1.40513 | 0.38681 | 0.38592 | -0.23 % |  |
 | sg13g2_dlhq_1 | D vs GATE setup_falling | rise | 1.00382 | 0.410614 | 0.50682 | 0.50318 | -0.72 % |  |
 | sg13g2_dlhq_1 | D vs GATE setup_falling | rise | 1.83878 | 0.867264 | 0.67180 | 0.66789 | -0.58 % |  |
-| sg13g2_dlhq_1 | GATE min_pulse_width | rise | 0.04263 | 0.04263 | 0.16357 | 0.16540 | +1.11 % |  |
+| sg13g2_dlhq_1 | GATE min_pulse_width | rise | 0.04263 | 0.04263 | 0.16315 | 0.16445 | +0.80 % |  |
 | sg13g2_dlhq_1 | GATE min_pulse_width | rise | 0.29699 | 0.29699 | 0.49498 | 0.49498 | +0.00 % | yes |
 | sg13g2_dlhq_1 | GATE min_pulse_width | rise | 0.40346 | 0.40346 | 0.67243 | 0.67243 | +0.00 % | yes |
 | sg13g2_dlhq_1 | GATE min_pulse_width | rise | 2.19783 | 2.19783 | 3.66305 | 3.66305 | -0.00 % | yes |
@@ -285,10 +285,10 @@ ngspice decks per value (summed over side-input cases): median 9, max 24; 2627 r
 | sg13g2_dllrq_1 | D vs GATE_N setup_rising | rise | 0.04329 | 0.043619 | 0.17138 | 0.17122 | -0.10 % |  |
 | sg13g2_dllrq_1 | D vs GATE_N setup_rising | rise | 0.53191 | 0.034104 | 0.37784 | 0.37672 | -0.29 % |  |
 | sg13g2_dllrq_1 | D vs GATE_N setup_rising | rise | 0.78128 | 0.2399 | 0.34379 | 0.34105 | -0.80 % |  |
-| sg13g2_dllrq_1 | GATE_N min_pulse_width | fall | 0.01926 | 0.01926 | 0.22082 | 0.22074 | -0.04 % |  |
-| sg13g2_dllrq_1 | GATE_N min_pulse_width | fall | 0.0686 | 0.0686 | 0.21565 | 0.22415 | +3.94 % |  |
-| sg13g2_dllrq_1 | GATE_N min_pulse_width | fall | 0.08071 | 0.08071 | 0.21450 | 0.23128 | +7.82 % |  |
-| sg13g2_dllrq_1 | GATE_N min_pulse_width | fall | 0.10904 | 0.10904 | 0.22058 | 0.24797 | +12.42 % |  |
+| sg13g2_dllrq_1 | GATE_N min_pulse_width | fall | 0.01926 | 0.01926 | 0.22155 | 0.22145 | -0.04 % |  |
+| sg13g2_dllrq_1 | GATE_N min_pulse_width | fall | 0.0686 | 0.0686 | 0.21637 | 0.22476 | +3.88 % |  |
+| sg13g2_dllrq_1 | GATE_N min_pulse_width | fall | 0.08071 | 0.08071 | 0.21518 | 0.23182 | +7.73 % |  |
+| sg13g2_dllrq_1 | GATE_N min_pulse_width | fall | 0.10904 | 0.10904 | 0.22054 | 0.24833 | +12.60 % |  |
 | sg13g2_dllrq_1 | RESET_B min_pulse_width | fall | 0.03457 | 0.03457 | 0.15762 | 0.15831 | +0.44 % |  |
 | sg13g2_dllrq_1 | RESET_B min_pulse_width | fall | 0.07655 | 0.07655 | 0.18592 | 0.19067 | +2.55 % |  |
 | sg13g2_dllrq_1 | RESET_B min_pulse_width | fall | 0.25198 | 0.25198 | 0.41997 | 0.41997 | +0.00 % | yes |
@@ -301,10 +301,10 @@ ngspice decks per value (summed over side-input cases): median 9, max 24; 2627 r
 | sg13g2_dllrq_1 | RESET_B vs GATE_N removal_rising | rise | 0.19732 | 0.256439 | 0.12698 | 0.12311 | -3.05 % |  |
 | sg13g2_dllrq_1 | RESET_B vs GATE_N removal_rising | rise | 0.20695 | 0.06753 | 0.03036 | 0.03304 | +2.68 ps |  |
 | sg13g2_dllrq_1 | RESET_B vs GATE_N removal_rising | rise | 1.77409 | 0.030343 | -0.29487 | -0.28679 | -2.74 % |  |
-| sg13g2_lgcp_1 | CLK min_pulse_width | fall | 0.03425 | 0.03425 | 0.24407 | 0.24266 | -0.58 % |  |
-| sg13g2_lgcp_1 | CLK min_pulse_width | fall | 0.05899 | 0.05899 | 0.23984 | 0.24134 | +0.62 % |  |
-| sg13g2_lgcp_1 | CLK min_pulse_width | fall | 0.06519 | 0.06519 | 0.23908 | 0.24372 | +1.94 % |  |
-| sg13g2_lgcp_1 | CLK min_pulse_width | fall | 0.09905 | 0.09905 | 0.23969 | 0.25672 | +7.11 % |  |
+| sg13g2_lgcp_1 | CLK min_pulse_width | fall | 0.03425 | 0.03425 | 0.24327 | 0.24204 | -0.51 % |  |
+| sg13g2_lgcp_1 | CLK min_pulse_width | fall | 0.05899 | 0.05899 | 0.23903 | 0.24054 | +0.63 % |  |
+| sg13g2_lgcp_1 | CLK min_pulse_width | fall | 0.06519 | 0.06519 | 0.23828 | 0.24296 | +1.97 % |  |
+| sg13g2_lgcp_1 | CLK min_pulse_width | fall | 0.09905 | 0.09905 | 0.23903 | 0.25621 | +7.19 % |  |
 | sg13g2_lgcp_1 | CLK min_pulse_width | rise | 0.12376 | 0.12376 | 0.21938 | 0.23430 | +6.80 % |  |
 | sg13g2_lgcp_1 | CLK min_pulse_width | rise | 0.15827 | 0.15827 | 0.26378 | 0.27112 | +2.78 % | yes |
 | sg13g2_lgcp_1 | CLK min_pulse_width | rise | 0.18187 | 0.18187 | 0.30312 | 0.30312 | +0.00 % | yes |
@@ -325,32 +325,32 @@ ngspice decks per value (summed over side-input cases): median 9, max 24; 2627 r
 | sg13g2_lgcp_1 | GATE vs CLK setup_rising | rise | 0.06692 | 1.48683 | 0.04620 | 0.04811 | +1.91 ps |  |
 | sg13g2_lgcp_1 | GATE vs CLK setup_rising | rise | 0.12994 | 0.973862 | 0.10073 | 0.10206 | +1.32 % |  |
 | sg13g2_lgcp_1 | GATE vs CLK setup_rising | rise | 0.65418 | 1.10019 | 0.28172 | 0.28077 | -0.34 % |  |
-| sg13g2_sdfbbp_1 | CLK min_pulse_width | fall | 0.02106 | 0.02106 | 0.39552 | 0.39563 | +0.03 % |  |
-| sg13g2_sdfbbp_1 | CLK min_pulse_width | fall | 0.05947 | 0.05947 | 0.39226 | 0.39227 | +0.00 % |  |
-| sg13g2_sdfbbp_1 | CLK min_pulse_width | fall | 0.10089 | 0.10089 | 0.38863 | 0.38939 | +0.20 % |  |
-| sg13g2_sdfbbp_1 | CLK min_pulse_width | fall | 0.35082 | 0.35082 | 0.58470 | 0.63275 | +8.22 % | yes |
-| sg13g2_sdfbbp_1 | CLK min_pulse_width | rise | 0.03476 | 0.03476 | 0.24152 | 0.24143 | -0.04 % |  |
-| sg13g2_sdfbbp_1 | CLK min_pulse_width | rise | 0.03774 | 0.03774 | 0.24145 | 0.24130 | -0.06 % |  |
-| sg13g2_sdfbbp_1 | CLK min_pulse_width | rise | 0.10025 | 0.10025 | 0.23733 | 0.25733 | +8.43 % |  |
+| sg13g2_sdfbbp_1 | CLK min_pulse_width | fall | 0.02106 | 0.02106 | 0.39612 | 0.39616 | +0.01 % |  |
+| sg13g2_sdfbbp_1 | CLK min_pulse_width | fall | 0.05947 | 0.05947 | 0.39270 | 0.39280 | +0.03 % |  |
+| sg13g2_sdfbbp_1 | CLK min_pulse_width | fall | 0.10089 | 0.10089 | 0.38967 | 0.38992 | +0.06 % |  |
+| sg13g2_sdfbbp_1 | CLK min_pulse_width | fall | 0.35082 | 0.35082 | 0.58470 | 0.63300 | +8.26 % | yes |
+| sg13g2_sdfbbp_1 | CLK min_pulse_width | rise | 0.03476 | 0.03476 | 0.24136 | 0.24127 | -0.04 % |  |
+| sg13g2_sdfbbp_1 | CLK min_pulse_width | rise | 0.03774 | 0.03774 | 0.24138 | 0.24115 | -0.10 % |  |
+| sg13g2_sdfbbp_1 | CLK min_pulse_width | rise | 0.10025 | 0.10025 | 0.23729 | 0.25723 | +8.40 % |  |
 | sg13g2_sdfbbp_1 | CLK min_pulse_width | rise | 0.18284 | 0.18284 | 0.30473 | 0.30473 | +0.00 % | yes |
-| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | fall | 0.02266 | 2.29492 | 0.40187 | 0.39631 | -1.38 % |  |
-| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | fall | 0.02803 | 1.08423 | 0.17349 | 0.16601 | -4.31 % |  |
-| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | fall | 0.04986 | 0.469595 | -0.00659 | -0.00982 | -3.23 ps |  |
-| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | fall | 0.47134 | 0.704879 | -0.11439 | -0.12293 | +7.47 % |  |
-| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | rise | 0.03026 | 2.36101 | 0.11622 | 0.11435 | -1.61 % |  |
-| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | rise | 0.047 | 0.968005 | -0.02481 | -0.02900 | -4.19 ps |  |
-| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | rise | 0.06005 | 0.459568 | -0.10305 | -0.10496 | +1.86 % |  |
-| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | rise | 0.60963 | 0.024981 | -0.45717 | -0.45113 | -1.32 % |  |
-| sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | fall | 0.02289 | 0.061989 | 0.37021 | 0.37029 | +0.02 % |  |
-| sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | fall | 0.08539 | 0.069335 | 0.39085 | 0.39137 | +0.13 % |  |
-| sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | fall | 0.56732 | 0.071285 | 0.59639 | 0.59393 | -0.41 % |  |
-| sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | fall | 1.05673 | 0.615914 | 0.52591 | 0.52354 | -0.45 % |  |
-| sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | rise | 0.08682 | 0.033852 | 0.33149 | 0.33100 | -0.15 % |  |
-| sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | rise | 0.10089 | 0.312908 | 0.22008 | 0.23059 | +4.77 % |  |
-| sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | rise | 0.21246 | 0.221867 | 0.29858 | 0.30436 | +1.94 % |  |
-| sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | rise | 1.05013 | 0.311849 | 0.62460 | 0.62695 | +0.38 % |  |
-| sg13g2_sdfbbp_1 | RESET_B min_pulse_width | fall | 0.40043 | 0.40043 | 0.66738 | 0.68301 | +2.34 % | yes |
-| sg13g2_sdfbbp_1 | RESET_B min_pulse_width | fall | 0.40494 | 0.40494 | 0.67490 | 0.68992 | +2.23 % | yes |
+| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | fall | 0.02266 | 2.29492 | 0.40191 | 0.39630 | -1.39 % |  |
+| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | fall | 0.02803 | 1.08423 | 0.17347 | 0.16601 | -4.30 % |  |
+| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | fall | 0.04986 | 0.469595 | -0.00653 | -0.00984 | -3.31 ps |  |
+| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | fall | 0.47134 | 0.704879 | -0.11422 | -0.12309 | +7.77 % |  |
+| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | rise | 0.03026 | 2.36101 | 0.11621 | 0.11430 | -1.65 % |  |
+| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | rise | 0.047 | 0.968005 | -0.02485 | -0.02902 | -4.18 ps |  |
+| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | rise | 0.06005 | 0.459568 | -0.10320 | -0.10497 | +1.71 % |  |
+| sg13g2_sdfbbp_1 | D vs CLK hold_rising when !SCE | rise | 0.60963 | 0.024981 | -0.45720 | -0.45137 | -1.27 % |  |
+| sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | fall | 0.02289 | 0.061989 | 0.37035 | 0.37032 | -0.01 % |  |
+| sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | fall | 0.08539 | 0.069335 | 0.39083 | 0.39143 | +0.16 % |  |
+| sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | fall | 0.56732 | 0.071285 | 0.59639 | 0.59400 | -0.40 % |  |
+| sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | fall | 1.05673 | 0.615914 | 0.52591 | 0.52350 | -0.46 % |  |
+| sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | rise | 0.08682 | 0.033852 | 0.33150 | 0.33093 | -0.17 % |  |
+| sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | rise | 0.10089 | 0.312908 | 0.22036 | 0.23059 | +4.64 % |  |
+| sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | rise | 0.21246 | 0.221867 | 0.29917 | 0.30442 | +1.75 % |  |
+| sg13g2_sdfbbp_1 | D vs CLK setup_rising when !SCE | rise | 1.05013 | 0.311849 | 0.62451 | 0.62673 | +0.36 % |  |
+| sg13g2_sdfbbp_1 | RESET_B min_pulse_width | fall | 0.40043 | 0.40043 | 0.66738 | 0.68299 | +2.34 % | yes |
+| sg13g2_sdfbbp_1 | RESET_B min_pulse_width | fall | 0.40494 | 0.40494 | 0.67490 | 0.68990 | +2.22 % | yes |
 | sg13g2_sdfbbp_1 | RESET_B min_pulse_width | fall | 1.35726 | 1.35726 | 2.26210 | 2.26210 | +0.00 % | yes |
 | sg13g2_sdfbbp_1 | RESET_B min_pulse_width | fall | 1.99916 | 1.99916 | 3.33193 | 3.33193 | -0.00 % | yes |
 | sg13g2_sdfbbp_1 | RESET_B vs CLK recovery_rising | rise | 0.11175 | 0.605046 | -0.03329 | -0.02820 | +5.09 ps |  |
@@ -361,40 +361,40 @@ ngspice decks per value (summed over side-input cases): median 9, max 24; 2627 r
 | sg13g2_sdfbbp_1 | RESET_B vs CLK removal_rising | rise | 0.07145 | 0.073838 | -0.08351 | -0.08313 | -0.46 % |  |
 | sg13g2_sdfbbp_1 | RESET_B vs CLK removal_rising | rise | 0.80946 | 2.38666 | 0.14206 | 0.15143 | +6.59 % |  |
 | sg13g2_sdfbbp_1 | RESET_B vs CLK removal_rising | rise | 1.87373 | 0.020219 | -0.74777 | -0.73467 | -1.75 % |  |
-| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | fall | 0.02774 | 0.149756 | -0.18325 | -0.18279 | -0.25 % |  |
-| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | fall | 0.18421 | 0.252785 | -0.20507 | -0.21083 | +2.81 % |  |
-| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | fall | 1.51674 | 0.196953 | -0.72079 | -0.71307 | -1.07 % |  |
-| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | fall | 2.17044 | 0.135757 | -0.92488 | -0.91525 | -1.04 % |  |
-| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | rise | 0.02344 | 0.052155 | -0.22962 | -0.22971 | +0.04 % |  |
-| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | rise | 0.05975 | 1.05339 | -0.07172 | -0.07577 | -4.05 ps |  |
-| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | rise | 0.53549 | 0.019264 | -0.48673 | -0.48624 | -0.10 % |  |
-| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | rise | 1.55213 | 0.372019 | -0.78982 | -0.78397 | -0.74 % |  |
-| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | fall | 0.032 | 0.245502 | 0.34476 | 0.35022 | +1.58 % |  |
-| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | fall | 0.04406 | 0.187463 | 0.38211 | 0.38348 | +0.36 % |  |
-| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | fall | 0.19137 | 0.02591 | 0.54079 | 0.54009 | -0.13 % |  |
-| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | fall | 0.46229 | 0.020479 | 0.65817 | 0.65710 | -0.16 % |  |
-| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | rise | 0.03085 | 0.1183 | 0.31542 | 0.31796 | +0.80 % |  |
-| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | rise | 0.07522 | 0.59163 | 0.20939 | 0.21165 | +1.08 % |  |
-| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | rise | 1.71709 | 0.01965 | 1.08360 | 1.07143 | -1.12 % |  |
-| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | rise | 2.1179 | 2.01331 | 0.84809 | 0.84331 | -0.56 % |  |
-| sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | fall | 0.04099 | 0.235536 | -0.09520 | -0.09945 | +4.46 % |  |
+| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | fall | 0.02774 | 0.149756 | -0.18317 | -0.18279 | -0.21 % |  |
+| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | fall | 0.18421 | 0.252785 | -0.20506 | -0.21084 | +2.82 % |  |
+| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | fall | 1.51674 | 0.196953 | -0.72078 | -0.71309 | -1.07 % |  |
+| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | fall | 2.17044 | 0.135757 | -0.92521 | -0.91527 | -1.07 % |  |
+| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | rise | 0.02344 | 0.052155 | -0.22957 | -0.22972 | +0.07 % |  |
+| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | rise | 0.05975 | 1.05339 | -0.07174 | -0.07575 | -4.01 ps |  |
+| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | rise | 0.53549 | 0.019264 | -0.48672 | -0.48626 | -0.09 % |  |
+| sg13g2_sdfbbp_1 | SCD vs CLK hold_rising when SCE | rise | 1.55213 | 0.372019 | -0.78986 | -0.78400 | -0.74 % |  |
+| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | fall | 0.032 | 0.245502 | 0.34476 | 0.35023 | +1.59 % |  |
+| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | fall | 0.04406 | 0.187463 | 0.38214 | 0.38347 | +0.35 % |  |
+| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | fall | 0.19137 | 0.02591 | 0.54080 | 0.54056 | -0.04 % |  |
+| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | fall | 0.46229 | 0.020479 | 0.65817 | 0.65767 | -0.08 % |  |
+| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | rise | 0.03085 | 0.1183 | 0.31546 | 0.31795 | +0.79 % |  |
+| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | rise | 0.07522 | 0.59163 | 0.20935 | 0.21166 | +1.10 % |  |
+| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | rise | 1.71709 | 0.01965 | 1.08354 | 1.07147 | -1.11 % |  |
+| sg13g2_sdfbbp_1 | SCD vs CLK setup_rising when SCE | rise | 2.1179 | 2.01331 | 0.84818 | 0.84324 | -0.58 % |  |
+| sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | fall | 0.04099 | 0.235536 | -0.09520 | -0.09945 | +4.47 % |  |
 | sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | fall | 0.05191 | 0.300489 | -0.07189 | -0.07928 | -7.39 ps |  |
-| sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | fall | 0.0785 | 0.053184 | -0.20366 | -0.20296 | -0.34 % |  |
-| sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | fall | 2.19074 | 1.98683 | -0.34041 | -0.34198 | +0.46 % |  |
-| sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | rise | 0.04491 | 2.07442 | 0.29679 | 0.28793 | -2.99 % |  |
-| sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | rise | 0.20411 | 0.673802 | -0.08575 | -0.09064 | +5.70 % |  |
-| sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | rise | 0.31055 | 1.22177 | 0.00604 | 0.01153 | +5.49 ps |  |
-| sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | rise | 2.06109 | 0.178248 | -0.72932 | -0.72156 | -1.06 % |  |
-| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | fall | 0.03063 | 0.058517 | 0.37870 | 0.37901 | +0.08 % |  |
-| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | fall | 0.04578 | 0.420631 | 0.23654 | 0.24741 | +4.60 % |  |
-| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | fall | 0.31743 | 0.030949 | 0.52144 | 0.52015 | -0.25 % |  |
-| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | fall | 1.66519 | 0.053339 | 0.97163 | 0.96021 | -1.18 % |  |
-| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | rise | 0.065 | 0.109604 | 0.43902 | 0.43926 | +0.05 % |  |
-| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | rise | 0.61417 | 1.34412 | 0.31713 | 0.31310 | -1.27 % |  |
-| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | rise | 0.65689 | 0.465757 | 0.48871 | 0.49741 | +1.78 % |  |
-| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | rise | 0.67252 | 0.607228 | 0.43823 | 0.46383 | +5.84 % |  |
-| sg13g2_sdfbbp_1 | SET_B min_pulse_width | fall | 0.02805 | 0.02805 | 0.17452 | 0.17543 | +0.52 % |  |
-| sg13g2_sdfbbp_1 | SET_B min_pulse_width | fall | 0.04 | 0.04 | 0.18616 | 0.18716 | +0.53 % |  |
+| sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | fall | 0.0785 | 0.053184 | -0.20362 | -0.20301 | -0.30 % |  |
+| sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | fall | 2.19074 | 1.98683 | -0.34043 | -0.34197 | +0.45 % |  |
+| sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | rise | 0.04491 | 2.07442 | 0.29680 | 0.28795 | -2.98 % |  |
+| sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | rise | 0.20411 | 0.673802 | -0.08556 | -0.09066 | +5.95 % |  |
+| sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | rise | 0.31055 | 1.22177 | 0.00603 | 0.01205 | +6.03 ps |  |
+| sg13g2_sdfbbp_1 | SCE vs CLK hold_rising | rise | 2.06109 | 0.178248 | -0.72918 | -0.72150 | -1.05 % |  |
+| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | fall | 0.03063 | 0.058517 | 0.37959 | 0.37899 | -0.16 % |  |
+| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | fall | 0.04578 | 0.420631 | 0.23657 | 0.24741 | +4.58 % |  |
+| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | fall | 0.31743 | 0.030949 | 0.52144 | 0.52016 | -0.25 % |  |
+| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | fall | 1.66519 | 0.053339 | 0.97159 | 0.96021 | -1.17 % |  |
+| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | rise | 0.065 | 0.109604 | 0.43902 | 0.43927 | +0.06 % |  |
+| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | rise | 0.61417 | 1.34412 | 0.31709 | 0.31299 | -1.29 % |  |
+| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | rise | 0.65689 | 0.465757 | 0.48873 | 0.49738 | +1.77 % |  |
+| sg13g2_sdfbbp_1 | SCE vs CLK setup_rising | rise | 0.67252 | 0.607228 | 0.43830 | 0.46379 | +5.82 % |  |
+| sg13g2_sdfbbp_1 | SET_B min_pulse_width | fall | 0.02805 | 0.02805 | 0.17453 | 0.17551 | +0.56 % |  |
+| sg13g2_sdfbbp_1 | SET_B min_pulse_width | fall | 0.04 | 0.04 | 0.18616 | 0.18720 | +0.56 % |  |
 | sg13g2_sdfbbp_1 | SET_B min_pulse_width | fall | 0.54054 | 0.54054 | 0.90090 | 0.90090 | +0.00 % | yes |
 | sg13g2_sdfbbp_1 | SET_B min_pulse_width | fall | 0.7544 | 0.7544 | 1.25733 | 1.25733 | +0.00 % | yes |
 | sg13g2_sdfbbp_1 | SET_B vs CLK recovery_rising | rise | 0.02368 | 1.30194 | -0.41724 | -0.41452 | -0.65 % |  |
@@ -405,33 +405,33 @@ ngspice decks per value (summed over side-input cases): median 9, max 24; 2627 r
 | sg13g2_sdfbbp_1 | SET_B vs CLK removal_rising | rise | 0.09706 | 1.99706 | 0.63841 | 0.62920 | -1.44 % |  |
 | sg13g2_sdfbbp_1 | SET_B vs CLK removal_rising | rise | 0.11017 | 0.331243 | 0.17791 | 0.17147 | -3.62 % |  |
 | sg13g2_sdfbbp_1 | SET_B vs CLK removal_rising | rise | 0.96316 | 0.07004 | -0.21460 | -0.20688 | -3.60 % |  |
-| sg13g2_sdfrbp_1 | CLK min_pulse_width | fall | 0.03151 | 0.03151 | 0.33110 | 0.33103 | -0.02 % |  |
-| sg13g2_sdfrbp_1 | CLK min_pulse_width | fall | 0.03824 | 0.03824 | 0.33040 | 0.33054 | +0.04 % |  |
-| sg13g2_sdfrbp_1 | CLK min_pulse_width | fall | 0.05806 | 0.05806 | 0.32925 | 0.32916 | -0.03 % |  |
-| sg13g2_sdfrbp_1 | CLK min_pulse_width | fall | 0.32655 | 0.32655 | 0.54425 | 0.56619 | +4.03 % | yes |
-| sg13g2_sdfrbp_1 | CLK min_pulse_width | rise | 0.02463 | 0.02463 | 0.23636 | 0.23695 | +0.25 % |  |
-| sg13g2_sdfrbp_1 | CLK min_pulse_width | rise | 0.03004 | 0.03004 | 0.23673 | 0.23723 | +0.21 % |  |
+| sg13g2_sdfrbp_1 | CLK min_pulse_width | fall | 0.03151 | 0.03151 | 0.33126 | 0.33127 | +0.01 % |  |
+| sg13g2_sdfrbp_1 | CLK min_pulse_width | fall | 0.03824 | 0.03824 | 0.33040 | 0.33080 | +0.12 % |  |
+| sg13g2_sdfrbp_1 | CLK min_pulse_width | fall | 0.05806 | 0.05806 | 0.32931 | 0.32944 | +0.04 % |  |
+| sg13g2_sdfrbp_1 | CLK min_pulse_width | fall | 0.32655 | 0.32655 | 0.54425 | 0.56631 | +4.05 % | yes |
+| sg13g2_sdfrbp_1 | CLK min_pulse_width | rise | 0.02463 | 0.02463 | 0.23625 | 0.23661 | +0.15 % |  |
+| sg13g2_sdfrbp_1 | CLK min_pulse_width | rise | 0.03004 | 0.03004 | 0.23625 | 0.23675 | +0.21 % |  |
 | sg13g2_sdfrbp_1 | CLK min_pulse_width | rise | 0.56959 | 0.56959 | 0.94932 | 0.94932 | +0.00 % | yes |
 | sg13g2_sdfrbp_1 | CLK min_pulse_width | rise | 1.1628 | 1.1628 | 1.93800 | 1.93800 | +0.00 % | yes |
-| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | fall | 0.04 | 0.144453 | -0.18886 | -0.18987 | +0.54 % |  |
-| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | fall | 0.06965 | 0.050202 | -0.24113 | -0.24153 | +0.17 % |  |
-| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | fall | 0.43346 | 0.030412 | -0.40468 | -0.40206 | -0.65 % |  |
-| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | fall | 0.72497 | 0.060241 | -0.49455 | -0.48422 | -2.09 % |  |
-| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | rise | 0.04333 | 0.251459 | -0.17259 | -0.17630 | +2.15 % |  |
+| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | fall | 0.04 | 0.144453 | -0.18980 | -0.18989 | +0.05 % |  |
+| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | fall | 0.06965 | 0.050202 | -0.24119 | -0.24157 | +0.16 % |  |
+| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | fall | 0.43346 | 0.030412 | -0.40469 | -0.40210 | -0.64 % |  |
+| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | fall | 0.72497 | 0.060241 | -0.49455 | -0.48425 | -2.08 % |  |
+| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | rise | 0.04333 | 0.251459 | -0.17258 | -0.17631 | +2.16 % |  |
 | sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | rise | 0.55553 | 0.125231 | -0.42418 | -0.42139 | -0.66 % |  |
-| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | rise | 1.32081 | 0.090316 | -0.66596 | -0.66322 | -0.41 % |  |
-| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | rise | 1.95681 | 0.127002 | -0.79823 | -0.78715 | -1.39 % |  |
-| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | fall | 0.02317 | 1.34538 | 0.02467 | 0.02805 | +3.38 ps |  |
-| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | fall | 0.05851 | 1.02213 | 0.11514 | 0.12431 | +7.96 % |  |
-| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | fall | 0.39694 | 1.90704 | 0.06621 | 0.07525 | +9.04 ps |  |
-| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | fall | 0.66916 | 0.048455 | 0.74032 | 0.73119 | -1.23 % |  |
-| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | rise | 0.20314 | 0.368955 | 0.42278 | 0.42924 | +1.53 % |  |
-| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | rise | 0.25981 | 1.08705 | 0.33750 | 0.33895 | +0.43 % |  |
-| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | rise | 1.18956 | 0.048852 | 0.88996 | 0.88635 | -0.41 % |  |
-| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | rise | 2.02803 | 0.108074 | 1.04798 | 1.04088 | -0.68 % |  |
-| sg13g2_sdfrbp_1 | RESET_B min_pulse_width | fall | 0.02532 | 0.02532 | 0.22975 | 0.23013 | +0.17 % |  |
-| sg13g2_sdfrbp_1 | RESET_B min_pulse_width | fall | 0.30963 | 0.30963 | 0.52870 | 0.57349 | +8.47 % |  |
-| sg13g2_sdfrbp_1 | RESET_B min_pulse_width | fall | 0.44352 | 0.44352 | 0.73920 | 0.75944 | +2.74 % | yes |
+| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | rise | 1.32081 | 0.090316 | -0.66597 | -0.66317 | -0.42 % |  |
+| sg13g2_sdfrbp_1 | D vs CLK hold_rising when !SCE | rise | 1.95681 | 0.127002 | -0.79821 | -0.78701 | -1.40 % |  |
+| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | fall | 0.02317 | 1.34538 | 0.02466 | 0.02805 | +3.40 ps |  |
+| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | fall | 0.05851 | 1.02213 | 0.11515 | 0.12435 | +7.99 % |  |
+| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | fall | 0.39694 | 1.90704 | 0.06622 | 0.07531 | +9.09 ps |  |
+| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | fall | 0.66916 | 0.048455 | 0.74037 | 0.73121 | -1.24 % |  |
+| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | rise | 0.20314 | 0.368955 | 0.42272 | 0.42921 | +1.54 % |  |
+| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | rise | 0.25981 | 1.08705 | 0.33743 | 0.33893 | +0.44 % |  |
+| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | rise | 1.18956 | 0.048852 | 0.89002 | 0.88626 | -0.42 % |  |
+| sg13g2_sdfrbp_1 | D vs CLK setup_rising when !SCE | rise | 2.02803 | 0.108074 | 1.04785 | 1.04084 | -0.67 % |  |
+| sg13g2_sdfrbp_1 | RESET_B min_pulse_width | fall | 0.02532 | 0.02532 | 0.23084 | 0.23077 | -0.03 % |  |
+| sg13g2_sdfrbp_1 | RESET_B min_pulse_width | fall | 0.30963 | 0.30963 | 0.52943 | 0.57391 | +8.40 % |  |
+| sg13g2_sdfrbp_1 | RESET_B min_pulse_width | fall | 0.44352 | 0.44352 | 0.73920 | 0.75959 | +2.76 % | yes |
 | sg13g2_sdfrbp_1 | RESET_B min_pulse_width | fall | 0.92879 | 0.92879 | 1.54798 | 1.54798 | +0.00 % | yes |
 | sg13g2_sdfrbp_1 | RESET_B vs CLK recovery_rising | rise | 0.07272 | 0.042556 | 0.33679 | 0.33639 | -0.12 % |  |
 | sg13g2_sdfrbp_1 | RESET_B vs CLK recovery_rising | rise | 0.27991 | 0.706276 | 0.25297 | 0.25550 | +1.00 % |  |
@@ -441,40 +441,40 @@ ngspice decks per value (summed over side-input cases): median 9, max 24; 2627 r
 | sg13g2_sdfrbp_1 | RESET_B vs CLK removal_rising | rise | 0.06114 | 0.186898 | -0.19648 | -0.19665 | +0.09 % |  |
 | sg13g2_sdfrbp_1 | RESET_B vs CLK removal_rising | rise | 0.24255 | 0.677714 | -0.19159 | -0.19464 | +1.59 % |  |
 | sg13g2_sdfrbp_1 | RESET_B vs CLK removal_rising | rise | 1.89068 | 0.249946 | -0.86434 | -0.85725 | -0.82 % |  |
-| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | fall | 0.15958 | 0.428718 | -0.13071 | -0.13491 | +3.21 % |  |
-| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | fall | 0.41374 | 0.047226 | -0.38928 | -0.38619 | -0.79 % |  |
-| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | fall | 0.76491 | 0.080197 | -0.49807 | -0.48722 | -2.18 % |  |
-| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | fall | 1.68981 | 0.724424 | -0.50781 | -0.50398 | -0.75 % |  |
-| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | rise | 0.02616 | 0.088103 | -0.20219 | -0.20241 | +0.11 % |  |
-| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | rise | 0.31138 | 0.041233 | -0.34557 | -0.34195 | -1.05 % |  |
-| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | rise | 1.54521 | 0.227022 | -0.68589 | -0.68074 | -0.75 % |  |
-| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | rise | 2.24428 | 0.713894 | -0.77824 | -0.77296 | -0.68 % |  |
-| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | fall | 0.07588 | 0.020185 | 0.51617 | 0.51625 | +0.01 % |  |
-| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | fall | 0.30831 | 0.082431 | 0.58166 | 0.57927 | -0.41 % |  |
-| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | fall | 0.3219 | 0.149017 | 0.55020 | 0.54756 | -0.48 % |  |
-| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | fall | 0.32429 | 0.209123 | 0.51691 | 0.51881 | +0.37 % |  |
-| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | rise | 0.02603 | 0.183344 | 0.39222 | 0.39393 | +0.44 % |  |
-| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | rise | 0.08493 | 1.46161 | 0.21247 | 0.21565 | +1.49 % |  |
-| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | rise | 0.3662 | 0.347054 | 0.50164 | 0.50569 | +0.81 % |  |
-| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | rise | 0.71194 | 0.026987 | 0.76086 | 0.75148 | -1.23 % |  |
-| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | fall | 0.05945 | 0.072544 | -0.24427 | -0.24427 | +0.00 % |  |
-| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | fall | 0.12886 | 0.194706 | -0.22316 | -0.22429 | +0.50 % |  |
-| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | fall | 0.19477 | 1.21092 | 0.02799 | 0.02639 | -1.60 ps |  |
-| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | fall | 0.81392 | 0.1505 | -0.50340 | -0.49267 | -2.13 % |  |
-| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | rise | 0.22196 | 0.020128 | -0.31920 | -0.31818 | -0.32 % |  |
-| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | rise | 0.65566 | 0.022123 | -0.50111 | -0.49454 | -1.31 % |  |
-| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | rise | 1.48784 | 0.294506 | -0.65761 | -0.65600 | -0.24 % |  |
-| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | rise | 1.63051 | 0.108657 | -0.76285 | -0.74744 | -2.02 % |  |
-| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | fall | 0.07888 | 2.00666 | 0.22803 | 0.23350 | +2.40 % |  |
-| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | fall | 0.16313 | 0.020315 | 0.61756 | 0.61763 | +0.01 % |  |
-| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | fall | 0.28247 | 0.020581 | 0.67143 | 0.66402 | -1.10 % |  |
-| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | fall | 0.30795 | 0.125822 | 0.62029 | 0.61647 | -0.62 % |  |
-| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | rise | 0.07522 | 1.44352 | 0.22187 | 0.22407 | +0.99 % |  |
-| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | rise | 0.23747 | 0.133576 | 0.60716 | 0.60190 | -0.87 % |  |
-| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | rise | 0.40928 | 0.076703 | 0.70935 | 0.70401 | -0.75 % |  |
-| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | rise | 1.43373 | 0.142056 | 0.95541 | 0.95464 | -0.08 % |  |
-| sg13g2_slgcp_1 | CLK min_pulse_width | fall | 0.03822 | 0.03822 | 0.23605 | 0.23539 | -0.28 % |  |
-| sg13g2_slgcp_1 | CLK min_pulse_width | fall | 0.06114 | 0.06114 | 0.23281 | 0.23554 | +1.17 % |  |
+| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | fall | 0.15958 | 0.428718 | -0.13057 | -0.13510 | +3.47 % |  |
+| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | fall | 0.41374 | 0.047226 | -0.38932 | -0.38624 | -0.79 % |  |
+| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | fall | 0.76491 | 0.080197 | -0.49807 | -0.48732 | -2.16 % |  |
+| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | fall | 1.68981 | 0.724424 | -0.50783 | -0.50414 | -0.73 % |  |
+| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | rise | 0.02616 | 0.088103 | -0.20243 | -0.20229 | -0.07 % |  |
+| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | rise | 0.31138 | 0.041233 | -0.34556 | -0.34190 | -1.06 % |  |
+| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | rise | 1.54521 | 0.227022 | -0.68590 | -0.68071 | -0.76 % |  |
+| sg13g2_sdfrbp_1 | SCD vs CLK hold_rising when SCE | rise | 2.24428 | 0.713894 | -0.77830 | -0.77296 | -0.69 % |  |
+| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | fall | 0.07588 | 0.020185 | 0.51617 | 0.51625 | +0.02 % |  |
+| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | fall | 0.30831 | 0.082431 | 0.58167 | 0.57930 | -0.41 % |  |
+| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | fall | 0.3219 | 0.149017 | 0.55021 | 0.54759 | -0.48 % |  |
+| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | fall | 0.32429 | 0.209123 | 0.51717 | 0.51884 | +0.32 % |  |
+| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | rise | 0.02603 | 0.183344 | 0.39222 | 0.39399 | +0.45 % |  |
+| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | rise | 0.08493 | 1.46161 | 0.21247 | 0.21566 | +1.50 % |  |
+| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | rise | 0.3662 | 0.347054 | 0.50167 | 0.50570 | +0.80 % |  |
+| sg13g2_sdfrbp_1 | SCD vs CLK setup_rising when SCE | rise | 0.71194 | 0.026987 | 0.76099 | 0.75136 | -1.26 % |  |
+| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | fall | 0.05945 | 0.072544 | -0.24425 | -0.24430 | +0.02 % |  |
+| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | fall | 0.12886 | 0.194706 | -0.22317 | -0.22426 | +0.49 % |  |
+| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | fall | 0.19477 | 1.21092 | 0.02799 | 0.02638 | -1.61 ps |  |
+| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | fall | 0.81392 | 0.1505 | -0.50445 | -0.49268 | -2.33 % |  |
+| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | rise | 0.22196 | 0.020128 | -0.31924 | -0.31802 | -0.38 % |  |
+| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | rise | 0.65566 | 0.022123 | -0.50110 | -0.49422 | -1.37 % |  |
+| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | rise | 1.48784 | 0.294506 | -0.65752 | -0.65602 | -0.23 % |  |
+| sg13g2_sdfrbp_1 | SCE vs CLK hold_rising | rise | 1.63051 | 0.108657 | -0.76290 | -0.74750 | -2.02 % |  |
+| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | fall | 0.07888 | 2.00666 | 0.22813 | 0.23365 | +2.42 % |  |
+| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | fall | 0.16313 | 0.020315 | 0.61760 | 0.61762 | +0.00 % |  |
+| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | fall | 0.28247 | 0.020581 | 0.67127 | 0.66379 | -1.11 % |  |
+| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | fall | 0.30795 | 0.125822 | 0.61949 | 0.61642 | -0.50 % |  |
+| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | rise | 0.07522 | 1.44352 | 0.22189 | 0.22406 | +0.98 % |  |
+| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | rise | 0.23747 | 0.133576 | 0.60715 | 0.60188 | -0.87 % |  |
+| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | rise | 0.40928 | 0.076703 | 0.70934 | 0.70402 | -0.75 % |  |
+| sg13g2_sdfrbp_1 | SCE vs CLK setup_rising | rise | 1.43373 | 0.142056 | 0.95545 | 0.95463 | -0.09 % |  |
+| sg13g2_slgcp_1 | CLK min_pulse_width | fall | 0.03822 | 0.03822 | 0.23612 | 0.23542 | -0.30 % |  |
+| sg13g2_slgcp_1 | CLK min_pulse_width | fall | 0.06114 | 0.06114 | 0.23287 | 0.23550 | +1.13 % |  |
 | sg13g2_slgcp_1 | CLK min_pulse_width | fall | 0.21371 | 0.21371 | 0.35618 | 0.35618 | +0.00 % | yes |
 | sg13g2_slgcp_1 | CLK min_pulse_width | fall | 2.11639 | 2.11639 | 3.52732 | 3.52732 | -0.00 % | yes |
 | sg13g2_slgcp_1 | CLK min_pulse_width | rise | 0.02343 | 0.02343 | 0.14147 | 0.14170 | +0.16 % |  |
@@ -525,14 +525,14 @@ Each path simulated as one transistor-level netlist (ngspice) and timed by OpenS
 
 | path | clock slew (ns) | end edge | ngspice (ns) | OpenSTA (ns) | error % |
 |---|---:|---|---:|---:|---:|
-| flop_to_latch | 0.2 | fall | 0.8541 | 0.8533 | -0.09 |
-| flop_to_latch | 0.2 | rise | 0.8985 | 0.8990 | +0.05 |
-| flop_to_latch | 0.9 | fall | 1.1279 | 1.1211 | -0.60 |
-| flop_to_latch | 0.9 | rise | 1.1684 | 1.1624 | -0.51 |
-| clock_gate_to_flop | 0.2 | rise | 0.9373 | 0.9347 | -0.29 |
+| flop_to_latch | 0.2 | fall | 0.8541 | 0.8530 | -0.12 |
+| flop_to_latch | 0.2 | rise | 0.8985 | 0.8988 | +0.03 |
+| flop_to_latch | 0.9 | fall | 1.1279 | 1.1204 | -0.66 |
+| flop_to_latch | 0.9 | rise | 1.1684 | 1.1619 | -0.55 |
+| clock_gate_to_flop | 0.2 | rise | 0.9373 | 0.9345 | -0.31 |
 | clock_gate_to_flop | 0.2 | fall | 0.8664 | 0.8646 | -0.21 |
-| clock_gate_to_flop | 0.9 | rise | 1.2019 | 1.1975 | -0.37 |
-| clock_gate_to_flop | 0.9 | fall | 1.1311 | 1.1275 | -0.32 |
+| clock_gate_to_flop | 0.9 | rise | 1.2019 | 1.1972 | -0.39 |
+| clock_gate_to_flop | 0.9 | fall | 1.1311 | 1.1273 | -0.33 |
 
-Worst |error| over whole paths: **0.60 %** — within the 10 % bar.
+Worst |error| over whole paths: **0.66 %** — within the 10 % bar.
 
