@@ -97,60 +97,60 @@ library (osprey_latch_tt_0p90V_25C) {
           index_1 ("0.0186, 0.03221, 0.05578, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.001879, 0.003529, 0.00663, 0.01246, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.332334, 0.338506, 0.348822, 0.366451, 0.397812, 0.455255, 0.53643, 0.670237, 0.894149, 1.26694, 1.88827", \
-            "0.339103, 0.345281, 0.355596, 0.373226, 0.404595, 0.462003, 0.543203, 0.676947, 0.900925, 1.27363, 1.89497", \
-            "0.351055, 0.357226, 0.367542, 0.385171, 0.41653, 0.473972, 0.55513, 0.688998, 0.912752, 1.28586, 1.90697", \
-            "0.372217, 0.378396, 0.388709, 0.406341, 0.437692, 0.495126, 0.576318, 0.710055, 0.93404, 1.30673, 1.92809", \
-            "0.412409, 0.418591, 0.428902, 0.446541, 0.477911, 0.535347, 0.6165, 0.750342, 0.97421, 1.34708, 1.96836", \
-            "0.4824, 0.488575, 0.49889, 0.516526, 0.547897, 0.605328, 0.686493, 0.820294, 1.04408, 1.41698, 2.03833", \
-            "0.59189, 0.598057, 0.60838, 0.626013, 0.657353, 0.714803, 0.795947, 0.929783, 1.15364, 1.5266, 2.14763", \
-            "0.756489, 0.762663, 0.772988, 0.790623, 0.82199, 0.87942, 0.96058, 1.09432, 1.31822, 1.6913, 2.31239", \
-            "0.99748, 1.00367, 1.01399, 1.03163, 1.06299, 1.12042, 1.20159, 1.33543, 1.55932, 1.9322, 2.55336" \
+            "0.332229, 0.338393, 0.34874, 0.366364, 0.397709, 0.455234, 0.536413, 0.670815, 0.89412, 1.26696, 1.88799", \
+            "0.339043, 0.345241, 0.355567, 0.37324, 0.404617, 0.462027, 0.543195, 0.677236, 0.901269, 1.27369, 1.89495", \
+            "0.351022, 0.357209, 0.367537, 0.38517, 0.416511, 0.47404, 0.55522, 0.689608, 0.912925, 1.28577, 1.9068", \
+            "0.372292, 0.378466, 0.388803, 0.406432, 0.437777, 0.495278, 0.576426, 0.71089, 0.934243, 1.30704, 1.92808", \
+            "0.41247, 0.418612, 0.428939, 0.446621, 0.477974, 0.535477, 0.616594, 0.75104, 0.974414, 1.34718, 1.96822", \
+            "0.482302, 0.48851, 0.498822, 0.516447, 0.547788, 0.605392, 0.686702, 0.820171, 1.04415, 1.41686, 2.03805", \
+            "0.591574, 0.597715, 0.608038, 0.625664, 0.656989, 0.714549, 0.79568, 0.930115, 1.15351, 1.52628, 2.14733", \
+            "0.755928, 0.762136, 0.772455, 0.790068, 0.821401, 0.879011, 0.960296, 1.09378, 1.31767, 1.69071, 2.31182", \
+            "0.997293, 1.00348, 1.01385, 1.0315, 1.06285, 1.12022, 1.20143, 1.33591, 1.55924, 1.93206, 2.55312" \
           );
         }
         rise_transition (TIMING_DELAY_9x11_refined) {
           index_1 ("0.0186, 0.03221, 0.05578, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.001879, 0.003529, 0.00663, 0.01246, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0296432, 0.0351665, 0.0458428, 0.0668195, 0.107818, 0.186666, 0.299869, 0.487498, 0.801799, 1.32597, 2.19846", \
-            "0.0297617, 0.0352367, 0.0458619, 0.0667928, 0.107852, 0.186633, 0.299705, 0.487592, 0.80145, 1.32619, 2.19851", \
-            "0.0296466, 0.0351664, 0.0458412, 0.0668189, 0.10781, 0.186669, 0.299908, 0.48729, 0.802071, 1.32521, 2.19799", \
-            "0.0297539, 0.0351841, 0.0458595, 0.0667991, 0.107788, 0.186611, 0.299691, 0.487592, 0.801419, 1.32618, 2.19851", \
-            "0.0297505, 0.0351897, 0.0458401, 0.0668457, 0.107863, 0.186588, 0.299894, 0.487419, 0.801891, 1.32586, 2.19842", \
-            "0.0297128, 0.0352239, 0.0458487, 0.0668463, 0.107868, 0.186552, 0.299863, 0.487509, 0.802025, 1.326, 2.19848", \
-            "0.029762, 0.0351955, 0.0458648, 0.0668536, 0.107784, 0.186669, 0.299867, 0.487558, 0.801814, 1.32605, 2.19841", \
-            "0.0297037, 0.0352192, 0.0458824, 0.0668668, 0.107878, 0.186576, 0.299724, 0.487497, 0.801993, 1.32566, 2.19794", \
-            "0.0299176, 0.0353845, 0.0459772, 0.0669253, 0.10791, 0.186582, 0.29989, 0.487443, 0.801883, 1.32563, 2.19817" \
+            "0.0301243, 0.0355491, 0.0460119, 0.0669733, 0.108249, 0.186857, 0.300607, 0.48903, 0.803876, 1.32542, 2.19822", \
+            "0.0302866, 0.0356311, 0.0461042, 0.0672052, 0.107973, 0.186878, 0.300879, 0.488215, 0.802966, 1.32635, 2.19821", \
+            "0.0300795, 0.0356678, 0.0460455, 0.0669536, 0.10825, 0.186841, 0.300595, 0.489032, 0.803871, 1.32541, 2.19822", \
+            "0.0301147, 0.0356602, 0.0460299, 0.0669524, 0.108249, 0.186904, 0.300674, 0.488917, 0.803804, 1.32523, 2.19816", \
+            "0.0301151, 0.0355273, 0.0461289, 0.0671827, 0.108199, 0.18672, 0.300877, 0.48873, 0.803751, 1.3252, 2.19816", \
+            "0.0301243, 0.0355533, 0.0462772, 0.0669245, 0.108248, 0.186954, 0.300585, 0.487822, 0.803856, 1.32633, 2.19848", \
+            "0.0301462, 0.035639, 0.0462517, 0.0672386, 0.108252, 0.186748, 0.300631, 0.48887, 0.803721, 1.3253, 2.19805", \
+            "0.0301763, 0.0356102, 0.0462798, 0.0670267, 0.10826, 0.186942, 0.300877, 0.489014, 0.803882, 1.32566, 2.19803", \
+            "0.0305312, 0.0358793, 0.0462715, 0.0671203, 0.108241, 0.187123, 0.300272, 0.488931, 0.803856, 1.3263, 2.19852" \
           );
         }
         cell_fall (TIMING_DELAY_9x11_refined) {
           index_1 ("0.0186, 0.03221, 0.05578, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.001879, 0.003529, 0.00663, 0.01246, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.292913, 0.298854, 0.308623, 0.324768, 0.352416, 0.401844, 0.471282, 0.585581, 0.776523, 1.09435, 1.62343", \
-            "0.29936, 0.305295, 0.315064, 0.331224, 0.358866, 0.408307, 0.477686, 0.591944, 0.782946, 1.10106, 1.6299", \
-            "0.310791, 0.316732, 0.326504, 0.342653, 0.370288, 0.41971, 0.489154, 0.603397, 0.794381, 1.11232, 1.64146", \
-            "0.331047, 0.336984, 0.346755, 0.362906, 0.390533, 0.439983, 0.509395, 0.623669, 0.814631, 1.13275, 1.6617", \
-            "0.369328, 0.375255, 0.385028, 0.401169, 0.428804, 0.478244, 0.547644, 0.661877, 0.852873, 1.17103, 1.70007", \
-            "0.434645, 0.440579, 0.450346, 0.466498, 0.494134, 0.543563, 0.613011, 0.72725, 0.918233, 1.23626, 1.76564", \
-            "0.532956, 0.538886, 0.548643, 0.564815, 0.592451, 0.641901, 0.711339, 0.825575, 1.01665, 1.33457, 1.86432", \
-            "0.673939, 0.679855, 0.689645, 0.705793, 0.733442, 0.782858, 0.852328, 0.966618, 1.15768, 1.47587, 2.00558", \
-            "0.865623, 0.871575, 0.881357, 0.897517, 0.925181, 0.974633, 1.04409, 1.15837, 1.34949, 1.66787, 2.19756" \
+            "0.292829, 0.298794, 0.308576, 0.324708, 0.35233, 0.401829, 0.471168, 0.585527, 0.776955, 1.09445, 1.62334", \
+            "0.29924, 0.305198, 0.314976, 0.331123, 0.358771, 0.408197, 0.477939, 0.592274, 0.783322, 1.10082, 1.62985", \
+            "0.310665, 0.316653, 0.326361, 0.342547, 0.370184, 0.419551, 0.489235, 0.603652, 0.794792, 1.11223, 1.64115", \
+            "0.331013, 0.336842, 0.346568, 0.362934, 0.390574, 0.439848, 0.509334, 0.623848, 0.815007, 1.13265, 1.66168", \
+            "0.369244, 0.375218, 0.384938, 0.401162, 0.428765, 0.478283, 0.547458, 0.662147, 0.853271, 1.17098, 1.70007", \
+            "0.434542, 0.440497, 0.450243, 0.466275, 0.494065, 0.543361, 0.613254, 0.727538, 0.91849, 1.23631, 1.76563", \
+            "0.532537, 0.538439, 0.548333, 0.564489, 0.591924, 0.641566, 0.711065, 0.825573, 1.0166, 1.33427, 1.86389", \
+            "0.673546, 0.679493, 0.689256, 0.70542, 0.733095, 0.78258, 0.852152, 0.966429, 1.15749, 1.4756, 2.00514", \
+            "0.865318, 0.87133, 0.881051, 0.89726, 0.924945, 0.974466, 1.04416, 1.15845, 1.34964, 1.66763, 2.19739" \
           );
         }
         fall_transition (TIMING_DELAY_9x11_refined) {
           index_1 ("0.0186, 0.03221, 0.05578, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.001879, 0.003529, 0.00663, 0.01246, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0276484, 0.0325776, 0.0417745, 0.0591316, 0.0924498, 0.156449, 0.248957, 0.402519, 0.660168, 1.08953, 1.805", \
-            "0.0276375, 0.0325786, 0.0417636, 0.0591161, 0.0924489, 0.156425, 0.248904, 0.402595, 0.660171, 1.08936, 1.805", \
-            "0.0276446, 0.032571, 0.0417641, 0.0591289, 0.0924511, 0.15644, 0.248956, 0.402594, 0.660068, 1.08944, 1.80487", \
-            "0.0276409, 0.0325766, 0.0417692, 0.0591275, 0.0924503, 0.156432, 0.248956, 0.40259, 0.660055, 1.08936, 1.80482", \
-            "0.0276164, 0.0326036, 0.0417704, 0.0591253, 0.0924513, 0.156465, 0.248957, 0.402594, 0.66009, 1.08933, 1.80486", \
-            "0.0276103, 0.0325867, 0.0417795, 0.0591258, 0.0924299, 0.156463, 0.248956, 0.402599, 0.660072, 1.08942, 1.80489", \
-            "0.0276724, 0.0326171, 0.0417923, 0.0591394, 0.092464, 0.156483, 0.24896, 0.402594, 0.660026, 1.08952, 1.80482", \
-            "0.0276911, 0.0326634, 0.0418328, 0.0591744, 0.0924481, 0.156442, 0.248961, 0.402608, 0.659995, 1.08945, 1.80507", \
-            "0.0278548, 0.0327914, 0.0419547, 0.0592731, 0.0925412, 0.156492, 0.24893, 0.402597, 0.660165, 1.08936, 1.80498" \
+            "0.0281569, 0.0329774, 0.0419317, 0.0593642, 0.0926768, 0.156616, 0.24923, 0.403037, 0.660642, 1.09002, 1.80535", \
+            "0.0281545, 0.0329974, 0.0420865, 0.0593611, 0.0926814, 0.156699, 0.249247, 0.402978, 0.660682, 1.08986, 1.80501", \
+            "0.0280029, 0.0329007, 0.0419686, 0.0593862, 0.0926443, 0.15671, 0.249271, 0.402966, 0.660694, 1.08986, 1.80526", \
+            "0.027997, 0.03298, 0.0420888, 0.0593724, 0.092679, 0.156707, 0.249208, 0.403067, 0.660472, 1.08986, 1.80549", \
+            "0.0280043, 0.0327173, 0.042089, 0.0593878, 0.0926804, 0.156699, 0.249231, 0.402989, 0.660491, 1.09033, 1.80557", \
+            "0.0279944, 0.0329411, 0.0420934, 0.0593651, 0.0926372, 0.156702, 0.249249, 0.402954, 0.660891, 1.09028, 1.80557", \
+            "0.0278562, 0.0328945, 0.0419695, 0.0591923, 0.0926259, 0.156718, 0.249128, 0.402788, 0.660885, 1.08977, 1.80494", \
+            "0.0282116, 0.0329366, 0.0421308, 0.0593555, 0.0926427, 0.156648, 0.249139, 0.403071, 0.6605, 1.09046, 1.80551", \
+            "0.0282846, 0.0331789, 0.0420799, 0.0594195, 0.0926105, 0.15666, 0.249178, 0.402994, 0.6609, 1.09005, 1.80554" \
           );
         }
       }
@@ -162,60 +162,60 @@ library (osprey_latch_tt_0p90V_25C) {
           index_1 ("0.0186, 0.03221, 0.05578, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.001879, 0.003529, 0.00663, 0.01246, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.292692, 0.298965, 0.309366, 0.327026, 0.358385, 0.415804, 0.496947, 0.630661, 0.854494, 1.22709, 1.84796", \
-            "0.299679, 0.305945, 0.316352, 0.334019, 0.365376, 0.422807, 0.50395, 0.637718, 0.861469, 1.23398, 1.85505", \
-            "0.311737, 0.318003, 0.328413, 0.346062, 0.377436, 0.434863, 0.515935, 0.649721, 0.873521, 1.24628, 1.86719", \
-            "0.332712, 0.338981, 0.349393, 0.36705, 0.398414, 0.455847, 0.536984, 0.670703, 0.894403, 1.26716, 1.88821", \
-            "0.371993, 0.378266, 0.388655, 0.406332, 0.437693, 0.495126, 0.576212, 0.709975, 0.933801, 1.3066, 1.9275", \
-            "0.441443, 0.447712, 0.45814, 0.4758, 0.507169, 0.564582, 0.645691, 0.779458, 1.00326, 1.37578, 1.99696", \
-            "0.553811, 0.560095, 0.570504, 0.588179, 0.619532, 0.676945, 0.758084, 0.891846, 1.11558, 1.48814, 2.10943", \
-            "0.726952, 0.733242, 0.743666, 0.761327, 0.792681, 0.850084, 0.931233, 1.06492, 1.28865, 1.66172, 2.2826", \
-            "0.981145, 0.987503, 0.997958, 1.01563, 1.04696, 1.10437, 1.18557, 1.31941, 1.54314, 1.91618, 2.53703" \
+            "0.292667, 0.298905, 0.309288, 0.327007, 0.358327, 0.415901, 0.497191, 0.631299, 0.85475, 1.22702, 1.84805", \
+            "0.299582, 0.305821, 0.316251, 0.333922, 0.365207, 0.422848, 0.503955, 0.637928, 0.861752, 1.23414, 1.85503", \
+            "0.311524, 0.317846, 0.328199, 0.346075, 0.377299, 0.434983, 0.516019, 0.649761, 0.87387, 1.24602, 1.86709", \
+            "0.332723, 0.338745, 0.349362, 0.366988, 0.398393, 0.455686, 0.537234, 0.671303, 0.894484, 1.26718, 1.88823", \
+            "0.371532, 0.378165, 0.388357, 0.406288, 0.437271, 0.494937, 0.576166, 0.710505, 0.934063, 1.30632, 1.92731", \
+            "0.441108, 0.447567, 0.457772, 0.475695, 0.506852, 0.564328, 0.645856, 0.779568, 1.00327, 1.37566, 1.99648", \
+            "0.553282, 0.559528, 0.570077, 0.587642, 0.618839, 0.676537, 0.757805, 0.891622, 1.11507, 1.48781, 2.10878", \
+            "0.726375, 0.732572, 0.743125, 0.760751, 0.791975, 0.849308, 0.930421, 1.06403, 1.28814, 1.66044, 2.28166", \
+            "0.98082, 0.987355, 0.997685, 1.01543, 1.04674, 1.10424, 1.18555, 1.31951, 1.54334, 1.91548, 2.5366" \
           );
         }
         rise_transition (TIMING_DELAY_9x11_refined) {
           index_1 ("0.0186, 0.03221, 0.05578, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.001879, 0.003529, 0.00663, 0.01246, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0300608, 0.0356006, 0.046199, 0.0669808, 0.107844, 0.18661, 0.299798, 0.487541, 0.801596, 1.32622, 2.19839", \
-            "0.0300955, 0.0356048, 0.0461746, 0.0669889, 0.107861, 0.18657, 0.299743, 0.487238, 0.801444, 1.32617, 2.19849", \
-            "0.0301081, 0.0355936, 0.0461867, 0.0669887, 0.107865, 0.18667, 0.299913, 0.487512, 0.801582, 1.32595, 2.19793", \
-            "0.0301041, 0.0356068, 0.0461863, 0.0669793, 0.10786, 0.186637, 0.299825, 0.487513, 0.802009, 1.32619, 2.19845", \
-            "0.0301106, 0.0356044, 0.0461951, 0.0669935, 0.107888, 0.18667, 0.299919, 0.487533, 0.801611, 1.32527, 2.19834", \
-            "0.0301297, 0.0356287, 0.0462073, 0.0670266, 0.107911, 0.186669, 0.299904, 0.487494, 0.80155, 1.32607, 2.1985", \
-            "0.0301487, 0.035676, 0.0462361, 0.0670101, 0.107912, 0.186681, 0.299889, 0.487474, 0.802024, 1.32611, 2.19838", \
-            "0.0303283, 0.0358124, 0.0463545, 0.0671284, 0.107972, 0.186663, 0.299895, 0.48732, 0.801932, 1.32547, 2.19806", \
-            "0.0309298, 0.0363386, 0.0467713, 0.0673724, 0.108059, 0.18671, 0.29981, 0.487438, 0.802066, 1.32606, 2.19849" \
+            "0.0305913, 0.0360339, 0.0465565, 0.0672766, 0.108317, 0.18714, 0.300021, 0.488951, 0.803139, 1.32622, 2.1985", \
+            "0.0308631, 0.0360817, 0.0465287, 0.0672634, 0.10829, 0.187179, 0.300578, 0.487974, 0.802598, 1.32582, 2.19828", \
+            "0.0307236, 0.0359544, 0.0465745, 0.0673692, 0.108298, 0.187257, 0.300579, 0.48809, 0.802325, 1.32635, 2.19791", \
+            "0.0306613, 0.0360727, 0.0463361, 0.0672484, 0.108301, 0.186889, 0.300134, 0.488434, 0.803845, 1.32613, 2.1983", \
+            "0.0307247, 0.0359387, 0.0465558, 0.0672117, 0.108314, 0.186954, 0.300578, 0.488985, 0.802857, 1.32599, 2.19819", \
+            "0.0306115, 0.0360322, 0.046595, 0.0672414, 0.108303, 0.187282, 0.300937, 0.488623, 0.802211, 1.32609, 2.19825", \
+            "0.0304197, 0.0358939, 0.046637, 0.0674701, 0.108331, 0.187185, 0.300407, 0.488668, 0.803874, 1.32536, 2.19825", \
+            "0.0311357, 0.0361979, 0.0467458, 0.067526, 0.108354, 0.187109, 0.299991, 0.488424, 0.803805, 1.32654, 2.19842", \
+            "0.0313857, 0.0366257, 0.0471836, 0.0677305, 0.108418, 0.187305, 0.30078, 0.488741, 0.802816, 1.32587, 2.19833" \
           );
         }
         cell_fall (TIMING_DELAY_9x11_refined) {
           index_1 ("0.0186, 0.03221, 0.05578, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.001879, 0.003529, 0.00663, 0.01246, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.309227, 0.315304, 0.325181, 0.341373, 0.368967, 0.418299, 0.487539, 0.601621, 0.792258, 1.10993, 1.63927", \
-            "0.316118, 0.322195, 0.332073, 0.348264, 0.375873, 0.425188, 0.494472, 0.608515, 0.799154, 1.11683, 1.64616", \
-            "0.328276, 0.334346, 0.344236, 0.360423, 0.388028, 0.437352, 0.506594, 0.62064, 0.811387, 1.12899, 1.65831", \
-            "0.349741, 0.355822, 0.365699, 0.381898, 0.409495, 0.45882, 0.528069, 0.642143, 0.83287, 1.15047, 1.67981", \
-            "0.390374, 0.396458, 0.406327, 0.42253, 0.450137, 0.499462, 0.568747, 0.682764, 0.873528, 1.19113, 1.72048", \
-            "0.461356, 0.467444, 0.477323, 0.493515, 0.521119, 0.570443, 0.639727, 0.753819, 0.944581, 1.26222, 1.79161", \
-            "0.571457, 0.577546, 0.587431, 0.603633, 0.631242, 0.680586, 0.749855, 0.863984, 1.05478, 1.37248, 1.90192", \
-            "0.733574, 0.739661, 0.749572, 0.765772, 0.793402, 0.842763, 0.912048, 1.0262, 1.21694, 1.53488, 2.06424", \
-            "0.95771, 0.963825, 0.973727, 0.989946, 1.01759, 1.06696, 1.13629, 1.2504, 1.4413, 1.75916, 2.28877" \
+            "0.309032, 0.315129, 0.325028, 0.341361, 0.368863, 0.418202, 0.487395, 0.601897, 0.792635, 1.10996, 1.63894", \
+            "0.315898, 0.321988, 0.331874, 0.34808, 0.375734, 0.425109, 0.494584, 0.608455, 0.799448, 1.11684, 1.646", \
+            "0.328018, 0.334273, 0.344192, 0.360387, 0.387903, 0.437337, 0.506724, 0.620671, 0.811657, 1.12903, 1.65823", \
+            "0.349799, 0.355883, 0.365943, 0.381933, 0.409516, 0.458903, 0.528123, 0.642584, 0.83331, 1.15073, 1.67974", \
+            "0.390264, 0.396338, 0.406209, 0.422443, 0.45001, 0.49944, 0.568843, 0.682752, 0.873795, 1.19122, 1.72034", \
+            "0.461202, 0.467339, 0.477201, 0.493183, 0.520989, 0.570404, 0.639608, 0.753856, 0.944778, 1.2621, 1.79138", \
+            "0.570873, 0.577079, 0.586977, 0.60316, 0.630806, 0.680056, 0.749622, 0.863653, 1.05467, 1.37199, 1.90142", \
+            "0.732852, 0.738908, 0.74877, 0.764914, 0.79255, 0.842059, 0.91141, 1.0256, 1.2167, 1.53421, 2.06344", \
+            "0.957403, 0.963406, 0.973321, 0.989597, 1.01719, 1.06663, 1.13604, 1.2501, 1.44141, 1.759, 2.28837" \
           );
         }
         fall_transition (TIMING_DELAY_9x11_refined) {
           index_1 ("0.0186, 0.03221, 0.05578, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.001879, 0.003529, 0.00663, 0.01246, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0285325, 0.0333631, 0.0423675, 0.0594451, 0.0925533, 0.156499, 0.248948, 0.402575, 0.660126, 1.08949, 1.80486", \
-            "0.0285224, 0.0333771, 0.0423566, 0.0594484, 0.0925838, 0.156503, 0.248964, 0.402578, 0.660129, 1.08949, 1.8048", \
-            "0.0285438, 0.0333672, 0.042356, 0.0594467, 0.0925418, 0.156502, 0.248947, 0.402593, 0.660125, 1.08949, 1.8048", \
-            "0.0285555, 0.0333834, 0.0423607, 0.0594268, 0.0925884, 0.156498, 0.248949, 0.402578, 0.660125, 1.08949, 1.80482", \
-            "0.0285627, 0.0333872, 0.042377, 0.0594515, 0.0925883, 0.156503, 0.248964, 0.402593, 0.66013, 1.08948, 1.8048", \
-            "0.0285459, 0.0334002, 0.0423709, 0.0594641, 0.0925604, 0.156504, 0.248949, 0.402577, 0.660127, 1.08949, 1.8048", \
-            "0.0285747, 0.0334187, 0.0423781, 0.0594645, 0.092589, 0.156502, 0.248956, 0.402577, 0.660129, 1.08949, 1.8048", \
-            "0.028572, 0.0334248, 0.0424049, 0.0594707, 0.092595, 0.156505, 0.248941, 0.402575, 0.660148, 1.08947, 1.805", \
-            "0.0286389, 0.0334813, 0.0424358, 0.0594906, 0.0925677, 0.156514, 0.24894, 0.402592, 0.660157, 1.08943, 1.80481" \
+            "0.0287719, 0.033567, 0.0426911, 0.0596333, 0.0927935, 0.156665, 0.249232, 0.402876, 0.66088, 1.09053, 1.80534", \
+            "0.0288766, 0.0336079, 0.0426915, 0.059686, 0.0927436, 0.156744, 0.249169, 0.403007, 0.660348, 1.0904, 1.8055", \
+            "0.0287698, 0.03358, 0.0426966, 0.0596885, 0.0927921, 0.15675, 0.249087, 0.402924, 0.660882, 1.09057, 1.80555", \
+            "0.0289012, 0.0336703, 0.042611, 0.059637, 0.0926431, 0.156644, 0.249243, 0.402963, 0.660909, 1.0901, 1.80557", \
+            "0.0287713, 0.0336134, 0.0427028, 0.0596933, 0.0926531, 0.156588, 0.249037, 0.403027, 0.660576, 1.09027, 1.80513", \
+            "0.0288929, 0.0336145, 0.0425877, 0.059646, 0.0927977, 0.156576, 0.249245, 0.402914, 0.660893, 1.09041, 1.80547", \
+            "0.0288173, 0.0336358, 0.0426021, 0.0596685, 0.0927984, 0.156745, 0.249123, 0.402908, 0.66043, 1.08974, 1.80499", \
+            "0.0289107, 0.0337345, 0.0426096, 0.0597091, 0.0928085, 0.156723, 0.249075, 0.402783, 0.66084, 1.09045, 1.80555", \
+            "0.0288449, 0.0337476, 0.0426279, 0.0597309, 0.0928108, 0.156557, 0.249183, 0.402983, 0.660609, 1.09031, 1.80563" \
           );
         }
       }
@@ -303,7 +303,7 @@ library (osprey_latch_tt_0p90V_25C) {
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_6_refined) {
           index_1 ("0.0186, 0.05632, 0.1705, 0.51636, 1.263, 2.5074");
-          values ("0.160537, 0.168163, 0.284167, 0.8606, 2.105, 4.179");
+          values ("0.16013, 0.166917, 0.284167, 0.8606, 2.105, 4.179");
         }
       }
     }

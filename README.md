@@ -33,11 +33,10 @@ the counter maps onto `dfrbp_2`, median <= 25 % per arc and check type against
 the shipped tables, worst <= 5 % against direct off-grid ngspice runs
 (delays, transitions), <= 10 % on whole timed paths, every planted fault
 caught.  Measured on a clean clone with `taskset -c 0,1 .ci/run` (2 cores,
-`nproc` = 2): **24.8 min** wall on the machine of the earlier reports, and
-**44.4 min** on an idle Xeon @ 2.50GHz whose ngspice runs are about 1.6-1.75x slower
-(the same decks' CPU time in `reports/shipped_typ_1p20V_25C.md` and
-`reports/constraints_typ_1p20V_25C.md`): 139 passed, 1 skipped (the counter SDF
-test that needs `make libs`), 2026-12-16.
+`nproc` = 2) on an Xeon @ 2.50GHz, 2026-12-16: **18.6 min** wall, 145 passed,
+1 skipped (the counter SDF test that needs `make libs`), with report commands
+running on the other six cores.  Before the shared-library runner and the
+check state decks the same gate took 44.4 min on this machine.
 
 `make all` leaves `build/lib/osprey_latch_<corner>.lib` for each default corner.
 It is the long job (every cell, every arc, every timing check, three corners).

@@ -7,11 +7,11 @@ Made by `osprey-latch foundation-report`.
 - kit: `/opt/pdk/ihp-sg13g2`; corner library `cornerMOSlv.lib`, cell netlist `sg13g2_stdcell.spice`
 - ngspice: `** ngspice-45 : Circuit level simulation program`
 - files in every cache key (12): `cornerMOSlv.lib`, `sg13g2_moslv_mod_mismatch.lib`, `sg13g2_moslv_parm.lib`, `sg13g2_moslv_mismatch.lib`, `sg13g2_moslv_mod.lib`, `sg13g2_moslv_stat.lib`, `psp103.osdi`, `psp103_nqs.osdi`, `r3_cmc.osdi`, `mosvar.osdi`, `.spiceinit`, `sg13g2_stdcell.spice`
-- worker processes: 4 (each ngspice run single-threaded: `set num_threads=1`)
+- worker processes: 6 (each ngspice run single-threaded: `set num_threads=1`)
 
 ## Corners
 
-From `/work/main/osprey_latch/corners.toml`; default set: ff_0p99V_25C, tt_0p90V_25C, ss_0p81V_m40C.
+From `osprey_latch/corners.toml`; default set: ff_0p99V_125C, tt_0p90V_25C, ss_0p81V_m40C.
 
 | corner | process | VDD (V) | T (C) | role | flag |
 |---|---|---:|---:|---|---|
@@ -21,13 +21,14 @@ From `/work/main/osprey_latch/corners.toml`; default set: ff_0p99V_25C, tt_0p90V
 | fast_1p65V_m40C | mos_ff | 1.65 | -40 | fast |  |
 | slow_1p08V_125C | mos_ss | 1.08 | 125 | slow |  |
 | slow_1p35V_125C | mos_ss | 1.35 | 125 | slow |  |
+| ff_0p99V_125C | mos_ff | 0.99 | 125 | fast |  |
 | ff_0p99V_25C | mos_ff | 0.99 | 25 | fast |  |
 | tt_0p90V_25C | mos_tt | 0.9 | 25 | typ |  |
 | ss_0p81V_m40C | mos_ss | 0.81 | -40 | slow |  |
 
 ## Liberty header facts
 
-Read with liberty-parser from `/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib`.
+Read with liberty-parser from `/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib` (the kit's shipped library; header only).
 
 - units: time 1ns, capacitance 1 pf, voltage 1V, current 1uA
 - delay thresholds: input 50/50 %, output 50/50 % (rise/fall)
@@ -35,6 +36,9 @@ Read with liberty-parser from `/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/s
 - `CONSTRAINT_4x4`: constrained_pin_transition = [0.0186, 0.51636, 1.263, 2.5074]; related_pin_transition = [0.0186, 0.51636, 1.263, 2.5074]
 - `TIMING_DELAY_7x7ds1`: input_net_transition = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]; total_output_net_capacitance = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
 - `mpw_CONSTRAINT_4x4`: constrained_pin_transition = [0.0186, 0.51636, 1.263, 2.5074]
+- `TIMING_DELAY_9x11_refined`: input_net_transition = [0.0186, 0.03221, 0.05578, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]; total_output_net_capacitance = [0.001, 0.001879, 0.003529, 0.00663, 0.01246, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+- `CONSTRAINT_6x6_refined`: constrained_pin_transition = [0.0186, 0.05632, 0.1705, 0.51636, 1.263, 2.5074]; related_pin_transition = [0.0186, 0.05632, 0.1705, 0.51636, 1.263, 2.5074]
+- `mpw_CONSTRAINT_6_refined`: constrained_pin_transition = [0.0186, 0.05632, 0.1705, 0.51636, 1.263, 2.5074]
 
 ## Cells
 
@@ -62,14 +66,16 @@ Each description confirmed against `sg13g2_stdcell.celllist` and the `.subckt` p
 
 ## Run machinery (measured now, on an empty private cache)
 
-- one flop deck alone: 0.54 s; 4 such decks side by side on 4 workers: 0.86 s (no livelock: ratio 1.58)
-- the same 4 decks again: 4/4 cache hits, 0.01 s
+- one flop deck alone: 0.87 s; 6 such decks side by side on 6 workers: 1.88 s (no livelock: ratio 2.17)
+- the same 6 decks again: 6/6 cache hits, 0.02 s
 
 Input ramps: 20-80 % time measured by ngspice on the input node vs the grid slew:
 
 | grid slew (ns) | measured (ns) | error % |
 |---:|---:|---:|
 | 0.0186 | 0.0186 | +0.000 |
+| 0.03221 | 0.03221 | -0.001 |
+| 0.05578 | 0.05578 | +0.000 |
 | 0.0966 | 0.0966 | -0.000 |
 | 0.174 | 0.174 | +0.000 |
 | 0.3294 | 0.3294 | +0.000 |

@@ -6,9 +6,9 @@ Made by `osprey-latch sdf-report`.
 
 - design `tests/cases/counter4_areset.v` (top `counter4`) mapped by Yosys onto the typ Liberty -> `samples/counter4.v` (14 instances)
 - Liberty (this project's, from its own ngspice runs):
-  - fast: `build/lib/osprey_latch_ff_0p99V_125C.lib` (sha256 e791ccb676a7), ff_0p99V_125C (mos_ff, 0.99 V, 125 C, fast)
-  - typ: `build/lib/osprey_latch_tt_0p90V_25C.lib` (sha256 b63a35a6c07f), tt_0p90V_25C (mos_tt, 0.9 V, 25 C, typ)
-  - slow: `build/lib/osprey_latch_ss_0p81V_m40C.lib` (sha256 61c9225f78c0), ss_0p81V_m40C (mos_ss, 0.81 V, -40 C, slow)
+  - fast: `build/lib/osprey_latch_ff_0p99V_125C.lib` (sha256 57e02086556e), ff_0p99V_125C (mos_ff, 0.99 V, 125 C, fast)
+  - typ: `build/lib/osprey_latch_tt_0p90V_25C.lib` (sha256 2fb86b631e05), tt_0p90V_25C (mos_tt, 0.9 V, 25 C, typ)
+  - slow: `build/lib/osprey_latch_ss_0p81V_m40C.lib` (sha256 327eca8683e5), ss_0p81V_m40C (mos_ss, 0.81 V, -40 C, slow)
 - SDF: `samples/counter4.sdf`, TIMESCALE 1ns, 3 decimals (resolution 1ps); VOLTAGE 0.99:0.9:0.81, TEMPERATURE 125:25:-40, PROCESS "ff_0p99V_125C:tt_0p90V_25C:ss_0p81V_m40C"
 - delay calculation: OpenSTA 3.1.0; triplet MIN = fast corner, OpenSTA min analysis; TYP = typ corner, OpenSTA max analysis; MAX = slow corner, OpenSTA max analysis. Primary inputs driven by sg13g2_buf_1/X, outputs loaded with sg13g2_buf_1/A (both from the same Liberty).
 
@@ -56,12 +56,12 @@ Examples (_24_):
 
 | check | value | corner | SDF | Liberty at slews | slews (ns) |
 |---|---|---|---:|---:|---|
-| SETUPHOLD (posedge D) (posedge CLK) | setup | fast | 0.149 | 0.14930 | 0.0273, 0.0773 |
-| SETUPHOLD (posedge D) (posedge CLK) | hold | fast | -0.038 | -0.03756 | 0.0273, 0.0773 |
-| SETUPHOLD (posedge D) (posedge CLK) | setup | typ | 0.282 | 0.28185 | 0.0992, 0.1227 |
-| SETUPHOLD (posedge D) (posedge CLK) | hold | typ | -0.043 | -0.04256 | 0.0992, 0.1227 |
-| SETUPHOLD (posedge D) (posedge CLK) | setup | slow | 0.774 | 0.77402 | 0.1758, 0.2535 |
-| SETUPHOLD (posedge D) (posedge CLK) | hold | slow | 0.012 | 0.01151 | 0.1758, 0.2535 |
+| SETUPHOLD (posedge D) (posedge CLK) | setup | fast | 0.149 | 0.14949 | 0.0273, 0.0773 |
+| SETUPHOLD (posedge D) (posedge CLK) | hold | fast | -0.038 | -0.03754 | 0.0273, 0.0773 |
+| SETUPHOLD (posedge D) (posedge CLK) | setup | typ | 0.282 | 0.28160 | 0.0992, 0.1227 |
+| SETUPHOLD (posedge D) (posedge CLK) | hold | typ | -0.043 | -0.04269 | 0.0992, 0.1227 |
+| SETUPHOLD (posedge D) (posedge CLK) | setup | slow | 0.774 | 0.77360 | 0.1758, 0.2535 |
+| SETUPHOLD (posedge D) (posedge CLK) | hold | slow | 0.011 | 0.01104 | 0.1758, 0.2535 |
 
 ## Icarus: the documented example
 
@@ -81,7 +81,7 @@ Generated models (`timescale 1ns/1ps), edge-probe testbench, `-gspecify -T <mtm>
 |---|---:|---:|---:|---:|---|
 | min | 0.293 | 0.293 | 0.271 | 0.271 | equal |
 | typ | 0.543 | 0.543 | 0.48 | 0.48 | equal |
-| max | 1.316 | 1.316 | 1.188 | 1.188 | equal |
+| max | 1.316 | 1.316 | 1.187 | 1.187 | equal |
 
 Icarus warned it ignores 15 COND IOPATH entries (the conditional arcs of sg13g2_o21ai_1, sg13g2_xnor2_1, sg13g2_xor2_1; Icarus 13 has no COND support, so those model paths keep delay 0 -- the count audit and OpenSTA above are their proof) and 4 TIMINGCHECK blocks.
 
