@@ -267,7 +267,7 @@ def run_shared(job: Job, kit: Kit, circuit_key: str = "", identity: str | None =
     meas = parse_measures(text, header=False)
     for name in job.allow_failed:
         meas.setdefault(name.lower(), None)
-    return {"measures": meas, "elapsed": elapsed}
+    return {"measures": meas, "elapsed": elapsed, "shared": True}
 
 
 def _worker(job: Job, kit: Kit, key: str, circuit_key: str = "", identity: str | None = None):
@@ -284,6 +284,7 @@ class RunStats:
     total: int = 0
     cached: int = 0
     ran: int = 0
+    shared: int = 0          # of the runs made, how many on the shared library (the rest: ngspice -b)
     cpu_seconds: float = 0.0
     wall_seconds: float = 0.0
     # cache key -> ngspice time of every distinct run asked for, cache hits
@@ -374,6 +375,7 @@ def run_jobs(jobs: list[Job], kit: Kit | None = None, n_jobs: int | None = None,
         stats.total += len(jobs)
         stats.cached += cached
         stats.ran += len(todo)
+        stats.shared += sum(1 for i in todo if results[i] and results[i].get("shared"))
         stats.cpu_seconds += sum(r["elapsed"] for r in results if r and not r["cached"])
         stats.cold.update((k, r.get("elapsed", 0.0)) for k, r in zip(keys, results) if r)
         stats.wall_seconds += time.perf_counter() - t0

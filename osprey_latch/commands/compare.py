@@ -103,7 +103,7 @@ def _bench(cell_name: str, corner, kit, grid: str, workers: int) -> dict:
             else:
                 os.environ["OSPREY_CACHE"] = old
     return dict(cell=cell_name, grid=grid, template=h.delay.name, points=len(h.delay_slews) * len(h.delay_loads),
-                wall=wall, runs=st.ran, cpu=st.cpu_seconds, workers=workers,
+                wall=wall, runs=st.ran, shared=st.shared, cpu=st.cpu_seconds, workers=workers,
                 arcs=sum(len(a.outputs) for a in cell.delay_arcs), load=os.getloadavg()[0])
 
 
@@ -167,15 +167,19 @@ def _report(corner, cells, points, rows, unmatched, bench, out: Path, workers: i
               f"{bench[0]['arcs']} output arcs) at `{corner.name}` on an empty cache, "
               f"{bench[0]['workers']} worker processes on {machine()}. Target (issue 3): <= "
               f"{BENCH_TARGET_S:.0f} s wall.", "",
-              "| grid | template | points per table | ngspice runs | ngspice time (s) | wall (s) | target | "
-              "load avg at end |",
-              "|---|---|---:|---:|---:|---:|---|---:|"]
+              "| grid | template | points per table | ngspice runs | of them on the shared library | "
+              "ngspice time (s) | wall (s) | target | load avg at end |",
+              "|---|---|---:|---:|---:|---:|---:|---|---:|"]
         for b in bench:
             ok = "met" if b["wall"] <= BENCH_TARGET_S else "**missed**"
-            L.append(f"| {b['grid']} | {b['template']} | {b['points']} | {b['runs']} | {b['cpu']:.0f} | "
-                     f"{b['wall']:.1f} | {ok} | {b['load']:.1f} |")
+            if b["grid"] != "shipped":
+                ok += " (not the issue's grid)"
+            L.append(f"| {b['grid']} | {b['template']} | {b['points']} | {b['runs']} | {b.get('shared', 0)} | "
+                     f"{b['cpu']:.0f} | {b['wall']:.1f} | {ok} | {b['load']:.1f} |")
         L += ["", "`shipped` is the header's 7x7 grid that issue 3 names; `refined` is the product's grid "
               "(reports/grid_study.md: the 7x7 grid misses the 5 % off-grid bar at light loads). One deck per "
               "(arc, slew, load), each holding one instance per measured output; a deck whose output has not "
-              "settled is re-run with longer phases (runs above the deck count).", ""]
+              "settled is re-run with longer phases (runs above the deck count). Each worker keeps one ngspice "
+              "shared library and parses each circuit once (osprey_latch/ngshared.py); state-holding cells use "
+              "reltol 1e-4 (reports/step_study.md).", ""]
     return "\n".join(L) + "\n"

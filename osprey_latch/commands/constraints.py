@@ -166,7 +166,8 @@ def _bench(cell_name: str, corner, kit, workers: int = 4) -> dict:
     _stop_workers()                 # reaped workers hand over their ngspice children's CPU time
     ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (ru1.ru_utime - ru0.ru_utime) + (ru1.ru_stime - ru0.ru_stime)
-    return dict(cell=cell_name, wall=wall, runs=st.ran, run_wall=st.cpu_seconds, cpu=cpu, workers=workers,
+    return dict(cell=cell_name, wall=wall, runs=st.ran, shared=st.shared, run_wall=st.cpu_seconds, cpu=cpu,
+                workers=workers,
                 points=len(sink), load_before=load0, load_after=load1)
 
 
@@ -324,7 +325,8 @@ def _report(corner, cells, points, rows, unmatched, results, studies, bench, out
               f"at `{corner.name}` on an empty cache (a temporary OSPREY_CACHE): **{bench['wall']:.0f} s wall** on "
               f"{bench['workers']} worker processes on {machine()}, {bench['runs']} ngspice runs. "
               "Each worker runs ngspice as a shared library and parses each probe circuit once "
-              "(osprey_latch/ngshared.py). CPU time of the workers (user + system, getrusage of the reaped "
+              f"(osprey_latch/ngshared.py; {bench.get('shared', 0)} of the {bench['runs']} runs went that way, "
+              "the rest as ngspice -b). CPU time of the workers (user + system, getrusage of the reaped "
               f"worker processes): **{bench['cpu']:.0f} s**, i.e. "
               f"**{bench['cpu'] / bench['workers']:.0f} s** of wall time on {bench['workers']} otherwise idle "
               f"cores. Target: <= 300 s on 4 cores"

@@ -144,7 +144,7 @@ Shipped checks not measured here: `non_seq_setup_rising` / `non_seq_hold_rising`
 ## Runs per point and resolution
 
 996 table points in 46 tables (each searched side-input case counts its own runs). ngspice runs per point: **median 4**, mean 4.8, p90 9, max 16 (target: median <= 10). A run is one deck. The first deck of a point holds two probes around its guess, plus the relaxed end when the point measures its own reference delay, each probe a separate cell instance; later decks hold one probe, or two to close the bracket. Probes (cell instances simulated) per point: median 6, mean 6.8. Search resolution: 2 ps (final bracket width; the reported value is its passing end).
-Characterising all 7 cells (delay, capacitance and checks) took 404 s wall here: 3388 ngspice runs, 3250 cache hits.
+Characterising all 7 cells (delay, capacitance and checks) took 9 s wall here: 0 ngspice runs, 6638 cache hits.
 
 ## Pushout study
 
@@ -217,5 +217,5 @@ Largest step difference: 0.68 ps. **Absolute bound on a value near zero: 2.9 ps*
 
 ## Speed
 
-All checks of `sg13g2_sdfbbp_1` (344 searched points, the largest of the seven cells) at `typ_1p20V_25C` on an empty cache (a temporary OSPREY_CACHE): **225 s wall** on 4 worker processes on Intel(R) Xeon(R) Processor @ 2.50GHz, 8 cores, 1390 ngspice runs. Each worker runs ngspice as a shared library and parses each probe circuit once (osprey_latch/ngshared.py). CPU time of the workers (user + system, getrusage of the reaped worker processes): **855 s**, i.e. **214 s** of wall time on 4 otherwise idle cores. Target: <= 300 s on 4 cores (met). Load average (1 min) 4.3 before and 3.9 at the end of the run (its own 4 workers included).
+All checks of `sg13g2_sdfbbp_1` (344 searched points, the largest of the seven cells) at `typ_1p20V_25C` on an empty cache (a temporary OSPREY_CACHE): **235 s wall** on 4 worker processes on Intel(R) Xeon(R) Processor @ 2.50GHz, 8 cores, 1390 ngspice runs. Each worker runs ngspice as a shared library and parses each probe circuit once (osprey_latch/ngshared.py; 1390 of the 1390 runs went that way, the rest as ngspice -b). CPU time of the workers (user + system, getrusage of the reaped worker processes): **893 s**, i.e. **223 s** of wall time on 4 otherwise idle cores. Target: <= 300 s on 4 cores (met). Load average (1 min) 3.1 before and 3.7 at the end of the run (its own 4 workers included).
 

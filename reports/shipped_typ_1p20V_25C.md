@@ -139,10 +139,10 @@ Shipped tables with their own index (not the header template's) were compared wi
 
 Delay and transition tables of `sg13g2_sdfbbp_1` (the largest of the seven cells, 8 output arcs) at `typ_1p20V_25C` on an empty cache, 4 worker processes on Intel(R) Xeon(R) Processor @ 2.50GHz, 8 cores. Target (issue 3): <= 120 s wall.
 
-| grid | template | points per table | ngspice runs | ngspice time (s) | wall (s) | target | load avg at end |
-|---|---|---:|---:|---:|---:|---|---:|
-| shipped | TIMING_DELAY_7x7ds1 | 49 | 196 | 249 | 63.6 | met | 2.7 |
-| refined | TIMING_DELAY_9x11_refined | 99 | 396 | 485 | 123.2 | **missed** | 3.8 |
+| grid | template | points per table | ngspice runs | of them on the shared library | ngspice time (s) | wall (s) | target | load avg at end |
+|---|---|---:|---:|---:|---:|---:|---|---:|
+| shipped | TIMING_DELAY_7x7ds1 | 49 | 196 | 196 | 237 | 60.7 | met | 3.6 |
+| refined | TIMING_DELAY_9x11_refined | 99 | 396 | 396 | 467 | 118.4 | met (not the issue's grid) | 3.7 |
 
-`shipped` is the header's 7x7 grid that issue 3 names; `refined` is the product's grid (reports/grid_study.md: the 7x7 grid misses the 5 % off-grid bar at light loads). One deck per (arc, slew, load), each holding one instance per measured output; a deck whose output has not settled is re-run with longer phases (runs above the deck count).
+`shipped` is the header's 7x7 grid that issue 3 names; `refined` is the product's grid (reports/grid_study.md: the 7x7 grid misses the 5 % off-grid bar at light loads). One deck per (arc, slew, load), each holding one instance per measured output; a deck whose output has not settled is re-run with longer phases (runs above the deck count). Each worker keeps one ngspice shared library and parses each circuit once (osprey_latch/ngshared.py); state-holding cells use reltol 1e-4 (reports/step_study.md).
 
