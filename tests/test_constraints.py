@@ -9,7 +9,7 @@ import pytest
 from osprey_latch.cells import CellError, _load_file, load_cell
 from osprey_latch.measure import constraint as C
 from osprey_latch.measure.search import RootSearch, SearchError, solve
-from osprey_latch.spice import Job, run_one
+from osprey_latch.spice import Job, run_deck, run_one
 from osprey_latch.steps import run_steps
 
 CASES = Path(__file__).parent / "cases"
@@ -156,7 +156,7 @@ def test_internal_nets_of_a_flop(kit):
     assert not {"clk", "d", "reset_b", "q", "q_n", "vdd", "vss"} & set(nets)
 
 
-def test_preloaded_probe_equals_the_prefixed_one(kit, header, corners):
+def test_preloaded_probe_equals_the_prefixed_one(kit, header, corners, tmp_cache):
     """A probe started from a state deck's .ic values gives the delays of the
     same probe that runs the state-loading clock pulse itself."""
     import dataclasses
@@ -174,8 +174,12 @@ def test_preloaded_probe_equals_the_prefixed_one(kit, header, corners):
     got = {}
     for name, s in (("prefixed", dataclasses.replace(sc, ready=None)), ("preloaded", pre)):
         deck, reads = C.build_probe_deck(name, cell, corner, kit, header, [s])
-        m = run_one(Job(name, C.render(deck), expect=tuple(deck.measure_names())), kit)
+        job = Job(name, C.render(deck), expect=tuple(deck.measure_names()))
+        m = run_one(job, kit)
         got[name] = [m[r[1]] for r in reads[0] if r[0] == "delay"]
+        # the .ic state holds on the shared library as in ngspice -b
+        alone = run_deck(job, kit)["measures"]
+        assert [alone[r[1]] for r in reads[0] if r[0] == "delay"] == pytest.approx(got[name], rel=1e-5)
     assert len(got["prefixed"]) == 2
     for a, b in zip(got["prefixed"], got["preloaded"]):
         assert b == pytest.approx(a, abs=0.1e-12)    # measured: within 0.02 ps
