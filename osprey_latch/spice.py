@@ -1,4 +1,7 @@
-"""Run ngspice decks: one temporary folder per job, a content cache, a joblib pool.
+"""Run ngspice decks: a content cache, a joblib pool, and in each worker
+ngspice as a shared library that parses each circuit once
+(:mod:`osprey_latch.ngshared`); a deck it does not take runs as
+``ngspice -b`` in a temporary folder of its own.
 
 The cache key of a job is the sha256 of
 

@@ -165,3 +165,6 @@ Results go to `build/` (not committed): `build/results/<corner>/<cell>.json`,
 
 numpy, scipy, pandas, joblib, jinja2, liberty-parser, matplotlib, pytest: all
 served by PyPI here.
+ngspice's shared library (`libngspice.so`, found in /usr/local/lib and the
+usual system folders, `OSPREY_LIBNGSPICE_DIR` to name another) is loaded with
+the standard library's `ctypes`; without it every deck runs as `ngspice -b`.
