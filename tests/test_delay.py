@@ -85,3 +85,26 @@ def test_measured_edge_starts_from_a_settled_rail(kit, header, corners):
     tab = characterise_arcs(cell, [arc], header, corner, kit, slews=[0.91522], loads=[0.196],
                             quiet=True)[arc.key]
     assert tab[("Y", "cell_rise")][0, 0] == pytest.approx(3.0106, rel=0.002)
+
+
+def test_preloaded_deck_equals_the_prefixed_one(kit, header, corners, tmp_cache):
+    """A delay deck started from its state deck's .ic values measures what the
+    deck that runs the state-loading clock pulse itself measures."""
+    from osprey_latch.measure.delay import decode, make_deck, state_job
+    cell = load_cell("sg13g2_dfrbp_2", kit)
+    corner = corners["typ_1p20V_25C"]
+    out = {}
+    for arc in cell.delay_arcs:                       # CLK rising_edge and RESET_B clear
+        assert state_job(cell, arc, header, corner, kit) is not None
+        for keep in (True, False):
+            dd = make_deck(cell, arc, header, corner, kit, header.delay_slews[3], [header.delay_loads[4]],
+                           keep_prefix=keep)
+            assert (".ic v(" in dd.job.deck) is not keep
+            dd.result = run_one(dd.job, kit)
+            out[(arc.key, keep)] = decode(dd, header, corner.vdd)
+        for key, (v,) in out[(arc.key, True)].items():
+            (w,) = out[(arc.key, False)][key]
+            if "transition" not in key[1]:
+                assert w == pytest.approx(v, rel=0.001), (arc.key, key)    # measured: within 0.06 %
+            else:
+                assert w == pytest.approx(v, rel=0.02), (arc.key, key)     # measured: within 1.1 %

@@ -117,7 +117,8 @@ class Deck:
         return environment().get_template(template).render(
             title=self.title, corner=self.corner, kit=self.kit, netlist=self.netlist,
             sources=self.sources, instances=self.instances, caps=self.caps,
-            measures=self.measures, tran=self.tran, reltol=self.reltol, trtol=self.trtol)
+            measures=self.measures, tran=self.tran, reltol=self.reltol, trtol=self.trtol,
+            nodesets=self.nodesets)
 
     def measure_names(self) -> list[str]:
         return [m["name"] for m in self.measures]

@@ -22,6 +22,12 @@ X{{ x.name }} {{ x.nodes|join(' ') }} vdd vss {{ x.subckt }}
 {% for c in caps -%}
 C{{ c.name }} {{ c.node }} 0 {{ c.farad|c }}
 {% endfor %}
+{% if nodesets -%}
+* state at t = 0: every node as a state deck left it (osprey_latch.measure.delay)
+{% for n, v in nodesets -%}
+.ic v({{ n }})={{ '%.6f'|format(v) }}
+{% endfor %}
+{% endif -%}
 .tran {{ tran.step|t }} {{ tran.stop|t }} 0 {{ tran.max|t }}
 
 {% for m in measures -%}

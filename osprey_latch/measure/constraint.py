@@ -45,7 +45,6 @@ passes at the opposite bound, is an error naming the deck (kept under
 """
 from __future__ import annotations
 
-import functools
 import math
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -60,6 +59,7 @@ from ..header import HeaderFacts
 from ..kit import Kit
 from ..spice import Job, _keep_failed
 from . import stimulus as st
+from .stimulus import internal_nets
 from .delay import MeasureError
 from .search import RootSearch, SearchError
 
@@ -437,31 +437,6 @@ _STATES: dict[str, dict] = {}          # state deck text -> {instance node: volt
 _EPS = 1e-15                           # times equal to the prefix's end (rounding)
 
 
-@functools.lru_cache(maxsize=None)
-def internal_nets(netlist: Path, cell_name: str) -> tuple[str, ...]:
-    """The nets inside ``cell_name``'s subcircuit (its ports excluded)."""
-    body, ports, inside = [], [], False
-    for line in Path(netlist).read_text().splitlines():
-        t = line.split()
-        if not t:
-            continue
-        if t[0].lower() == ".subckt" and len(t) > 1 and t[1] == cell_name:
-            inside, ports = True, [x.lower() for x in t[2:]]
-            continue
-        if inside:
-            if t[0].lower() == ".ends":
-                break
-            if t[0].startswith("+"):
-                raise CheckError(f"{netlist}: {cell_name}: continuation lines are not read")
-            if t[0][0] in "*$":
-                continue
-            nodes = [x for x in t[1:] if "=" not in x][:-1]     # drop the model / subcircuit name
-            body += [n.lower() for n in nodes]
-    if not inside:
-        raise CheckError(f"{netlist}: no subcircuit {cell_name}")
-    return tuple(sorted(set(body) - set(ports)))
-
-
 def state_job(cell: Cell, corner: Corner, kit: Kit, h: HeaderFacts, sc: Scenario, netlist=None) -> Job:
     """The deck that runs ``sc``'s state-loading prefix (every ramp before
     ``sc.ready``), lets it settle and reads every node of the cell."""
@@ -549,9 +524,7 @@ def build_probe_deck(title: str, cell: Cell, corner: Corner, kit: Kit, h: Header
         deck.instances.append(Instance(str(k), nodes, cell.name))
         if sc.ready is not None:
             raise CheckError(f"{cell.name}: a probe with a state-loading prefix must be preloaded first")
-        for n, v in (sc.nodeset or {}).items():
-            deck.nodesets.append((f"x{k}." + n[3:] if n.startswith("x0.") else
-                                  st.out_node(k, n[3:]) if n.startswith("x0_") else n, v))
+        deck.nodesets += st.instance_ic(sc.nodeset or {}, k)
         reads = []
         for oi, o in enumerate(cell.outputs):
             on = st.out_node(k, o)

@@ -20,6 +20,11 @@ Set-up per arc kind (side inputs are held as the cell description says):
   measured values do not move (sdfbbp_1 CLK->Q/Q_N at typ_1p20V_25C, slews
   0.0186 / 0.174 / 2.507 ns: within 0.003 %) and the deck runs ~12 % faster
   (99 decks of sdfbbp_1 CLK.rising_edge.nSCE: 433 -> 382 s of ngspice time).
+  The initialising edge and its return (for ``clear`` / ``preset``, the load
+  pulse) run once per (arc, corner) in a *state deck*; each table deck starts
+  after them with every node of the cell given as ``.ic`` from that deck
+  (sdfbbp_1 at typ_1p20V_25C, 7x7 grid: delays within 0.06 %, transitions
+  within 1.1 %; 237 -> 155 s of ngspice time).
 * ``combinational`` (cell logic, latch D->Q with the latch open, clock gate
   CLK->GCLK enabled): the related pin rises, then falls.
 * ``clear`` / ``preset``: the state is loaded with the value the
@@ -91,6 +96,7 @@ class ArcPlan:
     timeline: st.Timeline
     edges: list[EdgeSpec]
     stop: float
+    ready: float | None = None      # end of the state-loading prefix (see preload)
 
 
 def _active_level(cell: Cell, pin: str) -> int:
@@ -113,6 +119,7 @@ def plan_arc(cell: Cell, arc: DelayArc, h: HeaderFacts, corner: Corner, slew: fl
     edges: list[EdgeSpec] = []
     rp = arc.related_pin
     out_fn = {o.output: cell.function_of(o.output) for o in arc.outputs}
+    ready = None
 
     if arc.timing_type in ("rising_edge", "falling_edge"):
         active = 1 if arc.timing_type == "rising_edge" else 0
@@ -130,6 +137,8 @@ def plan_arc(cell: Cell, arc: DelayArc, h: HeaderFacts, corner: Corner, slew: fl
                 break
             tl.drive(rp, t + P, 1 - active, tf)
             t += 2 * P
+            if k == 0:
+                ready = t
         stop = t + P + STOP_MARGIN
     elif arc.timing_type == "combinational":
         tl.init[rp] = 0
@@ -151,13 +160,68 @@ def plan_arc(cell: Cell, arc: DelayArc, h: HeaderFacts, corner: Corner, slew: fl
         tl.drive(ck, t, ck_active, tf)
         tl.drive(ck, t + P, 1 - ck_active, tf)
         t += 2 * P
+        ready = t
         tl.drive(rp, t, active, tr)
         edges.append(EdgeSpec(t, active == 1,
                               {o: (forced_iq == 1) == (out_fn[o] != "IQN") for o in out_fn}, t + P))
         stop = t + P + STOP_MARGIN
     else:  # pragma: no cover - rejected when the description is loaded
         raise MeasureError(f"{cell.name}: no procedure for {arc.timing_type}")
-    return ArcPlan(tl, edges, stop)
+    return ArcPlan(tl, edges, stop, ready)
+
+
+# --------------------------------------------------------------------------- preloaded state
+# The clock pulse (or, for clear/preset, the load pulse) before the measured
+# edges only sets the state the deck starts from.  As for the timing checks
+# (osprey_latch.measure.constraint), one *state deck* per (arc, corner) runs
+# it once, settles, and reads every node of the cell; each delay deck starts
+# at the prefix's end with every node given as ``.ic``.
+_STATES: dict[str, dict] = {}          # state deck text -> {instance-0 node: volts}
+_EPS = 1e-15
+
+
+def state_job(cell: Cell, arc: DelayArc, h: HeaderFacts, corner: Corner, kit: Kit, netlist=None,
+              tol: tuple[float, float] | None = None, tmax: float | None = None) -> Job | None:
+    """The state deck of ``arc`` (``None`` when its decks have no prefix).  The
+    prefix is planned at the grid's fastest slew and smallest load, whatever
+    the deck: it only spaces ramps that are all at the fastest slew, and the
+    state it leaves is a settled (DC) one."""
+    slew, load = min(h.delay_slews), min(h.delay_loads)
+    plan = plan_arc(cell, arc, h, corner, slew, load)
+    if plan.ready is None:
+        return None
+    tl = st.Timeline(dict(plan.timeline.init))
+    for pin, ramps in plan.timeline.ramps.items():
+        for r in ramps:
+            if r.t < plan.ready - _EPS:
+                tl.drive(pin, r.t, r.value, r.duration)
+    net = netlist or kit.cell_netlist
+    nodes = [f"x0.{n}" for n in st.internal_nets(net, cell.name)] + [st.out_node(0, o) for o in cell.outputs]
+    measures = [st.find_measure(f"n{i}", n, plan.ready) for i, n in enumerate(nodes)]
+    loads = [{o: load * h.cap_unit for o in cell.outputs}]
+    dplan = st.DeckPlan(tl, loads, measures, plan.ready + STOP_MARGIN)
+    deck = st.build_deck(f"{cell.name} {arc.key} state", cell, corner, kit, dplan, netlist=netlist, tmax=tmax,
+                         tol=tol or delay_tolerances(cell.kind))
+    return Job(name=f"{corner.name}/{cell.name}/{arc.key}/state", deck=deck.render(),
+               expect=tuple(m["name"] for m in measures), netlists=(netlist,) if netlist else ())
+
+
+def state_nodes(job: Job, meas: dict) -> dict:
+    """``{instance-0 node: volts}`` from a state deck's measurements."""
+    nodes = [l.split()[4][2:-1] for l in job.deck.splitlines() if l.startswith(".meas tran n")]
+    return {n: meas[f"n{i}"] for i, n in enumerate(nodes)}
+
+
+def preload(plan: ArcPlan) -> tuple[ArcPlan, float]:
+    """``plan`` without its prefix, starting at ``START`` (and the shift)."""
+    d = plan.ready - st.START
+    tl = st.Timeline({p: plan.timeline.level(p, plan.ready) for p in plan.timeline.init})
+    for pin, ramps in plan.timeline.ramps.items():
+        for r in ramps:
+            if r.t >= plan.ready - _EPS:
+                tl.drive(pin, max(r.t - d, st.START), r.value, r.duration)
+    edges = [EdgeSpec(e.t - d, e.trig_rise, e.out_rise, e.t_end - d) for e in plan.edges]
+    return ArcPlan(tl, edges, plan.stop - d, None), d
 
 
 @dataclass
@@ -172,10 +236,21 @@ class DelayDeck:
 
 def make_deck(cell: Cell, arc: DelayArc, h: HeaderFacts, corner: Corner, kit: Kit,
               slew: float, loads: list[float], scale: float = 1.0, netlist=None,
-              tmax: float | None = None, tol: tuple[float, float] | None = None) -> DelayDeck:
+              tmax: float | None = None, tol: tuple[float, float] | None = None,
+              state: dict | None = None, keep_prefix: bool = False) -> DelayDeck:
     """Deck for ``arc`` at one input slew and a list of loads (Liberty units).
     ``tol``: (reltol, trtol); default the cell class's (decks.delay_tolerances)."""
     plan = plan_arc(cell, arc, h, corner, slew, max(loads), scale)
+    ic = None
+    if plan.ready is not None and not keep_prefix:
+        if state is None:            # (table steps pass it; other callers wait for it here)
+            from ..spice import run_one
+            sj = state_job(cell, arc, h, corner, kit, netlist, tol, tmax)
+            if sj.deck not in _STATES:
+                _STATES[sj.deck] = state_nodes(sj, run_one(sj, kit))
+            state = _STATES[sj.deck]
+        plan, _ = preload(plan)
+        ic = state
     vdd = corner.vdd
     min_load = min(h.delay_loads) * h.cap_unit
     measured = [o.output for o in arc.outputs]
@@ -204,7 +279,7 @@ def make_deck(cell: Cell, arc: DelayArc, h: HeaderFacts, corner: Corner, kit: Ki
                 reads.append((li, o, trans, f"s{tag}", "slew"))
                 checks.append((f"b{tag}", 0 if rise else 1, f"{o} before edge {k}", START_TOL))
                 checks.append((f"e{tag}", 1 if rise else 0, f"{o} after edge {k}", SETTLE_TOL))
-    dplan = st.DeckPlan(plan.timeline, inst_loads, measures, plan.stop)
+    dplan = st.DeckPlan(plan.timeline, inst_loads, measures, plan.stop, ic)
     title = f"{cell.name} {arc.key} slew={slew:g} loads={','.join(f'{l:g}' for l in loads)} scale={scale:g}"
     deck = st.build_deck(title, cell, corner, kit, dplan, netlist=netlist, tmax=tmax,
                          tol=tol or delay_tolerances(cell.kind))
@@ -257,14 +332,24 @@ class DelayStep:
     li: int | None = None           # one load of the grid (None: all loads in one deck)
 
     def __post_init__(self):
-        loads = self.loads if self.li is None else [self.loads[self.li]]
-        self.dd = make_deck(self.cell, self.arc, self.h, self.corner, self.kit, self.slews[self.si],
-                            loads, self.scale, self.netlist)
+        self._state = state_job(self.cell, self.arc, self.h, self.corner, self.kit, self.netlist)
+        self._pending = False
 
     def jobs(self):
+        if self._state is not None and self._state.deck not in _STATES:
+            self._pending = True     # a round of state decks first (shared by the arc's decks)
+            return [self._state]
+        loads = self.loads if self.li is None else [self.loads[self.li]]
+        self.dd = make_deck(self.cell, self.arc, self.h, self.corner, self.kit, self.slews[self.si],
+                            loads, self.scale, self.netlist,
+                            state=_STATES[self._state.deck] if self._state is not None else None)
         return [self.dd.job]
 
     def finish(self, results):
+        if self._pending:
+            _STATES[self._state.deck] = state_nodes(self._state, results[0]["measures"])
+            self._pending = False
+            return [self]
         self.dd.result = results[0]["measures"]
         try:
             vals = decode(self.dd, self.h, self.corner.vdd)

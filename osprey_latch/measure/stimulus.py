@@ -7,7 +7,9 @@ instance per (load, measured output).
 """
 from __future__ import annotations
 
+import functools
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from ..cells import Cell
 from ..corners import Corner
@@ -67,6 +69,31 @@ class Timeline:
         return pts
 
 
+@functools.lru_cache(maxsize=None)
+def internal_nets(netlist: Path, cell_name: str) -> tuple[str, ...]:
+    """The nets inside ``cell_name``'s subcircuit (its ports excluded)."""
+    body, ports, inside = [], [], False
+    for line in Path(netlist).read_text().splitlines():
+        t = line.split()
+        if not t:
+            continue
+        if t[0].lower() == ".subckt" and len(t) > 1 and t[1] == cell_name:
+            inside, ports = True, [x.lower() for x in t[2:]]
+            continue
+        if inside:
+            if t[0].lower() == ".ends":
+                break
+            if t[0].startswith("+"):
+                raise ValueError(f"{netlist}: {cell_name}: continuation lines are not read")
+            if t[0][0] in "*$":
+                continue
+            nodes = [x for x in t[1:] if "=" not in x][:-1]     # drop the model / subcircuit name
+            body += [n.lower() for n in nodes]
+    if not inside:
+        raise ValueError(f"{netlist}: no subcircuit {cell_name}")
+    return tuple(sorted(set(body) - set(ports)))
+
+
 def input_threshold(h: HeaderFacts, vdd: float, rising: bool) -> float:
     return vdd * (h.input_threshold_pct_rise if rising else h.input_threshold_pct_fall) / 100.0
 
@@ -106,6 +133,7 @@ class DeckPlan:
     loads: list[dict[str, float]]            # per instance: output pin -> load (F)
     measures: list[dict]
     stop: float
+    ic: dict | None = None                   # instance-0 node -> volts at t = 0 (given to every instance)
 
 
 def build_deck(title: str, cell: Cell, corner: Corner, kit: Kit, plan: DeckPlan, netlist=None,
@@ -124,6 +152,22 @@ def build_deck(title: str, cell: Cell, corner: Corner, kit: Kit, plan: DeckPlan,
         deck.instances.append(Instance(str(i), nodes, cell.name))
         for p in cell.outputs:
             deck.caps.append(Cap(f"{i}_{p.lower()}", out_node(i, p), loads[p]))
+    for i in range(len(plan.loads)):
+        deck.nodesets += instance_ic(plan.ic or {}, i)
     deck.measures = plan.measures
     deck.tran = Tran(step=1e-12, stop=plan.stop) if tmax is None else Tran(step=1e-12, stop=plan.stop, max=tmax)
     return deck
+
+
+def instance_ic(state: dict, k: int) -> list[tuple[str, float]]:
+    """``(node, volts)`` of instance ``k`` from a state read on instance 0
+    (``x0.<net>`` inside the cell, ``x0_<pin>`` at an output)."""
+    out = []
+    for n, v in state.items():
+        if n.startswith("x0."):
+            out.append((f"x{k}." + n[3:], v))
+        elif n.startswith("x0_"):
+            out.append((out_node(k, n[3:]), v))
+        else:
+            raise ValueError(f"state node {n!r} is not on instance 0")
+    return out

@@ -145,7 +145,9 @@ Results go to `build/` (not committed): `build/results/<corner>/<cell>.json`,
   (`.nodeset` instead of `.ic` let the operating point drain nodes no
   transistor drives and moved a setup by 7 ps.)
 - A delay deck measures two edges of the related pin; only those two ramp at
-  the grid slew (the state-setting edges ramp at the fastest slew), and each
+  the grid slew (the state-setting edges ramp at the fastest slew, and run
+  once per arc in a state deck whose node voltages start every table deck as
+  `.ic`: delays within 0.06 % of decks that run them, 35 % less ngspice time), and each
   measured output has its own instance with the other outputs at the smallest
   load (loading Q_N moves CLK->Q by up to 4.6 % on `dfrbp_2`, measured).
 - The cache key is the sha256 of the rendered deck, the content of every model
