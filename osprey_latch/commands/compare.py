@@ -86,9 +86,11 @@ def _bench(cell_name: str, corner, kit, grid: str, workers: int) -> dict:
     from ..measure.delay import characterise_arcs
     from ..header import header_for
     from ..spice import RunStats
+    from ..measure.delay import forget_states
     cell = load_cell(cell_name, kit)
     h = header_for(kit, grid=grid)
     st = RunStats()
+    forget_states()
     old = os.environ.get("OSPREY_CACHE")
     with tempfile.TemporaryDirectory(prefix="osprey-bench-") as tmp:
         os.environ["OSPREY_CACHE"] = tmp
@@ -179,7 +181,9 @@ def _report(corner, cells, points, rows, unmatched, bench, out: Path, workers: i
         L += ["", "`shipped` is the header's 7x7 grid that issue 3 names; `refined` is the product's grid "
               "(reports/grid_study.md: the 7x7 grid misses the 5 % off-grid bar at light loads). One deck per "
               "(arc, slew, load), each holding one instance per measured output; a deck whose output has not "
-              "settled is re-run with longer phases (runs above the deck count). Each worker keeps one ngspice "
+              "settled is re-run with longer phases (runs above the deck count); one state deck per arc runs the "
+              "state-setting pulse once and starts the arc's decks from its node voltages (`.ic`). "
+              "Each worker keeps one ngspice "
               "shared library and parses each circuit once (osprey_latch/ngshared.py); state-holding cells use "
               "reltol 1e-4 (reports/step_study.md).", ""]
     return "\n".join(L) + "\n"

@@ -144,8 +144,12 @@ def _bench(cell_name: str, corner, kit, workers: int = 4) -> dict:
     from ..header import header_for
     from ..spice import RunStats, n_workers
     import resource
+    from ..measure import constraint as C
+    from ..measure.delay import forget_states
     cell = load_cell(cell_name, kit)
     st = RunStats()
+    C.forget_states()
+    forget_states()
     old = os.environ.get("OSPREY_CACHE")
     _stop_workers()
     load0 = os.getloadavg()
@@ -259,7 +263,8 @@ def _report(corner, cells, points, rows, unmatched, results, studies, bench, out
          "with every node given as `.ic` (kept through the operating point, so charge on undriven nodes stays "
          "as the transient left it). Against probes that run the prefix themselves: all 344 checks of "
          "sg13g2_sdfbbp_1 at typ_1p20V_25C within 1.1 ps, median 0.01 ps; the prefix was about 40 % of a "
-         "probe's ngspice time. State decks are not counted in the runs per point below.",
+         "probe's ngspice time. State decks are not counted in the runs per point below (the speed "
+         "measurement counts them).",
          "- **Near zero.** Points whose shipped value is within "
          f"{NEAR_ZERO_NS * 1e3:g} ps of zero are compared in ps, not %.",
          "- **Scan pins.** D with SCE = 0 (`when !SCE`), SCD with SCE = 1 (`when SCE`); SCE with D != SCD, both "

@@ -437,6 +437,11 @@ _STATES: dict[str, dict] = {}          # state deck text -> {instance node: volt
 _EPS = 1e-15                           # times equal to the prefix's end (rounding)
 
 
+def forget_states() -> None:
+    """Drop this process's state memo (a cold-cache benchmark runs its state decks too)."""
+    _STATES.clear()
+
+
 def state_job(cell: Cell, corner: Corner, kit: Kit, h: HeaderFacts, sc: Scenario, netlist=None) -> Job:
     """The deck that runs ``sc``'s state-loading prefix (every ramp before
     ``sc.ready``), lets it settle and reads every node of the cell."""

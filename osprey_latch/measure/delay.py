@@ -180,6 +180,11 @@ _STATES: dict[str, dict] = {}          # state deck text -> {instance-0 node: vo
 _EPS = 1e-15
 
 
+def forget_states() -> None:
+    """Drop this process's state memo (a cold-cache benchmark runs its state decks too)."""
+    _STATES.clear()
+
+
 def state_job(cell: Cell, arc: DelayArc, h: HeaderFacts, corner: Corner, kit: Kit, netlist=None,
               tol: tuple[float, float] | None = None, tmax: float | None = None) -> Job | None:
     """The state deck of ``arc`` (``None`` when its decks have no prefix).  The

@@ -11,7 +11,7 @@ library is read only to compare. Error = (ours - shipped) / shipped.
 - **Sign convention.** setup/recovery: constrained pin's 50 % crossing before the related edge's 50 % crossing; hold/removal: after it. Larger is always safer; hold is searched from the other side with the same criterion. Pulse width: between the pulse's two 50 % crossings, both ramps at the table slew; never shorter than one full ramp (slew / 0.6), so at large slews the shortest full-swing pulse already passes and the value is that floor (counted apart below).
 - **Search.** Bracketing root search on the continuous criterion (secant on 1/pushout or on log(excursion), bisection as the safeguard, a last pair of probes straddling the estimate); the bracket ends when it is at most **2 ps** wide and the passing end is reported. Table corners are searched first; the other edge points start from a prediction linear in sqrt(slew) between corners, interior points from a Coons patch over the measured edges. Each round of all points runs as one joblib pool (osprey_latch.steps.run_steps). A curve whose relaxed end does not pass, or whose far end passes, stops with an error naming the deck.
 - **Transient.** `.tran 1p <stop> 0 100p`, reltol 1e-05, trtol 1 (constraint.sp.j2, set in the module, not inherited). Output load: the delay grid's smallest load.
-- **Starting state.** A flop's probe starts from the state a clock pulse at the fastest slew loads (a latch's or clock gate's pulse-width probe: a closing edge). That prefix runs once per curve in a state deck, which settles and reads every node of the cell; each probe starts at the prefix's end with every node given as `.ic` (kept through the operating point, so charge on undriven nodes stays as the transient left it). Against probes that run the prefix themselves: all 344 checks of sg13g2_sdfbbp_1 at typ_1p20V_25C within 1.1 ps, median 0.01 ps; the prefix was about 40 % of a probe's ngspice time. State decks are not counted in the runs per point below.
+- **Starting state.** A flop's probe starts from the state a clock pulse at the fastest slew loads (a latch's or clock gate's pulse-width probe: a closing edge). That prefix runs once per curve in a state deck, which settles and reads every node of the cell; each probe starts at the prefix's end with every node given as `.ic` (kept through the operating point, so charge on undriven nodes stays as the transient left it). Against probes that run the prefix themselves: all 344 checks of sg13g2_sdfbbp_1 at typ_1p20V_25C within 1.1 ps, median 0.01 ps; the prefix was about 40 % of a probe's ngspice time. State decks are not counted in the runs per point below (the speed measurement counts them).
 - **Near zero.** Points whose shipped value is within 50 ps of zero are compared in ps, not %.
 - **Scan pins.** D with SCE = 0 (`when !SCE`), SCD with SCE = 1 (`when SCE`); SCE with D != SCD, both ways (D=0/SCD=1 and D=1/SCD=0), keeping the larger value per point. Shipped checks have no `when`; they are matched as unconditional.
 
@@ -144,7 +144,7 @@ Shipped checks not measured here: `non_seq_setup_rising` / `non_seq_hold_rising`
 ## Runs per point and resolution
 
 996 table points in 46 tables (each searched side-input case counts its own runs). ngspice runs per point: **median 4**, mean 4.8, p90 9, max 16 (target: median <= 10). A run is one deck. The first deck of a point holds two probes around its guess, plus the relaxed end when the point measures its own reference delay, each probe a separate cell instance; later decks hold one probe, or two to close the bracket. Probes (cell instances simulated) per point: median 6, mean 6.8. Search resolution: 2 ps (final bracket width; the reported value is its passing end).
-Characterising all 7 cells (delay, capacitance and checks) took 9 s wall here: 0 ngspice runs, 6638 cache hits.
+Characterising all 7 cells (delay, capacitance and checks) took 7 s wall here: 0 ngspice runs, 7826 cache hits.
 
 ## Pushout study
 
@@ -217,5 +217,5 @@ Largest step difference: 0.68 ps. **Absolute bound on a value near zero: 2.9 ps*
 
 ## Speed
 
-All checks of `sg13g2_sdfbbp_1` (344 searched points, the largest of the seven cells) at `typ_1p20V_25C` on an empty cache (a temporary OSPREY_CACHE): **235 s wall** on 4 worker processes on Intel(R) Xeon(R) Processor @ 2.50GHz, 8 cores, 1390 ngspice runs. Each worker runs ngspice as a shared library and parses each probe circuit once (osprey_latch/ngshared.py; 1390 of the 1390 runs went that way, the rest as ngspice -b). CPU time of the workers (user + system, getrusage of the reaped worker processes): **893 s**, i.e. **223 s** of wall time on 4 otherwise idle cores. Target: <= 300 s on 4 cores (met). Load average (1 min) 3.1 before and 3.7 at the end of the run (its own 4 workers included).
+All checks of `sg13g2_sdfbbp_1` (344 searched points, the largest of the seven cells) at `typ_1p20V_25C` on an empty cache (a temporary OSPREY_CACHE): **211 s wall** on 4 worker processes on Intel(R) Xeon(R) Processor @ 2.50GHz, 8 cores, 1399 ngspice runs. Each worker runs ngspice as a shared library and parses each probe circuit once (osprey_latch/ngshared.py; 1399 of the 1399 runs went that way, the rest as ngspice -b). CPU time of the workers (user + system, getrusage of the reaped worker processes): **795 s**, i.e. **199 s** of wall time on 4 otherwise idle cores. Target: <= 300 s on 4 cores (met). Load average (1 min) 3.6 before and 3.6 at the end of the run (its own 4 workers included).
 

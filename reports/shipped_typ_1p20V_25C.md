@@ -11,8 +11,8 @@ Mission bar: median |error| <= 25 % on every arc type.
 | arc type | points | median abs error % | p90 abs % | worst % | median signed % | bar |
 |---|---:|---:|---:|---:|---:|---|
 | combinational/transparent | 2940 | 2.4 | 7.6 | +63.5 | -1.8 | pass |
-| edge | 1176 | 2.9 | 6.0 | -10.9 | -2.9 | pass |
-| clear/preset | 441 | 3.5 | 11.7 | -23.1 | -3.5 | pass |
+| edge | 1176 | 2.9 | 6.1 | -10.9 | -2.9 | pass |
+| clear/preset | 441 | 3.5 | 11.7 | -23.2 | -3.5 | pass |
 | clock-gate | 196 | 1.3 | 3.4 | -6.0 | -0.4 | pass |
 | transition | 4753 | 1.4 | 8.6 | +48.9 | -1.2 | pass |
 | capacitance | 88 | 21.9 | 31.8 | +90.1 | +19.2 | pass |
@@ -38,9 +38,9 @@ Mission bar: median |error| <= 25 % on every arc type.
 | sg13g2_buf_1 | combinational/transparent | 98 | 1.5 | -9.2 |
 | sg13g2_buf_1 | transition | 98 | 1.5 | -11.9 |
 | sg13g2_dfrbp_2 | capacitance | 6 | 25.8 | +46.7 |
-| sg13g2_dfrbp_2 | clear/preset | 98 | 4.3 | -21.9 |
+| sg13g2_dfrbp_2 | clear/preset | 98 | 4.2 | -22.0 |
 | sg13g2_dfrbp_2 | edge | 196 | 3.2 | -10.9 |
-| sg13g2_dfrbp_2 | transition | 294 | 2.2 | +38.2 |
+| sg13g2_dfrbp_2 | transition | 294 | 2.2 | +38.1 |
 | sg13g2_dlhq_1 | capacitance | 4 | 24.6 | +90.1 |
 | sg13g2_dlhq_1 | combinational/transparent | 98 | 3.0 | -8.1 |
 | sg13g2_dlhq_1 | edge | 98 | 1.9 | -6.7 |
@@ -71,11 +71,11 @@ Mission bar: median |error| <= 25 % on every arc type.
 | sg13g2_sdfbbp_1 | capacitance | 12 | 16.6 | +26.8 |
 | sg13g2_sdfbbp_1 | clear/preset | 196 | 3.3 | -10.2 |
 | sg13g2_sdfbbp_1 | edge | 392 | 3.9 | -9.3 |
-| sg13g2_sdfbbp_1 | transition | 588 | 1.2 | -12.5 |
+| sg13g2_sdfbbp_1 | transition | 588 | 1.1 | -12.3 |
 | sg13g2_sdfrbp_1 | capacitance | 10 | 25.7 | -31.0 |
-| sg13g2_sdfrbp_1 | clear/preset | 98 | 7.4 | -23.1 |
+| sg13g2_sdfrbp_1 | clear/preset | 98 | 7.5 | -23.2 |
 | sg13g2_sdfrbp_1 | edge | 392 | 2.4 | -9.1 |
-| sg13g2_sdfrbp_1 | transition | 490 | 1.2 | +37.4 |
+| sg13g2_sdfrbp_1 | transition | 490 | 1.2 | +37.5 |
 | sg13g2_slgcp_1 | capacitance | 6 | 21.1 | +83.3 |
 | sg13g2_slgcp_1 | clock-gate | 98 | 1.3 | -6.0 |
 | sg13g2_slgcp_1 | transition | 98 | 0.8 | -9.4 |
@@ -141,8 +141,8 @@ Delay and transition tables of `sg13g2_sdfbbp_1` (the largest of the seven cells
 
 | grid | template | points per table | ngspice runs | of them on the shared library | ngspice time (s) | wall (s) | target | load avg at end |
 |---|---|---:|---:|---:|---:|---:|---|---:|
-| shipped | TIMING_DELAY_7x7ds1 | 49 | 196 | 196 | 237 | 60.7 | met | 3.6 |
-| refined | TIMING_DELAY_9x11_refined | 99 | 396 | 396 | 467 | 118.4 | met (not the issue's grid) | 3.7 |
+| shipped | TIMING_DELAY_7x7ds1 | 49 | 200 | 200 | 165 | 42.6 | met | 3.0 |
+| refined | TIMING_DELAY_9x11_refined | 99 | 400 | 400 | 288 | 73.4 | met (not the issue's grid) | 3.7 |
 
-`shipped` is the header's 7x7 grid that issue 3 names; `refined` is the product's grid (reports/grid_study.md: the 7x7 grid misses the 5 % off-grid bar at light loads). One deck per (arc, slew, load), each holding one instance per measured output; a deck whose output has not settled is re-run with longer phases (runs above the deck count). Each worker keeps one ngspice shared library and parses each circuit once (osprey_latch/ngshared.py); state-holding cells use reltol 1e-4 (reports/step_study.md).
+`shipped` is the header's 7x7 grid that issue 3 names; `refined` is the product's grid (reports/grid_study.md: the 7x7 grid misses the 5 % off-grid bar at light loads). One deck per (arc, slew, load), each holding one instance per measured output; a deck whose output has not settled is re-run with longer phases (runs above the deck count); one state deck per arc runs the state-setting pulse once and starts the arc's decks from its node voltages (`.ic`). Each worker keeps one ngspice shared library and parses each circuit once (osprey_latch/ngshared.py); state-holding cells use reltol 1e-4 (reports/step_study.md).
 
