@@ -1,7 +1,7 @@
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "counter4")
- (DATE "2026-12-16 14:39:42 UTC")
+ (DATE "2026-12-16 15:32:19 UTC")
  (VENDOR "osprey-latch")
  (PROGRAM "osprey-latch write-sdf (delay calculation: OpenSTA 3.1.0)")
  (VERSION "0.1.0")
@@ -35,7 +35,7 @@
   (INSTANCE _16_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.045:0.081:0.186) (0.061:0.116:0.293))
+    (IOPATH A Y (0.045:0.081:0.186) (0.062:0.116:0.293))
     (IOPATH B Y (0.051:0.089:0.207) (0.074:0.131:0.319))
    )
   )
@@ -83,7 +83,7 @@
     (COND B == 1'b1 (IOPATH A X (0.074:0.130:0.293) (0.069:0.117:0.275)))
     (COND A == 1'b0 (IOPATH B X (0.101:0.179:0.430) (0.098:0.184:0.458)))
     (COND A == 1'b1 (IOPATH B X (0.065:0.117:0.274) (0.065:0.110:0.268)))
-    (IOPATH A X (0.096:0.167:0.402) (0.108:0.198:0.473))
+    (IOPATH A X (0.096:0.167:0.402) (0.108:0.198:0.472))
     (IOPATH B X (0.098:0.172:0.417) (0.101:0.190:0.470))
    )
   )
@@ -134,7 +134,7 @@
     (IOPATH (posedge CLK) Q (0.293:0.543:1.316) (0.271:0.480:1.187))
     (IOPATH (negedge RESET_B) Q () (0.391:0.691:1.777))
     (IOPATH (posedge CLK) Q_N (0.184:0.335:0.849) (0.199:0.374:0.925))
-    (IOPATH (negedge RESET_B) Q_N (0.283:0.506:1.330) ())
+    (IOPATH (negedge RESET_B) Q_N (0.283:0.506:1.331) ())
    )
   )
   (TIMINGCHECK
@@ -191,8 +191,8 @@
   (INSTANCE _27_)
   (DELAY
    (ABSOLUTE
-    (IOPATH (posedge CLK) Q (0.292:0.540:1.308) (0.269:0.477:1.180))
-    (IOPATH (negedge RESET_B) Q () (0.389:0.688:1.770))
+    (IOPATH (posedge CLK) Q (0.292:0.540:1.309) (0.269:0.477:1.180))
+    (IOPATH (negedge RESET_B) Q () (0.389:0.688:1.769))
     (IOPATH (posedge CLK) Q_N (0.168:0.309:0.799) (0.181:0.343:0.864))
     (IOPATH (negedge RESET_B) Q_N (0.263:0.469:1.260) ())
    )

@@ -162,60 +162,60 @@ library (osprey_latch_tt_0p90V_25C) {
           index_1 ("0.0186, 0.03221, 0.05578, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.001879, 0.003529, 0.00663, 0.01246, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.292667, 0.298905, 0.309288, 0.327007, 0.358327, 0.415901, 0.497191, 0.631299, 0.85475, 1.22702, 1.84805", \
-            "0.299582, 0.305821, 0.316251, 0.333922, 0.365207, 0.422848, 0.503955, 0.637928, 0.861752, 1.23414, 1.85503", \
-            "0.311524, 0.317846, 0.328199, 0.346075, 0.377299, 0.434983, 0.516019, 0.649761, 0.87387, 1.24602, 1.86709", \
-            "0.332723, 0.338745, 0.349362, 0.366988, 0.398393, 0.455686, 0.537234, 0.671303, 0.894484, 1.26718, 1.88823", \
-            "0.371532, 0.378165, 0.388357, 0.406288, 0.437271, 0.494937, 0.576166, 0.710505, 0.934063, 1.30632, 1.92731", \
-            "0.441108, 0.447567, 0.457772, 0.475695, 0.506852, 0.564328, 0.645856, 0.779568, 1.00327, 1.37566, 1.99648", \
-            "0.553282, 0.559528, 0.570077, 0.587642, 0.618839, 0.676537, 0.757805, 0.891622, 1.11507, 1.48781, 2.10878", \
-            "0.726375, 0.732572, 0.743125, 0.760751, 0.791975, 0.849308, 0.930421, 1.06403, 1.28814, 1.66044, 2.28166", \
-            "0.98082, 0.987355, 0.997685, 1.01543, 1.04674, 1.10424, 1.18555, 1.31951, 1.54334, 1.91548, 2.5366" \
+            "0.29259, 0.298924, 0.309343, 0.327094, 0.358291, 0.4159, 0.496949, 0.631349, 0.85474, 1.2272, 1.84785", \
+            "0.299438, 0.305861, 0.316298, 0.333984, 0.365206, 0.422839, 0.504163, 0.638053, 0.8617, 1.23416, 1.85495", \
+            "0.311591, 0.317852, 0.328311, 0.345968, 0.377153, 0.434894, 0.516034, 0.64989, 0.873549, 1.2461, 1.867", \
+            "0.332609, 0.338894, 0.349289, 0.367018, 0.398516, 0.45596, 0.536929, 0.67136, 0.89489, 1.26704, 1.88802", \
+            "0.371828, 0.37804, 0.388581, 0.406019, 0.437411, 0.494887, 0.576155, 0.710479, 0.933831, 1.30611, 1.92712", \
+            "0.441173, 0.447104, 0.457997, 0.475428, 0.506959, 0.564345, 0.645556, 0.779603, 1.00316, 1.37536, 1.9965", \
+            "0.553376, 0.559538, 0.569881, 0.587649, 0.618987, 0.676507, 0.757668, 0.892049, 1.11464, 1.48788, 2.10866", \
+            "0.726069, 0.732637, 0.743096, 0.760751, 0.792051, 0.849288, 0.930593, 1.06432, 1.28831, 1.66108, 2.28172", \
+            "0.980808, 0.987153, 0.997663, 1.01532, 1.04678, 1.10422, 1.18554, 1.31894, 1.5433, 1.91552, 2.53656" \
           );
         }
         rise_transition (TIMING_DELAY_9x11_refined) {
           index_1 ("0.0186, 0.03221, 0.05578, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.001879, 0.003529, 0.00663, 0.01246, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0305913, 0.0360339, 0.0465565, 0.0672766, 0.108317, 0.18714, 0.300021, 0.488951, 0.803139, 1.32622, 2.1985", \
-            "0.0308631, 0.0360817, 0.0465287, 0.0672634, 0.10829, 0.187179, 0.300578, 0.487974, 0.802598, 1.32582, 2.19828", \
-            "0.0307236, 0.0359544, 0.0465745, 0.0673692, 0.108298, 0.187257, 0.300579, 0.48809, 0.802325, 1.32635, 2.19791", \
-            "0.0306613, 0.0360727, 0.0463361, 0.0672484, 0.108301, 0.186889, 0.300134, 0.488434, 0.803845, 1.32613, 2.1983", \
-            "0.0307247, 0.0359387, 0.0465558, 0.0672117, 0.108314, 0.186954, 0.300578, 0.488985, 0.802857, 1.32599, 2.19819", \
-            "0.0306115, 0.0360322, 0.046595, 0.0672414, 0.108303, 0.187282, 0.300937, 0.488623, 0.802211, 1.32609, 2.19825", \
-            "0.0304197, 0.0358939, 0.046637, 0.0674701, 0.108331, 0.187185, 0.300407, 0.488668, 0.803874, 1.32536, 2.19825", \
-            "0.0311357, 0.0361979, 0.0467458, 0.067526, 0.108354, 0.187109, 0.299991, 0.488424, 0.803805, 1.32654, 2.19842", \
-            "0.0313857, 0.0366257, 0.0471836, 0.0677305, 0.108418, 0.187305, 0.30078, 0.488741, 0.802816, 1.32587, 2.19833" \
+            "0.0306568, 0.0360826, 0.0465443, 0.0671911, 0.108282, 0.187152, 0.300634, 0.488985, 0.803165, 1.32612, 2.19839", \
+            "0.0306629, 0.0360794, 0.0465673, 0.0674087, 0.108293, 0.187125, 0.30074, 0.489232, 0.802813, 1.32582, 2.19789", \
+            "0.0303045, 0.0360701, 0.046571, 0.0672448, 0.108297, 0.18716, 0.300579, 0.488154, 0.803557, 1.32612, 2.19845", \
+            "0.0305883, 0.0360074, 0.0465791, 0.0672107, 0.108314, 0.187118, 0.300608, 0.48876, 0.802825, 1.32633, 2.19851", \
+            "0.0306377, 0.0359824, 0.0463907, 0.0671418, 0.108293, 0.187146, 0.300591, 0.488984, 0.803362, 1.32643, 2.1982", \
+            "0.0306136, 0.0360211, 0.0465957, 0.0674305, 0.108285, 0.18729, 0.300367, 0.489255, 0.802283, 1.32613, 2.19828", \
+            "0.0306814, 0.0360826, 0.0466048, 0.0674657, 0.108325, 0.187241, 0.300986, 0.488882, 0.803934, 1.32563, 2.19793", \
+            "0.0311405, 0.0362869, 0.046557, 0.0673323, 0.108364, 0.1871, 0.299982, 0.488971, 0.802818, 1.32586, 2.19843", \
+            "0.0313672, 0.0368144, 0.0471333, 0.0677938, 0.108496, 0.187291, 0.300737, 0.487637, 0.802949, 1.32586, 2.19833" \
           );
         }
         cell_fall (TIMING_DELAY_9x11_refined) {
           index_1 ("0.0186, 0.03221, 0.05578, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.001879, 0.003529, 0.00663, 0.01246, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.309032, 0.315129, 0.325028, 0.341361, 0.368863, 0.418202, 0.487395, 0.601897, 0.792635, 1.10996, 1.63894", \
-            "0.315898, 0.321988, 0.331874, 0.34808, 0.375734, 0.425109, 0.494584, 0.608455, 0.799448, 1.11684, 1.646", \
-            "0.328018, 0.334273, 0.344192, 0.360387, 0.387903, 0.437337, 0.506724, 0.620671, 0.811657, 1.12903, 1.65823", \
-            "0.349799, 0.355883, 0.365943, 0.381933, 0.409516, 0.458903, 0.528123, 0.642584, 0.83331, 1.15073, 1.67974", \
-            "0.390264, 0.396338, 0.406209, 0.422443, 0.45001, 0.49944, 0.568843, 0.682752, 0.873795, 1.19122, 1.72034", \
-            "0.461202, 0.467339, 0.477201, 0.493183, 0.520989, 0.570404, 0.639608, 0.753856, 0.944778, 1.2621, 1.79138", \
-            "0.570873, 0.577079, 0.586977, 0.60316, 0.630806, 0.680056, 0.749622, 0.863653, 1.05467, 1.37199, 1.90142", \
-            "0.732852, 0.738908, 0.74877, 0.764914, 0.79255, 0.842059, 0.91141, 1.0256, 1.2167, 1.53421, 2.06344", \
-            "0.957403, 0.963406, 0.973321, 0.989597, 1.01719, 1.06663, 1.13604, 1.2501, 1.44141, 1.759, 2.28837" \
+            "0.309098, 0.315296, 0.325029, 0.341262, 0.368935, 0.4183, 0.487668, 0.601546, 0.792679, 1.10973, 1.63905", \
+            "0.315982, 0.322045, 0.331874, 0.348152, 0.375847, 0.4251, 0.494551, 0.608591, 0.799127, 1.11684, 1.646", \
+            "0.328059, 0.334243, 0.344192, 0.360402, 0.387943, 0.437346, 0.506738, 0.620874, 0.811276, 1.12912, 1.65822", \
+            "0.34983, 0.355779, 0.365715, 0.381986, 0.40954, 0.459035, 0.528302, 0.642127, 0.832886, 1.15075, 1.67972", \
+            "0.390259, 0.396389, 0.406232, 0.422281, 0.450018, 0.499425, 0.568844, 0.682835, 0.873572, 1.19117, 1.72029", \
+            "0.46121, 0.467343, 0.477201, 0.493382, 0.521045, 0.570404, 0.639581, 0.753916, 0.944844, 1.26211, 1.79119", \
+            "0.570942, 0.576798, 0.586972, 0.603194, 0.630795, 0.680001, 0.749591, 0.863491, 1.05471, 1.37199, 1.90122", \
+            "0.732857, 0.738797, 0.748559, 0.765079, 0.792761, 0.841979, 0.911537, 1.0256, 1.21638, 1.53409, 2.06367", \
+            "0.957404, 0.963406, 0.973321, 0.989234, 1.0168, 1.06663, 1.13604, 1.2501, 1.44141, 1.75887, 2.28837" \
           );
         }
         fall_transition (TIMING_DELAY_9x11_refined) {
           index_1 ("0.0186, 0.03221, 0.05578, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.001879, 0.003529, 0.00663, 0.01246, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0287719, 0.033567, 0.0426911, 0.0596333, 0.0927935, 0.156665, 0.249232, 0.402876, 0.66088, 1.09053, 1.80534", \
-            "0.0288766, 0.0336079, 0.0426915, 0.059686, 0.0927436, 0.156744, 0.249169, 0.403007, 0.660348, 1.0904, 1.8055", \
-            "0.0287698, 0.03358, 0.0426966, 0.0596885, 0.0927921, 0.15675, 0.249087, 0.402924, 0.660882, 1.09057, 1.80555", \
-            "0.0289012, 0.0336703, 0.042611, 0.059637, 0.0926431, 0.156644, 0.249243, 0.402963, 0.660909, 1.0901, 1.80557", \
-            "0.0287713, 0.0336134, 0.0427028, 0.0596933, 0.0926531, 0.156588, 0.249037, 0.403027, 0.660576, 1.09027, 1.80513", \
-            "0.0288929, 0.0336145, 0.0425877, 0.059646, 0.0927977, 0.156576, 0.249245, 0.402914, 0.660893, 1.09041, 1.80547", \
-            "0.0288173, 0.0336358, 0.0426021, 0.0596685, 0.0927984, 0.156745, 0.249123, 0.402908, 0.66043, 1.08974, 1.80499", \
-            "0.0289107, 0.0337345, 0.0426096, 0.0597091, 0.0928085, 0.156723, 0.249075, 0.402783, 0.66084, 1.09045, 1.80555", \
-            "0.0288449, 0.0337476, 0.0426279, 0.0597309, 0.0928108, 0.156557, 0.249183, 0.402983, 0.660609, 1.09031, 1.80563" \
+            "0.0288489, 0.0336046, 0.0426908, 0.0596868, 0.0928155, 0.156714, 0.249172, 0.403037, 0.660813, 1.08993, 1.80534", \
+            "0.0287684, 0.0335683, 0.0426915, 0.059637, 0.0927522, 0.156744, 0.249079, 0.402988, 0.660732, 1.0904, 1.80557", \
+            "0.0287672, 0.0335692, 0.0426966, 0.0596875, 0.0927362, 0.156647, 0.249087, 0.402822, 0.660785, 1.09056, 1.80558", \
+            "0.0289137, 0.033675, 0.0426983, 0.059631, 0.0927388, 0.156568, 0.249141, 0.402959, 0.660599, 1.09042, 1.80555", \
+            "0.0287891, 0.0336251, 0.0427025, 0.0596264, 0.0927426, 0.156572, 0.249036, 0.402993, 0.660884, 1.09049, 1.80533", \
+            "0.028868, 0.0336316, 0.0425871, 0.0596443, 0.0927649, 0.156576, 0.249236, 0.402977, 0.660869, 1.09041, 1.80548", \
+            "0.0288182, 0.0335787, 0.0426041, 0.0596968, 0.092798, 0.156746, 0.249075, 0.402935, 0.660435, 1.08983, 1.8049", \
+            "0.0290445, 0.033656, 0.0425916, 0.0597065, 0.0926562, 0.156758, 0.249042, 0.402783, 0.660845, 1.0904, 1.80557", \
+            "0.0288575, 0.0337476, 0.0426279, 0.0596227, 0.0927749, 0.156557, 0.249183, 0.402983, 0.660622, 1.09031, 1.80563" \
           );
         }
       }

@@ -116,14 +116,13 @@ def run(args) -> int:
          f"use (`.tran 1p <stop> 0 {TMAX_S * 1e12:g}p`: the maximum step is 100 ps but ngspice's "
          "truncation-error control shortens steps wherever a node moves) and against a reference with a 1 ps "
          f"maximum step and the tight tolerances (`reltol={RELTOL:g} trtol={TRTOL:g}`).", "",
-         "| cell class | table settings | worst delay % | worst transition % | ngspice s (vs tight settings) |",
-         "|---|---|---:|---:|---:|"]
+         "| cell class | table settings | worst delay % | worst transition % |",
+         "|---|---|---:|---:|"]
     for c in CLASSES:
         if c in cls_worst:
             rel, trt = delay_tolerances(CLASS_KIND[c])
             cw = cls_worst[c]
-            L.append(f"| {c} | `reltol={rel:g} trtol={trt:g}` | {cw[0]:.3f} | {cw[1]:.3f} | "
-                     f"{cw[2]:.0f} ({cw[2] / tight_cost[c] * 100:.0f} %) |")
+            L.append(f"| {c} | `reltol={rel:g} trtol={trt:g}` | {cw[0]:.3f} | {cw[1]:.3f} |")
     L += ["",
           f"Worst |error| over {len(rows)} values: delays **{worst['delay']:.3f} %**, transitions "
           f"**{worst['transition']:.3f} %**. Bar (issue 3): delays within {BAR_PCT} % of the reference; "
@@ -132,7 +131,8 @@ def run(args) -> int:
           "Why two classes: reltol bounds the time error of an edge roughly in absolute terms, so the shortest "
           "delays set the bar. An inverter at light load switches in 18 ps; the state-holding cells' shortest "
           "table delay is several times longer (clock-gate CLK->GCLK ~60 ps, CLK->Q ~190 ps), so looser "
-          "tolerances keep them inside the same relative bar (see the sweep below, per class).", ""]
+          "tolerances keep them inside the same relative bar. What each setting costs is in the sweep below "
+          "(every deck of a setting run side by side in one call).", ""]
     if variants:
         L += ["## Cheaper settings", "",
               "The same decks with the tight settings and one transient knob moved, against the same references; "

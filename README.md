@@ -131,7 +131,7 @@ Results go to `build/` (not committed): `build/results/<corner>/<cell>.json`,
 - Transient: 100 ps maximum step; delay decks of combinational cells use
   `reltol=1e-5`, `trtol=0.3` (delays within 0.27 % of a 1 ps-step reference),
   state-holding cells (flops, latches, clock gates) `reltol=1e-4`, `trtol=0.3`
-  (within 0.15 %, at 69 % of the ngspice time); `reports/step_study.md` measures
+  (within 0.15 %, at about 70-80 % of the ngspice time in the sweep); `reports/step_study.md` measures
   both classes and every cheaper setting per class (`reltol=1e-4 trtol=1`
   breaks the 0.5 % bar on `lgcp_1`, every looser setting breaks it on `inv_1`).
   Constraint decks: `reltol=1e-5`, `trtol=1` (their own step study is in the

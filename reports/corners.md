@@ -6,8 +6,8 @@ Made by `osprey-latch corner-temperature`. Mean of rise and fall delay (ns) of t
 
 | arc | point | -40 C | 25 C | 125 C | -55 C (extrapolated) | slowest | fastest |
 |---|---|---:|---:|---:|---:|---|---|
-| sg13g2_dfrbp_2 CLK->Q | light | 1.0929 | 0.9451 | 0.7607 | 1.1322 | -40 C | 125 C |
-| sg13g2_dfrbp_2 CLK->Q | heavy | 1.3845 | 1.2183 | 1.0055 | 1.4274 | -40 C | 125 C |
+| sg13g2_dfrbp_2 CLK->Q | light | 1.0933 | 0.9451 | 0.7608 | 1.1321 | -40 C | 125 C |
+| sg13g2_dfrbp_2 CLK->Q | heavy | 1.3846 | 1.2184 | 1.0054 | 1.4274 | -40 C | 125 C |
 | sg13g2_dlhq_1 D->Q | light | 0.7882 | 0.6962 | 0.5766 | 0.8111 | -40 C | 125 C |
 | sg13g2_dlhq_1 D->Q | heavy | 1.1798 | 1.0575 | 0.8927 | 1.2099 | -40 C | 125 C |
 | sg13g2_lgcp_1 CLK->GCLK | light | 0.3661 | 0.3232 | 0.2700 | 0.3771 | -40 C | 125 C |
@@ -19,8 +19,8 @@ Slowest temperature: **-40 C** (6/6 arc-points); fastest: **125 C** (6/6).
 
 | arc | point | -40 C | 25 C | 125 C | -55 C (extrapolated) | slowest | fastest |
 |---|---|---:|---:|---:|---:|---|---|
-| sg13g2_dfrbp_2 CLK->Q | light | 0.4952 | 0.4573 | 0.4093 | 0.5058 | -40 C | 125 C |
-| sg13g2_dfrbp_2 CLK->Q | heavy | 0.7048 | 0.6534 | 0.5835 | 0.7184 | -40 C | 125 C |
+| sg13g2_dfrbp_2 CLK->Q | light | 0.4952 | 0.4572 | 0.4093 | 0.5058 | -40 C | 125 C |
+| sg13g2_dfrbp_2 CLK->Q | heavy | 0.7049 | 0.6534 | 0.5835 | 0.7185 | -40 C | 125 C |
 | sg13g2_dlhq_1 D->Q | light | 0.3691 | 0.3469 | 0.3188 | 0.3752 | -40 C | 125 C |
 | sg13g2_dlhq_1 D->Q | heavy | 0.6137 | 0.5744 | 0.5168 | 0.6237 | -40 C | 125 C |
 | sg13g2_lgcp_1 CLK->GCLK | light | 0.1780 | 0.1667 | 0.1531 | 0.1813 | -40 C | 125 C |
@@ -32,8 +32,8 @@ Slowest temperature: **-40 C** (6/6 arc-points); fastest: **125 C** (6/6).
 
 | arc | point | -40 C | 25 C | 125 C | -55 C (extrapolated) | slowest | fastest |
 |---|---|---:|---:|---:|---:|---|---|
-| sg13g2_dfrbp_2 CLK->Q | light | 0.2849 | 0.2734 | 0.2602 | 0.2885 | -40 C | 125 C |
-| sg13g2_dfrbp_2 CLK->Q | heavy | 0.4333 | 0.4089 | 0.3812 | 0.4402 | -40 C | 125 C |
+| sg13g2_dfrbp_2 CLK->Q | light | 0.2849 | 0.2735 | 0.2602 | 0.2885 | -40 C | 125 C |
+| sg13g2_dfrbp_2 CLK->Q | heavy | 0.4334 | 0.4090 | 0.3812 | 0.4402 | -40 C | 125 C |
 | sg13g2_dlhq_1 D->Q | light | 0.2178 | 0.2120 | 0.2059 | 0.2196 | -40 C | 125 C |
 | sg13g2_dlhq_1 D->Q | heavy | 0.3725 | 0.3543 | 0.3318 | 0.3775 | -40 C | 125 C |
 | sg13g2_lgcp_1 CLK->GCLK | light | 0.1087 | 0.1051 | 0.1011 | 0.1099 | -40 C | 125 C |
@@ -45,8 +45,8 @@ Slowest temperature: **-40 C** (6/6 arc-points); fastest: **125 C** (6/6).
 
 | arc | point | -40 C | 25 C | 125 C | -55 C (extrapolated) | slowest | fastest |
 |---|---|---:|---:|---:|---:|---|---|
-| sg13g2_dfrbp_2 CLK->Q | light | 0.2264 | 0.2262 | 0.2269 | 0.2269 | 125 C | 25 C |
-| sg13g2_dfrbp_2 CLK->Q | heavy | 0.3487 | 0.3396 | 0.3316 | 0.3516 | -40 C | 125 C |
+| sg13g2_dfrbp_2 CLK->Q | light | 0.2264 | 0.2263 | 0.2270 | 0.2268 | 125 C | 25 C |
+| sg13g2_dfrbp_2 CLK->Q | heavy | 0.3487 | 0.3396 | 0.3316 | 0.3517 | -40 C | 125 C |
 | sg13g2_dlhq_1 D->Q | light | 0.1773 | 0.1793 | 0.1827 | 0.1771 | 125 C | -40 C |
 | sg13g2_dlhq_1 D->Q | heavy | 0.3043 | 0.3000 | 0.2954 | 0.3056 | -40 C | 125 C |
 | sg13g2_lgcp_1 CLK->GCLK | light | 0.0897 | 0.0897 | 0.0902 | 0.0899 | 125 C | 25 C |

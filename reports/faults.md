@@ -11,15 +11,15 @@ One row per planted fault: the caught arc with the smallest margin (measured / t
 | fault | caught on (weakest arc) | measured | tolerance | margin | correct input | arcs caught |
 |---|---|---:|---:|---:|---:|---|
 | 1. MIN and MAX swapped in every SDF IOPATH triplet | 1: _17_ (o21ai_1) IOPATH (COND A1 == 1'b1 && A2 == 1'b1 B1) Y fall @max | 106.2 ps | 0.5 ps | +105.7 ps (x212.3) | 0.394 ps | 92/92 |
-| 2. rise and fall swapped on sg13g2_dfrbp_2 CLK->Q in the SDF | 2 (SDF): _24_ (dfrbp_2) IOPATH (posedge CLK) Q fall @max | 128.7 ps | 0.5 ps | +128.2 ps (x257.4) | 0.32 ps | 2/2 |
-| 2. rise and fall swapped on sg13g2_dfrbp_2 CLK->Q in the Liberty | 2 (Liberty): dfrbp_2 CLK->Q cell_rise @ 0.25 ns / 0.14 pF | 14.53 % | 5 % | +9.528 % (x2.906) | 0.4141 % | 6/6 |
+| 2. rise and fall swapped on sg13g2_dfrbp_2 CLK->Q in the SDF | 2 (SDF): _24_ (dfrbp_2) IOPATH (posedge CLK) Q fall @max | 128.8 ps | 0.5 ps | +128.3 ps (x257.6) | 0.197 ps | 2/2 |
+| 2. rise and fall swapped on sg13g2_dfrbp_2 CLK->Q in the Liberty | 2 (Liberty): dfrbp_2 CLK->Q cell_rise @ 0.25 ns / 0.14 pF | 14.53 % | 5 % | +9.533 % (x2.907) | 0.4192 % | 6/6 |
 | 3. TIMESCALE 1ns written over values in ps | 3 (Icarus): _24_ CLK->Q fall, iverilog -T min (fast corner) | 2.71e+05 ps | 1 ps | +2.71e+05 ps (x2.71e+05) | 0 ps | 98/98 |
-| 4. a Liberty unit off by 1000 (time_unit 1ps over ns numbers; capacitive_load_unit ff over pF numbers) | 4 (time_unit 1ns -> 1ps): dfrbp_2 CLK->Q cell_rise @ 0.9 ns / 0.24 pF | 89.1 % | 5 % | +84.1 % (x17.82) | 0.01183 % | 8/8 |
-| 5. SCE given the wrong polarity in the sg13g2_sdfrbp_1 description | 5: sdfrbp_1 CLK->Q/Q_N, data D, described as when "SCE" (SCE = 1; true: "!SCE") | 1.2 V | 0.12 V | +1.08 V (x10) | 9.08e-08 V | 2/2 |
-| 6. sg13g2_dlhq_1 XN8: l 130 nm -> 260 nm (x2) in a copy of the kit's netlist | 6: dlhq_1 GATE->Q (rising_edge) cell_fall @ 0.0966 ns / 0.18 pF | 11.47 % | 5 % | +6.471 % (x2.294) | —  | 4/4 |
-| 7. sg13g2_dfrbp_2 XN16: l 130 nm -> 260 nm (x2) in a copy of the kit's netlist | 7: dfrbp_2 RESET_B->Q (clear) cell_fall @ 0.0966 ns / 0.18 pF | 7.381 % | 5 % | +2.381 % (x1.476) | —  | 4/4 |
+| 4. a Liberty unit off by 1000 (time_unit 1ps over ns numbers; capacitive_load_unit ff over pF numbers) | 4 (time_unit 1ns -> 1ps): dfrbp_2 CLK->Q cell_rise @ 0.9 ns / 0.24 pF | 89.1 % | 5 % | +84.1 % (x17.82) | 0.009945 % | 8/8 |
+| 5. SCE given the wrong polarity in the sg13g2_sdfrbp_1 description | 5: sdfrbp_1 CLK->Q/Q_N, data D, described as when "SCE" (SCE = 1; true: "!SCE") | 1.2 V | 0.12 V | +1.08 V (x10) | 9.05e-08 V | 2/2 |
+| 6. sg13g2_dlhq_1 XN8: l 130 nm -> 260 nm (x2) in a copy of the kit's netlist | 6: dlhq_1 GATE->Q (rising_edge) cell_fall @ 0.0966 ns / 0.18 pF | 11.46 % | 5 % | +6.462 % (x2.292) | —  | 4/4 |
+| 7. sg13g2_dfrbp_2 XN16: l 130 nm -> 260 nm (x2) in a copy of the kit's netlist | 7: dfrbp_2 RESET_B->Q (clear) cell_fall @ 0.0966 ns / 0.18 pF | 7.778 % | 5 % | +2.778 % (x1.556) | —  | 4/4 |
 
-ngspice: 30 distinct decks, **35 s** of single-threaded ngspice run time on an empty cache (this run: 4 ran, 34 cache hits); the command took 5 s of wall time here. The SDF faults used build/lib, which costs no ngspice here; without it (a fresh clone, CI, the tests) dfrbp_2 and buf_1 are characterised on a 2x2 grid at the three default corners first (72 more decks: 98 s of ngspice measured on an idle 2-core run, 146 s on a loaded machine).
+ngspice: 38 distinct decks, **30 s** of single-threaded ngspice run time on an empty cache (this run: 3 ran, 51 cache hits); the command took 4 s of wall time here. The SDF faults used build/lib, which costs no ngspice here; without it (a fresh clone, CI, the tests) dfrbp_2 and buf_1 are characterised on a 2x2 grid at the three default corners first (72 more decks: 98 s of ngspice measured on an idle 2-core run, 146 s on a loaded machine).
 
 ## 1. MIN and MAX swapped in every SDF IOPATH triplet
 
@@ -32,11 +32,11 @@ Check: delay-value proof: each triplet position = that corner's OpenSTA value, t
 | check | arc | faulted | tolerance | margin | correct input | expected | |
 |---|---|---:|---:|---:|---:|---|---|
 | 1 | _17_ (o21ai_1) IOPATH (COND A1 == 1'b1 && A2 == 1'b1 B1) Y fall @max | 106.2 ps | 0.5 | 105.7 | 0.394 | caught | ok |
-| 1 | _14_ (inv_1) IOPATH A Y fall @max | 109.7 ps | 0.5 | 109.2 | 0.484 | caught | ok |
+| 1 | _14_ (inv_1) IOPATH A Y fall @max | 109.6 ps | 0.5 | 109.1 | 0.484 | caught | ok |
 | 1 | _21_ (nor2_1) IOPATH A Y fall @min | 112.2 ps | 0.5 | 111.7 | 0.438 | caught | ok |
-| 1 | _14_ (inv_1) IOPATH A Y rise @max | 115.8 ps | 0.5 | 115.3 | 0.255 | caught | ok |
-| 1 | _15_ (inv_1) IOPATH A Y fall @min | 117.1 ps | 0.5 | 116.6 | 0.412 | caught | ok |
-| 1 | _15_ (inv_1) IOPATH A Y rise @min | 120.8 ps | 0.5 | 120.3 | 0.444 | caught | ok |
+| 1 | _14_ (inv_1) IOPATH A Y rise @max | 115.8 ps | 0.5 | 115.3 | 0.261 | caught | ok |
+| 1 | _15_ (inv_1) IOPATH A Y fall @min | 117.1 ps | 0.5 | 116.6 | 0.429 | caught | ok |
+| 1 | _15_ (inv_1) IOPATH A Y rise @min | 120.8 ps | 0.5 | 120.3 | 0.455 | caught | ok |
 | 1 | _17_ (o21ai_1) IOPATH (COND A1 == 1'b0 && A2 == 1'b1 B1) Y fall @max | 126 ps | 0.5 | 125.5 | 0.499 | caught | ok |
 | 1 | _17_ (o21ai_1) IOPATH (COND A1 == 1'b1 && A2 == 1'b0 B1) Y rise @min | 132.8 ps | 0.5 | 132.3 | 0.325 | caught | ok |
 
@@ -50,14 +50,14 @@ Check: delay-value proof (as fault 1).
 
 | check | arc | faulted | tolerance | margin | correct input | expected | |
 |---|---|---:|---:|---:|---:|---|---|
-| 2 (SDF) | _24_ (dfrbp_2) IOPATH (posedge CLK) Q fall @max | 128.7 ps | 0.5 | 128.2 | 0.32 | caught | ok |
-| 2 (SDF) | _24_ (dfrbp_2) IOPATH (posedge CLK) Q rise @max | 128.7 ps | 0.5 | 128.2 | 0.38 | caught | ok |
-| 2 (SDF) | _14_ (inv_1) IOPATH A Y rise @min | 0.255 ps | 0.5 | -0.245 | 0.255 | inside | ok |
+| 2 (SDF) | _24_ (dfrbp_2) IOPATH (posedge CLK) Q fall @max | 128.8 ps | 0.5 | 128.3 | 0.197 | caught | ok |
+| 2 (SDF) | _24_ (dfrbp_2) IOPATH (posedge CLK) Q rise @max | 128.8 ps | 0.5 | 128.3 | 0.351 | caught | ok |
+| 2 (SDF) | _14_ (inv_1) IOPATH A Y rise @min | 0.261 ps | 0.5 | -0.239 | 0.261 | inside | ok |
 | 2 (SDF) | _14_ (inv_1) IOPATH A Y fall @min | 0.484 ps | 0.5 | -0.016 | 0.484 | inside | ok |
-| 2 (SDF) | _15_ (inv_1) IOPATH A Y rise @typ | 0.444 ps | 0.5 | -0.056 | 0.444 | inside | ok |
-| 2 (SDF) | _15_ (inv_1) IOPATH A Y fall @typ | 0.412 ps | 0.5 | -0.088 | 0.412 | inside | ok |
-| 2 (SDF) | _16_ (nand2_1) IOPATH A Y rise @typ | 0.34 ps | 0.5 | -0.16 | 0.34 | inside | ok |
-| 2 (SDF) | _16_ (nand2_1) IOPATH A Y fall @min | 0.486 ps | 0.5 | -0.014 | 0.486 | inside | ok |
+| 2 (SDF) | _15_ (inv_1) IOPATH A Y rise @typ | 0.455 ps | 0.5 | -0.045 | 0.455 | inside | ok |
+| 2 (SDF) | _15_ (inv_1) IOPATH A Y fall @typ | 0.429 ps | 0.5 | -0.071 | 0.429 | inside | ok |
+| 2 (SDF) | _16_ (nand2_1) IOPATH A Y rise @typ | 0.348 ps | 0.5 | -0.152 | 0.348 | inside | ok |
+| 2 (SDF) | _16_ (nand2_1) IOPATH A Y fall @min | 0.487 ps | 0.5 | -0.013 | 0.487 | inside | ok |
 | 2 (SDF) | _16_ (nand2_1) IOPATH B Y rise @min | 0.251 ps | 0.5 | -0.249 | 0.251 | inside | ok |
 | 2 (SDF) | _16_ (nand2_1) IOPATH B Y fall @min | 0.5 ps | 0.5 | -5e-07 | 0.5 | inside | ok |
 
@@ -69,45 +69,45 @@ Check: Liberty (through OpenSTA) vs direct ngspice at off-grid points, bar 5 %.
 
 | check | arc | faulted | tolerance | margin | correct input | expected | |
 |---|---|---:|---:|---:|---:|---|---|
-| 2 (Liberty) | dfrbp_2 CLK->Q cell_rise @ 0.25 ns / 0.14 pF | 14.53 % | 5 | 9.528 | 0.4141 | caught | ok; Liberty 0.42905 ns vs ngspice 0.50198 ns |
-| 2 (Liberty) | dfrbp_2 CLK->Q rise_transition @ 0.25 ns / 0.14 pF | 24.54 % | 5 | 19.54 | 0.2376 | shown | ok; Liberty 0.21737 ns vs ngspice 0.28806 ns |
-| 2 (Liberty) | dfrbp_2 CLK->Q cell_fall @ 0.25 ns / 0.14 pF | 15.68 % | 5 | 10.68 | 0.7195 | caught | ok; Liberty 0.4999 ns vs ngspice 0.43216 ns |
-| 2 (Liberty) | dfrbp_2 CLK->Q fall_transition @ 0.25 ns / 0.14 pF | 32.92 % | 5 | 27.92 | 0.06617 | shown | ok; Liberty 0.28874 ns vs ngspice 0.21723 ns |
-| 2 (Liberty) | dfrbp_2 CLK->Q cell_rise @ 0.9 ns / 0.24 pF | 14.98 % | 5 | 9.979 | 0.01183 | caught | ok; Liberty 0.63938 ns vs ngspice 0.75202 ns |
+| 2 (Liberty) | dfrbp_2 CLK->Q cell_rise @ 0.25 ns / 0.14 pF | 14.53 % | 5 | 9.533 | 0.4192 | caught | ok; Liberty 0.42905 ns vs ngspice 0.50201 ns |
+| 2 (Liberty) | dfrbp_2 CLK->Q rise_transition @ 0.25 ns / 0.14 pF | 24.54 % | 5 | 19.54 | 0.2294 | shown | ok; Liberty 0.21737 ns vs ngspice 0.28808 ns |
+| 2 (Liberty) | dfrbp_2 CLK->Q cell_fall @ 0.25 ns / 0.14 pF | 15.69 % | 5 | 10.69 | 0.7063 | caught | ok; Liberty 0.4999 ns vs ngspice 0.4321 ns |
+| 2 (Liberty) | dfrbp_2 CLK->Q fall_transition @ 0.25 ns / 0.14 pF | 32.92 % | 5 | 27.92 | 0.06608 | shown | ok; Liberty 0.28874 ns vs ngspice 0.21723 ns |
+| 2 (Liberty) | dfrbp_2 CLK->Q cell_rise @ 0.9 ns / 0.24 pF | 14.98 % | 5 | 9.977 | 0.009945 | caught | ok; Liberty 0.63938 ns vs ngspice 0.75201 ns |
 | 2 (Liberty) | dfrbp_2 CLK->Q rise_transition @ 0.9 ns / 0.24 pF | 25.04 % | 5 | 20.04 | 0.1323 | shown | ok; Liberty 0.36564 ns vs ngspice 0.48779 ns |
-| 2 (Liberty) | dfrbp_2 CLK->Q cell_fall @ 0.9 ns / 0.24 pF | 16.41 % | 5 | 11.41 | 1.018 | caught | ok; Liberty 0.75193 ns vs ngspice 0.64596 ns |
-| 2 (Liberty) | dfrbp_2 CLK->Q fall_transition @ 0.9 ns / 0.24 pF | 33.62 % | 5 | 28.62 | 0.02688 | shown | ok; Liberty 0.48844 ns vs ngspice 0.36554 ns |
-| 2 (Liberty) | dfrbp_2 CLK->Q_N cell_rise @ 0.25 ns / 0.14 pF | 0.7562 % | 5 | -4.244 | 0.7562 | inside | ok; Liberty 0.42222 ns vs ngspice 0.42544 ns |
-| 2 (Liberty) | dfrbp_2 CLK->Q_N rise_transition @ 0.25 ns / 0.14 pF | 0.1747 % | 5 | -4.825 | 0.1747 | inside | ok; Liberty 0.29257 ns vs ngspice 0.29206 ns |
-| 2 (Liberty) | dfrbp_2 CLK->Q_N cell_fall @ 0.25 ns / 0.14 pF | 0.5271 % | 5 | -4.473 | 0.5271 | inside | ok; Liberty 0.43547 ns vs ngspice 0.43777 ns |
-| 2 (Liberty) | dfrbp_2 CLK->Q_N fall_transition @ 0.25 ns / 0.14 pF | 0.434 % | 5 | -4.566 | 0.434 | inside | ok; Liberty 0.23341 ns vs ngspice 0.2324 ns |
-| 2 (Liberty) | dfrbp_2 CLK->Q_N cell_rise @ 0.9 ns / 0.24 pF | 1.042 % | 5 | -3.958 | 1.042 | inside | ok; Liberty 0.66077 ns vs ngspice 0.66772 ns |
-| 2 (Liberty) | dfrbp_2 CLK->Q_N rise_transition @ 0.9 ns / 0.24 pF | 0.04437 % | 5 | -4.956 | 0.04437 | inside | ok; Liberty 0.49079 ns vs ngspice 0.49057 ns |
-| 2 (Liberty) | dfrbp_2 CLK->Q_N cell_fall @ 0.9 ns / 0.24 pF | 0.083 % | 5 | -4.917 | 0.083 | inside | ok; Liberty 0.66096 ns vs ngspice 0.66151 ns |
+| 2 (Liberty) | dfrbp_2 CLK->Q cell_fall @ 0.9 ns / 0.24 pF | 16.38 % | 5 | 11.38 | 1.038 | caught | ok; Liberty 0.75193 ns vs ngspice 0.64609 ns |
+| 2 (Liberty) | dfrbp_2 CLK->Q fall_transition @ 0.9 ns / 0.24 pF | 33.69 % | 5 | 28.69 | 0.07726 | shown | ok; Liberty 0.48844 ns vs ngspice 0.36535 ns |
+| 2 (Liberty) | dfrbp_2 CLK->Q_N cell_rise @ 0.25 ns / 0.14 pF | 0.7451 % | 5 | -4.255 | 0.7451 | inside | ok; Liberty 0.42222 ns vs ngspice 0.42539 ns |
+| 2 (Liberty) | dfrbp_2 CLK->Q_N rise_transition @ 0.25 ns / 0.14 pF | 0.1722 % | 5 | -4.828 | 0.1722 | inside | ok; Liberty 0.29257 ns vs ngspice 0.29207 ns |
+| 2 (Liberty) | dfrbp_2 CLK->Q_N cell_fall @ 0.25 ns / 0.14 pF | 0.5308 % | 5 | -4.469 | 0.5308 | inside | ok; Liberty 0.43547 ns vs ngspice 0.43779 ns |
+| 2 (Liberty) | dfrbp_2 CLK->Q_N fall_transition @ 0.25 ns / 0.14 pF | 0.3727 % | 5 | -4.627 | 0.3727 | inside | ok; Liberty 0.23341 ns vs ngspice 0.23254 ns |
+| 2 (Liberty) | dfrbp_2 CLK->Q_N cell_rise @ 0.9 ns / 0.24 pF | 1.031 % | 5 | -3.969 | 1.031 | inside | ok; Liberty 0.66077 ns vs ngspice 0.66765 ns |
+| 2 (Liberty) | dfrbp_2 CLK->Q_N rise_transition @ 0.9 ns / 0.24 pF | 0.06542 % | 5 | -4.935 | 0.06542 | inside | ok; Liberty 0.49079 ns vs ngspice 0.49047 ns |
+| 2 (Liberty) | dfrbp_2 CLK->Q_N cell_fall @ 0.9 ns / 0.24 pF | 0.08082 % | 5 | -4.919 | 0.08082 | inside | ok; Liberty 0.66096 ns vs ngspice 0.66149 ns |
 | 2 (Liberty) | dfrbp_2 CLK->Q_N fall_transition @ 0.9 ns / 0.24 pF | 0.1896 % | 5 | -4.81 | 0.1896 | inside | ok; Liberty 0.37554 ns vs ngspice 0.37483 ns |
-| 2 (precondition) | ngspice dfrbp_2 CLK->Q |rise - fall| / fall @ 0.25 ns / 0.14 pF | 16.16 % | 5 | 11.16 | — | caught | ok; rise 0.50198 ns, fall 0.43216 ns: a swap moves each by more than the bar |
-| 2 (precondition) | ngspice dfrbp_2 CLK->Q |rise - fall| / fall @ 0.9 ns / 0.24 pF | 16.42 % | 5 | 11.42 | — | caught | ok; rise 0.75202 ns, fall 0.64596 ns: a swap moves each by more than the bar |
+| 2 (precondition) | ngspice dfrbp_2 CLK->Q |rise - fall| / fall @ 0.25 ns / 0.14 pF | 16.18 % | 5 | 11.18 | — | caught | ok; rise 0.50201 ns, fall 0.4321 ns: a swap moves each by more than the bar |
+| 2 (precondition) | ngspice dfrbp_2 CLK->Q |rise - fall| / fall @ 0.9 ns / 0.24 pF | 16.39 % | 5 | 11.39 | — | caught | ok; rise 0.75201 ns, fall 0.64609 ns: a swap moves each by more than the bar |
 
-ngspice for this fault: 4 s (empty cache).
+ngspice for this fault: 3 s (empty cache).
 
 ## 3. TIMESCALE 1ns written over values in ps
 
 Check: delay-value proof (as fault 1); the counter's CLK->Q edge measured in Icarus against the Liberty value (OpenSTA's, per corner).
 
-- the SDF was written with TIMESCALE 1ps and its header then changed to 1ns; the models follow the header (`timescale 1ns/1ps), as the timescale check requires, so nothing refuses the file: only the values show it. Icarus clock period 7180 ns (faulted) / 20 ns (correct). Tolerance of the Icarus rows: the resolution the faulted SDF claims (1 ps).
+- the SDF was written with TIMESCALE 1ps and its header then changed to 1ns; the models follow the header (`timescale 1ns/1ps), as the timescale check requires, so nothing refuses the file: only the values show it. Icarus clock period 7170 ns (faulted) / 20 ns (correct). Tolerance of the Icarus rows: the resolution the faulted SDF claims (1 ps).
 
 98 checks; shown: the 8 weakest catches and up to 8 of the arcs that must stay inside (98/98 as required).
 
 | check | arc | faulted | tolerance | margin | correct input | expected | |
 |---|---|---:|---:|---:|---:|---|---|
-| 3 (Icarus) | _24_ CLK->Q fall, iverilog -T min (fast corner) | 2.71e+05 ps | 1 | 2.71e+05 | 0 | caught | ok; Icarus 270.883 ns (correct SDF: 0.270883 ns), Liberty 0.270883 ns |
+| 3 (Icarus) | _24_ CLK->Q fall, iverilog -T min (fast corner) | 2.71e+05 ps | 1 | 2.71e+05 | 0 | caught | ok; Icarus 270.882 ns (correct SDF: 0.270882 ns), Liberty 0.270882 ns |
 | 3 (value proof) | _17_ (o21ai_1) IOPATH (COND A1 == 1'b1 && A2 == 1'b1 B1) Y fall @max | 1.44e+05 ps | 0.5 | 1.44e+05 | 0 | caught | ok |
-| 3 (Icarus) | _24_ CLK->Q rise, iverilog -T min (fast corner) | 2.93e+05 ps | 1 | 2.93e+05 | 0 | caught | ok; Icarus 293.38 ns (correct SDF: 0.29338 ns), Liberty 0.29338 ns |
-| 3 (value proof) | _14_ (inv_1) IOPATH A Y fall @max | 1.48e+05 ps | 0.5 | 1.48e+05 | 0 | caught | ok |
-| 3 (value proof) | _14_ (inv_1) IOPATH A Y rise @max | 1.53e+05 ps | 0.5 | 1.53e+05 | 0 | caught | ok |
+| 3 (Icarus) | _24_ CLK->Q rise, iverilog -T min (fast corner) | 2.93e+05 ps | 1 | 2.93e+05 | 0 | caught | ok; Icarus 293.351 ns (correct SDF: 0.293351 ns), Liberty 0.293351 ns |
+| 3 (value proof) | _14_ (inv_1) IOPATH A Y fall @max | 1.47e+05 ps | 0.5 | 1.47e+05 | 2.58e-14 | caught | ok |
+| 3 (value proof) | _14_ (inv_1) IOPATH A Y rise @max | 1.53e+05 ps | 0.5 | 1.53e+05 | 2.58e-14 | caught | ok |
 | 3 (value proof) | _21_ (nor2_1) IOPATH A Y fall @max | 1.54e+05 ps | 0.5 | 1.54e+05 | 2.58e-14 | caught | ok |
 | 3 (value proof) | _15_ (inv_1) IOPATH A Y fall @max | 1.57e+05 ps | 0.5 | 1.57e+05 | 2.58e-14 | caught | ok |
-| 3 (value proof) | _15_ (inv_1) IOPATH A Y rise @max | 1.59e+05 ps | 0.5 | 1.59e+05 | 5.17e-14 | caught | ok |
+| 3 (value proof) | _15_ (inv_1) IOPATH A Y rise @max | 1.59e+05 ps | 0.5 | 1.59e+05 | 1.29e-14 | caught | ok |
 
 ## 4. a Liberty unit off by 1000 (time_unit 1ps over ns numbers; capacitive_load_unit ff over pF numbers)
 
@@ -118,14 +118,14 @@ Check: Liberty (through OpenSTA, asked in the header's ns / pF) vs direct ngspic
 
 | check | arc | faulted | tolerance | margin | correct input | expected | |
 |---|---|---:|---:|---:|---:|---|---|
-| 4 (time_unit 1ns -> 1ps) | dfrbp_2 CLK->Q cell_rise @ 0.25 ns / 0.14 pF | 95.39 % | 5 | 90.39 | 0.4141 | caught | ok; OpenSTA 0.023134 ns vs ngspice 0.50198 ns (x0.0461) |
-| 4 (time_unit 1ns -> 1ps) | dfrbp_2 CLK->Q cell_fall @ 0.25 ns / 0.14 pF | 95.8 % | 5 | 90.8 | 0.7195 | caught | ok; OpenSTA 0.018131 ns vs ngspice 0.43216 ns (x0.042) |
-| 4 (time_unit 1ns -> 1ps) | dfrbp_2 CLK->Q cell_rise @ 0.9 ns / 0.24 pF | 89.1 % | 5 | 84.1 | 0.01183 | caught | ok; OpenSTA 0.082002 ns vs ngspice 0.75202 ns (x0.109) |
-| 4 (time_unit 1ns -> 1ps) | dfrbp_2 CLK->Q cell_fall @ 0.9 ns / 0.24 pF | 90.07 % | 5 | 85.07 | 1.018 | caught | ok; OpenSTA 0.064144 ns vs ngspice 0.64596 ns (x0.0993) |
-| 4 (capacitive_load_unit pf -> ff) | dfrbp_2 CLK->Q cell_rise @ 0.25 ns / 0.14 pF | 3.836e+04 % | 5 | 3.836e+04 | 0.4141 | caught | ok; OpenSTA 193.08 ns vs ngspice 0.50198 ns (x385) |
-| 4 (capacitive_load_unit pf -> ff) | dfrbp_2 CLK->Q cell_fall @ 0.25 ns / 0.14 pF | 3.548e+04 % | 5 | 3.548e+04 | 0.7195 | caught | ok; OpenSTA 153.78 ns vs ngspice 0.43216 ns (x356) |
-| 4 (capacitive_load_unit pf -> ff) | dfrbp_2 CLK->Q cell_rise @ 0.9 ns / 0.24 pF | 4.389e+04 % | 5 | 4.389e+04 | 0.01183 | caught | ok; OpenSTA 330.84 ns vs ngspice 0.75202 ns (x440) |
-| 4 (capacitive_load_unit pf -> ff) | dfrbp_2 CLK->Q cell_fall @ 0.9 ns / 0.24 pF | 4.07e+04 % | 5 | 4.069e+04 | 1.018 | caught | ok; OpenSTA 263.54 ns vs ngspice 0.64596 ns (x408) |
+| 4 (time_unit 1ns -> 1ps) | dfrbp_2 CLK->Q cell_rise @ 0.25 ns / 0.14 pF | 95.39 % | 5 | 90.39 | 0.4192 | caught | ok; OpenSTA 0.023134 ns vs ngspice 0.50201 ns (x0.0461) |
+| 4 (time_unit 1ns -> 1ps) | dfrbp_2 CLK->Q cell_fall @ 0.25 ns / 0.14 pF | 95.8 % | 5 | 90.8 | 0.7063 | caught | ok; OpenSTA 0.018131 ns vs ngspice 0.4321 ns (x0.042) |
+| 4 (time_unit 1ns -> 1ps) | dfrbp_2 CLK->Q cell_rise @ 0.9 ns / 0.24 pF | 89.1 % | 5 | 84.1 | 0.009945 | caught | ok; OpenSTA 0.082002 ns vs ngspice 0.75201 ns (x0.109) |
+| 4 (time_unit 1ns -> 1ps) | dfrbp_2 CLK->Q cell_fall @ 0.9 ns / 0.24 pF | 90.07 % | 5 | 85.07 | 1.038 | caught | ok; OpenSTA 0.064144 ns vs ngspice 0.64609 ns (x0.0993) |
+| 4 (capacitive_load_unit pf -> ff) | dfrbp_2 CLK->Q cell_rise @ 0.25 ns / 0.14 pF | 3.836e+04 % | 5 | 3.836e+04 | 0.4192 | caught | ok; OpenSTA 193.08 ns vs ngspice 0.50201 ns (x385) |
+| 4 (capacitive_load_unit pf -> ff) | dfrbp_2 CLK->Q cell_fall @ 0.25 ns / 0.14 pF | 3.549e+04 % | 5 | 3.548e+04 | 0.7063 | caught | ok; OpenSTA 153.78 ns vs ngspice 0.4321 ns (x356) |
+| 4 (capacitive_load_unit pf -> ff) | dfrbp_2 CLK->Q cell_rise @ 0.9 ns / 0.24 pF | 4.389e+04 % | 5 | 4.389e+04 | 0.009945 | caught | ok; OpenSTA 330.84 ns vs ngspice 0.75201 ns (x440) |
+| 4 (capacitive_load_unit pf -> ff) | dfrbp_2 CLK->Q cell_fall @ 0.9 ns / 0.24 pF | 4.069e+04 % | 5 | 4.068e+04 | 1.038 | caught | ok; OpenSTA 263.54 ns vs ngspice 0.64609 ns (x408) |
 
 ## 5. SCE given the wrong polarity in the sg13g2_sdfrbp_1 description
 
@@ -135,10 +135,10 @@ Check: the delay measurement's level checks: the output must sit within 10% of V
 
 | check | arc | faulted | tolerance | margin | correct input | expected | |
 |---|---|---:|---:|---:|---:|---|---|
-| 5 | sdfrbp_1 CLK->Q/Q_N, data D, described as when "SCE" (SCE = 1; true: "!SCE") | 1.2 V | 0.12 | 1.08 | 9.08e-08 | caught | ok; Q after edge 0: 0.000 V (expected 1.2 V); Q before edge 1: 0.000 V (expected 1.2 V); Q_N after edge 0: 1.200 V (expected 0 V); Q_N before edge 1: 1.200 V (expected 0 V) |
-| 5 | sdfrbp_1 CLK->Q/Q_N, data SCD, described as when "!SCE" (SCE = 0; true: "SCE") | 1.2 V | 0.12 | 1.08 | 9.26e-08 | caught | ok; Q after edge 0: 0.000 V (expected 1.2 V); Q before edge 1: 0.000 V (expected 1.2 V); Q_N after edge 0: 1.200 V (expected 0 V); Q_N before edge 1: 1.200 V (expected 0 V) |
+| 5 | sdfrbp_1 CLK->Q/Q_N, data D, described as when "SCE" (SCE = 1; true: "!SCE") | 1.2 V | 0.12 | 1.08 | 9.05e-08 | caught | ok; Q after edge 0: 0.000 V (expected 1.2 V); Q before edge 1: 0.000 V (expected 1.2 V); Q_N after edge 0: 1.200 V (expected 0 V); Q_N before edge 1: 1.200 V (expected 0 V) |
+| 5 | sdfrbp_1 CLK->Q/Q_N, data SCD, described as when "!SCE" (SCE = 0; true: "SCE") | 1.2 V | 0.12 | 1.08 | 7.85e-08 | caught | ok; Q after edge 0: 0.000 V (expected 1.2 V); Q before edge 1: 0.000 V (expected 1.2 V); Q_N after edge 0: 1.200 V (expected 0 V); Q_N before edge 1: 1.200 V (expected 0 V) |
 
-ngspice for this fault: 9 s (empty cache).
+ngspice for this fault: 6 s (empty cache).
 
 ## 6. sg13g2_dlhq_1 XN8: l 130 nm -> 260 nm (x2) in a copy of the kit's netlist
 
@@ -156,14 +156,14 @@ Check: re-characterised tables vs the unfaulted ones (same decks on the kit's ne
 | 6 | dlhq_1 D->Q (combinational) cell_fall @ 0.0966 ns / 0.3 pF | 13.08 % | 5 | 8.076 | — | caught | ok; 0.94613 ns vs 0.83672 ns (+13.1 %) |
 | 6 | dlhq_1 D->Q (combinational) fall_transition @ 0.0966 ns / 0.18 pF | 18.58 % | 5 | 13.58 | — | shown | ok; 0.6436 ns vs 0.54275 ns (+18.6 %) |
 | 6 | dlhq_1 D->Q (combinational) fall_transition @ 0.0966 ns / 0.3 pF | 18.69 % | 5 | 13.69 | — | shown | ok; 1.0664 ns vs 0.89847 ns (+18.7 %) |
-| 6 | dlhq_1 GATE->Q (rising_edge) cell_rise @ 0.0966 ns / 0.18 pF | 0.9839 % | 5 | -4.016 | — | inside | ok; 0.68084 ns vs 0.6742 ns (+1.0 %) |
-| 6 | dlhq_1 GATE->Q (rising_edge) cell_rise @ 0.0966 ns / 0.3 pF | 0.6905 % | 5 | -4.309 | — | inside | ok; 1.0108 ns vs 1.0039 ns (+0.7 %) |
-| 6 | dlhq_1 GATE->Q (rising_edge) rise_transition @ 0.0966 ns / 0.18 pF | 0.24 % | 5 | -4.76 | — | shown | ok; 0.72879 ns vs 0.73054 ns (-0.2 %) |
-| 6 | dlhq_1 GATE->Q (rising_edge) rise_transition @ 0.0966 ns / 0.3 pF | 0.001241 % | 5 | -4.999 | — | shown | ok; 1.2085 ns vs 1.2085 ns (-0.0 %) |
-| 6 | dlhq_1 GATE->Q (rising_edge) cell_fall @ 0.0966 ns / 0.18 pF | 11.47 % | 5 | 6.471 | — | caught | ok; 0.64839 ns vs 0.58166 ns (+11.5 %) |
-| 6 | dlhq_1 GATE->Q (rising_edge) cell_fall @ 0.0966 ns / 0.3 pF | 12.98 % | 5 | 7.976 | — | caught | ok; 0.95391 ns vs 0.84435 ns (+13.0 %) |
-| 6 | dlhq_1 GATE->Q (rising_edge) fall_transition @ 0.0966 ns / 0.18 pF | 18.61 % | 5 | 13.61 | — | shown | ok; 0.64376 ns vs 0.54274 ns (+18.6 %) |
-| 6 | dlhq_1 GATE->Q (rising_edge) fall_transition @ 0.0966 ns / 0.3 pF | 18.51 % | 5 | 13.51 | — | shown | ok; 1.0656 ns vs 0.8992 ns (+18.5 %) |
+| 6 | dlhq_1 GATE->Q (rising_edge) cell_rise @ 0.0966 ns / 0.18 pF | 0.9858 % | 5 | -4.014 | — | inside | ok; 0.68084 ns vs 0.6742 ns (+1.0 %) |
+| 6 | dlhq_1 GATE->Q (rising_edge) cell_rise @ 0.0966 ns / 0.3 pF | 0.6419 % | 5 | -4.358 | — | inside | ok; 1.0103 ns vs 1.0039 ns (+0.6 %) |
+| 6 | dlhq_1 GATE->Q (rising_edge) rise_transition @ 0.0966 ns / 0.18 pF | 0.2328 % | 5 | -4.767 | — | shown | ok; 0.72884 ns vs 0.73054 ns (-0.2 %) |
+| 6 | dlhq_1 GATE->Q (rising_edge) rise_transition @ 0.0966 ns / 0.3 pF | 0.06131 % | 5 | -4.939 | — | shown | ok; 1.2078 ns vs 1.2086 ns (-0.1 %) |
+| 6 | dlhq_1 GATE->Q (rising_edge) cell_fall @ 0.0966 ns / 0.18 pF | 11.46 % | 5 | 6.462 | — | caught | ok; 0.64841 ns vs 0.58173 ns (+11.5 %) |
+| 6 | dlhq_1 GATE->Q (rising_edge) cell_fall @ 0.0966 ns / 0.3 pF | 12.96 % | 5 | 7.956 | — | caught | ok; 0.95391 ns vs 0.84449 ns (+13.0 %) |
+| 6 | dlhq_1 GATE->Q (rising_edge) fall_transition @ 0.0966 ns / 0.18 pF | 18.61 % | 5 | 13.61 | — | shown | ok; 0.64376 ns vs 0.54273 ns (+18.6 %) |
+| 6 | dlhq_1 GATE->Q (rising_edge) fall_transition @ 0.0966 ns / 0.3 pF | 18.59 % | 5 | 13.59 | — | shown | ok; 1.0656 ns vs 0.89857 ns (+18.6 %) |
 
 ngspice for this fault: 5 s (empty cache).
 
@@ -175,32 +175,32 @@ Check: re-characterised tables vs the unfaulted ones (same decks on the kit's ne
 
 | check | arc | faulted | tolerance | margin | correct input | expected | |
 |---|---|---:|---:|---:|---:|---|---|
-| 7 | dfrbp_2 CLK->Q (rising_edge) cell_rise @ 0.0966 ns / 0.18 pF | 3.045 % | 5 | -1.955 | — | inside | ok; 0.52474 ns vs 0.50923 ns (+3.0 %) |
-| 7 | dfrbp_2 CLK->Q (rising_edge) cell_rise @ 0.0966 ns / 0.3 pF | 2.336 % | 5 | -2.664 | — | inside | ok; 0.69014 ns vs 0.67439 ns (+2.3 %) |
-| 7 | dfrbp_2 CLK->Q (rising_edge) rise_transition @ 0.0966 ns / 0.18 pF | 0.008914 % | 5 | -4.991 | — | shown | ok; 0.36791 ns vs 0.36794 ns (-0.0 %) |
-| 7 | dfrbp_2 CLK->Q (rising_edge) rise_transition @ 0.0966 ns / 0.3 pF | 0.004443 % | 5 | -4.996 | — | shown | ok; 0.60766 ns vs 0.60763 ns (+0.0 %) |
-| 7 | dfrbp_2 CLK->Q (rising_edge) cell_fall @ 0.0966 ns / 0.18 pF | 8.972 % | 5 | 3.972 | — | caught | ok; 0.46772 ns vs 0.42921 ns (+9.0 %) |
-| 7 | dfrbp_2 CLK->Q (rising_edge) cell_fall @ 0.0966 ns / 0.3 pF | 10.75 % | 5 | 5.751 | — | caught | ok; 0.62099 ns vs 0.56071 ns (+10.8 %) |
-| 7 | dfrbp_2 CLK->Q (rising_edge) fall_transition @ 0.0966 ns / 0.18 pF | 18.21 % | 5 | 13.21 | — | shown | ok; 0.32689 ns vs 0.27653 ns (+18.2 %) |
-| 7 | dfrbp_2 CLK->Q (rising_edge) fall_transition @ 0.0966 ns / 0.3 pF | 18.42 % | 5 | 13.42 | — | shown | ok; 0.53864 ns vs 0.45485 ns (+18.4 %) |
-| 7 | dfrbp_2 CLK->Q_N (rising_edge) cell_fall @ 0.0966 ns / 0.18 pF | 0.04115 % | 5 | -4.959 | — | inside | ok; 0.43454 ns vs 0.43472 ns (-0.0 %) |
-| 7 | dfrbp_2 CLK->Q_N (rising_edge) cell_fall @ 0.0966 ns / 0.3 pF | 0.0265 % | 5 | -4.973 | — | inside | ok; 0.56698 ns vs 0.56713 ns (-0.0 %) |
-| 7 | dfrbp_2 CLK->Q_N (rising_edge) fall_transition @ 0.0966 ns / 0.18 pF | 0.2051 % | 5 | -4.795 | — | shown | ok; 0.28901 ns vs 0.28842 ns (+0.2 %) |
-| 7 | dfrbp_2 CLK->Q_N (rising_edge) fall_transition @ 0.0966 ns / 0.3 pF | 0.03751 % | 5 | -4.962 | — | shown | ok; 0.46251 ns vs 0.46233 ns (+0.0 %) |
-| 7 | dfrbp_2 CLK->Q_N (rising_edge) cell_rise @ 0.0966 ns / 0.18 pF | 0.02466 % | 5 | -4.975 | — | inside | ok; 0.43384 ns vs 0.43395 ns (-0.0 %) |
-| 7 | dfrbp_2 CLK->Q_N (rising_edge) cell_rise @ 0.0966 ns / 0.3 pF | 0.05252 % | 5 | -4.947 | — | inside | ok; 0.59976 ns vs 0.59945 ns (+0.1 %) |
-| 7 | dfrbp_2 CLK->Q_N (rising_edge) rise_transition @ 0.0966 ns / 0.18 pF | 0.07011 % | 5 | -4.93 | — | shown | ok; 0.37141 ns vs 0.37115 ns (+0.1 %) |
-| 7 | dfrbp_2 CLK->Q_N (rising_edge) rise_transition @ 0.0966 ns / 0.3 pF | 0.1101 % | 5 | -4.89 | — | shown | ok; 0.61058 ns vs 0.60991 ns (+0.1 %) |
-| 7 | dfrbp_2 RESET_B->Q (clear) cell_fall @ 0.0966 ns / 0.18 pF | 7.381 % | 5 | 2.381 | — | caught | ok; 0.56617 ns vs 0.52725 ns (+7.4 %) |
-| 7 | dfrbp_2 RESET_B->Q (clear) cell_fall @ 0.0966 ns / 0.3 pF | 9.143 % | 5 | 4.143 | — | caught | ok; 0.71943 ns vs 0.65917 ns (+9.1 %) |
-| 7 | dfrbp_2 RESET_B->Q (clear) fall_transition @ 0.0966 ns / 0.18 pF | 18.24 % | 5 | 13.24 | — | shown | ok; 0.32725 ns vs 0.27676 ns (+18.2 %) |
-| 7 | dfrbp_2 RESET_B->Q (clear) fall_transition @ 0.0966 ns / 0.3 pF | 18.52 % | 5 | 13.52 | — | shown | ok; 0.53882 ns vs 0.45461 ns (+18.5 %) |
-| 7 | dfrbp_2 RESET_B->Q_N (clear) cell_rise @ 0.0966 ns / 0.18 pF | 0.3159 % | 5 | -4.684 | — | inside | ok; 0.53595 ns vs 0.53426 ns (+0.3 %) |
-| 7 | dfrbp_2 RESET_B->Q_N (clear) cell_rise @ 0.0966 ns / 0.3 pF | 0.2998 % | 5 | -4.7 | — | inside | ok; 0.70212 ns vs 0.70002 ns (+0.3 %) |
-| 7 | dfrbp_2 RESET_B->Q_N (clear) rise_transition @ 0.0966 ns / 0.18 pF | 0.1156 % | 5 | -4.884 | — | shown | ok; 0.37842 ns vs 0.37799 ns (+0.1 %) |
-| 7 | dfrbp_2 RESET_B->Q_N (clear) rise_transition @ 0.0966 ns / 0.3 pF | 0.01795 % | 5 | -4.982 | — | shown | ok; 0.61521 ns vs 0.6151 ns (+0.0 %) |
+| 7 | dfrbp_2 CLK->Q (rising_edge) cell_rise @ 0.0966 ns / 0.18 pF | 3.042 % | 5 | -1.958 | — | inside | ok; 0.52476 ns vs 0.50927 ns (+3.0 %) |
+| 7 | dfrbp_2 CLK->Q (rising_edge) cell_rise @ 0.0966 ns / 0.3 pF | 2.327 % | 5 | -2.673 | — | inside | ok; 0.69011 ns vs 0.67441 ns (+2.3 %) |
+| 7 | dfrbp_2 CLK->Q (rising_edge) rise_transition @ 0.0966 ns / 0.18 pF | 0.014 % | 5 | -4.986 | — | shown | ok; 0.36789 ns vs 0.36794 ns (-0.0 %) |
+| 7 | dfrbp_2 CLK->Q (rising_edge) rise_transition @ 0.0966 ns / 0.3 pF | 0.009874 % | 5 | -4.99 | — | shown | ok; 0.60769 ns vs 0.60763 ns (+0.0 %) |
+| 7 | dfrbp_2 CLK->Q (rising_edge) cell_fall @ 0.0966 ns / 0.18 pF | 8.992 % | 5 | 3.992 | — | caught | ok; 0.46763 ns vs 0.42905 ns (+9.0 %) |
+| 7 | dfrbp_2 CLK->Q (rising_edge) cell_fall @ 0.0966 ns / 0.3 pF | 10.64 % | 5 | 5.644 | — | caught | ok; 0.62044 ns vs 0.56075 ns (+10.6 %) |
+| 7 | dfrbp_2 CLK->Q (rising_edge) fall_transition @ 0.0966 ns / 0.18 pF | 18.29 % | 5 | 13.29 | — | shown | ok; 0.32704 ns vs 0.27648 ns (+18.3 %) |
+| 7 | dfrbp_2 CLK->Q (rising_edge) fall_transition @ 0.0966 ns / 0.3 pF | 18.45 % | 5 | 13.45 | — | shown | ok; 0.53876 ns vs 0.45485 ns (+18.4 %) |
+| 7 | dfrbp_2 CLK->Q_N (rising_edge) cell_fall @ 0.0966 ns / 0.18 pF | 0.04474 % | 5 | -4.955 | — | inside | ok; 0.43456 ns vs 0.43475 ns (-0.0 %) |
+| 7 | dfrbp_2 CLK->Q_N (rising_edge) cell_fall @ 0.0966 ns / 0.3 pF | 0.03197 % | 5 | -4.968 | — | inside | ok; 0.56698 ns vs 0.56716 ns (-0.0 %) |
+| 7 | dfrbp_2 CLK->Q_N (rising_edge) fall_transition @ 0.0966 ns / 0.18 pF | 0.2125 % | 5 | -4.788 | — | shown | ok; 0.28905 ns vs 0.28843 ns (+0.2 %) |
+| 7 | dfrbp_2 CLK->Q_N (rising_edge) fall_transition @ 0.0966 ns / 0.3 pF | 0.04441 % | 5 | -4.956 | — | shown | ok; 0.46254 ns vs 0.46233 ns (+0.0 %) |
+| 7 | dfrbp_2 CLK->Q_N (rising_edge) cell_rise @ 0.0966 ns / 0.18 pF | 0.008138 % | 5 | -4.992 | — | inside | ok; 0.43383 ns vs 0.43379 ns (+0.0 %) |
+| 7 | dfrbp_2 CLK->Q_N (rising_edge) cell_rise @ 0.0966 ns / 0.3 pF | 0.008575 % | 5 | -4.991 | — | inside | ok; 0.59949 ns vs 0.59944 ns (+0.0 %) |
+| 7 | dfrbp_2 CLK->Q_N (rising_edge) rise_transition @ 0.0966 ns / 0.18 pF | 0.1029 % | 5 | -4.897 | — | shown | ok; 0.3715 ns vs 0.37112 ns (+0.1 %) |
+| 7 | dfrbp_2 CLK->Q_N (rising_edge) rise_transition @ 0.0966 ns / 0.3 pF | 0.119 % | 5 | -4.881 | — | shown | ok; 0.61061 ns vs 0.60988 ns (+0.1 %) |
+| 7 | dfrbp_2 RESET_B->Q (clear) cell_fall @ 0.0966 ns / 0.18 pF | 7.778 % | 5 | 2.778 | — | caught | ok; 0.56802 ns vs 0.52702 ns (+7.8 %) |
+| 7 | dfrbp_2 RESET_B->Q (clear) cell_fall @ 0.0966 ns / 0.3 pF | 9.459 % | 5 | 4.459 | — | caught | ok; 0.72121 ns vs 0.65889 ns (+9.5 %) |
+| 7 | dfrbp_2 RESET_B->Q (clear) fall_transition @ 0.0966 ns / 0.18 pF | 18.21 % | 5 | 13.21 | — | shown | ok; 0.32719 ns vs 0.27678 ns (+18.2 %) |
+| 7 | dfrbp_2 RESET_B->Q (clear) fall_transition @ 0.0966 ns / 0.3 pF | 18.44 % | 5 | 13.44 | — | shown | ok; 0.53852 ns vs 0.45467 ns (+18.4 %) |
+| 7 | dfrbp_2 RESET_B->Q_N (clear) cell_rise @ 0.0966 ns / 0.18 pF | 0.3472 % | 5 | -4.653 | — | inside | ok; 0.536 ns vs 0.53415 ns (+0.3 %) |
+| 7 | dfrbp_2 RESET_B->Q_N (clear) cell_rise @ 0.0966 ns / 0.3 pF | 0.3149 % | 5 | -4.685 | — | inside | ok; 0.70199 ns vs 0.69978 ns (+0.3 %) |
+| 7 | dfrbp_2 RESET_B->Q_N (clear) rise_transition @ 0.0966 ns / 0.18 pF | 0.1134 % | 5 | -4.887 | — | shown | ok; 0.37843 ns vs 0.37801 ns (+0.1 %) |
+| 7 | dfrbp_2 RESET_B->Q_N (clear) rise_transition @ 0.0966 ns / 0.3 pF | 0.03922 % | 5 | -4.961 | — | shown | ok; 0.61543 ns vs 0.61519 ns (+0.0 %) |
 
-ngspice for this fault: 14 s (empty cache).
+ngspice for this fault: 10 s (empty cache).
 
 ## Observation: fault 6 at tt_0p90V_25C
 
@@ -212,10 +212,10 @@ The same lengthened XN8 measured at the default typ corner (0.9 V), same slew an
 | dlhq_1 D->Q (combinational) cell_rise @ 0.0966 ns / 0.3 pF | +0.6 % | 1.9397 ns vs 1.9281 ns |
 | dlhq_1 D->Q (combinational) cell_fall @ 0.0966 ns / 0.18 pF | -4.4 % | 1.0826 ns vs 1.1326 ns |
 | dlhq_1 D->Q (combinational) cell_fall @ 0.0966 ns / 0.3 pF | -5.0 % | 1.5785 ns vs 1.6617 ns |
-| dlhq_1 GATE->Q (rising_edge) cell_rise @ 0.0966 ns / 0.18 pF | +0.9 % | 1.2787 ns vs 1.2672 ns |
-| dlhq_1 GATE->Q (rising_edge) cell_rise @ 0.0966 ns / 0.3 pF | +0.6 % | 1.8997 ns vs 1.8882 ns |
+| dlhq_1 GATE->Q (rising_edge) cell_rise @ 0.0966 ns / 0.18 pF | +0.9 % | 1.2786 ns vs 1.267 ns |
+| dlhq_1 GATE->Q (rising_edge) cell_rise @ 0.0966 ns / 0.3 pF | +0.6 % | 1.8997 ns vs 1.888 ns |
 | dlhq_1 GATE->Q (rising_edge) cell_fall @ 0.0966 ns / 0.18 pF | -4.4 % | 1.1003 ns vs 1.1507 ns |
-| dlhq_1 GATE->Q (rising_edge) cell_fall @ 0.0966 ns / 0.3 pF | -5.0 % | 1.5964 ns vs 1.6797 ns |
+| dlhq_1 GATE->Q (rising_edge) cell_fall @ 0.0966 ns / 0.3 pF | -5.0 % | 1.5963 ns vs 1.6797 ns |
 
-ngspice: 4 s (empty cache).
+ngspice: 6 s (empty cache).
 

@@ -7,7 +7,7 @@ Made by `osprey-latch foundation-report`.
 - kit: `/opt/pdk/ihp-sg13g2`; corner library `cornerMOSlv.lib`, cell netlist `sg13g2_stdcell.spice`
 - ngspice: `** ngspice-45 : Circuit level simulation program`
 - files in every cache key (12): `cornerMOSlv.lib`, `sg13g2_moslv_mod_mismatch.lib`, `sg13g2_moslv_parm.lib`, `sg13g2_moslv_mismatch.lib`, `sg13g2_moslv_mod.lib`, `sg13g2_moslv_stat.lib`, `psp103.osdi`, `psp103_nqs.osdi`, `r3_cmc.osdi`, `mosvar.osdi`, `.spiceinit`, `sg13g2_stdcell.spice`
-- worker processes: 6 (each ngspice run single-threaded: `set num_threads=1`)
+- worker processes: 8 (each ngspice run single-threaded: `set num_threads=1`)
 
 ## Corners
 
@@ -66,8 +66,8 @@ Each description confirmed against `sg13g2_stdcell.celllist` and the `.subckt` p
 
 ## Run machinery (measured now, on an empty private cache)
 
-- one flop deck alone: 0.87 s; 6 such decks side by side on 6 workers: 1.88 s (no livelock: ratio 2.17)
-- the same 6 decks again: 6/6 cache hits, 0.02 s
+- one flop deck alone: 0.67 s; 8 such decks side by side on 8 workers: 1.64 s (no livelock: ratio 2.45)
+- the same 8 decks again: 8/8 cache hits, 0.02 s
 
 Input ramps: 20-80 % time measured by ngspice on the input node vs the grid slew:
 

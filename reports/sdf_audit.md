@@ -6,9 +6,9 @@ Made by `osprey-latch sdf-report`.
 
 - design `tests/cases/counter4_areset.v` (top `counter4`) mapped by Yosys onto the typ Liberty -> `samples/counter4.v` (14 instances)
 - Liberty (this project's, from its own ngspice runs):
-  - fast: `build/lib/osprey_latch_ff_0p99V_125C.lib` (sha256 57e02086556e), ff_0p99V_125C (mos_ff, 0.99 V, 125 C, fast)
-  - typ: `build/lib/osprey_latch_tt_0p90V_25C.lib` (sha256 2fb86b631e05), tt_0p90V_25C (mos_tt, 0.9 V, 25 C, typ)
-  - slow: `build/lib/osprey_latch_ss_0p81V_m40C.lib` (sha256 327eca8683e5), ss_0p81V_m40C (mos_ss, 0.81 V, -40 C, slow)
+  - fast: `build/lib/osprey_latch_ff_0p99V_125C.lib` (sha256 78e9bf651803), ff_0p99V_125C (mos_ff, 0.99 V, 125 C, fast)
+  - typ: `build/lib/osprey_latch_tt_0p90V_25C.lib` (sha256 0096258b0ac2), tt_0p90V_25C (mos_tt, 0.9 V, 25 C, typ)
+  - slow: `build/lib/osprey_latch_ss_0p81V_m40C.lib` (sha256 4ec1195fa8f2), ss_0p81V_m40C (mos_ss, 0.81 V, -40 C, slow)
 - SDF: `samples/counter4.sdf`, TIMESCALE 1ns, 3 decimals (resolution 1ps); VOLTAGE 0.99:0.9:0.81, TEMPERATURE 125:25:-40, PROCESS "ff_0p99V_125C:tt_0p90V_25C:ss_0p81V_m40C"
 - delay calculation: OpenSTA 3.1.0; triplet MIN = fast corner, OpenSTA min analysis; TYP = typ corner, OpenSTA max analysis; MAX = slow corner, OpenSTA max analysis. Primary inputs driven by sg13g2_buf_1/X, outputs loaded with sg13g2_buf_1/A (both from the same Liberty).
 

@@ -2,14 +2,14 @@
 
 Made by `osprey-latch step-study`. Each point is run with the transient settings its cell's tables use (`.tran 1p <stop> 0 100p`: the maximum step is 100 ps but ngspice's truncation-error control shortens steps wherever a node moves) and against a reference with a 1 ps maximum step and the tight tolerances (`reltol=1e-05 trtol=0.3`).
 
-| cell class | table settings | worst delay % | worst transition % | ngspice s (vs tight settings) |
-|---|---|---:|---:|---:|
-| combinational | `reltol=1e-05 trtol=0.3` | 0.270 | 1.015 | 4 (100 %) |
-| state-holding | `reltol=0.0001 trtol=0.3` | 0.148 | 3.312 | 55 (69 %) |
+| cell class | table settings | worst delay % | worst transition % |
+|---|---|---:|---:|
+| combinational | `reltol=1e-05 trtol=0.3` | 0.270 | 1.015 |
+| state-holding | `reltol=0.0001 trtol=0.3` | 0.148 | 3.312 |
 
-Worst |error| over 280 values: delays **0.270 %**, transitions **3.312 %**. Bar (issue 3): delays within 0.5 % of the reference; transitions are shown too (largest difference 2.11 ps).
+Worst |error| over 280 values: delays **0.270 %**, transitions **3.312 %**. Bar (issue 3): delays within 0.5 % of the reference; transitions are shown too (largest difference 2.58 ps).
 
-Why two classes: reltol bounds the time error of an edge roughly in absolute terms, so the shortest delays set the bar. An inverter at light load switches in 18 ps; the state-holding cells' shortest table delay is several times longer (clock-gate CLK->GCLK ~60 ps, CLK->Q ~190 ps), so looser tolerances keep them inside the same relative bar (see the sweep below, per class).
+Why two classes: reltol bounds the time error of an edge roughly in absolute terms, so the shortest delays set the bar. An inverter at light load switches in 18 ps; the state-holding cells' shortest table delay is several times longer (clock-gate CLK->GCLK ~60 ps, CLK->Q ~190 ps), so looser tolerances keep them inside the same relative bar. What each setting costs is in the sweep below (every deck of a setting run side by side in one call).
 
 ## Cheaper settings
 
@@ -18,21 +18,21 @@ The same decks with the tight settings and one transient knob moved, against the
 | settings | class | worst delay % | at | worst transition % | ngspice time vs tight | delays within bar |
 |---|---|---:|---|---:|---:|---|
 | `reltol=1e-05 trtol=0.5` | combinational | 0.442 | ss_0p81V_m40C sg13g2_inv_1 cell_rise 0.0186 ns / 0.001 pF | 1.491 | 115 % | yes |
-| `reltol=1e-05 trtol=0.5` | state-holding | 0.059 | ss_0p81V_m40C sg13g2_lgcp_1 cell_fall 0.0966 ns / 0.00663 pF | 0.820 | 107 % | yes |
+| `reltol=1e-05 trtol=0.5` | state-holding | 0.059 | ss_0p81V_m40C sg13g2_lgcp_1 cell_fall 0.0966 ns / 0.00663 pF | 0.827 | 86 % | yes |
 | `reltol=1e-05 trtol=1` | combinational | 0.519 | ss_0p81V_m40C sg13g2_inv_1 cell_rise 0.0186 ns / 0.001 pF | 2.478 | 116 % | **no** |
-| `reltol=1e-05 trtol=1` | state-holding | 0.092 | ss_0p81V_m40C sg13g2_lgcp_1 cell_fall 0.0966 ns / 0.00663 pF | 1.315 | 93 % | yes |
+| `reltol=1e-05 trtol=1` | state-holding | 0.092 | ss_0p81V_m40C sg13g2_lgcp_1 cell_fall 0.0966 ns / 0.00663 pF | 1.366 | 86 % | yes |
 | `reltol=0.0001 trtol=0.3` | combinational | 1.345 | typ_1p20V_25C sg13g2_inv_1 cell_fall 0.6408 ns / 0.001 pF | 3.445 | 101 % | **no** |
-| `reltol=0.0001 trtol=0.3` | state-holding | 0.148 | typ_1p20V_25C sg13g2_lgcp_1 cell_rise 0.6408 ns / 0.001 pF | 3.312 | 69 % | yes |
+| `reltol=0.0001 trtol=0.3` | state-holding | 0.148 | typ_1p20V_25C sg13g2_lgcp_1 cell_rise 0.6408 ns / 0.001 pF | 3.312 | 78 % | yes |
 | `reltol=0.0001 trtol=1` | combinational | 3.132 | typ_1p20V_25C sg13g2_inv_1 cell_fall 0.6408 ns / 0.001 pF | 18.540 | 65 % | **no** |
-| `reltol=0.0001 trtol=1` | state-holding | 0.634 | ss_0p81V_m40C sg13g2_lgcp_1 cell_fall 0.0966 ns / 0.00663 pF | 7.439 | 41 % | **no** |
+| `reltol=0.0001 trtol=1` | state-holding | 0.634 | ss_0p81V_m40C sg13g2_lgcp_1 cell_fall 0.0966 ns / 0.00663 pF | 7.307 | 56 % | **no** |
 | `reltol=0.0001 trtol=0.3 method=gear` | combinational | 0.976 | ss_0p81V_m40C sg13g2_inv_1 cell_fall 0.6408 ns / 0.001 pF | 4.098 | 108 % | **no** |
-| `reltol=0.0001 trtol=0.3 method=gear` | state-holding | 0.299 | ss_0p81V_m40C sg13g2_lgcp_1 cell_fall 0.0966 ns / 0.00663 pF | 2.954 | 90 % | yes |
+| `reltol=0.0001 trtol=0.3 method=gear` | state-holding | 0.299 | ss_0p81V_m40C sg13g2_lgcp_1 cell_fall 0.0966 ns / 0.00663 pF | 2.923 | 86 % | yes |
 | `reltol=1e-05 trtol=0.3 chgtol=3e-14` | combinational | 0.511 | ss_0p81V_m40C sg13g2_inv_1 cell_rise 0.0186 ns / 0.001 pF | 2.182 | 129 % | **no** |
-| `reltol=1e-05 trtol=0.3 chgtol=3e-14` | state-holding | 0.098 | ss_0p81V_m40C sg13g2_lgcp_1 cell_fall 0.0966 ns / 0.00663 pF | 1.029 | 98 % | yes |
+| `reltol=1e-05 trtol=0.3 chgtol=3e-14` | state-holding | 0.098 | ss_0p81V_m40C sg13g2_lgcp_1 cell_fall 0.0966 ns / 0.00663 pF | 1.029 | 94 % | yes |
 | `reltol=1e-05 trtol=0.3 chgtol=1e-13` | combinational | 1.345 | typ_1p20V_25C sg13g2_inv_1 cell_fall 0.6408 ns / 0.001 pF | 3.445 | 104 % | **no** |
-| `reltol=1e-05 trtol=0.3 chgtol=1e-13` | state-holding | 0.148 | typ_1p20V_25C sg13g2_lgcp_1 cell_rise 0.6408 ns / 0.001 pF | 3.312 | 82 % | yes |
+| `reltol=1e-05 trtol=0.3 chgtol=1e-13` | state-holding | 0.148 | typ_1p20V_25C sg13g2_lgcp_1 cell_rise 0.6408 ns / 0.001 pF | 3.312 | 81 % | yes |
 | `reltol=1e-05 trtol=0.3`, max step 1000p | combinational | 0.205 | ss_0p81V_m40C sg13g2_inv_1 cell_rise 0.0186 ns / 0.001 pF | 1.015 | 104 % | yes |
-| `reltol=1e-05 trtol=0.3`, max step 1000p | state-holding | 0.042 | ss_0p81V_m40C sg13g2_lgcp_1 cell_fall 0.0966 ns / 0.00663 pF | 0.501 | 109 % | yes |
+| `reltol=1e-05 trtol=0.3`, max step 1000p | state-holding | 0.042 | ss_0p81V_m40C sg13g2_lgcp_1 cell_fall 0.0966 ns / 0.00663 pF | 0.594 | 106 % | yes |
 
 ## Points
 
@@ -58,46 +58,46 @@ The same decks with the tight settings and one transient knob moved, against the
 | typ_1p20V_25C | sg13g2_inv_1 | A.combinational.any | Y | fall_transition | 0.6408 | 0.039 | 0.23004 | 0.22967 | +0.161 | 0.45 | 0.73 |
 | typ_1p20V_25C | sg13g2_inv_1 | A.combinational.any | Y | cell_rise | 0.6408 | 0.039 | 0.36291 | 0.36294 | -0.008 | 0.45 | 0.73 |
 | typ_1p20V_25C | sg13g2_inv_1 | A.combinational.any | Y | rise_transition | 0.6408 | 0.039 | 0.26988 | 0.26968 | +0.075 | 0.45 | 0.73 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_rise | 0.0186 | 0.001 | 0.22028 | 0.22038 | -0.046 | 1.12 | 5.12 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | rise_transition | 0.0186 | 0.001 | 0.02096 | 0.02056 | +1.951 | 1.12 | 5.12 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_fall | 0.0186 | 0.001 | 0.18726 | 0.18725 | +0.004 | 1.12 | 5.12 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | fall_transition | 0.0186 | 0.001 | 0.01724 | 0.01703 | +1.226 | 1.12 | 5.12 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_fall | 0.0186 | 0.001 | 0.14335 | 0.14343 | -0.061 | 1.12 | 5.12 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | fall_transition | 0.0186 | 0.001 | 0.03184 | 0.03137 | +1.523 | 1.12 | 5.12 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_rise | 0.0186 | 0.001 | 0.12422 | 0.12423 | -0.010 | 1.12 | 5.12 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | rise_transition | 0.0186 | 0.001 | 0.02375 | 0.02331 | +1.874 | 1.12 | 5.12 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_rise | 0.0186 | 0.039 | 0.28107 | 0.28114 | -0.024 | 2.58 | 18.19 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | rise_transition | 0.0186 | 0.039 | 0.08767 | 0.08761 | +0.066 | 2.58 | 18.19 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_fall | 0.0186 | 0.039 | 0.23978 | 0.23974 | +0.017 | 2.58 | 18.19 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | fall_transition | 0.0186 | 0.039 | 0.06914 | 0.06906 | +0.121 | 2.58 | 18.19 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_fall | 0.0186 | 0.039 | 0.22986 | 0.22995 | -0.039 | 2.58 | 18.19 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | fall_transition | 0.0186 | 0.039 | 0.09785 | 0.09778 | +0.066 | 2.58 | 18.19 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_rise | 0.0186 | 0.039 | 0.20109 | 0.20109 | -0.001 | 2.58 | 18.19 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | rise_transition | 0.0186 | 0.039 | 0.09874 | 0.09864 | +0.105 | 2.58 | 18.19 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_rise | 0.0966 | 0.00663 | 0.26661 | 0.26675 | -0.050 | 2.69 | 14.01 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | rise_transition | 0.0966 | 0.00663 | 0.02949 | 0.02925 | +0.834 | 2.69 | 14.01 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_fall | 0.0966 | 0.00663 | 0.23211 | 0.23215 | -0.019 | 2.69 | 14.01 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | fall_transition | 0.0966 | 0.00663 | 0.02492 | 0.02478 | +0.557 | 2.69 | 14.01 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_fall | 0.0966 | 0.00663 | 0.19741 | 0.19755 | -0.071 | 2.69 | 14.01 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | fall_transition | 0.0966 | 0.00663 | 0.04550 | 0.04538 | +0.285 | 2.69 | 14.01 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_rise | 0.0966 | 0.00663 | 0.17489 | 0.17492 | -0.019 | 2.69 | 14.01 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | rise_transition | 0.0966 | 0.00663 | 0.03668 | 0.03645 | +0.633 | 2.69 | 14.01 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_rise | 0.6408 | 0.001 | 0.37704 | 0.37727 | -0.061 | 1.01 | 14.30 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | rise_transition | 0.6408 | 0.001 | 0.02104 | 0.02061 | +2.083 | 1.01 | 14.30 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_fall | 0.6408 | 0.001 | 0.33882 | 0.33899 | -0.051 | 1.01 | 14.30 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | fall_transition | 0.6408 | 0.001 | 0.01740 | 0.01704 | +2.123 | 1.01 | 14.30 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_fall | 0.6408 | 0.001 | 0.30025 | 0.30041 | -0.053 | 1.01 | 14.30 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | fall_transition | 0.6408 | 0.001 | 0.03195 | 0.03162 | +1.025 | 1.01 | 14.30 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_rise | 0.6408 | 0.001 | 0.27579 | 0.27594 | -0.056 | 1.01 | 14.30 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | rise_transition | 0.6408 | 0.001 | 0.02371 | 0.02330 | +1.760 | 1.01 | 14.30 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_rise | 0.6408 | 0.039 | 0.43790 | 0.43807 | -0.038 | 2.26 | 31.29 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | rise_transition | 0.6408 | 0.039 | 0.08772 | 0.08762 | +0.119 | 2.26 | 31.29 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_fall | 0.6408 | 0.039 | 0.39135 | 0.39150 | -0.037 | 2.26 | 31.29 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | fall_transition | 0.6408 | 0.039 | 0.06918 | 0.06906 | +0.171 | 2.26 | 31.29 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_fall | 0.6408 | 0.039 | 0.38660 | 0.38680 | -0.052 | 2.26 | 31.29 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | fall_transition | 0.6408 | 0.039 | 0.09812 | 0.09804 | +0.085 | 2.26 | 31.29 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_rise | 0.6408 | 0.039 | 0.35264 | 0.35281 | -0.048 | 2.26 | 31.29 |
-| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | rise_transition | 0.6408 | 0.039 | 0.09883 | 0.09867 | +0.156 | 2.26 | 31.29 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_rise | 0.0186 | 0.001 | 0.22034 | 0.22038 | -0.020 | 0.84 | 3.46 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | rise_transition | 0.0186 | 0.001 | 0.02081 | 0.02056 | +1.236 | 0.84 | 3.46 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_fall | 0.0186 | 0.001 | 0.18726 | 0.18725 | +0.006 | 0.84 | 3.46 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | fall_transition | 0.0186 | 0.001 | 0.01722 | 0.01703 | +1.082 | 0.84 | 3.46 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_fall | 0.0186 | 0.001 | 0.14336 | 0.14343 | -0.055 | 0.84 | 3.46 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | fall_transition | 0.0186 | 0.001 | 0.03196 | 0.03136 | +1.915 | 0.84 | 3.46 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_rise | 0.0186 | 0.001 | 0.12422 | 0.12423 | -0.009 | 0.84 | 3.46 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | rise_transition | 0.0186 | 0.001 | 0.02375 | 0.02331 | +1.878 | 0.84 | 3.46 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_rise | 0.0186 | 0.039 | 0.28107 | 0.28113 | -0.023 | 1.35 | 8.63 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | rise_transition | 0.0186 | 0.039 | 0.08770 | 0.08761 | +0.107 | 1.35 | 8.63 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_fall | 0.0186 | 0.039 | 0.23978 | 0.23974 | +0.016 | 1.35 | 8.63 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | fall_transition | 0.0186 | 0.039 | 0.06914 | 0.06906 | +0.119 | 1.35 | 8.63 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_fall | 0.0186 | 0.039 | 0.22986 | 0.22995 | -0.042 | 1.35 | 8.63 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | fall_transition | 0.0186 | 0.039 | 0.09786 | 0.09778 | +0.080 | 1.35 | 8.63 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_rise | 0.0186 | 0.039 | 0.20108 | 0.20109 | -0.002 | 1.35 | 8.63 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | rise_transition | 0.0186 | 0.039 | 0.09874 | 0.09864 | +0.105 | 1.35 | 8.63 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_rise | 0.0966 | 0.00663 | 0.26662 | 0.26675 | -0.050 | 0.81 | 8.03 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | rise_transition | 0.0966 | 0.00663 | 0.02949 | 0.02925 | +0.805 | 0.81 | 8.03 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_fall | 0.0966 | 0.00663 | 0.23209 | 0.23215 | -0.025 | 0.81 | 8.03 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | fall_transition | 0.0966 | 0.00663 | 0.02491 | 0.02479 | +0.504 | 0.81 | 8.03 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_fall | 0.0966 | 0.00663 | 0.19741 | 0.19755 | -0.070 | 0.81 | 8.03 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | fall_transition | 0.0966 | 0.00663 | 0.04556 | 0.04537 | +0.401 | 0.81 | 8.03 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_rise | 0.0966 | 0.00663 | 0.17486 | 0.17492 | -0.034 | 0.81 | 8.03 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | rise_transition | 0.0966 | 0.00663 | 0.03664 | 0.03645 | +0.541 | 0.81 | 8.03 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_rise | 0.6408 | 0.001 | 0.37705 | 0.37727 | -0.058 | 0.69 | 6.28 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | rise_transition | 0.6408 | 0.001 | 0.02104 | 0.02061 | +2.080 | 0.69 | 6.28 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_fall | 0.6408 | 0.001 | 0.33882 | 0.33899 | -0.051 | 0.69 | 6.28 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | fall_transition | 0.6408 | 0.001 | 0.01721 | 0.01704 | +0.999 | 0.69 | 6.28 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_fall | 0.6408 | 0.001 | 0.30027 | 0.30041 | -0.046 | 0.69 | 6.28 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | fall_transition | 0.6408 | 0.001 | 0.03187 | 0.03162 | +0.780 | 0.69 | 6.28 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_rise | 0.6408 | 0.001 | 0.27577 | 0.27594 | -0.065 | 0.69 | 6.28 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | rise_transition | 0.6408 | 0.001 | 0.02371 | 0.02330 | +1.784 | 0.69 | 6.28 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_rise | 0.6408 | 0.039 | 0.43788 | 0.43807 | -0.042 | 1.00 | 14.49 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | rise_transition | 0.6408 | 0.039 | 0.08772 | 0.08762 | +0.121 | 1.00 | 14.49 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_fall | 0.6408 | 0.039 | 0.39139 | 0.39150 | -0.027 | 1.00 | 14.49 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | fall_transition | 0.6408 | 0.039 | 0.06915 | 0.06906 | +0.129 | 1.00 | 14.49 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_fall | 0.6408 | 0.039 | 0.38658 | 0.38680 | -0.057 | 1.00 | 14.49 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | fall_transition | 0.6408 | 0.039 | 0.09812 | 0.09804 | +0.084 | 1.00 | 14.49 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_rise | 0.6408 | 0.039 | 0.35267 | 0.35281 | -0.042 | 1.00 | 14.49 |
+| typ_1p20V_25C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | rise_transition | 0.6408 | 0.039 | 0.09881 | 0.09867 | +0.137 | 1.00 | 14.49 |
 | typ_1p20V_25C | sg13g2_dlhq_1 | D.combinational.any | Q | cell_rise | 0.0186 | 0.001 | 0.16649 | 0.16644 | +0.028 | 0.49 | 1.17 |
 | typ_1p20V_25C | sg13g2_dlhq_1 | D.combinational.any | Q | rise_transition | 0.0186 | 0.001 | 0.01688 | 0.01634 | +3.312 | 0.49 | 1.17 |
 | typ_1p20V_25C | sg13g2_dlhq_1 | D.combinational.any | Q | cell_fall | 0.0186 | 0.001 | 0.14360 | 0.14356 | +0.026 | 0.49 | 1.17 |
@@ -138,46 +138,46 @@ The same decks with the tight settings and one transient knob moved, against the
 | typ_1p20V_25C | sg13g2_lgcp_1 | CLK.combinational.any | GCLK | rise_transition | 0.6408 | 0.039 | 0.17021 | 0.16960 | +0.358 | 0.55 | 3.68 |
 | typ_1p20V_25C | sg13g2_lgcp_1 | CLK.combinational.any | GCLK | cell_fall | 0.6408 | 0.039 | 0.30724 | 0.30736 | -0.039 | 0.55 | 3.68 |
 | typ_1p20V_25C | sg13g2_lgcp_1 | CLK.combinational.any | GCLK | fall_transition | 0.6408 | 0.039 | 0.13022 | 0.12995 | +0.210 | 0.55 | 3.68 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_rise | 0.0186 | 0.001 | 0.27903 | 0.27890 | +0.049 | 1.41 | 11.81 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | rise_transition | 0.0186 | 0.001 | 0.01997 | 0.01956 | +2.069 | 1.41 | 11.81 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_fall | 0.0186 | 0.001 | 0.23456 | 0.23447 | +0.038 | 1.41 | 11.81 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | fall_transition | 0.0186 | 0.001 | 0.01650 | 0.01615 | +2.170 | 1.41 | 11.81 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_fall | 0.0186 | 0.001 | 0.22997 | 0.22989 | +0.034 | 1.41 | 11.81 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | fall_transition | 0.0186 | 0.001 | 0.03027 | 0.02998 | +0.963 | 1.41 | 11.81 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_rise | 0.0186 | 0.001 | 0.19224 | 0.19215 | +0.046 | 1.41 | 11.81 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | rise_transition | 0.0186 | 0.001 | 0.02537 | 0.02495 | +1.706 | 1.41 | 11.81 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_rise | 0.0186 | 0.039 | 0.38846 | 0.38833 | +0.033 | 2.45 | 26.53 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | rise_transition | 0.0186 | 0.039 | 0.16501 | 0.16488 | +0.077 | 2.45 | 26.53 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_fall | 0.0186 | 0.039 | 0.32478 | 0.32469 | +0.030 | 2.45 | 26.53 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | fall_transition | 0.0186 | 0.039 | 0.12475 | 0.12457 | +0.150 | 2.45 | 26.53 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_fall | 0.0186 | 0.039 | 0.35091 | 0.35080 | +0.031 | 2.45 | 26.53 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | fall_transition | 0.0186 | 0.039 | 0.13786 | 0.13764 | +0.161 | 2.45 | 26.53 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_rise | 0.0186 | 0.039 | 0.31547 | 0.31532 | +0.045 | 2.45 | 26.53 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | rise_transition | 0.0186 | 0.039 | 0.16837 | 0.16821 | +0.097 | 2.45 | 26.53 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_rise | 0.0966 | 0.00663 | 0.33155 | 0.33142 | +0.039 | 3.27 | 26.01 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | rise_transition | 0.0966 | 0.00663 | 0.03835 | 0.03811 | +0.629 | 3.27 | 26.01 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_fall | 0.0966 | 0.00663 | 0.28345 | 0.28342 | +0.011 | 3.27 | 26.01 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | fall_transition | 0.0966 | 0.00663 | 0.03136 | 0.03121 | +0.463 | 3.27 | 26.01 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_fall | 0.0966 | 0.00663 | 0.29296 | 0.29290 | +0.020 | 3.27 | 26.01 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | fall_transition | 0.0966 | 0.00663 | 0.05061 | 0.05043 | +0.364 | 3.27 | 26.01 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_rise | 0.0966 | 0.00663 | 0.25010 | 0.25009 | +0.004 | 3.27 | 26.01 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | rise_transition | 0.0966 | 0.00663 | 0.04699 | 0.04689 | +0.215 | 3.27 | 26.01 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_rise | 0.6408 | 0.001 | 0.42809 | 0.42827 | -0.040 | 2.44 | 18.20 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | rise_transition | 0.6408 | 0.001 | 0.02006 | 0.01958 | +2.494 | 2.44 | 18.20 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_fall | 0.6408 | 0.001 | 0.38717 | 0.38722 | -0.013 | 2.44 | 18.20 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | fall_transition | 0.6408 | 0.001 | 0.01634 | 0.01618 | +1.033 | 2.44 | 18.20 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_fall | 0.6408 | 0.001 | 0.37898 | 0.37923 | -0.066 | 2.44 | 18.20 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | fall_transition | 0.6408 | 0.001 | 0.03042 | 0.03002 | +1.332 | 2.44 | 18.20 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_rise | 0.6408 | 0.001 | 0.34482 | 0.34485 | -0.010 | 2.44 | 18.20 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | rise_transition | 0.6408 | 0.001 | 0.02561 | 0.02507 | +2.166 | 2.44 | 18.20 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_rise | 0.6408 | 0.039 | 0.53738 | 0.53770 | -0.061 | 2.74 | 42.73 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | rise_transition | 0.6408 | 0.039 | 0.16500 | 0.16488 | +0.069 | 2.74 | 42.73 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_fall | 0.6408 | 0.039 | 0.47742 | 0.47744 | -0.004 | 2.74 | 42.73 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | fall_transition | 0.6408 | 0.039 | 0.12472 | 0.12457 | +0.121 | 2.74 | 42.73 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_fall | 0.6408 | 0.039 | 0.49984 | 0.50019 | -0.070 | 2.74 | 42.73 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | fall_transition | 0.6408 | 0.039 | 0.13777 | 0.13764 | +0.097 | 2.74 | 42.73 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_rise | 0.6408 | 0.039 | 0.46808 | 0.46805 | +0.005 | 2.74 | 42.73 |
-| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | rise_transition | 0.6408 | 0.039 | 0.16832 | 0.16822 | +0.059 | 2.74 | 42.73 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_rise | 0.0186 | 0.001 | 0.27904 | 0.27890 | +0.049 | 0.82 | 4.79 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | rise_transition | 0.0186 | 0.001 | 0.02004 | 0.01957 | +2.425 | 0.82 | 4.79 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_fall | 0.0186 | 0.001 | 0.23454 | 0.23447 | +0.029 | 0.82 | 4.79 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | fall_transition | 0.0186 | 0.001 | 0.01650 | 0.01617 | +2.099 | 0.82 | 4.79 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_fall | 0.0186 | 0.001 | 0.22996 | 0.22989 | +0.030 | 0.82 | 4.79 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | fall_transition | 0.0186 | 0.001 | 0.03028 | 0.02998 | +1.004 | 0.82 | 4.79 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_rise | 0.0186 | 0.001 | 0.19222 | 0.19215 | +0.036 | 0.82 | 4.79 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | rise_transition | 0.0186 | 0.001 | 0.02537 | 0.02496 | +1.657 | 0.82 | 4.79 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_rise | 0.0186 | 0.039 | 0.38845 | 0.38832 | +0.033 | 1.53 | 13.27 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | rise_transition | 0.0186 | 0.039 | 0.16500 | 0.16488 | +0.072 | 1.53 | 13.27 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_fall | 0.0186 | 0.039 | 0.32477 | 0.32469 | +0.026 | 1.53 | 13.27 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | fall_transition | 0.0186 | 0.039 | 0.12475 | 0.12457 | +0.147 | 1.53 | 13.27 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_fall | 0.0186 | 0.039 | 0.35086 | 0.35080 | +0.019 | 1.53 | 13.27 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | fall_transition | 0.0186 | 0.039 | 0.13781 | 0.13764 | +0.127 | 1.53 | 13.27 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_rise | 0.0186 | 0.039 | 0.31545 | 0.31532 | +0.041 | 1.53 | 13.27 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | rise_transition | 0.0186 | 0.039 | 0.16838 | 0.16821 | +0.102 | 1.53 | 13.27 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_rise | 0.0966 | 0.00663 | 0.33155 | 0.33142 | +0.041 | 0.96 | 11.51 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | rise_transition | 0.0966 | 0.00663 | 0.03831 | 0.03811 | +0.523 | 0.96 | 11.51 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_fall | 0.0966 | 0.00663 | 0.28343 | 0.28342 | +0.006 | 0.96 | 11.51 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | fall_transition | 0.0966 | 0.00663 | 0.03130 | 0.03121 | +0.291 | 0.96 | 11.51 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_fall | 0.0966 | 0.00663 | 0.29297 | 0.29289 | +0.026 | 0.96 | 11.51 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | fall_transition | 0.0966 | 0.00663 | 0.05062 | 0.05043 | +0.386 | 0.96 | 11.51 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_rise | 0.0966 | 0.00663 | 0.25010 | 0.25009 | +0.002 | 0.96 | 11.51 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | rise_transition | 0.0966 | 0.00663 | 0.04709 | 0.04689 | +0.431 | 0.96 | 11.51 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_rise | 0.6408 | 0.001 | 0.42813 | 0.42825 | -0.030 | 0.49 | 8.97 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | rise_transition | 0.6408 | 0.001 | 0.02005 | 0.01957 | +2.448 | 0.49 | 8.97 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_fall | 0.6408 | 0.001 | 0.38718 | 0.38722 | -0.012 | 0.49 | 8.97 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | fall_transition | 0.6408 | 0.001 | 0.01641 | 0.01618 | +1.427 | 0.49 | 8.97 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_fall | 0.6408 | 0.001 | 0.37902 | 0.37922 | -0.053 | 0.49 | 8.97 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | fall_transition | 0.6408 | 0.001 | 0.03034 | 0.03001 | +1.096 | 0.49 | 8.97 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_rise | 0.6408 | 0.001 | 0.34479 | 0.34485 | -0.018 | 0.49 | 8.97 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | rise_transition | 0.6408 | 0.001 | 0.02561 | 0.02507 | +2.184 | 0.49 | 8.97 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_rise | 0.6408 | 0.039 | 0.53741 | 0.53769 | -0.052 | 1.19 | 19.11 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | rise_transition | 0.6408 | 0.039 | 0.16499 | 0.16488 | +0.068 | 1.19 | 19.11 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_fall | 0.6408 | 0.039 | 0.47744 | 0.47744 | +0.001 | 1.19 | 19.11 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | fall_transition | 0.6408 | 0.039 | 0.12472 | 0.12457 | +0.125 | 1.19 | 19.11 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_fall | 0.6408 | 0.039 | 0.49987 | 0.50017 | -0.060 | 1.19 | 19.11 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | fall_transition | 0.6408 | 0.039 | 0.13777 | 0.13764 | +0.097 | 1.19 | 19.11 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_rise | 0.6408 | 0.039 | 0.46805 | 0.46805 | -0.000 | 1.19 | 19.11 |
+| typ_1p20V_25C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | rise_transition | 0.6408 | 0.039 | 0.16829 | 0.16822 | +0.040 | 1.19 | 19.11 |
 | ss_0p81V_m40C | sg13g2_inv_1 | A.combinational.any | Y | cell_fall | 0.0186 | 0.001 | 0.05958 | 0.05950 | +0.136 | 0.39 | 1.03 |
 | ss_0p81V_m40C | sg13g2_inv_1 | A.combinational.any | Y | fall_transition | 0.0186 | 0.001 | 0.03791 | 0.03786 | +0.150 | 0.39 | 1.03 |
 | ss_0p81V_m40C | sg13g2_inv_1 | A.combinational.any | Y | cell_rise | 0.0186 | 0.001 | 0.06072 | 0.06055 | +0.270 | 0.39 | 1.03 |
@@ -198,46 +198,46 @@ The same decks with the tight settings and one transient knob moved, against the
 | ss_0p81V_m40C | sg13g2_inv_1 | A.combinational.any | Y | fall_transition | 0.6408 | 0.039 | 0.57859 | 0.57854 | +0.008 | 0.39 | 1.13 |
 | ss_0p81V_m40C | sg13g2_inv_1 | A.combinational.any | Y | cell_rise | 0.6408 | 0.039 | 0.87286 | 0.87278 | +0.010 | 0.39 | 1.13 |
 | ss_0p81V_m40C | sg13g2_inv_1 | A.combinational.any | Y | rise_transition | 0.6408 | 0.039 | 0.63711 | 0.63669 | +0.067 | 0.39 | 1.13 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_rise | 0.0186 | 0.001 | 1.11264 | 1.11278 | -0.012 | 1.38 | 14.83 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | rise_transition | 0.0186 | 0.001 | 0.07688 | 0.07543 | +1.933 | 1.38 | 14.83 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_fall | 0.0186 | 0.001 | 0.98552 | 0.98579 | -0.027 | 1.38 | 14.83 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | fall_transition | 0.0186 | 0.001 | 0.07098 | 0.07053 | +0.641 | 1.38 | 14.83 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_fall | 0.0186 | 0.001 | 0.73799 | 0.73792 | +0.010 | 1.38 | 14.83 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | fall_transition | 0.0186 | 0.001 | 0.13062 | 0.12948 | +0.873 | 1.38 | 14.83 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_rise | 0.0186 | 0.001 | 0.67033 | 0.67041 | -0.012 | 1.38 | 14.83 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | rise_transition | 0.0186 | 0.001 | 0.10311 | 0.10168 | +1.411 | 1.38 | 14.83 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_rise | 0.0186 | 0.039 | 1.34783 | 1.34798 | -0.011 | 2.39 | 39.46 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | rise_transition | 0.0186 | 0.039 | 0.34905 | 0.34872 | +0.095 | 2.39 | 39.46 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_fall | 0.0186 | 0.039 | 1.21482 | 1.21492 | -0.008 | 2.39 | 39.46 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | fall_transition | 0.0186 | 0.039 | 0.32804 | 0.32775 | +0.088 | 2.39 | 39.46 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_fall | 0.0186 | 0.039 | 1.10711 | 1.10734 | -0.021 | 2.39 | 39.46 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | fall_transition | 0.0186 | 0.039 | 0.43811 | 0.43786 | +0.056 | 2.39 | 39.46 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_rise | 0.0186 | 0.039 | 0.98839 | 0.98867 | -0.028 | 2.39 | 39.46 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | rise_transition | 0.0186 | 0.039 | 0.40723 | 0.40685 | +0.094 | 2.39 | 39.46 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_rise | 0.0966 | 0.00663 | 1.20401 | 1.20447 | -0.038 | 2.09 | 33.39 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | rise_transition | 0.0966 | 0.00663 | 0.11083 | 0.11044 | +0.352 | 2.09 | 33.39 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_fall | 0.0966 | 0.00663 | 1.07676 | 1.07741 | -0.060 | 2.09 | 33.39 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | fall_transition | 0.0966 | 0.00663 | 0.10731 | 0.10704 | +0.254 | 2.09 | 33.39 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_fall | 0.0966 | 0.00663 | 0.87051 | 0.87099 | -0.055 | 2.09 | 33.39 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | fall_transition | 0.0966 | 0.00663 | 0.19485 | 0.19415 | +0.361 | 2.09 | 33.39 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_rise | 0.0966 | 0.00663 | 0.78687 | 0.78746 | -0.075 | 2.09 | 33.39 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | rise_transition | 0.0966 | 0.00663 | 0.15863 | 0.15830 | +0.207 | 2.09 | 33.39 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_rise | 0.6408 | 0.001 | 1.49949 | 1.50130 | -0.120 | 1.02 | 23.90 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | rise_transition | 0.6408 | 0.001 | 0.07689 | 0.07543 | +1.940 | 1.02 | 23.90 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_fall | 0.6408 | 0.001 | 1.36981 | 1.37118 | -0.100 | 1.02 | 23.90 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | fall_transition | 0.6408 | 0.001 | 0.07106 | 0.07052 | +0.763 | 1.02 | 23.90 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_fall | 0.6408 | 0.001 | 1.12474 | 1.12638 | -0.146 | 1.02 | 23.90 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | fall_transition | 0.6408 | 0.001 | 0.13095 | 0.12959 | +1.049 | 1.02 | 23.90 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_rise | 0.6408 | 0.001 | 1.05453 | 1.05581 | -0.121 | 1.02 | 23.90 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | rise_transition | 0.6408 | 0.001 | 0.10325 | 0.10164 | +1.582 | 1.02 | 23.90 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_rise | 0.6408 | 0.039 | 1.73489 | 1.73660 | -0.099 | 2.93 | 56.35 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | rise_transition | 0.6408 | 0.039 | 0.34905 | 0.34872 | +0.093 | 2.93 | 56.35 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_fall | 0.6408 | 0.039 | 1.59887 | 1.60030 | -0.089 | 2.93 | 56.35 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | fall_transition | 0.6408 | 0.039 | 0.32798 | 0.32775 | +0.069 | 2.93 | 56.35 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_fall | 0.6408 | 0.039 | 1.49404 | 1.49584 | -0.120 | 2.93 | 56.35 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | fall_transition | 0.6408 | 0.039 | 0.43817 | 0.43788 | +0.066 | 2.93 | 56.35 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_rise | 0.6408 | 0.039 | 1.37247 | 1.37404 | -0.114 | 2.93 | 56.35 |
-| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | rise_transition | 0.6408 | 0.039 | 0.40750 | 0.40684 | +0.161 | 2.93 | 56.35 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_rise | 0.0186 | 0.001 | 1.11257 | 1.11278 | -0.018 | 0.57 | 6.76 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | rise_transition | 0.0186 | 0.001 | 0.07684 | 0.07543 | +1.879 | 0.57 | 6.76 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_fall | 0.0186 | 0.001 | 0.98558 | 0.98579 | -0.022 | 0.57 | 6.76 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | fall_transition | 0.0186 | 0.001 | 0.07098 | 0.07053 | +0.639 | 0.57 | 6.76 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_fall | 0.0186 | 0.001 | 0.73795 | 0.73792 | +0.005 | 0.57 | 6.76 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | fall_transition | 0.0186 | 0.001 | 0.13078 | 0.12948 | +1.001 | 0.57 | 6.76 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_rise | 0.0186 | 0.001 | 0.67037 | 0.67041 | -0.005 | 0.57 | 6.76 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | rise_transition | 0.0186 | 0.001 | 0.10314 | 0.10168 | +1.441 | 0.57 | 6.76 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_rise | 0.0186 | 0.039 | 1.34801 | 1.34817 | -0.012 | 2.66 | 18.15 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | rise_transition | 0.0186 | 0.039 | 0.34904 | 0.34872 | +0.093 | 2.66 | 18.15 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_fall | 0.0186 | 0.039 | 1.21474 | 1.21492 | -0.015 | 2.66 | 18.15 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | fall_transition | 0.0186 | 0.039 | 0.32797 | 0.32775 | +0.069 | 2.66 | 18.15 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_fall | 0.0186 | 0.039 | 1.10711 | 1.10734 | -0.021 | 2.66 | 18.15 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | fall_transition | 0.0186 | 0.039 | 0.43815 | 0.43786 | +0.066 | 2.66 | 18.15 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_rise | 0.0186 | 0.039 | 0.98835 | 0.98867 | -0.032 | 2.66 | 18.15 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | rise_transition | 0.0186 | 0.039 | 0.40754 | 0.40685 | +0.168 | 2.66 | 18.15 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_rise | 0.0966 | 0.00663 | 1.20423 | 1.20470 | -0.040 | 3.34 | 14.86 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | rise_transition | 0.0966 | 0.00663 | 0.11074 | 0.11031 | +0.389 | 3.34 | 14.86 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_fall | 0.0966 | 0.00663 | 1.07678 | 1.07741 | -0.058 | 3.34 | 14.86 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | fall_transition | 0.0966 | 0.00663 | 0.10735 | 0.10704 | +0.292 | 3.34 | 14.86 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_fall | 0.0966 | 0.00663 | 0.87054 | 0.87099 | -0.052 | 3.34 | 14.86 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | fall_transition | 0.0966 | 0.00663 | 0.19476 | 0.19415 | +0.310 | 3.34 | 14.86 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_rise | 0.0966 | 0.00663 | 0.78689 | 0.78746 | -0.072 | 3.34 | 14.86 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | rise_transition | 0.0966 | 0.00663 | 0.15864 | 0.15830 | +0.217 | 3.34 | 14.86 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_rise | 0.6408 | 0.001 | 1.49983 | 1.50130 | -0.098 | 1.23 | 9.02 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | rise_transition | 0.6408 | 0.001 | 0.07719 | 0.07543 | +2.337 | 1.23 | 9.02 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_fall | 0.6408 | 0.001 | 1.36985 | 1.37118 | -0.096 | 1.23 | 9.02 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | fall_transition | 0.6408 | 0.001 | 0.07088 | 0.07052 | +0.505 | 1.23 | 9.02 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_fall | 0.6408 | 0.001 | 1.12505 | 1.12638 | -0.119 | 1.23 | 9.02 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | fall_transition | 0.6408 | 0.001 | 0.13162 | 0.12959 | +1.566 | 1.23 | 9.02 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_rise | 0.6408 | 0.001 | 1.05462 | 1.05581 | -0.113 | 1.23 | 9.02 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | rise_transition | 0.6408 | 0.001 | 0.10327 | 0.10164 | +1.596 | 1.23 | 9.02 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_rise | 0.6408 | 0.039 | 1.73490 | 1.73669 | -0.103 | 4.27 | 24.48 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | rise_transition | 0.6408 | 0.039 | 0.34904 | 0.34872 | +0.091 | 4.27 | 24.48 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | cell_fall | 0.6408 | 0.039 | 1.59898 | 1.60030 | -0.082 | 4.27 | 24.48 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | fall_transition | 0.6408 | 0.039 | 0.32794 | 0.32775 | +0.059 | 4.27 | 24.48 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_fall | 0.6408 | 0.039 | 1.49394 | 1.49584 | -0.127 | 4.27 | 24.48 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | fall_transition | 0.6408 | 0.039 | 0.43808 | 0.43788 | +0.046 | 4.27 | 24.48 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | cell_rise | 0.6408 | 0.039 | 1.37265 | 1.37404 | -0.101 | 4.27 | 24.48 |
+| ss_0p81V_m40C | sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | rise_transition | 0.6408 | 0.039 | 0.40763 | 0.40684 | +0.193 | 4.27 | 24.48 |
 | ss_0p81V_m40C | sg13g2_dlhq_1 | D.combinational.any | Q | cell_rise | 0.0186 | 0.001 | 0.78198 | 0.78220 | -0.029 | 0.40 | 3.03 |
 | ss_0p81V_m40C | sg13g2_dlhq_1 | D.combinational.any | Q | rise_transition | 0.0186 | 0.001 | 0.06228 | 0.06139 | +1.452 | 0.40 | 3.03 |
 | ss_0p81V_m40C | sg13g2_dlhq_1 | D.combinational.any | Q | cell_fall | 0.0186 | 0.001 | 0.68240 | 0.68271 | -0.045 | 0.40 | 3.03 |
@@ -278,43 +278,43 @@ The same decks with the tight settings and one transient knob moved, against the
 | ss_0p81V_m40C | sg13g2_lgcp_1 | CLK.combinational.any | GCLK | rise_transition | 0.6408 | 0.039 | 0.66174 | 0.66061 | +0.170 | 0.80 | 5.25 |
 | ss_0p81V_m40C | sg13g2_lgcp_1 | CLK.combinational.any | GCLK | cell_fall | 0.6408 | 0.039 | 1.05202 | 1.05289 | -0.083 | 0.80 | 5.25 |
 | ss_0p81V_m40C | sg13g2_lgcp_1 | CLK.combinational.any | GCLK | fall_transition | 0.6408 | 0.039 | 0.60168 | 0.60111 | +0.096 | 0.80 | 5.25 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_rise | 0.0186 | 0.001 | 1.43686 | 1.43675 | +0.007 | 1.26 | 24.07 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | rise_transition | 0.0186 | 0.001 | 0.07177 | 0.07070 | +1.508 | 1.26 | 24.07 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_fall | 0.0186 | 0.001 | 1.19849 | 1.19806 | +0.036 | 1.26 | 24.07 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | fall_transition | 0.0186 | 0.001 | 0.06880 | 0.06790 | +1.323 | 1.26 | 24.07 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_fall | 0.0186 | 0.001 | 1.19242 | 1.19274 | -0.027 | 1.26 | 24.07 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | fall_transition | 0.0186 | 0.001 | 0.12210 | 0.12095 | +0.949 | 1.26 | 24.07 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_rise | 0.0186 | 0.001 | 0.98330 | 0.98298 | +0.033 | 1.26 | 24.07 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | rise_transition | 0.0186 | 0.001 | 0.10181 | 0.10006 | +1.743 | 1.26 | 24.07 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_rise | 0.0186 | 0.039 | 1.87935 | 1.87924 | +0.006 | 3.14 | 62.99 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | rise_transition | 0.0186 | 0.039 | 0.65158 | 0.65117 | +0.064 | 3.14 | 62.99 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_fall | 0.0186 | 0.039 | 1.62007 | 1.61924 | +0.051 | 3.14 | 62.99 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | fall_transition | 0.0186 | 0.039 | 0.60003 | 0.59942 | +0.103 | 3.14 | 62.99 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_fall | 0.0186 | 0.039 | 1.71427 | 1.71430 | -0.002 | 3.14 | 62.99 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | fall_transition | 0.0186 | 0.039 | 0.63380 | 0.63310 | +0.110 | 3.14 | 62.99 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_rise | 0.0186 | 0.039 | 1.48158 | 1.48076 | +0.055 | 3.14 | 62.99 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | rise_transition | 0.0186 | 0.039 | 0.66598 | 0.66437 | +0.242 | 3.14 | 62.99 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_rise | 0.0966 | 0.00663 | 1.55456 | 1.55513 | -0.037 | 3.22 | 48.36 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | rise_transition | 0.0966 | 0.00663 | 0.15078 | 0.15010 | +0.456 | 3.22 | 48.36 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_fall | 0.0966 | 0.00663 | 1.31643 | 1.31651 | -0.006 | 3.22 | 48.36 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | fall_transition | 0.0966 | 0.00663 | 0.14399 | 0.14327 | +0.503 | 3.22 | 48.36 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_fall | 0.0966 | 0.00663 | 1.35941 | 1.36013 | -0.053 | 3.22 | 48.36 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | fall_transition | 0.0966 | 0.00663 | 0.21787 | 0.21738 | +0.228 | 3.22 | 48.36 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_rise | 0.0966 | 0.00663 | 1.13398 | 1.13410 | -0.011 | 3.22 | 48.36 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | rise_transition | 0.0966 | 0.00663 | 0.19273 | 0.19227 | +0.238 | 3.22 | 48.36 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_rise | 0.6408 | 0.001 | 1.82367 | 1.82429 | -0.034 | 1.30 | 30.58 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | rise_transition | 0.6408 | 0.001 | 0.07196 | 0.07071 | +1.766 | 1.30 | 30.58 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_fall | 0.6408 | 0.001 | 1.57977 | 1.58076 | -0.063 | 1.30 | 30.58 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | fall_transition | 0.6408 | 0.001 | 0.06878 | 0.06790 | +1.289 | 1.30 | 30.58 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_fall | 0.6408 | 0.001 | 1.57928 | 1.58018 | -0.057 | 1.30 | 30.58 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | fall_transition | 0.6408 | 0.001 | 0.12237 | 0.12113 | +1.027 | 1.30 | 30.58 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_rise | 0.6408 | 0.001 | 1.36449 | 1.36561 | -0.082 | 1.30 | 30.58 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | rise_transition | 0.6408 | 0.001 | 0.10189 | 0.10013 | +1.762 | 1.30 | 30.58 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_rise | 0.6408 | 0.039 | 2.26567 | 2.26671 | -0.046 | 2.70 | 83.48 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | rise_transition | 0.6408 | 0.039 | 0.65154 | 0.65117 | +0.056 | 2.70 | 83.48 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_fall | 0.6408 | 0.039 | 2.00134 | 2.00184 | -0.025 | 2.70 | 83.48 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | fall_transition | 0.6408 | 0.039 | 0.59979 | 0.59942 | +0.063 | 2.70 | 83.48 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_fall | 0.6408 | 0.039 | 2.10060 | 2.10177 | -0.056 | 2.70 | 83.48 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | fall_transition | 0.6408 | 0.039 | 0.63380 | 0.63310 | +0.110 | 2.70 | 83.48 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_rise | 0.6408 | 0.039 | 1.86261 | 1.86335 | -0.040 | 2.70 | 83.48 |
-| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | rise_transition | 0.6408 | 0.039 | 0.66518 | 0.66437 | +0.121 | 2.70 | 83.48 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_rise | 0.0186 | 0.001 | 1.43653 | 1.43676 | -0.016 | 1.72 | 9.48 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | rise_transition | 0.0186 | 0.001 | 0.07223 | 0.07071 | +2.154 | 1.72 | 9.48 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_fall | 0.0186 | 0.001 | 1.19888 | 1.19806 | +0.068 | 1.72 | 9.48 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | fall_transition | 0.0186 | 0.001 | 0.06884 | 0.06790 | +1.379 | 1.72 | 9.48 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_fall | 0.0186 | 0.001 | 1.19232 | 1.19275 | -0.036 | 1.72 | 9.48 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | fall_transition | 0.0186 | 0.001 | 0.12255 | 0.12096 | +1.313 | 1.72 | 9.48 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_rise | 0.0186 | 0.001 | 0.98386 | 0.98298 | +0.089 | 1.72 | 9.48 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | rise_transition | 0.0186 | 0.001 | 0.10264 | 0.10006 | +2.583 | 1.72 | 9.48 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_rise | 0.0186 | 0.039 | 1.87921 | 1.87918 | +0.002 | 2.26 | 27.55 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | rise_transition | 0.0186 | 0.039 | 0.65151 | 0.65117 | +0.052 | 2.26 | 27.55 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_fall | 0.0186 | 0.039 | 1.62010 | 1.61924 | +0.053 | 2.26 | 27.55 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | fall_transition | 0.0186 | 0.039 | 0.60003 | 0.59942 | +0.102 | 2.26 | 27.55 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_fall | 0.0186 | 0.039 | 1.71410 | 1.71424 | -0.008 | 2.26 | 27.55 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | fall_transition | 0.0186 | 0.039 | 0.63372 | 0.63310 | +0.099 | 2.26 | 27.55 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_rise | 0.0186 | 0.039 | 1.48158 | 1.48076 | +0.055 | 2.26 | 27.55 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | rise_transition | 0.0186 | 0.039 | 0.66596 | 0.66437 | +0.239 | 2.26 | 27.55 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_rise | 0.0966 | 0.00663 | 1.55489 | 1.55511 | -0.014 | 4.41 | 22.50 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | rise_transition | 0.0966 | 0.00663 | 0.15080 | 0.15010 | +0.468 | 4.41 | 22.50 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_fall | 0.0966 | 0.00663 | 1.31603 | 1.31651 | -0.036 | 4.41 | 22.50 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | fall_transition | 0.0966 | 0.00663 | 0.14376 | 0.14327 | +0.344 | 4.41 | 22.50 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_fall | 0.0966 | 0.00663 | 1.35976 | 1.36012 | -0.026 | 4.41 | 22.50 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | fall_transition | 0.0966 | 0.00663 | 0.21758 | 0.21737 | +0.097 | 4.41 | 22.50 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_rise | 0.0966 | 0.00663 | 1.13359 | 1.13410 | -0.045 | 4.41 | 22.50 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | rise_transition | 0.0966 | 0.00663 | 0.19262 | 0.19227 | +0.178 | 4.41 | 22.50 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_rise | 0.6408 | 0.001 | 1.82322 | 1.82424 | -0.056 | 2.88 | 11.95 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | rise_transition | 0.6408 | 0.001 | 0.07204 | 0.07071 | +1.884 | 2.88 | 11.95 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_fall | 0.6408 | 0.001 | 1.58013 | 1.58076 | -0.040 | 2.88 | 11.95 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | fall_transition | 0.6408 | 0.001 | 0.06882 | 0.06790 | +1.349 | 2.88 | 11.95 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_fall | 0.6408 | 0.001 | 1.57889 | 1.58015 | -0.080 | 2.88 | 11.95 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | fall_transition | 0.6408 | 0.001 | 0.12277 | 0.12109 | +1.391 | 2.88 | 11.95 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_rise | 0.6408 | 0.001 | 1.36486 | 1.36561 | -0.055 | 2.88 | 11.95 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | rise_transition | 0.6408 | 0.001 | 0.10198 | 0.10013 | +1.846 | 2.88 | 11.95 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_rise | 0.6408 | 0.039 | 2.26572 | 2.26662 | -0.040 | 5.91 | 39.85 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | rise_transition | 0.6408 | 0.039 | 0.65179 | 0.65117 | +0.095 | 5.91 | 39.85 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | cell_fall | 0.6408 | 0.039 | 2.00131 | 2.00184 | -0.027 | 5.91 | 39.85 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | fall_transition | 0.6408 | 0.039 | 0.59999 | 0.59942 | +0.095 | 5.91 | 39.85 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_fall | 0.6408 | 0.039 | 2.10050 | 2.10168 | -0.056 | 5.91 | 39.85 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | fall_transition | 0.6408 | 0.039 | 0.63352 | 0.63310 | +0.067 | 5.91 | 39.85 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | cell_rise | 0.6408 | 0.039 | 1.86262 | 1.86335 | -0.039 | 5.91 | 39.85 |
+| ss_0p81V_m40C | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | rise_transition | 0.6408 | 0.039 | 0.66597 | 0.66437 | +0.240 | 5.91 | 39.85 |

@@ -26,24 +26,24 @@ Points per arc and output: 8 (seeded, log-uniform inside the 7x7 grid, at least 
 | sg13g2_and2_1 | B.combinational.any | X | transition | 16 | 0.03 | +1.45 | 0.12267 ns / 0.001798 pF |
 | sg13g2_buf_1 | A.combinational.any | X | delay | 16 | 0.27 | -1.79 | 1.80052 ns / 0.001216 pF |
 | sg13g2_buf_1 | A.combinational.any | X | transition | 16 | 0.10 | -1.07 | 1.80052 ns / 0.001216 pF |
-| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | delay | 16 | 0.35 | -0.71 | 1.61997 ns / 0.061126 pF |
-| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | transition | 16 | 0.07 | +0.68 | 1.06982 ns / 0.001555 pF |
-| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | delay | 16 | 0.42 | -0.82 | 1.06982 ns / 0.001555 pF |
-| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | transition | 16 | 0.26 | +1.15 | 1.06982 ns / 0.001555 pF |
+| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | delay | 16 | 0.37 | -0.70 | 1.61997 ns / 0.061126 pF |
+| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | transition | 16 | 0.06 | -0.56 | 0.07938 ns / 0.002587 pF |
+| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | delay | 16 | 0.43 | -0.81 | 1.61997 ns / 0.061126 pF |
+| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | transition | 16 | 0.22 | +1.06 | 1.06982 ns / 0.001555 pF |
 | sg13g2_dfrbp_2 | RESET_B.clear.any | Q | delay | 8 | 0.04 | -0.36 | 0.71335 ns / 0.009042 pF |
-| sg13g2_dfrbp_2 | RESET_B.clear.any | Q | transition | 8 | 0.12 | +0.43 | 0.1162 ns / 0.001548 pF |
-| sg13g2_dfrbp_2 | RESET_B.clear.any | Q_N | delay | 8 | 0.17 | -0.49 | 0.71335 ns / 0.009042 pF |
-| sg13g2_dfrbp_2 | RESET_B.clear.any | Q_N | transition | 8 | 0.18 | -0.50 | 0.71335 ns / 0.009042 pF |
+| sg13g2_dfrbp_2 | RESET_B.clear.any | Q | transition | 8 | 0.15 | +0.84 | 0.1162 ns / 0.001548 pF |
+| sg13g2_dfrbp_2 | RESET_B.clear.any | Q_N | delay | 8 | 0.18 | -0.49 | 0.71335 ns / 0.009042 pF |
+| sg13g2_dfrbp_2 | RESET_B.clear.any | Q_N | transition | 8 | 0.17 | +0.57 | 0.1162 ns / 0.001548 pF |
 | sg13g2_dlhq_1 | D.combinational.any | Q | delay | 16 | 0.31 | -0.68 | 0.9203 ns / 0.043237 pF |
 | sg13g2_dlhq_1 | D.combinational.any | Q | transition | 16 | 0.07 | +0.32 | 2.0984 ns / 0.070703 pF |
-| sg13g2_dlhq_1 | GATE.rising_edge.any | Q | delay | 16 | 0.42 | -0.93 | 2.03752 ns / 0.019757 pF |
-| sg13g2_dlhq_1 | GATE.rising_edge.any | Q | transition | 16 | 0.08 | -0.37 | 0.1373 ns / 0.00368 pF |
+| sg13g2_dlhq_1 | GATE.rising_edge.any | Q | delay | 16 | 0.41 | -0.93 | 2.03752 ns / 0.019757 pF |
+| sg13g2_dlhq_1 | GATE.rising_edge.any | Q | transition | 16 | 0.09 | +0.33 | 2.03752 ns / 0.019757 pF |
 | sg13g2_dllrq_1 | D.combinational.any | Q | delay | 16 | 0.21 | -0.76 | 2.18948 ns / 0.001459 pF |
 | sg13g2_dllrq_1 | D.combinational.any | Q | transition | 16 | 0.08 | -0.57 | 2.18948 ns / 0.001459 pF |
-| sg13g2_dllrq_1 | GATE_N.falling_edge.any | Q | delay | 16 | 0.51 | -0.83 | 0.9178 ns / 0.021575 pF |
-| sg13g2_dllrq_1 | GATE_N.falling_edge.any | Q | transition | 16 | 0.09 | +0.35 | 0.22065 ns / 0.01497 pF |
-| sg13g2_dllrq_1 | RESET_B.clear.any | Q | delay | 8 | 1.36 | -1.84 | 1.92062 ns / 0.015024 pF |
-| sg13g2_dllrq_1 | RESET_B.clear.any | Q | transition | 8 | 0.29 | -1.20 | 2.13289 ns / 0.004513 pF |
+| sg13g2_dllrq_1 | GATE_N.falling_edge.any | Q | delay | 16 | 0.52 | -0.82 | 0.9178 ns / 0.021575 pF |
+| sg13g2_dllrq_1 | GATE_N.falling_edge.any | Q | transition | 16 | 0.13 | +0.37 | 0.22065 ns / 0.01497 pF |
+| sg13g2_dllrq_1 | RESET_B.clear.any | Q | delay | 8 | 1.33 | -1.81 | 1.92062 ns / 0.015024 pF |
+| sg13g2_dllrq_1 | RESET_B.clear.any | Q | transition | 8 | 0.32 | -1.44 | 2.13289 ns / 0.004513 pF |
 | sg13g2_inv_1 | A.combinational.any | Y | delay | 16 | 0.47 | -2.56 | 1.81217 ns / 0.045291 pF |
 | sg13g2_inv_1 | A.combinational.any | Y | transition | 16 | 1.37 | -1.86 | 1.81217 ns / 0.045291 pF |
 | sg13g2_lgcp_1 | CLK.combinational.any | GCLK | delay | 16 | 0.75 | -1.32 | 0.52195 ns / 0.005765 pF |
@@ -70,34 +70,34 @@ Points per arc and output: 8 (seeded, log-uniform inside the 7x7 grid, at least 
 | sg13g2_or2_1 | A.combinational.any | X | transition | 16 | 0.11 | -1.08 | 1.68572 ns / 0.006282 pF |
 | sg13g2_or2_1 | B.combinational.any | X | delay | 16 | 0.29 | -0.92 | 2.21562 ns / 0.003267 pF |
 | sg13g2_or2_1 | B.combinational.any | X | transition | 16 | 0.12 | -0.82 | 2.21562 ns / 0.003267 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q | delay | 16 | 0.07 | -0.41 | 0.56203 ns / 0.005888 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q | transition | 16 | 0.17 | +0.45 | 0.56203 ns / 0.005888 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q_N | delay | 16 | 0.18 | -0.49 | 0.56203 ns / 0.005888 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q_N | transition | 16 | 0.09 | -0.26 | 0.56203 ns / 0.005888 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q | delay | 16 | 0.07 | -0.40 | 0.56203 ns / 0.005888 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q | transition | 16 | 0.12 | +0.55 | 0.56203 ns / 0.005888 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q_N | delay | 16 | 0.18 | -0.48 | 0.56203 ns / 0.005888 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q_N | transition | 16 | 0.09 | -0.45 | 0.56203 ns / 0.005888 pF |
 | sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | delay | 16 | 0.27 | -0.75 | 0.91 ns / 0.003024 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | transition | 16 | 0.18 | +0.42 | 0.29468 ns / 0.008204 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | delay | 16 | 0.37 | -0.86 | 0.91 ns / 0.003024 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | transition | 16 | 0.21 | -0.94 | 0.07354 ns / 0.001497 pF |
-| sg13g2_sdfbbp_1 | RESET_B.clear.any | Q | delay | 8 | 0.09 | -0.97 | 2.09462 ns / 0.002542 pF |
-| sg13g2_sdfbbp_1 | RESET_B.clear.any | Q | transition | 8 | 0.10 | +0.67 | 0.02541 ns / 0.00119 pF |
-| sg13g2_sdfbbp_1 | RESET_B.clear.any | Q_N | delay | 8 | 0.20 | -1.12 | 2.09462 ns / 0.002542 pF |
-| sg13g2_sdfbbp_1 | RESET_B.clear.any | Q_N | transition | 8 | 0.07 | +0.35 | 0.02541 ns / 0.00119 pF |
-| sg13g2_sdfbbp_1 | SET_B.preset.any | Q | delay | 8 | 0.05 | -0.82 | 0.28072 ns / 0.002914 pF |
-| sg13g2_sdfbbp_1 | SET_B.preset.any | Q | transition | 8 | 0.08 | +0.45 | 0.28072 ns / 0.002914 pF |
-| sg13g2_sdfbbp_1 | SET_B.preset.any | Q_N | delay | 8 | 0.13 | -1.08 | 0.28072 ns / 0.002914 pF |
-| sg13g2_sdfbbp_1 | SET_B.preset.any | Q_N | transition | 8 | 0.09 | +0.43 | 0.21867 ns / 0.031423 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | transition | 16 | 0.30 | -0.54 | 0.19582 ns / 0.003015 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | delay | 16 | 0.38 | -0.86 | 0.91 ns / 0.003024 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | transition | 16 | 0.24 | -0.68 | 0.07354 ns / 0.001497 pF |
+| sg13g2_sdfbbp_1 | RESET_B.clear.any | Q | delay | 8 | 0.13 | -0.96 | 2.09462 ns / 0.002542 pF |
+| sg13g2_sdfbbp_1 | RESET_B.clear.any | Q | transition | 8 | 0.21 | +0.54 | 2.09462 ns / 0.002542 pF |
+| sg13g2_sdfbbp_1 | RESET_B.clear.any | Q_N | delay | 8 | 0.20 | -1.11 | 2.09462 ns / 0.002542 pF |
+| sg13g2_sdfbbp_1 | RESET_B.clear.any | Q_N | transition | 8 | 0.09 | +0.14 | 0.05257 ns / 0.074496 pF |
+| sg13g2_sdfbbp_1 | SET_B.preset.any | Q | delay | 8 | 0.04 | -0.82 | 0.28072 ns / 0.002914 pF |
+| sg13g2_sdfbbp_1 | SET_B.preset.any | Q | transition | 8 | 0.14 | +0.54 | 0.28072 ns / 0.002914 pF |
+| sg13g2_sdfbbp_1 | SET_B.preset.any | Q_N | delay | 8 | 0.15 | -1.09 | 0.28072 ns / 0.002914 pF |
+| sg13g2_sdfbbp_1 | SET_B.preset.any | Q_N | transition | 8 | 0.16 | -0.54 | 0.28072 ns / 0.002914 pF |
 | sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q | delay | 16 | 0.35 | -0.64 | 0.74517 ns / 0.001408 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q | transition | 16 | 0.15 | +0.54 | 0.3677 ns / 0.006355 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q | transition | 16 | 0.11 | +0.41 | 0.74517 ns / 0.001408 pF |
 | sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q_N | delay | 16 | 0.42 | -0.74 | 0.74517 ns / 0.001408 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q_N | transition | 16 | 0.09 | +0.47 | 0.19614 ns / 0.001433 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q | delay | 16 | 0.11 | -0.85 | 2.03826 ns / 0.008229 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q | transition | 16 | 0.13 | -0.70 | 0.80192 ns / 0.001995 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q_N | delay | 16 | 0.23 | -1.02 | 2.03826 ns / 0.008229 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q_N | transition | 16 | 0.23 | -0.60 | 0.02916 ns / 0.009156 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q_N | transition | 16 | 0.09 | -0.64 | 0.74517 ns / 0.001408 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q | delay | 16 | 0.13 | -0.85 | 2.03826 ns / 0.008229 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q | transition | 16 | 0.08 | +0.73 | 2.03826 ns / 0.008229 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q_N | delay | 16 | 0.21 | -1.01 | 2.03826 ns / 0.008229 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q_N | transition | 16 | 0.15 | -0.60 | 0.02916 ns / 0.009156 pF |
 | sg13g2_sdfrbp_1 | RESET_B.clear.any | Q | delay | 8 | 0.14 | -0.64 | 1.89342 ns / 0.042971 pF |
-| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q | transition | 8 | 0.09 | +0.80 | 0.18649 ns / 0.001105 pF |
-| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q_N | delay | 8 | 0.22 | -0.69 | 1.89342 ns / 0.042971 pF |
-| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q_N | transition | 8 | 0.21 | +0.47 | 0.03779 ns / 0.001392 pF |
+| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q | transition | 8 | 0.09 | +0.43 | 0.31903 ns / 0.007854 pF |
+| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q_N | delay | 8 | 0.20 | -0.69 | 1.89342 ns / 0.042971 pF |
+| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q_N | transition | 8 | 0.21 | +0.69 | 0.18649 ns / 0.001105 pF |
 | sg13g2_slgcp_1 | CLK.combinational.any | GCLK | delay | 16 | 0.42 | -1.73 | 1.74296 ns / 0.016096 pF |
 | sg13g2_slgcp_1 | CLK.combinational.any | GCLK | transition | 16 | 0.36 | +1.41 | 0.04742 ns / 0.001065 pF |
 | sg13g2_xnor2_1 | A.combinational.B | Y | delay | 16 | 0.29 | -1.26 | 0.4183 ns / 0.001086 pF |
@@ -207,7 +207,7 @@ Points per arc and output: 8 (seeded, log-uniform inside the 7x7 grid, at least 
 | sg13g2_slgcp_1 | SCE vs CLK setup_rising | fall | 4 | 0.84 | +0.84 | 3 | +3.12 | 0.04203 / 0.937203 ns | 0 | 32 | 0 / 0 | pass |
 | sg13g2_slgcp_1 | SCE vs CLK setup_rising | rise | 4 | 0.52 | -3.42 | 0 | - | 0.28198 / 0.620567 ns | 0 | 28 | 0 / 0 | pass |
 
-ngspice decks per value (summed over side-input cases): median 8, max 19; 1365 ran, 1320 cache hits; 162 s wall for this section.
+ngspice decks per value (summed over side-input cases): median 8, max 19; 0 ran, 2685 cache hits; 8 s wall for this section.
 
 <details><summary>every value</summary>
 
@@ -525,14 +525,14 @@ Each path simulated as one transistor-level netlist (ngspice) and timed by OpenS
 
 | path | clock slew (ns) | end edge | ngspice (ns) | OpenSTA (ns) | error % |
 |---|---:|---|---:|---:|---:|
-| flop_to_latch | 0.2 | fall | 0.4912 | 0.4929 | +0.34 |
-| flop_to_latch | 0.2 | rise | 0.5237 | 0.5288 | +0.97 |
-| flop_to_latch | 0.9 | fall | 0.6241 | 0.6231 | -0.16 |
-| flop_to_latch | 0.9 | rise | 0.6463 | 0.6485 | +0.33 |
-| clock_gate_to_flop | 0.2 | rise | 0.5307 | 0.5308 | +0.03 |
-| clock_gate_to_flop | 0.2 | fall | 0.5056 | 0.5071 | +0.28 |
-| clock_gate_to_flop | 0.9 | rise | 0.6441 | 0.6444 | +0.04 |
-| clock_gate_to_flop | 0.9 | fall | 0.6190 | 0.6207 | +0.26 |
+| flop_to_latch | 0.2 | fall | 0.4912 | 0.4928 | +0.34 |
+| flop_to_latch | 0.2 | rise | 0.5237 | 0.5288 | +0.98 |
+| flop_to_latch | 0.9 | fall | 0.6241 | 0.6230 | -0.17 |
+| flop_to_latch | 0.9 | rise | 0.6463 | 0.6484 | +0.33 |
+| clock_gate_to_flop | 0.2 | rise | 0.5307 | 0.5308 | +0.02 |
+| clock_gate_to_flop | 0.2 | fall | 0.5056 | 0.5071 | +0.29 |
+| clock_gate_to_flop | 0.9 | rise | 0.6441 | 0.6443 | +0.03 |
+| clock_gate_to_flop | 0.9 | fall | 0.6190 | 0.6207 | +0.27 |
 
-Worst |error| over whole paths: **0.97 %** — within the 10 % bar.
+Worst |error| over whole paths: **0.98 %** — within the 10 % bar.
 

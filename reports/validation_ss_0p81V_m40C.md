@@ -26,24 +26,24 @@ Points per arc and output: 8 (seeded, log-uniform inside the 7x7 grid, at least 
 | sg13g2_and2_1 | B.combinational.any | X | transition | 16 | 0.04 | +0.21 | 1.73993 ns / 0.003008 pF |
 | sg13g2_buf_1 | A.combinational.any | X | delay | 16 | 0.01 | -0.80 | 2.05318 ns / 0.0014 pF |
 | sg13g2_buf_1 | A.combinational.any | X | transition | 16 | 0.01 | +0.72 | 1.10162 ns / 0.009701 pF |
-| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | delay | 16 | 0.02 | -0.40 | 2.19292 ns / 0.00238 pF |
-| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | transition | 16 | 0.08 | +0.57 | 2.19292 ns / 0.00238 pF |
-| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | delay | 16 | 0.10 | -0.47 | 2.19292 ns / 0.00238 pF |
-| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | transition | 16 | 0.14 | -0.40 | 2.19292 ns / 0.00238 pF |
-| sg13g2_dfrbp_2 | RESET_B.clear.any | Q | delay | 8 | 0.02 | -0.03 | 0.34632 ns / 0.016419 pF |
-| sg13g2_dfrbp_2 | RESET_B.clear.any | Q | transition | 8 | 0.03 | -0.25 | 0.10073 ns / 0.002181 pF |
-| sg13g2_dfrbp_2 | RESET_B.clear.any | Q_N | delay | 8 | 0.03 | -0.23 | 0.34632 ns / 0.016419 pF |
-| sg13g2_dfrbp_2 | RESET_B.clear.any | Q_N | transition | 8 | 0.07 | -0.51 | 0.34632 ns / 0.016419 pF |
+| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | delay | 16 | 0.03 | -0.41 | 2.19292 ns / 0.00238 pF |
+| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | transition | 16 | 0.04 | +0.57 | 2.19292 ns / 0.00238 pF |
+| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | delay | 16 | 0.11 | -0.48 | 2.19292 ns / 0.00238 pF |
+| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | transition | 16 | 0.14 | -0.33 | 0.19927 ns / 0.020832 pF |
+| sg13g2_dfrbp_2 | RESET_B.clear.any | Q | delay | 8 | 0.01 | -0.04 | 0.7251 ns / 0.001763 pF |
+| sg13g2_dfrbp_2 | RESET_B.clear.any | Q | transition | 8 | 0.06 | +0.20 | 0.34632 ns / 0.016419 pF |
+| sg13g2_dfrbp_2 | RESET_B.clear.any | Q_N | delay | 8 | 0.03 | -0.17 | 0.0397 ns / 0.028022 pF |
+| sg13g2_dfrbp_2 | RESET_B.clear.any | Q_N | transition | 8 | 0.09 | -0.51 | 0.34632 ns / 0.016419 pF |
 | sg13g2_dlhq_1 | D.combinational.any | Q | delay | 16 | 0.19 | -0.65 | 1.87419 ns / 0.00473 pF |
 | sg13g2_dlhq_1 | D.combinational.any | Q | transition | 16 | 0.03 | +0.17 | 0.06027 ns / 0.004862 pF |
 | sg13g2_dlhq_1 | GATE.rising_edge.any | Q | delay | 16 | 0.04 | -0.23 | 2.19621 ns / 0.122514 pF |
-| sg13g2_dlhq_1 | GATE.rising_edge.any | Q | transition | 16 | 0.10 | +0.44 | 0.02015 ns / 0.005162 pF |
+| sg13g2_dlhq_1 | GATE.rising_edge.any | Q | transition | 16 | 0.05 | +0.47 | 1.3135 ns / 0.002065 pF |
 | sg13g2_dllrq_1 | D.combinational.any | Q | delay | 16 | 0.05 | -0.16 | 1.18839 ns / 0.016697 pF |
 | sg13g2_dllrq_1 | D.combinational.any | Q | transition | 16 | 0.08 | +0.31 | 0.07521 ns / 0.01579 pF |
-| sg13g2_dllrq_1 | GATE_N.falling_edge.any | Q | delay | 16 | 0.03 | -0.24 | 2.30615 ns / 0.024626 pF |
-| sg13g2_dllrq_1 | GATE_N.falling_edge.any | Q | transition | 16 | 0.04 | +0.47 | 0.08985 ns / 0.001526 pF |
-| sg13g2_dllrq_1 | RESET_B.clear.any | Q | delay | 8 | 0.05 | -0.58 | 0.9941 ns / 0.001114 pF |
-| sg13g2_dllrq_1 | RESET_B.clear.any | Q | transition | 8 | 0.09 | +2.77 | 0.9941 ns / 0.001114 pF |
+| sg13g2_dllrq_1 | GATE_N.falling_edge.any | Q | delay | 16 | 0.02 | -0.24 | 2.30615 ns / 0.024626 pF |
+| sg13g2_dllrq_1 | GATE_N.falling_edge.any | Q | transition | 16 | 0.03 | +0.55 | 0.08985 ns / 0.001526 pF |
+| sg13g2_dllrq_1 | RESET_B.clear.any | Q | delay | 8 | 0.04 | -0.60 | 0.9941 ns / 0.001114 pF |
+| sg13g2_dllrq_1 | RESET_B.clear.any | Q | transition | 8 | 0.09 | +2.55 | 0.9941 ns / 0.001114 pF |
 | sg13g2_inv_1 | A.combinational.any | Y | delay | 16 | 0.02 | -1.18 | 1.83839 ns / 0.006887 pF |
 | sg13g2_inv_1 | A.combinational.any | Y | transition | 16 | 0.19 | +2.26 | 1.876 ns / 0.057632 pF |
 | sg13g2_lgcp_1 | CLK.combinational.any | GCLK | delay | 16 | 0.05 | -0.18 | 1.18916 ns / 0.025621 pF |
@@ -70,34 +70,34 @@ Points per arc and output: 8 (seeded, log-uniform inside the 7x7 grid, at least 
 | sg13g2_or2_1 | A.combinational.any | X | transition | 16 | 0.06 | +0.50 | 1.70628 ns / 0.001283 pF |
 | sg13g2_or2_1 | B.combinational.any | X | delay | 16 | 0.02 | -0.65 | 0.78559 ns / 0.001204 pF |
 | sg13g2_or2_1 | B.combinational.any | X | transition | 16 | 0.02 | +2.87 | 0.78559 ns / 0.001204 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q | delay | 16 | 0.05 | -0.45 | 1.58754 ns / 0.00507 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q | transition | 16 | 0.18 | +0.41 | 0.2655 ns / 0.007534 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q_N | delay | 16 | 0.16 | -0.54 | 1.58754 ns / 0.00507 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q_N | transition | 16 | 0.17 | -0.88 | 1.58754 ns / 0.00507 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | delay | 16 | 0.03 | -0.29 | 0.88058 ns / 0.001443 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | transition | 16 | 0.18 | +0.65 | 0.35994 ns / 0.001131 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | delay | 16 | 0.07 | -0.35 | 0.88058 ns / 0.001443 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | transition | 16 | 0.11 | +0.88 | 0.35994 ns / 0.001131 pF |
-| sg13g2_sdfbbp_1 | RESET_B.clear.any | Q | delay | 8 | 0.02 | +0.06 | 0.31295 ns / 0.036141 pF |
-| sg13g2_sdfbbp_1 | RESET_B.clear.any | Q | transition | 8 | 0.03 | +0.20 | 0.0283 ns / 0.004523 pF |
-| sg13g2_sdfbbp_1 | RESET_B.clear.any | Q_N | delay | 8 | 0.04 | -0.19 | 0.67676 ns / 0.008762 pF |
-| sg13g2_sdfbbp_1 | RESET_B.clear.any | Q_N | transition | 8 | 0.09 | -0.54 | 0.0283 ns / 0.004523 pF |
-| sg13g2_sdfbbp_1 | SET_B.preset.any | Q | delay | 8 | 0.03 | -0.51 | 2.0303 ns / 0.029874 pF |
-| sg13g2_sdfbbp_1 | SET_B.preset.any | Q | transition | 8 | 0.02 | +0.11 | 0.0405 ns / 0.01716 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q | delay | 16 | 0.04 | -0.43 | 1.58754 ns / 0.00507 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q | transition | 16 | 0.12 | +0.35 | 1.58754 ns / 0.00507 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q_N | delay | 16 | 0.14 | -0.51 | 1.58754 ns / 0.00507 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q_N | transition | 16 | 0.17 | -0.93 | 1.58754 ns / 0.00507 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | delay | 16 | 0.01 | -0.28 | 0.88058 ns / 0.001443 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | transition | 16 | 0.13 | +0.44 | 0.51914 ns / 0.001189 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | delay | 16 | 0.05 | -0.33 | 0.88058 ns / 0.001443 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | transition | 16 | 0.11 | +0.52 | 0.35994 ns / 0.001131 pF |
+| sg13g2_sdfbbp_1 | RESET_B.clear.any | Q | delay | 8 | 0.03 | -0.08 | 0.0283 ns / 0.004523 pF |
+| sg13g2_sdfbbp_1 | RESET_B.clear.any | Q | transition | 8 | 0.03 | +0.16 | 0.67676 ns / 0.008762 pF |
+| sg13g2_sdfbbp_1 | RESET_B.clear.any | Q_N | delay | 8 | 0.04 | -0.18 | 0.67676 ns / 0.008762 pF |
+| sg13g2_sdfbbp_1 | RESET_B.clear.any | Q_N | transition | 8 | 0.09 | -0.40 | 0.0283 ns / 0.004523 pF |
+| sg13g2_sdfbbp_1 | SET_B.preset.any | Q | delay | 8 | 0.01 | -0.51 | 2.0303 ns / 0.029874 pF |
+| sg13g2_sdfbbp_1 | SET_B.preset.any | Q | transition | 8 | 0.01 | -0.08 | 0.24511 ns / 0.019158 pF |
 | sg13g2_sdfbbp_1 | SET_B.preset.any | Q_N | delay | 8 | 0.22 | -0.53 | 2.0303 ns / 0.029874 pF |
-| sg13g2_sdfbbp_1 | SET_B.preset.any | Q_N | transition | 8 | 0.07 | +0.33 | 2.0303 ns / 0.029874 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q | delay | 16 | 0.01 | -0.04 | 0.48943 ns / 0.028337 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q | transition | 16 | 0.04 | +0.39 | 0.08074 ns / 0.007841 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q_N | delay | 16 | 0.05 | -0.30 | 0.45622 ns / 0.008422 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q_N | transition | 16 | 0.15 | -0.70 | 0.45622 ns / 0.008422 pF |
+| sg13g2_sdfbbp_1 | SET_B.preset.any | Q_N | transition | 8 | 0.06 | +0.33 | 2.0303 ns / 0.029874 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q | delay | 16 | 0.01 | -0.03 | 0.48943 ns / 0.028337 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q | transition | 16 | 0.05 | +0.33 | 0.45622 ns / 0.008422 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q_N | delay | 16 | 0.06 | -0.28 | 0.45622 ns / 0.008422 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q_N | transition | 16 | 0.16 | -0.69 | 0.45622 ns / 0.008422 pF |
 | sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q | delay | 16 | 0.02 | -0.27 | 2.23066 ns / 0.071746 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q | transition | 16 | 0.10 | +0.38 | 0.02471 ns / 0.001228 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q_N | delay | 16 | 0.13 | -0.50 | 0.79447 ns / 0.015805 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q_N | transition | 16 | 0.19 | -0.72 | 1.12266 ns / 0.001147 pF |
-| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q | delay | 8 | 0.04 | -0.23 | 2.22624 ns / 0.040362 pF |
-| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q | transition | 8 | 0.03 | +0.20 | 0.02462 ns / 0.00497 pF |
-| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q_N | delay | 8 | 0.15 | -0.26 | 2.22624 ns / 0.040362 pF |
-| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q_N | transition | 8 | 0.25 | -0.92 | 0.02462 ns / 0.00497 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q | transition | 16 | 0.14 | +0.34 | 0.02471 ns / 0.001228 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q_N | delay | 16 | 0.11 | -0.50 | 0.79447 ns / 0.015805 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q_N | transition | 16 | 0.12 | -0.59 | 0.02471 ns / 0.001228 pF |
+| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q | delay | 8 | 0.03 | -0.26 | 2.22624 ns / 0.040362 pF |
+| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q | transition | 8 | 0.03 | +0.25 | 0.02462 ns / 0.00497 pF |
+| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q_N | delay | 8 | 0.12 | -0.27 | 2.22624 ns / 0.040362 pF |
+| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q_N | transition | 8 | 0.18 | -0.89 | 0.02462 ns / 0.00497 pF |
 | sg13g2_slgcp_1 | CLK.combinational.any | GCLK | delay | 16 | 0.06 | -0.74 | 1.86215 ns / 0.029982 pF |
 | sg13g2_slgcp_1 | CLK.combinational.any | GCLK | transition | 16 | 0.05 | -0.60 | 0.07142 ns / 0.001456 pF |
 | sg13g2_xnor2_1 | A.combinational.B | Y | delay | 16 | 0.05 | -0.55 | 1.47025 ns / 0.006249 pF |
@@ -207,7 +207,7 @@ Points per arc and output: 8 (seeded, log-uniform inside the 7x7 grid, at least 
 | sg13g2_slgcp_1 | SCE vs CLK setup_rising | fall | 4 | 0.19 | -0.30 | 0 | - | 1.54897 / 0.095937 ns | 0 | 43 | 0 / 0 | pass |
 | sg13g2_slgcp_1 | SCE vs CLK setup_rising | rise | 4 | 1.73 | +9.06 | 0 | - | 0.04519 / 0.314491 ns | 0 | 28 | 1 / 0 | **over** |
 
-ngspice decks per value (summed over side-input cases): median 10, max 25; 1976 ran, 1377 cache hits; 258 s wall for this section.
+ngspice decks per value (summed over side-input cases): median 10, max 25; 0 ran, 3353 cache hits; 8 s wall for this section.
 
 <details><summary>every value</summary>
 
@@ -525,14 +525,14 @@ Each path simulated as one transistor-level netlist (ngspice) and timed by OpenS
 
 | path | clock slew (ns) | end edge | ngspice (ns) | OpenSTA (ns) | error % |
 |---|---:|---|---:|---:|---:|
-| flop_to_latch | 0.2 | fall | 1.9318 | 1.9127 | -0.99 |
-| flop_to_latch | 0.2 | rise | 2.0798 | 2.0623 | -0.84 |
+| flop_to_latch | 0.2 | fall | 1.9318 | 1.9128 | -0.98 |
+| flop_to_latch | 0.2 | rise | 2.0798 | 2.0621 | -0.85 |
 | flop_to_latch | 0.9 | fall | 2.3687 | 2.3440 | -1.04 |
 | flop_to_latch | 0.9 | rise | 2.5141 | 2.4914 | -0.90 |
-| clock_gate_to_flop | 0.2 | rise | 2.1573 | 2.1429 | -0.67 |
-| clock_gate_to_flop | 0.2 | fall | 2.0235 | 2.0126 | -0.54 |
-| clock_gate_to_flop | 0.9 | rise | 2.5637 | 2.5514 | -0.48 |
-| clock_gate_to_flop | 0.9 | fall | 2.4300 | 2.4211 | -0.37 |
+| clock_gate_to_flop | 0.2 | rise | 2.1573 | 2.1430 | -0.66 |
+| clock_gate_to_flop | 0.2 | fall | 2.0235 | 2.0124 | -0.55 |
+| clock_gate_to_flop | 0.9 | rise | 2.5637 | 2.5515 | -0.48 |
+| clock_gate_to_flop | 0.9 | fall | 2.4300 | 2.4209 | -0.37 |
 
 Worst |error| over whole paths: **1.04 %** — within the 10 % bar.
 

@@ -26,24 +26,24 @@ Points per arc and output: 8 (seeded, log-uniform inside the 7x7 grid, at least 
 | sg13g2_and2_1 | B.combinational.any | X | transition | 16 | 0.13 | -0.83 | 2.09579 ns / 0.001272 pF |
 | sg13g2_buf_1 | A.combinational.any | X | delay | 16 | 0.23 | -1.54 | 0.86692 ns / 0.007728 pF |
 | sg13g2_buf_1 | A.combinational.any | X | transition | 16 | 0.20 | +1.12 | 0.26951 ns / 0.004583 pF |
-| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | delay | 16 | 0.03 | -0.65 | 0.5089 ns / 0.002819 pF |
-| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | transition | 16 | 0.05 | +0.37 | 0.31895 ns / 0.016171 pF |
-| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | delay | 16 | 0.13 | -0.84 | 0.5089 ns / 0.002819 pF |
-| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | transition | 16 | 0.16 | -0.59 | 0.5089 ns / 0.002819 pF |
-| sg13g2_dfrbp_2 | RESET_B.clear.any | Q | delay | 8 | 0.50 | -0.93 | 1.90004 ns / 0.007362 pF |
-| sg13g2_dfrbp_2 | RESET_B.clear.any | Q | transition | 8 | 0.12 | +0.20 | 0.94583 ns / 0.001288 pF |
-| sg13g2_dfrbp_2 | RESET_B.clear.any | Q_N | delay | 8 | 0.64 | -1.08 | 1.90004 ns / 0.007362 pF |
-| sg13g2_dfrbp_2 | RESET_B.clear.any | Q_N | transition | 8 | 0.14 | +0.92 | 0.94583 ns / 0.001288 pF |
+| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | delay | 16 | 0.04 | -0.64 | 0.75314 ns / 0.00325 pF |
+| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q | transition | 16 | 0.14 | +0.35 | 0.31895 ns / 0.016171 pF |
+| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | delay | 16 | 0.16 | -0.80 | 0.5089 ns / 0.002819 pF |
+| sg13g2_dfrbp_2 | CLK.rising_edge.any | Q_N | transition | 16 | 0.15 | -0.50 | 0.31895 ns / 0.016171 pF |
+| sg13g2_dfrbp_2 | RESET_B.clear.any | Q | delay | 8 | 0.52 | -0.91 | 1.90004 ns / 0.007362 pF |
+| sg13g2_dfrbp_2 | RESET_B.clear.any | Q | transition | 8 | 0.13 | +0.21 | 0.08898 ns / 0.011634 pF |
+| sg13g2_dfrbp_2 | RESET_B.clear.any | Q_N | delay | 8 | 0.67 | -1.06 | 1.90004 ns / 0.007362 pF |
+| sg13g2_dfrbp_2 | RESET_B.clear.any | Q_N | transition | 8 | 0.20 | +0.95 | 0.94583 ns / 0.001288 pF |
 | sg13g2_dlhq_1 | D.combinational.any | Q | delay | 16 | 0.21 | -0.62 | 1.50482 ns / 0.095499 pF |
 | sg13g2_dlhq_1 | D.combinational.any | Q | transition | 16 | 0.04 | +0.38 | 0.02834 ns / 0.003299 pF |
-| sg13g2_dlhq_1 | GATE.rising_edge.any | Q | delay | 16 | 0.41 | -1.23 | 1.79089 ns / 0.009094 pF |
-| sg13g2_dlhq_1 | GATE.rising_edge.any | Q | transition | 16 | 0.15 | +0.61 | 1.79089 ns / 0.009094 pF |
+| sg13g2_dlhq_1 | GATE.rising_edge.any | Q | delay | 16 | 0.38 | -1.24 | 1.79089 ns / 0.009094 pF |
+| sg13g2_dlhq_1 | GATE.rising_edge.any | Q | transition | 16 | 0.12 | +0.56 | 1.79089 ns / 0.009094 pF |
 | sg13g2_dllrq_1 | D.combinational.any | Q | delay | 16 | 0.45 | -0.59 | 0.73944 ns / 0.017582 pF |
 | sg13g2_dllrq_1 | D.combinational.any | Q | transition | 16 | 0.10 | +0.34 | 0.09984 ns / 0.020518 pF |
-| sg13g2_dllrq_1 | GATE_N.falling_edge.any | Q | delay | 16 | 0.26 | -0.74 | 1.5105 ns / 0.08221 pF |
-| sg13g2_dllrq_1 | GATE_N.falling_edge.any | Q | transition | 16 | 0.05 | +0.25 | 0.22238 ns / 0.05097 pF |
-| sg13g2_dllrq_1 | RESET_B.clear.any | Q | delay | 8 | 0.24 | -1.11 | 2.22978 ns / 0.002736 pF |
-| sg13g2_dllrq_1 | RESET_B.clear.any | Q | transition | 8 | 0.08 | -0.53 | 2.22978 ns / 0.002736 pF |
+| sg13g2_dllrq_1 | GATE_N.falling_edge.any | Q | delay | 16 | 0.27 | -0.71 | 1.5105 ns / 0.08221 pF |
+| sg13g2_dllrq_1 | GATE_N.falling_edge.any | Q | transition | 16 | 0.05 | +0.38 | 0.22162 ns / 0.002329 pF |
+| sg13g2_dllrq_1 | RESET_B.clear.any | Q | delay | 8 | 0.26 | -1.13 | 2.22978 ns / 0.002736 pF |
+| sg13g2_dllrq_1 | RESET_B.clear.any | Q | transition | 8 | 0.12 | -0.39 | 2.22978 ns / 0.002736 pF |
 | sg13g2_inv_1 | A.combinational.any | Y | delay | 16 | 0.17 | -2.11 | 0.40216 ns / 0.008651 pF |
 | sg13g2_inv_1 | A.combinational.any | Y | transition | 16 | 0.99 | +1.38 | 2.21985 ns / 0.088583 pF |
 | sg13g2_lgcp_1 | CLK.combinational.any | GCLK | delay | 16 | 0.11 | -1.13 | 1.90594 ns / 0.071658 pF |
@@ -71,33 +71,33 @@ Points per arc and output: 8 (seeded, log-uniform inside the 7x7 grid, at least 
 | sg13g2_or2_1 | B.combinational.any | X | delay | 16 | 0.51 | -1.69 | 1.69281 ns / 0.010115 pF |
 | sg13g2_or2_1 | B.combinational.any | X | transition | 16 | 0.36 | +1.47 | 0.20504 ns / 0.002455 pF |
 | sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q | delay | 16 | 0.29 | -1.03 | 1.8794 ns / 0.002929 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q | transition | 16 | 0.09 | +0.75 | 0.11535 ns / 0.001519 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q | transition | 16 | 0.14 | +0.79 | 0.11535 ns / 0.001519 pF |
 | sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q_N | delay | 16 | 0.35 | -1.13 | 1.8794 ns / 0.002929 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q_N | transition | 16 | 0.23 | -0.60 | 0.13035 ns / 0.005213 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | delay | 16 | 0.31 | -0.67 | 0.99022 ns / 0.010097 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | transition | 16 | 0.07 | -0.59 | 1.174 ns / 0.001366 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | delay | 16 | 0.34 | -0.83 | 0.99022 ns / 0.010097 pF |
-| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | transition | 16 | 0.10 | -0.81 | 1.174 ns / 0.001366 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.SCE | Q_N | transition | 16 | 0.24 | -0.64 | 0.13035 ns / 0.005213 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | delay | 16 | 0.31 | -0.68 | 0.99022 ns / 0.010097 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q | transition | 16 | 0.07 | -0.58 | 1.174 ns / 0.001366 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | delay | 16 | 0.35 | -0.84 | 0.99022 ns / 0.010097 pF |
+| sg13g2_sdfbbp_1 | CLK.rising_edge.nSCE | Q_N | transition | 16 | 0.09 | +0.62 | 1.174 ns / 0.001366 pF |
 | sg13g2_sdfbbp_1 | RESET_B.clear.any | Q | delay | 8 | 0.05 | -0.53 | 0.75576 ns / 0.035028 pF |
-| sg13g2_sdfbbp_1 | RESET_B.clear.any | Q | transition | 8 | 0.05 | +0.18 | 0.11385 ns / 0.004686 pF |
-| sg13g2_sdfbbp_1 | RESET_B.clear.any | Q_N | delay | 8 | 0.14 | -0.57 | 0.75576 ns / 0.035028 pF |
-| sg13g2_sdfbbp_1 | RESET_B.clear.any | Q_N | transition | 8 | 0.11 | -0.31 | 0.11385 ns / 0.004686 pF |
+| sg13g2_sdfbbp_1 | RESET_B.clear.any | Q | transition | 8 | 0.06 | -0.16 | 0.18797 ns / 0.001121 pF |
+| sg13g2_sdfbbp_1 | RESET_B.clear.any | Q_N | delay | 8 | 0.12 | -0.57 | 0.75576 ns / 0.035028 pF |
+| sg13g2_sdfbbp_1 | RESET_B.clear.any | Q_N | transition | 8 | 0.15 | -0.35 | 0.13182 ns / 0.004501 pF |
 | sg13g2_sdfbbp_1 | SET_B.preset.any | Q | delay | 8 | 0.16 | -1.43 | 1.60582 ns / 0.00241 pF |
-| sg13g2_sdfbbp_1 | SET_B.preset.any | Q | transition | 8 | 0.02 | +0.63 | 1.60582 ns / 0.00241 pF |
-| sg13g2_sdfbbp_1 | SET_B.preset.any | Q_N | delay | 8 | 0.17 | -1.62 | 1.60582 ns / 0.00241 pF |
-| sg13g2_sdfbbp_1 | SET_B.preset.any | Q_N | transition | 8 | 0.04 | -0.62 | 1.60582 ns / 0.00241 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q | delay | 16 | 0.03 | -0.53 | 0.39642 ns / 0.018836 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q | transition | 16 | 0.04 | +0.38 | 0.07467 ns / 0.004904 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q_N | delay | 16 | 0.10 | -0.71 | 0.39642 ns / 0.018836 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q_N | transition | 16 | 0.08 | -0.62 | 0.07467 ns / 0.004904 pF |
+| sg13g2_sdfbbp_1 | SET_B.preset.any | Q | transition | 8 | 0.05 | +0.36 | 1.35488 ns / 0.008263 pF |
+| sg13g2_sdfbbp_1 | SET_B.preset.any | Q_N | delay | 8 | 0.19 | -1.61 | 1.60582 ns / 0.00241 pF |
+| sg13g2_sdfbbp_1 | SET_B.preset.any | Q_N | transition | 8 | 0.06 | +0.36 | 1.44779 ns / 0.030832 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q | delay | 16 | 0.02 | -0.52 | 0.39642 ns / 0.018836 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q | transition | 16 | 0.05 | +0.38 | 0.07467 ns / 0.004904 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q_N | delay | 16 | 0.08 | -0.75 | 0.39642 ns / 0.018836 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.SCE | Q_N | transition | 16 | 0.04 | -0.79 | 0.07467 ns / 0.004904 pF |
 | sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q | delay | 16 | 0.02 | -0.41 | 2.33726 ns / 0.027694 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q | transition | 16 | 0.07 | +1.05 | 1.32906 ns / 0.0012 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q_N | delay | 16 | 0.06 | -0.49 | 0.37894 ns / 0.031585 pF |
-| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q_N | transition | 16 | 0.27 | +0.80 | 1.32906 ns / 0.0012 pF |
-| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q | delay | 8 | 0.03 | -0.37 | 0.38738 ns / 0.002378 pF |
-| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q | transition | 8 | 0.14 | -0.67 | 0.04689 ns / 0.001299 pF |
-| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q_N | delay | 8 | 0.08 | -0.45 | 0.38738 ns / 0.002378 pF |
-| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q_N | transition | 8 | 0.12 | +1.00 | 0.38738 ns / 0.002378 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q | transition | 16 | 0.06 | +1.05 | 0.08805 ns / 0.001342 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q_N | delay | 16 | 0.05 | -0.50 | 0.37894 ns / 0.031585 pF |
+| sg13g2_sdfrbp_1 | CLK.rising_edge.nSCE | Q_N | transition | 16 | 0.25 | -0.82 | 0.08677 ns / 0.001721 pF |
+| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q | delay | 8 | 0.03 | -0.45 | 0.38738 ns / 0.002378 pF |
+| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q | transition | 8 | 0.15 | +0.25 | 0.02219 ns / 0.006019 pF |
+| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q_N | delay | 8 | 0.10 | -0.56 | 0.38738 ns / 0.002378 pF |
+| sg13g2_sdfrbp_1 | RESET_B.clear.any | Q_N | transition | 8 | 0.23 | -1.62 | 0.04689 ns / 0.001299 pF |
 | sg13g2_slgcp_1 | CLK.combinational.any | GCLK | delay | 16 | 0.11 | -1.47 | 0.85687 ns / 0.009547 pF |
 | sg13g2_slgcp_1 | CLK.combinational.any | GCLK | transition | 16 | 0.15 | -0.56 | 0.51485 ns / 0.001356 pF |
 | sg13g2_xnor2_1 | A.combinational.B | Y | delay | 16 | 0.23 | -1.35 | 0.95815 ns / 0.003756 pF |
@@ -207,7 +207,7 @@ Points per arc and output: 8 (seeded, log-uniform inside the 7x7 grid, at least 
 | sg13g2_slgcp_1 | SCE vs CLK setup_rising | fall | 4 | 0.46 | -1.62 | 1 | +5.55 | 0.15497 / 0.666399 ns | 0 | 33 | 1 / 0 | **over** |
 | sg13g2_slgcp_1 | SCE vs CLK setup_rising | rise | 4 | 0.72 | +2.33 | 0 | - | 0.17605 / 0.130108 ns | 0 | 31 | 0 / 0 | pass |
 
-ngspice decks per value (summed over side-input cases): median 9, max 24; 1530 ran, 1334 cache hits; 194 s wall for this section.
+ngspice decks per value (summed over side-input cases): median 9, max 24; 0 ran, 2864 cache hits; 6 s wall for this section.
 
 <details><summary>every value</summary>
 
@@ -525,14 +525,14 @@ Each path simulated as one transistor-level netlist (ngspice) and timed by OpenS
 
 | path | clock slew (ns) | end edge | ngspice (ns) | OpenSTA (ns) | error % |
 |---|---:|---|---:|---:|---:|
-| flop_to_latch | 0.2 | fall | 0.8541 | 0.8530 | -0.12 |
+| flop_to_latch | 0.2 | fall | 0.8541 | 0.8531 | -0.12 |
 | flop_to_latch | 0.2 | rise | 0.8985 | 0.8988 | +0.03 |
-| flop_to_latch | 0.9 | fall | 1.1279 | 1.1204 | -0.66 |
-| flop_to_latch | 0.9 | rise | 1.1684 | 1.1619 | -0.55 |
-| clock_gate_to_flop | 0.2 | rise | 0.9373 | 0.9345 | -0.31 |
-| clock_gate_to_flop | 0.2 | fall | 0.8664 | 0.8646 | -0.21 |
-| clock_gate_to_flop | 0.9 | rise | 1.2019 | 1.1972 | -0.39 |
+| flop_to_latch | 0.9 | fall | 1.1279 | 1.1206 | -0.65 |
+| flop_to_latch | 0.9 | rise | 1.1684 | 1.1620 | -0.55 |
+| clock_gate_to_flop | 0.2 | rise | 0.9373 | 0.9344 | -0.31 |
+| clock_gate_to_flop | 0.2 | fall | 0.8664 | 0.8645 | -0.22 |
+| clock_gate_to_flop | 0.9 | rise | 1.2019 | 1.1972 | -0.40 |
 | clock_gate_to_flop | 0.9 | fall | 1.1311 | 1.1273 | -0.33 |
 
-Worst |error| over whole paths: **0.66 %** — within the 10 % bar.
+Worst |error| over whole paths: **0.65 %** — within the 10 % bar.
 
