@@ -8,6 +8,7 @@ import pytest
 
 from osprey_latch.cells import CellError, _load_file, load_cell
 from osprey_latch.measure import constraint as C
+from osprey_latch.measure import stimulus as st
 from osprey_latch.measure.search import RootSearch, SearchError, solve
 from osprey_latch.spice import Job, run_deck, run_one
 from osprey_latch.steps import run_steps
@@ -167,7 +168,7 @@ def test_preloaded_probe_equals_the_prefixed_one(kit, header, corners, tmp_cache
     sc = C.check_scenario(cc, g, 150e-12)
     assert sc.ready is not None
     state = C.state_job(cell, corner, kit, header, sc)
-    nodes = C._state_nodes(state, run_one(state, kit))
+    nodes = st.state_nodes(state.deck, run_one(state, kit))
     assert len(nodes) == len(C.internal_nets(kit.cell_netlist, cell.name)) + len(cell.outputs)
     pre = C.preload(sc, nodes)
     assert pre.t_end < sc.t_end - 1e-9          # the prefix is gone from the probe

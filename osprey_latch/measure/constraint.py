@@ -434,7 +434,6 @@ def mpw_scenario(mc: MpwCase, g: Geometry, w: float) -> Scenario:
 # equal to the prefixed probes within 0.02 ps (``.nodeset`` lets the operating
 # point drain those nodes and moved the setup by -7.4 ps).
 _STATES: dict[str, dict] = {}          # state deck text -> {instance node: volts}
-_EPS = 1e-15                           # times equal to the prefix's end (rounding)
 
 
 def forget_states() -> None:
@@ -447,14 +446,10 @@ def state_job(cell: Cell, corner: Corner, kit: Kit, h: HeaderFacts, sc: Scenario
     ``sc.ready``), lets it settle and reads every node of the cell."""
     ready = sc.ready
     init = dict(sc.tl.init)
-    tl = st.Timeline(init)
-    for pin, ramps in sc.tl.ramps.items():
-        for r in ramps:
-            if r.t < ready - _EPS:
-                if r.t + r.duration > ready + _EPS:
-                    raise CheckError(f"{cell.name}: a ramp of {pin} at {r.t * 1e12:.1f} ps runs past the end "
-                                     f"of the state-loading prefix ({ready * 1e12:.1f} ps)")
-                tl.drive(pin, r.t, r.value, r.duration)
+    try:
+        tl = sc.tl.prefix(ready)
+    except ValueError as e:
+        raise CheckError(f"{cell.name}: {e}") from None
     t_state = ready + SETTLE * (1.2 / corner.vdd) ** 2
     net = Path(netlist or kit.cell_netlist)
     nodes = [f"x0.{n}" for n in internal_nets(net, cell.name)] + [st.out_node(0, o) for o in cell.outputs]
@@ -476,25 +471,11 @@ def state_job(cell: Cell, corner: Corner, kit: Kit, h: HeaderFacts, sc: Scenario
                netlists=(netlist,) if netlist else ())
 
 
-def _state_nodes(job: Job, meas: dict) -> dict:
-    """``{instance-0 node: volts}`` from a state deck's measurements."""
-    nodes = [l.split()[4][2:-1] for l in job.deck.splitlines() if l.startswith(".meas tran n")]
-    return {n: meas[f"n{i}"] for i, n in enumerate(nodes)}
-
-
 def preload(sc: Scenario, nodes: dict) -> Scenario:
     """``sc`` without its prefix: the probe starts at ``START`` in the state
     the prefix left (inputs at their levels at ``sc.ready``, every node set)."""
     d = sc.ready - st.START
-    tl = st.Timeline({p: sc.tl.level(p, sc.ready) for p in sc.tl.init})
-    for pin, ramps in sc.tl.ramps.items():
-        for r in ramps:
-            if r.t >= sc.ready - _EPS:
-                t = max(r.t - d, st.START)
-                prev = tl.ramps.get(pin)
-                if prev and t < prev[-1].t + prev[-1].duration < t + _EPS:
-                    t = prev[-1].t + prev[-1].duration     # ramps that met still meet (rounding)
-                tl.drive(pin, t, r.value, r.duration)
+    tl = sc.tl.after(sc.ready)
     trig = None if sc.trig is None else (sc.trig[0], sc.trig[1], sc.trig[2] - d)
     window = None if sc.window is None else (sc.window[0] - d, sc.window[1] - d)
     return replace(sc, tl=tl, t_before=sc.t_before - d, t_end=sc.t_end - d, trig=trig, window=window,
@@ -664,7 +645,7 @@ class PointSearch:
     def finish(self, results):
         if self._state_jobs:
             for j, r in zip(self._state_jobs, results):
-                _STATES[j.deck] = _state_nodes(j, r["measures"])
+                _STATES[j.deck] = st.state_nodes(j.deck, r["measures"])
             self._state_jobs = None
             return [self]
         self.runs += 1

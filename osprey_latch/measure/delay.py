@@ -177,7 +177,6 @@ def plan_arc(cell: Cell, arc: DelayArc, h: HeaderFacts, corner: Corner, slew: fl
 # it once, settles, and reads every node of the cell; each delay deck starts
 # at the prefix's end with every node given as ``.ic``.
 _STATES: dict[str, dict] = {}          # state deck text -> {instance-0 node: volts}
-_EPS = 1e-15
 
 
 def forget_states() -> None:
@@ -195,11 +194,7 @@ def state_job(cell: Cell, arc: DelayArc, h: HeaderFacts, corner: Corner, kit: Ki
     plan = plan_arc(cell, arc, h, corner, slew, load)
     if plan.ready is None:
         return None
-    tl = st.Timeline(dict(plan.timeline.init))
-    for pin, ramps in plan.timeline.ramps.items():
-        for r in ramps:
-            if r.t < plan.ready - _EPS:
-                tl.drive(pin, r.t, r.value, r.duration)
+    tl = plan.timeline.prefix(plan.ready)
     net = netlist or kit.cell_netlist
     nodes = [f"x0.{n}" for n in st.internal_nets(net, cell.name)] + [st.out_node(0, o) for o in cell.outputs]
     measures = [st.find_measure(f"n{i}", n, plan.ready) for i, n in enumerate(nodes)]
@@ -211,20 +206,10 @@ def state_job(cell: Cell, arc: DelayArc, h: HeaderFacts, corner: Corner, kit: Ki
                expect=tuple(m["name"] for m in measures), netlists=(netlist,) if netlist else ())
 
 
-def state_nodes(job: Job, meas: dict) -> dict:
-    """``{instance-0 node: volts}`` from a state deck's measurements."""
-    nodes = [l.split()[4][2:-1] for l in job.deck.splitlines() if l.startswith(".meas tran n")]
-    return {n: meas[f"n{i}"] for i, n in enumerate(nodes)}
-
-
 def preload(plan: ArcPlan) -> tuple[ArcPlan, float]:
     """``plan`` without its prefix, starting at ``START`` (and the shift)."""
     d = plan.ready - st.START
-    tl = st.Timeline({p: plan.timeline.level(p, plan.ready) for p in plan.timeline.init})
-    for pin, ramps in plan.timeline.ramps.items():
-        for r in ramps:
-            if r.t >= plan.ready - _EPS:
-                tl.drive(pin, max(r.t - d, st.START), r.value, r.duration)
+    tl = plan.timeline.after(plan.ready)
     edges = [EdgeSpec(e.t - d, e.trig_rise, e.out_rise, e.t_end - d) for e in plan.edges]
     return ArcPlan(tl, edges, plan.stop - d, None), d
 
@@ -252,7 +237,7 @@ def make_deck(cell: Cell, arc: DelayArc, h: HeaderFacts, corner: Corner, kit: Ki
             from ..spice import run_one
             sj = state_job(cell, arc, h, corner, kit, netlist, tol, tmax)
             if sj.deck not in _STATES:
-                _STATES[sj.deck] = state_nodes(sj, run_one(sj, kit))
+                _STATES[sj.deck] = st.state_nodes(sj.deck, run_one(sj, kit))
             state = _STATES[sj.deck]
         plan, _ = preload(plan)
         ic = state
@@ -352,7 +337,7 @@ class DelayStep:
 
     def finish(self, results):
         if self._pending:
-            _STATES[self._state.deck] = state_nodes(self._state, results[0]["measures"])
+            _STATES[self._state.deck] = st.state_nodes(self._state.deck, results[0]["measures"])
             self._pending = False
             return [self]
         self.dd.result = results[0]["measures"]

@@ -18,6 +18,7 @@ from ..header import HeaderFacts
 from ..kit import Kit
 
 START = 100e-12          # first event not before this time (s)
+EPS = 1e-15              # times equal to a prefix's end (rounding)
 
 
 def node(pin: str) -> str:
@@ -55,6 +56,34 @@ class Timeline:
             if r.t + r.duration <= t:
                 v = r.value
         return v
+
+    def prefix(self, ready: float) -> "Timeline":
+        """The ramps that start before ``ready`` (a state-loading prefix); each
+        must have ended by then."""
+        out = Timeline(dict(self.init))
+        for pin, ramps in self.ramps.items():
+            for r in ramps:
+                if r.t < ready - EPS:
+                    if r.t + r.duration > ready + EPS:
+                        raise ValueError(f"a ramp of {pin} at {r.t * 1e12:.1f} ps runs past the end of the "
+                                         f"state-loading prefix ({ready * 1e12:.1f} ps)")
+                    out.drive(pin, r.t, r.value, r.duration)
+        return out
+
+    def after(self, ready: float) -> "Timeline":
+        """The rest once the prefix is cut: inputs start at their levels at
+        ``ready`` and the later ramps move ``ready - START`` earlier."""
+        d = ready - START
+        out = Timeline({p: self.level(p, ready) for p in self.init})
+        for pin, ramps in self.ramps.items():
+            for r in ramps:
+                if r.t >= ready - EPS:
+                    t = max(r.t - d, START)
+                    prev = out.ramps.get(pin)
+                    if prev and t < prev[-1].t + prev[-1].duration < t + EPS:
+                        t = prev[-1].t + prev[-1].duration     # ramps that met still meet (rounding)
+                    out.drive(pin, t, r.value, r.duration)
+        return out
 
     def pwl(self, pin: str, vdd: float) -> list[tuple[float, float]] | None:
         ramps = self.ramps.get(pin)
@@ -171,3 +200,10 @@ def instance_ic(state: dict, k: int) -> list[tuple[str, float]]:
         else:
             raise ValueError(f"state node {n!r} is not on instance 0")
     return out
+
+
+def state_nodes(deck_text: str, meas: dict) -> dict:
+    """``{instance-0 node: volts}`` from a state deck (its ``.meas tran n<i>
+    FIND v(<node>)`` lines) and its measurements."""
+    nodes = [l.split()[4][2:-1] for l in deck_text.splitlines() if l.startswith(".meas tran n")]
+    return {n: meas[f"n{i}"] for i, n in enumerate(nodes)}
