@@ -33,10 +33,10 @@ the counter maps onto `dfrbp_2`, median <= 25 % per arc and check type against
 the shipped tables, worst <= 5 % against direct off-grid ngspice runs
 (delays, transitions), <= 10 % on whole timed paths, every planted fault
 caught.  Measured on a clean clone with `taskset -c 0,1 .ci/run` (2 cores,
-`nproc` = 2) on an Xeon @ 2.50GHz, 2026-12-16: **18.6 min** wall, 145 passed,
-1 skipped (the counter SDF test that needs `make libs`), with report commands
-running on the other six cores.  Before the shared-library runner and the
-check state decks the same gate took 44.4 min on this machine.
+`nproc` = 2) on an Xeon @ 2.50GHz, 2026-12-16: **15.9 min** wall, 146 passed,
+1 skipped (the counter SDF test that needs `make libs`).  Before the
+shared-library runner and the state decks the same gate took 44.4 min on
+this machine.
 
 `make all` leaves `build/lib/osprey_latch_<corner>.lib` for each default corner.
 It is the long job (every cell, every arc, every timing check, three corners).
