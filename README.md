@@ -43,7 +43,8 @@ It is the long job (every cell, every arc, every timing check, three corners).
 Cells and corners build side by side (`LIB_JOBS=4` cell builds at once, each
 with a pool of `OSPREY_JOBS` workers, default every core): 28.5 min on 8 cores
 for every timing check of the three corners afresh (the delay tables of the
-state-holding cells had been partly remade by an interrupted run), 2026-12-16;
+state-holding cells had been partly remade by an interrupted run); remaking
+every state-holding cell's delay tables alone then took 9 min, 2026-12-16;
 the run cache (`build/cache/spice`) makes a second run cheap.
 
 ## Reports and the commands that make them
