@@ -169,7 +169,7 @@ def parse_measures(text: str, header: bool = True) -> dict[str, float]:
     return out
 
 
-def _ngspice(deck_text: str, kit: Kit, timeout: float) -> tuple[str, int, float]:
+def _ngspice(deck_text: str, kit: Kit) -> tuple[str, int, float]:
     """Run one deck text in a fresh temporary folder: (output, exit code, seconds)."""
     with tempfile.TemporaryDirectory(prefix="osprey-") as tmp:
         tmp = Path(tmp)
@@ -179,26 +179,31 @@ def _ngspice(deck_text: str, kit: Kit, timeout: float) -> tuple[str, int, float]
         t0 = time.perf_counter()
         try:
             proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp, env=env,
-                                  capture_output=True, text=True, timeout=timeout)
+                                  capture_output=True, text=True, timeout=SPICE_TIMEOUT_S)
             text, rc = proc.stdout + proc.stderr, proc.returncode
         except subprocess.TimeoutExpired as e:
             text = (e.stdout or b"").decode(errors="replace") if isinstance(e.stdout, bytes) else (e.stdout or "")
-            text += f"\n[osprey-latch] no result after {timeout:g} s"
+            text += f"\n[osprey-latch] no result after {SPICE_TIMEOUT_S} s"
             rc = -1
         return text, rc, time.perf_counter() - t0
 
 
 def run_deck(job: Job, kit: Kit, keep_dir: Path | None = None) -> dict:
     """Run one deck in a fresh temporary folder.  Returns ``{"measures": ..., "elapsed": ...}``."""
-    text, rc, elapsed = _ngspice(job.deck, kit, SPICE_TIMEOUT_S)
+    text, rc, elapsed = _ngspice(job.deck, kit)
     reason = _failure(text, rc, job)
     if reason:
         kept = _keep_failed(job, text, keep_dir)
         raise SpiceError(kept, reason, job.name)
-    meas = parse_measures(text)
+    return {"measures": _measures(text, job), "elapsed": elapsed}
+
+
+def _measures(text: str, job: Job, header: bool = True) -> dict:
+    """The job's measurements; those it allows to fail are ``None`` when missing."""
+    meas = parse_measures(text, header)
     for name in job.allow_failed:
         meas.setdefault(name.lower(), None)
-    return {"measures": meas, "elapsed": elapsed}
+    return meas
 
 
 def _failure(text: str, rc: int, job: Job, header: bool = True) -> str | None:
@@ -267,10 +272,7 @@ def run_shared(job: Job, kit: Kit, circuit_key: str = "", identity: str | None =
     elapsed = time.perf_counter() - t0
     if text is None or _failure(text, 0, job, header=False):
         return None                # the single run names the failure, if there is one
-    meas = parse_measures(text, header=False)
-    for name in job.allow_failed:
-        meas.setdefault(name.lower(), None)
-    return {"measures": meas, "elapsed": elapsed, "shared": True}
+    return {"measures": _measures(text, job, header=False), "elapsed": elapsed, "shared": True}
 
 
 def _worker(job: Job, kit: Kit, key: str, circuit_key: str = "", identity: str | None = None):
