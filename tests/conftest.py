@@ -26,6 +26,15 @@ def corners():
     return load_corners()
 
 
+@pytest.fixture(scope="session")
+def gb():
+    """The CI gate's build (osprey_latch.gate): the fixed sample characterised and
+    written afresh, through the run cache (``make test`` builds it first, with
+    its progress shown, so this is then all cache hits)."""
+    from osprey_latch import gate
+    return gate.build(quiet=False)
+
+
 @pytest.fixture
 def tmp_cache(tmp_path, monkeypatch):
     """A private, empty run cache and build folder for one test."""

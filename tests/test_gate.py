@@ -21,15 +21,11 @@ import pytest
 
 from osprey_latch import gate
 from osprey_latch.cells import load_cell
-from osprey_latch.commands.compare import BAR_MEDIAN_PCT
-from osprey_latch.commands.constraints import BAR_MEDIAN_PCT as BAR_CHECK_MEDIAN_PCT
-from osprey_latch.commands.validate import BAR_DELAY_PCT, BAR_PATH_PCT
+from osprey_latch.spec import MEDIAN_PLAIN_PCT as BAR_MEDIAN_PCT
+from osprey_latch.spec import MEDIAN_PLAIN_PCT as BAR_CHECK_MEDIAN_PCT
+from osprey_latch.spec import OFFGRID_WORST_PCT as BAR_DELAY_PCT
+from osprey_latch.spec import PATH_WORST_PCT as BAR_PATH_PCT
 from osprey_latch.results import load, result_path
-
-
-@pytest.fixture(scope="module")
-def gb():
-    return gate.build(quiet=False)
 
 
 @pytest.fixture(scope="module")

@@ -12,7 +12,7 @@ from . import add_cells_corners, resolve
 NAME = "compare-shipped"
 HELP = "characterise a shipped corner and compare with the kit's shipped Liberty tables"
 
-BAR_MEDIAN_PCT = 25.0   # the mission's bar: median |error| per arc type
+from ..spec import MEDIAN_PLAIN_PCT as BAR_MEDIAN_PCT   # the mission's bar: median |error| per arc type
 BENCH_WORKERS = 4       # issue 3: one cell x one corner of delay tables on 4 cores ...
 BENCH_TARGET_S = 120.0  # ... within 2 minutes of wall time on a cold cache
 

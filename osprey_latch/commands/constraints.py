@@ -15,7 +15,7 @@ from . import add_cells_corners, resolve
 NAME = "compare-constraints"
 HELP = "characterise timing checks by root search and compare with the kit's shipped tables"
 
-BAR_MEDIAN_PCT = 25.0                       # median |relative error| per check type (values not near zero)
+from ..spec import MEDIAN_PLAIN_PCT as BAR_MEDIAN_PCT   # median |relative error| per check type (values not near zero)
 STUDY_CELL = "sg13g2_dfrbp_2"               # pushout and step studies: D vs CLK of this flop
 STUDY_XS = (0.05, 0.10, 0.20)
 BENCH_WORKERS = 4                           # issue 4: all checks of one cell x one corner on 4 cores

@@ -12,7 +12,7 @@ ARCS = [("sg13g2_inv_1", "A.combinational.any"), ("sg13g2_dfrbp_2", "CLK.rising_
         ("sg13g2_dlhq_1", "D.combinational.any"), ("sg13g2_lgcp_1", "CLK.combinational.any"),
         ("sg13g2_sdfbbp_1", "CLK.rising_edge.nSCE")]
 POINTS = [(0, 0), (0, 6), (3, 3), (6, 0), (6, 6)]     # (slew index, load index) on the 7x7 grid
-BAR_PCT = 0.5
+from ..spec import STEP_DELAY_PCT as BAR_PCT
 # Cheaper transient settings measured against the same 1 ps-step references
 # (issue 3 asks for speed *and* 0.5 %): (label, .option text added to or
 # replacing the table settings, .tran maximum step).  Each one is the current

@@ -10,8 +10,8 @@ from . import add_cells_corners, resolve
 NAME = "validate"
 HELP = "compare the written Liberty (through OpenSTA) with direct ngspice runs off the grid"
 
-BAR_DELAY_PCT = 5.0      # mission: worst error over off-grid points, delays and transitions
-BAR_PATH_PCT = 10.0      # mission: whole timed paths
+from ..spec import OFFGRID_WORST_PCT as BAR_DELAY_PCT   # worst error over off-grid points, delays and transitions
+from ..spec import PATH_WORST_PCT as BAR_PATH_PCT       # whole timed paths
 
 
 def add_arguments(p):

@@ -53,7 +53,7 @@ from .direct import GRID_GAP, offgrid_points, seed_for
 from .sta_query import StaError, library_units, parse_dcalc, single_arc_library, sta_text, unit_name
 
 POINTS_PER_CHECK = 4
-BAR_PCT = 5.0            # the delay bar (compare.direct / commands.validate) for values not near zero
+from ..spec import OFFGRID_WORST_PCT as BAR_PCT   # the off-grid bar, for values not near zero
 
 # Absolute bound (ps) on |Liberty - direct| where the value is near zero.
 # Measured reason (reports/constraints_typ_1p20V_25C.md, "Runs per point and

@@ -25,8 +25,9 @@ from ..kit import Kit
 from ..measure import stimulus as st
 from ..spice import Job, run_jobs
 
-BAR_PATH_PCT = 10.0
-CLOCK_SLEWS = (0.2, 0.9)      # ns, off the 7x7 grid
+from ..spec import PATH_CLOCK_PERIOD_NS, PATH_OUTPUT_LOAD_PF
+from ..spec import PATH_WORST_PCT as BAR_PATH_PCT
+from ..spec import PATH_CLOCK_SLEWS_NS as CLOCK_SLEWS   # ns, off the 7x7 grid
 
 
 @dataclass(frozen=True)
@@ -59,7 +60,7 @@ PATHS = (
          ("uff", "sg13g2_dfrbp_2", {"CLK": "gclk", "D": "d", "RESET_B": TIE1, "Q": "n1", "Q_N": "nqn"}),
          ("u1", "sg13g2_inv_1", {"A": "n1", "Y": "n2"}),
          ("u2", "sg13g2_inv_1", {"A": "n2", "Y": "out"})),
-        "out", "out", (("out", 0.02),)),
+        "out", "out", (("out", PATH_OUTPUT_LOAD_PF),)),
 )
 
 
@@ -165,7 +166,7 @@ def sta_arrivals(p: PathSpec, lib: Path, slew: float) -> dict[bool, float]:
         ins, _ = _ports(p)
         ties = " ".join(f"{{{n} {v}}}" for n, v in ((TIE1, 1), (TIE0, 0)) if n in ins)
         pre = (f"set lib_file {{{lib}}}\nset netlist path.v\nset top {p.name}\nset clock_port clk\n"
-               f"set clock_slew {slew!r}\nset endpoint {{{p.endpoint}}}\nset port_loads {{{loads}}}\n"
+               f"set clock_period {PATH_CLOCK_PERIOD_NS!r}\nset clock_slew {slew!r}\nset endpoint {{{p.endpoint}}}\nset port_loads {{{loads}}}\n"
                f"set tie_ports {{{ties}}}\n"
                f"source {{{tcl}}}\n")
         (tmp / "run.tcl").write_text(pre)

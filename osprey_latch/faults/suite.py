@@ -22,7 +22,7 @@ from ..corners import ROLES, load_corners
 from ..kit import Kit
 from ..spice import RunStats, atomic_write
 
-BAR_PCT = 5.0          # the mission's bar for Liberty vs direct ngspice (commands/validate.BAR_DELAY_PCT)
+from ..spec import OFFGRID_WORST_PCT as BAR_PCT   # the mission's bar for Liberty vs direct ngspice
 LIB_CORNER = "typ_1p20V_25C"       # tests/cases/results: measured here, shipped 7x7 grid
 # Off-grid points of fault 2/4 (ns, pF): between grid lines at moderate loads, where the 7x7
 # library itself is within the bar and dfrbp_2 CLK->Q rise and fall differ by ~15 %.

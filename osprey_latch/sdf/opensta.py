@@ -10,6 +10,8 @@ from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
 
+from ..spec import SDF_DRIVER, SDF_LOAD
+
 STA = os.environ.get("OSPREY_STA", "sta")
 
 
@@ -79,7 +81,7 @@ def read_slews(path: Path) -> dict:
 
 
 def corner_sdf(lib: Path, netlist: Path, top: str, out_dir: Path, corner: str, *, digits: int = 6,
-               divider: str = "/", driver=("sg13g2_buf_1", "X"), load=("sg13g2_buf_1", "A"),
+               divider: str = "/", driver=SDF_DRIVER, load=SDF_LOAD,
                spef: Path | None = None) -> CornerRun:
     """OpenSTA's SDF (min::max per value) and input-pin slews at one corner."""
     out_dir.mkdir(parents=True, exist_ok=True)

@@ -1,7 +1,7 @@
 # OpenSTA: arrival time at the end of a small path, rising and falling.
 #
 # Sourced after a prelude that sets:
-#   lib_file netlist top clock_port clock_slew endpoint port_loads tie_ports
+#   lib_file netlist top clock_port clock_period clock_slew endpoint port_loads tie_ports
 # The clock is propagated, so a clock gate's delay counts, and its port has
 # the given input transition (library time unit).
 
@@ -9,7 +9,7 @@ set sta_preset_clear_arcs_enabled 1
 read_liberty $lib_file
 read_verilog $netlist
 link_design $top
-create_clock -name clk -period 1000 [get_ports $clock_port]
+create_clock -name clk -period $clock_period [get_ports $clock_port]
 set_propagated_clock [all_clocks]
 set_input_transition $clock_slew [get_ports $clock_port]
 # tie-high / tie-low input ports are constants (as in the SPICE netlist)
