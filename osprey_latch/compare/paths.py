@@ -170,8 +170,7 @@ def sta_arrivals(p: PathSpec, lib: Path, slew: float) -> dict[bool, float]:
                f"set tie_ports {{{ties}}}\n"
                f"source {{{tcl}}}\n")
         (tmp / "run.tcl").write_text(pre)
-        r = subprocess.run(["sta", "-no_init", "-exit", "run.tcl"], cwd=tmp, capture_output=True, text=True,
-                           timeout=300)
+        r = subprocess.run(["sta", "-no_init", "-exit", "run.tcl"], cwd=tmp, capture_output=True, text=True)
         text = r.stdout + r.stderr
         bad = [l for l in text.splitlines() if l.startswith(("Error", "Warning"))]
         if r.returncode != 0 or bad:

@@ -22,8 +22,6 @@ from pathlib import Path
 
 from ..cells import Cell
 
-STA_TIMEOUT_S = 600
-
 
 class StaError(RuntimeError):
     pass
@@ -164,8 +162,7 @@ def sta_text(cell: Cell, lib: Path, tcl: str) -> str:
         tmp = Path(tmp)
         (tmp / "top.v").write_text(_netlist(cell))
         (tmp / "q.tcl").write_text(tcl)
-        p = subprocess.run(["sta", "-no_init", "-exit", "q.tcl"], cwd=tmp, capture_output=True, text=True,
-                           timeout=STA_TIMEOUT_S)
+        p = subprocess.run(["sta", "-no_init", "-exit", "q.tcl"], cwd=tmp, capture_output=True, text=True)
         text = p.stdout + p.stderr
         bad = [l for l in text.splitlines() if l.startswith(("Error", "Warning"))]
         if p.returncode != 0 or bad:

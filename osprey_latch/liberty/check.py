@@ -77,7 +77,7 @@ def run_sta(libs: list[Path], netlist: Path | None = None, top: str | None = Non
     if netlist:
         env.update(OSPREY_NETLIST=str(netlist), OSPREY_TOP=top or "")
     p = subprocess.run([_tool("sta"), "-no_init", "-exit", str(script)], env=env,
-                       capture_output=True, text=True, timeout=300)
+                       capture_output=True, text=True)
     out = p.stdout + p.stderr
     problems = [l for l in out.splitlines() if _WARN.match(l)]
     if p.returncode != 0 and not problems:
@@ -87,8 +87,7 @@ def run_sta(libs: list[Path], netlist: Path | None = None, top: str | None = Non
 
 # --- Yosys ----------------------------------------------------------------------------------
 def run_yosys(script: str, cwd: Path) -> ToolRun:
-    p = subprocess.run([_tool("yosys"), "-p", script], cwd=cwd, capture_output=True, text=True,
-                       timeout=600)
+    p = subprocess.run([_tool("yosys"), "-p", script], cwd=cwd, capture_output=True, text=True)
     out = p.stdout + p.stderr
     problems = [l for l in out.splitlines()
                 if _WARN.match(l) and not any(rx.match(l) for rx in YOSYS_DESIGN_MESSAGES)]

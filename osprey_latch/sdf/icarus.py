@@ -50,9 +50,15 @@ def _tool(name: str) -> str:
 
 
 def run_icarus(sources: list, top: str, mtm: str, *, workdir: Path | None = None,
-               defines: dict | None = None, timeout: float = 300) -> SimRun:
+               defines: dict | None = None) -> SimRun:
+    """Compile ``sources`` with ``-T mtm`` and run them.  Nothing bounds a
+    simulation but its testbench: one of the sources must call ``$finish``
+    (the generated edge testbench does, after a fixed number of clock
+    periods), or the run is refused."""
     if mtm not in MTMS:
         raise SimError(f"-T {mtm!r}: use one of {', '.join(MTMS)}")
+    if not any("$finish" in Path(s).read_text(errors="replace") for s in sources):
+        raise SimError(f"no $finish in {', '.join(str(s) for s in sources)}: nothing would end the simulation")
     with tempfile.TemporaryDirectory(prefix="osprey-iv-") as tmp:
         wd = Path(workdir or tmp).resolve()
         wd.mkdir(parents=True, exist_ok=True)
@@ -60,11 +66,10 @@ def run_icarus(sources: list, top: str, mtm: str, *, workdir: Path | None = None
         c = subprocess.run([_tool("iverilog"), "-gspecify", "-T", mtm, "-s", top, "-o", str(vvp)]
                            + [f"-D{k}={v}" for k, v in (defines or {}).items()]
                            + [str(Path(s).resolve()) for s in sources],
-                           capture_output=True, text=True, timeout=timeout, cwd=wd)
+                           capture_output=True, text=True, cwd=wd)
         if c.returncode != 0:
             raise SimError(f"iverilog -gspecify -T {mtm} failed:\n{(c.stdout + c.stderr).strip()[-3000:]}")
-        r = subprocess.run([_tool("vvp"), "-n", str(vvp), "-sdf-warn"], capture_output=True, text=True,
-                           timeout=timeout, cwd=wd)
+        r = subprocess.run([_tool("vvp"), "-n", str(vvp), "-sdf-warn"], capture_output=True, text=True, cwd=wd)
     out = r.stdout + r.stderr
     if r.returncode != 0:
         raise SimError(f"vvp failed (exit {r.returncode}):\n{out.strip()[-3000:]}")

@@ -34,11 +34,11 @@ def sta_version() -> str:
     exe = shutil.which(STA)
     if not exe:
         raise StaError(f"OpenSTA ({STA}) is not on PATH")
-    r = subprocess.run([exe, "-version"], capture_output=True, text=True, timeout=60)
+    r = subprocess.run([exe, "-version"], capture_output=True, text=True)
     return r.stdout.strip()
 
 
-def run_sta(script: str, variables: dict, cwd: Path | None = None, timeout: float = 600) -> str:
+def run_sta(script: str, variables: dict, cwd: Path | None = None) -> str:
     """Run ``script`` (a file in osprey_latch/tcl) with ``variables`` set first.
     Returns stdout+stderr; raises :class:`StaError` on a non-zero exit or an
     ``Error``."""
@@ -51,7 +51,7 @@ def run_sta(script: str, variables: dict, cwd: Path | None = None, timeout: floa
         lines.append(f"source {_tcl_quote(tcl_script(script))}")
         prelude.write_text("\n".join(lines) + "\n")
         r = subprocess.run([exe, "-no_init", "-no_splash", "-exit", str(prelude)],
-                           capture_output=True, text=True, timeout=timeout, cwd=cwd or tmp)
+                           capture_output=True, text=True, cwd=cwd or tmp)
     out = r.stdout + r.stderr
     if r.returncode != 0 or re.search(r"^Error\b", out, re.M):
         raise StaError(f"OpenSTA {script} failed (exit {r.returncode}):\n{out.strip()[-3000:]}")

@@ -25,7 +25,7 @@ def yosys_map(design: Path, top: str, lib: Path, out: Path, dont_use: tuple = ()
         script = "; ".join([f"read_verilog {design}", f"synth -top {top}",
                             f"dfflibmap -liberty {lib} {du}".strip(), f"abc -liberty {lib}", "opt_clean",
                             f"write_verilog -noattr {tmp_out}"])
-        r = subprocess.run([exe, "-q", "-p", script], capture_output=True, text=True, timeout=600, cwd=tmp)
+        r = subprocess.run([exe, "-q", "-p", script], capture_output=True, text=True, cwd=tmp)
         if r.returncode != 0:
             raise SynthError(f"yosys failed mapping {design} onto {lib}:\n{(r.stdout + r.stderr)[-3000:]}")
         text = tmp_out.read_text()
