@@ -8,6 +8,9 @@ from importlib import resources
 from pathlib import Path
 
 PROCESS_SECTIONS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
+# Wire RC corners a corner may name (key ``rc``).  None is defined yet: every
+# corner states "none" (no wire RC: cells from the kit's plain netlist, no SPEF).
+RC_CORNERS = ("none",)
 ROLES = ("fast", "typ", "slow")
 TEMP_RANGE = (-40.0, 125.0)
 _NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
@@ -24,6 +27,7 @@ class Corner:
     vdd: float
     temperature: float
     role: str
+    rc: str = "none"          # wire RC corner paired with this corner ("none": no wire RC)
 
     @property
     def extrapolated(self) -> bool:
@@ -95,10 +99,10 @@ def load_corners(path: Path | str | None = None) -> CornerSet:
             raise CornerFileError(f"{where}': a corner name must be letters, digits and '_'")
         if not isinstance(entry, dict):
             raise CornerFileError(f"{where}': must be a table")
-        unknown = set(entry) - {"process", "vdd", "temperature", "role"}
+        unknown = set(entry) - {"process", "vdd", "temperature", "role", "rc"}
         if unknown:
             raise CornerFileError(f"{where}.{sorted(unknown)[0]}': unknown key")
-        for key in ("process", "vdd", "temperature", "role"):
+        for key in ("process", "vdd", "temperature", "role", "rc"):
             if key not in entry:
                 raise CornerFileError(f"{where}.{key}': missing")
         proc, vdd, temp, role = entry["process"], entry["vdd"], entry["temperature"], entry["role"]
@@ -111,7 +115,11 @@ def load_corners(path: Path | str | None = None) -> CornerSet:
             raise CornerFileError(f"{where}.temperature': {temp!r} is not a temperature in C")
         if role not in ROLES:
             raise CornerFileError(f"{where}.role': {role!r} is not one of {', '.join(ROLES)}")
-        corners[name] = Corner(name, proc, float(vdd), float(temp), role)
+        rc = entry["rc"]
+        if rc not in RC_CORNERS:
+            raise CornerFileError(f"{where}.rc': {rc!r} is not a wire RC corner of this project "
+                                  f"({', '.join(RC_CORNERS)}; 'none': no wire RC)")
+        corners[name] = Corner(name, proc, float(vdd), float(temp), role, rc)
 
     default = data.get("default", list(corners))
     if not isinstance(default, list) or not all(isinstance(d, str) for d in default):

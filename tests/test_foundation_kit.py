@@ -50,11 +50,13 @@ def test_extrapolated_corner_flagged():
 
 
 @pytest.mark.parametrize("body,key", [
-    ('[corner.x]\nprocess = "mos_qq"\nvdd = 0.9\ntemperature = 25\nrole = "typ"\n', "corner.x.process"),
-    ('[corner.x]\nprocess = "mos_tt"\nvdd = "0.9"\ntemperature = 25\nrole = "typ"\n', "corner.x.vdd"),
-    ('[corner.x]\nprocess = "mos_tt"\nvdd = 0.9\nrole = "typ"\n', "corner.x.temperature"),
-    ('[corner.x]\nprocess = "mos_tt"\nvdd = 0.9\ntemperature = 25\nrole = "hot"\n', "corner.x.role"),
-    ('default = ["y"]\n[corner.x]\nprocess = "mos_tt"\nvdd = 0.9\ntemperature = 25\nrole = "typ"\n', "default"),
+    ('[corner.x]\nprocess = "mos_qq"\nvdd = 0.9\ntemperature = 25\nrole = "typ"\nrc = "none"\n', "corner.x.process"),
+    ('[corner.x]\nprocess = "mos_tt"\nvdd = "0.9"\ntemperature = 25\nrole = "typ"\nrc = "none"\n', "corner.x.vdd"),
+    ('[corner.x]\nprocess = "mos_tt"\nvdd = 0.9\nrole = "typ"\nrc = "none"\n', "corner.x.temperature"),
+    ('[corner.x]\nprocess = "mos_tt"\nvdd = 0.9\ntemperature = 25\nrole = "hot"\nrc = "none"\n', "corner.x.role"),
+    ('default = ["y"]\n[corner.x]\nprocess = "mos_tt"\nvdd = 0.9\ntemperature = 25\nrole = "typ"\nrc = "none"\n', "default"),
+    ('[corner.x]\nprocess = "mos_tt"\nvdd = 0.9\ntemperature = 25\nrole = "typ"\n', "corner.x.rc"),
+    ('[corner.x]\nprocess = "mos_tt"\nvdd = 0.9\ntemperature = 25\nrole = "typ"\nrc = "rcworst"\n', "corner.x.rc"),
 ])
 def test_malformed_corner_names_file_and_key(tmp_path, body, key):
     f = tmp_path / "bad.toml"

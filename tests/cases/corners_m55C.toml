@@ -6,3 +6,4 @@ process = "mos_ss"
 vdd = 0.81
 temperature = -55
 role = "slow"
+rc = "none"
