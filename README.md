@@ -47,6 +47,40 @@ state-holding cells had been partly remade by an interrupted run); remaking
 every state-holding cell's delay tables alone then took 9 min, 2026-12-16;
 the run cache (`build/cache/spice`) makes a second run cheap.
 
+## Figures not yet met, the specification, releases
+
+- **`UNMET.toml`** is the one list of figures the project reports (or the
+  mission asks for) and does not meet yet: per row what it is, its bar, the
+  value measured now, the report that shows it (or the CI test that asserts
+  it) and the command that re-measures it.  `.ci/run` prints it at its start
+  and at its end, also when it is empty; `python3 -m osprey_latch.unmet`
+  prints it anywhere (standard library only).
+  `tests/test_unmet.py` reads every committed report again
+  (`osprey_latch/figures.py`) and fails when a listed figure is met (remove
+  the row), when a reported figure misses its bar and is not listed (add a
+  row), or when a listed value differs from its report.  A CI test that
+  asserts a listed figure carries that row's mark (`tests/unmet.py`, the only
+  expected-failure mark in the tests): it fails the run the moment it passes.
+  Nothing else is skipped; a missing tool fails naming it.
+- **`osprey_latch/spec.py`** holds the bars (the mission's 25 % / 10 % median
+  against the shipped tables, 5 % off-grid, 10 % paths, 60 min CI on 2 cores,
+  and the project's own from earlier issues) and the SDC the Tcl scripts use;
+  every report and gate imports them from there.  `tests/test_spec.py`
+  compares them with the specification: each corner's process section, VDD
+  and temperature against its name and (shipped corners) the shipped
+  `operating_conditions`; thresholds and `slew_derate_from_library` against
+  every shipped header; `max_transition` / `max_capacitance` per pin of the
+  libraries CI writes against the kit's per-pin values; the SDC of every Tcl
+  script; and each corner's wire RC pairing (`rc = "none"` in the corner
+  file: no corner carries wire RC yet).
+- **`make release`** prints the list and refuses while it holds a row; with
+  the list empty it tags `v<version>` (pyproject.toml).
+- **Kit**: the project characterises `ihp-sg13g2` only.  The Makefile states
+  `PDK := ihp-sg13g2` (this machine's shell says `PDK=sky130A` for other
+  tools); `PDK=<another kit>` given to make or to `osprey-latch`, or a
+  `PDK_ROOT` without `ihp-sg13g2`, is refused before anything runs
+  (`tests/test_nokit.py`).
+
 ## Reports and the commands that make them
 
 Every committed report is made by one command (`.venv/bin/osprey-latch <command>`):
@@ -65,6 +99,7 @@ Every committed report is made by one command (`.venv/bin/osprey-latch <command>
 | `reports/check_grid_study_refined_dense.md` (+ PNG) | `osprey-latch check-grid-study --cells sg13g2_sdfbbp_1,sg13g2_slgcp_1 --corners ss_0p81V_m40C --coarse refined --fine dense` | the product's 6x6 check grid vs an 8x8 study grid (later slew intervals halved) at the validation's off-grid points: where the off-grid check misses come from |
 | `reports/sdf_audit.md`, `samples/counter4.{v,sdf}` | `osprey-latch sdf-report` | SDF triplets, audit, OpenSTA annotation, Icarus min/typ/max |
 | `reports/faults.md` | `osprey-latch faults` | planted faults and the checks that catch them |
+| `reports/gates.md` | `osprey-latch gates-report` | every gate, its bar, where CI asserts it, its cases just inside and just past its limit; the list of unmet figures |
 
 ## Building Liberty
 
