@@ -11,6 +11,7 @@ from __future__ import annotations
 
 import pytest
 
+from osprey_latch import gates
 from osprey_latch.faults import plant
 from osprey_latch.faults.sdfcase import small_case
 from osprey_latch.faults.suite import (BAR_PCT, fault_flop_length, fault_latch_length, fault_liberty_rise_fall,
@@ -30,14 +31,12 @@ def run(kit, tmp_path_factory):
 
 def _check(r):
     """Every expected catch is outside its tolerance with the correct input inside;
-    every arc that must stay inside does."""
+    every arc that must stay inside does (gates.planted_fault)."""
     assert r.caught, "no arc is expected to catch the fault"
     for c in r.catches:
-        if c.expect:
-            assert c.measured > c.tolerance, c
-            assert c.reference is None or c.reference <= c.tolerance, c
-        elif c.expect is False:
-            assert c.measured <= c.tolerance, c
+        if c.expect is not None:
+            v = gates.planted_fault(c.measured, c.reference, c.tolerance, c.expect, f"{c.fault} {c.arc}")
+            assert v.ok, v.detail
     assert r.ok, r.problems()
 
 
@@ -50,8 +49,10 @@ def test_iopath_value_proof_passes_on_the_correct_sdf_in_ns_and_ps(run):
         proofs = prove_iopaths(parse_sdf(path), run.corner_sdfs, ANALYSIS)
         # u_ff: CLK->Q, CLK->Q_N (rise+fall), RESET_B->Q (fall), RESET_B->Q_N (rise) x 3 positions
         assert len(proofs) == 6 * 3
-        assert all(p.ok for p in proofs), [p.label() for p in proofs if not p.ok]
-        assert proofs[0].tolerance_seconds == pytest.approx(0.5 * res, rel=1e-5)
+        for p in proofs:
+            v = gates.sdf_iopath(p.sdf_seconds, p.sta_seconds, res, p.label(), "s")
+            assert v.ok, v.detail
+            assert v.bar == pytest.approx(0.5 * res, rel=1e-5)
 
 
 # ------------------------------------------------------------------------- fault 1
@@ -76,10 +77,17 @@ def test_fault2_liberty_rise_fall_swap_fails_the_direct_comparison(kit, tmp_path
     r = fault_liberty_rise_fall(kit, tmp_path, RunStats())
     _check(r)
     pre = [c for c in r.catches if c.fault == "2 (precondition)"]
-    assert len(pre) == 2 and all(c.measured > BAR_PCT for c in pre)       # rise and fall differ by > 5 %
-    delays = [c for c in r.catches if c.expect and c.fault == "2 (Liberty)"]
-    assert len(delays) == 4                                                # cell_rise, cell_fall x 2 points
-    assert all(c.measured > BAR_PCT and c.reference < BAR_PCT for c in delays)
+    assert len(pre) == 2 and all(gates.planted_fault(c.measured, None, BAR_PCT).ok for c in pre)  # rise, fall > 5 % apart
+    lib = [c for c in r.catches if c.fault == "2 (Liberty)"]
+    caught = {c.arc.split(" @")[0] for c in lib if c.expect}
+    # caught on the delays and on the transitions, at both points; Q_N must stay inside
+    assert caught == {f"dfrbp_2 CLK->Q {t}" for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    assert len([c for c in lib if c.expect]) == 8 and len([c for c in lib if c.expect is False]) == 8
+    for c in lib:
+        v = gates.planted_fault(c.measured, c.reference, BAR_PCT, c.expect, c.arc)
+        assert v.ok, v.detail
+    transitions = [c for c in lib if c.expect and "transition" in c.arc]
+    assert len(transitions) == 4 and all(c.caught for c in transitions)
 
 
 # ------------------------------------------------------------------------- fault 3
@@ -124,8 +132,8 @@ def test_fault6_latch_q_pull_down_doubled_caught_on_q_fall_only(kit):
     r = fault_latch_length(kit, RunStats())
     _check(r)
     for arc in ("D->Q", "GATE->Q"):
-        assert all(c.measured > BAR_PCT for c in _by(r, arc, "cell_fall"))
-        assert all(c.measured < BAR_PCT for c in _by(r, arc, "cell_rise"))
+        assert all(gates.planted_fault(c.measured, None, BAR_PCT, True).ok for c in _by(r, arc, "cell_fall"))
+        assert all(gates.planted_fault(c.measured, None, BAR_PCT, False).ok for c in _by(r, arc, "cell_rise"))
         assert len(_by(r, arc, "cell_fall")) == 2
 
 

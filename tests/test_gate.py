@@ -12,6 +12,8 @@ ngspice, writes its Liberty afresh, and asserts the mission's bars:
   runs at seeded off-grid points: worst |error| <= 5 % (delays and
   transitions); whole timed paths <= 10 %.
 
+Each bar is decided by its gate in osprey_latch/gates.py (bars from spec.py;
+tests/test_gates.py runs every gate just inside and just past its limit).
 The SDF written afresh and the planted faults are in tests/test_faults.py and
 tests/test_sdf_*.py, which run in the same ``make test``.
 """
@@ -19,12 +21,8 @@ from __future__ import annotations
 
 import pytest
 
-from osprey_latch import gate
+from osprey_latch import gate, gates
 from osprey_latch.cells import load_cell
-from osprey_latch.spec import MEDIAN_PLAIN_PCT as BAR_MEDIAN_PCT
-from osprey_latch.spec import MEDIAN_PLAIN_PCT as BAR_CHECK_MEDIAN_PCT
-from osprey_latch.spec import OFFGRID_WORST_PCT as BAR_DELAY_PCT
-from osprey_latch.spec import PATH_WORST_PCT as BAR_PATH_PCT
 from osprey_latch.results import load, result_path
 
 
@@ -58,7 +56,7 @@ def test_counter_maps_onto_the_written_library_with_dfrbp_2(gb, tmp_path):
 
 def test_shipped_corner_median_per_arc_type(gb, kit, cells):
     from osprey_latch.commands.compare import _measure_at
-    from osprey_latch.compare.shipped import compare_cell, summarise
+    from osprey_latch.compare.shipped import compare_cell, gate_errors
     corner = gb.corners[gate.SHIPPED_CORNER]
     shipped = kit.shipped_lib(corner.name)
     points = []
@@ -66,16 +64,16 @@ def test_shipped_corner_median_per_arc_type(gb, kit, cells):
         res = load(result_path(corner.name, cell.name, gb.results))
         p, _ = compare_cell(res, cell.kind, cell.spice_pins, shipped, _measure_at(cell, corner, kit, []))
         points += p
-    rows = {r["category"]: r for r in summarise(points)}
-    # the sample covers every arc type but the clear/preset-free ones it lacks: name them
+    errors = gate_errors(points)
+    # the sample covers every arc type
     assert {"combinational/transparent", "edge", "clear/preset", "clock-gate", "transition",
-            "capacitance"} <= set(rows)
-    for cat, r in rows.items():
-        assert r["median_abs"] <= BAR_MEDIAN_PCT, (cat, r)
+            "capacitance"} <= set(errors)
+    v = gates.median_arc_types(errors)
+    assert v.ok, v.detail
 
 
 def test_shipped_corner_checks_median_per_check_type(gb, kit):
-    from osprey_latch.compare.constraints import compare_cell, summarise
+    from osprey_latch.compare.constraints import compare_cell, gate_values
     corner = gb.corners[gate.SHIPPED_CORNER]
     shipped = kit.shipped_lib(corner.name)
     points = []
@@ -84,14 +82,14 @@ def test_shipped_corner_checks_median_per_check_type(gb, kit):
         res = load(result_path(corner.name, name, gb.results))
         p, _ = compare_cell(res, cell.spice_pins, shipped)
         points += p
-    rows = {r["category"]: r for r in summarise(points)}
-    assert {"setup", "hold", "recovery", "removal", "mpw"} <= set(rows)
-    for cat, r in rows.items():
-        if "median_abs" in r:
-            assert r["median_abs"] <= BAR_CHECK_MEDIAN_PCT, (cat, r)
+    values = gate_values(points)
+    assert {"setup", "hold", "recovery", "removal", "mpw"} <= set(values)
+    v = gates.median_check_types(values)          # values near zero left out inside the gate
+    assert v.ok, v.detail
 
 
 def test_offgrid_delays_and_transitions_within_5_percent(gb, kit, cells):
+    from osprey_latch.commands.validate import gate_errors
     from osprey_latch.compare.direct import validate_delays
     from osprey_latch.header import header_for
     corner = gb.corners[gate.NEW_CORNER]
@@ -99,8 +97,11 @@ def test_offgrid_delays_and_transitions_within_5_percent(gb, kit, cells):
                            n_points=gate.OFFGRID_POINTS, label="gate validate", stats=gb.stats)
     arcs = {(r.cell, r.arc, r.output) for r in rows}
     assert len(arcs) == sum(len(a.outputs) for c in cells for a in c.delay_arcs)
-    worst = max(rows, key=lambda r: abs(r.err_pct))
-    assert abs(worst.err_pct) <= BAR_DELAY_PCT, worst
+    by_kind = {kind: gate_errors(rows, kind) for kind in gates.DELAY_KINDS}
+    assert sum(map(len, by_kind.values())) == len(rows) and all(by_kind.values())
+    for kind, errors in by_kind.items():          # delays and transitions, each against the bar
+        v = gates.offgrid_worst(kind, errors)
+        assert v.ok, v.detail
 
 
 def test_whole_paths_within_10_percent(gb, kit):
@@ -110,6 +111,10 @@ def test_whole_paths_within_10_percent(gb, kit):
     md, ok = validate_paths(corner, kit, header_for(kit), gb.libs[gate.NEW_CORNER])
     rows = [l for l in md.splitlines() if l.startswith("| ") and not l.startswith("| path")]
     assert len(rows) == 2 * 2 * len(PATHS)          # two clock slews, rise and fall end edge
-    errs = [abs(float(l.rstrip(" |").rsplit("|", 1)[1])) for l in rows]
-    assert max(errs) <= BAR_PATH_PCT, md
-    assert ok
+    errors = []
+    for l in rows:
+        cells = [c.strip() for c in l.strip(" |").split("|")]
+        errors.append((f"{cells[0]} @ {cells[1]} ns {cells[2]}", float(cells[-1])))
+    v = gates.paths_worst(errors)
+    assert v.ok, v.detail + "\n" + md
+    assert ok == v.ok

@@ -70,3 +70,26 @@ def test_cli_exits_non_zero_with_message(tmp_path, capsys):
     assert "refusing" in err and "x1000" in err
     ok = _v(tmp_path, "ok.v", model("1ps/1ps"))
     assert main(["check-timescale", "--sdf", str(sdf), str(ok)]) == 0
+
+
+@pytest.mark.parametrize("ts, unit_ok, precision_ok", [
+    ("1ns/1ps", True, True),          # the SDF's TIMESCALE and resolution
+    ("100ps/1ps", False, True),       # unit one step finer than the TIMESCALE
+    ("10ns/1ps", False, True),        # unit one step coarser
+    ("1ns/100fs", True, True),        # precision one step finer than the resolution
+    ("1ns/10ps", True, False),        # precision one step coarser
+])
+def test_the_rules_decide_through_the_gates(tmp_path, ts, unit_ok, precision_ok):
+    """check_timescales refuses exactly where gates.timescale_unit /
+    timescale_precision fail, on a cell model one step either side of the SDF
+    (TIMESCALE 1ns, 3 decimals: resolution 1 ps)."""
+    from osprey_latch import gates
+    sdf = parse_sdf_text(SDF_NS, "x.sdf")
+    (m,) = module_timescales([_v(tmp_path, "m.v", model(ts))])
+    u = gates.timescale_unit(m.timescale.unit, sdf.timescale_seconds)
+    p = gates.timescale_precision(m.timescale.precision, sdf.resolution_seconds)
+    assert (u.ok, p.ok) == (unit_ok, precision_ok), (u.detail, p.detail)
+    problems = check_timescales(sdf, [tmp_path / "m.v"])
+    assert len(problems) == (not unit_ok) + (not precision_ok), problems
+    assert any("cell model" in x for x in problems) == (not unit_ok)
+    assert any("resolution 1ps" in x for x in problems) == (not precision_ok)

@@ -7,7 +7,8 @@ import re
 import pytest
 
 import sdf_tiny
-from osprey_latch.sdf.audit import audit_counts, prove_checks
+from osprey_latch import gates
+from osprey_latch.sdf.audit import audit_counts, prove_checks, sta_counts
 from osprey_latch.sdf.libview import load_libview
 from osprey_latch.sdf.opensta import annotate
 from osprey_latch.sdf.parse import parse_sdf, parse_sdf_text
@@ -66,8 +67,16 @@ def test_audit_and_opensta_accept_the_written_sdf(tiny):
     a = audit_counts(s, tiny["netlist"], view)
     assert a.ok
     assert a.totals() == {"IOPATH": (12, 12), "SETUPHOLD": (2, 2), "RECREM": (1, 1), "WIDTH": (3, 3)}
+    # the Liberty's arcs and the SDF's entries, per kind
+    v = gates.annotation_counts({k: e for k, (e, _) in a.totals().items()}, {k: f for k, (_, f) in a.totals().items()})
+    assert v.ok, v.detail
     an = annotate(tiny["corners"]["typ"].lib, tiny["netlist"], "tiny", tiny["sdf_path"])
     assert an.ok
+    # OpenSTA: every arc of each kind annotated (it counts graph arcs, not SDF entries)
+    total, annotated = sta_counts(an)
+    assert {k: total[k] for k in gates.ANNOTATION_KINDS} == {"IOPATH": 12, "SETUPHOLD": 2, "RECREM": 2, "WIDTH": 2}
+    v = gates.annotation_counts(total, annotated)
+    assert v.ok, v.detail
     assert [(r.kind, r.total, r.annotated) for r in an.delay_rows] == [("cell arcs", 12, 12)]
     assert {r.kind: r.annotated for r in an.check_rows} == {
         "cell setup arcs": 1, "cell hold arcs": 1, "cell recovery arcs": 1, "cell removal arcs": 1,
@@ -112,6 +121,7 @@ def test_audit_catches_altered_entries(tiny, old, new, missing, extra, sta_ok):
     if sta_ok is not None:
         an = annotate(tiny["corners"]["typ"].lib, tiny["netlist"], "tiny", p)
         assert an.ok == sta_ok
+        assert gates.annotation_counts(*sta_counts(an)).ok == sta_ok
 
 
 def test_check_values_equal_the_liberty_and_a_changed_value_is_caught(tiny):

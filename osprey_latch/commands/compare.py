@@ -28,7 +28,8 @@ def add_arguments(p):
 
 def run(args) -> int:
     from ..characterise import characterise
-    from ..compare.shipped import compare_cell, summarise
+    from ..compare.shipped import compare_cell, gate_errors, summarise
+    from ..gates import median_arc_types
     from ..results import load, result_path
     from ..spice import RunStats, n_workers
 
@@ -57,7 +58,7 @@ def run(args) -> int:
         from ..spice import atomic_write
         atomic_write(path, md)
         print(path)
-        if any(r["median_abs"] > BAR_MEDIAN_PCT for r in rows):
+        if not median_arc_types(gate_errors(points), BAR_MEDIAN_PCT).ok:
             status = 1
     return status
 
@@ -127,8 +128,11 @@ def _hist(points, cat, path: Path):
 
 
 def _report(corner, cells, points, rows, unmatched, bench, out: Path, workers: int, extra_grids=()) -> str:
+    from ..compare.shipped import gate_errors
+    from ..gates import median_arc_types
     from ..spice import machine
     import numpy as np
+    errors = gate_errors(points)
     L = [f"# Re-characterised `{corner.name}` against the kit's shipped tables", "",
          f"Made by `osprey-latch compare-shipped --corners {corner.name}`. Corner: {corner.describe()}.",
          "Plain kit netlists (no wiring parasitics), linear input ramps whose 20-80 % time equals the",
@@ -138,7 +142,7 @@ def _report(corner, cells, points, rows, unmatched, bench, out: Path, workers: i
          "| arc type | points | median abs error % | p90 abs % | worst % | median signed % | bar |",
          "|---|---:|---:|---:|---:|---:|---|"]
     for r in rows:
-        ok = "pass" if r["median_abs"] <= BAR_MEDIAN_PCT else "**miss**"
+        ok = "pass" if median_arc_types({r["category"]: errors[r["category"]]}, BAR_MEDIAN_PCT).ok else "**miss**"
         L.append(f"| {r['category']} | {r['count']} | {r['median_abs']:.1f} | {r['p90_abs']:.1f} | "
                  f"{r['worst']:+.1f} | {r['median_signed']:+.1f} | {ok} |")
     L.append("")

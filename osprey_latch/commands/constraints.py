@@ -37,7 +37,8 @@ def add_arguments(p):
 def run(args) -> int:
     from ..characterise import characterise
     from ..header import header_for
-    from ..compare.constraints import compare_cell, summarise
+    from ..compare.constraints import compare_cell, gate_values, summarise
+    from ..gates import median_check_types
     from ..results import load, result_path
     from ..spice import RunStats, atomic_write, n_workers
 
@@ -70,7 +71,7 @@ def run(args) -> int:
         path = out / f"constraints_{corner.name}.md"
         atomic_write(path, md)
         print(path)
-        if any(r.get("median_abs", 0.0) > BAR_MEDIAN_PCT for r in rows):
+        if not median_check_types(gate_values(points), BAR_MEDIAN_PCT).ok:
             status = 1
     return status
 
@@ -215,9 +216,11 @@ def _fmt(v, f="{:.1f}"):
 def _report(corner, cells, points, rows, unmatched, results, studies, bench, out: Path, workers: int,
             stats, t_all) -> str:
     import numpy as np
-    from ..compare.constraints import NEAR_ZERO_NS
+    from ..compare.constraints import NEAR_ZERO_NS, gate_values
+    from ..gates import median_check_types
     from ..measure import constraint as C
 
+    values = gate_values(points)
     runs = [p.runs for p in points if p.runs]
     all_runs, all_probes = [], []
     for res in results.values():
@@ -276,7 +279,8 @@ def _report(corner, cells, points, rows, unmatched, results, studies, bench, out
          "near-zero median abs ps | p90 ps | worst ps | mpw at floor | bar |",
          "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|"]
     for r in rows:
-        ok = "-" if "median_abs" not in r else ("pass" if r["median_abs"] <= BAR_MEDIAN_PCT else "**miss**")
+        g = median_check_types({r["category"]: values.get(r["category"], [])}, BAR_MEDIAN_PCT)
+        ok = "pass" if g.ok else ("**miss**" if "median_abs" in r else "**miss** (no value off zero)")
         L.append(f"| {r['category']} | {r['n_far']} | {_fmt(r.get('median_abs'))} | {_fmt(r.get('p90_abs'))} | "
                  f"{_fmt(r.get('worst'), '{:+.1f}')} | {_fmt(r.get('median_signed'), '{:+.1f}')} | {r['n_near']} | "
                  f"{_fmt(r.get('near_median_ps'))} | {_fmt(r.get('near_p90_ps'))} | "

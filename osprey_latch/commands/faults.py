@@ -98,7 +98,10 @@ def report(res: dict, wall: float) -> tuple[str, list]:
               f"{wall:.0f} s of wall time here."
               + (" The SDF faults used build/lib, which costs no ngspice here; without it (a fresh clone, "
                  "CI, the tests) dfrbp_2 and buf_1 are characterised on a 2x2 grid at the three default "
-                 "corners first (72 more decks: 98 s of ngspice measured on an idle 2-core run, 146 s on a loaded machine)." if case.source == "built" else ""), ""]
+                 "corners first (72 more decks: 98 s of ngspice measured on an idle 2-core run, 146 s on a loaded machine)." if case.source == "built" else
+                 " The SDF faults used the small case named above (as the tests do): build/lib holds no library "
+                 "for some default corner here; with the libraries built (`make libs`) the command plants them in "
+                 "the SDF of the 4-bit counter mapped onto build/lib instead (`--sdf-source built`)."), ""]
     for r in results:
         L += [f"## {r.number}. {r.title}", "", f"Check: {r.check}.", ""]
         L += [f"- {n}" for n in r.notes] + [""]

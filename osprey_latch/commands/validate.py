@@ -72,9 +72,10 @@ def run(args) -> int:
 
 def _delay_section(rows, corner, out: Path) -> tuple[str, bool]:
     import numpy as np
+    from ..gates import DELAY_KINDS, offgrid_worst
     groups: dict = {}
     for r in rows:
-        kind = "transition" if "transition" in r.table else "delay"
+        kind = kind_of(r.table)
         groups.setdefault((r.cell, r.arc, r.output, kind), []).append(r)
     worst_all = {"delay": 0.0, "transition": 0.0}
     L = ["## Delays and transitions at off-grid points", "",
@@ -87,16 +88,28 @@ def _delay_section(rows, corner, out: Path) -> tuple[str, bool]:
         e = np.array([r.err_pct for r in rs])
         w = int(np.argmax(np.abs(e)))
         worst_all[kind] = max(worst_all[kind], abs(e[w]))
-        flag = "" if abs(e[w]) <= BAR_DELAY_PCT else " **over**"
+        flag = "" if offgrid_worst(kind, [(f"{cell} {arc} {o}", float(x)) for x in e], BAR_DELAY_PCT).ok else " **over**"
         L.append(f"| {cell} | {arc} | {o} | {kind} | {len(rs)} | {np.median(np.abs(e)):.2f} | {e[w]:+.2f}{flag} | "
                  f"{rs[w].slew:g} ns / {rs[w].load:g} pF |")
-    ok = max(worst_all.values()) <= BAR_DELAY_PCT
+    ok = all(offgrid_worst(kind, gate_errors(rows, kind), BAR_DELAY_PCT).ok for kind in DELAY_KINDS)
     L[2:2] = [f"Worst |error|: delays **{worst_all['delay']:.2f} %**, transitions **{worst_all['transition']:.2f} %** "
               f"over {len(rows)} values — {'within' if ok else '**over**'} the {BAR_DELAY_PCT:g} % bar.", ""]
     png = out / f"validation_{corner.name}.png"
     _plot(rows, png, corner.name)
     L += ["", f"![error vs slew and load]({png.name})", ""]
     return "\n".join(L), ok
+
+
+def kind_of(table: str) -> str:
+    """``delay`` (cell_rise / cell_fall) or ``transition`` (rise / fall_transition)."""
+    return "transition" if "transition" in table else "delay"
+
+
+def gate_errors(rows, kind: str) -> list:
+    """(label, error %) of one kind of off-grid rows (compare.direct.Row): the
+    input of :func:`osprey_latch.gates.offgrid_worst`."""
+    return [(f"{r.cell} {r.arc} {r.output} {r.table} @ {r.slew:g} ns / {r.load:g} pF", r.err_pct)
+            for r in rows if kind_of(r.table) == kind]
 
 
 def _plot(rows, path: Path, title: str):

@@ -120,7 +120,8 @@ class CheckRow:
 
     @property
     def near_zero(self) -> bool:
-        return abs(self.spice) * self.time_unit < NEAR_ZERO_LIMIT_NS * 1e-9
+        from ..gates import check_near_zero
+        return check_near_zero(self.spice * self.time_unit / 1e-9)
 
     @property
     def err_ps(self) -> float:
@@ -130,11 +131,15 @@ class CheckRow:
     def err_pct(self) -> float:
         return (self.liberty - self.spice) / self.spice * 100.0
 
+    def verdict(self):
+        """The off-grid rule on this value (:func:`osprey_latch.gates.check_value`)."""
+        from ..gates import check_value
+        return check_value(self.spice * self.time_unit / 1e-9, self.liberty * self.time_unit / 1e-9,
+                           f"{self.cell} {self.check} {self.table.split('_')[0]}")
+
     @property
     def ok(self) -> bool:
-        if self.near_zero:
-            return abs(self.err_ps) <= NEAR_ZERO_ABS_PS
-        return abs(self.err_pct) <= BAR_PCT
+        return self.verdict().ok
 
 
 # --------------------------------------------------------------------------- plan
@@ -342,11 +347,28 @@ def validate_checks(cells: list[Cell], corner: Corner, kit: Kit, h: HeaderFacts,
     return check_section(rows, corner, n_points, stats, wall)
 
 
+def _past_limit(r: CheckRow) -> float:
+    """|error| as a fraction of the value's own limit (gates.check_value)."""
+    v = r.verdict()
+    return v.value / v.bar
+
+
+def _over(rows: list[CheckRow], sign: str) -> int:
+    """Values over the rule on one side (gates.offgrid_checks counts them by sign)."""
+    return _gate(rows).counts[sign] if rows else 0
+
+
+def _gate(rows: list[CheckRow]):
+    from ..gates import offgrid_checks
+    return offgrid_checks([(f"{r.cell} {r.check} {r.table.split('_')[0]}", r.spice * r.time_unit / 1e-9,
+                            r.liberty * r.time_unit / 1e-9) for r in rows])
+
+
 def _worst_optimistic(rows: list[CheckRow]) -> str:
-    bad = [r for r in rows if not r.ok and r.err_ps < 0]
+    bad = [r for r in rows if r.verdict().counts.get("optimistic")]
     if not bad:
         return "none"
-    r = max(bad, key=lambda r: abs(r.err_ps) / NEAR_ZERO_ABS_PS if r.near_zero else abs(r.err_pct) / BAR_PCT)
+    r = max(bad, key=_past_limit)
     e = f"{r.err_ps:+.2f} ps" if r.near_zero else f"{r.err_pct:+.2f} %"
     return f"{r.cell} {r.check} {r.table.split('_')[0]} {e}"
 
@@ -358,7 +380,7 @@ def check_section(rows: list[CheckRow], corner: Corner, n_points: int, stats, wa
     groups: dict = {}
     for r in rows:
         groups.setdefault((r.cell, r.check, r.table), []).append(r)
-    ok = all(r.ok for r in rows)
+    ok = _gate(rows).ok
     far = [r for r in rows if not r.near_zero]
     near = [r for r in rows if r.near_zero]
     worst_pct = max((abs(r.err_pct) for r in far), default=None)
@@ -393,8 +415,8 @@ def check_section(rows: list[CheckRow], corner: Corner, n_points: int, stats, wa
           "typ_1p20V_25C.",
           f"- **Sign.** Error > 0 (Liberty larger) is pessimistic for every check type here (setup, hold, "
           f"recovery, removal, pulse width all demand more margin); error < 0 is optimistic. Over the rule: "
-          f"**{sum(1 for r in rows if not r.ok and r.err_ps > 0)}** pessimistic and "
-          f"**{sum(1 for r in rows if not r.ok and r.err_ps < 0)}** optimistic values "
+          f"**{_over(rows, 'pessimistic')}** pessimistic and "
+          f"**{_over(rows, 'optimistic')}** optimistic values "
           f"(worst optimistic: {_worst_optimistic(rows)}).", "",
           "| cell | check | table | values | median abs % | worst % | near zero | worst ps | at constrained / related slew | floor | runs | over: pess. / opt. | rule |",
           "|---|---|---|---:|---:|---:|---:|---:|---|---:|---:|---|---|"]
@@ -404,14 +426,14 @@ def check_section(rows: list[CheckRow], corner: Corner, n_points: int, stats, wa
         wf = max(f, key=lambda r: abs(r.err_pct)) if f else None
         wn = max(n, key=lambda r: abs(r.err_ps)) if n else None
         # the point shown: the one furthest from its own limit
-        w = max(rs, key=lambda r: abs(r.err_ps) / NEAR_ZERO_ABS_PS if r.near_zero else abs(r.err_pct) / BAR_PCT)
+        w = max(rs, key=_past_limit)
         at = f"{w.slew_c:g}" if w.timing_type == "min_pulse_width" else f"{w.slew_c:g} / {w.slew_r:g}"
         rel = (f"{np.median([abs(r.err_pct) for r in f]):.2f} | {wf.err_pct:+.2f}" if f else "- | -")
         ab = f"{len(n)} | {wn.err_ps:+.2f}" if n else "0 | -"
-        verdict = "pass" if all(r.ok for r in rs) else "**over**"
+        verdict = "pass" if _gate(rs).ok else "**over**"
         L.append(f"| {cell} | {check} | {table.split('_')[0]} | {len(rs)} | {rel} | {ab} | {at} ns | "
                  f"{sum(r.floor for r in rs)} | {sum(r.runs for r in rs)} | "
-                 f"{sum(1 for r in rs if not r.ok and r.err_ps > 0)} / {sum(1 for r in rs if not r.ok and r.err_ps < 0)} | "
+                 f"{_over(rs, 'pessimistic')} / {_over(rs, 'optimistic')} | "
                  f"{verdict} |")
     runs = np.array([r.runs for r in rows])
     L += ["", f"ngspice decks per value (summed over side-input cases): median {np.median(runs):g}, max "

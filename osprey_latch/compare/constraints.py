@@ -44,7 +44,8 @@ class CPoint:
 
     @property
     def near_zero(self) -> bool:
-        return abs(self.shipped) < NEAR_ZERO_NS
+        from ..gates import shipped_near_zero
+        return shipped_near_zero(self.shipped)
 
     @property
     def err_pct(self) -> float:
@@ -84,6 +85,16 @@ def compare_cell(result: dict, pins: list[str], shipped_lib_path: Path) -> tuple
                                      float(ours[i, j]), float(ship[i, j]), how,
                                      bool(floor[i, j]), int(runs[i, j])))
     return points, unmatched
+
+
+def gate_values(points: list[CPoint]) -> dict:
+    """check type -> (measured ns, shipped ns) of every point not at the
+    full-ramp floor: the input of :func:`osprey_latch.gates.median_check_types`."""
+    out: dict = {}
+    for p in points:
+        if not p.floor:
+            out.setdefault(p.category, []).append((p.ours, p.shipped))
+    return out
 
 
 def summarise(points: list[CPoint]) -> list[dict]:

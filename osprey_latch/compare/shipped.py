@@ -168,6 +168,14 @@ def compare_cell(result: dict, cell_kind: str, pins: list[str], shipped_lib_path
     return points, unmatched
 
 
+def gate_errors(points: list[Point]) -> dict:
+    """arc type -> signed errors (%): the input of :func:`osprey_latch.gates.median_arc_types`."""
+    out: dict = {}
+    for p in points:
+        out.setdefault(p.category, []).append(p.err_pct)
+    return out
+
+
 def summarise(points: list[Point]) -> list[dict]:
     cats: dict[str, list[float]] = {}
     for p in points:

@@ -19,6 +19,7 @@ from importlib import resources
 from pathlib import Path
 
 from ..corners import ROLES, load_corners
+from ..gates import planted_fault, within
 from ..kit import Kit
 from ..spice import RunStats, atomic_write
 
@@ -50,7 +51,7 @@ class Catch:
 
     @property
     def caught(self) -> bool:
-        return self.measured > self.tolerance
+        return not within(self.measured, self.tolerance)
 
     @property
     def margin(self) -> float:
@@ -58,11 +59,18 @@ class Catch:
 
     @property
     def reference_ok(self) -> bool:
-        return self.reference is None or self.reference <= self.tolerance
+        return self.reference is None or within(self.reference, self.tolerance)
+
+    def verdict(self):
+        """The planted-fault gate (gates.planted_fault); None for a row only shown."""
+        if self.expect is None:
+            return None
+        return planted_fault(self.measured, self.reference, self.tolerance, self.expect,
+                             f"fault {self.fault} {self.arc}")
 
     @property
     def ok(self) -> bool:
-        return self.expect is None or (self.caught == self.expect and self.reference_ok)
+        return self.expect is None or self.verdict().ok
 
 
 @dataclass
@@ -308,7 +316,8 @@ def fault_liberty_rise_fall(kit: Kit, work: Path, stats: RunStats) -> FaultResul
                     f"Liberty (through OpenSTA) vs direct ngspice at off-grid points, bar {BAR_PCT:g} %")
     for (o, table, s, l), row in got.items():
         rr = ref[(o, table, s, l)]
-        expect = (o == "Q" and table in ("cell_rise", "cell_fall")) or (None if o == "Q" else False)
+        # Q: every table swapped (cell_rise/fall and rise/fall_transition) must be caught; Q_N must stay inside
+        expect = o == "Q"
         r.catches.append(Catch("2 (Liberty)", f"dfrbp_2 CLK->{o} {table} @ {s:g} ns / {l:g} pF",
                                abs(row.err_pct), BAR_PCT, "%", abs(rr.err_pct), expect,
                                note=f"Liberty {row.liberty:.5g} ns vs ngspice {row.spice:.5g} ns"))

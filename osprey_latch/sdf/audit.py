@@ -48,10 +48,17 @@ class CountAudit:
     problems: list = field(default_factory=list)
     skipped: dict = field(default_factory=dict)     # celltype -> Liberty checks with no SDF construct
 
+    def counts(self) -> tuple[dict, dict]:
+        """(expected, found) per "<cell type> <kind>": the input of
+        :func:`osprey_latch.gates.annotation_counts`."""
+        return ({f"{r.celltype} {r.kind}": r.expected for r in self.rows},
+                {f"{r.celltype} {r.kind}": r.found for r in self.rows})
+
     @property
     def ok(self) -> bool:
+        from ..gates import annotation_counts
         return (not self.missing and not self.extra and not self.problems
-                and all(r.expected == r.found for r in self.rows))
+                and annotation_counts(*self.counts()).ok)
 
     def totals(self) -> dict:
         out = {}
@@ -147,6 +154,28 @@ def audit_counts(sdf: SdfFile, netlist: Path, lib: LibView, top: str | None = No
             res.extra.append(f"{inst} ({key[0]}): {k.label()}" + (f" x{n}" if n > 1 else ""))
     res.rows.sort(key=lambda r: (r.celltype, KINDS.index(r.kind) if r.kind in KINDS else 99))
     return res
+
+
+# ------------------------------------------------------------------ OpenSTA's annotation, per SDF kind
+STA_KINDS = {"cell arcs": "IOPATH", "cell setup arcs": "SETUPHOLD", "cell hold arcs": "SETUPHOLD",
+             "cell recovery arcs": "RECREM", "cell removal arcs": "RECREM", "cell width arcs": "WIDTH"}
+
+
+def sta_counts(an) -> tuple[dict, dict]:
+    """OpenSTA's ``report_annotated_delay`` / ``report_annotated_check`` rows
+    (:class:`.opensta.Annotation`) as (total, annotated) per SDF kind: cell
+    arcs -> IOPATH, setup + hold -> SETUPHOLD, recovery + removal -> RECREM,
+    width -> WIDTH; any other row under its own name.  The input of
+    :func:`osprey_latch.gates.annotation_counts` (OpenSTA counts graph arcs,
+    not SDF entries: two SETUPHOLDs on one arc with different COND are one
+    setup and one hold arc)."""
+    total: dict = {}
+    annotated: dict = {}
+    for r in an.delay_rows + an.check_rows:
+        k = STA_KINDS.get(r.kind, r.kind)
+        total[k] = total.get(k, 0) + r.total
+        annotated[k] = annotated.get(k, 0) + r.annotated
+    return total, annotated
 
 
 # ------------------------------------------------------------------ check values
@@ -290,7 +319,7 @@ class IopathProof:
     role: str                # fast / typ / slow (triplet position min / typ / max)
     sdf_seconds: float       # the merged SDF's number x its TIMESCALE
     sta_seconds: float       # OpenSTA's number for the corner x its TIMESCALE
-    tolerance_seconds: float
+    resolution_seconds: float  # the merged SDF's resolution
     line: int
 
     @property
@@ -298,8 +327,18 @@ class IopathProof:
         return abs(self.sdf_seconds - self.sta_seconds)
 
     @property
+    def tolerance_seconds(self) -> float:
+        """Half the merged SDF's resolution (gates.half_step)."""
+        from ..gates import half_step
+        return half_step(self.resolution_seconds)
+
+    def verdict(self):
+        from ..gates import sdf_iopath
+        return sdf_iopath(self.sdf_seconds, self.sta_seconds, self.resolution_seconds, self.label(), "s")
+
+    @property
     def ok(self) -> bool:
-        return self.error_seconds <= self.tolerance_seconds
+        return self.verdict().ok
 
     def label(self) -> str:
         return f"{self.instance} ({self.celltype}) {self.path} {self.transition} @{POSITIONS[self.role]}"
@@ -322,7 +361,7 @@ def prove_iopaths(sdf: SdfFile, corner_sdfs: dict, analysis: dict) -> list:
     entries share them, by which transitions they carry.  Values are compared
     in seconds, so a TIMESCALE that does not match the numbers shows up as a
     factor, not as a parse error."""
-    tol = 0.5 * sdf.resolution_seconds * (1 + 1e-6)
+    res = sdf.resolution_seconds
     idx = {r: corner_sdfs[r].by_instance() for r in ROLES}
     scale = {r: corner_sdfs[r].timescale_seconds for r in ROLES}
     out = []
@@ -360,5 +399,5 @@ def prove_iopaths(sdf: SdfFile, corner_sdfs: dict, analysis: dict) -> list:
                                          f"{p.src} -> {p.dst} at the {r} corner")
                     path = f"{p.src} {p.dst}" if not p.cond else f"(COND {p.cond} {p.src}) {p.dst}"
                     out.append(IopathProof(e.instance, e.celltype, path, tr, r, v * sdf.timescale_seconds,
-                                           t * scale[r], tol, p.line))
+                                           t * scale[r], res, p.line))
     return out

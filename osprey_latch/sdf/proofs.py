@@ -30,14 +30,25 @@ class MtmRow:
     fall_sdf: float
     rise_meas: float
     fall_meas: float
-    tolerance: float
+    resolution: float          # the SDF's resolution, in its TIMESCALE units (10^-decimals)
     cond_ignored: int = 0
     checks_ignored: int = 0
 
     @property
+    def tolerance(self) -> float:
+        """Half the SDF's resolution (gates.half_step)."""
+        from ..gates import half_step
+        return half_step(self.resolution)
+
+    def verdicts(self) -> list:
+        """The IOPATH proof (gates.sdf_iopath) on the rise and on the fall delay."""
+        from ..gates import sdf_iopath
+        return [sdf_iopath(self.rise_sdf, self.rise_meas, self.resolution, f"-T {self.mtm} rise"),
+                sdf_iopath(self.fall_sdf, self.fall_meas, self.resolution, f"-T {self.mtm} fall")]
+
+    @property
     def ok(self) -> bool:
-        return abs(self.rise_meas - self.rise_sdf) <= self.tolerance and \
-            abs(self.fall_meas - self.fall_sdf) <= self.tolerance
+        return all(v.ok for v in self.verdicts())
 
 
 def doc_example_dir() -> Path:
@@ -85,7 +96,7 @@ def doc_example(workdir: Path, case: Path | None = None) -> list:
             raise SimError(f"documented example -T {mtm}: expected one rise and one fall of Y, got {e}\n"
                            f"{run.output[-1500:]}")
         rows.append(MtmRow(mtm, rise.select(mtm), fall.select(mtm), e["rise"][0] / unit, e["fall"][0] / unit,
-                           0.5 * 10.0 ** -sdf.decimals() + 1e-9))
+                           10.0 ** -sdf.decimals()))
     return rows
 
 
@@ -106,5 +117,5 @@ def design_edges(netlist: Path, sdf_path: Path, workdir: Path, *, instance: str,
             if max(vals) - min(vals) > 1e-9:
                 raise SimError(f"-T {mtm}: {instance} {kind} delays differ between edges: {vals}")
         rows.append(MtmRow(mtm, rise.select(mtm), fall.select(mtm), m.rise[0] / unit, m.fall[0] / unit,
-                           0.5 * 10.0 ** -sdf.decimals() + 1e-9, m.run.cond_ignored, m.run.checks_ignored))
+                           10.0 ** -sdf.decimals(), m.run.cond_ignored, m.run.checks_ignored))
     return rows

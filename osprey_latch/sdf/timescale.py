@@ -21,6 +21,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..gates import timescale_precision, timescale_unit
 from .parse import UNIT_SECONDS, SdfFile
 
 _TS = re.compile(r"`timescale\s+(\d+)\s*(s|ms|us|ns|ps|fs)\s*/\s*(\d+)\s*(s|ms|us|ns|ps|fs)")
@@ -108,17 +109,21 @@ def check_timescales(sdf: SdfFile, files: list, model_names: set | None = None) 
             problems.append(f"{where} has no `timescale in effect (Icarus would use 1s/1s); "
                             f"add `timescale before it")
             continue
-        if m.module in models and abs(t.unit - T) > 1e-6 * T:
+        if m.module in models and not timescale_unit(t.unit, T, where).ok:
             factor = t.unit / T
             problems.append(
                 f"{where} (cell model) uses time unit {fmt_time(t.unit)} ({t.where}) but the SDF "
                 f"TIMESCALE is {ts_text}: Icarus ignores the SDF TIMESCALE and scales every SDF number "
                 f"by the model's unit, so each delay would come out x{factor:g}; "
                 f"generate the models with `timescale {ts_text}/...")
-        if t.precision > T * (1 + 1e-9):
+        if timescale_precision(t.precision, R, where).ok:
+            continue
+        # wording only: name the TIMESCALE where the precision is coarser even than that (the
+        # resolution is never coarser than the TIMESCALE)
+        if not timescale_precision(t.precision, T, where).ok:
             problems.append(f"{where}: `timescale {t.text} ({t.where}) has precision {fmt_time(t.precision)}, "
                             f"coarser than the SDF TIMESCALE {ts_text}")
-        elif t.precision > R * (1 + 1e-6):
+        else:
             problems.append(f"{where}: `timescale {t.text} ({t.where}) has precision {fmt_time(t.precision)}, "
                             f"coarser than the SDF's resolution {fmt_time(R)} (TIMESCALE {ts_text}, "
                             f"{sdf.decimals()} decimals): delays would be rounded")

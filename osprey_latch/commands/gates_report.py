@@ -1,0 +1,127 @@
+"""reports/gates.md: every gate (osprey_latch/gates.py), its bar, where CI
+asserts it, its just-inside and just-past cases (gates.CASES, the very inputs
+tests/test_gates.py runs) and the list of figures not yet met as CI prints it."""
+from __future__ import annotations
+
+import ast
+import sys
+from pathlib import Path
+
+NAME = "gates-report"
+HELP = "write reports/gates.md: every gate, its bar, where CI asserts it, its cases just inside and just past"
+
+
+def add_arguments(p):
+    p.add_argument("--reports", default="reports")
+
+
+def _root() -> Path:
+    return Path(__file__).resolve().parents[2]
+
+
+def _defined(path: Path) -> set:
+    """Functions and methods (Class.method) defined at the top of a Python file."""
+    tree = ast.parse(path.read_text())
+    out = set()
+    for node in tree.body:
+        if isinstance(node, (ast.FunctionDef, ast.AsyncFunctionDef)):
+            out.add(node.name)
+        elif isinstance(node, ast.ClassDef):
+            out |= {f"{node.name}.{f.name}" for f in node.body if isinstance(f, (ast.FunctionDef, ast.AsyncFunctionDef))}
+    return out
+
+
+def _num(x) -> str:
+    if isinstance(x, bool) or x is None:
+        return str(x)
+    if isinstance(x, (int, float)):
+        return f"{x:.6g}"
+    return str(x)
+
+
+def show(x) -> str:
+    """A case's input, compact, as Markdown cell text."""
+    if isinstance(x, dict):
+        return "{" + "; ".join(f"{k}: {show(v)}" for k, v in x.items()) + "}"
+    if isinstance(x, (list, tuple)):
+        return "[" + ", ".join(show(v) for v in x) + "]" if isinstance(x, list) else \
+            "(" + ", ".join(show(v) for v in x) + ")"
+    return _num(x)
+
+
+def cell(text: str) -> str:
+    """Text for one Markdown table cell."""
+    return str(text).replace("|", "\\|")
+
+
+def report() -> tuple[str, list]:
+    from .. import gates, unmet
+    root = _root()
+    problems = []
+    L = ["# Gates (issue 14)", "",
+         "Made by `osprey-latch gates-report`. Every pass/fail decision CI and the report commands make on a "
+         "measured figure is one small pure function of `osprey_latch/gates.py` (plain numbers in; a verdict "
+         "out: pass or fail, the value, the bar, one line naming the worst item). Bars come from "
+         "`osprey_latch/spec.py` and the near-zero check bound from `osprey_latch/compare/checks.py` (with its "
+         "measured reason there). A limit is inclusive: a value equal to its bar passes.", "",
+         "Each gate runs below on synthetic inputs just inside its limit (must pass) and just past it (must "
+         "fail), on each side and for each kind: the table `gates.CASES`, which `tests/test_gates.py` runs "
+         "case by case (no ngspice; the verdicts shown are computed by this command).", "",
+         "## The gates", "",
+         "| gate | function | bar | where CI asserts it (real data) | decided by it in the product | cases |",
+         "|---|---|---|---|---|---:|"]
+    for g in gates.gates():
+        for rel, name in tuple(g.ci) + tuple(g.via):
+            path = root / rel
+            if not path.is_file() or name not in _defined(path):
+                problems.append(f"{g.function}: {rel} has no {name}")
+        ci = "<br>".join(f"`{rel}::{name}`" for rel, name in g.ci) or \
+            "none on measured data (synthetic cases only; see below)"
+        via = "<br>".join(f"`{rel}` `{name}`" for rel, name in g.via) or "-"
+        n = sum(1 for c in gates.CASES if c.gate == g.function)
+        L.append(f"| {cell(g.title)} | `{g.function}` | {cell(g.bar)} | {ci} | {via} | {n} |")
+    L += ["", "Every gate's cases also run in CI: `tests/test_gates.py::test_case` (one test per case below); "
+          "`tests/test_gates.py::test_where_ci_asserts_each_gate_is_true` checks that each place named above "
+          "exists and decides by its gate.", "",
+          "The off-grid timing-check rule (`check_value`, `offgrid_checks`) decides `osprey-latch validate` and "
+          "`osprey-latch check-grid-study`; the CI gate's sample does not search its checks off the grid, and "
+          "the measured figures miss the rule at every new corner: they are rows of the list of unmet figures "
+          "at the end.", "",
+          "Whole paths: `osprey_latch/compare/paths.py` `validate_paths` (the `validate` report) still decides "
+          "its own verdict inline; `tests/test_gate.py::test_whole_paths_within_10_percent` asserts the gate "
+          "on the same numbers and that both verdicts agree.", ""]
+    for g in gates.gates():
+        cases = [c for c in gates.CASES if c.gate == g.function]
+        L += [f"## `{g.function}`: {g.title}", "", f"Bar: {g.bar}. Input: {g.inputs}.", "",
+              "| kind | case | input | expected | verdict | detail |", "|---|---|---|---|---|---|"]
+        for c in cases:
+            v = c.run()
+            if v.ok is not c.expect:
+                problems.append(f"{g.function} [{c.kind}: {c.label}]: expected "
+                                f"{'pass' if c.expect else 'fail'}, got {v}")
+            got = "pass" if v.ok else "fail"
+            mark = "" if v.ok is c.expect else " **WRONG**"
+            args = ", ".join(show(a) for a in c.args)
+            L.append(f"| {cell(c.kind)} | {cell(c.label)} | {cell(args)} | "
+                     f"{'must pass' if c.expect else 'must fail'} | {got}{mark} | "
+                     f"{cell(v.detail)} |")
+        L.append("")
+    L += ["## Figures not yet met", "",
+          "The list as CI prints it (`osprey_latch.unmet.render()`, from `UNMET.toml`):", ""]
+    L.append(unmet.render().rstrip("\n"))
+    if problems:
+        L += ["", "## FAILURES", ""] + [f"- {p}" for p in problems]
+    return "\n".join(L) + "\n", problems
+
+
+def run(args) -> int:
+    from ..spice import atomic_write
+    md, problems = report()
+    out = Path(args.reports) / "gates.md"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    atomic_write(out, md)
+    print(out)
+    if problems:
+        print("osprey-latch gates-report: FAILED\n  " + "\n  ".join(problems), file=sys.stderr)
+        return 1
+    return 0
