@@ -8,9 +8,9 @@ from osprey_latch.sdf.timescale import TimescaleError, check_timescales
 from osprey_latch.sdf.parse import parse_sdf
 from osprey_latch.verilog import write_models
 
-from conftest import CASES
+from conftest import FIXTURES
 
-CASE = CASES / "sdf_doc_example"
+CASE = FIXTURES / "sdf_doc_example"          # the document's numbers (tests/fixtures/README.md)
 
 
 def test_min_typ_max_select_the_documented_values(tmp_path):

@@ -1,7 +1,7 @@
 """osprey_latch.compare.checks: off-grid draws, the OpenSTA request and the
 parser of its check values, the pass rule.  Fast: no ngspice, no OpenSTA.
 
-The two ``tests/cases/sta_checks_dfrbp_2_*.txt`` files are OpenSTA 3.1.0's
+The two ``tests/fixtures/sta_checks_dfrbp_2_*.txt`` files are OpenSTA 3.1.0's
 output (banner dropped) for :func:`check_tcl` on a one-check view of a
 library this project wrote for sg13g2_dfrbp_2 at tt_0p90V_25C (dev build,
 osprey-latch characterise + liberty fragment/merge).  Point 0 is the grid
@@ -19,7 +19,7 @@ from osprey_latch.compare import checks as K
 from osprey_latch.compare.direct import GRID_GAP, offgrid_points, seed_for
 from osprey_latch.compare.sta_query import StaError
 
-CASES = Path(__file__).parent / "cases"
+FIXTURES = Path(__file__).parent / "fixtures"      # recorded OpenSTA output (tests/fixtures/README.md)
 GRID = (0.0186, 0.51636, 1.263, 2.5074)          # the header's CONSTRAINT_4x4 / mpw_CONSTRAINT_4x4 index
 
 
@@ -61,7 +61,7 @@ def test_check_tcl_puts_each_slew_on_its_pin():
 
 
 def test_check_values_setup_from_real_sta_output():
-    text = (CASES / "sta_checks_dfrbp_2_setup.txt").read_text()
+    text = (FIXTURES / "sta_checks_dfrbp_2_setup.txt").read_text()
     rise = K.check_values(text, "setup_rising", "rise_constraint", 2)
     fall = K.check_values(text, "setup_rising", "fall_constraint", 2)
     # point 0 is a grid point: the written table values (results JSON 0.257086437, 0.061854726)
@@ -76,7 +76,7 @@ def test_check_values_setup_from_real_sta_output():
 
 
 def test_check_values_pulse_width_from_real_sta_output():
-    text = (CASES / "sta_checks_dfrbp_2_mpw.txt").read_text()
+    text = (FIXTURES / "sta_checks_dfrbp_2_mpw.txt").read_text()
     high = K.check_values(text, "min_pulse_width", "rise_constraint", 2)
     low = K.check_values(text, "min_pulse_width", "fall_constraint", 2)
     assert high[0] == pytest.approx(0.86060011, abs=1e-8) and low[0] == pytest.approx(0.86060011, abs=1e-8)
@@ -88,7 +88,7 @@ def test_check_values_pulse_width_from_real_sta_output():
 
 
 def test_check_values_refuses_disagreeing_reports():
-    text = (CASES / "sta_checks_dfrbp_2_mpw.txt").read_text()
+    text = (FIXTURES / "sta_checks_dfrbp_2_mpw.txt").read_text()
     # the -max block of point 1 made different from its -min block
     i = text.index("@@ 1|max")
     bad = text[:i] + text[i:].replace("Check = 0.62068367", "Check = 0.7", 1)
