@@ -1,5 +1,7 @@
 """Issue 5: OpenSTA and Yosys read the written Liberty; Yosys maps the test
-designs onto it; make rebuilds only what changed."""
+designs onto it; make rebuilds only what changed.  A missing ``sta``,
+``yosys`` or ``make`` fails the test that needs it, naming the tool
+(tests/tools.py)."""
 from __future__ import annotations
 
 import os
@@ -11,14 +13,22 @@ from pathlib import Path
 
 import pytest
 
+from tools import missing, tool
 from liberty_cases import CORNER, case_cells, results_copy
 from osprey_latch.commands.liberty import build, fragment_path
 from osprey_latch.corners import load_corners
 from osprey_latch.liberty.check import COUNTER, LATCHES, check_library, run_sta, yosys_map, yosys_read
 
 REPO = Path(__file__).resolve().parents[1]
-need_sta = pytest.mark.skipif(shutil.which("sta") is None, reason="OpenSTA (sta) not on PATH")
-need_yosys = pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys not on PATH")
+
+
+def test_a_missing_tool_fails_the_test_naming_it(monkeypatch):
+    """tests/tools.py: no skip -- a tool not on PATH fails the test with its name."""
+    monkeypatch.setenv("PATH", "/nonexistent")
+    for name in ("ngspice", "sta", "yosys", "iverilog", "vvp", "make"):
+        with pytest.raises(pytest.fail.Exception) as e:
+            tool(name)
+        assert str(e.value) == missing(name) and str(e.value).startswith(f"{name} not found on PATH")
 
 
 @pytest.fixture(scope="module", params=[False, True], ids=["delay", "with-constraints"])
@@ -29,8 +39,8 @@ def lib(request, tmp_path_factory):
     return path, res, tmp / "lib"
 
 
-@need_sta
 def test_sta_reads_library_without_any_warning(lib):
+    tool("sta")
     path, _, base = lib
     r = run_sta([path])
     assert r.rc == 0 and r.problems == [], r.output
@@ -41,9 +51,9 @@ def test_sta_reads_library_without_any_warning(lib):
         assert r.problems == [], (cell, r.output)
 
 
-@need_sta
 def test_sta_check_sees_a_warning(tmp_path, lib):
     """The check can fail: a table naming an undefined template draws a warning."""
+    tool("sta")
     path, _, _ = lib
     bad = tmp_path / "bad.lib"
     bad.write_text(path.read_text().replace("cell_rise (TIMING_DELAY_7x7ds1)", "cell_rise (NO_SUCH_TEMPLATE)", 1))
@@ -51,15 +61,15 @@ def test_sta_check_sees_a_warning(tmp_path, lib):
     assert r.problems and any("NO_SUCH_TEMPLATE" in p or "Warning" in p for p in r.problems)
 
 
-@need_yosys
 def test_yosys_reads_library(lib):
+    tool("yosys")
     r = yosys_read(lib[0])
     assert r.rc == 0 and r.problems == []
     assert "Imported 10 cell types from liberty file." in r.output
 
 
-@need_yosys
 def test_counter_maps_onto_dfrbp_2(lib):
+    tool("yosys")
     m = yosys_map(lib[0], COUNTER, "counter4")
     assert m.run.problems == [] and m.unmapped == []
     flops = {c: n for c, n in m.cells.items() if "df" in c}
@@ -68,16 +78,15 @@ def test_counter_maps_onto_dfrbp_2(lib):
     assert sum(m.cells.values()) > 4          # the adder logic is there too
 
 
-@need_yosys
 def test_latches_map_onto_dlhq_and_dllrq(lib):
+    tool("yosys")
     m = yosys_map(lib[0], LATCHES, "latches")
     assert m.unmapped == []
     assert {c: n for c, n in m.cells.items() if "dl" in c} == {"sg13g2_dlhq_1": 2, "sg13g2_dllrq_1": 2}
 
 
-@need_sta
-@need_yosys
 def test_full_check_passes(lib):
+    tool("sta", "yosys")
     path, res, _ = lib
     chk = check_library(path, res)
     assert chk.failures == []
@@ -87,7 +96,7 @@ def test_full_check_passes(lib):
 
 
 def _make(args, env):
-    return subprocess.run(["make", "--no-print-directory", *args], cwd=REPO, env=env,
+    return subprocess.run([tool("make"), "--no-print-directory", *args], cwd=REPO, env=env,
                           capture_output=True, text=True, timeout=600)
 
 
