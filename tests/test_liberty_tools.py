@@ -23,7 +23,7 @@ REPO = Path(__file__).resolve().parents[1]
 
 
 def test_a_missing_tool_fails_the_test_naming_it(monkeypatch):
-    """tests/tools.py: no skip -- a tool not on PATH fails the test with its name."""
+    """tests/tools.py: a tool not on PATH fails the test with its name."""
     monkeypatch.setenv("PATH", "/nonexistent")
     for name in ("ngspice", "sta", "yosys", "iverilog", "vvp", "make"):
         with pytest.raises(pytest.fail.Exception) as e:

@@ -1,6 +1,6 @@
 """The external tools the tests run, and the one way a test asks for them.
 
-A missing tool fails the test with a message naming it -- never a skip: a
+A missing tool fails the test with a message naming it, never passes it by: a
 run without ``sta`` must not look green.  ``.ci/run`` installs what it can
 and checks the versions; here only presence on PATH is asked.
 """
