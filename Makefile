@@ -22,7 +22,10 @@ $(VENV)/.installed: pyproject.toml
 	$(BIN)/pip install --quiet -e .
 	touch $@
 
+# The gate's sample (osprey_latch/gate.py) is built first with its progress
+# shown; pytest's session fixture then only reads the run cache.
 test: venv
+	$(OSPREY) gate-build
 	$(BIN)/python -m pytest -q
 
 # Main job (`make all`): the default cells (7 sequential + the combinational

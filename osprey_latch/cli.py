@@ -24,6 +24,7 @@ COMMANDS = [
     "osprey_latch.commands.grid_study",
     "osprey_latch.commands.check_grid_study",
     "osprey_latch.commands.faults",
+    "osprey_latch.commands.gate_build",
     "osprey_latch.commands.gates_report",
 ]
 

@@ -1,0 +1,28 @@
+"""Build the CI gate's sample with its progress shown (``make test`` runs this
+before pytest, whose session fixture then only reads the run cache)."""
+from __future__ import annotations
+
+import time
+
+NAME = "gate-build"
+HELP = ("characterise and write the CI gate's fixed sample (osprey_latch/gate.py) and the counter SDF case's "
+        "fast / slow libraries (osprey_latch/gate_counter.py), showing progress; `make test` runs it first")
+
+
+def add_arguments(p):
+    p.add_argument("--quiet", action="store_true", help="no progress lines")
+
+
+def run(args) -> int:
+    from .. import gate, gate_counter
+    t0 = time.perf_counter()
+    gb = gate.build(quiet=args.quiet)
+    case = gate_counter.build(gb, quiet=args.quiet, stats=gb.stats)
+    for corner, lib in gb.libs.items():
+        print(f"gate library {corner}: {lib}")
+    for role, cl in case.corners.items():
+        print(f"counter SDF case, {role} ({cl.corner.name}): {cl.lib}")
+    s = gb.stats
+    print(f"gate-build: {s.total} ngspice decks, {s.cached} from the cache, {s.ran} run, "
+          f"{time.perf_counter() - t0:.0f} s")
+    return 0
