@@ -10,6 +10,22 @@ OSPREY  := $(BIN)/osprey-latch
 BUILD   ?= build
 export OSPREY_BUILD := $(abspath $(BUILD))
 
+# The project's kit.  The calling shell may name another (PDK=sky130A on this
+# machine): the Makefile states its own.  `make <target> PDK=<other>` overrides
+# this line and is then refused here, before anything is installed or built;
+# so is a PDK_ROOT without ihp-sg13g2 (osprey_latch/kit.py refuses the same).
+PDK := ihp-sg13g2
+export PDK
+ifneq ($(PDK),ihp-sg13g2)
+$(error PDK=$(PDK): this project characterises the ihp-sg13g2 kit only (set PDK=ihp-sg13g2 or unset it))
+endif
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set; it must name the folder holding ihp-sg13g2)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/.),)
+$(error PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2 folder ($(PDK_ROOT)/ihp-sg13g2 does not exist))
+endif
+
 .PHONY: all venv test characterise reports clean lib libs lib-check lib-sample
 
 all: venv libs

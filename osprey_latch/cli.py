@@ -40,6 +40,12 @@ def main(argv: list[str] | None = None) -> int:
         mod.add_arguments(p)
         modules[mod.NAME] = mod
     args = parser.parse_args(argv)
+    from .kit import KitError, check_env
+    try:   # the kit first: PDK=nokit (or a PDK_ROOT without ihp-sg13g2) stops here, before any folder or tool
+        check_env()
+    except KitError as e:
+        print(f"osprey-latch {args.command}: error: {e}", file=sys.stderr)
+        return 2
     try:
         return int(modules[args.command].run(args) or 0)
     except KeyboardInterrupt:

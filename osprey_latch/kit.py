@@ -2,8 +2,11 @@
 
 Everything the project reads from the kit goes through :class:`Kit`: the
 ngspice model files, the standard-cell netlist, the cell list and the shipped
-Liberty files.  The kit root comes from ``PDK_ROOT`` (the PDK name is always
-``ihp-sg13g2``, whatever ``PDK`` says in the calling shell).
+Liberty files.  The kit root comes from ``PDK_ROOT``; ``PDK``, when set, must be
+``ihp-sg13g2`` (unset means ``ihp-sg13g2``).  Any other kit is refused with
+one error before anything runs (:func:`check_env`): this project
+characterises the IHP SG13G2 cells only, and a ``PDK=nokit`` must never
+silently characterise IHP.
 """
 from __future__ import annotations
 
@@ -21,19 +24,32 @@ class KitError(RuntimeError):
     """The kit on disk does not have what the project needs."""
 
 
+def check_env(environ=None) -> Path:
+    """The kit folder named by the environment, or one :class:`KitError`.
+
+    ``PDK`` unset (or empty) means ``ihp-sg13g2``; any other value is refused.
+    ``PDK_ROOT`` must be set and hold an ``ihp-sg13g2`` folder."""
+    env = os.environ if environ is None else environ
+    pdk = env.get("PDK") or PDK_NAME
+    if pdk != PDK_NAME:
+        raise KitError(f"PDK={pdk}: this project characterises the {PDK_NAME} kit only "
+                       f"(set PDK={PDK_NAME} or unset it)")
+    root = env.get("PDK_ROOT")
+    if not root:
+        raise KitError(f"PDK_ROOT is not set; it must name the folder holding {PDK_NAME}")
+    pdk_dir = Path(root) / PDK_NAME
+    if not pdk_dir.is_dir():
+        raise KitError(f"PDK_ROOT={root} holds no {PDK_NAME} folder ({pdk_dir} does not exist)")
+    return pdk_dir
+
+
 @dataclass(frozen=True)
 class Kit:
     pdk_root: Path
 
     @classmethod
     def from_env(cls) -> "Kit":
-        root = os.environ.get("PDK_ROOT")
-        if not root:
-            raise KitError("PDK_ROOT is not set; it must name the folder holding ihp-sg13g2")
-        kit = cls(Path(root))
-        if not kit.pdk_dir.is_dir():
-            raise KitError(f"{kit.pdk_dir} does not exist (PDK_ROOT={root})")
-        return kit
+        return cls(check_env().parent)
 
     # --- paths -----------------------------------------------------------
     @property
