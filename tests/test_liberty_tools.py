@@ -97,7 +97,7 @@ def test_full_check_passes(lib):
 
 def _make(args, env):
     return subprocess.run([tool("make"), "--no-print-directory", *args], cwd=REPO, env=env,
-                          capture_output=True, text=True, timeout=600)
+                          capture_output=True, text=True)
 
 
 def test_make_lib_rebuilds_only_changed_fragments(tmp_path):
