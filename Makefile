@@ -26,7 +26,7 @@ ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/.),)
 $(error PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2 folder ($(PDK_ROOT)/ihp-sg13g2 does not exist))
 endif
 
-.PHONY: all venv test characterise reports clean lib libs lib-check lib-sample
+.PHONY: all venv test characterise reports clean lib libs lib-check lib-sample release
 
 all: venv libs
 
@@ -56,6 +56,14 @@ reports: venv
 
 clean:
 	rm -rf $(BUILD)
+
+# A release is tagged only when the list of figures not yet met (UNMET.toml)
+# is empty: `make release` prints the list and refuses while it holds a row.
+VERSION ?= $(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
+TAG     ?= git tag
+release:
+	$(PYTHON) -m osprey_latch.unmet --release
+	$(TAG) v$(VERSION)
 
 # --- Liberty (issue 5) -------------------------------------------------------
 #   make lib CORNER=tt_0p90V_25C   fragments build/lib/<corner>/<cell>.lib, merged
