@@ -32,6 +32,8 @@ def gb():
     written afresh, through the run cache (``make test`` builds it first, with
     its progress shown, so this is then all cache hits)."""
     from osprey_latch import gate
+    from tools import tool
+    tool("ngspice")                 # a missing simulator fails here, named
     return gate.build(quiet=False)
 
 

@@ -186,7 +186,7 @@ def _report(args, corners, res, sdf, netlist, probe, counts, an, proofs, doc, ed
                      f"{p.slews[0]:.4f}, {p.slews[1] if p.slews[1] is None else round(p.slews[1], 4)} |")
         L.append("")
     L += ["## Icarus: the documented example", "",
-          "`tests/cases/sdf_doc_example/`: `(IOPATH A Y (95:112:148) (88:105:139))` (TIMESCALE 1ps) on the "
+          "`tests/fixtures/sdf_doc_example/`: `(IOPATH A Y (95:112:148) (88:105:139))` (TIMESCALE 1ps) on the "
           "generated `sg13g2_nand2_1` model (`timescale 1ps/1ps), testbench at 1ns/1ps, "
           "`iverilog -gspecify -T <mtm>`:", "",
           "| -T | rise SDF | rise measured (ps) | fall SDF | fall measured (ps) | |", "|---|---:|---:|---:|---:|---|"]

@@ -52,9 +52,9 @@ class MtmRow:
 
 
 def doc_example_dir() -> Path:
-    """tests/cases/sdf_doc_example in a source checkout."""
+    """tests/fixtures/sdf_doc_example in a source checkout."""
     here = Path(str(resources.files("osprey_latch"))).parent
-    return here / "tests" / "cases" / "sdf_doc_example"
+    return here / "tests" / "fixtures" / "sdf_doc_example"
 
 
 def sim_testbench(sdf_path: Path, tb: Path, models: Path, mtm: str, *, extra: list | None = None,

@@ -65,7 +65,7 @@ Examples (_24_):
 
 ## Icarus: the documented example
 
-`tests/cases/sdf_doc_example/`: `(IOPATH A Y (95:112:148) (88:105:139))` (TIMESCALE 1ps) on the generated `sg13g2_nand2_1` model (`timescale 1ps/1ps), testbench at 1ns/1ps, `iverilog -gspecify -T <mtm>`:
+`tests/fixtures/sdf_doc_example/`: `(IOPATH A Y (95:112:148) (88:105:139))` (TIMESCALE 1ps) on the generated `sg13g2_nand2_1` model (`timescale 1ps/1ps), testbench at 1ns/1ps, `iverilog -gspecify -T <mtm>`:
 
 | -T | rise SDF | rise measured (ps) | fall SDF | fall measured (ps) | |
 |---|---:|---:|---:|---:|---|
