@@ -19,8 +19,19 @@ Needs the machine's ngspice 45, OpenSTA (`sta`), Yosys and Icarus on PATH,
 
 ```sh
 make all     # installs into .venv, characterises the default cells at the default corners, writes one Liberty per corner
-make test    # installs into .venv, then runs the tests (CI: .ci/run calls exactly this)
+make test    # installs into .venv, builds the gate's sample with its progress shown (osprey-latch gate-build), then runs the tests (CI: .ci/run calls exactly this)
 ```
+
+`.ci/run` prints the list of unmet figures, runs `apt-get update` and
+installs the Debian packages the project uses where missing (make, git,
+ca-certificates, python3, python3.11 with venv, and the shared libraries of the
+tools installed outside Debian: tcl8.6/libtcl8.6, zlib1g, libreadline8t64,
+libtinfo6, libgomp1, libffi8, libexpat1, libpython3.13, libstdc++6,
+libgcc-s1).  It checks ngspice 45, OpenSTA 3.1, Yosys 0.69, Icarus 13, make,
+Python 3.11 with venv and `PDK_ROOT/ihp-sg13g2`, runs `make test` with `HOME`
+an empty temporary folder, and prints the list again at its end, pass or
+fail.  `.ci/run --setup` stops before `make test`.  Running pytest directly
+needs `PDK=ihp-sg13g2` (or `PDK` unset).
 
 `make test` is also the CI gate (issue 8, `osprey_latch/gate.py`,
 `tests/test_gate.py`): from a clean clone with nothing cached it characterises
@@ -142,6 +153,9 @@ unconditional arc holding the worst of the measured states, which Icarus uses.
 | comparisons: shipped tables, direct runs, OpenSTA queries, paths | `osprey_latch/compare/` |
 | sub-commands | `osprey_latch/commands/` |
 | reports (committed, short) and samples | `reports/`, `samples/` |
+| the list of figures not yet met; the bars and SDC; report figures read back | `UNMET.toml`, `osprey_latch/unmet.py`; `osprey_latch/spec.py`; `osprey_latch/figures.py` |
+| every gate as a pure function, its just-inside / just-past cases | `osprey_latch/gates.py` (`tests/test_gates.py`, `reports/gates.md`) |
+| tests: hand-written decks, netlists, designs, inputs / files taken from elsewhere (origin of each in its README) / the external tools a test needs | `tests/cases/` / `tests/fixtures/` / `tests/tools.py` |
 
 Results go to `build/` (not committed): `build/results/<corner>/<cell>.json`,
 `build/lib/`, the run cache `build/cache/spice/`, failed decks `build/failed/`.
