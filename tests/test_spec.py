@@ -248,8 +248,11 @@ def test_sdc_of_the_path_and_sdf_scripts_takes_the_stated_values():
             assert not re.search(r"(?<![\w$.])\d+(\.\d+)?(?![\w.])", line), (name, line)
     assert paths.CLOCK_SLEWS == spec.PATH_CLOCK_SLEWS_NS
     assert [l for p in paths.PATHS for l in p.loads] == [("out", spec.PATH_OUTPUT_LOAD_PF)]
-    assert f"set clock_period {spec.PATH_CLOCK_PERIOD_NS!r}" in inspect.getsource(paths.sta_arrivals) \
-        or "set clock_period {PATH_CLOCK_PERIOD_NS!r}" in inspect.getsource(paths.sta_arrivals)
+    for p in paths.PATHS:
+        for slew in spec.PATH_CLOCK_SLEWS_NS:
+            pre = paths.sta_prelude(p, Path("x.lib"), slew)
+            assert f"set clock_period {spec.PATH_CLOCK_PERIOD_NS!r}\n" in pre
+            assert f"set clock_slew {slew!r}\n" in pre
     sig = inspect.signature(corner_sdf).parameters
     assert sig["driver"].default == spec.SDF_DRIVER and sig["load"].default == spec.SDF_LOAD
     assert spec.TIMING_DERATE is None

@@ -35,8 +35,11 @@ def _err(r) -> str:
 
 
 def _worst(rs):
-    from ..compare.checks import BAR_PCT, NEAR_ZERO_ABS_PS
-    return max(rs, key=lambda r: abs(r.err_ps) / NEAR_ZERO_ABS_PS if r.near_zero else abs(r.err_pct) / BAR_PCT)
+    """The value furthest past (or nearest to) its own limit of the off-grid rule."""
+    def reach(r):
+        v = r.verdict()
+        return v.value / v.bar
+    return max(rs, key=reach)
 
 
 def _at(r) -> str:

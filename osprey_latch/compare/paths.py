@@ -25,6 +25,7 @@ from ..kit import Kit
 from ..measure import stimulus as st
 from ..spice import Job, run_jobs
 
+from ..gates import paths_worst
 from ..spec import PATH_CLOCK_PERIOD_NS, PATH_OUTPUT_LOAD_PF
 from ..spec import PATH_WORST_PCT as BAR_PATH_PCT
 from ..spec import PATH_CLOCK_SLEWS_NS as CLOCK_SLEWS   # ns, off the 7x7 grid
@@ -152,24 +153,29 @@ def spice_job(p: PathSpec, corner: Corner, kit: Kit, h: HeaderFacts, slew: float
     return job, reads
 
 
+def sta_prelude(p: PathSpec, lib: Path, slew: float) -> str:
+    """The variables osprey_latch/tcl/path_arrival.tcl reads (its SDC values:
+    clock period, the clock port's input transition, port loads), then the script."""
+    tcl = Path(str(resources.files("osprey_latch") / "tcl" / "path_arrival.tcl"))
+    loads = " ".join(f"{{{n} {c!r}}}" for n, c in p.loads)
+    # tie nets are input ports of the Verilog: hold them at their constant, as
+    # in the SPICE netlist, so no path starts at them (without this OpenSTA
+    # timed RESET_B->Q of the flop from the tie-high port as the latest rising
+    # arrival: +10.4 % at ff_0p99V_125C, where that arc is slower than CLK->Q)
+    ins, _ = _ports(p)
+    ties = " ".join(f"{{{n} {v}}}" for n, v in ((TIE1, 1), (TIE0, 0)) if n in ins)
+    return (f"set lib_file {{{lib}}}\nset netlist path.v\nset top {p.name}\nset clock_port clk\n"
+            f"set clock_period {PATH_CLOCK_PERIOD_NS!r}\nset clock_slew {slew!r}\n"
+            f"set endpoint {{{p.endpoint}}}\nset port_loads {{{loads}}}\nset tie_ports {{{ties}}}\n"
+            f"source {{{tcl}}}\n")
+
+
 def sta_arrivals(p: PathSpec, lib: Path, slew: float) -> dict[bool, float]:
     """OpenSTA's arrival time (Liberty units) at the path end, rising and falling."""
-    tcl = Path(str(resources.files("osprey_latch") / "tcl" / "path_arrival.tcl"))
     with tempfile.TemporaryDirectory(prefix="osprey-path-") as tmp:
         tmp = Path(tmp)
         (tmp / "path.v").write_text(verilog(p))
-        loads = " ".join(f"{{{n} {c!r}}}" for n, c in p.loads)
-        # tie nets are input ports of the Verilog: hold them at their constant, as
-        # in the SPICE netlist, so no path starts at them (without this OpenSTA
-        # timed RESET_B->Q of the flop from the tie-high port as the latest rising
-        # arrival: +10.4 % at ff_0p99V_125C, where that arc is slower than CLK->Q)
-        ins, _ = _ports(p)
-        ties = " ".join(f"{{{n} {v}}}" for n, v in ((TIE1, 1), (TIE0, 0)) if n in ins)
-        pre = (f"set lib_file {{{lib}}}\nset netlist path.v\nset top {p.name}\nset clock_port clk\n"
-               f"set clock_period {PATH_CLOCK_PERIOD_NS!r}\nset clock_slew {slew!r}\nset endpoint {{{p.endpoint}}}\nset port_loads {{{loads}}}\n"
-               f"set tie_ports {{{ties}}}\n"
-               f"source {{{tcl}}}\n")
-        (tmp / "run.tcl").write_text(pre)
+        (tmp / "run.tcl").write_text(sta_prelude(p, lib, slew))
         r = subprocess.run(["sta", "-no_init", "-exit", "run.tcl"], cwd=tmp, capture_output=True, text=True)
         text = r.stdout + r.stderr
         bad = [l for l in text.splitlines() if l.startswith(("Error", "Warning"))]
@@ -202,7 +208,7 @@ def validate_paths(corner: Corner, kit: Kit, h: HeaderFacts, lib: Path) -> tuple
         L.append(f"- `{p.name}`: {p.description}; end `{p.endpoint}`")
     L += ["", "| path | clock slew (ns) | end edge | ngspice (ns) | OpenSTA (ns) | error % |",
           "|---|---:|---|---:|---:|---:|"]
-    worst = 0.0
+    errors = []
     vdd = corner.vdd
     for (p, slew, job, reads), r in zip(items, res):
         m = r["measures"]
@@ -214,10 +220,11 @@ def validate_paths(corner: Corner, kit: Kit, h: HeaderFacts, lib: Path) -> tuple
                                    f"({lvl_b:.3f} V before, {lvl_e:.3f} V after)")
             sp = m[name] / h.time_unit
             err = (sta[end_rise] - sp) / sp * 100
-            worst = max(worst, abs(err))
+            errors.append((f"{p.name} slew {slew:g} {'rise' if end_rise else 'fall'}", err))
             L.append(f"| {p.name} | {slew:g} | {'rise' if end_rise else 'fall'} | {sp:.4f} | {sta[end_rise]:.4f} | "
                      f"{err:+.2f} |")
-    ok = worst <= BAR_PATH_PCT
+    v = paths_worst(errors)
+    ok, worst = v.ok, v.value
     L += ["", f"Worst |error| over whole paths: **{worst:.2f} %** — {'within' if ok else '**over**'} the "
               f"{BAR_PATH_PCT:g} % bar.", ""]
     return "\n".join(L), ok

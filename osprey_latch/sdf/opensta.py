@@ -118,9 +118,13 @@ class Annotation:
 
     @property
     def ok(self) -> bool:
+        """No warning, nothing listed unannotated, and per SDF kind every arc
+        OpenSTA counts annotated (:func:`osprey_latch.gates.annotation_counts`)."""
+        from ..gates import annotation_counts
+        from .audit import sta_counts
         rows = self.delay_rows + self.check_rows
         return (not self.warnings and not self.unannotated and bool(self.delay_rows)
-                and all(r.not_annotated == 0 and r.annotated == r.total for r in rows))
+                and all(r.not_annotated == 0 for r in rows) and annotation_counts(*sta_counts(self)).ok)
 
 
 _ROW = re.compile(r"^\s*(?P<kind>[A-Za-z][A-Za-z ]*?)\s+(?P<t>\d+)\s+(?P<a>\d+)\s+(?P<n>\d+)\s*$")
