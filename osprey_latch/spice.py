@@ -1,7 +1,7 @@
 """Run ngspice decks: a content cache, a joblib pool, and in each worker
 ngspice as a shared library that parses each circuit once
-(:mod:`osprey_latch.ngshared`); a deck it does not take runs as
-``ngspice -b`` in a temporary folder of its own.
+(:mod:`osprey_latch.ngshared`); a deck it does not take runs whole on a fresh
+library in a process of its own (:mod:`osprey_latch.ngrun`).
 
 The cache key of a job is the sha256 of
 
@@ -13,14 +13,22 @@ The cache key of a job is the sha256 of
 
 Change any of these and the job runs again; nothing else makes it run again.
 A failed run (non-zero exit, a failed ``.meas``, a transient that did not
-converge, a missing measurement) raises :class:`SpiceError` naming the deck
-(kept under ``build/failed/``) and ngspice's message; it is never cached.
+converge, a missing measurement, a transient past its count of time points)
+raises :class:`SpiceError` naming the deck (kept under ``build/failed/``) and
+ngspice's message; it is never cached.
+
+Every run is bounded by a count, never by time: its transient may accept at
+most :func:`point_limit` time points, derived from the deck's own ``.tran``
+line.  Each worker process works in its own run folder,
+``<build>/run/<pid>/`` (:func:`run_dir`).
 """
 from __future__ import annotations
 
+import atexit
 import functools
 import hashlib
 import json
+import math
 import os
 import re
 import shutil
@@ -31,9 +39,46 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .circuit import TranSpec, tran_spec
 from .kit import PDK_NAME, Kit
 
-SPICE_TIMEOUT_S = 900  # a single deck; the longest measured run is well under a minute
+# The bound on a transient's accepted time points (osprey_latch.ngshared
+# counts them; a run past it is stopped and is an error naming the deck):
+#     POINTS_PER_SPAN * (stop - start) / max_step + POINTS_BASE
+# max_step: the .tran maximum step (100 ps in the product's decks, 1-2 ps in
+# the step studies' references).  Measured on fresh runs (private cache,
+# 2026-12-16) of the CI sample -- gate.build(): all 11 cells at tt_0p90V_25C
+# (9x11 delay, 6x6 / 6 check grids) and typ_1p20V_25C (7x7, 4x4 / 4), delay,
+# capacitance, state and constraint-probe decks; its 215 off-grid validation
+# decks and 4 whole-path decks -- and 16 delay decks of dlhq_1, dfrbp_2,
+# lgcp_1 and nand2_1 with a 1 ps maximum step: 8042 runs, 96 to 61968 points.
+# A deck needs about one point per maximum step plus its edges: at most 1.89
+# points per (span / max step) on the longest decks (the clock_gate_to_flop
+# path, 2208 points over 1165 maximum steps; 1.02 with a 1 ps step) and at
+# most 331 points above span / max step on the single-cell decks (a dfrbp_2 delay
+# deck).  With 3 and 3000 every measured run stays under 0.34 of its bound
+# (worst: that path deck, 2208 of 6497); a 100 ps deck of 2 ns may take 3060
+# points, a 1 ps reference of 62 ns 188712.
+POINTS_PER_SPAN = 3
+POINTS_BASE = 3000
+
+
+def point_limit(spec: TranSpec) -> int:
+    """How many accepted time points the transient of a deck with this
+    ``.tran`` line may take before it is stopped as an error."""
+    return int(math.ceil(POINTS_PER_SPAN * (spec.stop - spec.start) / spec.max_step)) + POINTS_BASE
+
+
+def _fmt_time(seconds: float) -> str:
+    for suffix, scale in (("u", 1e-6), ("n", 1e-9), ("p", 1e-12), ("f", 1e-15)):
+        if abs(seconds) >= scale:
+            return f"{seconds / scale:.7g}{suffix}"
+    return f"{seconds:g}"
+
+
+def limit_reason(spec: TranSpec, limit: int) -> str:
+    return (f"transient exceeded {limit} time points (stop {_fmt_time(spec.stop)}, "
+            f"max step {_fmt_time(spec.max_step)})")
 
 
 class SpiceError(RuntimeError):
@@ -62,6 +107,25 @@ def project_dir() -> Path:
     return Path(env) if env else Path.cwd() / "build"
 
 
+_RUN_DIRS: dict = {}
+
+
+def run_dir() -> Path:
+    """This process's own run folder, ``<build>/run/<pid>/``: its shared
+    library's ``.spiceinit`` and each deck run on its own, in a subfolder.
+    No two live worker processes share one; it is removed when the process
+    ends."""
+    key = (os.getpid(), str(project_dir().resolve()))
+    d = _RUN_DIRS.get(key)
+    if d is None:
+        d = project_dir().resolve() / "run" / str(os.getpid())
+        shutil.rmtree(d, ignore_errors=True)     # left by an earlier process with this id
+        d.mkdir(parents=True, exist_ok=True)
+        _RUN_DIRS[key] = d
+        atexit.register(shutil.rmtree, d, True)
+    return d
+
+
 def cache_dir() -> Path:
     env = os.environ.get("OSPREY_CACHE")
     return Path(env) if env else project_dir() / "cache" / "spice"
@@ -70,7 +134,7 @@ def cache_dir() -> Path:
 @functools.lru_cache(maxsize=None)
 def ngspice_version() -> str:
     """The text ``ngspice --version`` prints (part of every cache key)."""
-    out = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, timeout=60)
+    out = subprocess.run(["ngspice", "--version"], capture_output=True, text=True)
     return out.stdout.strip()
 
 
@@ -169,33 +233,54 @@ def parse_measures(text: str, header: bool = True) -> dict[str, float]:
     return out
 
 
-def _ngspice(deck_text: str, kit: Kit) -> tuple[str, int, float]:
-    """Run one deck text in a fresh temporary folder: (output, exit code, seconds)."""
-    with tempfile.TemporaryDirectory(prefix="osprey-") as tmp:
-        tmp = Path(tmp)
+def _bound(job: Job) -> tuple[TranSpec, int]:
+    """The job's ``.tran`` and its bound of time points; a deck that cannot be
+    bounded (no single ``.tran``, a ``.control`` block) is a failed run."""
+    try:
+        spec = tran_spec(job.deck)
+    except ValueError as e:
+        raise SpiceError(_keep_failed(job, f"[osprey-latch] {e}", None), f"cannot bound the run: {e}",
+                         job.name) from None
+    return spec, point_limit(spec)
+
+
+def _ngspice(deck_text: str, kit: Kit, limit: int) -> tuple[str, int, float, int]:
+    """Run one deck text whole on a fresh libngspice in its own process
+    (osprey_latch.ngrun), in a fresh subfolder of this process's run folder:
+    (output, exit code, seconds, time points)."""
+    from . import ngrun
+    tmp = Path(tempfile.mkdtemp(prefix="deck-", dir=run_dir()))
+    try:
         (tmp / "deck.sp").write_text(deck_text)
         (tmp / ".spiceinit").write_text(_spiceinit_text(kit))
         env = dict(os.environ, PDK_ROOT=str(kit.pdk_root), PDK=PDK_NAME, OMP_NUM_THREADS="1")
         t0 = time.perf_counter()
-        try:
-            proc = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp, env=env,
-                                  capture_output=True, text=True, timeout=SPICE_TIMEOUT_S)
-            text, rc = proc.stdout + proc.stderr, proc.returncode
-        except subprocess.TimeoutExpired as e:
-            text = (e.stdout or b"").decode(errors="replace") if isinstance(e.stdout, bytes) else (e.stdout or "")
-            text += f"\n[osprey-latch] no result after {SPICE_TIMEOUT_S} s"
-            rc = -1
-        return text, rc, time.perf_counter() - t0
+        proc = subprocess.run([sys.executable, "-m", "osprey_latch.ngrun", "deck.sp", str(limit)], cwd=tmp,
+                              env=env, capture_output=True, text=True)
+        elapsed = time.perf_counter() - t0
+    finally:
+        shutil.rmtree(tmp, ignore_errors=True)
+    text = proc.stdout + proc.stderr
+    points = 0
+    for line in text.splitlines():
+        if line.startswith(ngrun.POINTS_MARK):
+            points = int(line[len(ngrun.POINTS_MARK):])
+    return text, proc.returncode, elapsed, points
 
 
 def run_deck(job: Job, kit: Kit, keep_dir: Path | None = None) -> dict:
-    """Run one deck in a fresh temporary folder.  Returns ``{"measures": ..., "elapsed": ...}``."""
-    text, rc, elapsed = _ngspice(job.deck, kit)
+    """Run one deck whole in a process of its own (osprey_latch.ngrun).
+    Returns ``{"measures": ..., "elapsed": ..., "points": ...}``."""
+    from . import ngrun
+    spec, limit = _bound(job)
+    text, rc, elapsed, points = _ngspice(job.deck, kit, limit)
+    if rc == ngrun.LIMIT_EXIT and ngrun.LIMIT_MARK in text:
+        raise SpiceError(_keep_failed(job, text, keep_dir), limit_reason(spec, limit), job.name)
     reason = _failure(text, rc, job)
     if reason:
         kept = _keep_failed(job, text, keep_dir)
         raise SpiceError(kept, reason, job.name)
-    return {"measures": _measures(text, job), "elapsed": elapsed}
+    return {"measures": _measures(text, job), "elapsed": elapsed, "points": points}
 
 
 def _measures(text: str, job: Job, header: bool = True) -> dict:
@@ -253,26 +338,30 @@ def simulator_identity(kit: Kit) -> str:
 def run_shared(job: Job, kit: Kit, circuit_key: str = "", identity: str | None = None) -> dict | None:
     """Run ``job`` on this process's libngspice (osprey_latch.ngshared), the
     circuit parsed once per process.  ``circuit_key``: the job's model
-    fingerprint.  ``None``: run it with :func:`run_deck`."""
+    fingerprint.  ``None``: run it with :func:`run_deck`.  A transient past
+    its bound is a :class:`SpiceError` here (the count does not depend on the
+    path)."""
     from . import ngshared
     if not ngshared.enabled():
         return None
+    spec, limit = _bound(job)
     sess = ngshared.session(identity or simulator_identity(kit), _spiceinit_text(kit),
-                            {"PDK_ROOT": str(kit.pdk_root), "PDK": PDK_NAME, "OMP_NUM_THREADS": "1"})
+                            {"PDK_ROOT": str(kit.pdk_root), "PDK": PDK_NAME, "OMP_NUM_THREADS": "1"}, run_dir())
     if sess is None:
         return None
-
-    def give_up():                 # a hung transient cannot be stopped in-process
-        kept = _keep_failed(job, f"[osprey-latch] no result after {SPICE_TIMEOUT_S} s (shared library)", None)
-        print(f"ngspice run {job.name} failed: no result after {SPICE_TIMEOUT_S} s\n  deck: {kept}",
-              file=sys.stderr, flush=True)
-        os._exit(3)
     t0 = time.perf_counter()
-    text = sess.run(job.deck, SPICE_TIMEOUT_S, give_up, circuit_key)
+    try:
+        got = sess.run(job.deck, limit, circuit_key)
+    except ngshared.PointLimit:
+        text = "\n".join(sess.out) + f"\n[osprey-latch] stopped after {sess.points} time points (shared library)"
+        raise SpiceError(_keep_failed(job, text, None), limit_reason(spec, limit), job.name) from None
     elapsed = time.perf_counter() - t0
-    if text is None or _failure(text, 0, job, header=False):
+    if got is None:
+        return None
+    text, points = got
+    if _failure(text, 0, job, header=False):
         return None                # the single run names the failure, if there is one
-    return {"measures": _measures(text, job, header=False), "elapsed": elapsed, "shared": True}
+    return {"measures": _measures(text, job, header=False), "elapsed": elapsed, "shared": True, "points": points}
 
 
 def _worker(job: Job, kit: Kit, key: str, circuit_key: str = "", identity: str | None = None):
@@ -295,6 +384,8 @@ class RunStats:
     # cache key -> ngspice time of every distinct run asked for, cache hits
     # included (a cached result keeps the time its run took)
     cold: dict = field(default_factory=dict)
+    # of the runs made: (job name, time points accepted, .tran stop - start, max step)
+    points: list = field(default_factory=list)
 
     @property
     def cold_cpu_seconds(self) -> float:
@@ -362,7 +453,8 @@ def run_jobs(jobs: list[Job], kit: Kit | None = None, n_jobs: int | None = None,
         if par is None:
             gen = ((i, _worker(jobs[i], kit, keys[i], fps[i], ident)) for i in todo)
         else:
-            gen = par(delayed(_indexed)(i, jobs[i], kit, keys[i], fps[i], ident) for i in todo)
+            where = _where()
+            gen = par(delayed(_indexed)(i, jobs[i], kit, keys[i], fps[i], ident, where) for i in todo)
         for i, res in gen:
             done += 1
             if res[0] == "ok":
@@ -384,6 +476,10 @@ def run_jobs(jobs: list[Job], kit: Kit | None = None, n_jobs: int | None = None,
         stats.cpu_seconds += sum(r["elapsed"] for r in results if r and not r["cached"])
         stats.cold.update((k, r.get("elapsed", 0.0)) for k, r in zip(keys, results) if r)
         stats.wall_seconds += time.perf_counter() - t0
+        for i in todo:
+            if results[i] and "points" in results[i]:
+                spec = tran_spec(jobs[i].deck)
+                stats.points.append((jobs[i].name, results[i]["points"], spec.stop - spec.start, spec.max_step))
     if errors:
         if len(errors) > 1:
             more = "\n".join(f"  also: {e.name}: {e.reason} ({e.deck})" for e in errors[1:6])
@@ -392,7 +488,24 @@ def run_jobs(jobs: list[Job], kit: Kit | None = None, n_jobs: int | None = None,
     return results  # type: ignore[return-value]
 
 
-def _indexed(i, job, kit, key, fp, ident):
+# where a worker reads and writes: a reused joblib worker keeps the environment
+# it was started with, so the caller's settings travel with each task
+_WHERE = ("OSPREY_BUILD", "OSPREY_CACHE", "OSPREY_SHARED", "OSPREY_LIBNGSPICE_DIR")
+
+
+def _where() -> dict:
+    env = {k: os.environ.get(k) for k in _WHERE}
+    env["OSPREY_BUILD"] = str(project_dir().resolve())
+    env["OSPREY_CACHE"] = str(cache_dir().resolve())
+    return env
+
+
+def _indexed(i, job, kit, key, fp, ident, where=None):
+    for k, v in (where or {}).items():
+        if v is None:
+            os.environ.pop(k, None)
+        else:
+            os.environ[k] = v
     return i, _worker(job, kit, key, fp, ident)
 
 

@@ -1,7 +1,5 @@
 """Issue 2: cache keys, failures, concurrency, ramp slews."""
-import os
 import shutil
-import time
 from pathlib import Path
 
 import pytest
@@ -113,22 +111,25 @@ def test_ramp_slew_equals_grid(kit, header, corners, tmp_cache):
         assert measured == pytest.approx(slew, rel=0.01)
 
 
-def test_concurrent_runs_do_not_livelock(kit, header, corners, tmp_cache):
-    """As many concurrent runs as cores take about as long as one run."""
+def test_concurrent_runs_equal_serial_runs(kit, header, corners, tmp_path, monkeypatch):
+    """As many concurrent runs as workers give the numbers (and time points)
+    of the same decks run one after another.  (How long they take is a
+    figure in reports/foundation.md, `osprey-latch foundation-report`, not a
+    test: a test never asserts on wall time.)"""
     corner = corners["typ_1p20V_25C"]
-    n = spice.n_workers()
-    # distinct decks so none is a cache hit; a flop deck long enough to dominate start-up
+    n = max(2, spice.n_workers())
     cell = load_cell("sg13g2_dfrbp_2", kit)
     from osprey_latch.measure.delay import make_deck
     arc = cell.delay_arcs[0]
-    jobs = [make_deck(cell, arc, header, corner, kit, header.delay_slews[1], [header.delay_loads[k % 7]]).job
-            for k in range(n)]
-    t0 = time.perf_counter()
-    run_jobs(jobs[:1], kit, quiet=True)
-    one = time.perf_counter() - t0
-    t0 = time.perf_counter()
-    run_jobs(jobs[1:] + [make_deck(cell, arc, header, corner, kit, header.delay_slews[2], [0.001]).job], kit,
-             quiet=True, n_jobs=n)
-    many = time.perf_counter() - t0
-    # joblib start-up adds ~1 s; a livelock takes minutes
-    assert many < 2.5 * one + 2.0, (one, many)
+    monkeypatch.setenv("OSPREY_BUILD", str(tmp_path / "build"))
+    monkeypatch.setenv("OSPREY_CACHE", str(tmp_path / "serial"))
+    nl = len(header.delay_loads)
+    jobs = [make_deck(cell, arc, header, corner, kit, header.delay_slews[1 + k // nl], [header.delay_loads[k % nl]]).job
+            for k in range(n)]                  # distinct decks: none is a cache hit
+    serial = run_jobs(jobs, kit, quiet=True, n_jobs=1)
+    monkeypatch.setenv("OSPREY_CACHE", str(tmp_path / "concurrent"))
+    together = run_jobs(jobs, kit, quiet=True, n_jobs=n)
+    assert [r["cached"] for r in serial + together] == [False] * (2 * n)
+    assert [r["measures"] for r in together] == [r["measures"] for r in serial]
+    assert [r["points"] for r in together] == [r["points"] for r in serial]
+    assert len(serial[0]["measures"]) >= 8

@@ -1,12 +1,34 @@
 """Decks run on a circuit parsed once (libngspice, osprey_latch.ngshared)
-give the same numbers as ``ngspice -b`` runs of the same decks; anything odd
-sends a deck back to its own process."""
+give the same numbers as ``ngspice -b`` runs of the same decks, and so do
+decks run whole in a process of their own (osprey_latch.ngrun, the fallback);
+anything odd sends a deck back to its own process."""
+import subprocess
+import tempfile
+from pathlib import Path
+
 import pytest
 
 from osprey_latch import circuit, ngshared, spice
 from osprey_latch.cells import load_cell
 from osprey_latch.measure.delay import make_deck
-from osprey_latch.spice import run_deck, run_jobs, run_shared
+from osprey_latch.spice import parse_measures, point_limit, run_deck, run_dir, run_jobs, run_shared
+
+
+def ngspice_b(deck: str, kit) -> dict:
+    """The deck run by the ``ngspice`` program in batch mode (the reference)."""
+    import os
+    with tempfile.TemporaryDirectory(prefix="osprey-test-b-") as tmp:
+        Path(tmp, "deck.sp").write_text(deck)
+        Path(tmp, ".spiceinit").write_text(spice._spiceinit_text(kit))
+        env = dict(os.environ, PDK_ROOT=str(kit.pdk_root), PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp, env=env, capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
+    return parse_measures(p.stdout)
+
+
+def session(kit):
+    env = {"PDK_ROOT": str(kit.pdk_root), "PDK": "ihp-sg13g2"}
+    return ngshared.Session(spice._spiceinit_text(kit), env, run_dir())
 
 
 @pytest.fixture(scope="module")
@@ -34,26 +56,33 @@ def test_split_one_circuit(nand_jobs):
     assert circuit.split(other).signature != sp[0].signature
 
 
-def test_shared_equals_single_runs(kit, nand_jobs):
+def test_shared_and_fallback_equal_ngspice_b(kit, nand_jobs, tmp_cache):
     # twice round: the second pass reuses the parsed circuit after other decks ran on it
-    for _ in range(2):
+    for rnd in range(2):
         for job in nand_jobs:
             got = run_shared(job, kit, "test")
-            assert got is not None
-            alone = run_deck(job, kit)["measures"]
+            assert got is not None and got["shared"]
+            ref = ngspice_b(job.deck, kit)
             names = [m.split()[2] for m in circuit.split(job.deck).measures]
             assert len(names) >= 8
-            for n in names:
-                # printed with 7 significant digits; measured: equal to ~2e-6
-                assert got["measures"][n] == pytest.approx(alone[n], rel=1e-5, abs=1e-6), (job.name, n)
+            runs = [("shared", got["measures"])]
+            if rnd == 0:
+                whole = run_deck(job, kit)
+                assert whole["points"] == got["points"]       # the same transient, counted the same
+                runs.append(("fallback", whole["measures"]))
+            for how, m in runs:
+                for n in names:
+                    # printed with 7 significant digits; measured: equal to ~2e-6
+                    assert m[n] == pytest.approx(ref[n], rel=1e-5, abs=1e-6), (how, job.name, n)
+            assert 0 < got["points"] <= point_limit(circuit.tran_spec(job.deck))
 
 
 def test_rejected_alter_is_not_trusted(kit, nand_jobs, monkeypatch):
     """An alter ngspice refuses would leave the previous run's waveform in
     place: the run is refused and the library is not used again in this
     process (the deck then runs on its own)."""
-    sess = ngshared.Session(spice._spiceinit_text(kit), {"PDK_ROOT": str(kit.pdk_root), "PDK": "ihp-sg13g2"})
-    assert sess.run(nand_jobs[0].deck, 60, lambda: None) is not None
+    sess = session(kit)
+    assert sess.run(nand_jobs[0].deck, 10**6) is not None
     real = circuit.split
 
     def corrupt(deck):
@@ -61,10 +90,10 @@ def test_rejected_alter_is_not_trusted(kit, nand_jobs, monkeypatch):
         sp.alters[0] = "@vnosuch[pwl] = [ 0 0 1n 1.2 ]"
         return sp
     monkeypatch.setattr(circuit, "split", corrupt)
-    assert sess.run(nand_jobs[1].deck, 60, lambda: None) is None
+    assert sess.run(nand_jobs[1].deck, 10**6) is None
     assert sess.broken
     monkeypatch.setattr(circuit, "split", real)
-    assert sess.run(nand_jobs[1].deck, 60, lambda: None) is None     # (the worker then starts a fresh one)
+    assert sess.run(nand_jobs[1].deck, 10**6) is None     # (the worker then starts a fresh one)
 
 
 def test_run_jobs_shared_and_cached(kit, nand_jobs, tmp_cache):
@@ -72,3 +101,30 @@ def test_run_jobs_shared_and_cached(kit, nand_jobs, tmp_cache):
     again = run_jobs(nand_jobs, kit, n_jobs=1, quiet=True)
     assert [r["cached"] for r in first] == [False] * 3 and [r["cached"] for r in again] == [True] * 3
     assert [r["measures"] for r in first] == [r["measures"] for r in again]
+
+
+def test_a_command_too_long_for_ngspice_runs_the_deck_whole(kit, nand_jobs, tmp_cache):
+    """ngspice cuts a command at 1024 bytes without a word (measured: a 1188
+    character alter ran cut short): a deck whose alter would be that long runs
+    whole, with the numbers of ngspice -b."""
+    job = nand_jobs[0]
+    line = next(l for l in job.deck.splitlines() if l.startswith("VA "))
+    pwl = line[line.index("PWL(") + 4:-1].split()
+    long_pwl = " ".join(f"{spice_number_text(x)}" for x in pwl)
+    deck = job.deck.replace(line, f"VA in_a 0 PWL({long_pwl})")
+    assert deck != job.deck
+    long_job = type(job)(job.name + "-long", deck, job.expect)
+    assert max(len(a) for a in circuit.split(deck).alters) + len("alter ") >= ngshared.COMMAND_BYTES
+    assert run_shared(long_job, kit, "test") is None
+    got = run_jobs([long_job], kit, n_jobs=1, quiet=True)[0]
+    assert not got.get("shared")
+    ref = ngspice_b(deck, kit)
+    assert ref == pytest.approx(ngspice_b(job.deck, kit), rel=1e-6)     # the same waveform, written long
+    for n in job.expect:
+        assert got["measures"][n.lower()] == pytest.approx(ref[n.lower()], rel=1e-5, abs=1e-6)
+
+
+def spice_number_text(x: str) -> str:
+    """``x`` written with 120 significant digits (the same number, a long text)."""
+    from osprey_latch.circuit import spice_number
+    return f"{spice_number(x):.120e}"
