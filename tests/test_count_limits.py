@@ -185,3 +185,22 @@ def test_the_generated_edge_testbench_ends_with_finish():
     # the initial block ends the run after a fixed number of clock periods
     assert re.search(r"initial begin\n(?:.*\n)*?\s*#\{\{ period \* cycles \}\} \$display\(\"OSPREY_DONE %0d\", n_edges\);"
                      r"\n\s*\$finish;\n\s*end\n", text)
+
+
+def test_yosys_runs_with_tmpdir_tmp(monkeypatch, tmp_path):
+    """Yosys has no time-out, so it runs where abc does not hang (measured:
+    TERM unset and a TMPDIR other than /tmp hung abc)."""
+    from osprey_latch.liberty import check
+    from osprey_latch.sdf import synth
+    monkeypatch.delenv("TERM", raising=False)
+    monkeypatch.setenv("TMPDIR", str(tmp_path / ("x" * 60)))
+    seen = []
+    real = synth.subprocess.run
+
+    def spy(cmd, **kw):
+        seen.append(kw.get("env", {}).get("TMPDIR"))
+        return real(cmd, **kw)
+    monkeypatch.setattr(synth.subprocess, "run", spy)
+    monkeypatch.setattr(check.subprocess, "run", spy)
+    run = check.run_yosys("help", tmp_path)
+    assert run.rc == 0 and seen == ["/tmp"]

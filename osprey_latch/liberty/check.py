@@ -87,7 +87,8 @@ def run_sta(libs: list[Path], netlist: Path | None = None, top: str | None = Non
 
 # --- Yosys ----------------------------------------------------------------------------------
 def run_yosys(script: str, cwd: Path) -> ToolRun:
-    p = subprocess.run([_tool("yosys"), "-p", script], cwd=cwd, capture_output=True, text=True)
+    from ..sdf.synth import yosys_env
+    p = subprocess.run([_tool("yosys"), "-p", script], cwd=cwd, capture_output=True, text=True, env=yosys_env())
     out = p.stdout + p.stderr
     problems = [l for l in out.splitlines()
                 if _WARN.match(l) and not any(rx.match(l) for rx in YOSYS_DESIGN_MESSAGES)]

@@ -3,6 +3,7 @@
 write_verilog -noattr``."""
 from __future__ import annotations
 
+import os
 import re
 import shutil
 import subprocess
@@ -12,6 +13,14 @@ from pathlib import Path
 
 class SynthError(RuntimeError):
     pass
+
+
+def yosys_env() -> dict:
+    """The environment Yosys runs in.  No time-out bounds it, so its known hang
+    is avoided instead: measured here, abc never returned with TERM unset and
+    TMPDIR any folder but /tmp (52 to 132 characters tried), and returned at
+    once with TMPDIR=/tmp."""
+    return dict(os.environ, TMPDIR="/tmp")
 
 
 def yosys_map(design: Path, top: str, lib: Path, out: Path, dont_use: tuple = ()) -> str:
@@ -25,7 +34,7 @@ def yosys_map(design: Path, top: str, lib: Path, out: Path, dont_use: tuple = ()
         script = "; ".join([f"read_verilog {design}", f"synth -top {top}",
                             f"dfflibmap -liberty {lib} {du}".strip(), f"abc -liberty {lib}", "opt_clean",
                             f"write_verilog -noattr {tmp_out}"])
-        r = subprocess.run([exe, "-q", "-p", script], capture_output=True, text=True, cwd=tmp)
+        r = subprocess.run([exe, "-q", "-p", script], capture_output=True, text=True, cwd=tmp, env=yosys_env())
         if r.returncode != 0:
             raise SynthError(f"yosys failed mapping {design} onto {lib}:\n{(r.stdout + r.stderr)[-3000:]}")
         text = tmp_out.read_text()
