@@ -58,7 +58,11 @@ from .kit import PDK_NAME, Kit
 # most 331 points above span / max step on the single-cell decks (a dfrbp_2 delay
 # deck).  With 3 and 3000 every measured run stays under 0.34 of its bound
 # (worst: that path deck, 2208 of 6497); a 100 ps deck of 2 ns may take 3060
-# points, a 1 ps reference of 62 ns 188712.
+# points, a 1 ps reference of 62 ns 188712.  Off the sample, same day: the
+# delay decks at the four grid corners of every arc of the 7 state-holding
+# cells at ss_0p81V_m40C and ff_0p99V_125C (128 runs, at most 932 points,
+# 0.18 of the bound) and all 3261 check and capacitance runs of sdfbbp_1 at
+# ss_0p81V_m40C (at most 383 points, 0.12 of the bound).
 POINTS_PER_SPAN = 3
 POINTS_BASE = 3000
 
