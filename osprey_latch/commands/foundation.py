@@ -19,6 +19,13 @@ def _rel(path) -> str:
         return str(path)
 
 
+def _cores() -> int:
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:  # pragma: no cover
+        return os.cpu_count() or 1
+
+
 def add_arguments(p):
     p.add_argument("--reports", default="reports")
     p.add_argument("--corner-file", default=None)
@@ -31,7 +38,9 @@ def run(args) -> int:
     from ..kit import Kit
     from ..measure import stimulus as st
     from ..measure.delay import make_deck
-    from ..spice import Job, atomic_write, n_workers, ngspice_version, run_jobs
+    from ..circuit import tran_spec
+    from ..spice import (POINTS_BASE, POINTS_PER_SPAN, Job, RunStats, atomic_write, machine, n_workers,
+                         ngspice_version, point_limit, run_jobs)
 
     kit = Kit.from_env()
     cs = load_corners(args.corner_file)
@@ -72,19 +81,31 @@ def run(args) -> int:
         try:
             flop = next(c for c in cells if c.name == "sg13g2_dfrbp_2")
             arc = flop.delay_arcs[0]
-            n = n_workers()
-            jobs = [make_deck(flop, arc, h, corner, kit, h.delay_slews[1], [h.delay_loads[k]]).job for k in range(n)]
+            n = _cores()
+            # distinct decks (none a cache hit); a flop deck long enough to dominate start-up
+            jobs = [make_deck(flop, arc, h, corner, kit, h.delay_slews[1 + k // len(h.delay_loads)],
+                              [h.delay_loads[k % len(h.delay_loads)]]).job for k in range(n + 1)]
+            load_before = os.getloadavg()
             t0 = time.perf_counter()
-            run_jobs(jobs[:1], kit, quiet=True)
+            alone = run_jobs(jobs[:1], kit, quiet=True, n_jobs=1)[0]
             one = time.perf_counter() - t0
             t0 = time.perf_counter()
-            run_jobs(jobs[1:] + [make_deck(flop, arc, h, corner, kit, h.delay_slews[2], [h.delay_loads[0]]).job],
-                     kit, quiet=True)
+            side = run_jobs(jobs[1:], kit, quiet=True, n_jobs=n)
             many = time.perf_counter() - t0
+            load_after = os.getloadavg()
+            per_run = sorted(r["elapsed"] for r in side)
             t0 = time.perf_counter()
-            r = run_jobs(jobs, kit, quiet=True)
+            r = run_jobs(jobs[1:], kit, quiet=True, n_jobs=n)
             warm = time.perf_counter() - t0
             hits = sum(x["cached"] for x in r)
+            # time points of these decks against their bounds
+            pstats = RunStats()
+            pjobs = [make_deck(flop, arc, h, corner, kit, h.delay_slews[-1], [h.delay_loads[-1]]).job,
+                     make_deck(flop, arc, h, corner, kit, h.delay_slews[0], [h.delay_loads[0]], tmax=1e-12).job]
+            run_jobs(pjobs, kit, quiet=True, n_jobs=1, stats=pstats)
+            counted = [(jobs[0].name, alone["points"], tran_spec(jobs[0].deck))]
+            counted += [(name, pts, tran_spec(j.deck)) for j, (name, pts, _s, _m) in zip(pjobs, pstats.points)]
+            side_points = sorted(x["points"] for x in side)
             # ramp slews measured on the input node
             inv = next(c for c in cells if c.name == "sg13g2_inv_1")
             rows = []
@@ -104,9 +125,26 @@ def run(args) -> int:
             else:
                 os.environ["OSPREY_CACHE"] = old
     L += ["", "## Run machinery (measured now, on an empty private cache)", "",
-          f"- one flop deck alone: {one:.2f} s; {n} such decks side by side on {n} workers: {many:.2f} s "
-          f"(no livelock: ratio {many / one:.2f})",
+          f"Machine: {machine()}; {n} cores usable by this process; load average "
+          f"{load_before[0]:.1f} before, {load_after[0]:.1f} after the runs (other work on the machine "
+          "slows these figures).", "",
+          f"- one `dfrbp_2` delay deck alone, in this process: {one:.2f} s wall ({alone['elapsed']:.2f} s ngspice)",
+          f"- {n} such decks side by side on {n} workers (one per core, each run single-threaded): {many:.2f} s "
+          f"wall, pool start included; ngspice time per run {per_run[0]:.2f}-{per_run[-1]:.2f} s "
+          f"(median {per_run[len(per_run) // 2]:.2f} s, {per_run[len(per_run) // 2] / alone['elapsed']:.2f} x "
+          "the run alone; two spinning threads per run livelocked four such runs on four cores for minutes)",
           f"- the same {n} decks again: {hits}/{n} cache hits, {warm:.2f} s",
+          f"- time points of the {n} side-by-side decks: {side_points[0]}-{side_points[-1]}",
+          "", "Time points each transient accepted against its bound (`osprey_latch/spice.py` "
+          f"`point_limit`: {POINTS_PER_SPAN} x (stop / max step) + {POINTS_BASE}; a run past it stops "
+          "with an error naming the deck):", "",
+          "| deck | stop (ns) | max step (ps) | time points | bound | points / bound |",
+          "|---|---:|---:|---:|---:|---:|"]
+    for name, pts, spec in counted:
+        lim = point_limit(spec)
+        L.append(f"| `{name}` | {spec.stop * 1e9:.4g} | {spec.max_step * 1e12:g} | {pts} | {lim} | "
+                 f"{pts / lim:.3f} |")
+    L += [
           "", "Input ramps: 20-80 % time measured by ngspice on the input node vs the grid slew:", "",
           "| grid slew (ns) | measured (ns) | error % |", "|---:|---:|---:|"]
     for slew, meas in rows:

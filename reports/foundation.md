@@ -66,8 +66,20 @@ Each description confirmed against `sg13g2_stdcell.celllist` and the `.subckt` p
 
 ## Run machinery (measured now, on an empty private cache)
 
-- one flop deck alone: 0.67 s; 8 such decks side by side on 8 workers: 1.64 s (no livelock: ratio 2.45)
-- the same 8 decks again: 8/8 cache hits, 0.02 s
+Machine: Intel(R) Xeon(R) Processor, 8 cores; 8 cores usable by this process; load average 0.2 before, 0.8 after the runs (other work on the machine slows these figures).
+
+- one `dfrbp_2` delay deck alone, in this process: 0.45 s wall (0.44 s ngspice)
+- 8 such decks side by side on 8 workers (one per core, each run single-threaded): 1.23 s wall, pool start included; ngspice time per run 0.69-0.91 s (median 0.78 s, 1.78 x the run alone; two spinning threads per run livelocked four such runs on four cores for minutes)
+- the same 8 decks again: 8/8 cache hits, 0.01 s
+- time points of the 8 side-by-side decks: 340-446
+
+Time points each transient accepted against its bound (`osprey_latch/spice.py` `point_limit`: 3 x (stop / max step) + 3000; a run past it stops with an error naming the deck):
+
+| deck | stop (ns) | max step (ps) | time points | bound | points / bound |
+|---|---:|---:|---:|---:|---:|
+| `typ_1p20V_25C/sg13g2_dfrbp_2/CLK.rising_edge.any/slew0.03221/load0.001` | 5.448 | 100 | 329 | 3164 | 0.104 |
+| `typ_1p20V_25C/sg13g2_dfrbp_2/CLK.rising_edge.any/slew2.5074/load0.3` | 44.02 | 100 | 738 | 4321 | 0.171 |
+| `typ_1p20V_25C/sg13g2_dfrbp_2/CLK.rising_edge.any/slew0.0186/load0.001` | 5.335 | 1 | 5380 | 19005 | 0.283 |
 
 Input ramps: 20-80 % time measured by ngspice on the input node vs the grid slew:
 
