@@ -175,9 +175,18 @@ Results go to `build/` (not committed): `build/results/<corner>/<cell>.json`,
   `sg13g2_sdfbbp_1` checks took 1837 s of CPU as separate processes and 1352 s
   this way (same 1392 decks).  The numbers equal `ngspice -b` runs of the same
   deck (`tests/test_ngshared.py`); any ngspice error, or a deck the splitter
-  does not know, runs in its own `ngspice -b` process in a fresh temporary
-  folder, which names a failing deck.  `OSPREY_SHARED=0` runs every deck that
-  way.
+  does not know, runs whole on a fresh `libngspice.so` in a process of its own
+  (`python -m osprey_latch.ngrun`), which names a failing deck with ngspice's
+  message.  `OSPREY_SHARED=0` runs every deck that way.  Each worker works in
+  its own folder, `build/run/<pid>/`.
+- Every run is bounded by a count, never by seconds: its transient may accept
+  at most 3 x (stop / maximum step) + 3000 time points (counted through the
+  library's data callback, on both paths); past that it is stopped and is an
+  error naming the deck and the count.  Measured on 11431 fresh runs (the CI
+  sample, its off-grid and path decks, 1 ps references, all `sdfbbp_1` checks
+  at `ss_0p81V_m40C`): 96 to 61968 points, each under 0.34 of its bound
+  (`osprey_latch/spice.py`).  No tool has a time-out (an Icarus testbench
+  must call `$finish`; Yosys runs with `TMPDIR=/tmp`, where abc does not hang).
 - Transient: 100 ps maximum step; delay decks of combinational cells use
   `reltol=1e-5`, `trtol=0.3` (delays within 0.27 % of a 1 ps-step reference),
   state-holding cells (flops, latches, clock gates) `reltol=1e-4`, `trtol=0.3`
@@ -219,4 +228,4 @@ numpy, scipy, pandas, joblib, jinja2, liberty-parser, matplotlib, pytest: all
 served by PyPI here.
 ngspice's shared library (`libngspice.so`, found in /usr/local/lib and the
 usual system folders, `OSPREY_LIBNGSPICE_DIR` to name another) is loaded with
-the standard library's `ctypes`; without it every deck runs as `ngspice -b`.
+the standard library's `ctypes`; it is required (every run is counted through it).
