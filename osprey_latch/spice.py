@@ -9,7 +9,8 @@ The cache key of a job is the sha256 of
 * the content of every model file the deck pulls in (``cornerMOSlv.lib`` and
   the files it includes, the OSDI binaries, the kit's ``.spiceinit``, the cell
   netlist and any extra netlist the job names), and
-* the output of ``ngspice --version``.
+* the output of ``ngspice --version`` and the content of ``libngspice.so``
+  (which runs every deck).
 
 Change any of these and the job runs again; nothing else makes it run again.
 A failed run (non-zero exit, a failed ``.meas``, a transient that did not
@@ -137,9 +138,22 @@ def cache_dir() -> Path:
 
 @functools.lru_cache(maxsize=None)
 def ngspice_version() -> str:
-    """The text ``ngspice --version`` prints (part of every cache key)."""
+    """The simulator's identity, part of every cache key: the text ``ngspice
+    --version`` prints and the sha256 of the ``libngspice.so`` that runs every
+    deck (osprey_latch.ngshared, osprey_latch.ngrun), so a rebuilt library
+    re-runs what it would compute, even under an unchanged version string."""
+    from .ngshared import library_path
     out = subprocess.run(["ngspice", "--version"], capture_output=True, text=True)
-    return out.stdout.strip()
+    lib = library_path()
+    return f"{out.stdout.strip()}\n{lib.name} sha256 {_file_sha256(lib)}"
+
+
+def _file_sha256(path: Path) -> str:
+    h = hashlib.sha256()
+    with open(path, "rb") as f:
+        for block in iter(lambda: f.read(1 << 20), b""):
+            h.update(block)
+    return h.hexdigest()
 
 
 def n_workers() -> int:

@@ -211,7 +211,8 @@ Results go to `build/` (not committed): `build/results/<corner>/<cell>.json`,
   load (loading Q_N moves CLK->Q by up to 4.6 % on `dfrbp_2`, measured).
 - The cache key is the sha256 of the rendered deck, the content of every model
   file the deck pulls in (corner library and its includes, OSDI binaries,
-  `.spiceinit`, the cell netlist) and `ngspice --version`.
+  `.spiceinit`, the cell netlist), `ngspice --version` and the content of
+  `libngspice.so` (which runs every deck).
 - A failed run raises an error naming the deck (kept in `build/failed/`) and
   ngspice's message; it is never cached and never replaced by a default.
 - Delay grid: the shipped 7x7 grid with its first slew interval cut in 3 and its
