@@ -8,7 +8,8 @@ figures: an id, whether the figure meets its bar (the bar from
 misses its bar must be a row there, with the same values; a figure that
 meets it must not be.  A report whose text no longer has the line a reader
 looks for is an error naming the report and the line, so a changed report
-cannot slip past.
+cannot slip past.  Every figure is judged by the gates' own comparison
+(:func:`osprey_latch.gates.within`: a value equal to its bar meets it).
 
 Study reports also show settings and grids the product does not use (the
 step study's cheaper settings, the shipped 4x4 / 7x7 grids beside the
@@ -22,6 +23,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import spec
+from .gates import within
 
 REPORTS = Path(__file__).resolve().parents[1] / "reports"
 DEFAULT_CORNERS = ("ff_0p99V_125C", "tt_0p90V_25C", "ss_0p81V_m40C")
@@ -93,7 +95,7 @@ def validation(corner: str, base: Path = REPORTS) -> list[Figure]:
     d, tr = float(m.group(1)), float(m.group(2))
     out.append(Figure(f"delays-offgrid-{corner}", rep, f"delays and transitions at off-grid points, {corner}",
                       f"worst |error| <= {spec.OFFGRID_WORST_PCT:g} %",
-                      max(d, tr) <= spec.OFFGRID_WORST_PCT,
+                      within(max(d, tr), spec.OFFGRID_WORST_PCT),
                       {"values": int(m.group(3)), "delay_pct": d, "transition_pct": tr}))
     m = _find(r"^(\d+) values in \d+ tables: worst \|error\| \*\*([\d.]+) %\*\* over \d+ values not near zero, "
               r"\*\*([\d.]+) ps\*\* over \d+ near-zero values", t, name, "the off-grid timing-check worst")
@@ -101,13 +103,13 @@ def validation(corner: str, base: Path = REPORTS) -> list[Figure]:
               "the off-grid timing checks over the rule by sign")
     pess, opt = int(s.group(1)), int(s.group(2))
     out.append(Figure(f"checks-offgrid-{corner}", rep, f"timing checks at off-grid points, {corner}",
-                      "every value within the rule; none optimistic", pess + opt == 0,
+                      "every value within the rule; none optimistic", within(pess + opt, 0),
                       {"values": int(m.group(1)), "over": pess + opt, "pessimistic": pess, "optimistic": opt,
                        "worst_pct": float(m.group(2)), "worst_ps": float(m.group(3))}))
     m = _find(r"^Worst \|error\| over whole paths: \*\*([\d.]+) %\*\*", t, name, "the whole-path worst")
     p = float(m.group(1))
     out.append(Figure(f"paths-{corner}", rep, f"whole timed paths, {corner}",
-                      f"worst |error| <= {spec.PATH_WORST_PCT:g} %", p <= spec.PATH_WORST_PCT, {"worst_pct": p}))
+                      f"worst |error| <= {spec.PATH_WORST_PCT:g} %", within(p, spec.PATH_WORST_PCT), {"worst_pct": p}))
     return out
 
 
@@ -119,12 +121,12 @@ def shipped(base: Path = REPORTS, corner: str = "typ_1p20V_25C") -> list[Figure]
     med = {r[0]: float(r[2]) for r in rows}
     out = [Figure(f"shipped-median-{corner}", rep, f"re-characterised {corner} vs the kit's tables, per arc type",
                   f"median |error| <= {spec.MEDIAN_PLAIN_PCT:g} % per arc type",
-                  bool(med) and max(med.values()) <= spec.MEDIAN_PLAIN_PCT, med)]
+                  bool(med) and within(max(med.values()), spec.MEDIAN_PLAIN_PCT), med)]
     speed = {r[0]: float(r[6]) for r in _table(t, "| grid | template |", name)}
     if "shipped" not in speed:
         raise FigureError(f"{rep}: the speed table has no 'shipped' row")
     out.append(Figure("delay-speed", rep, "sg13g2_sdfbbp_1 delay tables (shipped 7x7), 4 workers, empty cache",
-                      f"<= {spec.DELAY_SPEED_S:g} s wall", speed["shipped"] <= spec.DELAY_SPEED_S,
+                      f"<= {spec.DELAY_SPEED_S:g} s wall", within(speed["shipped"], spec.DELAY_SPEED_S),
                       {"wall_s": speed["shipped"]}))
     return out
 
@@ -136,14 +138,14 @@ def constraints(base: Path = REPORTS, corner: str = "typ_1p20V_25C") -> list[Fig
     med = {r[0]: float(r[2]) for r in _table(t, "| check |", name) if r[2] != "-"}
     out = [Figure(f"shipped-check-median-{corner}", rep, f"timing checks of {corner} vs the kit's tables, per type",
                   f"median |error| <= {spec.MEDIAN_PLAIN_PCT:g} % per check type (values not near zero)",
-                  bool(med) and max(med.values()) <= spec.MEDIAN_PLAIN_PCT, med)]
+                  bool(med) and within(max(med.values()), spec.MEDIAN_PLAIN_PCT), med)]
     m = _find(r"ngspice runs per point: \*\*median (\d+)\*\*", t, name, "runs per point")
     out.append(Figure("check-runs-per-point", rep, "ngspice runs per searched table point (median)",
-                      f"median <= {spec.CHECK_RUNS_MEDIAN}", int(m.group(1)) <= spec.CHECK_RUNS_MEDIAN,
+                      f"median <= {spec.CHECK_RUNS_MEDIAN}", within(int(m.group(1)), spec.CHECK_RUNS_MEDIAN),
                       {"median": int(m.group(1))}))
     m = _find(r"^All checks of `sg13g2_sdfbbp_1`.*?\*\*([\d.]+) s wall\*\*", t, name, "the checks' wall time")
     out.append(Figure("check-speed", rep, "every sg13g2_sdfbbp_1 check, 4 workers, empty cache",
-                      f"<= {spec.CHECK_SPEED_S:g} s wall", float(m.group(1)) <= spec.CHECK_SPEED_S,
+                      f"<= {spec.CHECK_SPEED_S:g} s wall", within(float(m.group(1)), spec.CHECK_SPEED_S),
                       {"wall_s": float(m.group(1))}))
     return out
 
@@ -154,7 +156,7 @@ def step_study(base: Path = REPORTS) -> list[Figure]:
     m = _find(r"^Worst \|error\| over \d+ values: delays \*\*([\d.]+) %\*\*", t, name, "the worst delay")
     d = float(m.group(1))
     return [Figure("step-study", f"reports/{name}", "table transient settings vs a 1 ps-step reference (delays)",
-                   f"worst delay within {spec.STEP_DELAY_PCT:g} %", d <= spec.STEP_DELAY_PCT, {"delay_pct": d})]
+                   f"worst delay within {spec.STEP_DELAY_PCT:g} %", within(d, spec.STEP_DELAY_PCT), {"delay_pct": d})]
 
 
 def check_grid_study(base: Path = REPORTS) -> list[Figure]:
@@ -166,7 +168,7 @@ def check_grid_study(base: Path = REPORTS) -> list[Figure]:
     over, n = int(m.group(1)), int(m.group(2))
     return [Figure(f"check-grid-study-{corner}", f"reports/{name}",
                    f"off-grid timing checks on the product's check grid, {corner} (grid study)",
-                   "every value within the off-grid rule", over == 0, {"values": n, "over": over})]
+                   "every value within the off-grid rule", within(over, 0), {"values": n, "over": over})]
 
 
 def check_grid_study_dense(base: Path = REPORTS) -> list[Figure]:
@@ -179,7 +181,7 @@ def check_grid_study_dense(base: Path = REPORTS) -> list[Figure]:
     dense, n, over = int(m.group(1)), int(m.group(2)), int(m.group(3))
     return [Figure(f"check-grid-study-{corner}", f"reports/{name}",
                    f"off-grid timing checks on the product's check grid, {corner} (refined vs dense study)",
-                   "every value within the off-grid rule", over == 0,
+                   "every value within the off-grid rule", within(over, 0),
                    {"values": n, "over": over, "dense_over": dense})]
 
 
@@ -189,7 +191,7 @@ def grid_study(base: Path = REPORTS) -> list[Figure]:
     m = _find(r"With the refined grid: \*\*([\d.]+) %\*\*", t, name, "the refined grid's worst")
     w = float(m.group(1))
     return [Figure("grid-study", f"reports/{name}", "off-grid delays/transitions on the product's refined grid",
-                   f"worst |error| <= {spec.OFFGRID_WORST_PCT:g} %", w <= spec.OFFGRID_WORST_PCT, {"worst_pct": w})]
+                   f"worst |error| <= {spec.OFFGRID_WORST_PCT:g} %", within(w, spec.OFFGRID_WORST_PCT), {"worst_pct": w})]
 
 
 def sdf_audit(base: Path = REPORTS) -> list[Figure]:
@@ -198,7 +200,7 @@ def sdf_audit(base: Path = REPORTS) -> list[Figure]:
     m = _find(r"^Missing: (\d+); extra: (\d+); other problems: (\d+)\.", t, name, "the audit's totals")
     v = {"missing": int(m.group(1)), "extra": int(m.group(2)), "other": int(m.group(3))}
     return [Figure("sdf-audit", f"reports/{name}", "every SDF IOPATH and check against the Liberty arcs",
-                   "nothing missing, extra or wrong", sum(v.values()) == 0, v)]
+                   "nothing missing, extra or wrong", within(sum(v.values()), 0), v)]
 
 
 def faults(base: Path = REPORTS) -> list[Figure]:
