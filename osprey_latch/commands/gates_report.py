@@ -86,10 +86,7 @@ def report() -> tuple[str, list]:
           "The off-grid timing-check rule (`check_value`, `offgrid_checks`) decides `osprey-latch validate` and "
           "`osprey-latch check-grid-study`; the CI gate's sample does not search its checks off the grid, and "
           "the measured figures miss the rule at every new corner: they are rows of the list of unmet figures "
-          "at the end.", "",
-          "Whole paths: `osprey_latch/compare/paths.py` `validate_paths` (the `validate` report) still decides "
-          "its own verdict inline; `tests/test_gate.py::test_whole_paths_within_10_percent` asserts the gate "
-          "on the same numbers and that both verdicts agree.", ""]
+          "at the end.", ""]
     for g in gates.gates():
         cases = [c for c in gates.CASES if c.gate == g.function]
         L += [f"## `{g.function}`: {g.title}", "", f"Bar: {g.bar}. Input: {g.inputs}.", "",

@@ -13,7 +13,7 @@ Each gate runs below on synthetic inputs just inside its limit (must pass) and j
 | worst \|error\| at off-grid points, delays and transitions apart | `offgrid_worst` | <= 5 % (spec.OFFGRID_WORST_PCT) | `tests/test_gate.py::test_offgrid_delays_and_transitions_within_5_percent` | `osprey_latch/commands/validate.py` `_delay_section` | 8 |
 | one off-grid timing-check value: the near-zero rule | `check_value` | \|error\| <= 5 % where \|direct\| >= 78 ps, else <= 3.9 ps (compare.checks.NEAR_ZERO_ABS_PS, its measured reason there) | none on measured data (synthetic cases only; see below) | `osprey_latch/compare/checks.py` `CheckRow.ok` | 11 |
 | every off-grid timing-check value within the rule, counted by sign | `offgrid_checks` | 0 values over the rule (pessimistic and optimistic counted apart) | none on measured data (synthetic cases only; see below) | `osprey_latch/compare/checks.py` `check_section` | 2 |
-| worst \|error\| of whole timed paths | `paths_worst` | <= 10 % (spec.PATH_WORST_PCT) | `tests/test_gate.py::test_whole_paths_within_10_percent` | - | 4 |
+| worst \|error\| of whole timed paths | `paths_worst` | <= 10 % (spec.PATH_WORST_PCT) | `tests/test_gate.py::test_whole_paths_within_10_percent` | `osprey_latch/compare/paths.py` `validate_paths` | 4 |
 | SDF IOPATH proof: measured delay equals the SDF value | `sdf_iopath` | \|measured - SDF\| <= half the SDF's resolution (TIMESCALE x 10^-decimals) | `tests/test_faults.py::test_iopath_value_proof_passes_on_the_correct_sdf_in_ns_and_ps` | `osprey_latch/sdf/proofs.py` `MtmRow.ok`<br>`osprey_latch/sdf/audit.py` `IopathProof.ok` | 4 |
 | SDF annotation counts per kind | `annotation_counts` | found = expected for each of IOPATH, SETUPHOLD, RECREM, WIDTH (Liberty vs SDF; OpenSTA total vs annotated) | `tests/test_sdf_writer.py::test_audit_and_opensta_accept_the_written_sdf` | `osprey_latch/sdf/audit.py` `CountAudit.ok` | 9 |
 | timescale rule: a cell model's time unit | `timescale_unit` | equals the SDF TIMESCALE | `tests/test_sdf_timescale.py::test_the_rules_decide_through_the_gates` | `osprey_latch/sdf/timescale.py` `check_timescales` | 6 |
@@ -23,8 +23,6 @@ Each gate runs below on synthetic inputs just inside its limit (must pass) and j
 Every gate's cases also run in CI: `tests/test_gates.py::test_case` (one test per case below); `tests/test_gates.py::test_where_ci_asserts_each_gate_is_true` checks that each place named above exists and decides by its gate.
 
 The off-grid timing-check rule (`check_value`, `offgrid_checks`) decides `osprey-latch validate` and `osprey-latch check-grid-study`; the CI gate's sample does not search its checks off the grid, and the measured figures miss the rule at every new corner: they are rows of the list of unmet figures at the end.
-
-Whole paths: `osprey_latch/compare/paths.py` `validate_paths` (the `validate` report) still decides its own verdict inline; `tests/test_gate.py::test_whole_paths_within_10_percent` asserts the gate on the same numbers and that both verdicts agree.
 
 ## `median_arc_types`: median |error| per arc type against the shipped tables
 
