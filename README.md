@@ -56,7 +56,11 @@ with a pool of `OSPREY_JOBS` workers, default every core): 28.5 min on 8 cores
 for every timing check of the three corners afresh (the delay tables of the
 state-holding cells had been partly remade by an interrupted run); remaking
 every state-holding cell's delay tables alone then took 9 min, 2026-12-16;
-the run cache (`build/cache/spice`) makes a second run cheap.
+with every run bounded by its count of time points, the whole main job from
+an empty cache took 39.2 min on 6 cores (`taskset -c 2-7 make all`,
+2026-12-16), its libraries equal to the earlier ones (the `dlhq_1` sample
+fragment identical); the run cache (`build/cache/spice`) makes a second run
+cheap.
 
 ## Figures not yet met, the specification, releases
 

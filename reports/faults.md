@@ -2,7 +2,7 @@
 
 Made by `osprey-latch faults`. Each fault is planted in a copy of a correct input (the kit's files and the project's own descriptions are never edited), and the check that must catch it runs on both: a fault counts as caught when the check's value on the faulted input is outside the check's tolerance on the named arc **and** the same check on the correct input is inside it. A simulator or parse error is never counted as a catch (it fails the command).
 
-SDF faults (1-3) start from: dfrbp_2 + buf_1 characterised here at the default corners on a 2x2 grid (slews (0.0186, 0.174) ns, loads (0.001, 0.0234) pF) (fast `osprey_latch_ff_0p99V_125C.lib`, typ `osprey_latch_tt_0p90V_25C.lib`, slow `osprey_latch_ss_0p81V_m40C.lib`); design `counter1` (one dfrbp_2, Q_N -> D).
+SDF faults (1-3) start from: the project's libraries in build/lib (fast `osprey_latch_ff_0p99V_125C.lib`, typ `osprey_latch_tt_0p90V_25C.lib`, slow `osprey_latch_ss_0p81V_m40C.lib`); design `counter4` (tests/cases/counter4_areset.v mapped by Yosys onto the typ library).
 
 ## Summary
 
@@ -10,46 +10,56 @@ One row per planted fault: the caught arc with the smallest margin (measured / t
 
 | fault | caught on (weakest arc) | measured | tolerance | margin | correct input | arcs caught |
 |---|---|---:|---:|---:|---:|---|
-| 1. MIN and MAX swapped in every SDF IOPATH triplet | 1: u_ff (dfrbp_2) IOPATH (posedge CLK) Q_N rise @max | 569.4 ps | 0.5 ps | +568.9 ps (x1139) | 0.377 ps | 6/6 |
-| 2. rise and fall swapped on sg13g2_dfrbp_2 CLK->Q in the SDF | 2 (SDF): u_ff (dfrbp_2) IOPATH (posedge CLK) Q rise @max | 127.5 ps | 0.5 ps | +127 ps (x255) | 0.481 ps | 2/2 |
+| 1. MIN and MAX swapped in every SDF IOPATH triplet | 1: _17_ (o21ai_1) IOPATH (COND A1 == 1'b1 && A2 == 1'b1 B1) Y fall @max | 106.2 ps | 0.5 ps | +105.7 ps (x212.3) | 0.394 ps | 92/92 |
+| 2. rise and fall swapped on sg13g2_dfrbp_2 CLK->Q in the SDF | 2 (SDF): _24_ (dfrbp_2) IOPATH (posedge CLK) Q fall @max | 128.8 ps | 0.5 ps | +128.3 ps (x257.6) | 0.197 ps | 2/2 |
 | 2. rise and fall swapped on sg13g2_dfrbp_2 CLK->Q in the Liberty | 2 (Liberty): dfrbp_2 CLK->Q cell_rise @ 0.25 ns / 0.14 pF | 14.53 % | 5 % | +9.533 % (x2.907) | 0.4192 % | 10/10 |
-| 3. TIMESCALE 1ns written over values in ps | 3 (Icarus): u_ff CLK->Q fall, iverilog -T min (fast corner) | 2.34e+05 ps | 1 ps | +2.34e+05 ps (x2.34e+05) | 0 ps | 12/12 |
+| 3. TIMESCALE 1ns written over values in ps | 3 (Icarus): _24_ CLK->Q fall, iverilog -T min (fast corner) | 2.71e+05 ps | 1 ps | +2.71e+05 ps (x2.71e+05) | 0 ps | 98/98 |
 | 4. a Liberty unit off by 1000 (time_unit 1ps over ns numbers; capacitive_load_unit ff over pF numbers) | 4 (time_unit 1ns -> 1ps): dfrbp_2 CLK->Q cell_rise @ 0.9 ns / 0.24 pF | 89.1 % | 5 % | +84.1 % (x17.82) | 0.009945 % | 8/8 |
 | 5. SCE given the wrong polarity in the sg13g2_sdfrbp_1 description | 5: sdfrbp_1 CLK->Q/Q_N, data D, described as when "SCE" (SCE = 1; true: "!SCE") | 1.2 V | 0.12 V | +1.08 V (x10) | 9.05e-08 V | 2/2 |
 | 6. sg13g2_dlhq_1 XN8: l 130 nm -> 260 nm (x2) in a copy of the kit's netlist | 6: dlhq_1 GATE->Q (rising_edge) cell_fall @ 0.0966 ns / 0.18 pF | 11.46 % | 5 % | +6.462 % (x2.292) | —  | 4/4 |
 | 7. sg13g2_dfrbp_2 XN16: l 130 nm -> 260 nm (x2) in a copy of the kit's netlist | 7: dfrbp_2 RESET_B->Q (clear) cell_fall @ 0.0966 ns / 0.18 pF | 7.778 % | 5 % | +2.778 % (x1.556) | —  | 4/4 |
 
-ngspice: 116 distinct decks, **56 s** of single-threaded ngspice run time on an empty cache (this run: 0 ran, 150 cache hits); the command took 1 s of wall time here. The SDF faults used the small case named above (as the tests do): build/lib holds no library for some default corner here; with the libraries built (`make libs`) the command plants them in the SDF of the 4-bit counter mapped onto build/lib instead (`--sdf-source built`).
+ngspice: 38 distinct decks, **18 s** of single-threaded ngspice run time on an empty cache (this run: 5 ran, 49 cache hits); the command took 4 s of wall time here. The SDF faults used build/lib, which costs no ngspice here; without it (a fresh clone, CI, the tests) dfrbp_2 and buf_1 are characterised on a 2x2 grid at the three default corners first (72 more decks: 98 s of ngspice measured on an idle 2-core run, 146 s on a loaded machine).
 
 ## 1. MIN and MAX swapped in every SDF IOPATH triplet
 
 Check: delay-value proof: each triplet position = that corner's OpenSTA value, to half the SDF's resolution.
 
-- 6 triplets swapped; 6 IOPATH values (instance x arc x rise/fall); 6 have fast != slow as written, and 6 of them are caught; 0 other values caught; on the correct SDF 6/6 pass.
+- 92 triplets swapped; 92 IOPATH values (instance x arc x rise/fall); 92 have fast != slow as written, and 92 of them are caught; 0 other values caught; on the correct SDF 92/92 pass.
+
+92 checks; shown: the 8 weakest catches and up to 8 of the arcs that must stay inside (92/92 as required).
 
 | check | arc | faulted | tolerance | margin | correct input | expected | |
 |---|---|---:|---:|---:|---:|---|---|
-| 1 | u_ff (dfrbp_2) IOPATH (posedge CLK) Q rise @min | 915.7 ps | 0.5 | 915.2 | 0.481 | caught | ok |
-| 1 | u_ff (dfrbp_2) IOPATH (posedge CLK) Q fall @max | 809.1 ps | 0.5 | 808.6 | 0.181 | caught | ok |
-| 1 | u_ff (dfrbp_2) IOPATH (negedge RESET_B) Q fall @max | 1288 ps | 0.5 | 1288 | 0.332 | caught | ok |
-| 1 | u_ff (dfrbp_2) IOPATH (posedge CLK) Q_N rise @max | 569.4 ps | 0.5 | 568.9 | 0.377 | caught | ok |
-| 1 | u_ff (dfrbp_2) IOPATH (posedge CLK) Q_N fall @max | 624.2 ps | 0.5 | 623.7 | 0.454 | caught | ok |
-| 1 | u_ff (dfrbp_2) IOPATH (negedge RESET_B) Q_N rise @min | 952.4 ps | 0.5 | 951.9 | 0.445 | caught | ok |
+| 1 | _17_ (o21ai_1) IOPATH (COND A1 == 1'b1 && A2 == 1'b1 B1) Y fall @max | 106.2 ps | 0.5 | 105.7 | 0.394 | caught | ok |
+| 1 | _14_ (inv_1) IOPATH A Y fall @max | 109.6 ps | 0.5 | 109.1 | 0.484 | caught | ok |
+| 1 | _21_ (nor2_1) IOPATH A Y fall @min | 112.2 ps | 0.5 | 111.7 | 0.438 | caught | ok |
+| 1 | _14_ (inv_1) IOPATH A Y rise @max | 115.8 ps | 0.5 | 115.3 | 0.261 | caught | ok |
+| 1 | _15_ (inv_1) IOPATH A Y fall @min | 117.1 ps | 0.5 | 116.6 | 0.429 | caught | ok |
+| 1 | _15_ (inv_1) IOPATH A Y rise @min | 120.8 ps | 0.5 | 120.3 | 0.455 | caught | ok |
+| 1 | _17_ (o21ai_1) IOPATH (COND A1 == 1'b0 && A2 == 1'b1 B1) Y fall @max | 126 ps | 0.5 | 125.5 | 0.499 | caught | ok |
+| 1 | _17_ (o21ai_1) IOPATH (COND A1 == 1'b1 && A2 == 1'b0 B1) Y rise @min | 132.8 ps | 0.5 | 132.3 | 0.325 | caught | ok |
 
 ## 2. rise and fall swapped on sg13g2_dfrbp_2 CLK->Q in the SDF
 
 Check: delay-value proof (as fault 1).
 
-- planted: `(IOPATH (posedge CLK) Q (0.234:0.416:1.043) (0.255:0.476:1.171))` (instance u_ff); every other IOPATH value must still pass.
+- planted: `(IOPATH (posedge CLK) Q (0.271:0.480:1.187) (0.293:0.543:1.316))` (instance _24_); every other IOPATH value must still pass.
+
+92 checks; shown: the 8 weakest catches and up to 8 of the arcs that must stay inside (92/92 as required).
 
 | check | arc | faulted | tolerance | margin | correct input | expected | |
 |---|---|---:|---:|---:|---:|---|---|
-| 2 (SDF) | u_ff (dfrbp_2) IOPATH (posedge CLK) Q rise @max | 127.5 ps | 0.5 | 127 | 0.481 | caught | ok |
-| 2 (SDF) | u_ff (dfrbp_2) IOPATH (posedge CLK) Q fall @max | 127.9 ps | 0.5 | 127.4 | 0.181 | caught | ok |
-| 2 (SDF) | u_ff (dfrbp_2) IOPATH (negedge RESET_B) Q fall @typ | 0.332 ps | 0.5 | -0.168 | 0.332 | inside | ok |
-| 2 (SDF) | u_ff (dfrbp_2) IOPATH (posedge CLK) Q_N rise @max | 0.377 ps | 0.5 | -0.123 | 0.377 | inside | ok |
-| 2 (SDF) | u_ff (dfrbp_2) IOPATH (posedge CLK) Q_N fall @typ | 0.454 ps | 0.5 | -0.046 | 0.454 | inside | ok |
-| 2 (SDF) | u_ff (dfrbp_2) IOPATH (negedge RESET_B) Q_N rise @typ | 0.445 ps | 0.5 | -0.055 | 0.445 | inside | ok |
+| 2 (SDF) | _24_ (dfrbp_2) IOPATH (posedge CLK) Q fall @max | 128.8 ps | 0.5 | 128.3 | 0.197 | caught | ok |
+| 2 (SDF) | _24_ (dfrbp_2) IOPATH (posedge CLK) Q rise @max | 128.8 ps | 0.5 | 128.3 | 0.351 | caught | ok |
+| 2 (SDF) | _14_ (inv_1) IOPATH A Y rise @min | 0.261 ps | 0.5 | -0.239 | 0.261 | inside | ok |
+| 2 (SDF) | _14_ (inv_1) IOPATH A Y fall @min | 0.484 ps | 0.5 | -0.016 | 0.484 | inside | ok |
+| 2 (SDF) | _15_ (inv_1) IOPATH A Y rise @typ | 0.455 ps | 0.5 | -0.045 | 0.455 | inside | ok |
+| 2 (SDF) | _15_ (inv_1) IOPATH A Y fall @typ | 0.429 ps | 0.5 | -0.071 | 0.429 | inside | ok |
+| 2 (SDF) | _16_ (nand2_1) IOPATH A Y rise @typ | 0.348 ps | 0.5 | -0.152 | 0.348 | inside | ok |
+| 2 (SDF) | _16_ (nand2_1) IOPATH A Y fall @min | 0.487 ps | 0.5 | -0.013 | 0.487 | inside | ok |
+| 2 (SDF) | _16_ (nand2_1) IOPATH B Y rise @min | 0.251 ps | 0.5 | -0.249 | 0.251 | inside | ok |
+| 2 (SDF) | _16_ (nand2_1) IOPATH B Y fall @min | 0.5 ps | 0.5 | -5e-07 | 0.5 | inside | ok |
 
 ## 2. rise and fall swapped on sg13g2_dfrbp_2 CLK->Q in the Liberty
 
@@ -84,22 +94,20 @@ ngspice for this fault: 3 s (empty cache).
 
 Check: delay-value proof (as fault 1); the counter's CLK->Q edge measured in Icarus against the Liberty value (OpenSTA's, per corner).
 
-- the SDF was written with TIMESCALE 1ps and its header then changed to 1ns; the models follow the header (`timescale 1ns/1ps), as the timescale check requires, so nothing refuses the file: only the values show it. Icarus clock period 6590 ns (faulted) / 20 ns (correct). Tolerance of the Icarus rows: the resolution the faulted SDF claims (1 ps).
+- the SDF was written with TIMESCALE 1ps and its header then changed to 1ns; the models follow the header (`timescale 1ns/1ps), as the timescale check requires, so nothing refuses the file: only the values show it. Icarus clock period 7170 ns (faulted) / 20 ns (correct). Tolerance of the Icarus rows: the resolution the faulted SDF claims (1 ps).
+
+98 checks; shown: the 8 weakest catches and up to 8 of the arcs that must stay inside (98/98 as required).
 
 | check | arc | faulted | tolerance | margin | correct input | expected | |
 |---|---|---:|---:|---:|---:|---|---|
-| 3 (value proof) | u_ff (dfrbp_2) IOPATH (posedge CLK) Q rise @max | 1.17e+06 ps | 0.5 | 1.17e+06 | 2.07e-13 | caught | ok |
-| 3 (value proof) | u_ff (dfrbp_2) IOPATH (posedge CLK) Q fall @max | 1.04e+06 ps | 0.5 | 1.04e+06 | 0 | caught | ok |
-| 3 (value proof) | u_ff (dfrbp_2) IOPATH (negedge RESET_B) Q fall @max | 1.64e+06 ps | 0.5 | 1.64e+06 | 2.07e-13 | caught | ok |
-| 3 (value proof) | u_ff (dfrbp_2) IOPATH (posedge CLK) Q_N rise @max | 7.23e+05 ps | 0.5 | 7.23e+05 | 2.07e-13 | caught | ok |
-| 3 (value proof) | u_ff (dfrbp_2) IOPATH (posedge CLK) Q_N fall @max | 7.91e+05 ps | 0.5 | 7.91e+05 | 5.17e-14 | caught | ok |
-| 3 (value proof) | u_ff (dfrbp_2) IOPATH (negedge RESET_B) Q_N rise @max | 1.2e+06 ps | 0.5 | 1.2e+06 | 4.14e-13 | caught | ok |
-| 3 (Icarus) | u_ff CLK->Q rise, iverilog -T min (fast corner) | 2.55e+05 ps | 1 | 2.55e+05 | 0 | caught | ok; Icarus 255.283 ns (correct SDF: 0.255283 ns), Liberty 0.255283 ns |
-| 3 (Icarus) | u_ff CLK->Q fall, iverilog -T min (fast corner) | 2.34e+05 ps | 1 | 2.34e+05 | 0 | caught | ok; Icarus 234.131 ns (correct SDF: 0.234131 ns), Liberty 0.234131 ns |
-| 3 (Icarus) | u_ff CLK->Q rise, iverilog -T typ (typ corner) | 4.76e+05 ps | 1 | 4.76e+05 | 0 | caught | ok; Icarus 476.357 ns (correct SDF: 0.476357 ns), Liberty 0.476357 ns |
-| 3 (Icarus) | u_ff CLK->Q fall, iverilog -T typ (typ corner) | 4.15e+05 ps | 1 | 4.15e+05 | 0 | caught | ok; Icarus 415.819 ns (correct SDF: 0.415819 ns), Liberty 0.415819 ns |
-| 3 (Icarus) | u_ff CLK->Q rise, iverilog -T max (slow corner) | 1.17e+06 ps | 1 | 1.17e+06 | 0 | caught | ok; Icarus 1170.52 ns (correct SDF: 1.17052 ns), Liberty 1.17052 ns |
-| 3 (Icarus) | u_ff CLK->Q fall, iverilog -T max (slow corner) | 1.04e+06 ps | 1 | 1.04e+06 | 0 | caught | ok; Icarus 1043.12 ns (correct SDF: 1.04312 ns), Liberty 1.04312 ns |
+| 3 (Icarus) | _24_ CLK->Q fall, iverilog -T min (fast corner) | 2.71e+05 ps | 1 | 2.71e+05 | 0 | caught | ok; Icarus 270.882 ns (correct SDF: 0.270882 ns), Liberty 0.270882 ns |
+| 3 (value proof) | _17_ (o21ai_1) IOPATH (COND A1 == 1'b1 && A2 == 1'b1 B1) Y fall @max | 1.44e+05 ps | 0.5 | 1.44e+05 | 0 | caught | ok |
+| 3 (Icarus) | _24_ CLK->Q rise, iverilog -T min (fast corner) | 2.93e+05 ps | 1 | 2.93e+05 | 0 | caught | ok; Icarus 293.351 ns (correct SDF: 0.293351 ns), Liberty 0.293351 ns |
+| 3 (value proof) | _14_ (inv_1) IOPATH A Y fall @max | 1.47e+05 ps | 0.5 | 1.47e+05 | 2.58e-14 | caught | ok |
+| 3 (value proof) | _14_ (inv_1) IOPATH A Y rise @max | 1.53e+05 ps | 0.5 | 1.53e+05 | 2.58e-14 | caught | ok |
+| 3 (value proof) | _21_ (nor2_1) IOPATH A Y fall @max | 1.54e+05 ps | 0.5 | 1.54e+05 | 2.58e-14 | caught | ok |
+| 3 (value proof) | _15_ (inv_1) IOPATH A Y fall @max | 1.57e+05 ps | 0.5 | 1.57e+05 | 2.58e-14 | caught | ok |
+| 3 (value proof) | _15_ (inv_1) IOPATH A Y rise @max | 1.59e+05 ps | 0.5 | 1.59e+05 | 1.29e-14 | caught | ok |
 
 ## 4. a Liberty unit off by 1000 (time_unit 1ps over ns numbers; capacitive_load_unit ff over pF numbers)
 
@@ -157,7 +165,7 @@ Check: re-characterised tables vs the unfaulted ones (same decks on the kit's ne
 | 6 | dlhq_1 GATE->Q (rising_edge) fall_transition @ 0.0966 ns / 0.18 pF | 18.61 % | 5 | 13.61 | — | shown | ok; 0.64376 ns vs 0.54273 ns (+18.6 %) |
 | 6 | dlhq_1 GATE->Q (rising_edge) fall_transition @ 0.0966 ns / 0.3 pF | 18.59 % | 5 | 13.59 | — | shown | ok; 1.0656 ns vs 0.89857 ns (+18.6 %) |
 
-ngspice for this fault: 4 s (empty cache).
+ngspice for this fault: 2 s (empty cache).
 
 ## 7. sg13g2_dfrbp_2 XN16: l 130 nm -> 260 nm (x2) in a copy of the kit's netlist
 
@@ -192,7 +200,7 @@ Check: re-characterised tables vs the unfaulted ones (same decks on the kit's ne
 | 7 | dfrbp_2 RESET_B->Q_N (clear) rise_transition @ 0.0966 ns / 0.18 pF | 0.1134 % | 5 | -4.887 | — | shown | ok; 0.37843 ns vs 0.37801 ns (+0.1 %) |
 | 7 | dfrbp_2 RESET_B->Q_N (clear) rise_transition @ 0.0966 ns / 0.3 pF | 0.03922 % | 5 | -4.961 | — | shown | ok; 0.61543 ns vs 0.61519 ns (+0.0 %) |
 
-ngspice for this fault: 8 s (empty cache).
+ngspice for this fault: 6 s (empty cache).
 
 ## Observation: fault 6 at tt_0p90V_25C
 
