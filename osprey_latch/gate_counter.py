@@ -33,10 +33,11 @@ from pathlib import Path
 
 from .corners import ROLES, load_corners
 from .kit import Kit
+from .spec import SDF_DRIVER, SDF_LOAD
 from .spice import RunStats
 
 TOP = "counter4"
-DRIVER = "sg13g2_buf_1"          # write-sdf's default input driver and output load
+DRIVERS = (SDF_DRIVER[0], SDF_LOAD[0])   # write-sdf's input driver and output load cells (spec)
 PROBE_Q = "q[0]"
 SMALL_DELAY = "TIMING_DELAY_2x2_counter"
 SMALL_CONSTRAINT = "CONSTRAINT_2x2_counter"
@@ -103,7 +104,7 @@ def build(gb=None, quiet: bool = True, stats: RunStats | None = None) -> Counter
     net = work / f"{TOP}.v"
     yosys_map(design(), TOP, typ_lib, net)
     mod = read_netlist(net).top(TOP)
-    names = sorted({i.cell for i in mod.instances} | {DRIVER})
+    names = sorted({i.cell for i in mod.instances} | set(DRIVERS))
     probe = next((i for i in mod.instances if i.pins.get("Q", "").replace(" ", "") == PROBE_Q), None)
     if probe is None or probe.cell != "sg13g2_dfrbp_2":
         raise ValueError(f"{net}: no sg13g2_dfrbp_2 drives {PROBE_Q}")
