@@ -43,11 +43,18 @@ afresh, and asserts: OpenSTA and Yosys read every library with no warning,
 the counter maps onto `dfrbp_2`, median <= 25 % per arc and check type against
 the shipped tables, worst <= 5 % against direct off-grid ngspice runs
 (delays, transitions), <= 10 % on whole timed paths, every planted fault
-caught.  Measured on a clean clone with `taskset -c 0,1 .ci/run` (2 cores,
-`nproc` = 2) on an Xeon @ 2.50GHz, 2026-12-16: **15.9 min** wall, 146 passed,
-1 skipped (the counter SDF test that needs `make libs`).  Before the
-shared-library runner and the state decks the same gate took 44.4 min on
-this machine.
+caught; the counter's (fast:typ:slow) SDF is written and audited on
+libraries CI builds (the gate's `tt_0p90V_25C` library and the counter's
+cells at `ff_0p99V_125C` / `ss_0p81V_m40C` on 2x2 delay and 2x2 / 2 check
+grids, `osprey_latch/gate_counter.py`); and the spec, the list of unmet
+figures and every gate's just-inside / just-past cases.  Measured on a clean
+clone in a new folder with `HOME` empty, `taskset -c 0,1 .ci/run` (2 cores,
+`nproc` = 2) on an Xeon @ 2.50GHz, 2026-12-16: **15.3 min** wall (918 s;
+the same on the final commit with `taskset -c 2,3`, 919 s), pip's downloads
+into the empty `HOME` included; gate-build 8620 ngspice runs in 775 s;
+317 passed, 2 xfailed (`sg13g2_dfrbp_2` Q / Q_N `max_capacitance`, the
+listed row `max-capacitance-sg13g2_dfrbp_2`).  Before the shared-library
+runner and the state decks the same gate took 44.4 min on this machine.
 
 `make all` leaves `build/lib/osprey_latch_<corner>.lib` for each default corner.
 It is the long job (every cell, every arc, every timing check, three corners).
