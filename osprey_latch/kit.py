@@ -130,7 +130,7 @@ class Kit:
         h = hashlib.sha256()
         for f in self.model_closure(netlists):
             h.update(str(f.name).encode())
-            h.update(_file_digest(f).encode())
+            h.update(file_digest(f).encode())
         return h.hexdigest()
 
 
@@ -173,6 +173,6 @@ def _include_closure(start: Path, search_dir: Path) -> list[Path]:
     return out
 
 
-def _file_digest(path: Path) -> str:
+def file_digest(path: Path) -> str:
     # Content, never size or time stamps: a few MB in all, hashed in ~10 ms.
     return hashlib.sha256(path.read_bytes()).hexdigest()

@@ -41,7 +41,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .circuit import TranSpec, tran_spec
-from .kit import PDK_NAME, Kit
+from .kit import PDK_NAME, Kit, file_digest
 
 # The bound on a transient's accepted time points (osprey_latch.ngshared
 # counts them; a run past it is stopped and is an error naming the deck):
@@ -145,15 +145,7 @@ def ngspice_version() -> str:
     from .ngshared import library_path
     out = subprocess.run(["ngspice", "--version"], capture_output=True, text=True)
     lib = library_path()
-    return f"{out.stdout.strip()}\n{lib.name} sha256 {_file_sha256(lib)}"
-
-
-def _file_sha256(path: Path) -> str:
-    h = hashlib.sha256()
-    with open(path, "rb") as f:
-        for block in iter(lambda: f.read(1 << 20), b""):
-            h.update(block)
-    return h.hexdigest()
+    return f"{out.stdout.strip()}\n{lib.name} sha256 {file_digest(lib)}"
 
 
 def n_workers() -> int:

@@ -353,12 +353,9 @@ def _past_limit(r: CheckRow) -> float:
     return v.value / v.bar
 
 
-def _over(rows: list[CheckRow], sign: str) -> int:
-    """Values over the rule on one side (gates.offgrid_checks counts them by sign)."""
-    return _gate(rows).counts[sign] if rows else 0
-
-
 def _gate(rows: list[CheckRow]):
+    """The off-grid rule on ``rows`` (gates.offgrid_checks: ok, and the values
+    over it counted by sign in ``counts``)."""
     from ..gates import offgrid_checks
     return offgrid_checks([(f"{r.cell} {r.check} {r.table.split('_')[0]}", r.spice * r.time_unit / 1e-9,
                             r.liberty * r.time_unit / 1e-9) for r in rows])
@@ -380,7 +377,8 @@ def check_section(rows: list[CheckRow], corner: Corner, n_points: int, stats, wa
     groups: dict = {}
     for r in rows:
         groups.setdefault((r.cell, r.check, r.table), []).append(r)
-    ok = _gate(rows).ok
+    g = _gate(rows)
+    ok = g.ok
     far = [r for r in rows if not r.near_zero]
     near = [r for r in rows if r.near_zero]
     worst_pct = max((abs(r.err_pct) for r in far), default=None)
@@ -415,8 +413,8 @@ def check_section(rows: list[CheckRow], corner: Corner, n_points: int, stats, wa
           "typ_1p20V_25C.",
           f"- **Sign.** Error > 0 (Liberty larger) is pessimistic for every check type here (setup, hold, "
           f"recovery, removal, pulse width all demand more margin); error < 0 is optimistic. Over the rule: "
-          f"**{_over(rows, 'pessimistic')}** pessimistic and "
-          f"**{_over(rows, 'optimistic')}** optimistic values "
+          f"**{g.counts['pessimistic']}** pessimistic and "
+          f"**{g.counts['optimistic']}** optimistic values "
           f"(worst optimistic: {_worst_optimistic(rows)}).", "",
           "| cell | check | table | values | median abs % | worst % | near zero | worst ps | at constrained / related slew | floor | runs | over: pess. / opt. | rule |",
           "|---|---|---|---:|---:|---:|---:|---:|---|---:|---:|---|---|"]
@@ -430,10 +428,11 @@ def check_section(rows: list[CheckRow], corner: Corner, n_points: int, stats, wa
         at = f"{w.slew_c:g}" if w.timing_type == "min_pulse_width" else f"{w.slew_c:g} / {w.slew_r:g}"
         rel = (f"{np.median([abs(r.err_pct) for r in f]):.2f} | {wf.err_pct:+.2f}" if f else "- | -")
         ab = f"{len(n)} | {wn.err_ps:+.2f}" if n else "0 | -"
-        verdict = "pass" if _gate(rs).ok else "**over**"
+        gr = _gate(rs)
+        verdict = "pass" if gr.ok else "**over**"
         L.append(f"| {cell} | {check} | {table.split('_')[0]} | {len(rs)} | {rel} | {ab} | {at} ns | "
                  f"{sum(r.floor for r in rs)} | {sum(r.runs for r in rs)} | "
-                 f"{_over(rs, 'pessimistic')} / {_over(rs, 'optimistic')} | "
+                 f"{gr.counts['pessimistic']} / {gr.counts['optimistic']} | "
                  f"{verdict} |")
     runs = np.array([r.runs for r in rows])
     L += ["", f"ngspice decks per value (summed over side-input cases): median {np.median(runs):g}, max "
