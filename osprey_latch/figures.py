@@ -227,9 +227,37 @@ def liberty(base: Path = REPORTS) -> list[Figure]:
                    "no warning, every library ok", not bad and bool(rows), {"libraries": len(rows), "bad": len(bad)})]
 
 
+def paths(base: Path = REPORTS) -> list[Figure]:
+    """Long mixed chains (reports/paths.md): per default corner the worst
+    |error|, and at the slow corner the most optimistic chain."""
+    name = "paths.md"
+    rep = f"reports/{name}"
+    t = _text(name, base)
+    out = []
+    for corner in DEFAULT_CORNERS:
+        m = _find(rf"^Worst \|error\| over long chains at {corner}: \*\*([\d.]+) %\*\*", t, name,
+                  f"the long-chain worst at {corner}")
+        w = float(m.group(1))
+        out.append(Figure(f"chains-{corner}", rep, f"long mixed chains vs one transistor-level netlist, {corner}",
+                          f"worst |error| <= {spec.CHAIN_WORST_PCT:g} %", within(w, spec.CHAIN_WORST_PCT),
+                          {"worst_pct": w}))
+    for corner in DEFAULT_CORNERS:
+        m = re.search(rf"^Most optimistic at the slow corner {corner}: \*\*([\d.]+) %\*\*", t, re.M)
+        if m is None:
+            continue
+        e = float(m.group(1))
+        out.append(Figure(f"chains-slow-optimistic-{corner}", rep,
+                          f"long mixed chains at the slow corner {corner}: how early OpenSTA is",
+                          f"at most {spec.CHAIN_SLOW_OPTIMISTIC_PCT:g} % optimistic",
+                          within(e, spec.CHAIN_SLOW_OPTIMISTIC_PCT), {"early_pct": e}))
+    if not any(f.id.startswith("chains-slow-optimistic-") for f in out):
+        raise FigureError(f"{rep}: no 'Most optimistic at the slow corner' line")
+    return out
+
+
 READERS = (
     lambda base: [f for c in DEFAULT_CORNERS for f in validation(c, base)],
-    shipped, constraints, step_study, check_grid_study, check_grid_study_dense, grid_study, sdf_audit, faults, liberty,
+    paths, shipped, constraints, step_study, check_grid_study, check_grid_study_dense, grid_study, sdf_audit, faults, liberty,
 )
 
 

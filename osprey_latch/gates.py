@@ -21,7 +21,8 @@ from typing import Mapping, Sequence
 
 from .compare.checks import NEAR_ZERO_ABS_PS, NEAR_ZERO_LIMIT_NS
 from .compare.constraints import NEAR_ZERO_NS
-from .spec import MEDIAN_PLAIN_PCT, OFFGRID_WORST_PCT, PATH_WORST_PCT
+from .spec import (CHAIN_SLOW_OPTIMISTIC_PCT, CHAIN_WORST_PCT, MEDIAN_PLAIN_PCT, OFFGRID_WORST_PCT,
+                   PATH_WORST_PCT)
 
 # An SDF number is a decimal written with a given number of digits; parsed as
 # a binary float and multiplied by the TIMESCALE it is off by ~1e-16 of
@@ -121,6 +122,29 @@ def paths_worst(errors: Sequence[tuple[str, float]], bar: float = PATH_WORST_PCT
     written Liberty against one transistor-level netlist in ngspice):
     ``errors``: (path label, signed error %) pairs."""
     return _worst("paths_worst", "path", errors, bar)
+
+
+def chains_worst(errors: Sequence[tuple[str, float]], bar: float = CHAIN_WORST_PCT) -> Verdict:
+    """Worst |error| (%) of long mixed chains between state elements
+    (OpenSTA arrival against one transistor-level netlist), either sign:
+    ``errors``: (chain label, signed error %) pairs."""
+    return _worst("chains_worst", "chain", errors, bar)
+
+
+def chains_slow_optimistic(errors: Sequence[tuple[str, float]],
+                           bar: float = CHAIN_SLOW_OPTIMISTIC_PCT) -> Verdict:
+    """At the slow corner: the most optimistic chain (OpenSTA early, a
+    negative error) is at most ``bar`` % early; pessimistic errors pass
+    here (``chains_worst`` bounds them).  The value is the optimism in %
+    (0 when no chain is early)."""
+    errors = list(errors)
+    if not errors:
+        return _fail("chains_slow_optimistic", bar, "%", "no chain value given")
+    label, e = min(errors, key=lambda x: x[1])
+    early = max(0.0, -e)
+    over = sum(1 for _, x in errors if not within(max(0.0, -x), bar))
+    detail = f"most optimistic chain: {label} {e:+.2f} %; {over} of {len(errors)} values more than {bar:g} % early"
+    return Verdict("chains_slow_optimistic", over == 0, early, bar, "%", detail)
 
 
 def _worst(gate: str, kind: str, errors, bar: float) -> Verdict:
@@ -302,6 +326,17 @@ def gates() -> list[Gate]:
              "(path, signed error %) pairs",
              (("tests/test_gate.py", "test_whole_paths_within_10_percent"),),
              (("osprey_latch/compare/paths.py", "validate_paths"),)),
+        Gate("chains_worst", "worst |error| of long mixed chains between state elements, every corner",
+             f"<= {CHAIN_WORST_PCT:g} % (spec.CHAIN_WORST_PCT)",
+             "(chain, signed error %) pairs",
+             (("tests/test_gate.py", "test_long_chain_within_3_percent_at_tt"),),
+             (("osprey_latch/compare/chains.py", "verdicts"),)),
+        Gate("chains_slow_optimistic", "long chains at the slow corner: OpenSTA never more than a little early",
+             f"optimism <= {CHAIN_SLOW_OPTIMISTIC_PCT:g} % (spec.CHAIN_SLOW_OPTIMISTIC_PCT); pessimism passes "
+             f"(chains_worst bounds it)",
+             "(chain, signed error %) pairs at the slow corner",
+             (),
+             (("osprey_latch/compare/chains.py", "verdicts"),)),
         Gate("sdf_iopath", "SDF IOPATH proof: measured delay equals the SDF value",
              "|measured - SDF| <= half the SDF's resolution (TIMESCALE x 10^-decimals)",
              "SDF value, measured value, SDF resolution (one time unit: here ns)",
@@ -402,6 +437,19 @@ def _path_cases() -> list[Case]:
                  abs(v) < 10, "clock_gate_to_flop") for v in (9.9, -9.9, 10.1, -10.1)]
 
 
+def _chain_cases() -> list[Case]:
+    other = ("sdfbbp_chain25_dfrbp @ 0.9 ns fall", 1.0)
+    out = [Case("chains_worst", "chain", f"{v:+g} %", ([("dfrbp_chain20_dlhq @ 0.2 ns rise", v), other],),
+                abs(v) < 3, "dfrbp_chain20_dlhq") for v in (2.99, -2.99, 3.01, -3.01)]
+    # optimism (negative) just inside and just past 1 %; a pessimistic +2.9 % passes this gate
+    out += [Case("chains_slow_optimistic", "optimistic", f"{v:+g} %",
+                 ([("dlhq_chain18_sdfrbp @ 0.2 ns rise", v), other],), v > -1, "dlhq_chain18_sdfrbp")
+            for v in (-0.99, -1.01)]
+    out.append(Case("chains_slow_optimistic", "pessimistic", "+2.9 %",
+                    ([("dlhq_chain18_sdfrbp @ 0.2 ns rise", 2.9), other],), True))
+    return out
+
+
 def _sdf_cases() -> list[Case]:
     # TIMESCALE 1ns, 3 decimals: resolution 0.001 ns, half of it 0.5 ps
     out = [Case("sdf_iopath", "half the resolution", f"{d * 1e3:+.2f} ps", (0.480, 0.480 + d, 0.001), abs(d) < 5e-4)
@@ -433,5 +481,5 @@ def _fault_cases() -> list[Case]:
     ]
 
 
-CASES: list[Case] = (_median_cases() + _offgrid_cases() + _check_cases() + _path_cases() + _sdf_cases()
+CASES: list[Case] = (_median_cases() + _offgrid_cases() + _check_cases() + _path_cases() + _chain_cases() + _sdf_cases()
                      + _fault_cases())

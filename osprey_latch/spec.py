@@ -25,6 +25,11 @@ MEDIAN_EXTRACTED_PCT = 10.0      # from extracted netlists (issue 21)
 OFFGRID_WORST_PCT = 5.0
 # Whole timed paths (OpenSTA arrival against one transistor-level netlist).
 PATH_WORST_PCT = 10.0
+# Long mixed chains between state elements (issue 15): every chain within
+# 3 % at every corner, and at the slow corner (setup sign-off) none more than
+# 1 % optimistic (OpenSTA's arrival early against ngspice).
+CHAIN_WORST_PCT = 3.0
+CHAIN_SLOW_OPTIMISTIC_PCT = 1.0
 # CI: `.ci/run` on a fresh clone, 2 cores.
 CI_MINUTES = 60.0
 CI_CORES = 2

@@ -118,3 +118,24 @@ def test_whole_paths_within_10_percent(gb, kit):
     v = gates.paths_worst(errors)
     assert v.ok, v.detail + "\n" + md
     assert ok == v.ok
+
+
+def test_long_chain_within_3_percent_at_tt(gb, kit):
+    """Issue 15: one long mixed chain (dfrbp_2 -> 20 gates, fanout 1-3 ->
+    dlhq_1 D) as one transistor-level netlist against OpenSTA from the
+    gate's library at tt_0p90V_25C: every clock slew and end edge within 3 %."""
+    from osprey_latch.compare import chains
+    from osprey_latch.header import header_for
+    corner = gb.corners[gate.NEW_CORNER]
+    p = chains.CI_CHAIN
+    on, extra = chains.gate_count(p)
+    assert 15 <= on <= 30 and extra > 0
+    assert {c for _, c, _ in p.instances} <= set(gate.CELLS)
+    rows = chains.measure([p], corner, kit, header_for(kit), gb.libs[gate.NEW_CORNER])
+    assert {(r["slew"], r["edge"]) for r in rows} == {(s, e) for s in chains.PATH_CLOCK_SLEWS_NS
+                                                      for e in ("rise", "fall")}
+    # a chain of 20 gates at tt takes ~3 ns; OpenSTA's arrival is a real number, not a stub
+    assert all(2.0 < r["spice"] < 6.0 and r["sta"] > 0 for r in rows), rows
+    v = gates.chains_worst([(f"{r['chain']} @ {r['slew']:g} ns {r['edge']}", r["error"]) for r in rows])
+    assert v.ok, v.detail + "\n" + chains.section(rows, corner, [p])[0]
+    assert chains.verdicts(rows, corner) == (v, None)     # the report decides alike; tt is not the slow corner

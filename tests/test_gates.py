@@ -11,7 +11,8 @@ import pytest
 
 from osprey_latch import gates
 from osprey_latch.compare.checks import NEAR_ZERO_ABS_PS, NEAR_ZERO_LIMIT_NS
-from osprey_latch.spec import MEDIAN_PLAIN_PCT, OFFGRID_WORST_PCT, PATH_WORST_PCT
+from osprey_latch.spec import (CHAIN_SLOW_OPTIMISTIC_PCT, CHAIN_WORST_PCT, MEDIAN_PLAIN_PCT, OFFGRID_WORST_PCT,
+                               PATH_WORST_PCT)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -55,6 +56,10 @@ def test_the_cases_cover_each_side_and_kind_the_issue_names():
     for kind in ("delay", "transition"):
         assert _kinds("offgrid_worst")[kind] == {"+4.9 %": True, "-4.9 %": True, "+5.1 %": False, "-5.1 %": False}
     assert _kinds("paths_worst")["path"] == {"+9.9 %": True, "-9.9 %": True, "+10.1 %": False, "-10.1 %": False}
+    assert _kinds("chains_worst")["chain"] == {"+2.99 %": True, "-2.99 %": True, "+3.01 %": False,
+                                               "-3.01 %": False}
+    opt = _kinds("chains_slow_optimistic")
+    assert opt["optimistic"] == {"-0.99 %": True, "-1.01 %": False} and opt["pessimistic"] == {"+2.9 %": True}
     near = _kinds("check_value")["near zero (ps)"]
     assert {k: v for k, v in near.items() if k in ("+3.8 ps", "-3.8 ps", "+4.0 ps", "-4.0 ps")} == {
         "+3.8 ps": True, "-3.8 ps": True, "+4.0 ps": False, "-4.0 ps": False}
@@ -76,11 +81,15 @@ def test_the_cases_sit_just_beside_the_bars_of_spec():
     """The synthetic inputs are 0.1 % (of the value) from the bars spec.py and
     compare.checks hold now: if a bar moves, these cases must move with it."""
     assert (MEDIAN_PLAIN_PCT, OFFGRID_WORST_PCT, PATH_WORST_PCT) == (25.0, 5.0, 10.0)
+    assert (CHAIN_WORST_PCT, CHAIN_SLOW_OPTIMISTIC_PCT) == (3.0, 1.0)
     assert NEAR_ZERO_ABS_PS == pytest.approx(3.9) and NEAR_ZERO_LIMIT_NS == pytest.approx(0.078)
     for c in gates.CASES:
         if c.gate in ("median_arc_types", "median_check_types", "offgrid_worst", "paths_worst"):
             v = c.run()
             assert abs(v.value - v.bar) == pytest.approx(0.1, abs=1e-9), (c.label, v.value, v.bar)
+        if c.gate == "chains_worst" or (c.gate == "chains_slow_optimistic" and c.kind == "optimistic"):
+            v = c.run()
+            assert abs(v.value - v.bar) == pytest.approx(0.01, abs=1e-9), (c.label, v.value, v.bar)
 
 
 def test_check_value_counts_by_sign_and_names_the_rule():
@@ -101,6 +110,7 @@ def test_gates_refuse_empty_or_unknown_input():
     assert not v.ok and "hold" in v.detail and "near zero" in v.detail
     assert not gates.offgrid_worst("delay", []).ok
     assert not gates.paths_worst([]).ok
+    assert not gates.chains_worst([]).ok and not gates.chains_slow_optimistic([]).ok
     assert not gates.offgrid_checks([]).ok
     assert not gates.annotation_counts({}, {}).ok
     with pytest.raises(ValueError):

@@ -42,6 +42,13 @@ class PathSpec:
 
 
 TIE1, TIE0 = "one", "zero"
+# A power-on reset: a constant 1 for OpenSTA (like TIE1); in ngspice low at
+# t = 0 and released before the first clock edge, so a flop whose storage
+# loops are both undetermined at t = 0 starts reset (sdfrbp_1 capturing a
+# chain at ss_0p81V_m40C: the operating point did not converge with its
+# clock low and Q given as .ic; it does with RESET_B low).
+POR = "por_b"
+POR_PWL = ((0.0, 0.0), (20e-12, 0.0), (60e-12, 1.0))      # volts as a fraction of VDD
 
 PATHS = (
     PathSpec(
@@ -80,7 +87,7 @@ def _ports(p: PathSpec) -> tuple[list[str], list[str]]:
 
 def end_polarity(p: PathSpec) -> bool:
     """True when the end net follows the flop's Q (even number of inversions)."""
-    ties = {TIE1: 1, TIE0: 0}
+    ties = {TIE1: 1, TIE0: 0, POR: 1}
     net_val = {"n1": None}
     inverted = {"n1": False}
     for _, cname, conns in p.instances:
@@ -130,12 +137,25 @@ def spice_job(p: PathSpec, corner: Corner, kit: Kit, h: HeaderFacts, slew: float
     deck = Deck(title=f"path {p.name} at {corner.name}, clock slew {slew:g} ns", corner=corner, kit=kit,
                 netlist=kit.cell_netlist)
     deck.sources = [Source("CLK", "clk", pwl=tl.pwl("clk", vdd)), Source("D", "d", pwl=tl.pwl("d", vdd))]
+    if any(POR in conns.values() for _, _, conns in p.instances):
+        deck.sources.append(Source("POR", POR, pwl=[(t, v * vdd) for t, v in POR_PWL]))
     node = {TIE1: "vdd", TIE0: "vss"}
     for inst, cname, conns in p.instances:
         cell = load_cell(cname)
         deck.instances.append(Instance(inst, [node.get(conns[pin], conns[pin]) for pin in cell.spice_pins], cname))
     for net, load in p.loads:
         deck.caps.append(Cap(f"l_{net}", net, load * h.cap_unit))
+    # A flop's or latch's storage loop is bistable at t = 0 (its clock low, no
+    # state loaded): the operating point of a latch-launched chain at
+    # ss_0p81V_m40C did not converge ("timestep too small").  Each state
+    # element starts with Q low (Q_N high); the first clock edge, with D low,
+    # loads that state anyway, before any measured edge.
+    for inst, cname, conns in p.instances:
+        cell = load_cell(cname)
+        if cell.kind == "combinational":
+            continue
+        for pin in cell.outputs:
+            deck.nodesets.append((conns[pin], vdd if cell.function_of(pin) == "IQN" else 0.0))
     follows = end_polarity(p)
     meas, reads = [], []
     for k, (te, q_rise) in enumerate(edges):
@@ -163,7 +183,7 @@ def sta_prelude(p: PathSpec, lib: Path, slew: float) -> str:
     # timed RESET_B->Q of the flop from the tie-high port as the latest rising
     # arrival: +10.4 % at ff_0p99V_125C, where that arc is slower than CLK->Q)
     ins, _ = _ports(p)
-    ties = " ".join(f"{{{n} {v}}}" for n, v in ((TIE1, 1), (TIE0, 0)) if n in ins)
+    ties = " ".join(f"{{{n} {v}}}" for n, v in ((TIE1, 1), (TIE0, 0), (POR, 1)) if n in ins)
     return (f"set lib_file {{{lib}}}\nset netlist path.v\nset top {p.name}\nset clock_port clk\n"
             f"set clock_period {PATH_CLOCK_PERIOD_NS!r}\nset clock_slew {slew!r}\n"
             f"set endpoint {{{p.endpoint}}}\nset port_loads {{{loads}}}\nset tie_ports {{{ties}}}\n"

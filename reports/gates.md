@@ -14,6 +14,8 @@ Each gate runs below on synthetic inputs just inside its limit (must pass) and j
 | one off-grid timing-check value: the near-zero rule | `check_value` | \|error\| <= 5 % where \|direct\| >= 78 ps, else <= 3.9 ps (compare.checks.NEAR_ZERO_ABS_PS, its measured reason there) | none on measured data (synthetic cases only; see below) | `osprey_latch/compare/checks.py` `CheckRow.ok` | 11 |
 | every off-grid timing-check value within the rule, counted by sign | `offgrid_checks` | 0 values over the rule (pessimistic and optimistic counted apart) | none on measured data (synthetic cases only; see below) | `osprey_latch/compare/checks.py` `check_section` | 2 |
 | worst \|error\| of whole timed paths | `paths_worst` | <= 10 % (spec.PATH_WORST_PCT) | `tests/test_gate.py::test_whole_paths_within_10_percent` | `osprey_latch/compare/paths.py` `validate_paths` | 4 |
+| worst \|error\| of long mixed chains between state elements, every corner | `chains_worst` | <= 3 % (spec.CHAIN_WORST_PCT) | `tests/test_gate.py::test_long_chain_within_3_percent_at_tt` | `osprey_latch/compare/chains.py` `verdicts` | 4 |
+| long chains at the slow corner: OpenSTA never more than a little early | `chains_slow_optimistic` | optimism <= 1 % (spec.CHAIN_SLOW_OPTIMISTIC_PCT); pessimism passes (chains_worst bounds it) | none on measured data (synthetic cases only; see below) | `osprey_latch/compare/chains.py` `verdicts` | 3 |
 | SDF IOPATH proof: measured delay equals the SDF value | `sdf_iopath` | \|measured - SDF\| <= half the SDF's resolution (TIMESCALE x 10^-decimals) | `tests/test_faults.py::test_iopath_value_proof_passes_on_the_correct_sdf_in_ns_and_ps` | `osprey_latch/sdf/proofs.py` `MtmRow.ok`<br>`osprey_latch/sdf/audit.py` `IopathProof.ok` | 4 |
 | SDF annotation counts per kind | `annotation_counts` | found = expected for each of IOPATH, SETUPHOLD, RECREM, WIDTH (Liberty vs SDF; OpenSTA total vs annotated) | `tests/test_sdf_writer.py::test_audit_and_opensta_accept_the_written_sdf` | `osprey_latch/sdf/audit.py` `CountAudit.ok` | 9 |
 | timescale rule: a cell model's time unit | `timescale_unit` | equals the SDF TIMESCALE | `tests/test_sdf_timescale.py::test_the_rules_decide_through_the_gates` | `osprey_latch/sdf/timescale.py` `check_timescales` | 6 |
@@ -99,6 +101,27 @@ Bar: <= 10 % (spec.PATH_WORST_PCT). Input: (path, signed error %) pairs.
 | path | +10.1 % | [(clock_gate_to_flop @ 0.2 ns rise, 10.1), (flop_to_flop @ 0.9 ns fall, 2)] | must fail | fail | worst path: clock_gate_to_flop @ 0.2 ns rise +10.10 %; 1 of 2 values over 10 % |
 | path | -10.1 % | [(clock_gate_to_flop @ 0.2 ns rise, -10.1), (flop_to_flop @ 0.9 ns fall, 2)] | must fail | fail | worst path: clock_gate_to_flop @ 0.2 ns rise -10.10 %; 1 of 2 values over 10 % |
 
+## `chains_worst`: worst |error| of long mixed chains between state elements, every corner
+
+Bar: <= 3 % (spec.CHAIN_WORST_PCT). Input: (chain, signed error %) pairs.
+
+| kind | case | input | expected | verdict | detail |
+|---|---|---|---|---|---|
+| chain | +2.99 % | [(dfrbp_chain20_dlhq @ 0.2 ns rise, 2.99), (sdfbbp_chain25_dfrbp @ 0.9 ns fall, 1)] | must pass | pass | worst chain: dfrbp_chain20_dlhq @ 0.2 ns rise +2.99 %; 0 of 2 values over 3 % |
+| chain | -2.99 % | [(dfrbp_chain20_dlhq @ 0.2 ns rise, -2.99), (sdfbbp_chain25_dfrbp @ 0.9 ns fall, 1)] | must pass | pass | worst chain: dfrbp_chain20_dlhq @ 0.2 ns rise -2.99 %; 0 of 2 values over 3 % |
+| chain | +3.01 % | [(dfrbp_chain20_dlhq @ 0.2 ns rise, 3.01), (sdfbbp_chain25_dfrbp @ 0.9 ns fall, 1)] | must fail | fail | worst chain: dfrbp_chain20_dlhq @ 0.2 ns rise +3.01 %; 1 of 2 values over 3 % |
+| chain | -3.01 % | [(dfrbp_chain20_dlhq @ 0.2 ns rise, -3.01), (sdfbbp_chain25_dfrbp @ 0.9 ns fall, 1)] | must fail | fail | worst chain: dfrbp_chain20_dlhq @ 0.2 ns rise -3.01 %; 1 of 2 values over 3 % |
+
+## `chains_slow_optimistic`: long chains at the slow corner: OpenSTA never more than a little early
+
+Bar: optimism <= 1 % (spec.CHAIN_SLOW_OPTIMISTIC_PCT); pessimism passes (chains_worst bounds it). Input: (chain, signed error %) pairs at the slow corner.
+
+| kind | case | input | expected | verdict | detail |
+|---|---|---|---|---|---|
+| optimistic | -0.99 % | [(dlhq_chain18_sdfrbp @ 0.2 ns rise, -0.99), (sdfbbp_chain25_dfrbp @ 0.9 ns fall, 1)] | must pass | pass | most optimistic chain: dlhq_chain18_sdfrbp @ 0.2 ns rise -0.99 %; 0 of 2 values more than 1 % early |
+| optimistic | -1.01 % | [(dlhq_chain18_sdfrbp @ 0.2 ns rise, -1.01), (sdfbbp_chain25_dfrbp @ 0.9 ns fall, 1)] | must fail | fail | most optimistic chain: dlhq_chain18_sdfrbp @ 0.2 ns rise -1.01 %; 1 of 2 values more than 1 % early |
+| pessimistic | +2.9 % | [(dlhq_chain18_sdfrbp @ 0.2 ns rise, 2.9), (sdfbbp_chain25_dfrbp @ 0.9 ns fall, 1)] | must pass | pass | most optimistic chain: sdfbbp_chain25_dfrbp @ 0.9 ns fall +1.00 %; 0 of 2 values more than 1 % early |
+
 ## `sdf_iopath`: SDF IOPATH proof: measured delay equals the SDF value
 
 Bar: |measured - SDF| <= half the SDF's resolution (TIMESCALE x 10^-decimals). Input: SDF value, measured value, SDF resolution (one time unit: here ns).
@@ -169,7 +192,7 @@ Bar: faulted value past the check's tolerance, correct value inside it (an arc t
 
 The list as CI prints it (`osprey_latch.unmet.render()`, from `UNMET.toml`):
 
-== Figures not yet met (UNMET.toml): 8 ==
+== Figures not yet met (UNMET.toml): 10 ==
 
 | id | figure | bar | measured now | shown in | re-measure with | issue |
 |---|---|---|---|---|---|---|
@@ -178,6 +201,8 @@ The list as CI prints it (`osprey_latch.unmet.render()`, from `UNMET.toml`):
 | checks-offgrid-ss_0p81V_m40C | timing checks of the written Liberty (through OpenSTA) against direct searches at off-grid points, ss_0p81V_m40C | every value within the rule: \|error\| <= 5 % where \|direct\| >= 78 ps, <= 3.9 ps near zero; none optimistic | 15 of 300 over the rule (8 pessimistic, 7 optimistic); worst 9.74 % / 36.64 ps near zero | reports/validation_ss_0p81V_m40C.md | `osprey-latch validate --corners ss_0p81V_m40C --parts constraints` | 18 |
 | check-grid-study-tt_0p90V_25C | off-grid timing checks of sg13g2_dfrbp_2 and sg13g2_dlhq_1 on the product's 6x6 / 6 check grid, tt_0p90V_25C (grid study) | every value within the off-grid rule (5 % / 3.9 ps near zero) | 3 of 56 over the rule on the 6x6 / 6 grid (4x4 / 4: 15 of 56) | reports/check_grid_study.md | `osprey-latch check-grid-study --cells sg13g2_dfrbp_2,sg13g2_dlhq_1 --corners tt_0p90V_25C` | 18 |
 | check-grid-study-ss_0p81V_m40C | off-grid timing checks of sg13g2_sdfbbp_1 and sg13g2_slgcp_1 on the product's 6x6 / 6 check grid, ss_0p81V_m40C (grid study; also the 8x8 / 8 study grid) | every value within the off-grid rule (5 % / 3.9 ps near zero) | 7 of 120 over the rule on the 6x6 / 6 grid; 3 of 120 on the 8x8 / 8 study grid | reports/check_grid_study_refined_dense.md | `osprey-latch check-grid-study --cells sg13g2_sdfbbp_1,sg13g2_slgcp_1 --corners ss_0p81V_m40C --coarse refined --fine dense` | 18 |
+| chains-ff_0p99V_125C | long mixed chains (flop/latch -> 18-25 gates, fanout 1-3 -> flop/latch D) as one transistor-level netlist against OpenSTA's arrival, ff_0p99V_125C | every chain within 3 % (spec.CHAIN_WORST_PCT) | worst +3.14 % (dlhq_chain18_sdfrbp, clock slew 0.2 ns, rise); 1 of 12 over, all pessimistic (+0.63 .. +3.14 %). Tables are measured with a linear ramp into a capacitor: a real gate input takes 5-12 % less time to drive than its Liberty capacitance (load effect) and a real waveform slows its receiver 3-15 % (shape effect), reports/paths.md single-stage study; at ff the load effect wins | reports/paths.md | `osprey-latch paths-report` | 15 |
+| chains-slow-optimistic-ss_0p81V_m40C | long mixed chains at the slow corner ss_0p81V_m40C: how early OpenSTA's arrival is against one transistor-level netlist | none more than 1 % optimistic (spec.CHAIN_SLOW_OPTIMISTIC_PCT) | most optimistic -2.72 % (dfrbp_chain20_dlhq, clock slew 0.2 ns, rise); 3 of 12 more than 1 % early (-2.72, -2.64, -1.62 %). At ss the shape effect (receiver 2-28 % slower on a real waveform) outweighs the load effect (driver 3-12 % faster), reports/paths.md single-stage study | reports/paths.md | `osprey-latch paths-report` | 15 |
 | max-capacitance-sg13g2_dfrbp_2 | sg13g2_dfrbp_2 Q and Q_N: load axis and max_capacitance of the written Liberty | max_capacitance equal to the kit's shipped per-pin value (0.6 pF), the pin's load axis reaching it | 0.3 pF on Q and Q_N (every output uses the header's 7x7 load axis, which ends at 0.3 pF) | tests/test_spec.py::test_max_capacitance_per_pin | `.venv/bin/python -m pytest tests/test_spec.py -k max_capacitance` | 18 |
 | capacitance-independent | input pin capacitance of the written Liberty against an independent (hand-written) ngspice measurement | within the off-grid bar (5 %) of a deck in tests/cases/ that shares no code with the product | none yet | - | `(issue 16: independent reference decks)` | 16 |
 | verilog-playback | the generated Verilog simulation models played back against the kit's transistor netlists | no output difference at any cycle's sample point, every cell, every state transition its function allows | none yet | - | `(issue 22: models played back against the transistor netlists)` | 22 |
