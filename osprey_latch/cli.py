@@ -27,6 +27,7 @@ COMMANDS = [
     "osprey_latch.commands.gate_build",
     "osprey_latch.commands.gates_report",
     "osprey_latch.commands.paths_report",
+    "osprey_latch.commands.chain_model_study",
 ]
 
 

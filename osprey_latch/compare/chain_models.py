@@ -1,0 +1,235 @@
+"""Study (issue 15): candidate stage models against one transistor-level chain.
+
+A 12-gate fanout-1 chain (``inv_1``, ``nand2_1``, ``nor2_1``, ``buf_1``,
+driven by an ``inv_1`` from a linear ramp, ending on an ``inv_1``) is
+simulated whole.  Each candidate model then predicts the chain the way NLDM
+tables made by that model would: stage by stage, the stage's delay and output
+slew are simulated as that model's characterisation deck would measure them
+(the same decks a table point would run, at exactly the stage's slew and
+load, so no interpolation enters), and the output slew is the next stage's
+input slew.  Error = (sum of predicted stage delays - ngspice chain delay) /
+ngspice chain delay, from node 0 (the chain's first net) to the last net.
+
+Models (receiver pin capacitances are the library's own, from the main job's
+results, ``rise_capacitance`` / ``fall_capacitance`` by the net's edge):
+
+* ``ramp-cap``: a linear ramp of the slew into the pin, the load a capacitor
+  equal to the receiver's pin capacitance -- how the libraries are made now;
+* ``driver-cap``: the pin driven by an ``inv_1`` whose input ramp is found
+  (Brent's method on its log) so that the ``inv_1`` gives the slew into a
+  capacitor equal to the pin's capacitance; capacitor loads;
+* ``driver-ceff``: as ``driver-cap``, with every pin capacitance replaced by
+  the capacitor that gives an ``inv_1`` (from a ``RAMP_SLEW_NS`` ramp) the same
+  50 % delay as the real pin does (Brent's method);
+* ``driver-receivers``: the ``inv_1`` driver, calibrated and loaded by
+  receivers: ``inv_1`` inputs (each loaded by one ``inv_1`` capacitance)
+  whose capacitances sum to the load, at most ``MAX_RECEIVERS``, the rest a
+  capacitor; slews measured on that net.
+
+A slew below what the driver reaches from a 1 ps ramp is taken at that floor
+and counted in the report.
+"""
+from __future__ import annotations
+
+import functools
+import math
+
+from scipy.optimize import brentq
+
+from ..cells import load_cell
+from ..corners import Corner
+from ..decks import Cap, Instance, Source
+from ..header import HeaderFacts
+from ..kit import Kit
+from ..measure import stimulus as st
+from ..spice import Job, run_one
+from .stage_effects import RAMP_SLEW_NS, _deck, _inst, _inverting, _when
+
+MODELS = ("ramp-cap", "driver-cap", "driver-ceff", "driver-receivers")
+MAX_RECEIVERS = 4
+INV = ("sg13g2_inv_1", "A", {})
+STAGES = (
+    INV, ("sg13g2_nand2_1", "A", {"B": 1}), ("sg13g2_nor2_1", "B", {"A": 0}), INV,
+    ("sg13g2_nand2_1", "B", {"A": 1}), ("sg13g2_nor2_1", "A", {"B": 0}), ("sg13g2_buf_1", "A", {}),
+    ("sg13g2_nor2_1", "A", {"B": 0}), INV, ("sg13g2_nand2_1", "A", {"B": 1}), ("sg13g2_nor2_1", "B", {"A": 0}),
+    ("sg13g2_nand2_1", "B", {"A": 1}),
+)
+RAMP_BOUNDS = (1e-12, 30e-9)     # the driver's input ramp (0-100 %), s
+RESOLUTION = 1e-4                # Brent: relative resolution of the ramp / capacitance
+
+
+class Study:
+    """Memoised simulations of one corner (every deck also goes through the run cache)."""
+
+    def __init__(self, corner: Corner, kit: Kit, h: HeaderFacts, pin_caps):
+        self.c, self.kit, self.h, self.pin_caps = corner, kit, h, pin_caps
+        self.P = 6e-9 * (1.2 / corner.vdd) ** 2
+        self.floors = 0
+        # a linear ramp spends this fraction of its 0-100 % time between the slew thresholds
+        self.span = (h.slew_upper_threshold_pct_rise - h.slew_lower_threshold_pct_rise) / 100.0
+        self.runs = 0
+
+    def run(self, name, sources, instances, caps, measures, stop) -> dict:
+        self.runs += 1
+        text = _deck(f"chain model study: {name}", self.c, self.kit, sources, instances, caps, measures, stop)
+        return run_one(Job(f"{self.c.name}/chain_models/{name}", text, expect=tuple(m["name"] for m in measures)),
+                       self.kit)
+
+    def ramp(self, node, rise, dur, t0=st.START):
+        vdd = self.c.vdd
+        v0, v1 = (0.0, vdd) if rise else (vdd, 0.0)
+        return Source(node.upper(), node, pwl=[(0.0, v0), (t0, v0), (t0 + dur, v1)])
+
+    def slew_measures(self, node, rise, td):
+        lo, hi = st.slew_levels(self.h, self.c.vdd, rise)
+        a, b = (lo, hi) if rise else (hi, lo)
+        return [_when("s_a", node, a, td, rise), _when("s_b", node, b, td, rise)]
+
+    # --- loads ---------------------------------------------------------------------
+    @functools.cached_property
+    def unit(self) -> float:
+        """An ``inv_1`` input's capacitance (F): the mean of its rise and fall values."""
+        c = self.pin_caps("sg13g2_inv_1", "A")
+        return (c[True] + c[False]) / 2 * self.h.cap_unit
+
+    def load(self, node: str, farad: float, receivers: bool, tag: str):
+        if not receivers:
+            return [], [Cap(f"l{tag}", node, farad)]
+        n = min(int(farad / self.unit + 1e-9), MAX_RECEIVERS)
+        insts, caps = [], []
+        for j in range(n):
+            insts.append(_inst(f"r{tag}{j}", INV, node, f"ro{tag}{j}"))
+            caps.append(Cap(f"r{tag}{j}", f"ro{tag}{j}", self.unit))
+        if farad - n * self.unit > 1e-19:
+            caps.append(Cap(f"l{tag}", node, farad - n * self.unit))
+        return insts, caps
+
+    @functools.lru_cache(maxsize=None)
+    def ceff(self, spec: tuple, rise: bool) -> float:
+        """Capacitor (F) giving an ``inv_1`` driver (input ramp RAMP_SLEW_NS) the
+        same 50 % delay as the real pin ``spec`` (its output on an ``inv_1``)."""
+        cname, pin, side = spec
+        side = dict(side)
+        dur = self.h.ramp_time(RAMP_SLEW_NS)
+        m = [_when("a", "in", self.c.vdd / 2, st.START, not rise), _when("n", "net", self.c.vdd / 2, st.START, rise)]
+        src = [self.ramp("in", not rise, dur)]
+        drv = _inst("drv", INV, "in", "net")
+        real = self.run(f"ceff {cname} {pin} {'rise' if rise else 'fall'} real", src,
+                        [drv, _inst("pin", (cname, pin, side), "net", "out"), _inst("ld", INV, "out", "o2")], [], m,
+                        st.START + dur + self.P)
+        target = real["n"] - real["a"]
+
+        def f(logc):
+            r = self.run(f"ceff cap {math.exp(logc):.6e}", src, [drv], [Cap("l", "net", math.exp(logc))], m,
+                         st.START + dur + self.P)
+            return (r["n"] - r["a"]) - target
+        return math.exp(brentq(f, math.log(0.05e-15), math.log(50e-15), xtol=RESOLUTION))
+
+    def receiver_cap(self, model: str, spec: tuple, rise: bool) -> float:
+        cname, pin, side = spec
+        if model == "driver-ceff":
+            return self.ceff((cname, pin, tuple(sorted(side.items()))), rise)
+        return self.pin_caps(cname, pin)[rise] * self.h.cap_unit
+
+    # --- the driver -------------------------------------------------------------------
+    @functools.lru_cache(maxsize=None)
+    def driver_slew(self, dur: float, farad: float, rise: bool, receivers: bool) -> float:
+        insts, caps = self.load("net", farad, receivers, "x")
+        m = self.slew_measures("net", rise, st.START)
+        r = self.run(f"driver slew", [self.ramp("in", not rise, dur)], [_inst("drv", INV, "in", "net")] + insts, caps,
+                     m, st.START + dur + self.P)
+        return r["s_b"] - r["s_a"]
+
+    @functools.lru_cache(maxsize=None)
+    def driver_ramp(self, slew_s: float, farad: float, rise: bool, receivers: bool) -> float:
+        f = lambda lr: self.driver_slew(math.exp(lr), farad, rise, receivers) - slew_s
+        lo, hi = math.log(RAMP_BOUNDS[0]), math.log(RAMP_BOUNDS[1])
+        if f(lo) >= 0:
+            self.floors += 1
+            return RAMP_BOUNDS[0]
+        return math.exp(brentq(f, lo, hi, xtol=RESOLUTION))
+
+    # --- one stage --------------------------------------------------------------------
+    def stage(self, model: str, spec: tuple, slew_s: float, rise: bool, load_f: float) -> tuple[float, float]:
+        """(delay s, output slew s) of ``spec`` with an input edge of slew ``slew_s``."""
+        out_rise = rise != _inverting(spec)
+        receivers = model == "driver-receivers"
+        if model == "ramp-cap":
+            dur = slew_s / self.span
+            src, front = [self.ramp("a", rise, dur)], []
+        else:
+            cin = self.receiver_cap(model, spec, rise)
+            dur = self.driver_ramp(slew_s, cin, rise, receivers)
+            src, front = [self.ramp("in", not rise, dur)], [_inst("drv", INV, "in", "a")]
+        insts, caps = self.load("o", load_f, receivers, "y")
+        m = [_when("ta", "a", self.c.vdd / 2, st.START, rise), _when("to", "o", self.c.vdd / 2, st.START, out_rise)]
+        m += self.slew_measures("o", out_rise, st.START)
+        r = self.run(f"{model} stage {spec[0]} {spec[1]}", src, front + [_inst("c", spec, "a", "o")] + insts, caps,
+                     m, st.START + dur + self.P)
+        return r["to"] - r["ta"], r["s_b"] - r["s_a"]
+
+    # --- the chain ----------------------------------------------------------------------
+    def chain(self) -> dict:
+        dur = self.h.ramp_time(RAMP_SLEW_NS)
+        t1 = st.START + self.P
+        vdd = self.c.vdd
+        src = [Source("IN", "in", pwl=[(0.0, 0.0), (st.START, 0.0), (st.START + dur, vdd), (t1, vdd),
+                                       (t1 + dur, 0.0)])]
+        insts = [_inst("d0", INV, "in", "n0")]
+        for k, spec in enumerate(STAGES):
+            insts.append(_inst(f"s{k}", spec, f"n{k}", f"n{k + 1}"))
+        insts.append(_inst("dl", INV, f"n{len(STAGES)}", "nend"))
+        m = []
+        for e, td, in_rise in (("a", st.START, True), ("b", t1, False)):
+            rise = not in_rise
+            for k in range(len(STAGES) + 1):
+                m.append(_when(f"t{e}{k}", f"n{k}", vdd / 2, td, rise))
+                if k == 0:
+                    lo, hi = st.slew_levels(self.h, vdd, rise)
+                    m += [_when(f"l{e}", "n0", lo if rise else hi, td, rise), _when(f"h{e}", "n0", hi if rise else lo, td, rise)]
+                if k < len(STAGES):
+                    rise = rise != _inverting(STAGES[k])
+        return self.run("chain", src, insts, [], m, t1 + self.P)
+
+    def predict(self, model: str, s0: float, rise0: bool) -> list[float]:
+        s, rise, out = s0, rise0, []
+        for k, spec in enumerate(STAGES):
+            nxt = STAGES[k + 1] if k + 1 < len(STAGES) else INV
+            out_rise = rise != _inverting(spec)
+            d, s = self.stage(model, spec, s, rise, self.receiver_cap(model, nxt, out_rise))
+            out.append(d)
+            rise = out_rise
+        return out
+
+
+def study(corner: Corner, kit: Kit, h: HeaderFacts, pin_caps) -> dict:
+    """{(model, edge): (error %, mean |stage error| %)} and the floors counted."""
+    s = Study(corner, kit, h, pin_caps)
+    m = s.chain()
+    out = {}
+    for e, rise0 in (("a", False), ("b", True)):        # the chain input rises: node 0 falls
+        n = len(STAGES)
+        real = [m[f"t{e}{k + 1}"] - m[f"t{e}{k}"] for k in range(n)]
+        total = m[f"t{e}{n}"] - m[f"t{e}0"]
+        s_real = abs(m[f"h{e}"] - m[f"l{e}"])
+        for model in MODELS:
+            if model == "ramp-cap":
+                s0 = s_real
+            else:   # the label of node 0: its driver (inv_1 from the chain's ramp) into the model's load
+                rcv = model == "driver-receivers"
+                s0 = s.driver_slew(h.ramp_time(RAMP_SLEW_NS), s.receiver_cap(model, STAGES[0], rise0), rise0, rcv)
+            per = s.predict(model, s0, rise0)
+            err = (sum(per) - total) / total * 100
+            stage_err = sum(abs(p - r) / r for p, r in zip(per, real)) / n * 100
+            out[(model, "rise" if rise0 else "fall")] = (err, stage_err, total / h.time_unit)
+    return {"rows": out, "floors": s.floors, "runs": s.runs}
+
+
+def section(corner: Corner, res: dict) -> str:
+    L = [f"### {corner.name}", "", "| model | node 0 edge | chain delay, ngspice (ns) | chain error % | "
+         "mean abs stage error % |", "|---|---|---:|---:|---:|"]
+    for (model, edge), (err, st_err, total) in res["rows"].items():
+        L.append(f"| {model} | {edge} | {total:.4f} | {err:+.2f} | {st_err:.1f} |")
+    L += ["", f"{res['runs']} ngspice decks asked for (the cache answers repeats); {res['floors']} driver slews "
+              f"taken at the driver's 1 ps floor.", ""]
+    return "\n".join(L)

@@ -1,0 +1,78 @@
+# Candidate stage models against a 12-gate chain
+
+Made by `osprey-latch chain-model-study` (a study: the product's libraries are not changed by it).
+
+A 12-gate fanout-1 chain (``inv_1``, ``nand2_1``, ``nor2_1``, ``buf_1``,
+driven by an ``inv_1`` from a linear ramp, ending on an ``inv_1``) is
+simulated whole.  Each candidate model then predicts the chain the way NLDM
+tables made by that model would: stage by stage, the stage's delay and output
+slew are simulated as that model's characterisation deck would measure them
+(the same decks a table point would run, at exactly the stage's slew and
+load, so no interpolation enters), and the output slew is the next stage's
+input slew.  Error = (sum of predicted stage delays - ngspice chain delay) /
+ngspice chain delay, from node 0 (the chain's first net) to the last net.
+
+Models (receiver pin capacitances are the library's own, from the main job's
+results, ``rise_capacitance`` / ``fall_capacitance`` by the net's edge):
+
+* ``ramp-cap``: a linear ramp of the slew into the pin, the load a capacitor
+  equal to the receiver's pin capacitance -- how the libraries are made now;
+* ``driver-cap``: the pin driven by an ``inv_1`` whose input ramp is found
+  (Brent's method on its log) so that the ``inv_1`` gives the slew into a
+  capacitor equal to the pin's capacitance; capacitor loads;
+* ``driver-ceff``: as ``driver-cap``, with every pin capacitance replaced by
+  the capacitor that gives an ``inv_1`` (from a ``RAMP_SLEW_NS`` ramp) the same
+  50 % delay as the real pin does (Brent's method);
+* ``driver-receivers``: the ``inv_1`` driver, calibrated and loaded by
+  receivers: ``inv_1`` inputs (each loaded by one ``inv_1`` capacitance)
+  whose capacitances sum to the load, at most ``MAX_RECEIVERS``, the rest a
+  capacitor; slews measured on that net.
+
+A slew below what the driver reaches from a 1 ps ramp is taken at that floor
+and counted in the report.
+
+### ff_0p99V_125C
+
+| model | node 0 edge | chain delay, ngspice (ns) | chain error % | mean abs stage error % |
+|---|---|---:|---:|---:|
+| ramp-cap | fall | 0.5563 | +1.42 | 5.0 |
+| driver-cap | fall | 0.5563 | +4.90 | 4.8 |
+| driver-ceff | fall | 0.5563 | -6.41 | 6.7 |
+| driver-receivers | fall | 0.5563 | -0.93 | 4.2 |
+| ramp-cap | rise | 0.5971 | +1.33 | 3.9 |
+| driver-cap | rise | 0.5971 | +5.21 | 6.7 |
+| driver-ceff | rise | 0.5971 | -6.02 | 5.6 |
+| driver-receivers | rise | 0.5971 | +3.09 | 4.6 |
+
+980 ngspice decks asked for (the cache answers repeats); 0 driver slews taken at the driver's 1 ps floor.
+
+### tt_0p90V_25C
+
+| model | node 0 edge | chain delay, ngspice (ns) | chain error % | mean abs stage error % |
+|---|---|---:|---:|---:|
+| ramp-cap | fall | 0.9787 | -1.05 | 5.8 |
+| driver-cap | fall | 0.9787 | +2.33 | 4.3 |
+| driver-ceff | fall | 0.9787 | -9.01 | 9.2 |
+| driver-receivers | fall | 0.9787 | -2.86 | 4.9 |
+| ramp-cap | rise | 1.0379 | -0.14 | 3.9 |
+| driver-cap | rise | 1.0379 | +3.99 | 5.9 |
+| driver-ceff | rise | 1.0379 | -7.48 | 7.0 |
+| driver-receivers | rise | 1.0379 | +2.70 | 4.7 |
+
+945 ngspice decks asked for (the cache answers repeats); 0 driver slews taken at the driver's 1 ps floor.
+
+### ss_0p81V_m40C
+
+| model | node 0 edge | chain delay, ngspice (ns) | chain error % | mean abs stage error % |
+|---|---|---:|---:|---:|
+| ramp-cap | fall | 2.3473 | -3.92 | 7.9 |
+| driver-cap | fall | 2.3473 | +0.21 | 5.2 |
+| driver-ceff | fall | 2.3473 | -10.54 | 10.6 |
+| driver-receivers | fall | 2.3473 | -7.06 | 7.1 |
+| ramp-cap | rise | 2.5075 | -1.51 | 5.8 |
+| driver-cap | rise | 2.5075 | +2.92 | 4.9 |
+| driver-ceff | rise | 2.5075 | -8.08 | 7.9 |
+| driver-receivers | rise | 2.5075 | -0.25 | 4.2 |
+
+1003 ngspice decks asked for (the cache answers repeats); 1 driver slews taken at the driver's 1 ps floor.
+
