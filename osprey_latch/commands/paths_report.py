@@ -67,7 +67,9 @@ def run(args) -> int:
                 *summary, ""]
     L += ["## Single-stage study: the two effects", "", se.__doc__.split("\n\n", 1)[1].strip(), "",
           "Pin capacitances are the library's own (the main job's results).  The libraries measure every table "
-          "with a linear ramp into a capacitor, so both effects are what the written Liberty leaves out.", ""]
+          "with a linear ramp into a capacitor, so both effects are what the written Liberty leaves out.  Five "
+          "candidate stage models for them, each predicting a 12-gate chain at every default corner: "
+          "`reports/chain_models.md` (`osprey-latch chain-model-study`).", ""]
     for corner in corners:
         def caps(cell, pin, corner=corner):
             c = load(result_path(corner.name, cell, base))["capacitance"][pin]

@@ -24,7 +24,13 @@ results, ``rise_capacitance`` / ``fall_capacitance`` by the net's edge):
 * ``driver-receivers``: the ``inv_1`` driver, calibrated and loaded by
   receivers: ``inv_1`` inputs (each loaded by one ``inv_1`` capacitance)
   whose capacitances sum to the load, at most ``MAX_RECEIVERS``, the rest a
-  capacitor; slews measured on that net.
+  capacitor; slews measured on that net;
+* ``eqslew-receivers``: a linear ramp in, receivers as loads, and the output
+  "slew" an *equivalent* one: an ideal copy of the output net drives a
+  reference ``inv_1`` (loaded by one ``inv_1`` capacitance); the slew written
+  is that of the linear ramp which gives the reference the same 50 % delay
+  (Brent's method on its log), so a driver's own waveform tail is carried to
+  the next stage as the reference receiver feels it.
 
 A slew below what the driver reaches from a 1 ps ramp is taken at that floor
 and counted in the report.
@@ -43,9 +49,11 @@ from ..header import HeaderFacts
 from ..kit import Kit
 from ..measure import stimulus as st
 from ..spice import Job, run_one
+from ..decks import Deck, Tran
 from .stage_effects import RAMP_SLEW_NS, _deck, _inst, _inverting, _when
 
-MODELS = ("ramp-cap", "driver-cap", "driver-ceff", "driver-receivers")
+MODELS = ("ramp-cap", "driver-cap", "driver-ceff", "driver-receivers", "eqslew-receivers")
+EQ_BOUNDS = (0.1e-12, 20e-9)     # equivalent slews searched (20-80 % time), s
 MAX_RECEIVERS = 4
 INV = ("sg13g2_inv_1", "A", {})
 STAGES = (
@@ -69,9 +77,15 @@ class Study:
         self.span = (h.slew_upper_threshold_pct_rise - h.slew_lower_threshold_pct_rise) / 100.0
         self.runs = 0
 
-    def run(self, name, sources, instances, caps, measures, stop) -> dict:
+    def run(self, name, sources, instances, caps, measures, stop, sensors=()) -> dict:
         self.runs += 1
-        text = _deck(f"chain model study: {name}", self.c, self.kit, sources, instances, caps, measures, stop)
+        if sensors:
+            d = Deck(title=f"chain model study: {name}", corner=self.c, kit=self.kit, netlist=self.kit.cell_netlist)
+            d.sources, d.instances, d.caps, d.measures = sources, instances, caps, measures
+            d.sensors, d.tran = list(sensors), Tran(step=1e-12, stop=stop)
+            text = d.render("study.sp.j2")
+        else:
+            text = _deck(f"chain model study: {name}", self.c, self.kit, sources, instances, caps, measures, stop)
         return run_one(Job(f"{self.c.name}/chain_models/{name}", text, expect=tuple(m["name"] for m in measures)),
                        self.kit)
 
@@ -149,12 +163,46 @@ class Study:
             return RAMP_BOUNDS[0]
         return math.exp(brentq(f, lo, hi, xtol=RESOLUTION))
 
+    # --- the equivalent slew ----------------------------------------------------------
+    @functools.lru_cache(maxsize=None)
+    def ref_delay(self, slew_s: float, rise: bool) -> float:
+        """50 % delay of the reference ``inv_1`` (one ``inv_1`` capacitance on its
+        output) driven by a linear ramp of 20-80 % time ``slew_s``."""
+        dur = slew_s / self.span
+        m = [_when("a", "sn", self.c.vdd / 2, st.START, rise), _when("b", "so", self.c.vdd / 2, st.START, not rise)]
+        r = self.run("reference receiver", [self.ramp("sn", rise, dur)], [_inst("q", INV, "sn", "so")],
+                     [Cap("q", "so", self.unit)], m, st.START + dur + self.P)
+        return r["b"] - r["a"]
+
+    def eq_slew(self, dq: float, rise: bool) -> float:
+        f = lambda ls: self.ref_delay(math.exp(ls), rise) - dq
+        lo, hi = math.log(EQ_BOUNDS[0]), math.log(EQ_BOUNDS[1])
+        if f(lo) >= 0:                  # the real waveform is felt as faster than any ramp searched
+            self.floors += 1
+            return EQ_BOUNDS[0]
+        # The reference's delay rises with the slew only up to a point (a falling
+        # input at ff_0p99V_125C: 130 ps at 2 ns, negative at 18 ns): bracket the
+        # smallest root, stepping up x3 from the lower bound.
+        a = lo
+        while a < hi:
+            b = min(a + math.log(3.0), hi)
+            if f(b) >= 0:
+                return math.exp(brentq(f, a, b, xtol=RESOLUTION))
+            a = b
+        raise ValueError(f"{self.c.name}: no ramp up to {EQ_BOUNDS[1] * 1e9:g} ns gives the reference inv_1 a "
+                         f"{dq * 1e12:.1f} ps delay ({'rising' if rise else 'falling'} input)")
+
+    def sense(self, node: str, rise: bool, td: float):
+        """Sensor, reference receiver and its delay measure on ``node``."""
+        return ([("sense", "sn", node)], [_inst("q", INV, "sn", "so")], [Cap("q", "so", self.unit)],
+                [_when("qa", "sn", self.c.vdd / 2, td, rise), _when("qb", "so", self.c.vdd / 2, td, not rise)])
+
     # --- one stage --------------------------------------------------------------------
     def stage(self, model: str, spec: tuple, slew_s: float, rise: bool, load_f: float) -> tuple[float, float]:
         """(delay s, output slew s) of ``spec`` with an input edge of slew ``slew_s``."""
         out_rise = rise != _inverting(spec)
-        receivers = model == "driver-receivers"
-        if model == "ramp-cap":
+        receivers = model in ("driver-receivers", "eqslew-receivers")
+        if model in ("ramp-cap", "eqslew-receivers"):
             dur = slew_s / self.span
             src, front = [self.ramp("a", rise, dur)], []
         else:
@@ -164,8 +212,14 @@ class Study:
         insts, caps = self.load("o", load_f, receivers, "y")
         m = [_when("ta", "a", self.c.vdd / 2, st.START, rise), _when("to", "o", self.c.vdd / 2, st.START, out_rise)]
         m += self.slew_measures("o", out_rise, st.START)
+        sensors = ()
+        if model == "eqslew-receivers":
+            sensors, qi, qc, qm = self.sense("o", out_rise, st.START)
+            insts, caps, m = insts + qi, caps + qc, m + qm
         r = self.run(f"{model} stage {spec[0]} {spec[1]}", src, front + [_inst("c", spec, "a", "o")] + insts, caps,
-                     m, st.START + dur + self.P)
+                     m, st.START + dur + self.P, sensors)
+        if model == "eqslew-receivers":
+            return r["to"] - r["ta"], self.eq_slew(r["qb"] - r["qa"], out_rise)
         return r["to"] - r["ta"], r["s_b"] - r["s_a"]
 
     # --- the chain ----------------------------------------------------------------------
@@ -191,6 +245,16 @@ class Study:
                     rise = rise != _inverting(STAGES[k])
         return self.run("chain", src, insts, [], m, t1 + self.P)
 
+    def label0_eq(self, rise: bool) -> float:
+        """Equivalent slew of node 0: its driver (``inv_1`` from the chain's
+        ramp) into the receivers standing for stage 0's pin."""
+        dur = self.h.ramp_time(RAMP_SLEW_NS)
+        insts, caps = self.load("net", self.receiver_cap("eqslew-receivers", STAGES[0], rise), True, "x")
+        sensors, qi, qc, qm = self.sense("net", rise, st.START)
+        r = self.run("node 0 equivalent slew", [self.ramp("in", not rise, dur)],
+                     [_inst("drv", INV, "in", "net")] + insts + qi, caps + qc, qm, st.START + dur + self.P, sensors)
+        return self.eq_slew(r["qb"] - r["qa"], rise)
+
     def predict(self, model: str, s0: float, rise0: bool) -> list[float]:
         s, rise, out = s0, rise0, []
         for k, spec in enumerate(STAGES):
@@ -215,6 +279,8 @@ def study(corner: Corner, kit: Kit, h: HeaderFacts, pin_caps) -> dict:
         for model in MODELS:
             if model == "ramp-cap":
                 s0 = s_real
+            elif model == "eqslew-receivers":
+                s0 = s.label0_eq(rise0)
             else:   # the label of node 0: its driver (inv_1 from the chain's ramp) into the model's load
                 rcv = model == "driver-receivers"
                 s0 = s.driver_slew(h.ramp_time(RAMP_SLEW_NS), s.receiver_cap(model, STAGES[0], rise0), rise0, rcv)
@@ -230,6 +296,6 @@ def section(corner: Corner, res: dict) -> str:
          "mean abs stage error % |", "|---|---|---:|---:|---:|"]
     for (model, edge), (err, st_err, total) in res["rows"].items():
         L.append(f"| {model} | {edge} | {total:.4f} | {err:+.2f} | {st_err:.1f} |")
-    L += ["", f"{res['runs']} ngspice decks asked for (the cache answers repeats); {res['floors']} driver slews "
-              f"taken at the driver's 1 ps floor.", ""]
+    L += ["", f"{res['runs']} ngspice decks asked for (the cache answers repeats); {res['floors']} slews "
+              f"taken at a floor (the driver's 1 ps ramp, or the smallest equivalent slew searched).", ""]
     return "\n".join(L)

@@ -112,13 +112,16 @@ class Deck:
     reltol: float = RELTOL
     trtol: float = TRTOL
     nodesets: list[tuple[str, float]] = field(default_factory=list)   # (node, volts): the state at t = 0
+    # (name, out node, in node): an ideal unity-gain copy v(out) = v(in); only
+    # study.sp.j2 writes them (tran.sp.j2, every product deck, has none)
+    sensors: list[tuple[str, str, str]] = field(default_factory=list)
 
     def render(self, template: str = "tran.sp.j2") -> str:
         return environment().get_template(template).render(
             title=self.title, corner=self.corner, kit=self.kit, netlist=self.netlist,
             sources=self.sources, instances=self.instances, caps=self.caps,
             measures=self.measures, tran=self.tran, reltol=self.reltol, trtol=self.trtol,
-            nodesets=self.nodesets)
+            nodesets=self.nodesets, sensors=self.sensors)
 
     def measure_names(self) -> list[str]:
         return [m["name"] for m in self.measures]

@@ -42,8 +42,9 @@ tables), writes their Liberty and the planted-fault suite's three-corner SDF
 afresh, and asserts: OpenSTA and Yosys read every library with no warning,
 the counter maps onto `dfrbp_2`, median <= 25 % per arc and check type against
 the shipped tables, worst <= 5 % against direct off-grid ngspice runs
-(delays, transitions), <= 10 % on whole timed paths, every planted fault
-caught; the counter's (fast:typ:slow) SDF is written and audited on
+(delays, transitions), <= 10 % on whole timed paths, one long mixed chain
+(`dfrbp_2` -> 20 gates, fanout 1-3 -> `dlhq_1` D) within 3 % of one ngspice
+netlist at `tt_0p90V_25C`, every planted fault caught; the counter's (fast:typ:slow) SDF is written and audited on
 libraries CI builds (the gate's `tt_0p90V_25C` library and the counter's
 cells at `ff_0p99V_125C` / `ss_0p81V_m40C` on 2x2 delay and 2x2 / 2 check
 grids, `osprey_latch/gate_counter.py`); and the spec, the list of unmet
@@ -121,7 +122,34 @@ Every committed report is made by one command (`.venv/bin/osprey-latch <command>
 | `reports/check_grid_study_refined_dense.md` (+ PNG) | `osprey-latch check-grid-study --cells sg13g2_sdfbbp_1,sg13g2_slgcp_1 --corners ss_0p81V_m40C --coarse refined --fine dense` | the product's 6x6 check grid vs an 8x8 study grid (later slew intervals halved) at the validation's off-grid points: where the off-grid check misses come from |
 | `reports/sdf_audit.md`, `samples/counter4.{v,sdf}` | `osprey-latch sdf-report` | SDF triplets, audit, OpenSTA annotation, Icarus min/typ/max |
 | `reports/faults.md` | `osprey-latch faults` | planted faults and the checks that catch them |
+| `reports/paths.md` | `osprey-latch paths-report` (after `make all`) | long mixed chains (18-25 gates, fanout 1-3, launched and captured by flops / latches) as one ngspice netlist against OpenSTA from the written Liberty, every default corner; the single-stage study of the shape and load effects |
+| `reports/chain_models.md` | `osprey-latch chain-model-study` (after `make all`) | a study: five candidate stage models (ramp / active driver in; capacitor / receivers out; effective pin capacitance; equivalent slew) predicting a 12-gate chain at every default corner |
 | `reports/gates.md` | `osprey-latch gates-report` | every gate, its bar, where CI asserts it, its cases just inside and just past its limit; the list of unmet figures |
+
+## Long chains against SPICE (issue 15, open)
+
+`reports/paths.md` times three long chains of the library's cells between
+state elements with OpenSTA (its default delay calculator; the Tcl is
+`osprey_latch/tcl/path_arrival.tcl`) and simulates each as one netlist.
+Bars (`spec.py`): within 3 % at every corner, at most 1 % optimistic at the
+slow corner.  The libraries measure every table with a linear ramp into a
+capacitor.  On 2026-12-16 the chains land at +0.6..+3.1 % at ff (one value
+over 3 %), -0.4..+2.1 % at tt and -2.7..+0.9 % at ss (three values more than
+1 % early).  Both misses are rows of `UNMET.toml`.  The single-stage study
+in the same report shows why.  Against the library's own pin capacitance, a
+real gate input lets its driver run 3-12 % faster at every corner (the load
+effect).  A real waveform slows its receiver 2-15 % at ff and 2-28 % at ss
+against a ramp of equal 20-80 % slew (the shape effect).  The two cancel at
+tt and drift apart towards ss.  `reports/chain_models.md` predicts a 12-gate
+chain with five candidate models: ramp or `inv_1` driver in, capacitor or
+receivers out, effective pin capacitance, equivalent slew.  Each one keeps a
+drift or an edge-dependent offset of 4-7 %, so the product's tables are
+unchanged.
+
+Paths start every flop and latch from a defined state: Q is given as `.ic`,
+and a capturing `sdfrbp_1` gets a power-on reset, which is a constant 1 for
+OpenSTA.  At `ss_0p81V_m40C` its operating point did not converge without the
+reset.
 
 ## Building Liberty
 
@@ -161,7 +189,7 @@ unconditional arc holding the worst of the measured states, which Icarus uses.
 | Liberty writer (model, Jinja2 templates, merge, checks) | `osprey_latch/liberty/`, `tcl/read_liberty.tcl` |
 | SDF writer, audit, Icarus, timescale rules | `osprey_latch/sdf/`, `osprey_latch/tcl/` |
 | Verilog simulation models | `osprey_latch/verilog/` |
-| comparisons: shipped tables, direct runs, OpenSTA queries, paths | `osprey_latch/compare/` |
+| comparisons: shipped tables, direct runs, OpenSTA queries, paths, long chains (`chains.py`), the single-stage study (`stage_effects.py`), the chain model study (`chain_models.py`, its decks through `decks/study.sp.j2`) | `osprey_latch/compare/` |
 | sub-commands | `osprey_latch/commands/` |
 | reports (committed, short) and samples | `reports/`, `samples/` |
 | the list of figures not yet met; the bars and SDC; report figures read back | `UNMET.toml`, `osprey_latch/unmet.py`; `osprey_latch/spec.py`; `osprey_latch/figures.py` |

@@ -26,7 +26,13 @@ results, ``rise_capacitance`` / ``fall_capacitance`` by the net's edge):
 * ``driver-receivers``: the ``inv_1`` driver, calibrated and loaded by
   receivers: ``inv_1`` inputs (each loaded by one ``inv_1`` capacitance)
   whose capacitances sum to the load, at most ``MAX_RECEIVERS``, the rest a
-  capacitor; slews measured on that net.
+  capacitor; slews measured on that net;
+* ``eqslew-receivers``: a linear ramp in, receivers as loads, and the output
+  "slew" an *equivalent* one: an ideal copy of the output net drives a
+  reference ``inv_1`` (loaded by one ``inv_1`` capacitance); the slew written
+  is that of the linear ramp which gives the reference the same 50 % delay
+  (Brent's method on its log), so a driver's own waveform tail is carried to
+  the next stage as the reference receiver feels it.
 
 A slew below what the driver reaches from a 1 ps ramp is taken at that floor
 and counted in the report.
@@ -39,12 +45,14 @@ and counted in the report.
 | driver-cap | fall | 0.5563 | +4.90 | 4.8 |
 | driver-ceff | fall | 0.5563 | -6.41 | 6.7 |
 | driver-receivers | fall | 0.5563 | -0.93 | 4.2 |
+| eqslew-receivers | fall | 0.5563 | +1.24 | 3.9 |
 | ramp-cap | rise | 0.5971 | +1.33 | 3.9 |
 | driver-cap | rise | 0.5971 | +5.21 | 6.7 |
 | driver-ceff | rise | 0.5971 | -6.02 | 5.6 |
 | driver-receivers | rise | 0.5971 | +3.09 | 4.6 |
+| eqslew-receivers | rise | 0.5971 | +4.87 | 5.8 |
 
-980 ngspice decks asked for (the cache answers repeats); 0 driver slews taken at the driver's 1 ps floor.
+1139 ngspice decks asked for (the cache answers repeats); 0 slews taken at a floor (the driver's 1 ps ramp, or the smallest equivalent slew searched).
 
 ### tt_0p90V_25C
 
@@ -54,12 +62,14 @@ and counted in the report.
 | driver-cap | fall | 0.9787 | +2.33 | 4.3 |
 | driver-ceff | fall | 0.9787 | -9.01 | 9.2 |
 | driver-receivers | fall | 0.9787 | -2.86 | 4.9 |
+| eqslew-receivers | fall | 0.9787 | +1.46 | 4.2 |
 | ramp-cap | rise | 1.0379 | -0.14 | 3.9 |
 | driver-cap | rise | 1.0379 | +3.99 | 5.9 |
 | driver-ceff | rise | 1.0379 | -7.48 | 7.0 |
 | driver-receivers | rise | 1.0379 | +2.70 | 4.7 |
+| eqslew-receivers | rise | 1.0379 | +6.71 | 6.9 |
 
-945 ngspice decks asked for (the cache answers repeats); 0 driver slews taken at the driver's 1 ps floor.
+1113 ngspice decks asked for (the cache answers repeats); 0 slews taken at a floor (the driver's 1 ps ramp, or the smallest equivalent slew searched).
 
 ### ss_0p81V_m40C
 
@@ -69,10 +79,12 @@ and counted in the report.
 | driver-cap | fall | 2.3473 | +0.21 | 5.2 |
 | driver-ceff | fall | 2.3473 | -10.54 | 10.6 |
 | driver-receivers | fall | 2.3473 | -7.06 | 7.1 |
+| eqslew-receivers | fall | 2.3473 | -1.55 | 4.0 |
 | ramp-cap | rise | 2.5075 | -1.51 | 5.8 |
 | driver-cap | rise | 2.5075 | +2.92 | 4.9 |
 | driver-ceff | rise | 2.5075 | -8.08 | 7.9 |
 | driver-receivers | rise | 2.5075 | -0.25 | 4.2 |
+| eqslew-receivers | rise | 2.5075 | +4.97 | 6.3 |
 
-1003 ngspice decks asked for (the cache answers repeats); 1 driver slews taken at the driver's 1 ps floor.
+1172 ngspice decks asked for (the cache answers repeats); 1 slews taken at a floor (the driver's 1 ps ramp, or the smallest equivalent slew searched).
 

@@ -94,7 +94,7 @@ For a driver D and a receiver R (fanout 1), at one corner, three decks:
 Both are what OpenSTA cannot see from NLDM tables measured with ramps into
 capacitors; their sum over a chain is the chain's error.
 
-Pin capacitances are the library's own (the main job's results).  The libraries measure every table with a linear ramp into a capacitor, so both effects are what the written Liberty leaves out.
+Pin capacitances are the library's own (the main job's results).  The libraries measure every table with a linear ramp into a capacitor, so both effects are what the written Liberty leaves out.  Five candidate stage models for them, each predicting a 12-gate chain at every default corner: `reports/chain_models.md` (`osprey-latch chain-model-study`).
 
 ### ff_0p99V_125C
 
