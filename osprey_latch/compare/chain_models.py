@@ -42,14 +42,12 @@ import math
 
 from scipy.optimize import brentq
 
-from ..cells import load_cell
 from ..corners import Corner
-from ..decks import Cap, Instance, Source
+from ..decks import Cap, Deck, Source, Tran
 from ..header import HeaderFacts
 from ..kit import Kit
 from ..measure import stimulus as st
 from ..spice import Job, run_one
-from ..decks import Deck, Tran
 from .stage_effects import RAMP_SLEW_NS, _deck, _inst, _inverting, _when
 
 MODELS = ("ramp-cap", "driver-cap", "driver-ceff", "driver-receivers", "eqslew-receivers")

@@ -20,39 +20,42 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+from .. import boolean
+from ..cells import load_cell
 from ..corners import Corner
 from ..gates import chains_slow_optimistic, chains_worst
 from ..header import HeaderFacts
 from ..kit import Kit
 from ..spec import CHAIN_SLOW_OPTIMISTIC_PCT, CHAIN_WORST_PCT, PATH_CLOCK_SLEWS_NS
-from ..spice import run_jobs
-from .paths import POR, TIE0, TIE1, PathSpec, spice_job, sta_arrivals
+from .paths import POR, TIE0, TIE1, PathSpec, arrivals
 
-# what ties a side input to: the non-controlling value, per cell and pin on the path
-_OUT = {"sg13g2_inv_1": "Y", "sg13g2_buf_1": "X", "sg13g2_nand2_1": "Y", "sg13g2_nor2_1": "Y",
-        "sg13g2_and2_1": "X", "sg13g2_or2_1": "X", "sg13g2_xor2_1": "X", "sg13g2_xnor2_1": "Y",
-        "sg13g2_a21oi_1": "Y", "sg13g2_o21ai_1": "Y"}
-_INPUTS = {"sg13g2_inv_1": ("A",), "sg13g2_buf_1": ("A",), "sg13g2_nand2_1": ("A", "B"),
-           "sg13g2_nor2_1": ("A", "B"), "sg13g2_and2_1": ("A", "B"), "sg13g2_or2_1": ("A", "B"),
-           "sg13g2_xor2_1": ("A", "B"), "sg13g2_xnor2_1": ("A", "B"), "sg13g2_a21oi_1": ("A1", "A2", "B1"),
-           "sg13g2_o21ai_1": ("A1", "A2", "B1")}
+# the non-controlling value of a side input, where a cell has one
 _SIDE = {"sg13g2_nand2_1": 1, "sg13g2_and2_1": 1, "sg13g2_nor2_1": 0, "sg13g2_or2_1": 0}
+
+
+def _out(cell: str) -> str:
+    (o,) = load_cell(cell).outputs
+    return o
 
 
 def _ties(cell: str, pin: str, given: dict) -> dict:
     """Side inputs of a chain gate: ``given`` (pin -> 0/1), else the
     non-controlling value of a NAND/AND (1) or NOR/OR (0)."""
-    out = {}
-    for q in _INPUTS[cell]:
+    c = load_cell(cell)
+    levels = {}
+    for q in c.inputs:
         if q == pin:
             continue
         if q in given:
-            out[q] = TIE1 if given[q] else TIE0
+            levels[q] = given[q]
         elif cell in _SIDE:
-            out[q] = TIE1 if _SIDE[cell] else TIE0
+            levels[q] = _SIDE[cell]
         else:
             raise ValueError(f"chain gate {cell} pin {pin}: side input {q} needs a given value")
-    return out
+    fn = boolean.parse(c.function_of(_out(cell)))
+    if fn.eval({**levels, pin: 0}) == fn.eval({**levels, pin: 1}):
+        raise ValueError(f"chain gate {cell}: with {levels} the output does not follow {pin}")
+    return {q: TIE1 if v else TIE0 for q, v in levels.items()}
 
 
 @dataclass(frozen=True)
@@ -75,12 +78,12 @@ def build(name: str, description: str, launch: tuple, stages: list[Stage], captu
     for k, st in enumerate(stages):
         cell = f"sg13g2_{st.cell}"
         out = f"n{k + 2}"
-        conns = {_OUT[cell]: out, st.pin: net, **_ties(cell, st.pin, dict(st.side))}
+        conns = {_out(cell): out, st.pin: net, **_ties(cell, st.pin, dict(st.side))}
         inst.append((f"g{k + 1}", cell, conns))
         for j, (rc, rp) in enumerate(st.fanout):
             rcell = f"sg13g2_{rc}"
             inst.append((f"f{k + 1}_{j}", rcell,
-                         {_OUT[rcell]: f"fo{k + 1}_{j}", rp: out, **_ties(rcell, rp, {})}))
+                         {_out(rcell): f"fo{k + 1}_{j}", rp: out, **_ties(rcell, rp, {})}))
         net = out
     ci, cc, cconns = capture
     inst.append((ci, cc, {**cconns, "D": net}))
@@ -138,29 +141,9 @@ def gate_count(p: PathSpec) -> tuple[int, int]:
     return on, sum(1 for i, _, _ in p.instances if i.startswith("f"))
 
 
-def measure(chains, corner: Corner, kit: Kit, h: HeaderFacts, lib, slews=PATH_CLOCK_SLEWS_NS,
-            label: str | None = None) -> list[dict]:
+def measure(chains, corner: Corner, kit: Kit, h: HeaderFacts, lib, slews=PATH_CLOCK_SLEWS_NS) -> list[dict]:
     """One row per (chain, clock slew, end edge): ngspice and OpenSTA arrivals (ns) and the error (%)."""
-    items = []
-    for p in chains:
-        for slew in slews:
-            job, reads = spice_job(p, corner, kit, h, slew)
-            items.append((p, slew, job, reads))
-    res = run_jobs([x[2] for x in items], kit, label=label or f"chains {corner.name}")
-    rows = []
-    vdd = corner.vdd
-    for (p, slew, job, reads), r in zip(items, res):
-        m = r["measures"]
-        sta = sta_arrivals(p, lib, slew)
-        for name, end_rise, b, e in reads:
-            lvl_b, lvl_e = m[b], m[e]
-            if abs(lvl_b - (0 if end_rise else vdd)) > 0.1 * vdd or abs(lvl_e - (vdd if end_rise else 0)) > 0.1 * vdd:
-                raise RuntimeError(f"chain {p.name} at {corner.name}: end net not at the expected level around "
-                                   f"edge {name} ({lvl_b:.3f} V before, {lvl_e:.3f} V after); deck {job.name}")
-            sp = m[name] / h.time_unit
-            rows.append(dict(chain=p.name, slew=slew, edge="rise" if end_rise else "fall", spice=sp,
-                             sta=sta[end_rise], error=(sta[end_rise] - sp) / sp * 100.0))
-    return rows
+    return [{"chain": r.pop("path"), **r} for r in arrivals(chains, corner, kit, h, lib, slews, label="chains")]
 
 
 def verdicts(rows: list[dict], corner: Corner):

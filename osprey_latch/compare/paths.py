@@ -143,19 +143,15 @@ def spice_job(p: PathSpec, corner: Corner, kit: Kit, h: HeaderFacts, slew: float
     for inst, cname, conns in p.instances:
         cell = load_cell(cname)
         deck.instances.append(Instance(inst, [node.get(conns[pin], conns[pin]) for pin in cell.spice_pins], cname))
+        # A flop's or latch's storage loop is bistable at t = 0 (its clock low,
+        # no state loaded): the operating point of a latch-launched chain at
+        # ss_0p81V_m40C did not converge ("timestep too small").  Each state
+        # element starts with Q low (Q_N high); the first clock edge, with D
+        # low, loads that state anyway, before any measured edge.
+        if cell.kind != "combinational":
+            deck.nodesets += [(conns[pin], vdd if cell.function_of(pin) == "IQN" else 0.0) for pin in cell.outputs]
     for net, load in p.loads:
         deck.caps.append(Cap(f"l_{net}", net, load * h.cap_unit))
-    # A flop's or latch's storage loop is bistable at t = 0 (its clock low, no
-    # state loaded): the operating point of a latch-launched chain at
-    # ss_0p81V_m40C did not converge ("timestep too small").  Each state
-    # element starts with Q low (Q_N high); the first clock edge, with D low,
-    # loads that state anyway, before any measured edge.
-    for inst, cname, conns in p.instances:
-        cell = load_cell(cname)
-        if cell.kind == "combinational":
-            continue
-        for pin in cell.outputs:
-            deck.nodesets.append((conns[pin], vdd if cell.function_of(pin) == "IQN" else 0.0))
     follows = end_polarity(p)
     meas, reads = [], []
     for k, (te, q_rise) in enumerate(edges):
@@ -213,13 +209,35 @@ def sta_arrivals(p: PathSpec, lib: Path, slew: float) -> dict[bool, float]:
         return out
 
 
-def validate_paths(corner: Corner, kit: Kit, h: HeaderFacts, lib: Path) -> tuple[str, bool]:
+def arrivals(paths, corner: Corner, kit: Kit, h: HeaderFacts, lib: Path, slews=CLOCK_SLEWS,
+             label: str = "paths") -> list[dict]:
+    """One row per (path, clock slew, end edge): ngspice and OpenSTA arrivals
+    (Liberty time units) and the error (%); every path simulated as one
+    netlist, its end net checked at the right rail around each measured edge."""
     items = []
-    for p in PATHS:
-        for slew in CLOCK_SLEWS:
+    for p in paths:
+        for slew in slews:
             job, reads = spice_job(p, corner, kit, h, slew)
             items.append((p, slew, job, reads))
-    res = run_jobs([x[2] for x in items], kit, label=f"paths {corner.name}")
+    res = run_jobs([x[2] for x in items], kit, label=f"{label} {corner.name}")
+    rows = []
+    vdd = corner.vdd
+    for (p, slew, job, reads), r in zip(items, res):
+        m = r["measures"]
+        sta = sta_arrivals(p, lib, slew)
+        for name, end_rise, b, e in reads:
+            lvl_b, lvl_e = m[b], m[e]
+            if abs(lvl_b - (0 if end_rise else vdd)) > 0.1 * vdd or abs(lvl_e - (vdd if end_rise else 0)) > 0.1 * vdd:
+                raise RuntimeError(f"path {p.name} at {corner.name}: end net not at the expected level around edge "
+                                   f"{name} ({lvl_b:.3f} V before, {lvl_e:.3f} V after); deck {job.name}")
+            sp = m[name] / h.time_unit
+            rows.append(dict(path=p.name, slew=slew, edge="rise" if end_rise else "fall", spice=sp,
+                             sta=sta[end_rise], error=(sta[end_rise] - sp) / sp * 100.0))
+    return rows
+
+
+def validate_paths(corner: Corner, kit: Kit, h: HeaderFacts, lib: Path) -> tuple[str, bool]:
+    rows = arrivals(PATHS, corner, kit, h, lib)
     L = ["## Whole timed paths", "",
          f"Each path simulated as one transistor-level netlist (ngspice) and timed by OpenSTA from the written "
          f"Liberty with a propagated clock; arrival at the path end from the clock port's 50 % crossing. "
@@ -228,22 +246,10 @@ def validate_paths(corner: Corner, kit: Kit, h: HeaderFacts, lib: Path) -> tuple
         L.append(f"- `{p.name}`: {p.description}; end `{p.endpoint}`")
     L += ["", "| path | clock slew (ns) | end edge | ngspice (ns) | OpenSTA (ns) | error % |",
           "|---|---:|---|---:|---:|---:|"]
-    errors = []
-    vdd = corner.vdd
-    for (p, slew, job, reads), r in zip(items, res):
-        m = r["measures"]
-        sta = sta_arrivals(p, lib, slew)
-        for name, end_rise, b, e in reads:
-            lvl_b, lvl_e = m[b], m[e]
-            if abs(lvl_b - (0 if end_rise else vdd)) > 0.1 * vdd or abs(lvl_e - (vdd if end_rise else 0)) > 0.1 * vdd:
-                raise RuntimeError(f"path {p.name}: end net not at the expected level around edge {name} "
-                                   f"({lvl_b:.3f} V before, {lvl_e:.3f} V after)")
-            sp = m[name] / h.time_unit
-            err = (sta[end_rise] - sp) / sp * 100
-            errors.append((f"{p.name} slew {slew:g} {'rise' if end_rise else 'fall'}", err))
-            L.append(f"| {p.name} | {slew:g} | {'rise' if end_rise else 'fall'} | {sp:.4f} | {sta[end_rise]:.4f} | "
-                     f"{err:+.2f} |")
-    v = paths_worst(errors)
+    for r in rows:
+        L.append(f"| {r['path']} | {r['slew']:g} | {r['edge']} | {r['spice']:.4f} | {r['sta']:.4f} | "
+                 f"{r['error']:+.2f} |")
+    v = paths_worst([(f"{r['path']} slew {r['slew']:g} {r['edge']}", r["error"]) for r in rows])
     ok, worst = v.ok, v.value
     L += ["", f"Worst |error| over whole paths: **{worst:.2f} %** — {'within' if ok else '**over**'} the "
               f"{BAR_PATH_PCT:g} % bar.", ""]

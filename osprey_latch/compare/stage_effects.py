@@ -23,6 +23,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+from .. import boolean
 from ..cells import load_cell
 from ..corners import Corner
 from ..decks import Cap, Deck, Instance, Source, Tran
@@ -74,7 +75,6 @@ def _inst(name: str, spec: tuple, net_in: str, net_out: str) -> Instance:
 
 
 def _inverting(spec: tuple) -> bool:
-    from .. import boolean
     cname, pin, side = spec
     cell = load_cell(cname)
     fn = boolean.parse(cell.function_of(_out(cell)))
