@@ -18,6 +18,10 @@ results, ``rise_capacitance`` / ``fall_capacitance`` by the net's edge):
 * ``driver-cap``: the pin driven by an ``inv_1`` whose input ramp is found
   (Brent's method on its log) so that the ``inv_1`` gives the slew into a
   capacitor equal to the pin's capacitance; capacitor loads;
+* ``driver-oracle``: a diagnosis, not a model a library could use: as
+  ``driver-cap``, but each stage's driver is the chain's own previous gate
+  (the same cell, pin and side inputs; ``inv_1`` before stage 0), so the
+  waveform shape a stage sees comes from the gate that really drives it;
 * ``driver-ceff``: as ``driver-cap``, with every pin capacitance replaced by
   the capacitor that gives an ``inv_1`` (from a ``RAMP_SLEW_NS`` ramp) the same
   50 % delay as the real pin does (Brent's method);
@@ -50,7 +54,7 @@ from ..measure import stimulus as st
 from ..spice import Job, run_one
 from .stage_effects import RAMP_SLEW_NS, _deck, _inst, _inverting, _when
 
-MODELS = ("ramp-cap", "driver-cap", "driver-ceff", "driver-receivers", "eqslew-receivers")
+MODELS = ("ramp-cap", "driver-cap", "driver-oracle", "driver-ceff", "driver-receivers", "eqslew-receivers")
 EQ_BOUNDS = (0.1e-12, 20e-9)     # equivalent slews searched (20-80 % time), s
 MAX_RECEIVERS = 4
 INV = ("sg13g2_inv_1", "A", {})
@@ -60,8 +64,13 @@ STAGES = (
     ("sg13g2_nor2_1", "A", {"B": 0}), INV, ("sg13g2_nand2_1", "A", {"B": 1}), ("sg13g2_nor2_1", "B", {"A": 0}),
     ("sg13g2_nand2_1", "B", {"A": 1}),
 )
+INV_KEY = ("sg13g2_inv_1", "A", ())
 RAMP_BOUNDS = (1e-12, 30e-9)     # the driver's input ramp (0-100 %), s
 RESOLUTION = 1e-4                # Brent: relative resolution of the ramp / capacitance
+
+
+def _key(spec: tuple) -> tuple:
+    return (spec[0], spec[1], tuple(sorted(spec[2].items())))
 
 
 class Study:
@@ -145,16 +154,17 @@ class Study:
 
     # --- the driver -------------------------------------------------------------------
     @functools.lru_cache(maxsize=None)
-    def driver_slew(self, dur: float, farad: float, rise: bool, receivers: bool) -> float:
+    def driver_slew(self, dur: float, farad: float, rise: bool, receivers: bool, driver: tuple = INV_KEY) -> float:
         insts, caps = self.load("net", farad, receivers, "x")
         m = self.slew_measures("net", rise, st.START)
-        r = self.run(f"driver slew", [self.ramp("in", not rise, dur)], [_inst("drv", INV, "in", "net")] + insts, caps,
-                     m, st.START + dur + self.P)
+        spec = (driver[0], driver[1], dict(driver[2]))
+        r = self.run(f"driver slew", [self.ramp("in", rise != _inverting(spec), dur)],
+                     [_inst("drv", spec, "in", "net")] + insts, caps, m, st.START + dur + self.P)
         return r["s_b"] - r["s_a"]
 
     @functools.lru_cache(maxsize=None)
-    def driver_ramp(self, slew_s: float, farad: float, rise: bool, receivers: bool) -> float:
-        f = lambda lr: self.driver_slew(math.exp(lr), farad, rise, receivers) - slew_s
+    def driver_ramp(self, slew_s: float, farad: float, rise: bool, receivers: bool, driver: tuple = INV_KEY) -> float:
+        f = lambda lr: self.driver_slew(math.exp(lr), farad, rise, receivers, driver) - slew_s
         lo, hi = math.log(RAMP_BOUNDS[0]), math.log(RAMP_BOUNDS[1])
         if f(lo) >= 0:
             self.floors += 1
@@ -196,7 +206,8 @@ class Study:
                 [_when("qa", "sn", self.c.vdd / 2, td, rise), _when("qb", "so", self.c.vdd / 2, td, not rise)])
 
     # --- one stage --------------------------------------------------------------------
-    def stage(self, model: str, spec: tuple, slew_s: float, rise: bool, load_f: float) -> tuple[float, float]:
+    def stage(self, model: str, spec: tuple, slew_s: float, rise: bool, load_f: float,
+              driver: tuple = None) -> tuple[float, float]:
         """(delay s, output slew s) of ``spec`` with an input edge of slew ``slew_s``."""
         out_rise = rise != _inverting(spec)
         receivers = model in ("driver-receivers", "eqslew-receivers")
@@ -205,8 +216,10 @@ class Study:
             src, front = [self.ramp("a", rise, dur)], []
         else:
             cin = self.receiver_cap(model, spec, rise)
-            dur = self.driver_ramp(slew_s, cin, rise, receivers)
-            src, front = [self.ramp("in", not rise, dur)], [_inst("drv", INV, "in", "a")]
+            dkey = _key(driver) if model == "driver-oracle" and driver else INV_KEY
+            dspec = (dkey[0], dkey[1], dict(dkey[2]))
+            dur = self.driver_ramp(slew_s, cin, rise, receivers, dkey)
+            src, front = [self.ramp("in", rise != _inverting(dspec), dur)], [_inst("drv", dspec, "in", "a")]
         insts, caps = self.load("o", load_f, receivers, "y")
         m = [_when("ta", "a", self.c.vdd / 2, st.START, rise), _when("to", "o", self.c.vdd / 2, st.START, out_rise)]
         m += self.slew_measures("o", out_rise, st.START)
@@ -258,7 +271,8 @@ class Study:
         for k, spec in enumerate(STAGES):
             nxt = STAGES[k + 1] if k + 1 < len(STAGES) else INV
             out_rise = rise != _inverting(spec)
-            d, s = self.stage(model, spec, s, rise, self.receiver_cap(model, nxt, out_rise))
+            d, s = self.stage(model, spec, s, rise, self.receiver_cap(model, nxt, out_rise),
+                              STAGES[k - 1] if k else INV)
             out.append(d)
             rise = out_rise
         return out

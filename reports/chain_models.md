@@ -20,6 +20,10 @@ results, ``rise_capacitance`` / ``fall_capacitance`` by the net's edge):
 * ``driver-cap``: the pin driven by an ``inv_1`` whose input ramp is found
   (Brent's method on its log) so that the ``inv_1`` gives the slew into a
   capacitor equal to the pin's capacitance; capacitor loads;
+* ``driver-oracle``: a diagnosis, not a model a library could use: as
+  ``driver-cap``, but each stage's driver is the chain's own previous gate
+  (the same cell, pin and side inputs; ``inv_1`` before stage 0), so the
+  waveform shape a stage sees comes from the gate that really drives it;
 * ``driver-ceff``: as ``driver-cap``, with every pin capacitance replaced by
   the capacitor that gives an ``inv_1`` (from a ``RAMP_SLEW_NS`` ramp) the same
   50 % delay as the real pin does (Brent's method);
@@ -43,16 +47,18 @@ and counted in the report.
 |---|---|---:|---:|---:|
 | ramp-cap | fall | 0.5563 | +1.42 | 5.0 |
 | driver-cap | fall | 0.5563 | +4.90 | 4.8 |
+| driver-oracle | fall | 0.5563 | +7.99 | 8.0 |
 | driver-ceff | fall | 0.5563 | -6.41 | 6.7 |
 | driver-receivers | fall | 0.5563 | -0.93 | 4.2 |
 | eqslew-receivers | fall | 0.5563 | +1.24 | 3.9 |
 | ramp-cap | rise | 0.5971 | +1.33 | 3.9 |
 | driver-cap | rise | 0.5971 | +5.21 | 6.7 |
+| driver-oracle | rise | 0.5971 | +8.36 | 8.7 |
 | driver-ceff | rise | 0.5971 | -6.02 | 5.6 |
 | driver-receivers | rise | 0.5971 | +3.09 | 4.6 |
 | eqslew-receivers | rise | 0.5971 | +4.87 | 5.8 |
 
-1139 ngspice decks asked for (the cache answers repeats); 0 slews taken at a floor (the driver's 1 ps ramp, or the smallest equivalent slew searched).
+1408 ngspice decks asked for (the cache answers repeats); 0 slews taken at a floor (the driver's 1 ps ramp, or the smallest equivalent slew searched).
 
 ### tt_0p90V_25C
 
@@ -60,16 +66,18 @@ and counted in the report.
 |---|---|---:|---:|---:|
 | ramp-cap | fall | 0.9787 | -1.05 | 5.8 |
 | driver-cap | fall | 0.9787 | +2.33 | 4.3 |
+| driver-oracle | fall | 0.9787 | +6.48 | 6.4 |
 | driver-ceff | fall | 0.9787 | -9.01 | 9.2 |
 | driver-receivers | fall | 0.9787 | -2.86 | 4.9 |
 | eqslew-receivers | fall | 0.9787 | +1.46 | 4.2 |
 | ramp-cap | rise | 1.0379 | -0.14 | 3.9 |
 | driver-cap | rise | 1.0379 | +3.99 | 5.9 |
+| driver-oracle | rise | 1.0379 | +8.14 | 8.2 |
 | driver-ceff | rise | 1.0379 | -7.48 | 7.0 |
 | driver-receivers | rise | 1.0379 | +2.70 | 4.7 |
 | eqslew-receivers | rise | 1.0379 | +6.71 | 6.9 |
 
-1113 ngspice decks asked for (the cache answers repeats); 0 slews taken at a floor (the driver's 1 ps ramp, or the smallest equivalent slew searched).
+1386 ngspice decks asked for (the cache answers repeats); 0 slews taken at a floor (the driver's 1 ps ramp, or the smallest equivalent slew searched).
 
 ### ss_0p81V_m40C
 
@@ -77,14 +85,16 @@ and counted in the report.
 |---|---|---:|---:|---:|
 | ramp-cap | fall | 2.3473 | -3.92 | 7.9 |
 | driver-cap | fall | 2.3473 | +0.21 | 5.2 |
+| driver-oracle | fall | 2.3473 | +4.75 | 5.0 |
 | driver-ceff | fall | 2.3473 | -10.54 | 10.6 |
 | driver-receivers | fall | 2.3473 | -7.06 | 7.1 |
 | eqslew-receivers | fall | 2.3473 | -1.55 | 4.0 |
 | ramp-cap | rise | 2.5075 | -1.51 | 5.8 |
 | driver-cap | rise | 2.5075 | +2.92 | 4.9 |
+| driver-oracle | rise | 2.5075 | +7.58 | 7.3 |
 | driver-ceff | rise | 2.5075 | -8.08 | 7.9 |
 | driver-receivers | rise | 2.5075 | -0.25 | 4.2 |
 | eqslew-receivers | rise | 2.5075 | +4.97 | 6.3 |
 
-1172 ngspice decks asked for (the cache answers repeats); 1 slews taken at a floor (the driver's 1 ps ramp, or the smallest equivalent slew searched).
+1457 ngspice decks asked for (the cache answers repeats); 1 slews taken at a floor (the driver's 1 ps ramp, or the smallest equivalent slew searched).
 
