@@ -25,6 +25,9 @@ results, ``rise_capacitance`` / ``fall_capacitance`` by the net's edge):
 * ``driver-ceff``: as ``driver-cap``, with every pin capacitance replaced by
   the capacitor that gives an ``inv_1`` (from a ``RAMP_SLEW_NS`` ramp) the same
   50 % delay as the real pin does (Brent's method);
+* ``oracle-ceff``: a diagnosis too: the chain's own previous gate as the
+  driver (as ``driver-oracle``) and the delay-matched capacitances of
+  ``driver-ceff`` as loads;
 * ``driver-receivers``: the ``inv_1`` driver, calibrated and loaded by
   receivers: ``inv_1`` inputs (each loaded by one ``inv_1`` capacitance)
   whose capacitances sum to the load, at most ``MAX_RECEIVERS``, the rest a
@@ -54,7 +57,8 @@ from ..measure import stimulus as st
 from ..spice import Job, run_one
 from .stage_effects import RAMP_SLEW_NS, _deck, _inst, _inverting, _when
 
-MODELS = ("ramp-cap", "driver-cap", "driver-oracle", "driver-ceff", "driver-receivers", "eqslew-receivers")
+MODELS = ("ramp-cap", "driver-cap", "driver-oracle", "driver-ceff", "oracle-ceff", "driver-receivers",
+          "eqslew-receivers")
 EQ_BOUNDS = (0.1e-12, 20e-9)     # equivalent slews searched (20-80 % time), s
 MAX_RECEIVERS = 4
 INV = ("sg13g2_inv_1", "A", {})
@@ -148,7 +152,7 @@ class Study:
 
     def receiver_cap(self, model: str, spec: tuple, rise: bool) -> float:
         cname, pin, side = spec
-        if model == "driver-ceff":
+        if model in ("driver-ceff", "oracle-ceff"):
             return self.ceff((cname, pin, tuple(sorted(side.items()))), rise)
         return self.pin_caps(cname, pin)[rise] * self.h.cap_unit
 
@@ -216,7 +220,7 @@ class Study:
             src, front = [self.ramp("a", rise, dur)], []
         else:
             cin = self.receiver_cap(model, spec, rise)
-            dkey = _key(driver) if model == "driver-oracle" and driver else INV_KEY
+            dkey = _key(driver) if model in ("driver-oracle", "oracle-ceff") and driver else INV_KEY
             dspec = (dkey[0], dkey[1], dict(dkey[2]))
             dur = self.driver_ramp(slew_s, cin, rise, receivers, dkey)
             src, front = [self.ramp("in", rise != _inverting(dspec), dur)], [_inst("drv", dspec, "in", "a")]

@@ -145,9 +145,12 @@ tt and drift apart towards ss.  `reports/chain_models.md` predicts a 12-gate
 chain with five candidate models: ramp or `inv_1` driver in, capacitor or
 receivers out, effective pin capacitance, equivalent slew.  Each one keeps a
 drift or an edge-dependent offset of 4-7 %, so the product's tables are
-unchanged.  A diagnosis beside them, each stage driven by the chain's own
-previous gate, still drifts by 0.8-3.2 % from ff to ss.  The drift therefore
-does not come only from the waveform a stage receives.
+unchanged.  Two diagnoses sit beside them.  In the first, each stage is driven by the
+chain's own previous gate with capacitor loads at the pin capacitance: it
+still drifts by 0.8-3.2 % from ff to ss.  In the second, the same drivers
+see delay-matched effective capacitances as loads: the drift is 1.7 % or
+less, at an offset of -1.6 to -4.3 %.  Both the waveform a stage receives
+and the charge timing of its load matter.
 
 Paths start every flop and latch from a defined state: Q is given as `.ic`,
 and a capturing `sdfrbp_1` gets a power-on reset, which is a constant 1 for

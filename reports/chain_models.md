@@ -27,6 +27,9 @@ results, ``rise_capacitance`` / ``fall_capacitance`` by the net's edge):
 * ``driver-ceff``: as ``driver-cap``, with every pin capacitance replaced by
   the capacitor that gives an ``inv_1`` (from a ``RAMP_SLEW_NS`` ramp) the same
   50 % delay as the real pin does (Brent's method);
+* ``oracle-ceff``: a diagnosis too: the chain's own previous gate as the
+  driver (as ``driver-oracle``) and the delay-matched capacitances of
+  ``driver-ceff`` as loads;
 * ``driver-receivers``: the ``inv_1`` driver, calibrated and loaded by
   receivers: ``inv_1`` inputs (each loaded by one ``inv_1`` capacitance)
   whose capacitances sum to the load, at most ``MAX_RECEIVERS``, the rest a
@@ -49,16 +52,18 @@ and counted in the report.
 | driver-cap | fall | 0.5563 | +4.90 | 4.8 |
 | driver-oracle | fall | 0.5563 | +7.99 | 8.0 |
 | driver-ceff | fall | 0.5563 | -6.41 | 6.7 |
+| oracle-ceff | fall | 0.5563 | -2.56 | 2.8 |
 | driver-receivers | fall | 0.5563 | -0.93 | 4.2 |
 | eqslew-receivers | fall | 0.5563 | +1.24 | 3.9 |
 | ramp-cap | rise | 0.5971 | +1.33 | 3.9 |
 | driver-cap | rise | 0.5971 | +5.21 | 6.7 |
 | driver-oracle | rise | 0.5971 | +8.36 | 8.7 |
 | driver-ceff | rise | 0.5971 | -6.02 | 5.6 |
+| oracle-ceff | rise | 0.5971 | -2.05 | 2.3 |
 | driver-receivers | rise | 0.5971 | +3.09 | 4.6 |
 | eqslew-receivers | rise | 0.5971 | +4.87 | 5.8 |
 
-1408 ngspice decks asked for (the cache answers repeats); 0 slews taken at a floor (the driver's 1 ps ramp, or the smallest equivalent slew searched).
+1696 ngspice decks asked for (the cache answers repeats); 0 slews taken at a floor (the driver's 1 ps ramp, or the smallest equivalent slew searched).
 
 ### tt_0p90V_25C
 
@@ -68,16 +73,18 @@ and counted in the report.
 | driver-cap | fall | 0.9787 | +2.33 | 4.3 |
 | driver-oracle | fall | 0.9787 | +6.48 | 6.4 |
 | driver-ceff | fall | 0.9787 | -9.01 | 9.2 |
+| oracle-ceff | fall | 0.9787 | -3.54 | 3.8 |
 | driver-receivers | fall | 0.9787 | -2.86 | 4.9 |
 | eqslew-receivers | fall | 0.9787 | +1.46 | 4.2 |
 | ramp-cap | rise | 1.0379 | -0.14 | 3.9 |
 | driver-cap | rise | 1.0379 | +3.99 | 5.9 |
 | driver-oracle | rise | 1.0379 | +8.14 | 8.2 |
 | driver-ceff | rise | 1.0379 | -7.48 | 7.0 |
+| oracle-ceff | rise | 1.0379 | -1.80 | 3.0 |
 | driver-receivers | rise | 1.0379 | +2.70 | 4.7 |
 | eqslew-receivers | rise | 1.0379 | +6.71 | 6.9 |
 
-1386 ngspice decks asked for (the cache answers repeats); 0 slews taken at a floor (the driver's 1 ps ramp, or the smallest equivalent slew searched).
+1648 ngspice decks asked for (the cache answers repeats); 0 slews taken at a floor (the driver's 1 ps ramp, or the smallest equivalent slew searched).
 
 ### ss_0p81V_m40C
 
@@ -87,14 +94,16 @@ and counted in the report.
 | driver-cap | fall | 2.3473 | +0.21 | 5.2 |
 | driver-oracle | fall | 2.3473 | +4.75 | 5.0 |
 | driver-ceff | fall | 2.3473 | -10.54 | 10.6 |
+| oracle-ceff | fall | 2.3473 | -4.33 | 4.7 |
 | driver-receivers | fall | 2.3473 | -7.06 | 7.1 |
 | eqslew-receivers | fall | 2.3473 | -1.55 | 4.0 |
 | ramp-cap | rise | 2.5075 | -1.51 | 5.8 |
 | driver-cap | rise | 2.5075 | +2.92 | 4.9 |
 | driver-oracle | rise | 2.5075 | +7.58 | 7.3 |
 | driver-ceff | rise | 2.5075 | -8.08 | 7.9 |
+| oracle-ceff | rise | 2.5075 | -1.55 | 4.0 |
 | driver-receivers | rise | 2.5075 | -0.25 | 4.2 |
 | eqslew-receivers | rise | 2.5075 | +4.97 | 6.3 |
 
-1457 ngspice decks asked for (the cache answers repeats); 1 slews taken at a floor (the driver's 1 ps ramp, or the smallest equivalent slew searched).
+1758 ngspice decks asked for (the cache answers repeats); 1 slews taken at a floor (the driver's 1 ps ramp, or the smallest equivalent slew searched).
 
