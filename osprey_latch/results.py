@@ -41,6 +41,12 @@ def result_path(corner: str, cell: str, base: Path | None = None) -> Path:
     return (base or results_dir()) / corner / f"{cell}.json"
 
 
+def pin_capacitance(corner: str, cell: str, pin: str, base: Path | None = None) -> dict[bool, float]:
+    """A measured input pin's capacitance (Liberty units) by edge: {True: rise, False: fall}."""
+    c = load(result_path(corner, cell, base))["capacitance"][pin]
+    return {True: c["rise_capacitance"], False: c["fall_capacitance"]}
+
+
 def _plain(x):
     if isinstance(x, np.ndarray):
         return [_plain(v) for v in x.tolist()]

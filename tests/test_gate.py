@@ -137,5 +137,5 @@ def test_long_chain_within_3_percent_at_tt(gb, kit):
     # a chain of 20 gates at tt takes ~3 ns; OpenSTA's arrival is a real number, not a stub
     assert all(2.0 < r["spice"] < 6.0 and r["sta"] > 0 for r in rows), rows
     v = gates.chains_worst([(f"{r['chain']} @ {r['slew']:g} ns {r['edge']}", r["error"]) for r in rows])
-    assert v.ok, v.detail + "\n" + chains.section(rows, corner, [p])[0]
+    assert v.ok, v.detail + "\n" + chains.section(rows, corner)[0]
     assert chains.verdicts(rows, corner) == (v, None)     # the report decides alike; tt is not the slow corner

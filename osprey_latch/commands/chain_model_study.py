@@ -1,6 +1,7 @@
 """reports/chain_models.md: candidate stage models against one chain, per corner (issue 15 study)."""
 from __future__ import annotations
 
+import functools
 from pathlib import Path
 
 NAME = "chain-model-study"
@@ -17,13 +18,9 @@ def _one(corner, base):
     from ..compare import chain_models as cm
     from ..header import header_for
     from ..kit import Kit
-    from ..results import load, result_path
+    from ..results import pin_capacitance
     kit = Kit.from_env()
-
-    def caps(cell, pin):
-        c = load(result_path(corner.name, cell, base))["capacitance"][pin]
-        return {True: c["rise_capacitance"], False: c["fall_capacitance"]}
-    return cm.study(corner, kit, header_for(kit), caps)
+    return cm.study(corner, kit, header_for(kit), functools.partial(pin_capacitance, corner.name, base=base))
 
 
 def run(args) -> int:

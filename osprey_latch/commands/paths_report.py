@@ -4,6 +4,7 @@ default corner; and the single-stage study of the two effects behind their
 errors (issue 15)."""
 from __future__ import annotations
 
+import functools
 from pathlib import Path
 
 NAME = "paths-report"
@@ -24,7 +25,7 @@ def run(args) -> int:
     from ..corners import load_corners
     from ..header import header_for
     from ..kit import Kit
-    from ..results import load, result_path
+    from ..results import pin_capacitance
     from ..spec import CHAIN_SLOW_OPTIMISTIC_PCT, CHAIN_WORST_PCT, PATH_CLOCK_SLEWS_NS
     from ..spice import atomic_write
 
@@ -56,8 +57,8 @@ def run(args) -> int:
         if not lib.is_file():
             raise FileNotFoundError(f"{lib}: no Liberty for {corner.name}; run `make all` first")
         rows = ch.measure(ch.MAIN_CHAINS, corner, kit, h, lib)
-        md, ok = ch.section(rows, corner, ch.MAIN_CHAINS)
-        v, o = ch.verdicts(rows, corner)
+        md, v, o = ch.section(rows, corner)
+        ok = v.ok and (o is None or o.ok)
         summary.append(f"| {corner.name} | {v.value:.2f} | {'-' if o is None else f'{o.value:.2f}'} | "
                        f"{'pass' if ok else '**miss**'} |")
         all_ok = all_ok and ok
@@ -71,9 +72,7 @@ def run(args) -> int:
           "candidate stage models for them, each predicting a 12-gate chain at every default corner: "
           "`reports/chain_models.md` (`osprey-latch chain-model-study`).", ""]
     for corner in corners:
-        def caps(cell, pin, corner=corner):
-            c = load(result_path(corner.name, cell, base))["capacitance"][pin]
-            return {True: c["rise_capacitance"], False: c["fall_capacitance"]}
+        caps = functools.partial(pin_capacitance, corner.name, base=base)
         L.append(se.section(corner, se.study(corner, kit, h, caps)))
     out = Path(args.reports) / "paths.md"
     atomic_write(out, "\n".join(L) + "\n")

@@ -23,7 +23,7 @@ from dataclasses import dataclass
 from .. import boolean
 from ..cells import load_cell
 from ..corners import Corner
-from ..gates import chains_slow_optimistic, chains_worst
+from ..gates import Verdict, chains_slow_optimistic, chains_worst
 from ..header import HeaderFacts
 from ..kit import Kit
 from ..spec import CHAIN_SLOW_OPTIMISTIC_PCT, CHAIN_WORST_PCT, PATH_CLOCK_SLEWS_NS
@@ -146,14 +146,16 @@ def measure(chains, corner: Corner, kit: Kit, h: HeaderFacts, lib, slews=PATH_CL
     return [{"chain": r.pop("path"), **r} for r in arrivals(chains, corner, kit, h, lib, slews, label="chains")]
 
 
-def verdicts(rows: list[dict], corner: Corner):
+def verdicts(rows: list[dict], corner: Corner) -> tuple[Verdict, Verdict | None]:
+    """Every chain within CHAIN_WORST_PCT; at the slow corner also the optimism bar (else None)."""
     errors = [(f"{r['chain']} @ {r['slew']:g} ns {r['edge']}", r["error"]) for r in rows]
     v = chains_worst(errors)
     o = chains_slow_optimistic(errors) if corner.role == "slow" else None
     return v, o
 
 
-def section(rows: list[dict], corner: Corner, chains) -> tuple[str, bool]:
+def section(rows: list[dict], corner: Corner) -> tuple[str, Verdict, Verdict | None]:
+    """The corner's table and verdict lines, and the verdicts (:func:`verdicts`)."""
     v, o = verdicts(rows, corner)
     L = [f"### {corner.name}", "",
          "| chain | clock slew (ns) | end edge | ngspice (ns) | OpenSTA (ns) | error % |",
@@ -163,10 +165,8 @@ def section(rows: list[dict], corner: Corner, chains) -> tuple[str, bool]:
                  f"{r['error']:+.2f} |")
     L += ["", f"Worst |error| over long chains at {corner.name}: **{v.value:.2f} %** — "
               f"{'within' if v.ok else '**over**'} the {CHAIN_WORST_PCT:g} % bar ({v.detail})."]
-    ok = v.ok
     if o is not None:
         L.append(f"Most optimistic at the slow corner {corner.name}: **{o.value:.2f} %** — "
                  f"{'within' if o.ok else '**over**'} the {CHAIN_SLOW_OPTIMISTIC_PCT:g} % bar ({o.detail}).")
-        ok = ok and o.ok
     L.append("")
-    return "\n".join(L), ok
+    return "\n".join(L), v, o
