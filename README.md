@@ -53,7 +53,7 @@ clone in a new folder with `HOME` empty, `taskset -c 0,1 .ci/run` (2 cores,
 `nproc` = 2) on an Xeon @ 2.50GHz, 2026-12-16: **15.3 to 18.1 min** wall
 over three runs (918 s and 1087 s on cores 0,1, 919 s on cores 2,3; the last
 on the final commit), pip's downloads into the empty `HOME` included; gate-build 8620 ngspice runs in 775 s;
-317 passed, 2 xfailed.  With the long chain (issue 15): 15.2, 16.3 and 13.3 min on
+317 passed, 2 xfailed.  With the long chain (issue 15): 15.2, 16.3, 13.3 and 14.4 min on
 cores 0,1 (the last on the last code commit), 327 passed, 2 xfailed (`sg13g2_dfrbp_2` Q / Q_N `max_capacitance`, the
 listed row `max-capacitance-sg13g2_dfrbp_2`).  Before the shared-library
 runner and the state decks the same gate took 44.4 min on this machine.
