@@ -12,6 +12,7 @@ from .corners import Corner
 from .header import HeaderFacts, header_for
 from .kit import Kit
 from .measure.capacitance import CapStep
+from .measure.pincap import PinCapStep
 from .measure.delay import delay_steps
 from .spice import RunStats
 from .steps import run_steps
@@ -39,13 +40,16 @@ def characterise(cells: list[Cell], corners: list[Corner], kit: Kit, what=WHAT,
                    "header": str(h.source),
                    "grid": {"slews": list(h.delay_slews), "loads": list(h.delay_loads),
                             "constraint_slews": list(h.constraint_slews), "mpw_slews": list(h.mpw_slews)},
-                   "delay_tables": {}, "capacitance": {}}
+                   "delay_tables": {}, "capacitance": {}, "charge_capacitance": {}}
             if "delay" in what:
                 steps += delay_steps(cell, cell.delay_arcs, h, corner, kit, rec["delay_tables"], netlist=netlist)
                 n_arcs += sum(len(a.outputs) for a in cell.delay_arcs)
                 n_points += sum(len(a.outputs) for a in cell.delay_arcs) * len(h.delay_slews) * len(h.delay_loads)
             if "capacitance" in what:
-                steps.append(CapStep(cell, h, corner, kit, rec["capacitance"], netlist))
+                # the Liberty value (a load that reproduces real delays) and, for
+                # comparison, the charge over a whole edge (written before issue 15)
+                steps.append(PinCapStep(cell, h, corner, kit, rec["capacitance"], netlist))
+                steps.append(CapStep(cell, h, corner, kit, rec["charge_capacitance"], netlist))
             if "constraints" in what:
                 from .measure.constraint import constraint_steps
                 rec["constraint_results"] = {}

@@ -47,6 +47,13 @@ def pin_capacitance(corner: str, cell: str, pin: str, base: Path | None = None) 
     return {True: c["rise_capacitance"], False: c["fall_capacitance"]}
 
 
+def charge_capacitance(corner: str, cell: str, pin: str, base: Path | None = None) -> dict[bool, float]:
+    """An input pin's charge over a whole edge (Liberty units; the capacitance
+    written before issue 15, kept for comparison) by edge."""
+    c = load(result_path(corner, cell, base))["charge_capacitance"][pin]
+    return {True: c["rise_capacitance"], False: c["fall_capacitance"]}
+
+
 def _plain(x):
     if isinstance(x, np.ndarray):
         return [_plain(v) for v in x.tolist()]

@@ -18,9 +18,10 @@ def _one(corner, base):
     from ..compare import chain_models as cm
     from ..header import header_for
     from ..kit import Kit
-    from ..results import pin_capacitance
+    from ..results import charge_capacitance, pin_capacitance
     kit = Kit.from_env()
-    return cm.study(corner, kit, header_for(kit), functools.partial(pin_capacitance, corner.name, base=base))
+    return cm.study(corner, kit, header_for(kit), functools.partial(charge_capacitance, corner.name, base=base),
+                    functools.partial(pin_capacitance, corner.name, base=base))
 
 
 def run(args) -> int:
@@ -36,7 +37,8 @@ def run(args) -> int:
     # one corner per worker; each runs its decks one at a time (a chain is predicted stage by stage)
     res = Parallel(n_jobs=min(len(corners), n_workers()))(delayed(_one)(c, base) for c in corners)
     L = ["# Candidate stage models against a 12-gate chain", "",
-         "Made by `osprey-latch chain-model-study` (a study: the product's libraries are not changed by it).", "",
+         "Made by `osprey-latch chain-model-study` (a study: the product's libraries are not changed by it; "
+         "`ramp-written` is the model the libraries use since issue 15).", "",
          cm.__doc__.split("\n\n", 1)[1].strip(), ""]
     for c, r in zip(corners, res):
         L.append(cm.section(c, r))

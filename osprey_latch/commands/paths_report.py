@@ -25,7 +25,7 @@ def run(args) -> int:
     from ..corners import load_corners
     from ..header import header_for
     from ..kit import Kit
-    from ..results import pin_capacitance
+    from ..results import charge_capacitance, pin_capacitance
     from ..spec import CHAIN_SLOW_OPTIMISTIC_PCT, CHAIN_WORST_PCT, PATH_CLOCK_SLEWS_NS
     from ..spice import atomic_write
 
@@ -39,7 +39,8 @@ def run(args) -> int:
          "Each chain is one transistor-level netlist of kit cells simulated by ngspice (no wiring parasitics) "
          "and the same netlist as Verilog timed by OpenSTA from the written Liberty "
          "(`osprey_latch/tcl/path_arrival.tcl`: the clock on port `clk` propagated, the clock port's input "
-         "transition as in ngspice, side inputs held by `set_case_analysis`, `report_checks -unconstrained "
+         "transition as in ngspice, side inputs held by `set_case_analysis` and their pins disabled for timing "
+         "(OpenSTA 3.1 merges a constant input's arc slew into the output otherwise), `report_checks -unconstrained "
          "-rise_to/-fall_to` the capture pin).  Arrival at the capture cell's D pin from the clock port's 50 % "
          "crossing; error = (OpenSTA - ngspice) / ngspice.  Three clock edges per run: the first loads a 0, the "
          "second launches a 1 and the third a 0 (both end edges measured).", "",
@@ -67,13 +68,13 @@ def run(args) -> int:
     L[at:at] = ["| corner | worst abs error % | most optimistic % (slow corner) | bars |", "|---|---:|---:|---|",
                 *summary, ""]
     L += ["## Single-stage study: the two effects", "", se.__doc__.split("\n\n", 1)[1].strip(), "",
-          "Pin capacitances are the library's own (the main job's results).  The libraries measure every table "
-          "with a linear ramp into a capacitor, so both effects are what the written Liberty leaves out.  Five "
-          "candidate stage models for them, each predicting a 12-gate chain at every default corner: "
-          "`reports/chain_models.md` (`osprey-latch chain-model-study`).", ""]
+          "Capacitances are the main job's results: the written one (`capacitance`) and the charge one "
+          "(`charge_capacitance`).  The candidate models studied before this choice, each predicting a 12-gate "
+          "chain at every default corner: `reports/chain_models.md` (`osprey-latch chain-model-study`).", ""]
     for corner in corners:
         caps = functools.partial(pin_capacitance, corner.name, base=base)
-        L.append(se.section(corner, se.study(corner, kit, h, caps)))
+        charge = functools.partial(charge_capacitance, corner.name, base=base)
+        L.append(se.section(corner, se.study(corner, kit, h, caps, charge)))
     out = Path(args.reports) / "paths.md"
     atomic_write(out, "\n".join(L) + "\n")
     print(out)

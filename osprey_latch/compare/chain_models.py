@@ -10,11 +10,17 @@ load, so no interpolation enters), and the output slew is the next stage's
 input slew.  Error = (sum of predicted stage delays - ngspice chain delay) /
 ngspice chain delay, from node 0 (the chain's first net) to the last net.
 
-Models (receiver pin capacitances are the library's own, from the main job's
-results, ``rise_capacitance`` / ``fall_capacitance`` by the net's edge):
+Models (receiver pin capacitances are the charge capacitances, the value the
+libraries wrote before issue 15, from the main job's results
+``charge_capacitance``, ``rise_capacitance`` / ``fall_capacitance`` by the
+net's edge):
 
 * ``ramp-cap``: a linear ramp of the slew into the pin, the load a capacitor
-  equal to the receiver's pin capacitance -- how the libraries are made now;
+  equal to the receiver's charge capacitance -- how the libraries were made
+  before issue 15;
+* ``ramp-written``: as ``ramp-cap``, the load the capacitance the library now
+  writes (:mod:`osprey_latch.measure.pincap`: stage-matched over a driver
+  population) -- the model chosen;
 * ``driver-cap``: the pin driven by an ``inv_1`` whose input ramp is found
   (Brent's method on its log) so that the ``inv_1`` gives the slew into a
   capacitor equal to the pin's capacitance; capacitor loads;
@@ -57,7 +63,7 @@ from ..measure import stimulus as st
 from ..spice import Job, run_one
 from .stage_effects import RAMP_SLEW_NS, _deck, _inst, _inverting, _when
 
-MODELS = ("ramp-cap", "driver-cap", "driver-oracle", "driver-ceff", "oracle-ceff", "driver-receivers",
+MODELS = ("ramp-cap", "ramp-written", "driver-cap", "driver-oracle", "driver-ceff", "oracle-ceff", "driver-receivers",
           "eqslew-receivers")
 EQ_BOUNDS = (0.1e-12, 20e-9)     # equivalent slews searched (20-80 % time), s
 MAX_RECEIVERS = 4
@@ -80,8 +86,9 @@ def _key(spec: tuple) -> tuple:
 class Study:
     """Memoised simulations of one corner (every deck also goes through the run cache)."""
 
-    def __init__(self, corner: Corner, kit: Kit, h: HeaderFacts, pin_caps):
+    def __init__(self, corner: Corner, kit: Kit, h: HeaderFacts, pin_caps, written_caps=None):
         self.c, self.kit, self.h, self.pin_caps = corner, kit, h, pin_caps
+        self.written_caps = written_caps
         self.P = 6e-9 * (1.2 / corner.vdd) ** 2
         self.floors = 0
         # a linear ramp spends this fraction of its 0-100 % time between the slew thresholds
@@ -154,6 +161,8 @@ class Study:
         cname, pin, side = spec
         if model in ("driver-ceff", "oracle-ceff"):
             return self.ceff((cname, pin, tuple(sorted(side.items()))), rise)
+        if model == "ramp-written":
+            return self.written_caps(cname, pin)[rise] * self.h.cap_unit
         return self.pin_caps(cname, pin)[rise] * self.h.cap_unit
 
     # --- the driver -------------------------------------------------------------------
@@ -215,7 +224,7 @@ class Study:
         """(delay s, output slew s) of ``spec`` with an input edge of slew ``slew_s``."""
         out_rise = rise != _inverting(spec)
         receivers = model in ("driver-receivers", "eqslew-receivers")
-        if model in ("ramp-cap", "eqslew-receivers"):
+        if model in ("ramp-cap", "ramp-written", "eqslew-receivers"):
             dur = slew_s / self.span
             src, front = [self.ramp("a", rise, dur)], []
         else:
@@ -282,9 +291,9 @@ class Study:
         return out
 
 
-def study(corner: Corner, kit: Kit, h: HeaderFacts, pin_caps) -> dict:
+def study(corner: Corner, kit: Kit, h: HeaderFacts, pin_caps, written_caps) -> dict:
     """{(model, edge): (error %, mean |stage error| %)} and the floors counted."""
-    s = Study(corner, kit, h, pin_caps)
+    s = Study(corner, kit, h, pin_caps, written_caps)
     m = s.chain()
     out = {}
     for e, rise0 in (("a", False), ("b", True)):        # the chain input rises: node 0 falls
@@ -293,7 +302,7 @@ def study(corner: Corner, kit: Kit, h: HeaderFacts, pin_caps) -> dict:
         total = m[f"t{e}{n}"] - m[f"t{e}0"]
         s_real = abs(m[f"h{e}"] - m[f"l{e}"])
         for model in MODELS:
-            if model == "ramp-cap":
+            if model in ("ramp-cap", "ramp-written"):
                 s0 = s_real
             elif model == "eqslew-receivers":
                 s0 = s.label0_eq(rise0)

@@ -1,4 +1,9 @@
-"""Input pin capacitance by charge integration.
+"""Input pin charge capacitance: kept for comparison, not written to Liberty.
+
+The capacitance the Liberty holds is a load that reproduces real delays
+(:mod:`osprey_latch.measure.pincap`, issue 15).  This one is the charge a pin
+takes over a whole edge, the value written before; results keep it as
+``charge_capacitance`` and ``reports/paths.md`` compares the two.
 
 For each input pin, one deck per input slew (the delay grid's first, middle
 and last slew): the pin ramps 0 -> VDD, stays a phase, ramps back; every other
@@ -9,8 +14,8 @@ grid's smallest load.  The charge the pin's source delivers over each phase,
 ``Q = -integral(i(V_pin))``, divided by VDD is the pin capacitance for that
 edge (``rise_capacitance`` / ``fall_capacitance``).  The charge includes what
 the pin's gates take from internal nodes switching behind them (Miller), as a
-driver would see it.  The value written is the mean over the slews; the
-minimum and maximum give ``*_capacitance_range``.
+driver would see it.  The value kept is the mean over the slews; the
+minimum and maximum give ``*_capacitance_range`` (in the results only).
 """
 from __future__ import annotations
 
