@@ -82,8 +82,11 @@ def tt(kit, corners, gb):
 
 def _member(results_dir, corner, cell, pin) -> dict:
     c = load(result_path(corner.name, cell, results_dir))["capacitance"][pin]
-    i = c["members"].index(MEMBER)
-    return {"fall": c["population"]["fall"][i], "rise": c["population"]["rise"][i], "entry": c}
+    out = {"entry": c}
+    for edge in ("rise", "fall"):
+        (x,) = [x for x in c["population"][edge] if x["member"] == MEMBER]
+        out[edge] = x["c"]
+    return out
 
 
 def _check(hand_pf: float, product: dict, edge: str) -> None:
@@ -107,7 +110,8 @@ def test_stage_matched_nand2_1_a(tt, net_falls):
         return d + hand.receiver(slew, rise=not net_falls) - T
     c_ff = brentq(f, 0.5, 16.0, xtol=1e-3)
     product = _member(results_dir, corner, "sg13g2_nand2_1", "A")
-    assert product["entry"]["method"] == "stage-matched"
+    assert product["entry"]["method"]["fall" if net_falls else "rise"] == \
+        "stage-matched through A.combinational.any (Y)"
     _check(c_ff * 1e-3, product, "fall" if net_falls else "rise")
 
 
@@ -120,20 +124,22 @@ def test_arrival_matched_dfrbp_2_d(tt, net_falls):
     T = hand.real("pincap_real_inv_1_dfrbp_2_d.sp.j2", ramp)[net_falls]
     c_ff = brentq(lambda c: hand.driver(ramp, c)[net_falls][0] - T, 0.5, 16.0, xtol=1e-3)
     product = _member(results_dir, corner, "sg13g2_dfrbp_2", "D")
-    assert product["entry"]["method"] == "arrival-matched"
+    assert product["entry"]["method"]["fall" if net_falls else "rise"] == "arrival-matched"
     _check(c_ff * 1e-3, product, "fall" if net_falls else "rise")
 
 
 def test_written_value_is_the_population_mean(gb, corners):
-    """rise/fall_capacitance are the mean over the population, capacitance
-    their mean; every pin of the gate's sample has all eight members."""
+    """rise/fall_capacitance are the mean over the population (every member,
+    through every measured edge and output of the pin's first arc),
+    capacitance their mean; every pin edge of the gate's sample has all eight
+    members."""
     corner = corners[gate.NEW_CORNER]
     n = 0
     for cell in gate.CELLS:
         for pin, c in load(result_path(corner.name, cell, gb.results))["capacitance"].items():
             for edge in ("rise", "fall"):
-                pop = c["population"][edge]
-                assert len(pop) == len(c["members"]) == 8, (cell, pin)
+                pop = [x["c"] for x in c["population"][edge]]
+                assert len({x["member"] for x in c["population"][edge]}) == 8, (cell, pin)
                 assert c[f"{edge}_capacitance"] == pytest.approx(sum(pop) / len(pop), rel=1e-12)
             assert c["capacitance"] == pytest.approx((c["rise_capacitance"] + c["fall_capacitance"]) / 2)
             n += 1

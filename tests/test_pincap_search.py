@@ -20,6 +20,7 @@ def step(kit, header, corners):
     s.splines = {(m, r): (CubicSpline(C_GRID, d), CubicSpline(C_GRID, np.full(len(C_GRID), 0.05)))
                  for m in MEMBERS for r in (True, False)}
     for x in s.searches:
+        x.stage = None                     # every search arrival-matched: no arc spline needed
         x.T = 30e-12 + 20e-12 * 2.5        # the real pin: 2.5 fF
     return s
 
@@ -30,7 +31,7 @@ def test_root_found_and_accepted(step):
     assert step._judge([(x, x.T * (1 + 0.5 * VERIFY_REL)) for x in step.searches]) == []
     cu = step.h.cap_unit
     assert step.sink["D"]["rise_capacitance"] == pytest.approx(2.5e-15 / cu, rel=1e-6)
-    assert step.sink["D"]["method"] == "arrival-matched"
+    assert step.sink["D"]["method"] == {"rise": "arrival-matched", "fall": "arrival-matched"}
 
 
 def test_just_past_the_confirmation_bar_takes_a_newton_step(step):
@@ -65,4 +66,4 @@ def test_population_is_fixed():
     the labels; tests/test_pincap.py reads the member 'inv_1 A fo1')."""
     assert [m.label for m in MEMBERS] == ["inv_1 A fo1", "inv_1 A fo4", "nand2_1 A fo1", "nand2_1 A fo4",
                                           "nor2_1 B fo1", "nor2_1 B fo4", "buf_1 A fo1", "buf_1 A fo4"]
-    assert pincap.REF_LOAD_INDEX == 2 and pincap.REF_SLEW_INDEX == 2
+    assert pincap.REF_LOAD_PF == 0.003529 and pincap.REF_SLEW_NS == 0.05578

@@ -5,6 +5,7 @@ from __future__ import annotations
 import os
 import tempfile
 import time
+import re
 from pathlib import Path
 
 from . import add_cells_corners, resolve
@@ -136,18 +137,24 @@ def _report(corner, cells, points, rows, unmatched, bench, out: Path, workers: i
     L = [f"# Re-characterised `{corner.name}` against the kit's shipped tables", "",
          f"Made by `osprey-latch compare-shipped --corners {corner.name}`. Corner: {corner.describe()}.",
          "Plain kit netlists (no wiring parasitics), linear input ramps whose 20-80 % time equals the",
-         "grid slew, thresholds and grids from the shipped header. Error = (measured - shipped) / shipped.", "",
+         "grid slew, thresholds and grids from the shipped header. Error = (measured - shipped) / shipped.",
+         "`capacitance` is what the library writes since issue 15 (a load that reproduces real delays, "
+         "osprey_latch/measure/pincap.py); the last row is the charge a pin takes over a whole edge, the value "
+         "written before, kept for comparison.", "",
          "## Per arc type", "",
          f"Mission bar: median |error| <= {BAR_MEDIAN_PCT:g} % on every arc type.", "",
          "| arc type | points | median abs error % | p90 abs % | worst % | median signed % | bar |",
          "|---|---:|---:|---:|---:|---:|---|"]
     for r in rows:
-        ok = "pass" if median_arc_types({r["category"]: errors[r["category"]]}, BAR_MEDIAN_PCT).ok else "**miss**"
+        if r["category"] not in errors:
+            ok = "not written (issue 15)"
+        else:
+            ok = "pass" if median_arc_types({r["category"]: errors[r["category"]]}, BAR_MEDIAN_PCT).ok else "**miss**"
         L.append(f"| {r['category']} | {r['count']} | {r['median_abs']:.1f} | {r['p90_abs']:.1f} | "
                  f"{r['worst']:+.1f} | {r['median_signed']:+.1f} | {ok} |")
     L.append("")
     for r in rows:
-        png = out / f"shipped_{corner.name}_{r['category'].replace('/', '_')}.png"
+        png = out / f"shipped_{corner.name}_{re.sub(r'[^A-Za-z0-9-]+', '_', r['category']).strip('_')}.png"
         _hist(points, r["category"], png)
         L.append(f"![{r['category']}]({png.name})")
     L += ["", "## Per cell and arc type", "", "| cell | arc type | points | median abs % | worst % |", "|---|---|---:|---:|---:|"]

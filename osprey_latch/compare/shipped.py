@@ -22,6 +22,9 @@ from .. import boolean
 
 DELAY_TABLES = ("cell_rise", "cell_fall")
 TRANSITION_TABLES = ("rise_transition", "fall_transition")
+# the charge capacitance (results' charge_capacitance): what the library wrote
+# before issue 15, compared for the record, never judged
+CHARGE = "capacitance before issue 15 (charge)"
 
 
 @functools.lru_cache(maxsize=4)
@@ -165,14 +168,22 @@ def compare_cell(result: dict, cell_kind: str, pins: list[str], shipped_lib_path
             continue
         for k in ("rise_capacitance", "fall_capacitance"):
             points.append(Point(cell, "capacitance", pin, k, 0, 0, c[k], caps[pin][k], "exact"))
+    # the charge over a whole edge, the capacitance written before issue 15:
+    # shown beside the written one, not judged (the library does not hold it)
+    for pin, c in result.get("charge_capacitance", {}).items():
+        if pin in caps:
+            for k in ("rise_capacitance", "fall_capacitance"):
+                points.append(Point(cell, CHARGE, pin, k, 0, 0, c[k], caps[pin][k], "exact"))
     return points, unmatched
 
 
 def gate_errors(points: list[Point]) -> dict:
-    """arc type -> signed errors (%): the input of :func:`osprey_latch.gates.median_arc_types`."""
+    """arc type -> signed errors (%): the input of :func:`osprey_latch.gates.median_arc_types`
+    (every type the library writes; not the charge capacitance)."""
     out: dict = {}
     for p in points:
-        out.setdefault(p.category, []).append(p.err_pct)
+        if p.category != CHARGE:
+            out.setdefault(p.category, []).append(p.err_pct)
     return out
 
 
@@ -181,7 +192,8 @@ def summarise(points: list[Point]) -> list[dict]:
     for p in points:
         cats.setdefault(p.category, []).append(p.err_pct)
     rows = []
-    for cat in ("combinational/transparent", "edge", "clear/preset", "clock-gate", "transition", "capacitance"):
+    for cat in ("combinational/transparent", "edge", "clear/preset", "clock-gate", "transition", "capacitance",
+                CHARGE):
         if cat not in cats:
             continue
         e = np.array(cats[cat])

@@ -15,38 +15,43 @@ second, and left OpenSTA up to +3 % late on long chains at ff and up to 3 %
 early at ss.
 
 So the capacitance written is the capacitor that makes OpenSTA's sum of table
-delays equal the transistor-level delay:
+delays equal the transistor-level delay, per pin and edge:
 
-* a pin of a **combinational** cell, *stage-matched*: the capacitor C at which
-  the driver's ramp-into-capacitor delay at C plus this cell's
-  ramp-into-capacitor delay at the slew the driver gives into C equals the
-  delay of the same driver driving the real pin, from the driver's input (a
-  linear ramp) to this cell's output.  The cell's output carries the
-  reference load in both, its side inputs are held as its first delay arc
-  from the pin holds them.  The shape effect is booked as driver delay, where
-  NLDM can hold it;
-* a pin of a **state-holding** cell (flop, latch, clock gate), *arrival-matched*:
-  the capacitor at which the driver's delay equals its delay to the real
-  pin's 50 % point (such a pin ends a timed path at a check, or is a clock
-  pin); the cell's other inputs at their idle values, every output on the
-  reference load.
+* an edge of a pin that starts a delay arc (every input of a combinational
+  cell; a clock, latch enable, transparent latch D or asynchronous pin on its
+  active edge), *stage-matched*: the capacitor C at which the driver's
+  ramp-into-capacitor delay at C plus the cell's table delay (measured as the
+  tables are, :mod:`osprey_latch.measure.delay`) at the slew the driver gives
+  into C equals the delay of the same driver driving the real pin, from the
+  driver's input (a linear ramp) to the cell's output.  The pin's first delay
+  arc is used, with its side inputs and state set-up; each of its measured
+  edges and outputs is one match (the measured output on the reference load,
+  the others on the grid's smallest, as in the tables).  The shape effect is
+  booked as driver delay, where NLDM can hold it;
+* an edge that starts no arc (a flop's D, scan and enable pins, a clock's
+  inactive edge, an asynchronous pin's release), *arrival-matched*: the
+  capacitor at which the driver's delay equals its delay to the real pin's
+  50 % point (such a pin ends a timed path at a check); the cell's other
+  inputs at their idle values, every output on the reference load.
 
 Each value is the mean over a fixed population of drivers at the corner: the
 library's drive-1 gates ``inv_1``, ``nand2_1`` (A), ``nor2_1`` (B) and
 ``buf_1``, each from a linear ramp of the corner's fanout-1 and fanout-4
 slews (the 20-80 % transition of an ``inv_1`` into one and four reference
-loads, driven by the delay grid's third slew).  The reference load is the
-delay grid's third load (3.529 fF, about one gate input).  The population's
+loads, driven by a 0.05578 ns ramp).  The reference load is 3.529 fF, about
+one gate input (both are the refined delay grid's third index).  The population's
 spread is kept in the results (``population``) and not written as
 ``*_capacitance_range``: OpenSTA takes a range's maximum for late and its
 minimum for early analysis, which put every long chain 2-4 % late
-(reports/paths.md).
+(measured).  The population's input slews matter: drivers from fanout-16
+slews as well moved the long chains at ss_0p81V_m40C by -1 to -3 %
+(measured), so the population stays at the slews of ordinary logic.
 
 Numerical care (after lctime): the driver's delay and slew are simulated on a
-fixed capacitor grid and the receiver's delay on a slew grid covering every
+fixed capacitor grid and the cell's arc delay on a slew grid covering every
 driver's output; the root is found by Brent's method on cubic splines of
 those memoised runs, then confirmed by direct simulation at the root (driver
-into C, receiver at the driver's slew): within ``VERIFY_REL`` of the real
+into C, the arc at the driver's slew): within ``VERIFY_REL`` of the real
 delay, else a Newton step on the spline's slope and another confirmation, at
 most ``MAX_REFINE`` times, else an error naming the cell, pin, edge and
 driver.  Every deck runs through the run cache; the population's decks are the
@@ -62,25 +67,31 @@ from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
 from .. import boolean
-from ..cells import Cell, load_cell
+from ..cells import Cell, DelayArc, load_cell
 from ..corners import Corner
 from ..decks import Cap, Deck, Instance, Source, Tran, delay_tolerances
 from ..header import HeaderFacts
 from ..kit import Kit
-from ..spice import Job
+from ..spice import Job, _keep_failed
 from . import stimulus as st
+from .delay import MAX_RETRIES, SETTLE_TOL, START_TOL, delay_steps, plan_arc
 
 # (cell, pin, side inputs) of the population's drivers
 DRIVERS = (("sg13g2_inv_1", "A", {}), ("sg13g2_nand2_1", "A", {"B": 1}),
            ("sg13g2_nor2_1", "B", {"A": 0}), ("sg13g2_buf_1", "A", {}))
 REF_INV = ("sg13g2_inv_1", "A", {})
 FANOUTS = (1, 4)            # the population's input slews: inv_1 into this many reference loads
-REF_LOAD_INDEX = 2          # the delay grid's load used as the reference load (3.529 fF)
-REF_SLEW_INDEX = 2          # the delay grid's slew that drives the reference inv_1
+LOADS = (1,)                # the measured cell's output load, in reference loads
+# the reference load (pF): about one gate input, the refined delay grid's third
+# load; and the slew (ns) that drives the reference inv_1, its third slew.
+# Constants, not grid indices: a library on the shipped 7x7 grid is matched
+# with the same population.
+REF_LOAD_PF = 0.003529
+REF_SLEW_NS = 0.05578
 # the driver's capacitor grid (F): 0.5 .. 16 fF, sqrt(2) apart; measured roots
 # lie between 1.2 and 6.3 fF at the default corners
 C_GRID = tuple(0.5e-15 * 2 ** (k / 2) for k in range(11))
-N_SLEWS = 9                 # the receiver's slew grid
+N_SLEWS = 9                 # the arc's slew grid
 # A root is accepted when a direct simulation at it reproduces the real delay
 # to 0.2 %: the delay decks agree with a 1 ps-step reference to 0.27 %
 # (reports/step_study.md), so a tighter bar would chase the decks' own error.
@@ -119,18 +130,46 @@ def _out_node(p: str) -> str:
     return f"o_{p.lower()}"
 
 
-def receiver_state(cell: Cell, pin: str) -> dict:
-    """Side inputs while ``pin`` is measured: as its first delay arc holds
-    them (combinational cells), else the cell's idle values."""
-    hold = next((a.hold for a in cell.delay_arcs if a.related_pin == pin), {}) if cell.kind == "combinational" \
-        else {}
-    return {p: hold.get(p, cell.idle[p]) for p in cell.inputs if p != pin}
+def first_arc(cell: Cell, pin: str) -> DelayArc | None:
+    """The delay arc a pin is stage-matched through: its first in the description."""
+    return next((a for a in cell.delay_arcs if a.related_pin == pin), None)
+
+
+@dataclass(frozen=True)
+class StageArc:
+    """One measured edge and output of a pin's first delay arc."""
+    pin: str
+    arc: str                      # DelayArc.key
+    edge: int                     # index into the arc plan's measured edges
+    net_rise: bool                # the pin's edge
+    output: str
+    out_rise: bool
+
+    @property
+    def table(self) -> str:
+        return "cell_rise" if self.out_rise else "cell_fall"
+
+
+def stage_arcs(cell: Cell, h: HeaderFacts, corner: Corner) -> list[StageArc]:
+    out = []
+    for pin in cell.inputs:
+        arc = first_arc(cell, pin)
+        if arc is None:
+            continue
+        plan = plan_arc(cell, arc, h, corner, min(h.delay_slews), min(h.delay_loads))
+        for k, e in enumerate(plan.edges):
+            for o in arc.outputs:
+                x = StageArc(pin, arc.key, k, e.trig_rise, o.output, e.out_rise[o.output])
+                if x.table in o.tables:
+                    out.append(x)
+    return out
 
 
 @dataclass(frozen=True)
 class Member:
     index: int                    # into DRIVERS
     fanout: int                   # input slew: the corner's fanout-k slew
+    load: int = 1                 # the measured cell's output load, in reference loads
 
     @property
     def driver(self) -> tuple:
@@ -138,10 +177,11 @@ class Member:
 
     @property
     def label(self) -> str:
-        return f"{self.driver[0].removeprefix('sg13g2_')} {self.driver[1]} fo{self.fanout}"
+        tail = f" load{self.load}" if self.load != 1 else ""
+        return f"{self.driver[0].removeprefix('sg13g2_')} {self.driver[1]} fo{self.fanout}{tail}"
 
 
-MEMBERS = tuple(Member(i, k) for i in range(len(DRIVERS)) for k in FANOUTS)
+MEMBERS = tuple(Member(i, k, n) for i in range(len(DRIVERS)) for k in FANOUTS for n in LOADS)
 
 
 @dataclass
@@ -149,6 +189,7 @@ class _Search:
     pin: str
     net_rise: bool
     member: Member
+    stage: StageArc | None        # None: arrival-matched
     T: float = 0.0                # real delay (s)
     c: float = 0.0                # current root (F)
     tries: int = 0
@@ -159,50 +200,58 @@ class _Search:
 class PinCapStep:
     """Every pin capacitance of one cell at one corner; fills ``sink[pin]``.
 
-    A :class:`osprey_latch.steps.Step` that runs in phases (the population's
-    slews; driver curves and real decks; receiver curves; confirmations)."""
+    A :class:`osprey_latch.steps.Step` that runs in phases: the population's
+    slews; the driver curves and the real decks; the arcs' slew curves (delay
+    steps, as the tables are measured); confirmations at the roots."""
 
     def __init__(self, cell: Cell, h: HeaderFacts, corner: Corner, kit: Kit, sink: dict, netlist=None):
         self.cell, self.h, self.c, self.kit, self.sink = cell, h, corner, kit, sink
-        self.netlist = netlist or kit.cell_netlist
-        self.comb = cell.kind == "combinational"
+        self.netlist = netlist
         vdd = corner.vdd
         if any(abs(st.input_threshold(h, vdd, r) - st.output_threshold(h, vdd, r)) > 1e-12 for r in (True, False)):
             raise PinCapError("stage matching needs equal input and output delay thresholds (the sum of two "
                               "table delays is then the delay across both cells)")
-        self.c_ref = h.delay_loads[REF_LOAD_INDEX] * h.cap_unit
+        self.c_ref = REF_LOAD_PF * 1e-12
         self.settle = (1.0e-9 + 12e-9 * (C_GRID[-1] / 1e-12)) * (1.2 / vdd) ** 2 * 3
-        self.states = {p: receiver_state(cell, p) for p in cell.inputs}
-        self.searches = [_Search(p, r, m) for p in cell.inputs for r in (True, False) for m in MEMBERS]
+        self.arcs = {a.key: a for a in cell.delay_arcs}
+        stages = stage_arcs(cell, h, corner)
+        self.searches = []
+        for pin in cell.inputs:
+            for r in (True, False):
+                mine = [x for x in stages if x.pin == pin and x.net_rise == r]
+                for m in MEMBERS:
+                    self.searches += [_Search(pin, r, m, x) for x in mine] or [_Search(pin, r, m, None)]
         self.phase = "fanout"
         self._pending: list = []
+        self._sub: list = []
+        self._scale: dict = {}
 
     # --- decks -------------------------------------------------------------------
     def _deck(self, name: str, sources, instances, caps, measures, stop) -> Job:
         d = Deck(title=f"{self.cell.name} pin capacitance: {name}", corner=self.c, kit=self.kit,
-                 netlist=self.netlist)
+                 netlist=self.netlist or self.kit.cell_netlist)
         d.sources, d.instances, d.caps, d.measures = sources, instances, caps, measures
-        # every number read here is a combinational driver's or receiver's delay:
-        # the combinational delay decks' tolerances (the cell may be a flop)
+        # the driver's delay is read from every one of these decks: the
+        # combinational delay decks' tolerances (the cell may be a flop)
         d.reltol, d.trtol = delay_tolerances("combinational")
         d.tran = Tran(step=1e-12, stop=stop)
-        return Job(f"{self.c.name}/pincap/{name}", d.render(), expect=tuple(m["name"] for m in measures),
-                   netlists=(self.netlist,) if self.netlist != self.kit.cell_netlist else ())
+        return self._job(name, d)
+
+    def _job(self, name: str, d: Deck, allow_failed: tuple = ()) -> Job:
+        return Job(f"{self.c.name}/pincap/{self.cell.name}/{name}", d.render(),
+                   expect=tuple(m["name"] for m in d.measures if m["name"] not in allow_failed),
+                   netlists=(self.netlist,) if self.netlist else (), allow_failed=allow_failed)
 
     def _ramp(self, node: str, rise: bool, slew_ns: float) -> tuple[Source, float]:
         vdd, dur = self.c.vdd, self.h.ramp_time(slew_ns)
         v0, v1 = (0.0, vdd) if rise else (vdd, 0.0)
         return Source(node.upper(), node, pwl=[(0.0, v0), (st.START, v0), (st.START + dur, v1)]), dur
 
-    def _when(self, name, node, rise, level=None, out=True) -> dict:
+    def _when(self, name, node, rise, level=None, out=True, td=st.START) -> dict:
         vdd = self.c.vdd
         if level is None:
             level = (st.output_threshold if out else st.input_threshold)(self.h, vdd, rise)
-        return dict(kind="when", name=name, node=node, val=level, td=st.START, dir="RISE" if rise else "FALL")
-
-    def _slew_measures(self, node, rise) -> list[dict]:
-        lo, hi = st.slew_levels(self.h, self.c.vdd, rise)
-        return [self._when("s_lo", node, rise, lo), self._when("s_hi", node, rise, hi)]
+        return dict(kind="when", name=name, node=node, val=level, td=td, dir="RISE" if rise else "FALL")
 
     def _driver_job(self, drv: tuple, slew_ns: float, net_rise: bool, farad: float) -> Job:
         """Ramp of ``slew_ns`` into the driver, a capacitor on its output: delay and slew."""
@@ -210,8 +259,9 @@ class PinCapStep:
         rin = net_rise != _inverting(dcell, drv[1], drv[2])
         src, dur = self._ramp("in", rin, slew_ns)
         inst = Instance("d", _nodes(dcell, drv[1], "in", drv[2], lambda p: "net"), drv[0])
-        m = [self._when("a", "in", rin, out=False), self._when("n", "net", net_rise)]
-        m += self._slew_measures("net", net_rise)
+        lo, hi = st.slew_levels(self.h, self.c.vdd, net_rise)
+        m = [self._when("a", "in", rin, out=False), self._when("n", "net", net_rise),
+             self._when("s_lo", "net", net_rise, lo), self._when("s_hi", "net", net_rise, hi)]
         tag = f"driver {drv[0].removeprefix('sg13g2_')} {drv[1]} slew{slew_ns:.6g} {'rise' if net_rise else 'fall'} " \
               f"C{farad * 1e15:.6g}f"
         return self._deck(tag, [src], [inst], [Cap("l", "net", farad)], m, st.START + dur + self.settle)
@@ -220,64 +270,108 @@ class PinCapStep:
         m = res["measures"]
         return m["n"] - m["a"], self.h.slew_from_threshold_time(abs(m["s_hi"] - m["s_lo"]))
 
-    def _receiver_job(self, pin: str, net_rise: bool, slew_ns: float) -> Job:
-        """Ramp of ``slew_ns`` on the pin, the output on the reference load: delay."""
-        state = self.states[pin]
-        out_rise = net_rise != _inverting(self.cell, pin, state)
-        src, dur = self._ramp("net", net_rise, slew_ns)
-        (out,) = self.cell.outputs
-        inst = Instance("r", _nodes(self.cell, pin, "net", state, _out_node), self.cell.name)
-        m = [self._when("n", "net", net_rise, out=False), self._when("o", _out_node(out), out_rise)]
-        return self._deck(f"receiver {pin} {'rise' if net_rise else 'fall'} slew{slew_ns:.6g}", [src], [inst],
-                          [Cap("l", _out_node(out), self.c_ref)], m, st.START + dur + self.settle)
-
-    def _real_job(self, s: _Search) -> Job:
-        """The driver (ramp in) on the real pin: to the pin's 50 % point, and
-        (combinational) on to the cell's output."""
+    def _arrival_job(self, s: _Search) -> Job:
+        """The driver (ramp in) on the real pin, the cell idle: to the pin's 50 % point."""
         drv, slew_ns = s.member.driver, self.fanout_slew[s.member.fanout]
         dcell = load_cell(drv[0])
         rin = s.net_rise != _inverting(dcell, drv[1], drv[2])
         src, dur = self._ramp("in", rin, slew_ns)
         dinst = Instance("d", _nodes(dcell, drv[1], "in", drv[2], lambda p: "net"), drv[0])
-        state = self.states[s.pin]
-        rinst = Instance("r", _nodes(self.cell, s.pin, "net", state, _out_node), self.cell.name)
-        caps = [Cap(f"l{o.lower()}", _out_node(o), self.c_ref) for o in self.cell.outputs]
+        idle = {p: self.cell.idle[p] for p in self.cell.inputs if p != s.pin}
+        rinst = Instance("r", _nodes(self.cell, s.pin, "net", idle, _out_node), self.cell.name)
+        caps = [Cap(f"l{o.lower()}", _out_node(o), s.member.load * self.c_ref) for o in self.cell.outputs]
         m = [self._when("a", "in", rin, out=False), self._when("n", "net", s.net_rise)]
-        if self.comb:
-            (out,) = self.cell.outputs
-            m.append(self._when("o", _out_node(out), s.net_rise != _inverting(self.cell, s.pin, state)))
-        return self._deck(f"real {s.pin} {'rise' if s.net_rise else 'fall'} {s.member.label}", [src],
+        return self._deck(f"arrival {s.pin} {'rise' if s.net_rise else 'fall'} {s.member.label}", [src],
                           [dinst, rinst], caps, m, st.START + dur + self.settle)
+
+    def _plan(self, key: tuple, scale: float):
+        arc, member, _ = key
+        return plan_arc(self.cell, self.arcs[arc], self.h, self.c, self.fanout_slew[member.fanout],
+                        C_GRID[-1] / self.h.cap_unit, scale)
+
+    def _stage_job(self, key: tuple, scale: float) -> Job:
+        """The arc's own stimulus (as its table decks, state set-up included)
+        with the driver between the related pin's source and the pin: driver
+        input 50 % -> ``output`` 50 % on each measured edge, the output's
+        levels before and after each edge checked."""
+        arc, member, output = self.arcs[key[0]], key[1], key[2]
+        drv = member.driver
+        dcell = load_cell(drv[0])
+        inv = _inverting(dcell, drv[1], drv[2])
+        plan = self._plan(key, scale)
+        vdd = self.c.vdd
+        min_load = min(self.h.delay_loads) * self.h.cap_unit
+        loads = [{o: (member.load * self.c_ref if o == output else min_load) for o in self.cell.outputs}]
+        on = st.out_node(0, output)
+        m = []
+        for k, e in enumerate(plan.edges):
+            rise = e.out_rise[output]
+            m += [self._when(f"a{k}", "drv_in", e.trig_rise != inv, out=False, td=e.t),
+                  self._when(f"o{k}", on, rise, td=e.t),
+                  st.find_measure(f"b{k}", on, e.t), st.find_measure(f"e{k}", on, e.t_end)]
+        d = st.build_deck(f"{self.cell.name} pin capacitance: {arc.key} through {member.label}, {output}",
+                          self.cell, self.c, self.kit, st.DeckPlan(plan.timeline, loads, m, plan.stop),
+                          netlist=self.netlist, tol=delay_tolerances("combinational"))
+        pin_node = st.node(arc.related_pin)
+        (src,) = [x for x in d.sources if x.node == pin_node]
+        src.node = "drv_in"
+        if inv:
+            if src.pwl is not None:
+                src.pwl = [(t, vdd - v) for t, v in src.pwl]
+            src.dc = vdd - src.dc
+        d.instances.insert(0, Instance("d", _nodes(dcell, drv[1], "drv_in", drv[2], lambda p: pin_node), drv[0]))
+        timed = tuple(x["name"] for x in m if x["kind"] == "when")     # a missed edge shows in the levels
+        return self._job(f"stage {arc.key} {member.label} {output} scale{scale:g}", d, allow_failed=timed)
+
+    # --- sub-steps (the arcs' delay decks, as the tables measure them) ------------------
+    def _arc_steps(self, arc_key: str, slews: list[float], load: int, sink: dict) -> list:
+        return delay_steps(self.cell, [self.arcs[arc_key]], self.h, self.c, self.kit, sink, slews=slews,
+                           loads=[load * self.c_ref / self.h.cap_unit], netlist=self.netlist)
 
     # --- phases -----------------------------------------------------------------------
     def jobs(self) -> list[Job]:
+        if self._sub:
+            self._sub_spans, out = [], []
+            for sstep in self._sub:
+                js = sstep.jobs()
+                self._sub_spans.append((len(out), len(js)))
+                out += js
+            return out
         if self.phase == "fanout":
             self._pending = [(k, rise) for k in FANOUTS for rise in (True, False)]
-            return [self._driver_job(REF_INV, self.h.delay_slews[REF_SLEW_INDEX], rise, k * self.c_ref)
+            return [self._driver_job(REF_INV, REF_SLEW_NS / self.h.time_unit * 1e-9, rise, k * self.c_ref)
                     for k, rise in self._pending]
         if self.phase == "curves":
             keys = sorted({(s.member, s.net_rise) for s in self.searches}, key=lambda x: (x[0].label, x[1]))
             self._pending = [("curve", m, r, c) for m, r in keys for c in C_GRID]
-            self._pending += [("real", s) for s in self.searches]
+            stages = sorted({(s.stage.arc, s.member, s.stage.output) for s in self.searches if s.stage},
+                            key=lambda x: (x[0], x[1].label, x[2]))
+            self._pending += [("stage", x) for x in stages]
+            self._pending += [("arrival", s) for s in self.searches if s.stage is None]
             out = []
             for p in self._pending:
                 if p[0] == "curve":
                     out.append(self._driver_job(p[1].driver, self.fanout_slew[p[1].fanout], p[2], p[3]))
+                elif p[0] == "stage":
+                    out.append(self._stage_job(p[1], self._scale.get(p[1], 1.0)))
                 else:
-                    out.append(self._real_job(p[1]))
+                    out.append(self._arrival_job(p[1]))
             return out
-        if self.phase == "receiver":
-            self._pending = [(pin, r, sl) for (pin, r), grid in self.slew_grid.items() for sl in grid]
-            return [self._receiver_job(pin, r, sl) for pin, r, sl in self._pending]
         if self.phase == "confirm-driver":
             self._pending = [s for s in self.searches if not s.done]
             return [self._driver_job(s.member.driver, self.fanout_slew[s.member.fanout], s.net_rise, s.c)
                     for s in self._pending]
-        if self.phase == "confirm-receiver":
-            return [self._receiver_job(s.pin, s.net_rise, sl) for s, sl in self._pending]
         raise AssertionError(self.phase)
 
     def finish(self, results: list[dict]) -> list["PinCapStep"]:
+        if self._sub:
+            nxt = []
+            for sstep, (a, n) in zip(self._sub, self._sub_spans):
+                nxt += sstep.finish(results[a:a + n])
+            self._sub = nxt
+            if nxt:
+                return [self]
+            return self._after_sub()
         if self.phase == "fanout":
             slews: dict[int, list[float]] = {}
             for (k, _), r in zip(self._pending, results):
@@ -286,59 +380,117 @@ class PinCapStep:
             self.phase = "curves"
             return [self]
         if self.phase == "curves":
-            self.curves: dict = {}
-            for p, r in zip(self._pending, results):
-                if p[0] == "curve":
-                    self.curves.setdefault((p[1], p[2]), []).append(self._driver_read(r))
-                else:
-                    m, s = r["measures"], p[1]
-                    s.T = (m["o"] if self.comb else m["n"]) - m["a"]
-            self.splines = {}
-            for key, pts in self.curves.items():
-                d, sl = np.array(pts).T
-                self.splines[key] = (CubicSpline(C_GRID, d), CubicSpline(C_GRID, sl))
-            if self.comb:
-                self.slew_grid = {}
-                for pin in self.cell.inputs:
-                    for r in (True, False):
-                        sl = [v for (m, rr), pts in self.curves.items() if rr == r for _, v in pts]
-                        lo, hi = min(sl) * 0.9, max(sl) * 1.1
-                        self.slew_grid[(pin, r)] = tuple(float(x) for x in np.geomspace(lo, hi, N_SLEWS))
-                self.phase = "receiver"
-            else:
-                self._solve_all()
-                self.phase = "confirm-driver"
+            return self._finish_curves(results)
+        if self.phase == "confirm-driver":
+            reads = [self._driver_read(r) for r in results]
+            arrival = [(s, d) for s, (d, _) in zip(self._pending, reads) if s.stage is None]
+            staged = [(s, d, sl) for s, (d, sl) in zip(self._pending, reads) if s.stage is not None]
+            if not staged:
+                return self._judge(arrival)
+            self._confirm = (arrival, staged, [{} for _ in staged])
+            self._sub = []
+            for (s, _, sl), sink in zip(staged, self._confirm[2]):
+                self._sub += self._arc_steps(s.stage.arc, [sl], s.member.load, sink)
+            self.phase = "confirm-arc"
             return [self]
-        if self.phase == "receiver":
-            pts: dict = {}
-            for (pin, r, sl), res in zip(self._pending, results):
-                m = res["measures"]
-                pts.setdefault((pin, r), []).append((sl, m["o"] - m["n"]))
-            self.rsplines = {k: CubicSpline(np.log([a for a, _ in v]), [b for _, b in v]) for k, v in pts.items()}
+        raise AssertionError(self.phase)
+
+    def _finish_curves(self, results: list[dict]) -> list["PinCapStep"]:
+        self.curves: dict = {}
+        real: dict = {}
+        redo = []
+        for p, r in zip(self._pending, results):
+            if p[0] == "curve":
+                self.curves.setdefault((p[1], p[2]), []).append(self._driver_read(r))
+            elif p[0] == "stage":
+                key = p[1]
+                m = r["measures"]
+                plan = self._plan(key, self._scale.get(key, 1.0))
+                bad = self._unsettled(plan, key[2], m)
+                if bad:
+                    redo.append((key, bad))
+                    continue
+                for k in range(len(plan.edges)):
+                    real[key + (k,)] = m[f"o{k}"] - m[f"a{k}"]
+            else:
+                m = r["measures"]
+                p[1].T = m["n"] - m["a"]
+        if redo:            # an output that had not settled: the arc's phases twice as long
+            for key, why in redo:
+                sc = self._scale.get(key, 1.0) * 2
+                if sc > 2 ** MAX_RETRIES:
+                    kept = _keep_failed(self._stage_job(key, sc / 2), why, None)
+                    raise PinCapError(f"{self.cell.name} at {self.c.name}: {key[0]} through {key[1].label}, "
+                                      f"{key[2]}: {why} after {MAX_RETRIES} longer re-runs; deck: {kept}")
+                self._scale[key] = sc
+            return [self]     # the phase again: the finished decks are cache hits
+        for s in self.searches:
+            if s.stage is not None:
+                k = (s.stage.arc, s.member, s.stage.output, s.stage.edge)
+                s.T = real[k]
+        self.splines = {}
+        for key, pts in self.curves.items():
+            d, sl = np.array(pts).T
+            self.splines[key] = (CubicSpline(C_GRID, d), CubicSpline(C_GRID, sl))
+        need = sorted({(s.stage.arc, s.member.load) for s in self.searches if s.stage})
+        if not need:
             self._solve_all()
             self.phase = "confirm-driver"
             return [self]
-        if self.phase == "confirm-driver":
-            reads = [self._driver_read(r) for r in results]
-            if not self.comb:
-                return self._judge([(s, d) for s, (d, _) in zip(self._pending, reads)])
-            self._pending = [(s, sl) for s, (_, sl) in zip(self._pending, reads)]
-            self._driver_delays = [d for d, _ in reads]
-            self.phase = "confirm-receiver"
+        self.arc_tables = {}
+        self.slew_grid = {}
+        self._sub = []
+        for arc_key, load in need:
+            sl = [v for (m, r), pts in self.curves.items() for _, v in pts
+                  if any(s.stage and s.stage.arc == arc_key and s.net_rise == r for s in self.searches)]
+            grid = [float(x) for x in np.geomspace(min(sl) * 0.9, max(sl) * 1.1, N_SLEWS)]
+            self.slew_grid[(arc_key, load)] = grid
+            self.arc_tables[(arc_key, load)] = {}
+            self._sub += self._arc_steps(arc_key, grid, load, self.arc_tables[(arc_key, load)])
+        self.phase = "arc-curves"
+        return [self]
+
+    def _unsettled(self, plan, output: str, m: dict) -> str | None:
+        """Why an output did not switch cleanly on a measured edge (None: it did)."""
+        vdd = self.c.vdd
+        for k, e in enumerate(plan.edges):
+            rise = e.out_rise[output]
+            b, en = m.get(f"b{k}"), m.get(f"e{k}")
+            if b is None or abs(b - (0 if rise else vdd)) > START_TOL * vdd:
+                return f"{output} before edge {k}: {b} V"
+            if en is None or abs(en - (vdd if rise else 0)) > SETTLE_TOL * vdd:
+                return f"{output} after edge {k}: {en} V"
+            if m.get(f"a{k}") is None or m.get(f"o{k}") is None:
+                return f"no 50 % crossing on edge {k}"
+        return None
+
+    def _after_sub(self) -> list["PinCapStep"]:
+        if self.phase == "arc-curves":
+            self.rsplines = {}
+            for (arc_key, load), tables in self.arc_tables.items():
+                grid = self.slew_grid[(arc_key, load)]
+                for (o, table), tab in tables[arc_key].items():
+                    if table.startswith("cell_"):
+                        t = np.asarray(tab, float)[:, 0] * self.h.time_unit
+                        self.rsplines[(arc_key, load, o, table)] = CubicSpline(np.log(grid), t)
+            self._solve_all()
+            self.phase = "confirm-driver"
             return [self]
-        if self.phase == "confirm-receiver":
-            sums = [(s, d + (r["measures"]["o"] - r["measures"]["n"]))
-                    for (s, _), d, r in zip(self._pending, self._driver_delays, results)]
-            return self._judge(sums)
+        if self.phase == "confirm-arc":
+            arrival, staged, sinks = self._confirm
+            sums = [(s, d + float(np.asarray(sink[s.stage.arc][(s.stage.output, s.stage.table)])[0, 0])
+                     * self.h.time_unit) for (s, d, _), sink in zip(staged, sinks)]
+            self.phase = "confirm-driver"
+            return self._judge(arrival + sums)
         raise AssertionError(self.phase)
 
     # --- the root ---------------------------------------------------------------------
     def _model(self, s: _Search):
         """f(C) = predicted - real delay (s), and its slope, on the splines."""
         dD, sD = self.splines[(s.member, s.net_rise)]
-        if not self.comb:
+        if s.stage is None:
             return (lambda c: float(dD(c)) - s.T), (lambda c: float(dD(c, 1)))
-        dR = self.rsplines[(s.pin, s.net_rise)]
+        dR = self.rsplines[(s.stage.arc, s.member.load, s.stage.output, s.stage.table)]
 
         def f(c):
             return float(dD(c)) + float(dR(math.log(float(sD(c))))) - s.T
@@ -349,8 +501,9 @@ class PinCapStep:
         return f, fp
 
     def _what(self, s: _Search) -> str:
-        return (f"{self.cell.name} pin {s.pin} ({'rise' if s.net_rise else 'fall'}) at {self.c.name}, driver "
-                f"{s.member.label}")
+        via = f" through {s.stage.arc} to {s.stage.output}" if s.stage else " (arrival)"
+        return (f"{self.cell.name} pin {s.pin} ({'rise' if s.net_rise else 'fall'}){via} at {self.c.name}, "
+                f"driver {s.member.label}")
 
     def _solve_all(self) -> None:
         for s in self.searches:
@@ -387,15 +540,22 @@ class PinCapStep:
     def _write(self) -> None:
         cu = self.h.cap_unit
         for pin in self.cell.inputs:
-            pop = {k: [s.c / cu for s in self.searches if s.pin == pin and s.net_rise == r]
-                   for k, r in (("rise", True), ("fall", False))}
-            rise, fall = float(np.mean(pop["rise"])), float(np.mean(pop["fall"]))
+            pop, how, mean = {}, {}, {}
+            for k, r in (("rise", True), ("fall", False)):
+                mine = [s for s in self.searches if s.pin == pin and s.net_rise == r]
+                pop[k] = [{"member": s.member.label,
+                           "through": (f"{s.stage.arc} {s.stage.output} {'rise' if s.stage.out_rise else 'fall'}"
+                                       if s.stage else "arrival"),
+                           "c": s.c / cu} for s in mine]
+                how[k] = (f"stage-matched through {mine[0].stage.arc} "
+                          f"({', '.join(sorted({s.stage.output for s in mine}))})" if mine[0].stage
+                          else "arrival-matched")
+                mean[k] = float(np.mean([x["c"] for x in pop[k]]))
             self.sink[pin] = {
-                "rise_capacitance": rise,
-                "fall_capacitance": fall,
-                "capacitance": (rise + fall) / 2,
-                "method": "stage-matched" if self.comb else "arrival-matched",
+                "rise_capacitance": mean["rise"],
+                "fall_capacitance": mean["fall"],
+                "capacitance": (mean["rise"] + mean["fall"]) / 2,
+                "method": how,
                 "population": pop,
-                "members": [m.label for m in MEMBERS],
                 "fanout_slews": [self.fanout_slew[k] for k in FANOUTS],
             }

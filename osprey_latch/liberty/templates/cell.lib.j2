@@ -90,10 +90,10 @@
       capacitance : {{ p.capacitance.capacitance | n }};
       rise_capacitance : {{ p.capacitance.rise_capacitance | n }};
       fall_capacitance : {{ p.capacitance.fall_capacitance | n }};
-{%- if p.capacitance.rise_capacitance_range %}
+{%- if p.capacitance.get('rise_capacitance_range') %}
       rise_capacitance_range ({{ p.capacitance.rise_capacitance_range | nlist }});
 {%- endif %}
-{%- if p.capacitance.fall_capacitance_range %}
+{%- if p.capacitance.get('fall_capacitance_range') %}
       fall_capacitance_range ({{ p.capacitance.fall_capacitance_range | nlist }});
 {%- endif %}
 {%- endif %}

@@ -525,14 +525,14 @@ Each path simulated as one transistor-level netlist (ngspice) and timed by OpenS
 
 | path | clock slew (ns) | end edge | ngspice (ns) | OpenSTA (ns) | error % |
 |---|---:|---|---:|---:|---:|
-| flop_to_latch | 0.2 | fall | 0.4912 | 0.4928 | +0.34 |
-| flop_to_latch | 0.2 | rise | 0.5237 | 0.5288 | +0.98 |
-| flop_to_latch | 0.9 | fall | 0.6241 | 0.6230 | -0.17 |
-| flop_to_latch | 0.9 | rise | 0.6463 | 0.6484 | +0.33 |
-| clock_gate_to_flop | 0.2 | rise | 0.5307 | 0.5308 | +0.02 |
-| clock_gate_to_flop | 0.2 | fall | 0.5056 | 0.5071 | +0.29 |
-| clock_gate_to_flop | 0.9 | rise | 0.6441 | 0.6443 | +0.03 |
-| clock_gate_to_flop | 0.9 | fall | 0.6190 | 0.6207 | +0.27 |
+| flop_to_latch | 0.2 | fall | 0.4912 | 0.4864 | -0.98 |
+| flop_to_latch | 0.2 | rise | 0.5237 | 0.5214 | -0.44 |
+| flop_to_latch | 0.9 | fall | 0.6241 | 0.6165 | -1.21 |
+| flop_to_latch | 0.9 | rise | 0.6463 | 0.6410 | -0.82 |
+| clock_gate_to_flop | 0.2 | rise | 0.5307 | 0.5283 | -0.44 |
+| clock_gate_to_flop | 0.2 | fall | 0.5056 | 0.5026 | -0.60 |
+| clock_gate_to_flop | 0.9 | rise | 0.6441 | 0.6420 | -0.32 |
+| clock_gate_to_flop | 0.9 | fall | 0.6190 | 0.6164 | -0.43 |
 
-Worst |error| over whole paths: **0.98 %** — within the 10 % bar.
+Worst |error| over whole paths: **1.21 %** — within the 10 % bar.
 

@@ -525,14 +525,14 @@ Each path simulated as one transistor-level netlist (ngspice) and timed by OpenS
 
 | path | clock slew (ns) | end edge | ngspice (ns) | OpenSTA (ns) | error % |
 |---|---:|---|---:|---:|---:|
-| flop_to_latch | 0.2 | fall | 1.9318 | 1.9128 | -0.98 |
-| flop_to_latch | 0.2 | rise | 2.0798 | 2.0621 | -0.85 |
-| flop_to_latch | 0.9 | fall | 2.3687 | 2.3440 | -1.04 |
-| flop_to_latch | 0.9 | rise | 2.5141 | 2.4914 | -0.90 |
-| clock_gate_to_flop | 0.2 | rise | 2.1573 | 2.1430 | -0.66 |
-| clock_gate_to_flop | 0.2 | fall | 2.0235 | 2.0124 | -0.55 |
-| clock_gate_to_flop | 0.9 | rise | 2.5637 | 2.5515 | -0.48 |
-| clock_gate_to_flop | 0.9 | fall | 2.4300 | 2.4209 | -0.37 |
+| flop_to_latch | 0.2 | fall | 1.9318 | 1.9180 | -0.71 |
+| flop_to_latch | 0.2 | rise | 2.0798 | 2.0843 | +0.22 |
+| flop_to_latch | 0.9 | fall | 2.3687 | 2.3492 | -0.82 |
+| flop_to_latch | 0.9 | rise | 2.5140 | 2.5136 | -0.02 |
+| clock_gate_to_flop | 0.2 | rise | 2.1573 | 2.1552 | -0.10 |
+| clock_gate_to_flop | 0.2 | fall | 2.0235 | 2.0220 | -0.07 |
+| clock_gate_to_flop | 0.9 | rise | 2.5637 | 2.5636 | -0.00 |
+| clock_gate_to_flop | 0.9 | fall | 2.4300 | 2.4305 | +0.02 |
 
-Worst |error| over whole paths: **1.04 %** — within the 10 % bar.
+Worst |error| over whole paths: **0.82 %** — within the 10 % bar.
 
