@@ -10,11 +10,11 @@ with the hand-written decks ``tests/cases/pincap_*.sp.j2`` and scipy's Brent
 root finder on direct runs (no spline, no code of osprey_latch.measure), and
 compared with the member's value in the CI gate's results.
 
-Tolerance ``TOL`` = 1.5 %: the product confirms each root by a direct run to
-0.2 % of the real delay, and these stage delays move by 0.3-0.5 % per 1 % of
-capacitance, so the product's root is within about 0.7 % of the exact one;
-the rest is this test's own bracket (0.001 fF).  Each test also shows that
-the edge swapped (the other edge's value) and a factor of 2 fall outside it.
+Tolerance ``TOL`` = 0.8 %: the product confirms each root by a direct run to
+0.2 % of the real delay, and these delays move by 0.3-0.8 % per 1 % of
+capacitance; measured on 2026-12-17 the four values agree to 0.02, 0.06, 0.1
+and 0.3 %.  Each test also shows that the edge swapped (the other edge's
+value, 1.7-3.8 % away here) and a factor of 2 fall outside it.
 """
 from functools import lru_cache
 from pathlib import Path
@@ -28,7 +28,7 @@ from osprey_latch.results import load, result_path
 from osprey_latch.spice import Job, run_one
 
 CASES = Path(__file__).parent / "cases"
-TOL = 0.015
+TOL = 0.008
 REF_SLEW_NS = 0.05578          # the delay grid's third slew: drives the reference inv_1
 REF_LOAD_FF = 3.529            # the delay grid's third load, the reference load
 MEMBER = "inv_1 A fo1"
@@ -131,7 +131,7 @@ def test_arrival_matched_dfrbp_2_d(tt, net_falls):
 def test_written_value_is_the_population_mean(gb, corners):
     """rise/fall_capacitance are the mean over the population (every member,
     through every measured edge and output of the pin's first arc),
-    capacitance their mean; every pin edge of the gate's sample has all eight
+    capacitance their mean; every pin edge of the gate's sample has all 16
     members."""
     corner = corners[gate.NEW_CORNER]
     n = 0
@@ -139,7 +139,7 @@ def test_written_value_is_the_population_mean(gb, corners):
         for pin, c in load(result_path(corner.name, cell, gb.results))["capacitance"].items():
             for edge in ("rise", "fall"):
                 pop = [x["c"] for x in c["population"][edge]]
-                assert len({x["member"] for x in c["population"][edge]}) == 8, (cell, pin)
+                assert len({x["member"] for x in c["population"][edge]}) == 16, (cell, pin)
                 assert c[f"{edge}_capacitance"] == pytest.approx(sum(pop) / len(pop), rel=1e-12)
             assert c["capacitance"] == pytest.approx((c["rise_capacitance"] + c["fall_capacitance"]) / 2)
             n += 1

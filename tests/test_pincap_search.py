@@ -62,8 +62,12 @@ def test_no_capacitor_in_the_grid_is_an_error(step):
 
 
 def test_population_is_fixed():
-    """Four drive-1 drivers at two corner slews, in this order (results keep
-    the labels; tests/test_pincap.py reads the member 'inv_1 A fo1')."""
-    assert [m.label for m in MEMBERS] == ["inv_1 A fo1", "inv_1 A fo4", "nand2_1 A fo1", "nand2_1 A fo4",
-                                          "nor2_1 B fo1", "nor2_1 B fo4", "buf_1 A fo1", "buf_1 A fo4"]
+    """Four drive-1 drivers at two corner slews, the measured cell on one and
+    four reference loads, in this order (results keep the labels;
+    tests/test_pincap.py reads the member 'inv_1 A fo1')."""
+    want = []
+    for d in ("inv_1 A", "nand2_1 A", "nor2_1 B", "buf_1 A"):
+        for fo in ("fo1", "fo4"):
+            want += [f"{d} {fo}", f"{d} {fo} load4"]
+    assert [m.label for m in MEMBERS] == want
     assert pincap.REF_LOAD_PF == 0.003529 and pincap.REF_SLEW_NS == 0.05578

@@ -34,12 +34,16 @@ delays equal the transistor-level delay, per pin and edge:
   50 % point (such a pin ends a timed path at a check); the cell's other
   inputs at their idle values, every output on the reference load.
 
-Each value is the mean over a fixed population of drivers at the corner: the
-library's drive-1 gates ``inv_1``, ``nand2_1`` (A), ``nor2_1`` (B) and
-``buf_1``, each from a linear ramp of the corner's fanout-1 and fanout-4
-slews (the 20-80 % transition of an ``inv_1`` into one and four reference
-loads, driven by a 0.05578 ns ramp).  The reference load is 3.529 fF, about
-one gate input (both are the refined delay grid's third index).  The population's
+Each value is the mean over a fixed population at the corner, fanout 1 and 4
+on both sides: the library's drive-1 gates ``inv_1``, ``nand2_1`` (A),
+``nor2_1`` (B) and ``buf_1`` as drivers, each from a linear ramp of the
+corner's fanout-1 and fanout-4 slews (the 20-80 % transition of an ``inv_1``
+into one and four reference loads, driven by a 0.05578 ns ramp), and the
+measured cell's output on one and four reference loads.  The reference load
+is 3.529 fF, about one gate input (both are the refined delay grid's third
+index).  Measured on the long chains (reports/paths.md), the output loads
+1 and 4 against 1 alone: +0.4 to +0.6 % at ss_0p81V_m40C and tt_0p90V_25C,
+closer to SPICE on both.  The population's
 spread is kept in the results (``population``) and not written as
 ``*_capacitance_range``: OpenSTA takes a range's maximum for late and its
 minimum for early analysis, which put every long chain 2-4 % late
@@ -81,7 +85,7 @@ DRIVERS = (("sg13g2_inv_1", "A", {}), ("sg13g2_nand2_1", "A", {"B": 1}),
            ("sg13g2_nor2_1", "B", {"A": 0}), ("sg13g2_buf_1", "A", {}))
 REF_INV = ("sg13g2_inv_1", "A", {})
 FANOUTS = (1, 4)            # the population's input slews: inv_1 into this many reference loads
-LOADS = (1,)                # the measured cell's output load, in reference loads
+LOADS = (1, 4)              # the measured cell's output load, in reference loads
 # the reference load (pF): about one gate input, the refined delay grid's third
 # load; and the slew (ns) that drives the reference inv_1, its third slew.
 # Constants, not grid indices: a library on the shipped 7x7 grid is matched

@@ -123,34 +123,58 @@ Every committed report is made by one command (`.venv/bin/osprey-latch <command>
 | `reports/check_grid_study_refined_dense.md` (+ PNG) | `osprey-latch check-grid-study --cells sg13g2_sdfbbp_1,sg13g2_slgcp_1 --corners ss_0p81V_m40C --coarse refined --fine dense` | the product's 6x6 check grid vs an 8x8 study grid (later slew intervals halved) at the validation's off-grid points: where the off-grid check misses come from |
 | `reports/sdf_audit.md`, `samples/counter4.{v,sdf}` | `osprey-latch sdf-report` | SDF triplets, audit, OpenSTA annotation, Icarus min/typ/max |
 | `reports/faults.md` | `osprey-latch faults` | planted faults and the checks that catch them |
-| `reports/paths.md` | `osprey-latch paths-report` (after `make all`) | long mixed chains (18-25 gates, fanout 1-3, launched and captured by flops / latches) as one ngspice netlist against OpenSTA from the written Liberty, every default corner; the single-stage study of the shape and load effects |
-| `reports/chain_models.md` | `osprey-latch chain-model-study` (after `make all`) | a study: five candidate stage models (ramp / active driver in; capacitor / receivers out; effective pin capacitance; equivalent slew) predicting a 12-gate chain at every default corner |
+| `reports/paths.md` | `osprey-latch paths-report` (after `make all`) | long mixed chains (18-25 gates, fanout 1-3, launched and captured by flops / latches) as one ngspice netlist against OpenSTA from the written Liberty, every default corner; the single-stage study of the shape and load effects, and each stage's error with the charge capacitance (before) and the written one (after) |
+| `reports/chain_models.md` | `osprey-latch chain-model-study` (after `make all`) | a study: the candidate stage models tried before the choice (ramp / active driver in; capacitor / receivers out; effective pin capacitance; equivalent slew) and the chosen one (`ramp-written`), predicting a 12-gate chain at every default corner |
 | `reports/gates.md` | `osprey-latch gates-report` | every gate, its bar, where CI asserts it, its cases just inside and just past its limit; the list of unmet figures |
 
-## Long chains against SPICE (issue 15, open)
+## Pin capacitance as a load; long chains against SPICE (issue 15)
 
-`reports/paths.md` times three long chains of the library's cells between
-state elements with OpenSTA (its default delay calculator; the Tcl is
-`osprey_latch/tcl/path_arrival.tcl`) and simulates each as one netlist.
-Bars (`spec.py`): within 3 % at every corner, at most 1 % optimistic at the
-slow corner.  The libraries measure every table with a linear ramp into a
-capacitor.  On 2026-12-16 the chains land at +0.6..+3.1 % at ff (one value
-over 3 %), -0.4..+2.1 % at tt and -2.7..+0.9 % at ss (three values more than
-1 % early).  Both misses are rows of `UNMET.toml`.  The single-stage study
-in the same report shows why.  Against the library's own pin capacitance, a
-real gate input lets its driver run 3-12 % faster at every corner (the load
-effect).  A real waveform slows its receiver 2-15 % at ff and 2-28 % at ss
-against a ramp of equal 20-80 % slew (the shape effect).  The two cancel at
-tt and drift apart towards ss.  `reports/chain_models.md` predicts a 12-gate
-chain with five candidate models: ramp or `inv_1` driver in, capacitor or
-receivers out, effective pin capacitance, equivalent slew.  Each one keeps a
-drift or an edge-dependent offset of 4-7 %, so the product's tables are
-unchanged.  Two diagnoses sit beside them.  In the first, each stage is driven by the
-chain's own previous gate with capacitor loads at the pin capacitance: it
-still drifts by 0.8-3.2 % from ff to ss.  In the second, the same drivers
-see delay-matched effective capacitances as loads: the drift is 1.7 % or
-less, at an offset of -1.6 to -4.3 %.  Both the waveform a stage receives
-and the charge timing of its load matter.
+Every table is measured with a linear ramp into a capacitor.  A real gate
+input is neither: it draws only part of its charge before its driver's output
+reaches 50 % (a driver loaded by real inputs is 3-12 % faster: the load
+effect), and its own switching couples back onto its input and slows the
+tail (a receiver driven by a real waveform is 2-28 % slower than by a ramp of
+equal slew: the shape effect).  The single-stage study in `reports/paths.md`
+measures both at every default corner.  The capacitance written before this
+issue, the charge a pin takes over a whole edge, counted all of the first
+and none of the second: the long chains came out up to +3 % late at ff and
+up to 3 % early at ss.  `reports/chain_models.md` measures the candidate
+models tried before the choice (driver-shaped inputs, receivers as loads,
+effective capacitance, equivalent slew).
+
+**The model** (`osprey_latch/measure/pincap.py`): NLDM tables as before, and
+a pin capacitance defined as the load that makes OpenSTA's sum of table
+delays equal the transistor-level one.  An edge of a pin that starts a delay
+arc is *stage-matched*: the capacitor C at which the driver's table delay at
+C plus the cell's own table delay (through the pin's first arc, measured as
+the tables are, state set-up included) at the slew the driver gives into C
+equals the real driver-to-output delay with the real pin.  An edge that
+starts no arc (a flop's D, scan and enable pins, a clock's inactive edge) is
+*arrival-matched*: the driver's delay to the real pin's 50 % point.  The
+value written is the mean over a fixed population, fanout 1 and 4 on both
+sides: drivers `inv_1`, `nand2_1`, `nor2_1`, `buf_1` from the corner's
+fanout-1 and fanout-4 slews, the cell's output on one and four reference
+loads (3.529 fF).  The shape effect is thus booked as driver delay, where
+NLDM can hold it, per corner (the drift from ff to ss goes with it).  Roots
+by Brent's method on splines of memoised runs, each confirmed by a direct run
+within 0.2 % of the real delay (else Newton steps, at most 3, else an error
+naming cell, pin, edge and driver).  No range is written: OpenSTA takes a
+`*_capacitance_range`'s maximum for late analysis, which put every chain 2-4 %
+late (measured).  The charge capacitance stays in the results
+(`charge_capacitance`) and in the shipped comparison, for the record.
+`tests/test_pincap.py` finds the `inv_1` member again for `nand2_1` A and
+`dfrbp_2` D with hand-written decks (`tests/cases/pincap_*.sp.j2`).
+
+**OpenSTA setting** (`osprey_latch/tcl/path_arrival.tcl`): side inputs tied
+by `set_case_analysis` also have their pins disabled for timing.  OpenSTA
+3.1's delay calculator merges the slew of an arc whose input pin is a
+constant into the output's slew (fixed upstream after 3.1, OpenSTA pull
+request 401): an `o21ai_1` timed from B1 took the 0.342 ns slew of its dead
+A1 arc instead of 0.153 ns.  A slew still merges over the conditional arcs
+of a multi-state pin (`xor2`, `xnor2`, the `o21ai`/`a21oi` B1 arcs): GBA
+pessimism that the chains keep.
+
+**Where it stands** (`reports/paths.md`, 2026-12-17): RESULTS_PLACEHOLDER
 
 Paths start every flop and latch from a defined state: Q is given as `.ic`,
 and a capturing `sdfrbp_1` gets a power-on reset, which is a constant 1 for
@@ -191,7 +215,7 @@ unconditional arc holding the worst of the measured states, which Icarus uses.
 | cell descriptions (pins, roles, function, arcs, checks, side inputs held) | `osprey_latch/cells/*.toml`, `osprey_latch/cells.py` |
 | deck templates | `osprey_latch/decks/*.sp.j2` |
 | ngspice run, cache, joblib pool; shared-library runner | `osprey_latch/spice.py`, `osprey_latch/steps.py`; `osprey_latch/ngshared.py`, `osprey_latch/circuit.py` |
-| delay / transition, capacitance, timing checks, root search | `osprey_latch/measure/` |
+| delay / transition, pin capacitance (as a load; the charge one for comparison), timing checks, root search | `osprey_latch/measure/` |
 | Liberty writer (model, Jinja2 templates, merge, checks) | `osprey_latch/liberty/`, `tcl/read_liberty.tcl` |
 | SDF writer, audit, Icarus, timescale rules | `osprey_latch/sdf/`, `osprey_latch/tcl/` |
 | Verilog simulation models | `osprey_latch/verilog/` |
@@ -260,6 +284,11 @@ Results go to `build/` (not committed): `build/results/<corner>/<cell>.json`,
   `libngspice.so` (which runs every deck).
 - A failed run raises an error naming the deck (kept in `build/failed/`) and
   ngspice's message; it is never cached and never replaced by a default.
+- Pin capacitance (`rise_capacitance` / `fall_capacitance`): the load that
+  makes OpenSTA's sum of table delays equal a real stage, mean over a fixed
+  population of drivers and loads (`osprey_latch/measure/pincap.py`; the
+  section on issue 15 above).  The charge over a whole edge is kept as
+  `charge_capacitance` in the results.
 - Delay grid: the shipped 7x7 grid with its first slew interval cut in 3 and its
   first load interval in 5 geometric steps (9x11); the 7x7 grid misses the 5 %
   off-grid bar at light loads (`reports/grid_study.md`).  Constraint and pulse

@@ -207,7 +207,7 @@ Points per arc and output: 8 (seeded, log-uniform inside the 7x7 grid, at least 
 | sg13g2_slgcp_1 | SCE vs CLK setup_rising | fall | 4 | 0.84 | +0.84 | 3 | +3.12 | 0.04203 / 0.937203 ns | 0 | 32 | 0 / 0 | pass |
 | sg13g2_slgcp_1 | SCE vs CLK setup_rising | rise | 4 | 0.52 | -3.42 | 0 | - | 0.28198 / 0.620567 ns | 0 | 28 | 0 / 0 | pass |
 
-ngspice decks per value (summed over side-input cases): median 8, max 19; 0 ran, 2685 cache hits; 8 s wall for this section.
+ngspice decks per value (summed over side-input cases): median 8, max 19; 0 ran, 2685 cache hits; 6 s wall for this section.
 
 <details><summary>every value</summary>
 
@@ -525,14 +525,14 @@ Each path simulated as one transistor-level netlist (ngspice) and timed by OpenS
 
 | path | clock slew (ns) | end edge | ngspice (ns) | OpenSTA (ns) | error % |
 |---|---:|---|---:|---:|---:|
-| flop_to_latch | 0.2 | fall | 0.4912 | 0.4864 | -0.98 |
-| flop_to_latch | 0.2 | rise | 0.5237 | 0.5214 | -0.44 |
-| flop_to_latch | 0.9 | fall | 0.6241 | 0.6165 | -1.21 |
-| flop_to_latch | 0.9 | rise | 0.6463 | 0.6410 | -0.82 |
-| clock_gate_to_flop | 0.2 | rise | 0.5307 | 0.5283 | -0.44 |
-| clock_gate_to_flop | 0.2 | fall | 0.5056 | 0.5026 | -0.60 |
-| clock_gate_to_flop | 0.9 | rise | 0.6441 | 0.6420 | -0.32 |
-| clock_gate_to_flop | 0.9 | fall | 0.6190 | 0.6164 | -0.43 |
+| flop_to_latch | 0.2 | fall | 0.4912 | 0.4881 | -0.63 |
+| flop_to_latch | 0.2 | rise | 0.5237 | 0.5226 | -0.21 |
+| flop_to_latch | 0.9 | fall | 0.6241 | 0.6182 | -0.94 |
+| flop_to_latch | 0.9 | rise | 0.6463 | 0.6422 | -0.64 |
+| clock_gate_to_flop | 0.2 | rise | 0.5307 | 0.5296 | -0.21 |
+| clock_gate_to_flop | 0.2 | fall | 0.5056 | 0.5040 | -0.33 |
+| clock_gate_to_flop | 0.9 | rise | 0.6441 | 0.6433 | -0.12 |
+| clock_gate_to_flop | 0.9 | fall | 0.6190 | 0.6178 | -0.20 |
 
-Worst |error| over whole paths: **1.21 %** — within the 10 % bar.
+Worst |error| over whole paths: **0.94 %** — within the 10 % bar.
 

@@ -207,7 +207,7 @@ Points per arc and output: 8 (seeded, log-uniform inside the 7x7 grid, at least 
 | sg13g2_slgcp_1 | SCE vs CLK setup_rising | fall | 4 | 0.19 | -0.30 | 0 | - | 1.54897 / 0.095937 ns | 0 | 43 | 0 / 0 | pass |
 | sg13g2_slgcp_1 | SCE vs CLK setup_rising | rise | 4 | 1.73 | +9.06 | 0 | - | 0.04519 / 0.314491 ns | 0 | 28 | 1 / 0 | **over** |
 
-ngspice decks per value (summed over side-input cases): median 10, max 25; 0 ran, 3353 cache hits; 8 s wall for this section.
+ngspice decks per value (summed over side-input cases): median 10, max 25; 0 ran, 3353 cache hits; 7 s wall for this section.
 
 <details><summary>every value</summary>
 
@@ -525,14 +525,14 @@ Each path simulated as one transistor-level netlist (ngspice) and timed by OpenS
 
 | path | clock slew (ns) | end edge | ngspice (ns) | OpenSTA (ns) | error % |
 |---|---:|---|---:|---:|---:|
-| flop_to_latch | 0.2 | fall | 1.9318 | 1.9180 | -0.71 |
-| flop_to_latch | 0.2 | rise | 2.0798 | 2.0843 | +0.22 |
-| flop_to_latch | 0.9 | fall | 2.3687 | 2.3492 | -0.82 |
-| flop_to_latch | 0.9 | rise | 2.5140 | 2.5136 | -0.02 |
-| clock_gate_to_flop | 0.2 | rise | 2.1573 | 2.1552 | -0.10 |
-| clock_gate_to_flop | 0.2 | fall | 2.0235 | 2.0220 | -0.07 |
-| clock_gate_to_flop | 0.9 | rise | 2.5637 | 2.5636 | -0.00 |
-| clock_gate_to_flop | 0.9 | fall | 2.4300 | 2.4305 | +0.02 |
+| flop_to_latch | 0.2 | fall | 1.9318 | 1.9210 | -0.56 |
+| flop_to_latch | 0.2 | rise | 2.0798 | 2.0875 | +0.37 |
+| flop_to_latch | 0.9 | fall | 2.3687 | 2.3522 | -0.70 |
+| flop_to_latch | 0.9 | rise | 2.5140 | 2.5167 | +0.11 |
+| clock_gate_to_flop | 0.2 | rise | 2.1573 | 2.1574 | +0.00 |
+| clock_gate_to_flop | 0.2 | fall | 2.0235 | 2.0247 | +0.06 |
+| clock_gate_to_flop | 0.9 | rise | 2.5637 | 2.5658 | +0.08 |
+| clock_gate_to_flop | 0.9 | fall | 2.4300 | 2.4331 | +0.13 |
 
-Worst |error| over whole paths: **0.82 %** — within the 10 % bar.
+Worst |error| over whole paths: **0.70 %** — within the 10 % bar.
 

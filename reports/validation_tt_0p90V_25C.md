@@ -207,7 +207,7 @@ Points per arc and output: 8 (seeded, log-uniform inside the 7x7 grid, at least 
 | sg13g2_slgcp_1 | SCE vs CLK setup_rising | fall | 4 | 0.46 | -1.62 | 1 | +5.55 | 0.15497 / 0.666399 ns | 0 | 33 | 1 / 0 | **over** |
 | sg13g2_slgcp_1 | SCE vs CLK setup_rising | rise | 4 | 0.72 | +2.33 | 0 | - | 0.17605 / 0.130108 ns | 0 | 31 | 0 / 0 | pass |
 
-ngspice decks per value (summed over side-input cases): median 9, max 24; 0 ran, 2864 cache hits; 8 s wall for this section.
+ngspice decks per value (summed over side-input cases): median 9, max 24; 0 ran, 2864 cache hits; 6 s wall for this section.
 
 <details><summary>every value</summary>
 
@@ -525,14 +525,14 @@ Each path simulated as one transistor-level netlist (ngspice) and timed by OpenS
 
 | path | clock slew (ns) | end edge | ngspice (ns) | OpenSTA (ns) | error % |
 |---|---:|---|---:|---:|---:|
-| flop_to_latch | 0.2 | fall | 0.8541 | 0.8471 | -0.82 |
-| flop_to_latch | 0.2 | rise | 0.8985 | 0.8955 | -0.33 |
-| flop_to_latch | 0.9 | fall | 1.1279 | 1.1146 | -1.18 |
-| flop_to_latch | 0.9 | rise | 1.1684 | 1.1587 | -0.83 |
-| clock_gate_to_flop | 0.2 | rise | 0.9373 | 0.9358 | -0.17 |
-| clock_gate_to_flop | 0.2 | fall | 0.8664 | 0.8638 | -0.30 |
-| clock_gate_to_flop | 0.9 | rise | 1.2019 | 1.1988 | -0.26 |
-| clock_gate_to_flop | 0.9 | fall | 1.1311 | 1.1268 | -0.37 |
+| flop_to_latch | 0.2 | fall | 0.8541 | 0.8491 | -0.58 |
+| flop_to_latch | 0.2 | rise | 0.8985 | 0.8970 | -0.17 |
+| flop_to_latch | 0.9 | fall | 1.1279 | 1.1166 | -1.00 |
+| flop_to_latch | 0.9 | rise | 1.1684 | 1.1602 | -0.70 |
+| clock_gate_to_flop | 0.2 | rise | 0.9373 | 0.9371 | -0.02 |
+| clock_gate_to_flop | 0.2 | fall | 0.8664 | 0.8656 | -0.10 |
+| clock_gate_to_flop | 0.9 | rise | 1.2019 | 1.2002 | -0.15 |
+| clock_gate_to_flop | 0.9 | fall | 1.1311 | 1.1286 | -0.22 |
 
-Worst |error| over whole paths: **1.18 %** — within the 10 % bar.
+Worst |error| over whole paths: **1.00 %** — within the 10 % bar.
 
