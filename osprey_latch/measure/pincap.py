@@ -47,9 +47,11 @@ closer to SPICE on both.  The population's
 spread is kept in the results (``population``) and not written as
 ``*_capacitance_range``: OpenSTA takes a range's maximum for late and its
 minimum for early analysis, which put every long chain 2-4 % late
-(measured).  The population's input slews matter: drivers from fanout-16
-slews as well moved the long chains at ss_0p81V_m40C by -1 to -3 %
-(measured), so the population stays at the slews of ordinary logic.
+(measured).  The population's make-up matters, measured on the long chains
+at ss_0p81V_m40C: fanout-16 input slews added moved every chain by -2.1 to
+-2.4 % (in an earlier form of this model), all ten combinational cells as
+drivers instead of these four by -1.3 to -1.9 %.  It stays at the slews and
+drivers of ordinary logic; UNMET.toml keeps what is left at ss.
 
 Numerical care (after lctime): the driver's delay and slew are simulated on a
 fixed capacitor grid and the cell's arc delay on a slew grid covering every

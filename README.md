@@ -174,7 +174,24 @@ A1 arc instead of 0.153 ns.  A slew still merges over the conditional arcs
 of a multi-state pin (`xor2`, `xnor2`, the `o21ai`/`a21oi` B1 arcs): GBA
 pessimism that the chains keep.
 
-**Where it stands** (`reports/paths.md`, 2026-12-17): RESULTS_PLACEHOLDER
+**Where it stands** (`reports/paths.md`, 2026-12-17).  Every chain is within
+the 3 % bar at every corner: worst 0.67 % at ff (was 3.14 % with the charge
+capacitance), 0.86 % at tt (2.14 %), 1.47 % at ss (2.72 %).  At ss two of
+twelve values are more than 1 % early: -1.17 %, against -2.72 % before, so
+the slow-corner bar is still missed and stays in `UNMET.toml`.  What is
+left is measured, stage by stage: a gate after a slow, heavily loaded net
+(an `o21ai_1` or `xor2_1` with fanout 3, 0.44-0.50 ns slews) runs 6-25 %
+slower in SPICE than its table says, because one number of slew carries no
+waveform tail.  The population's make-up also moves every ss chain by 1-2 %
+(all ten combinational cells as drivers: -1.3 to -1.9 %; fanout-16 input
+slews added: -2.1 to -2.4 %), so it stays at the slews and drivers of
+ordinary logic.  In the single-stage study the stage errors go from
+-3.9..+4.7 % (charge capacitance) to -0.6..+4.8 %: -0.6..+3.0 % but for one
+pair, `nor2_1` B rising into `inv_1` (+3.4 / +4.7 / +4.8 % at ff / tt / ss),
+whose slow pull-up is the weakest driver the population meets.  The short paths of
+`reports/validation_*.md` are within 1.21 % (the clock gate driving a flop's
+clock pin: within 0.44 %).  Off-grid delays and transitions are unchanged
+(the tables are).
 
 Paths start every flop and latch from a defined state: Q is given as `.ic`,
 and a capturing `sdfrbp_1` gets a power-on reset, which is a constant 1 for
