@@ -1,7 +1,7 @@
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "counter4")
- (DATE "2026-12-16 15:32:19 UTC")
+ (DATE "2026-12-17 02:11:17 UTC")
  (VENDOR "osprey-latch")
  (PROGRAM "osprey-latch write-sdf (delay calculation: OpenSTA 3.1.0)")
  (VERSION "0.1.0")
@@ -17,7 +17,7 @@
   (INSTANCE _14_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.037:0.067:0.153) (0.038:0.064:0.148))
+    (IOPATH A Y (0.037:0.068:0.161) (0.038:0.064:0.153))
    )
   )
  )
@@ -26,7 +26,7 @@
   (INSTANCE _15_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.038:0.068:0.159) (0.040:0.068:0.157))
+    (IOPATH A Y (0.038:0.070:0.167) (0.039:0.068:0.163))
    )
   )
  )
@@ -35,8 +35,8 @@
   (INSTANCE _16_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.045:0.081:0.186) (0.062:0.116:0.293))
-    (IOPATH B Y (0.051:0.089:0.207) (0.074:0.131:0.319))
+    (IOPATH A Y (0.043:0.079:0.183) (0.059:0.112:0.287))
+    (IOPATH B Y (0.049:0.086:0.204) (0.072:0.129:0.324))
    )
   )
  )
@@ -45,12 +45,12 @@
   (INSTANCE _17_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A1 Y (0.085:0.135:0.261) (0.067:0.101:0.221))
-    (IOPATH A2 Y (0.083:0.140:0.297) (0.065:0.112:0.260))
-    (COND A1 == 1'b0 && A2 == 1'b1 (IOPATH B1 Y (0.044:0.075:0.177) (0.045:0.074:0.171)))
-    (COND A1 == 1'b1 && A2 == 1'b0 (IOPATH B1 Y (0.045:0.075:0.178) (0.059:0.092:0.203)))
-    (COND A1 == 1'b1 && A2 == 1'b1 (IOPATH B1 Y (0.044:0.074:0.177) (0.038:0.064:0.144)))
-    (IOPATH B1 Y (0.045:0.075:0.178) (0.059:0.092:0.203))
+    (IOPATH A1 Y (0.080:0.127:0.247) (0.063:0.097:0.216))
+    (IOPATH A2 Y (0.077:0.130:0.281) (0.061:0.108:0.260))
+    (COND A1 == 1'b0 && A2 == 1'b1 (IOPATH B1 Y (0.041:0.069:0.167) (0.042:0.069:0.160)))
+    (COND A1 == 1'b1 && A2 == 1'b0 (IOPATH B1 Y (0.042:0.070:0.167) (0.055:0.086:0.191)))
+    (COND A1 == 1'b1 && A2 == 1'b1 (IOPATH B1 Y (0.040:0.069:0.166) (0.035:0.059:0.135)))
+    (IOPATH B1 Y (0.042:0.070:0.167) (0.055:0.086:0.191))
    )
   )
  )
@@ -59,8 +59,8 @@
   (INSTANCE _18_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A X (0.117:0.199:0.484) (0.094:0.164:0.383))
-    (IOPATH B X (0.130:0.228:0.553) (0.107:0.184:0.429))
+    (IOPATH A X (0.121:0.209:0.511) (0.094:0.164:0.389))
+    (IOPATH B X (0.133:0.238:0.586) (0.106:0.182:0.431))
    )
   )
  )
@@ -69,8 +69,8 @@
   (INSTANCE _19_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.059:0.103:0.232) (0.093:0.152:0.366))
-    (IOPATH B Y (0.065:0.112:0.253) (0.103:0.173:0.419))
+    (IOPATH A Y (0.059:0.106:0.244) (0.088:0.145:0.357))
+    (IOPATH B Y (0.065:0.115:0.264) (0.099:0.171:0.422))
    )
   )
  )
@@ -79,12 +79,12 @@
   (INSTANCE _20_)
   (DELAY
    (ABSOLUTE
-    (COND B == 1'b0 (IOPATH A X (0.098:0.169:0.401) (0.106:0.197:0.474)))
-    (COND B == 1'b1 (IOPATH A X (0.074:0.130:0.293) (0.069:0.117:0.275)))
-    (COND A == 1'b0 (IOPATH B X (0.101:0.179:0.430) (0.098:0.184:0.458)))
-    (COND A == 1'b1 (IOPATH B X (0.065:0.117:0.274) (0.065:0.110:0.268)))
-    (IOPATH A X (0.096:0.167:0.402) (0.108:0.198:0.472))
-    (IOPATH B X (0.098:0.172:0.417) (0.101:0.190:0.470))
+    (COND B == 1'b0 (IOPATH A X (0.094:0.163:0.392) (0.104:0.193:0.468)))
+    (COND B == 1'b1 (IOPATH A X (0.070:0.124:0.281) (0.066:0.113:0.270)))
+    (COND A == 1'b0 (IOPATH B X (0.099:0.178:0.434) (0.096:0.180:0.452)))
+    (COND A == 1'b1 (IOPATH B X (0.061:0.110:0.263) (0.063:0.110:0.273)))
+    (IOPATH A X (0.091:0.160:0.390) (0.105:0.196:0.470))
+    (IOPATH B X (0.094:0.166:0.406) (0.100:0.191:0.478))
    )
   )
  )
@@ -93,8 +93,8 @@
   (INSTANCE _21_)
   (DELAY
    (ABSOLUTE
-    (IOPATH A Y (0.073:0.125:0.285) (0.043:0.068:0.155))
-    (IOPATH B Y (0.086:0.156:0.397) (0.049:0.089:0.206))
+    (IOPATH A Y (0.081:0.143:0.327) (0.043:0.071:0.162))
+    (IOPATH B Y (0.092:0.170:0.430) (0.050:0.092:0.218))
    )
   )
  )
@@ -103,12 +103,12 @@
   (INSTANCE _22_)
   (DELAY
    (ABSOLUTE
-    (COND B == 1'b0 (IOPATH A Y (0.072:0.128:0.287) (0.073:0.125:0.297)))
-    (COND B == 1'b1 (IOPATH A Y (0.102:0.181:0.449) (0.095:0.168:0.399)))
-    (COND A == 1'b0 (IOPATH B Y (0.079:0.142:0.355) (0.064:0.120:0.292)))
-    (COND A == 1'b1 (IOPATH B Y (0.096:0.175:0.440) (0.112:0.195:0.481)))
-    (IOPATH A Y (0.101:0.179:0.450) (0.097:0.169:0.398))
-    (IOPATH B Y (0.110:0.195:0.513) (0.098:0.173:0.402))
+    (COND B == 1'b0 (IOPATH A Y (0.068:0.121:0.275) (0.070:0.121:0.292)))
+    (COND B == 1'b1 (IOPATH A Y (0.099:0.178:0.448) (0.092:0.162:0.389)))
+    (COND A == 1'b0 (IOPATH B Y (0.072:0.131:0.331) (0.061:0.116:0.287)))
+    (COND A == 1'b1 (IOPATH B Y (0.094:0.173:0.439) (0.106:0.185:0.459)))
+    (IOPATH A Y (0.098:0.175:0.445) (0.093:0.165:0.392))
+    (IOPATH B Y (0.105:0.186:0.496) (0.095:0.170:0.398))
    )
   )
  )
@@ -117,12 +117,12 @@
   (INSTANCE _23_)
   (DELAY
    (ABSOLUTE
-    (COND B == 1'b0 (IOPATH A X (0.095:0.163:0.386) (0.105:0.193:0.461)))
-    (COND B == 1'b1 (IOPATH A X (0.072:0.126:0.280) (0.067:0.111:0.261)))
-    (COND A == 1'b0 (IOPATH B X (0.105:0.192:0.467) (0.094:0.176:0.432)))
-    (COND A == 1'b1 (IOPATH B X (0.060:0.107:0.245) (0.069:0.122:0.302)))
-    (IOPATH A X (0.093:0.162:0.389) (0.106:0.193:0.458))
-    (IOPATH B X (0.092:0.162:0.387) (0.105:0.201:0.503))
+    (COND B == 1'b0 (IOPATH A X (0.091:0.158:0.378) (0.102:0.189:0.456)))
+    (COND B == 1'b1 (IOPATH A X (0.068:0.120:0.269) (0.064:0.108:0.256)))
+    (COND A == 1'b0 (IOPATH B X (0.105:0.197:0.486) (0.091:0.172:0.426)))
+    (COND A == 1'b1 (IOPATH B X (0.057:0.101:0.234) (0.070:0.128:0.321)))
+    (IOPATH A X (0.089:0.156:0.378) (0.103:0.191:0.457))
+    (IOPATH B X (0.089:0.156:0.376) (0.106:0.207:0.524))
    )
   )
  )
@@ -131,19 +131,19 @@
   (INSTANCE _24_)
   (DELAY
    (ABSOLUTE
-    (IOPATH (posedge CLK) Q (0.293:0.543:1.316) (0.271:0.480:1.187))
-    (IOPATH (negedge RESET_B) Q () (0.391:0.691:1.777))
-    (IOPATH (posedge CLK) Q_N (0.184:0.335:0.849) (0.199:0.374:0.925))
-    (IOPATH (negedge RESET_B) Q_N (0.283:0.506:1.331) ())
+    (IOPATH (posedge CLK) Q (0.294:0.552:1.349) (0.272:0.488:1.218))
+    (IOPATH (negedge RESET_B) Q () (0.397:0.706:1.825))
+    (IOPATH (posedge CLK) Q_N (0.184:0.341:0.874) (0.199:0.379:0.949))
+    (IOPATH (negedge RESET_B) Q_N (0.288:0.519:1.372) ())
    )
   )
   (TIMINGCHECK
-    (SETUPHOLD (posedge D) (posedge CLK) (0.149:0.282:0.774) (-0.038:-0.043:0.011))
-    (SETUPHOLD (negedge D) (posedge CLK) (0.109:0.238:0.664) (0.002:0.004:0.039))
-    (RECREM (posedge RESET_B) (posedge CLK) (0.177:0.315:0.879) (-0.137:-0.247:-0.692))
-    (WIDTH (posedge CLK) (0.180:0.320:0.816))
-    (WIDTH (negedge CLK) (0.193:0.328:0.884))
-    (WIDTH (negedge RESET_B) (0.182:0.337:0.853))
+    (SETUPHOLD (posedge D) (posedge CLK) (0.148:0.270:0.737) (-0.036:-0.034:0.045))
+    (SETUPHOLD (negedge D) (posedge CLK) (0.107:0.227:0.626) (0.004:0.013:0.071))
+    (RECREM (posedge RESET_B) (posedge CLK) (0.174:0.302:0.833) (-0.134:-0.237:-0.654))
+    (WIDTH (posedge CLK) (0.165:0.314:0.790))
+    (WIDTH (negedge CLK) (0.196:0.328:0.886))
+    (WIDTH (negedge RESET_B) (0.173:0.326:0.813))
   )
  )
  (CELL
@@ -151,19 +151,19 @@
   (INSTANCE _25_)
   (DELAY
    (ABSOLUTE
-    (IOPATH (posedge CLK) Q (0.299:0.551:1.330) (0.276:0.488:1.201))
-    (IOPATH (negedge RESET_B) Q () (0.397:0.699:1.791))
-    (IOPATH (posedge CLK) Q_N (0.168:0.309:0.799) (0.181:0.343:0.864))
-    (IOPATH (negedge RESET_B) Q_N (0.263:0.469:1.260) ())
+    (IOPATH (posedge CLK) Q (0.301:0.562:1.367) (0.277:0.495:1.232))
+    (IOPATH (negedge RESET_B) Q () (0.402:0.714:1.839))
+    (IOPATH (posedge CLK) Q_N (0.169:0.317:0.826) (0.183:0.351:0.891))
+    (IOPATH (negedge RESET_B) Q_N (0.269:0.484:1.304) ())
    )
   )
   (TIMINGCHECK
-    (SETUPHOLD (posedge D) (posedge CLK) (0.154:0.272:0.767) (-0.042:-0.034:0.018))
-    (SETUPHOLD (negedge D) (posedge CLK) (0.111:0.240:0.676) (0.000:0.002:0.027))
-    (RECREM (posedge RESET_B) (posedge CLK) (0.177:0.315:0.879) (-0.137:-0.247:-0.692))
-    (WIDTH (posedge CLK) (0.180:0.320:0.816))
-    (WIDTH (negedge CLK) (0.193:0.328:0.884))
-    (WIDTH (negedge RESET_B) (0.182:0.337:0.853))
+    (SETUPHOLD (posedge D) (posedge CLK) (0.152:0.261:0.731) (-0.040:-0.025:0.052))
+    (SETUPHOLD (negedge D) (posedge CLK) (0.109:0.229:0.637) (0.001:0.011:0.060))
+    (RECREM (posedge RESET_B) (posedge CLK) (0.174:0.302:0.833) (-0.134:-0.237:-0.654))
+    (WIDTH (posedge CLK) (0.165:0.314:0.790))
+    (WIDTH (negedge CLK) (0.196:0.328:0.886))
+    (WIDTH (negedge RESET_B) (0.173:0.326:0.813))
   )
  )
  (CELL
@@ -171,19 +171,19 @@
   (INSTANCE _26_)
   (DELAY
    (ABSOLUTE
-    (IOPATH (posedge CLK) Q (0.299:0.551:1.330) (0.276:0.487:1.200))
-    (IOPATH (negedge RESET_B) Q () (0.397:0.699:1.790))
-    (IOPATH (posedge CLK) Q_N (0.168:0.309:0.799) (0.181:0.343:0.864))
-    (IOPATH (negedge RESET_B) Q_N (0.263:0.469:1.260) ())
+    (IOPATH (posedge CLK) Q (0.301:0.562:1.367) (0.277:0.495:1.232))
+    (IOPATH (negedge RESET_B) Q () (0.402:0.714:1.839))
+    (IOPATH (posedge CLK) Q_N (0.169:0.317:0.826) (0.183:0.351:0.891))
+    (IOPATH (negedge RESET_B) Q_N (0.269:0.484:1.304) ())
    )
   )
   (TIMINGCHECK
-    (SETUPHOLD (posedge D) (posedge CLK) (0.151:0.275:0.769) (-0.039:-0.037:0.016))
-    (SETUPHOLD (negedge D) (posedge CLK) (0.114:0.243:0.683) (-0.003:-0.001:0.020))
-    (RECREM (posedge RESET_B) (posedge CLK) (0.177:0.315:0.879) (-0.137:-0.247:-0.692))
-    (WIDTH (posedge CLK) (0.180:0.320:0.816))
-    (WIDTH (negedge CLK) (0.193:0.328:0.884))
-    (WIDTH (negedge RESET_B) (0.182:0.337:0.853))
+    (SETUPHOLD (posedge D) (posedge CLK) (0.149:0.264:0.733) (-0.038:-0.028:0.050))
+    (SETUPHOLD (negedge D) (posedge CLK) (0.111:0.231:0.644) (0.000:0.009:0.054))
+    (RECREM (posedge RESET_B) (posedge CLK) (0.174:0.302:0.833) (-0.134:-0.237:-0.654))
+    (WIDTH (posedge CLK) (0.165:0.314:0.790))
+    (WIDTH (negedge CLK) (0.196:0.328:0.886))
+    (WIDTH (negedge RESET_B) (0.173:0.326:0.813))
   )
  )
  (CELL
@@ -191,19 +191,19 @@
   (INSTANCE _27_)
   (DELAY
    (ABSOLUTE
-    (IOPATH (posedge CLK) Q (0.292:0.540:1.309) (0.269:0.477:1.180))
-    (IOPATH (negedge RESET_B) Q () (0.389:0.688:1.769))
-    (IOPATH (posedge CLK) Q_N (0.168:0.309:0.799) (0.181:0.343:0.864))
-    (IOPATH (negedge RESET_B) Q_N (0.263:0.469:1.260) ())
+    (IOPATH (posedge CLK) Q (0.294:0.551:1.346) (0.271:0.486:1.212))
+    (IOPATH (negedge RESET_B) Q () (0.396:0.704:1.819))
+    (IOPATH (posedge CLK) Q_N (0.169:0.317:0.826) (0.183:0.351:0.891))
+    (IOPATH (negedge RESET_B) Q_N (0.269:0.484:1.304) ())
    )
   )
   (TIMINGCHECK
-    (SETUPHOLD (posedge D) (posedge CLK) (0.154:0.272:0.767) (-0.042:-0.034:0.018))
-    (SETUPHOLD (negedge D) (posedge CLK) (0.111:0.241:0.676) (0.000:0.001:0.027))
-    (RECREM (posedge RESET_B) (posedge CLK) (0.177:0.315:0.879) (-0.137:-0.247:-0.692))
-    (WIDTH (posedge CLK) (0.180:0.320:0.816))
-    (WIDTH (negedge CLK) (0.193:0.328:0.884))
-    (WIDTH (negedge RESET_B) (0.182:0.337:0.853))
+    (SETUPHOLD (posedge D) (posedge CLK) (0.152:0.261:0.731) (-0.040:-0.025:0.052))
+    (SETUPHOLD (negedge D) (posedge CLK) (0.109:0.230:0.637) (0.001:0.010:0.060))
+    (RECREM (posedge RESET_B) (posedge CLK) (0.174:0.302:0.833) (-0.134:-0.237:-0.654))
+    (WIDTH (posedge CLK) (0.165:0.314:0.790))
+    (WIDTH (negedge CLK) (0.196:0.328:0.886))
+    (WIDTH (negedge RESET_B) (0.173:0.326:0.813))
   )
  )
 )

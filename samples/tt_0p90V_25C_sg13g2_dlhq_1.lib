@@ -224,11 +224,9 @@ library (osprey_latch_tt_0p90V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00270261;
-      rise_capacitance : 0.00270348;
-      fall_capacitance : 0.00270174;
-      rise_capacitance_range (0.00269761, 0.00271249);
-      fall_capacitance_range (0.00269969, 0.00270527);
+      capacitance : 0.00287265;
+      rise_capacitance : 0.00307543;
+      fall_capacitance : 0.00266988;
       max_transition : 2.5074;
       timing () {
         related_pin : "GATE";
@@ -292,11 +290,9 @@ library (osprey_latch_tt_0p90V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       clock : true;
-      capacitance : 0.00310899;
-      rise_capacitance : 0.00310876;
-      fall_capacitance : 0.00310923;
-      rise_capacitance_range (0.00310703, 0.00310977);
-      fall_capacitance_range (0.00310843, 0.00310983);
+      capacitance : 0.00280458;
+      rise_capacitance : 0.00349017;
+      fall_capacitance : 0.002119;
       max_transition : 2.5074;
       timing () {
         related_pin : "GATE";

@@ -1,6 +1,6 @@
 # Candidate stage models against a 12-gate chain
 
-Made by `osprey-latch chain-model-study` (a study: the product's libraries are not changed by it).
+Made by `osprey-latch chain-model-study` (a study: the product's libraries are not changed by it; `ramp-written` is the model the libraries use since issue 15).
 
 A 12-gate fanout-1 chain (``inv_1``, ``nand2_1``, ``nor2_1``, ``buf_1``,
 driven by an ``inv_1`` from a linear ramp, ending on an ``inv_1``) is
@@ -12,11 +12,17 @@ load, so no interpolation enters), and the output slew is the next stage's
 input slew.  Error = (sum of predicted stage delays - ngspice chain delay) /
 ngspice chain delay, from node 0 (the chain's first net) to the last net.
 
-Models (receiver pin capacitances are the library's own, from the main job's
-results, ``rise_capacitance`` / ``fall_capacitance`` by the net's edge):
+Models (receiver pin capacitances are the charge capacitances, the value the
+libraries wrote before issue 15, from the main job's results
+``charge_capacitance``, ``rise_capacitance`` / ``fall_capacitance`` by the
+net's edge):
 
 * ``ramp-cap``: a linear ramp of the slew into the pin, the load a capacitor
-  equal to the receiver's pin capacitance -- how the libraries are made now;
+  equal to the receiver's charge capacitance -- how the libraries were made
+  before issue 15;
+* ``ramp-written``: as ``ramp-cap``, the load the capacitance the library now
+  writes (:mod:`osprey_latch.measure.pincap`: stage-matched over a driver
+  population) -- the model chosen;
 * ``driver-cap``: the pin driven by an ``inv_1`` whose input ramp is found
   (Brent's method on its log) so that the ``inv_1`` gives the slew into a
   capacitor equal to the pin's capacitance; capacitor loads;
@@ -49,6 +55,7 @@ and counted in the report.
 | model | node 0 edge | chain delay, ngspice (ns) | chain error % | mean abs stage error % |
 |---|---|---:|---:|---:|
 | ramp-cap | fall | 0.5563 | +1.42 | 5.0 |
+| ramp-written | fall | 0.5563 | -1.40 | 4.4 |
 | driver-cap | fall | 0.5563 | +4.90 | 4.8 |
 | driver-oracle | fall | 0.5563 | +7.99 | 8.0 |
 | driver-ceff | fall | 0.5563 | -6.41 | 6.7 |
@@ -56,6 +63,7 @@ and counted in the report.
 | driver-receivers | fall | 0.5563 | -0.93 | 4.2 |
 | eqslew-receivers | fall | 0.5563 | +1.24 | 3.9 |
 | ramp-cap | rise | 0.5971 | +1.33 | 3.9 |
+| ramp-written | rise | 0.5971 | -1.67 | 3.5 |
 | driver-cap | rise | 0.5971 | +5.21 | 6.7 |
 | driver-oracle | rise | 0.5971 | +8.36 | 8.7 |
 | driver-ceff | rise | 0.5971 | -6.02 | 5.6 |
@@ -63,13 +71,14 @@ and counted in the report.
 | driver-receivers | rise | 0.5971 | +3.09 | 4.6 |
 | eqslew-receivers | rise | 0.5971 | +4.87 | 5.8 |
 
-1696 ngspice decks asked for (the cache answers repeats); 0 slews taken at a floor (the driver's 1 ps ramp, or the smallest equivalent slew searched).
+1720 ngspice decks asked for (the cache answers repeats); 0 slews taken at a floor (the driver's 1 ps ramp, or the smallest equivalent slew searched).
 
 ### tt_0p90V_25C
 
 | model | node 0 edge | chain delay, ngspice (ns) | chain error % | mean abs stage error % |
 |---|---|---:|---:|---:|
 | ramp-cap | fall | 0.9787 | -1.05 | 5.8 |
+| ramp-written | fall | 0.9787 | -2.12 | 5.2 |
 | driver-cap | fall | 0.9787 | +2.33 | 4.3 |
 | driver-oracle | fall | 0.9787 | +6.48 | 6.4 |
 | driver-ceff | fall | 0.9787 | -9.01 | 9.2 |
@@ -77,6 +86,7 @@ and counted in the report.
 | driver-receivers | fall | 0.9787 | -2.86 | 4.9 |
 | eqslew-receivers | fall | 0.9787 | +1.46 | 4.2 |
 | ramp-cap | rise | 1.0379 | -0.14 | 3.9 |
+| ramp-written | rise | 1.0379 | -1.27 | 3.9 |
 | driver-cap | rise | 1.0379 | +3.99 | 5.9 |
 | driver-oracle | rise | 1.0379 | +8.14 | 8.2 |
 | driver-ceff | rise | 1.0379 | -7.48 | 7.0 |
@@ -84,13 +94,14 @@ and counted in the report.
 | driver-receivers | rise | 1.0379 | +2.70 | 4.7 |
 | eqslew-receivers | rise | 1.0379 | +6.71 | 6.9 |
 
-1648 ngspice decks asked for (the cache answers repeats); 0 slews taken at a floor (the driver's 1 ps ramp, or the smallest equivalent slew searched).
+1672 ngspice decks asked for (the cache answers repeats); 0 slews taken at a floor (the driver's 1 ps ramp, or the smallest equivalent slew searched).
 
 ### ss_0p81V_m40C
 
 | model | node 0 edge | chain delay, ngspice (ns) | chain error % | mean abs stage error % |
 |---|---|---:|---:|---:|
 | ramp-cap | fall | 2.3473 | -3.92 | 7.9 |
+| ramp-written | fall | 2.3473 | -3.07 | 6.4 |
 | driver-cap | fall | 2.3473 | +0.21 | 5.2 |
 | driver-oracle | fall | 2.3473 | +4.75 | 5.0 |
 | driver-ceff | fall | 2.3473 | -10.54 | 10.6 |
@@ -98,6 +109,7 @@ and counted in the report.
 | driver-receivers | fall | 2.3473 | -7.06 | 7.1 |
 | eqslew-receivers | fall | 2.3473 | -1.55 | 4.0 |
 | ramp-cap | rise | 2.5075 | -1.51 | 5.8 |
+| ramp-written | rise | 2.5075 | -0.27 | 5.6 |
 | driver-cap | rise | 2.5075 | +2.92 | 4.9 |
 | driver-oracle | rise | 2.5075 | +7.58 | 7.3 |
 | driver-ceff | rise | 2.5075 | -8.08 | 7.9 |
@@ -105,5 +117,5 @@ and counted in the report.
 | driver-receivers | rise | 2.5075 | -0.25 | 4.2 |
 | eqslew-receivers | rise | 2.5075 | +4.97 | 6.3 |
 
-1758 ngspice decks asked for (the cache answers repeats); 1 slews taken at a floor (the driver's 1 ps ramp, or the smallest equivalent slew searched).
+1782 ngspice decks asked for (the cache answers repeats); 1 slews taken at a floor (the driver's 1 ps ramp, or the smallest equivalent slew searched).
 

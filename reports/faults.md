@@ -10,16 +10,16 @@ One row per planted fault: the caught arc with the smallest margin (measured / t
 
 | fault | caught on (weakest arc) | measured | tolerance | margin | correct input | arcs caught |
 |---|---|---:|---:|---:|---:|---|
-| 1. MIN and MAX swapped in every SDF IOPATH triplet | 1: _17_ (o21ai_1) IOPATH (COND A1 == 1'b1 && A2 == 1'b1 B1) Y fall @max | 106.2 ps | 0.5 ps | +105.7 ps (x212.3) | 0.394 ps | 92/92 |
-| 2. rise and fall swapped on sg13g2_dfrbp_2 CLK->Q in the SDF | 2 (SDF): _24_ (dfrbp_2) IOPATH (posedge CLK) Q fall @max | 128.8 ps | 0.5 ps | +128.3 ps (x257.6) | 0.197 ps | 2/2 |
+| 1. MIN and MAX swapped in every SDF IOPATH triplet | 1: _17_ (o21ai_1) IOPATH (COND A1 == 1'b1 && A2 == 1'b1 B1) Y fall @max | 100.4 ps | 0.5 ps | +99.88 ps (x200.8) | 0.379 ps | 92/92 |
+| 2. rise and fall swapped on sg13g2_dfrbp_2 CLK->Q in the SDF | 2 (SDF): _24_ (dfrbp_2) IOPATH (posedge CLK) Q fall @max | 131 ps | 0.5 ps | +130.5 ps (x262) | 0.409 ps | 2/2 |
 | 2. rise and fall swapped on sg13g2_dfrbp_2 CLK->Q in the Liberty | 2 (Liberty): dfrbp_2 CLK->Q cell_rise @ 0.25 ns / 0.14 pF | 14.53 % | 5 % | +9.533 % (x2.907) | 0.4192 % | 10/10 |
-| 3. TIMESCALE 1ns written over values in ps | 3 (Icarus): _24_ CLK->Q fall, iverilog -T min (fast corner) | 2.71e+05 ps | 1 ps | +2.71e+05 ps (x2.71e+05) | 0 ps | 98/98 |
+| 3. TIMESCALE 1ns written over values in ps | 3 (value proof): _17_ (o21ai_1) IOPATH (COND A1 == 1'b1 && A2 == 1'b1 B1) Y fall @max | 1.35e+05 ps | 0.5 ps | +1.35e+05 ps (x2.7e+05) | 2.58e-14 ps | 98/98 |
 | 4. a Liberty unit off by 1000 (time_unit 1ps over ns numbers; capacitive_load_unit ff over pF numbers) | 4 (time_unit 1ns -> 1ps): dfrbp_2 CLK->Q cell_rise @ 0.9 ns / 0.24 pF | 89.1 % | 5 % | +84.1 % (x17.82) | 0.009945 % | 8/8 |
 | 5. SCE given the wrong polarity in the sg13g2_sdfrbp_1 description | 5: sdfrbp_1 CLK->Q/Q_N, data D, described as when "SCE" (SCE = 1; true: "!SCE") | 1.2 V | 0.12 V | +1.08 V (x10) | 9.05e-08 V | 2/2 |
 | 6. sg13g2_dlhq_1 XN8: l 130 nm -> 260 nm (x2) in a copy of the kit's netlist | 6: dlhq_1 GATE->Q (rising_edge) cell_fall @ 0.0966 ns / 0.18 pF | 11.46 % | 5 % | +6.462 % (x2.292) | —  | 4/4 |
 | 7. sg13g2_dfrbp_2 XN16: l 130 nm -> 260 nm (x2) in a copy of the kit's netlist | 7: dfrbp_2 RESET_B->Q (clear) cell_fall @ 0.0966 ns / 0.18 pF | 7.778 % | 5 % | +2.778 % (x1.556) | —  | 4/4 |
 
-ngspice: 38 distinct decks, **18 s** of single-threaded ngspice run time on an empty cache (this run: 5 ran, 49 cache hits); the command took 4 s of wall time here. The SDF faults used build/lib, which costs no ngspice here; without it (a fresh clone, CI, the tests) dfrbp_2 and buf_1 are characterised on a 2x2 grid at the three default corners first (72 more decks: 98 s of ngspice measured on an idle 2-core run, 146 s on a loaded machine).
+ngspice: 38 distinct decks, **23 s** of single-threaded ngspice run time on an empty cache (this run: 24 ran, 30 cache hits); the command took 12 s of wall time here. The SDF faults used build/lib, which costs no ngspice here; without it (a fresh clone, CI, the tests) dfrbp_2 and buf_1 are characterised on a 2x2 grid at the three default corners first (72 more decks: 98 s of ngspice measured on an idle 2-core run, 146 s on a loaded machine).
 
 ## 1. MIN and MAX swapped in every SDF IOPATH triplet
 
@@ -31,35 +31,35 @@ Check: delay-value proof: each triplet position = that corner's OpenSTA value, t
 
 | check | arc | faulted | tolerance | margin | correct input | expected | |
 |---|---|---:|---:|---:|---:|---|---|
-| 1 | _17_ (o21ai_1) IOPATH (COND A1 == 1'b1 && A2 == 1'b1 B1) Y fall @max | 106.2 ps | 0.5 | 105.7 | 0.394 | caught | ok |
-| 1 | _14_ (inv_1) IOPATH A Y fall @max | 109.6 ps | 0.5 | 109.1 | 0.484 | caught | ok |
-| 1 | _21_ (nor2_1) IOPATH A Y fall @min | 112.2 ps | 0.5 | 111.7 | 0.438 | caught | ok |
-| 1 | _14_ (inv_1) IOPATH A Y rise @max | 115.8 ps | 0.5 | 115.3 | 0.261 | caught | ok |
-| 1 | _15_ (inv_1) IOPATH A Y fall @min | 117.1 ps | 0.5 | 116.6 | 0.429 | caught | ok |
-| 1 | _15_ (inv_1) IOPATH A Y rise @min | 120.8 ps | 0.5 | 120.3 | 0.455 | caught | ok |
-| 1 | _17_ (o21ai_1) IOPATH (COND A1 == 1'b0 && A2 == 1'b1 B1) Y fall @max | 126 ps | 0.5 | 125.5 | 0.499 | caught | ok |
-| 1 | _17_ (o21ai_1) IOPATH (COND A1 == 1'b1 && A2 == 1'b0 B1) Y rise @min | 132.8 ps | 0.5 | 132.3 | 0.325 | caught | ok |
+| 1 | _17_ (o21ai_1) IOPATH (COND A1 == 1'b1 && A2 == 1'b1 B1) Y fall @max | 100.4 ps | 0.5 | 99.88 | 0.379 | caught | ok |
+| 1 | _14_ (inv_1) IOPATH A Y fall @min | 115.3 ps | 0.5 | 114.8 | 0.264 | caught | ok |
+| 1 | _17_ (o21ai_1) IOPATH (COND A1 == 1'b0 && A2 == 1'b1 B1) Y fall @min | 118.4 ps | 0.5 | 117.9 | 0.369 | caught | ok |
+| 1 | _21_ (nor2_1) IOPATH A Y fall @max | 119.4 ps | 0.5 | 118.9 | 0.469 | caught | ok |
+| 1 | _14_ (inv_1) IOPATH A Y rise @min | 124.1 ps | 0.5 | 123.6 | 0.289 | caught | ok |
+| 1 | _15_ (inv_1) IOPATH A Y fall @max | 124.5 ps | 0.5 | 124 | 0.489 | caught | ok |
+| 1 | _17_ (o21ai_1) IOPATH (COND A1 == 1'b1 && A2 == 1'b0 B1) Y rise @min | 125.5 ps | 0.5 | 125 | 0.477 | caught | ok |
+| 1 | _17_ (o21ai_1) IOPATH B1 Y rise @min | 125.5 ps | 0.5 | 125 | 0.477 | caught | ok |
 
 ## 2. rise and fall swapped on sg13g2_dfrbp_2 CLK->Q in the SDF
 
 Check: delay-value proof (as fault 1).
 
-- planted: `(IOPATH (posedge CLK) Q (0.271:0.480:1.187) (0.293:0.543:1.316))` (instance _24_); every other IOPATH value must still pass.
+- planted: `(IOPATH (posedge CLK) Q (0.272:0.488:1.218) (0.294:0.552:1.349))` (instance _24_); every other IOPATH value must still pass.
 
 92 checks; shown: the 8 weakest catches and up to 8 of the arcs that must stay inside (92/92 as required).
 
 | check | arc | faulted | tolerance | margin | correct input | expected | |
 |---|---|---:|---:|---:|---:|---|---|
-| 2 (SDF) | _24_ (dfrbp_2) IOPATH (posedge CLK) Q fall @max | 128.8 ps | 0.5 | 128.3 | 0.197 | caught | ok |
-| 2 (SDF) | _24_ (dfrbp_2) IOPATH (posedge CLK) Q rise @max | 128.8 ps | 0.5 | 128.3 | 0.351 | caught | ok |
-| 2 (SDF) | _14_ (inv_1) IOPATH A Y rise @min | 0.261 ps | 0.5 | -0.239 | 0.261 | inside | ok |
-| 2 (SDF) | _14_ (inv_1) IOPATH A Y fall @min | 0.484 ps | 0.5 | -0.016 | 0.484 | inside | ok |
-| 2 (SDF) | _15_ (inv_1) IOPATH A Y rise @typ | 0.455 ps | 0.5 | -0.045 | 0.455 | inside | ok |
-| 2 (SDF) | _15_ (inv_1) IOPATH A Y fall @typ | 0.429 ps | 0.5 | -0.071 | 0.429 | inside | ok |
-| 2 (SDF) | _16_ (nand2_1) IOPATH A Y rise @typ | 0.348 ps | 0.5 | -0.152 | 0.348 | inside | ok |
-| 2 (SDF) | _16_ (nand2_1) IOPATH A Y fall @min | 0.487 ps | 0.5 | -0.013 | 0.487 | inside | ok |
-| 2 (SDF) | _16_ (nand2_1) IOPATH B Y rise @min | 0.251 ps | 0.5 | -0.249 | 0.251 | inside | ok |
-| 2 (SDF) | _16_ (nand2_1) IOPATH B Y fall @min | 0.5 ps | 0.5 | -5e-07 | 0.5 | inside | ok |
+| 2 (SDF) | _24_ (dfrbp_2) IOPATH (posedge CLK) Q fall @max | 131 ps | 0.5 | 130.5 | 0.409 | caught | ok |
+| 2 (SDF) | _24_ (dfrbp_2) IOPATH (posedge CLK) Q rise @max | 131.2 ps | 0.5 | 130.7 | 0.415 | caught | ok |
+| 2 (SDF) | _14_ (inv_1) IOPATH A Y rise @max | 0.289 ps | 0.5 | -0.211 | 0.289 | inside | ok |
+| 2 (SDF) | _14_ (inv_1) IOPATH A Y fall @min | 0.264 ps | 0.5 | -0.236 | 0.264 | inside | ok |
+| 2 (SDF) | _15_ (inv_1) IOPATH A Y rise @max | 0.468 ps | 0.5 | -0.032 | 0.468 | inside | ok |
+| 2 (SDF) | _15_ (inv_1) IOPATH A Y fall @max | 0.489 ps | 0.5 | -0.011 | 0.489 | inside | ok |
+| 2 (SDF) | _16_ (nand2_1) IOPATH A Y rise @typ | 0.436 ps | 0.5 | -0.064 | 0.436 | inside | ok |
+| 2 (SDF) | _16_ (nand2_1) IOPATH A Y fall @max | 0.425 ps | 0.5 | -0.075 | 0.425 | inside | ok |
+| 2 (SDF) | _16_ (nand2_1) IOPATH B Y rise @min | 0.049 ps | 0.5 | -0.451 | 0.049 | inside | ok |
+| 2 (SDF) | _16_ (nand2_1) IOPATH B Y fall @max | 0.404 ps | 0.5 | -0.096 | 0.404 | inside | ok |
 
 ## 2. rise and fall swapped on sg13g2_dfrbp_2 CLK->Q in the Liberty
 
@@ -94,20 +94,20 @@ ngspice for this fault: 3 s (empty cache).
 
 Check: delay-value proof (as fault 1); the counter's CLK->Q edge measured in Icarus against the Liberty value (OpenSTA's, per corner).
 
-- the SDF was written with TIMESCALE 1ps and its header then changed to 1ns; the models follow the header (`timescale 1ns/1ps), as the timescale check requires, so nothing refuses the file: only the values show it. Icarus clock period 7170 ns (faulted) / 20 ns (correct). Tolerance of the Icarus rows: the resolution the faulted SDF claims (1 ps).
+- the SDF was written with TIMESCALE 1ps and its header then changed to 1ns; the models follow the header (`timescale 1ns/1ps), as the timescale check requires, so nothing refuses the file: only the values show it. Icarus clock period 7370 ns (faulted) / 20 ns (correct). Tolerance of the Icarus rows: the resolution the faulted SDF claims (1 ps).
 
 98 checks; shown: the 8 weakest catches and up to 8 of the arcs that must stay inside (98/98 as required).
 
 | check | arc | faulted | tolerance | margin | correct input | expected | |
 |---|---|---:|---:|---:|---:|---|---|
-| 3 (Icarus) | _24_ CLK->Q fall, iverilog -T min (fast corner) | 2.71e+05 ps | 1 | 2.71e+05 | 0 | caught | ok; Icarus 270.882 ns (correct SDF: 0.270882 ns), Liberty 0.270882 ns |
-| 3 (value proof) | _17_ (o21ai_1) IOPATH (COND A1 == 1'b1 && A2 == 1'b1 B1) Y fall @max | 1.44e+05 ps | 0.5 | 1.44e+05 | 0 | caught | ok |
-| 3 (Icarus) | _24_ CLK->Q rise, iverilog -T min (fast corner) | 2.93e+05 ps | 1 | 2.93e+05 | 0 | caught | ok; Icarus 293.351 ns (correct SDF: 0.293351 ns), Liberty 0.293351 ns |
-| 3 (value proof) | _14_ (inv_1) IOPATH A Y fall @max | 1.47e+05 ps | 0.5 | 1.47e+05 | 2.58e-14 | caught | ok |
-| 3 (value proof) | _14_ (inv_1) IOPATH A Y rise @max | 1.53e+05 ps | 0.5 | 1.53e+05 | 2.58e-14 | caught | ok |
-| 3 (value proof) | _21_ (nor2_1) IOPATH A Y fall @max | 1.54e+05 ps | 0.5 | 1.54e+05 | 2.58e-14 | caught | ok |
-| 3 (value proof) | _15_ (inv_1) IOPATH A Y fall @max | 1.57e+05 ps | 0.5 | 1.57e+05 | 2.58e-14 | caught | ok |
-| 3 (value proof) | _15_ (inv_1) IOPATH A Y rise @max | 1.59e+05 ps | 0.5 | 1.59e+05 | 1.29e-14 | caught | ok |
+| 3 (value proof) | _17_ (o21ai_1) IOPATH (COND A1 == 1'b1 && A2 == 1'b1 B1) Y fall @max | 1.35e+05 ps | 0.5 | 1.35e+05 | 2.58e-14 | caught | ok |
+| 3 (Icarus) | _24_ CLK->Q fall, iverilog -T min (fast corner) | 2.71e+05 ps | 1 | 2.71e+05 | 0 | caught | ok; Icarus 271.591 ns (correct SDF: 0.271591 ns), Liberty 0.271591 ns |
+| 3 (Icarus) | _24_ CLK->Q rise, iverilog -T min (fast corner) | 2.94e+05 ps | 1 | 2.94e+05 | 0 | caught | ok; Icarus 294.415 ns (correct SDF: 0.294415 ns), Liberty 0.294415 ns |
+| 3 (value proof) | _14_ (inv_1) IOPATH A Y fall @max | 1.53e+05 ps | 0.5 | 1.53e+05 | 2.58e-14 | caught | ok |
+| 3 (value proof) | _17_ (o21ai_1) IOPATH (COND A1 == 1'b0 && A2 == 1'b1 B1) Y fall @max | 1.59e+05 ps | 0.5 | 1.59e+05 | 0 | caught | ok |
+| 3 (value proof) | _14_ (inv_1) IOPATH A Y rise @max | 1.61e+05 ps | 0.5 | 1.61e+05 | 1.29e-14 | caught | ok |
+| 3 (value proof) | _21_ (nor2_1) IOPATH A Y fall @max | 1.62e+05 ps | 0.5 | 1.62e+05 | 2.58e-14 | caught | ok |
+| 3 (value proof) | _15_ (inv_1) IOPATH A Y fall @max | 1.63e+05 ps | 0.5 | 1.63e+05 | 1.29e-14 | caught | ok |
 
 ## 4. a Liberty unit off by 1000 (time_unit 1ps over ns numbers; capacitive_load_unit ff over pF numbers)
 
@@ -165,7 +165,7 @@ Check: re-characterised tables vs the unfaulted ones (same decks on the kit's ne
 | 6 | dlhq_1 GATE->Q (rising_edge) fall_transition @ 0.0966 ns / 0.18 pF | 18.61 % | 5 | 13.61 | — | shown | ok; 0.64376 ns vs 0.54273 ns (+18.6 %) |
 | 6 | dlhq_1 GATE->Q (rising_edge) fall_transition @ 0.0966 ns / 0.3 pF | 18.59 % | 5 | 13.59 | — | shown | ok; 1.0656 ns vs 0.89857 ns (+18.6 %) |
 
-ngspice for this fault: 2 s (empty cache).
+ngspice for this fault: 3 s (empty cache).
 
 ## 7. sg13g2_dfrbp_2 XN16: l 130 nm -> 260 nm (x2) in a copy of the kit's netlist
 
@@ -200,7 +200,7 @@ Check: re-characterised tables vs the unfaulted ones (same decks on the kit's ne
 | 7 | dfrbp_2 RESET_B->Q_N (clear) rise_transition @ 0.0966 ns / 0.18 pF | 0.1134 % | 5 | -4.887 | — | shown | ok; 0.37843 ns vs 0.37801 ns (+0.1 %) |
 | 7 | dfrbp_2 RESET_B->Q_N (clear) rise_transition @ 0.0966 ns / 0.3 pF | 0.03922 % | 5 | -4.961 | — | shown | ok; 0.61543 ns vs 0.61519 ns (+0.0 %) |
 
-ngspice for this fault: 6 s (empty cache).
+ngspice for this fault: 8 s (empty cache).
 
 ## Observation: fault 6 at tt_0p90V_25C
 
@@ -217,5 +217,5 @@ The same lengthened XN8 measured at the default typ corner (0.9 V), same slew an
 | dlhq_1 GATE->Q (rising_edge) cell_fall @ 0.0966 ns / 0.18 pF | -4.4 % | 1.1003 ns vs 1.1507 ns |
 | dlhq_1 GATE->Q (rising_edge) cell_fall @ 0.0966 ns / 0.3 pF | -5.0 % | 1.5963 ns vs 1.6797 ns |
 
-ngspice: 3 s (empty cache).
+ngspice: 5 s (empty cache).
 

@@ -192,7 +192,7 @@ Bar: faulted value past the check's tolerance, correct value inside it (an arc t
 
 The list as CI prints it (`osprey_latch.unmet.render()`, from `UNMET.toml`):
 
-== Figures not yet met (UNMET.toml): 10 ==
+== Figures not yet met (UNMET.toml): 9 ==
 
 | id | figure | bar | measured now | shown in | re-measure with | issue |
 |---|---|---|---|---|---|---|
@@ -201,8 +201,7 @@ The list as CI prints it (`osprey_latch.unmet.render()`, from `UNMET.toml`):
 | checks-offgrid-ss_0p81V_m40C | timing checks of the written Liberty (through OpenSTA) against direct searches at off-grid points, ss_0p81V_m40C | every value within the rule: \|error\| <= 5 % where \|direct\| >= 78 ps, <= 3.9 ps near zero; none optimistic | 15 of 300 over the rule (8 pessimistic, 7 optimistic); worst 9.74 % / 36.64 ps near zero | reports/validation_ss_0p81V_m40C.md | `osprey-latch validate --corners ss_0p81V_m40C --parts constraints` | 18 |
 | check-grid-study-tt_0p90V_25C | off-grid timing checks of sg13g2_dfrbp_2 and sg13g2_dlhq_1 on the product's 6x6 / 6 check grid, tt_0p90V_25C (grid study) | every value within the off-grid rule (5 % / 3.9 ps near zero) | 3 of 56 over the rule on the 6x6 / 6 grid (4x4 / 4: 15 of 56) | reports/check_grid_study.md | `osprey-latch check-grid-study --cells sg13g2_dfrbp_2,sg13g2_dlhq_1 --corners tt_0p90V_25C` | 18 |
 | check-grid-study-ss_0p81V_m40C | off-grid timing checks of sg13g2_sdfbbp_1 and sg13g2_slgcp_1 on the product's 6x6 / 6 check grid, ss_0p81V_m40C (grid study; also the 8x8 / 8 study grid) | every value within the off-grid rule (5 % / 3.9 ps near zero) | 7 of 120 over the rule on the 6x6 / 6 grid; 3 of 120 on the 8x8 / 8 study grid | reports/check_grid_study_refined_dense.md | `osprey-latch check-grid-study --cells sg13g2_sdfbbp_1,sg13g2_slgcp_1 --corners ss_0p81V_m40C --coarse refined --fine dense` | 18 |
-| chains-ff_0p99V_125C | long mixed chains (flop/latch -> 18-25 gates, fanout 1-3 -> flop/latch D) as one transistor-level netlist against OpenSTA's arrival, ff_0p99V_125C | every chain within 3 % (spec.CHAIN_WORST_PCT) | worst +3.14 % (dlhq_chain18_sdfrbp, clock slew 0.2 ns, rise); 1 of 12 over, all pessimistic (+0.63 .. +3.14 %). Tables are measured with a linear ramp into a capacitor: a real gate input takes 5-12 % less time to drive than its Liberty capacitance (load effect) and a real waveform slows its receiver 3-15 % (shape effect), reports/paths.md single-stage study; at ff the load effect wins | reports/paths.md | `osprey-latch paths-report` | 15 |
-| chains-slow-optimistic-ss_0p81V_m40C | long mixed chains at the slow corner ss_0p81V_m40C: how early OpenSTA's arrival is against one transistor-level netlist | none more than 1 % optimistic (spec.CHAIN_SLOW_OPTIMISTIC_PCT) | most optimistic -2.72 % (dfrbp_chain20_dlhq, clock slew 0.2 ns, rise); 3 of 12 more than 1 % early (-2.72, -2.64, -1.62 %). At ss the shape effect (receiver 2-28 % slower on a real waveform) outweighs the load effect (driver 3-12 % faster), reports/paths.md single-stage study | reports/paths.md | `osprey-latch paths-report` | 15 |
+| chains-slow-optimistic-ss_0p81V_m40C | long mixed chains at the slow corner ss_0p81V_m40C: how early OpenSTA's arrival is against one transistor-level netlist | none more than 1 % optimistic (spec.CHAIN_SLOW_OPTIMISTIC_PCT) | most optimistic -1.17 % (dfrbp_chain20_dlhq, rise end, both clock slews); 2 of 12 more than 1 % early, the rest -0.16 .. +1.47 %. Pin capacitances are stage-matched over a driver population (osprey_latch/measure/pincap.py; before: charge capacitance, -2.72 %). What is left: a stage after a slow, heavily loaded net (o21ai_1 or xor2_1 with fanout 3, 0.44-0.50 ns slews) runs 6-25 % slower in SPICE than its table, one number of slew carrying no waveform tail; and the population's composition moves every ss chain by 1-2 % (measured: all ten combinational cells as drivers -1.3 to -1.9 %; fanout-16 input slews added, in an earlier form of the model, -2.1 to -2.4 %) | reports/paths.md | `osprey-latch paths-report` | 15 |
 | max-capacitance-sg13g2_dfrbp_2 | sg13g2_dfrbp_2 Q and Q_N: load axis and max_capacitance of the written Liberty | max_capacitance equal to the kit's shipped per-pin value (0.6 pF), the pin's load axis reaching it | 0.3 pF on Q and Q_N (every output uses the header's 7x7 load axis, which ends at 0.3 pF) | tests/test_spec.py::test_max_capacitance_per_pin | `.venv/bin/python -m pytest tests/test_spec.py -k max_capacitance` | 18 |
-| capacitance-independent | input pin capacitance of the written Liberty against an independent (hand-written) ngspice measurement | within the off-grid bar (5 %) of a deck in tests/cases/ that shares no code with the product | none yet | - | `(issue 16: independent reference decks)` | 16 |
+| capacitance-independent | input pin capacitance of the written Liberty against an independent (hand-written) ngspice measurement by a different method from the product's, every pin (tests/test_pincap.py repeats the product's own method for one member of two pins only) | within the off-grid bar (5 %) of a deck in tests/cases/ that shares no code with the product | none yet | - | `(issue 16: independent reference decks)` | 16 |
 | verilog-playback | the generated Verilog simulation models played back against the kit's transistor netlists | no output difference at any cycle's sample point, every cell, every state transition its function allows | none yet | - | `(issue 22: models played back against the transistor netlists)` | 22 |

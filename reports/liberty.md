@@ -4,9 +4,9 @@ Made by `osprey-latch liberty check --corners ff_0p99V_125C,tt_0p90V_25C,ss_0p81
 
 | library | cells | timing groups | OpenSTA warnings/errors (read; link) | Yosys read warnings | counter mapped | latch design mapped | round trip | status |
 |---|---:|---:|---|---:|---|---|---|---|
-| `osprey_latch_ff_0p99V_125C.lib` | 17 | 109 | 0; 0 | 0 | 1 x and2_1, 4 x dfrbp_2, 2 x inv_1, 2 x nand2_1, 1 x nor2_1, 1 x o21ai_1, 1 x xnor2_1, 2 x xor2_1 | 1 x and2_1, 2 x dlhq_1, 2 x dllrq_1, 1 x inv_1, 1 x or2_1 | 309 tables, 25356 values, 220 caps, 0 mismatches | pass |
-| `osprey_latch_tt_0p90V_25C.lib` | 17 | 109 | 0; 0 | 0 | 1 x and2_1, 4 x dfrbp_2, 2 x inv_1, 2 x nand2_1, 1 x nor2_1, 1 x o21ai_1, 1 x xnor2_1, 2 x xor2_1 | 1 x and2_1, 2 x dlhq_1, 2 x dllrq_1, 1 x inv_1, 1 x or2_1 | 309 tables, 25356 values, 220 caps, 0 mismatches | pass |
-| `osprey_latch_ss_0p81V_m40C.lib` | 17 | 109 | 0; 0 | 0 | 1 x and2_1, 4 x dfrbp_2, 2 x inv_1, 2 x nand2_1, 1 x nor2_1, 1 x o21ai_1, 1 x xnor2_1, 2 x xor2_1 | 1 x and2_1, 2 x dlhq_1, 2 x dllrq_1, 1 x inv_1, 1 x or2_1 | 309 tables, 25356 values, 220 caps, 0 mismatches | pass |
+| `osprey_latch_ff_0p99V_125C.lib` | 17 | 109 | 0; 0 | 0 | 1 x and2_1, 4 x dfrbp_2, 2 x inv_1, 2 x nand2_1, 1 x nor2_1, 1 x o21ai_1, 1 x xnor2_1, 2 x xor2_1 | 1 x and2_1, 2 x dlhq_1, 2 x dllrq_1, 1 x inv_1, 1 x or2_1 | 309 tables, 25356 values, 132 caps, 0 mismatches | pass |
+| `osprey_latch_tt_0p90V_25C.lib` | 17 | 109 | 0; 0 | 0 | 1 x and2_1, 4 x dfrbp_2, 2 x inv_1, 2 x nand2_1, 1 x nor2_1, 1 x o21ai_1, 1 x xnor2_1, 2 x xor2_1 | 1 x and2_1, 2 x dlhq_1, 2 x dllrq_1, 1 x inv_1, 1 x or2_1 | 309 tables, 25356 values, 132 caps, 0 mismatches | pass |
+| `osprey_latch_ss_0p81V_m40C.lib` | 17 | 109 | 0; 0 | 0 | 1 x and2_1, 4 x dfrbp_2, 2 x inv_1, 2 x nand2_1, 1 x nor2_1, 1 x o21ai_1, 1 x xnor2_1, 2 x xor2_1 | 1 x and2_1, 2 x dlhq_1, 2 x dllrq_1, 1 x inv_1, 1 x or2_1 | 309 tables, 25356 values, 132 caps, 0 mismatches | pass |
 
 ## `osprey_latch_ff_0p99V_125C.lib`
 

@@ -6,9 +6,9 @@ Made by `osprey-latch sdf-report`.
 
 - design `tests/cases/counter4_areset.v` (top `counter4`) mapped by Yosys onto the typ Liberty -> `samples/counter4.v` (14 instances)
 - Liberty (this project's, from its own ngspice runs):
-  - fast: `build/lib/osprey_latch_ff_0p99V_125C.lib` (sha256 78e9bf651803), ff_0p99V_125C (mos_ff, 0.99 V, 125 C, fast)
-  - typ: `build/lib/osprey_latch_tt_0p90V_25C.lib` (sha256 0096258b0ac2), tt_0p90V_25C (mos_tt, 0.9 V, 25 C, typ)
-  - slow: `build/lib/osprey_latch_ss_0p81V_m40C.lib` (sha256 4ec1195fa8f2), ss_0p81V_m40C (mos_ss, 0.81 V, -40 C, slow)
+  - fast: `build/lib/osprey_latch_ff_0p99V_125C.lib` (sha256 5eb681d2d9ff), ff_0p99V_125C (mos_ff, 0.99 V, 125 C, fast)
+  - typ: `build/lib/osprey_latch_tt_0p90V_25C.lib` (sha256 5b295246a10d), tt_0p90V_25C (mos_tt, 0.9 V, 25 C, typ)
+  - slow: `build/lib/osprey_latch_ss_0p81V_m40C.lib` (sha256 2b11ea5d988b), ss_0p81V_m40C (mos_ss, 0.81 V, -40 C, slow)
 - SDF: `samples/counter4.sdf`, TIMESCALE 1ns, 3 decimals (resolution 1ps); VOLTAGE 0.99:0.9:0.81, TEMPERATURE 125:25:-40, PROCESS "ff_0p99V_125C:tt_0p90V_25C:ss_0p81V_m40C"
 - delay calculation: OpenSTA 3.1.0; triplet MIN = fast corner, OpenSTA min analysis; TYP = typ corner, OpenSTA max analysis; MAX = slow corner, OpenSTA max analysis. Primary inputs driven by sg13g2_buf_1/X, outputs loaded with sg13g2_buf_1/A (both from the same Liberty).
 
@@ -50,18 +50,18 @@ Unannotated arcs listed: 0; warnings/errors printed: 0.
 
 ## Timing-check values, proved by parsing (Icarus ignores checks)
 
-Every SETUPHOLD / RECREM / WIDTH value of every instance at every triplet position recomputed here from that corner's Liberty table (bilinear, numpy) at the instance's OpenSTA slews (constrained pin at the position's analysis, reference pin at the other analysis; WIDTH at the slew of the edge ending the pulse): **108/108 equal** to the SDF's resolution (worst |difference| 0.00049 1ns; half a step is 0.0005). Values per family: hold 24, recovery 12, removal 12, setup 24, width 36.
+Every SETUPHOLD / RECREM / WIDTH value of every instance at every triplet position recomputed here from that corner's Liberty table (bilinear, numpy) at the instance's OpenSTA slews (constrained pin at the position's analysis, reference pin at the other analysis; WIDTH at the slew of the edge ending the pulse): **108/108 equal** to the SDF's resolution (worst |difference| 0.0005 1ns; half a step is 0.0005). Values per family: hold 24, recovery 12, removal 12, setup 24, width 36.
 
 Examples (_24_):
 
 | check | value | corner | SDF | Liberty at slews | slews (ns) |
 |---|---|---|---:|---:|---|
-| SETUPHOLD (posedge D) (posedge CLK) | setup | fast | 0.149 | 0.14949 | 0.0273, 0.0773 |
-| SETUPHOLD (posedge D) (posedge CLK) | hold | fast | -0.038 | -0.03754 | 0.0273, 0.0773 |
-| SETUPHOLD (posedge D) (posedge CLK) | setup | typ | 0.282 | 0.28160 | 0.0992, 0.1227 |
-| SETUPHOLD (posedge D) (posedge CLK) | hold | typ | -0.043 | -0.04269 | 0.0992, 0.1227 |
-| SETUPHOLD (posedge D) (posedge CLK) | setup | slow | 0.774 | 0.77360 | 0.1758, 0.2535 |
-| SETUPHOLD (posedge D) (posedge CLK) | hold | slow | 0.011 | 0.01104 | 0.1758, 0.2535 |
+| SETUPHOLD (posedge D) (posedge CLK) | setup | fast | 0.148 | 0.14780 | 0.0245, 0.08 |
+| SETUPHOLD (posedge D) (posedge CLK) | hold | fast | -0.036 | -0.03635 | 0.0245, 0.08 |
+| SETUPHOLD (posedge D) (posedge CLK) | setup | typ | 0.27 | 0.26966 | 0.0894, 0.1375 |
+| SETUPHOLD (posedge D) (posedge CLK) | hold | typ | -0.034 | -0.03358 | 0.0894, 0.1375 |
+| SETUPHOLD (posedge D) (posedge CLK) | setup | slow | 0.737 | 0.73718 | 0.1577, 0.2993 |
+| SETUPHOLD (posedge D) (posedge CLK) | hold | slow | 0.045 | 0.04545 | 0.1577, 0.2993 |
 
 ## Icarus: the documented example
 
@@ -79,9 +79,9 @@ Generated models (`timescale 1ns/1ps), edge-probe testbench, `-gspecify -T <mtm>
 
 | -T | rise SDF | rise measured | fall SDF | fall measured | |
 |---|---:|---:|---:|---:|---|
-| min | 0.293 | 0.293 | 0.271 | 0.271 | equal |
-| typ | 0.543 | 0.543 | 0.48 | 0.48 | equal |
-| max | 1.316 | 1.316 | 1.187 | 1.187 | equal |
+| min | 0.294 | 0.294 | 0.272 | 0.272 | equal |
+| typ | 0.552 | 0.552 | 0.488 | 0.488 | equal |
+| max | 1.349 | 1.349 | 1.218 | 1.218 | equal |
 
 Icarus warned it ignores 15 COND IOPATH entries (the conditional arcs of sg13g2_o21ai_1, sg13g2_xnor2_1, sg13g2_xor2_1; Icarus 13 has no COND support, so those model paths keep delay 0 -- the count audit and OpenSTA above are their proof) and 4 TIMINGCHECK blocks.
 
