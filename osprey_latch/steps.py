@@ -20,18 +20,37 @@ class Step(Protocol):
     def finish(self, results: list[dict]) -> list["Step"]: ...
 
 
+class Batch:
+    """Several steps run as one: their jobs in one list, each step finished
+    with its own slice of the results; ``steps`` then holds the follow-ups."""
+
+    def __init__(self, steps: list[Step] = ()):
+        self.steps = list(steps)
+        self._spans: list[tuple[int, int]] = []
+
+    def jobs(self) -> list[Job]:
+        out: list[Job] = []
+        self._spans = []
+        for s in self.steps:
+            js = s.jobs()
+            self._spans.append((len(out), len(js)))
+            out.extend(js)
+        return out
+
+    def finish(self, results: list[dict]) -> list[Step]:
+        nxt: list[Step] = []
+        for s, (a, n) in zip(self.steps, self._spans):
+            nxt.extend(s.finish(results[a:a + n]))
+        self.steps = nxt
+        return nxt
+
+
 def run_steps(steps: list[Step], kit: Kit, label: str = "spice", stats: RunStats | None = None,
               n_jobs: int | None = None, quiet: bool = False) -> None:
+    batch = Batch(steps)
     rnd = 0
-    while steps:
+    while batch.steps:
         rnd += 1
-        jobs, spans = [], []
-        for s in steps:
-            js = s.jobs()
-            spans.append((len(jobs), len(js)))
-            jobs.extend(js)
-        results = run_jobs(jobs, kit, n_jobs=n_jobs, label=f"{label} round {rnd}", quiet=quiet, stats=stats)
-        nxt: list[Step] = []
-        for s, (a, n) in zip(steps, spans):
-            nxt.extend(s.finish(results[a:a + n]))
-        steps = nxt
+        results = run_jobs(batch.jobs(), kit, n_jobs=n_jobs, label=f"{label} round {rnd}", quiet=quiet,
+                           stats=stats)
+        batch.finish(results)

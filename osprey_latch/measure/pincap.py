@@ -80,6 +80,7 @@ from ..header import HeaderFacts
 from ..kit import Kit
 from ..spice import Job, _keep_failed
 from . import stimulus as st
+from ..steps import Batch
 from .delay import MAX_RETRIES, SETTLE_TOL, START_TOL, delay_steps, plan_arc
 
 # (cell, pin, side inputs) of the population's drivers
@@ -229,7 +230,7 @@ class PinCapStep:
                     self.searches += [_Search(pin, r, m, x) for x in mine] or [_Search(pin, r, m, None)]
         self.phase = "fanout"
         self._pending: list = []
-        self._sub: list = []
+        self._sub = Batch()       # the arcs' delay steps, while a phase waits for them
         self._scale: dict = {}
 
     # --- decks -------------------------------------------------------------------
@@ -336,13 +337,8 @@ class PinCapStep:
 
     # --- phases -----------------------------------------------------------------------
     def jobs(self) -> list[Job]:
-        if self._sub:
-            self._sub_spans, out = [], []
-            for sstep in self._sub:
-                js = sstep.jobs()
-                self._sub_spans.append((len(out), len(js)))
-                out += js
-            return out
+        if self._sub.steps:
+            return self._sub.jobs()
         if self.phase == "fanout":
             self._pending = [(k, rise) for k in FANOUTS for rise in (True, False)]
             return [self._driver_job(REF_INV, REF_SLEW_NS / self.h.time_unit * 1e-9, rise, k * self.c_ref)
@@ -370,14 +366,8 @@ class PinCapStep:
         raise AssertionError(self.phase)
 
     def finish(self, results: list[dict]) -> list["PinCapStep"]:
-        if self._sub:
-            nxt = []
-            for sstep, (a, n) in zip(self._sub, self._sub_spans):
-                nxt += sstep.finish(results[a:a + n])
-            self._sub = nxt
-            if nxt:
-                return [self]
-            return self._after_sub()
+        if self._sub.steps:
+            return [self] if self._sub.finish(results) else self._after_sub()
         if self.phase == "fanout":
             slews: dict[int, list[float]] = {}
             for (k, _), r in zip(self._pending, results):
@@ -394,9 +384,8 @@ class PinCapStep:
             if not staged:
                 return self._judge(arrival)
             self._confirm = (arrival, staged, [{} for _ in staged])
-            self._sub = []
-            for (s, _, sl), sink in zip(staged, self._confirm[2]):
-                self._sub += self._arc_steps(s.stage.arc, [sl], s.member.load, sink)
+            self._sub = Batch(x for (s, _, sl), sink in zip(staged, self._confirm[2])
+                              for x in self._arc_steps(s.stage.arc, [sl], s.member.load, sink))
             self.phase = "confirm-arc"
             return [self]
         raise AssertionError(self.phase)
@@ -445,14 +434,15 @@ class PinCapStep:
             return [self]
         self.arc_tables = {}
         self.slew_grid = {}
-        self._sub = []
+        subs = []
         for arc_key, load in need:
-            sl = [v for (m, r), pts in self.curves.items() for _, v in pts
-                  if any(s.stage and s.stage.arc == arc_key and s.net_rise == r for s in self.searches)]
+            edges = {s.net_rise for s in self.searches if s.stage and s.stage.arc == arc_key}
+            sl = [v for (m, r), pts in self.curves.items() if r in edges for _, v in pts]
             grid = [float(x) for x in np.geomspace(min(sl) * 0.9, max(sl) * 1.1, N_SLEWS)]
             self.slew_grid[(arc_key, load)] = grid
             self.arc_tables[(arc_key, load)] = {}
-            self._sub += self._arc_steps(arc_key, grid, load, self.arc_tables[(arc_key, load)])
+            subs += self._arc_steps(arc_key, grid, load, self.arc_tables[(arc_key, load)])
+        self._sub = Batch(subs)
         self.phase = "arc-curves"
         return [self]
 
