@@ -55,8 +55,8 @@ over three runs (918 s and 1087 s on cores 0,1, 919 s on cores 2,3; the last
 on the final commit), pip's downloads into the empty `HOME` included; gate-build 8620 ngspice runs in 775 s;
 317 passed, 2 xfailed.  With the long chain (issue 15): 15.2, 16.3, 13.3 and 14.4 min on
 cores 0,1, 327 passed, 2 xfailed.  With every pin capacitance matched as a load
-(issue 15, 2026-12-17): **34.3 min** on cores 0,1 from a fresh clone, `HOME` empty;
-gate-build 31836 ngspice decks in 1897 s (775 s before: the stage-matched
+(issue 15, 2026-12-17): **34.3 and 28.6 min** on cores 0,1 from fresh clones, `HOME` empty
+(the second on the last code commit); gate-build 31836 ngspice decks in 1897 / 1579 s (775 s before: the stage-matched
 clock, enable and reset pins of the sample and of the counter's cells at the
 fast and slow corners are most of the rise); 337 passed, 2 xfailed (`sg13g2_dfrbp_2` Q / Q_N
 `max_capacitance`, the listed row `max-capacitance-sg13g2_dfrbp_2`).  Before the shared-library
