@@ -58,11 +58,13 @@ clean:
 	rm -rf $(BUILD)
 
 # A release is tagged only when the list of figures not yet met (UNMET.toml)
-# is empty: `make release` prints the list and refuses while it holds a row.
+# is empty, the reports' figures agree with it and every item of the
+# specification has its proof (CATALOGUE.toml): `make release` prints the
+# list and says which check refused (osprey_latch/release.py).
 VERSION ?= $(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
 TAG     ?= git tag
 release:
-	$(PYTHON) -m osprey_latch.unmet --release
+	$(PYTHON) -m osprey_latch.release
 	$(TAG) v$(VERSION)
 
 # --- Liberty (issue 5) -------------------------------------------------------

@@ -26,6 +26,7 @@ COMMANDS = [
     "osprey_latch.commands.faults",
     "osprey_latch.commands.gate_build",
     "osprey_latch.commands.gates_report",
+    "osprey_latch.commands.spec_report",
     "osprey_latch.commands.paths_report",
     "osprey_latch.commands.chain_model_study",
 ]

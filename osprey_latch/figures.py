@@ -3,10 +3,12 @@ report text.
 
 Each reader takes one report (as its command wrote it) and returns its
 figures: an id, whether the figure meets its bar (the bar from
-:mod:`osprey_latch.spec`), and the values the report prints.
-``tests/test_unmet.py`` compares them with ``UNMET.toml``: a figure that
-misses its bar must be a row there, with the same values; a figure that
-meets it must not be.  A report whose text no longer has the line a reader
+:mod:`osprey_latch.spec`), and the values the report prints.  The CI time
+is read from the README, where it is stated as measured (2 cores, a fresh
+clone).  ``tests/test_unmet.py`` compares them with ``UNMET.toml``: a figure
+that misses its bar must be a row there, with the same values, every one of
+them also written in the row's ``measured`` text; a figure that meets it
+must not be.  A report whose text no longer has the line a reader
 looks for is an error naming the report and the line, so a changed report
 cannot slip past.  Every figure is judged by the gates' own comparison
 (:func:`osprey_latch.gates.within`: a value equal to its bar meets it).
@@ -23,10 +25,14 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import spec
+from .corners import load_corners
 from .gates import within
 
 REPORTS = Path(__file__).resolve().parents[1] / "reports"
-DEFAULT_CORNERS = ("ff_0p99V_125C", "tt_0p90V_25C", "ss_0p81V_m40C")
+README = "README.md"     # beside the reports folder: the measured CI time
+_CORNERS = load_corners()
+DEFAULT_CORNERS = _CORNERS.default
+SLOW_CORNERS = tuple(c for c in DEFAULT_CORNERS if _CORNERS[c].role == "slow")
 
 # Words a report writes next to a value that misses its bar.
 MISS_MARKERS = ("**over**", "**miss**", "**not all within**", "**no**", "missed")
@@ -255,9 +261,72 @@ def paths(base: Path = REPORTS) -> list[Figure]:
     return out
 
 
+def corners(base: Path = REPORTS) -> list[Figure]:
+    """reports/corners.md: the default slow and fast corners sit at the
+    temperature measured slowest / fastest at their supply."""
+    name = "corners.md"
+    t = _text(name, base)
+    out = []
+    for role, extreme in (("slow", "slowest"), ("fast", "fastest")):
+        m = _find(rf"^- {role} corner `(\S+)` at (\S+) C: measurement says the {extreme} temperature at "
+                  rf"\S+ \S+ V is (\S+) C — \*\*(\w+)\*\*", t, name, f"the {role} corner's verdict")
+        out.append(Figure(f"corner-temperature-{role}", f"reports/{name}",
+                          f"the {role} default corner {m.group(1)} at its supply's {extreme} temperature",
+                          f"the corner file's temperature is the measured {extreme}",
+                          m.group(4) == "confirmed" and float(m.group(2)) == float(m.group(3)),
+                          {"corner_c": float(m.group(2)), "measured_c": float(m.group(3))}))
+    return out
+
+
+CHAIN_MODEL = "ramp-written"    # the stage model the libraries use (the study's other rows are candidates)
+
+
+def chain_models(base: Path = REPORTS) -> list[Figure]:
+    """reports/chain_models.md: the product's stage model predicting a chain
+    with exact decks, per default corner, against the long-chain bars."""
+    name = "chain_models.md"
+    rep = f"reports/{name}"
+    t = _text(name, base)
+    out = []
+    for corner in DEFAULT_CORNERS:
+        m = _find(rf"^### {corner}$", t, name, f"the section of {corner}")
+        errs = [float(r[3]) for r in _table(t[m.start():], "| model |", name) if r[0] == CHAIN_MODEL]
+        if not errs:
+            raise FigureError(f"{rep}: no {CHAIN_MODEL} row at {corner}")
+        w = max(abs(e) for e in errs)
+        out.append(Figure(f"chain-model-{corner}", rep,
+                          f"the product's stage model predicting the study chain with exact decks, {corner}",
+                          f"worst |chain error| <= {spec.CHAIN_WORST_PCT:g} %", within(w, spec.CHAIN_WORST_PCT),
+                          {"worst_pct": w}))
+        if corner in SLOW_CORNERS:
+            early = max(0.0, -min(errs))
+            out.append(Figure(f"chain-model-slow-optimistic-{corner}", rep,
+                              f"the product's stage model at the slow corner {corner}: how early its prediction is",
+                              f"at most {spec.CHAIN_SLOW_OPTIMISTIC_PCT:g} % optimistic",
+                              within(early, spec.CHAIN_SLOW_OPTIMISTIC_PCT), {"early_pct": early}))
+    return out
+
+
+def ci_time(base: Path = REPORTS) -> list[Figure]:
+    """The CI time stated in the README (measured on a fresh clone, ``HOME``
+    empty) against the specification's 60 minutes on 2 cores."""
+    p = base.parent / README
+    if not p.is_file():
+        raise FigureError(f"{p}: README not found (it states the measured CI time)")
+    pattern = r"^CI time on (\d+) cores from a fresh clone, `HOME` empty: \*\*([\d.]+) min\*\*"
+    m = re.search(pattern, p.read_text(), re.M)
+    if m is None:
+        raise FigureError(f"{README}: no line with the measured CI time (pattern {pattern!r})")
+    cores, minutes = int(m.group(1)), float(m.group(2))
+    return [Figure("ci-time", README, f"`.ci/run` on a fresh clone, {cores} cores",
+                   f"<= {spec.CI_MINUTES:g} min on {spec.CI_CORES} cores",
+                   cores == spec.CI_CORES and within(minutes, spec.CI_MINUTES), {"cores": cores, "minutes": minutes})]
+
+
 READERS = (
     lambda base: [f for c in DEFAULT_CORNERS for f in validation(c, base)],
-    paths, shipped, constraints, step_study, check_grid_study, check_grid_study_dense, grid_study, sdf_audit, faults, liberty,
+    paths, chain_models, corners, shipped, constraints, step_study, check_grid_study, check_grid_study_dense,
+    grid_study, sdf_audit, faults, liberty, ci_time,
 )
 
 
@@ -294,7 +363,24 @@ def check_list(figures: list[Figure], rows) -> list[str]:
         if r.report and r.id not in by_id:
             problems.append(f"UNMET.toml row {r.id} names report {r.report}, but no reader of "
                             "osprey_latch/figures.py gives that figure")
-    return problems
+    return problems + measured_text(rows)
+
+
+_NUMBER = re.compile(r"\d+(?:\.\d+)?")
+
+
+def measured_text(rows) -> list[str]:
+    """Rows whose ``measured`` text does not write every number of their
+    ``values`` (compared by magnitude: a text may say "-1.17 %" for an
+    ``early_pct`` of 1.17), so the text a reader sees cannot drift from the
+    figure the tests compare."""
+    out = []
+    for r in rows:
+        said = [float(x) for x in _NUMBER.findall(r.measured)]
+        for k, v in r.values.items():
+            if not any(abs(x - abs(float(v))) <= 1e-9 * max(1.0, abs(float(v))) for x in said):
+                out.append(f"{r.id}: UNMET.toml values {k} = {v} is not in its measured text {r.measured!r}")
+    return out
 
 
 def unexplained_misses(base: Path = REPORTS, rows=()) -> list[str]:

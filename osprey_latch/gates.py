@@ -5,9 +5,8 @@ suite call these instead of comparing inline; ``tests/test_gates.py`` runs
 each on the synthetic inputs of :data:`CASES`, just inside and just past its
 limit, and ``osprey-latch gates-report`` writes them to ``reports/gates.md``.
 
-Bars come from :mod:`osprey_latch.spec` and the near-zero check bound (with
-its measured reason) from :mod:`osprey_latch.compare.checks`; nothing here
-holds a copy of a bar.  The only other constants are float slacks (a
+Bars come from :mod:`osprey_latch.spec`, the near-zero check bound with its
+measured reason too; nothing here holds a copy of a bar.  The only other constants are float slacks (a
 relative 1e-6 or 1e-9 where two numbers that are equal as written are
 compared after binary rounding), each named below with its reason.
 
@@ -19,10 +18,9 @@ import statistics
 from dataclasses import dataclass, field
 from typing import Mapping, Sequence
 
-from .compare.checks import NEAR_ZERO_ABS_PS, NEAR_ZERO_LIMIT_NS
-from .compare.constraints import NEAR_ZERO_NS
-from .spec import (CHAIN_SLOW_OPTIMISTIC_PCT, CHAIN_WORST_PCT, MEDIAN_PLAIN_PCT, OFFGRID_WORST_PCT,
-                   PATH_WORST_PCT)
+from .spec import (CHAIN_SLOW_OPTIMISTIC_PCT, CHAIN_WORST_PCT, MEDIAN_PLAIN_PCT, NEAR_ZERO_ABS_PS,
+                   NEAR_ZERO_LIMIT_NS, OFFGRID_WORST_PCT, PATH_WORST_PCT)
+from .spec import SHIPPED_NEAR_ZERO_NS as NEAR_ZERO_NS
 
 # An SDF number is a decimal written with a given number of digits; parsed as
 # a binary float and multiplied by the TIMESCALE it is off by ~1e-16 of
@@ -285,7 +283,7 @@ def planted_fault(faulted: float, correct: float | None, tolerance: float, expec
 class Gate:
     function: str
     title: str
-    bar: str                  # the bar in words, numbers from spec.py / compare.checks
+    bar: str                  # the bar in words, numbers from spec.py
     inputs: str               # what the function takes, with units
     ci: tuple                 # (test file, test name): tests that call the function on real data
     via: tuple = ()           # (source file, qualified name): product code that decides by it
@@ -295,13 +293,13 @@ def gates() -> list[Gate]:
     return [
         Gate("median_arc_types", "median |error| per arc type against the shipped tables",
              f"<= {MEDIAN_PLAIN_PCT:g} % (spec.MEDIAN_PLAIN_PCT; extracted netlists: "
-             f"spec.MEDIAN_EXTRACTED_PCT, issue 21)",
+             f"spec.MEDIAN_EXTRACTED_PCT, not built yet)",
              "arc type -> signed errors (%)",
              (("tests/test_gate.py", "test_shipped_corner_median_per_arc_type"),),
              (("osprey_latch/commands/compare.py", "run"),)),
         Gate("median_check_types", "median |error| per check type against the shipped tables, values not near zero",
              f"<= {MEDIAN_PLAIN_PCT:g} % where |shipped| >= {NEAR_ZERO_NS * 1e3:g} ps "
-             f"(spec.MEDIAN_PLAIN_PCT, compare.constraints.NEAR_ZERO_NS)",
+             f"(spec.MEDIAN_PLAIN_PCT, spec.SHIPPED_NEAR_ZERO_NS)",
              "check type -> (measured ns, shipped ns) pairs",
              (("tests/test_gate.py", "test_shipped_corner_checks_median_per_check_type"),),
              (("osprey_latch/commands/constraints.py", "run"),)),
@@ -312,7 +310,7 @@ def gates() -> list[Gate]:
              (("osprey_latch/commands/validate.py", "_delay_section"),)),
         Gate("check_value", "one off-grid timing-check value: the near-zero rule",
              f"|error| <= {OFFGRID_WORST_PCT:g} % where |direct| >= {NEAR_ZERO_LIMIT_NS * 1e3:.0f} ps, else "
-             f"<= {NEAR_ZERO_ABS_PS:.1f} ps (compare.checks.NEAR_ZERO_ABS_PS, its measured reason there)",
+             f"<= {NEAR_ZERO_ABS_PS:.1f} ps (spec.NEAR_ZERO_ABS_PS, its measured reason there)",
              "direct ns, Liberty ns",
              (),
              (("osprey_latch/compare/checks.py", "CheckRow.ok"),)),

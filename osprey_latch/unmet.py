@@ -1,10 +1,11 @@
 """The one list of figures not yet met: ``UNMET.toml`` at the top of the repository.
 
-One ``[[figure]]`` table per figure the project reports (or the mission asks
-for) and does not meet yet: what it is, its bar, the value measured now, the
+One ``[[figure]]`` table per figure the project reports (or the osprey-latch
+specification asks for) and does not meet yet, and per item of the
+specification not yet built: what it is, its bar, the value measured now, the
 report that shows it and the command that re-measures it.  CI prints the list
 at the start and at the end of every run (``.ci/run``), also when it is empty;
-``make release`` refuses while it holds a row.
+``make release`` refuses while it holds a row (:mod:`osprey_latch.release`).
 
 Kept apart from everything else so the list can be printed before anything is
 installed (``python3 -m osprey_latch.unmet``: standard library only).
@@ -16,7 +17,8 @@ Two kinds of rows:
   and fails when the figure is met (the row must go) or when its ``values``
   differ from the report's;
 * a figure a CI test asserts (``test`` names it): that test carries the
-  row's mark (``tests/unmet.py``) and fails the run the moment it passes.
+  row's mark (``tests/unmet.py``), fails the run the moment it passes, and
+  compares the row's ``values`` with what it measures.
 
 A figure nothing measures yet says so (``measured = "none yet"``) and names
 the issue that will measure it.
@@ -107,20 +109,14 @@ def render(rows: list[Row] | None = None, path: Path | None = None) -> str:
     return "\n".join(out) + "\n"
 
 
-def main(argv: list[str] | None = None) -> int:
-    """``python3 -m osprey_latch.unmet [--release]``: print the list; with
-    ``--release`` exit 1 (and say why) while it holds a row."""
-    argv = sys.argv[1:] if argv is None else argv
+def main() -> int:
+    """``python3 -m osprey_latch.unmet``: print the list."""
     try:
         rows = load()
     except UnmetListError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
     print(render(rows), end="")
-    if "--release" in argv and rows:
-        print(f"release refused: {len(rows)} figure(s) not yet met ({default_path()}); "
-              "a release is tagged only when the list is empty", file=sys.stderr)
-        return 1
     return 0
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from osprey_latch import gates
-from osprey_latch.compare.checks import NEAR_ZERO_ABS_PS, NEAR_ZERO_LIMIT_NS
+from osprey_latch.spec import NEAR_ZERO_ABS_PS, NEAR_ZERO_LIMIT_NS
 from osprey_latch.spec import (CHAIN_SLOW_OPTIMISTIC_PCT, CHAIN_WORST_PCT, MEDIAN_PLAIN_PCT, OFFGRID_WORST_PCT,
                                PATH_WORST_PCT)
 

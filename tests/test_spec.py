@@ -19,7 +19,7 @@ from liberty.parser import parse_liberty
 from osprey_latch import gate, spec
 from osprey_latch.corners import RC_CORNERS, load_corners
 from osprey_latch.kit import Kit
-from unmet import marks
+from unmet import agree, marks
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -69,7 +69,7 @@ def test_every_corner_is_what_its_name_says():
         assert (c.process, c.role, c.vdd, c.temperature) == _from_name(name), name
 
 
-def test_default_corners_are_the_missions():
+def test_default_corners_are_the_specifications():
     cs = load_corners()
     assert cs.default == ("ff_0p99V_125C", "tt_0p90V_25C", "ss_0p81V_m40C")
     assert {cs[n].role for n in cs.default} == {"fast", "typ", "slow"}
@@ -203,6 +203,7 @@ def test_max_capacitance_per_pin(gb, cell, pin):
     want = _PINS[(cell, pin)]["max_capacitance"]
     for corner in (gate.NEW_CORNER, gate.SHIPPED_CORNER):
         g = _written_pin(gb.libs[corner], cell, pin)
+        agree(f"max-capacitance-{cell}", max_capacitance_pf=float(g["max_capacitance"]), shipped_pf=want)
         assert float(g["max_capacitance"]) == want, (corner, cell, pin, float(g["max_capacitance"]), want)
         loads = [float(x) for t in g.get_groups("timing") for tbl in t.groups if tbl.group_name == "cell_rise"
                  for x in tbl.get_array("index_2").flatten()]

@@ -1,15 +1,18 @@
-"""Issue 14: the one list of figures not yet met (UNMET.toml) agrees with the
-committed reports, both ways; a release is refused while it holds a row."""
+"""The one list of figures not yet met (UNMET.toml) agrees with the committed
+reports and with the CI tests, both ways: a listed figure that is met, an
+unlisted miss, a listed value other than its report's or its test's, a
+measured text that does not write its values, each fails."""
 from __future__ import annotations
 
+import dataclasses
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from osprey_latch import figures, unmet
+from unmet import ValuesDiffer, agree
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -35,14 +38,42 @@ def test_no_report_marks_a_miss_the_list_does_not_name():
     assert problems == [], "\n".join(problems)
 
 
-def test_rows_for_ci_tests_mark_that_test():
+def test_rows_for_ci_tests_mark_that_test_and_are_compared_with_it():
     for r in unmet.load():
         if not r.test:
             continue
         path, _, name = r.test.partition("::")
         text = (ROOT / path).read_text()
-        assert re.search(rf"def {re.escape(name)}\(", text), r.test
+        body = re.search(rf"^def {re.escape(name)}\(.*?(?=^\S)", text + "\n.", re.M | re.S)
+        assert body, r.test
         assert f'marks("{r.id}")' in text, f"{r.test} does not carry the mark of {r.id}"
+        assert "agree(" in body.group(0), f"{r.test} does not compare {r.id}'s values with what it measures"
+
+
+def test_a_test_backed_value_that_differs_from_the_test_fails():
+    rows = unmet.load()
+    row = next(r for r in rows if r.test)
+    agree(row.id, rows, **row.values)                              # as listed: passes
+    agree("not-listed", rows, anything=1.0)                        # not listed: the test asserts its bar
+    k = sorted(row.values)[0]
+    with pytest.raises(ValuesDiffer, match=row.id):                # 0.3 -> 0.2: not swallowed by the mark
+        agree(row.id, rows, **{**row.values, k: float(row.values[k]) * 2 / 3})
+    with pytest.raises(ValuesDiffer):
+        agree(row.id, rows, **{k: row.values[k]})                  # a value left out
+    assert not issubclass(ValuesDiffer, AssertionError)
+
+
+def test_a_measured_text_that_does_not_write_its_values_fails():
+    rows = unmet.load()
+    assert figures.measured_text(rows) == []
+    r = next(r for r in rows if r.id == "checks-offgrid-ff_0p99V_125C")
+    planted = [dataclasses.replace(r, measured=r.measured.replace("19.09 %", "19.10 %")) if r is x else x for x in rows]
+    problems = figures.measured_text(planted)
+    assert problems == [f"checks-offgrid-ff_0p99V_125C: UNMET.toml values worst_pct = 19.09 is not in its measured "
+                        f"text {planted[rows.index(r)].measured!r}"]
+    # a sign the text adds is no difference
+    r = next(r for r in rows if r.id == "chains-slow-optimistic-ss_0p81V_m40C")
+    assert "-1.17" in r.measured and r.values == {"early_pct": 1.17}
 
 
 def test_rows_without_a_report_or_test_are_not_measured_yet():
@@ -56,6 +87,7 @@ def test_rows_without_a_report_or_test_are_not_measured_yet():
 def reports_copy(tmp_path):
     dst = tmp_path / "reports"
     shutil.copytree(figures.REPORTS, dst, ignore=shutil.ignore_patterns("*.png"))
+    shutil.copy(ROOT / figures.README, tmp_path / figures.README)     # the CI time
     return dst
 
 
@@ -110,12 +142,39 @@ def test_malformed_list_names_file_and_row(tmp_path):
         unmet.load(bad)
 
 
-def test_release_is_refused_while_the_list_holds_a_row():
-    rows = unmet.load()
-    r = subprocess.run(["make", "-s", "release", "TAG=true"], cwd=ROOT, capture_output=True, text=True)
-    if rows:
-        assert r.returncode != 0
-        assert f"release refused: {len(rows)} figure(s) not yet met" in r.stderr
-    else:
-        assert r.returncode == 0, r.stderr
-    assert r.stdout.startswith("== Figures not yet met (UNMET.toml)")
+def test_ci_time_is_a_figure(reports_copy):
+    """The README's measured CI time against the specification's 60 minutes
+    on 2 cores: just inside passes, just past (or on other cores) fails."""
+    f = next(f for f in figures.all_figures() if f.id == "ci-time")
+    assert f.met and f.values["cores"] == 2 and 0 < f.values["minutes"] <= 60, f
+    readme = reports_copy.parent / figures.README
+    line = re.search(r"^CI time on 2 cores from a fresh clone, `HOME` empty: \*\*[\d.]+ min\*\*", readme.read_text(), re.M)
+    for text, met in (("60.0", True), ("60.1", False)):
+        readme.write_text(readme.read_text().replace(line.group(0), line.group(0).split("**")[0] + f"**{text} min**"))
+        line = re.search(r"^CI time on 2 cores from a fresh clone, `HOME` empty: \*\*[\d.]+ min\*\*", readme.read_text(), re.M)
+        problems = figures.check_list(figures.all_figures(reports_copy), unmet.load())
+        assert (problems == []) == met, problems
+        if not met:
+            assert any("ci-time misses its bar" in p for p in problems), problems
+    _edit(readme, "CI time on 2 cores", "CI time on 4 cores")
+    assert not next(f for f in figures.all_figures(reports_copy) if f.id == "ci-time").met
+    _edit(readme, "CI time on 4 cores", "CI took")
+    with pytest.raises(figures.FigureError, match="README.md: no line with the measured CI time"):
+        figures.all_figures(reports_copy)
+
+
+@pytest.mark.parametrize("report,old,new,complaint", [
+    # the corner file's slow corner not at the temperature measured slowest
+    ("corners.md", "is -40 C — **confirmed**", "is 25 C — **refuted**", "corner-temperature-slow misses its bar"),
+    # the product's chain model just inside the bar at the slow corner: its rows must go
+    ("chain_models.md", "| ramp-written | fall | 2.3473 | -3.07 |", "| ramp-written | fall | 2.3473 | -0.99 |",
+     "chain-model-ss_0p81V_m40C is met"),
+    # and at the fast corner just past it, unlisted
+    ("chain_models.md", "| ramp-written | rise | 0.5971 | -1.67 |", "| ramp-written | rise | 0.5971 | -3.01 |",
+     "chain-model-ff_0p99V_125C misses its bar"),
+])
+def test_corners_and_chain_model_figures_are_read(reports_copy, report, old, new, complaint):
+    assert figures.check_list(figures.all_figures(reports_copy), unmet.load()) == []
+    _edit(reports_copy / report, old, new)
+    problems = figures.check_list(figures.all_figures(reports_copy), unmet.load())
+    assert any(complaint in p for p in problems), problems

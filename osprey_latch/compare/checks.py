@@ -48,48 +48,16 @@ from ..header import HeaderFacts
 from ..kit import Kit
 from ..measure import constraint as C
 from ..measure.search import RootSearch
-from .constraints import NEAR_ZERO_NS
+from .direct import GRID_GAP, offgrid_points, seed_for
+from ..gates import check_near_zero, check_value, offgrid_checks
+from ..spec import OFFGRID_WORST_PCT as BAR_PCT   # the off-grid bar, for values not near zero
+# the near-zero bound and limit; the bound's measured reason is stated in osprey_latch.spec
+from ..spec import CHECK_STEP_DIFF_PS as STEP_DIFF_PS, CHECK_STEP_STUDY_RES_PS as STEP_STUDY_RES_PS
+from ..spec import NEAR_ZERO_ABS_PS, NEAR_ZERO_LIMIT_NS, SHIPPED_NEAR_ZERO_NS as NEAR_ZERO_NS
 from .direct import GRID_GAP, offgrid_points, seed_for
 from .sta_query import StaError, library_units, parse_dcalc, single_arc_library, sta_text, unit_name
 
 POINTS_PER_CHECK = 4
-from ..spec import OFFGRID_WORST_PCT as BAR_PCT   # the off-grid bar, for values not near zero
-
-# Absolute bound (ps) on |Liberty - direct| where the value is near zero.
-# Measured reason (reports/constraints_typ_1p20V_25C.md, "Runs per point and
-# resolution" and "Transient step and the near-zero bound"):
-#  - both the table points and the direct points are the passing end of a
-#    bracket at most RESOLUTION = 2 ps wide above the same criterion's
-#    crossing, so the search alone moves their difference by at most 2 ps
-#    (not 4: both sit on the same side of their crossing);
-#  - the transient step moved a searched value by at most 0.70 ps against a
-#    2 ps-step reference, measured to the study's own 0.25 ps resolution:
-#    0.95 ps on each of the two values, which need not cancel: 1.9 ps;
-#  - OpenSTA's bilinear interpolation inside the grid weights the four table
-#    values with non-negative weights summing to 1, so the *measurement*
-#    part of a table value's bound carries over unchanged to the interpolated
-#    value.
-# 2 + 2 * (0.70 + 0.25) = 3.9 ps.  That study was made at typ_1p20V_25C; at a
-# lower supply the step effect was not measured.
-# The bound does NOT cover interpolation error, i.e. how far the true check
-# value bows away from the bilinear surface between grid lines.  Measured at
-# ss_0p81V_m40C (direct searches at 6 related slews between two grid lines,
-# the table's own code): slgcp_1 GATE hold fall bows -21.5 ps below the chord
-# at 0.616 ns (interval 0.516-1.263 ns, the value rising 166 -> 450 ps/ns
-# across it), its GATE setup fall -9.5 ps; sdfbbp_1 SCE setup rise: the two
-# side-input cases swap which one is larger near 1.6 ns, so the kept maximum
-# has a kink (27 ps of the +36.8 ps there) on top of -9 ps of bow.  Near zero
-# the value crosses zero on a steep slope, so this error is largest exactly
-# there.  The table point themselves agree with independent searches to
-# 0.53 ps.  Concave bows make the Liberty value the larger one, which for a
-# timing check is pessimistic; the report counts the two signs apart.
-STEP_DIFF_PS = 0.70
-STEP_STUDY_RES_PS = 0.25
-NEAR_ZERO_ABS_PS = C.RESOLUTION * 1e12 + 2 * (STEP_DIFF_PS + STEP_STUDY_RES_PS)
-# Near zero: |direct| below which BAR_PCT of it is narrower than that bound
-# (3.9 ps / 5 % = 78 ps), and never below the 50 ps used against the shipped
-# tables (compare.constraints.NEAR_ZERO_NS).
-NEAR_ZERO_LIMIT_NS = max(NEAR_ZERO_NS, NEAR_ZERO_ABS_PS * 1e-12 / (BAR_PCT / 100.0) / 1e-9)
 
 
 def offgrid_slews(rng: np.random.Generator, grid, n: int) -> list[float]:
@@ -120,7 +88,6 @@ class CheckRow:
 
     @property
     def near_zero(self) -> bool:
-        from ..gates import check_near_zero
         return check_near_zero(self.spice * self.time_unit / 1e-9)
 
     @property
@@ -133,7 +100,6 @@ class CheckRow:
 
     def verdict(self):
         """The off-grid rule on this value (:func:`osprey_latch.gates.check_value`)."""
-        from ..gates import check_value
         return check_value(self.spice * self.time_unit / 1e-9, self.liberty * self.time_unit / 1e-9,
                            f"{self.cell} {self.check} {self.table.split('_')[0]}")
 
@@ -356,7 +322,6 @@ def _past_limit(r: CheckRow) -> float:
 def _gate(rows: list[CheckRow]):
     """The off-grid rule on ``rows`` (gates.offgrid_checks: ok, and the values
     over it counted by sign in ``counts``)."""
-    from ..gates import offgrid_checks
     return offgrid_checks([(f"{r.cell} {r.check} {r.table.split('_')[0]}", r.spice * r.time_unit / 1e-9,
                             r.liberty * r.time_unit / 1e-9) for r in rows])
 

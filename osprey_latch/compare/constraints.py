@@ -18,7 +18,8 @@ import numpy as np
 
 from .shipped import find_shipped, shipped_library, shipped_timings
 
-NEAR_ZERO_NS = 0.05          # |shipped| below 50 ps: compare in ps, not in %
+from ..gates import shipped_near_zero
+from ..spec import SHIPPED_NEAR_ZERO_NS as NEAR_ZERO_NS   # |shipped| below 50 ps: compare in ps, not in %
 CATEGORIES = ("setup", "hold", "recovery", "removal", "mpw")
 
 
@@ -44,7 +45,6 @@ class CPoint:
 
     @property
     def near_zero(self) -> bool:
-        from ..gates import shipped_near_zero
         return shipped_near_zero(self.shipped)
 
     @property

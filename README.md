@@ -48,19 +48,18 @@ netlist at `tt_0p90V_25C`, every planted fault caught; the counter's (fast:typ:s
 libraries CI builds (the gate's `tt_0p90V_25C` library and the counter's
 cells at `ff_0p99V_125C` / `ss_0p81V_m40C` on 2x2 delay and 2x2 / 2 check
 grids, `osprey_latch/gate_counter.py`); and the spec, the list of unmet
-figures and every gate's just-inside / just-past cases.  Measured on a clean
-clone in a new folder with `HOME` empty, `taskset -c 0,1 .ci/run` (2 cores,
-`nproc` = 2) on an Xeon @ 2.50GHz, 2026-12-16: **15.3 to 18.1 min** wall
-over three runs (918 s and 1087 s on cores 0,1, 919 s on cores 2,3; the last
-on the final commit), pip's downloads into the empty `HOME` included; gate-build 8620 ngspice runs in 775 s;
-317 passed, 2 xfailed.  With the long chain (issue 15): 15.2, 16.3, 13.3 and 14.4 min on
-cores 0,1, 327 passed, 2 xfailed.  With every pin capacitance matched as a load
-(issue 15, 2026-12-17): **34.3 and 28.6 min** on cores 0,1 from fresh clones, `HOME` empty
-(the second on the last code commit); gate-build 31836 ngspice decks in 1897 / 1579 s (775 s before: the stage-matched
-clock, enable and reset pins of the sample and of the counter's cells at the
-fast and slow corners are most of the rise); 337 passed, 2 xfailed (`sg13g2_dfrbp_2` Q / Q_N
-`max_capacitance`, the listed row `max-capacitance-sg13g2_dfrbp_2`).  Before the shared-library
-runner and the state decks the same gate took 44.4 min on this machine.
+figures and every gate's just-inside / just-past cases.
+
+CI time on 2 cores from a fresh clone, `HOME` empty: **28.6 min** (`taskset -c 0,1 .ci/run`
+in a new folder, `nproc` = 2, Xeon @ 2.50GHz, 2026-12-17, pip's downloads into
+the empty `HOME` included; 337 passed, 2 xfailed).  That line is a figure
+(`ci-time`, read by `osprey_latch/figures.py`) against the specification's 60
+minutes on 2 cores.  Most of it is the gate's sample: gate-build ran 31836
+ngspice decks in 1579 s, the stage-matched pin capacitances of the clock,
+enable and reset pins (of the sample and of the counter's cells at the fast
+and slow corners) the largest part.  Earlier measurements on the same machine:
+15.3 to 18.1 min before the long chain, 13.3 to 16.3 min with it, 44.4 min
+before the shared-library runner and the state decks.
 
 `make all` leaves `build/lib/osprey_latch_<corner>.lib` for each default corner.
 It is the long job (every cell, every arc, every timing check, three corners).
