@@ -10,8 +10,8 @@ OSPREY  := $(BIN)/osprey-latch
 BUILD   ?= build
 export OSPREY_BUILD := $(abspath $(BUILD))
 
-# The project's kit.  The calling shell may name another (PDK=sky130A on this
-# machine): the Makefile states its own.  `make <target> PDK=<other>` overrides
+# The project's kit.  The calling shell may name another kit for other
+# tools: the Makefile states its own.  `make <target> PDK=<other>` overrides
 # this line and is then refused here, before anything is installed or built;
 # so is a PDK_ROOT without ihp-sg13g2 (osprey_latch/kit.py refuses the same).
 PDK := ihp-sg13g2
@@ -67,7 +67,7 @@ release:
 	$(PYTHON) -m osprey_latch.release
 	$(TAG) v$(VERSION)
 
-# --- Liberty (issue 5) -------------------------------------------------------
+# --- Liberty -----------------------------------------------------------------
 #   make lib CORNER=tt_0p90V_25C   fragments build/lib/<corner>/<cell>.lib, merged
 #                                  into build/lib/osprey_latch_<corner>.lib
 #   make libs                      `make lib` for every corner in LIB_CORNERS
@@ -77,7 +77,7 @@ release:
 # a results JSON on its cell description, and is made by `characterise` for
 # that one cell (ngspice runs are cached, so unchanged decks are not re-run).
 # OSPREY may name another runner, e.g.
-#   make lib OSPREY="env PYTHONPATH=$$PWD /tmp/v/bin/python -m osprey_latch.cli" OSPREY_DEP=
+#   make lib OSPREY="env PYTHONPATH=$$PWD <another venv>/bin/python -m osprey_latch.cli" OSPREY_DEP=
 CORNER      ?= tt_0p90V_25C
 LIB_CORNERS ?= $(shell $(PYTHON) -c "import tomllib; print(' '.join(tomllib.load(open('osprey_latch/corners.toml', 'rb'))['default']))")
 CELLS_DIR   ?= osprey_latch/cells

@@ -215,7 +215,7 @@ def render(items: list[Item], rows: list) -> str:
          f"and `{unmet.FILE_NAME}` (the list of figures not yet met, which CI prints at the start and end of "
          "every run).", "",
          f"{len(items)} items: **{counts['met']} met** (proved by the tests and lines named), "
-         f"**{counts['partly met']} partly met** (built, with figures or parts still missed) and "
+         f"**{counts['partly met']} partly met** (built, with figures or parts not yet met) and "
          f"**{counts['not built']} not built**.  The {len(open_items)} items not yet met stand as "
          f"**{n_rows} rows** of `{unmet.FILE_NAME}`; the list holds {len(rows)} rows, each named by one item.", "",
          "| item | what it asks, in the project's words | status | proof | rows of the list (issue) |",

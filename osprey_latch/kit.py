@@ -51,6 +51,14 @@ class Kit:
     def from_env(cls) -> "Kit":
         return cls(check_env().parent)
 
+    def shown(self, path: Path) -> str:
+        """``path`` as a report writes it: under the kit root as ``$PDK_ROOT/...``,
+        so no committed file holds a machine's own folders."""
+        try:
+            return "$PDK_ROOT/" + str(Path(path).relative_to(self.pdk_root))
+        except ValueError:
+            return str(path)
+
     # --- paths -----------------------------------------------------------
     @property
     def pdk_dir(self) -> Path:

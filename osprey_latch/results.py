@@ -49,7 +49,7 @@ def pin_capacitance(corner: str, cell: str, pin: str, base: Path | None = None) 
 
 def charge_capacitance(corner: str, cell: str, pin: str, base: Path | None = None) -> dict[bool, float]:
     """An input pin's charge over a whole edge (Liberty units; the capacitance
-    written before issue 15, kept for comparison) by edge."""
+    written before the load model, kept for comparison) by edge."""
     c = load(result_path(corner, cell, base))["charge_capacitance"][pin]
     return {True: c["rise_capacitance"], False: c["fall_capacitance"]}
 

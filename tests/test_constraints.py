@@ -1,4 +1,4 @@
-"""Issue 4: timing checks by root search with a stated pushout criterion."""
+"""Timing checks by root search with a stated pushout criterion."""
 import math
 import random
 from pathlib import Path

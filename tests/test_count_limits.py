@@ -1,4 +1,4 @@
-"""Issue 14, item 6: every ngspice run is bounded by a count of time points
+"""Every ngspice run is bounded by a count of time points
 (derived from the deck's own .tran line), never by seconds; a run past its
 bound is an error naming the deck, on the shared library and on the fallback
 path alike; each worker works in its own run folder."""

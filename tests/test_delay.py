@@ -1,4 +1,4 @@
-"""Issue 3: characterised values against a direct run; rise/fall pairing."""
+"""Characterised values against a direct run; rise/fall pairing."""
 from dataclasses import replace
 from pathlib import Path
 
@@ -11,7 +11,7 @@ from osprey_latch.measure.delay import MeasureError, characterise_arcs
 from osprey_latch.spice import Job, run_one
 
 CASES = Path(__file__).parent / "cases"
-TOL = 0.005      # issue 3: within 0.5 % of a direct ngspice run of the same point
+TOL = 0.005      # within 0.5 % of a direct ngspice run of the same point
 
 
 def direct_clk_q(kit, corner, slew_ns, load_pf):

@@ -1,4 +1,4 @@
-"""Issue 8: planted faults.  Each fault is planted in a copy of a correct input
+"""Planted faults (osprey-latch specification, 8.9 and 9.6).  Each fault is planted in a copy of a correct input
 and must be caught by a check on the named arc by a value outside the check's
 tolerance, while the same check passes on the correct input.
 

@@ -1,4 +1,4 @@
-"""Issue 2: cell descriptions against the kit, corner file, header facts."""
+"""Cell descriptions against the kit, corner file, header facts."""
 from pathlib import Path
 
 import pytest

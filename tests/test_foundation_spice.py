@@ -1,4 +1,4 @@
-"""Issue 2: cache keys, failures, concurrency, ramp slews."""
+"""Cache keys, failures, concurrency, ramp slews."""
 import shutil
 from pathlib import Path
 

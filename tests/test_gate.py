@@ -1,7 +1,7 @@
-"""Issue 8: the CI gate on the fixed sample (osprey_latch.gate).
+"""The CI gate on the fixed sample (osprey_latch.gate).
 
 From a clean clone with nothing cached this characterises the sample with
-ngspice, writes its Liberty afresh, and asserts the mission's bars:
+ngspice, writes its Liberty afresh, and asserts the specification's bars:
 
 * OpenSTA reads every written library with no Warning/Error line; Yosys reads
   it and maps the 4-bit counter onto it with ``sg13g2_dfrbp_2`` as the flop;
@@ -121,7 +121,7 @@ def test_whole_paths_within_10_percent(gb, kit):
 
 
 def test_long_chain_within_3_percent_at_tt(gb, kit):
-    """Issue 15: one long mixed chain (dfrbp_2 -> 20 gates, fanout 1-3 ->
+    """One long mixed chain (dfrbp_2 -> 20 gates, fanout 1-3 ->
     dlhq_1 D) as one transistor-level netlist against OpenSTA from the
     gate's library at tt_0p90V_25C: every clock slew and end edge within 3 %."""
     from osprey_latch.compare import chains

@@ -1,4 +1,4 @@
-"""Issue 14: every gate (osprey_latch/gates.py) just inside its limit (must
+"""Every gate (osprey_latch/gates.py) just inside its limit (must
 pass) and just past it (must fail), on each side and for each kind, on the
 synthetic inputs of ``gates.CASES`` -- the very table reports/gates.md shows.
 Fast: no ngspice, no external tool."""
@@ -48,7 +48,7 @@ def test_every_gate_has_cases_inside_and_past():
         assert {c.expect for c in gates.CASES if c.gate == name} == {True, False}, name
 
 
-def test_the_cases_cover_each_side_and_kind_the_issue_names():
+def test_the_cases_cover_each_side_and_kind():
     med = _kinds("median_arc_types")["arc type"]
     assert med == {"median +24.9 %": True, "median -24.9 %": True, "median +25.1 %": False, "median -25.1 %": False}
     chk = _kinds("median_check_types")["check type"]

@@ -1,4 +1,4 @@
-"""Issue 5: OpenSTA and Yosys read the written Liberty; Yosys maps the test
+"""OpenSTA and Yosys read the written Liberty; Yosys maps the test
 designs onto it; make rebuilds only what changed.  A missing ``sta``,
 ``yosys`` or ``make`` fails the test that needs it, naming the tool
 (tests/tools.py)."""

@@ -1,4 +1,4 @@
-"""Issue 5: the Liberty writer -- structure, values, consistency checks, merge.
+"""The Liberty writer -- structure, values, consistency checks, merge.
 
 Built from tests/cases/results (measured tables, no ngspice here)."""
 from __future__ import annotations

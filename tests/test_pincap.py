@@ -1,4 +1,4 @@
-"""Issue 15: the written pin capacitance against hand-written decks.
+"""The written pin capacitance against hand-written decks.
 
 The library writes, per input pin and edge, the capacitance that makes the
 sum of table delays equal a real stage (combinational pins: stage-matched) or

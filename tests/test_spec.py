@@ -1,5 +1,5 @@
-"""Issue 14: the specification in one place (osprey_latch/spec.py, the corner
-file) compared with what the specification states: the mission's bars, each
+"""The specification's values in one place (osprey_latch/spec.py, the corner
+file) compared with what the osprey-latch specification states: its bars, each
 corner's name and the shipped headers, the header thresholds and derate, the
 kit's per-pin limits (on the libraries CI writes), the SDC of every Tcl
 script, and the corner <-> RC pairing.
@@ -16,7 +16,7 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from osprey_latch import gate, spec
+from osprey_latch import catalogue, gate, spec
 from osprey_latch.corners import RC_CORNERS, load_corners
 from osprey_latch.kit import Kit
 from unmet import agree, marks
@@ -24,16 +24,58 @@ from unmet import agree, marks
 ROOT = Path(__file__).resolve().parents[1]
 
 
-# --- the mission's bars ---------------------------------------------------------
-def test_mission_bars():
-    # the mission's text: median <= 25 % (plain) / 10 % (extracted) against the
+# --- the specification's bars (8.1-8.3, 9.7) -----------------------------------
+def test_specification_bars():
+    # the specification's items: median <= 25 % (plain) / 10 % (extracted) against the
     # shipped tables, worst <= 5 % off-grid, paths <= 10 %, CI within 60 min on 2 cores
     assert (spec.MEDIAN_PLAIN_PCT, spec.MEDIAN_EXTRACTED_PCT) == (25.0, 10.0)
     assert spec.OFFGRID_WORST_PCT == 5.0 and spec.PATH_WORST_PCT == 10.0
     assert (spec.CI_MINUTES, spec.CI_CORES) == (60.0, 2)
-    # bars of earlier issues (3: step and delay speed, 4: checks speed and runs)
+    # the project's own bars (step and delay speed, checks speed and runs)
     assert spec.STEP_DELAY_PCT == 0.5 and spec.DELAY_SPEED_S == 120.0
     assert spec.CHECK_SPEED_S == 300.0 and spec.CHECK_RUNS_MEDIAN == 10
+
+
+def test_the_bars_are_the_texts_of_the_specification():
+    """Where the specification is at hand, each bar above read from its item."""
+    path = catalogue.specification_path()
+    if path is None:
+        return
+    text = path.read_text()
+
+    def item(n: str) -> str:
+        m = re.search(rf"^- {re.escape(n)} (.*)$", text, re.M)
+        assert m, n
+        return m.group(1)
+    m = re.search(r"\[≤ (\d+) % plain netlists; ≤ (\d+) % extracted netlists\]", item("8.1"))
+    assert m and (float(m.group(1)), float(m.group(2))) == (spec.MEDIAN_PLAIN_PCT, spec.MEDIAN_EXTRACTED_PCT)
+    m = re.search(r"worst error \[≤ (\d+) %\]", item("8.2"))
+    assert m and float(m.group(1)) == spec.OFFGRID_WORST_PCT
+    m = re.search(r"\[worst ≤ (\d+) %\]", item("8.3"))
+    assert m and float(m.group(1)) == spec.PATH_WORST_PCT
+    m = re.search(r"within (\d+) minutes", item("9.7"))
+    assert m and float(m.group(1)) == spec.CI_MINUTES
+
+
+def test_the_near_zero_bound_is_built_from_the_check_search():
+    """The near-zero constants live in spec.py with their measured reason; the
+    search resolution they count is the check search's own."""
+    from osprey_latch.measure import constraint
+    assert constraint.RESOLUTION * 1e12 == pytest.approx(spec.CHECK_RESOLUTION_PS)
+    assert spec.NEAR_ZERO_ABS_PS == pytest.approx(spec.CHECK_RESOLUTION_PS + 2 * (0.70 + 0.25)) == pytest.approx(3.9)
+    assert spec.NEAR_ZERO_LIMIT_NS == pytest.approx(0.078) and spec.SHIPPED_NEAR_ZERO_NS == 0.05
+
+
+def test_the_list_figures_and_gates_need_no_installed_package():
+    """`make release` runs the list, the figures and the catalogue checks with
+    the bare interpreter: they import nothing outside the standard library."""
+    import subprocess
+    import sys
+    code = ("import sys; import osprey_latch.release; "
+            "print(sorted(m.split('.')[0] for m in sys.modules if m.split('.')[0] in "
+            "('numpy', 'scipy', 'pandas', 'joblib', 'jinja2', 'liberty', 'matplotlib')))")
+    r = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True)
+    assert r.returncode == 0 and r.stdout.strip() == "[]", r.stdout + r.stderr
 
 
 def test_no_module_keeps_its_own_copy_of_a_bar():

@@ -1,4 +1,4 @@
-"""reports/chain_models.md: candidate stage models against one chain, per corner (issue 15 study)."""
+"""reports/chain_models.md: candidate stage models against one chain, per corner (a study)."""
 from __future__ import annotations
 
 import functools
@@ -38,7 +38,7 @@ def run(args) -> int:
     res = Parallel(n_jobs=min(len(corners), n_workers()))(delayed(_one)(c, base) for c in corners)
     L = ["# Candidate stage models against a 12-gate chain", "",
          "Made by `osprey-latch chain-model-study` (a study: the product's libraries are not changed by it; "
-         "`ramp-written` is the model the libraries use since issue 15).", "",
+         "`ramp-written` is the model the libraries use).", "",
          cm.__doc__.split("\n\n", 1)[1].strip(), ""]
     for c, r in zip(corners, res):
         L.append(cm.section(c, r))

@@ -13,8 +13,8 @@ from . import add_cells_corners, resolve
 NAME = "compare-shipped"
 HELP = "characterise a shipped corner and compare with the kit's shipped Liberty tables"
 
-from ..spec import MEDIAN_PLAIN_PCT as BAR_MEDIAN_PCT   # the mission's bar: median |error| per arc type
-BENCH_WORKERS = 4       # issue 3: one cell x one corner of delay tables on 4 cores ...
+from ..spec import MEDIAN_PLAIN_PCT as BAR_MEDIAN_PCT   # the specification's bar (8.1): median |error| per arc type
+BENCH_WORKERS = 4       # the speed bar: one cell x one corner of delay tables on 4 cores ...
 BENCH_TARGET_S = 120.0  # ... within 2 minutes of wall time on a cold cache
 
 
@@ -24,7 +24,7 @@ def add_arguments(p):
     p.add_argument("--bench-cell", default="sg13g2_sdfbbp_1",
                    help="cell whose delay tables are re-run on a cold cache to measure speed ('' to skip)")
     p.add_argument("--bench-workers", type=int, default=BENCH_WORKERS,
-                   help="worker processes for the speed measurement (issue 3: 4 cores)")
+                   help="worker processes for the speed measurement (the speed bar's 4 cores)")
 
 
 def run(args) -> int:
@@ -82,7 +82,7 @@ def _measure_at(cell, corner, kit, log: list):
 
 def _bench(cell_name: str, corner, kit, grid: str, workers: int) -> dict:
     """Delay tables of one cell at one corner on an empty cache, on ``grid``
-    ("shipped": the header's 7x7, the grid issue 3 names; "refined": the
+    ("shipped": the header's 7x7, the grid the speed bar is set on; "refined": the
     product's grid): wall time, runs and ngspice time on ``workers`` processes."""
     from ..cells import load_cell
     from ..measure.delay import characterise_arcs
@@ -138,16 +138,16 @@ def _report(corner, cells, points, rows, unmatched, bench, out: Path, workers: i
          f"Made by `osprey-latch compare-shipped --corners {corner.name}`. Corner: {corner.describe()}.",
          "Plain kit netlists (no wiring parasitics), linear input ramps whose 20-80 % time equals the",
          "grid slew, thresholds and grids from the shipped header. Error = (measured - shipped) / shipped.",
-         "`capacitance` is what the library writes since issue 15 (a load that reproduces real delays, "
+         "`capacitance` is what the library writes (a load that reproduces real delays, "
          "osprey_latch/measure/pincap.py); the last row is the charge a pin takes over a whole edge, the value "
          "written before, kept for comparison.", "",
          "## Per arc type", "",
-         f"Mission bar: median |error| <= {BAR_MEDIAN_PCT:g} % on every arc type.", "",
+         f"Bar (osprey-latch specification, 8.1): median |error| <= {BAR_MEDIAN_PCT:g} % on every arc type.", "",
          "| arc type | points | median abs error % | p90 abs % | worst % | median signed % | bar |",
          "|---|---:|---:|---:|---:|---:|---|"]
     for r in rows:
         if r["category"] not in errors:
-            ok = "not written (issue 15)"
+            ok = "not written"
         else:
             ok = "pass" if median_arc_types({r["category"]: errors[r["category"]]}, BAR_MEDIAN_PCT).ok else "**miss**"
         L.append(f"| {r['category']} | {r['count']} | {r['median_abs']:.1f} | {r['p90_abs']:.1f} | "
@@ -178,7 +178,7 @@ def _report(corner, cells, points, rows, unmatched, bench, out: Path, workers: i
         L += ["## Speed", "",
               f"Delay and transition tables of `{bench[0]['cell']}` (the largest of the seven cells, "
               f"{bench[0]['arcs']} output arcs) at `{corner.name}` on an empty cache, "
-              f"{bench[0]['workers']} worker processes on {machine()}. Target (issue 3): <= "
+              f"{bench[0]['workers']} worker processes on {machine()}. Target: <= "
               f"{BENCH_TARGET_S:.0f} s wall.", "",
               "| grid | template | points per table | ngspice runs | of them on the shared library | "
               "ngspice time (s) | wall (s) | target | load avg at end |",
@@ -186,10 +186,10 @@ def _report(corner, cells, points, rows, unmatched, bench, out: Path, workers: i
         for b in bench:
             ok = "met" if b["wall"] <= BENCH_TARGET_S else "**missed**"
             if b["grid"] != "shipped":
-                ok += " (not the issue's grid)"
+                ok += " (not the grid of the bar)"
             L.append(f"| {b['grid']} | {b['template']} | {b['points']} | {b['runs']} | {b.get('shared', 0)} | "
                      f"{b['cpu']:.0f} | {b['wall']:.1f} | {ok} | {b['load']:.1f} |")
-        L += ["", "`shipped` is the header's 7x7 grid that issue 3 names; `refined` is the product's grid "
+        L += ["", "`shipped` is the header's 7x7 grid the speed bar is set on; `refined` is the product's grid "
               "(reports/grid_study.md: the 7x7 grid misses the 5 % off-grid bar at light loads). One deck per "
               "(arc, slew, load), each holding one instance per measured output; a deck whose output has not "
               "settled is re-run with longer phases (runs above the deck count); one state deck per arc runs the "

@@ -18,7 +18,7 @@ HELP = "characterise timing checks by root search and compare with the kit's shi
 from ..spec import MEDIAN_PLAIN_PCT as BAR_MEDIAN_PCT   # median |relative error| per check type (values not near zero)
 STUDY_CELL = "sg13g2_dfrbp_2"               # pushout and step studies: D vs CLK of this flop
 STUDY_XS = (0.05, 0.10, 0.20)
-BENCH_WORKERS = 4                           # issue 4: all checks of one cell x one corner on 4 cores
+BENCH_WORKERS = 4                           # the speed bar: all checks of one cell x one corner on 4 cores
 GATE_STUDY_CELL = "sg13g2_lgcp_1"           # ... and GATE vs CLK of this clock gate
 STEP_REF_TMAX = 2e-12                       # reference maximum step for the transient-step bound
 STEP_STUDY_RES = 0.25e-12                   # both step-study searches this fine, so the difference is the step's
@@ -31,7 +31,7 @@ def add_arguments(p):
                    help="cell whose checks are re-run on an empty cache to measure speed ('' to skip)")
     p.add_argument("--no-studies", action="store_true", help="skip the pushout and transient-step studies")
     p.add_argument("--bench-workers", type=int, default=BENCH_WORKERS,
-                   help="worker processes for the speed measurement (issue 4: 4 cores)")
+                   help="worker processes for the speed measurement (the speed bar's 4 cores)")
 
 
 def run(args) -> int:
@@ -308,7 +308,7 @@ def _report(corner, cells, points, rows, unmatched, results, studies, bench, out
     if unmatched:
         L += ["Measured but not compared (no shipped twin):", ""] + [f"- {u}" for u in unmatched] + [""]
     L += ["Shipped checks not measured here: `non_seq_setup_rising` / `non_seq_hold_rising` of SET_B against "
-          "RESET_B on sg13g2_sdfbbp_1 (outside this issue's list).", ""]
+          "RESET_B on sg13g2_sdfbbp_1 (not among the specification's checks, 4.1-4.3).", ""]
 
     L += _differences(points)
     L += ["## Runs per point and resolution", "",

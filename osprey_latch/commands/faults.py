@@ -1,4 +1,4 @@
-"""reports/faults.md: the planted faults of issue 8 and the checks that catch them."""
+"""reports/faults.md: the planted faults and the checks that catch them."""
 from __future__ import annotations
 
 import sys
@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 NAME = "faults"
-HELP = "plant the issue-8 faults (SDF, Liberty, cell description, netlist) and show each check catching them"
+HELP = "plant the faults (SDF, Liberty, cell description, netlist) and show each check catching them"
 
 
 def add_arguments(p):
@@ -72,7 +72,7 @@ def report(res: dict, wall: float) -> tuple[str, list]:
     stats, case = res["stats"], res["case"]
     results = _results(res)
     problems = [p for r in results for p in r.problems()]
-    L = ["# Planted faults (issue 8)", "",
+    L = ["# Planted faults", "",
          "Made by `osprey-latch faults`" + (" -- **FAILED**, see the end" if problems else "") + ". "
          "Each fault is planted in a copy of a correct input (the kit's files and the project's own "
          "descriptions are never edited), and the check that must catch it runs on both: a fault counts as "

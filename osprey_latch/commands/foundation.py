@@ -48,7 +48,7 @@ def run(args) -> int:
     cells = load_cells(list(DEFAULT_CELLS), kit)
     L = ["# Foundation", "", "Made by `osprey-latch foundation-report`.", "",
          "## Kit and simulator", "",
-         f"- kit: `{kit.pdk_dir}`; corner library `{kit.corner_lib.name}`, cell netlist `{kit.cell_netlist.name}`",
+         f"- kit: `{kit.shown(kit.pdk_dir)}`; corner library `{kit.corner_lib.name}`, cell netlist `{kit.cell_netlist.name}`",
          f"- ngspice: `{ngspice_version().splitlines()[1] if len(ngspice_version().splitlines()) > 1 else ngspice_version()}`",
          f"- files in every cache key ({len(kit.model_closure())}): " +
          ", ".join(f"`{p.name}`" for p in kit.model_closure()),
@@ -57,7 +57,7 @@ def run(args) -> int:
          "| corner | process | VDD (V) | T (C) | role | flag |", "|---|---|---:|---:|---|---|"]
     for c in cs.corners.values():
         L.append(f"| {c.name} | {c.process} | {c.vdd:g} | {c.temperature:g} | {c.role} | {c.flag} |")
-    L += ["", "## Liberty header facts", "", f"Read with liberty-parser from `{h.source}` (the kit's shipped library; header only).", "",
+    L += ["", "## Liberty header facts", "", f"Read with liberty-parser from `{kit.shown(h.source)}` (the kit's shipped library; header only).", "",
           f"- units: time {h.unit_text['time_unit']}, capacitance {h.unit_text['capacitive_load_unit'][0]:g} "
           f"{h.unit_text['capacitive_load_unit'][1]}, voltage {h.unit_text['voltage_unit']}, current {h.unit_text['current_unit']}",
           f"- delay thresholds: input {h.input_threshold_pct_rise:g}/{h.input_threshold_pct_fall:g} %, "

@@ -3,7 +3,6 @@ asserts it, its just-inside and just-past cases (gates.CASES, the very inputs
 tests/test_gates.py runs) and the list of figures not yet met as CI prints it."""
 from __future__ import annotations
 
-import ast
 import sys
 from pathlib import Path
 
@@ -17,18 +16,6 @@ def add_arguments(p):
 
 def _root() -> Path:
     return Path(__file__).resolve().parents[2]
-
-
-def _defined(path: Path) -> set:
-    """Functions and methods (Class.method) defined at the top of a Python file."""
-    tree = ast.parse(path.read_text())
-    out = set()
-    for node in tree.body:
-        if isinstance(node, (ast.FunctionDef, ast.AsyncFunctionDef)):
-            out.add(node.name)
-        elif isinstance(node, ast.ClassDef):
-            out |= {f"{node.name}.{f.name}" for f in node.body if isinstance(f, (ast.FunctionDef, ast.AsyncFunctionDef))}
-    return out
 
 
 def _num(x) -> str:
@@ -56,9 +43,10 @@ def cell(text: str) -> str:
 
 def report() -> tuple[str, list]:
     from .. import gates, unmet
+    from ..catalogue import defined
     root = _root()
     problems = []
-    L = ["# Gates (issue 14)", "",
+    L = ["# Gates", "",
          "Made by `osprey-latch gates-report`. Every pass/fail decision CI and the report commands make on a "
          "measured figure is one small pure function of `osprey_latch/gates.py` (plain numbers in; a verdict "
          "out: pass or fail, the value, the bar, one line naming the worst item). Bars come from "
@@ -73,7 +61,7 @@ def report() -> tuple[str, list]:
     for g in gates.gates():
         for rel, name in tuple(g.ci) + tuple(g.via):
             path = root / rel
-            if not path.is_file() or name not in _defined(path):
+            if not path.is_file() or name not in defined(path):
                 problems.append(f"{g.function}: {rel} has no {name}")
         ci = "<br>".join(f"`{rel}::{name}`" for rel, name in g.ci) or \
             "none on measured data (synthetic cases only; see below)"

@@ -1,7 +1,7 @@
 """reports/paths.md: long mixed chains between state elements, OpenSTA from the
 written Liberty against one transistor-level netlist per chain, at every
 default corner; and the single-stage study of the two effects behind their
-errors (issue 15)."""
+errors."""
 from __future__ import annotations
 
 import functools

@@ -14,7 +14,7 @@ ARCS = [("sg13g2_inv_1", "A.combinational.any"), ("sg13g2_dfrbp_2", "CLK.rising_
 POINTS = [(0, 0), (0, 6), (3, 3), (6, 0), (6, 6)]     # (slew index, load index) on the 7x7 grid
 from ..spec import STEP_DELAY_PCT as BAR_PCT
 # Cheaper transient settings measured against the same 1 ps-step references
-# (issue 3 asks for speed *and* 0.5 %): (label, .option text added to or
+# (the bars ask for speed *and* 0.5 %): (label, .option text added to or
 # replacing the table settings, .tran maximum step).  Each one is the current
 # deck with one knob moved.
 SWEEP = [("trtol 0.5", "reltol=1e-05 trtol=0.5", None),
@@ -125,7 +125,7 @@ def run(args) -> int:
             L.append(f"| {c} | `reltol={rel:g} trtol={trt:g}` | {cw[0]:.3f} | {cw[1]:.3f} |")
     L += ["",
           f"Worst |error| over {len(rows)} values: delays **{worst['delay']:.3f} %**, transitions "
-          f"**{worst['transition']:.3f} %**. Bar (issue 3): delays within {BAR_PCT} % of the reference; "
+          f"**{worst['transition']:.3f} %**. Bar: delays within {BAR_PCT} % of the reference; "
           "transitions are shown too (largest difference "
           f"{max(abs(r[7] - r[8]) for r in rows if 'transition' in r[4]) * h.time_unit * 1e12:.2f} ps).", "",
           "Why two classes: reltol bounds the time error of an edge roughly in absolute terms, so the shortest "

@@ -1,4 +1,4 @@
-"""Study (issue 15): candidate stage models against one transistor-level chain.
+"""Study: candidate stage models against one transistor-level chain.
 
 A 12-gate fanout-1 chain (``inv_1``, ``nand2_1``, ``nor2_1``, ``buf_1``,
 driven by an ``inv_1`` from a linear ramp, ending on an ``inv_1``) is
@@ -11,13 +11,13 @@ input slew.  Error = (sum of predicted stage delays - ngspice chain delay) /
 ngspice chain delay, from node 0 (the chain's first net) to the last net.
 
 Models (receiver pin capacitances are the charge capacitances, the value the
-libraries wrote before issue 15, from the main job's results
+libraries wrote before the pin capacitance became a load, from the main job's results
 ``charge_capacitance``, ``rise_capacitance`` / ``fall_capacitance`` by the
 net's edge):
 
 * ``ramp-cap``: a linear ramp of the slew into the pin, the load a capacitor
   equal to the receiver's charge capacitance -- how the libraries were made
-  before issue 15;
+  before the pin capacitance became a load;
 * ``ramp-written``: as ``ramp-cap``, the load the capacitance the library now
   writes (:mod:`osprey_latch.measure.pincap`: stage-matched over a driver
   population) -- the model chosen;

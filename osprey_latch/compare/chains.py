@@ -1,5 +1,5 @@
 """Long mixed chains between state elements: one transistor-level netlist
-against OpenSTA's arrival from the written Liberty (issue 15).
+against OpenSTA's arrival from the written Liberty.
 
 Each chain is launched by a flop or a latch, runs through 16 to 25 gates of
 the library (inverting and non-inverting, fanout 1 to 3: the extra

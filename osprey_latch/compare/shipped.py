@@ -23,8 +23,8 @@ from .. import boolean
 DELAY_TABLES = ("cell_rise", "cell_fall")
 TRANSITION_TABLES = ("rise_transition", "fall_transition")
 # the charge capacitance (results' charge_capacitance): what the library wrote
-# before issue 15, compared for the record, never judged
-CHARGE = "capacitance before issue 15 (charge)"
+# before the pin capacitance became a load, compared for the record, never judged
+CHARGE = "charge capacitance (not written)"
 
 
 @functools.lru_cache(maxsize=4)
@@ -168,7 +168,7 @@ def compare_cell(result: dict, cell_kind: str, pins: list[str], shipped_lib_path
             continue
         for k in ("rise_capacitance", "fall_capacitance"):
             points.append(Point(cell, "capacitance", pin, k, 0, 0, c[k], caps[pin][k], "exact"))
-    # the charge over a whole edge, the capacitance written before issue 15:
+    # the charge over a whole edge, the capacitance written before the load model:
     # shown beside the written one, not judged (the library does not hold it)
     for pin, c in result.get("charge_capacitance", {}).items():
         if pin in caps:

@@ -13,7 +13,7 @@ For a driver D and a receiver R (fanout 1), at one corner:
   the real waveform's form does to the receiver at equal slew;
 * *load*: the same pre-driver and D, D loaded by a capacitor equal to R's
   charge capacitance (the charge R's pin takes over a whole edge, the value
-  written before issue 15; ``rise_capacitance`` for a rising net,
+  written before the load model; ``rise_capacitance`` for a rising net,
   ``fall_capacitance`` for a falling one): D's delay.  Load effect =
   D(real R) / D(capacitor) - 1: what a real gate input does to its driver
   against a capacitor of its whole charge;

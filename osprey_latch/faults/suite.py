@@ -1,4 +1,4 @@
-"""The planted-fault suite (issue 8): each fault is planted in a copy of a
+"""The planted-fault suite: each fault is planted in a copy of a
 correct input, and the check that must catch it is run on both.  A fault is
 caught when the check's value on the faulted input is outside the check's
 tolerance on the named arc while the same check on the correct input is
@@ -23,7 +23,7 @@ from ..gates import planted_fault, within
 from ..kit import Kit
 from ..spice import RunStats, atomic_write
 
-from ..spec import OFFGRID_WORST_PCT as BAR_PCT   # the mission's bar for Liberty vs direct ngspice
+from ..spec import OFFGRID_WORST_PCT as BAR_PCT   # the specification's bar (8.2) for Liberty vs direct ngspice
 LIB_CORNER = "typ_1p20V_25C"       # tests/cases/results: measured here, shipped 7x7 grid
 # Off-grid points of fault 2/4 (ns, pF): between grid lines at moderate loads, where the 7x7
 # library itself is within the bar and dfrbp_2 CLK->Q rise and fall differ by ~15 %.

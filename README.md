@@ -33,7 +33,7 @@ an empty temporary folder, and prints the list again at its end, pass or
 fail.  `.ci/run --setup` stops before `make test`.  Running pytest directly
 needs `PDK=ihp-sg13g2` (or `PDK` unset).
 
-`make test` is also the CI gate (issue 8, `osprey_latch/gate.py`,
+`make test` is also the CI gate (`osprey_latch/gate.py`,
 `tests/test_gate.py`): from a clean clone with nothing cached it characterises
 a fixed sample (`dlhq_1`, `dfrbp_2`, `lgcp_1` and the combinational cells the
 counter and the timed paths need) at `tt_0p90V_25C` (the project's grids) and
@@ -74,37 +74,58 @@ an empty cache took 39.2 min on 6 cores (`taskset -c 2-7 make all`,
 fragment identical); the run cache (`build/cache/spice`) makes a second run
 cheap.
 
-## Figures not yet met, the specification, releases
+## The specification, the figures not yet met, releases
 
-- **`UNMET.toml`** is the one list of figures the project reports (or the
-  mission asks for) and does not meet yet: per row what it is, its bar, the
-  value measured now, the report that shows it (or the CI test that asserts
-  it) and the command that re-measures it.  `.ci/run` prints it at its start
-  and at its end, also when it is empty; `python3 -m osprey_latch.unmet`
-  prints it anywhere (standard library only).
-  `tests/test_unmet.py` reads every committed report again
-  (`osprey_latch/figures.py`) and fails when a listed figure is met (remove
-  the row), when a reported figure misses its bar and is not listed (add a
-  row), or when a listed value differs from its report.  A CI test that
-  asserts a listed figure carries that row's mark (`tests/unmet.py`, the only
-  expected-failure mark in the tests): it fails the run the moment it passes.
-  Nothing else is skipped; a missing tool fails naming it.
-- **`osprey_latch/spec.py`** holds the bars (the mission's 25 % / 10 % median
-  against the shipped tables, 5 % off-grid, 10 % paths, 60 min CI on 2 cores,
-  and the project's own from earlier issues) and the SDC the Tcl scripts use;
-  every report and gate imports them from there.  `tests/test_spec.py`
-  compares them with the specification: each corner's process section, VDD
-  and temperature against its name and (shipped corners) the shipped
-  `operating_conditions`; thresholds and `slew_derate_from_library` against
-  every shipped header; `max_transition` / `max_capacitance` per pin of the
-  libraries CI writes against the kit's per-pin values; the SDC of every Tcl
-  script; and each corner's wire RC pairing (`rc = "none"` in the corner
-  file: no corner carries wire RC yet).
-- **`make release`** prints the list and refuses while it holds a row; with
-  the list empty it tags `v<version>` (pyproject.toml).
+- **`CATALOGUE.toml`** holds every numbered item of the osprey-latch
+  specification in the project's words, each with its proof (CI test node ids;
+  a committed file and the line in it that shows the item) or the rows of
+  `UNMET.toml` that stand for what is not yet built or met; every row is
+  named by exactly one item.  `osprey-latch spec-report` writes
+  `reports/specification.md` (item, status, proof or rows; the count of items
+  not yet met and of their rows).  `tests/test_catalogue.py` fails when an
+  item has neither proof nor row, when a named test or line does not exist,
+  when a row is not listed or no item names it, and, where the specification
+  is at hand (`shared/specification.md` beside the checkout, or
+  `OSPREY_SPECIFICATION`), when the item numbers differ from its own.
+- **`UNMET.toml`** is the one list of figures not yet met: every figure a
+  report (or the README's CI time) states against a bar and misses, and every
+  item of the specification not yet built (the second ring's cells, the
+  enable-flop answer, the hot corner, the extrapolation flag in the run log,
+  the reports and the summary line, time borrowing, the extracted-netlist
+  median, model playback), each with its bar, the value measured now, where it
+  is shown and the command that re-measures it.  `.ci/run` prints it at its
+  start and at its end, also when it is empty; `python3 -m osprey_latch.unmet`
+  prints it anywhere (standard library only).  `tests/test_unmet.py` reads
+  every committed report again (`osprey_latch/figures.py`, corners and chain
+  models included) and fails when a listed figure is met (remove the row),
+  when a reported figure misses its bar and is not listed (add a row), when a
+  listed value differs from its report, or when a row's `measured` text does
+  not write its values.  A CI test that asserts a listed figure carries that
+  row's mark (`tests/unmet.py`, the only expected-failure mark in the tests):
+  it fails the run the moment it passes, and it compares the row's values
+  with what it measures first.  Nothing else is skipped; a missing tool fails
+  naming it.
+- **`osprey_latch/spec.py`** holds the bars (the specification's 25 % / 10 %
+  median against the shipped tables, 5 % off-grid, 10 % paths, 60 min CI on
+  2 cores, and the project's own), where a timing check counts as near zero
+  with the measured reason of its absolute bound, and the SDC the Tcl scripts
+  use; every report and gate imports them from there.  `tests/test_spec.py`
+  compares them with the specification: the bars with its items' text (where
+  it is at hand); each corner's process section, VDD and temperature against
+  its name and (shipped corners) the shipped `operating_conditions`;
+  thresholds and `slew_derate_from_library` against every shipped header;
+  `max_transition` / `max_capacitance` per pin of the libraries CI writes
+  against the kit's per-pin values; the SDC of every Tcl script; and each
+  corner's wire RC pairing (`rc = "none"` in the corner file: no corner
+  carries wire RC yet).
+- **`make release`** prints the list and refuses unless three checks pass,
+  saying which refused and why (`osprey_latch/release.py`): the list is empty;
+  the figures check (the reports' figures agree with the list); the catalogue
+  check (every item proved or listed).  An emptied list alone does not
+  release: the reports still mark their misses.  With all three passing it
+  tags `v<version>` (pyproject.toml).
 - **Kit**: the project characterises `ihp-sg13g2` only.  The Makefile states
-  `PDK := ihp-sg13g2` (this machine's shell says `PDK=sky130A` for other
-  tools); `PDK=<another kit>` given to make or to `osprey-latch`, or a
+  `PDK := ihp-sg13g2` (a shell may name another kit for other tools); `PDK=<another kit>` given to make or to `osprey-latch`, or a
   `PDK_ROOT` without `ihp-sg13g2`, is refused before anything runs
   (`tests/test_nokit.py`).
 
@@ -112,7 +133,7 @@ cheap.
 
 Every committed report is made by one command (`.venv/bin/osprey-latch <command>`):
 
-| report | command | issue |
+| report | command | what it shows |
 |---|---|---|
 | `reports/foundation.md` | `osprey-latch foundation-report` | kit, corners, header facts, cache, concurrency, ramp slews |
 | `reports/step_study.md` | `osprey-latch step-study` | transient settings vs a 1 ps-step reference; cheaper settings measured against the same references |
@@ -129,8 +150,9 @@ Every committed report is made by one command (`.venv/bin/osprey-latch <command>
 | `reports/paths.md` | `osprey-latch paths-report` (after `make all`) | long mixed chains (18-25 gates, fanout 1-3, launched and captured by flops / latches) as one ngspice netlist against OpenSTA from the written Liberty, every default corner; the single-stage study of the shape and load effects, and each stage's error with the charge capacitance (before) and the written one (after) |
 | `reports/chain_models.md` | `osprey-latch chain-model-study` (after `make all`) | a study: the candidate stage models tried before the choice (ramp / active driver in; capacitor / receivers out; effective pin capacitance; equivalent slew) and the chosen one (`ramp-written`), predicting a 12-gate chain at every default corner |
 | `reports/gates.md` | `osprey-latch gates-report` | every gate, its bar, where CI asserts it, its cases just inside and just past its limit; the list of unmet figures |
+| `reports/specification.md` | `osprey-latch spec-report` | every item of the specification, its status, its proof or its rows of the list |
 
-## Pin capacitance as a load; long chains against SPICE (issue 15)
+## Pin capacitance as a load; long chains against SPICE
 
 Every table is measured with a linear ramp into a capacitor.  A real gate
 input is neither: it draws only part of its charge before its driver's output
@@ -139,7 +161,7 @@ effect), and its own switching couples back onto its input and slows the
 tail (a receiver driven by a real waveform is 2-28 % slower than by a ramp of
 equal slew: the shape effect).  The single-stage study in `reports/paths.md`
 measures both at every default corner.  The capacitance written before this
-issue, the charge a pin takes over a whole edge, counted all of the first
+model, the charge a pin takes over a whole edge, counted all of the first
 and none of the second: the long chains came out up to +3 % late at ff and
 up to 3 % early at ss.  `reports/chain_models.md` measures the candidate
 models tried before the choice (driver-shaped inputs, receivers as loads,
@@ -307,7 +329,7 @@ Results go to `build/` (not committed): `build/results/<corner>/<cell>.json`,
 - Pin capacitance (`rise_capacitance` / `fall_capacitance`): the load that
   makes OpenSTA's sum of table delays equal a real stage, mean over a fixed
   population of drivers and loads (`osprey_latch/measure/pincap.py`; the
-  section on issue 15 above).  The charge over a whole edge is kept as
+  section on it above).  The charge over a whole edge is kept as
   `charge_capacitance` in the results.
 - Delay grid: the shipped 7x7 grid with its first slew interval cut in 3 and its
   first load interval in 5 geometric steps (9x11); the 7x7 grid misses the 5 %

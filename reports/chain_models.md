@@ -1,6 +1,6 @@
 # Candidate stage models against a 12-gate chain
 
-Made by `osprey-latch chain-model-study` (a study: the product's libraries are not changed by it; `ramp-written` is the model the libraries use since issue 15).
+Made by `osprey-latch chain-model-study` (a study: the product's libraries are not changed by it; `ramp-written` is the model the libraries use).
 
 A 12-gate fanout-1 chain (``inv_1``, ``nand2_1``, ``nor2_1``, ``buf_1``,
 driven by an ``inv_1`` from a linear ramp, ending on an ``inv_1``) is
@@ -13,13 +13,13 @@ input slew.  Error = (sum of predicted stage delays - ngspice chain delay) /
 ngspice chain delay, from node 0 (the chain's first net) to the last net.
 
 Models (receiver pin capacitances are the charge capacitances, the value the
-libraries wrote before issue 15, from the main job's results
+libraries wrote before the pin capacitance became a load, from the main job's results
 ``charge_capacitance``, ``rise_capacitance`` / ``fall_capacitance`` by the
 net's edge):
 
 * ``ramp-cap``: a linear ramp of the slew into the pin, the load a capacitor
   equal to the receiver's charge capacitance -- how the libraries were made
-  before issue 15;
+  before the pin capacitance became a load;
 * ``ramp-written``: as ``ramp-cap``, the load the capacitance the library now
   writes (:mod:`osprey_latch.measure.pincap`: stage-matched over a driver
   population) -- the model chosen;

@@ -118,7 +118,7 @@ Measured but not compared (no shipped twin):
 
 - sg13g2_sdfrbp_1 CLK vs CLK min_pulse_width fall_constraint: no shipped table
 
-Shipped checks not measured here: `non_seq_setup_rising` / `non_seq_hold_rising` of SET_B against RESET_B on sg13g2_sdfbbp_1 (outside this issue's list).
+Shipped checks not measured here: `non_seq_setup_rising` / `non_seq_hold_rising` of SET_B against RESET_B on sg13g2_sdfbbp_1 (not among the specification's checks, 4.1-4.3).
 
 ## Largest differences and what was measured about them
 

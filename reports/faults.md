@@ -1,4 +1,4 @@
-# Planted faults (issue 8)
+# Planted faults
 
 Made by `osprey-latch faults`. Each fault is planted in a copy of a correct input (the kit's files and the project's own descriptions are never edited), and the check that must catch it runs on both: a fault counts as caught when the check's value on the faulted input is outside the check's tolerance on the named arc **and** the same check on the correct input is inside it. A simulator or parse error is never counted as a catch (it fails the command).
 

@@ -4,7 +4,7 @@ Made by `osprey-latch foundation-report`.
 
 ## Kit and simulator
 
-- kit: `/opt/pdk/ihp-sg13g2`; corner library `cornerMOSlv.lib`, cell netlist `sg13g2_stdcell.spice`
+- kit: `$PDK_ROOT/ihp-sg13g2`; corner library `cornerMOSlv.lib`, cell netlist `sg13g2_stdcell.spice`
 - ngspice: `** ngspice-45 : Circuit level simulation program`
 - files in every cache key (12): `cornerMOSlv.lib`, `sg13g2_moslv_mod_mismatch.lib`, `sg13g2_moslv_parm.lib`, `sg13g2_moslv_mismatch.lib`, `sg13g2_moslv_mod.lib`, `sg13g2_moslv_stat.lib`, `psp103.osdi`, `psp103_nqs.osdi`, `r3_cmc.osdi`, `mosvar.osdi`, `.spiceinit`, `sg13g2_stdcell.spice`
 - worker processes: 8 (each ngspice run single-threaded: `set num_threads=1`)
@@ -28,7 +28,7 @@ From `osprey_latch/corners.toml`; default set: ff_0p99V_125C, tt_0p90V_25C, ss_0
 
 ## Liberty header facts
 
-Read with liberty-parser from `/opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib` (the kit's shipped library; header only).
+Read with liberty-parser from `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib` (the kit's shipped library; header only).
 
 - units: time 1ns, capacitance 1 pf, voltage 1V, current 1uA
 - delay thresholds: input 50/50 %, output 50/50 % (rise/fall)

@@ -1,4 +1,4 @@
-# Gates (issue 14)
+# Gates
 
 Made by `osprey-latch gates-report`. Every pass/fail decision CI and the report commands make on a measured figure is one small pure function of `osprey_latch/gates.py` (plain numbers in; a verdict out: pass or fail, the value, the bar, one line naming the worst item). Bars come from `osprey_latch/spec.py` and the near-zero check bound from `osprey_latch/compare/checks.py` (with its measured reason there). A limit is inclusive: a value equal to its bar passes.
 
@@ -8,10 +8,10 @@ Each gate runs below on synthetic inputs just inside its limit (must pass) and j
 
 | gate | function | bar | where CI asserts it (real data) | decided by it in the product | cases |
 |---|---|---|---|---|---:|
-| median \|error\| per arc type against the shipped tables | `median_arc_types` | <= 25 % (spec.MEDIAN_PLAIN_PCT; extracted netlists: spec.MEDIAN_EXTRACTED_PCT, issue 21) | `tests/test_gate.py::test_shipped_corner_median_per_arc_type` | `osprey_latch/commands/compare.py` `run` | 4 |
-| median \|error\| per check type against the shipped tables, values not near zero | `median_check_types` | <= 25 % where \|shipped\| >= 50 ps (spec.MEDIAN_PLAIN_PCT, compare.constraints.NEAR_ZERO_NS) | `tests/test_gate.py::test_shipped_corner_checks_median_per_check_type` | `osprey_latch/commands/constraints.py` `run` | 4 |
+| median \|error\| per arc type against the shipped tables | `median_arc_types` | <= 25 % (spec.MEDIAN_PLAIN_PCT; extracted netlists: spec.MEDIAN_EXTRACTED_PCT, not built yet) | `tests/test_gate.py::test_shipped_corner_median_per_arc_type` | `osprey_latch/commands/compare.py` `run` | 4 |
+| median \|error\| per check type against the shipped tables, values not near zero | `median_check_types` | <= 25 % where \|shipped\| >= 50 ps (spec.MEDIAN_PLAIN_PCT, spec.SHIPPED_NEAR_ZERO_NS) | `tests/test_gate.py::test_shipped_corner_checks_median_per_check_type` | `osprey_latch/commands/constraints.py` `run` | 4 |
 | worst \|error\| at off-grid points, delays and transitions apart | `offgrid_worst` | <= 5 % (spec.OFFGRID_WORST_PCT) | `tests/test_gate.py::test_offgrid_delays_and_transitions_within_5_percent` | `osprey_latch/commands/validate.py` `_delay_section` | 8 |
-| one off-grid timing-check value: the near-zero rule | `check_value` | \|error\| <= 5 % where \|direct\| >= 78 ps, else <= 3.9 ps (compare.checks.NEAR_ZERO_ABS_PS, its measured reason there) | none on measured data (synthetic cases only; see below) | `osprey_latch/compare/checks.py` `CheckRow.ok` | 11 |
+| one off-grid timing-check value: the near-zero rule | `check_value` | \|error\| <= 5 % where \|direct\| >= 78 ps, else <= 3.9 ps (spec.NEAR_ZERO_ABS_PS, its measured reason there) | none on measured data (synthetic cases only; see below) | `osprey_latch/compare/checks.py` `CheckRow.ok` | 11 |
 | every off-grid timing-check value within the rule, counted by sign | `offgrid_checks` | 0 values over the rule (pessimistic and optimistic counted apart) | none on measured data (synthetic cases only; see below) | `osprey_latch/compare/checks.py` `check_section` | 2 |
 | worst \|error\| of whole timed paths | `paths_worst` | <= 10 % (spec.PATH_WORST_PCT) | `tests/test_gate.py::test_whole_paths_within_10_percent` | `osprey_latch/compare/paths.py` `validate_paths` | 4 |
 | worst \|error\| of long mixed chains between state elements, every corner | `chains_worst` | <= 3 % (spec.CHAIN_WORST_PCT) | `tests/test_gate.py::test_long_chain_within_3_percent_at_tt` | `osprey_latch/compare/chains.py` `verdicts` | 4 |
@@ -28,7 +28,7 @@ The off-grid timing-check rule (`check_value`, `offgrid_checks`) decides `osprey
 
 ## `median_arc_types`: median |error| per arc type against the shipped tables
 
-Bar: <= 25 % (spec.MEDIAN_PLAIN_PCT; extracted netlists: spec.MEDIAN_EXTRACTED_PCT, issue 21). Input: arc type -> signed errors (%).
+Bar: <= 25 % (spec.MEDIAN_PLAIN_PCT; extracted netlists: spec.MEDIAN_EXTRACTED_PCT, not built yet). Input: arc type -> signed errors (%).
 
 | kind | case | input | expected | verdict | detail |
 |---|---|---|---|---|---|
@@ -39,7 +39,7 @@ Bar: <= 25 % (spec.MEDIAN_PLAIN_PCT; extracted netlists: spec.MEDIAN_EXTRACTED_P
 
 ## `median_check_types`: median |error| per check type against the shipped tables, values not near zero
 
-Bar: <= 25 % where |shipped| >= 50 ps (spec.MEDIAN_PLAIN_PCT, compare.constraints.NEAR_ZERO_NS). Input: check type -> (measured ns, shipped ns) pairs.
+Bar: <= 25 % where |shipped| >= 50 ps (spec.MEDIAN_PLAIN_PCT, spec.SHIPPED_NEAR_ZERO_NS). Input: check type -> (measured ns, shipped ns) pairs.
 
 | kind | case | input | expected | verdict | detail |
 |---|---|---|---|---|---|
@@ -65,7 +65,7 @@ Bar: <= 5 % (spec.OFFGRID_WORST_PCT). Input: kind (delay / transition), (item, s
 
 ## `check_value`: one off-grid timing-check value: the near-zero rule
 
-Bar: |error| <= 5 % where |direct| >= 78 ps, else <= 3.9 ps (compare.checks.NEAR_ZERO_ABS_PS, its measured reason there). Input: direct ns, Liberty ns.
+Bar: |error| <= 5 % where |direct| >= 78 ps, else <= 3.9 ps (spec.NEAR_ZERO_ABS_PS, its measured reason there). Input: direct ns, Liberty ns.
 
 | kind | case | input | expected | verdict | detail |
 |---|---|---|---|---|---|
@@ -192,7 +192,7 @@ Bar: faulted value past the check's tolerance, correct value inside it (an arc t
 
 The list as CI prints it (`osprey_latch.unmet.render()`, from `UNMET.toml`):
 
-== Figures not yet met (UNMET.toml): 9 ==
+== Figures not yet met (UNMET.toml): 28 ==
 
 | id | figure | bar | measured now | shown in | re-measure with | issue |
 |---|---|---|---|---|---|---|
@@ -201,7 +201,26 @@ The list as CI prints it (`osprey_latch.unmet.render()`, from `UNMET.toml`):
 | checks-offgrid-ss_0p81V_m40C | timing checks of the written Liberty (through OpenSTA) against direct searches at off-grid points, ss_0p81V_m40C | every value within the rule: \|error\| <= 5 % where \|direct\| >= 78 ps, <= 3.9 ps near zero; none optimistic | 15 of 300 over the rule (8 pessimistic, 7 optimistic); worst 9.74 % / 36.64 ps near zero | reports/validation_ss_0p81V_m40C.md | `osprey-latch validate --corners ss_0p81V_m40C --parts constraints` | 18 |
 | check-grid-study-tt_0p90V_25C | off-grid timing checks of sg13g2_dfrbp_2 and sg13g2_dlhq_1 on the product's 6x6 / 6 check grid, tt_0p90V_25C (grid study) | every value within the off-grid rule (5 % / 3.9 ps near zero) | 3 of 56 over the rule on the 6x6 / 6 grid (4x4 / 4: 15 of 56) | reports/check_grid_study.md | `osprey-latch check-grid-study --cells sg13g2_dfrbp_2,sg13g2_dlhq_1 --corners tt_0p90V_25C` | 18 |
 | check-grid-study-ss_0p81V_m40C | off-grid timing checks of sg13g2_sdfbbp_1 and sg13g2_slgcp_1 on the product's 6x6 / 6 check grid, ss_0p81V_m40C (grid study; also the 8x8 / 8 study grid) | every value within the off-grid rule (5 % / 3.9 ps near zero) | 7 of 120 over the rule on the 6x6 / 6 grid; 3 of 120 on the 8x8 / 8 study grid | reports/check_grid_study_refined_dense.md | `osprey-latch check-grid-study --cells sg13g2_sdfbbp_1,sg13g2_slgcp_1 --corners ss_0p81V_m40C --coarse refined --fine dense` | 18 |
-| chains-slow-optimistic-ss_0p81V_m40C | long mixed chains at the slow corner ss_0p81V_m40C: how early OpenSTA's arrival is against one transistor-level netlist | none more than 1 % optimistic (spec.CHAIN_SLOW_OPTIMISTIC_PCT) | most optimistic -1.17 % (dfrbp_chain20_dlhq, rise end, both clock slews); 2 of 12 more than 1 % early, the rest -0.16 .. +1.47 %. Pin capacitances are stage-matched over a driver population (osprey_latch/measure/pincap.py; before: charge capacitance, -2.72 %). What is left: a stage after a slow, heavily loaded net (o21ai_1 or xor2_1 with fanout 3, 0.44-0.50 ns slews) runs 6-25 % slower in SPICE than its table, one number of slew carrying no waveform tail; and the population's composition moves every ss chain by 1-2 % (measured: all ten combinational cells as drivers -1.3 to -1.9 %; fanout-16 input slews added, in an earlier form of the model, -2.1 to -2.4 %) | reports/paths.md | `osprey-latch paths-report` | 15 |
-| max-capacitance-sg13g2_dfrbp_2 | sg13g2_dfrbp_2 Q and Q_N: load axis and max_capacitance of the written Liberty | max_capacitance equal to the kit's shipped per-pin value (0.6 pF), the pin's load axis reaching it | 0.3 pF on Q and Q_N (every output uses the header's 7x7 load axis, which ends at 0.3 pF) | tests/test_spec.py::test_max_capacitance_per_pin | `.venv/bin/python -m pytest tests/test_spec.py -k max_capacitance` | 18 |
-| capacitance-independent | input pin capacitance of the written Liberty against an independent (hand-written) ngspice measurement by a different method from the product's, every pin (tests/test_pincap.py repeats the product's own method for one member of two pins only) | within the off-grid bar (5 %) of a deck in tests/cases/ that shares no code with the product | none yet | - | `(issue 16: independent reference decks)` | 16 |
-| verilog-playback | the generated Verilog simulation models played back against the kit's transistor netlists | no output difference at any cycle's sample point, every cell, every state transition its function allows | none yet | - | `(issue 22: models played back against the transistor netlists)` | 22 |
+| chains-slow-optimistic-ss_0p81V_m40C | long mixed chains at the slow corner ss_0p81V_m40C: how early OpenSTA's arrival is against one transistor-level netlist | none more than 1 % optimistic (spec.CHAIN_SLOW_OPTIMISTIC_PCT) | most optimistic -1.17 % (dfrbp_chain20_dlhq, rise end, both clock slews); 2 of 12 more than 1 % early, the rest -0.16 .. +1.47 %. Pin capacitances are stage-matched over a driver population (osprey_latch/measure/pincap.py; before: charge capacitance, -2.72 %). What is left: a stage after a slow, heavily loaded net (o21ai_1 or xor2_1 with fanout 3, 0.44-0.50 ns slews) runs 6-25 % slower in SPICE than its table, one number of slew carrying no waveform tail; and the population's composition moves every ss chain by 1-2 % (measured: all ten combinational cells as drivers -1.3 to -1.9 %; fanout-16 input slews added, in an earlier form of the model, -2.1 to -2.4 %) | reports/paths.md | `osprey-latch paths-report` | - |
+| max-capacitance-sg13g2_dfrbp_2 | sg13g2_dfrbp_2 Q and Q_N: load axis and max_capacitance of the written Liberty | max_capacitance equal to the kit's shipped per-pin value (0.6 pF), the pin's load axis reaching it | 0.3 pF on Q and Q_N against the kit's 0.6 pF (every output uses the header's 7x7 load axis, which ends at 0.3 pF) | tests/test_spec.py::test_max_capacitance_per_pin | `.venv/bin/python -m pytest tests/test_spec.py -k max_capacitance` | 18 |
+| capacitance-independent | input pin capacitance of the written Liberty against an independent (hand-written) ngspice measurement by a different method from the product's, every pin (tests/test_pincap.py repeats the product's own method for one member of two pins only) | within the off-grid bar (5 %) of a deck in tests/cases/ that shares no code with the product | none yet | - | `(to be built: independent reference decks)` | 16 |
+| verilog-playback | the generated Verilog simulation models played back against the kit's transistor netlists | no output difference at any cycle's sample point, every cell, every state transition its function allows | none yet | - | `(to be built: models played back against the transistor netlists)` | 22 |
+| chain-model-ss_0p81V_m40C | the product's stage model (ramp-written: ramp in, the written pin capacitances as loads) predicting a 12-gate fanout-1 chain stage by stage with exact decks (no table interpolation), ss_0p81V_m40C (chain model study) | worst \|chain error\| <= 3 % (spec.CHAIN_WORST_PCT) | 3.07 % (fall at node 0, the prediction early; rise -0.27 %) | reports/chain_models.md | `osprey-latch chain-model-study` | - |
+| chain-model-slow-optimistic-ss_0p81V_m40C | the product's stage model predicting the 12-gate chain at the slow corner ss_0p81V_m40C: how early the prediction is (chain model study) | none more than 1 % optimistic (spec.CHAIN_SLOW_OPTIMISTIC_PCT) | 3.07 % early (fall at node 0) | reports/chain_models.md | `osprey-latch chain-model-study` | - |
+| enable-flop-answer | the answer on the second ring's enable flops: the kit has no cell with an enable pin and a clock, said in the README with the search that found it (osprey-latch specification, 1.2) | the README states it, with the search over the kit's cell list | none yet | - | `(to be built: the second ring of cells)` | 20 |
+| second-ring-sg13g2_dfrbp_1 | sg13g2_dfrbp_1 (second ring, osprey-latch specification, 1.3): described, characterised at every default corner, written and validated as the first ring is | in every default corner's library, within the bars of 8.1-8.3 | none yet | - | `(to be built: the second ring of cells)` | 20 |
+| second-ring-sg13g2_dfrbpq_1 | sg13g2_dfrbpq_1 (second ring, osprey-latch specification, 1.3): described, characterised at every default corner, written and validated as the first ring is | in every default corner's library, within the bars of 8.1-8.3 | none yet | - | `(to be built: the second ring of cells)` | 20 |
+| second-ring-sg13g2_dfrbpq_2 | sg13g2_dfrbpq_2 (second ring, osprey-latch specification, 1.3): described, characterised at every default corner, written and validated as the first ring is | in every default corner's library, within the bars of 8.1-8.3 | none yet | - | `(to be built: the second ring of cells)` | 20 |
+| second-ring-sg13g2_sdfrbp_2 | sg13g2_sdfrbp_2 (second ring, osprey-latch specification, 1.3): described, characterised at every default corner, written and validated as the first ring is | in every default corner's library, within the bars of 8.1-8.3 | none yet | - | `(to be built: the second ring of cells)` | 20 |
+| second-ring-sg13g2_sdfrbpq_1 | sg13g2_sdfrbpq_1 (second ring, osprey-latch specification, 1.3): described, characterised at every default corner, written and validated as the first ring is | in every default corner's library, within the bars of 8.1-8.3 | none yet | - | `(to be built: the second ring of cells)` | 20 |
+| second-ring-sg13g2_sdfrbpq_2 | sg13g2_sdfrbpq_2 (second ring, osprey-latch specification, 1.3): described, characterised at every default corner, written and validated as the first ring is | in every default corner's library, within the bars of 8.1-8.3 | none yet | - | `(to be built: the second ring of cells)` | 20 |
+| second-ring-sg13g2_dlhr_1 | sg13g2_dlhr_1 (second ring, osprey-latch specification, 1.3): described, characterised at every default corner, written and validated as the first ring is | in every default corner's library, within the bars of 8.1-8.3 | none yet | - | `(to be built: the second ring of cells)` | 20 |
+| second-ring-sg13g2_dlhrq_1 | sg13g2_dlhrq_1 (second ring, osprey-latch specification, 1.3): described, characterised at every default corner, written and validated as the first ring is | in every default corner's library, within the bars of 8.1-8.3 | none yet | - | `(to be built: the second ring of cells)` | 20 |
+| second-ring-sg13g2_dllr_1 | sg13g2_dllr_1 (second ring, osprey-latch specification, 1.3): described, characterised at every default corner, written and validated as the first ring is | in every default corner's library, within the bars of 8.1-8.3 | none yet | - | `(to be built: the second ring of cells)` | 20 |
+| hot-corner-ss_0p81V_125C | the hot corner ss_0p81V_125C (osprey-latch specification, 2.2): in the corner file, characterised, written and validated as the default corners are | its library written and within the off-grid and path bars (8.2, 8.3) | none yet | - | `(to be built: the hot corner)` | 20 |
+| extrapolated-run-log | a corner outside -40..125 C flagged as extrapolated in the run log (osprey-latch specification, 2.3) | every run at such a corner logs the flag; a test shows it | none yet | - | `(to be built: extrapolation flagged everywhere)` | 20 |
+| extrapolated-reports | a corner outside -40..125 C flagged as extrapolated in every report that names it (osprey-latch specification, 2.3) | every report naming such a corner flags it; a test shows it | none yet | - | `(to be built: extrapolation flagged everywhere)` | 20 |
+| extrapolated-summary-line | a corner outside -40..125 C flagged as extrapolated in the command's summary line (osprey-latch specification, 2.3) | every command's summary line names the flag; a test shows it | none yet | - | `(to be built: extrapolation flagged everywhere)` | 20 |
+| time-borrowing-report | time-borrowing reports through OpenSTA on a latch pipeline, per latch (borrow, allowance, slack), with the minimum period (osprey-latch specification, 7.1) | a committed report made by one command | none yet | - | `(to be built: time borrowing)` | 19 |
+| time-borrowing-spice | the time-borrowing figures and the minimum period proved against a transistor-level run of the same latch pipeline (osprey-latch specification, 7.1) | OpenSTA's borrow and minimum period agree with ngspice within a stated, measured bound | none yet | - | `(to be built: time borrowing)` | 19 |
+| shipped-median-extracted | the re-characterised shipped corner from extracted netlists against the kit's tables (osprey-latch specification, 8.1) | median \|error\| <= 10 % per arc type and per check type (spec.MEDIAN_EXTRACTED_PCT) | none yet | - | `(to be built: post-layout characterisation)` | 21 |

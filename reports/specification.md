@@ -2,7 +2,7 @@
 
 Made by `osprey-latch spec-report` from `CATALOGUE.toml` (each item in the project's words, its proof) and `UNMET.toml` (the list of figures not yet met, which CI prints at the start and end of every run).
 
-41 items: **32 met** (proved by the tests and lines named), **4 partly met** (built, with figures or parts still missed) and **5 not built**.  The 9 items not yet met stand as **28 rows** of `UNMET.toml`; the list holds 28 rows, each named by one item.
+41 items: **32 met** (proved by the tests and lines named), **4 partly met** (built, with figures or parts not yet met) and **5 not built**.  The 9 items not yet met stand as **28 rows** of `UNMET.toml`; the list holds 28 rows, each named by one item.
 
 | item | what it asks, in the project's words | status | proof | rows of the list (issue) |
 |---|---|---|---|---|

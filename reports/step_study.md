@@ -7,7 +7,7 @@ Made by `osprey-latch step-study`. Each point is run with the transient settings
 | combinational | `reltol=1e-05 trtol=0.3` | 0.270 | 1.015 |
 | state-holding | `reltol=0.0001 trtol=0.3` | 0.148 | 3.312 |
 
-Worst |error| over 280 values: delays **0.270 %**, transitions **3.312 %**. Bar (issue 3): delays within 0.5 % of the reference; transitions are shown too (largest difference 2.58 ps).
+Worst |error| over 280 values: delays **0.270 %**, transitions **3.312 %**. Bar: delays within 0.5 % of the reference; transitions are shown too (largest difference 2.58 ps).
 
 Why two classes: reltol bounds the time error of an edge roughly in absolute terms, so the shortest delays set the bar. An inverter at light load switches in 18 ps; the state-holding cells' shortest table delay is several times longer (clock-gate CLK->GCLK ~60 ps, CLK->Q ~190 ps), so looser tolerances keep them inside the same relative bar. What each setting costs is in the sweep below (every deck of a setting run side by side in one call).
 
