@@ -47,7 +47,7 @@ def characterise(cells: list[Cell], corners: list[Corner], kit: Kit, what=WHAT,
                 n_points += sum(len(a.outputs) for a in cell.delay_arcs) * len(h.delay_slews) * len(h.delay_loads)
             if "capacitance" in what:
                 # the Liberty value (a load that reproduces real delays) and, for
-                # comparison, the charge over a whole edge (written before issue 15)
+                # comparison, the charge over a whole edge (written before the load model)
                 steps.append(PinCapStep(cell, h, corner, kit, rec["capacitance"], netlist))
                 steps.append(CapStep(cell, h, corner, kit, rec["charge_capacitance"], netlist))
             if "constraints" in what:

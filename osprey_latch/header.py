@@ -25,7 +25,7 @@ MPW_TEMPLATE = "mpw_CONSTRAINT_4x4"
 REFERENCE_CORNER = "typ_1p20V_25C"
 
 # The shipped 7x7 delay grid cannot keep bilinear interpolation within the
-# mission's 5 % of SPICE for light loads and fast input slews: delay and
+# specification's 5 % of SPICE (8.2) for light loads and fast input slews: delay and
 # transition of a small cell bend strongly inside the grid's first load
 # interval (0.001 .. 0.0234 pF) and first slew interval (measured:
 # reports/grid_study.md, up to 15 % off at typ_1p20V_25C).  The tables are

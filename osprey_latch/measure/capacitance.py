@@ -1,7 +1,7 @@
 """Input pin charge capacitance: kept for comparison, not written to Liberty.
 
 The capacitance the Liberty holds is a load that reproduces real delays
-(:mod:`osprey_latch.measure.pincap`, issue 15).  This one is the charge a pin
+(:mod:`osprey_latch.measure.pincap`).  This one is the charge a pin
 takes over a whole edge, the value written before; results keep it as
 ``charge_capacitance`` and ``reports/paths.md`` compares the two.
 

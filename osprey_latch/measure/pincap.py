@@ -10,7 +10,7 @@ switching couples back onto its input and slows its tail (a receiver driven
 by a real waveform is slower than by a ramp of equal slew: the *shape
 effect*).  Both are measured per corner in ``reports/paths.md``; the charge a
 pin takes over a whole edge (:mod:`osprey_latch.measure.capacitance`, the
-capacitance written before issue 15) counts all of the first and none of the
+capacitance written before this model) counts all of the first and none of the
 second, and left OpenSTA up to +3 % late on long chains at ff and up to 3 %
 early at ss.
 
