@@ -25,11 +25,10 @@ from __future__ import annotations
 import ast
 import os
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import unmet
+from . import tomlfile, unmet
 
 FILE_NAME = "CATALOGUE.toml"
 KEYS = {"number", "says", "tests", "shown", "rows"}
@@ -71,12 +70,7 @@ def _key(number: str) -> tuple:
 
 def load(path: Path | str | None = None) -> list[Item]:
     path = Path(path) if path else default_path()
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise CatalogueError(f"{path}: the catalogue of the specification is missing") from None
-    except tomllib.TOMLDecodeError as e:
-        raise CatalogueError(f"{path}: not valid TOML: {e}") from None
+    data = tomlfile.read(path, CatalogueError, "the catalogue of the specification is missing")
     if set(data) - {"item"}:
         raise CatalogueError(f"{path}: unknown key {sorted(set(data) - {'item'})[0]!r} (only [[item]] tables)")
     items = []

@@ -2,10 +2,11 @@
 from __future__ import annotations
 
 import re
-import tomllib
 from dataclasses import dataclass
 from importlib import resources
 from pathlib import Path
+
+from . import tomlfile
 
 PROCESS_SECTIONS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
 # Wire RC corners a corner may name (key ``rc``).  None is defined yet: every
@@ -82,12 +83,7 @@ def default_corner_file() -> Path:
 
 def load_corners(path: Path | str | None = None) -> CornerSet:
     path = Path(path) if path else default_corner_file()
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise CornerFileError(f"{path}: corner file not found") from None
-    except tomllib.TOMLDecodeError as e:
-        raise CornerFileError(f"{path}: not valid TOML: {e}") from None
+    data = tomlfile.read(path, CornerFileError, "corner file not found")
 
     table = data.get("corner")
     if not isinstance(table, dict) or not table:

@@ -26,9 +26,10 @@ the issue that will measure it.
 from __future__ import annotations
 
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from . import tomlfile
 
 FILE_NAME = "UNMET.toml"
 KEYS = {"id", "what", "bar", "measured", "values", "report", "command", "test", "issue"}
@@ -58,12 +59,7 @@ def default_path() -> Path:
 
 def load(path: Path | str | None = None) -> list[Row]:
     path = Path(path) if path else default_path()
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise UnmetListError(f"{path}: the list of unmet figures is missing") from None
-    except tomllib.TOMLDecodeError as e:
-        raise UnmetListError(f"{path}: not valid TOML: {e}") from None
+    data = tomlfile.read(path, UnmetListError, "the list of unmet figures is missing")
     unknown_top = set(data) - {"figure"}
     if unknown_top:
         raise UnmetListError(f"{path}: unknown key {sorted(unknown_top)[0]!r} (only [[figure]] tables)")
