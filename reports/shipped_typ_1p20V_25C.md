@@ -157,12 +157,12 @@ Shipped tables with their own index (not the header template's) were compared wi
 
 ## Speed
 
-Delay and transition tables of `sg13g2_sdfbbp_1` (the largest of the seven cells, 8 output arcs) at `typ_1p20V_25C` on an empty cache, 4 worker processes on AMD EPYC, 8 cores. Target: <= 120 s wall.
+Delay and transition tables of `sg13g2_sdfbbp_1` (the largest of the seven cells, 8 output arcs) at `typ_1p20V_25C` on an empty cache, 4 worker processes on Intel(R) Xeon(R) Processor @ 2.00GHz, 8 cores. Target: <= 120 s wall.
 
 | grid | template | points per table | ngspice runs | of them on the shared library | ngspice time (s) | wall (s) | target | load avg at end |
 |---|---|---:|---:|---:|---:|---:|---|---:|
-| shipped | TIMING_DELAY_7x7ds1 | 49 | 200 | 200 | 170 | 44.0 | met | 4.3 |
-| refined | TIMING_DELAY_9x11_refined | 99 | 400 | 400 | 250 | 64.5 | met (not the grid of the bar) | 4.2 |
+| shipped | TIMING_DELAY_7x7ds1 | 49 | 200 | 200 | 231 | 59.6 | met | 2.6 |
+| refined | TIMING_DELAY_9x11_refined | 99 | 400 | 400 | 398 | 101.8 | met (not the grid of the bar) | 3.8 |
 
 `shipped` is the header's 7x7 grid the speed bar is set on; `refined` is the product's grid (reports/grid_study.md: the 7x7 grid misses the 5 % off-grid bar at light loads). One deck per (arc, slew, load), each holding one instance per measured output; a deck whose output has not settled is re-run with longer phases (runs above the deck count); one state deck per arc runs the state-setting pulse once and starts the arc's decks from its node voltages (`.ic`). Each worker keeps one ngspice shared library and parses each circuit once (osprey_latch/ngshared.py); state-holding cells use reltol 1e-4 (reports/step_study.md).
 
