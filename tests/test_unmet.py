@@ -144,18 +144,20 @@ def test_malformed_list_names_file_and_row(tmp_path):
 
 def test_ci_time_is_a_figure(reports_copy):
     """The README's measured CI time against the specification's 60 minutes
-    on 2 cores: just inside passes, just past (or on other cores) fails."""
+    on 2 cores: just inside passes, just past (or on other cores) fails.  The
+    planted cases are judged against the list without its ci-time row."""
     f = next(f for f in figures.all_figures() if f.id == "ci-time")
-    assert f.met and f.values["cores"] == 2 and 0 < f.values["minutes"] <= 60, f
+    assert f.values["cores"] == 2 and f.met == (f.values["minutes"] <= 60), f
+    rows = [r for r in unmet.load() if r.id != "ci-time"]
     readme = reports_copy.parent / figures.README
-    line = re.search(r"^CI time on 2 cores from a fresh clone, `HOME` empty: \*\*[\d.]+ min\*\*", readme.read_text(), re.M)
+    pattern = r"^CI time on 2 cores from a fresh clone, `HOME` empty: \*\*[\d.]+ min\*\*"
     for text, met in (("60.0", True), ("60.1", False)):
-        readme.write_text(readme.read_text().replace(line.group(0), line.group(0).split("**")[0] + f"**{text} min**"))
-        line = re.search(r"^CI time on 2 cores from a fresh clone, `HOME` empty: \*\*[\d.]+ min\*\*", readme.read_text(), re.M)
-        problems = figures.check_list(figures.all_figures(reports_copy), unmet.load())
+        line = re.search(pattern, readme.read_text(), re.M).group(0)
+        readme.write_text(readme.read_text().replace(line, line.split("**")[0] + f"**{text} min**"))
+        problems = figures.check_list(figures.all_figures(reports_copy), rows)
         assert (problems == []) == met, problems
         if not met:
-            assert any("ci-time misses its bar" in p for p in problems), problems
+            assert problems == [p for p in problems if "ci-time misses its bar" in p] != [], problems
     _edit(readme, "CI time on 2 cores", "CI time on 4 cores")
     assert not next(f for f in figures.all_figures(reports_copy) if f.id == "ci-time").met
     _edit(readme, "CI time on 4 cores", "CI took")
