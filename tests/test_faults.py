@@ -37,6 +37,9 @@ def _check(r):
         if c.expect is not None:
             v = gates.planted_fault(c.measured, c.reference, c.tolerance, c.expect, f"{c.fault} {c.arc}")
             assert v.ok, v.detail
+    v = gates.fault_suite([(c.arc, c.measured, c.reference, c.tolerance, c.expect)
+                           for c in r.catches if c.expect is not None])
+    assert v.ok and v.value == 0, v.detail
     assert r.ok, r.problems()
 
 

@@ -30,6 +30,8 @@ def test_case(case):
         assert case.names in v.detail, v.detail
     for k, n in case.counts:
         assert v.counts[k] == n, v.counts
+    if case.unit:
+        assert v.unit == case.unit, (v.unit, v.detail)
 
 
 def _kinds(gate: str) -> dict:
@@ -69,7 +71,34 @@ def test_the_cases_cover_each_side_and_kind():
                                                             "+0.51 ps": False, "-0.51 ps": False}
     ann = _kinds("annotation_counts")
     for k in gates.ANNOTATION_KINDS:
-        assert ann[k] == {f"{k} one more": False, f"{k} one fewer": False}
+        assert ann[k] == {f"{k} one more": False, f"{k} one fewer": False,
+                          f"{k} found only (+1)": False, f"{k} expected only (-1)": False,
+                          f"{k} one on both sides": True}
+    assert _kinds("sdf_check_value")["half a step + OpenSTA's rounding"] == {
+        "+0.500 ps": True, "-0.500 ps": True, "+0.502 ps": False, "-0.502 ps": False}
+    split = _kinds("median_check_types")["near-zero split"]
+    assert sorted(split.items()) == [("+100 % at shipped +49.9 ps (left out)", True),
+                                     ("+100 % at shipped +50.0 ps (counted)", False),
+                                     ("+100 % at shipped -49.9 ps (left out)", True),
+                                     ("+100 % at shipped -50.0 ps (counted)", False)]
+    # either side of the switch between the ps rule and the % rule, each sign of the value
+    sw = [c for c in gates.CASES if c.gate == "check_value" and c.kind == "the switch at 78 ps"]
+    assert sorted((c.args[0] > 0, c.unit, c.expect) for c in sw) == sorted(
+        (pos, u, e) for pos in (True, False) for u in ("ps", "%") for e in (True, False))
+    assert {round(abs(c.args[0]), 7) for c in sw if c.unit == "ps"} == {0.0779} and \
+        {round(abs(c.args[0]), 7) for c in sw if c.unit == "%"} == {0.0781}
+    # off-grid checks: each side (pessimistic / optimistic) x each term (ps / %), one item just inside
+    # and just past while the rest pass
+    oc = _kinds("offgrid_checks")
+    for side in ("pessimistic", "optimistic"):
+        for term in ("ps rule", "% rule"):
+            assert sorted(oc[f"{side}, {term}"].values()) == [False, False, True, True], (side, term)
+    fs = [c for c in gates.CASES if c.gate == "fault_suite" and c.item]
+    for arc in {c.item for c in fs}:
+        kinds = {(c.kind, c.expect) for c in fs if c.item == arc}
+        side = "caught" if ("caught", True) in kinds else "left alone"
+        assert kinds == {(side, True), (side, False), ("correct input", True), ("correct input", False)}, arc
+    assert _kinds("planted_fault")["left alone"]["faulted 4.9 %, correct 5.1 % (correct outside)"] is False
     for tname in ("TIMESCALE 1ns, 3 decimals", "TIMESCALE 1ps, 0 decimals"):
         u = _kinds("timescale_unit")[f"unit, {tname}"]
         p = _kinds("timescale_precision")[f"precision, {tname}"]
@@ -84,12 +113,51 @@ def test_the_cases_sit_just_beside_the_bars_of_spec():
     assert (CHAIN_WORST_PCT, CHAIN_SLOW_OPTIMISTIC_PCT) == (3.0, 1.0)
     assert NEAR_ZERO_ABS_PS == pytest.approx(3.9) and NEAR_ZERO_LIMIT_NS == pytest.approx(0.078)
     for c in gates.CASES:
+        if c.kind == "near-zero split":
+            # the pair moved across SHIPPED_NEAR_ZERO_NS: 0.1 ps on either side of it, or on it
+            sh = abs(c.args[0]["setup"][-1][1])
+            assert sh == pytest.approx(gates.NEAR_ZERO_NS - 1e-4) or sh == gates.NEAR_ZERO_NS, sh
+            continue
         if c.gate in ("median_arc_types", "median_check_types", "offgrid_worst", "paths_worst"):
             v = c.run()
             assert abs(v.value - v.bar) == pytest.approx(0.1, abs=1e-9), (c.label, v.value, v.bar)
         if c.gate == "chains_worst" or (c.gate == "chains_slow_optimistic" and c.kind == "optimistic"):
             v = c.run()
             assert abs(v.value - v.bar) == pytest.approx(0.01, abs=1e-9), (c.label, v.value, v.bar)
+
+
+def test_checks_over_several_items_have_one_item_cases_either_way():
+    """Each gate over several items has cases moving one item to just inside (pass) and
+    just past (fail) while the rest stay inside; a failing one names that item."""
+    multi = [g for g in gates.gates() if g.items]
+    assert {g.function for g in multi} >= {"median_arc_types", "median_check_types", "offgrid_worst",
+                                           "offgrid_checks", "paths_worst", "chains_worst",
+                                           "chains_slow_optimistic", "annotation_counts", "fault_suite",
+                                           "step_worst", "corner_temperatures"}
+    for g in multi:
+        cases = [c for c in gates.CASES if c.gate == g.function and c.item]
+        assert {c.expect for c in cases} == {True, False}, g.function
+        for c in cases:
+            if not c.expect:
+                assert c.item in c.run().detail, (g.function, c.label)
+
+
+def test_the_tests_marked_one_item_are_listed():
+    from osprey_latch.commands.gates_report import marked_one_item
+    marked = marked_one_item(ROOT / "tests")
+    # at least this file's own and the validation section's
+    tests = {t for _, _, t in marked}
+    assert "tests/test_validate_checks.py::test_section_one_value_past_the_rule_while_the_rest_pass" in tests
+    for check, planted, test in marked:
+        assert check and planted, test
+
+
+def test_gates_report_is_current():
+    """reports/gates.md is what `osprey-latch gates-report` writes now."""
+    from osprey_latch.commands.gates_report import report
+    md, problems = report()
+    assert not problems, problems
+    assert (ROOT / "reports" / "gates.md").read_text() == md, "run `osprey-latch gates-report`"
 
 
 def test_check_value_counts_by_sign_and_names_the_rule():

@@ -99,14 +99,22 @@ def _tampered(tiny, old, new, name):
     ("(COND B == 1'b1 (IOPATH", "(COND (B == 1'b1) (IOPATH", 1, 1, False),
     # blanks only: OpenSTA matches it (blank-insensitive), the audit does not (byte for byte)
     ("(COND A == 1'b0 (IOPATH", "(COND A==1'b0 (IOPATH", 1, 1, True),
+    # an entry written twice: extra only, nothing missing (OpenSTA takes the second)
+    ("(COND B == 1'b1 (IOPATH A X", "DUPLICATE", 0, 1, None),
     # a check kind split: SETUPHOLD -> SETUP
     ("(SETUPHOLD (COND SCE == 1'b0 (negedge D))", "(SETUP (COND SCE == 1'b0 (negedge D))", 1, 1, None),
 ])
+@pytest.mark.one_item("SDF annotation audit", "one entry of one instance deleted, added, moved to another "
+                      "COND or edge, or split: missing / extra counted apart")
 def test_audit_catches_altered_entries(tiny, old, new, missing, extra, sta_ok):
     if new is None:               # delete the whole line
         line = next(l for l in tiny["text"].splitlines() if old in l)
         p = tiny["dir"] / "t_deleted.sdf"
         p.write_text(tiny["text"].replace(line + "\n", ""))
+    elif new == "DUPLICATE":          # the whole line twice
+        line = next(l for l in tiny["text"].splitlines() if old in l)
+        p = tiny["dir"] / "t_duplicate.sdf"
+        p.write_text(tiny["text"].replace(line + "\n", line + "\n" + line + "\n", 1))
     elif "(SETUP (COND" in new:     # drop the hold value so the SETUP line stays well formed
         line = next(l for l in tiny["text"].splitlines() if old in l)
         new_line = line.replace(old, new).rsplit(" (", 1)[0] + ")"
@@ -124,21 +132,30 @@ def test_audit_catches_altered_entries(tiny, old, new, missing, extra, sta_ok):
         assert gates.annotation_counts(*sta_counts(an)).ok == sta_ok
 
 
+@pytest.mark.one_item("SDF check-value proof", "one value of one SETUPHOLD triplet moved by one written step "
+                      "(+1 ps, -1 ps) while every other value stays")
 def test_check_values_equal_the_liberty_and_a_changed_value_is_caught(tiny):
     res = tiny["res"]
     slews = {r: res.runs[r].slews for r in res.runs}
     s = parse_sdf(tiny["sdf_path"])
     proofs = prove_checks(s, tiny["netlist"], res.views, slews, ANALYSIS)
     assert len(proofs) == (2 * 2 + 2 + 3) * 3           # 2 SETUPHOLD x2, RECREM x2, 3 WIDTH; 3 corners
-    assert all(p.ok for p in proofs)
-    # the fast setup value of the first SETUPHOLD, moved by 2 ps
+    for q in proofs:
+        v = gates.sdf_check_value(q.sdf_value, q.liberty_value, q.tolerance)
+        assert v.ok and v.bar == pytest.approx(0.0005 + 1e-6), v.detail
+    # one value of one triplet -- the fast setup value of the first SETUPHOLD -- moved by the smallest
+    # written step (1 ps at 3 decimals of 1 ns), up and down: that value alone fails, the rest pass
     line = next(l for l in tiny["text"].splitlines() if "SETUPHOLD" in l)
     fast = re.search(r"\((-?\d+\.\d+):-?\d+\.\d+:-?\d+\.\d+\)", line).group(1)
-    bumped = f"{float(fast) + 0.002:.3f}"
-    p = _tampered(tiny, line, line.replace(f"({fast}:", f"({bumped}:", 1), "t_value.sdf")
-    bad = [q for q in prove_checks(parse_sdf(p), tiny["netlist"], res.views, slews, ANALYSIS) if not q.ok]
-    assert len(bad) == 1 and bad[0].family == "setup" and bad[0].role == "fast"
-    assert abs(bad[0].sdf_value - bad[0].liberty_value) == pytest.approx(0.002, abs=6e-4)
+    for step in (+0.001, -0.001):
+        bumped = f"{float(fast) + step:.3f}"
+        p = _tampered(tiny, line, line.replace(f"({fast}:", f"({bumped}:", 1), f"t_value_{step:+g}.sdf")
+        got = prove_checks(parse_sdf(p), tiny["netlist"], res.views, slews, ANALYSIS)
+        bad = [q for q in got if not q.ok]
+        assert len(got) == len(proofs) and len(bad) == 1, [q.verdict().detail for q in bad]
+        assert bad[0].family == "setup" and bad[0].role == "fast"
+        # the value moved by one step off a value that agreed within half a step
+        assert bad[0].sdf_value - bad[0].liberty_value == pytest.approx(step, abs=5.01e-4)
 
 
 def test_extrapolated_corner_is_named_and_bad_input_is_refused(tiny, tmp_path):

@@ -139,3 +139,36 @@ def test_section_counts_pessimistic_and_optimistic_misses_apart():
     assert "**2** pessimistic and **1** optimistic" in md
     assert "worst optimistic: cell D vs CLK setup_rising rise -10.00 %" in md
     assert "| 2 / 1 | **over** |" in md
+
+
+@pytest.mark.one_item("validation, timing-check section",
+                      "one of four values just inside / just past the rule, pessimistic and optimistic, ps "
+                      "(near zero) and % terms")
+@pytest.mark.parametrize("direct,liberty,ok,shown", [
+    (0.010, 0.00615, True, "-3.85 ps"),       # near zero, optimistic, just inside 3.9 ps
+    (0.010, 0.00605, False, "-3.95 ps"),      # ... just past
+    (0.200, 0.1902, True, "-4.90 %"),         # off zero, optimistic, just inside 5 %
+    (0.200, 0.1898, False, "-5.10 %"),        # ... just past
+    (0.010, 0.01385, True, "+3.85 ps"),       # the pessimistic twins
+    (0.010, 0.01395, False, "+3.95 ps"),
+    (0.200, 0.2098, True, "+4.90 %"),
+    (0.200, 0.2102, False, "+5.10 %"),
+])
+def test_section_one_value_past_the_rule_while_the_rest_pass(direct, liberty, ok, shown):
+    """One value moved to just inside / just past the rule, on either side (pessimistic /
+    optimistic) and under either term (ps near zero, % off zero), three others inside."""
+    class S:
+        ran, cached = 3, 0
+    from osprey_latch.corners import load_corners
+    corner = load_corners()["tt_0p90V_25C"]
+    rest = [_row(0.2, 0.201), _row(0.03, 0.0315), _row(-0.3, -0.306)]      # +0.5 %, +1.5 ps, -2.0 %
+    md, got = K.check_section(rest + [_row(direct, liberty)], corner, 4, S, 1.0)
+    assert got is ok, md
+    assert shown in md
+    side = "pessimistic" if liberty > direct else "optimistic"
+    if ok:
+        assert "**over**" not in md
+    else:
+        n = (1, 0) if side == "pessimistic" else (0, 1)
+        assert f"**{n[0]}** pessimistic and **{n[1]}** optimistic" in md, md
+        assert f"| {n[0]} / {n[1]} | **over** |" in md, md

@@ -14,8 +14,8 @@ NAME = "compare-shipped"
 HELP = "characterise a shipped corner and compare with the kit's shipped Liberty tables"
 
 from ..spec import MEDIAN_PLAIN_PCT as BAR_MEDIAN_PCT   # the specification's bar (8.1): median |error| per arc type
-BENCH_WORKERS = 4       # the speed bar: one cell x one corner of delay tables on 4 cores ...
-BENCH_TARGET_S = 120.0  # ... within 2 minutes of wall time on a cold cache
+from ..spec import DELAY_SPEED_S as BENCH_TARGET_S      # the speed bar: one cell's delay tables, cold cache ...
+BENCH_WORKERS = 4                                        # ... on 4 worker processes
 
 
 def add_arguments(p):
@@ -130,7 +130,7 @@ def _hist(points, cat, path: Path):
 
 def _report(corner, cells, points, rows, unmatched, bench, out: Path, workers: int, extra_grids=()) -> str:
     from ..compare.shipped import gate_errors
-    from ..gates import median_arc_types
+    from ..gates import median_arc_types, speed
     from ..spice import machine
     import numpy as np
     errors = gate_errors(points)
@@ -184,7 +184,7 @@ def _report(corner, cells, points, rows, unmatched, bench, out: Path, workers: i
               "ngspice time (s) | wall (s) | target | load avg at end |",
               "|---|---|---:|---:|---:|---:|---:|---|---:|"]
         for b in bench:
-            ok = "met" if b["wall"] <= BENCH_TARGET_S else "**missed**"
+            ok = "met" if speed(b["wall"], BENCH_TARGET_S).ok else "**missed**"
             if b["grid"] != "shipped":
                 ok += " (not the grid of the bar)"
             L.append(f"| {b['grid']} | {b['template']} | {b['points']} | {b['runs']} | {b.get('shared', 0)} | "

@@ -217,8 +217,9 @@ def _report(corner, cells, points, rows, unmatched, results, studies, bench, out
             stats, t_all) -> str:
     import numpy as np
     from ..compare.constraints import NEAR_ZERO_NS, gate_values
-    from ..gates import median_check_types
+    from ..gates import median_check_types, runs_per_point, speed
     from ..measure import constraint as C
+    from ..spec import CHECK_RUNS_MEDIAN, CHECK_SPEED_S
 
     values = gate_values(points)
     runs = [p.runs for p in points if p.runs]
@@ -314,7 +315,9 @@ def _report(corner, cells, points, rows, unmatched, results, studies, bench, out
     L += ["## Runs per point and resolution", "",
           f"{len(all_runs)} table points in {n_tables} tables (each searched side-input case counts its own "
           f"runs). ngspice runs per point: **median {np.median(all_runs):g}**, mean {np.mean(all_runs):.1f}, "
-          f"p90 {np.percentile(all_runs, 90):g}, max {int(np.max(all_runs))} (target: median <= 10). A run is one "
+          f"p90 {np.percentile(all_runs, 90):g}, max {int(np.max(all_runs))} (target: median <= "
+          f"{CHECK_RUNS_MEDIAN:g}: {'met' if runs_per_point([int(x) for x in all_runs]).ok else '**missed**'}). "
+          "A run is one "
           "deck. The first deck of a point holds two probes around its guess, plus the relaxed end when the "
           "point measures its own reference delay, each probe a separate cell instance; later decks hold one "
           f"probe, or two to close the bracket. Probes (cell instances simulated) per point: median "
@@ -338,8 +341,9 @@ def _report(corner, cells, points, rows, unmatched, results, studies, bench, out
               "the rest as ngspice -b). CPU time of the workers (user + system, getrusage of the reaped "
               f"worker processes): **{bench['cpu']:.0f} s**, i.e. "
               f"**{bench['cpu'] / bench['workers']:.0f} s** of wall time on {bench['workers']} otherwise idle "
-              f"cores. Target: <= 300 s on 4 cores"
-              f"{' (met)' if bench['wall'] <= 300 else ' (**missed** on this machine)'}. Load average (1 min) "
+              f"cores. Target: <= {CHECK_SPEED_S:g} s on 4 cores"
+              f"{' (met)' if speed(bench['wall'], CHECK_SPEED_S).ok else ' (**missed** on this machine)'}. "
+              "Load average (1 min) "
               f"{lb[0]:.1f} before and {la[0]:.1f} at the end of the run (its own {bench['workers']} workers "
               "included).", ""]
     return "\n".join(L) + "\n"
@@ -429,6 +433,7 @@ def _q_only_sentence(st, ref) -> str:
 def _differences(points) -> list[str]:
     """The largest differences per (cell, check, table), and what was measured about them."""
     import numpy as np
+    from ..gates import within
     groups: dict = {}
     for p in points:
         if not p.floor:
@@ -472,7 +477,7 @@ def _differences(points) -> list[str]:
                  "nothing inside the cell needs a longer high phase for that, so the shipped value is not "
                  "reproduced by this criterion.")
     for p in points:
-        if p.category != "mpw" or p.floor or p.near_zero or abs(p.err_pct) <= 25 or p in mp:
+        if p.category != "mpw" or p.floor or p.near_zero or within(abs(p.err_pct), BAR_MEDIAN_PCT) or p in mp:
             continue
         pin = p.arc.split(" ")[0]
         high = p.table == "rise_constraint"

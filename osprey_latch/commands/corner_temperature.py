@@ -36,6 +36,7 @@ def run(args) -> int:
     from ..header import header_for
     from ..kit import Kit
     from ..measure.delay import decode, make_deck
+    from ..gates import corner_temperatures
     from ..spice import atomic_write, run_jobs
 
     kit = Kit.from_env()
@@ -90,20 +91,23 @@ def run(args) -> int:
     # check the corner file's defaults against the measurement
     by_role = cs.by_role(list(cs.default))
     L += ["## Default corners", "", f"Corner file `{_rel(cs.path)}`, default set {', '.join(cs.default)}.", ""]
-    ok = True
+    stated = []
     for role, want_idx in (("slow", 0), ("fast", 1)):
         c = by_role[role]
         v = verdict.get((c.process, c.vdd))
         if v is None:
             L.append(f"- {role}: {c.name} — its supply/process was not measured here")
+            stated.append((f"{role} {c.name} (not measured)", c.temperature, float("nan")))
             continue
         want = v[want_idx]
-        good = c.temperature == want
-        ok &= good
+        good = corner_temperatures([(f"{role} {c.name}", c.temperature, want)]).ok
+        stated.append((f"{role} {c.name}", c.temperature, want))
         L.append(f"- {role} corner `{c.name}` at {c.temperature:g} C: measurement says the {role}est temperature "
                  f"at {c.process} {c.vdd:g} V is {want:g} C — **{'confirmed' if good else 'contradicted'}**")
     out = Path(args.reports)
     out.mkdir(parents=True, exist_ok=True)
     atomic_write(out / "corners.md", "\n".join(L) + "\n")
     print(out / "corners.md")
-    return 0 if ok else 1
+    ok = corner_temperatures(stated)
+    print(ok)
+    return 0 if ok.ok else 1

@@ -12,6 +12,7 @@ ARCS = [("sg13g2_inv_1", "A.combinational.any"), ("sg13g2_dfrbp_2", "CLK.rising_
         ("sg13g2_dlhq_1", "D.combinational.any"), ("sg13g2_lgcp_1", "CLK.combinational.any"),
         ("sg13g2_sdfbbp_1", "CLK.rising_edge.nSCE")]
 POINTS = [(0, 0), (0, 6), (3, 3), (6, 0), (6, 6)]     # (slew index, load index) on the 7x7 grid
+from ..gates import step_worst
 from ..spec import STEP_DELAY_PCT as BAR_PCT
 # Cheaper transient settings measured against the same 1 ps-step references
 # (the bars ask for speed *and* 0.5 %): (label, .option text added to or
@@ -163,7 +164,7 @@ def run(args) -> int:
                     wd, wt, at, t = per[c]
                     L.append(f"| `{opt}`{'' if tmax is None else f', max step {fmt_time(tmax)}'} | {c} | "
                              f"{wd:.3f} | {at} | {wt:.3f} | {t / tight_cost[c] * 100:.0f} % | "
-                             f"{'yes' if wd <= BAR_PCT else '**no**'} |")
+                             f"{'yes' if step_worst([(at, wd)]).ok else '**no**'} |")
         L += ["", "## Points", ""]
     L += ["| corner | cell | arc | output | table | slew (ns) | load (pF) | value (ns) | 1 ps ref (ns) | error % | run s | ref run s |",
          "|---|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|"]
@@ -174,4 +175,7 @@ def run(args) -> int:
     out.mkdir(parents=True, exist_ok=True)
     atomic_write(out / "step_study.md", "\n".join(L) + "\n")
     print(out / "step_study.md")
-    return 0 if worst["delay"] <= BAR_PCT else 1
+    verdict = step_worst([(f"{r[0]} {r[1]} {r[2]} {r[3]} {r[4]} {r[5]:g} ns / {r[6]:g} pF", r[9])
+                          for r in rows if "transition" not in r[4]])
+    print(verdict)
+    return 0 if verdict.ok else 1

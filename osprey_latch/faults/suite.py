@@ -19,7 +19,7 @@ from importlib import resources
 from pathlib import Path
 
 from ..corners import ROLES, load_corners
-from ..gates import planted_fault, within
+from ..gates import fault_suite, planted_fault, within
 from ..kit import Kit
 from ..spice import RunStats, atomic_write
 
@@ -86,9 +86,14 @@ class FaultResult:
     def caught(self) -> list:
         return [c for c in self.catches if c.expect]
 
+    def verdict(self):
+        """The fault over every arc its check looks at (gates.fault_suite); rows only shown left out."""
+        return fault_suite([(c.arc, c.measured, c.reference, c.tolerance, c.expect)
+                            for c in self.catches if c.expect is not None])
+
     @property
     def ok(self) -> bool:
-        return bool(self.caught) and all(c.ok for c in self.catches)
+        return self.verdict().ok
 
     def weakest(self) -> Catch:
         """The caught arc with the smallest margin (relative to its tolerance)."""

@@ -197,9 +197,15 @@ class CheckProof:
     slews: tuple             # (constrained, related) in Liberty time units
     tolerance: float
 
+    def verdict(self):
+        """The check-value proof (gates.sdf_check_value)."""
+        from ..gates import sdf_check_value
+        return sdf_check_value(self.sdf_value, self.liberty_value, self.tolerance,
+                               f"{self.instance} {self.check} {self.family} at {self.role}")
+
     @property
     def ok(self) -> bool:
-        return abs(self.sdf_value - self.liberty_value) <= self.tolerance
+        return self.verdict().ok
 
 
 def _slew(slews: dict, pin: str, edge: str | None, analysis: str, where: str) -> float:
@@ -222,8 +228,9 @@ def prove_checks(sdf: SdfFile, netlist: Path, views: dict, slews: dict, analysis
     units = {r: views[r].time_unit for r in ROLES}
     from .parse import timescale_seconds
     lib_scale = {r: timescale_seconds(units[r].replace(" ", "")) / sdf.timescale_seconds for r in ROLES}
-    # half a step of the written values, plus 1e-6 for the 6-decimal OpenSTA output they were rounded from
-    tol = 0.5 * 10.0 ** (-sdf.decimals()) + 1e-6
+    # half a step of the written values, plus OpenSTA's 6-decimal rounding they were rounded from
+    from ..gates import sdf_check_tolerance
+    tol = sdf_check_tolerance(sdf.decimals())
     out = []
     for inst in mod.instances:
         e = entries.get(inst.name)

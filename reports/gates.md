@@ -1,6 +1,6 @@
 # Gates
 
-Made by `osprey-latch gates-report`. Every pass/fail decision CI and the report commands make on a measured figure is one small pure function of `osprey_latch/gates.py` (plain numbers in; a verdict out: pass or fail, the value, the bar, one line naming the worst item). Bars come from `osprey_latch/spec.py` and the near-zero check bound from `osprey_latch/compare/checks.py` (with its measured reason there). A limit is inclusive: a value equal to its bar passes.
+Made by `osprey-latch gates-report`. Every pass/fail decision CI and the report commands make on a measured figure is one small pure function of `osprey_latch/gates.py` (plain numbers in; a verdict out: pass or fail, the value, the bar, one line naming the worst item). Bars come from `osprey_latch/spec.py`, the near-zero check bound with its measured reason there. A limit is inclusive: a value equal to its bar passes.
 
 Each gate runs below on synthetic inputs just inside its limit (must pass) and just past it (must fail), on each side and for each kind: the table `gates.CASES`, which `tests/test_gates.py` runs case by case (no ngspice; the verdicts shown are computed by this command).
 
@@ -9,18 +9,24 @@ Each gate runs below on synthetic inputs just inside its limit (must pass) and j
 | gate | function | bar | where CI asserts it (real data) | decided by it in the product | cases |
 |---|---|---|---|---|---:|
 | median \|error\| per arc type against the shipped tables | `median_arc_types` | <= 25 % (spec.MEDIAN_PLAIN_PCT; extracted netlists: spec.MEDIAN_EXTRACTED_PCT, not built yet) | `tests/test_gate.py::test_shipped_corner_median_per_arc_type` | `osprey_latch/commands/compare.py` `run` | 4 |
-| median \|error\| per check type against the shipped tables, values not near zero | `median_check_types` | <= 25 % where \|shipped\| >= 50 ps (spec.MEDIAN_PLAIN_PCT, spec.SHIPPED_NEAR_ZERO_NS) | `tests/test_gate.py::test_shipped_corner_checks_median_per_check_type` | `osprey_latch/commands/constraints.py` `run` | 4 |
+| median \|error\| per check type against the shipped tables, values not near zero | `median_check_types` | <= 25 % where \|shipped\| >= 50 ps (spec.MEDIAN_PLAIN_PCT, spec.SHIPPED_NEAR_ZERO_NS) | `tests/test_gate.py::test_shipped_corner_checks_median_per_check_type` | `osprey_latch/commands/constraints.py` `run` | 8 |
 | worst \|error\| at off-grid points, delays and transitions apart | `offgrid_worst` | <= 5 % (spec.OFFGRID_WORST_PCT) | `tests/test_gate.py::test_offgrid_delays_and_transitions_within_5_percent` | `osprey_latch/commands/validate.py` `_delay_section` | 8 |
-| one off-grid timing-check value: the near-zero rule | `check_value` | \|error\| <= 5 % where \|direct\| >= 78 ps, else <= 3.9 ps (spec.NEAR_ZERO_ABS_PS, its measured reason there) | none on measured data (synthetic cases only; see below) | `osprey_latch/compare/checks.py` `CheckRow.ok` | 11 |
-| every off-grid timing-check value within the rule, counted by sign | `offgrid_checks` | 0 values over the rule (pessimistic and optimistic counted apart) | none on measured data (synthetic cases only; see below) | `osprey_latch/compare/checks.py` `check_section` | 2 |
+| one off-grid timing-check value: the near-zero rule | `check_value` | \|error\| <= 5 % where \|direct\| >= 78 ps, else <= 3.9 ps (spec.NEAR_ZERO_ABS_PS, its measured reason there) | none on measured data (synthetic cases only; see below) | `osprey_latch/compare/checks.py` `CheckRow.ok` | 19 |
+| every off-grid timing-check value within the rule, counted by sign | `offgrid_checks` | 0 values over the rule (pessimistic and optimistic counted apart) | none on measured data (synthetic cases only; see below) | `osprey_latch/compare/checks.py` `check_section` | 18 |
 | worst \|error\| of whole timed paths | `paths_worst` | <= 10 % (spec.PATH_WORST_PCT) | `tests/test_gate.py::test_whole_paths_within_10_percent` | `osprey_latch/compare/paths.py` `validate_paths` | 4 |
 | worst \|error\| of long mixed chains between state elements, every corner | `chains_worst` | <= 3 % (spec.CHAIN_WORST_PCT) | `tests/test_gate.py::test_long_chain_within_3_percent_at_tt` | `osprey_latch/compare/chains.py` `verdicts` | 4 |
 | long chains at the slow corner: OpenSTA never more than a little early | `chains_slow_optimistic` | optimism <= 1 % (spec.CHAIN_SLOW_OPTIMISTIC_PCT); pessimism passes (chains_worst bounds it) | none on measured data (synthetic cases only; see below) | `osprey_latch/compare/chains.py` `verdicts` | 3 |
 | SDF IOPATH proof: measured delay equals the SDF value | `sdf_iopath` | \|measured - SDF\| <= half the SDF's resolution (TIMESCALE x 10^-decimals) | `tests/test_faults.py::test_iopath_value_proof_passes_on_the_correct_sdf_in_ns_and_ps` | `osprey_latch/sdf/proofs.py` `MtmRow.ok`<br>`osprey_latch/sdf/audit.py` `IopathProof.ok` | 4 |
-| SDF annotation counts per kind | `annotation_counts` | found = expected for each of IOPATH, SETUPHOLD, RECREM, WIDTH (Liberty vs SDF; OpenSTA total vs annotated) | `tests/test_sdf_writer.py::test_audit_and_opensta_accept_the_written_sdf` | `osprey_latch/sdf/audit.py` `CountAudit.ok` | 9 |
+| SDF annotation counts per kind | `annotation_counts` | found = expected for each of IOPATH, SETUPHOLD, RECREM, WIDTH (Liberty vs SDF; OpenSTA total vs annotated) | `tests/test_sdf_writer.py::test_audit_and_opensta_accept_the_written_sdf` | `osprey_latch/sdf/audit.py` `CountAudit.ok` | 21 |
 | timescale rule: a cell model's time unit | `timescale_unit` | equals the SDF TIMESCALE | `tests/test_sdf_timescale.py::test_the_rules_decide_through_the_gates` | `osprey_latch/sdf/timescale.py` `check_timescales` | 6 |
 | timescale rule: a module's precision | `timescale_precision` | not coarser than the SDF's resolution | `tests/test_sdf_timescale.py::test_the_rules_decide_through_the_gates` | `osprey_latch/sdf/timescale.py` `check_timescales` | 6 |
-| a planted fault is caught | `planted_fault` | faulted value past the check's tolerance, correct value inside it (an arc the fault must leave alone: both inside) | `tests/test_faults.py::_check`<br>`tests/test_faults.py::test_fault2_liberty_rise_fall_swap_fails_the_direct_comparison` | `osprey_latch/faults/suite.py` `Catch.ok` | 6 |
+| a planted fault is caught | `planted_fault` | faulted value past the check's tolerance, correct value inside it (an arc the fault must leave alone: both inside) | `tests/test_faults.py::_check`<br>`tests/test_faults.py::test_fault2_liberty_rise_fall_swap_fails_the_direct_comparison` | `osprey_latch/faults/suite.py` `Catch.ok` | 7 |
+| a planted fault over every arc its check looks at | `fault_suite` | every arc that must catch it past its tolerance, every arc it must leave alone inside, every correct input inside (0 arcs failing), and at least one arc that must catch it | `tests/test_faults.py::_check` | `osprey_latch/faults/suite.py` `FaultResult.ok` | 14 |
+| SDF check-value proof: an SDF timing-check value equals the Liberty's | `sdf_check_value` | \|SDF - Liberty\| <= half a step of the SDF's written decimals + 1e-6 (OpenSTA's 6-decimal output) | `tests/test_sdf_writer.py::test_check_values_equal_the_liberty_and_a_changed_value_is_caught` | `osprey_latch/sdf/audit.py` `CheckProof.ok` | 4 |
+| transient-step study: delays against the finest step | `step_worst` | worst \|error\| <= 0.5 % (spec.STEP_DELAY_PCT) | none on measured data (synthetic cases only; see below) | `osprey_latch/commands/step_study.py` `run` | 4 |
+| the default corners' temperatures against the measured slowest / fastest | `corner_temperatures` | stated = measured for every default corner (0 contradicted) | none on measured data (synthetic cases only; see below) | `osprey_latch/commands/corner_temperature.py` `run` | 5 |
+| speed bench: wall time on a cold cache (a report figure, never asserted in a test) | `speed` | <= 120 s for one cell's delay tables (spec.DELAY_SPEED_S), <= 300 s for its checks (spec.CHECK_SPEED_S) | none on measured data (synthetic cases only; see below) | `osprey_latch/commands/compare.py` `_report`<br>`osprey_latch/commands/constraints.py` `_report` | 4 |
+| ngspice runs per searched timing-check point | `runs_per_point` | median <= 10 (spec.CHECK_RUNS_MEDIAN) | none on measured data (synthetic cases only; see below) | `osprey_latch/commands/constraints.py` `_report` | 4 |
 
 Every gate's cases also run in CI: `tests/test_gates.py::test_case` (one test per case below); `tests/test_gates.py::test_where_ci_asserts_each_gate_is_true` checks that each place named above exists and decides by its gate.
 
@@ -47,6 +53,10 @@ Bar: <= 25 % where |shipped| >= 50 ps (spec.MEDIAN_PLAIN_PCT, spec.SHIPPED_NEAR_
 | check type | median +25.1 % (+ a near-zero value) | {setup: [(1.1, 1), (1.251, 1), (1.6, 1), (0.06, 0.01)]; hold: [(1.01, 1), (0.98, 1), (1.03, 1)]} | must fail | fail | worst check type setup: median \|error\| 25.10 % over 3 values (1 near zero left out); 1 of 2 check types over 25 % (setup) |
 | check type | median -24.9 % (+ a near-zero value) | {setup: [(0.9, 1), (0.751, 1), (0.4, 1), (0.06, 0.01)]; hold: [(1.01, 1), (0.98, 1), (1.03, 1)]} | must pass | pass | worst check type setup: median \|error\| 24.90 % over 3 values (1 near zero left out); 0 of 2 check types over 25 % |
 | check type | median -25.1 % (+ a near-zero value) | {setup: [(0.9, 1), (0.749, 1), (0.4, 1), (0.06, 0.01)]; hold: [(1.01, 1), (0.98, 1), (1.03, 1)]} | must fail | fail | worst check type setup: median \|error\| 25.10 % over 3 values (1 near zero left out); 1 of 2 check types over 25 % (setup) |
+| near-zero split | +100 % at shipped +49.9 ps (left out) | {setup: [(1.1, 1), (1.249, 1), (1.6, 1), (0.0998, 0.0499)]; hold: [(1.01, 1), (0.98, 1), (1.03, 1)]} | must pass | pass | worst check type setup: median \|error\| 24.90 % over 3 values (1 near zero left out); 0 of 2 check types over 25 % |
+| near-zero split | +100 % at shipped +50.0 ps (counted) | {setup: [(1.1, 1), (1.249, 1), (1.6, 1), (0.1, 0.05)]; hold: [(1.01, 1), (0.98, 1), (1.03, 1)]} | must fail | fail | worst check type setup: median \|error\| 42.45 % over 4 values; 1 of 2 check types over 25 % (setup) |
+| near-zero split | +100 % at shipped -49.9 ps (left out) | {setup: [(1.1, 1), (1.249, 1), (1.6, 1), (-0.0998, -0.0499)]; hold: [(1.01, 1), (0.98, 1), (1.03, 1)]} | must pass | pass | worst check type setup: median \|error\| 24.90 % over 3 values (1 near zero left out); 0 of 2 check types over 25 % |
+| near-zero split | +100 % at shipped -50.0 ps (counted) | {setup: [(1.1, 1), (1.249, 1), (1.6, 1), (-0.1, -0.05)]; hold: [(1.01, 1), (0.98, 1), (1.03, 1)]} | must fail | fail | worst check type setup: median \|error\| 42.45 % over 4 values; 1 of 2 check types over 25 % (setup) |
 
 ## `offgrid_worst`: worst |error| at off-grid points, delays and transitions apart
 
@@ -80,6 +90,14 @@ Bar: |error| <= 5 % where |direct| >= 78 ps, else <= 3.9 ps (spec.NEAR_ZERO_ABS_
 | off zero (%) | +5.1 % | 0.2, 0.2102 | must fail | fail | value +5.10 %, pessimistic |
 | off zero (%) | -5.1 % | 0.2, 0.1898 | must fail | fail | value -5.10 %, optimistic |
 | off zero (%) | +4.5 ps at 100 ps (4.5 %: the % bar applies) | 0.1, 0.1045 | must pass | pass | value +4.50 %, pessimistic |
+| the switch at 78 ps | direct +77.9 ps, error +3.85 ps (4.942 %) | 0.0779, 0.08175 | must pass | pass | value +3.85 ps (\|direct\| 77.9 ps < 78 ps), pessimistic |
+| the switch at 78 ps | direct +77.9 ps, error +3.95 ps (5.071 %) | 0.0779, 0.08185 | must fail | fail | value +3.95 ps (\|direct\| 77.9 ps < 78 ps), pessimistic |
+| the switch at 78 ps | direct +78.1 ps, error +3.90 ps (4.994 %) | 0.0781, 0.082 | must pass | pass | value +4.99 %, pessimistic |
+| the switch at 78 ps | direct +78.1 ps, error +3.92 ps (5.019 %) | 0.0781, 0.08202 | must fail | fail | value +5.02 %, pessimistic |
+| the switch at 78 ps | direct -77.9 ps, error +3.85 ps (4.942 %) | -0.0779, -0.07405 | must pass | pass | value +3.85 ps (\|direct\| 77.9 ps < 78 ps), pessimistic |
+| the switch at 78 ps | direct -77.9 ps, error +3.95 ps (5.071 %) | -0.0779, -0.07395 | must fail | fail | value +3.95 ps (\|direct\| 77.9 ps < 78 ps), pessimistic |
+| the switch at 78 ps | direct -78.1 ps, error +3.90 ps (4.994 %) | -0.0781, -0.0742 | must pass | pass | value +4.99 %, pessimistic |
+| the switch at 78 ps | direct -78.1 ps, error +3.92 ps (5.019 %) | -0.0781, -0.07418 | must fail | fail | value +5.02 %, pessimistic |
 
 ## `offgrid_checks`: every off-grid timing-check value within the rule, counted by sign
 
@@ -87,8 +105,24 @@ Bar: 0 values over the rule (pessimistic and optimistic counted apart). Input: (
 
 | kind | case | input | expected | verdict | detail |
 |---|---|---|---|---|---|
-| count by sign | all inside | [(check-a, 0.01, 0.0138), (check-b, 0.2, 0.1902)] | must pass | pass | 0 of 2 over the rule (0 pessimistic, 0 optimistic); furthest: check-b -4.90 %, optimistic (limit 5 %) |
-| count by sign | 2 pessimistic, 1 optimistic just past | [(check-a, 0.01, 0.0138), (check-b, 0.2, 0.1902), (check-c, 0.01, 0.014), (check-d, 0.2, 0.1898), (check-e, 0.2, 0.2102)] | must fail | fail | 3 of 5 over the rule (2 pessimistic, 1 optimistic); furthest: check-c +4.00 ps (\|direct\| 10.0 ps < 78 ps), pessimistic (limit 3.9 ps) |
+| count by sign | all inside | [(near-a, 0.01, 0.0138), (near-b, -0.03, -0.0335), (far-a, 0.2, 0.209), (far-b, -0.4, -0.385)] | must pass | pass | 0 of 4 over the rule (0 pessimistic, 0 optimistic); furthest: near-a +3.80 ps (\|direct\| 10.0 ps < 78 ps), pessimistic (limit 3.9 ps) |
+| count by sign | 2 pessimistic, 1 optimistic just past | [(near-a, 0.01, 0.0138), (near-b, -0.03, -0.0335), (far-a, 0.2, 0.209), (far-b, -0.4, -0.385), (check-c, 0.01, 0.014), (check-d, 0.2, 0.1898), (check-e, 0.2, 0.2102)] | must fail | fail | 3 of 7 over the rule (2 pessimistic, 1 optimistic); furthest: check-c +4.00 ps (\|direct\| 10.0 ps < 78 ps), pessimistic (limit 3.9 ps) |
+| pessimistic, ps rule | near-a just inside (+3.85 ps) | [(near-b, -0.03, -0.0335), (far-a, 0.2, 0.209), (far-b, -0.4, -0.385), (near-a, 0.01, 0.01385)] | must pass | pass | 0 of 4 over the rule (0 pessimistic, 0 optimistic); furthest: near-a +3.85 ps (\|direct\| 10.0 ps < 78 ps), pessimistic (limit 3.9 ps) |
+| pessimistic, ps rule | near-a just past (+3.95 ps) | [(near-b, -0.03, -0.0335), (far-a, 0.2, 0.209), (far-b, -0.4, -0.385), (near-a, 0.01, 0.01395)] | must fail | fail | 1 of 4 over the rule (1 pessimistic, 0 optimistic); furthest: near-a +3.95 ps (\|direct\| 10.0 ps < 78 ps), pessimistic (limit 3.9 ps) |
+| optimistic, ps rule | near-a just inside (-3.85 ps) | [(near-b, -0.03, -0.0335), (far-a, 0.2, 0.209), (far-b, -0.4, -0.385), (near-a, 0.01, 0.00615)] | must pass | pass | 0 of 4 over the rule (0 pessimistic, 0 optimistic); furthest: near-a -3.85 ps (\|direct\| 10.0 ps < 78 ps), optimistic (limit 3.9 ps) |
+| optimistic, ps rule | near-a just past (-3.95 ps) | [(near-b, -0.03, -0.0335), (far-a, 0.2, 0.209), (far-b, -0.4, -0.385), (near-a, 0.01, 0.00605)] | must fail | fail | 1 of 4 over the rule (0 pessimistic, 1 optimistic); furthest: near-a -3.95 ps (\|direct\| 10.0 ps < 78 ps), optimistic (limit 3.9 ps) |
+| pessimistic, % rule | far-a just inside (+9.80 ps) | [(near-a, 0.01, 0.0138), (near-b, -0.03, -0.0335), (far-b, -0.4, -0.385), (far-a, 0.2, 0.2098)] | must pass | pass | 0 of 4 over the rule (0 pessimistic, 0 optimistic); furthest: far-a +4.90 %, pessimistic (limit 5 %) |
+| pessimistic, % rule | far-a just past (+10.20 ps) | [(near-a, 0.01, 0.0138), (near-b, -0.03, -0.0335), (far-b, -0.4, -0.385), (far-a, 0.2, 0.2102)] | must fail | fail | 1 of 4 over the rule (1 pessimistic, 0 optimistic); furthest: far-a +5.10 %, pessimistic (limit 5 %) |
+| optimistic, % rule | far-a just inside (-9.80 ps) | [(near-a, 0.01, 0.0138), (near-b, -0.03, -0.0335), (far-b, -0.4, -0.385), (far-a, 0.2, 0.1902)] | must pass | pass | 0 of 4 over the rule (0 pessimistic, 0 optimistic); furthest: far-a -4.90 %, optimistic (limit 5 %) |
+| optimistic, % rule | far-a just past (-10.20 ps) | [(near-a, 0.01, 0.0138), (near-b, -0.03, -0.0335), (far-b, -0.4, -0.385), (far-a, 0.2, 0.1898)] | must fail | fail | 1 of 4 over the rule (0 pessimistic, 1 optimistic); furthest: far-a -5.10 %, optimistic (limit 5 %) |
+| pessimistic, ps rule | near-b just inside (+3.85 ps) | [(near-a, 0.01, 0.0138), (far-a, 0.2, 0.209), (far-b, -0.4, -0.385), (near-b, -0.03, -0.02615)] | must pass | pass | 0 of 4 over the rule (0 pessimistic, 0 optimistic); furthest: near-b +3.85 ps (\|direct\| 30.0 ps < 78 ps), pessimistic (limit 3.9 ps) |
+| pessimistic, ps rule | near-b just past (+3.95 ps) | [(near-a, 0.01, 0.0138), (far-a, 0.2, 0.209), (far-b, -0.4, -0.385), (near-b, -0.03, -0.02605)] | must fail | fail | 1 of 4 over the rule (1 pessimistic, 0 optimistic); furthest: near-b +3.95 ps (\|direct\| 30.0 ps < 78 ps), pessimistic (limit 3.9 ps) |
+| optimistic, ps rule | near-b just inside (-3.85 ps) | [(near-a, 0.01, 0.0138), (far-a, 0.2, 0.209), (far-b, -0.4, -0.385), (near-b, -0.03, -0.03385)] | must pass | pass | 0 of 4 over the rule (0 pessimistic, 0 optimistic); furthest: near-b -3.85 ps (\|direct\| 30.0 ps < 78 ps), optimistic (limit 3.9 ps) |
+| optimistic, ps rule | near-b just past (-3.95 ps) | [(near-a, 0.01, 0.0138), (far-a, 0.2, 0.209), (far-b, -0.4, -0.385), (near-b, -0.03, -0.03395)] | must fail | fail | 1 of 4 over the rule (0 pessimistic, 1 optimistic); furthest: near-b -3.95 ps (\|direct\| 30.0 ps < 78 ps), optimistic (limit 3.9 ps) |
+| pessimistic, % rule | far-b just inside (+19.60 ps) | [(near-a, 0.01, 0.0138), (near-b, -0.03, -0.0335), (far-a, 0.2, 0.209), (far-b, -0.4, -0.3804)] | must pass | pass | 0 of 4 over the rule (0 pessimistic, 0 optimistic); furthest: far-b +4.90 %, pessimistic (limit 5 %) |
+| pessimistic, % rule | far-b just past (+20.40 ps) | [(near-a, 0.01, 0.0138), (near-b, -0.03, -0.0335), (far-a, 0.2, 0.209), (far-b, -0.4, -0.3796)] | must fail | fail | 1 of 4 over the rule (1 pessimistic, 0 optimistic); furthest: far-b +5.10 %, pessimistic (limit 5 %) |
+| optimistic, % rule | far-b just inside (-19.60 ps) | [(near-a, 0.01, 0.0138), (near-b, -0.03, -0.0335), (far-a, 0.2, 0.209), (far-b, -0.4, -0.4196)] | must pass | pass | 0 of 4 over the rule (0 pessimistic, 0 optimistic); furthest: far-b -4.90 %, optimistic (limit 5 %) |
+| optimistic, % rule | far-b just past (-20.40 ps) | [(near-a, 0.01, 0.0138), (near-b, -0.03, -0.0335), (far-a, 0.2, 0.209), (far-b, -0.4, -0.4204)] | must fail | fail | 1 of 4 over the rule (0 pessimistic, 1 optimistic); furthest: far-b -5.10 %, optimistic (limit 5 %) |
 
 ## `paths_worst`: worst |error| of whole timed paths
 
@@ -142,12 +176,24 @@ Bar: found = expected for each of IOPATH, SETUPHOLD, RECREM, WIDTH (Liberty vs S
 | all kinds | equal | {IOPATH: 50; SETUPHOLD: 8; RECREM: 4; WIDTH: 12}, {IOPATH: 50; SETUPHOLD: 8; RECREM: 4; WIDTH: 12} | must pass | pass | all equal: IOPATH 50, SETUPHOLD 8, RECREM 4, WIDTH 12 |
 | IOPATH | IOPATH one more | {IOPATH: 50; SETUPHOLD: 8; RECREM: 4; WIDTH: 12}, {IOPATH: 51; SETUPHOLD: 8; RECREM: 4; WIDTH: 12} | must fail | fail | IOPATH: 51 for 50 expected (+1) |
 | IOPATH | IOPATH one fewer | {IOPATH: 50; SETUPHOLD: 8; RECREM: 4; WIDTH: 12}, {IOPATH: 49; SETUPHOLD: 8; RECREM: 4; WIDTH: 12} | must fail | fail | IOPATH: 49 for 50 expected (-1) |
+| IOPATH | IOPATH found only (+1) | {SETUPHOLD: 8; RECREM: 4; WIDTH: 12}, {SETUPHOLD: 8; RECREM: 4; WIDTH: 12; IOPATH: 1} | must fail | fail | IOPATH: 1 for 0 expected (+1) |
+| IOPATH | IOPATH expected only (-1) | {SETUPHOLD: 8; RECREM: 4; WIDTH: 12; IOPATH: 1}, {SETUPHOLD: 8; RECREM: 4; WIDTH: 12} | must fail | fail | IOPATH: 0 for 1 expected (-1) |
+| IOPATH | IOPATH one on both sides | {SETUPHOLD: 8; RECREM: 4; WIDTH: 12; IOPATH: 1}, {SETUPHOLD: 8; RECREM: 4; WIDTH: 12; IOPATH: 1} | must pass | pass | all equal: SETUPHOLD 8, RECREM 4, WIDTH 12, IOPATH 1 |
 | SETUPHOLD | SETUPHOLD one more | {IOPATH: 50; SETUPHOLD: 8; RECREM: 4; WIDTH: 12}, {IOPATH: 50; SETUPHOLD: 9; RECREM: 4; WIDTH: 12} | must fail | fail | SETUPHOLD: 9 for 8 expected (+1) |
 | SETUPHOLD | SETUPHOLD one fewer | {IOPATH: 50; SETUPHOLD: 8; RECREM: 4; WIDTH: 12}, {IOPATH: 50; SETUPHOLD: 7; RECREM: 4; WIDTH: 12} | must fail | fail | SETUPHOLD: 7 for 8 expected (-1) |
+| SETUPHOLD | SETUPHOLD found only (+1) | {IOPATH: 50; RECREM: 4; WIDTH: 12}, {IOPATH: 50; RECREM: 4; WIDTH: 12; SETUPHOLD: 1} | must fail | fail | SETUPHOLD: 1 for 0 expected (+1) |
+| SETUPHOLD | SETUPHOLD expected only (-1) | {IOPATH: 50; RECREM: 4; WIDTH: 12; SETUPHOLD: 1}, {IOPATH: 50; RECREM: 4; WIDTH: 12} | must fail | fail | SETUPHOLD: 0 for 1 expected (-1) |
+| SETUPHOLD | SETUPHOLD one on both sides | {IOPATH: 50; RECREM: 4; WIDTH: 12; SETUPHOLD: 1}, {IOPATH: 50; RECREM: 4; WIDTH: 12; SETUPHOLD: 1} | must pass | pass | all equal: IOPATH 50, RECREM 4, WIDTH 12, SETUPHOLD 1 |
 | RECREM | RECREM one more | {IOPATH: 50; SETUPHOLD: 8; RECREM: 4; WIDTH: 12}, {IOPATH: 50; SETUPHOLD: 8; RECREM: 5; WIDTH: 12} | must fail | fail | RECREM: 5 for 4 expected (+1) |
 | RECREM | RECREM one fewer | {IOPATH: 50; SETUPHOLD: 8; RECREM: 4; WIDTH: 12}, {IOPATH: 50; SETUPHOLD: 8; RECREM: 3; WIDTH: 12} | must fail | fail | RECREM: 3 for 4 expected (-1) |
+| RECREM | RECREM found only (+1) | {IOPATH: 50; SETUPHOLD: 8; WIDTH: 12}, {IOPATH: 50; SETUPHOLD: 8; WIDTH: 12; RECREM: 1} | must fail | fail | RECREM: 1 for 0 expected (+1) |
+| RECREM | RECREM expected only (-1) | {IOPATH: 50; SETUPHOLD: 8; WIDTH: 12; RECREM: 1}, {IOPATH: 50; SETUPHOLD: 8; WIDTH: 12} | must fail | fail | RECREM: 0 for 1 expected (-1) |
+| RECREM | RECREM one on both sides | {IOPATH: 50; SETUPHOLD: 8; WIDTH: 12; RECREM: 1}, {IOPATH: 50; SETUPHOLD: 8; WIDTH: 12; RECREM: 1} | must pass | pass | all equal: IOPATH 50, SETUPHOLD 8, WIDTH 12, RECREM 1 |
 | WIDTH | WIDTH one more | {IOPATH: 50; SETUPHOLD: 8; RECREM: 4; WIDTH: 12}, {IOPATH: 50; SETUPHOLD: 8; RECREM: 4; WIDTH: 13} | must fail | fail | WIDTH: 13 for 12 expected (+1) |
 | WIDTH | WIDTH one fewer | {IOPATH: 50; SETUPHOLD: 8; RECREM: 4; WIDTH: 12}, {IOPATH: 50; SETUPHOLD: 8; RECREM: 4; WIDTH: 11} | must fail | fail | WIDTH: 11 for 12 expected (-1) |
+| WIDTH | WIDTH found only (+1) | {IOPATH: 50; SETUPHOLD: 8; RECREM: 4}, {IOPATH: 50; SETUPHOLD: 8; RECREM: 4; WIDTH: 1} | must fail | fail | WIDTH: 1 for 0 expected (+1) |
+| WIDTH | WIDTH expected only (-1) | {IOPATH: 50; SETUPHOLD: 8; RECREM: 4; WIDTH: 1}, {IOPATH: 50; SETUPHOLD: 8; RECREM: 4} | must fail | fail | WIDTH: 0 for 1 expected (-1) |
+| WIDTH | WIDTH one on both sides | {IOPATH: 50; SETUPHOLD: 8; RECREM: 4; WIDTH: 1}, {IOPATH: 50; SETUPHOLD: 8; RECREM: 4; WIDTH: 1} | must pass | pass | all equal: IOPATH 50, SETUPHOLD 8, RECREM 4, WIDTH 1 |
 
 ## `timescale_unit`: timescale rule: a cell model's time unit
 
@@ -187,6 +233,248 @@ Bar: faulted value past the check's tolerance, correct value inside it (an arc t
 | caught | faulted 0.51 ps past 0.5 ps, no separate correct run | 0.51, None, 0.5, True | must pass | pass | check: caught (faulted 0.51, tolerance 0.5, correct input -) |
 | left alone | faulted 4.9 %, correct 0.7 % | 4.9, 0.7, 5, False | must pass | pass | check: inside (faulted 4.9, tolerance 5, correct input 0.7) |
 | left alone | faulted 5.1 % (moved outside) | 5.1, 0.7, 5, False | must fail | fail | check: moved outside (faulted 5.1, tolerance 5, correct input 0.7) |
+| left alone | faulted 4.9 %, correct 5.1 % (correct outside) | 4.9, 5.1, 5, False | must fail | fail | check: inside (faulted 4.9, tolerance 5, correct input 5.1 already outside) |
+
+## `fault_suite`: a planted fault over every arc its check looks at
+
+Bar: every arc that must catch it past its tolerance, every arc it must leave alone inside, every correct input inside (0 arcs failing), and at least one arc that must catch it. Input: (arc, faulted value, correct value or None, tolerance, must be caught) per arc.
+
+| kind | case | input | expected | verdict | detail |
+|---|---|---|---|---|---|
+| all arcs | every arc right | [(CLK->Q fall, 14.5, 0.7, 5, True), (CLK->Q_N rise, 9, 1.2, 5, True), (CLK->Q rise, 0.9, 0.8, 5, False)] | must pass | pass | 2 of 2 arcs that must catch it and 1 of 1 it must leave alone pass |
+| caught | CLK->Q fall: faulted 5.1 % | [(CLK->Q fall, 5.1, 0.7, 5, True), (CLK->Q_N rise, 9, 1.2, 5, True), (CLK->Q rise, 0.9, 0.8, 5, False)] | must pass | pass | 2 of 2 arcs that must catch it and 1 of 1 it must leave alone pass |
+| caught | CLK->Q fall: faulted 4.9 % (not caught) | [(CLK->Q fall, 4.9, 0.7, 5, True), (CLK->Q_N rise, 9, 1.2, 5, True), (CLK->Q rise, 0.9, 0.8, 5, False)] | must fail | fail | 1 of 2 arcs that must catch it and 1 of 1 it must leave alone pass; CLK->Q fall: not caught (faulted 4.9, tolerance 5, correct input 0.7) |
+| correct input | CLK->Q fall: correct 4.9 % | [(CLK->Q fall, 14.5, 4.9, 5, True), (CLK->Q_N rise, 9, 1.2, 5, True), (CLK->Q rise, 0.9, 0.8, 5, False)] | must pass | pass | 2 of 2 arcs that must catch it and 1 of 1 it must leave alone pass |
+| correct input | CLK->Q fall: correct 5.1 % (already outside) | [(CLK->Q fall, 14.5, 5.1, 5, True), (CLK->Q_N rise, 9, 1.2, 5, True), (CLK->Q rise, 0.9, 0.8, 5, False)] | must fail | fail | 1 of 2 arcs that must catch it and 1 of 1 it must leave alone pass; CLK->Q fall: caught (faulted 14.5, tolerance 5, correct input 5.1 already outside) |
+| caught | CLK->Q_N rise: faulted 5.1 % | [(CLK->Q fall, 14.5, 0.7, 5, True), (CLK->Q_N rise, 5.1, 1.2, 5, True), (CLK->Q rise, 0.9, 0.8, 5, False)] | must pass | pass | 2 of 2 arcs that must catch it and 1 of 1 it must leave alone pass |
+| caught | CLK->Q_N rise: faulted 4.9 % (not caught) | [(CLK->Q fall, 14.5, 0.7, 5, True), (CLK->Q_N rise, 4.9, 1.2, 5, True), (CLK->Q rise, 0.9, 0.8, 5, False)] | must fail | fail | 1 of 2 arcs that must catch it and 1 of 1 it must leave alone pass; CLK->Q_N rise: not caught (faulted 4.9, tolerance 5, correct input 1.2) |
+| correct input | CLK->Q_N rise: correct 4.9 % | [(CLK->Q fall, 14.5, 0.7, 5, True), (CLK->Q_N rise, 9, 4.9, 5, True), (CLK->Q rise, 0.9, 0.8, 5, False)] | must pass | pass | 2 of 2 arcs that must catch it and 1 of 1 it must leave alone pass |
+| correct input | CLK->Q_N rise: correct 5.1 % (already outside) | [(CLK->Q fall, 14.5, 0.7, 5, True), (CLK->Q_N rise, 9, 5.1, 5, True), (CLK->Q rise, 0.9, 0.8, 5, False)] | must fail | fail | 1 of 2 arcs that must catch it and 1 of 1 it must leave alone pass; CLK->Q_N rise: caught (faulted 9, tolerance 5, correct input 5.1 already outside) |
+| left alone | CLK->Q rise: faulted 4.9 % | [(CLK->Q fall, 14.5, 0.7, 5, True), (CLK->Q_N rise, 9, 1.2, 5, True), (CLK->Q rise, 4.9, 0.8, 5, False)] | must pass | pass | 2 of 2 arcs that must catch it and 1 of 1 it must leave alone pass |
+| left alone | CLK->Q rise: faulted 5.1 % (moved outside) | [(CLK->Q fall, 14.5, 0.7, 5, True), (CLK->Q_N rise, 9, 1.2, 5, True), (CLK->Q rise, 5.1, 0.8, 5, False)] | must fail | fail | 2 of 2 arcs that must catch it and 0 of 1 it must leave alone pass; CLK->Q rise: moved outside (faulted 5.1, tolerance 5, correct input 0.8) |
+| correct input | CLK->Q rise: correct 4.9 % | [(CLK->Q fall, 14.5, 0.7, 5, True), (CLK->Q_N rise, 9, 1.2, 5, True), (CLK->Q rise, 0.9, 4.9, 5, False)] | must pass | pass | 2 of 2 arcs that must catch it and 1 of 1 it must leave alone pass |
+| correct input | CLK->Q rise: correct 5.1 % (already outside) | [(CLK->Q fall, 14.5, 0.7, 5, True), (CLK->Q_N rise, 9, 1.2, 5, True), (CLK->Q rise, 0.9, 5.1, 5, False)] | must fail | fail | 2 of 2 arcs that must catch it and 0 of 1 it must leave alone pass; CLK->Q rise: inside (faulted 0.9, tolerance 5, correct input 5.1 already outside) |
+| all arcs | no arc must catch it | [(CLK->Q fall, 14.5, 0.7, 5, False), (CLK->Q_N rise, 9, 1.2, 5, False), (CLK->Q rise, 0.9, 0.8, 5, False)] | must fail | fail | no arc is expected to catch the fault |
+
+## `sdf_check_value`: SDF check-value proof: an SDF timing-check value equals the Liberty's
+
+Bar: |SDF - Liberty| <= half a step of the SDF's written decimals + 1e-6 (OpenSTA's 6-decimal output). Input: SDF value, Liberty value interpolated at the corner's slews, tolerance (SDF time units).
+
+| kind | case | input | expected | verdict | detail |
+|---|---|---|---|---|---|
+| half a step + OpenSTA's rounding | +0.500 ps | 0.1205, 0.12, 0.000501 | must pass | pass | check: SDF 0.1205 vs Liberty 0.12 (+0.0005, tolerance 0.000501) |
+| half a step + OpenSTA's rounding | -0.500 ps | 0.1195, 0.12, 0.000501 | must pass | pass | check: SDF 0.1195 vs Liberty 0.12 (-0.0005, tolerance 0.000501) |
+| half a step + OpenSTA's rounding | +0.502 ps | 0.120502, 0.12, 0.000501 | must fail | fail | check: SDF 0.120502 vs Liberty 0.12 (+0.000502, tolerance 0.000501) |
+| half a step + OpenSTA's rounding | -0.502 ps | 0.119498, 0.12, 0.000501 | must fail | fail | check: SDF 0.119498 vs Liberty 0.12 (-0.000502, tolerance 0.000501) |
+
+## `step_worst`: transient-step study: delays against the finest step
+
+Bar: worst |error| <= 0.5 % (spec.STEP_DELAY_PCT). Input: (settings and arc, signed error %) pairs.
+
+| kind | case | input | expected | verdict | detail |
+|---|---|---|---|---|---|
+| delay | +0.49 % | [(tran 20 ps, dfrbp_2 CLK->Q, 0.49), (tran 5 ps, inv_1 A->Y, 0.1)] | must pass | pass | worst delay: tran 20 ps, dfrbp_2 CLK->Q +0.49 %; 0 of 2 values over 0.5 % |
+| delay | -0.49 % | [(tran 20 ps, dfrbp_2 CLK->Q, -0.49), (tran 5 ps, inv_1 A->Y, 0.1)] | must pass | pass | worst delay: tran 20 ps, dfrbp_2 CLK->Q -0.49 %; 0 of 2 values over 0.5 % |
+| delay | +0.51 % | [(tran 20 ps, dfrbp_2 CLK->Q, 0.51), (tran 5 ps, inv_1 A->Y, 0.1)] | must fail | fail | worst delay: tran 20 ps, dfrbp_2 CLK->Q +0.51 %; 1 of 2 values over 0.5 % |
+| delay | -0.51 % | [(tran 20 ps, dfrbp_2 CLK->Q, -0.51), (tran 5 ps, inv_1 A->Y, 0.1)] | must fail | fail | worst delay: tran 20 ps, dfrbp_2 CLK->Q -0.51 %; 1 of 2 values over 0.5 % |
+
+## `corner_temperatures`: the default corners' temperatures against the measured slowest / fastest
+
+Bar: stated = measured for every default corner (0 contradicted). Input: (corner, stated C, measured C) per corner.
+
+| kind | case | input | expected | verdict | detail |
+|---|---|---|---|---|---|
+| all corners | both confirmed | [(slow ss_0p81V_m40C, -40, -40), (fast ff_0p99V_125C, 125, 125)] | must pass | pass | 2 of 2 corners confirmed |
+| slow | slow ss_0p81V_m40C measured 25 C | [(slow ss_0p81V_m40C, -40, 25), (fast ff_0p99V_125C, 125, 125)] | must fail | fail | 1 of 2 corners confirmed; slow ss_0p81V_m40C: stated -40 C, measured 25 C |
+| slow | slow ss_0p81V_m40C stated and measured 25 C | [(slow ss_0p81V_m40C, 25, 25), (fast ff_0p99V_125C, 125, 125)] | must pass | pass | 2 of 2 corners confirmed |
+| fast | fast ff_0p99V_125C measured 25 C | [(slow ss_0p81V_m40C, -40, -40), (fast ff_0p99V_125C, 125, 25)] | must fail | fail | 1 of 2 corners confirmed; fast ff_0p99V_125C: stated 125 C, measured 25 C |
+| fast | fast ff_0p99V_125C stated and measured 25 C | [(slow ss_0p81V_m40C, -40, -40), (fast ff_0p99V_125C, 25, 25)] | must pass | pass | 2 of 2 corners confirmed |
+
+## `speed`: speed bench: wall time on a cold cache (a report figure, never asserted in a test)
+
+Bar: <= 120 s for one cell's delay tables (spec.DELAY_SPEED_S), <= 300 s for its checks (spec.CHECK_SPEED_S). Input: wall s, target s.
+
+| kind | case | input | expected | verdict | detail |
+|---|---|---|---|---|---|
+| delay tables | 119.9 s | 119.9, 120, delay tables | must pass | pass | delay tables: 119.9 s wall, target 120 s |
+| delay tables | 120.1 s | 120.1, 120, delay tables | must fail | fail | delay tables: 120.1 s wall, target 120 s |
+| checks | 299.9 s | 299.9, 300, checks | must pass | pass | checks: 299.9 s wall, target 300 s |
+| checks | 300.1 s | 300.1, 300, checks | must fail | fail | checks: 300.1 s wall, target 300 s |
+
+## `runs_per_point`: ngspice runs per searched timing-check point
+
+Bar: median <= 10 (spec.CHECK_RUNS_MEDIAN). Input: runs per point.
+
+| kind | case | input | expected | verdict | detail |
+|---|---|---|---|---|---|
+| median | median of [9, 10, 30] | [9, 10, 30] | must pass | pass | median 10 runs per point over 3 points, max 30 |
+| median | median of [10, 11] | [10, 11] | must fail | fail | median 10.5 runs per point over 2 points, max 11 |
+| median | median of [10, 10, 11, 11] | [10, 10, 11, 11] | must fail | fail | median 10.5 runs per point over 4 points, max 11 |
+| median | median of [10, 10, 10, 11] | [10, 10, 10, 11] | must pass | pass | median 10 runs per point over 4 points, max 11 |
+
+## One-item cases per check over several items
+
+A check over several items (corners, pins, arcs, kinds, ...) must fail when a single item is just past its limit while the rest pass, for each side of the limit and each term of the verdict, and pass when that item is just inside. For the gates above these are the cases that move one item (the rest inside); for the checks that live in tests (comparisons with the specification, the tools' readings, the list of unmet figures), the tests marked `one_item` (`@pytest.mark.one_item(check, planted)`), each run by CI.
+
+### `median_arc_types` (over arc types)
+
+| term / side | one item | case | expected | verdict |
+|---|---|---|---|---|
+| arc type | edge | median +24.9 % | must pass | pass |
+| arc type | edge | median +25.1 % | must fail | fail |
+| arc type | edge | median -24.9 % | must pass | pass |
+| arc type | edge | median -25.1 % | must fail | fail |
+
+### `median_check_types` (over check types, and values near zero or not)
+
+| term / side | one item | case | expected | verdict |
+|---|---|---|---|---|
+| check type | setup | median +24.9 % (+ a near-zero value) | must pass | pass |
+| check type | setup | median +25.1 % (+ a near-zero value) | must fail | fail |
+| check type | setup | median -24.9 % (+ a near-zero value) | must pass | pass |
+| check type | setup | median -25.1 % (+ a near-zero value) | must fail | fail |
+| near-zero split | setup | +100 % at shipped +49.9 ps (left out) | must pass | pass |
+| near-zero split | setup | +100 % at shipped +50.0 ps (counted) | must fail | fail |
+| near-zero split | setup | +100 % at shipped -49.9 ps (left out) | must pass | pass |
+| near-zero split | setup | +100 % at shipped -50.0 ps (counted) | must fail | fail |
+
+### `offgrid_worst` (over arcs x off-grid points)
+
+| term / side | one item | case | expected | verdict |
+|---|---|---|---|---|
+| delay | inv_1 A->Y | +4.9 % | must pass | pass |
+| delay | inv_1 A->Y | -4.9 % | must pass | pass |
+| delay | inv_1 A->Y | +5.1 % | must fail | fail |
+| delay | inv_1 A->Y | -5.1 % | must fail | fail |
+| transition | inv_1 A->Y | +4.9 % | must pass | pass |
+| transition | inv_1 A->Y | -4.9 % | must pass | pass |
+| transition | inv_1 A->Y | +5.1 % | must fail | fail |
+| transition | inv_1 A->Y | -5.1 % | must fail | fail |
+
+### `offgrid_checks` (over check values: near zero (ps) or not (%), either sign)
+
+| term / side | one item | case | expected | verdict |
+|---|---|---|---|---|
+| pessimistic, ps rule | near-a | near-a just inside (+3.85 ps) | must pass | pass |
+| pessimistic, ps rule | near-a | near-a just past (+3.95 ps) | must fail | fail |
+| optimistic, ps rule | near-a | near-a just inside (-3.85 ps) | must pass | pass |
+| optimistic, ps rule | near-a | near-a just past (-3.95 ps) | must fail | fail |
+| pessimistic, % rule | far-a | far-a just inside (+9.80 ps) | must pass | pass |
+| pessimistic, % rule | far-a | far-a just past (+10.20 ps) | must fail | fail |
+| optimistic, % rule | far-a | far-a just inside (-9.80 ps) | must pass | pass |
+| optimistic, % rule | far-a | far-a just past (-10.20 ps) | must fail | fail |
+| pessimistic, ps rule | near-b | near-b just inside (+3.85 ps) | must pass | pass |
+| pessimistic, ps rule | near-b | near-b just past (+3.95 ps) | must fail | fail |
+| optimistic, ps rule | near-b | near-b just inside (-3.85 ps) | must pass | pass |
+| optimistic, ps rule | near-b | near-b just past (-3.95 ps) | must fail | fail |
+| pessimistic, % rule | far-b | far-b just inside (+19.60 ps) | must pass | pass |
+| pessimistic, % rule | far-b | far-b just past (+20.40 ps) | must fail | fail |
+| optimistic, % rule | far-b | far-b just inside (-19.60 ps) | must pass | pass |
+| optimistic, % rule | far-b | far-b just past (-20.40 ps) | must fail | fail |
+
+### `paths_worst` (over paths)
+
+| term / side | one item | case | expected | verdict |
+|---|---|---|---|---|
+| path | clock_gate_to_flop | +9.9 % | must pass | pass |
+| path | clock_gate_to_flop | -9.9 % | must pass | pass |
+| path | clock_gate_to_flop | +10.1 % | must fail | fail |
+| path | clock_gate_to_flop | -10.1 % | must fail | fail |
+
+### `chains_worst` (over chains)
+
+| term / side | one item | case | expected | verdict |
+|---|---|---|---|---|
+| chain | dfrbp_chain20_dlhq | +2.99 % | must pass | pass |
+| chain | dfrbp_chain20_dlhq | -2.99 % | must pass | pass |
+| chain | dfrbp_chain20_dlhq | +3.01 % | must fail | fail |
+| chain | dfrbp_chain20_dlhq | -3.01 % | must fail | fail |
+
+### `chains_slow_optimistic` (over chains)
+
+| term / side | one item | case | expected | verdict |
+|---|---|---|---|---|
+| optimistic | dlhq_chain18_sdfrbp | -0.99 % | must pass | pass |
+| optimistic | dlhq_chain18_sdfrbp | -1.01 % | must fail | fail |
+| pessimistic | dlhq_chain18_sdfrbp | +2.9 % | must pass | pass |
+
+### `annotation_counts` (over kinds: IOPATH, SETUPHOLD, RECREM, WIDTH)
+
+| term / side | one item | case | expected | verdict |
+|---|---|---|---|---|
+| IOPATH | IOPATH | IOPATH one more | must fail | fail |
+| IOPATH | IOPATH | IOPATH one fewer | must fail | fail |
+| IOPATH | IOPATH | IOPATH found only (+1) | must fail | fail |
+| IOPATH | IOPATH | IOPATH expected only (-1) | must fail | fail |
+| IOPATH | IOPATH | IOPATH one on both sides | must pass | pass |
+| SETUPHOLD | SETUPHOLD | SETUPHOLD one more | must fail | fail |
+| SETUPHOLD | SETUPHOLD | SETUPHOLD one fewer | must fail | fail |
+| SETUPHOLD | SETUPHOLD | SETUPHOLD found only (+1) | must fail | fail |
+| SETUPHOLD | SETUPHOLD | SETUPHOLD expected only (-1) | must fail | fail |
+| SETUPHOLD | SETUPHOLD | SETUPHOLD one on both sides | must pass | pass |
+| RECREM | RECREM | RECREM one more | must fail | fail |
+| RECREM | RECREM | RECREM one fewer | must fail | fail |
+| RECREM | RECREM | RECREM found only (+1) | must fail | fail |
+| RECREM | RECREM | RECREM expected only (-1) | must fail | fail |
+| RECREM | RECREM | RECREM one on both sides | must pass | pass |
+| WIDTH | WIDTH | WIDTH one more | must fail | fail |
+| WIDTH | WIDTH | WIDTH one fewer | must fail | fail |
+| WIDTH | WIDTH | WIDTH found only (+1) | must fail | fail |
+| WIDTH | WIDTH | WIDTH expected only (-1) | must fail | fail |
+| WIDTH | WIDTH | WIDTH one on both sides | must pass | pass |
+
+### `fault_suite` (over arcs, each caught or left alone)
+
+| term / side | one item | case | expected | verdict |
+|---|---|---|---|---|
+| caught | CLK->Q fall | CLK->Q fall: faulted 5.1 % | must pass | pass |
+| caught | CLK->Q fall | CLK->Q fall: faulted 4.9 % (not caught) | must fail | fail |
+| correct input | CLK->Q fall | CLK->Q fall: correct 4.9 % | must pass | pass |
+| correct input | CLK->Q fall | CLK->Q fall: correct 5.1 % (already outside) | must fail | fail |
+| caught | CLK->Q_N rise | CLK->Q_N rise: faulted 5.1 % | must pass | pass |
+| caught | CLK->Q_N rise | CLK->Q_N rise: faulted 4.9 % (not caught) | must fail | fail |
+| correct input | CLK->Q_N rise | CLK->Q_N rise: correct 4.9 % | must pass | pass |
+| correct input | CLK->Q_N rise | CLK->Q_N rise: correct 5.1 % (already outside) | must fail | fail |
+| left alone | CLK->Q rise | CLK->Q rise: faulted 4.9 % | must pass | pass |
+| left alone | CLK->Q rise | CLK->Q rise: faulted 5.1 % (moved outside) | must fail | fail |
+| correct input | CLK->Q rise | CLK->Q rise: correct 4.9 % | must pass | pass |
+| correct input | CLK->Q rise | CLK->Q rise: correct 5.1 % (already outside) | must fail | fail |
+
+### `step_worst` (over settings x arcs)
+
+| term / side | one item | case | expected | verdict |
+|---|---|---|---|---|
+| delay | tran 20 ps, dfrbp_2 CLK->Q | +0.49 % | must pass | pass |
+| delay | tran 20 ps, dfrbp_2 CLK->Q | -0.49 % | must pass | pass |
+| delay | tran 20 ps, dfrbp_2 CLK->Q | +0.51 % | must fail | fail |
+| delay | tran 20 ps, dfrbp_2 CLK->Q | -0.51 % | must fail | fail |
+
+### `corner_temperatures` (over default corners (slow, fast))
+
+| term / side | one item | case | expected | verdict |
+|---|---|---|---|---|
+| slow | slow ss_0p81V_m40C | slow ss_0p81V_m40C measured 25 C | must fail | fail |
+| slow | slow ss_0p81V_m40C | slow ss_0p81V_m40C stated and measured 25 C | must pass | pass |
+| fast | fast ff_0p99V_125C | fast ff_0p99V_125C measured 25 C | must fail | fail |
+| fast | fast ff_0p99V_125C | fast ff_0p99V_125C stated and measured 25 C | must pass | pass |
+
+### SDF annotation audit
+
+| planted | test |
+|---|---|
+| one entry of one instance deleted, added, moved to another COND or edge, or split: missing / extra counted apart | `tests/test_sdf_writer.py::test_audit_catches_altered_entries` |
+
+### SDF check-value proof
+
+| planted | test |
+|---|---|
+| one value of one SETUPHOLD triplet moved by one written step (+1 ps, -1 ps) while every other value stays | `tests/test_sdf_writer.py::test_check_values_equal_the_liberty_and_a_changed_value_is_caught` |
+
+### validation, timing-check section
+
+| planted | test |
+|---|---|
+| one of four values just inside / just past the rule, pessimistic and optimistic, ps (near zero) and % terms | `tests/test_validate_checks.py::test_section_one_value_past_the_rule_while_the_rest_pass` |
 
 ## Figures not yet met
 
