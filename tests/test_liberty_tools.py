@@ -5,6 +5,7 @@ designs onto it; make rebuilds only what changed.  A missing ``sta``,
 from __future__ import annotations
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -66,6 +67,76 @@ def test_yosys_reads_library(lib):
     r = yosys_read(lib[0])
     assert r.rc == 0 and r.problems == []
     assert "Imported 10 cell types from liberty file." in r.output
+
+
+# A constant in sg13g2_sdfbbp_1's next_state: legal Liberty (D*1 is D) that
+# OpenSTA reads without a word, while Yosys's dfflibmap warns on it -- without
+# the "Warning:" prefix, counted only in Yosys's closing line.
+NEXT_STATE = 'next_state : "(SCE*SCD)+(!SCE*D)";'
+NEXT_STATE_CONSTANT = 'next_state : "(SCE*SCD)+(!SCE*D*1)";'
+YOSYS_WARNINGS = ["Warning: unrecognised character 1 while parsing Liberty expression (SCE*SCD)+(!SCE*D*1)",
+                  "Warning: expected ')' instead of 1 while parsing Liberty expression '(SCE*SCD)+(!SCE*D*1)'"]
+
+
+def _planted(path: Path, out: Path) -> Path:
+    text = path.read_text()
+    assert text.count(NEXT_STATE) == 1, path
+    out.write_text(text.replace(NEXT_STATE, NEXT_STATE_CONSTANT))
+    return out
+
+
+def test_yosys_check_sees_a_warning(tmp_path, lib):
+    """The check can fail on Yosys alone: the planted library reads clean in
+    OpenSTA and maps as before, and each Yosys mapping names the warning."""
+    tool("sta", "yosys")
+    path, res, _ = lib
+    bad = _planted(path, tmp_path / "bad.lib")
+    assert run_sta([bad]).problems == []
+    for design, top in ((COUNTER, "counter4"), (LATCHES, "latches")):
+        assert yosys_map(bad, design, top).run.problems == YOSYS_WARNINGS, top
+        assert yosys_map(path, design, top).run.problems == [], top
+    chk = check_library(bad, res)
+    assert chk.failures == [f"Yosys mapping {d.name}: {w}" for d in (COUNTER, LATCHES) for w in YOSYS_WARNINGS]
+    assert chk.counter.cells == check_library(path, res).counter.cells
+    # an unclosed parenthesis: Yosys cuts its warning's text short; its closing count still shows it
+    cut = tmp_path / "cut.lib"
+    cut.write_text(path.read_text().replace(NEXT_STATE, 'next_state : "(SCE*SCD)+(!SCE*D";'))
+    (problem,) = yosys_map(cut, COUNTER, "counter4").run.problems
+    assert re.fullmatch(r"Warning: yosys counted [1-9]\d* warnings, 0 of them printed as a 'Warning:' line", problem)
+
+
+def _report_rows(text: str) -> dict[str, str]:
+    """library -> status of the report's table."""
+    return dict(re.findall(r"^\| `([^`]+)` \|.*\| ([^|]+) \|$", text, re.M))
+
+
+def test_the_check_over_two_libraries_fails_the_planted_one_alone(tmp_path, lib):
+    """`osprey-latch liberty check` over two libraries: the planted one fails,
+    named with its warning, and the other passes; with both clean, both pass."""
+    tool("sta", "yosys")
+    from osprey_latch import figures
+    from osprey_latch.cli import main
+    path, res, _ = lib
+    good = tmp_path / "good.lib"
+    shutil.copy(path, good)
+    bad = _planted(path, tmp_path / "bad.lib")
+    report = tmp_path / "reports" / "liberty.md"
+    report.parent.mkdir()
+    args = ["liberty", "check", "--libs", str(good), str(bad), "--results-dir", str(res.parent), "--report", str(report)]
+    assert main(args) == 1
+    text = report.read_text()
+    assert _report_rows(text) == {"good.lib": "pass", "bad.lib": "**FAIL**"}
+    good_part, bad_part = text.split("## `good.lib`")[1].split("## `bad.lib`")
+    assert "Failures:" not in good_part
+    assert [l for l in bad_part.splitlines() if l.startswith("- ")] == [
+        f"- Yosys mapping {d.name}: {w}" for d in (COUNTER, LATCHES) for w in YOSYS_WARNINGS]
+    (fig,) = figures.liberty(report.parent)
+    assert not fig.met and fig.values == {"libraries": 2, "bad": 1}
+    shutil.copy(path, bad)                   # the twin: both clean
+    assert main(args) == 0
+    assert _report_rows(report.read_text()) == {"good.lib": "pass", "bad.lib": "pass"}
+    (fig,) = figures.liberty(report.parent)
+    assert fig.met and fig.values == {"libraries": 2, "bad": 0}
 
 
 def test_counter_maps_onto_dfrbp_2(lib):

@@ -31,6 +31,13 @@ LATCH_CELLS = ("sg13g2_dlhq_1", "sg13g2_dllrq_1")
 # Messages about the test design itself, not about the library.
 YOSYS_DESIGN_MESSAGES = (re.compile(r"^Warning: Latch inferred for signal"),)
 _WARN = re.compile(r"^\s*(Warning|Error)\b", re.I)
+# Yosys 0.69 prints the warnings of its Liberty expression parser (met by
+# dfflibmap in an ff's next_state) without the "Warning:" prefix and without a
+# line of their own; its closing count ("Warnings: N unique messages, M total")
+# still counts them.
+_YOSYS_COUNT = re.compile(r"^Warnings: \d+ unique messages?, (\d+) total", re.M)
+_YOSYS_EXPRESSION = re.compile(r"(?:unrecognised character|expected '\)' instead of) \S* ?"
+                               r"while parsing Liberty expression (?:'[^'\n]*'|\S+)")
 
 
 class ToolMissing(FileNotFoundError):
@@ -92,9 +99,23 @@ def run_yosys(script: str, cwd: Path) -> ToolRun:
     out = p.stdout + p.stderr
     problems = [l for l in out.splitlines()
                 if _WARN.match(l) and not any(rx.match(l) for rx in YOSYS_DESIGN_MESSAGES)]
+    problems += _unprefixed_warnings(out)
     if p.returncode != 0:
         problems.append(f"Error: yosys exited with {p.returncode}")
     return ToolRun(p.returncode, out, problems)
+
+
+def _unprefixed_warnings(out: str) -> list[str]:
+    """The warnings Yosys counted but printed without a "Warning:" line, each
+    Liberty expression warning named once; a count alone when none is named."""
+    m = _YOSYS_COUNT.search(out)
+    prefixed = sum(1 for l in out.splitlines() if l.startswith("Warning:"))
+    if m is None or int(m.group(1)) <= prefixed:
+        return []
+    named = list(dict.fromkeys(_YOSYS_EXPRESSION.findall(out)))
+    if named:
+        return [f"Warning: {w}" for w in named]
+    return [f"Warning: yosys counted {int(m.group(1))} warnings, {prefixed} of them printed as a 'Warning:' line"]
 
 
 def yosys_read(lib: Path) -> ToolRun:
