@@ -441,8 +441,11 @@ def load_cell(name: str, kit: Kit | None = None, directory: Path | None = None) 
     directory = directory or cells_dir()
     known = _all_descriptions(directory)
     if name not in known:
-        hint = "" if name in kit.celllist() else " and the kit's cell list has no such cell"
-        raise CellError(f"cell {name}: no description in {directory}{hint}")
+        if name in kit.celllist():
+            raise CellError(f"cell {name}: the kit has {name} but the project has no description of it "
+                            f"({directory / (name + '.toml')})")
+        raise CellError(f"cell {name}: the kit has no cell of this name (its cell list {kit.celllist_file}) "
+                        f"and the project has no description of it")
     cell = known[name]
     confirm_against_kit(cell, kit)
     return cell

@@ -14,10 +14,21 @@ from .kit import Kit
 from .measure.capacitance import CapStep
 from .measure.pincap import PinCapStep
 from .measure.delay import delay_steps
-from .spice import RunStats
+from .spice import RunStats, check_work_folders, writable_folder
 from .steps import run_steps
 
 WHAT = ("delay", "capacitance", "constraints")
+
+
+def parse_what(text: str) -> tuple[str, ...]:
+    """The measurements a comma-separated ``--what`` names; one ValueError
+    naming the unknown words and the allowed ones."""
+    what = tuple(w.strip() for w in text.split(",") if w.strip())
+    bad = [w for w in what if w not in WHAT]
+    if bad or not what:
+        named = f"unknown measurement {', '.join(repr(w) for w in bad)}" if bad else "names no measurement"
+        raise ValueError(f"--what {text!r}: {named} (allowed: {', '.join(WHAT)})")
+    return what
 
 
 def _log(msg: str) -> None:
@@ -27,6 +38,12 @@ def _log(msg: str) -> None:
 def characterise(cells: list[Cell], corners: list[Corner], kit: Kit, what=WHAT,
                  out_dir: Path | None = None, h: HeaderFacts | None = None, netlist=None,
                  stats: RunStats | None = None, quiet: bool = False) -> list[Path]:
+    bad = [w for w in what if w not in WHAT]
+    if bad:
+        raise ValueError(f"unknown measurement {', '.join(repr(w) for w in bad)} (allowed: {', '.join(WHAT)})")
+    check_work_folders()        # the run folders and cache, and where the results go, before any run
+    for corner in corners:
+        writable_folder(results.result_path(corner.name, "-", out_dir).parent, "results folder")
     h = h or header_for(kit)
     stats = stats if stats is not None else RunStats()
     work = []
@@ -63,7 +80,7 @@ def characterise(cells: list[Cell], corners: list[Corner], kit: Kit, what=WHAT,
     if len(cells) * len(corners) <= 2:     # a make build of one cell: name it in the progress lines
         label += " " + " ".join(f"{c.name.removeprefix('sg13g2_')}@{k.name}" for k in corners for c in cells)
     run_steps(steps, kit, label=label, stats=stats, quiet=quiet)
-    paths = []
+    texts = []          # every record complete before any results file is replaced
     for cell, corner, rec in work:
         rec["delay"] = _delay_records(cell, rec.pop("delay_tables"))
         if "constraint_results" in rec:
@@ -71,7 +88,13 @@ def characterise(cells: list[Cell], corners: list[Corner], kit: Kit, what=WHAT,
             rec["constraints"], rec["mpw"] = constraint_records(cell, rec.pop("constraint_results"))
         rec["runs"] = {"total": stats.total, "cached": stats.cached, "ran": stats.ran}
         p = results.result_path(corner.name, cell.name, out_dir)
-        results.save(rec, p)
+        try:
+            texts.append((p, results.dumps(rec)))
+        except ValueError as e:
+            raise ValueError(f"{p}: {e} (no results file written)") from None
+    paths = []
+    for p, text in texts:
+        results.write(text, p)
         paths.append(p)
     if not quiet:
         _log(f"[characterise] done: {stats.ran} ngspice runs, {stats.cached} cache hits, "

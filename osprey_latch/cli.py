@@ -57,9 +57,10 @@ def main(argv: list[str] | None = None) -> int:
         from .cells import CellError
         from .corners import CornerFileError
         from .kit import KitError
-        from .spice import SpiceError
+        from .spice import FolderError, SpiceError
         from .measure.delay import MeasureError
-        if isinstance(e, (CellError, CornerFileError, KitError, SpiceError, MeasureError, FileNotFoundError, ValueError)):
+        if isinstance(e, (CellError, CornerFileError, KitError, SpiceError, FolderError, MeasureError,
+                          FileNotFoundError, ValueError)):
             print(f"osprey-latch {args.command}: error: {e}", file=sys.stderr)
             return 2
         raise

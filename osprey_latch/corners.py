@@ -15,6 +15,10 @@ RC_CORNERS = ("none",)
 ROLES = ("fast", "typ", "slow")
 TEMP_RANGE = (-40.0, 125.0)
 _NAME = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
+KEYS = ("process", "vdd", "temperature", "role", "rc")
+_BARE_OR_QUOTED = r"""(?:"([^"]*)"|'([^']*)'|([A-Za-z0-9_-]+))"""
+_CORNER_HEADER = re.compile(r"\s*\[\s*corner\s*\.\s*" + _BARE_OR_QUOTED + r"\s*\]")
+_KEY_LINE = re.compile(r"\s*" + _BARE_OR_QUOTED + r"\s*=")
 
 
 class CornerFileError(ValueError):
@@ -81,39 +85,64 @@ def default_corner_file() -> Path:
     return Path(str(resources.files("osprey_latch") / "corners.toml"))
 
 
+def _lines(text: str) -> dict[str, tuple[int, dict[str, int]]]:
+    """Where each ``[corner.<name>]`` table starts in the file, and the line
+    of each key in it: ``{name: (header line, {key: line})}`` (1-based)."""
+    out: dict[str, tuple[int, dict[str, int]]] = {}
+    current = None
+    for n, line in enumerate(text.splitlines(), 1):
+        m = _CORNER_HEADER.match(line)
+        if m:
+            current = next(g for g in m.groups() if g is not None)
+            out.setdefault(current, (n, {}))
+        elif line.lstrip().startswith("["):
+            current = None
+        elif current is not None and (k := _KEY_LINE.match(line)):
+            out[current][1].setdefault(next(g for g in k.groups() if g is not None), n)
+    return out
+
+
 def load_corners(path: Path | str | None = None) -> CornerSet:
     path = Path(path) if path else default_corner_file()
     data = tomlfile.read(path, CornerFileError, "corner file not found")
+    lines = _lines(path.read_text())
 
     table = data.get("corner")
     if not isinstance(table, dict) or not table:
         raise CornerFileError(f"{path}: key 'corner': no [corner.<name>] tables")
     corners: dict[str, Corner] = {}
     for name, entry in table.items():
-        where = f"{path}: key 'corner.{name}"
+        header, key_lines = lines.get(name, (None, {}))
+
+        def where(key: str | None = None) -> str:
+            # the file and the line of the key (or else of the corner's table header), then the key
+            n = key_lines.get(key, header) if key else header
+            return f"{path}{f':{n}' if n else ''}: key 'corner.{name}{'.' + key if key else ''}'"
+
         if not _NAME.match(name):
-            raise CornerFileError(f"{where}': a corner name must be letters, digits and '_'")
+            raise CornerFileError(f"{where()}: a corner name must be letters, digits and '_'")
         if not isinstance(entry, dict):
-            raise CornerFileError(f"{where}': must be a table")
-        unknown = set(entry) - {"process", "vdd", "temperature", "role", "rc"}
+            raise CornerFileError(f"{where()}: must be a table")
+        unknown = set(entry) - set(KEYS)
         if unknown:
-            raise CornerFileError(f"{where}.{sorted(unknown)[0]}': unknown key")
-        for key in ("process", "vdd", "temperature", "role", "rc"):
+            raise CornerFileError(f"{where(sorted(unknown)[0])}: unknown key")
+        for key in KEYS:
             if key not in entry:
-                raise CornerFileError(f"{where}.{key}': missing")
+                raise CornerFileError(f"{path}{f':{header}' if header else ''}: corner {name} has no {key} "
+                                      f"(key 'corner.{name}.{key}' missing)")
         proc, vdd, temp, role = entry["process"], entry["vdd"], entry["temperature"], entry["role"]
         if proc not in PROCESS_SECTIONS:
-            raise CornerFileError(f"{where}.process': {proc!r} is not a section of cornerMOSlv.lib "
+            raise CornerFileError(f"{where('process')}: {proc!r} is not a section of cornerMOSlv.lib "
                                   f"({', '.join(PROCESS_SECTIONS)})")
         if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not 0.3 <= vdd <= 2.0:
-            raise CornerFileError(f"{where}.vdd': {vdd!r} is not a supply in volts between 0.3 and 2.0")
+            raise CornerFileError(f"{where('vdd')}: {vdd!r} is not a supply in volts between 0.3 and 2.0")
         if isinstance(temp, bool) or not isinstance(temp, (int, float)) or not -273 < temp < 400:
-            raise CornerFileError(f"{where}.temperature': {temp!r} is not a temperature in C")
+            raise CornerFileError(f"{where('temperature')}: {temp!r} is not a temperature in C")
         if role not in ROLES:
-            raise CornerFileError(f"{where}.role': {role!r} is not one of {', '.join(ROLES)}")
+            raise CornerFileError(f"{where('role')}: {role!r} is not one of {', '.join(ROLES)}")
         rc = entry["rc"]
         if rc not in RC_CORNERS:
-            raise CornerFileError(f"{where}.rc': {rc!r} is not a wire RC corner of this project "
+            raise CornerFileError(f"{where('rc')}: {rc!r} is not a wire RC corner of this project "
                                   f"({', '.join(RC_CORNERS)}; 'none': no wire RC)")
         corners[name] = Corner(name, proc, float(vdd), float(temp), role, rc)
 

@@ -74,8 +74,19 @@ def corner_dict(c: Corner) -> dict:
     return d
 
 
+def dumps(data: dict) -> str:
+    """The JSON text of a results record (ValueError on a point not measured)."""
+    return json.dumps(_plain(data), indent=1)
+
+
+def write(text: str, path: Path) -> None:
+    """Replace ``path`` by ``text`` whole: an existing file stays as it was
+    until the new one is complete (:func:`osprey_latch.spice.atomic_write`)."""
+    atomic_write(path, text)
+
+
 def save(data: dict, path: Path) -> None:
-    atomic_write(path, json.dumps(_plain(data), indent=1))
+    write(dumps(data), path)
 
 
 def load(path: Path) -> dict:

@@ -21,7 +21,14 @@ ngspice's message; it is never cached.
 Every run is bounded by a count, never by time: its transient may accept at
 most :func:`point_limit` time points, derived from the deck's own ``.tran``
 line.  Each worker process works in its own run folder,
-``<build>/run/<pid>/`` (:func:`run_dir`).
+``<build>/run/<pid>/`` (:func:`run_dir`); the folders of processes no longer
+alive (a worker killed by SIGKILL runs no exit handler) are removed when a
+process makes its own.
+
+A cache entry that is not a complete result of its job (not JSON, not an
+object, no or empty ``measures``, a measurement the job asks for missing or
+not a number) is a cache miss: warned once, with its file named, run again
+and replaced by the new result.
 """
 from __future__ import annotations
 
@@ -115,14 +122,40 @@ def project_dir() -> Path:
 _RUN_DIRS: dict = {}
 
 
+def _alive(pid: int) -> bool:
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except (PermissionError, OverflowError):     # another user's process; a number that is no pid
+        return True
+    return True
+
+
+def remove_stale_run_dirs(base: Path) -> list[Path]:
+    """Remove the run folders ``<base>/<pid>/`` whose process is not alive
+    (left by a worker killed before its exit handler ran); the removed ones."""
+    gone = []
+    try:
+        folders = [d for d in base.iterdir() if d.name.isdigit() and d.is_dir()]
+    except OSError:
+        return gone
+    for d in folders:
+        if int(d.name) != os.getpid() and not _alive(int(d.name)):
+            shutil.rmtree(d, ignore_errors=True)
+            gone.append(d)
+    return gone
+
+
 def run_dir() -> Path:
     """This process's own run folder, ``<build>/run/<pid>/``: its shared
     library's ``.spiceinit`` and each deck run on its own, in a subfolder.
     No two live worker processes share one; it is removed when the process
-    ends."""
+    ends, and the folders of dead processes when it is made."""
     key = (os.getpid(), str(project_dir().resolve()))
     d = _RUN_DIRS.get(key)
     if d is None:
+        remove_stale_run_dirs(project_dir().resolve() / "run")
         d = project_dir().resolve() / "run" / str(os.getpid())
         shutil.rmtree(d, ignore_errors=True)     # left by an earlier process with this id
         d.mkdir(parents=True, exist_ok=True)
@@ -183,14 +216,86 @@ def _cache_path(key: str) -> Path:
     return cache_dir() / key[:2] / f"{key}.json"
 
 
-def cache_get(key: str) -> dict | None:
+_WARNED: set = set()      # cache entries already warned about by this process
+
+
+def incomplete(entry, job: Job) -> str | None:
+    """Why a cache entry is not a complete result of ``job`` (as
+    :func:`_worker` writes it: ``{"name", "measures", "elapsed", ...}``), or
+    ``None``.  Complete: ``measures`` a non-empty object holding every name
+    the job expects or allows to fail, each a number (``null`` only for one
+    allowed to fail)."""
+    if not isinstance(entry, dict):
+        return "not a JSON object"
+    meas = entry.get("measures")
+    if not isinstance(meas, dict) or not meas:
+        return "no measurements"
+    allowed = {a.lower() for a in job.allow_failed}
+    missing = [n for n in dict.fromkeys(n.lower() for n in (*job.expect, *job.allow_failed)) if n not in meas]
+    if missing:
+        return f"no measurement {', '.join(missing[:3])}" + (" ..." if len(missing) > 3 else "")
+    for n, v in meas.items():
+        if v is None and n in allowed:
+            continue
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or v != v:
+            return f"measurement {n} = {v!r} is not a number"
+    return None
+
+
+def cache_get(key: str, job: Job | None = None) -> dict | None:
+    """The cached result of the deck with this key; ``None`` when there is
+    none or (``job`` given) it is not a complete result of ``job``, which is
+    then warned about once, naming its file."""
     p = _cache_path(key)
     if not p.is_file():
         return None
     try:
-        return json.loads(p.read_text())
-    except (OSError, json.JSONDecodeError):
-        return None
+        entry = json.loads(p.read_text())
+    except (OSError, ValueError) as e:       # unreadable, not UTF-8, not JSON
+        why = f"not readable as JSON ({type(e).__name__})"
+    else:
+        why = incomplete(entry, job) if job is not None else None
+        if why is None:
+            return entry
+    if p not in _WARNED:
+        _WARNED.add(p)
+        print(f"[cache] {p}: {why}; not used, its deck runs again", file=sys.stderr, flush=True)
+    return None
+
+
+class FolderError(RuntimeError):
+    """A folder the work writes to cannot be made or written (names the path)."""
+
+
+_CHECKED: set = set()      # folders found writable by this process
+
+
+def writable_folder(path: Path, what: str) -> Path:
+    """Make ``path`` if need be and write and remove a file in it, or raise
+    one :class:`FolderError` naming ``what`` and the path (a regular file on
+    the way, a folder that cannot be written)."""
+    path = Path(path)
+    if str(path.absolute()) in _CHECKED:
+        return path
+    try:
+        path.mkdir(parents=True, exist_ok=True)
+        fd, tmp = tempfile.mkstemp(prefix=".osprey-write-check.", dir=path)
+        os.close(fd)
+        os.unlink(tmp)
+    except OSError as e:
+        blocker = next((q for q in (path, *path.parents) if q.exists() and not q.is_dir()), None)
+        why = f"{blocker} is a file, not a folder" if blocker else f"cannot be made or written ({e.strerror or e})"
+        raise FolderError(f"{what} {path}: {why}") from None
+    _CHECKED.add(str(path.absolute()))
+    return path
+
+
+def check_work_folders() -> None:
+    """The build folder (run folders, failed decks) and the run cache can be
+    made and written: one :class:`FolderError` naming the path before any run."""
+    for path, what, env in ((project_dir(), "build folder", "OSPREY_BUILD"),
+                            (cache_dir(), "run cache folder", "OSPREY_CACHE")):
+        writable_folder(path, what + (f" ({env})" if os.environ.get(env) else ""))
 
 
 def atomic_write(path: Path, text: str) -> None:
@@ -447,7 +552,7 @@ def run_jobs(jobs: list[Job], kit: Kit | None = None, n_jobs: int | None = None,
             same.append(i)
             continue
         first[k] = i
-        hit = cache_get(k)
+        hit = cache_get(k, j)
         if hit is not None:
             results[i] = {**hit, "cached": True}
         else:
@@ -457,6 +562,7 @@ def run_jobs(jobs: list[Job], kit: Kit | None = None, n_jobs: int | None = None,
     errors = []
     done = cached
     if todo:
+        check_work_folders()
         n = min(n_jobs or n_workers(), len(todo))
         ident = simulator_identity(kit)
         par = Parallel(n_jobs=n, backend="loky", return_as="generator_unordered") if n > 1 else None

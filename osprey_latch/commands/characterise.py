@@ -17,9 +17,9 @@ def add_arguments(p):
 
 
 def run(args) -> int:
-    from ..characterise import characterise
+    from ..characterise import characterise, parse_what
+    what = parse_what(args.what)
     kit, cs, cells, corners = resolve(args)
-    what = tuple(w.strip() for w in args.what.split(","))
     paths = characterise(cells, corners, kit, what=what, out_dir=Path(args.out) if args.out else None)
     for p in paths:
         print(p)

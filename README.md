@@ -296,7 +296,8 @@ Results go to `build/` (not committed): `build/results/<corner>/<cell>.json`,
   does not know, runs whole on a fresh `libngspice.so` in a process of its own
   (`python -m osprey_latch.ngrun`), which names a failing deck with ngspice's
   message.  `OSPREY_SHARED=0` runs every deck that way.  Each worker works in
-  its own folder, `build/run/<pid>/`.
+  its own folder, `build/run/<pid>/`, removed when it ends; a worker starting
+  removes the folders of processes no longer alive (killed by SIGKILL).
 - Every run is bounded by a count, never by seconds: its transient may accept
   at most 3 x (stop / maximum step) + 3000 time points (counted through the
   library's data callback, on both paths); past that it is stopped and is an
@@ -330,7 +331,10 @@ Results go to `build/` (not committed): `build/results/<corner>/<cell>.json`,
 - The cache key is the sha256 of the rendered deck, the content of every model
   file the deck pulls in (corner library and its includes, OSDI binaries,
   `.spiceinit`, the cell netlist), `ngspice --version` and the content of
-  `libngspice.so` (which runs every deck).
+  `libngspice.so` (which runs every deck).  A cache entry that is not a
+  complete result (not JSON, no or empty `measures`, a measurement the job
+  asks for missing or not a number) is never used: one warning line names its
+  file, the deck runs again and its result replaces the entry.
 - A failed run raises an error naming the deck (kept in `build/failed/`) and
   ngspice's message; it is never cached and never replaced by a default.
 - Pin capacitance (`rise_capacitance` / `fall_capacitance`): the load that
