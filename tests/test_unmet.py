@@ -180,3 +180,149 @@ def test_corners_and_chain_model_figures_are_read(reports_copy, report, old, new
     _edit(reports_copy / report, old, new)
     problems = figures.check_list(figures.all_figures(reports_copy), unmet.load())
     assert any(complaint in p for p in problems), problems
+
+
+# --- check_list, one item at a time --------------------------------------------------
+# The figures every reader gives from the committed reports, each made to meet
+# its bar, against an empty list: the rest fine.  Then one item changed.  The
+# figures and rows are built here, so no report is regenerated or edited.
+SIDES = (+1, -1)
+
+
+def _reader_name(read) -> str:
+    return "validation" if read.__name__ == "<lambda>" else read.__name__
+
+
+READERS = {_reader_name(r): r for r in figures.READERS}
+
+
+def _all_met() -> list:
+    figs = [dataclasses.replace(f, met=True) for f in figures.all_figures()]
+    assert figs and figures.check_list(figs, []) == []
+    return figs
+
+
+def _one_missed(figs: list, f) -> list:
+    return [dataclasses.replace(x, met=False) if x is f else x for x in figs]
+
+
+def _row(f, **change) -> unmet.Row:
+    """The row listing figure ``f`` as read: its id, report and values, a measured text writing them."""
+    values = change.pop("values", f.values)
+    measured = ", ".join(f"{k} {float(v):.12f}" for k, v in values.items())
+    return dataclasses.replace(unmet.Row(f.id, f.what, f.bar, measured, "make reports", report=f.report,
+                                         values=dict(values)), **change)
+
+
+def _misses(f) -> str:
+    return f"{f.id} misses its bar ({f.report}: {f.values}; bar: {f.bar}) and is not in UNMET.toml: add a row"
+
+
+def test_every_reader_is_planted():
+    assert len(READERS) == len(figures.READERS) >= 14
+    assert set(READERS) >= {"validation", "paths", "chain_models", "corners", "shipped", "constraints", "liberty",
+                            "ci_time"}
+
+
+@pytest.mark.parametrize("reader", sorted(READERS))
+def test_an_unlisted_miss_of_every_figure_is_named_alone_and_its_listed_twin_is_clean(reader):
+    """Every figure the reader gives, in turn, missing its bar and not
+    listed: that figure alone is reported; listed as read, nothing is."""
+    figs = _all_met()
+    own = [f.id for f in READERS[reader](figures.REPORTS)]
+    assert own, reader
+    for fid in own:
+        (f,) = [x for x in figs if x.id == fid]
+        missed = _one_missed(figs, f)
+        (m,) = [x for x in missed if x.id == fid]
+        assert figures.check_list(missed, []) == [_misses(m)], fid
+        assert figures.check_list(missed, [_row(m)]) == [], fid
+
+
+def test_a_met_figure_still_listed_is_named_alone():
+    figs = _all_met()
+    for f in figs:
+        assert figures.check_list(figs, [_row(f)]) == [
+            f"{f.id} is met ({f.report}: {f.values}; bar: {f.bar}): remove its row from UNMET.toml"], f.id
+
+
+def test_a_listed_row_naming_another_report_is_named_alone():
+    figs = _all_met()
+    reports = sorted({f.report for f in figs})
+    for f in figs:
+        missed = _one_missed(figs, f)
+        other = next(r for r in reports if r != f.report)
+        assert figures.check_list(missed, [_row(f, report=other)]) == [
+            f"{f.id}: UNMET.toml names report {other!r}, the figure is in {f.report}"], f.id
+
+
+@pytest.mark.parametrize("side", SIDES)
+def test_a_listed_value_just_past_1e_9_is_named_alone_and_just_inside_is_clean(side):
+    """Every value of every figure in turn, listed 2e-9 off (past the 1e-9
+    check_list allows) either way: that figure alone is reported; 0.5e-9 off, nothing is."""
+    figs = _all_met()
+    n = 0
+    for f in figs:
+        missed = _one_missed(figs, f)
+        for k, v in f.values.items():
+            past = {**f.values, k: float(v) + side * 2e-9}
+            assert figures.check_list(missed, [_row(f, values=past)]) == [
+                f"{f.id}: UNMET.toml values {past} differ from {f.report}: {f.values}"], (f.id, k)
+            inside = {**f.values, k: float(v) + side * 0.5e-9}
+            assert figures.check_list(missed, [_row(f, values=inside)]) == [], (f.id, k)
+            n += 1
+    assert n >= len(figs)
+
+
+def test_a_listed_value_left_out_is_named_alone():
+    figs = _all_met()
+    for f in figs:
+        k = sorted(f.values)[0]
+        fewer = {x: v for x, v in f.values.items() if x != k}
+        assert figures.check_list(_one_missed(figs, f), [_row(f, values=fewer)]) == [
+            f"{f.id}: UNMET.toml values {fewer} differ from {f.report}: {f.values}"], f.id
+
+
+def test_a_row_naming_a_report_no_reader_gives_is_named_alone():
+    figs = _all_met()
+    for report in ("reports/validation_tt_0p90V_25C.md", "reports/gates.md"):
+        ghost = unmet.Row("ghost-figure", "a figure no reader gives", "bar", "3.5 %", "make reports", report=report,
+                          values={"worst_pct": 3.5})
+        assert figures.check_list(figs, [ghost]) == [
+            f"UNMET.toml row ghost-figure names report {report}, but no reader of osprey_latch/figures.py "
+            "gives that figure"]
+        # its twin: a row a CI test asserts, not read from a report
+        assert figures.check_list(figs, [dataclasses.replace(ghost, report="", test="tests/x.py::test_x")]) == []
+
+
+def test_a_figure_read_twice_is_named_alone():
+    figs = _all_met()
+    for f in figs:
+        again = dataclasses.replace(f, report="reports/elsewhere.md")
+        assert figures.check_list(figs + [again], []) == [
+            f"reports/elsewhere.md: figure {f.id} is read twice ({f.report})"], f.id
+
+
+def test_a_measured_text_missing_one_listed_value_is_named_alone():
+    """Every figure in turn, listed with a measured text that leaves out one
+    of its values (one written by no other value of the row): that figure
+    alone is reported; the value written with a sign, nothing is."""
+    figs = _all_met()
+    n = 0
+    for f in figs:
+        row = _row(f)
+        alone = [k for k, v in sorted(f.values.items())
+                 if sum(abs(float(x)) == abs(float(v)) for x in f.values.values()) == 1]
+        if not alone:
+            continue
+        k = alone[0]
+        n += 1
+        said = f"{k} {float(f.values[k]):.12f}"
+        assert said in row.measured
+        missed = _one_missed(figs, f)
+        without = dataclasses.replace(row, measured=row.measured.replace(said, f"{k} left out"))
+        assert figures.check_list(missed, [without]) == [
+            f"{f.id}: UNMET.toml values {k} = {f.values[k]} is not in its measured text {without.measured!r}"], f.id
+        signed = dataclasses.replace(row, measured=row.measured.replace(said, f"{k} -{abs(float(f.values[k])):.12f}"))
+        assert figures.check_list(missed, [signed]) == [], f.id
+    assert n >= len(figs) * 3 // 4
