@@ -137,6 +137,9 @@ def _refused(base: Path) -> dict:
     return {name: problems for name, problems in release.checks(base) if problems}
 
 
+@pytest.mark.one_item("release", "the list emptied by hand: the figures and catalogue checks refuse, naming "
+                      "one figure and one row; one named proof removed: the catalogue check refuses naming that "
+                      "item alone")
 def test_the_release_checks_each_refuse_on_their_own(tmp_path):
     base = _checkout_copy(tmp_path)
     rows = unmet.load()

@@ -59,6 +59,37 @@ def test_iopath_value_proof_passes_on_the_correct_sdf_in_ns_and_ps(run):
 
 
 # ------------------------------------------------------------------------- fault 1
+@pytest.mark.one_item("SDF IOPATH value proof",
+                      "one number (one corner of one transition of one arc) moved by one written step, up "
+                      "and down, in the 1ns SDF: it alone fails, the other corners and arcs pass")
+@pytest.mark.parametrize("pos", [0, 1, 2], ids=["fast", "typ", "slow"])
+def test_iopath_value_proof_one_corner_of_one_arc_moved(run, pos, tmp_path):
+    import re
+    from osprey_latch.corners import ROLES
+    from osprey_latch.sdf.audit import prove_iopaths
+    from osprey_latch.sdf.parse import parse_sdf
+    from osprey_latch.sdf.writer import ANALYSIS
+    text = run.sdf_ns.read_text()
+    line = next(l for l in text.splitlines() if "(IOPATH" in l)
+    trip = re.search(r"\((-?\d+\.(\d+)):(-?\d+\.\d+):(-?\d+\.\d+)\)", line)
+    vals, decimals = [trip.group(1), trip.group(3), trip.group(4)], len(trip.group(2))
+    n = len(prove_iopaths(parse_sdf(run.sdf_ns), run.corner_sdfs, ANALYSIS))
+    for step in (+1, -1):
+        moved = list(vals)
+        moved[pos] = f"{float(vals[pos]) + step * 10.0 ** -decimals:.{decimals}f}"
+        new = line.replace(trip.group(0), "(" + ":".join(moved) + ")", 1)
+        path = tmp_path / f"one_{step:+d}.sdf"
+        path.write_text(text.replace(line, new, 1))
+        proofs = prove_iopaths(parse_sdf(path), run.corner_sdfs, ANALYSIS)
+        bad = [q for q in proofs if not q.ok]
+        assert len(proofs) == n and len(bad) == 1, [q.label() for q in bad]
+        assert bad[0].role == ROLES[pos] and bad[0].transition == "rise"
+        v = bad[0].verdict()
+        assert not v.ok and bad[0].label() in v.detail
+        # one step (1 ps) off a value that agreed within half a step: past the bar by at most a step
+        assert v.bar < v.value <= 3 * v.bar
+
+
 def test_fault1_min_max_swap_caught_on_every_arc_where_fast_differs_from_slow(run):
     r = fault_sdf_min_max(run)
     assert len(r.differ) == 6                     # every value of the flop differs between ff and ss

@@ -93,3 +93,33 @@ def test_the_rules_decide_through_the_gates(tmp_path, ts, unit_ok, precision_ok)
     assert len(problems) == (not unit_ok) + (not precision_ok), problems
     assert any("cell model" in x for x in problems) == (not unit_ok)
     assert any("resolution 1ps" in x for x in problems) == (not precision_ok)
+
+
+def model_named(name, ts):
+    return model(ts).replace("module cellx", f"module {name}")
+
+
+@pytest.mark.one_item("timescale rules over every compiled module",
+                      "one of four modules (testbench, netlist, two cell models) one step off in unit or "
+                      "precision, finer or coarser, while the rest are right")
+@pytest.mark.parametrize("which, ts, refused", [
+    ("cella", "100ps/1ps", "(cell model) uses time unit 100ps"),   # a model's unit one step finer
+    ("cella", "10ns/1ps", "(cell model) uses time unit 10ns"),     # ... one step coarser
+    ("cellb", "1ns/10ps", "resolution 1ps"),      # a model's precision one step coarser
+    ("cellb", "1ns/100fs", None),                 # ... one step finer: still right
+    ("tb", "1ns/10ps", "resolution 1ps"),         # the testbench's precision one step coarser
+    ("tb", "1ns/100fs", None),
+])
+def test_one_module_off_among_several(tmp_path, which, ts, refused):
+    sdf = parse_sdf_text(SDF_NS, "x.sdf")
+    ts_of = {"tb": "1ns/1ps", "cella": "1ns/1ps", "cellb": "1ns/1ps", which: ts}
+    tb = _v(tmp_path, "tb.v", f"`timescale {ts_of['tb']}\nmodule tb; endmodule\n")
+    net = _v(tmp_path, "net.v", "`timescale 1ns/1ps\nmodule top; cella a (); cellb b (); endmodule\n")
+    ma = _v(tmp_path, "a.v", model_named("cella", ts_of["cella"]))
+    mb = _v(tmp_path, "b.v", model_named("cellb", ts_of["cellb"]))
+    problems = check_timescales(sdf, [tb, net, ma, mb], model_names={"cella", "cellb"})
+    if refused is None:
+        assert problems == []
+    else:
+        assert len(problems) == 1 and refused in problems[0], problems
+        assert f"module {which}" in problems[0], problems

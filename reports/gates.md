@@ -458,6 +458,12 @@ A check over several items (corners, pins, arcs, kinds, ...) must fail when a si
 | fast | fast ff_0p99V_125C | fast ff_0p99V_125C measured 25 C | must fail | fail |
 | fast | fast ff_0p99V_125C | fast ff_0p99V_125C stated and measured 25 C | must pass | pass |
 
+### SDF IOPATH value proof
+
+| planted | test |
+|---|---|
+| one number (one corner of one transition of one arc) moved by one written step, up and down, in the 1ns SDF: it alone fails, the other corners and arcs pass | `tests/test_faults.py::test_iopath_value_proof_one_corner_of_one_arc_moved` |
+
 ### SDF annotation audit
 
 | planted | test |
@@ -469,6 +475,18 @@ A check over several items (corners, pins, arcs, kinds, ...) must fail when a si
 | planted | test |
 |---|---|
 | one value of one SETUPHOLD triplet moved by one written step (+1 ps, -1 ps) while every other value stays | `tests/test_sdf_writer.py::test_check_values_equal_the_liberty_and_a_changed_value_is_caught` |
+
+### release
+
+| planted | test |
+|---|---|
+| the list emptied by hand: the figures and catalogue checks refuse, naming one figure and one row; one named proof removed: the catalogue check refuses naming that item alone | `tests/test_catalogue.py::test_the_release_checks_each_refuse_on_their_own` |
+
+### timescale rules over every compiled module
+
+| planted | test |
+|---|---|
+| one of four modules (testbench, netlist, two cell models) one step off in unit or precision, finer or coarser, while the rest are right | `tests/test_sdf_timescale.py::test_one_module_off_among_several` |
 
 ### validation, timing-check section
 
