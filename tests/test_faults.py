@@ -211,3 +211,32 @@ def test_lengthened_copy_changes_one_line_and_leaves_the_kit_alone(kit, tmp_path
 def test_faults_command_is_registered():
     from osprey_latch.cli import COMMANDS
     assert "osprey_latch.commands.faults" in COMMANDS
+
+
+@pytest.mark.one_item("planted-fault suite",
+                      "one arc of a fault not caught (faulted 4.9 % inside 5 %), or one arc it must leave alone "
+                      "moved outside (5.1 %), or one correct input outside (5.1 %), the other arcs right")
+@pytest.mark.parametrize("arc, measured, reference, problem", [
+    ("CLK->Q fall", 4.9, 0.7, "not caught"),
+    ("CLK->Q fall", 5.1, 0.7, None),
+    ("CLK->Q rise", 5.1, 0.8, "moved outside the tolerance"),
+    ("CLK->Q rise", 4.9, 0.8, None),
+    ("CLK->Q_N rise", 9.0, 5.1, "the correct input is already outside the tolerance"),
+    ("CLK->Q_N rise", 9.0, 4.9, None),
+])
+def test_one_arc_of_a_fault_decides_the_fault(arc, measured, reference, problem):
+    from osprey_latch.faults.suite import Catch, FaultResult
+    right = {"CLK->Q fall": (14.5, 0.7, True), "CLK->Q_N rise": (9.0, 1.2, True), "CLK->Q rise": (0.9, 0.8, False)}
+    r = FaultResult(6, "a planted fault", "direct comparison")
+    for a, (m, ref, exp) in right.items():
+        if a == arc:
+            m, ref = measured, reference
+        r.catches.append(Catch("6", a, m, BAR_PCT, "%", ref, exp))
+    r.catches.append(Catch("6", "Q_N shown only", 50.0, BAR_PCT, "%", None, None))    # shown, never decides
+    assert BAR_PCT == 5.0
+    assert r.ok is (problem is None), r.problems()
+    if problem is None:
+        assert r.problems() == []
+    else:
+        (p,) = r.problems()
+        assert f"fault 6 {arc}: {problem}" in p, p

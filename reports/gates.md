@@ -476,6 +476,12 @@ A check over several items (corners, pins, arcs, kinds, ...) must fail when a si
 |---|---|
 | one value of one SETUPHOLD triplet moved by one written step (+1 ps, -1 ps) while every other value stays | `tests/test_sdf_writer.py::test_check_values_equal_the_liberty_and_a_changed_value_is_caught` |
 
+### planted-fault suite
+
+| planted | test |
+|---|---|
+| one arc of a fault not caught (faulted 4.9 % inside 5 %), or one arc it must leave alone moved outside (5.1 %), or one correct input outside (5.1 %), the other arcs right | `tests/test_faults.py::test_one_arc_of_a_fault_decides_the_fault` |
+
 ### release
 
 | planted | test |
