@@ -122,7 +122,8 @@ def test_the_check_over_two_libraries_fails_the_planted_one_alone(tmp_path, lib)
     bad = _planted(path, tmp_path / "bad.lib")
     report = tmp_path / "reports" / "liberty.md"
     report.parent.mkdir()
-    args = ["liberty", "check", "--libs", str(good), str(bad), "--results-dir", str(res.parent), "--report", str(report)]
+    args = ["liberty", "check", "--libs", str(good), str(bad), "--results-dir", str(res.parent),
+            "--report", str(report)]
     assert main(args) == 1
     text = report.read_text()
     assert _report_rows(text) == {"good.lib": "pass", "bad.lib": "**FAIL**"}

@@ -486,7 +486,8 @@ def test_a_listed_pin_value_just_past_agree_is_named(header, key, side):
     values = {"max_capacitance_pf": header.max_capacitance, "shipped_pf": _PINS[(cell, "Q")]["max_capacitance"]}
     row = unmet.Row(f"max-capacitance-{cell}", "max_capacitance of Q and Q_N", "the kit's per-pin value",
                     f"{values['max_capacitance_pf']} pF against the kit's {values['shipped_pf']} pF",
-                    "pytest tests/test_spec.py -k max_capacitance", test="tests/test_spec.py::test_max_capacitance_per_pin",
+                    "pytest tests/test_spec.py -k max_capacitance",
+                    test="tests/test_spec.py::test_max_capacitance_per_pin",
                     values=values)
     agree(row.id, [row], **values)
     tolerance = 1e-9 * max(1.0, abs(values[key]))
@@ -592,7 +593,8 @@ def _path_sdf_sdc() -> dict:
                      for p in paths.PATHS for slew in spec.PATH_CLOCK_SLEWS_NS},
         "sdf": {"driver": sig["driver"].default, "load": sig["load"].default},
         "derate": spec.TIMING_DERATE,
-        "tcl": {str(p.relative_to(ROOT)): p.read_text() for p in sorted(ROOT.glob("tcl/*.tcl")) + sorted(tcl.glob("*.tcl"))},
+        "tcl": {str(p.relative_to(ROOT)): p.read_text()
+                for p in sorted(ROOT.glob("tcl/*.tcl")) + sorted(tcl.glob("*.tcl"))},
     }
 
 
