@@ -84,7 +84,9 @@ def _planted(path: Path, out: Path) -> Path:
     out.write_text(text.replace(NEXT_STATE, NEXT_STATE_CONSTANT))
     return out
 
-
+@pytest.mark.one_item('Yosys reading a written library',
+                      "one cell's next_state made to warn (counter and latch mappings name it); one unclosed "
+                      'parenthesis (the count reported)')
 def test_yosys_check_sees_a_warning(tmp_path, lib):
     """The check can fail on Yosys alone: the planted library reads clean in
     OpenSTA and maps as before, and each Yosys mapping names the warning."""
@@ -109,7 +111,8 @@ def _report_rows(text: str) -> dict[str, str]:
     """library -> status of the report's table."""
     return dict(re.findall(r"^\| `([^`]+)` \|.*\| ([^|]+) \|$", text, re.M))
 
-
+@pytest.mark.one_item('Liberty check over several libraries',
+                      'one planted library beside a clean one: only its row fails')
 def test_the_check_over_two_libraries_fails_the_planted_one_alone(tmp_path, lib):
     """`osprey-latch liberty check` over two libraries: the planted one fails,
     named with its warning, and the other passes; with both clean, both pass."""

@@ -159,6 +159,9 @@ def _other(value: str, choices: tuple) -> str:
     return choices[(choices.index(value) + 1) % len(choices)]
 
 
+@pytest.mark.one_item("corner file against the corners' names",
+                      'one corner of ten with VDD +-1 mV, temperature +-1 C, another process or role; a name '
+                      'that does not parse')
 @pytest.mark.parametrize("term,side", [("vdd", +1), ("vdd", -1), ("temperature", +1), ("temperature", -1),
                                        ("process", 0), ("role", 0)])
 def test_one_corner_off_its_name_is_named(term, side):
@@ -237,6 +240,9 @@ def test_shipped_corners_match_the_shipped_operating_conditions(kit):
     assert operating_mismatches(heads, cs.corners) == []
 
 
+@pytest.mark.one_item('shipped operating_conditions against the corner file',
+                      'one voltage or temperature (operating_conditions, nom_voltage, nom_temperature) of one '
+                      'shipped header, last digit +1 / -1')
 @pytest.mark.parametrize("group,attr,term", _OPERATING_TERMS)
 @pytest.mark.parametrize("side", SIDES)
 def test_one_shipped_operating_value_off_by_one_digit_is_named(kit, group, attr, term, side):
@@ -255,7 +261,8 @@ def test_one_shipped_operating_value_off_by_one_digit_is_named(kit, group, attr,
         assert operating_mismatches({**heads, name: planted}, cs) == [
             f"{name}: {group} {attr} {new!r}, the corner file's {term} {getattr(cs[name], term)!r}"], name
 
-
+@pytest.mark.one_item('shipped operating_conditions against the corner file',
+                      "one header's group named after another corner")
 def test_a_shipped_operating_conditions_group_of_another_corner_is_named(kit):
     cs = load_corners().corners
     heads = _shipped_headers(kit)
@@ -309,6 +316,9 @@ def test_thresholds_and_derate_against_every_shipped_header(kit, header):
     assert header_fact_mismatches(heads, header) == []
 
 
+@pytest.mark.one_item('header thresholds and slew derate',
+                      'one of the nine thresholds / derate of one shipped header, and of the written header, +1'
+                      ' / -1')
 @pytest.mark.parametrize("fact", HEADER_FACTS)
 @pytest.mark.parametrize("side", SIDES)
 def test_one_threshold_or_the_derate_off_by_one_digit_is_named(kit, header, fact, side):
@@ -455,6 +465,9 @@ def _as_shipped(limit: str) -> dict:
             for corner in CI_CORNERS for k in _OUTPUTS}
 
 
+@pytest.mark.one_item('per-pin max_transition / max_capacitance',
+                      "one pin's max_transition, max_capacitance or load-axis end at one corner, just above / "
+                      'just below the shipped value')
 @pytest.mark.parametrize("limit,term", [("max_transition", "max_transition"),
                                         ("max_capacitance", "max_capacitance"),
                                         ("max_capacitance", "load_axis_end")])
@@ -475,6 +488,9 @@ def test_one_pin_limit_off_by_one_digit_is_named(limit, term, side):
         assert limit_mismatches(planted, limit) == [f"{corner} {cell}/{pin}: {said}"], (corner, cell, pin)
 
 
+@pytest.mark.one_item('per-pin max_capacitance against its row of unmet figures',
+                      'the listed value or the shipped value twice the tolerance off either way (refused), half'
+                      ' the tolerance (agrees)')
 @pytest.mark.parametrize("key", ["max_capacitance_pf", "shipped_pf"])
 @pytest.mark.parametrize("side", SIDES)
 def test_a_listed_pin_value_just_past_agree_is_named(header, key, side):
@@ -554,6 +570,8 @@ def _move_first_number(text: str, line_start: str, side: int) -> tuple[str, str]
     return "".join(lines), lines[i].strip()
 
 
+@pytest.mark.one_item('SDC of the Liberty check script',
+                      'the clock period, input or output delay +1 / -1 in the last digit')
 @pytest.mark.parametrize("command", ["create_clock", "set_input_delay", "set_output_delay"])
 @pytest.mark.parametrize("side", SIDES)
 def test_one_liberty_check_sdc_value_off_by_one_digit_is_named(command, side):
@@ -563,7 +581,7 @@ def test_one_liberty_check_sdc_value_off_by_one_digit_is_named(command, side):
     assert liberty_check_sdc_mismatches(planted) == [
         f"read_liberty.tcl: {line!r}, stated {_stated_liberty_check_sdc()[command]!r}"]
 
-
+@pytest.mark.one_item('SDC of the Liberty check script', 'one SDC line added, written twice or missing')
 def test_an_sdc_line_added_to_or_missing_from_the_liberty_check_script_is_named():
     text = LIB_CHECK_SCRIPT.read_text()
     stated = _stated_liberty_check_sdc()
@@ -686,6 +704,9 @@ def _planted_path_sdf(item: str, side: int) -> tuple[dict, str]:
     raise ValueError(item)
 
 
+@pytest.mark.one_item('SDC of the path and SDF scripts',
+                      'one clock slew, port load, prelude period or slew, SDF driver or load, or a derate, '
+                      'moved alone')
 @pytest.mark.parametrize("item,side", [
     ("typed-period", 0), ("typed-load", 0), ("sdf-driver", 0), ("sdf-load", 0), ("derate", 0), ("set_timing_derate", 0),
     *[(item, side) for item in ("clock-slew-0", "clock-slew-1", "load", "prelude-clock_period", "prelude-clock_slew")

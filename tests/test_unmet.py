@@ -224,6 +224,8 @@ def test_every_reader_is_planted():
                             "ci_time"}
 
 
+@pytest.mark.one_item('list of unmet figures against the reports (check_list)',
+                      'each figure of each reader missing its bar while unlisted (named alone); listed (clean)')
 @pytest.mark.parametrize("reader", sorted(READERS))
 def test_an_unlisted_miss_of_every_figure_is_named_alone_and_its_listed_twin_is_clean(reader):
     """Every figure the reader gives, in turn, missing its bar and not
@@ -238,14 +240,15 @@ def test_an_unlisted_miss_of_every_figure_is_named_alone_and_its_listed_twin_is_
         assert figures.check_list(missed, []) == [_misses(m)], fid
         assert figures.check_list(missed, [_row(m)]) == [], fid
 
-
+@pytest.mark.one_item('list of unmet figures against the reports (check_list)', 'each figure met but still listed')
 def test_a_met_figure_still_listed_is_named_alone():
     figs = _all_met()
     for f in figs:
         assert figures.check_list(figs, [_row(f)]) == [
             f"{f.id} is met ({f.report}: {f.values}; bar: {f.bar}): remove its row from UNMET.toml"], f.id
 
-
+@pytest.mark.one_item('list of unmet figures against the reports (check_list)',
+                      "each figure's row naming another report")
 def test_a_listed_row_naming_another_report_is_named_alone():
     figs = _all_met()
     reports = sorted({f.report for f in figs})
@@ -256,6 +259,8 @@ def test_a_listed_row_naming_another_report_is_named_alone():
             f"{f.id}: UNMET.toml names report {other!r}, the figure is in {f.report}"], f.id
 
 
+@pytest.mark.one_item('list of unmet figures against the reports (check_list)',
+                      'each value of each figure +-2e-9 off (named), +-0.5e-9 (clean)')
 @pytest.mark.parametrize("side", SIDES)
 def test_a_listed_value_just_past_1e_9_is_named_alone_and_just_inside_is_clean(side):
     """Every value of every figure in turn, listed 2e-9 off (past the 1e-9
@@ -273,7 +278,8 @@ def test_a_listed_value_just_past_1e_9_is_named_alone_and_just_inside_is_clean(s
             n += 1
     assert n >= len(figs)
 
-
+@pytest.mark.one_item('list of unmet figures against the reports (check_list)',
+                      'one value of a figure left out of its row')
 def test_a_listed_value_left_out_is_named_alone():
     figs = _all_met()
     for f in figs:
@@ -282,7 +288,7 @@ def test_a_listed_value_left_out_is_named_alone():
         assert figures.check_list(_one_missed(figs, f), [_row(f, values=fewer)]) == [
             f"{f.id}: UNMET.toml values {fewer} differ from {f.report}: {f.values}"], f.id
 
-
+@pytest.mark.one_item('list of unmet figures against the reports (check_list)', 'one row whose figure no reader gives')
 def test_a_row_naming_a_report_no_reader_gives_is_named_alone():
     figs = _all_met()
     for report in ("reports/validation_tt_0p90V_25C.md", "reports/gates.md"):
@@ -294,7 +300,7 @@ def test_a_row_naming_a_report_no_reader_gives_is_named_alone():
         # its twin: a row a CI test asserts, not read from a report
         assert figures.check_list(figs, [dataclasses.replace(ghost, report="", test="tests/x.py::test_x")]) == []
 
-
+@pytest.mark.one_item('list of unmet figures against the reports (check_list)', 'one figure read twice')
 def test_a_figure_read_twice_is_named_alone():
     figs = _all_met()
     for f in figs:
@@ -302,7 +308,8 @@ def test_a_figure_read_twice_is_named_alone():
         assert figures.check_list(figs + [again], []) == [
             f"reports/elsewhere.md: figure {f.id} is read twice ({f.report})"], f.id
 
-
+@pytest.mark.one_item('list of unmet figures against the reports (check_list)',
+                      "one value missing from its row's measured text")
 def test_a_measured_text_missing_one_listed_value_is_named_alone():
     """Every figure in turn, listed with a measured text that leaves out one
     of its values (one written by no other value of the row): that figure

@@ -458,6 +458,25 @@ A check over several items (corners, pins, arcs, kinds, ...) must fail when a si
 | fast | fast ff_0p99V_125C | fast ff_0p99V_125C measured 25 C | must fail | fail |
 | fast | fast ff_0p99V_125C | fast ff_0p99V_125C stated and measured 25 C | must pass | pass |
 
+### Liberty check over several libraries
+
+| planted | test |
+|---|---|
+| one planted library beside a clean one: only its row fails | `tests/test_liberty_tools.py::test_the_check_over_two_libraries_fails_the_planted_one_alone` |
+
+### SDC of the Liberty check script
+
+| planted | test |
+|---|---|
+| the clock period, input or output delay +1 / -1 in the last digit | `tests/test_spec.py::test_one_liberty_check_sdc_value_off_by_one_digit_is_named` |
+| one SDC line added, written twice or missing | `tests/test_spec.py::test_an_sdc_line_added_to_or_missing_from_the_liberty_check_script_is_named` |
+
+### SDC of the path and SDF scripts
+
+| planted | test |
+|---|---|
+| one clock slew, port load, prelude period or slew, SDF driver or load, or a derate, moved alone | `tests/test_spec.py::test_one_path_or_sdf_sdc_value_off_is_named` |
+
 ### SDF IOPATH value proof
 
 | planted | test |
@@ -476,6 +495,49 @@ A check over several items (corners, pins, arcs, kinds, ...) must fail when a si
 |---|---|
 | one value of one SETUPHOLD triplet moved by one written step (+1 ps, -1 ps) while every other value stays | `tests/test_sdf_writer.py::test_check_values_equal_the_liberty_and_a_changed_value_is_caught` |
 
+### Yosys reading a written library
+
+| planted | test |
+|---|---|
+| one cell's next_state made to warn (counter and latch mappings name it); one unclosed parenthesis (the count reported) | `tests/test_liberty_tools.py::test_yosys_check_sees_a_warning` |
+
+### corner file against the corners' names
+
+| planted | test |
+|---|---|
+| one corner of ten with VDD +-1 mV, temperature +-1 C, another process or role; a name that does not parse | `tests/test_spec.py::test_one_corner_off_its_name_is_named` |
+
+### header thresholds and slew derate
+
+| planted | test |
+|---|---|
+| one of the nine thresholds / derate of one shipped header, and of the written header, +1 / -1 | `tests/test_spec.py::test_one_threshold_or_the_derate_off_by_one_digit_is_named` |
+
+### list of unmet figures against the reports (check_list)
+
+| planted | test |
+|---|---|
+| each figure of each reader missing its bar while unlisted (named alone); listed (clean) | `tests/test_unmet.py::test_an_unlisted_miss_of_every_figure_is_named_alone_and_its_listed_twin_is_clean` |
+| each figure met but still listed | `tests/test_unmet.py::test_a_met_figure_still_listed_is_named_alone` |
+| each figure's row naming another report | `tests/test_unmet.py::test_a_listed_row_naming_another_report_is_named_alone` |
+| each value of each figure +-2e-9 off (named), +-0.5e-9 (clean) | `tests/test_unmet.py::test_a_listed_value_just_past_1e_9_is_named_alone_and_just_inside_is_clean` |
+| one value of a figure left out of its row | `tests/test_unmet.py::test_a_listed_value_left_out_is_named_alone` |
+| one row whose figure no reader gives | `tests/test_unmet.py::test_a_row_naming_a_report_no_reader_gives_is_named_alone` |
+| one figure read twice | `tests/test_unmet.py::test_a_figure_read_twice_is_named_alone` |
+| one value missing from its row's measured text | `tests/test_unmet.py::test_a_measured_text_missing_one_listed_value_is_named_alone` |
+
+### per-pin max_capacitance against its row of unmet figures
+
+| planted | test |
+|---|---|
+| the listed value or the shipped value twice the tolerance off either way (refused), half the tolerance (agrees) | `tests/test_spec.py::test_a_listed_pin_value_just_past_agree_is_named` |
+
+### per-pin max_transition / max_capacitance
+
+| planted | test |
+|---|---|
+| one pin's max_transition, max_capacitance or load-axis end at one corner, just above / just below the shipped value | `tests/test_spec.py::test_one_pin_limit_off_by_one_digit_is_named` |
+
 ### planted-fault suite
 
 | planted | test |
@@ -487,6 +549,13 @@ A check over several items (corners, pins, arcs, kinds, ...) must fail when a si
 | planted | test |
 |---|---|
 | the list emptied by hand: the figures and catalogue checks refuse, naming one figure and one row; one named proof removed: the catalogue check refuses naming that item alone | `tests/test_catalogue.py::test_the_release_checks_each_refuse_on_their_own` |
+
+### shipped operating_conditions against the corner file
+
+| planted | test |
+|---|---|
+| one voltage or temperature (operating_conditions, nom_voltage, nom_temperature) of one shipped header, last digit +1 / -1 | `tests/test_spec.py::test_one_shipped_operating_value_off_by_one_digit_is_named` |
+| one header's group named after another corner | `tests/test_spec.py::test_a_shipped_operating_conditions_group_of_another_corner_is_named` |
 
 ### timescale rules over every compiled module
 
