@@ -58,7 +58,7 @@ def marked_one_item(tests: Path) -> list[tuple[str, str, str]]:
                         and len(d.args) == 2 and all(isinstance(a, ast.Constant) for a in d.args)):
                     out.append((d.args[0].value, d.args[1].value,
                                 f"{path.parent.name}/{path.name}::{node.name}", node.lineno))
-    out.sort(key=lambda x: (x[0], x[2].split("::")[0], x[3]))
+    out.sort(key=lambda x: (x[0].lower(), x[2].split("::")[0], x[3]))
     return [x[:3] for x in out]
 
 

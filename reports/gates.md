@@ -458,49 +458,6 @@ A check over several items (corners, pins, arcs, kinds, ...) must fail when a si
 | fast | fast ff_0p99V_125C | fast ff_0p99V_125C measured 25 C | must fail | fail |
 | fast | fast ff_0p99V_125C | fast ff_0p99V_125C stated and measured 25 C | must pass | pass |
 
-### Liberty check over several libraries
-
-| planted | test |
-|---|---|
-| one planted library beside a clean one: only its row fails | `tests/test_liberty_tools.py::test_the_check_over_two_libraries_fails_the_planted_one_alone` |
-
-### SDC of the Liberty check script
-
-| planted | test |
-|---|---|
-| the clock period, input or output delay +1 / -1 in the last digit | `tests/test_spec.py::test_one_liberty_check_sdc_value_off_by_one_digit_is_named` |
-| one SDC line added, written twice or missing | `tests/test_spec.py::test_an_sdc_line_added_to_or_missing_from_the_liberty_check_script_is_named` |
-
-### SDC of the path and SDF scripts
-
-| planted | test |
-|---|---|
-| one clock slew, port load, prelude period or slew, SDF driver or load, or a derate, moved alone | `tests/test_spec.py::test_one_path_or_sdf_sdc_value_off_is_named` |
-
-### SDF IOPATH value proof
-
-| planted | test |
-|---|---|
-| one number (one corner of one transition of one arc) moved by one written step, up and down, in the 1ns SDF: it alone fails, the other corners and arcs pass | `tests/test_faults.py::test_iopath_value_proof_one_corner_of_one_arc_moved` |
-
-### SDF annotation audit
-
-| planted | test |
-|---|---|
-| one entry of one instance deleted, added, moved to another COND or edge, or split: missing / extra counted apart | `tests/test_sdf_writer.py::test_audit_catches_altered_entries` |
-
-### SDF check-value proof
-
-| planted | test |
-|---|---|
-| one value of one SETUPHOLD triplet moved by one written step (+1 ps, -1 ps) while every other value stays | `tests/test_sdf_writer.py::test_check_values_equal_the_liberty_and_a_changed_value_is_caught` |
-
-### Yosys reading a written library
-
-| planted | test |
-|---|---|
-| one cell's next_state made to warn (counter and latch mappings name it); one unclosed parenthesis (the count reported) | `tests/test_liberty_tools.py::test_yosys_check_sees_a_warning` |
-
 ### corner file against the corners' names
 
 | planted | test |
@@ -512,6 +469,12 @@ A check over several items (corners, pins, arcs, kinds, ...) must fail when a si
 | planted | test |
 |---|---|
 | one of the nine thresholds / derate of one shipped header, and of the written header, +1 / -1 | `tests/test_spec.py::test_one_threshold_or_the_derate_off_by_one_digit_is_named` |
+
+### Liberty check over several libraries
+
+| planted | test |
+|---|---|
+| one planted library beside a clean one: only its row fails | `tests/test_liberty_tools.py::test_the_check_over_two_libraries_fails_the_planted_one_alone` |
 
 ### list of unmet figures against the reports (check_list)
 
@@ -550,6 +513,37 @@ A check over several items (corners, pins, arcs, kinds, ...) must fail when a si
 |---|---|
 | the list emptied by hand: the figures and catalogue checks refuse, naming one figure and one row; one named proof removed: the catalogue check refuses naming that item alone | `tests/test_catalogue.py::test_the_release_checks_each_refuse_on_their_own` |
 
+### SDC of the Liberty check script
+
+| planted | test |
+|---|---|
+| the clock period, input or output delay +1 / -1 in the last digit | `tests/test_spec.py::test_one_liberty_check_sdc_value_off_by_one_digit_is_named` |
+| one SDC line added, written twice or missing | `tests/test_spec.py::test_an_sdc_line_added_to_or_missing_from_the_liberty_check_script_is_named` |
+
+### SDC of the path and SDF scripts
+
+| planted | test |
+|---|---|
+| one clock slew, port load, prelude period or slew, SDF driver or load, or a derate, moved alone | `tests/test_spec.py::test_one_path_or_sdf_sdc_value_off_is_named` |
+
+### SDF annotation audit
+
+| planted | test |
+|---|---|
+| one entry of one instance deleted, added, moved to another COND or edge, or split: missing / extra counted apart | `tests/test_sdf_writer.py::test_audit_catches_altered_entries` |
+
+### SDF check-value proof
+
+| planted | test |
+|---|---|
+| one value of one SETUPHOLD triplet moved by one written step (+1 ps, -1 ps) while every other value stays | `tests/test_sdf_writer.py::test_check_values_equal_the_liberty_and_a_changed_value_is_caught` |
+
+### SDF IOPATH value proof
+
+| planted | test |
+|---|---|
+| one number (one corner of one transition of one arc) moved by one written step, up and down, in the 1ns SDF: it alone fails, the other corners and arcs pass | `tests/test_faults.py::test_iopath_value_proof_one_corner_of_one_arc_moved` |
+
 ### shipped operating_conditions against the corner file
 
 | planted | test |
@@ -568,6 +562,12 @@ A check over several items (corners, pins, arcs, kinds, ...) must fail when a si
 | planted | test |
 |---|---|
 | one of four values just inside / just past the rule, pessimistic and optimistic, ps (near zero) and % terms | `tests/test_validate_checks.py::test_section_one_value_past_the_rule_while_the_rest_pass` |
+
+### Yosys reading a written library
+
+| planted | test |
+|---|---|
+| one cell's next_state made to warn (counter and latch mappings name it); one unclosed parenthesis (the count reported) | `tests/test_liberty_tools.py::test_yosys_check_sees_a_warning` |
 
 ## Figures not yet met
 
