@@ -156,7 +156,7 @@ Every committed report is made by one command (`.venv/bin/osprey-latch <command>
 | `reports/faults.md` | `osprey-latch faults` | planted faults and the checks that catch them |
 | `reports/paths.md` | `osprey-latch paths-report` (after `make all`) | long mixed chains (18-25 gates, fanout 1-3, launched and captured by flops / latches) as one ngspice netlist against OpenSTA from the written Liberty, every default corner; the single-stage study of the shape and load effects, and each stage's error with the charge capacitance (before) and the written one (after) |
 | `reports/chain_models.md` | `osprey-latch chain-model-study` (after `make all`) | a study: the candidate stage models tried before the choice (ramp / active driver in; capacitor / receivers out; effective pin capacitance; equivalent slew) and the chosen one (`ramp-written`), predicting a 12-gate chain at every default corner |
-| `reports/gates.md` | `osprey-latch gates-report` | every gate, its bar, where CI asserts it, its cases just inside and just past its limit; the list of unmet figures |
+| `reports/gates.md` | `osprey-latch gates-report` | every gate, its bar, where CI asserts it, its cases just inside and just past its limit; per check over several items, its one-item cases (the gates' own and the tests marked `one_item`); the list of unmet figures |
 | `reports/specification.md` | `osprey-latch spec-report` | every item of the specification, its status, its proof or its rows of the list |
 
 ## Pin capacitance as a load; long chains against SPICE
