@@ -50,23 +50,19 @@ cells at `ff_0p99V_125C` / `ss_0p81V_m40C` on 2x2 delay and 2x2 / 2 check
 grids, `osprey_latch/gate_counter.py`); and the spec, the list of unmet
 figures and every gate's just-inside / just-past cases.
 
-CI time on 2 cores from a fresh clone, `HOME` empty: **83.6 min** (`taskset -c 0,1 .ci/run`
-in a new folder, `nproc` = 2, nothing else running, Xeon @ 2.00GHz, 2026-12-17,
-on the last code commit; the run before it, one commit earlier, 76.5 min;
-pip's downloads into the empty `HOME` included; 362 passed, 2 xfailed).  That
-line is a figure (`ci-time`, read by `osprey_latch/figures.py`) against the
-specification's 60 minutes on 2 cores, and it misses: it stands in
-`UNMET.toml`.  Most of it is the gate's sample: gate-build ran 31836 ngspice
-decks (24004 run, the rest cache hits) in 4661 s (4318 s the run before), the stage-matched pin
-capacitances of the clock, enable and reset pins (of the sample and of the
-counter's cells at the fast and slow corners) the largest part.  The same
-gate-build took 1579 s (CI 28.6 min) on a Xeon @ 2.50GHz the day before; here
-one `dfrbp_2` delay deck alone takes 0.65 s of ngspice against 0.44 s there
-(`reports/foundation.md`).  A run of the main job on the other six cores
-slowed CI's ngspice about eightfold (0.35 against 2.9 runs a second,
-measured): time CI on an otherwise idle machine.  Earlier measurements on the
-2.50GHz machine: 15.3 to 18.1 min before the long chain, 13.3 to 16.3 min
-with it, 44.4 min before the shared-library runner and the state decks.
+CI time on 2 cores from a fresh clone, `HOME` empty: **40.4 min** (`taskset -c 0,1 .ci/run`
+in a new folder, `nproc` = 2, nothing else running, Xeon @ 2.60GHz, 2026-12-17,
+on the last code commit; pip's downloads into the empty `HOME` included; 594
+passed, 2 xfailed).  That line is a figure (`ci-time`, read by
+`osprey_latch/figures.py`) against the specification's 60 minutes on 2 cores.
+Most of it is the gate's sample: gate-build ran 31836 ngspice decks (24004
+run, the rest cache hits) in 2258 s, the stage-matched pin capacitances of the
+clock, enable and reset pins (of the sample and of the counter's cells at the
+fast and slow corners) the largest part.  The time follows the host: the same
+CI took 83.6 min (gate-build 4661 s) on a Xeon @ 2.00GHz and 28.6 min
+(gate-build 1579 s) on a Xeon @ 2.50GHz.  A run of the main job on the other
+cores slowed CI's ngspice about eightfold (0.35 against 2.9 runs a second,
+measured): time CI on an otherwise idle machine.
 
 `make all` leaves `build/lib/osprey_latch_<corner>.lib` for each default corner.
 It is the long job (every cell, every arc, every timing check, three corners).
