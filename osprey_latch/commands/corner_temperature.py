@@ -97,7 +97,6 @@ def run(args) -> int:
         v = verdict.get((c.process, c.vdd))
         if v is None:
             L.append(f"- {role}: {c.name} — its supply/process was not measured here")
-            stated.append((f"{role} {c.name} (not measured)", c.temperature, float("nan")))
             continue
         want = v[want_idx]
         good = corner_temperatures([(f"{role} {c.name}", c.temperature, want)]).ok
@@ -108,6 +107,8 @@ def run(args) -> int:
     out.mkdir(parents=True, exist_ok=True)
     atomic_write(out / "corners.md", "\n".join(L) + "\n")
     print(out / "corners.md")
+    if not stated:              # neither default corner's supply measured here: nothing to contradict
+        return 0
     ok = corner_temperatures(stated)
     print(ok)
     return 0 if ok.ok else 1
