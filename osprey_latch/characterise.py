@@ -14,20 +14,26 @@ from .kit import Kit
 from .measure.capacitance import CapStep
 from .measure.pincap import PinCapStep
 from .measure.delay import delay_steps
-from .spice import RunStats, check_work_folders, writable_folder
+from .spice import RunStats, atomic_write, check_work_folders, writable_folder
 from .steps import run_steps
 
 WHAT = ("delay", "capacitance", "constraints")
+
+
+def _unknown_what(what) -> str | None:
+    """What is wrong with the measurement names ``what`` (words not in WHAT),
+    with the allowed ones; None when all are known."""
+    bad = [w for w in what if w not in WHAT]
+    return f"unknown measurement {', '.join(repr(w) for w in bad)} (allowed: {', '.join(WHAT)})" if bad else None
 
 
 def parse_what(text: str) -> tuple[str, ...]:
     """The measurements a comma-separated ``--what`` names; one ValueError
     naming the unknown words and the allowed ones."""
     what = tuple(w.strip() for w in text.split(",") if w.strip())
-    bad = [w for w in what if w not in WHAT]
-    if bad or not what:
-        named = f"unknown measurement {', '.join(repr(w) for w in bad)}" if bad else "names no measurement"
-        raise ValueError(f"--what {text!r}: {named} (allowed: {', '.join(WHAT)})")
+    why = _unknown_what(what) or (None if what else f"names no measurement (allowed: {', '.join(WHAT)})")
+    if why:
+        raise ValueError(f"--what {text!r}: {why}")
     return what
 
 
@@ -38,9 +44,9 @@ def _log(msg: str) -> None:
 def characterise(cells: list[Cell], corners: list[Corner], kit: Kit, what=WHAT,
                  out_dir: Path | None = None, h: HeaderFacts | None = None, netlist=None,
                  stats: RunStats | None = None, quiet: bool = False) -> list[Path]:
-    bad = [w for w in what if w not in WHAT]
-    if bad:
-        raise ValueError(f"unknown measurement {', '.join(repr(w) for w in bad)} (allowed: {', '.join(WHAT)})")
+    why = _unknown_what(what)
+    if why:
+        raise ValueError(why)
     check_work_folders()        # the run folders and cache, and where the results go, before any run
     for corner in corners:
         writable_folder(results.result_path(corner.name, "-", out_dir).parent, "results folder")
@@ -94,7 +100,7 @@ def characterise(cells: list[Cell], corners: list[Corner], kit: Kit, what=WHAT,
             raise ValueError(f"{p}: {e} (no results file written)") from None
     paths = []
     for p, text in texts:
-        results.write(text, p)
+        atomic_write(p, text)
         paths.append(p)
     if not quiet:
         _log(f"[characterise] done: {stats.ran} ngspice runs, {stats.cached} cache hits, "

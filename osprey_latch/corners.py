@@ -114,10 +114,13 @@ def load_corners(path: Path | str | None = None) -> CornerSet:
     for name, entry in table.items():
         header, key_lines = lines.get(name, (None, {}))
 
-        def where(key: str | None = None) -> str:
-            # the file and the line of the key (or else of the corner's table header), then the key
+        def at(key: str | None = None) -> str:
+            # the file and the line of the key (or else of the corner's table header)
             n = key_lines.get(key, header) if key else header
-            return f"{path}{f':{n}' if n else ''}: key 'corner.{name}{'.' + key if key else ''}'"
+            return f"{path}{f':{n}' if n else ''}"
+
+        def where(key: str | None = None) -> str:
+            return f"{at(key)}: key 'corner.{name}{'.' + key if key else ''}'"
 
         if not _NAME.match(name):
             raise CornerFileError(f"{where()}: a corner name must be letters, digits and '_'")
@@ -128,8 +131,7 @@ def load_corners(path: Path | str | None = None) -> CornerSet:
             raise CornerFileError(f"{where(sorted(unknown)[0])}: unknown key")
         for key in KEYS:
             if key not in entry:
-                raise CornerFileError(f"{path}{f':{header}' if header else ''}: corner {name} has no {key} "
-                                      f"(key 'corner.{name}.{key}' missing)")
+                raise CornerFileError(f"{at()}: corner {name} has no {key} (key 'corner.{name}.{key}' missing)")
         proc, vdd, temp, role = entry["process"], entry["vdd"], entry["temperature"], entry["role"]
         if proc not in PROCESS_SECTIONS:
             raise CornerFileError(f"{where('process')}: {proc!r} is not a section of cornerMOSlv.lib "

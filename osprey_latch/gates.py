@@ -298,7 +298,9 @@ def planted_fault(faulted: float, correct: float | None, tolerance: float, expec
     what = ("caught" if past else "not caught") if expect else ("inside" if not past else "moved outside")
     detail = (f"{label}: {what} (faulted {faulted:.6g}, tolerance {tolerance:.6g}, correct input "
               + ("-" if correct is None else f"{correct:.6g}" + ("" if ref_ok else " already outside")) + ")")
-    return Verdict("planted_fault", ok, faulted, tolerance, "", detail)
+    # a failure counted by its term: the correct input first, then the faulted one
+    term = None if ok else "correct outside" if not ref_ok else "not caught" if expect else "moved outside"
+    return Verdict("planted_fault", ok, faulted, tolerance, "", detail, {term: 1} if term else {})
 
 
 def fault_suite(catches: Sequence[tuple[str, float, float | None, float, bool]]) -> Verdict:
@@ -314,14 +316,7 @@ def fault_suite(catches: Sequence[tuple[str, float, float | None, float, bool]])
         return _fail("fault_suite", 0, "arcs", "no arc is expected to catch the fault")
     vs = [(c, planted_fault(c[1], c[2], c[3], c[4], c[0])) for c in catches]
     bad = [(c, v) for c, v in vs if not v.ok]
-    counts = {"not caught": 0, "moved outside": 0, "correct outside": 0}
-    for c, v in bad:
-        if c[2] is not None and not within(c[2], c[3]):
-            counts["correct outside"] += 1
-        elif c[4]:
-            counts["not caught"] += 1
-        else:
-            counts["moved outside"] += 1
+    counts = {k: sum(v.counts.get(k, 0) for _, v in bad) for k in ("not caught", "moved outside", "correct outside")}
     n_exp = sum(1 for c in catches if c[4])
     detail = (f"{n_exp - sum(1 for c, v in bad if c[4])} of {n_exp} arcs that must catch it and "
               f"{len(catches) - n_exp - sum(1 for c, v in bad if not c[4])} of {len(catches) - n_exp} it must "

@@ -79,14 +79,8 @@ def dumps(data: dict) -> str:
     return json.dumps(_plain(data), indent=1)
 
 
-def write(text: str, path: Path) -> None:
-    """Replace ``path`` by ``text`` whole: an existing file stays as it was
-    until the new one is complete (:func:`osprey_latch.spice.atomic_write`)."""
-    atomic_write(path, text)
-
-
 def save(data: dict, path: Path) -> None:
-    write(dumps(data), path)
+    atomic_write(path, dumps(data))
 
 
 def load(path: Path) -> dict:
