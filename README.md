@@ -50,22 +50,22 @@ cells at `ff_0p99V_125C` / `ss_0p81V_m40C` on 2x2 delay and 2x2 / 2 check
 grids, `osprey_latch/gate_counter.py`); and the spec, the list of unmet
 figures and every gate's just-inside / just-past cases.
 
-CI time on 2 cores from a fresh clone, `HOME` empty: **53.9 min** (`taskset -c 0,1 .ci/run`
+CI time on 2 cores from a fresh clone, `HOME` empty: **72.6 min** (`taskset -c 0,1 .ci/run`
 in a new folder, `nproc` = 2, nothing else running here, Xeon @ 2.60GHz,
-2026-12-17, on the commit that wrote the run before into this paragraph; pip's
-downloads into the empty `HOME` included; 594 passed, 2 xfailed).  The run
-before it, on the last code commit and the same host, took 40.4 min
-(gate-build 2258 s): the host's speed varies that much between runs.  That
-line is a figure (`ci-time`, read by `osprey_latch/figures.py`) against the
-specification's 60 minutes on 2 cores: the slower of the two runs is written.
-Most of it is the gate's sample: gate-build ran 31836 ngspice decks (24004
-run, the rest cache hits) in 2975 s, the stage-matched pin capacitances of the
-clock, enable and reset pins (of the sample and of the counter's cells at the
-fast and slow corners) the largest part.  The time follows the host: the same
-CI took 83.6 min (gate-build 4661 s) on a Xeon @ 2.00GHz and 28.6 min
-(gate-build 1579 s) on a Xeon @ 2.50GHz.  A run of the main job on the other
-cores slowed CI's ngspice about eightfold (0.35 against 2.9 runs a second,
-measured): time CI on an otherwise idle machine.
+2026-12-17, on the last code commit; pip's downloads into the empty `HOME`
+included; 594 passed, 2 xfailed).  That line is a figure (`ci-time`, read by
+`osprey_latch/figures.py`) against the specification's 60 minutes on 2 cores,
+and it misses: it stands in `UNMET.toml`.  Most of it is the gate's sample:
+gate-build ran 31836 ngspice decks (24004 run, the rest cache hits) in 4100 s,
+the stage-matched pin capacitances of the clock, enable and reset pins (of the
+sample and of the counter's cells at the fast and slow corners) the largest
+part.  The same host's speed varies from run to run: the two runs before it
+the same day, on commits one and two code changes earlier, took 40.4 min
+(gate-build 2258 s) and 53.9 min (gate-build 2975 s), each with the same
+24004 runs; on other hosts 83.6 min (Xeon @ 2.00GHz, gate-build 4661 s) and
+28.6 min (Xeon @ 2.50GHz, gate-build 1579 s).  A run of the main job on the
+other cores slowed CI's ngspice about eightfold (0.35 against 2.9 runs a
+second, measured): time CI on an otherwise idle machine.
 
 `make all` leaves `build/lib/osprey_latch_<corner>.lib` for each default corner.
 It is the long job (every cell, every arc, every timing check, three corners).
