@@ -9,6 +9,7 @@ import pytest
 import sdf_tiny
 from osprey_latch import gates
 from osprey_latch.sdf.audit import audit_counts, prove_checks, sta_counts
+from osprey_latch.sdf.libcorner import LibraryCornerError
 from osprey_latch.sdf.libview import load_libview
 from osprey_latch.sdf.opensta import annotate
 from osprey_latch.sdf.parse import parse_sdf, parse_sdf_text
@@ -161,7 +162,14 @@ def test_check_values_equal_the_liberty_and_a_changed_value_is_caught(tiny):
 def test_extrapolated_corner_is_named_and_bad_input_is_refused(tiny, tmp_path):
     corners = dict(tiny["corners"])
     cold = dataclasses.replace(corners["slow"].corner, name="ss_0p81V_m55C", temperature=-55.0)
-    corners["slow"] = dataclasses.replace(corners["slow"], corner=cold)
+    # the slow slot's library must describe the -55 C corner (a -40 C one is refused)
+    with pytest.raises(LibraryCornerError, match=r"tiny_slow.lib: given as the slow corner ss_0p81V_m55C "
+                                                 r".* its nom_temperature is -40 C"):
+        write_sdf(tiny["netlist"], dict(corners, slow=dataclasses.replace(corners["slow"], corner=cold)),
+                  tmp_path / "w.sdf", date="test")
+    lib55 = tmp_path / "tiny_slow_m55C.lib"
+    lib55.write_text(corners["slow"].lib.read_text().replace("nom_temperature : -40.0;", "nom_temperature : -55;"))
+    corners["slow"] = dataclasses.replace(corners["slow"], corner=cold, lib=lib55)
     out = tmp_path / "x.sdf"
     write_sdf(tiny["netlist"], corners, out, date="test")
     s = parse_sdf(out)

@@ -3,7 +3,7 @@ from __future__ import annotations
 
 from pathlib import Path
 
-from ..sdf.cmdutil import add_corner_args, clean_errors, resolve_corners
+from ..sdf.cmdutil import add_corner_args, add_design_args, clean_errors, resolve_corners, spef_arg
 
 NAME = "write-sdf"
 HELP = "SDF with (fast:typ:slow) triplets of a mapped netlist; delays and checks by OpenSTA from our Liberty"
@@ -18,9 +18,7 @@ def add_arguments(p):
     p.add_argument("--digits", type=int, default=3,
                    help="decimals written (default 3: 1 ps resolution at TIMESCALE 1ns)")
     p.add_argument("--divider", default="/", help="hierarchy divider, / or .")
-    p.add_argument("--spef", default=None, help="parasitics; the SDF then carries INTERCONNECT delays")
-    p.add_argument("--driver", default="sg13g2_buf_1/X", help="cell/pin driving every primary input")
-    p.add_argument("--load", default="sg13g2_buf_1/A", help="cell/pin whose capacitance loads every output")
+    add_design_args(p)
 
 
 @clean_errors
@@ -28,7 +26,9 @@ def run(args) -> int:
     from ..sdf.writer import write_sdf
     corners = resolve_corners(args)
     res = write_sdf(Path(args.netlist), corners, Path(args.out), top=args.top, timescale=args.timescale,
-                    digits=args.digits, divider=args.divider, spef=Path(args.spef) if args.spef else None,
+                    digits=args.digits, divider=args.divider, spef=spef_arg(args),
+                    sdc=Path(args.sdc) if args.sdc else None,
                     driver=tuple(args.driver.split("/", 1)), load=tuple(args.load.split("/", 1)))
-    print(f"{res.path}: " + ", ".join(f"{k} {v}" for k, v in res.counts.items() if v))
+    print(f"{res.path}: " + ", ".join(f"{k} {v}" for k, v in res.counts.items() if v)
+          + (f"; {len(res.held)} arcs and checks not written (they need a held pin)" if res.held else ""))
     return 0

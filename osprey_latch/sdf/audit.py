@@ -4,15 +4,21 @@ prove its timing-check values from the Liberty tables.
 * :func:`audit_counts` -- every IOPATH and check the Liberty implies for each
   instance (:mod:`.libview`) against what the SDF holds, per cell type and
   kind; exact keys (edge, COND text, ports) must match, so an edge or COND
-  that OpenSTA would drop silently shows up here as missing + extra.
+  that OpenSTA would drop silently shows up here as missing + extra.  An arc
+  or check that needs a held pin to switch (:mod:`.constants`) is expected
+  absent and counted apart.
+* :func:`annotation_problems` -- OpenSTA's read-back: every arc it lists
+  unannotated must be one the held pins explain, and no held one may be
+  annotated.
 * :func:`prove_checks` -- each SETUPHOLD/RECREM/WIDTH (and lone SETUP/HOLD/
   RECOVERY/REMOVAL) value, at each triplet position, equals that corner's
   Liberty table interpolated here (numpy, not OpenSTA) at the instance's own
   slews, to the SDF's resolution.  The slews are OpenSTA's pin slews at that
   corner: the constrained pin's at the triplet position's analysis (fast: min,
   typ/slow: max) and the reference pin's at the other analysis (OpenSTA's
-  check convention: setup pairs the slowest data with the fastest clock); a
-  WIDTH table is read at the slew of the edge that ends the pulse.  Icarus ignores timing
+  check convention: setup pairs the slowest data with the fastest clock; on
+  an ideal clock the clock's own transition); a WIDTH table is read at the
+  pin's propagated slew of the edge that ends the pulse.  Icarus ignores timing
   checks, so this parse is the only proof they carry.
 """
 from __future__ import annotations
@@ -38,6 +44,7 @@ class AuditRow:
     instances: int
     expected: int
     found: int
+    held: int = 0            # Liberty entries not expected: they need a held pin
 
 
 @dataclass
@@ -47,6 +54,7 @@ class CountAudit:
     extra: list = field(default_factory=list)
     problems: list = field(default_factory=list)
     skipped: dict = field(default_factory=dict)     # celltype -> Liberty checks with no SDF construct
+    held: list = field(default_factory=list)        # (instance, celltype, key, reason): expected absent
 
     def counts(self) -> tuple[dict, dict]:
         """(expected, found) per "<cell type> <kind>": the input of
@@ -67,6 +75,12 @@ class CountAudit:
             out[r.kind] = (e + r.expected, f + r.found)
         return out
 
+    def held_totals(self) -> dict:
+        out: dict = {}
+        for r in self.rows:
+            out[r.kind] = out.get(r.kind, 0) + r.held
+        return out
+
 
 def _iopath_key(p) -> ArcKey:
     return ArcKey(p.src.name, p.src.edge, p.dst, p.cond)
@@ -84,11 +98,17 @@ def _complete(t) -> bool:
     return t is not None and None not in (t.min, t.typ, t.max)
 
 
-def audit_counts(sdf: SdfFile, netlist: Path, lib: LibView, top: str | None = None) -> CountAudit:
+def audit_counts(sdf: SdfFile, netlist: Path, lib: LibView, top: str | None = None,
+                 constants: dict | None = None) -> CountAudit:
+    """``constants``: instance -> {pin: 0/1}, the pins OpenSTA holds constant
+    under the design's SDC (:class:`.opensta.CornerRun`); None: none held."""
+    from .constants import arc_held, check_held
+    constants = constants or {}
     mod = read_netlist(netlist).top(top)
     entries = sdf.by_instance()
     expected: dict = {}      # (celltype, kind) -> Counter of (inst, key)
     found: dict = {}
+    held: Counter = Counter()  # (celltype, kind) -> entries not expected
     ninst = Counter()
     res = CountAudit([])
     for k in REQUIRED_HEADER:
@@ -109,10 +129,15 @@ def audit_counts(sdf: SdfFile, netlist: Path, lib: LibView, top: str | None = No
         ninst[inst.cell] += 1
         if cell.skipped:
             res.skipped[inst.cell] = cell.skipped
-        for a in cell.arcs:
-            expected.setdefault((inst.cell, "IOPATH"), Counter())[(inst.name, a.key)] += 1
-        for c in cell.checks:
-            expected.setdefault((inst.cell, c.key.kind), Counter())[(inst.name, c.key)] += 1
+        pins = constants.get(inst.name, {})
+        for key, kind, why in ([(a.key, "IOPATH", arc_held(a.key, pins)) for a in cell.arcs]
+                               + [(c.key, c.key.kind, check_held(c.key, pins)) for c in cell.checks]):
+            expected.setdefault((inst.cell, kind), Counter())
+            if why:
+                held[(inst.cell, kind)] += 1
+                res.held.append((inst.name, inst.cell, key, why))
+            else:
+                expected[(inst.cell, kind)][(inst.name, key)] += 1
         e = entries.get(inst.name)
         if e is None:
             if cell.arcs or cell.checks:
@@ -147,7 +172,7 @@ def audit_counts(sdf: SdfFile, netlist: Path, lib: LibView, top: str | None = No
             res.extra.append(f"line {e.line}: CELL for instance {name!r} ({e.celltype}), not in the netlist")
     for key in sorted(set(expected) | set(found)):
         ex, fo = expected.get(key, Counter()), found.get(key, Counter())
-        res.rows.append(AuditRow(key[0], key[1], ninst[key[0]], sum(ex.values()), sum(fo.values())))
+        res.rows.append(AuditRow(key[0], key[1], ninst[key[0]], sum(ex.values()), sum(fo.values()), held[key]))
         for (inst, k), n in (ex - fo).items():
             res.missing.append(f"{inst} ({key[0]}): {k.label()}" + (f" x{n}" if n > 1 else ""))
         for (inst, k), n in (fo - ex).items():
@@ -250,8 +275,8 @@ def prove_checks(sdf: SdfFile, netlist: Path, views: dict, slews: dict, analysis
                 p = lambda pin: f"{inst.name}{divider}{pin}"
                 a = analysis[r]
                 if key.kind == "WIDTH":
-                    # the pulse's table at the slew of the edge that ends the pulse
-                    cons = _slew(slews[r], p(key.data), OPPOSITE[key.data_edge], a, where)
+                    # the pulse's table at the pin's own slew of the edge that ends the pulse
+                    cons = _slew(slews[r], p(key.data), OPPOSITE[key.data_edge], "pin_" + a, where)
                     rel = None
                 else:
                     # constrained pin at this analysis, reference pin at the other one
@@ -269,47 +294,141 @@ def prove_checks(sdf: SdfFile, netlist: Path, views: dict, slews: dict, analysis
 
 # ------------------------------------------------------------------ rendering
 def count_table(res: CountAudit) -> list:
-    L = ["| cell type | instances | kind | expected (Liberty) | found (SDF) | |", "|---|---:|---|---:|---:|---|"]
+    """Per cell type and kind: expected from the Liberty arcs (less those that
+    need a held pin, counted apart) against what the SDF holds."""
+    L = ["| cell type | instances | kind | expected (Liberty) | held (not expected) | found (SDF) | |",
+         "|---|---:|---|---:|---:|---:|---|"]
     for r in res.rows:
-        L.append(f"| {r.celltype} | {r.instances} | {r.kind} | {r.expected} | {r.found} | "
+        L.append(f"| {r.celltype} | {r.instances} | {r.kind} | {r.expected} | {r.held} | {r.found} | "
                  f"{'ok' if r.expected == r.found else '**differs**'} |")
     tot = res.totals()
+    held = res.held_totals()
     L.append("| **all** | | " + ", ".join(f"{k} {e}/{f}" for k, (e, f) in tot.items()) + " | "
-             f"{sum(e for e, _ in tot.values())} | {sum(f for _, f in tot.values())} | |")
+             f"{sum(e for e, _ in tot.values())} | {sum(held.values())} | {sum(f for _, f in tot.values())} | |")
     return L
 
 
-def annotation_table(an) -> list:
+def annotation_table(an, held_kind: dict | None = None) -> list:
+    """OpenSTA's report rows, then per SDF kind its graph arcs against
+    annotated and held.  OpenSTA counts graph arcs, not SDF entries: one
+    width arc per pin holds both pulse levels (two WIDTH entries), one setup
+    and one hold arc per Liberty check group holds its rise and fall entries."""
+    held_kind = held_kind or {}
     L = ["| OpenSTA report | kind | total | annotated | not annotated |", "|---|---|---:|---:|---:|"]
     for name, rows in (("report_annotated_delay", an.delay_rows), ("report_annotated_check", an.check_rows)):
         for r in rows:
             L.append(f"| {name} | {r.kind} | {r.total} | {r.annotated} | {r.not_annotated} |")
+    total, annotated = sta_counts(an)
+    L += ["", "| SDF kind | OpenSTA arcs | annotated | held (not written) | neither |", "|---|---:|---:|---:|---:|"]
+    for k in total:
+        h = held_kind.get(k, 0)
+        L.append(f"| {k} | {total[k]} | {annotated.get(k, 0)} | {h} | {total[k] - annotated.get(k, 0) - h} |")
     return L
 
 
-def problems_text(res: CountAudit, an=None, proofs=None) -> list:
+LIST_LIMIT = 200             # items listed per kind of problem; the rest are counted
+
+
+def listed(title: str, items: list, limit: int = LIST_LIMIT) -> list:
+    """``title (n):`` and every item, or the first ``limit`` and how many more."""
+    if not items:
+        return []
+    L = [f"{title} ({len(items)}):"] + [f"  {x}" for x in items[:limit]]
+    if len(items) > limit:
+        L.append(f"  ... and {len(items) - limit} more")
+    return L
+
+
+def problems_text(res: CountAudit, an=None, proofs=None, held_keys=None) -> list:
+    """Every problem found, each kind listed (:func:`listed`).  ``held_keys``:
+    what OpenSTA may list unannotated (:func:`held_sta_keys`)."""
     L = []
     for title, items in (("missing from the SDF", res.missing), ("extra in the SDF", res.extra),
                          ("other problems", res.problems)):
-        if items:
-            L.append(f"{title} ({len(items)}):")
-            L += [f"  {x}" for x in items[:200]]
+        L += listed(title, items)
     if an is not None:
-        if an.warnings:
-            L.append(f"OpenSTA warnings/errors ({len(an.warnings)}):")
-            L += [f"  {x}" for x in an.warnings[:50]]
-        if an.unannotated:
-            L.append(f"OpenSTA unannotated ({len(an.unannotated)}):")
-            L += [f"  {x}" for x in an.unannotated[:50]]
-        if not an.delay_rows:
-            L.append("OpenSTA reported no delay arcs")
+        L += listed("OpenSTA warnings/errors", an.warnings)
+        L += annotation_problems(an, held_keys or Counter())
     if proofs is not None:
-        bad = [p for p in proofs if not p.ok]
-        if bad:
-            L.append(f"check values that differ from the Liberty ({len(bad)}):")
-            L += [f"  {p.instance} {p.check} {p.family} {p.role}: SDF {p.sdf_value:g}, Liberty "
-                  f"{p.liberty_value:.6g} at slews {p.slews}" for p in bad[:50]]
+        L += listed("check values that differ from the Liberty",
+                    [f"{p.instance} {p.check} {p.family} {p.role}: SDF {p.sdf_value:g}, Liberty "
+                     f"{p.liberty_value:.6g} at slews {p.slews}" for p in proofs if not p.ok])
     return L
+
+
+# ------------------------------------------------------------------ OpenSTA's read-back and the held pins
+_UNANN = __import__("re").compile(r"^(?P<kind>\w+)\s+(?P<src>\S+) -> (?P<dst>\S+)(?:\s+(?P<cond>.*\S))?\s*$")
+STA_FAMILY = {"SETUPHOLD": ("setup", "hold"), "RECREM": ("recovery", "removal"), "SETUP": ("setup",),
+              "HOLD": ("hold",), "RECOVERY": ("recovery",), "REMOVAL": ("removal",), "WIDTH": ("width",)}
+
+
+def unannotated_keys(an, divider: str = "/") -> Counter:
+    """OpenSTA's "Unannotated Arcs" lines as (kind, instance, from pin, to
+    pin, condition) with their counts."""
+    out: Counter = Counter()
+    for line in an.unannotated:
+        m = _UNANN.match(line.strip())
+        if not m:
+            raise ValueError(f"cannot read OpenSTA's unannotated arc {line!r}")
+        si, _, sp = m.group("src").rpartition(divider)
+        di, _, dp = m.group("dst").rpartition(divider)
+        out[(m.group("kind"), si, sp, dp, m.group("cond"))] += 1
+    return out
+
+
+def held_sta_keys(held: list) -> Counter:
+    """The arcs OpenSTA lists unannotated when the SDF leaves out the held
+    entries (``held``: :attr:`CountAudit.held`).  OpenSTA counts graph arcs:
+    one per Liberty timing group, so an IOPATH is one delay arc each, while
+    the rise and fall entries of one check group share one arc (counted
+    once), and both pulse levels of a pin one width arc."""
+    out: Counter = Counter()
+    checks = set()
+    for inst, _cell, key, _why in held:
+        if isinstance(key, ArcKey):
+            out[("delay", inst, key.src, key.dst, key.cond)] += 1
+        elif key.kind == "WIDTH":
+            checks.add(("width", inst, key.data, key.data, None))
+        else:
+            for fam in STA_FAMILY[key.kind]:
+                checks.add((fam, inst, key.ref, key.data, key.cond_start or key.cond_end))
+    for k in checks:
+        out[k] += 1
+    return out
+
+
+def annotation_problems(an, held_keys: Counter) -> list:
+    """OpenSTA's read-back against the held pins: the arcs it lists
+    unannotated are exactly ``held_keys`` (:func:`held_sta_keys`), and per
+    kind annotated + held = total."""
+    from ..gates import annotation_counts
+    L = []
+    found = unannotated_keys(an)
+    def show(k):
+        kind, inst, a, b, cond = k
+        return f"{kind} {inst}/{a} -> {inst}/{b}" + (f" {cond}" if cond else "")
+    L += listed("OpenSTA lists unannotated, not explained by a held pin",
+                [show(k) + (f" x{n}" if n > 1 else "") for k, n in sorted((found - held_keys).items())])
+    L += listed("held (not written) but not listed unannotated by OpenSTA",
+                [show(k) + (f" x{n}" if n > 1 else "") for k, n in sorted((held_keys - found).items())])
+    if not an.delay_rows:
+        L.append("OpenSTA reported no delay arcs")
+    total, annotated = sta_counts(an)
+    held_kind = sta_held_counts(held_keys)
+    v = annotation_counts(total, {k: annotated.get(k, 0) + held_kind.get(k, 0) for k in total})
+    if not v.ok:
+        L.append(f"OpenSTA's counts: annotated + held differ from the total: {v.detail}")
+    return L
+
+
+def sta_held_counts(held_keys: Counter) -> dict:
+    """:func:`held_sta_keys` per SDF kind, as :func:`sta_counts` counts them."""
+    kinds = {"delay": "IOPATH", "setup": "SETUPHOLD", "hold": "SETUPHOLD", "recovery": "RECREM",
+             "removal": "RECREM", "width": "WIDTH"}
+    out: dict = {}
+    for k, n in held_keys.items():
+        out[kinds[k[0]]] = out.get(kinds[k[0]], 0) + n
+    return out
 
 
 # ------------------------------------------------------------------ delay values

@@ -25,6 +25,38 @@ def add_corner_args(p) -> None:
                    help="override one corner's Liberty, e.g. --lib typ=path.lib (repeatable)")
 
 
+def add_design_args(p) -> None:
+    """The design's constraints and parasitics, as write-sdf and sdf-audit take them."""
+    p.add_argument("--sdc", default=None,
+                   help="the design's SDC (clocks, input transitions or driving cells, loads, case analysis), "
+                        "read at every corner; without it --driver / --load are assumed and stated")
+    p.add_argument("--spef", action="append", default=[], metavar="[ROLE=]PATH",
+                   help="parasitics (read_spef): one file for every corner, or ROLE=PATH for each of fast, "
+                        "typ and slow; the SDF then carries INTERCONNECT delays")
+    p.add_argument("--driver", default="sg13g2_buf_1/X",
+                   help="without --sdc: cell/pin driving every primary input")
+    p.add_argument("--load", default="sg13g2_buf_1/A",
+                   help="without --sdc: cell/pin whose capacitance loads every output")
+
+
+def spef_arg(args):
+    """--spef as write_sdf takes it: None, one path, or role -> path."""
+    if not args.spef:
+        return None
+    plain = [s for s in args.spef if "=" not in s]
+    roles = {}
+    for item in args.spef:
+        if "=" in item:
+            role, path = item.split("=", 1)
+            if role not in ROLES:
+                raise ValueError(f"--spef {item!r}: role {role!r} is not one of {', '.join(ROLES)}")
+            roles[role] = Path(path)
+    if plain and (roles or len(plain) > 1):
+        raise ValueError("--spef: give one PATH for every corner or ROLE=PATH for each of "
+                         f"{', '.join(ROLES)}, not both")
+    return Path(plain[0]) if plain else roles
+
+
 def resolve_corners(args) -> dict:
     """role -> CornerLib from --corners / --lib-dir / --lib."""
     from .writer import CornerLib
@@ -47,6 +79,9 @@ def resolve_corners(args) -> dict:
             raise FileNotFoundError(f"{p}: no Liberty for the {r} corner {c.name}; build it with "
                                     f"`make lib CORNER={c.name}` or name one with --lib {r}=PATH")
         out[r] = CornerLib(c, p)
+    from .libcorner import check_library
+    for r in ROLES:
+        check_library(out[r].lib, out[r].corner, r, corner_file=args.corner_file)
     return out
 
 
@@ -55,10 +90,11 @@ def clean_errors(fn):
     @functools.wraps(fn)
     def run(args) -> int:
         from .icarus import SimError
+        from .libcorner import LibraryCornerError
         from .opensta import StaError
         try:
             return fn(args)
-        except (StaError, SimError) as e:
+        except (StaError, SimError, LibraryCornerError) as e:
             print(f"osprey-latch {args.command}: error: {e}", file=sys.stderr)
             return 2
     return run

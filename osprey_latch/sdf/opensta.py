@@ -64,39 +64,55 @@ class CornerRun:
     sdf: Path
     slews: dict            # pin full name -> {"min": (rise, fall), "max": (rise, fall)}
     log: str
-    load_cap: float
+    load_cap: float        # the default output load (nan when an SDC sets the loads)
+    constants: dict        # instance -> {pin: 0/1}: pins held constant (sdf.constants)
 
 
 def read_slews(path: Path) -> dict:
+    """``tcl/sdf_corner.tcl``'s slews: pin -> {"min": (rise, fall), "max":
+    (rise, fall)} as OpenSTA times arcs from the pin (the clock's own
+    transition on an ideal clock pin), and "pin_min" / "pin_max": the pin's
+    propagated slew (what a min_pulse_width check on it takes)."""
     out = {}
     for n, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip() or line.startswith("#"):
             continue
         parts = line.split()
-        if len(parts) != 5:
-            raise StaError(f"{path}:{n}: expected a pin and four slews, found {line!r}")
+        if len(parts) != 9:
+            raise StaError(f"{path}:{n}: expected a pin and eight slews, found {line!r}")
         v = [float(x) for x in parts[1:]]
-        out[parts[0]] = {"min": (v[0], v[1]), "max": (v[2], v[3])}
+        out[parts[0]] = {"min": (v[0], v[1]), "max": (v[2], v[3]), "pin_min": (v[4], v[5]),
+                         "pin_max": (v[6], v[7])}
     return out
 
 
 def corner_sdf(lib: Path, netlist: Path, top: str, out_dir: Path, corner: str, *, digits: int = 6,
                divider: str = "/", driver=SDF_DRIVER, load=SDF_LOAD,
-               spef: Path | None = None) -> CornerRun:
-    """OpenSTA's SDF (min::max per value) and input-pin slews at one corner."""
+               spef: Path | None = None, sdc: Path | None = None) -> CornerRun:
+    """OpenSTA's SDF (min::max per value), input-pin slews and held pins at
+    one corner, under the design's SDC or, without one, the stated defaults
+    (``driver`` on every input, ``load`` on every output)."""
+    from .constants import read_constants
     out_dir.mkdir(parents=True, exist_ok=True)
     sdf = out_dir / f"{corner}.sta.sdf"
     slews = out_dir / f"{corner}.slews.txt"
+    consts = out_dir / f"{corner}.constants.txt"
+    for what, p in (("SDC", sdc), ("SPEF", spef)):
+        if p and not Path(p).is_file():
+            raise FileNotFoundError(f"{p}: no such {what} file")
     log = run_sta("sdf_corner.tcl", dict(
         lib_file=Path(lib).resolve(), netlist=Path(netlist).resolve(), top=top, out_sdf=sdf.resolve(),
-        out_slews=slews.resolve(), digits=digits, divider=divider, driver_cell=driver[0],
-        driver_pin=driver[1], load_cell=load[0], load_pin=load[1],
-        spef=Path(spef).resolve() if spef else ""))
+        out_slews=slews.resolve(), out_consts=consts.resolve(), digits=digits, divider=divider,
+        driver_cell=driver[0], driver_pin=driver[1], load_cell=load[0], load_pin=load[1],
+        spef=Path(spef).resolve() if spef else "", sdc=Path(sdc).resolve() if sdc else ""))
     warnings = [l for l in log.splitlines() if l.startswith("Warning")]
     if warnings:
-        raise StaError(f"OpenSTA warned at corner {corner} ({lib}):\n" + "\n".join(warnings[:20]))
+        raise StaError(f"OpenSTA warned at corner {corner} ({lib}"
+                       + (f", SDC {sdc}" if sdc else "") + (f", SPEF {spef}" if spef else "") + "):\n"
+                       + "\n".join(warnings[:20]))
     m = re.search(r"^load_cap (\S+)", log, re.M)
-    return CornerRun(corner, sdf, read_slews(slews), log, float(m.group(1)) if m else float("nan"))
+    return CornerRun(corner, sdf, read_slews(slews), log, float(m.group(1)) if m else float("nan"),
+                     read_constants(consts, divider))
 
 
 # ------------------------------------------------------------------ annotation

@@ -15,6 +15,13 @@ arc implies, ``COND`` copied byte for byte from ``sdf_cond``, SETUPHOLD /
 RECREM pairs, WIDTH per pulse level -- and its value is looked up in each
 corner's OpenSTA output.  A value missing at any corner is an error naming the
 instance and arc, never a default.
+
+Slews and loads are the design's own: its SDC (clocks, input transitions or
+driving cells, loads, ``set_case_analysis``) is read at every corner, with
+that corner's SPEF when one is given.  Without an SDC the defaults are stated
+in the SDF header and the log.  An arc or check that needs a held pin to
+switch (:mod:`.constants`: tied in the netlist or constant by case analysis)
+is not written; the result lists each one with its reason.
 """
 from __future__ import annotations
 
@@ -26,6 +33,7 @@ from pathlib import Path
 
 from ..corners import ROLES, Corner
 from ..spice import atomic_write
+from .constants import arc_held, check_held
 from .libview import ArcKey, CheckKey, LibView, load_libview
 from .netlist import read_netlist
 from .opensta import CornerRun, corner_sdf, sta_version
@@ -47,12 +55,49 @@ class CornerLib:
 
 
 @dataclass
+class Held:
+    """An arc or check of the Liberty not written: it needs a held pin."""
+    instance: str
+    celltype: str
+    kind: str                          # IOPATH, SETUPHOLD, RECREM, WIDTH, ...
+    label: str
+    reason: str
+
+
+@dataclass
 class WriteResult:
     path: Path
     design: str
     runs: dict                         # role -> CornerRun
     views: dict                        # role -> LibView
     counts: dict = field(default_factory=dict)
+    held: list = field(default_factory=list)        # Held
+    constants: dict = field(default_factory=dict)   # instance -> {pin: 0/1}
+    assumed: list = field(default_factory=list)     # defaults assumed without an SDC
+
+
+def spef_per_role(spef) -> dict:
+    """``spef``: None, one path for every corner, or role -> path for each of
+    the three roles."""
+    if spef is None:
+        return {r: None for r in ROLES}
+    if isinstance(spef, dict):
+        given = {r: Path(p) for r, p in spef.items() if p}
+        unknown = sorted(set(given) - set(ROLES))
+        if unknown:
+            raise SdfWriteError(f"SPEF for unknown corner role(s) {', '.join(unknown)}")
+        if given and set(given) != set(ROLES):
+            raise SdfWriteError(f"SPEF given for {', '.join(r for r in ROLES if r in given)} only: give one "
+                                "for every corner role or one for all")
+        return {r: given.get(r) for r in ROLES}
+    return {r: Path(spef) for r in ROLES}
+
+
+def assumed_defaults(driver, load) -> list:
+    """What the SDF assumes when no SDC is given (header comment and log)."""
+    return [f"no SDC given: every primary input, the clock included, driven by {driver[0]}/{driver[1]} "
+            f"of the same corner's Liberty; every primary output loaded with {load[0]}/{load[1]}",
+            "no clock defined, no case analysis: only the netlist's tied pins are held"]
 
 
 def _version() -> str:
@@ -171,9 +216,12 @@ def header_lines(design: str, corners: dict, timescale: str, divider: str, date:
 
 
 def write_sdf(netlist: Path, corners: dict, out: Path, *, top: str | None = None, timescale: str = "1ns",
-              digits: int = 3, divider: str = "/", spef: Path | None = None, workdir: Path | None = None,
-              date: str | None = None, driver=("sg13g2_buf_1", "X"), load=("sg13g2_buf_1", "A")) -> WriteResult:
-    """Write the merged SDF of ``netlist``; ``corners`` maps fast/typ/slow to :class:`CornerLib`."""
+              digits: int = 3, divider: str = "/", spef=None, sdc: Path | None = None,
+              workdir: Path | None = None, date: str | None = None, driver=("sg13g2_buf_1", "X"),
+              load=("sg13g2_buf_1", "A"), log=print) -> WriteResult:
+    """Write the merged SDF of ``netlist``; ``corners`` maps fast/typ/slow to
+    :class:`CornerLib`; ``sdc`` is the design's constraints (every corner),
+    ``spef`` one SPEF for all corners or role -> SPEF (:func:`spef_per_role`)."""
     missing = [r for r in ROLES if r not in corners]
     if missing:
         raise SdfWriteError(f"no Liberty for corner role(s) {', '.join(missing)}")
@@ -183,6 +231,10 @@ def write_sdf(netlist: Path, corners: dict, out: Path, *, top: str | None = None
                                 f"given as the {r} corner")
         if not Path(corners[r].lib).is_file():
             raise FileNotFoundError(f"{corners[r].lib}: no Liberty for corner {corners[r].corner.name}")
+    check_corner_libraries(corners)
+    spefs = spef_per_role(spef)
+    if sdc is not None and not Path(sdc).is_file():
+        raise FileNotFoundError(f"{sdc}: no such SDC file")
     if divider not in "/.":
         raise SdfWriteError(f"DIVIDER must be / or ., not {divider!r}")
     if digits < 0 or digits > 6:
@@ -204,9 +256,13 @@ def write_sdf(netlist: Path, corners: dict, out: Path, *, top: str | None = None
 
     def one(r):
         return r, corner_sdf(corners[r].lib, netlist, mod.name, workdir, corners[r].corner.name,
-                             divider=divider, driver=driver, load=load, spef=spef)
+                             divider=divider, driver=driver, load=load, spef=spefs[r], sdc=sdc)
+    assumed = [] if sdc else assumed_defaults(driver, load)
+    for line in assumed:
+        log(f"write-sdf: {line}")
     with ThreadPoolExecutor(max_workers=3) as ex:
         runs = dict(ex.map(one, ROLES))
+    constants = held_pins(runs, netlist)
     vals = {}
     for r in ROLES:
         sdf = parse_sdf(runs[r].sdf)
@@ -219,15 +275,25 @@ def write_sdf(netlist: Path, corners: dict, out: Path, *, top: str | None = None
     L = header_lines(mod.name, cs, timescale, divider, date)
     L.append(" // Triplets are (fast:typ:slow): " + ", ".join(
         f"{r} = {cs[r].name} ({Path(corners[r].lib).name}, OpenSTA {ANALYSIS[r]} analysis)" for r in ROLES))
-    L.append(" // Every value: that corner's Liberty at the instance's own input slews and output load;"
-             f" primary inputs driven by {driver[0]}/{driver[1]}, outputs loaded with {load[0]}/{load[1]}.")
+    L.append(" // Every value: that corner's Liberty at the instance's own input slews and output load.")
+    if sdc:
+        L.append(f" // Constraints: {Path(sdc).name} (sha256 {_sha(sdc)}), read at every corner.")
+    for line in assumed:
+        L.append(f" // Assumed, {line}.")
+    if any(spefs.values()):
+        L.append(" // Parasitics: " + ", ".join(f"{r} {spefs[r].name}" for r in ROLES) + ".")
+    nheld = sum(len(v) for v in constants.values())
+    if nheld:
+        L.append(f" // {nheld} instance pins held constant (tied, or by case analysis): the arcs and checks "
+                 "that need them to switch are not written.")
     for r in ROLES:
         if cs[r].extrapolated:
             L.append(f" // EXTRAPOLATED corner: {cs[r].describe()}")
     counts = {"IOPATH": 0, "SETUPHOLD": 0, "RECREM": 0, "WIDTH": 0, "SETUP": 0, "HOLD": 0, "RECOVERY": 0,
               "REMOVAL": 0, "INTERCONNECT": 0}
     where = str(netlist)
-    if spef:
+    held = []
+    if any(spefs.values()):
         top_entries = {r: vals[r].cells.get("") for r in ROLES}
         if all(top_entries.values()):
             ics = {}
@@ -253,9 +319,23 @@ def write_sdf(netlist: Path, corners: dict, out: Path, *, top: str | None = None
         name = inst.name if all(ch.isalnum() or ch == "_" for ch in inst.name) else \
             "".join(ch if ch.isalnum() or ch == "_" else "\\" + ch for ch in inst.name)
         body = []
-        if lc.arcs:
+        pins = constants.get(inst.name, {})
+        arcs, checks = [], []
+        for a in lc.arcs:
+            why = arc_held(a.key, pins)
+            if why:
+                held.append(Held(inst.name, inst.cell, "IOPATH", a.key.label(), why))
+            else:
+                arcs.append(a)
+        for c in lc.checks:
+            why = check_held(c.key, pins)
+            if why:
+                held.append(Held(inst.name, inst.cell, c.key.kind, c.key.label(), why))
+            else:
+                checks.append(c)
+        if arcs:
             body += ["  (DELAY", "   (ABSOLUTE"]
-            for a in lc.arcs:
+            for a in arcs:
                 rf = {r: vals[r].iopath(inst.name, a.key, a.rise is not None, a.fall is not None, where)
                       for r in ROLES}
                 rise = _triple([rf[r][0] for r in ROLES], digits) if a.rise is not None else "()"
@@ -265,9 +345,9 @@ def write_sdf(netlist: Path, corners: dict, out: Path, *, top: str | None = None
                 body.append(f"    (COND {a.key.cond} {io})" if a.key.cond else f"    {io}")
                 counts["IOPATH"] += 1
             body += ["   )", "  )"]
-        if lc.checks:
+        if checks:
             body.append("  (TIMINGCHECK")
-            for c in lc.checks:
+            for c in checks:
                 k = c.key
                 triples = [_triple([vals[r].check(inst.name, k, fam, where) for r in ROLES], digits)
                            for fam in FAMILY_OF[k.kind]]
@@ -282,7 +362,30 @@ def write_sdf(netlist: Path, corners: dict, out: Path, *, top: str | None = None
             L += [" (CELL", f'  (CELLTYPE "{inst.cell}")', f"  (INSTANCE {name})"] + body + [" )"]
     L.append(")")
     atomic_write(Path(out), "\n".join(L) + "\n")
-    return WriteResult(Path(out), mod.name, runs, views, counts)
+    return WriteResult(Path(out), mod.name, runs, views, counts, held, constants, assumed)
+
+
+def _sha(p) -> str:
+    import hashlib
+    return hashlib.sha256(Path(p).read_bytes()).hexdigest()[:12]
+
+
+def held_pins(runs: dict, netlist: Path) -> dict:
+    """The pins held constant, the same at every corner (they follow from the
+    netlist's ties and the SDC's case analysis, not from the library)."""
+    typ = runs["typ"].constants
+    for r in ROLES:
+        if runs[r].constants != typ:
+            raise SdfWriteError(f"{netlist}: OpenSTA holds different pins constant at the {r} corner "
+                                f"({runs[r].corner}) than at the typ corner")
+    return typ
+
+
+def check_corner_libraries(corners: dict) -> None:
+    """Every Liberty given for a corner slot describes that slot's corner."""
+    from .libcorner import check_library
+    for r in ROLES:
+        check_library(corners[r].lib, corners[r].corner, r)
 
 
 def timescale_unit_seconds(text: str) -> float:
