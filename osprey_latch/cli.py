@@ -18,6 +18,7 @@ COMMANDS = [
     "osprey_latch.commands.sim",
     "osprey_latch.commands.check_timescale",
     "osprey_latch.commands.sdf_report",
+    "osprey_latch.commands.design_report",
     "osprey_latch.commands.step_study",
     "osprey_latch.commands.corner_temperature",
     "osprey_latch.commands.validate",

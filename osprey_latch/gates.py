@@ -242,6 +242,27 @@ def sdf_check_value(sdf_value: float, liberty_value: float, tolerance: float, la
                    f"{label}: SDF {sdf_value:.9g} vs Liberty {liberty_value:.9g} ({d:+.3g}, tolerance {tolerance:.3g})")
 
 
+def sdf_opensta(items: Sequence[tuple[str, float, float, float]], resolution: float) -> Verdict:
+    """Every SDF value equals what OpenSTA reports for the same instance, arc
+    and corner (``report_dcalc`` in one multi-corner session) within its
+    tolerance (:func:`sdf_check_tolerance` of the SDF's decimals, in the same
+    unit).  ``items``: (label, SDF value, OpenSTA value, tolerance).  Value:
+    the worst |SDF - OpenSTA| in units of the SDF's ``resolution``."""
+    if not items:
+        return _fail("sdf_opensta", 0.5, "steps", "no value compared")
+    worst = max(items, key=lambda it: abs(it[1] - it[2]) - it[3])
+    bad = [it for it in items if not within(abs(it[1] - it[2]), it[3])]
+    steps = max(abs(it[1] - it[2]) for it in items) / resolution
+    bar = items[0][3] / resolution
+    if bad:
+        detail = f"{len(bad)} of {len(items)} values differ: " + "; ".join(
+            f"{lb}: SDF {a:.9g} vs OpenSTA {b:.9g}" for lb, a, b, _ in bad[:5]) + (
+            f"; ... and {len(bad) - 5} more" if len(bad) > 5 else "")
+    else:
+        detail = (f"{len(items)} values equal within {bar:.3g} steps; worst {steps:.3g} steps ({worst[0]})")
+    return Verdict("sdf_opensta", not bad, steps, bar, "steps", detail)
+
+
 def annotation_counts(expected: Mapping[str, int], found: Mapping[str, int]) -> Verdict:
     """Counts per kind (IOPATH, SETUPHOLD, RECREM, WIDTH, or any finer key)
     equal: ``expected`` (from the Liberty arcs, or OpenSTA's total arcs) and
@@ -436,6 +457,15 @@ def gates() -> list[Gate]:
              "SDF value, measured value, SDF resolution (one time unit: here ns)",
              (("tests/test_faults.py", "test_iopath_value_proof_passes_on_the_correct_sdf_in_ns_and_ps"),),
              (("osprey_latch/sdf/proofs.py", "MtmRow.ok"), ("osprey_latch/sdf/audit.py", "IopathProof.ok"))),
+        Gate("sdf_opensta", "the SDF against OpenSTA: every value equals what OpenSTA reports for the same "
+             "instance, arc and corner",
+             "|SDF - OpenSTA| <= half a step of the SDF's written decimals + 1e-6 (OpenSTA's 6-decimal output), "
+             "every value",
+             "(value, SDF, OpenSTA report_dcalc, tolerance) per value (SDF time units), the SDF's resolution",
+             (("tests/test_sdf_reference.py", "test_tiny_sdf_equals_opensta_at_every_corner"),
+              ("tests/test_sdf_design.py", "test_design_sdf_equals_opensta_on_a_sample_at_every_corner")),
+             (("osprey_latch/sdf/reference.py", "Reference.ok"),),
+             items="values: instances x arcs x triplet positions"),
         Gate("annotation_counts", "SDF annotation counts per kind",
              "found = expected for each of IOPATH, SETUPHOLD, RECREM, WIDTH (Liberty vs SDF; OpenSTA total vs "
              "annotated)",
@@ -630,6 +660,15 @@ def _sdf_cases() -> list[Case]:
     out += [Case("sdf_check_value", "half a step + OpenSTA's rounding", f"{d * 1e3:+.3f} ps",
                  (0.120 + d, 0.120, tol), abs(d) <= 5e-4)
             for d in (0.0005, -0.0005, 0.000502, -0.000502)]
+    # the SDF against OpenSTA, 3 decimals (resolution 0.001 ns): four values, one moved
+    vals = [("u1 IOPATH rise @max", 0.4805, 0.480700), ("u2 SETUPHOLD setup @typ", 0.120, 0.1200),
+            ("u3 WIDTH @min", 0.095, 0.0951), ("u4 RECREM removal @max", -0.031, -0.0312)]
+    for d in (0.0005, -0.0005, 0.000502, -0.000502):
+        items = [(lb, a, b, tol) for lb, a, b in vals]
+        items[1] = (items[1][0], 0.120 + d, 0.120, tol)
+        out.append(Case("sdf_opensta", "one value of four", f"{d * 1e3:+.3f} ps", (items, 0.001),
+                        abs(d) <= 5e-4, "u2 SETUPHOLD setup @typ" if abs(d) > 5e-4 else "",
+                        unit="steps", item="u2 SETUPHOLD setup @typ"))
     base = {"IOPATH": 50, "SETUPHOLD": 8, "RECREM": 4, "WIDTH": 12}
     out.append(Case("annotation_counts", "all kinds", "equal", (base, dict(base)), True))
     for k in ANNOTATION_KINDS:

@@ -82,6 +82,9 @@ def _held(res):
     return sorted((h.instance, h.kind, h.label, h.reason) for h in res.held)
 
 
+@pytest.mark.one_item("OpenSTA read-back against the held pins (annotation_problems)",
+                       "one held arc left out of the expected list while the others are in it: that arc is "
+                       "named unexplained and its kind's count differs")
 def test_tied_reset_leaves_out_its_arcs_and_checks_and_the_audit_expects_it(tiny):
     out = tiny["dir"] / "tied.sdf"
     res = write_sdf(tiny["tied"], tiny["corners"], out, date="test", log=lambda s: None)

@@ -89,6 +89,7 @@ class Arc:
     sense: str | None
     rise: Table | None          # cell_rise
     fall: Table | None          # cell_fall
+    when: str | None = None     # the group's Liberty ``when``
 
 
 @dataclass
@@ -96,6 +97,7 @@ class CheckSpec:
     key: CheckKey
     tables: tuple               # one Table per value (two for SETUPHOLD / RECREM)
     sources: tuple              # timing_type of each value
+    when: str | None = None     # the groups' Liberty ``when``
 
 
 @dataclass
@@ -255,7 +257,7 @@ def _cell(cg, templates: dict, path: Path) -> LibCell:
                         raise LibertyViewError(f"{where}: arc {rp} -> {pname} ({tt}) has no cell_rise/cell_fall")
                     edge = _iopath_edge(tt, sense, rise is not None, fall is not None, rp, where)
                     for r in rp.split():
-                        cell.arcs.append(Arc(ArcKey(r, edge, pname, cs), tt, sense, rise, fall))
+                        cell.arcs.append(Arc(ArcKey(r, edge, pname, cs), tt, sense, rise, fall, _s(t["when"])))
                 elif tt == "min_pulse_width":
                     for tab, edge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
                         if tab in tabs:
@@ -268,7 +270,7 @@ def _cell(cg, templates: dict, path: Path) -> LibCell:
                     for tab, dedge in (("rise_constraint", "posedge"), ("fall_constraint", "negedge")):
                         if tab in tabs:
                             raw_checks.append((fam, pname, dedge, rp, ref_edge, cs, ce,
-                                               _table(tabs[tab], templates, where), tt))
+                                               _table(tabs[tab], templates, where), (tt, _s(t["when"]))))
                 elif tt.startswith(NO_SDF):
                     cell.skipped.append(f"{tt} {pname} vs {rp}")
                 else:
@@ -285,11 +287,13 @@ def _cell(cg, templates: dict, path: Path) -> LibCell:
     for base, g in groups.items():
         for (f1, f2), kind in PAIRS.items():
             if f1 in g and f2 in g:
-                cell.checks.append(CheckSpec(CheckKey(kind, *base), (g[f1][0], g[f2][0]), (g[f1][1], g[f2][1])))
+                cell.checks.append(CheckSpec(CheckKey(kind, *base), (g[f1][0], g[f2][0]),
+                                             (g[f1][1][0], g[f2][1][0]), g[f1][1][1]))
             else:
                 for f in (f1, f2):
                     if f in g:
-                        cell.checks.append(CheckSpec(CheckKey(SINGLE[f], *base), (g[f][0],), (g[f][1],)))
+                        cell.checks.append(CheckSpec(CheckKey(SINGLE[f], *base), (g[f][0],), (g[f][1][0],),
+                                                     g[f][1][1]))
     cell.checks.extend(widths.values())
     return cell
 
