@@ -12,6 +12,8 @@ from collections import Counter
 
 import pytest
 
+from osprey_latch import gates
+
 from osprey_latch.cli import main
 from osprey_latch.corners import ROLES
 from osprey_latch.sdf.design import check_design, wrong_corner_refusals
@@ -56,7 +58,7 @@ def test_design_sdf_from_its_sdc_passes_the_full_audit(design):
 def test_design_sdf_equals_opensta_on_a_sample_at_every_corner(design):
     case, dc, _ = design
     ref = dc.reference
-    v = ref.verdict()
+    v = gates.sdf_opensta(ref.items(), ref.resolution_seconds)
     assert v.ok, v.detail
     assert v.value <= 0.501
     by = ref.by_role()

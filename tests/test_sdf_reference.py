@@ -7,6 +7,8 @@ import re
 
 import pytest
 
+from osprey_latch import gates
+
 import sdf_tiny
 from osprey_latch.sdf.parse import parse_sdf, parse_sdf_text
 from osprey_latch.sdf.reference import (ReferenceError, compare_reference, parse_reference, queries_for,
@@ -48,8 +50,8 @@ def test_same_when_compares_functions():
 
 def test_tiny_sdf_equals_opensta_at_every_corner(ref):
     r = compare_reference(parse_sdf(ref["out"]), ref["net"], ref["views"], ref["text"])
-    v = r.verdict()
-    assert v.ok, v.detail
+    v = gates.sdf_opensta(r.items(), r.resolution_seconds)
+    assert v.ok and v.unit == "steps", v.detail
     assert v.value <= 0.5 + 1e-3
     # every instance asked about; 8 IOPATH entries x 2 transitions x 3 positions (u_buf, u_xor x2... ) and checks
     assert set(r.instances) == {"u_buf", "u_xor", "u_ff", "u_out"}

@@ -5,8 +5,9 @@ from __future__ import annotations
 import time
 
 NAME = "gate-build"
-HELP = ("characterise and write the CI gate's fixed sample (osprey_latch/gate.py) and the counter SDF case's "
-        "fast / slow libraries (osprey_latch/gate_counter.py), showing progress; `make test` runs it first")
+HELP = ("characterise and write the CI gate's fixed sample (osprey_latch/gate.py), the counter SDF case's "
+        "fast / slow libraries (osprey_latch/gate_counter.py) and sensor_front's libraries at the three default "
+        "corners (osprey_latch/gate_design.py), showing progress; `make test` runs it first")
 
 
 def add_arguments(p):
@@ -14,14 +15,18 @@ def add_arguments(p):
 
 
 def run(args) -> int:
-    from .. import gate, gate_counter
+    from .. import gate, gate_counter, gate_design
     t0 = time.perf_counter()
     gb = gate.build(quiet=args.quiet)
     case = gate_counter.build(gb, quiet=args.quiet, stats=gb.stats)
+    front = gate_design.build(gb, quiet=args.quiet, stats=gb.stats)
     for corner, lib in gb.libs.items():
         print(f"gate library {corner}: {lib}")
     for role, cl in case.corners.items():
         print(f"counter SDF case, {role} ({cl.corner.name}): {cl.lib}")
+    for role, cl in front.corners.items():
+        print(f"{front.top} case, {role} ({cl.corner.name}): {cl.lib}")
+    print(f"{front.top} mapped: {front.netlist}")
     s = gb.stats
     print(f"gate-build: {s.total} ngspice decks, {s.cached} from the cache, {s.ran} run, "
           f"{time.perf_counter() - t0:.0f} s")

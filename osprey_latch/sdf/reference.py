@@ -79,10 +79,17 @@ class Reference:
     instances: list = field(default_factory=list)
     log: str = ""
 
+    def items(self) -> list:
+        """(label, SDF s, OpenSTA s, tolerance s) per value: the input of gates.sdf_opensta."""
+        return [(c.label(), c.sdf_seconds, c.sta_seconds, c.tolerance_seconds) for c in self.compared]
+
+    @property
+    def resolution_seconds(self) -> float:
+        return self.compared[0].resolution_seconds if self.compared else 1.0
+
     def verdict(self):
         from ..gates import sdf_opensta
-        return sdf_opensta([(c.label(), c.sdf_seconds, c.sta_seconds, c.tolerance_seconds)
-                            for c in self.compared], self.compared[0].resolution_seconds if self.compared else 1.0)
+        return sdf_opensta(self.items(), self.resolution_seconds)
 
     @property
     def ok(self) -> bool:

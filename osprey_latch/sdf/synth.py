@@ -1,6 +1,8 @@
 """Map an RTL design onto one of the project's Liberty files with Yosys 0.69:
-``read_verilog; synth -top; dfflibmap -liberty; abc -liberty; opt_clean;
-write_verilog -noattr``."""
+``read_liberty -lib; read_verilog; synth -top; dfflibmap -liberty; abc
+-liberty; opt_clean; write_verilog -noattr``.  The library is read first as
+black boxes, so cells the RTL instantiates by name (a clock gate, a scan
+flop) are known cells, kept as they are in the netlist."""
 from __future__ import annotations
 
 import os
@@ -31,7 +33,7 @@ def yosys_map(design: Path, top: str, lib: Path, out: Path, dont_use: tuple = ()
     du = " ".join(f"-dont_use {d}" for d in dont_use)
     with tempfile.TemporaryDirectory(prefix="osprey-yosys-") as tmp:
         tmp_out = Path(tmp) / "mapped.v"
-        script = "; ".join([f"read_verilog {design}", f"synth -top {top}",
+        script = "; ".join([f"read_liberty -lib {lib}", f"read_verilog {design}", f"synth -top {top}",
                             f"dfflibmap -liberty {lib} {du}".strip(), f"abc -liberty {lib}", "opt_clean",
                             f"write_verilog -noattr {tmp_out}"])
         r = subprocess.run([exe, "-q", "-p", script], capture_output=True, text=True, cwd=tmp, env=yosys_env())

@@ -1,0 +1,126 @@
+"""The libraries CI maps and times ``sensor_front`` with
+(``tests/cases/sensor_front.{v,sdc}``).
+
+``sensor_front`` is larger than the 4-bit counter: a clock gate
+(``sg13g2_lgcp_1``) and four scan flops (``sg13g2_sdfrbp_1``) instantiated
+by name, reset flops and a register without reset (``sg13g2_dfrbp_2``,
+RESET_B tied off for the register), positive latches (``sg13g2_dlhq_1``) and
+negative latches with a reset (``sg13g2_dllrq_1``) inferred from the RTL.
+None of the libraries CI builds holds ``sg13g2_dllrq_1`` or
+``sg13g2_sdfrbp_1``, so a fixed list of cells -- those five sequential cells
+(delay, timing checks) and the gate's combinational cells
+(:data:`osprey_latch.gate.COMB`, delay) -- is characterised here at the three
+default corners on the counter case's small grids
+(:func:`osprey_latch.gate_counter.small_header`: 2 x 2 delay, 2 x 2 / 2
+checks), with pin capacitance as the project measures it.  One merged
+library per corner; the design is mapped by Yosys onto the typ one.
+
+The results go to a folder of their own (``<gate base>/design``), through
+the shared run cache: the decks the counter case runs (same header, corner
+and cell) are cache hits here.  ``make test`` builds this after the counter
+case (``osprey-latch gate-build``), so tests only read the cache.
+"""
+from __future__ import annotations
+
+from collections import Counter
+from dataclasses import dataclass
+from pathlib import Path
+
+from .corners import ROLES, load_corners
+from .gate import COMB
+from .gate_counter import small_header
+from .kit import Kit
+from .spice import RunStats
+
+TOP = "sensor_front"
+SEQ = ("sg13g2_lgcp_1", "sg13g2_dfrbp_2", "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_sdfrbp_1")
+CELLS = SEQ + COMB
+# The sequential cells the mapped netlist must hold, and how many: the clock
+# gate and the scan chain as instantiated; the 4-bit counter and the 4-bit
+# register on dfrbp_2; the positive and the negative latch stages, 4 bits each.
+EXPECTED_SEQ = {"sg13g2_sdfrbp_1": 4, "sg13g2_lgcp_1": 1, "sg13g2_dfrbp_2": 8,
+                "sg13g2_dlhq_1": 4, "sg13g2_dllrq_1": 4}
+
+
+@dataclass
+class DesignCase:
+    netlist: Path                 # sensor_front mapped by Yosys onto the typ library
+    top: str
+    sdc: Path
+    corners: dict                 # role -> sdf.writer.CornerLib
+    cells: list[str]              # the cells characterised at every corner
+
+    def lib_args(self) -> list[str]:
+        """``--lib ROLE=PATH`` for every role, as the SDF commands take them."""
+        return [a for r in ROLES for a in ("--lib", f"{r}={self.corners[r].lib}")]
+
+
+def design() -> Path:
+    from .liberty.check import CASES
+    return CASES / f"{TOP}.v"
+
+
+def constraints() -> Path:
+    from .liberty.check import CASES
+    return CASES / f"{TOP}.sdc"
+
+
+def sequential_counts(netlist: Path) -> Counter:
+    """How many instances of each of :data:`SEQ` the mapped netlist holds."""
+    from .sdf.netlist import read_netlist
+    return Counter(i.cell for i in read_netlist(netlist).top(TOP).instances if i.cell in SEQ)
+
+
+def build(gb=None, quiet: bool = True, stats: RunStats | None = None) -> DesignCase:
+    """The cells' libraries at the three default corners (cached ngspice runs)
+    and ``sensor_front`` mapped onto the typ one; ``gb`` is the gate's build
+    (:func:`osprey_latch.gate.build` when not given), whose folder holds this."""
+    from . import gate
+    from .cells import load_cell
+    from .characterise import characterise
+    from .header import header_for
+    from .liberty.lef import cell_area
+    from .liberty.writer import build_fragment, library_name, merge_fragments
+    from .results import load as load_results, result_path
+    from .sdf.synth import yosys_map
+    from .sdf.writer import CornerLib
+    from .spice import atomic_write
+    gb = gb if gb is not None else gate.build(quiet=quiet)
+    stats = stats if stats is not None else RunStats()
+    kit = Kit.from_env()
+    cs = load_corners()
+    by_role = cs.by_role(list(cs.default))
+    corners = [by_role[r] for r in ROLES]
+    work = Path(gb.base) / "design"
+    cells = [load_cell(n, kit) for n in CELLS]
+    seq, comb = [c for c in cells if c.name in SEQ], [c for c in cells if c.name in COMB]
+    h = small_header(kit)
+    if not quiet:
+        print(f"[gate design] {TOP}'s cells ({len(cells)}) at {', '.join(c.name for c in corners)} "
+              f"(2x2 delay, 2x2 / 2 check grids)", flush=True)
+    # pin capacitance as the project measures it (its slews come from the project's grid)
+    characterise(cells, corners, kit, what=("capacitance",), out_dir=work / "cap", h=header_for(kit),
+                 stats=stats, quiet=quiet)
+    characterise(seq, corners, kit, what=("delay", "constraints"), out_dir=work / "results", h=h,
+                 stats=stats, quiet=quiet)
+    characterise(comb, corners, kit, what=("delay",), out_dir=work / "results", h=h, stats=stats, quiet=quiet)
+    out = {}
+    for corner in corners:
+        frags = []
+        for cell in cells:
+            p = result_path(corner.name, cell.name, work / "results")
+            res = load_results(p)
+            res["capacitance"] = load_results(result_path(corner.name, cell.name, work / "cap"))["capacitance"]
+            f = work / "lib" / corner.name / f"{cell.name}.lib"
+            atomic_write(f, build_fragment(cell, res, h, corner, cell_area(kit, cell.name), p))
+            frags.append(f)
+        out[corner.role] = CornerLib(corner, merge_fragments(frags, work / "lib" / f"{library_name(corner.name)}.lib"))
+    net = work / f"{TOP}.v"
+    yosys_map(design(), TOP, out["typ"].lib, net)
+    got = sequential_counts(net)
+    if dict(got) != EXPECTED_SEQ:
+        want = ", ".join(f"{n} x{k}" for n, k in sorted(EXPECTED_SEQ.items()))
+        have = ", ".join(f"{n} x{k}" for n, k in sorted(got.items())) or "none"
+        raise ValueError(f"{net}: {TOP} mapped onto {out['typ'].lib.name} holds the sequential cells {have}; "
+                         f"expected {want}")
+    return DesignCase(net, TOP, constraints(), {r: out[r] for r in ROLES}, list(CELLS))

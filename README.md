@@ -152,6 +152,7 @@ Every committed report is made by one command (`.venv/bin/osprey-latch <command>
 | `reports/check_grid_study.md` (+ PNG) | `osprey-latch check-grid-study` | the shipped 4x4 constraint grid vs a 6x6 one at the same off-grid points |
 | `reports/check_grid_study_refined_dense.md` (+ PNG) | `osprey-latch check-grid-study --cells sg13g2_sdfbbp_1,sg13g2_slgcp_1 --corners ss_0p81V_m40C --coarse refined --fine dense` | the product's 6x6 check grid vs an 8x8 study grid (later slew intervals halved) at the validation's off-grid points: where the off-grid check misses come from |
 | `reports/sdf_audit.md`, `samples/counter4.{v,sdf}` | `osprey-latch sdf-report` | SDF triplets, audit, OpenSTA annotation, Icarus min/typ/max |
+| `reports/user_design.md`, `samples/sensor_front.{v,sdf}` | `osprey-latch design-report` (after `make all`) | the project's design: SDF from its SDC, held pins, audit per kind, SDF against OpenSTA at every corner, a wrong-corner library refused |
 | `reports/faults.md` | `osprey-latch faults` | planted faults and the checks that catch them |
 | `reports/paths.md` | `osprey-latch paths-report` (after `make all`) | long mixed chains (18-25 gates, fanout 1-3, launched and captured by flops / latches) as one ngspice netlist against OpenSTA from the written Liberty, every default corner; the single-stage study of the shape and load effects, and each stage's error with the charge capacitance (before) and the written one (after) |
 | `reports/chain_models.md` | `osprey-latch chain-model-study` (after `make all`) | a study: the candidate stage models tried before the choice (ramp / active driver in; capacitor / receivers out; effective pin capacitance; equivalent slew) and the chosen one (`ramp-written`), predicting a 12-gate chain at every default corner |
@@ -242,16 +243,53 @@ writer; only what changed is rebuilt, and unchanged decks are cache hits.
 
 ## SDF and gate-level simulation
 
-`osprey-latch write-sdf --netlist N.v --out X.sdf` asks OpenSTA for every
-instance's delays and checks at the fast, typ and slow corners and merges them
-into `(fast:typ:slow)` triplets.  `osprey-latch sdf-audit` counts every IOPATH
-and check against the Liberty arcs.  `osprey-latch verilog-models` generates
-the cells' simulation models from the project's cell descriptions.
-`osprey-latch sim` / `check-timescale` refuse cell models whose time unit is not
-the SDF TIMESCALE (Icarus ignores TIMESCALE and would scale by 1000) and any
-module whose precision is coarser than the SDF's resolution.  Icarus ignores
-`COND` IOPATHs; every pin pair whose arcs are all conditional also gets an
-unconditional arc holding the worst of the measured states, which Icarus uses.
+`osprey-latch write-sdf --netlist N.v --sdc N.sdc --out X.sdf` asks OpenSTA
+for every instance's delays and checks at the fast, typ and slow corners and
+merges them into `(fast:typ:slow)` triplets.  `osprey-latch sdf-audit --sdf
+X.sdf --netlist N.v --sdc N.sdc` counts every IOPATH and check against the
+Liberty arcs, reads the SDF back in OpenSTA and recomputes every check value
+from the tables.  Both take the corner slots' libraries as `--lib-dir` or
+`--lib ROLE=PATH` (default: `build/lib`, made by `make all`).
+
+- **The design's constraints.**  `--sdc` is read at every corner: clocks
+  (an ideal clock's `set_clock_transition` is the slew its arcs and the clock
+  side of its checks are timed with), `set_input_transition` or
+  `set_driving_cell`, `set_load`, `set_case_analysis`.  `--spef PATH` (every
+  corner) or `--spef ROLE=PATH` for each of fast, typ and slow adds the
+  parasitics and the SDF's `INTERCONNECT` delays.  Without `--sdc` every
+  input, the clock included, is driven by `sg13g2_buf_1/X` and every output
+  loaded with `sg13g2_buf_1/A` (`--driver`, `--load`), and no clock is
+  defined: the SDF header and the log say so.  An SDF is only as true as the
+  slews and loads it was computed at, so give the design's SDC.
+- **Pins that cannot switch.**  A pin OpenSTA holds constant -- tied in the
+  netlist (`1'b1` on a reset Yosys left unused), or by `set_case_analysis`
+  (scan enable at 0), or through logic from either -- gets no IOPATH, check
+  or WIDTH that needs it to switch, nor any entry whose `COND` the held pins
+  make false (`COND SCE == 1'b1` with SCE at 0).  `sdf-audit` expects exactly
+  that, counts the held entries apart per kind, and OpenSTA's list of
+  unannotated arcs must be exactly the held ones.  It lists every mismatch
+  (the first 200 of a kind, then how many more).
+- **Every library against its slot.**  Before anything is written, each
+  library's `nom_voltage`, `nom_temperature`, `operating_conditions`, `VDD`
+  `voltage_map` and the corner and process section its header comment names
+  are compared with the corner of the slot it is given for; a library given
+  for the wrong corner is one clear error naming the file and what differs.
+- **Proved against OpenSTA.**  `osprey-latch design-report` maps the
+  project's design (`tests/cases/sensor_front.v`: a clock gate gating a bank
+  of reset flops, a positive and a negative latch stage, a scan chain, resets
+  tied off; its SDC beside it) onto the typ library, writes its SDF from the
+  SDC, audits it, and compares every SDF value with what OpenSTA reports
+  (`report_dcalc` in one multi-corner session, `define_corners`) for the same
+  instance, arc and corner -> `reports/user_design.md`.  CI does the same on
+  a fixed sample of instances with the CI libraries of the design's cells.
+
+`osprey-latch verilog-models` generates the cells' simulation models from the
+project's cell descriptions.  `osprey-latch sim` / `check-timescale` refuse
+cell models whose time unit is not the SDF TIMESCALE (Icarus ignores
+TIMESCALE and would scale by 1000) and any module whose precision is coarser
+than the SDF's resolution.  Icarus ignores `COND` IOPATHs; every pin pair
+whose arcs are all conditional also gets an unconditional arc holding the
+worst of the measured states, which Icarus uses.
 
 ## What is where
 

@@ -17,6 +17,7 @@ Each gate runs below on synthetic inputs just inside its limit (must pass) and j
 | worst \|error\| of long mixed chains between state elements, every corner | `chains_worst` | <= 3 % (spec.CHAIN_WORST_PCT) | `tests/test_gate.py::test_long_chain_within_3_percent_at_tt` | `osprey_latch/compare/chains.py` `verdicts` | 4 |
 | long chains at the slow corner: OpenSTA never more than a little early | `chains_slow_optimistic` | optimism <= 1 % (spec.CHAIN_SLOW_OPTIMISTIC_PCT); pessimism passes (chains_worst bounds it) | none on measured data (synthetic cases only; see below) | `osprey_latch/compare/chains.py` `verdicts` | 3 |
 | SDF IOPATH proof: measured delay equals the SDF value | `sdf_iopath` | \|measured - SDF\| <= half the SDF's resolution (TIMESCALE x 10^-decimals) | `tests/test_faults.py::test_iopath_value_proof_passes_on_the_correct_sdf_in_ns_and_ps` | `osprey_latch/sdf/proofs.py` `MtmRow.ok`<br>`osprey_latch/sdf/audit.py` `IopathProof.ok` | 4 |
+| the SDF against OpenSTA: every value equals what OpenSTA reports for the same instance, arc and corner | `sdf_opensta` | \|SDF - OpenSTA\| <= half a step of the SDF's written decimals + 1e-6 (OpenSTA's 6-decimal output), every value | `tests/test_sdf_reference.py::test_tiny_sdf_equals_opensta_at_every_corner`<br>`tests/test_sdf_design.py::test_design_sdf_equals_opensta_on_a_sample_at_every_corner` | `osprey_latch/sdf/reference.py` `Reference.ok` | 4 |
 | SDF annotation counts per kind | `annotation_counts` | found = expected for each of IOPATH, SETUPHOLD, RECREM, WIDTH (Liberty vs SDF; OpenSTA total vs annotated) | `tests/test_sdf_writer.py::test_audit_and_opensta_accept_the_written_sdf` | `osprey_latch/sdf/audit.py` `CountAudit.ok` | 21 |
 | timescale rule: a cell model's time unit | `timescale_unit` | equals the SDF TIMESCALE | `tests/test_sdf_timescale.py::test_the_rules_decide_through_the_gates` | `osprey_latch/sdf/timescale.py` `check_timescales` | 6 |
 | timescale rule: a module's precision | `timescale_precision` | not coarser than the SDF's resolution | `tests/test_sdf_timescale.py::test_the_rules_decide_through_the_gates` | `osprey_latch/sdf/timescale.py` `check_timescales` | 6 |
@@ -166,6 +167,17 @@ Bar: |measured - SDF| <= half the SDF's resolution (TIMESCALE x 10^-decimals). I
 | half the resolution | -0.49 ps | 0.48, 0.47951, 0.001 | must pass | pass | IOPATH: measured 0.47951 vs SDF 0.48 (-0.00049, half the resolution 0.0005) |
 | half the resolution | +0.51 ps | 0.48, 0.48051, 0.001 | must fail | fail | IOPATH: measured 0.48051 vs SDF 0.48 (+0.00051, half the resolution 0.0005) |
 | half the resolution | -0.51 ps | 0.48, 0.47949, 0.001 | must fail | fail | IOPATH: measured 0.47949 vs SDF 0.48 (-0.00051, half the resolution 0.0005) |
+
+## `sdf_opensta`: the SDF against OpenSTA: every value equals what OpenSTA reports for the same instance, arc and corner
+
+Bar: |SDF - OpenSTA| <= half a step of the SDF's written decimals + 1e-6 (OpenSTA's 6-decimal output), every value. Input: (value, SDF, OpenSTA report_dcalc, tolerance) per value (SDF time units), the SDF's resolution.
+
+| kind | case | input | expected | verdict | detail |
+|---|---|---|---|---|---|
+| one value of four | +0.500 ps | [(u1 IOPATH rise @max, 0.4805, 0.4807, 0.000501), (u2 SETUPHOLD setup @typ, 0.1205, 0.12, 0.000501), (u3 WIDTH @min, 0.095, 0.0951, 0.000501), (u4 RECREM removal @max, -0.031, -0.0312, 0.000501)], 0.001 | must pass | pass | 4 values equal within 0.501 steps; worst 0.5 steps (u2 SETUPHOLD setup @typ) |
+| one value of four | -0.500 ps | [(u1 IOPATH rise @max, 0.4805, 0.4807, 0.000501), (u2 SETUPHOLD setup @typ, 0.1195, 0.12, 0.000501), (u3 WIDTH @min, 0.095, 0.0951, 0.000501), (u4 RECREM removal @max, -0.031, -0.0312, 0.000501)], 0.001 | must pass | pass | 4 values equal within 0.501 steps; worst 0.5 steps (u2 SETUPHOLD setup @typ) |
+| one value of four | +0.502 ps | [(u1 IOPATH rise @max, 0.4805, 0.4807, 0.000501), (u2 SETUPHOLD setup @typ, 0.120502, 0.12, 0.000501), (u3 WIDTH @min, 0.095, 0.0951, 0.000501), (u4 RECREM removal @max, -0.031, -0.0312, 0.000501)], 0.001 | must fail | fail | 1 of 4 values differ: u2 SETUPHOLD setup @typ: SDF 0.120502 vs OpenSTA 0.12 |
+| one value of four | -0.502 ps | [(u1 IOPATH rise @max, 0.4805, 0.4807, 0.000501), (u2 SETUPHOLD setup @typ, 0.119498, 0.12, 0.000501), (u3 WIDTH @min, 0.095, 0.0951, 0.000501), (u4 RECREM removal @max, -0.031, -0.0312, 0.000501)], 0.001 | must fail | fail | 1 of 4 values differ: u2 SETUPHOLD setup @typ: SDF 0.119498 vs OpenSTA 0.12 |
 
 ## `annotation_counts`: SDF annotation counts per kind
 
@@ -398,6 +410,15 @@ A check over several items (corners, pins, arcs, kinds, ...) must fail when a si
 | optimistic | dlhq_chain18_sdfrbp | -1.01 % | must fail | fail |
 | pessimistic | dlhq_chain18_sdfrbp | +2.9 % | must pass | pass |
 
+### `sdf_opensta` (over values: instances x arcs x triplet positions)
+
+| term / side | one item | case | expected | verdict |
+|---|---|---|---|---|
+| one value of four | u2 SETUPHOLD setup @typ | +0.500 ps | must pass | pass |
+| one value of four | u2 SETUPHOLD setup @typ | -0.500 ps | must pass | pass |
+| one value of four | u2 SETUPHOLD setup @typ | +0.502 ps | must fail | fail |
+| one value of four | u2 SETUPHOLD setup @typ | -0.502 ps | must fail | fail |
+
 ### `annotation_counts` (over kinds: IOPATH, SETUPHOLD, RECREM, WIDTH)
 
 | term / side | one item | case | expected | verdict |
@@ -489,6 +510,12 @@ A check over several items (corners, pins, arcs, kinds, ...) must fail when a si
 | one figure read twice | `tests/test_unmet.py::test_a_figure_read_twice_is_named_alone` |
 | one value missing from its row's measured text | `tests/test_unmet.py::test_a_measured_text_missing_one_listed_value_is_named_alone` |
 
+### OpenSTA read-back against the held pins (annotation_problems)
+
+| planted | test |
+|---|---|
+| one held arc left out of the expected list while the others are in it: that arc is named unexplained and its kind's count differs | `tests/test_sdf_constraints.py::test_tied_reset_leaves_out_its_arcs_and_checks_and_the_audit_expects_it` |
+
 ### per-pin max_capacitance against its row of unmet figures
 
 | planted | test |
@@ -550,6 +577,14 @@ A check over several items (corners, pins, arcs, kinds, ...) must fail when a si
 |---|---|
 | one voltage or temperature (operating_conditions, nom_voltage, nom_temperature) of one shipped header, last digit +1 / -1 | `tests/test_spec.py::test_one_shipped_operating_value_off_by_one_digit_is_named` |
 | one header's group named after another corner | `tests/test_spec.py::test_a_shipped_operating_conditions_group_of_another_corner_is_named` |
+
+### the SDF against OpenSTA (sdf_opensta)
+
+| planted | test |
+|---|---|
+| the design's SDF with one scan flop's CLK -> Q rise at MAX one step up, every other value as written: only that value fails | `tests/test_sdf_design.py::test_one_value_one_step_off_at_one_corner_is_caught` |
+| one IOPATH value of one instance changed (MIN and MAX swapped, TYP doubled, MAX one step up) while every other value equals OpenSTA's: only that entry fails | `tests/test_sdf_reference.py::test_a_changed_iopath_value_is_caught_on_its_own_entry` |
+| rise and fall swapped on one IOPATH, or one WIDTH value one step down at MIN, the rest equal: only that entry and position fail | `tests/test_sdf_reference.py::test_rise_and_fall_swapped_and_a_check_value_changed_are_caught` |
 
 ### timescale rules over every compiled module
 
