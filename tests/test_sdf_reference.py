@@ -135,3 +135,67 @@ def test_the_sample_takes_one_instance_per_cell_type_and_the_held_ones(ref):
     assert sample_instances(ref["net"]) == ["u_buf", "u_xor", "u_ff"]
     assert sample_instances(ref["net"], constants={"u_out": {"A": 0}}) == ["u_buf", "u_xor", "u_ff", "u_out"]
     assert len(parse_reference(ref["text"])) == len(queries_for(ref["net"], ref["views"]))
+
+
+SPEF = """*SPEF "IEEE 1481-1998"
+*DESIGN "tiny"
+*DATE "test"
+*VENDOR "test"
+*PROGRAM "hand-written"
+*VERSION "1"
+*DESIGN_FLOW "PIN_CAP NONE"
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 PF
+*R_UNIT 1 KOHM
+*L_UNIT 1 HENRY
+
+*D_NET d1 {cap}
+*CONN
+*I u_buf:X O
+*I u_xor:A I
+*CAP
+1 d1:1 {cap}
+*RES
+1 u_buf:X d1:1 {res}
+2 d1:1 u_xor:A {res}
+*END
+"""
+DRIVING = SDC.replace("set_input_transition 0.2 [all_inputs -no_clocks]",
+                      "set_driving_cell -lib_cell sg13g2_buf_1 -pin X [all_inputs -no_clocks]")
+
+
+def test_a_spef_per_corner_and_a_driving_cell_time_as_opensta_does(ref, tmp_path):
+    """Each corner's own parasitics (the wire RC scaled 0.5 / 1 / 2) and inputs
+    driven by a library cell (set_driving_cell): the SDF's cell delays and its
+    INTERCONNECT follow each corner's SPEF, and equal OpenSTA's at every corner."""
+    spefs = {}
+    for r, k in (("fast", 0.5), ("typ", 1.0), ("slow", 2.0)):
+        spefs[r] = tmp_path / f"{r}.spef"
+        spefs[r].write_text(SPEF.format(cap=0.01 * k, res=2.0 * k))
+    sdc = tmp_path / "driving.sdc"
+    sdc.write_text(DRIVING)
+    out = tmp_path / "rc.sdf"
+    res = write_sdf(ref["net"], ref["corners"], out, sdc=sdc, spef=spefs, date="test", log=lambda s: None)
+    s = parse_sdf(out)
+    assert any(c == "Parasitics: fast fast.spef, typ typ.spef, slow slow.spef." for c in s.comments)
+    wire = next(i for i in s.by_instance()[""].interconnects if i.src == "u_buf/X" and i.dst == "u_xor/A")
+    lo, mid, hi = wire.values[0].min, wire.values[0].typ, wire.values[0].max
+    assert 0 < lo < mid < hi
+    # one SPEF for all corners gives another INTERCONNECT at MIN: the per-corner file was read
+    one = write_sdf(ref["net"], ref["corners"], tmp_path / "one.sdf", sdc=sdc, spef=spefs["typ"], date="test",
+                    log=lambda s: None)
+    w1 = next(i for i in parse_sdf(one.path).by_instance()[""].interconnects if i.src == "u_buf/X")
+    assert w1.values[0].min > lo
+    views = ref["views"]
+    text = run_reference(ref["net"], "tiny", ref["corners"], queries_for(ref["net"], views), sdc=sdc, spefs=spefs)
+    r = compare_reference(s, ref["net"], views, text)
+    v = gates.sdf_opensta(r.items(), r.resolution_seconds)
+    assert v.ok, v.detail
+    # the reference without the SPEFs does not match the SDF written with them
+    bare = compare_reference(s, ref["net"], views, run_reference(ref["net"], "tiny", ref["corners"],
+                                                                 queries_for(ref["net"], views), sdc=sdc))
+    assert not bare.ok
+    assert {c.instance for c in bare.compared if c.difference_steps > 0.501} >= {"u_buf"}
