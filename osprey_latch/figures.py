@@ -209,6 +209,29 @@ def sdf_audit(base: Path = REPORTS) -> list[Figure]:
                    "nothing missing, extra or wrong", within(sum(v.values()), 0), v)]
 
 
+def user_design(base: Path = REPORTS) -> list[Figure]:
+    """reports/user_design.md: the project's design's SDF against OpenSTA at
+    every corner, its audit with the held pins, the wrong-corner refusals."""
+    name = "user_design.md"
+    t = _text(name, base)
+    m = _find(r"^SDF against OpenSTA: worst ([\d.]+) steps over (\d+) values \(bar ([\d.]+) steps\); audit: missing "
+              r"(\d+), extra (\d+), other (\d+), unannotated not explained by a held pin (\d+); wrong-corner "
+              r"libraries refused (\d+) of (\d+)\.", t, name, "the figures line")
+    worst, n, bar = float(m.group(1)), int(m.group(2)), float(m.group(3))
+    audit = {"missing": int(m.group(4)), "extra": int(m.group(5)), "other": int(m.group(6)),
+             "unexplained": int(m.group(7))}
+    refused, tried = int(m.group(8)), int(m.group(9))
+    return [Figure("design-sdf-opensta", f"reports/{name}",
+                   "the design's SDF against OpenSTA for the same instance, arc and corner",
+                   "every value within half a step of the SDF's resolution (+ OpenSTA's rounding)",
+                   n > 0 and within(worst, bar), {"worst_steps": worst, "values": n}),
+            Figure("design-audit", f"reports/{name}", "the design's SDF audited with its held pins",
+                   "nothing missing, extra or wrong; every unannotated arc explained by a held pin",
+                   within(sum(audit.values()), 0), audit),
+            Figure("design-wrong-corner", f"reports/{name}", "a library given for the wrong corner slot",
+                   "refused in every slot", tried > 0 and refused == tried, {"refused": refused, "tried": tried})]
+
+
 def faults(base: Path = REPORTS) -> list[Figure]:
     name = "faults.md"
     t = _text(name, base)
@@ -326,7 +349,7 @@ def ci_time(base: Path = REPORTS) -> list[Figure]:
 READERS = (
     lambda base: [f for c in DEFAULT_CORNERS for f in validation(c, base)],
     paths, chain_models, corners, shipped, constraints, step_study, check_grid_study, check_grid_study_dense,
-    grid_study, sdf_audit, faults, liberty, ci_time,
+    grid_study, sdf_audit, user_design, faults, liberty, ci_time,
 )
 
 

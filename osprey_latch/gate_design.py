@@ -4,16 +4,23 @@
 ``sensor_front`` is larger than the 4-bit counter: a clock gate
 (``sg13g2_lgcp_1``) and four scan flops (``sg13g2_sdfrbp_1``) instantiated
 by name, reset flops and a register without reset (``sg13g2_dfrbp_2``,
-RESET_B tied off for the register), positive latches (``sg13g2_dlhq_1``) and
-negative latches with a reset (``sg13g2_dllrq_1``) inferred from the RTL.
-None of the libraries CI builds holds ``sg13g2_dllrq_1`` or
-``sg13g2_sdfrbp_1``, so a fixed list of cells -- those five sequential cells
-(delay, timing checks) and the gate's combinational cells
+RESET_B tied off for the register), a positive and a negative latch stage
+(``sg13g2_dlhq_1``; Yosys maps the reset-less negative latch onto it with an
+inverted enable) inferred from the RTL.  No library CI builds holds
+``sg13g2_sdfrbp_1`` at any corner, nor the others at all three default
+corners, so a fixed list of cells -- those four sequential cells (delay,
+timing checks) and the gate's combinational cells
 (:data:`osprey_latch.gate.COMB`, delay) -- is characterised here at the three
-default corners on the counter case's small grids
-(:func:`osprey_latch.gate_counter.small_header`: 2 x 2 delay, 2 x 2 / 2
-checks), with pin capacitance as the project measures it.  One merged
-library per corner; the design is mapped by Yosys onto the typ one.
+default corners, with pin capacitance as the project measures it: delay and
+transition on the counter case's 2 x 2 grid
+(:func:`osprey_latch.gate_counter.small_header`), every timing check at one
+point (the first slew of the shipped constraint index for both pins:
+:func:`design_header`).  Real ngspice numbers; what this case proves is the
+SDF machinery at the design's constraints (the SDF against OpenSTA reading
+these same libraries, the audit with the held pins), so one check point is
+enough there -- the check values' dependence on the instance's slews is
+proved on the counter case's 2 x 2 / 2 checks.  One merged library per
+corner; the design is mapped by Yosys onto the typ one.
 
 The results go to a folder of their own (``<gate base>/design``), through
 the shared run cache: the decks the counter case runs (same header, corner
@@ -33,13 +40,14 @@ from .kit import Kit
 from .spice import RunStats
 
 TOP = "sensor_front"
-SEQ = ("sg13g2_lgcp_1", "sg13g2_dfrbp_2", "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_sdfrbp_1")
+SEQ = ("sg13g2_lgcp_1", "sg13g2_dfrbp_2", "sg13g2_dlhq_1", "sg13g2_sdfrbp_1")
 CELLS = SEQ + COMB
 # The sequential cells the mapped netlist must hold, and how many: the clock
 # gate and the scan chain as instantiated; the 4-bit counter and the 4-bit
 # register on dfrbp_2; the positive and the negative latch stages, 4 bits each.
-EXPECTED_SEQ = {"sg13g2_sdfrbp_1": 4, "sg13g2_lgcp_1": 1, "sg13g2_dfrbp_2": 8,
-                "sg13g2_dlhq_1": 4, "sg13g2_dllrq_1": 4}
+EXPECTED_SEQ = {"sg13g2_sdfrbp_1": 4, "sg13g2_lgcp_1": 1, "sg13g2_dfrbp_2": 8, "sg13g2_dlhq_1": 8}
+ONE_CONSTRAINT = "CONSTRAINT_1x1_design"
+ONE_MPW = "mpw_CONSTRAINT_1_design"
 
 
 @dataclass
@@ -63,6 +71,21 @@ def design() -> Path:
 def constraints() -> Path:
     from .liberty.check import CASES
     return CASES / f"{TOP}.sdc"
+
+
+def design_header(kit: Kit):
+    """The counter case's small header (2 x 2 delay) with one-point timing
+    checks added and selected: the first slew of the shipped constraint index
+    on each pin."""
+    import dataclasses
+    from .header import Template
+    h = small_header(kit)
+    c, m = h.templates[h.constraint_name], h.templates[h.mpw_name]
+    one = (c.index[0][0],)
+    new = {ONE_CONSTRAINT: Template(ONE_CONSTRAINT, c.variables, (one,) * len(c.index)),
+           ONE_MPW: Template(ONE_MPW, m.variables, (one,) * len(m.index))}
+    return dataclasses.replace(h, templates={**h.templates, **new}, constraint_name=ONE_CONSTRAINT,
+                               mpw_name=ONE_MPW)
 
 
 def sequential_counts(netlist: Path) -> Counter:
@@ -94,10 +117,10 @@ def build(gb=None, quiet: bool = True, stats: RunStats | None = None) -> DesignC
     work = Path(gb.base) / "design"
     cells = [load_cell(n, kit) for n in CELLS]
     seq, comb = [c for c in cells if c.name in SEQ], [c for c in cells if c.name in COMB]
-    h = small_header(kit)
+    h = design_header(kit)
     if not quiet:
         print(f"[gate design] {TOP}'s cells ({len(cells)}) at {', '.join(c.name for c in corners)} "
-              f"(2x2 delay, 2x2 / 2 check grids)", flush=True)
+              f"(2x2 delay grid, one-point checks)", flush=True)
     # pin capacitance as the project measures it (its slews come from the project's grid)
     characterise(cells, corners, kit, what=("capacitance",), out_dir=work / "cap", h=header_for(kit),
                  stats=stats, quiet=quiet)

@@ -38,10 +38,20 @@ def test_mapped_netlist_holds_the_expected_sequential_cells(case):
     # the register without reset: dfrbp_2 with RESET_B tied off
     tied = [i for i in insts if i.cell == "sg13g2_dfrbp_2" and _tied_high(i.pins["RESET_B"])]
     assert len(tied) == 4
-    # the negative latches: dllrq_1 on clk, reset by rst_n
-    for i in insts:
-        if i.cell == "sg13g2_dllrq_1":
-            assert (i.pins["GATE_N"], i.pins["RESET_B"]) == ("clk", "rst_n"), i
+    # the latch stages: four dlhq_1 open on clk, four on an inverted clk (the negative stage)
+    gates_ = [i.pins["GATE"] for i in insts if i.cell == "sg13g2_dlhq_1"]
+    assert gates_.count("clk") == 4
+    inverted = {i.pins["Y"] for i in insts if i.cell == "sg13g2_inv_1" and i.pins["A"] == "clk"}
+    assert sorted(g for g in gates_ if g != "clk") == sorted(inverted) and len(inverted) == 4
+
+
+def test_checks_are_one_point_tables_and_delays_two_by_two(case):
+    from osprey_latch.gate_design import ONE_CONSTRAINT, ONE_MPW
+    from osprey_latch.gate_counter import SMALL_DELAY
+    text = case.corners["typ"].lib.read_text()
+    assert f"rise_constraint ({ONE_CONSTRAINT})" in text and f"rise_constraint ({ONE_MPW})" in text
+    assert f"cell_rise ({SMALL_DELAY})" in text
+    assert "CONSTRAINT_2x2_counter)" not in text.replace("lu_table_template (CONSTRAINT_2x2_counter)", "")
 
 
 def test_three_libraries_name_the_three_default_corners(case):

@@ -107,7 +107,7 @@ def test_tied_reset_leaves_out_its_arcs_and_checks_and_the_audit_expects_it(tiny
     assert not blind.ok and len(blind.missing) == 4
     # OpenSTA lists exactly the held ones unannotated; nothing else is missing
     an = annotate(tiny["corners"]["typ"].lib, tiny["tied"], "tiny", out)
-    keys = held_sta_keys(a.held)
+    keys = held_sta_keys(a.held, a.written)
     assert keys == Counter({("delay", "u_ff", "RESET_B", "Q", None): 1, ("delay", "u_ff", "RESET_B", "Q_N", None): 1,
                             ("recovery", "u_ff", "CLK", "RESET_B", None): 1,
                             ("removal", "u_ff", "CLK", "RESET_B", None): 1,
@@ -138,7 +138,7 @@ def test_case_analysis_leaves_out_the_arcs_whose_condition_it_makes_false(tiny):
     a = audit_counts(s, tiny["netlist"], tiny["view"], constants=res.constants)
     assert a.ok
     an = annotate(tiny["corners"]["typ"].lib, tiny["netlist"], "tiny", out)
-    assert annotation_problems(an, held_sta_keys(a.held)) == []
+    assert annotation_problems(an, held_sta_keys(a.held, a.written)) == []
 
 
 def test_the_sdc_sets_the_slews_and_without_one_the_defaults_are_stated(tiny):
@@ -217,3 +217,17 @@ def test_spef_is_one_for_all_or_one_per_role(tmp_path):
         spef_per_role({"fast": a, "slow": a})
     with pytest.raises(SdfWriteError, match="unknown corner role"):
         spef_per_role({"hot": a})
+
+
+def test_a_held_conditional_arc_with_its_unconditional_twin_written_is_annotated_by_opensta():
+    """OpenSTA applies an IOPATH without COND to every arc between its pins,
+    so the held COND SCE == 1'b1 arc is annotated through the written
+    worst-state twin, and only a twin-less one is expected unannotated."""
+    held = [("u1", "sg13g2_sdfrbp_1", ArcKey("CLK", "posedge", "Q", "SCE == 1'b1"), "COND SCE == 1'b1 false"),
+            ("u1", "sg13g2_sdfrbp_1", ArcKey("CLK", "posedge", "Q_N", "SCE == 1'b1"), "COND SCE == 1'b1 false")]
+    written = {("u1", ArcKey("CLK", "posedge", "Q", None)), ("u1", ArcKey("CLK", "posedge", "Q", "SCE == 1'b0"))}
+    assert held_sta_keys(held, written) == Counter({("delay", "u1", "CLK", "Q_N", "SCE == 1'b1"): 1})
+    assert held_sta_keys(held) == Counter({("delay", "u1", "CLK", "Q", "SCE == 1'b1"): 1,
+                                           ("delay", "u1", "CLK", "Q_N", "SCE == 1'b1"): 1})
+    # a twin on another instance does not count
+    assert len(held_sta_keys(held, {("u2", ArcKey("CLK", "posedge", "Q", None))})) == 2

@@ -41,18 +41,25 @@ def test_design_sdf_from_its_sdc_passes_the_full_audit(design):
     s = parse_sdf(dc.sdf_path)
     assert any(c.startswith(f"Constraints: {case.sdc.name} (sha256 ") for c in s.comments)
     assert not any(c.startswith("Assumed") for c in s.comments)
-    # tied resets (dfrbp_2 register without reset, dllrq_1 latches) and the scan enable held by case analysis
+    # the register's tied reset (4 dfrbp_2) and the scan enable held by case analysis (4 sdfrbp_1)
     held = Counter((h.celltype, h.kind, h.reason) for h in dc.write.held)
-    assert held[("sg13g2_dllrq_1", "RECREM", "RESET_B held at 1")] >= 1
-    assert held[("sg13g2_dllrq_1", "WIDTH", "RESET_B held at 1")] >= 1
-    assert held[("sg13g2_dfrbp_2", "IOPATH", "RESET_B held at 1")] >= 1
-    assert sum(n for (c, k, why), n in held.items() if c == "sg13g2_sdfrbp_1" and "SCE" in why) >= 4
-    # no entry of a latch whose reset is tied names its reset
-    latches = [e for e in s.cells if e.celltype == "sg13g2_dllrq_1"]
-    assert latches
-    for e in latches:
-        assert not [p for p in e.iopaths if p.src.name == "RESET_B"]
-        assert not [c for c in e.checks if any(q.name == "RESET_B" for q in c.ports)]
+    assert held == Counter({("sg13g2_dfrbp_2", "IOPATH", "RESET_B held at 1"): 8,
+                            ("sg13g2_dfrbp_2", "RECREM", "RESET_B held at 1"): 4,
+                            ("sg13g2_dfrbp_2", "WIDTH", "RESET_B held at 1"): 4,
+                            ("sg13g2_sdfrbp_1", "IOPATH", "COND SCE == 1'b1 false"): 8,
+                            ("sg13g2_sdfrbp_1", "SETUPHOLD", "COND SCE == 1'b1 false"): 8,
+                            ("sg13g2_sdfrbp_1", "SETUPHOLD", "SCE held at 0"): 8})
+    # no entry of a flop whose reset is tied names its reset; the counter's flops keep theirs
+    from osprey_latch.sdf.netlist import read_netlist
+    tied = {i.name for i in read_netlist(case.netlist).top(case.top).instances
+            if i.cell == "sg13g2_dfrbp_2" and i.pins["RESET_B"].replace(" ", "") in ("1'h1", "1'b1")}
+    assert len(tied) == 4
+    for e in s.cells:
+        if e.celltype != "sg13g2_dfrbp_2":
+            continue
+        resets = [p for p in e.iopaths if p.src.name == "RESET_B"] + [
+            c for c in e.checks if any(q.name == "RESET_B" for q in c.ports)]
+        assert (not resets) == (e.instance in tied), e.instance
 
 
 def test_design_sdf_equals_opensta_on_a_sample_at_every_corner(design):
@@ -67,7 +74,7 @@ def test_design_sdf_equals_opensta_on_a_sample_at_every_corner(design):
         assert ninst >= 6 and nent >= 20 and nval >= 30, (r, by[r])
     # the sample holds every cell type of the design
     types = {c.celltype for c in ref.compared}
-    assert {"sg13g2_lgcp_1", "sg13g2_dfrbp_2", "sg13g2_dlhq_1", "sg13g2_dllrq_1", "sg13g2_sdfrbp_1"} <= types
+    assert {"sg13g2_lgcp_1", "sg13g2_dfrbp_2", "sg13g2_dlhq_1", "sg13g2_sdfrbp_1"} <= types
     kinds = {c.what for c in ref.compared}
     assert {"rise", "fall", "setup", "hold", "width"} <= kinds
 
@@ -114,3 +121,27 @@ def test_write_sdf_and_sdf_audit_commands_take_the_sdc(design, tmp_path, capsys)
                  "--no-prove-checks", *case.lib_args()]) == 1
     err = capsys.readouterr().err
     assert re.search(r"missing from the SDF \(\d+\):", err) and "SCE" in err
+
+
+def test_a_non_unate_iopath_without_an_edge_holds_the_extreme_of_both_input_transitions(design):
+    """The unconditional xor / xnor arc (the worst-state arc Icarus reads) is
+    non-unate: OpenSTA's own write_sdf keeps one input transition's delay per
+    output transition, the SDF takes the larger of the two at TYP and MAX and
+    the smaller at MIN."""
+    from osprey_latch.sdf.parse import parse_sdf as parse
+    case, dc, _ = design
+    s = parse_sdf(dc.sdf_path)
+    corner = {r: parse(dc.write.runs[r].sdf).by_instance() for r in ROLES}
+    n_wider = 0
+    for e in s.cells:
+        if e.celltype not in ("sg13g2_xor2_1", "sg13g2_xnor2_1"):
+            continue
+        for p in e.iopaths:
+            if p.cond is not None:
+                continue
+            (q,) = {r: [x for x in corner[r][e.instance].iopaths if x.src.name == p.src.name and x.cond is None]
+                    for r in ROLES}["typ"]
+            for ours, theirs in zip(p.values, q.values):
+                assert ours.typ >= theirs.max - 0.0005          # typ position: max analysis at the typ corner
+                n_wider += ours.typ > theirs.max + 0.0005
+    assert n_wider >= 1

@@ -179,6 +179,14 @@ def _report(args, corners, netlist, dc, sdf, plain, refusals, failures, sta_ver,
     for slot, lib, msg in refusals:
         L.append(f"- {slot} slot given `{Path(lib).name}`: " + (f"**refused**: {msg.replace(str(Path(lib).parent) + '/', '')}"
                                                                 if msg else "**ACCEPTED**"))
+    v = ref.verdict()
+    unexplained = sum(int(x.split("(")[-1].rstrip("):")) for x in dc.problems
+                      if x.startswith("OpenSTA lists unannotated, not explained"))
+    L += ["", "## Figures", "",
+          f"SDF against OpenSTA: worst {v.value:.3f} steps over {len(ref.compared)} values (bar {v.bar:.3f} steps); "
+          f"audit: missing {len(dc.counts.missing)}, extra {len(dc.counts.extra)}, other "
+          f"{len(dc.counts.problems)}, unannotated not explained by a held pin {unexplained}; wrong-corner "
+          f"libraries refused {sum(m is not None for _, _, m in refusals)} of {len(refusals)}."]
     if failures:
         L += ["", "## FAILURES", ""] + [f"- {f}" for f in failures]
     return "\n".join(L) + "\n"

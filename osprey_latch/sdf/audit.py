@@ -55,6 +55,7 @@ class CountAudit:
     problems: list = field(default_factory=list)
     skipped: dict = field(default_factory=dict)     # celltype -> Liberty checks with no SDF construct
     held: list = field(default_factory=list)        # (instance, celltype, key, reason): expected absent
+    written: set = field(default_factory=set)       # (instance, key) of every entry the SDF holds
 
     def counts(self) -> tuple[dict, dict]:
         """(expected, found) per "<cell type> <kind>": the input of
@@ -150,6 +151,7 @@ def audit_counts(sdf: SdfFile, netlist: Path, lib: LibView, top: str | None = No
         for p in e.iopaths:
             k = _iopath_key(p)
             found.setdefault((inst.cell, "IOPATH"), Counter())[(inst.name, k)] += 1
+            res.written.add((inst.name, k))
             a = arcs.get(k)
             if a is None:
                 continue
@@ -163,6 +165,7 @@ def audit_counts(sdf: SdfFile, netlist: Path, lib: LibView, top: str | None = No
         for c in e.checks:
             k = _check_key(c)
             found.setdefault((inst.cell, c.kind), Counter())[(inst.name, k)] += 1
+            res.written.add((inst.name, k))
             if not all(_complete(t) for t in c.values):
                 res.problems.append(f"line {c.line}: {inst.name} {k.label()}: a value is not a full triplet")
         if e.interconnects:
@@ -376,16 +379,22 @@ def unannotated_keys(an, divider: str = "/") -> Counter:
     return out
 
 
-def held_sta_keys(held: list) -> Counter:
+def held_sta_keys(held: list, written: set = frozenset()) -> Counter:
     """The arcs OpenSTA lists unannotated when the SDF leaves out the held
     entries (``held``: :attr:`CountAudit.held`).  OpenSTA counts graph arcs:
     one per Liberty timing group, so an IOPATH is one delay arc each, while
     the rise and fall entries of one check group share one arc (counted
-    once), and both pulse levels of a pin one width arc."""
+    once), and both pulse levels of a pin one width arc.  An IOPATH without
+    COND annotates every arc between its pins, so a held conditional arc
+    whose unconditional twin is written (``written``: :attr:`CountAudit.written`,
+    e.g. the worst-state arc beside ``COND SCE == 1'b1``) is annotated, not
+    listed."""
     out: Counter = Counter()
     checks = set()
     for inst, _cell, key, _why in held:
         if isinstance(key, ArcKey):
+            if key.cond and any((inst, ArcKey(key.src, e, key.dst, None)) in written for e in (key.edge, None)):
+                continue
             out[("delay", inst, key.src, key.dst, key.cond)] += 1
         elif key.kind == "WIDTH":
             checks.add(("width", inst, key.data, key.data, None))

@@ -52,7 +52,7 @@ def check_design(netlist: Path, top: str, corners: dict, out: Path, *, sdc: Path
     counts = audit_counts(sdf, netlist, res.views["typ"], top, res.constants)
     nets = any(c.interconnects for c in sdf.cells)
     an = annotate(corners["typ"].lib, netlist, top, out, nets=nets)
-    keys = held_sta_keys(counts.held)
+    keys = held_sta_keys(counts.held, counts.written)
     proofs = prove_checks(sdf, netlist, res.views, {r: res.runs[r].slews for r in ROLES}, ANALYSIS, top,
                           divider=sdf.header.get("DIVIDER", "/"))
     if sample and instances is None:

@@ -66,6 +66,7 @@ class CornerRun:
     log: str
     load_cap: float        # the default output load (nan when an SDC sets the loads)
     constants: dict        # instance -> {pin: 0/1}: pins held constant (sdf.constants)
+    edges: dict = None     # (instance, from pin, to pin) -> [(when, (min_r, min_f, max_r, max_f))], non-unate sets
 
 
 def read_slews(path: Path) -> dict:
@@ -97,12 +98,13 @@ def corner_sdf(lib: Path, netlist: Path, top: str, out_dir: Path, corner: str, *
     sdf = out_dir / f"{corner}.sta.sdf"
     slews = out_dir / f"{corner}.slews.txt"
     consts = out_dir / f"{corner}.constants.txt"
+    edges = out_dir / f"{corner}.edges.txt"
     for what, p in (("SDC", sdc), ("SPEF", spef)):
         if p and not Path(p).is_file():
             raise FileNotFoundError(f"{p}: no such {what} file")
     log = run_sta("sdf_corner.tcl", dict(
         lib_file=Path(lib).resolve(), netlist=Path(netlist).resolve(), top=top, out_sdf=sdf.resolve(),
-        out_slews=slews.resolve(), out_consts=consts.resolve(), digits=digits, divider=divider,
+        out_slews=slews.resolve(), out_consts=consts.resolve(), out_edges=edges.resolve(), digits=digits, divider=divider,
         driver_cell=driver[0], driver_pin=driver[1], load_cell=load[0], load_pin=load[1],
         spef=Path(spef).resolve() if spef else "", sdc=Path(sdc).resolve() if sdc else ""))
     warnings = [l for l in log.splitlines() if l.startswith("Warning")]
@@ -112,7 +114,27 @@ def corner_sdf(lib: Path, netlist: Path, top: str, out_dir: Path, corner: str, *
                        + "\n".join(warnings[:20]))
     m = re.search(r"^load_cap (\S+)", log, re.M)
     return CornerRun(corner, sdf, read_slews(slews), log, float(m.group(1)) if m else float("nan"),
-                     read_constants(consts, divider))
+                     read_constants(consts, divider), read_edges(edges, divider))
+
+
+def read_edges(path: Path, divider: str = "/") -> dict:
+    """``tcl/sdf_corner.tcl``'s non-unate arc sets: (instance, from pin, to
+    pin) -> [(Liberty when or None, (min rise, min fall, max rise, max fall))]."""
+    from .reference import edge_role
+    out: dict = {}
+    for n, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        parts = [x.strip() for x in line.split("|")]
+        if len(parts) != 4:
+            raise StaError(f"{path}:{n}: expected 'from to | name | sense | four delays', found {line!r}")
+        src, dst = parts[0].split()
+        _role, when = edge_role(parts[1], src, dst)
+        vals = tuple(float(x) for x in parts[3].split())
+        inst, _, sp = src.rpartition(divider)
+        _, _, dp = dst.rpartition(divider)
+        out.setdefault((inst.replace("\\", ""), sp, dp), []).append((when, vals))
+    return out
 
 
 # ------------------------------------------------------------------ annotation

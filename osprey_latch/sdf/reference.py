@@ -14,7 +14,10 @@ six decimals).
 Each reported graph arc is matched to its Liberty group by pins, timing
 role, the Liberty ``when`` (compared as a Boolean function, not as text) and
 the transitions it carries; from there to its SDF entry by the entry's key
-(edge, COND, ports).  OpenSTA reports a setup arc only for the max analysis
+(edge, COND, ports).  A non-unate arc without an edge reports each output
+transition twice, once per input transition: the SDF's value for that
+output transition is the smaller of the two in min analysis and the larger
+in max analysis, as an SDF entry covers both.  OpenSTA reports a setup arc only for the max analysis
 and a hold arc only for the min analysis: the SDF's setup value at MIN and
 hold value at TYP and MAX are not reported by ``report_dcalc`` and are
 counted as such (their proof is the recomputation from the Liberty tables,
@@ -108,7 +111,7 @@ class Reference:
 _QUERY = re.compile(r"^@@@ query (\S+) (\S+) (\w+) (\w+)$")
 
 
-def _edge_role(full: str, src: str, dst: str) -> tuple[str, str | None]:
+def edge_role(full: str, src: str, dst: str) -> tuple[str, str | None]:
     head = f"{src} -> {dst} "
     if not full.startswith(head):
         raise ReferenceError(f"OpenSTA edge {full!r} is not {src} -> {dst}")
@@ -157,7 +160,7 @@ def parse_reference(text: str) -> list:
             continue
         m = _QUERY.match(lines[0])
         src, dst, role, analysis = m.groups()
-        edges = [_edge_role(l[len("@@@ edge "):], src, dst) for l in lines if l.startswith("@@@ edge ")]
+        edges = [edge_role(l[len("@@@ edge "):], src, dst) for l in lines if l.startswith("@@@ edge ")]
         rep = part.split("@@@ report", 1)[1] if "@@@ report" in part else ""
         rep = rep.split("@@@ end", 1)[0]
         out.append((src, dst, role, analysis, edges, _blocks(rep)))
@@ -243,6 +246,7 @@ def compare_reference(sdf: SdfFile, netlist: Path, views: dict, text: str, top: 
     out = Reference(log=text)
     seen_inst = []
     reported = set()          # (inst, entry label, what, role) compared
+    pending: dict = {}        # (inst, label, what, role) -> [celltype, SDF value, OpenSTA values, analysis]
     for src, dst, role, analysis, edges, blocks in parse_reference(text):
         inst, sp = _split(src, divider)
         _, dp = _split(dst, divider)
@@ -305,9 +309,12 @@ def compare_reference(sdf: SdfFile, netlist: Path, views: dict, text: str, top: 
                 if t is None or t.select(POSITION[role]) is None:
                     raise ReferenceError(f"{inst} {label} {what}: OpenSTA reports it at {role}, the SDF has no "
                                          f"value at {POSITION[role]}")
-                out.compared.append(Compared(inst, cells[inst], label, what, role, t.select(POSITION[role]) * ts,
-                                             sta_s, res_s, tol_s))
-                reported.add((inst, label, what, role))
+                k = (inst, label, what, role)
+                pending.setdefault(k, [cells[inst], t.select(POSITION[role]) * ts, [], analysis])[2].append(sta_s)
+                reported.add(k)
+    for (inst, label, what, role), (celltype, sdf_s, sta, analysis) in pending.items():
+        pick = min(sta) if analysis == "min" else max(sta)
+        out.compared.append(Compared(inst, celltype, label, what, role, sdf_s, pick, res_s, tol_s))
     out.instances = seen_inst
     # every SDF value of the instances asked about: reported, or counted as not reported
     for inst in seen_inst:

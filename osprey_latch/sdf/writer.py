@@ -112,9 +112,10 @@ def _version() -> str:
 class _CornerValues:
     """One corner's OpenSTA SDF, indexed for value look-ups."""
 
-    def __init__(self, sdf: SdfFile, analysis: str, scale: float):
+    def __init__(self, sdf: SdfFile, analysis: str, scale: float, edges: dict | None = None):
         self.sdf, self.analysis, self.scale = sdf, analysis, scale
         self.cells = sdf.by_instance()
+        self.edges = edges or {}
 
     def _pick(self, t) -> float | None:
         if t is None:
@@ -122,7 +123,9 @@ class _CornerValues:
         v = t.min if self.analysis == "min" else t.max
         return None if v is None else v * self.scale
 
-    def iopath(self, inst: str, key: ArcKey, has_rise: bool, has_fall: bool, where: str) -> tuple:
+    def iopath(self, inst: str, key: ArcKey, has_rise: bool, has_fall: bool, where: str, arc=None) -> tuple:
+        if arc is not None and key.edge is None and arc.sense == "non_unate":
+            return self._non_unate(inst, arc, has_rise, has_fall, where)
         c = self.cells.get(inst)
         if c is None:
             raise SdfWriteError(f"{where}: OpenSTA wrote no CELL for instance {inst}")
@@ -148,6 +151,21 @@ class _CornerValues:
             raise SdfWriteError(f"{where}: instance {inst}: OpenSTA gave no "
                                 f"{'rise' if has_rise and r is None else 'fall'} value for {key.label()}")
         return r, f
+
+    def _non_unate(self, inst: str, arc, has_rise: bool, has_fall: bool, where: str) -> tuple:
+        """A non-unate arc without an edge covers both input transitions: its
+        value per output transition is the smaller of the two in min analysis
+        and the larger in max analysis (OpenSTA's edge extremes; its own
+        write_sdf keeps one input transition's delay)."""
+        from .reference import same_when
+        key = arc.key
+        found = [v for when, v in self.edges.get((inst, key.src, key.dst), []) if same_when(when, arc.when)]
+        if len(found) != 1:
+            raise SdfWriteError(f"{where}: instance {inst}: OpenSTA gave {len(found)} non-unate arc sets for "
+                                f"{key.label()} (when {arc.when}) (expected one)")
+        mr, mf, xr, xf = found[0]
+        r, f = (mr, mf) if self.analysis == "min" else (xr, xf)
+        return (r * self.scale if has_rise else None, f * self.scale if has_fall else None)
 
     def check(self, inst: str, key: CheckKey, family: str, where: str) -> float:
         c = self.cells.get(inst)
@@ -267,7 +285,10 @@ def write_sdf(netlist: Path, corners: dict, out: Path, *, top: str | None = None
     for r in ROLES:
         sdf = parse_sdf(runs[r].sdf)
         scale = sdf.timescale_seconds / out_scale
-        vals[r] = _CornerValues(sdf, ANALYSIS[r], scale)
+        lib_scale = timescale_seconds(views[r].time_unit.replace(" ", "")) / out_scale
+        vals[r] = _CornerValues(sdf, ANALYSIS[r], scale, {k: [(w, tuple(x * lib_scale / scale for x in v))
+                                                               for w, v in lst]
+                                                           for k, lst in (runs[r].edges or {}).items()})
 
     date = date or os.environ.get("OSPREY_SDF_DATE") or _dt.datetime.now(_dt.timezone.utc).strftime(
         "%Y-%m-%d %H:%M:%S UTC")
@@ -336,7 +357,7 @@ def write_sdf(netlist: Path, corners: dict, out: Path, *, top: str | None = None
         if arcs:
             body += ["  (DELAY", "   (ABSOLUTE"]
             for a in arcs:
-                rf = {r: vals[r].iopath(inst.name, a.key, a.rise is not None, a.fall is not None, where)
+                rf = {r: vals[r].iopath(inst.name, a.key, a.rise is not None, a.fall is not None, where, a)
                       for r in ROLES}
                 rise = _triple([rf[r][0] for r in ROLES], digits) if a.rise is not None else "()"
                 fall = _triple([rf[r][1] for r in ROLES], digits) if a.fall is not None else "()"

@@ -1,7 +1,7 @@
 # OpenSTA: delays and checks of every instance of a netlist at one corner.
 #
 # Sourced after a prelude that sets:
-#   lib_file netlist top out_sdf out_slews out_consts digits divider
+#   lib_file netlist top out_sdf out_slews out_consts out_edges digits divider
 #   sdc driver_cell driver_pin load_cell load_pin spef
 # With an SDC (sdc not empty) the design's own constraints set every slew and
 # load: clocks, input transitions or driving cells, loads, case analysis.
@@ -79,6 +79,28 @@ foreach pin [get_pins -hierarchical *] {
   set v [sta::pin_sim_logic_value $pin]
   if {$v eq "0" || $v eq "1"} {
     puts $f "[get_full_name $pin] $v"
+  }
+}
+close $f
+
+# Every non-unate delay arc set (graph edge) of every instance: its name (with
+# the Liberty `when`) and its extreme delays per output transition in each
+# analysis -- OpenSTA's edge properties, the min over the set's arcs in min
+# analysis and the max in max analysis.  write_sdf writes, for such a set,
+# the delay of the last arc per output transition (one input transition
+# only); the SDF writer takes these instead.
+set f [open $out_edges w]
+puts $f "# from to | full name | sense | min_rise min_fall max_rise max_fall"
+foreach inst [get_cells -hierarchical *] {
+  foreach e [join [get_timing_edges -of_objects $inst]] {
+    if {[get_property $e sense] ne "non_unate"} { continue }
+    set from [get_full_name [get_property $e from_pin]]
+    set to [get_full_name [get_property $e to_pin]]
+    set row "$from $to | [get_property $e full_name] | non_unate |"
+    foreach p {delay_min_rise delay_min_fall delay_max_rise delay_max_fall} {
+      append row " [get_property $e $p]"
+    }
+    puts $f $row
   }
 }
 close $f

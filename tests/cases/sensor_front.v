@@ -3,11 +3,10 @@
 //  - a clock gate (sg13g2_lgcp_1, instantiated) gating a bank of reset flops:
 //    a 4-bit counter with an asynchronous active-low reset (sg13g2_dfrbp_2);
 //  - a positive latch stage (open while clk is high: sg13g2_dlhq_1) and a
-//    negative latch stage with the asynchronous active-low reset (open while
-//    clk is low: sg13g2_dllrq_1).  The reset is what makes it a dllrq_1:
-//    Yosys 0.69 (dfflegalize) maps a latch without reset onto a library latch
-//    without reset whatever its enable polarity, adding an inverter, so a
-//    reset-less negative latch becomes sg13g2_dlhq_1 on an inverted clk;
+//    negative latch stage (open while clk is low).  Yosys 0.69 (dfflegalize)
+//    maps a latch without reset onto a library latch without reset whatever
+//    its enable polarity, adding an inverter: the negative stage is
+//    sg13g2_dlhq_1 on an inverted clk;
 //  - a register without reset (sg13g2_dfrbp_2 with RESET_B tied off);
 //  - a scan chain of four sg13g2_sdfrbp_1 (instantiated), functional input
 //    from the register and the latches, scan input from the previous stage.
@@ -43,9 +42,7 @@ module sensor_front (
 
   reg [3:0] ln;
   always @*
-    if (!rst_n)
-      ln = 4'd0;
-    else if (!clk)
+    if (!clk)
       ln = {lp[2:0], lp[3]} & ~lp;
   assign sample = ln;
 
