@@ -1,7 +1,7 @@
 (DELAYFILE
  (SDFVERSION "3.0")
  (DESIGN "counter4")
- (DATE "2026-12-17 02:11:17 UTC")
+ (DATE "2026-12-17 15:08:29 UTC")
  (VENDOR "osprey-latch")
  (PROGRAM "osprey-latch write-sdf (delay calculation: OpenSTA 3.1.0)")
  (VERSION "0.1.0")
@@ -11,7 +11,9 @@
  (TEMPERATURE 125:25:-40)
  (TIMESCALE 1ns)
  // Triplets are (fast:typ:slow): fast = ff_0p99V_125C (osprey_latch_ff_0p99V_125C.lib, OpenSTA min analysis), typ = tt_0p90V_25C (osprey_latch_tt_0p90V_25C.lib, OpenSTA max analysis), slow = ss_0p81V_m40C (osprey_latch_ss_0p81V_m40C.lib, OpenSTA max analysis)
- // Every value: that corner's Liberty at the instance's own input slews and output load; primary inputs driven by sg13g2_buf_1/X, outputs loaded with sg13g2_buf_1/A.
+ // Every value: that corner's Liberty at the instance's own input slews and output load.
+ // Assumed, no SDC given: every primary input, the clock included, driven by sg13g2_buf_1/X of the same corner's Liberty; every primary output loaded with sg13g2_buf_1/A.
+ // Assumed, no clock defined, no case analysis: only the netlist's tied pins are held.
  (CELL
   (CELLTYPE "sg13g2_inv_1")
   (INSTANCE _14_)
@@ -83,8 +85,8 @@
     (COND B == 1'b1 (IOPATH A X (0.070:0.124:0.281) (0.066:0.113:0.270)))
     (COND A == 1'b0 (IOPATH B X (0.099:0.178:0.434) (0.096:0.180:0.452)))
     (COND A == 1'b1 (IOPATH B X (0.061:0.110:0.263) (0.063:0.110:0.273)))
-    (IOPATH A X (0.091:0.160:0.390) (0.105:0.196:0.470))
-    (IOPATH B X (0.094:0.166:0.406) (0.100:0.191:0.478))
+    (IOPATH A X (0.091:0.163:0.392) (0.104:0.196:0.470))
+    (IOPATH B X (0.094:0.178:0.434) (0.096:0.191:0.478))
    )
   )
  )
@@ -107,8 +109,8 @@
     (COND B == 1'b1 (IOPATH A Y (0.099:0.178:0.448) (0.092:0.162:0.389)))
     (COND A == 1'b0 (IOPATH B Y (0.072:0.131:0.331) (0.061:0.116:0.287)))
     (COND A == 1'b1 (IOPATH B Y (0.094:0.173:0.439) (0.106:0.185:0.459)))
-    (IOPATH A Y (0.098:0.175:0.445) (0.093:0.165:0.392))
-    (IOPATH B Y (0.105:0.186:0.496) (0.095:0.170:0.398))
+    (IOPATH A Y (0.098:0.178:0.448) (0.092:0.165:0.392))
+    (IOPATH B Y (0.094:0.186:0.496) (0.095:0.185:0.459))
    )
   )
  )
@@ -121,8 +123,8 @@
     (COND B == 1'b1 (IOPATH A X (0.068:0.120:0.269) (0.064:0.108:0.256)))
     (COND A == 1'b0 (IOPATH B X (0.105:0.197:0.486) (0.091:0.172:0.426)))
     (COND A == 1'b1 (IOPATH B X (0.057:0.101:0.234) (0.070:0.128:0.321)))
-    (IOPATH A X (0.089:0.156:0.378) (0.103:0.191:0.457))
-    (IOPATH B X (0.089:0.156:0.376) (0.106:0.207:0.524))
+    (IOPATH A X (0.089:0.158:0.378) (0.102:0.191:0.457))
+    (IOPATH B X (0.089:0.197:0.486) (0.091:0.207:0.524))
    )
   )
  )

@@ -94,6 +94,7 @@ def _report(args, corners, netlist, dc, sdf, plain, refusals, failures, sta_ver,
     from ..corners import ROLES
     from ..sdf.audit import annotation_table, count_table, sta_held_counts
     from ..sdf.reference import POSITION
+    from ..sdf.timescale import fmt_time
     res = dc.write
     cells = Counter(i.cell for i in mod.instances)
     L = ["# The SDF of a user's design at its own constraints", "",
@@ -109,7 +110,7 @@ def _report(args, corners, netlist, dc, sdf, plain, refusals, failures, sta_ver,
         L.append(f"  - {r}: `{_rel(corners[r].lib)}`, {corners[r].corner.describe()}")
     L += [f"- SDF: `{args.samples or _rel(dc.sdf_path.parent)}/{args.top}.sdf`, TIMESCALE "
           f"{sdf.header.get('TIMESCALE')}, {sdf.decimals()} decimals (one step = "
-          f"{10 ** -sdf.decimals():g} {sdf.header.get('TIMESCALE')}); OpenSTA {sta_ver}", ""]
+          f"{fmt_time(sdf.resolution_seconds)}); OpenSTA {sta_ver}", ""]
     held_pins = sorted((i, p, v) for i, pins in res.constants.items() for p, v in pins.items())
     L += ["## Pins held constant", "",
           f"OpenSTA holds {len(held_pins)} instance pins constant (netlist ties and the SDC's case analysis, "
@@ -149,7 +150,7 @@ def _report(args, corners, netlist, dc, sdf, plain, refusals, failures, sta_ver,
         L.append(f"| {corners[r].corner.name} ({POSITION[r]}) | {ni} | {ne} | {nv} | {worst:.3f} |")
     kinds = Counter((c.entry.split(" ")[0] if not c.entry.startswith("COND") else "IOPATH", c.what)
                     for c in ref.compared)
-    L += ["", "Values compared per kind: " + ", ".join(f"{k} {w} {n}" for (k, w), n in sorted(kinds.items()))
+    L += ["", "Values compared per kind, over the three positions: " + ", ".join(f"{k} {w} {n}" for (k, w), n in sorted(kinds.items()))
           + ".", "",
           f"Verdict: {'**all equal**' if ref.ok else '**differ**'} ({ref.verdict().detail})."]
     if ref.not_reported:

@@ -57,7 +57,7 @@ def run(args) -> int:
     print("\n".join(count_table(res)))
     nets = any(c.interconnects for c in sdf.cells)
     an = annotate(corners["typ"].lib, netlist, top, Path(args.sdf), nets=nets)
-    print("\n".join(annotation_table(an, sta_held_counts(held_sta_keys(res.held)))))
+    print("\n".join(annotation_table(an, sta_held_counts(held_sta_keys(res.held, res.written)))))
     proofs = None
     if not args.no_prove_checks:
         views = {r: load_libview(c.lib) for r, c in corners.items()}
@@ -65,7 +65,7 @@ def run(args) -> int:
                               divider=sdf.header.get("DIVIDER", "/"))
         print(f"check values recomputed from the Liberty tables: {sum(p.ok for p in proofs)}/{len(proofs)} equal "
               f"to the SDF's resolution")
-    probs = problems_text(res, an, proofs, held_sta_keys(res.held))
+    probs = problems_text(res, an, proofs, held_sta_keys(res.held, res.written))
     if probs or not res.ok or (proofs is not None and not all(p.ok for p in proofs)):
         print("osprey-latch sdf-audit: FAILED", file=sys.stderr)
         print("\n".join(probs), file=sys.stderr)

@@ -16,20 +16,20 @@ Made by `osprey-latch sdf-report`.
 
 Expected = arcs of each instance's cell in the typ Liberty (edge from the arc, COND = `sdf_cond` byte for byte); found = entries in the SDF with exactly that key.
 
-| cell type | instances | kind | expected (Liberty) | found (SDF) | |
-|---|---:|---|---:|---:|---|
-| sg13g2_and2_1 | 1 | IOPATH | 2 | 2 | ok |
-| sg13g2_dfrbp_2 | 4 | IOPATH | 16 | 16 | ok |
-| sg13g2_dfrbp_2 | 4 | SETUPHOLD | 8 | 8 | ok |
-| sg13g2_dfrbp_2 | 4 | RECREM | 4 | 4 | ok |
-| sg13g2_dfrbp_2 | 4 | WIDTH | 12 | 12 | ok |
-| sg13g2_inv_1 | 2 | IOPATH | 2 | 2 | ok |
-| sg13g2_nand2_1 | 2 | IOPATH | 4 | 4 | ok |
-| sg13g2_nor2_1 | 1 | IOPATH | 2 | 2 | ok |
-| sg13g2_o21ai_1 | 1 | IOPATH | 6 | 6 | ok |
-| sg13g2_xnor2_1 | 1 | IOPATH | 6 | 6 | ok |
-| sg13g2_xor2_1 | 2 | IOPATH | 12 | 12 | ok |
-| **all** | | IOPATH 50/50, SETUPHOLD 8/8, RECREM 4/4, WIDTH 12/12 | 74 | 74 | |
+| cell type | instances | kind | expected (Liberty) | held (not expected) | found (SDF) | |
+|---|---:|---|---:|---:|---:|---|
+| sg13g2_and2_1 | 1 | IOPATH | 2 | 0 | 2 | ok |
+| sg13g2_dfrbp_2 | 4 | IOPATH | 16 | 0 | 16 | ok |
+| sg13g2_dfrbp_2 | 4 | SETUPHOLD | 8 | 0 | 8 | ok |
+| sg13g2_dfrbp_2 | 4 | RECREM | 4 | 0 | 4 | ok |
+| sg13g2_dfrbp_2 | 4 | WIDTH | 12 | 0 | 12 | ok |
+| sg13g2_inv_1 | 2 | IOPATH | 2 | 0 | 2 | ok |
+| sg13g2_nand2_1 | 2 | IOPATH | 4 | 0 | 4 | ok |
+| sg13g2_nor2_1 | 1 | IOPATH | 2 | 0 | 2 | ok |
+| sg13g2_o21ai_1 | 1 | IOPATH | 6 | 0 | 6 | ok |
+| sg13g2_xnor2_1 | 1 | IOPATH | 6 | 0 | 6 | ok |
+| sg13g2_xor2_1 | 2 | IOPATH | 12 | 0 | 12 | ok |
+| **all** | | IOPATH 50/50, SETUPHOLD 8/8, RECREM 4/4, WIDTH 12/12 | 74 | 0 | 74 | |
 
 Missing: 0; extra: 0; other problems: 0.
 
@@ -45,6 +45,13 @@ Missing: 0; extra: 0; other problems: 0.
 | report_annotated_check | cell recovery arcs | 4 | 4 | 0 |
 | report_annotated_check | cell removal arcs | 4 | 4 | 0 |
 | report_annotated_check | cell width arcs | 8 | 8 | 0 |
+
+| SDF kind | OpenSTA arcs | annotated | held (not written) | neither |
+|---|---:|---:|---:|---:|
+| IOPATH | 50 | 50 | 0 | 0 |
+| SETUPHOLD | 8 | 8 | 0 | 0 |
+| RECREM | 8 | 8 | 0 | 0 |
+| WIDTH | 8 | 8 | 0 | 0 |
 
 Unannotated arcs listed: 0; warnings/errors printed: 0.
 

@@ -24,14 +24,14 @@ Made by `osprey-latch spec-report` from `CATALOGUE.toml` (each item in the proje
 | 5.3 | test_cell with the scan pins marked. | met | `tests/test_liberty_writer.py::test_ff_test_cell_and_scan_marks` | - |
 | 5.4 | when, related_pin, timing_type, timing_sense and pg_pin written on every arc and pin. | met | `tests/test_liberty_writer.py::test_every_description_arc_written_once`<br>`tests/test_liberty_writer.py::test_pg_pins_and_related_power_on_every_signal_pin`<br>`tests/test_liberty_writer.py::test_sdf_cond_verbatim_from_description`<br>`tests/test_liberty_writer.py::test_refuses_flipped_sense` | - |
 | 5.5 | Liberty written one fragment per cell and corner, merged by make (parsed, not pasted), only what changed rebuilt. | met | `tests/test_liberty_tools.py::test_make_lib_rebuilds_only_changed_fragments`<br>`tests/test_liberty_writer.py::test_merge_keeps_every_cell_group`<br>`tests/test_liberty_writer.py::test_merge_refuses_other_corner_and_duplicates` | - |
-| 6.1 | The fast, typical and slow new corners merged into (MIN:TYP:MAX) triplets. | met | `tests/test_sdf_writer.py::test_triplets_are_fast_typ_slow`<br>`tests/test_sdf_counter.py::test_ci_case_is_the_samples_design_at_the_default_corners`<br>`reports/sdf_audit.md`: PROCESS "ff_0p99V_125C:tt_0p90V_25C:ss_0p81V_m40C" | - |
+| 6.1 | The fast, typical and slow new corners merged into (MIN:TYP:MAX) triplets. | met | `tests/test_sdf_writer.py::test_triplets_are_fast_typ_slow`<br>`tests/test_sdf_counter.py::test_ci_case_is_the_samples_design_at_the_default_corners`<br>`tests/test_sdf_design.py::test_design_sdf_equals_opensta_on_a_sample_at_every_corner`<br>`tests/test_sdf_constraints.py::test_the_sdc_sets_the_slews_and_without_one_the_defaults_are_stated`<br>`tests/test_sdf_design.py::test_a_library_for_the_wrong_corner_is_refused`<br>`reports/sdf_audit.md`: PROCESS "ff_0p99V_125C:tt_0p90V_25C:ss_0p81V_m40C"<br>`reports/user_design.md`: \| ss_0p81V_m40C (max) \| 54 \| 280 \| 460 \| 0.499 \|<br>`reports/user_design.md`: SDF against OpenSTA: worst 0.499 steps over 1380 values (bar 0.501 steps); audit: missing 0, extra 0, other 0, unannotated not explained by a held pin 0; wrong-corner libraries refused 3 of 3. | - |
 | 6.2 | The SDF header: SDFVERSION, DESIGN, PROCESS, VOLTAGE, TEMPERATURE, DIVIDER, TIMESCALE. | met | `tests/test_sdf_writer.py::test_header_and_structure`<br>`tests/test_sdf_counter.py::test_sample_header_names_the_default_corners` | - |
-| 6.3 | Delays written as IOPATH, checks as SETUPHOLD, RECREM and WIDTH. | met | `tests/test_sdf_writer.py::test_audit_and_opensta_accept_the_written_sdf`<br>`tests/test_sdf_counter.py::test_counter_sdf_on_the_ci_libraries_passes_the_full_audit`<br>`reports/sdf_audit.md`: \| **all** \| \| IOPATH 50/50, SETUPHOLD 8/8, RECREM 4/4, WIDTH 12/12 \| 74 \| 74 \| \| | - |
+| 6.3 | Delays written as IOPATH, checks as SETUPHOLD, RECREM and WIDTH. | met | `tests/test_sdf_writer.py::test_audit_and_opensta_accept_the_written_sdf`<br>`tests/test_sdf_counter.py::test_counter_sdf_on_the_ci_libraries_passes_the_full_audit`<br>`reports/sdf_audit.md`: \| **all** \| \| IOPATH 50/50, SETUPHOLD 8/8, RECREM 4/4, WIDTH 12/12 \| 74 \| 0 \| 74 \| \|<br>`reports/user_design.md`: \| **all** \| \| IOPATH 188/188, SETUPHOLD 42/42, RECREM 8/8, WIDTH 42/42 \| 280 \| 40 \| 280 \| \| | - |
 | 7.1 | Time-borrowing reports through OpenSTA on a latch pipeline, per latch (borrow, allowance, slack), with the minimum period, proved against a transistor-level run of the same pipeline. | not built | - | `time-borrowing-report` (19)<br>`time-borrowing-spice` (19) |
 | 8.1 | The re-characterised shipped corner against the kit's tables: median \|error\| per arc type and per check type within 25 % from plain netlists (within 10 % from extracted ones), with a histogram per arc type. | partly met | `tests/test_gate.py::test_shipped_corner_median_per_arc_type`<br>`tests/test_gate.py::test_shipped_corner_checks_median_per_check_type`<br>`reports/shipped_typ_1p20V_25C.md`: \| capacitance \| 88 \| 16.0 \| 29.8 \| +52.3 \| +9.8 \| pass \|<br>`reports/shipped_typ_1p20V_25C.md`: ![transition](shipped_typ_1p20V_25C_transition.png) | `shipped-median-extracted` (21) |
 | 8.2 | The new corners against direct ngspice runs off the grid: worst \|error\| within 5 % on every entry type (delay, transition, capacitance, each check kind); a check value near zero within an absolute bound in ps with its measured reason. | partly met | `tests/test_gate.py::test_offgrid_delays_and_transitions_within_5_percent`<br>`tests/test_validate_checks.py::test_rule_near_zero_and_relative`<br>`reports/validation_ss_0p81V_m40C.md`: Worst \|error\|: delays **1.68 %**, transitions **3.04 %** over 1552 values — within the 5 % bar. | `checks-offgrid-tt_0p90V_25C` (18)<br>`checks-offgrid-ff_0p99V_125C` (18)<br>`checks-offgrid-ss_0p81V_m40C` (18)<br>`check-grid-study-tt_0p90V_25C` (18)<br>`check-grid-study-ss_0p81V_m40C` (18)<br>`max-capacitance-sg13g2_dfrbp_2` (18)<br>`capacitance-independent` (16) |
 | 8.3 | Whole timed paths against one transistor-level netlist, worst \|error\| within 10 %; long mixed chains between state elements within the project's 3 % (and at the slow corner none more than 1 % optimistic). | partly met | `tests/test_gate.py::test_whole_paths_within_10_percent`<br>`tests/test_gate.py::test_long_chain_within_3_percent_at_tt`<br>`reports/validation_tt_0p90V_25C.md`: Worst \|error\| over whole paths: **1.00 %** — within the 10 % bar. | `chains-slow-optimistic-ss_0p81V_m40C`<br>`chain-model-ss_0p81V_m40C`<br>`chain-model-slow-optimistic-ss_0p81V_m40C` |
-| 8.4 | An annotation audit counts every IOPATH and check of the SDF against the Liberty arcs, and OpenSTA's read_sdf annotates them all (report_annotated_delay, report_annotated_check). | met | `tests/test_sdf_counter.py::test_counter_sdf_on_the_ci_libraries_passes_the_full_audit`<br>`tests/test_sdf_writer.py::test_audit_catches_altered_entries`<br>`reports/sdf_audit.md`: Missing: 0; extra: 0; other problems: 0.<br>`reports/sdf_audit.md`: Unannotated arcs listed: 0; warnings/errors printed: 0. | - |
+| 8.4 | An annotation audit counts every IOPATH and check of the SDF against the Liberty arcs, and OpenSTA's read_sdf annotates them all (report_annotated_delay, report_annotated_check). | met | `tests/test_sdf_counter.py::test_counter_sdf_on_the_ci_libraries_passes_the_full_audit`<br>`tests/test_sdf_writer.py::test_audit_catches_altered_entries`<br>`tests/test_sdf_design.py::test_design_sdf_from_its_sdc_passes_the_full_audit`<br>`tests/test_sdf_constraints.py::test_tied_reset_leaves_out_its_arcs_and_checks_and_the_audit_expects_it`<br>`tests/test_sdf_constraints.py::test_sdf_audit_command_with_the_sdc_passes_and_counts_the_held`<br>`reports/sdf_audit.md`: Missing: 0; extra: 0; other problems: 0.<br>`reports/sdf_audit.md`: Unannotated arcs listed: 0; warnings/errors printed: 0.<br>`reports/user_design.md`: Warnings/errors printed: 0; unannotated arcs listed 36, all explained by a held pin: yes. | - |
 | 8.5 | The documented example (SDF back-annotation guide, example cell entry): IOPATH A Y (95:112:148) (88:105:139) selected at MAXIMUM yields 148 and 139. | met | `tests/test_sdf_doc_example.py::test_min_typ_max_select_the_documented_values`<br>`reports/sdf_audit.md`: \| max \| 148 \| 148.000 \| 139 \| 139.000 \| equal \| | - |
 | 8.6 | A counter mapped by Yosys, simulated in Icarus with -gspecify and -T min, typ and max: the measured edge equals the selected triplet value. | met | `tests/test_sdf_counter.py::test_icarus_min_typ_max_equal_the_triplet_of_the_probed_flop`<br>`reports/sdf_audit.md`: \| max \| 1.349 \| 1.349 \| 1.218 \| 1.218 \| equal \| | - |
 | 8.7 | A testbench timescale coarser than the SDF's TIMESCALE resolution is refused. | met | `tests/test_sdf_timescale.py::test_refuses_testbench_coarser_than_sdf`<br>`tests/test_sdf_timescale.py::test_cli_exits_non_zero_with_message`<br>`reports/sdf_audit.md`: - counter4 SDF with a testbench at `timescale 1ns/1ns: **refused** | - |
