@@ -44,17 +44,22 @@ SMALL_CONSTRAINT = "CONSTRAINT_2x2_counter"
 SMALL_MPW = "mpw_CONSTRAINT_2_counter"
 
 
+class LibArgs:
+    """A case's libraries as the SDF commands take them."""
+    corners: dict                 # role -> sdf.writer.CornerLib
+
+    def lib_args(self) -> list[str]:
+        """``--lib ROLE=PATH`` for every role."""
+        return [a for r in ROLES for a in ("--lib", f"{r}={self.corners[r].lib}")]
+
+
 @dataclass
-class CounterCase:
+class CounterCase(LibArgs):
     netlist: Path                 # counter4 mapped by Yosys onto the typ library
     top: str
     corners: dict                 # role -> sdf.writer.CornerLib
     cells: list[str]              # the cells characterised at fast and slow
     probe: str                    # the dfrbp_2 instance driving q[0]
-
-    def lib_args(self) -> list[str]:
-        """``--lib ROLE=PATH`` for every role, as the SDF commands take them."""
-        return [a for r in ROLES for a in ("--lib", f"{r}={self.corners[r].lib}")]
 
 
 def design() -> Path:
@@ -77,21 +82,50 @@ def small_header(kit: Kit):
                                constraint_name=SMALL_CONSTRAINT, mpw_name=SMALL_MPW)
 
 
+def small_libraries(cells: list, corners: list, kit: Kit, work: Path, h, stats: RunStats, quiet: bool) -> dict:
+    """``cells`` at ``corners`` on the header ``h`` (delay and transition;
+    timing checks for the sequential ones), pin capacitance as the project
+    measures it, one merged library per corner under ``work/lib``: role ->
+    :class:`osprey_latch.sdf.writer.CornerLib`."""
+    from .characterise import characterise
+    from .header import header_for
+    from .liberty.lef import cell_area
+    from .liberty.writer import build_fragment, library_name, merge_fragments
+    from .results import load as load_results, result_path
+    from .sdf.writer import CornerLib
+    from .spice import atomic_write
+    seq, comb = [c for c in cells if c.checks], [c for c in cells if not c.checks]
+    # pin capacitance as the project measures it (its slews come from the project's grid)
+    characterise(cells, corners, kit, what=("capacitance",), out_dir=work / "cap", h=header_for(kit),
+                 stats=stats, quiet=quiet)
+    if seq:
+        characterise(seq, corners, kit, what=("delay", "constraints"), out_dir=work / "results", h=h,
+                     stats=stats, quiet=quiet)
+    if comb:
+        characterise(comb, corners, kit, what=("delay",), out_dir=work / "results", h=h, stats=stats, quiet=quiet)
+    out = {}
+    for corner in corners:
+        frags = []
+        for cell in cells:
+            p = result_path(corner.name, cell.name, work / "results")
+            res = load_results(p)
+            res["capacitance"] = load_results(result_path(corner.name, cell.name, work / "cap"))["capacitance"]
+            f = work / "lib" / corner.name / f"{cell.name}.lib"
+            atomic_write(f, build_fragment(cell, res, h, corner, cell_area(kit, cell.name), p))
+            frags.append(f)
+        out[corner.role] = CornerLib(corner, merge_fragments(frags, work / "lib" / f"{library_name(corner.name)}.lib"))
+    return out
+
+
 def build(gb=None, quiet: bool = True, stats: RunStats | None = None) -> CounterCase:
     """The counter mapped onto the gate's typ library and its cells' fast and
     slow libraries (cached ngspice runs); ``gb`` is the gate's build
     (:func:`osprey_latch.gate.build` when not given)."""
     from . import gate
     from .cells import load_cell
-    from .characterise import characterise
-    from .header import header_for
-    from .liberty.lef import cell_area
-    from .liberty.writer import build_fragment, library_name, merge_fragments
-    from .results import load as load_results, result_path
     from .sdf.netlist import read_netlist
     from .sdf.synth import yosys_map
     from .sdf.writer import CornerLib
-    from .spice import atomic_write
     gb = gb if gb is not None else gate.build(quiet=quiet)
     stats = stats if stats is not None else RunStats()
     kit = Kit.from_env()
@@ -109,29 +143,11 @@ def build(gb=None, quiet: bool = True, stats: RunStats | None = None) -> Counter
     if probe is None or probe.cell != "sg13g2_dfrbp_2":
         raise ValueError(f"{net}: no sg13g2_dfrbp_2 drives {PROBE_Q}")
     cells = [load_cell(n, kit) for n in names]
-    seq, comb = [c for c in cells if c.checks], [c for c in cells if not c.checks]
     h = small_header(kit)
     corners = [by_role["fast"], by_role["slow"]]
     if not quiet:
         print(f"[gate counter] {TOP} on {typ_lib.name}: {', '.join(names)} at "
               f"{', '.join(c.name for c in corners)} (2x2 delay, 2x2 / 2 check grids)", flush=True)
-    # pin capacitance as the project measures it (its slews come from the project's grid)
-    characterise(cells, corners, kit, what=("capacitance",), out_dir=work / "cap", h=header_for(kit),
-                 stats=stats, quiet=quiet)
-    if seq:
-        characterise(seq, corners, kit, what=("delay", "constraints"), out_dir=work / "results", h=h,
-                     stats=stats, quiet=quiet)
-    if comb:
-        characterise(comb, corners, kit, what=("delay",), out_dir=work / "results", h=h, stats=stats, quiet=quiet)
     out = {"typ": CornerLib(by_role["typ"], typ_lib)}
-    for corner in corners:
-        frags = []
-        for cell in cells:
-            p = result_path(corner.name, cell.name, work / "results")
-            res = load_results(p)
-            res["capacitance"] = load_results(result_path(corner.name, cell.name, work / "cap"))["capacitance"]
-            f = work / "lib" / corner.name / f"{cell.name}.lib"
-            atomic_write(f, build_fragment(cell, res, h, corner, cell_area(kit, cell.name), p))
-            frags.append(f)
-        out[corner.role] = CornerLib(corner, merge_fragments(frags, work / "lib" / f"{library_name(corner.name)}.lib"))
+    out.update(small_libraries(cells, corners, kit, work, h, stats, quiet))
     return CounterCase(net, TOP, {r: out[r] for r in ROLES}, names, probe.name)

@@ -35,7 +35,7 @@ from pathlib import Path
 
 from .corners import ROLES, load_corners
 from .gate import COMB
-from .gate_counter import small_header
+from .gate_counter import LibArgs, small_header, small_libraries
 from .kit import Kit
 from .spice import RunStats
 
@@ -51,16 +51,12 @@ ONE_MPW = "mpw_CONSTRAINT_1_design"
 
 
 @dataclass
-class DesignCase:
+class DesignCase(LibArgs):
     netlist: Path                 # sensor_front mapped by Yosys onto the typ library
     top: str
     sdc: Path
     corners: dict                 # role -> sdf.writer.CornerLib
     cells: list[str]              # the cells characterised at every corner
-
-    def lib_args(self) -> list[str]:
-        """``--lib ROLE=PATH`` for every role, as the SDF commands take them."""
-        return [a for r in ROLES for a in ("--lib", f"{r}={self.corners[r].lib}")]
 
 
 def design() -> Path:
@@ -100,14 +96,7 @@ def build(gb=None, quiet: bool = True, stats: RunStats | None = None) -> DesignC
     (:func:`osprey_latch.gate.build` when not given), whose folder holds this."""
     from . import gate
     from .cells import load_cell
-    from .characterise import characterise
-    from .header import header_for
-    from .liberty.lef import cell_area
-    from .liberty.writer import build_fragment, library_name, merge_fragments
-    from .results import load as load_results, result_path
     from .sdf.synth import yosys_map
-    from .sdf.writer import CornerLib
-    from .spice import atomic_write
     gb = gb if gb is not None else gate.build(quiet=quiet)
     stats = stats if stats is not None else RunStats()
     kit = Kit.from_env()
@@ -116,28 +105,11 @@ def build(gb=None, quiet: bool = True, stats: RunStats | None = None) -> DesignC
     corners = [by_role[r] for r in ROLES]
     work = Path(gb.base) / "design"
     cells = [load_cell(n, kit) for n in CELLS]
-    seq, comb = [c for c in cells if c.name in SEQ], [c for c in cells if c.name in COMB]
     h = design_header(kit)
     if not quiet:
         print(f"[gate design] {TOP}'s cells ({len(cells)}) at {', '.join(c.name for c in corners)} "
               f"(2x2 delay grid, one-point checks)", flush=True)
-    # pin capacitance as the project measures it (its slews come from the project's grid)
-    characterise(cells, corners, kit, what=("capacitance",), out_dir=work / "cap", h=header_for(kit),
-                 stats=stats, quiet=quiet)
-    characterise(seq, corners, kit, what=("delay", "constraints"), out_dir=work / "results", h=h,
-                 stats=stats, quiet=quiet)
-    characterise(comb, corners, kit, what=("delay",), out_dir=work / "results", h=h, stats=stats, quiet=quiet)
-    out = {}
-    for corner in corners:
-        frags = []
-        for cell in cells:
-            p = result_path(corner.name, cell.name, work / "results")
-            res = load_results(p)
-            res["capacitance"] = load_results(result_path(corner.name, cell.name, work / "cap"))["capacitance"]
-            f = work / "lib" / corner.name / f"{cell.name}.lib"
-            atomic_write(f, build_fragment(cell, res, h, corner, cell_area(kit, cell.name), p))
-            frags.append(f)
-        out[corner.role] = CornerLib(corner, merge_fragments(frags, work / "lib" / f"{library_name(corner.name)}.lib"))
+    out = small_libraries(cells, corners, kit, work, h, stats, quiet)
     net = work / f"{TOP}.v"
     yosys_map(design(), TOP, out["typ"].lib, net)
     got = sequential_counts(net)

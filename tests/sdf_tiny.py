@@ -33,6 +33,18 @@ endmodule
 """
 
 
+# The same netlist with the flop's reset tied off, and the design constraints
+# the SDC tests read (one clock with an ideal transition, input transitions,
+# output loads, the scan enable held at 0 by case analysis).
+TIED = NETLIST.replace(".RESET_B(rst_n)", ".RESET_B(1'b1)")
+SDC = """create_clock -name clk -period 10.0 [get_ports clk]
+set_clock_transition 0.05 [get_clocks clk]
+set_input_transition 0.2 [all_inputs -no_clocks]
+set_load 0.01 [all_outputs]
+set_case_analysis 0 [get_ports se]
+"""
+
+
 def _t2(name, base, k, slope_a=0.3, slope_b=2.0):
     """A 2x2 table: base + slope_a*index_1 + slope_b*index_2, scaled by k."""
     i1, i2 = (0.01, 0.5), (0.001, 0.05)
@@ -161,3 +173,13 @@ def make(tmp: Path) -> dict:
     net = tmp / "tiny.v"
     net.write_text(NETLIST)
     return {"corners": corners, "netlist": net}
+
+
+def make_constrained(tmp: Path) -> dict:
+    """:func:`make`, plus the netlist with the reset tied (``tied``) and the
+    SDC (``sdc``) written beside it."""
+    t = make(tmp)
+    tied, sdc = tmp / "tied.v", tmp / "tiny.sdc"
+    tied.write_text(TIED)
+    sdc.write_text(SDC)
+    return dict(t, dir=tmp, tied=tied, sdc=sdc)

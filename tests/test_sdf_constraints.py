@@ -21,26 +21,13 @@ from osprey_latch.sdf.parse import parse_sdf
 from osprey_latch.sdf.writer import SdfWriteError, spef_per_role, write_sdf
 from tools import tool
 
-TIED = sdf_tiny.NETLIST.replace(".RESET_B(rst_n)", ".RESET_B(1'b1)")
-SDC = """create_clock -name clk -period 10.0 [get_ports clk]
-set_clock_transition 0.05 [get_clocks clk]
-set_input_transition 0.2 [all_inputs -no_clocks]
-set_load 0.01 [all_outputs]
-set_case_analysis 0 [get_ports se]
-"""
 
 
 @pytest.fixture(scope="module")
 def tiny(tmp_path_factory):
     tool("sta")
-    d = tmp_path_factory.mktemp("tinyc")
-    t = sdf_tiny.make(d)
-    tied = d / "tied.v"
-    tied.write_text(TIED)
-    sdc = d / "tiny.sdc"
-    sdc.write_text(SDC)
-    t.update(dir=d, tied=tied, sdc=sdc, view=load_libview(t["corners"]["typ"].lib))
-    return t
+    t = sdf_tiny.make_constrained(tmp_path_factory.mktemp("tinyc"))
+    return dict(t, view=load_libview(t["corners"]["typ"].lib))
 
 
 # ---------------------------------------------------------------- conditions

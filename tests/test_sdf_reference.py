@@ -17,24 +17,14 @@ from osprey_latch.sdf.libview import load_libview
 from osprey_latch.sdf.writer import write_sdf
 from tools import tool
 
-TIED = sdf_tiny.NETLIST.replace(".RESET_B(rst_n)", ".RESET_B(1'b1)")
-SDC = """create_clock -name clk -period 10.0 [get_ports clk]
-set_clock_transition 0.05 [get_clocks clk]
-set_input_transition 0.2 [all_inputs -no_clocks]
-set_load 0.01 [all_outputs]
-set_case_analysis 0 [get_ports se]
-"""
+SDC = sdf_tiny.SDC
 
 
 @pytest.fixture(scope="module")
 def ref(tmp_path_factory):
     tool("sta")
-    d = tmp_path_factory.mktemp("tinyref")
-    t = sdf_tiny.make(d)
-    net = d / "tied.v"
-    net.write_text(TIED)
-    sdc = d / "tiny.sdc"
-    sdc.write_text(SDC)
+    t = sdf_tiny.make_constrained(tmp_path_factory.mktemp("tinyref"))
+    d, net, sdc = t["dir"], t["tied"], t["sdc"]
     out = d / "tied.sdf"
     res = write_sdf(net, t["corners"], out, sdc=sdc, date="test", log=lambda s: None)
     views = {r: load_libview(c.lib) for r, c in t["corners"].items()}

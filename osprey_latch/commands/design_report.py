@@ -13,7 +13,7 @@ import sys
 from collections import Counter
 from pathlib import Path
 
-from ..sdf.cmdutil import add_corner_args, clean_errors, resolve_corners
+from ..sdf.cmdutil import add_corner_args, clean_errors, rel_path as _rel, resolve_corners
 
 NAME = "design-report"
 HELP = ("the project's design (clock gate, latches, scan chain, tied resets): SDF from its SDC, audit, "
@@ -29,14 +29,6 @@ def add_arguments(p):
     p.add_argument("--reports", default="reports")
     p.add_argument("--samples", default="samples", help="where the mapped netlist and its SDF are copied ('' = no)")
     p.add_argument("--workdir", default=None, help="default build/design")
-
-
-def _rel(p) -> str:
-    p = Path(p).resolve()
-    try:
-        return str(p.relative_to(Path.cwd().resolve()))
-    except ValueError:
-        return str(p)
 
 
 @clean_errors

@@ -9,7 +9,7 @@ import shutil
 import sys
 from pathlib import Path
 
-from ..sdf.cmdutil import add_corner_args, clean_errors, resolve_corners
+from ..sdf.cmdutil import add_corner_args, clean_errors, rel_path as _rel, resolve_corners
 
 NAME = "sdf-report"
 HELP = "counter4 SDF + audit + OpenSTA read-back + check-value proof + Icarus proofs -> reports/sdf_audit.md"
@@ -23,14 +23,6 @@ def add_arguments(p):
     p.add_argument("--reports", default="reports")
     p.add_argument("--samples", default="samples", help="where the example netlist and SDF are copied ('' = no)")
     p.add_argument("--workdir", default=None, help="default build/sdf")
-
-
-def _rel(p) -> str:
-    p = Path(p).resolve()
-    try:
-        return str(p.relative_to(Path.cwd().resolve()))
-    except ValueError:
-        return str(p)
 
 
 def _sha(p: Path) -> str:

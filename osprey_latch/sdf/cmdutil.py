@@ -9,6 +9,15 @@ from ..corners import ROLES, load_corners
 from ..spice import project_dir
 
 
+def rel_path(p) -> str:
+    """``p`` relative to the working folder when under it (report text)."""
+    p = Path(p).resolve()
+    try:
+        return str(p.relative_to(Path.cwd().resolve()))
+    except ValueError:
+        return str(p)
+
+
 def lib_path(corner: str, lib_dir: Path | None = None) -> Path:
     """The project's merged Liberty of ``corner`` (``make lib CORNER=...``)."""
     return Path(lib_dir or project_dir() / "lib") / f"osprey_latch_{corner}.lib"
