@@ -47,23 +47,30 @@ the shipped tables, worst <= 5 % against direct off-grid ngspice runs
 netlist at `tt_0p90V_25C`, every planted fault caught; the counter's (fast:typ:slow) SDF is written and audited on
 libraries CI builds (the gate's `tt_0p90V_25C` library and the counter's
 cells at `ff_0p99V_125C` / `ss_0p81V_m40C` on 2x2 delay and 2x2 / 2 check
-grids, `osprey_latch/gate_counter.py`); and the spec, the list of unmet
-figures and every gate's just-inside / just-past cases.
+grids, `osprey_latch/gate_counter.py`); the project's design
+(`tests/cases/sensor_front.v`, 55 instances: clock gate, scan chain, latch
+stages, a tied reset) is mapped onto libraries of its cells at the three
+default corners (`osprey_latch/gate_design.py`: 2x2 delay grids, one-point
+timing checks), its SDF written from its SDC, audited with its held pins and a
+fixed sample of its values compared with OpenSTA at every corner; and the
+spec, the list of unmet figures and every gate's just-inside / just-past
+cases.
 
-CI time on 2 cores from a fresh clone, `HOME` empty: **72.6 min** (`taskset -c 0,1 .ci/run`
+CI time on 2 cores from a fresh clone, `HOME` empty: **85.1 min** (`taskset -c 0,1 .ci/run`
 in a new folder, `nproc` = 2, nothing else running here, Xeon @ 2.60GHz,
 2026-12-17, on the last code commit; pip's downloads into the empty `HOME`
-included; 594 passed, 2 xfailed).  That line is a figure (`ci-time`, read by
+included; 686 passed, 2 xfailed).  That line is a figure (`ci-time`, read by
 `osprey_latch/figures.py`) against the specification's 60 minutes on 2 cores,
-and it misses: it stands in `UNMET.toml`.  Most of it is the gate's sample:
-gate-build ran 31836 ngspice decks (24004 run, the rest cache hits) in 4100 s,
-the stage-matched pin capacitances of the clock, enable and reset pins (of the
-sample and of the counter's cells at the fast and slow corners) the largest
-part.  The same host's speed varies from run to run: the two runs before it
-the same day, on commits one and two code changes earlier, took 40.4 min
-(gate-build 2258 s) and 53.9 min (gate-build 2975 s), each with the same
-24004 runs; on other hosts 83.6 min (Xeon @ 2.00GHz, gate-build 4661 s) and
-28.6 min (Xeon @ 2.50GHz, gate-build 1579 s).  A run of the main job on the
+and it misses: it stands in `UNMET.toml`.  Most of it is the gate's build:
+gate-build ran 56497 ngspice decks (28292 run, the rest cache hits) in 4856 s
+-- the gate's sample, the counter's cells at the fast and slow corners and
+`sensor_front`'s cells at the three default corners -- the stage-matched pin
+capacitances of the clock, enable and reset pins the largest part.  The run
+before `sensor_front`'s libraries took 72.6 min (gate-build 4100 s, 24004
+runs) on the same host, whose speed varies from run to run (40.4 and 53.9
+min for those same 24004 runs earlier that day); on other hosts 83.6 min
+(Xeon @ 2.00GHz, gate-build 4661 s) and 28.6 min (Xeon @ 2.50GHz, gate-build
+1579 s) for them.  A run of the main job on the
 other cores slowed CI's ngspice about eightfold (0.35 against 2.9 runs a
 second, measured): time CI on an otherwise idle machine.
 
