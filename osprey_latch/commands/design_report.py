@@ -85,7 +85,7 @@ def run(args) -> int:
 def _report(args, corners, netlist, dc, sdf, plain, refusals, failures, sta_ver, mod) -> str:
     from ..corners import ROLES
     from ..sdf.audit import annotation_table, count_table, sta_held_counts
-    from ..sdf.reference import POSITION
+    from ..sdf.audit import POSITIONS
     from ..sdf.timescale import fmt_time
     res = dc.write
     cells = Counter(i.cell for i in mod.instances)
@@ -124,7 +124,7 @@ def _report(args, corners, netlist, dc, sdf, plain, refusals, failures, sta_ver,
     L += annotation_table(dc.annotation, sta_held_counts(dc.held_keys))
     L += ["", f"Warnings/errors printed: {len(dc.annotation.warnings)}; unannotated arcs listed "
               f"{len(dc.annotation.unannotated)}, all explained by a held pin: "
-              f"{'yes' if not [p for p in dc.problems if 'unannotated' in p] else '**no**'}.", ""]
+              f"{'yes' if not dc.unexplained else '**no**'}.", ""]
     ok = sum(p.ok for p in dc.proofs)
     L += ["## Timing-check values recomputed from the Liberty tables", "",
           f"Every check value at every triplet position against the corner's table at the instance's OpenSTA "
@@ -139,7 +139,7 @@ def _report(args, corners, netlist, dc, sdf, plain, refusals, failures, sta_ver,
           "| corner (position) | instances | entries | values compared | worst difference (steps) |",
           "|---|---:|---:|---:|---:|"]
     for r, (ni, ne, nv, worst) in ref.by_role().items():
-        L.append(f"| {corners[r].corner.name} ({POSITION[r]}) | {ni} | {ne} | {nv} | {worst:.3f} |")
+        L.append(f"| {corners[r].corner.name} ({POSITIONS[r]}) | {ni} | {ne} | {nv} | {worst:.3f} |")
     kinds = Counter((c.entry.split(" ")[0] if not c.entry.startswith("COND") else "IOPATH", c.what)
                     for c in ref.compared)
     L += ["", "Values compared per kind, over the three positions: " + ", ".join(f"{k} {w} {n}" for (k, w), n in sorted(kinds.items()))
@@ -156,13 +156,13 @@ def _report(args, corners, netlist, dc, sdf, plain, refusals, failures, sta_ver,
           "output, MIN:TYP:MAX, ns:", "",
           "| instance | arc | with the SDC | assumed defaults |", "|---|---|---|---|"]
     from ..sdf.parse import parse_sdf
-    ent, sdf0 = sdf.by_instance(), parse_sdf(plain.path)
+    ent, ent0 = sdf.by_instance(), parse_sdf(plain.path).by_instance()
     for cellname in PROBE_CELLS:
         inst = next((i for i in mod.instances if i.cell == cellname), None)
         if inst is None:
             continue
         a = next((p for p in ent[inst.name].iopaths if p.src.name == "CLK" and p.dst == "Q"), None)
-        b = next((p for p in sdf0.by_instance()[inst.name].iopaths if p.src.name == "CLK" and p.dst == "Q"
+        b = next((p for p in ent0[inst.name].iopaths if p.src.name == "CLK" and p.dst == "Q"
                   and p.cond == (a.cond if a else None)), None)
         if a and b:
             L.append(f"| {inst.name} ({cellname}) | {'COND ' + a.cond + ' ' if a.cond else ''}(posedge CLK) Q rise "
@@ -173,12 +173,10 @@ def _report(args, corners, netlist, dc, sdf, plain, refusals, failures, sta_ver,
         L.append(f"- {slot} slot given `{Path(lib).name}`: " + (f"**refused**: {msg.replace(str(Path(lib).parent) + '/', '')}"
                                                                 if msg else "**ACCEPTED**"))
     v = ref.verdict()
-    unexplained = sum(int(x.split("(")[-1].rstrip("):")) for x in dc.problems
-                      if x.startswith("OpenSTA lists unannotated, not explained"))
     L += ["", "## Figures", "",
           f"SDF against OpenSTA: worst {v.value:.3f} steps over {len(ref.compared)} values (bar {v.bar:.3f} steps); "
           f"audit: missing {len(dc.counts.missing)}, extra {len(dc.counts.extra)}, other "
-          f"{len(dc.counts.problems)}, unannotated not explained by a held pin {unexplained}; wrong-corner "
+          f"{len(dc.counts.problems)}, unannotated not explained by a held pin {dc.unexplained}; wrong-corner "
           f"libraries refused {sum(m is not None for _, _, m in refusals)} of {len(refusals)}."]
     if failures:
         L += ["", "## FAILURES", ""] + [f"- {f}" for f in failures]

@@ -361,8 +361,6 @@ def problems_text(res: CountAudit, an=None, proofs=None, held_keys=None) -> list
 
 # ------------------------------------------------------------------ OpenSTA's read-back and the held pins
 _UNANN = __import__("re").compile(r"^(?P<kind>\w+)\s+(?P<src>\S+) -> (?P<dst>\S+)(?:\s+(?P<cond>.*\S))?\s*$")
-STA_FAMILY = {"SETUPHOLD": ("setup", "hold"), "RECREM": ("recovery", "removal"), "SETUP": ("setup",),
-              "HOLD": ("hold",), "RECOVERY": ("recovery",), "REMOVAL": ("removal",), "WIDTH": ("width",)}
 
 
 def unannotated_keys(an, divider: str = "/") -> Counter:
@@ -399,7 +397,7 @@ def held_sta_keys(held: list, written: set = frozenset()) -> Counter:
         elif key.kind == "WIDTH":
             checks.add(("width", inst, key.data, key.data, None))
         else:
-            for fam in STA_FAMILY[key.kind]:
+            for fam in CHECK_FAMILIES[key.kind]:
                 checks.add((fam, inst, key.ref, key.data, key.cond_start or key.cond_end))
     for k in checks:
         out[k] += 1

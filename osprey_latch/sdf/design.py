@@ -36,6 +36,12 @@ class DesignCheck:
         return (not self.problems and self.counts.ok and all(p.ok for p in self.proofs)
                 and self.reference.ok)
 
+    @property
+    def unexplained(self) -> int:
+        """Arcs OpenSTA lists unannotated that no held pin explains."""
+        from .audit import unannotated_keys
+        return sum((unannotated_keys(self.annotation) - self.held_keys).values())
+
 
 def check_design(netlist: Path, top: str, corners: dict, out: Path, *, sdc: Path | None = None, spef=None,
                  instances: list | None = None, sample: bool = False, date: str | None = None,
@@ -73,11 +79,10 @@ def wrong_corner_refusals(netlist: Path, top: str, corners: dict, out_dir: Path,
     for slot, other in (("fast", "typ"), ("typ", "slow"), ("slow", "typ")):
         wrong = dict(corners, **{slot: dataclasses.replace(corners[slot], lib=corners[other].lib)})
         path = Path(out_dir) / f"wrong_{slot}.sdf"
+        path.unlink(missing_ok=True)
         try:
             write_sdf(netlist, wrong, path, top=top, sdc=sdc, log=lambda s: None)
             out.append((slot, corners[other].lib, None))
         except LibraryCornerError as e:
             out.append((slot, corners[other].lib, str(e)))
-        if path.exists():
-            out[-1] = (slot, corners[other].lib, None)
     return out

@@ -33,12 +33,12 @@ from pathlib import Path
 
 from .. import boolean
 from ..corners import ROLES
+from .audit import CHECK_FAMILIES, POSITIONS, _check_key
 from .libview import ArcKey, CheckKey, LibView
 from .netlist import read_netlist
 from .parse import SdfFile, timescale_seconds
+from .writer import ANALYSIS
 
-ANALYSIS = {"fast": "min", "typ": "max", "slow": "max"}
-POSITION = {"fast": "min", "typ": "typ", "slow": "max"}
 # OpenSTA's timing roles (as its edge names print them) -> what the SDF writes
 DELAY_ROLES = ("combinational", "Reg Clk to Q", "Reg Set/Clr", "Latch En to Q", "Latch D to Q")
 CHECK_ROLES = ("setup", "hold", "recovery", "removal", "width")
@@ -72,7 +72,7 @@ class Compared:
         return abs(self.sdf_seconds - self.sta_seconds) / self.resolution_seconds
 
     def label(self) -> str:
-        return f"{self.instance} ({self.celltype}) {self.entry} {self.what} @{POSITION[self.role]}"
+        return f"{self.instance} ({self.celltype}) {self.entry} {self.what} @{POSITIONS[self.role]}"
 
 
 @dataclass
@@ -306,11 +306,11 @@ def compare_reference(sdf: SdfFile, netlist: Path, views: dict, text: str, top: 
                         continue          # held: not in the SDF
                     t = c.values[pos]
                     label = key.label()
-                if t is None or t.select(POSITION[role]) is None:
+                if t is None or t.select(POSITIONS[role]) is None:
                     raise ReferenceError(f"{inst} {label} {what}: OpenSTA reports it at {role}, the SDF has no "
-                                         f"value at {POSITION[role]}")
+                                         f"value at {POSITIONS[role]}")
                 k = (inst, label, what, role)
-                pending.setdefault(k, [cells[inst], t.select(POSITION[role]) * ts, [], analysis])[2].append(sta_s)
+                pending.setdefault(k, [cells[inst], t.select(POSITIONS[role]) * ts, [], analysis])[2].append(sta_s)
                 reported.add(k)
     for (inst, label, what, role), (celltype, sdf_s, sta, analysis) in pending.items():
         pick = min(sta) if analysis == "min" else max(sta)
@@ -331,24 +331,17 @@ def compare_reference(sdf: SdfFile, netlist: Path, views: dict, text: str, top: 
                                              "OpenSTA")
         for c in e.checks:
             key = _check_key(c)
-            fams = {"SETUPHOLD": ("setup", "hold"), "RECREM": ("recovery", "removal"), "WIDTH": ("width",),
-                    "SETUP": ("setup",), "HOLD": ("hold",), "RECOVERY": ("recovery",),
-                    "REMOVAL": ("removal",)}[c.kind]
+            fams = CHECK_FAMILIES[c.kind]
             for what in fams:
                 for r in ROLES:
                     if (inst, key.label(), what, r) in reported:
                         continue
                     if (what == "setup" and ANALYSIS[r] == "min") or (what == "hold" and ANALYSIS[r] == "max"):
-                        out.not_reported[(c.kind, what, POSITION[r])] += 1
+                        out.not_reported[(c.kind, what, POSITIONS[r])] += 1
                     else:
                         raise ReferenceError(f"{inst} {key.label()} {what} at {r}: in the SDF, not reported by "
                                              "OpenSTA")
     return out
-
-
-def _check_key(c) -> CheckKey:
-    from .audit import _check_key as k
-    return k(c)
 
 
 def sample_instances(netlist: Path, top: str | None = None, constants: dict | None = None) -> list:

@@ -112,10 +112,12 @@ def _version() -> str:
 class _CornerValues:
     """One corner's OpenSTA SDF, indexed for value look-ups."""
 
-    def __init__(self, sdf: SdfFile, analysis: str, scale: float, edges: dict | None = None):
+    def __init__(self, sdf: SdfFile, analysis: str, scale: float, edges: dict | None = None,
+                 edge_scale: float = 1.0):
         self.sdf, self.analysis, self.scale = sdf, analysis, scale
         self.cells = sdf.by_instance()
-        self.edges = edges or {}
+        self.edges = edges or {}            # CornerRun.edges, in the Liberty's time unit
+        self.edge_scale = edge_scale        # Liberty time unit -> output time unit
 
     def _pick(self, t) -> float | None:
         if t is None:
@@ -165,7 +167,7 @@ class _CornerValues:
                                 f"{key.label()} (when {arc.when}) (expected one)")
         mr, mf, xr, xf = found[0]
         r, f = (mr, mf) if self.analysis == "min" else (xr, xf)
-        return (r * self.scale if has_rise else None, f * self.scale if has_fall else None)
+        return (r * self.edge_scale if has_rise else None, f * self.edge_scale if has_fall else None)
 
     def check(self, inst: str, key: CheckKey, family: str, where: str) -> float:
         c = self.cells.get(inst)
@@ -286,9 +288,7 @@ def write_sdf(netlist: Path, corners: dict, out: Path, *, top: str | None = None
         sdf = parse_sdf(runs[r].sdf)
         scale = sdf.timescale_seconds / out_scale
         lib_scale = timescale_seconds(views[r].time_unit.replace(" ", "")) / out_scale
-        vals[r] = _CornerValues(sdf, ANALYSIS[r], scale, {k: [(w, tuple(x * lib_scale / scale for x in v))
-                                                               for w, v in lst]
-                                                           for k, lst in (runs[r].edges or {}).items()})
+        vals[r] = _CornerValues(sdf, ANALYSIS[r], scale, runs[r].edges, lib_scale)
 
     date = date or os.environ.get("OSPREY_SDF_DATE") or _dt.datetime.now(_dt.timezone.utc).strftime(
         "%Y-%m-%d %H:%M:%S UTC")
