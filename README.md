@@ -56,13 +56,13 @@ fixed sample of its values compared with OpenSTA at every corner; and the
 spec, the list of unmet figures and every gate's just-inside / just-past
 cases.
 
-CI time on 2 cores from a fresh clone, `HOME` empty: **85.1 min** (`taskset -c 0,1 .ci/run`
+CI time on 2 cores from a fresh clone, `HOME` empty: **83.8 min** (`taskset -c 0,1 .ci/run`
 in a new folder, `nproc` = 2, nothing else running here, Xeon @ 2.60GHz,
 2026-12-17, on the last code commit; pip's downloads into the empty `HOME`
 included; 686 passed, 2 xfailed).  That line is a figure (`ci-time`, read by
 `osprey_latch/figures.py`) against the specification's 60 minutes on 2 cores,
 and it misses: it stands in `UNMET.toml`.  Most of it is the gate's build:
-gate-build ran 56497 ngspice decks (28292 run, the rest cache hits) in 4856 s
+gate-build ran 56497 ngspice decks (28292 run, the rest cache hits) in 4840 s
 -- the gate's sample, the counter's cells at the fast and slow corners and
 `sensor_front`'s cells at the three default corners -- the stage-matched pin
 capacitances of the clock, enable and reset pins the largest part.  The run
