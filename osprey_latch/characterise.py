@@ -2,6 +2,7 @@
 (when asked) timing checks; one results file per cell x corner."""
 from __future__ import annotations
 
+import os
 import sys
 import time
 from pathlib import Path
@@ -17,7 +18,9 @@ from .measure.delay import delay_steps
 from .spice import RunStats, atomic_write, check_work_folders, writable_folder
 from .steps import run_steps
 
-WHAT = ("delay", "capacitance", "constraints")
+# "charge-capacitance": the charge capacitance alone (the SDF test cases' small
+# libraries, osprey_latch.gate_counter); "capacitance" measures it too
+WHAT = ("delay", "capacitance", "constraints", "charge-capacitance")
 
 
 def _unknown_what(what) -> str | None:
@@ -73,6 +76,8 @@ def characterise(cells: list[Cell], corners: list[Corner], kit: Kit, what=WHAT,
                 # comparison, the charge over a whole edge (written before the load model)
                 steps.append(PinCapStep(cell, h, corner, kit, rec["capacitance"], netlist))
                 steps.append(CapStep(cell, h, corner, kit, rec["charge_capacitance"], netlist))
+            elif "charge-capacitance" in what:
+                steps.append(CapStep(cell, h, corner, kit, rec["charge_capacitance"], netlist))
             if "constraints" in what:
                 from .measure.constraint import constraint_steps
                 rec["constraint_results"] = {}
@@ -82,6 +87,9 @@ def characterise(cells: list[Cell], corners: list[Corner], kit: Kit, what=WHAT,
         _log(f"[characterise] {len(cells)} cell(s) x {len(corners)} corner(s): {n_arcs} delay arcs, "
              f"{n_points} delay points, {len(steps)} measurement steps")
     t0 = time.perf_counter()
+    from .cost import cache_is_empty
+    from .spice import cache_dir
+    cold = cache_is_empty(cache_dir())
     label = "characterise"
     if len(cells) * len(corners) <= 2:     # a make build of one cell: name it in the progress lines
         label += " " + " ".join(f"{c.name.removeprefix('sg13g2_')}@{k.name}" for k in corners for c in cells)
@@ -102,6 +110,11 @@ def characterise(cells: list[Cell], corners: list[Corner], kit: Kit, what=WHAT,
     for p, text in texts:
         atomic_write(p, text)
         paths.append(p)
+    if os.environ.get("OSPREY_COST"):        # the cost accounting (osprey_latch.cost; cost-report)
+        from .cost import summary, write_summary
+        from .spice import n_workers
+        write_summary(Path(os.environ["OSPREY_COST"]),
+                      summary(stats, n_workers(), time.perf_counter() - t0, cold))
     if not quiet:
         _log(f"[characterise] done: {stats.ran} ngspice runs, {stats.cached} cache hits, "
              f"{time.perf_counter() - t0:.1f} s")

@@ -30,6 +30,7 @@ COMMANDS = [
     "osprey_latch.commands.spec_report",
     "osprey_latch.commands.paths_report",
     "osprey_latch.commands.chain_model_study",
+    "osprey_latch.commands.cost_report",
 ]
 
 

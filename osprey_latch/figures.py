@@ -346,10 +346,42 @@ def ci_time(base: Path = REPORTS) -> list[Figure]:
                    cores == spec.CI_CORES and within(minutes, spec.CI_MINUTES), {"cores": cores, "minutes": minutes})]
 
 
+def cost(base: Path = REPORTS) -> list[Figure]:
+    """reports/cost.md (osprey-latch cost-report): the INV+DFF benchmark's
+    runs, CPU seconds and pool utilisation against issue 32's bars."""
+    name = "cost.md"
+    t = _text(name, base)
+    rep = f"reports/{name}"
+    runs = int(_find(r"^- runs: (\d+) against at most", t, name, "the benchmark's runs").group(1))
+    cpu = float(_find(r"^- CPU-s: ([\d.]+) against at most", t, name, "the benchmark's CPU-s").group(1))
+    pool = float(_find(r"^- pool utilisation: ([\d.]+) % against at least", t, name,
+                       "the benchmark's pool utilisation").group(1))
+    return [
+        Figure("cost-bench-runs", rep, "INV+DFF benchmark: ngspice runs (empty cache, 4 workers)",
+               f"<= {spec.COST_BENCH_MAX_RUNS} runs", within(runs, spec.COST_BENCH_MAX_RUNS), {"runs": runs}),
+        Figure("cost-bench-cpu", rep, "INV+DFF benchmark: CPU seconds of the whole process tree",
+               f"<= {spec.COST_BENCH_MAX_CPU_S:g} CPU-s", within(cpu, spec.COST_BENCH_MAX_CPU_S), {"cpu_s": cpu}),
+        Figure("cost-bench-pool", rep, "INV+DFF benchmark: pool utilisation (busy worker-s / workers x wall)",
+               f">= {100 * spec.COST_BENCH_MIN_POOL:g} %", within(100 * spec.COST_BENCH_MIN_POOL, pool),
+               {"pool_pct": pool}),
+    ]
+
+
+def ci_target(base: Path = REPORTS) -> list[Figure]:
+    """The CI time stated in the README against the project's target
+    (issue 32: 20 minutes on 2 cores; the specification's 60 are ci_time)."""
+    (f,) = ci_time(base)
+    m = f.values["minutes"]
+    return [Figure("ci-time-target", README, f.what, f"<= {spec.CI_TARGET_MINUTES:g} min on {spec.CI_CORES} cores "
+                   "(the project's target, issue 32)",
+                   f.values["cores"] == spec.CI_CORES and within(m, spec.CI_TARGET_MINUTES),
+                   {"cores": f.values["cores"], "minutes": m})]
+
+
 READERS = (
     lambda base: [f for c in DEFAULT_CORNERS for f in validation(c, base)],
     paths, chain_models, corners, shipped, constraints, step_study, check_grid_study, check_grid_study_dense,
-    grid_study, sdf_audit, user_design, faults, liberty, ci_time,
+    grid_study, sdf_audit, user_design, faults, liberty, ci_time, ci_target, cost,
 )
 
 

@@ -94,9 +94,12 @@ def small_libraries(cells: list, corners: list, kit: Kit, work: Path, h, stats: 
     from .results import load as load_results, result_path
     from .sdf.writer import CornerLib
     from .spice import atomic_write
+    from .measure.capacitance import charge_as_written
     seq, comb = [c for c in cells if c.checks], [c for c in cells if not c.checks]
-    # pin capacitance as the project measures it (its slews come from the project's grid)
-    characterise(cells, corners, kit, what=("capacitance",), out_dir=work / "cap", h=header_for(kit),
+    # pin capacitance: the charge over a whole edge (its slews from the project's grid), not the
+    # written method's stage-matched search, which CI runs on the gate's sample at tt_0p90V_25C
+    # and typ_1p20V_25C (these libraries are test inputs of the SDF machinery; see the module doc)
+    characterise(cells, corners, kit, what=("charge-capacitance",), out_dir=work / "cap", h=header_for(kit),
                  stats=stats, quiet=quiet)
     if seq:
         characterise(seq, corners, kit, what=("delay", "constraints"), out_dir=work / "results", h=h,
@@ -109,7 +112,8 @@ def small_libraries(cells: list, corners: list, kit: Kit, work: Path, h, stats: 
         for cell in cells:
             p = result_path(corner.name, cell.name, work / "results")
             res = load_results(p)
-            res["capacitance"] = load_results(result_path(corner.name, cell.name, work / "cap"))["capacitance"]
+            res["capacitance"] = charge_as_written(
+                load_results(result_path(corner.name, cell.name, work / "cap"))["charge_capacitance"])
             f = work / "lib" / corner.name / f"{cell.name}.lib"
             atomic_write(f, build_fragment(cell, res, h, corner, cell_area(kit, cell.name), p))
             frags.append(f)

@@ -45,13 +45,16 @@ import re
 import shutil
 import sys
 import threading
+from collections import OrderedDict
 from pathlib import Path
 
 from . import circuit
 
 LIBRARY = "libngspice.so"
 LIBRARY_DIRS = ("/usr/local/lib", "/usr/lib", "/usr/lib/x86_64-linux-gnu")
-MAX_CIRCUITS = 32          # parsed circuits kept per worker (then all are dropped)
+# parsed circuits kept per worker; past it the least recently used is removed
+# (measured: 1-8 MB each, a flop's about 5 MB)
+MAX_CIRCUITS = 96
 MAX_SESSIONS = 8           # fresh libraries one process may start (kits, or after an error)
 # ngspice copies each command into a 1024-byte buffer (sharedspice.c, runc:
 # strncpy(buf, command, 1024)); measured: an `alter` of 1188 characters ran
@@ -214,17 +217,38 @@ class Session(Library):
     def __init__(self, spiceinit_text: str, env: dict, folder: Path):
         super().__init__(spiceinit_text, env, folder, copy=True)
         self.spiceinit = spiceinit_text
-        self.circuits: dict[str, str] = {}         # signature -> title of its loaded circuit
+        self.circuits: OrderedDict[str, str] = OrderedDict()   # signature -> title, least recently used first
         self._n = 0
+
+    def _number(self, title: str) -> str | None:
+        """ngspice's number of the loaded circuit with this title (``setcirc`` lists them)."""
+        self.out.clear()
+        self.command("setcirc")
+        for line in self.out:
+            m = re.match(r"^\s*(?:Current\s+)?(\d+)\s+(.*)$", line)
+            if m and m.group(2).strip() == title:
+                return m.group(1)
+        return None
+
+    def _evict(self) -> bool:
+        """Remove the least recently used circuit."""
+        sig, title = next(iter(self.circuits.items()))
+        num = self._number(title)
+        if num is None:
+            return False
+        self.command(f"setcirc {num}")
+        self.command("remcirc")
+        del self.circuits[sig]
+        return True
 
     def _select(self, sp: circuit.Split, circuit_key: str) -> bool:
         sig = circuit_key + "\n" + sp.signature
         title = self.circuits.get(sig)
         if title is None:
-            if len(self.circuits) >= MAX_CIRCUITS:
-                for _ in range(len(self.circuits)):
-                    self.command("remcirc")
-                self.circuits.clear()
+            while len(self.circuits) >= MAX_CIRCUITS:
+                if not self._evict():
+                    self.broken = True
+                    return False
             self._n += 1
             title = f"* osprey-latch circuit {os.getpid()}-{self._n}"
             self.out.clear()
@@ -234,13 +258,11 @@ class Session(Library):
                 return False
             self.circuits[sig] = title
             return True
-        self.out.clear()
-        self.command("setcirc")
-        for line in self.out:
-            m = re.match(r"^\s*(?:Current\s+)?(\d+)\s+(.*)$", line)
-            if m and m.group(2).strip() == title:
-                self.command(f"setcirc {m.group(1)}")
-                return True
+        self.circuits.move_to_end(sig)          # most recently used last
+        num = self._number(title)
+        if num is not None:
+            self.command(f"setcirc {num}")
+            return True
         self.broken = True
         return False
 

@@ -44,6 +44,13 @@ STEP_DELAY_PCT = 0.5             # a delay within 0.5 % of its 1 ps-step referen
 DELAY_SPEED_S = 120.0            # sdfbbp_1 delay tables (shipped 7x7), 4 workers, empty cache
 CHECK_SPEED_S = 300.0            # every sdfbbp_1 check, 4 workers, empty cache
 CHECK_RUNS_MEDIAN = 10           # ngspice runs per searched table point (median)
+# The cost of a library (issue 32; osprey-latch cost-report, reports/cost.md):
+# the INV+DFF benchmark (inv_1 + dfrbp_2, typ_1p20V_25C, the product's grids,
+# empty cache, 4 workers) and CI on 2 cores from a fresh clone.
+COST_BENCH_MAX_RUNS = 1300
+COST_BENCH_MAX_CPU_S = 300.0
+COST_BENCH_MIN_POOL = 0.90
+CI_TARGET_MINUTES = 20.0         # the project's target (the specification's bar is CI_MINUTES)
 
 # --- near zero: where a timing check is compared in ps, not in % ------------------
 # Against the kit's shipped tables: a shipped value within 50 ps of zero is

@@ -39,6 +39,7 @@ import json
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -112,6 +113,7 @@ class Job:
     expect: tuple[str, ...] = ()
     netlists: tuple[Path, ...] = ()     # extra netlists the deck includes (beyond the kit's)
     allow_failed: tuple[str, ...] = ()  # measurements allowed to fail (reported as None)
+    purpose: str = ""                   # what the run is for, in the cost accounting (not part of the key)
 
 
 def project_dir() -> Path:
@@ -479,13 +481,23 @@ def run_shared(job: Job, kit: Kit, circuit_key: str = "", identity: str | None =
     return {"measures": _measures(text, job, header=False), "elapsed": elapsed, "shared": True, "points": points}
 
 
+def _cpu() -> float:
+    """CPU seconds of this process and of its ended children (a deck run on its own)."""
+    ch = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() + ch.ru_utime + ch.ru_stime
+
+
 def _worker(job: Job, kit: Kit, key: str, circuit_key: str = "", identity: str | None = None):
+    t0, c0 = time.perf_counter(), _cpu()
     try:
         res = run_shared(job, kit, circuit_key, identity) or run_deck(job, kit)
     except SpiceError as e:
         return ("error", e.deck, e.reason, e.name)
     atomic_write(_cache_path(key), json.dumps({"name": job.name, **res}))
-    return ("ok", res)
+    # the worker's whole time on this job (ngspice, its set-up, the cache write) and the
+    # CPU seconds it took: busy worker-seconds and CPU-s in the cost accounting (osprey_latch.cost);
+    # not stored in the cache
+    return ("ok", {**res, "busy": time.perf_counter() - t0, "cpu": _cpu() - c0})
 
 
 @dataclass
@@ -501,6 +513,21 @@ class RunStats:
     cold: dict = field(default_factory=dict)
     # of the runs made: (job name, time points accepted, .tran stop - start, max step)
     points: list = field(default_factory=list)
+    # the cost accounting (osprey_latch.cost): per purpose [runs made, cache hits,
+    # ngspice seconds of the runs made]; per pool round (label, jobs, runs made,
+    # workers, wall seconds, busy worker-seconds)
+    purposes: dict = field(default_factory=dict)
+    rounds: list = field(default_factory=list)
+    busy_seconds: float = 0.0
+    worker_cpu_seconds: float = 0.0   # CPU seconds of the runs made, measured in the workers
+    pool_seconds: float = 0.0   # workers x wall of every round that ran something
+
+    def add_purpose(self, purpose: str, ran: int, hits: int, seconds: float, cpu: float = 0.0) -> None:
+        row = self.purposes.setdefault(purpose or "other", [0, 0, 0.0, 0.0])
+        row[0] += ran
+        row[1] += hits
+        row[2] += seconds
+        row[3] += cpu
 
     @property
     def cold_cpu_seconds(self) -> float:
@@ -561,22 +588,25 @@ def run_jobs(jobs: list[Job], kit: Kit | None = None, n_jobs: int | None = None,
     prog = Progress(label, len(jobs)) if not quiet else None
     errors = []
     done = cached
+    n = 0
     if todo:
         check_work_folders()
         n = min(n_jobs or n_workers(), len(todo))
         ident = simulator_identity(kit)
         par = Parallel(n_jobs=n, backend="loky", return_as="generator_unordered") if n > 1 else None
         if par is None:
-            gen = ((i, _worker(jobs[i], kit, keys[i], fps[i], ident)) for i in todo)
+            gen = ([(i, _worker(jobs[i], kit, keys[i], fps[i], ident))] for i in todo)
         else:
             where = _where()
-            gen = par(delayed(_indexed)(i, jobs[i], kit, keys[i], fps[i], ident, where) for i in todo)
-        for i, res in gen:
-            done += 1
-            if res[0] == "ok":
-                results[i] = {**res[1], "cached": False}
-            else:
-                errors.append(SpiceError(res[1], res[2], res[3]))
+            gen = par(delayed(_indexed)([(i, jobs[i], keys[i], fps[i]) for i in chunk], kit, ident, where)
+                      for chunk in circuit_chunks([jobs[i] for i in todo], [fps[i] for i in todo], todo, n))
+        for chunk in gen:
+            for i, res in chunk:
+                done += 1
+                if res[0] == "ok":
+                    results[i] = {**res[1], "cached": False}
+                else:
+                    errors.append(SpiceError(res[1], res[2], res[3]))
             if prog:
                 prog.update(done, cached)
     for i in same:                     # the same deck asked for twice: one run, one result
@@ -591,7 +621,20 @@ def run_jobs(jobs: list[Job], kit: Kit | None = None, n_jobs: int | None = None,
         stats.shared += sum(1 for i in todo if results[i] and results[i].get("shared"))
         stats.cpu_seconds += sum(r["elapsed"] for r in results if r and not r["cached"])
         stats.cold.update((k, r.get("elapsed", 0.0)) for k, r in zip(keys, results) if r)
-        stats.wall_seconds += time.perf_counter() - t0
+        wall = time.perf_counter() - t0
+        stats.wall_seconds += wall
+        ran = set(todo)
+        busy = sum(results[i].get("busy", results[i].get("elapsed", 0.0)) for i in todo if results[i])
+        stats.busy_seconds += busy
+        stats.worker_cpu_seconds += sum(results[i].get("cpu", 0.0) for i in todo if results[i])
+        if todo:
+            stats.pool_seconds += n * wall
+        stats.rounds.append((label, len(jobs), len(todo), n, wall, busy))
+        for i, j in enumerate(jobs):
+            r = results[i]
+            made = i in ran
+            stats.add_purpose(j.purpose, int(made), int(not made), (r or {}).get("elapsed", 0.0) if made else 0.0,
+                              (r or {}).get("cpu", 0.0) if made else 0.0)
         for i in todo:
             if results[i] and "points" in results[i]:
                 spec = tran_spec(jobs[i].deck)
@@ -616,13 +659,39 @@ def _where() -> dict:
     return env
 
 
-def _indexed(i, job, kit, key, fp, ident, where=None):
+def _indexed(items, kit, ident, where=None):
+    """Run a chunk of jobs ``[(index, job, key, fingerprint)]`` in this worker, in order."""
     for k, v in (where or {}).items():
         if v is None:
             os.environ.pop(k, None)
         else:
             os.environ[k] = v
-    return i, _worker(job, kit, key, fp, ident)
+    return [(i, _worker(job, kit, key, fp, ident)) for i, job, key, fp in items]
+
+
+# A worker parses each circuit once and keeps it (osprey_latch.ngshared); the
+# first run of a circuit in a worker pays the parse (0.3-1.2 s measured for a
+# flop, against 0.02-0.6 s for a run), so the jobs of one round that share a
+# circuit go to one worker together, as one chunk (measured on the CI gate's
+# first stage, 2 workers: about 27 % of the ngspice time was runs that cost
+# more than 1.3 times their circuit's median per time point, most of them
+# parses).  Chunks are cut so that every worker still gets several
+# (CHUNKS_PER_WORKER); the largest go first.
+CHUNKS_PER_WORKER = 4
+
+
+def circuit_chunks(jobs: list[Job], fps: list[str], index: list[int], workers: int) -> list[list[int]]:
+    """``index`` (one entry per job) cut into chunks of jobs that share a
+    circuit, each at most ``len(jobs) / (workers * CHUNKS_PER_WORKER)`` long
+    (at least one), the largest first; every index exactly once."""
+    from .circuit import split
+    groups: dict = {}
+    for j, fp, i in zip(jobs, fps, index):
+        sp = split(j.deck)
+        groups.setdefault((fp, sp.signature if sp is not None else j.deck), []).append(i)
+    size = max(1, len(jobs) // max(1, workers * CHUNKS_PER_WORKER))
+    chunks = [g[k:k + size] for g in groups.values() for k in range(0, len(g), size)]
+    return sorted(chunks, key=len, reverse=True)
 
 
 def run_one(job: Job, kit: Kit | None = None) -> dict[str, float]:

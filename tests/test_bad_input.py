@@ -70,11 +70,12 @@ def test_unknown_what_is_one_line_before_any_run(tmp_cache, tmp_path, capsys, no
                    "--corners", CORNER, "--out", str(out))
     assert rc == 2
     assert err == ("osprey-latch characterise: error: --what 'delays': unknown measurement 'delays' "
-                   "(allowed: delay, capacitance, constraints)\n")
+                   "(allowed: delay, capacitance, constraints, charge-capacitance)\n")
     assert _snapshot(tmp_path) == before            # the results file is not replaced by an empty one
     rc, err = _cli(capsys, "characterise", "--what", " , ", "--cells", "sg13g2_inv_1", "--corners", CORNER,
                    "--out", str(out))
-    assert rc == 2 and err.endswith("--what ' , ': names no measurement (allowed: delay, capacitance, constraints)\n")
+    assert rc == 2 and err.endswith("--what ' , ': names no measurement (allowed: delay, capacitance, constraints, "
+                                   "charge-capacitance)\n")
     assert _snapshot(tmp_path) == before
 
 
@@ -82,7 +83,7 @@ def test_unknown_what_refused_by_characterise(kit, header, corners, tmp_cache, t
     out = _results(tmp_path, "sg13g2_inv_1")
     before = _snapshot(tmp_path)
     with pytest.raises(ValueError, match=r"^unknown measurement 'delays' \(allowed: delay, capacitance, "
-                                         r"constraints\)$"):
+                                         r"constraints, charge-capacitance\)$"):
         characterise_mod.characterise([load_cell("sg13g2_inv_1", kit)], [corners[CORNER]], kit,
                                       what=("delays",), out_dir=out, h=header, quiet=True)
     assert _snapshot(tmp_path) == before

@@ -184,3 +184,47 @@ def test_preloaded_probe_equals_the_prefixed_one(kit, header, corners, tmp_cache
     assert len(got["prefixed"]) == 2
     for a, b in zip(got["prefixed"], got["preloaded"]):
         assert b == pytest.approx(a, abs=0.1e-12)    # measured: within 0.02 ps
+
+
+def test_centred_first_probes_close_a_bracket_in_one_deck():
+    """An interior point's seed and seed -+ 0.95 res in the first deck: a root
+    within 0.95 res either side is bracketed within the resolution at once,
+    on the side the root is, whichever side that is; a root farther off still
+    converges."""
+    fn = pushout(40e-12, 8e-12)                   # root at 120 ps (see above)
+    w = C.INNER_SPACING * RES
+    for seed in (120e-12 - 0.9 * w, 120e-12 + 0.9 * w, 120e-12 - 0.1 * w):
+        rs = RootSearch(-1e-9, 1e-9, 0.1, RES, k=1, seed=seed, width=w, probe_hi=False, centre=True)
+        probes = rs.first_probes()
+        assert probes == [seed - w, seed, seed + w]
+        rs.add([(p, fn(p)) for p in probes])
+        assert rs.done and rs.rounds == 1 and 120e-12 <= rs.result <= 120e-12 + RES
+    rs = RootSearch(-1e-9, 1e-9, 0.1, RES, k=1, seed=100e-12, width=w, probe_hi=False, centre=True)
+    probes = rs.first_probes()
+    while not rs.done:
+        rs.add([(p, fn(p)) for p in probes])
+        probes = rs.propose()
+    assert rs.rounds > 1 and 120e-12 <= rs.result <= 120e-12 + RES
+    # with the relaxed bound probed first it stays first
+    rs = RootSearch(-1e-9, 1e-9, 0.1, RES, k=1, seed=0.0, width=w, centre=True)
+    assert rs.first_probes() == [1e-9, -w, 0.0, w]
+
+
+def test_burst_steps_up_where_single_steps_would_go():
+    """Stepping up from a failing floor with no estimate: the burst probes the
+    positions the next rounds would have probed one at a time, were each to fail."""
+    def fails(_):
+        return math.inf
+    one = RootSearch(0.0, 1e-9, 0.1, RES, k=1, seed=10e-12, width=10e-12, floor_ok=True)
+    many = RootSearch(0.0, 1e-9, 0.1, RES, k=1, seed=10e-12, width=10e-12, floor_ok=True, burst=3)
+    first = one.first_probes()
+    assert first == many.first_probes() == [1e-9, 0.0, 20e-12]
+    for rs in (one, many):
+        rs.add([(p, 0.0 if p == 1e-9 else math.inf) for p in first])
+    singles = []
+    for _ in range(3):
+        p = one.propose()
+        assert len(p) == 1
+        singles += p
+        one.add([(p[0], fails(p[0]))])
+    assert many.propose() == pytest.approx(singles)

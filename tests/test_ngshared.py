@@ -128,3 +128,30 @@ def spice_number_text(x: str) -> str:
     """``x`` written with 120 significant digits (the same number, a long text)."""
     from osprey_latch.circuit import spice_number
     return f"{spice_number(x):.120e}"
+
+
+def test_least_recently_used_circuit_is_removed_and_numbers_do_not_move(kit, header, corners, monkeypatch):
+    """Past MAX_CIRCUITS parsed circuits a worker removes the least recently
+    used one (not all of them); a deck run again after its circuit was removed
+    and parsed anew, or after other circuits ran, gives the same numbers."""
+    monkeypatch.setattr(ngshared, "MAX_CIRCUITS", 2)
+    corner = corners["typ_1p20V_25C"]
+    jobs = []
+    for name in ("sg13g2_inv_1", "sg13g2_buf_1", "sg13g2_nand2_1"):
+        cell = load_cell(name, kit)
+        jobs.append(make_deck(cell, cell.delay_arcs[0], header, corner, kit, header.delay_slews[2],
+                              [header.delay_loads[3]]).job)
+    sess = session(kit)
+    first = {}
+    order = [0, 1, 0, 2, 0, 1, 2, 1]        # 2 evicts 1 (0 was used last), then 1 evicts 0, ...
+    for k in order:
+        got = sess.run(jobs[k].deck, 10**6, "test")
+        assert got is not None and not sess.broken
+        assert len(sess.circuits) <= 2
+        m = parse_measures(got[0], header=False)
+        if k in first:
+            assert m == first[k], jobs[k].name
+        else:
+            first[k] = m
+    assert list(sess.circuits)[-1].endswith(circuit.split(jobs[1].deck).signature)   # the last used is newest
+    assert len(sess.circuits) == 2

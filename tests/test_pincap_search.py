@@ -71,3 +71,45 @@ def test_population_is_fixed():
             want += [f"{d} {fo}", f"{d} {fo} load4"]
     assert [m.label for m in MEMBERS] == want
     assert pincap.REF_LOAD_PF == 0.003529 and pincap.REF_SLEW_NS == 0.05578
+
+
+def _errors(step, rel_of_T):
+    """Every curve's interpolation error set to ``rel_of_T`` of the real delay (slew error none)."""
+    T = step.searches[0].T
+    step.curve_error = {k: (rel_of_T * T, 0.0) for k in step.splines}
+
+
+def test_root_within_its_spline_bound_is_accepted_without_a_confirmation(step):
+    step._solve_all()
+    _errors(step, 0.5 * VERIFY_REL)
+    assert step._accept_bounded() == []                    # written, no run asked for
+    assert all(x.done and x.bound == pytest.approx(0.5 * VERIFY_REL) for x in step.searches)
+    pop = step.sink["D"]["population"]["rise"]
+    assert all(p["bound"] == pytest.approx(0.5 * VERIFY_REL) and p["confirmed"] == [] for p in pop)
+
+
+def test_one_curve_just_past_its_bound_is_confirmed_by_direct_runs_the_rest_accepted(step):
+    step._solve_all()
+    _errors(step, 0.5 * VERIFY_REL)
+    bad = (MEMBERS[0], True)
+    step.curve_error[bad] = (1.01 * VERIFY_REL * step.searches[0].T, 0.0)
+    assert step._accept_bounded() == [step] and step.phase == "confirm-driver"
+    waiting = [x for x in step.searches if not x.done]
+    assert waiting and all((x.member, x.net_rise) == bad for x in waiting)
+    assert step.sink == {}                                  # nothing written before every root is accepted
+    jobs = step.jobs()                                      # one direct driver run per waiting root
+    assert len(jobs) == len(waiting) and all(j.purpose == "capacitance: confirmations (driver)" for j in jobs)
+
+
+def test_bound_adds_the_arc_curve_and_the_slew_error_through_the_arcs_slope(step):
+    """A stage-matched root: driver delay error + arc error + |dR/dln s| x relative slew error."""
+    from osprey_latch.measure.pincap import StageArc
+    x = step.searches[0]
+    x.stage = StageArc(x.pin, "CLK.rising_edge.any", 0, True, "Q", True)
+    key = (x.stage.arc, x.member.load, "Q", "cell_rise")
+    lns = np.log(np.geomspace(0.01, 1.0, 9))
+    step.rsplines = {key: CubicSpline(lns, 100e-12 + 10e-12 * lns)}     # dR/dln s = 10 ps
+    step.arc_error = {key: 0.3e-12}
+    step.curve_error = {(x.member, x.net_rise): (0.2e-12, 0.01)}       # 1 % slew error
+    x.c = 2.5e-15
+    assert step.bound(x) == pytest.approx(0.2e-12 + 0.3e-12 + 10e-12 * 0.01)

@@ -148,12 +148,16 @@ def test_ci_time_is_a_figure(reports_copy):
     planted cases are judged against the list without its ci-time row."""
     f = next(f for f in figures.all_figures() if f.id == "ci-time")
     assert f.values["cores"] == 2 and f.met == (f.values["minutes"] <= 60), f
-    rows = [r for r in unmet.load() if r.id != "ci-time"]
     readme = reports_copy.parent / figures.README
     pattern = r"^CI time on 2 cores from a fresh clone, `HOME` empty: \*\*[\d.]+ min\*\*"
+    # the same README line is also the project's 20-minute target (ci-time-target): its row
+    # is planted with the planted minutes, so only the specification's figure decides here
     for text, met in (("60.0", True), ("60.1", False)):
         line = re.search(pattern, readme.read_text(), re.M).group(0)
         readme.write_text(readme.read_text().replace(line, line.split("**")[0] + f"**{text} min**"))
+        rows = [r for r in unmet.load() if r.id not in ("ci-time", "ci-time-target")]
+        rows.append(dataclasses.replace(next(r for r in unmet.load() if r.id == "ci-time-target"),
+                                        values={"cores": 2, "minutes": float(text)}, measured=f"{text} min on 2 cores"))
         problems = figures.check_list(figures.all_figures(reports_copy), rows)
         assert (problems == []) == met, problems
         if not met:
@@ -163,6 +167,22 @@ def test_ci_time_is_a_figure(reports_copy):
     _edit(readme, "CI time on 4 cores", "CI took")
     with pytest.raises(figures.FigureError, match="README.md: no line with the measured CI time"):
         figures.all_figures(reports_copy)
+
+
+def test_ci_time_target_is_a_figure(reports_copy):
+    """The same README line against the project's 20 minutes (issue 32): just
+    inside passes, just past fails, each judged against the list without its
+    ci-time-target row (and with the specification's figure met)."""
+    readme = reports_copy.parent / figures.README
+    pattern = r"^CI time on 2 cores from a fresh clone, `HOME` empty: \*\*[\d.]+ min\*\*"
+    rows = [r for r in unmet.load() if r.id not in ("ci-time", "ci-time-target")]
+    for text, met in (("20.0", True), ("20.1", False)):
+        line = re.search(pattern, readme.read_text(), re.M).group(0)
+        readme.write_text(readme.read_text().replace(line, line.split("**")[0] + f"**{text} min**"))
+        problems = figures.check_list(figures.all_figures(reports_copy), rows)
+        assert (problems == []) == met, problems
+        if not met:
+            assert problems == [p for p in problems if "ci-time-target misses its bar" in p] != [], problems
 
 
 @pytest.mark.parametrize("report,old,new,complaint", [

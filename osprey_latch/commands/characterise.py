@@ -12,7 +12,8 @@ HELP = "measure delay, transition, capacitance and timing-check tables with ngsp
 def add_arguments(p):
     add_cells_corners(p)
     p.add_argument("--what", default="delay,capacitance,constraints",
-                   help="comma-separated subset of delay,capacitance,constraints")
+                   help="comma-separated subset of delay,capacitance,constraints,charge-capacitance "
+                        "(capacitance measures the charge capacitance too)")
     p.add_argument("--out", default=None, help="results folder (default build/results)")
 
 

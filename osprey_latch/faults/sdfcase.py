@@ -83,20 +83,21 @@ def small_libraries(kit: Kit, work: Path, stats: RunStats | None = None) -> dict
     from ..results import load as load_results
     from ..sdf.writer import CornerLib
     from ..header import header_for
+    from ..measure.capacitance import charge_as_written
     h = small_header(kit)
     cells = [load_cell(c, kit) for c in SMALL_CELLS]
     out = {}
     for role, corner in default_corners().items():
-        # pin capacitance as the project measures it (its slews come from the project's grid),
-        # delay tables on the small grid
-        caps = characterise(cells, [corner], kit, what=("capacitance",), out_dir=work / "cap",
+        # pin capacitance: the charge over a whole edge (its slews from the project's grid), as
+        # the counter's small libraries (osprey_latch.gate_counter); delay tables on the small grid
+        caps = characterise(cells, [corner], kit, what=("charge-capacitance",), out_dir=work / "cap",
                             h=header_for(kit), stats=stats, quiet=True)
         paths = characterise(cells, [corner], kit, what=("delay",), out_dir=work / "results", h=h,
                              stats=stats, quiet=True)
         frags = []
         for cell, p, cp in zip(cells, paths, caps):
             res = load_results(p)
-            res["capacitance"] = load_results(cp)["capacitance"]
+            res["capacitance"] = charge_as_written(load_results(cp)["charge_capacitance"])
             f = work / "lib" / corner.name / f"{cell.name}.lib"
             atomic_write(f, build_fragment(cell, res, h, corner, cell_area(kit, cell.name), p))
             frags.append(f)

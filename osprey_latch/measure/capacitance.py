@@ -53,7 +53,8 @@ def cap_jobs(cell: Cell, h: HeaderFacts, corner: Corner, kit: Kit, netlist=None)
             plan = st.DeckPlan(tl, [{o: min_load for o in cell.outputs}], measures, t1 + 2 * P)
             deck = st.build_deck(f"{cell.name} capacitance of {pin} slew={slew:g}", cell, corner, kit, plan, netlist)
             out.append((pin, slew, Job(f"{corner.name}/{cell.name}/cap/{pin}/slew{slew:g}", deck.render(),
-                                       expect=("qrise", "qfall"), netlists=(netlist,) if netlist else ())))
+                                       expect=("qrise", "qfall"), netlists=(netlist,) if netlist else (),
+                                       purpose="charge capacitance (results only)")))
     return out
 
 
@@ -90,3 +91,12 @@ class CapStep:
                 "slews": [self.h.delay_slews[i] for i in SLEW_INDICES],
             }
         return []
+
+
+def charge_as_written(charge: dict) -> dict:
+    """A cell's charge capacitances (``charge_capacitance`` of a results file)
+    in the form the Liberty writer takes as ``capacitance``: the mean per edge,
+    no range (as the written method: osprey_latch.measure.pincap).  For the
+    SDF test cases' small libraries only (osprey_latch.gate_counter)."""
+    return {pin: {k: c[k] for k in ("capacitance", "rise_capacitance", "fall_capacitance")}
+            for pin, c in charge.items()}

@@ -468,7 +468,7 @@ def state_job(cell: Cell, corner: Corner, kit: Kit, h: HeaderFacts, sc: Scenario
     deck.tran = Tran(step=1e-12, stop=t_state + 10e-12, max=TMAX)
     text = render(deck)
     return Job(f"{corner.name}/{cell.name}/state", text, expect=tuple(m["name"] for m in deck.measures),
-               netlists=(netlist,) if netlist else ())
+               netlists=(netlist,) if netlist else (), purpose="checks: state decks")
 
 
 def preload(sc: Scenario, nodes: dict) -> Scenario:
@@ -620,7 +620,8 @@ class PointSearch:
         allow = tuple(m["name"] for m in deck.measures if m["kind"] in ("delay", "max", "min"))
         return Job(f"{self.corner.name}/{self.cell.name}/{self.label}/r{self.search.rounds + 1}",
                    render(deck), expect=tuple(deck.measure_names()),
-                   netlists=(self.netlist,) if self.netlist else (), allow_failed=allow)
+                   netlists=(self.netlist,) if self.netlist else (), allow_failed=allow,
+                   purpose=f"checks: {self.label.split('/')[0].split('_')[0]} search")
 
     def jobs(self):
         scs = [self.make(s) for s in self.probes]
@@ -766,14 +767,15 @@ class Curve:
     def _want(self, i, j) -> bool:
         return self.points is None or (i, j) in self.points
 
-    def _step(self, i: int, j: int, seed=None, width=None) -> PointSearch:
+    def _step(self, i: int, j: int, seed=None, width=None, centre: bool = False) -> PointSearch:
         self.seeds[(i, j)] = seed
         slews = self.h.constraint_slews
         if self.mpw is not None:
             g = geometry(self.h, self.corner, slews[i], slews[i])
             lo, hi = mpw_bounds(g)
             w = 0.02 * g.settle
-            rs = RootSearch(lo, hi, self.x, self.res, k=PROBES, seed=lo + w, width=w, floor_ok=True)
+            rs = RootSearch(lo, hi, self.x, self.res, k=PROBES, seed=lo + w, width=w, floor_ok=True,
+                            burst=MPW_BURST)
             make = (lambda s, mc=self.mpw, g=g: mpw_scenario(mc, g, s))
             label = f"{self.label}/{i}"
             d0 = None
@@ -786,7 +788,8 @@ class Curve:
             d0 = self._known_d0(i, j)
             rs = RootSearch(lo, hi, self.x, self.res, k=PROBES, seed=seed, width=width,
                             transform="log" if quiet else "inverse",
-                            min_useful=QUIET_FLOOR if quiet else PUSHOUT_FLOOR, probe_hi=d0 is None)
+                            min_useful=QUIET_FLOOR if quiet else PUSHOUT_FLOOR, probe_hi=d0 is None,
+                            centre=centre and seed is not None)
             make = (lambda s, cc=self.cc, g=g: check_scenario(cc, g, s))
             label = f"{self.label}/{i}{j}"
         return PointSearch((self.tag[0], self.tag[1], i, j, self.tag[2]), label, self.cell, self.corner,
@@ -867,10 +870,14 @@ class Curve:
                 out = [self._step(i, j, *self._predict(i, j, SEED_WIDTH * scale)) for i, j in edge_a]
             elif self.stage == 2 and set(edge_a).issubset(self.done):
                 self.stage = 3
-                out = [self._step(i, j, *self._predict(i, j, EDGE_WIDTH * scale)) for i, j in edge_b]
+                out = [self._step(i, j, *self._predict(i, j, EDGE_WIDTH * scale), centre=True)
+                       for i, j in edge_b]
             elif self.stage == 3 and set(edge_b).issubset(self.done):
                 self.stage = 4
-                out = [self._step(i, j, *self._predict(i, j, INNER_WIDTH * scale)) for i, j in inner]
+                # an interior seed (Coons patch over the measured edges) is good to about the
+                # resolution: three probes INNER_SPACING apart close most brackets in one deck
+                out = [self._step(i, j, *self._predict(i, j, INNER_SPACING * self.res), centre=True)
+                       for i, j in inner]
             else:
                 break
         return out + started
@@ -924,11 +931,15 @@ def _interpolate(h: HeaderFacts, i: int, j: int, d: dict) -> float | None:
     return (1 - a) * d[(0, j)] + a * d[(last, j)] + (1 - b) * d[(i, 0)] + b * d[(i, last)] - bil
 
 
+# a pulse width above its full-ramp floor (the fast slews) is found by stepping up from the
+# floor, 4-fold steps: MPW_BURST of them in one deck (CLK of dfrbp_2 at typ_1p20V_25C took
+# 15 and 9 decks at its two fastest slews one step a deck)
+MPW_BURST = 3
 PUSHOUT_FLOOR = 0.02   # pushouts below 2 % of X are numerical noise, not slope
 QUIET_FLOOR = 0.15     # excursions below 15 % of X are clock feed-through, not the approaching flip
 SEED_WIDTH = 20e-12    # first bracket -+ this around an edge point seeded from its corners (at 1.2 V,
 EDGE_WIDTH = 5e-12     # ... from three points of its edge                       scaled by (1.2/VDD)^2)
-INNER_WIDTH = 1.5e-12  # ... and around an interior point seeded from the measured edges
+INNER_SPACING = 0.95   # ... and an interior point: seed and seed -+ this x the resolution
 LEADER_WIDTH = 30e-12  # ... and around a corner seeded from the leader curve
 
 

@@ -203,7 +203,8 @@ def state_job(cell: Cell, arc: DelayArc, h: HeaderFacts, corner: Corner, kit: Ki
     deck = st.build_deck(f"{cell.name} {arc.key} state", cell, corner, kit, dplan, netlist=netlist, tmax=tmax,
                          tol=tol or delay_tolerances(cell.kind))
     return Job(name=f"{corner.name}/{cell.name}/{arc.key}/state", deck=deck.render(),
-               expect=tuple(m["name"] for m in measures), netlists=(netlist,) if netlist else ())
+               expect=tuple(m["name"] for m in measures), netlists=(netlist,) if netlist else (),
+               purpose="delay: state decks")
 
 
 def preload(plan: ArcPlan) -> tuple[ArcPlan, float]:
@@ -277,7 +278,8 @@ def make_deck(cell: Cell, arc: DelayArc, h: HeaderFacts, corner: Corner, kit: Ki
     where = f"slew{slew:g}" + (f"/load{loads[0]:g}" if len(loads) == 1 else "")
     job = Job(name=f"{corner.name}/{cell.name}/{arc.key}/{where}", deck=deck.render(),
               expect=tuple(m["name"] for m in measures if m["name"][0] in "be"),
-              netlists=(netlist,) if netlist else (), allow_failed=tuple(delay_names))
+              netlists=(netlist,) if netlist else (), allow_failed=tuple(delay_names),
+              purpose="delay: tables")
     return DelayDeck(job, slew, list(loads), reads, checks)
 
 
@@ -360,15 +362,16 @@ class DelayStep:
 
 
 def delay_steps(cell: Cell, arcs: list[DelayArc], h: HeaderFacts, corner: Corner, kit: Kit,
-                tables: dict, slews=None, loads=None, netlist=None) -> list[DelayStep]:
-    """Steps filling ``tables[arc.key][(output, table)]`` (ndarray slews x loads, Liberty units)."""
+                tables: dict, slews=None, loads=None, netlist=None, per_load: bool = True) -> list[DelayStep]:
+    """Steps filling ``tables[arc.key][(output, table)]`` (ndarray slews x loads, Liberty units):
+    one deck per (slew, load), or with ``per_load`` False one per slew holding every load."""
     slews = list(slews if slews is not None else h.delay_slews)
     loads = list(loads if loads is not None else h.delay_loads)
     steps = []
     for arc in arcs:
         sink = tables.setdefault(arc.key, {})
         steps += [DelayStep(cell, arc, h, corner, kit, slews, loads, si, sink, netlist=netlist, li=li)
-                  for si in range(len(slews)) for li in range(len(loads))]
+                  for si in range(len(slews)) for li in (range(len(loads)) if per_load else [None])]
     return steps
 
 

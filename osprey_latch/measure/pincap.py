@@ -98,12 +98,24 @@ REF_SLEW_NS = 0.05578
 # the driver's capacitor grid (F): 0.5 .. 16 fF, sqrt(2) apart; measured roots
 # lie between 1.2 and 6.3 fF at the default corners
 C_GRID = tuple(0.5e-15 * 2 ** (k / 2) for k in range(11))
-N_SLEWS = 9                 # the arc's slew grid
+# ... and every midpoint (geometric) of it: each curve is simulated at all 21
+# (one deck, one driver instance per capacitor); the splines through the 11
+# grid points are checked at the 10 midpoints, and the root is taken on the
+# spline through all 21
+C_FINE = tuple(0.5e-15 * 2 ** (k / 4) for k in range(21))
+N_SLEWS = 9                 # the arc's slew grid (geometric), checked at its 8 midpoints the same way
 # A root is accepted when a direct simulation at it reproduces the real delay
 # to 0.2 %: the delay decks agree with a 1 ps-step reference to 0.27 %
 # (reports/step_study.md), so a tighter bar would chase the decks' own error.
 VERIFY_REL = 0.002
 MAX_REFINE = 3
+
+
+# what each phase's runs are for, in the cost accounting
+CURVE_PURPOSE = {"curve": "driver curves", "stage": "real stages", "arrival": "real arrivals"}
+PHASE_PURPOSE = {"fanout": "population slews", "curves": "driver curves",
+                 "arc-curves": "arc slew curves", "confirm-driver": "confirmations (driver)",
+                 "confirm-arc": "confirmations (arc)"}
 
 
 class PinCapError(RuntimeError):
@@ -201,6 +213,7 @@ class _Search:
     c: float = 0.0                # current root (F)
     tries: int = 0
     done: bool = False
+    bound: float = math.nan       # relative bound of the model's error at the root (see PinCapStep.bound)
     history: list = field(default_factory=list)
 
 
@@ -234,8 +247,11 @@ class PinCapStep:
         self._scale: dict = {}
 
     # --- decks -------------------------------------------------------------------
-    def _deck(self, name: str, sources, instances, caps, measures, stop) -> Job:
-        d = Deck(title=f"{self.cell.name} pin capacitance: {name}", corner=self.c, kit=self.kit,
+    def _deck(self, name: str, sources, instances, caps, measures, stop, shared: bool = False) -> Job:
+        # a deck of the population alone (a driver into a capacitor) names no
+        # cell: the same text for every cell of a corner, run once (run cache)
+        title = f"pin capacitance population: {name}" if shared else f"{self.cell.name} pin capacitance: {name}"
+        d = Deck(title=title, corner=self.c, kit=self.kit,
                  netlist=self.netlist or self.kit.cell_netlist)
         d.sources, d.instances, d.caps, d.measures = sources, instances, caps, measures
         # the driver's delay is read from every one of these decks: the
@@ -247,7 +263,8 @@ class PinCapStep:
     def _job(self, name: str, d: Deck, allow_failed: tuple = ()) -> Job:
         return Job(f"{self.c.name}/pincap/{self.cell.name}/{name}", d.render(),
                    expect=tuple(m["name"] for m in d.measures if m["name"] not in allow_failed),
-                   netlists=(self.netlist,) if self.netlist else (), allow_failed=allow_failed)
+                   netlists=(self.netlist,) if self.netlist else (), allow_failed=allow_failed,
+                   purpose=f"capacitance: {PHASE_PURPOSE[self.phase]}")
 
     def _ramp(self, node: str, rise: bool, slew_ns: float) -> tuple[Source, float]:
         vdd, dur = self.c.vdd, self.h.ramp_time(slew_ns)
@@ -271,28 +288,62 @@ class PinCapStep:
              self._when("s_lo", "net", net_rise, lo), self._when("s_hi", "net", net_rise, hi)]
         tag = f"driver {drv[0].removeprefix('sg13g2_')} {drv[1]} slew{slew_ns:.6g} {'rise' if net_rise else 'fall'} " \
               f"C{farad * 1e15:.6g}f"
-        return self._deck(tag, [src], [inst], [Cap("l", "net", farad)], m, st.START + dur + self.settle)
+        return self._deck(tag, [src], [inst], [Cap("l", "net", farad)], m, st.START + dur + self.settle, shared=True)
 
     def _driver_read(self, res: dict) -> tuple[float, float]:
         m = res["measures"]
         return m["n"] - m["a"], self.h.slew_from_threshold_time(abs(m["s_hi"] - m["s_lo"]))
 
-    def _arrival_job(self, s: _Search) -> Job:
-        """The driver (ramp in) on the real pin, the cell idle: to the pin's 50 % point."""
-        drv, slew_ns = s.member.driver, self.fanout_slew[s.member.fanout]
+    def _curve_job(self, drv: tuple, slew_ns: float, net_rise: bool) -> Job:
+        """One driver curve in one deck: a ramp of ``slew_ns`` into one
+        instance of the driver per capacitor of :data:`C_FINE` (each on its
+        own net): delay and slew of every one.  A population deck: the same
+        text for every cell of the corner."""
         dcell = load_cell(drv[0])
-        rin = s.net_rise != _inverting(dcell, drv[1], drv[2])
+        rin = net_rise != _inverting(dcell, drv[1], drv[2])
         src, dur = self._ramp("in", rin, slew_ns)
-        dinst = Instance("d", _nodes(dcell, drv[1], "in", drv[2], lambda p: "net"), drv[0])
-        idle = {p: self.cell.idle[p] for p in self.cell.inputs if p != s.pin}
-        rinst = Instance("r", _nodes(self.cell, s.pin, "net", idle, _out_node), self.cell.name)
-        caps = [Cap(f"l{o.lower()}", _out_node(o), s.member.load * self.c_ref) for o in self.cell.outputs]
-        m = [self._when("a", "in", rin, out=False), self._when("n", "net", s.net_rise)]
-        return self._deck(f"arrival {s.pin} {'rise' if s.net_rise else 'fall'} {s.member.label}", [src],
-                          [dinst, rinst], caps, m, st.START + dur + self.settle)
+        lo, hi = st.slew_levels(self.h, self.c.vdd, net_rise)
+        insts, caps, m = [], [], [self._when("a", "in", rin, out=False)]
+        for k, farad in enumerate(C_FINE):
+            net = f"net{k}"
+            insts.append(Instance(f"d{k}", _nodes(dcell, drv[1], "in", drv[2], lambda p, net=net: net), drv[0]))
+            caps.append(Cap(f"l{k}", net, farad))
+            m += [self._when(f"n{k}", net, net_rise), self._when(f"s_lo{k}", net, net_rise, lo),
+                  self._when(f"s_hi{k}", net, net_rise, hi)]
+        tag = (f"driver curve {drv[0].removeprefix('sg13g2_')} {drv[1]} slew{slew_ns:.6g} "
+               f"{'rise' if net_rise else 'fall'} C{C_FINE[0] * 1e15:.6g}f..{C_FINE[-1] * 1e15:.6g}f")
+        return self._deck(tag, [src], insts, caps, m, st.START + dur + self.settle, shared=True)
+
+    def _curve_read(self, res: dict) -> list[tuple[float, float]]:
+        """(delay, slew) at every capacitor of :data:`C_FINE`."""
+        m = res["measures"]
+        return [(m[f"n{k}"] - m["a"], self.h.slew_from_threshold_time(abs(m[f"s_hi{k}"] - m[f"s_lo{k}"])))
+                for k in range(len(C_FINE))]
+
+    def _arrival_job(self, group: tuple) -> Job:
+        """The driver (ramp in) on the real pin, the cell idle: to the pin's 50 %
+        point; one (driver, cell) pair per output load of the group's members
+        (``n<k>``: pair k), all from one input ramp."""
+        pin, net_rise, base, loads = group
+        drv, slew_ns = base.driver, self.fanout_slew[base.fanout]
+        dcell = load_cell(drv[0])
+        rin = net_rise != _inverting(dcell, drv[1], drv[2])
+        src, dur = self._ramp("in", rin, slew_ns)
+        idle = {p: self.cell.idle[p] for p in self.cell.inputs if p != pin}
+        insts, caps, m = [], [], [self._when("a", "in", rin, out=False)]
+        for k, load in enumerate(loads):
+            net = f"net{k}"
+            insts.append(Instance(f"d{k}", _nodes(dcell, drv[1], "in", drv[2], lambda p, net=net: net), drv[0]))
+            insts.append(Instance(f"r{k}", _nodes(self.cell, pin, net, idle, lambda o, k=k: f"{_out_node(o)}_{k}"),
+                                  self.cell.name))
+            caps += [Cap(f"l{o.lower()}_{k}", f"{_out_node(o)}_{k}", load * self.c_ref) for o in self.cell.outputs]
+            m.append(self._when(f"n{k}", net, net_rise))
+        tag = " ".join(Member(base.index, base.fanout, n).label for n in loads)
+        return self._deck(f"arrival {pin} {'rise' if net_rise else 'fall'} {tag}", [src], insts, caps, m,
+                          st.START + dur + self.settle)
 
     def _plan(self, key: tuple, scale: float):
-        arc, member, _ = key
+        arc, member = key[0], key[1]
         return plan_arc(self.cell, self.arcs[arc], self.h, self.c, self.fanout_slew[member.fanout],
                         C_GRID[-1] / self.h.cap_unit, scale)
 
@@ -300,24 +351,27 @@ class PinCapStep:
         """The arc's own stimulus (as its table decks, state set-up included)
         with the driver between the related pin's source and the pin: driver
         input 50 % -> ``output`` 50 % on each measured edge, the output's
-        levels before and after each edge checked."""
-        arc, member, output = self.arcs[key[0]], key[1], key[2]
-        drv = member.driver
+        levels before and after each edge checked.  ``key``: (arc, member
+        without its load, output, loads): one (driver, cell) pair per output
+        load, both from the same sources (pair k: ``o<k>_<edge>``, ...)."""
+        arc, base, output, loads = self.arcs[key[0]], key[1], key[2], key[3]
+        drv = base.driver
         dcell = load_cell(drv[0])
         inv = _inverting(dcell, drv[1], drv[2])
         plan = self._plan(key, scale)
         vdd = self.c.vdd
         min_load = min(self.h.delay_loads) * self.h.cap_unit
-        loads = [{o: (member.load * self.c_ref if o == output else min_load) for o in self.cell.outputs}]
-        on = st.out_node(0, output)
+        inst_loads = [{o: (n * self.c_ref if o == output else min_load) for o in self.cell.outputs} for n in loads]
         m = []
         for k, e in enumerate(plan.edges):
-            rise = e.out_rise[output]
-            m += [self._when(f"a{k}", "drv_in", e.trig_rise != inv, out=False, td=e.t),
-                  self._when(f"o{k}", on, rise, td=e.t),
-                  st.find_measure(f"b{k}", on, e.t), st.find_measure(f"e{k}", on, e.t_end)]
-        d = st.build_deck(f"{self.cell.name} pin capacitance: {arc.key} through {member.label}, {output}",
-                          self.cell, self.c, self.kit, st.DeckPlan(plan.timeline, loads, m, plan.stop),
+            m.append(self._when(f"a{k}", "drv_in", e.trig_rise != inv, out=False, td=e.t))
+            for i in range(len(loads)):
+                on, rise = st.out_node(i, output), e.out_rise[output]
+                m += [self._when(f"o{i}_{k}", on, rise, td=e.t),
+                      st.find_measure(f"b{i}_{k}", on, e.t), st.find_measure(f"e{i}_{k}", on, e.t_end)]
+        tag = " ".join(Member(base.index, base.fanout, n).label for n in loads)
+        d = st.build_deck(f"{self.cell.name} pin capacitance: {arc.key} through {tag}, {output}",
+                          self.cell, self.c, self.kit, st.DeckPlan(plan.timeline, inst_loads, m, plan.stop),
                           netlist=self.netlist, tol=delay_tolerances("combinational"))
         pin_node = st.node(arc.related_pin)
         (src,) = [x for x in d.sources if x.node == pin_node]
@@ -326,38 +380,59 @@ class PinCapStep:
             if src.pwl is not None:
                 src.pwl = [(t, vdd - v) for t, v in src.pwl]
             src.dc = vdd - src.dc
-        d.instances.insert(0, Instance("d", _nodes(dcell, drv[1], "drv_in", drv[2], lambda p: pin_node), drv[0]))
+        drivers = []
+        for i, inst in enumerate(d.instances):     # each cell instance its own pin net and driver
+            mine = f"{pin_node}_{i}"
+            inst.nodes = [mine if n == pin_node else n for n in inst.nodes]
+            drivers.append(Instance(f"d{i}", _nodes(dcell, drv[1], "drv_in", drv[2], lambda p, mine=mine: mine),
+                                    drv[0]))
+        d.instances[:0] = drivers
         timed = tuple(x["name"] for x in m if x["kind"] == "when")     # a missed edge shows in the levels
-        return self._job(f"stage {arc.key} {member.label} {output} scale{scale:g}", d, allow_failed=timed)
+        return self._job(f"stage {arc.key} {tag} {output} scale{scale:g}", d, allow_failed=timed)
 
     # --- sub-steps (the arcs' delay decks, as the tables measure them) ------------------
-    def _arc_steps(self, arc_key: str, slews: list[float], load: int, sink: dict) -> list:
+    def _arc_steps(self, arc_key: str, slews: list[float], loads: list[int], sink: dict) -> list:
+        """The arc's delay decks at ``slews``, one deck per slew holding every
+        load of ``loads`` (in reference loads)."""
         return delay_steps(self.cell, [self.arcs[arc_key]], self.h, self.c, self.kit, sink, slews=slews,
-                           loads=[load * self.c_ref / self.h.cap_unit], netlist=self.netlist)
+                           loads=[n * self.c_ref / self.h.cap_unit for n in loads], netlist=self.netlist,
+                           per_load=False)
 
     # --- phases -----------------------------------------------------------------------
     def jobs(self) -> list[Job]:
         if self._sub.steps:
-            return self._sub.jobs()
+            out = self._sub.jobs()
+            for j in out:
+                j.purpose = f"capacitance: {PHASE_PURPOSE[self.phase]}"
+            return out
         if self.phase == "fanout":
             self._pending = [(k, rise) for k in FANOUTS for rise in (True, False)]
             return [self._driver_job(REF_INV, REF_SLEW_NS / self.h.time_unit * 1e-9, rise, k * self.c_ref)
                     for k, rise in self._pending]
         if self.phase == "curves":
-            keys = sorted({(s.member, s.net_rise) for s in self.searches}, key=lambda x: (x[0].label, x[1]))
-            self._pending = [("curve", m, r, c) for m, r in keys for c in C_GRID]
-            stages = sorted({(s.stage.arc, s.member, s.stage.output) for s in self.searches if s.stage},
-                            key=lambda x: (x[0], x[1].label, x[2]))
-            self._pending += [("stage", x) for x in stages]
-            self._pending += [("arrival", s) for s in self.searches if s.stage is None]
+            # one curve per (driver, input slew, edge): members that differ in
+            # their output load only share it
+            keys = sorted({(Member(s.member.index, s.member.fanout), s.net_rise) for s in self.searches},
+                          key=lambda x: (x[0].label, x[1]))
+            self._pending = [("curve", m, r) for m, r in keys]
+            # one stage deck per member and output: two cell instances in one deck start their
+            # floating internal nodes wherever the operating point leaves them (measured: a pair of
+            # dfrbp_2 behind nand2_1 drivers moved RESET_B -> Q by 2.1 ps, 0.6 %, against one pair);
+            # the members that differ in their output load only share an arrival deck (the cell idle)
+            self._pending += [("stage", x) for x in sorted(
+                {(s.stage.arc, Member(s.member.index, s.member.fanout), s.stage.output, (s.member.load,))
+                 for s in self.searches if s.stage is not None}, key=repr)]
+            self._pending += [("arrival", x) for x in self._groups(
+                lambda s: s.stage is None, lambda s: (s.pin, s.net_rise), lambda s: ())]
             out = []
             for p in self._pending:
                 if p[0] == "curve":
-                    out.append(self._driver_job(p[1].driver, self.fanout_slew[p[1].fanout], p[2], p[3]))
+                    out.append(self._curve_job(p[1].driver, self.fanout_slew[p[1].fanout], p[2]))
                 elif p[0] == "stage":
                     out.append(self._stage_job(p[1], self._scale.get(p[1], 1.0)))
                 else:
                     out.append(self._arrival_job(p[1]))
+                out[-1].purpose = f"capacitance: {CURVE_PURPOSE[p[0]]}"
             return out
         if self.phase == "confirm-driver":
             self._pending = [s for s in self.searches if not s.done]
@@ -385,93 +460,123 @@ class PinCapStep:
                 return self._judge(arrival)
             self._confirm = (arrival, staged, [{} for _ in staged])
             self._sub = Batch(x for (s, _, sl), sink in zip(staged, self._confirm[2])
-                              for x in self._arc_steps(s.stage.arc, [sl], s.member.load, sink))
+                              for x in self._arc_steps(s.stage.arc, [sl], [s.member.load], sink))
             self.phase = "confirm-arc"
             return [self]
         raise AssertionError(self.phase)
 
+    def _groups(self, which, head, tail) -> list[tuple]:
+        """``head + (member without load,) + tail + (loads,)`` of the searches
+        ``which`` selects, in a fixed order."""
+        loads: dict = {}
+        for s in self.searches:
+            if which(s):
+                k = head(s) + (Member(s.member.index, s.member.fanout),) + tail(s)
+                loads.setdefault(k, set()).add(s.member.load)
+        return [k + (tuple(sorted(v)),) for k, v in sorted(loads.items(), key=lambda kv: repr(kv[0]))]
+
     def _finish_curves(self, results: list[dict]) -> list["PinCapStep"]:
         self.curves: dict = {}
         real: dict = {}
+        arrival: dict = {}
         redo = []
         for p, r in zip(self._pending, results):
             if p[0] == "curve":
-                self.curves.setdefault((p[1], p[2]), []).append(self._driver_read(r))
+                self.curves[(p[1], p[2])] = self._curve_read(r)
             elif p[0] == "stage":
                 key = p[1]
                 m = r["measures"]
                 plan = self._plan(key, self._scale.get(key, 1.0))
-                bad = self._unsettled(plan, key[2], m)
+                bad = next((b for i in range(len(key[3])) for b in [self._unsettled(plan, key[2], m, i)] if b), None)
                 if bad:
                     redo.append((key, bad))
                     continue
-                for k in range(len(plan.edges)):
-                    real[key + (k,)] = m[f"o{k}"] - m[f"a{k}"]
+                for i, n in enumerate(key[3]):
+                    member = Member(key[1].index, key[1].fanout, n)
+                    for k in range(len(plan.edges)):
+                        real[(key[0], member, key[2], k)] = m[f"o{i}_{k}"] - m[f"a{k}"]
             else:
                 m = r["measures"]
-                p[1].T = m["n"] - m["a"]
+                pin, net_rise, base, loads = p[1]
+                for k, n in enumerate(loads):
+                    arrival[(pin, net_rise, Member(base.index, base.fanout, n))] = m[f"n{k}"] - m["a"]
         if redo:            # an output that had not settled: the arc's phases twice as long
             for key, why in redo:
                 sc = self._scale.get(key, 1.0) * 2
                 if sc > 2 ** MAX_RETRIES:
                     kept = _keep_failed(self._stage_job(key, sc / 2), why, None)
-                    raise PinCapError(f"{self.cell.name} at {self.c.name}: {key[0]} through {key[1].label}, "
-                                      f"{key[2]}: {why} after {MAX_RETRIES} longer re-runs; deck: {kept}")
+                    raise PinCapError(f"{self.cell.name} at {self.c.name}: {key[0]} through {key[1].label} "
+                                      f"(loads {key[3]}), {key[2]}: {why} after {MAX_RETRIES} longer re-runs; "
+                                      f"deck: {kept}")
                 self._scale[key] = sc
             return [self]     # the phase again: the finished decks are cache hits
         for s in self.searches:
             if s.stage is not None:
-                k = (s.stage.arc, s.member, s.stage.output, s.stage.edge)
-                s.T = real[k]
-        self.splines = {}
-        for key, pts in self.curves.items():
+                s.T = real[(s.stage.arc, s.member, s.stage.output, s.stage.edge)]
+            else:
+                s.T = arrival[(s.pin, s.net_rise, s.member)]
+        self.splines, self.curve_error = {}, {}
+        for (m, r), pts in self.curves.items():
             d, sl = np.array(pts).T
-            self.splines[key] = (CubicSpline(C_GRID, d), CubicSpline(C_GRID, sl))
-        need = sorted({(s.stage.arc, s.member.load) for s in self.searches if s.stage})
+            # the 11-point splines at the 10 midpoints: how far interpolation
+            # is from a direct run (delay: s; slew: relative)
+            cd, cs = CubicSpline(C_FINE[::2], d[::2]), CubicSpline(C_FINE[::2], sl[::2])
+            mid = np.array(C_FINE[1::2])
+            err = (float(np.max(np.abs(cd(mid) - d[1::2]))), float(np.max(np.abs(cs(mid) / sl[1::2] - 1))))
+            fine = (CubicSpline(C_FINE, d), CubicSpline(C_FINE, sl))
+            for member in MEMBERS:
+                if (member.index, member.fanout) == (m.index, m.fanout):
+                    self.splines[(member, r)] = fine
+                    self.curve_error[(member, r)] = err
+        need = sorted({s.stage.arc for s in self.searches if s.stage})
         if not need:
             self._solve_all()
-            self.phase = "confirm-driver"
-            return [self]
-        self.arc_tables = {}
-        self.slew_grid = {}
+            return self._accept_bounded()
+        self.arc_tables, self.slew_grid, self.arc_loads = {}, {}, {}
         subs = []
-        for arc_key, load in need:
+        for arc_key in need:
             edges = {s.net_rise for s in self.searches if s.stage and s.stage.arc == arc_key}
             sl = [v for (m, r), pts in self.curves.items() if r in edges for _, v in pts]
-            grid = [float(x) for x in np.geomspace(min(sl) * 0.9, max(sl) * 1.1, N_SLEWS)]
-            self.slew_grid[(arc_key, load)] = grid
-            self.arc_tables[(arc_key, load)] = {}
-            subs += self._arc_steps(arc_key, grid, load, self.arc_tables[(arc_key, load)])
+            grid = [float(x) for x in np.geomspace(min(sl) * 0.9, max(sl) * 1.1, 2 * N_SLEWS - 1)]
+            loads = sorted({s.member.load for s in self.searches if s.stage and s.stage.arc == arc_key})
+            self.slew_grid[arc_key], self.arc_loads[arc_key] = grid, loads
+            self.arc_tables[arc_key] = {}
+            # every output load of the arc in one deck per slew (an instance each)
+            subs += self._arc_steps(arc_key, grid, loads, self.arc_tables[arc_key])
         self._sub = Batch(subs)
         self.phase = "arc-curves"
         return [self]
 
-    def _unsettled(self, plan, output: str, m: dict) -> str | None:
-        """Why an output did not switch cleanly on a measured edge (None: it did)."""
+    def _unsettled(self, plan, output: str, m: dict, i: int = 0) -> str | None:
+        """Why pair ``i``'s output did not switch cleanly on a measured edge (None: it did)."""
         vdd = self.c.vdd
         for k, e in enumerate(plan.edges):
             rise = e.out_rise[output]
-            b, en = m.get(f"b{k}"), m.get(f"e{k}")
+            b, en = m.get(f"b{i}_{k}"), m.get(f"e{i}_{k}")
             if b is None or abs(b - (0 if rise else vdd)) > START_TOL * vdd:
-                return f"{output} before edge {k}: {b} V"
+                return f"{output} (pair {i}) before edge {k}: {b} V"
             if en is None or abs(en - (vdd if rise else 0)) > SETTLE_TOL * vdd:
-                return f"{output} after edge {k}: {en} V"
-            if m.get(f"a{k}") is None or m.get(f"o{k}") is None:
-                return f"no 50 % crossing on edge {k}"
+                return f"{output} (pair {i}) after edge {k}: {en} V"
+            if m.get(f"a{k}") is None or m.get(f"o{i}_{k}") is None:
+                return f"no 50 % crossing on edge {k} (pair {i})"
         return None
 
     def _after_sub(self) -> list["PinCapStep"]:
         if self.phase == "arc-curves":
-            self.rsplines = {}
-            for (arc_key, load), tables in self.arc_tables.items():
-                grid = self.slew_grid[(arc_key, load)]
+            self.rsplines, self.arc_error = {}, {}
+            for arc_key, tables in self.arc_tables.items():
+                x = np.log(self.slew_grid[arc_key])
                 for (o, table), tab in tables[arc_key].items():
-                    if table.startswith("cell_"):
-                        t = np.asarray(tab, float)[:, 0] * self.h.time_unit
-                        self.rsplines[(arc_key, load, o, table)] = CubicSpline(np.log(grid), t)
+                    if not table.startswith("cell_"):
+                        continue
+                    for li, load in enumerate(self.arc_loads[arc_key]):
+                        t = np.asarray(tab, float)[:, li] * self.h.time_unit
+                        k = (arc_key, load, o, table)
+                        coarse = CubicSpline(x[::2], t[::2])
+                        self.arc_error[k] = float(np.max(np.abs(coarse(x[1::2]) - t[1::2])))
+                        self.rsplines[k] = CubicSpline(x, t)
             self._solve_all()
-            self.phase = "confirm-driver"
-            return [self]
+            return self._accept_bounded()
         if self.phase == "confirm-arc":
             arrival, staged, sinks = self._confirm
             sums = [(s, d + float(np.asarray(sink[s.stage.arc][(s.stage.output, s.stage.table)])[0, 0])
@@ -512,6 +617,33 @@ class PinCapStep:
                                   f"{fhi * 1e12:+.2f} ps at the ends)")
             s.c = brentq(f, lo, hi, xtol=1e-21, rtol=1e-6)
 
+    def bound(self, s: _Search) -> float:
+        """How far the model's delay at the root can be from a direct run (s):
+        the driver curve's interpolation error (delay, and its slew's through
+        the arc's slope) plus the arc curve's, each the largest found at the
+        coarse splines' midpoints (the root is taken on the finer spline
+        through the midpoints too)."""
+        ed, es = self.curve_error[(s.member, s.net_rise)]
+        if s.stage is None:
+            return ed
+        k = (s.stage.arc, s.member.load, s.stage.output, s.stage.table)
+        dR = self.rsplines[k]
+        slope = abs(float(dR(math.log(float(self.splines[(s.member, s.net_rise)][1](s.c))), 1)))
+        return ed + self.arc_error[k] + slope * es
+
+    def _accept_bounded(self) -> list["PinCapStep"]:
+        """Accept every root whose :meth:`bound` is within ``VERIFY_REL`` of
+        the real delay; the others are confirmed by direct runs (driver into
+        the root's capacitor, the arc at the slew it gives), with Newton steps."""
+        for s in self.searches:
+            s.bound = self.bound(s) / s.T
+            s.done = s.bound <= VERIFY_REL
+        if all(s.done for s in self.searches):
+            self._write()
+            return []
+        self.phase = "confirm-driver"
+        return [self]
+
     def _judge(self, sums: list[tuple[_Search, float]]) -> list["PinCapStep"]:
         for s, got in sums:
             res = got - s.T
@@ -526,7 +658,7 @@ class PinCapStep:
                                   f"(C, residual: " + ", ".join(f"{c * 1e15:.4f} fF {r * 1e12:+.3f} ps"
                                                                 for c, r in s.history) + ")")
             _, fp = self._model(s)
-            s.c = min(max(s.c - res / fp(s.c), C_GRID[0]), C_GRID[-1])
+            s.c = min(max(s.c - res / fp(s.c), C_FINE[0]), C_FINE[-1])
         if any(not s.done for s in self.searches):
             self.phase = "confirm-driver"
             return [self]
@@ -542,7 +674,8 @@ class PinCapStep:
                 pop[k] = [{"member": s.member.label,
                            "through": (f"{s.stage.arc} {s.stage.output} {'rise' if s.stage.out_rise else 'fall'}"
                                        if s.stage else "arrival"),
-                           "c": s.c / cu} for s in mine]
+                           "c": s.c / cu, "bound": s.bound if math.isfinite(s.bound) else None,
+                           "confirmed": [[c / cu, r / s.T] for c, r in s.history]} for s in mine]
                 how[k] = (f"stage-matched through {mine[0].stage.arc} "
                           f"({', '.join(sorted({s.stage.output for s in mine}))})" if mine[0].stage
                           else "arrival-matched")

@@ -195,9 +195,26 @@ sides: drivers `inv_1`, `nand2_1`, `nor2_1`, `buf_1` from the corner's
 fanout-1 and fanout-4 slews, the cell's output on one and four reference
 loads (3.529 fF).  The shape effect is thus booked as driver delay, where
 NLDM can hold it, per corner (the drift from ff to ss goes with it).  Roots
-by Brent's method on splines of memoised runs, each confirmed by a direct run
-within 0.2 % of the real delay (else Newton steps, at most 3, else an error
-naming cell, pin, edge and driver).  No range is written: OpenSTA takes a
+by Brent's method on cubic splines of the driver's curve (delay and slew into
+21 capacitors, 0.5-16 fF, one deck per driver, input slew and edge, shared by
+every cell of the corner) and of the arc's delay against slew (17 slews, both
+output loads in one deck per slew).  Each spline is checked where
+interpolation errs most: the spline through every other point (11 and 9) is
+compared at the midpoints with the direct runs there, and a root is accepted
+when that error -- driver delay, arc delay, and the driver's slew error
+through the arc's slope -- is within 0.2 % of the real delay; the root itself
+is taken on the spline through all points.  A root whose bound is larger is
+confirmed by direct runs (driver into its capacitor, the arc at the slew it
+gives) within 0.2 %, else Newton steps, at most 3, else an error naming cell,
+pin, edge and driver.  The two output loads of an arrival-matched member
+share one deck (one driver and cell pair each, the cell idle); a
+stage-matched member keeps a deck of its own, because two cell instances in
+one deck start their floating internal nodes wherever the operating point
+leaves them (measured: a pair of `dfrbp_2` behind `nand2_1` drivers moved
+RESET_B -> Q by 2.1 ps, 0.6 %, against one pair alone).  Before issue 32 every
+root was confirmed by two direct runs and every driver point had a deck of its
+own: the written values agree within 0.5 % (`tests/test_reference_libraries.py`).
+No range is written: OpenSTA takes a
 `*_capacitance_range`'s maximum for late analysis, which put every chain 2-4 %
 late (measured).  The charge capacitance stays in the results
 (`charge_capacitance`) and in the shipped comparison, for the record.
@@ -342,6 +359,15 @@ Results go to `build/` (not committed): `build/results/<corner>/<cell>.json`,
   message.  `OSPREY_SHARED=0` runs every deck that way.  Each worker works in
   its own folder, `build/run/<pid>/`, removed when it ends; a worker starting
   removes the folders of processes no longer alive (killed by SIGKILL).
+  A worker keeps up to 96 parsed circuits (1-8 MB each, measured) and removes
+  the least recently used one past that; the jobs of one pool round that are
+  the same circuit go to one worker together (chunks of at most the round's
+  jobs / (4 x workers), the largest first), so a circuit is parsed about once
+  per round and worker.  Before, 32 circuits were kept and then all dropped:
+  on the CI gate's first stage (2 workers) about 27 % of the ngspice time was
+  runs costing more than 1.3 times their circuit's median per time point,
+  most of them parses (a `nand2_1` table deck: 0.02-0.04 s, the same deck
+  after a parse 0.4-1.6 s).
 - Every run is bounded by a count, never by seconds: its transient may accept
   at most 3 x (stop / maximum step) + 3000 time points (counted through the
   library's data callback, on both paths); past that it is stopped and is an
@@ -385,7 +411,19 @@ Results go to `build/` (not committed): `build/results/<corner>/<cell>.json`,
   makes OpenSTA's sum of table delays equal a real stage, mean over a fixed
   population of drivers and loads (`osprey_latch/measure/pincap.py`; the
   section on it above).  The charge over a whole edge is kept as
-  `charge_capacitance` in the results.
+  `charge_capacitance` in the results.  The SDF test cases' own small
+  libraries (the counter's at ff / ss, `sensor_front`'s at the three default
+  corners, the planted-fault case's) carry the charge capacitance instead
+  (`--what charge-capacitance`): they are test inputs of the SDF machinery,
+  which compares the SDF with OpenSTA reading those same libraries.
+- Timing-check searches: an interior table point starts from its Coons-patch
+  seed with three probes, the seed and 0.95 x the resolution either side (a
+  root within 1.9 ps is then bracketed in one deck); an edge point seeded
+  from three points of its edge also probes its seed; a pulse width stepping
+  up from its full-ramp floor with no estimate yet probes the next three
+  4-fold steps in one deck.  Values stay within 3.9 ps of the searches
+  before (`spec.NEAR_ZERO_ABS_PS`: the 2 ps resolution plus each search's
+  measured transient-step term; `tests/test_reference_libraries.py`).
 - Delay grid: the shipped 7x7 grid with its first slew interval cut in 3 and its
   first load interval in 5 geometric steps (9x11); the 7x7 grid misses the 5 %
   off-grid bar at light loads (`reports/grid_study.md`).  Constraint and pulse

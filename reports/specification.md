@@ -2,7 +2,7 @@
 
 Made by `osprey-latch spec-report` from `CATALOGUE.toml` (each item in the project's words, its proof) and `UNMET.toml` (the list of figures not yet met, which CI prints at the start and end of every run).
 
-41 items: **31 met** (proved by the tests and lines named), **5 partly met** (built, with figures or parts not yet met) and **5 not built**.  The 10 items not yet met stand as **29 rows** of `UNMET.toml`; the list holds 29 rows, each named by one item.
+41 items: **30 met** (proved by the tests and lines named), **6 partly met** (built, with figures or parts not yet met) and **5 not built**.  The 11 items not yet met stand as **32 rows** of `UNMET.toml`; the list holds 32 rows, each named by one item.
 
 | item | what it asks, in the project's words | status | proof | rows of the list (issue) |
 |---|---|---|---|---|
@@ -37,13 +37,13 @@ Made by `osprey-latch spec-report` from `CATALOGUE.toml` (each item in the proje
 | 8.7 | A testbench timescale coarser than the SDF's TIMESCALE resolution is refused. | met | `tests/test_sdf_timescale.py::test_refuses_testbench_coarser_than_sdf`<br>`tests/test_sdf_timescale.py::test_cli_exits_non_zero_with_message`<br>`reports/sdf_audit.md`: - counter4 SDF with a testbench at `timescale 1ns/1ns: **refused** | - |
 | 8.8 | Timing-check values are proved by parsing (each recomputed from its corner's Liberty table at the instance's slews), never by Icarus. | met | `tests/test_sdf_writer.py::test_check_values_equal_the_liberty_and_a_changed_value_is_caught`<br>`reports/sdf_audit.md`: ## Timing-check values, proved by parsing (Icarus ignores checks) | - |
 | 8.9 | Planted faults, each caught on its own arc: (a) SDF MIN and MAX swapped; (b) rise and fall swapped on dfrbp_2 CLK->Q; (c) TIMESCALE 1ns over values in ps; (d) SCE given the wrong sense; (e) the latch's Q-driving pull-down length doubled. | met | `tests/test_faults.py::test_fault1_min_max_swap_caught_on_every_arc_where_fast_differs_from_slow`<br>`tests/test_faults.py::test_fault2_sdf_rise_fall_swap_caught_on_clk_q_only`<br>`tests/test_faults.py::test_fault3_timescale_1ns_over_ps_is_caught_by_values_and_in_icarus`<br>`tests/test_faults.py::test_fault5_wrong_sce_polarity_is_refused_by_the_level_checks`<br>`tests/test_faults.py::test_fault6_latch_q_pull_down_doubled_caught_on_q_fall_only`<br>`reports/faults.md`: \| 1. MIN and MAX swapped in every SDF IOPATH triplet \| | - |
-| 9.1 | CI runs ngspice on a fixed sample of cells and writes the models afresh. | met | `tests/test_gate.py::test_sta_and_yosys_read_the_written_library`<br>`tests/test_sdf_counter.py::test_counter_sdf_on_the_ci_libraries_passes_the_full_audit` | - |
+| 9.1 | CI runs ngspice on a fixed sample of cells and writes the models afresh. | partly met | `tests/test_gate.py::test_sta_and_yosys_read_the_written_library`<br>`tests/test_sdf_counter.py::test_counter_sdf_on_the_ci_libraries_passes_the_full_audit`<br>`tests/test_reference_libraries.py::test_gate_library_equals_its_reference_entry_by_entry` | `ci-capacitance-fast-slow` (32) |
 | 9.2 | OpenSTA reads every Liberty and SDF file written with no error or warning (the project writes no SPEF). | met | `tests/test_gate.py::test_sta_and_yosys_read_the_written_library`<br>`tests/test_liberty_tools.py::test_sta_check_sees_a_warning`<br>`tests/test_sdf_writer.py::test_audit_and_opensta_accept_the_written_sdf`<br>`reports/liberty.md`: \| `osprey_latch_tt_0p90V_25C.lib` \| 17 \| 109 \| 0; 0 \| 0 \| | - |
 | 9.3 | Yosys maps a small design onto each library written. | met | `tests/test_gate.py::test_counter_maps_onto_the_written_library_with_dfrbp_2`<br>`tests/test_liberty_tools.py::test_counter_maps_onto_dfrbp_2`<br>`tests/test_liberty_tools.py::test_yosys_check_sees_a_warning` | - |
 | 9.4 | The models neither tool reads (the Verilog simulation models) are played back in ngspice against the transistor netlists. | not built | - | `verilog-playback` (22) |
 | 9.5 | The bars of 8.1 to 8.3 hold on the CI sample; a wider bound needs a measured reason. | met | `tests/test_gate.py::test_shipped_corner_median_per_arc_type`<br>`tests/test_gate.py::test_offgrid_delays_and_transitions_within_5_percent`<br>`tests/test_gate.py::test_whole_paths_within_10_percent`<br>`tests/test_gates.py::test_the_cases_sit_just_beside_the_bars_of_spec` | - |
 | 9.6 | Planted faults caught by a value outside its tolerance on their own arc, not by a simulator error: (a) rise and fall swapped where they differ by more than the tolerance; (b) a unit off by 1000; (c) a wrong timing sense; (d) one transistor's length doubled. | met | `tests/test_faults.py::test_fault2_liberty_rise_fall_swap_fails_the_direct_comparison`<br>`tests/test_faults.py::test_fault4_liberty_unit_off_by_1000_is_caught_on_clk_q`<br>`tests/test_faults.py::test_fault5_wrong_sce_polarity_is_refused_by_the_level_checks`<br>`tests/test_delay.py::test_wrong_sense_is_refused`<br>`tests/test_faults.py::test_fault7_flop_q_pull_down_doubled_caught_on_q_fall_arcs` | - |
-| 9.7 | CI ends within 60 minutes on 2 cores, from a fresh clone. | partly met | `tests/test_unmet.py::test_ci_time_is_a_figure`<br>`README.md`: CI time on 2 cores from a fresh clone, `HOME` empty: | `ci-time` (32) |
+| 9.7 | CI ends within 60 minutes on 2 cores, from a fresh clone (the project's target: 20 minutes, with the INV+DFF benchmark's cost bars, reports/cost.md). | partly met | `tests/test_unmet.py::test_ci_time_is_a_figure`<br>`README.md`: CI time on 2 cores from a fresh clone, `HOME` empty:<br>`reports/cost.md`: ## INV+DFF benchmark | `ci-time` (32)<br>`ci-time-target` (32)<br>`cost-bench-cpu` (32) |
 | 10.1 | Test inputs the project writes itself live in tests/cases/; files taken from elsewhere in tests/fixtures/, each with its origin. | met | `tests/test_catalogue.py::test_every_fixture_states_its_origin` | - |
 | 10.2 | The libraries are numpy, scipy, pandas, joblib, jinja2, liberty-parser, matplotlib and pytest (any other said in the README with its reason). | met | `tests/test_catalogue.py::test_dependencies_are_the_named_libraries` | - |
 | 10.3 | Out of scope, and kept out: a copied or lightly edited shipped Liberty, other processes and kits, commercial simulators, a general simulator or place-and-route tool as the product, committed waveforms or bulk results, web dashboards and servers. | met | `tests/test_nokit.py::test_nokit_pdk_refused`<br>`tests/test_liberty_writer.py::test_values_written_as_measured`<br>`tests/test_catalogue.py::test_no_waveform_or_bulk_result_is_committed` | - |
