@@ -126,6 +126,14 @@ class Bench:
         return r["busy_s"] / r["pool_s"] if r and r.get("pool_s") else None
 
 
+# The benchmark's process: the command line, then the worker pool shut down
+# and waited for, so that the workers' CPU seconds reach this process's
+# children's usage (a pool left to the interpreter's exit is not waited for,
+# and its CPU would be missing from wait4).
+_RUN = ("import sys\nfrom osprey_latch.cli import main\nrc = main(sys.argv[1:])\n"
+        "from joblib.externals.loky import get_reusable_executor\n"
+        "get_reusable_executor().shutdown(wait=True)\nsys.exit(rc)\n")
+
 _DONE = re.compile(r"\[characterise\] done: (\d+) ngspice runs, (\d+) cache hits")
 
 
@@ -142,11 +150,12 @@ def bench(label: str, cells: list[str], corner: str, workers: int, root: Path | 
         env = dict(os.environ, OSPREY_BUILD=str(tmp / "build"), OSPREY_CACHE=str(tmp / "cache"),
                    OSPREY_JOBS=str(workers), OSPREY_COST=str(tmp / "cost.json"),
                    PYTHONPATH=str(root) + (os.pathsep + os.environ["PYTHONPATH"] if os.environ.get("PYTHONPATH") else ""))
-        cmd = [sys.executable, "-m", "osprey_latch.cli", "characterise", "--cells", ",".join(cells),
+        cmd = [sys.executable, "-c", _RUN, "characterise", "--cells", ",".join(cells),
                "--corners", corner, "--what", what, "--out", str(tmp / "results")]
         if cpus:
             cmd = ["taskset", "-c", ",".join(map(str, cpus))] + cmd
-        log(f"[cost] {label}: {' '.join(cmd[cmd.index(sys.executable):][2:])} ({workers} workers, code: {code})")
+        log(f"[cost] {label}: osprey-latch {' '.join(cmd[cmd.index(sys.executable) + 3:])} ({workers} workers, "
+            f"code: {code})")
         t0 = time.perf_counter()
         with open(tmp / "log.txt", "w") as out:
             proc = subprocess.Popen(cmd, env=env, cwd=root, stdout=out, stderr=subprocess.STDOUT)

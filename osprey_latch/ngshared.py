@@ -54,7 +54,7 @@ LIBRARY = "libngspice.so"
 LIBRARY_DIRS = ("/usr/local/lib", "/usr/lib", "/usr/lib/x86_64-linux-gnu")
 # parsed circuits kept per worker; past it the least recently used is removed
 # (measured: 1-8 MB each, a flop's about 5 MB)
-MAX_CIRCUITS = 96
+MAX_CIRCUITS = 64
 MAX_SESSIONS = 8           # fresh libraries one process may start (kits, or after an error)
 # ngspice copies each command into a 1024-byte buffer (sharedspice.c, runc:
 # strncpy(buf, command, 1024)); measured: an `alter` of 1188 characters ran

@@ -208,23 +208,3 @@ def test_centred_first_probes_close_a_bracket_in_one_deck():
     # with the relaxed bound probed first it stays first
     rs = RootSearch(-1e-9, 1e-9, 0.1, RES, k=1, seed=0.0, width=w, centre=True)
     assert rs.first_probes() == [1e-9, -w, 0.0, w]
-
-
-def test_burst_steps_up_where_single_steps_would_go():
-    """Stepping up from a failing floor with no estimate: the burst probes the
-    positions the next rounds would have probed one at a time, were each to fail."""
-    def fails(_):
-        return math.inf
-    one = RootSearch(0.0, 1e-9, 0.1, RES, k=1, seed=10e-12, width=10e-12, floor_ok=True)
-    many = RootSearch(0.0, 1e-9, 0.1, RES, k=1, seed=10e-12, width=10e-12, floor_ok=True, burst=3)
-    first = one.first_probes()
-    assert first == many.first_probes() == [1e-9, 0.0, 20e-12]
-    for rs in (one, many):
-        rs.add([(p, 0.0 if p == 1e-9 else math.inf) for p in first])
-    singles = []
-    for _ in range(3):
-        p = one.propose()
-        assert len(p) == 1
-        singles += p
-        one.add([(p[0], fails(p[0]))])
-    assert many.propose() == pytest.approx(singles)

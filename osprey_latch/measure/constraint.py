@@ -774,8 +774,7 @@ class Curve:
             g = geometry(self.h, self.corner, slews[i], slews[i])
             lo, hi = mpw_bounds(g)
             w = 0.02 * g.settle
-            rs = RootSearch(lo, hi, self.x, self.res, k=PROBES, seed=lo + w, width=w, floor_ok=True,
-                            burst=MPW_BURST)
+            rs = RootSearch(lo, hi, self.x, self.res, k=PROBES, seed=lo + w, width=w, floor_ok=True)
             make = (lambda s, mc=self.mpw, g=g: mpw_scenario(mc, g, s))
             label = f"{self.label}/{i}"
             d0 = None
@@ -870,12 +869,14 @@ class Curve:
                 out = [self._step(i, j, *self._predict(i, j, SEED_WIDTH * scale)) for i, j in edge_a]
             elif self.stage == 2 and set(edge_a).issubset(self.done):
                 self.stage = 3
-                out = [self._step(i, j, *self._predict(i, j, EDGE_WIDTH * scale), centre=True)
-                       for i, j in edge_b]
+                out = [self._step(i, j, *self._predict(i, j, EDGE_WIDTH * scale)) for i, j in edge_b]
             elif self.stage == 3 and set(edge_b).issubset(self.done):
                 self.stage = 4
                 # an interior seed (Coons patch over the measured edges) is good to about the
                 # resolution: three probes INNER_SPACING apart close most brackets in one deck
+                # (measured, dfrbp_2 at tt_0p90V_25C, every check: 1018 -> 957 decks, 1409 -> 1414
+                # probes; the same with an edge point's seed probed too, and pulse widths stepping
+                # up three steps a deck: 940 decks but 1489 probes, 8 % more CPU, so not those)
                 out = [self._step(i, j, *self._predict(i, j, INNER_SPACING * self.res), centre=True)
                        for i, j in inner]
             else:
@@ -931,10 +932,6 @@ def _interpolate(h: HeaderFacts, i: int, j: int, d: dict) -> float | None:
     return (1 - a) * d[(0, j)] + a * d[(last, j)] + (1 - b) * d[(i, 0)] + b * d[(i, last)] - bil
 
 
-# a pulse width above its full-ramp floor (the fast slews) is found by stepping up from the
-# floor, 4-fold steps: MPW_BURST of them in one deck (CLK of dfrbp_2 at typ_1p20V_25C took
-# 15 and 9 decks at its two fastest slews one step a deck)
-MPW_BURST = 3
 PUSHOUT_FLOOR = 0.02   # pushouts below 2 % of X are numerical noise, not slope
 QUIET_FLOOR = 0.15     # excursions below 15 % of X are clock feed-through, not the approaching flip
 SEED_WIDTH = 20e-12    # first bracket -+ this around an edge point seeded from its corners (at 1.2 V,

@@ -322,25 +322,31 @@ class PinCapStep:
 
     def _arrival_job(self, group: tuple) -> Job:
         """The driver (ramp in) on the real pin, the cell idle: to the pin's 50 %
-        point; one (driver, cell) pair per output load of the group's members
-        (``n<k>``: pair k), all from one input ramp."""
-        pin, net_rise, base, loads = group
-        drv, slew_ns = base.driver, self.fanout_slew[base.fanout]
+        point.  One deck per (pin, edge, driver): one (driver, cell) pair per
+        member of the group (``n<k>``: pair k), each input slew from a ramp
+        of its own (``a<fanout>``)."""
+        pin, net_rise, index, members = group
+        drv = DRIVERS[index]
         dcell = load_cell(drv[0])
         rin = net_rise != _inverting(dcell, drv[1], drv[2])
-        src, dur = self._ramp("in", rin, slew_ns)
         idle = {p: self.cell.idle[p] for p in self.cell.inputs if p != pin}
-        insts, caps, m = [], [], [self._when("a", "in", rin, out=False)]
-        for k, load in enumerate(loads):
+        srcs, insts, caps, m, end = [], [], [], [], 0.0
+        for fo in sorted({x.fanout for x in members}):
+            src, dur = self._ramp(f"in{fo}", rin, self.fanout_slew[fo])
+            srcs.append(src)
+            m.append(self._when(f"a{fo}", f"in{fo}", rin, out=False))
+            end = max(end, dur)
+        for k, x in enumerate(members):
             net = f"net{k}"
-            insts.append(Instance(f"d{k}", _nodes(dcell, drv[1], "in", drv[2], lambda p, net=net: net), drv[0]))
+            insts.append(Instance(f"d{k}", _nodes(dcell, drv[1], f"in{x.fanout}", drv[2], lambda p, net=net: net),
+                                  drv[0]))
             insts.append(Instance(f"r{k}", _nodes(self.cell, pin, net, idle, lambda o, k=k: f"{_out_node(o)}_{k}"),
                                   self.cell.name))
-            caps += [Cap(f"l{o.lower()}_{k}", f"{_out_node(o)}_{k}", load * self.c_ref) for o in self.cell.outputs]
+            caps += [Cap(f"l{o.lower()}_{k}", f"{_out_node(o)}_{k}", x.load * self.c_ref) for o in self.cell.outputs]
             m.append(self._when(f"n{k}", net, net_rise))
-        tag = " ".join(Member(base.index, base.fanout, n).label for n in loads)
-        return self._deck(f"arrival {pin} {'rise' if net_rise else 'fall'} {tag}", [src], insts, caps, m,
-                          st.START + dur + self.settle)
+        tag = " ".join(x.label for x in members)
+        return self._deck(f"arrival {pin} {'rise' if net_rise else 'fall'} {tag}", srcs, insts, caps, m,
+                          st.START + end + self.settle)
 
     def _plan(self, key: tuple, scale: float):
         arc, member = key[0], key[1]
@@ -418,12 +424,16 @@ class PinCapStep:
             # one stage deck per member and output: two cell instances in one deck start their
             # floating internal nodes wherever the operating point leaves them (measured: a pair of
             # dfrbp_2 behind nand2_1 drivers moved RESET_B -> Q by 2.1 ps, 0.6 %, against one pair);
-            # the members that differ in their output load only share an arrival deck (the cell idle)
+            # the members of one driver share an arrival deck (the cell idle)
             self._pending += [("stage", x) for x in sorted(
                 {(s.stage.arc, Member(s.member.index, s.member.fanout), s.stage.output, (s.member.load,))
                  for s in self.searches if s.stage is not None}, key=repr)]
-            self._pending += [("arrival", x) for x in self._groups(
-                lambda s: s.stage is None, lambda s: (s.pin, s.net_rise), lambda s: ())]
+            arrivals: dict = {}
+            for x in self.searches:
+                if x.stage is None:
+                    arrivals.setdefault((x.pin, x.net_rise, x.member.index), set()).add(x.member)
+            self._pending += [("arrival", k + (tuple(sorted(v, key=lambda m: (m.fanout, m.load))),))
+                              for k, v in sorted(arrivals.items(), key=lambda kv: repr(kv[0]))]
             out = []
             for p in self._pending:
                 if p[0] == "curve":
@@ -465,16 +475,6 @@ class PinCapStep:
             return [self]
         raise AssertionError(self.phase)
 
-    def _groups(self, which, head, tail) -> list[tuple]:
-        """``head + (member without load,) + tail + (loads,)`` of the searches
-        ``which`` selects, in a fixed order."""
-        loads: dict = {}
-        for s in self.searches:
-            if which(s):
-                k = head(s) + (Member(s.member.index, s.member.fanout),) + tail(s)
-                loads.setdefault(k, set()).add(s.member.load)
-        return [k + (tuple(sorted(v)),) for k, v in sorted(loads.items(), key=lambda kv: repr(kv[0]))]
-
     def _finish_curves(self, results: list[dict]) -> list["PinCapStep"]:
         self.curves: dict = {}
         real: dict = {}
@@ -497,9 +497,9 @@ class PinCapStep:
                         real[(key[0], member, key[2], k)] = m[f"o{i}_{k}"] - m[f"a{k}"]
             else:
                 m = r["measures"]
-                pin, net_rise, base, loads = p[1]
-                for k, n in enumerate(loads):
-                    arrival[(pin, net_rise, Member(base.index, base.fanout, n))] = m[f"n{k}"] - m["a"]
+                pin, net_rise, _, members = p[1]
+                for k, x in enumerate(members):
+                    arrival[(pin, net_rise, x)] = m[f"n{k}"] - m[f"a{x.fanout}"]
         if redo:            # an output that had not settled: the arc's phases twice as long
             for key, why in redo:
                 sc = self._scale.get(key, 1.0) * 2

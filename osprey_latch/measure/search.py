@@ -63,8 +63,6 @@ class RootSearch:
     floor_ok: bool = False         # lo passing is the answer (pulse width at its floor)
     probe_hi: bool = True          # probe the relaxed bound first (False: it is known to pass
                                    # from other points; it is probed only if the search gets there)
-    burst: int = 1                 # probes at once when stepping away from a bracket end without an
-                                   # estimate: the next steps of the 4-fold sequence in one deck
     centre: bool = False           # first probes at seed - width, seed, seed + width (a seed good to
                                    # about res: with width <= res one deck can close the bracket)
     transform: str = "inverse"     # "inverse" (pushout, 1/c) or "log" (excursion, log c)
@@ -119,17 +117,10 @@ class RootSearch:
             if est is not None and self.b_lo + 0.5 * self.res < est < self.hi and not self._slow:
                 self._note(est)
                 return [est]
-            out, base = [], self.b_lo
-            for _ in range(self.burst):         # where the next rounds would go, were each to fail
-                p = min(base + self._next_step(self.c_lo), 0.5 * (self.b_lo + self.hi))
-                base = p
-                if self.hi not in tried and self.hi - p <= 2 * self.res:
-                    p = self.hi
-                if p not in out:
-                    out.append(p)
-                if p >= 0.5 * (self.b_lo + self.hi):
-                    break
-            return out
+            p = min(self.b_lo + self._next_step(self.c_lo), 0.5 * (self.b_lo + self.hi))
+            if self.hi not in tried and self.hi - p <= 2 * self.res:
+                p = self.hi
+            return [p]
         lo, hi = self.b_lo, self.b_hi
         w = hi - lo
         last = self.samples[-1][1]

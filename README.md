@@ -164,6 +164,7 @@ Every committed report is made by one command (`.venv/bin/osprey-latch <command>
 | `reports/paths.md` | `osprey-latch paths-report` (after `make all`) | long mixed chains (18-25 gates, fanout 1-3, launched and captured by flops / latches) as one ngspice netlist against OpenSTA from the written Liberty, every default corner; the single-stage study of the shape and load effects, and each stage's error with the charge capacitance (before) and the written one (after) |
 | `reports/chain_models.md` | `osprey-latch chain-model-study` (after `make all`) | a study: the candidate stage models tried before the choice (ramp / active driver in; capacitor / receivers out; effective pin capacitance; equivalent slew) and the chosen one (`ramp-written`), predicting a 12-gate chain at every default corner |
 | `reports/gates.md` | `osprey-latch gates-report` | every gate, its bar, where CI asserts it, its cases just inside and just past its limit; per check over several items, its one-item cases (the gates' own and the tests marked `one_item`); the list of unmet figures |
+| `reports/cost.md` | `osprey-latch cost-report --cpus 0-3` | the cost of a library: runs, CPU seconds and pool use by purpose, per table value; INV+DFF before and after; one cell of each class; the default library at one corner; the CI gate |
 | `reports/specification.md` | `osprey-latch spec-report` | every item of the specification, its status, its proof or its rows of the list |
 
 ## Pin capacitance as a load; long chains against SPICE
@@ -206,8 +207,9 @@ through the arc's slope -- is within 0.2 % of the real delay; the root itself
 is taken on the spline through all points.  A root whose bound is larger is
 confirmed by direct runs (driver into its capacitor, the arc at the slew it
 gives) within 0.2 %, else Newton steps, at most 3, else an error naming cell,
-pin, edge and driver.  The two output loads of an arrival-matched member
-share one deck (one driver and cell pair each, the cell idle); a
+pin, edge and driver.  The four members of one driver (two input slews,
+two output loads) share one arrival deck (one driver and cell pair each, the
+cell idle); a
 stage-matched member keeps a deck of its own, because two cell instances in
 one deck start their floating internal nodes wherever the operating point
 leaves them (measured: a pair of `dfrbp_2` behind `nand2_1` drivers moved
@@ -359,7 +361,7 @@ Results go to `build/` (not committed): `build/results/<corner>/<cell>.json`,
   message.  `OSPREY_SHARED=0` runs every deck that way.  Each worker works in
   its own folder, `build/run/<pid>/`, removed when it ends; a worker starting
   removes the folders of processes no longer alive (killed by SIGKILL).
-  A worker keeps up to 96 parsed circuits (1-8 MB each, measured) and removes
+  A worker keeps up to 64 parsed circuits (1-8 MB each, measured) and removes
   the least recently used one past that; the jobs of one pool round that are
   the same circuit go to one worker together (chunks of at most the round's
   jobs / (4 x workers), the largest first), so a circuit is parsed about once
@@ -411,17 +413,20 @@ Results go to `build/` (not committed): `build/results/<corner>/<cell>.json`,
   makes OpenSTA's sum of table delays equal a real stage, mean over a fixed
   population of drivers and loads (`osprey_latch/measure/pincap.py`; the
   section on it above).  The charge over a whole edge is kept as
-  `charge_capacitance` in the results.  The SDF test cases' own small
+  `charge_capacitance` in the results (one deck per pin, an instance per
+  slew: within 1.1 % of one deck per slew, measured on `dfrbp_2` and `inv_1`
+  at typ_1p20V_25C).  The SDF test cases' own small
   libraries (the counter's at ff / ss, `sensor_front`'s at the three default
   corners, the planted-fault case's) carry the charge capacitance instead
   (`--what charge-capacitance`): they are test inputs of the SDF machinery,
   which compares the SDF with OpenSTA reading those same libraries.
 - Timing-check searches: an interior table point starts from its Coons-patch
   seed with three probes, the seed and 0.95 x the resolution either side (a
-  root within 1.9 ps is then bracketed in one deck); an edge point seeded
-  from three points of its edge also probes its seed; a pulse width stepping
-  up from its full-ramp floor with no estimate yet probes the next three
-  4-fold steps in one deck.  Values stay within 3.9 ps of the searches
+  root within 1.9 ps is then bracketed in one deck: on `dfrbp_2` at
+  `tt_0p90V_25C`, every check, 1018 -> 957 decks for 1409 -> 1414 probes).
+  Probing an edge point's seed too, and stepping a pulse width up three steps
+  a deck, saved 17 more decks for 75 more probes and 8 % more CPU: not kept.
+  Values stay within 3.9 ps of the searches
   before (`spec.NEAR_ZERO_ABS_PS`: the 2 ps resolution plus each search's
   measured transient-step term; `tests/test_reference_libraries.py`).
 - Delay grid: the shipped 7x7 grid with its first slew interval cut in 3 and its
@@ -431,6 +436,33 @@ Results go to `build/` (not committed): `build/results/<corner>/<cell>.json`,
   geometric steps (6x6 / 6), since the 4x4 grid misses the off-grid rule
   inside that interval (`reports/check_grid_study.md`); compared with the
   kit's tables on the shipped 4x4 itself.
+
+## The cost of a library
+
+`osprey-latch cost-report` writes `reports/cost.md`: benchmarks, each a
+fresh process on an empty run cache and build folder of its own, with a
+stated number of workers (`--workers`, default 4; `--cpus` pins them).  CPU
+seconds are those of the whole process tree (its worker pool shut down and
+waited for before it exits), runs the ngspice runs made, pool utilisation the
+workers' busy seconds over workers x wall time of every round that ran
+something.  Every job carries its *purpose* (`delay: tables`, `capacitance:
+real stages`, `checks: hold search`, ...), so runs and CPU seconds are shown
+by purpose and per table value of the entry type they serve (a table value:
+one number of a Liberty table, or one rise / fall capacitance).  Its parts:
+
+- `bench`: the INV+DFF benchmark (`sg13g2_inv_1` + `sg13g2_dfrbp_2`,
+  `typ_1p20V_25C`, the product's grids), after (this checkout) and before (the
+  code of commit 201f52a, in a git worktree, measured the same way), against
+  issue 32's bars (`spec.COST_BENCH_*`: at most 1300 runs and 300 CPU-s, the
+  pool at least 90 % busy);
+- `classes`: one cell of each class alone at `tt_0p90V_25C`;
+- `library`: every default cell at `tt_0p90V_25C` in one characterisation,
+  with how each pool round filled the pool;
+- `gate`: the CI gate's cost as `osprey-latch gate-build` recorded it
+  (`build/gate/cost.json`, cold when the run cache was empty at its start).
+
+The cost figures in `reports/cost.md` are read back by
+`osprey_latch/figures.py`; a missed bar stands in `UNMET.toml`.
 
 ## Libraries
 
