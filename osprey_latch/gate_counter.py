@@ -16,8 +16,14 @@ library, and the counter's cells (those Yosys maps it onto in that library,
 plus the driver) are characterised here at the fast and slow default
 corners on small grids: delay and transition on the shipped delay index's
 slews 1 and 3 and loads 1 and 2 (2 x 2, as the fault case), timing checks
-on the first two shipped constraint slews (2 x 2 / 2), pin capacitance as
-the project measures it.  Real ngspice numbers, cheap enough for every CI
+on the first two shipped constraint slews (2 x 2 / 2), pin capacitance the
+charge over a whole edge (``charge_capacitance``, not the written method's
+stage-matched search: at commit 201f52a, 4 workers, that search for the
+counter's nine cells at these two corners took 325 s, against 614 s for the
+gate's whole sample at its two corners; CI runs it on the gate's sample at
+tt_0p90V_25C and typ_1p20V_25C, and UNMET.toml's row
+``ci-capacitance-fast-slow`` says what it no longer runs).  These libraries are test inputs of the SDF machinery, not a
+written library.  Real ngspice numbers, cheap enough for every CI
 run: the audit compares the SDF with OpenSTA's reading of these same
 libraries (counts, annotation, check values recomputed from their tables),
 not with SPICE, so the coarse grids do not enter it.
@@ -84,8 +90,8 @@ def small_header(kit: Kit):
 
 def small_libraries(cells: list, corners: list, kit: Kit, work: Path, h, stats: RunStats, quiet: bool) -> dict:
     """``cells`` at ``corners`` on the header ``h`` (delay and transition;
-    timing checks for the sequential ones), pin capacitance as the project
-    measures it, one merged library per corner under ``work/lib``: role ->
+    timing checks for the sequential ones), the charge capacitance as pin
+    capacitance, one merged library per corner under ``work/lib``: role ->
     :class:`osprey_latch.sdf.writer.CornerLib`."""
     from .characterise import characterise
     from .header import header_for

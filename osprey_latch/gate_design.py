@@ -11,7 +11,8 @@ inverted enable) inferred from the RTL.  No library CI builds holds
 corners, so a fixed list of cells -- those four sequential cells (delay,
 timing checks) and the gate's combinational cells
 (:data:`osprey_latch.gate.COMB`, delay) -- is characterised here at the three
-default corners, with pin capacitance as the project measures it: delay and
+default corners, with the charge capacitance as pin capacitance (test
+inputs, as the counter case's: :mod:`osprey_latch.gate_counter`): delay and
 transition on the counter case's 2 x 2 grid
 (:func:`osprey_latch.gate_counter.small_header`), every timing check at one
 point (the first slew of the shipped constraint index for both pins:

@@ -5,9 +5,8 @@ The capacitance the Liberty holds is a load that reproduces real delays
 takes over a whole edge, the value written before; results keep it as
 ``charge_capacitance`` and ``reports/paths.md`` compares the two.
 
-For each input pin, one deck holding one cell instance per input slew (the
-delay grid's first, middle and last slew), each with its own source on the
-pin: the pin ramps 0 -> VDD, stays a phase, ramps back; every other
+For each input pin, one deck per input slew (the delay grid's first, middle
+and last slew): the pin ramps 0 -> VDD, stays a phase, ramps back; every other
 input is held as the first delay arc from that pin holds it (so the output
 switches, as it does when a driver sees the pin in a timed path), or at its
 ``[idle]`` value when no arc starts at the pin; every output carries the
@@ -33,46 +32,29 @@ from .delay import phase_time
 SLEW_INDICES = (0, 3, 6)
 
 
-def cap_jobs(cell: Cell, h: HeaderFacts, corner: Corner, kit: Kit, netlist=None) -> list[tuple[str, list, Job]]:
-    """One deck per input pin holding one cell instance per slew of
-    ``SLEW_INDICES``, each with its own source on the pin (its charge
-    integrated: ``qrise<k>``, ``qfall<k>``) and the other inputs on shared
-    sources at their held levels."""
-    from ..decks import Cap, Deck, Instance, Source, Tran
+def cap_jobs(cell: Cell, h: HeaderFacts, corner: Corner, kit: Kit, netlist=None) -> list[tuple[str, float, Job]]:
     out = []
     min_load = min(h.delay_loads) * h.cap_unit
     slews = [h.delay_slews[i] for i in SLEW_INDICES]
-    vdd = corner.vdd
     for pin in cell.inputs:
-        hold = next((a.hold for a in cell.delay_arcs if a.related_pin == pin), {})
-        levels = {p: hold.get(p, cell.idle[p]) for p in cell.inputs}
-        deck = Deck(title=f"{cell.name} capacitance of {pin} slews={','.join(f'{x:g}' for x in slews)}",
-                    corner=corner, kit=kit, netlist=netlist or kit.cell_netlist)
-        for p in cell.inputs:
-            if p != pin:
-                deck.sources.append(Source(p, st.node(p), dc=levels[p] * vdd))
-        stop = 0.0
-        for k, slew in enumerate(slews):
-            tl = st.Timeline({pin: 0})
+        for slew in slews:
+            hold = next((a.hold for a in cell.delay_arcs if a.related_pin == pin), {})
+            tl = st.Timeline({p: hold.get(p, cell.idle[p]) for p in cell.inputs})
+            tl.init[pin] = 0
             P = phase_time(h, corner, slew, min(h.delay_loads), 1.0)
             t1 = st.START
             tl.drive(pin, t1, 1, h.ramp_time(slew))
             tl.drive(pin, t1 + P, 0, h.ramp_time(slew))
-            node = f"{st.node(pin)}_{k}"
-            deck.sources.append(Source(f"{pin}_{k}", node, pwl=tl.pwl(pin, vdd)))
-            deck.instances.append(Instance(str(k), [node if p == pin else st.node(p)
-                                                    if cell.pins[p].direction == "input" else st.out_node(k, p)
-                                                    for p in cell.spice_pins], cell.name))
-            deck.caps += [Cap(f"{k}_{o.lower()}", st.out_node(k, o), min_load) for o in cell.outputs]
-            src = f"v{pin.lower()}_{k}"
-            deck.measures += [dict(kind="integ", name=f"qrise{k}", source=src, start=t1, stop=t1 + P),
-                              dict(kind="integ", name=f"qfall{k}", source=src, start=t1 + P, stop=t1 + 2 * P)]
-            stop = max(stop, t1 + 2 * P)
-        deck.tran = Tran(step=1e-12, stop=stop)
-        out.append((pin, slews, Job(f"{corner.name}/{cell.name}/cap/{pin}", deck.render(),
-                                    expect=tuple(m["name"] for m in deck.measures),
-                                    netlists=(netlist,) if netlist else (),
-                                    purpose="charge capacitance (results only)")))
+            src = f"v{pin.lower()}"
+            measures = [
+                dict(kind="integ", name="qrise", source=src, start=t1, stop=t1 + P),
+                dict(kind="integ", name="qfall", source=src, start=t1 + P, stop=t1 + 2 * P),
+            ]
+            plan = st.DeckPlan(tl, [{o: min_load for o in cell.outputs}], measures, t1 + 2 * P)
+            deck = st.build_deck(f"{cell.name} capacitance of {pin} slew={slew:g}", cell, corner, kit, plan, netlist)
+            out.append((pin, slew, Job(f"{corner.name}/{cell.name}/cap/{pin}/slew{slew:g}", deck.render(),
+                                       expect=("qrise", "qfall"), netlists=(netlist,) if netlist else (),
+                                       purpose="charge capacitance (results only)")))
     return out
 
 
@@ -88,13 +70,12 @@ class CapStep:
 
     def finish(self, results):
         per_pin: dict[str, dict[str, list[float]]] = {}
-        for (pin, slews, job), res in zip(self.items, results):
+        for (pin, slew, job), res in zip(self.items, results):
             m = res["measures"]
             # charge flows out of the source's + terminal into the pin: i(V) < 0 while rising
             d = per_pin.setdefault(pin, {"rise": [], "fall": []})
-            for k in range(len(slews)):
-                d["rise"].append(-m[f"qrise{k}"] / self.corner.vdd / self.h.cap_unit)
-                d["fall"].append(m[f"qfall{k}"] / self.corner.vdd / self.h.cap_unit)
+            d["rise"].append(-m["qrise"] / self.corner.vdd / self.h.cap_unit)
+            d["fall"].append(m["qfall"] / self.corner.vdd / self.h.cap_unit)
         for pin, d in per_pin.items():
             r, f = np.array(d["rise"]), np.array(d["fall"])
             for what, arr in (("rise", r), ("fall", f)):

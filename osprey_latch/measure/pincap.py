@@ -294,30 +294,36 @@ class PinCapStep:
         m = res["measures"]
         return m["n"] - m["a"], self.h.slew_from_threshold_time(abs(m["s_hi"] - m["s_lo"]))
 
-    def _curve_job(self, drv: tuple, slew_ns: float, net_rise: bool) -> Job:
-        """One driver curve in one deck: a ramp of ``slew_ns`` into one
-        instance of the driver per capacitor of :data:`C_FINE` (each on its
-        own net): delay and slew of every one.  A population deck: the same
-        text for every cell of the corner."""
+    def _curve_job(self, drv: tuple, slew_ns: float, edges: tuple) -> Job:
+        """The driver's curves for ``edges`` (its output rising / falling) in
+        one deck: for each edge a ramp of ``slew_ns`` into one instance of the
+        driver per capacitor of :data:`C_FINE` (each on its own net): delay and
+        slew of every one.  A population deck: the same text for every cell of
+        the corner."""
         dcell = load_cell(drv[0])
-        rin = net_rise != _inverting(dcell, drv[1], drv[2])
-        src, dur = self._ramp("in", rin, slew_ns)
-        lo, hi = st.slew_levels(self.h, self.c.vdd, net_rise)
-        insts, caps, m = [], [], [self._when("a", "in", rin, out=False)]
-        for k, farad in enumerate(C_FINE):
-            net = f"net{k}"
-            insts.append(Instance(f"d{k}", _nodes(dcell, drv[1], "in", drv[2], lambda p, net=net: net), drv[0]))
-            caps.append(Cap(f"l{k}", net, farad))
-            m += [self._when(f"n{k}", net, net_rise), self._when(f"s_lo{k}", net, net_rise, lo),
-                  self._when(f"s_hi{k}", net, net_rise, hi)]
+        srcs, insts, caps, m, dur = [], [], [], [], 0.0
+        for net_rise in edges:
+            e = "r" if net_rise else "f"
+            rin = net_rise != _inverting(dcell, drv[1], drv[2])
+            src, dur = self._ramp(f"in{e}", rin, slew_ns)
+            srcs.append(src)
+            lo, hi = st.slew_levels(self.h, self.c.vdd, net_rise)
+            m.append(self._when(f"a{e}", f"in{e}", rin, out=False))
+            for k, farad in enumerate(C_FINE):
+                net = f"net{e}{k}"
+                insts.append(Instance(f"d{e}{k}", _nodes(dcell, drv[1], f"in{e}", drv[2], lambda p, net=net: net),
+                                      drv[0]))
+                caps.append(Cap(f"l{e}{k}", net, farad))
+                m += [self._when(f"n{e}{k}", net, net_rise), self._when(f"s_lo{e}{k}", net, net_rise, lo),
+                      self._when(f"s_hi{e}{k}", net, net_rise, hi)]
         tag = (f"driver curve {drv[0].removeprefix('sg13g2_')} {drv[1]} slew{slew_ns:.6g} "
-               f"{'rise' if net_rise else 'fall'} C{C_FINE[0] * 1e15:.6g}f..{C_FINE[-1] * 1e15:.6g}f")
-        return self._deck(tag, [src], insts, caps, m, st.START + dur + self.settle, shared=True)
+               f"{'/'.join('rise' if r else 'fall' for r in edges)} C{C_FINE[0] * 1e15:.6g}f..{C_FINE[-1] * 1e15:.6g}f")
+        return self._deck(tag, srcs, insts, caps, m, st.START + dur + self.settle, shared=True)
 
-    def _curve_read(self, res: dict) -> list[tuple[float, float]]:
-        """(delay, slew) at every capacitor of :data:`C_FINE`."""
-        m = res["measures"]
-        return [(m[f"n{k}"] - m["a"], self.h.slew_from_threshold_time(abs(m[f"s_hi{k}"] - m[f"s_lo{k}"])))
+    def _curve_read(self, res: dict, net_rise: bool) -> list[tuple[float, float]]:
+        """(delay, slew) at every capacitor of :data:`C_FINE`, for one edge."""
+        m, e = res["measures"], "r" if net_rise else "f"
+        return [(m[f"n{e}{k}"] - m[f"a{e}"], self.h.slew_from_threshold_time(abs(m[f"s_hi{e}{k}"] - m[f"s_lo{e}{k}"])))
                 for k in range(len(C_FINE))]
 
     def _arrival_job(self, group: tuple) -> Job:
@@ -416,11 +422,14 @@ class PinCapStep:
             return [self._driver_job(REF_INV, REF_SLEW_NS / self.h.time_unit * 1e-9, rise, k * self.c_ref)
                     for k, rise in self._pending]
         if self.phase == "curves":
-            # one curve per (driver, input slew, edge): members that differ in
-            # their output load only share it
+            # one deck per (driver, input slew) holding its curves for both edges:
+            # members that differ in their output load only share them
             keys = sorted({(Member(s.member.index, s.member.fanout), s.net_rise) for s in self.searches},
                           key=lambda x: (x[0].label, x[1]))
-            self._pending = [("curve", m, r) for m, r in keys]
+            edges: dict = {}
+            for m, r in keys:
+                edges.setdefault(m, []).append(r)
+            self._pending = [("curve", m, tuple(sorted(rs, reverse=True))) for m, rs in edges.items()]
             # one stage deck per member and output: two cell instances in one deck start their
             # floating internal nodes wherever the operating point leaves them (measured: a pair of
             # dfrbp_2 behind nand2_1 drivers moved RESET_B -> Q by 2.1 ps, 0.6 %, against one pair);
@@ -482,7 +491,8 @@ class PinCapStep:
         redo = []
         for p, r in zip(self._pending, results):
             if p[0] == "curve":
-                self.curves[(p[1], p[2])] = self._curve_read(r)
+                for e in p[2]:
+                    self.curves[(p[1], e)] = self._curve_read(r, e)
             elif p[0] == "stage":
                 key = p[1]
                 m = r["measures"]

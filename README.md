@@ -47,7 +47,9 @@ the shipped tables, worst <= 5 % against direct off-grid ngspice runs
 netlist at `tt_0p90V_25C`, every planted fault caught; the counter's (fast:typ:slow) SDF is written and audited on
 libraries CI builds (the gate's `tt_0p90V_25C` library and the counter's
 cells at `ff_0p99V_125C` / `ss_0p81V_m40C` on 2x2 delay and 2x2 / 2 check
-grids, `osprey_latch/gate_counter.py`); the project's design
+grids with the charge capacitance, `osprey_latch/gate_counter.py`); the
+gate's two libraries equal committed reference libraries entry by entry
+within stated tolerances (`tests/test_reference_libraries.py`); the project's design
 (`tests/cases/sensor_front.v`, 55 instances: clock gate, scan chain, latch
 stages, a tied reset) is mapped onto libraries of its cells at the three
 default corners (`osprey_latch/gate_design.py`: 2x2 delay grids, one-point
@@ -197,8 +199,8 @@ fanout-1 and fanout-4 slews, the cell's output on one and four reference
 loads (3.529 fF).  The shape effect is thus booked as driver delay, where
 NLDM can hold it, per corner (the drift from ff to ss goes with it).  Roots
 by Brent's method on cubic splines of the driver's curve (delay and slew into
-21 capacitors, 0.5-16 fF, one deck per driver, input slew and edge, shared by
-every cell of the corner) and of the arc's delay against slew (17 slews, both
+21 capacitors, 0.5-16 fF, both edges in one deck per driver and input slew,
+shared by every cell of the corner) and of the arc's delay against slew (17 slews, both
 output loads in one deck per slew).  Each spline is checked where
 interpolation errs most: the spline through every other point (11 and 9) is
 compared at the midpoints with the direct runs there, and a root is accepted
@@ -413,9 +415,9 @@ Results go to `build/` (not committed): `build/results/<corner>/<cell>.json`,
   makes OpenSTA's sum of table delays equal a real stage, mean over a fixed
   population of drivers and loads (`osprey_latch/measure/pincap.py`; the
   section on it above).  The charge over a whole edge is kept as
-  `charge_capacitance` in the results (one deck per pin, an instance per
-  slew: within 1.1 % of one deck per slew, measured on `dfrbp_2` and `inv_1`
-  at typ_1p20V_25C).  The SDF test cases' own small
+  `charge_capacitance` in the results (one deck per pin and slew: the three
+  slews as three instances of one deck took 75 % more CPU in CI, measured).
+  The SDF test cases' own small
   libraries (the counter's at ff / ss, `sensor_front`'s at the three default
   corners, the planted-fault case's) carry the charge capacitance instead
   (`--what charge-capacitance`): they are test inputs of the SDF machinery,
