@@ -156,8 +156,8 @@ def test_ci_time_is_a_figure(reports_copy):
         line = re.search(pattern, readme.read_text(), re.M).group(0)
         readme.write_text(readme.read_text().replace(line, line.split("**")[0] + f"**{text} min**"))
         rows = [r for r in unmet.load() if r.id not in ("ci-time", "ci-time-target")]
-        rows.append(dataclasses.replace(next(r for r in unmet.load() if r.id == "ci-time-target"),
-                                        values={"cores": 2, "minutes": float(text)}, measured=f"{text} min on 2 cores"))
+        rows.append(unmet.Row("ci-time-target", "CI time", "<= 20 min", f"{text} min on 2 cores", "-",
+                              report=figures.README, values={"cores": 2, "minutes": float(text)}))
         problems = figures.check_list(figures.all_figures(reports_copy), rows)
         assert (problems == []) == met, problems
         if not met:

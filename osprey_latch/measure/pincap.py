@@ -53,15 +53,25 @@ at ss_0p81V_m40C: fanout-16 input slews added moved every chain by -2.1 to
 drivers instead of these four by -1.3 to -1.9 %.  It stays at the slews and
 drivers of ordinary logic; UNMET.toml keeps what is left at ss.
 
-Numerical care (after lctime): the driver's delay and slew are simulated on a
-fixed capacitor grid and the cell's arc delay on a slew grid covering every
-driver's output; the root is found by Brent's method on cubic splines of
-those memoised runs, then confirmed by direct simulation at the root (driver
-into C, the arc at the driver's slew): within ``VERIFY_REL`` of the real
-delay, else a Newton step on the spline's slope and another confirmation, at
-most ``MAX_REFINE`` times, else an error naming the cell, pin, edge and
-driver.  Every deck runs through the run cache; the population's decks are the
-same text for every cell of a corner and run once.
+Numerical care (after lctime): the driver's delay and slew are simulated on
+a fixed capacitor grid (``C_FINE``: 21 capacitors, one deck per driver and
+input slew holding both edges, the same deck text for every cell of a
+corner) and the cell's arc delay on a geometric slew grid covering every
+driver's output (17 slews, every output load of the arc in one deck per
+slew).  The splines through every other point (11 capacitors, 9 slews) are
+compared with the direct runs at the points between: that error -- driver
+delay, arc delay, and the driver's slew error through the arc's slope --
+bounds the model at a root (:meth:`PinCapStep.bound`); the root is found by
+Brent's method on the splines through all points and accepted when its bound
+is within ``VERIFY_REL`` of the real delay.  A root whose bound is larger is
+confirmed by direct simulation (the driver into that capacitor, the arc at
+the slew it gives) within ``VERIFY_REL``, else a Newton step on the spline's
+slope and another confirmation, at most ``MAX_REFINE`` times, else an error
+naming the cell, pin, edge and driver.  Every deck runs through the run cache.
+The members of one driver share an arrival deck (a driver and cell pair
+each, the cell idle); a stage-matched member keeps a deck of its own (two
+cell instances in one deck start their floating internal nodes wherever the
+operating point leaves them).
 """
 from __future__ import annotations
 

@@ -58,23 +58,27 @@ fixed sample of its values compared with OpenSTA at every corner; and the
 spec, the list of unmet figures and every gate's just-inside / just-past
 cases.
 
-CI time on 2 cores from a fresh clone, `HOME` empty: **83.8 min** (`taskset -c 0,1 .ci/run`
-in a new folder, `nproc` = 2, nothing else running here, Xeon @ 2.60GHz,
-2026-12-17, on the last code commit; pip's downloads into the empty `HOME`
-included; 686 passed, 2 xfailed).  That line is a figure (`ci-time`, read by
-`osprey_latch/figures.py`) against the specification's 60 minutes on 2 cores,
-and it misses: it stands in `UNMET.toml`.  Most of it is the gate's build:
-gate-build ran 56497 ngspice decks (28292 run, the rest cache hits) in 4840 s
--- the gate's sample, the counter's cells at the fast and slow corners and
-`sensor_front`'s cells at the three default corners -- the stage-matched pin
-capacitances of the clock, enable and reset pins the largest part.  The run
-before `sensor_front`'s libraries took 72.6 min (gate-build 4100 s, 24004
-runs) on the same host, whose speed varies from run to run (40.4 and 53.9
-min for those same 24004 runs earlier that day); on other hosts 83.6 min
-(Xeon @ 2.00GHz, gate-build 4661 s) and 28.6 min (Xeon @ 2.50GHz, gate-build
-1579 s) for them.  A run of the main job on the
-other cores slowed CI's ngspice about eightfold (0.35 against 2.9 runs a
-second, measured): time CI on an otherwise idle machine.
+CI time on 2 cores from a fresh clone, `HOME` empty: **19.5 min** (`taskset -c 0,1 .ci/run`
+in a new folder, nothing else running here, AMD EPYC (8 vCPUs under KVM),
+2026-12-17, on the last code commit 24a0ac7; pip's downloads into the empty
+`HOME` included; 714 passed, 2 xfailed).  That line is a figure read by
+`osprey_latch/figures.py` twice: against the specification's 60 minutes on 2
+cores (`ci-time`) and against the project's 20 minutes (`ci-time-target`,
+issue 32); it meets both, by 0.5 min on the second, and this host's speed
+varies from run to run.  Of it, `gate-build` took 1017 s: 14130 ngspice decks
+asked, 10897 run, 1943 CPU-s in the workers, the pool 97 % busy; by purpose
+the timing-check searches 60 % of the CPU, pin capacitance 19 %, delay tables
+18 %, the charge capacitance 2.5 % (`build/gate/cost.json`, summarised in
+`reports/cost.md`); pytest 116 s.  On the same machine the first commit of the
+cost work (e93bd0a) took 25.5 min (gate-build 1328 s) and the one after it
+(c645a88) 22.2 min (gate-build 1155 s).  Before the cost work (201f52a) CI
+took 83.8 min on a Xeon @ 2.60GHz (gate-build 4840 s for 28292 runs, most of
+them the stage-matched pin capacitances of the counter's and `sensor_front`'s
+cells at the fast and slow corners); a gate-build of 201f52a's sample on this
+machine (4 workers, other work beside it) took 614 s for the gate's two
+corners alone and 325 s more for the counter's capacitances at ff and ss.
+A run of the main job on the other cores slows CI's ngspice a lot (eightfold
+measured on the Xeon host): time CI on an otherwise idle machine.
 
 `make all` leaves `build/lib/osprey_latch_<corner>.lib` for each default corner.
 It is the long job (every cell, every arc, every timing check, three corners).
@@ -464,7 +468,15 @@ one number of a Liberty table, or one rise / fall capacitance).  Its parts:
   (`build/gate/cost.json`, cold when the run cache was empty at its start).
 
 The cost figures in `reports/cost.md` are read back by
-`osprey_latch/figures.py`; a missed bar stands in `UNMET.toml`.
+`osprey_latch/figures.py`; a missed bar stands in `UNMET.toml`.  Where they
+stand (`osprey-latch cost-report --cpus 0-3 --gate-cost <CI run's
+build/gate/cost.json>`, commit 24a0ac7, 2026-12-17, AMD EPYC 8 vCPUs, 4
+workers): INV+DFF 2053 -> 1299 runs (bar 1300: met), 402 -> 365 CPU-s (bar
+300: missed, in `UNMET.toml`), the pool 92.3 % busy (bar 90 %: met); the
+default library at tt_0p90V_25C 15176 runs for 21484 table values (0.71 a
+value: 0.23 for delay tables, 4.1 for timing checks, 18 per pin-capacitance
+value), the pool 97.7 % busy; the CI gate (2 workers) 10897 runs, 1943 CPU-s,
+1017 s.  The timing-check searches are most of every figure's CPU.
 
 ## Libraries
 

@@ -2,7 +2,7 @@
 
 Made by `osprey-latch spec-report` from `CATALOGUE.toml` (each item in the project's words, its proof) and `UNMET.toml` (the list of figures not yet met, which CI prints at the start and end of every run).
 
-41 items: **30 met** (proved by the tests and lines named), **6 partly met** (built, with figures or parts not yet met) and **5 not built**.  The 11 items not yet met stand as **32 rows** of `UNMET.toml`; the list holds 32 rows, each named by one item.
+41 items: **30 met** (proved by the tests and lines named), **6 partly met** (built, with figures or parts not yet met) and **5 not built**.  The 11 items not yet met stand as **30 rows** of `UNMET.toml`; the list holds 30 rows, each named by one item.
 
 | item | what it asks, in the project's words | status | proof | rows of the list (issue) |
 |---|---|---|---|---|
@@ -43,7 +43,7 @@ Made by `osprey-latch spec-report` from `CATALOGUE.toml` (each item in the proje
 | 9.4 | The models neither tool reads (the Verilog simulation models) are played back in ngspice against the transistor netlists. | not built | - | `verilog-playback` (22) |
 | 9.5 | The bars of 8.1 to 8.3 hold on the CI sample; a wider bound needs a measured reason. | met | `tests/test_gate.py::test_shipped_corner_median_per_arc_type`<br>`tests/test_gate.py::test_offgrid_delays_and_transitions_within_5_percent`<br>`tests/test_gate.py::test_whole_paths_within_10_percent`<br>`tests/test_gates.py::test_the_cases_sit_just_beside_the_bars_of_spec` | - |
 | 9.6 | Planted faults caught by a value outside its tolerance on their own arc, not by a simulator error: (a) rise and fall swapped where they differ by more than the tolerance; (b) a unit off by 1000; (c) a wrong timing sense; (d) one transistor's length doubled. | met | `tests/test_faults.py::test_fault2_liberty_rise_fall_swap_fails_the_direct_comparison`<br>`tests/test_faults.py::test_fault4_liberty_unit_off_by_1000_is_caught_on_clk_q`<br>`tests/test_faults.py::test_fault5_wrong_sce_polarity_is_refused_by_the_level_checks`<br>`tests/test_delay.py::test_wrong_sense_is_refused`<br>`tests/test_faults.py::test_fault7_flop_q_pull_down_doubled_caught_on_q_fall_arcs` | - |
-| 9.7 | CI ends within 60 minutes on 2 cores, from a fresh clone (the project's target: 20 minutes, with the INV+DFF benchmark's cost bars, reports/cost.md). | partly met | `tests/test_unmet.py::test_ci_time_is_a_figure`<br>`README.md`: CI time on 2 cores from a fresh clone, `HOME` empty:<br>`reports/cost.md`: ## INV+DFF benchmark | `ci-time` (32)<br>`ci-time-target` (32)<br>`cost-bench-cpu` (32) |
+| 9.7 | CI ends within 60 minutes on 2 cores, from a fresh clone (the project's target: 20 minutes, with the INV+DFF benchmark's cost bars, reports/cost.md). | partly met | `tests/test_unmet.py::test_ci_time_is_a_figure`<br>`README.md`: CI time on 2 cores from a fresh clone, `HOME` empty:<br>`reports/cost.md`: ## INV+DFF benchmark | `cost-bench-cpu` (32) |
 | 10.1 | Test inputs the project writes itself live in tests/cases/; files taken from elsewhere in tests/fixtures/, each with its origin. | met | `tests/test_catalogue.py::test_every_fixture_states_its_origin` | - |
 | 10.2 | The libraries are numpy, scipy, pandas, joblib, jinja2, liberty-parser, matplotlib and pytest (any other said in the README with its reason). | met | `tests/test_catalogue.py::test_dependencies_are_the_named_libraries` | - |
 | 10.3 | Out of scope, and kept out: a copied or lightly edited shipped Liberty, other processes and kits, commercial simulators, a general simulator or place-and-route tool as the product, committed waveforms or bulk results, web dashboards and servers. | met | `tests/test_nokit.py::test_nokit_pdk_refused`<br>`tests/test_liberty_writer.py::test_values_written_as_measured`<br>`tests/test_catalogue.py::test_no_waveform_or_bulk_result_is_committed` | - |
