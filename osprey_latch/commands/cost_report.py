@@ -210,11 +210,17 @@ def _gate_section(path: Path) -> list[str]:
         raise FileNotFoundError(f"{path}: no gate cost record (run `osprey-latch gate-build` from an empty cache)")
     r = json.loads(path.read_text())
     util = r["busy_s"] / r["pool_s"] if r.get("pool_s") else None
+    from ..figures import ci_time
+    from ..spec import CI_TARGET_MINUTES
+    (ci,) = ci_time()
     out += [f"`osprey-latch gate-build` ({r.get('commit', '?')}, {r.get('date', '?')}, {r.get('machine', '?')}, "
             f"{r['workers']} workers, cache {'empty' if r.get('cold_cache') else '**not empty**'} at the start; "
-            f"read from `{path}`): {r['runs']} ngspice runs ({r['hits']} of the {r['asked']} decks asked were the "
-            f"same deck again or cached), {r['cpu_s']:.0f} CPU-s in the workers, {r['wall_s']:.0f} s wall, pool "
-            f"{_pct(util)} busy.", "",
+            f"its record `build/gate/cost.json`, given as `{path.name}`): {r['runs']} ngspice runs ({r['hits']} of "
+            f"the {r['asked']} decks asked were the same deck again or cached), {r['cpu_s']:.0f} CPU-s in the "
+            f"workers, {r['wall_s']:.0f} s wall, pool {_pct(util)} busy.", "",
+            f"The whole of `.ci/run` (the README's measured figure, `ci-time`): {ci.values['minutes']:g} min on "
+            f"{ci.values['cores']} cores from a fresh clone, against the specification's 60 and the project's "
+            f"{CI_TARGET_MINUTES:g} minutes.", "",
             "| entry type | runs | CPU-s |", "|---|---:|---:|"]
     for e, v in sorted(by_entry(r["purposes"]).items()):
         out.append(f"| {e} | {v['runs']} | {v['cpu_s']:.0f} |")
