@@ -472,13 +472,13 @@ one number of a Liberty table, or one rise / fall capacitance).  Its parts:
 The cost figures in `reports/cost.md` are read back by
 `osprey_latch/figures.py`; a missed bar stands in `UNMET.toml`.  Where they
 stand (`osprey-latch cost-report --cpus 0-3 --gate-cost <CI run's
-build/gate/cost.json>`, commit 24a0ac7, 2026-12-17, AMD EPYC 8 vCPUs, 4
-workers): INV+DFF 2053 -> 1299 runs (bar 1300: met), 402 -> 365 CPU-s (bar
-300: missed, in `UNMET.toml`), the pool 92.3 % busy (bar 90 %: met); the
+build/gate/cost.json>`, commit 178e378, 2026-12-17, AMD EPYC 8 vCPUs, 4
+workers): INV+DFF 2053 -> 1299 runs (bar 1300: met), 417 -> 379 CPU-s (bar
+300: missed, in `UNMET.toml`), the pool 92.0 % busy (bar 90 %: met); the
 default library at tt_0p90V_25C 15176 runs for 21484 table values (0.71 a
 value: 0.23 for delay tables, 4.1 for timing checks, 18 per pin-capacitance
-value), the pool 97.7 % busy; the CI gate (2 workers) 10897 runs, 1943 CPU-s,
-1017 s.  The timing-check searches are most of every figure's CPU.
+value), the pool 97.7 % busy; the CI gate (2 workers, the CI run on 7392abb)
+10897 runs, 1749 CPU-s, 914 s.  The timing-check searches are most of every figure's CPU.
 
 ## Libraries
 

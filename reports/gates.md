@@ -631,7 +631,7 @@ The list as CI prints it (`osprey_latch.unmet.render()`, from `UNMET.toml`):
 | verilog-playback | the generated Verilog simulation models played back against the kit's transistor netlists | no output difference at any cycle's sample point, every cell, every state transition its function allows | none yet | - | `(to be built: models played back against the transistor netlists)` | 22 |
 | chain-model-ss_0p81V_m40C | the product's stage model (ramp-written: ramp in, the written pin capacitances as loads) predicting a 12-gate fanout-1 chain stage by stage with exact decks (no table interpolation), ss_0p81V_m40C (chain model study) | worst \|chain error\| <= 3 % (spec.CHAIN_WORST_PCT) | 3.07 % (fall at node 0, the prediction early; rise -0.27 %) | reports/chain_models.md | `osprey-latch chain-model-study` | - |
 | chain-model-slow-optimistic-ss_0p81V_m40C | the product's stage model predicting the 12-gate chain at the slow corner ss_0p81V_m40C: how early the prediction is (chain model study) | none more than 1 % optimistic (spec.CHAIN_SLOW_OPTIMISTIC_PCT) | 3.07 % early (fall at node 0) | reports/chain_models.md | `osprey-latch chain-model-study` | - |
-| cost-bench-cpu | INV+DFF benchmark (inv_1 + dfrbp_2, typ_1p20V_25C, the product's grids, empty cache, 4 workers): CPU seconds of the whole process tree | <= 300 CPU-s (spec.COST_BENCH_MAX_CPU_S) | 365 CPU-s against 402 before the cost work (201f52a; the same machine, command and report run); 210 CPU-s of it the timing-check searches, whose probes cost what they did: a cheaper probe needs a step study of the constraint decks' tolerances, fewer probes better seeds (measured at tt: edge seeds 18-24 ps off, corner seeds about 430 ps) | reports/cost.md | `osprey-latch cost-report --parts bench --cpus 0-3 (the report: osprey-latch cost-report --cpus 0-3 --gate-cost <a CI run's build/gate/cost.json>)` | 32 |
+| cost-bench-cpu | INV+DFF benchmark (inv_1 + dfrbp_2, typ_1p20V_25C, the product's grids, empty cache, 4 workers): CPU seconds of the whole process tree | <= 300 CPU-s (spec.COST_BENCH_MAX_CPU_S) | 379 CPU-s against 417 before the cost work (201f52a; the same machine, command and report run); 217 CPU-s of it the timing-check searches, whose probes cost what they did: a cheaper probe needs a step study of the constraint decks' tolerances, fewer probes better seeds (measured at tt: edge seeds 18-24 ps off, corner seeds about 430 ps) | reports/cost.md | `osprey-latch cost-report --parts bench --cpus 0-3 (the report: osprey-latch cost-report --cpus 0-3 --gate-cost <a CI run's build/gate/cost.json>)` | 32 |
 | enable-flop-answer | the answer on the second ring's enable flops: the kit has no cell with an enable pin and a clock, said in the README with the search that found it (osprey-latch specification, 1.2) | the README states it, with the search over the kit's cell list | none yet | - | `(to be built: the second ring of cells)` | 20 |
 | second-ring-sg13g2_dfrbp_1 | sg13g2_dfrbp_1 (second ring, osprey-latch specification, 1.3): described, characterised at every default corner, written and validated as the first ring is | in every default corner's library, within the bars of 8.1-8.3 | none yet | - | `(to be built: the second ring of cells)` | 20 |
 | second-ring-sg13g2_dfrbpq_1 | sg13g2_dfrbpq_1 (second ring, osprey-latch specification, 1.3): described, characterised at every default corner, written and validated as the first ring is | in every default corner's library, within the bars of 8.1-8.3 | none yet | - | `(to be built: the second ring of cells)` | 20 |
