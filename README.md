@@ -61,9 +61,10 @@ cases.
 CI time on 2 cores from a fresh clone, `HOME` empty: **19.5 min** (`taskset -c 0,1 .ci/run`
 in a new folder, nothing else running here, AMD EPYC (8 vCPUs under KVM),
 2026-12-17, commit 24a0ac7; pip's downloads into the empty `HOME` included;
-714 passed, 2 xfailed), the slower of two runs of the same build work: on
+714 passed, 2 xfailed), the slowest of three runs of the same build work: on
 7392abb, which changed only documents and a docstring, 17.7 min (gate-build
-914 s, 1749 CPU-s for the same 10897 runs).  That line is a figure read by
+914 s, 1749 CPU-s for the same 10897 runs), and on 7eade6f (cost-report's
+text and documents since) 17.3 min (gate-build 901 s, 1721 CPU-s).  That line is a figure read by
 `osprey_latch/figures.py` twice: against the specification's 60 minutes on 2
 cores (`ci-time`) and against the project's 20 minutes (`ci-time-target`,
 issue 32); it meets both, by 0.5 min on the second, and this host's speed
