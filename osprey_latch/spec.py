@@ -97,7 +97,7 @@ NEAR_ZERO_LIMIT_NS = max(SHIPPED_NEAR_ZERO_NS, NEAR_ZERO_ABS_PS * 1e-12 / (OFFGR
 # --- SDC: the one stated set the Tcl scripts use ---------------------------------
 # tcl/read_liberty.tcl links a mapped netlist against the written library to
 # prove it times (osprey-latch liberty check): a 10 ns clock, 1 ns input and
-# output delays; its values are literals in that script (it is run by hand).
+# output delays; its values are literals in that script (a script run on its own, outside the product).
 LIB_CHECK_CLOCK_PERIOD_NS = 10.0
 LIB_CHECK_INPUT_DELAY_NS = 1.0
 LIB_CHECK_OUTPUT_DELAY_NS = 1.0

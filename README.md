@@ -230,7 +230,7 @@ No range is written: OpenSTA takes a
 late (measured).  The charge capacitance stays in the results
 (`charge_capacitance`) and in the shipped comparison, for the record.
 `tests/test_pincap.py` finds the `inv_1` member again for `nand2_1` A and
-`dfrbp_2` D with hand-written decks (`tests/cases/pincap_*.sp.j2`).
+`dfrbp_2` D with decks written for that test (`tests/cases/pincap_*.sp.j2`).
 
 **OpenSTA setting** (`osprey_latch/tcl/path_arrival.tcl`): side inputs tied
 by `set_case_analysis` also have their pins disabled for timing.  OpenSTA
@@ -345,7 +345,7 @@ worst of the measured states, which Icarus uses.
 | reports (committed, short) and samples | `reports/`, `samples/` |
 | the list of figures not yet met; the bars and SDC; report figures read back | `UNMET.toml`, `osprey_latch/unmet.py`; `osprey_latch/spec.py`; `osprey_latch/figures.py` |
 | every gate as a pure function, its just-inside / just-past cases | `osprey_latch/gates.py` (`tests/test_gates.py`, `reports/gates.md`) |
-| tests: hand-written decks, netlists, designs, inputs / files taken from elsewhere (origin of each in its README) / the external tools a test needs | `tests/cases/` / `tests/fixtures/` / `tests/tools.py` |
+| tests: decks, netlists, designs and inputs written for the tests / files taken from elsewhere (origin of each in its README) / the external tools a test needs | `tests/cases/` / `tests/fixtures/` / `tests/tools.py` |
 
 Results go to `build/` (not committed): `build/results/<corner>/<cell>.json`,
 `build/lib/`, the run cache `build/cache/spice/`, failed decks `build/failed/`.

@@ -627,7 +627,7 @@ The list as CI prints it (`osprey_latch.unmet.render()`, from `UNMET.toml`):
 | check-grid-study-ss_0p81V_m40C | off-grid timing checks of sg13g2_sdfbbp_1 and sg13g2_slgcp_1 on the product's 6x6 / 6 check grid, ss_0p81V_m40C (grid study; also the 8x8 / 8 study grid) | every value within the off-grid rule (5 % / 3.9 ps near zero) | 7 of 120 over the rule on the 6x6 / 6 grid; 3 of 120 on the 8x8 / 8 study grid | reports/check_grid_study_refined_dense.md | `osprey-latch check-grid-study --cells sg13g2_sdfbbp_1,sg13g2_slgcp_1 --corners ss_0p81V_m40C --coarse refined --fine dense` | 18 |
 | chains-slow-optimistic-ss_0p81V_m40C | long mixed chains at the slow corner ss_0p81V_m40C: how early OpenSTA's arrival is against one transistor-level netlist | none more than 1 % optimistic (spec.CHAIN_SLOW_OPTIMISTIC_PCT) | most optimistic -1.17 % (dfrbp_chain20_dlhq, rise end, both clock slews); 2 of 12 more than 1 % early, the rest -0.16 .. +1.47 %. Pin capacitances are stage-matched over a driver population (osprey_latch/measure/pincap.py; before: charge capacitance, -2.72 %). What is left: a stage after a slow, heavily loaded net (o21ai_1 or xor2_1 with fanout 3, 0.44-0.50 ns slews) runs 6-25 % slower in SPICE than its table, one number of slew carrying no waveform tail; and the population's composition moves every ss chain by 1-2 % (measured: all ten combinational cells as drivers -1.3 to -1.9 %; fanout-16 input slews added, in an earlier form of the model, -2.1 to -2.4 %) | reports/paths.md | `osprey-latch paths-report` | - |
 | max-capacitance-sg13g2_dfrbp_2 | sg13g2_dfrbp_2 Q and Q_N: load axis and max_capacitance of the written Liberty | max_capacitance equal to the kit's shipped per-pin value (0.6 pF), the pin's load axis reaching it | 0.3 pF on Q and Q_N against the kit's 0.6 pF (every output uses the header's 7x7 load axis, which ends at 0.3 pF) | tests/test_spec.py::test_max_capacitance_per_pin | `.venv/bin/python -m pytest tests/test_spec.py -k max_capacitance` | 18 |
-| capacitance-independent | input pin capacitance of the written Liberty against an independent (hand-written) ngspice measurement by a different method from the product's, every pin (tests/test_pincap.py repeats the product's own method for one member of two pins only) | within the off-grid bar (5 %) of a deck in tests/cases/ that shares no code with the product | none yet | - | `(to be built: independent reference decks)` | 16 |
+| capacitance-independent | input pin capacitance of the written Liberty against an ngspice measurement by a method different from the product's, in decks written for the test that share no code with the product, every pin (tests/test_pincap.py repeats the product's own method for one member of two pins only) | within the off-grid bar (5 %) of a deck in tests/cases/ that shares no code with the product | none yet | - | `(to be built: independent reference decks)` | 16 |
 | verilog-playback | the generated Verilog simulation models played back against the kit's transistor netlists | no output difference at any cycle's sample point, every cell, every state transition its function allows | none yet | - | `(to be built: models played back against the transistor netlists)` | 22 |
 | chain-model-ss_0p81V_m40C | the product's stage model (ramp-written: ramp in, the written pin capacitances as loads) predicting a 12-gate fanout-1 chain stage by stage with exact decks (no table interpolation), ss_0p81V_m40C (chain model study) | worst \|chain error\| <= 3 % (spec.CHAIN_WORST_PCT) | 3.07 % (fall at node 0, the prediction early; rise -0.27 %) | reports/chain_models.md | `osprey-latch chain-model-study` | - |
 | chain-model-slow-optimistic-ss_0p81V_m40C | the product's stage model predicting the 12-gate chain at the slow corner ss_0p81V_m40C: how early the prediction is (chain model study) | none more than 1 % optimistic (spec.CHAIN_SLOW_OPTIMISTIC_PCT) | 3.07 % early (fall at node 0) | reports/chain_models.md | `osprey-latch chain-model-study` | - |
