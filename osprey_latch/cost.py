@@ -64,6 +64,18 @@ def summary(stats, workers: int, wall: float, cold: bool | None = None) -> dict:
     }
 
 
+def commit_label(repo: Path | None = None) -> str:
+    """The checkout's short commit, with "(with uncommitted changes)" when its
+    tracked files differ from it; "unknown" outside a git checkout."""
+    repo = Path(repo or Path(__file__).resolve().parent.parent)
+    r = subprocess.run(["git", "-C", str(repo), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if r.returncode != 0 or not r.stdout.strip():
+        return "unknown"
+    dirty = subprocess.run(["git", "-C", str(repo), "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True).stdout.strip()
+    return r.stdout.strip() + (" (with uncommitted changes)" if dirty else "")
+
+
 def write_summary(path: Path, record: dict) -> None:
     from .spice import atomic_write
     atomic_write(Path(path), json.dumps(record, indent=1) + "\n")

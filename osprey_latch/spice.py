@@ -514,8 +514,8 @@ class RunStats:
     # of the runs made: (job name, time points accepted, .tran stop - start, max step)
     points: list = field(default_factory=list)
     # the cost accounting (osprey_latch.cost): per purpose [runs made, cache hits,
-    # ngspice seconds of the runs made]; per pool round (label, jobs, runs made,
-    # workers, wall seconds, busy worker-seconds)
+    # ngspice seconds and worker CPU seconds of the runs made]; per pool round
+    # (label, jobs, runs made, workers, wall seconds, busy worker-seconds)
     purposes: dict = field(default_factory=dict)
     rounds: list = field(default_factory=list)
     busy_seconds: float = 0.0

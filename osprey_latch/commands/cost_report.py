@@ -58,7 +58,7 @@ def run(args) -> int:
     repo = Path(__file__).resolve().parent.parent.parent
     cpus = _cpus(args.cpus)
     w = args.workers
-    commit = _commit(repo)
+    commit = cost.commit_label(repo)
     log = lambda s: print(s, flush=True)          # noqa: E731
     sec: list[str] = []
     if "bench" in parts:
@@ -98,14 +98,6 @@ def run(args) -> int:
     atomic_write(out, "\n".join(head + sec) + "\n")
     print(out)
     return 0
-
-
-def _commit(repo: Path) -> str:
-    import subprocess
-    r = subprocess.run(["git", "-C", str(repo), "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    dirty = subprocess.run(["git", "-C", str(repo), "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True).stdout.strip()
-    return (r.stdout.strip() or "unknown") + (" (with uncommitted changes)" if dirty else "")
 
 
 def _verdict(ok: bool) -> str:

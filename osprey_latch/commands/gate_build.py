@@ -16,7 +16,7 @@ def add_arguments(p):
 
 def run(args) -> int:
     from .. import gate, gate_counter, gate_design
-    from ..cost import cache_is_empty, summary, write_summary
+    from ..cost import cache_is_empty, commit_label, summary, write_summary
     from ..spice import cache_dir, machine, n_workers
     t0 = time.perf_counter()
     cold = cache_is_empty(cache_dir())
@@ -34,19 +34,10 @@ def run(args) -> int:
     wall = time.perf_counter() - t0
     # the gate's cost (osprey-latch cost-report reads it): cold when the run cache was empty at the start
     rec = summary(s, n_workers(), wall, cold)
-    rec.update(machine=machine(), date=time.strftime("%Y-%m-%d"), commit=_commit())
+    rec.update(machine=machine(), date=time.strftime("%Y-%m-%d"), commit=commit_label())
     write_summary(gb.base / "cost.json", rec)
     print(f"gate-build: {s.total} ngspice decks, {s.cached} from the cache, {s.ran} run, "
           f"{wall:.0f} s ({s.worker_cpu_seconds:.0f} CPU-s in the workers, pool "
           f"{100 * s.busy_seconds / s.pool_seconds if s.pool_seconds else 0:.0f} % busy); "
           f"cost in {gb.base / 'cost.json'}")
     return 0
-
-
-def _commit() -> str:
-    """The checkout's commit (``unknown`` outside a git checkout)."""
-    import subprocess
-    from pathlib import Path
-    r = subprocess.run(["git", "-C", str(Path(__file__).resolve().parent), "rev-parse", "--short", "HEAD"],
-                       capture_output=True, text=True)
-    return r.stdout.strip() if r.returncode == 0 and r.stdout.strip() else "unknown"
